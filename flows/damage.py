@@ -1,0 +1,96 @@
+"""Damaged copies for the checks that must catch them (KLayout Python).
+Each mutant is a copy written under build/; the library is never touched.
+
+  damage.py m1_space IN.gds OUT.gds CELL PIN   Metal1 of PIN's net moved to
+      M1.b - grid from the nearest other Metal1 shape (a spacing cut).
+  damage.py drop_cont IN.gds OUT.gds CELL PIN   every Cont under PIN's Metal1
+      that lands on N+ Activ (outside NWell) removed: the NMOS drain of that
+      node loses its only contact column.
+Rule values are read from the kit's JSON, as the generator reads them."""
+import json
+import os
+import sys
+
+import klayout.db as kdb
+
+TECH_JSON = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json"
+
+
+def rules():
+    path = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", TECH_JSON)
+    with open(path) as f:
+        return json.load(f)["drc_rules"]
+
+
+def net_polygon(ly, cell, pin):
+    """The merged Metal1 polygon carrying the Metal1.text label `pin`."""
+    m1 = kdb.Region(cell.begin_shapes_rec(ly.layer(8, 0))).merged()
+    for s in cell.each_shape(ly.layer(8, 25)):
+        if s.is_text() and s.text.string == pin:
+            p = kdb.Point(s.text.x, s.text.y)
+            for poly in m1.each():
+                if poly.inside(p) or kdb.Region(poly).interacting(kdb.Region(kdb.Box(p, p).enlarged(1, 1))).count():
+                    return m1, poly
+    sys.exit(f"damage: no Metal1 label {pin} in {cell.name}")
+
+
+def m1_space(ly, cell, pin):
+    r = rules()
+    dbu = ly.dbu
+    target = round((r["M1_b"] - r["grid"]) / dbu)
+    m1, poly = net_polygon(ly, cell, pin)
+    mine = kdb.Region(poly)
+    others = m1 - mine
+    pairs = mine.separation_check(others, round(2.0 / dbu), False, kdb.Metrics.Projection)
+    best = min(pairs.each(), key=lambda e: e.distance())
+    a, b = best.first, best.second
+    d = best.distance()
+    if a.dx() == 0:  # vertical edges facing in x
+        step = d - target
+        x = a.p1.x + (step if b.p1.x > a.p1.x else -step)
+        y0 = max(min(a.p1.y, a.p2.y), min(b.p1.y, b.p2.y))
+        y1 = min(max(a.p1.y, a.p2.y), max(b.p1.y, b.p2.y))
+        box = kdb.Box(min(a.p1.x, x), y0, max(a.p1.x, x), y1)
+    else:
+        step = d - target
+        y = a.p1.y + (step if b.p1.y > a.p1.y else -step)
+        x0 = max(min(a.p1.x, a.p2.x), min(b.p1.x, b.p2.x))
+        x1 = min(max(a.p1.x, a.p2.x), max(b.p1.x, b.p2.x))
+        box = kdb.Box(x0, min(a.p1.y, y), x1, max(a.p1.y, y))
+    cell.shapes(ly.layer(8, 0)).insert(box)
+    print(f"damage: {cell.name} {pin} Metal1 moved from {d * dbu:.3f} to {target * dbu:.3f} um of its neighbour")
+
+
+def drop_cont(ly, cell, pin):
+    _, poly = net_polygon(ly, cell, pin)
+    nwell = kdb.Region(cell.begin_shapes_rec(ly.layer(31, 0)))
+    activ = kdb.Region(cell.begin_shapes_rec(ly.layer(1, 0)))
+    nplus = activ - nwell
+    cont_layer = ly.layer(6, 0)
+    victims = []
+    for s in cell.each_shape(cont_layer):
+        b = kdb.Region(s.box)
+        if b.inside(kdb.Region(poly)).count() and b.inside(nplus).count():
+            victims.append(s)
+    if not victims:
+        sys.exit(f"damage: no Cont of {pin} on N+ Activ in {cell.name}")
+    for s in victims:
+        cell.shapes(cont_layer).erase(s)
+    print(f"damage: {cell.name} {pin}: removed {len(victims)} Cont (its NMOS drain column)")
+
+
+def main():
+    if len(sys.argv) != 6:
+        sys.exit(__doc__)
+    mode, src, dst, cellname, pin = sys.argv[1:]
+    ly = kdb.Layout()
+    ly.read(src)
+    cell = ly.cell(cellname)
+    if cell is None:
+        sys.exit(f"damage: no cell {cellname} in {src}")
+    {"m1_space": m1_space, "drop_cont": drop_cont}[mode](ly, cell, pin)
+    ly.write(dst)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,16 @@
+#!/usr/bin/env bash
+# Kit DRC, full deck (no rule disabled), density excluded as cells are not
+# a chip. Usage: drc.sh LAYOUT.gds TOPCELL RUN_DIR
+# Prints the violated rules; exits 0 only on zero markers.
+set -euo pipefail
+gds=$1; top=$2; run=$3
+here=$(cd "$(dirname "$0")" && pwd)
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+deck=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+[ -f "$deck" ] || { echo "drc: kit DRC script missing: $deck" >&2; exit 2; }
+rm -rf "$run"; mkdir -p "$run"
+"${PYTHON_EXE:-python3}" "$deck" --path="$gds" --topcell="$top" --run_dir="$run" --no_density \
+  > "$run/run.log" 2>&1 || true
+db=$(ls "$run"/*_full.lyrdb 2>/dev/null | head -1)
+[ -n "$db" ] || { echo "drc: no report from the kit deck (see $run/run.log)" >&2; exit 2; }
+python3 "$here/drc_report.py" "$db"

@@ -1,0 +1,91 @@
+//! Cell families, one per file. A case file in tests/cases names each cell,
+//! its family and its parameters; `build` dispatches on the family.
+
+pub mod fill;
+pub mod inv;
+pub mod tap;
+pub mod tie;
+
+use crate::error::{Error, Result};
+use crate::geom::{to_nm, Cell, Nm};
+use crate::layout::Frame;
+use std::path::Path;
+
+/// One cell as a case file asks for it.
+#[derive(Debug, Clone)]
+pub struct Spec {
+    pub name: String,
+    pub family: String,
+    pub params: toml::Table,
+    /// The case file it came from (for messages).
+    pub source: String,
+}
+
+pub const FAMILIES: &[&str] = &["tap", "fill", "inv", "tie"];
+
+impl Spec {
+    pub fn um(&self, key: &str) -> Result<Nm> {
+        let v = self.params.get(key).ok_or_else(|| {
+            Error::msg(format!("{}: cell {} lacks parameter {key}", self.source, self.name))
+        })?;
+        let f = v.as_float().or_else(|| v.as_integer().map(|i| i as f64)).ok_or_else(|| {
+            Error::msg(format!("{}: cell {} parameter {key} is not a number", self.source, self.name))
+        })?;
+        Ok(to_nm(f))
+    }
+    pub fn int(&self, key: &str) -> Result<i64> {
+        self.params.get(key).and_then(|v| v.as_integer()).ok_or_else(|| {
+            Error::msg(format!("{}: cell {} lacks integer parameter {key}", self.source, self.name))
+        })
+    }
+    pub fn text(&self, key: &str) -> Result<String> {
+        self.params.get(key).and_then(|v| v.as_str()).map(str::to_string).ok_or_else(|| {
+            Error::msg(format!("{}: cell {} lacks text parameter {key}", self.source, self.name))
+        })
+    }
+}
+
+/// Read every *.toml in the cases folder: `[[cell]]` tables with name,
+/// family and the family's parameters. Unknown families are refused.
+pub fn load_specs(dir: &Path) -> Result<Vec<Spec>> {
+    let mut files: Vec<_> = std::fs::read_dir(dir)
+        .map_err(|e| Error::msg(format!("cases folder {} unreadable: {e}", dir.display())))?
+        .filter_map(|e| e.ok().map(|e| e.path()))
+        .filter(|p| p.extension().map(|x| x == "toml").unwrap_or(false))
+        .collect();
+    files.sort();
+    let mut specs: Vec<Spec> = Vec::new();
+    for f in files {
+        let src = f.display().to_string();
+        let text = std::fs::read_to_string(&f)?;
+        let table: toml::Table = toml::from_str(&text)
+            .map_err(|e| Error::msg(format!("{src}: {}", e.message().replace('\n', " "))))?;
+        let Some(cells) = table.get("cell").and_then(|c| c.as_array()) else { continue };
+        for c in cells {
+            let mut params = c.as_table().cloned().unwrap_or_default();
+            let name = params.remove("name").and_then(|v| v.as_str().map(str::to_string));
+            let family = params.remove("family").and_then(|v| v.as_str().map(str::to_string));
+            let (Some(name), Some(family)) = (name, family) else {
+                return Err(Error::msg(format!("{src}: every [[cell]] needs name and family")));
+            };
+            if !FAMILIES.contains(&family.as_str()) {
+                return Err(Error::msg(format!("{src}: cell {name} names unknown cell family '{family}'")));
+            }
+            if specs.iter().any(|s| s.name == name) {
+                return Err(Error::msg(format!("{src}: cell {name} is defined twice")));
+            }
+            specs.push(Spec { name, family, params, source: src.clone() });
+        }
+    }
+    Ok(specs)
+}
+
+pub fn build(spec: &Spec, f: &Frame) -> Result<Cell> {
+    match spec.family.as_str() {
+        "tap" => tap::build(spec, f),
+        "fill" => fill::build(spec, f),
+        "inv" => inv::build(spec, f),
+        "tie" => tie::build(spec, f),
+        other => Err(Error::msg(format!("unknown cell family '{other}'"))),
+    }
+}

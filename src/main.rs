@@ -1,0 +1,223 @@
+//! branchsense: generator of TADL dynamic-logic cells for IHP SG13G2.
+//!
+//!   branchsense build [--template F] [--cases DIR] [--out DIR] [CELL...]
+//!   branchsense list  [--cases DIR]
+
+mod cells;
+mod checks;
+mod error;
+mod geom;
+mod layout;
+mod rules;
+mod tech;
+mod template;
+mod views;
+
+use error::{Error, Result};
+use geom::Cell;
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+const USAGE: &str = "usage: branchsense build [--template F] [--cases DIR] [--out DIR] [CELL...] | branchsense list [--cases DIR]";
+
+struct Args {
+    cmd: String,
+    template: PathBuf,
+    cases: PathBuf,
+    out: PathBuf,
+    cells: Vec<String>,
+}
+
+fn parse_args() -> Result<Args> {
+    let mut it = std::env::args().skip(1);
+    let cmd = it.next().ok_or_else(|| Error::msg(USAGE))?;
+    let mut a = Args {
+        cmd,
+        template: "template/branchsense.toml".into(),
+        cases: "tests/cases".into(),
+        out: "build".into(),
+        cells: Vec::new(),
+    };
+    while let Some(x) = it.next() {
+        let mut val = |name: &str| it.next().ok_or_else(|| Error::msg(format!("{name} needs a value")));
+        match x.as_str() {
+            "--template" => a.template = val("--template")?.into(),
+            "--cases" => a.cases = val("--cases")?.into(),
+            "--out" => a.out = val("--out")?.into(),
+            s if s.starts_with('-') => return Err(Error::msg(format!("unknown option {s}; {USAGE}"))),
+            s => a.cells.push(s.to_string()),
+        }
+    }
+    Ok(a)
+}
+
+fn main() {
+    if let Err(e) = run() {
+        eprintln!("branchsense: error: {e}");
+        std::process::exit(1);
+    }
+}
+
+fn run() -> Result<()> {
+    let a = parse_args()?;
+    match a.cmd.as_str() {
+        "list" => {
+            for s in cells::load_specs(&a.cases)? {
+                println!("{:<10} {}", s.name, s.family);
+            }
+            Ok(())
+        }
+        "build" => build(&a),
+        other => Err(Error::msg(format!("unknown command {other}; {USAGE}"))),
+    }
+}
+
+fn build(a: &Args) -> Result<()> {
+    let t0 = Instant::now();
+    // Everything that can fail on input is checked before anything is written.
+    let kit = tech::Kit::open()?;
+    let t = template::Template::load(&a.template, kit.rules.grid)?;
+    let specs = cells::load_specs(&a.cases)?;
+    for name in &a.cells {
+        if !specs.iter().any(|s| &s.name == name) {
+            return Err(Error::msg(format!("no cell named {name} in {}", a.cases.display())));
+        }
+    }
+    let frame = layout::Frame::new(&t, &kit.rules);
+    let mut built: Vec<Cell> = Vec::new();
+    for s in &specs {
+        let c = cells::build(s, &frame)?;
+        for (l, r) in &c.shapes {
+            if !r.on_grid(kit.rules.grid) {
+                return Err(Error::msg(format!("{}: {l:?} shape {r:?} is off the grid", c.name)));
+            }
+        }
+        built.push(c);
+    }
+    let tap = built
+        .iter()
+        .find(|c| c.name == t.tap_cell)
+        .ok_or_else(|| Error::msg(format!("template tap cell {} is not among the cases", t.tap_cell)))?
+        .clone();
+    let chosen: Vec<&Cell> = built
+        .iter()
+        .filter(|c| a.cells.is_empty() || a.cells.contains(&c.name) || c.name == tap.name)
+        .collect();
+
+    // Stage into a fresh folder, then move into place: a failed run leaves
+    // the previous build untouched.
+    let stage = a.out.join(format!(".stage-{}", std::process::id()));
+    let res = write_all(&stage, &kit, &t, &chosen, &tap);
+    if let Err(e) = res {
+        let _ = std::fs::remove_dir_all(&stage);
+        return Err(e);
+    }
+    publish(&stage, &a.out)?;
+    let _ = std::fs::remove_dir_all(&stage);
+
+    println!("{:<8} {:>7} {:>7} {:>5}  pins", "cell", "w um", "area", "mos");
+    for c in &chosen {
+        let pins: Vec<&str> = c.pins.iter().map(|p| p.name.as_str()).collect();
+        println!(
+            "{:<8} {:>7} {:>7.3} {:>5}  {}",
+            c.name,
+            geom::um(c.width),
+            (c.width * c.height) as f64 * 1e-6,
+            c.devices.len(),
+            pins.join(" ")
+        );
+    }
+    println!(
+        "built {} cells, {} tracks ({} um), into {} in {:.3} s",
+        chosen.len(),
+        t.tracks,
+        geom::um(t.height),
+        a.out.display(),
+        t0.elapsed().as_secs_f64()
+    );
+    Ok(())
+}
+
+fn write_all(stage: &Path, kit: &tech::Kit, t: &template::Template, cells: &[&Cell], tap: &Cell) -> Result<()> {
+    for d in ["gds", "cdl", "lef", "check/lvs"] {
+        std::fs::create_dir_all(stage.join(d))?;
+    }
+    for c in cells {
+        views::gds::write(&stage.join(format!("gds/{}.gds", c.name)), &c.name, vec![views::gds::cell_struct(kit, c)])?;
+        std::fs::write(stage.join(format!("cdl/{}.cdl", c.name)), views::cdl::file(&[c]))?;
+        std::fs::write(stage.join(format!("lef/{}.lef", c.name)), views::lef::library(&[c], t)?)?;
+    }
+    let structs = || cells.iter().map(|c| views::gds::cell_struct(kit, c)).collect::<Vec<_>>();
+    views::gds::write(&stage.join("branchsense.gds"), "branchsense", structs())?;
+    std::fs::write(stage.join("branchsense.cdl"), views::cdl::file(cells))?;
+    std::fs::write(stage.join("branchsense.lef"), views::lef::library(cells, t)?)?;
+
+    // DRC: every cell between TAPs (one row each, rows apart) plus the
+    // abutment array above them, in one top cell.
+    let mut insts = Vec::new();
+    let pitch = 3 * t.height;
+    for (i, c) in cells.iter().enumerate() {
+        for mut inst in checks::tapped(c, tap) {
+            inst.y += i as i64 * pitch;
+            insts.push(inst);
+        }
+    }
+    let base = cells.len() as i64 * pitch + pitch;
+    for mut inst in checks::abutment_array(cells, tap, t.max_tap_spacing) {
+        inst.y += base;
+        insts.push(inst);
+    }
+    let mut s = structs();
+    s.push(views::gds::top_struct("DRC_TOP", &insts));
+    views::gds::write(&stage.join("check/drc_top.gds"), "DRC_TOP", s)?;
+
+    // LVS: each cell between TAPs, against its intent CDL wrapped the same way.
+    for c in cells {
+        let top = format!("{}_TAPPED", c.name);
+        let mut s = vec![views::gds::cell_struct(kit, c), views::gds::cell_struct(kit, tap)];
+        if c.name == tap.name {
+            s.pop();
+        }
+        s.push(views::gds::top_struct(&top, &checks::tapped(c, tap)));
+        views::gds::write(&stage.join(format!("check/lvs/{top}.gds")), &top, s)?;
+        std::fs::write(stage.join(format!("check/lvs/{top}.cdl")), tapped_cdl(c, tap, &top))?;
+    }
+    Ok(())
+}
+
+/// The intent netlist of TAP | cell | TAP: taps add no devices, so the
+/// wrapper is the cell itself with the same ports.
+fn tapped_cdl(c: &Cell, tap: &Cell, top: &str) -> String {
+    let mut s = views::cdl::file(&[c]);
+    if c.name != tap.name {
+        s.push('\n');
+        s.push_str(&views::cdl::subckt(tap));
+    }
+    let ports = c.ports.join(" ");
+    s.push_str(&format!("\n.SUBCKT {top} {ports}\nXCELL {ports} {}\n.ENDS {top}\n", c.name));
+    s
+}
+
+/// Move every staged file over its counterpart in `out`.
+fn publish(stage: &Path, out: &Path) -> Result<()> {
+    fn walk(dir: &Path, acc: &mut Vec<PathBuf>) -> std::io::Result<()> {
+        for e in std::fs::read_dir(dir)? {
+            let p = e?.path();
+            if p.is_dir() {
+                walk(&p, acc)?;
+            } else {
+                acc.push(p);
+            }
+        }
+        Ok(())
+    }
+    let mut files = Vec::new();
+    walk(stage, &mut files)?;
+    for f in files {
+        let rel = f.strip_prefix(stage).unwrap();
+        let dst = out.join(rel);
+        std::fs::create_dir_all(dst.parent().unwrap())?;
+        std::fs::rename(&f, &dst)?;
+    }
+    Ok(())
+}

@@ -1,0 +1,4 @@
+//! Writers, one per view.
+pub mod cdl;
+pub mod gds;
+pub mod lef;
