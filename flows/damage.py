@@ -6,6 +6,8 @@ Each mutant is a copy written under build/; the library is never touched.
   damage.py drop_cont IN.gds OUT.gds CELL PIN   every Cont under PIN's Metal1
       that lands on N+ Activ (outside NWell) removed: the NMOS drain of that
       node loses its only contact column.
+  damage.py cut_rail IN.gds OUT.gds CELL PIN   the Metal1 rail labelled PIN
+      removed from CELL (an open in the row's supply).
 Rule values are read from the kit's JSON, as the generator reads them."""
 import json
 import os
@@ -79,6 +81,22 @@ def drop_cont(ly, cell, pin):
     print(f"damage: {cell.name} {pin}: removed {len(victims)} Cont (its NMOS drain column)")
 
 
+def cut_rail(ly, cell, pin):
+    _, poly = net_polygon(ly, cell, pin)
+    layer = ly.layer(8, 0)
+    gone = [s for s in cell.each_shape(layer) if kdb.Region(s.box).inside(kdb.Region(poly)).count()
+            and s.box.width() >= cell.bbox().width()]
+    if not gone:
+        sys.exit(f"damage: no full-width {pin} rail in {cell.name}")
+    boxes = [g.box for g in gone]
+    for s in gone:
+        cell.shapes(layer).erase(s)
+    pins = ly.layer(8, 2)
+    for s in [s for s in cell.each_shape(pins) if s.box in boxes]:
+        cell.shapes(pins).erase(s)
+    print(f"damage: {cell.name} {pin} rail removed")
+
+
 def main():
     if len(sys.argv) != 6:
         sys.exit(__doc__)
@@ -88,7 +106,7 @@ def main():
     cell = ly.cell(cellname)
     if cell is None:
         sys.exit(f"damage: no cell {cellname} in {src}")
-    {"m1_space": m1_space, "drop_cont": drop_cont}[mode](ly, cell, pin)
+    {"m1_space": m1_space, "drop_cont": drop_cont, "cut_rail": cut_rail}[mode](ly, cell, pin)
     ly.write(dst)
 
 

@@ -7,10 +7,22 @@ use crate::views::gds::{Inst, Orient};
 
 /// TAP, cell, TAP in one row at the origin.
 pub fn tapped(cell: &Cell, tap: &Cell) -> Vec<Inst> {
-    let h = cell.height;
+    row(&[tap, cell, tap])
+}
+
+/// The LVS context of a cell with no devices (TAP, FILL): TAP | cell | probe,
+/// where the probe (an inverter) gets its bulk ties only through the cell's
+/// rails. A short, an open rail or a lost tie then shows as a mismatch; a
+/// device-less cell alone extracts to an empty netlist that proves nothing.
+pub fn lvs_context(cell: &Cell, tap: &Cell, probe: &Cell) -> Vec<Inst> {
+    row(&[tap, cell, probe])
+}
+
+fn row(cells: &[&Cell]) -> Vec<Inst> {
     let mut x = 0;
     let mut out = Vec::new();
-    for c in [tap, cell, tap] {
+    for c in cells {
+        let h = c.height;
         out.push(Inst { cell: c.name.clone(), x, y: 0, w: c.width, h, orient: Orient::N });
         x += c.width;
     }
@@ -68,4 +80,22 @@ pub fn abutment_array(cells: &[&Cell], tap: &Cell, tap_every: Nm) -> Vec<Inst> {
         place(tap, &mut x);
     }
     out
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn every_ordered_pair_is_adjacent() {
+        for n in 1..9 {
+            let seq = all_pairs_sequence(n);
+            for a in 0..n {
+                for b in 0..n {
+                    assert!(seq.windows(2).any(|w| w[0] == a && w[1] == b), "n={n} misses ({a},{b})");
+                }
+            }
+            assert_eq!(seq.len(), n * n + 1);
+        }
+    }
 }

@@ -171,30 +171,47 @@ fn write_all(stage: &Path, kit: &tech::Kit, t: &template::Template, cells: &[&Ce
     s.push(views::gds::top_struct("DRC_TOP", &insts));
     views::gds::write(&stage.join("check/drc_top.gds"), "DRC_TOP", s)?;
 
-    // LVS: each cell between TAPs, against its intent CDL wrapped the same way.
+    // LVS: each cell between TAPs (device-less cells ahead of a probe
+    // inverter), against its intent CDL placed the same way.
+    let probe = cells.iter().find(|c| c.class == geom::CellClass::Core && !c.devices.is_empty());
     for c in cells {
         let top = format!("{}_TAPPED", c.name);
-        let mut s = vec![views::gds::cell_struct(kit, c), views::gds::cell_struct(kit, tap)];
-        if c.name == tap.name {
-            s.pop();
+        let (insts, users): (_, Vec<&Cell>) = match (c.devices.is_empty(), probe) {
+            (false, _) => (checks::tapped(c, tap), vec![c]),
+            (true, Some(p)) => (checks::lvs_context(c, tap, p), vec![c, p]),
+            (true, None) => continue,
+        };
+        let mut uniq: Vec<&Cell> = vec![tap];
+        for u in users.iter().copied() {
+            if !uniq.iter().any(|x| x.name == u.name) {
+                uniq.push(u);
+            }
         }
-        s.push(views::gds::top_struct(&top, &checks::tapped(c, tap)));
+        let mut s: Vec<_> = uniq.iter().map(|u| views::gds::cell_struct(kit, u)).collect();
+        s.push(views::gds::top_struct(&top, &insts));
         views::gds::write(&stage.join(format!("check/lvs/{top}.gds")), &top, s)?;
-        std::fs::write(stage.join(format!("check/lvs/{top}.cdl")), tapped_cdl(c, tap, &top))?;
+        std::fs::write(stage.join(format!("check/lvs/{top}.cdl")), context_cdl(&uniq, &users, &top))?;
     }
     Ok(())
 }
 
-/// The intent netlist of TAP | cell | TAP: taps add no devices, so the
-/// wrapper is the cell itself with the same ports.
-fn tapped_cdl(c: &Cell, tap: &Cell, top: &str) -> String {
-    let mut s = views::cdl::file(&[c]);
-    if c.name != tap.name {
-        s.push('\n');
-        s.push_str(&views::cdl::subckt(tap));
+/// The intent netlist of an LVS context: the subcircuits used, and a top
+/// that instantiates the cell (and the probe), whose ports are the signal
+/// pins of the instances plus VDD VSS. TAPs add no devices.
+fn context_cdl(uniq: &[&Cell], users: &[&Cell], top: &str) -> String {
+    let mut s = views::cdl::file(uniq);
+    let mut ports: Vec<String> = Vec::new();
+    let mut body = String::new();
+    for (i, u) in users.iter().enumerate() {
+        for p in &u.ports {
+            if !ports.contains(p) && p != "VDD" && p != "VSS" {
+                ports.push(p.clone());
+            }
+        }
+        body.push_str(&format!("X{i} {} {}\n", u.ports.join(" "), u.name));
     }
-    let ports = c.ports.join(" ");
-    s.push_str(&format!("\n.SUBCKT {top} {ports}\nXCELL {ports} {}\n.ENDS {top}\n", c.name));
+    ports.extend(["VDD".to_string(), "VSS".to_string()]);
+    s.push_str(&format!("\n.SUBCKT {top} {}\n{body}.ENDS {top}\n", ports.join(" ")));
     s
 }
 

@@ -135,3 +135,37 @@ impl Template {
         k * self.site_w + self.site_w / 2
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn with_tracks(t: &str) -> String {
+        let base = std::fs::read_to_string("template/branchsense.toml").unwrap();
+        base.lines()
+            .map(|l| if l.starts_with("tracks =") { format!("tracks = {t}") } else { l.to_string() })
+            .collect::<Vec<_>>()
+            .join("\n")
+    }
+
+    fn load_str(s: &str) -> Result<Template> {
+        let raw: Raw = toml::from_str(s).map_err(|e| Error::msg(e.to_string()))?;
+        Template::check(raw, 5)
+    }
+
+    #[test]
+    fn accepts_11_to_15_tracks() {
+        for n in 11..=15 {
+            let t = load_str(&with_tracks(&n.to_string())).unwrap();
+            assert_eq!(t.height, n as i64 * TRACK_NM);
+        }
+    }
+
+    #[test]
+    fn refuses_heights_off_range_or_grid() {
+        for bad in ["10", "16", "12.5", "0"] {
+            let e = load_str(&with_tracks(bad)).unwrap_err();
+            assert!(!e.0.contains('\n'), "one-line error: {}", e.0);
+        }
+    }
+}

@@ -119,3 +119,21 @@ pub fn fix_lef21(text: &str) -> String {
     out.replace("\n\n\n", "\n\n")
 }
 
+
+#[cfg(test)]
+mod tests {
+    use super::fix_lef21;
+
+    #[test]
+    fn repairs_lef21_site_and_macro_lines() {
+        let raw = "VERSION 5.8 ; \nSITE s ;\n    CLASS CORE;\n    SIZE 0.48 BY 5.46 ;\nEND s ;\nMACRO INV ;\n    SITE s ;\nEND INV ;\nEND LIBRARY\n";
+        let fixed = fix_lef21(raw);
+        assert!(fixed.contains("\nSITE s\n"), "{fixed}");
+        assert!(fixed.contains("\nEND s\n"), "{fixed}");
+        assert!(fixed.contains("\nMACRO INV\n"), "{fixed}");
+        assert!(fixed.contains("    SITE s ;\n"), "macro SITE keeps its ';': {fixed}");
+        assert!(fixed.contains("CLASS CORE ;"), "{fixed}");
+        assert!(fixed.contains("\nEND INV\n"), "{fixed}");
+        assert!(fixed.ends_with("END LIBRARY\n"));
+    }
+}

@@ -1,0 +1,42 @@
+# branchsense — build the library (make) and run every check (make test).
+# Needs a chip machine: PDK_ROOT with ihp-sg13g2, KLayout (+ $PYTHON_EXE with
+# klayout.db), OpenROAD, cargo. Crates come from crates.io (Cargo.lock).
+
+export PDK ?= ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+export PYTHON_EXE ?= /opt/eda/bin/python3
+
+BIN := target/release/branchsense
+SRC := $(shell find src -name '*.rs') Cargo.toml Cargo.lock
+GEN := template/branchsense.toml $(wildcard tests/cases/*.toml)
+
+.PHONY: all lib test drc lvs list clean
+
+all: lib
+
+$(BIN): $(SRC)
+	cargo build --release --locked
+
+# Build every cell into build/ and refresh the committed LEF in lib/.
+lib: $(BIN) $(GEN)
+	$(BIN) build --out build
+	cp build/branchsense.lef lib/branchsense.lef
+
+list: $(BIN)
+	$(BIN) list
+
+# Kit DRC of every cell between TAPs and of the abutment array.
+drc: lib
+	flows/drc.sh build/check/drc_top.gds DRC_TOP build/drc
+
+# Kit LVS of every cell (between TAPs) against its intent CDL.
+lvs: lib
+	@for c in build/check/lvs/*_TAPPED.cdl; do t=$$(basename $$c .cdl); \
+	  flows/lvs.sh build/check/lvs/$$t.gds $$c $$t build/lvs/$$t || exit 1; done
+
+# Every check; ends with "N passed, N failed".
+test: $(BIN)
+	flows/test.sh
+
+clean:
+	rm -rf build target

@@ -1,0 +1,143 @@
+#!/usr/bin/env bash
+# Every check of `make test`. Checks run as parallel jobs (kit DRC/LVS are
+# single-threaded); each writes build/test/<name>.{log,rc,sec}. Ends with a
+# stage table and the line "N passed, N failed".
+set -uo pipefail
+cd "$(dirname "$0")/.."
+here=$PWD
+export PDK=ihp-sg13g2
+export PYTHON_EXE=${PYTHON_EXE:-/opt/eda/bin/python3}
+BIN=$here/target/release/branchsense
+T=$here/build/test
+JOBS=${JOBS:-$(nproc)}
+rm -rf "$T"; mkdir -p "$T"
+declare -a NAMES=()
+t_start=$(date +%s)
+
+log() { printf '[%s] %s\n' "$(date +%H:%M:%S)" "$*"; }
+
+# check NAME DESCRIPTION CMD...   run CMD as a background job (bounded by JOBS)
+check() {
+  local name=$1 desc=$2; shift 2
+  NAMES+=("$name")
+  echo "$desc" > "$T/$name.desc"
+  while [ "$(jobs -rp | wc -l)" -ge "$JOBS" ]; do wait -n; done
+  log "start $name"
+  ( s=$(date +%s%N); "$@" > "$T/$name.log" 2>&1; rc=$?
+    echo $rc > "$T/$name.rc"; echo $(( ($(date +%s%N) - s) / 1000000 )) > "$T/$name.ms"
+    if [ $rc = 0 ]; then log "pass  $name"; else log "FAIL  $name (see $T/$name.log)"; fi ) &
+}
+
+expect_fail() { if "$@"; then echo "expected a failure, got success"; return 1; else return 0; fi; }
+
+# ---- stage 1: unit tests and build ---------------------------------------
+log "cargo build --release"
+cargo build --release --locked -q || { echo "build failed"; echo "0 passed, 1 failed"; exit 1; }
+log "cargo test"
+cargo test --release --locked -q > "$T/cargo.log" 2>&1
+cargo_rc=$?
+cargo_pass=$(grep -Eo '[0-9]+ passed' "$T/cargo.log" | awk '{s+=$1} END {print s+0}')
+cargo_fail=$(grep -Eo '[0-9]+ failed' "$T/cargo.log" | awk '{s+=$1} END {print s+0}')
+[ $cargo_rc = 0 ] || [ "$cargo_fail" -gt 0 ] || cargo_fail=1
+log "cargo test: $cargo_pass passed, $cargo_fail failed"
+
+log "benchmark: branchsense build (all cells)"
+"$BIN" build --out build | tee "$T/bench.txt" | tail -1
+
+# ---- stage 2: kit DRC ------------------------------------------------------
+check drc_lib "kit DRC: every cell between TAPs + abutment array (13 tracks)" \
+  flows/drc.sh build/check/drc_top.gds DRC_TOP "$T/drc_lib"
+for n in 11 12 14 15; do
+  d=$T/h$n; mkdir -p "$d"
+  sed "s/^tracks = .*/tracks = $n/" template/branchsense.toml > "$d/template.toml"
+  "$BIN" build --template "$d/template.toml" --out "$d/out" > "$d/build.txt" || echo "build at $n tracks failed" > "$d/build.txt"
+  check "drc_h$n" "kit DRC at $n tracks: cells between TAPs + abutment array" \
+    flows/drc.sh "$d/out/check/drc_top.gds" DRC_TOP "$d/drc"
+done
+
+# ---- stage 3: kit LVS per cell ---------------------------------------------
+for cdl in build/check/lvs/*_TAPPED.cdl; do
+  top=$(basename "$cdl" .cdl); cell=${top%_TAPPED}
+  check "lvs_$cell" "kit LVS: $cell between TAPs vs intent CDL" \
+    flows/lvs.sh "build/check/lvs/$top.gds" "$cdl" "$top" "$T/lvs_$cell"
+done
+
+# ---- stage 4: damage (each must be caught) --------------------------------
+mkdir -p "$T/damage"
+damage_m1() {
+  "$PYTHON_EXE" flows/damage.py m1_space build/check/lvs/INV_1_TAPPED.gds "$T/damage/m1.gds" INV_1 A || return 1
+  local out; out=$(flows/drc.sh "$T/damage/m1.gds" INV_1_TAPPED "$T/damage/drc_m1"); local rc=$?
+  echo "$out"
+  [ $rc = 1 ] || { echo "DRC did not flag the damaged copy"; return 1; }
+  grep -q " M1.b " <<< "$out" || { echo "M1.b not among the violations"; return 1; }
+}
+damage_cont() {
+  "$PYTHON_EXE" flows/damage.py drop_cont build/check/lvs/INV_1_TAPPED.gds "$T/damage/cont.gds" INV_1 Y || return 1
+  expect_fail flows/lvs.sh "$T/damage/cont.gds" build/check/lvs/INV_1_TAPPED.cdl INV_1_TAPPED "$T/damage/lvs_cont"
+}
+damage_rail() {
+  "$PYTHON_EXE" flows/damage.py cut_rail build/check/lvs/FILL1_TAPPED.gds "$T/damage/rail.gds" FILL1 VSS || return 1
+  expect_fail flows/lvs.sh "$T/damage/rail.gds" build/check/lvs/FILL1_TAPPED.cdl FILL1_TAPPED "$T/damage/lvs_rail"
+}
+check damage_fill_rail "damage: FILL1 with its VSS rail cut is caught by kit LVS (probe loses its tie)" damage_rail
+check damage_m1_space "damage: INV_1 Metal1 spacing cut below M1.b is caught by kit DRC" damage_m1
+check damage_drop_cont "damage: INV_1 output NMOS drain's only Cont column removed is caught by kit LVS" damage_cont
+
+# ---- stage 5: LEF read back by OpenROAD -----------------------------------
+lef_readback() {
+  TECH_LEF=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef LIB_LEF=build/branchsense.lef \
+    openroad -exit -no_init flows/lef_readback.tcl > "$T/lef_readback.out" 2>&1
+  cat "$T/lef_readback.out"
+  ! grep -Eq "ERROR|WARNING|Error" "$T/lef_readback.out" && grep -q "site branchsense_site" "$T/lef_readback.out"
+}
+check lef_readback "OpenROAD reads kit tech LEF then ours, no error or warning" lef_readback
+check lib_lef_current "lib/branchsense.lef equals the regenerated LEF" cmp lib/branchsense.lef build/branchsense.lef
+
+# ---- stage 6: bad input ----------------------------------------------------
+B=$T/badin; mkdir -p "$B/cases"
+"$BIN" build --out "$B/out" > /dev/null
+snapshot() { (cd "$B/out" && find . -type f -exec md5sum {} + | sort) ; }
+snapshot > "$B/before.md5"
+bad() {  # bad NAME DESC ENV-PREFIX... -- ARGS...   one-line error, non-zero exit, nothing overwritten
+  local name=$1 desc=$2; shift 2
+  check "bad_$name" "bad input refused: $desc" bad_run "$name" "$@"
+}
+bad_run() {
+  local name=$1; shift
+  local envs=(); while [ "$1" != "--" ]; do envs+=("$1"); shift; done; shift
+  env "${envs[@]}" "$BIN" build --out "$B/out" "$@" > "$B/$name.out" 2> "$B/$name.err"
+  local rc=$?
+  echo "exit $rc; stderr: $(cat "$B/$name.err")"
+  [ $rc -ne 0 ] || { echo "exit status 0"; return 1; }
+  [ "$(wc -l < "$B/$name.err")" = 1 ] || { echo "error is not one line"; return 1; }
+  snapshot | cmp -s - "$B/before.md5" || { echo "build output was changed"; return 1; }
+}
+for n in 10 16; do sed "s/^tracks = .*/tracks = $n/" template/branchsense.toml > "$B/t$n.toml"; done
+sed "s/^tracks = .*/tracks = 12.5/" template/branchsense.toml > "$B/toff.toml"
+sed "s/^width_um = 0.20/width_um = 0.203/" template/branchsense.toml > "$B/pinoff.toml"
+cp tests/cases/*.toml "$B/cases/"; printf '[[cell]]\nname = "NAND2_X"\nfamily = "nand_unknown"\n' > "$B/cases/zz_bad.toml"
+bad tracks10 "template with 10 tracks" PDK=ihp-sg13g2 -- --template "$B/t10.toml"
+bad tracks16 "template with 16 tracks" PDK=ihp-sg13g2 -- --template "$B/t16.toml"
+bad offgrid "height off the track grid (12.5 tracks)" PDK=ihp-sg13g2 -- --template "$B/toff.toml"
+bad pinoff "pin width off the 5 nm grid" PDK=ihp-sg13g2 -- --template "$B/pinoff.toml"
+bad nopdk "PDK_ROOT unset" -u PDK_ROOT -- 
+bad emptykit "PDK_ROOT without the kit" PDK_ROOT=$B -- 
+bad unknowncell "case file naming an unknown cell family" PDK=ihp-sg13g2 -- --cases "$B/cases"
+bad nocell "build of a cell no case defines" PDK=ihp-sg13g2 -- NOSUCHCELL
+
+wait
+
+# ---- summary ---------------------------------------------------------------
+pass=$cargo_pass; fail=$cargo_fail
+printf '\n%-22s %-6s %7s  %s\n' check result seconds description
+printf '%-22s %-6s %7s  %s\n' cargo_test "$([ "$cargo_fail" = 0 ] && echo pass || echo FAIL)" - "Rust unit tests ($cargo_pass)"
+for n in "${NAMES[@]}"; do
+  rc=$(cat "$T/$n.rc" 2>/dev/null || echo 99)
+  if [ "$rc" = 0 ]; then r=pass; pass=$((pass+1)); else r=FAIL; fail=$((fail+1)); fi
+  ms=$(cat "$T/$n.ms" 2>/dev/null || echo 0)
+  printf '%-22s %-6s %7s  %s\n' "$n" "$r" "$((ms / 1000)).$(( (ms % 1000) / 100 ))" "$(cat "$T/$n.desc")"
+done
+echo
+echo "total wall time: $(( $(date +%s) - t_start )) s"
+echo "$pass passed, $fail failed"
+[ "$fail" = 0 ]
