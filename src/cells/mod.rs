@@ -1,6 +1,7 @@
 //! Cell families, one per file. A case file in tests/cases names each cell,
 //! its family and its parameters; `build` dispatches on the family.
 
+pub mod buf;
 pub mod fill;
 pub mod inv;
 pub mod tap;
@@ -21,7 +22,7 @@ pub struct Spec {
     pub source: String,
 }
 
-pub const FAMILIES: &[&str] = &["tap", "fill", "inv", "tie"];
+pub const FAMILIES: &[&str] = &["tap", "fill", "inv", "buf", "tie"];
 
 impl Spec {
     pub fn um(&self, key: &str) -> Result<Nm> {
@@ -85,6 +86,7 @@ pub fn build(spec: &Spec, f: &Frame) -> Result<Cell> {
         "tap" => tap::build(spec, f),
         "fill" => fill::build(spec, f),
         "inv" => inv::build(spec, f),
+        "buf" => buf::build(spec, f),
         "tie" => tie::build(spec, f),
         other => Err(Error::msg(format!("unknown cell family '{other}'"))),
     }

@@ -1,8 +1,7 @@
 //! TAP: the well tie the tapless cells rely on. An N+ tie in the NWell under
 //! VDD and a P+ tie (pSD) in the substrate over VSS, both contacted to their
-//! rail. The row's pSD band is left out of this cell so the N+ tie is not
-//! implanted P; the substrate tie's pSD runs to the bottom edge so flipped
-//! rows merge it with the neighbour's.
+//! rail. The N+ tie sits in a hole of the row's pSD band; the substrate
+//! tie's own pSD stops pSD.b/2 above the bottom edge.
 
 use super::Spec;
 use crate::error::Result;
@@ -31,16 +30,23 @@ pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
     let m = f.cont_array(&mut c, act);
     c.add(Layer::Metal1, Rect::new(m.x0, 0, m.x1, m.y1));
 
-    // NWell tie: NW.e inside the NWell where the row ends at this cell, and
-    // far enough in that the pSD band can continue pSD.a wide into this
-    // cell on both sides (pSD.d1 from the tie): a neighbour's P+ Activ near
-    // the shared edge keeps its pSD.c enclosure, and a TAP ending a row
-    // leaves no sliver.
-    let tie_x = r.nm("NW_e").max(r.nm("pSD_a") + r.nm("pSD_d1"));
-    let band = tie_x - r.nm("pSD_d1");
-    c.add(Layer::PSD, Rect::new(0, f.t.psd_y, band, f.h));
-    c.add(Layer::PSD, Rect::new(w - band, f.t.psd_y, w, f.h));
-    let act = Rect::new(tie_x, f.h - f.act_edge - tie_h, w - tie_x, f.h - f.act_edge);
+    // NWell tie: N+ Activ in a hole of the row's pSD band. The band stays
+    // whole (pSD.a) on all four sides of the hole, so every neighbour — a
+    // flipped row above at any x offset included — meets an unbroken pSD
+    // edge, and the tie keeps NW.e inside the NWell where a row ends here.
+    let d1 = r.nm("pSD_d1");
+    let tie_x = r.nm("NW_e").max(r.nm("pSD_a") + d1);
+    let top = f.h - r.nm("pSD_a") - d1;
+    let act = Rect::new(tie_x, top - tie_h, w - tie_x, top);
+    let hole = act.grow(d1);
+    for band in [
+        Rect::new(0, f.t.psd_y, hole.x0, f.h),
+        Rect::new(hole.x1, f.t.psd_y, w, f.h),
+        Rect::new(hole.x0, hole.y1, hole.x1, f.h),
+        Rect::new(hole.x0, f.t.psd_y, hole.x1, hole.y0),
+    ] {
+        c.add(Layer::PSD, band);
+    }
     c.add(Layer::Activ, act);
     let m = f.cont_array(&mut c, act);
     c.add(Layer::Metal1, Rect::new(m.x0, m.y0, m.x1, f.h));

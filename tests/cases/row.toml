@@ -42,3 +42,63 @@ family = "tie"
 polarity = "low"
 wn_um = 0.50
 wp_um = 0.50
+
+[[cell]]
+name = "INV_2"
+family = "inv"
+fingers = 2
+wn_um = 0.74
+wp_um = 1.12
+
+[[cell]]
+name = "INV_4"
+family = "inv"
+fingers = 4
+wn_um = 0.74
+wp_um = 1.12
+
+[[cell]]
+name = "INV_8"
+family = "inv"
+fingers = 8
+wn_um = 0.74
+wp_um = 1.12
+
+# Buffers: a small first stage, the drive in the second.
+[[cell]]
+name = "BUF_1"
+family = "buf"
+fingers = [1, 1]
+wn_um = [0.50, 0.74]
+wp_um = [0.74, 1.12]
+
+[[cell]]
+name = "BUF_2"
+family = "buf"
+fingers = [1, 2]
+wn_um = [0.50, 0.74]
+wp_um = [0.74, 1.12]
+
+[[cell]]
+name = "BUF_4"
+family = "buf"
+fingers = [1, 4]
+wn_um = [0.74, 0.74]
+wp_um = [1.12, 1.12]
+
+[[cell]]
+name = "BUF_8"
+family = "buf"
+fingers = [2, 8]
+wn_um = [0.74, 0.74]
+wp_um = [1.12, 1.12]
+
+# Clock buffer: PMOS/NMOS ratio set for equal rise and fall at tt (checked
+# by the characterizer: within 10 %).
+[[cell]]
+name = "CLKBUF"
+family = "buf"
+clock = true
+fingers = [1, 4]
+wn_um = [0.50, 0.55]
+wp_um = [1.20, 1.20]
