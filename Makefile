@@ -9,18 +9,27 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 BIN := target/release/branchsense
 SRC := $(shell find src -name '*.rs') Cargo.toml Cargo.lock
 GEN := template/branchsense.toml $(wildcard tests/cases/*.toml)
+LIBS := branchsense_typ_1p20V_25C.lib branchsense_slow_1p08V_125C.lib
 
-.PHONY: all lib test drc lvs list clean
+.PHONY: all lib test drc lvs list pnr clean
 
 all: lib
 
 $(BIN): $(SRC)
 	cargo build --release --locked
 
-# Build every cell into build/ and refresh the committed LEF in lib/.
+# Build every cell into build/, extract it (Magic, C only), characterize it
+# (ngspice, tt and slow; prints the time) and refresh the committed LEF,
+# Liberty and Verilog in lib/.
 lib: $(BIN) $(GEN)
 	$(BIN) build --out build
-	cp build/branchsense.lef lib/branchsense.lef
+	flows/extract.sh build/branchsense.gds build/branchsense.cdl build/ext
+	$(BIN) char --out build
+	cp build/branchsense.lef build/branchsense.v $(addprefix build/,$(LIBS)) lib/
+
+# Place and route a block of the row cells and sign it off (DRC, LVS, sim).
+pnr: lib
+	flows/pnr/run.sh
 
 list: $(BIN)
 	$(BIN) list

@@ -43,6 +43,11 @@ log "cargo test: $cargo_pass passed, $cargo_fail failed"
 
 log "benchmark: branchsense build (all cells)"
 "$BIN" build --out build | tee "$T/bench.txt" | tail -1
+log "extraction (Magic, C only) and characterization (ngspice, tt + slow)"
+flows/extract.sh build/branchsense.gds build/branchsense.cdl build/ext | tail -1
+"$BIN" char --out build 2> "$T/char.err" | tee "$T/char.txt" | tail -1 || { cat "$T/char.err"; echo "characterization failed"; }
+TT=build/branchsense_typ_1p20V_25C.lib
+SS=build/branchsense_slow_1p08V_125C.lib
 
 # ---- stage 2: kit DRC ------------------------------------------------------
 check drc_lib "kit DRC: every cell between TAPs + abutment array (13 tracks)" \
@@ -91,7 +96,41 @@ lef_readback() {
   ! grep -Eq "ERROR|WARNING|Error" "$T/lef_readback.out" && grep -q "site branchsense_site" "$T/lef_readback.out"
 }
 check lef_readback "OpenROAD reads kit tech LEF then ours, no error or warning" lef_readback
-check lib_lef_current "lib/branchsense.lef equals the regenerated LEF" cmp lib/branchsense.lef build/branchsense.lef
+for f in branchsense.lef branchsense.v "$(basename $TT)" "$(basename $SS)"; do
+  check "current_${f#branchsense}" "committed lib/$f equals the regenerated one" cmp "lib/$f" "build/$f"
+done
+check lef_vs_gds "every LEF pin rect lies on its labelled Metal1 in the GDS; SIZE = prBoundary" \
+  "$PYTHON_EXE" flows/lef_vs_gds.py build/branchsense.lef build/branchsense.gds
+damage_lef() {
+  python3 flows/damage_views.py lef_pin_move build/branchsense.lef "$T/damage/pin.lef" INV_1 A 0.5 || return 1
+  expect_fail "$PYTHON_EXE" flows/lef_vs_gds.py "$T/damage/pin.lef" build/branchsense.gds
+}
+check damage_lef_pin "damage: INV_1 pin A moved 0.5 um off its Metal1 in a LEF copy is caught" damage_lef
+
+# ---- stage 5b: Liberty read by the tools, checked against fresh simulation --
+sta_check() {  # LIB
+  LIB=$1 NETLIST=build/pnr/block_routed.v TOP=block sta -no_init -exit flows/sta.tcl > "$T/sta_$(basename "$1").out" 2>&1
+  cat "$T/sta_$(basename "$1").out" | tail -25
+  grep -q "data arrival time" "$T/sta_$(basename "$1").out" && ! grep -Eq "^(Error|Warning)" "$T/sta_$(basename "$1").out"
+}
+yosys_check() { yosys -q -p "read_liberty -lib $TT; read_liberty -lib $SS; read_verilog build/branchsense.v; hierarchy -check" ; }
+check yosys_liberty "Yosys read_liberty -lib of both corners and the Verilog models" yosys_check
+check clkbuf_balance "CLKBUF rise/fall within 10 % over the whole tt table (delay and transition)" \
+  python3 flows/clkbuf_balance.py "$TT" CLKBUF
+seed=$(date +%s)
+check verify_tt "one arc per cell re-simulated at a random table point (seed $seed) within 10 %: tt" \
+  "$BIN" verify-arc --lib "$TT" --corner tt --seed "$seed" --ext build/ext --out "$T/verify_tt"
+check verify_slow "one arc per cell re-simulated at a random table point (seed $seed) within 10 %: slow" \
+  "$BIN" verify-arc --lib "$SS" --corner slow --seed "$seed" --ext build/ext --out "$T/verify_slow"
+damage_lib() {
+  python3 flows/damage_views.py lib_halve "$TT" "$T/damage/halved.lib" INV_1 cell_rise || return 1
+  expect_fail "$BIN" verify-arc --lib "$T/damage/halved.lib" --corner tt --seed "$seed" --ext build/ext --out "$T/verify_dmg" INV_1
+}
+check damage_lib_halved "damage: INV_1 cell_rise halved in a Liberty copy is caught by re-simulation" damage_lib
+
+# ---- stage 5c: a routed block of the row cells ------------------------------
+pnr_and_sta() { flows/pnr/run.sh && sta_check "$TT" && sta_check "$SS"; }
+check pnr_block "OpenROAD block of row cells: 0 DRT violations, merged GDS kit DRC 0, kit LVS match, gate-level sim = RTL; OpenSTA times it (tt, slow)" pnr_and_sta
 
 # ---- stage 6: bad input ----------------------------------------------------
 B=$T/badin; mkdir -p "$B/cases"

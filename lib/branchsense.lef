@@ -20,6 +20,7 @@ MACRO TAP
         PORT 
             LAYER Metal1 ;
                 RECT 0 5.24 1.44 5.68 ; 
+                RECT 0.42 4.79 1.02 5.46 ; 
         END 
     END VDD 
     PIN VSS 
@@ -29,15 +30,9 @@ MACRO TAP
         PORT 
             LAYER Metal1 ;
                 RECT 0 -0.22 1.44 0.22 ; 
+                RECT 0.25 0 1.19 0.515 ; 
         END 
     END VSS 
-    OBS 
-        LAYER Metal1 ;
-            RECT 0.25 0.255 1.19 0.515 ; 
-            RECT 0.25 0 1.19 0.515 ; 
-            RECT 0.42 4.79 1.02 5.05 ; 
-            RECT 0.42 4.79 1.02 5.46 ; 
-    END 
 END TAP 
 MACRO FILL1
     CLASS CORE SPACER ;
@@ -118,7 +113,7 @@ MACRO FILL4
     END VSS 
 END FILL4 
 MACRO INV_1
-    CLASS CORE  ;
+    CLASS CORE ;
     FOREIGN INV_1 0 0 ;
     ORIGIN 0 0 ;
     SIZE 1.44 BY 5.46 ;
@@ -130,6 +125,7 @@ MACRO INV_1
         PORT 
             LAYER Metal1 ;
                 RECT 0.14 0.4 0.34 5.06 ; 
+                RECT 0.11 3.44 0.37 3.7 ; 
         END 
     END A 
     PIN Y 
@@ -137,7 +133,7 @@ MACRO INV_1
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.1 2.59 1.3 4.91 ; 
+                RECT 1.06 2.59 1.3 4.91 ; 
         END 
     END Y 
     PIN VDD 
@@ -147,6 +143,7 @@ MACRO INV_1
         PORT 
             LAYER Metal1 ;
                 RECT 0 5.24 1.44 5.68 ; 
+                RECT 0.55 3.97 0.71 5.46 ; 
         END 
     END VDD 
     PIN VSS 
@@ -156,21 +153,9 @@ MACRO INV_1
         PORT 
             LAYER Metal1 ;
                 RECT 0 -0.22 1.44 0.22 ; 
+                RECT 0.55 0 0.71 3.19 ; 
         END 
     END VSS 
-    OBS 
-        LAYER Metal1 ;
-            RECT 0.11 3.44 0.37 3.7 ; 
-            RECT 0.55 2.59 0.71 3.19 ; 
-            RECT 1.06 2.59 1.22 3.19 ; 
-            RECT 0.55 3.97 0.71 4.91 ; 
-            RECT 1.06 3.97 1.22 4.91 ; 
-            RECT 0.55 0 0.71 3.19 ; 
-            RECT 0.55 3.97 0.71 5.46 ; 
-            RECT 1.06 2.59 1.22 4.91 ; 
-            RECT 1.06 2.59 1.3 4.91 ; 
-            RECT 1.06 3.49 1.3 3.65 ; 
-    END 
 END INV_1 
 MACRO TIEHI
     CLASS CORE TIEHIGH ;
@@ -185,6 +170,7 @@ MACRO TIEHI
         PORT 
             LAYER Metal1 ;
                 RECT 0.62 4 0.82 5.06 ; 
+                RECT 0.685 4 0.845 4.26 ; 
         END 
     END Y 
     PIN VDD 
@@ -194,6 +180,7 @@ MACRO TIEHI
         PORT 
             LAYER Metal1 ;
                 RECT 0 5.24 1.44 5.68 ; 
+                RECT 0.175 4 0.335 5.46 ; 
         END 
     END VDD 
     PIN VSS 
@@ -203,16 +190,11 @@ MACRO TIEHI
         PORT 
             LAYER Metal1 ;
                 RECT 0 -0.22 1.44 0.22 ; 
+                RECT 0.175 0 0.335 3.14 ; 
         END 
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 0.175 2.88 0.335 3.14 ; 
-            RECT 0.685 2.88 0.845 3.14 ; 
-            RECT 0.175 4 0.335 4.26 ; 
-            RECT 0.685 4 0.845 4.26 ; 
-            RECT 0.175 0 0.335 3.14 ; 
-            RECT 0.175 4 0.335 5.46 ; 
             RECT 0.635 3.35 0.895 3.61 ; 
             RECT 0.685 2.88 0.845 3.61 ; 
     END 
@@ -230,6 +212,7 @@ MACRO TIELO
         PORT 
             LAYER Metal1 ;
                 RECT 0.62 0.4 0.82 3.14 ; 
+                RECT 0.685 2.88 0.845 3.14 ; 
         END 
     END Y 
     PIN VDD 
@@ -239,6 +222,7 @@ MACRO TIELO
         PORT 
             LAYER Metal1 ;
                 RECT 0 5.24 1.44 5.68 ; 
+                RECT 0.175 4 0.335 5.46 ; 
         END 
     END VDD 
     PIN VSS 
@@ -248,22 +232,17 @@ MACRO TIELO
         PORT 
             LAYER Metal1 ;
                 RECT 0 -0.22 1.44 0.22 ; 
+                RECT 0.175 0 0.335 3.14 ; 
         END 
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 0.175 2.88 0.335 3.14 ; 
-            RECT 0.685 2.88 0.845 3.14 ; 
-            RECT 0.175 4 0.335 4.26 ; 
-            RECT 0.685 4 0.845 4.26 ; 
-            RECT 0.175 0 0.335 3.14 ; 
-            RECT 0.175 4 0.335 5.46 ; 
             RECT 0.635 3.53 0.895 3.79 ; 
             RECT 0.685 3.53 0.845 4.26 ; 
     END 
 END TIELO 
 MACRO INV_2
-    CLASS CORE  ;
+    CLASS CORE ;
     FOREIGN INV_2 0 0 ;
     ORIGIN 0 0 ;
     SIZE 1.92 BY 5.46 ;
@@ -275,6 +254,7 @@ MACRO INV_2
         PORT 
             LAYER Metal1 ;
                 RECT 0.14 0.4 0.34 5.06 ; 
+                RECT 0.11 3.44 0.37 3.7 ; 
         END 
     END A 
     PIN Y 
@@ -282,7 +262,9 @@ MACRO INV_2
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.58 2.59 1.78 4.91 ; 
+                RECT 0.55 2.59 0.71 4.91 ; 
+                RECT 1.57 2.59 1.78 4.91 ; 
+                RECT 0.55 3.49 1.78 3.65 ; 
         END 
     END Y 
     PIN VDD 
@@ -292,6 +274,7 @@ MACRO INV_2
         PORT 
             LAYER Metal1 ;
                 RECT 0 5.24 1.92 5.68 ; 
+                RECT 1.06 3.97 1.22 5.46 ; 
         END 
     END VDD 
     PIN VSS 
@@ -301,27 +284,12 @@ MACRO INV_2
         PORT 
             LAYER Metal1 ;
                 RECT 0 -0.22 1.92 0.22 ; 
+                RECT 1.06 0 1.22 3.19 ; 
         END 
     END VSS 
-    OBS 
-        LAYER Metal1 ;
-            RECT 0.11 3.44 0.37 3.7 ; 
-            RECT 0.55 2.59 0.71 3.19 ; 
-            RECT 1.06 2.59 1.22 3.19 ; 
-            RECT 1.57 2.59 1.73 3.19 ; 
-            RECT 0.55 3.97 0.71 4.91 ; 
-            RECT 1.06 3.97 1.22 4.91 ; 
-            RECT 1.57 3.97 1.73 4.91 ; 
-            RECT 0.55 2.59 0.71 4.91 ; 
-            RECT 1.06 0 1.22 3.19 ; 
-            RECT 1.06 3.97 1.22 5.46 ; 
-            RECT 1.57 2.59 1.73 4.91 ; 
-            RECT 1.57 2.59 1.78 4.91 ; 
-            RECT 0.55 3.49 1.78 3.65 ; 
-    END 
 END INV_2 
 MACRO INV_4
-    CLASS CORE  ;
+    CLASS CORE ;
     FOREIGN INV_4 0 0 ;
     ORIGIN 0 0 ;
     SIZE 3.36 BY 5.46 ;
@@ -333,6 +301,7 @@ MACRO INV_4
         PORT 
             LAYER Metal1 ;
                 RECT 0.14 0.4 0.34 5.06 ; 
+                RECT 0.11 3.44 0.37 3.7 ; 
         END 
     END A 
     PIN Y 
@@ -340,7 +309,10 @@ MACRO INV_4
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 3.02 2.59 3.22 4.91 ; 
+                RECT 0.55 2.59 0.71 4.91 ; 
+                RECT 1.57 2.59 1.73 4.91 ; 
+                RECT 2.59 2.59 3.22 4.91 ; 
+                RECT 0.55 3.49 3.22 3.65 ; 
         END 
     END Y 
     PIN VDD 
@@ -350,6 +322,8 @@ MACRO INV_4
         PORT 
             LAYER Metal1 ;
                 RECT 0 5.24 3.36 5.68 ; 
+                RECT 1.06 3.97 1.22 5.46 ; 
+                RECT 2.08 3.97 2.24 5.46 ; 
         END 
     END VDD 
     PIN VSS 
@@ -359,34 +333,13 @@ MACRO INV_4
         PORT 
             LAYER Metal1 ;
                 RECT 0 -0.22 3.36 0.22 ; 
+                RECT 1.06 0 1.22 3.19 ; 
+                RECT 2.08 0 2.24 3.19 ; 
         END 
     END VSS 
-    OBS 
-        LAYER Metal1 ;
-            RECT 0.11 3.44 0.37 3.7 ; 
-            RECT 0.55 2.59 0.71 3.19 ; 
-            RECT 1.06 2.59 1.22 3.19 ; 
-            RECT 1.57 2.59 1.73 3.19 ; 
-            RECT 2.08 2.59 2.24 3.19 ; 
-            RECT 2.59 2.59 2.75 3.19 ; 
-            RECT 0.55 3.97 0.71 4.91 ; 
-            RECT 1.06 3.97 1.22 4.91 ; 
-            RECT 1.57 3.97 1.73 4.91 ; 
-            RECT 2.08 3.97 2.24 4.91 ; 
-            RECT 2.59 3.97 2.75 4.91 ; 
-            RECT 0.55 2.59 0.71 4.91 ; 
-            RECT 1.06 0 1.22 3.19 ; 
-            RECT 1.06 3.97 1.22 5.46 ; 
-            RECT 1.57 2.59 1.73 4.91 ; 
-            RECT 2.08 0 2.24 3.19 ; 
-            RECT 2.08 3.97 2.24 5.46 ; 
-            RECT 2.59 2.59 2.75 4.91 ; 
-            RECT 2.59 2.59 3.22 4.91 ; 
-            RECT 0.55 3.49 3.22 3.65 ; 
-    END 
 END INV_4 
 MACRO INV_8
-    CLASS CORE  ;
+    CLASS CORE ;
     FOREIGN INV_8 0 0 ;
     ORIGIN 0 0 ;
     SIZE 5.28 BY 5.46 ;
@@ -398,6 +351,7 @@ MACRO INV_8
         PORT 
             LAYER Metal1 ;
                 RECT 0.14 0.4 0.34 5.06 ; 
+                RECT 0.11 3.44 0.37 3.7 ; 
         END 
     END A 
     PIN Y 
@@ -405,7 +359,12 @@ MACRO INV_8
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 4.94 2.59 5.14 4.91 ; 
+                RECT 0.55 2.59 0.71 4.91 ; 
+                RECT 1.57 2.59 1.73 4.91 ; 
+                RECT 2.59 2.59 2.75 4.91 ; 
+                RECT 3.61 2.59 3.77 4.91 ; 
+                RECT 4.63 2.59 5.14 4.91 ; 
+                RECT 0.55 3.49 5.14 3.65 ; 
         END 
     END Y 
     PIN VDD 
@@ -415,6 +374,10 @@ MACRO INV_8
         PORT 
             LAYER Metal1 ;
                 RECT 0 5.24 5.28 5.68 ; 
+                RECT 1.06 3.97 1.22 5.46 ; 
+                RECT 2.08 3.97 2.24 5.46 ; 
+                RECT 3.1 3.97 3.26 5.46 ; 
+                RECT 4.12 3.97 4.28 5.46 ; 
         END 
     END VDD 
     PIN VSS 
@@ -424,48 +387,15 @@ MACRO INV_8
         PORT 
             LAYER Metal1 ;
                 RECT 0 -0.22 5.28 0.22 ; 
+                RECT 1.06 0 1.22 3.19 ; 
+                RECT 2.08 0 2.24 3.19 ; 
+                RECT 3.1 0 3.26 3.19 ; 
+                RECT 4.12 0 4.28 3.19 ; 
         END 
     END VSS 
-    OBS 
-        LAYER Metal1 ;
-            RECT 0.11 3.44 0.37 3.7 ; 
-            RECT 0.55 2.59 0.71 3.19 ; 
-            RECT 1.06 2.59 1.22 3.19 ; 
-            RECT 1.57 2.59 1.73 3.19 ; 
-            RECT 2.08 2.59 2.24 3.19 ; 
-            RECT 2.59 2.59 2.75 3.19 ; 
-            RECT 3.1 2.59 3.26 3.19 ; 
-            RECT 3.61 2.59 3.77 3.19 ; 
-            RECT 4.12 2.59 4.28 3.19 ; 
-            RECT 4.63 2.59 4.79 3.19 ; 
-            RECT 0.55 3.97 0.71 4.91 ; 
-            RECT 1.06 3.97 1.22 4.91 ; 
-            RECT 1.57 3.97 1.73 4.91 ; 
-            RECT 2.08 3.97 2.24 4.91 ; 
-            RECT 2.59 3.97 2.75 4.91 ; 
-            RECT 3.1 3.97 3.26 4.91 ; 
-            RECT 3.61 3.97 3.77 4.91 ; 
-            RECT 4.12 3.97 4.28 4.91 ; 
-            RECT 4.63 3.97 4.79 4.91 ; 
-            RECT 0.55 2.59 0.71 4.91 ; 
-            RECT 1.06 0 1.22 3.19 ; 
-            RECT 1.06 3.97 1.22 5.46 ; 
-            RECT 1.57 2.59 1.73 4.91 ; 
-            RECT 2.08 0 2.24 3.19 ; 
-            RECT 2.08 3.97 2.24 5.46 ; 
-            RECT 2.59 2.59 2.75 4.91 ; 
-            RECT 3.1 0 3.26 3.19 ; 
-            RECT 3.1 3.97 3.26 5.46 ; 
-            RECT 3.61 2.59 3.77 4.91 ; 
-            RECT 4.12 0 4.28 3.19 ; 
-            RECT 4.12 3.97 4.28 5.46 ; 
-            RECT 4.63 2.59 4.79 4.91 ; 
-            RECT 4.63 2.59 5.14 4.91 ; 
-            RECT 0.55 3.49 5.14 3.65 ; 
-    END 
 END INV_8 
 MACRO BUF_1
-    CLASS CORE  ;
+    CLASS CORE ;
     FOREIGN BUF_1 0 0 ;
     ORIGIN 0 0 ;
     SIZE 2.88 BY 5.46 ;
@@ -477,6 +407,7 @@ MACRO BUF_1
         PORT 
             LAYER Metal1 ;
                 RECT 0.14 0.4 0.34 5.06 ; 
+                RECT 0.11 3.44 0.37 3.7 ; 
         END 
     END A 
     PIN X 
@@ -484,7 +415,7 @@ MACRO BUF_1
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 2.54 2.59 2.74 4.91 ; 
+                RECT 2.1 2.59 2.74 4.91 ; 
         END 
     END X 
     PIN VDD 
@@ -494,6 +425,8 @@ MACRO BUF_1
         PORT 
             LAYER Metal1 ;
                 RECT 0 5.24 2.88 5.68 ; 
+                RECT 0.55 3.95 0.71 5.46 ; 
+                RECT 1.59 3.97 1.75 5.46 ; 
         END 
     END VDD 
     PIN VSS 
@@ -503,33 +436,19 @@ MACRO BUF_1
         PORT 
             LAYER Metal1 ;
                 RECT 0 -0.22 2.88 0.22 ; 
+                RECT 0.55 0 0.71 3.14 ; 
+                RECT 1.59 0 1.75 3.19 ; 
         END 
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 0.11 3.44 0.37 3.7 ; 
-            RECT 0.55 2.88 0.71 3.14 ; 
-            RECT 1.06 2.88 1.22 3.14 ; 
-            RECT 0.55 3.95 0.71 4.55 ; 
-            RECT 1.06 3.95 1.22 4.55 ; 
-            RECT 0.55 0 0.71 3.14 ; 
-            RECT 0.55 3.95 0.71 5.46 ; 
             RECT 1.06 2.88 1.22 4.55 ; 
             RECT 1.15 3.44 1.41 3.7 ; 
             RECT 1.06 3.49 1.41 3.65 ; 
-            RECT 1.59 2.59 1.75 3.19 ; 
-            RECT 2.1 2.59 2.26 3.19 ; 
-            RECT 1.59 3.97 1.75 4.91 ; 
-            RECT 2.1 3.97 2.26 4.91 ; 
-            RECT 1.59 0 1.75 3.19 ; 
-            RECT 1.59 3.97 1.75 5.46 ; 
-            RECT 2.1 2.59 2.26 4.91 ; 
-            RECT 2.1 2.59 2.74 4.91 ; 
-            RECT 2.1 3.49 2.74 3.65 ; 
     END 
 END BUF_1 
 MACRO BUF_2
-    CLASS CORE  ;
+    CLASS CORE ;
     FOREIGN BUF_2 0 0 ;
     ORIGIN 0 0 ;
     SIZE 3.36 BY 5.46 ;
@@ -541,6 +460,7 @@ MACRO BUF_2
         PORT 
             LAYER Metal1 ;
                 RECT 0.14 0.4 0.34 5.06 ; 
+                RECT 0.11 3.44 0.37 3.7 ; 
         END 
     END A 
     PIN X 
@@ -548,7 +468,9 @@ MACRO BUF_2
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 3.02 2.59 3.22 4.91 ; 
+                RECT 1.59 2.59 1.75 4.91 ; 
+                RECT 2.61 2.59 3.22 4.91 ; 
+                RECT 1.59 3.49 3.22 3.65 ; 
         END 
     END X 
     PIN VDD 
@@ -558,6 +480,8 @@ MACRO BUF_2
         PORT 
             LAYER Metal1 ;
                 RECT 0 5.24 3.36 5.68 ; 
+                RECT 0.55 3.95 0.71 5.46 ; 
+                RECT 2.1 3.97 2.26 5.46 ; 
         END 
     END VDD 
     PIN VSS 
@@ -567,36 +491,19 @@ MACRO BUF_2
         PORT 
             LAYER Metal1 ;
                 RECT 0 -0.22 3.36 0.22 ; 
+                RECT 0.55 0 0.71 3.14 ; 
+                RECT 2.1 0 2.26 3.19 ; 
         END 
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 0.11 3.44 0.37 3.7 ; 
-            RECT 0.55 2.88 0.71 3.14 ; 
-            RECT 1.06 2.88 1.22 3.14 ; 
-            RECT 0.55 3.95 0.71 4.55 ; 
-            RECT 1.06 3.95 1.22 4.55 ; 
-            RECT 0.55 0 0.71 3.14 ; 
-            RECT 0.55 3.95 0.71 5.46 ; 
             RECT 1.06 2.88 1.22 4.55 ; 
             RECT 1.15 3.44 1.41 3.7 ; 
             RECT 1.06 3.49 1.41 3.65 ; 
-            RECT 1.59 2.59 1.75 3.19 ; 
-            RECT 2.1 2.59 2.26 3.19 ; 
-            RECT 2.61 2.59 2.77 3.19 ; 
-            RECT 1.59 3.97 1.75 4.91 ; 
-            RECT 2.1 3.97 2.26 4.91 ; 
-            RECT 2.61 3.97 2.77 4.91 ; 
-            RECT 1.59 2.59 1.75 4.91 ; 
-            RECT 2.1 0 2.26 3.19 ; 
-            RECT 2.1 3.97 2.26 5.46 ; 
-            RECT 2.61 2.59 2.77 4.91 ; 
-            RECT 2.61 2.59 3.22 4.91 ; 
-            RECT 1.59 3.49 3.22 3.65 ; 
     END 
 END BUF_2 
 MACRO BUF_4
-    CLASS CORE  ;
+    CLASS CORE ;
     FOREIGN BUF_4 0 0 ;
     ORIGIN 0 0 ;
     SIZE 4.32 BY 5.46 ;
@@ -608,6 +515,7 @@ MACRO BUF_4
         PORT 
             LAYER Metal1 ;
                 RECT 0.14 0.4 0.34 5.06 ; 
+                RECT 0.11 3.44 0.37 3.7 ; 
         END 
     END A 
     PIN X 
@@ -615,7 +523,10 @@ MACRO BUF_4
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 3.98 2.59 4.18 4.91 ; 
+                RECT 1.59 2.59 1.75 4.91 ; 
+                RECT 2.61 2.59 2.77 4.91 ; 
+                RECT 3.63 2.59 4.18 4.91 ; 
+                RECT 1.59 3.49 4.18 3.65 ; 
         END 
     END X 
     PIN VDD 
@@ -625,6 +536,9 @@ MACRO BUF_4
         PORT 
             LAYER Metal1 ;
                 RECT 0 5.24 4.32 5.68 ; 
+                RECT 0.55 3.97 0.71 5.46 ; 
+                RECT 2.1 3.97 2.26 5.46 ; 
+                RECT 3.12 3.97 3.28 5.46 ; 
         END 
     END VDD 
     PIN VSS 
@@ -634,43 +548,20 @@ MACRO BUF_4
         PORT 
             LAYER Metal1 ;
                 RECT 0 -0.22 4.32 0.22 ; 
+                RECT 0.55 0 0.71 3.19 ; 
+                RECT 2.1 0 2.26 3.19 ; 
+                RECT 3.12 0 3.28 3.19 ; 
         END 
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 0.11 3.44 0.37 3.7 ; 
-            RECT 0.55 2.59 0.71 3.19 ; 
-            RECT 1.06 2.59 1.22 3.19 ; 
-            RECT 0.55 3.97 0.71 4.91 ; 
-            RECT 1.06 3.97 1.22 4.91 ; 
-            RECT 0.55 0 0.71 3.19 ; 
-            RECT 0.55 3.97 0.71 5.46 ; 
             RECT 1.06 2.59 1.22 4.91 ; 
             RECT 1.15 3.44 1.41 3.7 ; 
             RECT 1.06 3.49 1.41 3.65 ; 
-            RECT 1.59 2.59 1.75 3.19 ; 
-            RECT 2.1 2.59 2.26 3.19 ; 
-            RECT 2.61 2.59 2.77 3.19 ; 
-            RECT 3.12 2.59 3.28 3.19 ; 
-            RECT 3.63 2.59 3.79 3.19 ; 
-            RECT 1.59 3.97 1.75 4.91 ; 
-            RECT 2.1 3.97 2.26 4.91 ; 
-            RECT 2.61 3.97 2.77 4.91 ; 
-            RECT 3.12 3.97 3.28 4.91 ; 
-            RECT 3.63 3.97 3.79 4.91 ; 
-            RECT 1.59 2.59 1.75 4.91 ; 
-            RECT 2.1 0 2.26 3.19 ; 
-            RECT 2.1 3.97 2.26 5.46 ; 
-            RECT 2.61 2.59 2.77 4.91 ; 
-            RECT 3.12 0 3.28 3.19 ; 
-            RECT 3.12 3.97 3.28 5.46 ; 
-            RECT 3.63 2.59 3.79 4.91 ; 
-            RECT 3.63 2.59 4.18 4.91 ; 
-            RECT 1.59 3.49 4.18 3.65 ; 
     END 
 END BUF_4 
 MACRO BUF_8
-    CLASS CORE  ;
+    CLASS CORE ;
     FOREIGN BUF_8 0 0 ;
     ORIGIN 0 0 ;
     SIZE 6.72 BY 5.46 ;
@@ -682,6 +573,7 @@ MACRO BUF_8
         PORT 
             LAYER Metal1 ;
                 RECT 0.14 0.4 0.34 5.06 ; 
+                RECT 0.11 3.44 0.37 3.7 ; 
         END 
     END A 
     PIN X 
@@ -689,7 +581,12 @@ MACRO BUF_8
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 6.38 2.59 6.58 4.91 ; 
+                RECT 2.1 2.59 2.26 4.91 ; 
+                RECT 3.12 2.59 3.28 4.91 ; 
+                RECT 4.14 2.59 4.3 4.91 ; 
+                RECT 5.16 2.59 5.32 4.91 ; 
+                RECT 6.18 2.59 6.58 4.91 ; 
+                RECT 2.1 3.49 6.58 3.65 ; 
         END 
     END X 
     PIN VDD 
@@ -699,6 +596,11 @@ MACRO BUF_8
         PORT 
             LAYER Metal1 ;
                 RECT 0 5.24 6.72 5.68 ; 
+                RECT 1.06 3.97 1.22 5.46 ; 
+                RECT 2.61 3.97 2.77 5.46 ; 
+                RECT 3.63 3.97 3.79 5.46 ; 
+                RECT 4.65 3.97 4.81 5.46 ; 
+                RECT 5.67 3.97 5.83 5.46 ; 
         END 
     END VDD 
     PIN VSS 
@@ -708,60 +610,23 @@ MACRO BUF_8
         PORT 
             LAYER Metal1 ;
                 RECT 0 -0.22 6.72 0.22 ; 
+                RECT 1.06 0 1.22 3.19 ; 
+                RECT 2.61 0 2.77 3.19 ; 
+                RECT 3.63 0 3.79 3.19 ; 
+                RECT 4.65 0 4.81 3.19 ; 
+                RECT 5.67 0 5.83 3.19 ; 
         END 
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 0.11 3.44 0.37 3.7 ; 
-            RECT 0.55 2.59 0.71 3.19 ; 
-            RECT 1.06 2.59 1.22 3.19 ; 
-            RECT 1.57 2.59 1.73 3.19 ; 
-            RECT 0.55 3.97 0.71 4.91 ; 
-            RECT 1.06 3.97 1.22 4.91 ; 
-            RECT 1.57 3.97 1.73 4.91 ; 
             RECT 0.55 2.59 0.71 4.91 ; 
-            RECT 1.06 0 1.22 3.19 ; 
-            RECT 1.06 3.97 1.22 5.46 ; 
             RECT 1.57 2.59 1.73 4.91 ; 
             RECT 1.66 3.44 1.92 3.7 ; 
             RECT 0.55 3.49 1.92 3.65 ; 
-            RECT 2.1 2.59 2.26 3.19 ; 
-            RECT 2.61 2.59 2.77 3.19 ; 
-            RECT 3.12 2.59 3.28 3.19 ; 
-            RECT 3.63 2.59 3.79 3.19 ; 
-            RECT 4.14 2.59 4.3 3.19 ; 
-            RECT 4.65 2.59 4.81 3.19 ; 
-            RECT 5.16 2.59 5.32 3.19 ; 
-            RECT 5.67 2.59 5.83 3.19 ; 
-            RECT 6.18 2.59 6.34 3.19 ; 
-            RECT 2.1 3.97 2.26 4.91 ; 
-            RECT 2.61 3.97 2.77 4.91 ; 
-            RECT 3.12 3.97 3.28 4.91 ; 
-            RECT 3.63 3.97 3.79 4.91 ; 
-            RECT 4.14 3.97 4.3 4.91 ; 
-            RECT 4.65 3.97 4.81 4.91 ; 
-            RECT 5.16 3.97 5.32 4.91 ; 
-            RECT 5.67 3.97 5.83 4.91 ; 
-            RECT 6.18 3.97 6.34 4.91 ; 
-            RECT 2.1 2.59 2.26 4.91 ; 
-            RECT 2.61 0 2.77 3.19 ; 
-            RECT 2.61 3.97 2.77 5.46 ; 
-            RECT 3.12 2.59 3.28 4.91 ; 
-            RECT 3.63 0 3.79 3.19 ; 
-            RECT 3.63 3.97 3.79 5.46 ; 
-            RECT 4.14 2.59 4.3 4.91 ; 
-            RECT 4.65 0 4.81 3.19 ; 
-            RECT 4.65 3.97 4.81 5.46 ; 
-            RECT 5.16 2.59 5.32 4.91 ; 
-            RECT 5.67 0 5.83 3.19 ; 
-            RECT 5.67 3.97 5.83 5.46 ; 
-            RECT 6.18 2.59 6.34 4.91 ; 
-            RECT 6.18 2.59 6.58 4.91 ; 
-            RECT 2.1 3.49 6.58 3.65 ; 
     END 
 END BUF_8 
 MACRO CLKBUF
-    CLASS CORE  ;
+    CLASS CORE ;
     FOREIGN CLKBUF 0 0 ;
     ORIGIN 0 0 ;
     SIZE 4.32 BY 5.46 ;
@@ -773,6 +638,7 @@ MACRO CLKBUF
         PORT 
             LAYER Metal1 ;
                 RECT 0.14 0.4 0.34 5.06 ; 
+                RECT 0.11 3.44 0.37 3.7 ; 
         END 
     END A 
     PIN X 
@@ -780,7 +646,10 @@ MACRO CLKBUF
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 3.98 2.855 4.18 4.95 ; 
+                RECT 1.59 2.635 1.75 4.95 ; 
+                RECT 2.61 2.635 2.77 4.95 ; 
+                RECT 3.63 2.635 4.18 4.95 ; 
+                RECT 1.59 3.49 4.18 3.65 ; 
         END 
     END X 
     PIN VDD 
@@ -790,6 +659,9 @@ MACRO CLKBUF
         PORT 
             LAYER Metal1 ;
                 RECT 0 5.24 4.32 5.68 ; 
+                RECT 0.55 4.01 0.71 5.46 ; 
+                RECT 2.1 4.01 2.26 5.46 ; 
+                RECT 3.12 4.01 3.28 5.46 ; 
         END 
     END VDD 
     PIN VSS 
@@ -799,39 +671,16 @@ MACRO CLKBUF
         PORT 
             LAYER Metal1 ;
                 RECT 0 -0.22 4.32 0.22 ; 
+                RECT 0.55 0 0.71 3.235 ; 
+                RECT 2.1 0 2.26 3.235 ; 
+                RECT 3.12 0 3.28 3.235 ; 
         END 
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 0.11 3.44 0.37 3.7 ; 
-            RECT 0.55 2.88 0.71 3.14 ; 
-            RECT 1.06 2.88 1.22 3.14 ; 
-            RECT 0.55 4.01 0.71 4.95 ; 
-            RECT 1.06 4.01 1.22 4.95 ; 
-            RECT 0.55 0 0.71 3.14 ; 
-            RECT 0.55 4.01 0.71 5.46 ; 
-            RECT 1.06 2.88 1.22 4.95 ; 
+            RECT 1.06 2.635 1.22 4.95 ; 
             RECT 1.15 3.44 1.41 3.7 ; 
             RECT 1.06 3.49 1.41 3.65 ; 
-            RECT 1.59 2.855 1.75 3.115 ; 
-            RECT 2.1 2.855 2.26 3.115 ; 
-            RECT 2.61 2.855 2.77 3.115 ; 
-            RECT 3.12 2.855 3.28 3.115 ; 
-            RECT 3.63 2.855 3.79 3.115 ; 
-            RECT 1.59 4.01 1.75 4.95 ; 
-            RECT 2.1 4.01 2.26 4.95 ; 
-            RECT 2.61 4.01 2.77 4.95 ; 
-            RECT 3.12 4.01 3.28 4.95 ; 
-            RECT 3.63 4.01 3.79 4.95 ; 
-            RECT 1.59 2.855 1.75 4.95 ; 
-            RECT 2.1 0 2.26 3.115 ; 
-            RECT 2.1 4.01 2.26 5.46 ; 
-            RECT 2.61 2.855 2.77 4.95 ; 
-            RECT 3.12 0 3.28 3.115 ; 
-            RECT 3.12 4.01 3.28 5.46 ; 
-            RECT 3.63 2.855 3.79 4.95 ; 
-            RECT 3.63 2.855 4.18 4.95 ; 
-            RECT 1.59 3.49 4.18 3.65 ; 
     END 
 END CLKBUF 
 END LIBRARY 

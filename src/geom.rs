@@ -182,6 +182,8 @@ pub struct Cell {
     /// Port order of the intent netlist (signal pins, then VDD VSS).
     pub ports: Vec<String>,
     pub devices: Vec<Mos>,
+    /// Logic of each output, Liberty syntax ("!A", "A", "1", "0").
+    pub logic: Vec<(String, String)>,
 }
 
 impl Cell {
@@ -195,6 +197,7 @@ impl Cell {
             pins: Vec::new(),
             ports: Vec::new(),
             devices: Vec::new(),
+            logic: Vec::new(),
         }
     }
     pub fn add(&mut self, layer: Layer, r: Rect) {

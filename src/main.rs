@@ -4,6 +4,7 @@
 //!   branchsense list  [--cases DIR]
 
 mod cells;
+mod charz;
 mod checks;
 mod error;
 mod geom;
@@ -18,7 +19,10 @@ use geom::Cell;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
-const USAGE: &str = "usage: branchsense build [--template F] [--cases DIR] [--out DIR] [CELL...] | branchsense list [--cases DIR]";
+const USAGE: &str = "usage: branchsense build [--template F] [--cases DIR] [--out DIR] [CELL...]
+       branchsense list [--cases DIR]
+       branchsense char [--corner NAME]... [--jobs N] [--out DIR] [CELL...]
+       branchsense verify-arc --lib F --corner NAME [--seed N] [--ext DIR] [--out DIR] [CELL...]";
 
 struct Args {
     cmd: String,
@@ -26,6 +30,11 @@ struct Args {
     cases: PathBuf,
     out: PathBuf,
     cells: Vec<String>,
+    corners: Vec<String>,
+    jobs: Option<usize>,
+    lib: Option<PathBuf>,
+    seed: Option<u64>,
+    ext: Option<PathBuf>,
 }
 
 fn parse_args() -> Result<Args> {
@@ -37,6 +46,11 @@ fn parse_args() -> Result<Args> {
         cases: "tests/cases".into(),
         out: "build".into(),
         cells: Vec::new(),
+        corners: Vec::new(),
+        jobs: None,
+        lib: None,
+        seed: None,
+        ext: None,
     };
     while let Some(x) = it.next() {
         let mut val = |name: &str| it.next().ok_or_else(|| Error::msg(format!("{name} needs a value")));
@@ -44,6 +58,11 @@ fn parse_args() -> Result<Args> {
             "--template" => a.template = val("--template")?.into(),
             "--cases" => a.cases = val("--cases")?.into(),
             "--out" => a.out = val("--out")?.into(),
+            "--corner" => a.corners.push(val("--corner")?),
+            "--lib" => a.lib = Some(val("--lib")?.into()),
+            "--ext" => a.ext = Some(val("--ext")?.into()),
+            "--jobs" => a.jobs = Some(val("--jobs")?.parse().map_err(|_| Error::msg("--jobs needs a number"))?),
+            "--seed" => a.seed = Some(val("--seed")?.parse().map_err(|_| Error::msg("--seed needs a number"))?),
             s if s.starts_with('-') => return Err(Error::msg(format!("unknown option {s}; {USAGE}"))),
             s => a.cells.push(s.to_string()),
         }
@@ -68,13 +87,14 @@ fn run() -> Result<()> {
             Ok(())
         }
         "build" => build(&a),
+        "char" => characterize(&a),
+        "verify-arc" => verify_arc(&a),
         other => Err(Error::msg(format!("unknown command {other}; {USAGE}"))),
     }
 }
 
-fn build(a: &Args) -> Result<()> {
-    let t0 = Instant::now();
-    // Everything that can fail on input is checked before anything is written.
+/// Kit, template and every cell the case files define, built in memory.
+fn generate(a: &Args) -> Result<(tech::Kit, template::Template, Vec<Cell>)> {
     let kit = tech::Kit::open()?;
     let t = template::Template::load(&a.template, kit.rules.grid)?;
     let specs = cells::load_specs(&a.cases)?;
@@ -94,6 +114,13 @@ fn build(a: &Args) -> Result<()> {
         }
         built.push(c);
     }
+    Ok((kit, t, built))
+}
+
+fn build(a: &Args) -> Result<()> {
+    let t0 = Instant::now();
+    // Everything that can fail on input is checked before anything is written.
+    let (kit, t, built) = generate(a)?;
     let tap = built
         .iter()
         .find(|c| c.name == t.tap_cell)
@@ -151,6 +178,7 @@ fn write_all(stage: &Path, kit: &tech::Kit, t: &template::Template, cells: &[&Ce
     views::gds::write(&stage.join("branchsense.gds"), "branchsense", structs())?;
     std::fs::write(stage.join("branchsense.cdl"), views::cdl::file(cells))?;
     std::fs::write(stage.join("branchsense.lef"), views::lef::library(cells, t)?)?;
+    std::fs::write(stage.join("branchsense.v"), views::verilog::file(cells))?;
 
     // DRC: every cell between TAPs (one row each, rows apart) plus the
     // abutment array above them, in one top cell.
@@ -235,6 +263,86 @@ fn publish(stage: &Path, out: &Path) -> Result<()> {
         let dst = out.join(rel);
         std::fs::create_dir_all(dst.parent().unwrap())?;
         std::fs::rename(&f, &dst)?;
+    }
+    Ok(())
+}
+
+fn chosen<'a>(a: &Args, built: &'a [Cell]) -> Vec<&'a Cell> {
+    built.iter().filter(|c| a.cells.is_empty() || a.cells.contains(&c.name)).collect()
+}
+
+/// ngspice jobs at once: measured on the 8-core chip machines, 4 jobs beat
+/// 6 and 8 (which slow every job several-fold); never more than the cores.
+fn jobs(a: &Args) -> usize {
+    let cores = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(2);
+    a.jobs.unwrap_or(cores.min(4))
+}
+
+/// Liberty for every corner asked (all by default) into --out.
+fn characterize(a: &Args) -> Result<()> {
+    let t0 = Instant::now();
+    let (kit, _t, built) = generate(a)?;
+    let setup = charz::setup::Setup::load(&a.cases.join("char.toml"))?;
+    let cells = chosen(a, &built);
+    let names: Vec<String> =
+        if a.corners.is_empty() { setup.corners.iter().map(|c| c.name.clone()).collect() } else { a.corners.clone() };
+    let ext = a.out.join("ext");
+    let mut written = Vec::new();
+    for n in &names {
+        let corner = setup.corner(n)?;
+        let t1 = Instant::now();
+        let wd = charz::Workdir::new(&a.out.join("char"), corner, &kit.root)?;
+        let data = charz::characterize(&cells, &ext, &wd, &setup, corner, jobs(a))?;
+        let text = views::liberty::write(&cells, &data, &setup, corner);
+        let path = a.out.join(format!("{}.lib", views::liberty::lib_name(corner)));
+        std::fs::write(&path, text)?;
+        println!("{:<6} {:>3} cells  {:>6.1} s  {}", corner.name, cells.len(), t1.elapsed().as_secs_f64(), path.display());
+        written.push(path);
+    }
+    println!(
+        "characterized {} cells at {} corner(s) in {:.1} s ({} ngspice jobs)",
+        cells.len(),
+        names.len(),
+        t0.elapsed().as_secs_f64(),
+        jobs(a)
+    );
+    Ok(())
+}
+
+/// One arc per cell at a random table point, re-simulated alone, within 10 %.
+fn verify_arc(a: &Args) -> Result<()> {
+    let (kit, _t, built) = generate(a)?;
+    let setup = charz::setup::Setup::load(&a.cases.join("char.toml"))?;
+    let corner = setup.corner(a.corners.first().map(String::as_str).unwrap_or("tt"))?;
+    let lib_path = a.lib.clone().ok_or_else(|| Error::msg("verify-arc needs --lib"))?;
+    let lib = std::fs::read_to_string(&lib_path)
+        .map_err(|e| Error::msg(format!("Liberty {} unreadable: {e}", lib_path.display())))?;
+    let seed = a.seed.unwrap_or_else(|| {
+        std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH).map(|d| d.as_secs()).unwrap_or(1)
+    });
+    let wd = charz::Workdir::new(&a.out.join("verify"), corner, &kit.root)?;
+    let mut rng = charz::verify::Rng(seed);
+    println!("seed {seed}, corner {}, {}", corner.name, lib_path.display());
+    println!("{:<8} {:<6} {:>6} {:>6}  {:>8} {:>8}  {:>8} {:>8}  {:>6}", "cell", "arc", "slew", "load", "lib rise", "sim rise", "lib fall", "sim fall", "err");
+    let mut bad = 0;
+    for c in chosen(a, &built) {
+        if c.devices.is_empty() {
+            continue;
+        }
+        std::fs::write(wd.dir.join(format!("{}.ext.sp", c.name)), charz::prepared_netlist(&a.ext.clone().unwrap_or_else(|| a.out.join("ext")), &c.name)?)?;
+        let Some(o) = charz::verify::one(c, &lib, &wd, corner, &mut rng)? else { continue };
+        let err = o.worst_err();
+        if err > 0.10 {
+            bad += 1;
+        }
+        println!(
+            "{:<8} {:<6} {:>6} {:>6}  {:>8.4} {:>8.4}  {:>8.4} {:>8.4}  {:>5.1}%{}",
+            o.cell, o.arc, o.slew, o.load, o.table.0, o.sim.0, o.table.1, o.sim.1, err * 100.0,
+            if err > 0.10 { "  FAIL" } else { "" }
+        );
+    }
+    if bad > 0 {
+        return Err(Error::msg(format!("{bad} arc(s) differ from the Liberty by more than 10 %")));
     }
     Ok(())
 }

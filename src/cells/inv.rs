@@ -102,5 +102,7 @@ pub fn chain(s: &Spec, f: &Frame, stages: &[(i64, Nm, Nm)], out: &str) -> Result
     c.width = f.sites_for(right + f.act_edge);
     f.draw_row(&mut c, true);
     c.ports = vec!["A".into(), out.into(), "VDD".into(), "VSS".into()];
+    let inverted = stages.len() % 2 == 1;
+    c.logic = vec![(out.into(), if inverted { "!A" } else { "A" }.into())];
     Ok(c)
 }

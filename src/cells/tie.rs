@@ -55,5 +55,6 @@ pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
     c.width = f.sites_for(ns.activ.x1.max(bar.x1) + f.act_edge);
     f.draw_row(&mut c, true);
     c.ports = vec!["Y".into(), "VDD".into(), "VSS".into()];
+    c.logic = vec![("Y".into(), if high { "1" } else { "0" }.into())];
     Ok(c)
 }

@@ -16,10 +16,19 @@ fn rect(r: &Rect) -> LefGeometry {
     LefGeometry::Shape(LefShape::Rect(LefPoint::new(d(r.x0), d(r.y0)), LefPoint::new(d(r.x1), d(r.y1))))
 }
 
+/// Rectangles on one layer, leaving out any lying inside another (the
+/// drawn straps overlap; the router needs each area once).
 fn layer(name: &str, rects: &[Rect]) -> LefLayerGeometries {
+    let inside = |a: &Rect, b: &Rect| b.x0 <= a.x0 && b.y0 <= a.y0 && a.x1 <= b.x1 && a.y1 <= b.y1;
+    let kept: Vec<&Rect> = rects
+        .iter()
+        .enumerate()
+        .filter(|(i, a)| !rects.iter().enumerate().any(|(j, b)| j != *i && inside(a, b) && (a != &b || j < *i)))
+        .map(|(_, r)| r)
+        .collect();
     LefLayerGeometries {
         layer_name: name.into(),
-        geometries: rects.iter().map(rect).collect(),
+        geometries: kept.into_iter().map(rect).collect(),
         ..Default::default()
     }
 }
@@ -40,7 +49,17 @@ fn lef_macro(c: &Cell, t: &Template) -> LefMacro {
     m.size = Some((d(c.width), d(c.height)));
     m.symmetry = Some(vec![LefSymmetry::X, LefSymmetry::Y]);
     m.site = Some(t.site_name.clone());
-    for p in &c.pins {
+    // Metal1 joined (touching or overlapping, transitively) to a pin shape
+    // is that pin's port; only unconnected Metal1 is an obstruction.
+    let m1: Vec<Rect> = c.shapes.iter().filter(|(l, _)| *l == Layer::Metal1).map(|(_, r)| *r).collect();
+    let owner = pin_owners(c, &m1);
+    for (pi, p) in c.pins.iter().enumerate() {
+        let mut rects = p.rects.clone();
+        for (k, r) in m1.iter().enumerate() {
+            if owner[k] == Some(pi) && !rects.contains(r) {
+                rects.push(*r);
+            }
+        }
         m.pins.push(LefPin {
             name: p.name.clone(),
             direction: Some(match p.dir {
@@ -55,22 +74,51 @@ fn lef_macro(c: &Cell, t: &Template) -> LefMacro {
                 PinUse::Clock => LefPinUse::Clock,
             }),
             shape: matches!(p.use_, PinUse::Power | PinUse::Ground).then_some(LefPinShape::Abutment),
-            ports: vec![LefPort { class: None, layers: vec![layer("Metal1", &p.rects)] }],
+            ports: vec![LefPort { class: None, layers: vec![layer("Metal1", &rects)] }],
             ..Default::default()
         });
     }
-    // Metal1 that is not a pin shape is an obstruction for the router.
-    let pin_rects: Vec<&Rect> = c.pins.iter().flat_map(|p| p.rects.iter()).collect();
-    let obs: Vec<Rect> = c
-        .shapes
-        .iter()
-        .filter(|(l, r)| *l == Layer::Metal1 && !pin_rects.contains(&r))
-        .map(|(_, r)| *r)
-        .collect();
+    let obs: Vec<Rect> = m1.iter().zip(&owner).filter(|(_, o)| o.is_none()).map(|(r, _)| *r).collect();
     if !obs.is_empty() {
         m.obs.push(layer("Metal1", &obs));
     }
     m
+}
+
+fn touch(a: &Rect, b: &Rect) -> bool {
+    a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1
+}
+
+/// For each Metal1 rectangle, the pin (index) its connected group reaches.
+fn pin_owners(c: &Cell, m1: &[Rect]) -> Vec<Option<usize>> {
+    let n = m1.len();
+    let mut parent: Vec<usize> = (0..n).collect();
+    fn find(p: &mut Vec<usize>, i: usize) -> usize {
+        let mut i = i;
+        while p[i] != i {
+            p[i] = p[p[i]];
+            i = p[i];
+        }
+        i
+    }
+    for i in 0..n {
+        for j in i + 1..n {
+            if touch(&m1[i], &m1[j]) {
+                let (a, b) = (find(&mut parent, i), find(&mut parent, j));
+                parent[a] = b;
+            }
+        }
+    }
+    let mut group_pin: std::collections::HashMap<usize, usize> = std::collections::HashMap::new();
+    for (pi, p) in c.pins.iter().enumerate() {
+        for (k, r) in m1.iter().enumerate() {
+            if p.rects.contains(r) {
+                let g = find(&mut parent, k);
+                group_pin.insert(g, pi);
+            }
+        }
+    }
+    (0..n).map(|k| group_pin.get(&find(&mut parent, k)).copied()).collect()
 }
 
 pub fn library(cells: &[&Cell], t: &Template) -> Result<String> {
@@ -107,8 +155,9 @@ pub fn fix_lef21(text: &str) -> String {
                 in_site = false;
             }
             format!("{indent}{}", t.trim_end_matches(';').trim())
-        } else if t.starts_with("CLASS ") && t.ends_with(";") && !t.ends_with(" ;") {
-            format!("{indent}{} ;", t.trim_end_matches(';').trim())
+        } else if t.starts_with("CLASS ") && t.ends_with(';') {
+            let words: Vec<&str> = t.trim_end_matches(';').split_whitespace().collect();
+            format!("{indent}{} ;", words.join(" "))
         } else {
             line.to_string()
         };

@@ -2,3 +2,5 @@
 pub mod cdl;
 pub mod gds;
 pub mod lef;
+pub mod verilog;
+pub mod liberty;
