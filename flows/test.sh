@@ -177,6 +177,8 @@ for n in "${NAMES[@]}"; do
   printf '%-22s %-6s %7s  %s\n' "$n" "$r" "$((ms / 1000)).$(( (ms % 1000) / 100 ))" "$(cat "$T/$n.desc")"
 done
 echo
+echo "benchmark: $(tail -1 "$T/bench.txt")"
+echo "benchmark: $(tail -1 "$T/char.txt")"
 echo "total wall time: $(( $(date +%s) - t_start )) s"
 echo "$pass passed, $fail failed"
 [ "$fail" = 0 ]

@@ -26,19 +26,22 @@ cargo (crates come from crates.io, pinned by `Cargo.lock`). `PDK` is set to
 | `src/` | the crate: `geom.rs` (integer-nm rectangles, kit layer names), `rules.rs` (rule table read from the kit's `sg13g2_tech_mod.json`), `tech.rs` (kit location, GDS numbers read from the kit's `sg13g2.lyp`), `template.rs`, `layout.rs` (row frame, contacts, poly contacts, transistor strips), `cells/` (one family per file), `views/` (GDS via gds21, LEF via lef21, CDL from intent), `checks.rs` (check layouts) |
 | `tests/cases/` | the cells to build and their parameters (widths, fingers, sites) |
 | `flows/` | kit DRC/LVS wrappers, damage mutator (KLayout Python), OpenROAD LEF read-back, the test runner |
-| `lib/` | committed library LEF (`branchsense.lef`, with our SITE) |
+| `lib/` | committed views: `branchsense.lef` (with our SITE), `branchsense.v` (Verilog models with specify blocks), `branchsense_typ_1p20V_25C.lib` and `branchsense_slow_1p08V_125C.lib` (NLDM Liberty, named like the kit's) |
+| `flows/pnr/` | OpenROAD place-and-route of a block made of the row cells, DEF-to-GDS merge, LVS netlist, gate-level simulation |
 
 ## Targets
 
 | target | does |
 |---|---|
-| `make` / `make lib` | `branchsense build`: every cell's GDS, LEF, CDL into `build/`, the library GDS/LEF/CDL, the DRC and LVS check layouts; copies the LEF to `lib/` |
+| `make` / `make lib` | `branchsense build` (every cell's GDS, LEF, CDL, the library GDS/LEF/CDL/Verilog, the DRC and LVS check layouts into `build/`), Magic C-only extraction (`flows/extract.sh`), `branchsense char` (Liberty at tt and slow from ngspice; prints the characterization time), and copies LEF, Verilog and Liberty to `lib/` |
+| `make pnr` | `flows/pnr/run.sh`: the routed block and its sign-off |
 | `make test` | every check below, in parallel jobs (`JOBS=n` to limit) |
 | `make drc`, `make lvs` | the kit DRC / LVS alone |
 | `make list` | the cells the case files define |
 
-The CLI: `branchsense build [--template F] [--cases DIR] [--out DIR] [CELL...]`
-and `branchsense list`. A bad template (height outside 11–15 tracks or off the
+The CLI: `branchsense build [--template F] [--cases DIR] [--out DIR] [CELL...]`,
+`branchsense list`, `branchsense char [--corner NAME]... [--jobs N]` and
+`branchsense verify-arc --lib F --corner NAME [--seed N]`. A bad template (height outside 11–15 tracks or off the
 track grid, a length off the 5 nm grid), a case naming an unknown cell family,
 or a missing `PDK_ROOT`/kit file stops it with one line on stderr and exit 1;
 output is staged and moved into place only when every cell built, so a failed
@@ -64,7 +67,37 @@ run overwrites nothing.
 - Bad inputs (10 and 16 tracks, 12.5 tracks, a pin width off grid, no
   `PDK_ROOT`, a `PDK_ROOT` without the kit, an unknown cell family, an unknown
   cell name): one-line error, non-zero exit, `build/` unchanged.
-- Benchmark: `branchsense build` of all cells prints its time (about 0.01 s).
+- Liberty: the committed LEF, Verilog and both Liberty files equal the ones
+  regenerated from source (characterization is deterministic: extracted
+  netlists are put in a canonical order, ngspice runs with fixed options,
+  values are rounded to 3 significant digits); Yosys `read_liberty -lib` reads
+  both; one arc per cell is re-simulated alone at a random table point (seed
+  printed) and must land within 10 % of the table read back from the file;
+  CLKBUF rise and fall agree within 10 % over its whole tt table.
+- Damage on views: a LEF pin moved 0.5 um off its Metal1 (caught by the
+  LEF-vs-GDS check), a Liberty `cell_rise` table halved (caught by
+  re-simulation).
+- A block of 333 row-cell instances (buffer trees, inverter chains, ties, a
+  CLKBUF clock tree) placed and routed by OpenROAD with our SITE, tracks on
+  the site grid, TAP as tap and end cap, FILL1/2/4, Metal1 followpin rails:
+  zero detailed-route violations; the merged GDS passes the kit DRC and the kit
+  LVS against the routed netlist; the routed netlist simulates equal to its RTL
+  in Icarus (4000 fixed-seed vectors); OpenSTA times it with both Liberty files.
+- Benchmarks: `branchsense build` of all cells (about 0.02 s) and the
+  characterization of all cells at both corners (about 10 s on 8 cores) are
+  printed at the end of the run.
+
+## Characterization
+
+`branchsense char` drives ngspice (kit models, `.lib cornerMOSlv.lib mos_tt`
+or `mos_ss`) on the Magic C-only extraction of each cell, with the tapless
+bulks tied to the rails. One transient per output load holds every input slew
+rising and falling, so a 7x7 arc costs seven transients in one ngspice run;
+cells run in parallel (4 ngspice jobs at most: on these machines more jobs
+slow every job down). Tables: input transition 0.01–1.2 ns (20–80 %) by load
+1 fF–0.2 pF; thresholds 50 % delay, 20/80 % transition. Internal energy is the
+supply energy over an output transition less C·V² on a rising output. Leakage
+is given per input state. Set-up: `tests/cases/char.toml`.
 
 ## The template and why 13 tracks
 
@@ -86,8 +119,18 @@ the code.
 
 ## Using the library in OpenROAD
 
-Read the kit's `sg13g2_tech.lef`, then `lib/branchsense.lef`; floorplan with
-`-site branchsense_site`; make tracks aligned to the site grid
-(`make_tracks Metal1 -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42`,
-likewise for the other layers); `tapcell` with `TAP` as tap and end cap at
-most 20 um apart; fill with `FILL1/2/4`; Metal1 followpins for VDD/VSS.
+`flows/pnr/pnr.tcl` is a complete example. In short:
+
+- `read_lef` the kit's `libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef`, then
+  `lib/branchsense.lef`; `read_liberty lib/branchsense_typ_1p20V_25C.lib` (or
+  the slow file) where timing is wanted.
+- `initialize_floorplan -site branchsense_site` with the core origin on the
+  site grid (x a multiple of 0.48 um, y of the row height, 5.46 um at 13 tracks).
+- Tracks on the site grid, for every routing layer:
+  `make_tracks MetalN -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42`.
+  Signal pins are vertical Metal1 bars on those x tracks.
+- `tapcell -tapcell_master TAP -endcap_master TAP -distance 9` (taps are at
+  most 20 um apart, LU.a/LU.b; cells have no ties of their own).
+- `filler_placement {FILL4 FILL2 FILL1}`; `add_pdn_stripe -layer Metal1
+  -followpins -width 0.44` for the VDD/VSS rails.
+- Route on Metal2 and up (`set_routing_layers -signal Metal2-Metal5`).
