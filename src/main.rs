@@ -22,6 +22,7 @@ use std::time::Instant;
 const USAGE: &str = "usage: branchsense build [--template F] [--cases DIR] [--out DIR] [CELL...]
        branchsense list [--cases DIR]
        branchsense char [--corner NAME]... [--jobs N] [--out DIR] [CELL...]
+       branchsense prep [--ext DIR] [--out DIR] CELL...
        branchsense verify-arc --lib F --corner NAME [--seed N] [--ext DIR] [--out DIR] [CELL...]";
 
 struct Args {
@@ -89,6 +90,7 @@ fn run() -> Result<()> {
         "build" => build(&a),
         "char" => characterize(&a),
         "verify-arc" => verify_arc(&a),
+        "prep" => prep(&a),
         other => Err(Error::msg(format!("unknown command {other}; {USAGE}"))),
     }
 }
@@ -343,6 +345,23 @@ fn verify_arc(a: &Args) -> Result<()> {
     }
     if bad > 0 {
         return Err(Error::msg(format!("{bad} arc(s) differ from the Liberty by more than 10 %")));
+    }
+    Ok(())
+}
+
+/// Extracted netlists made ready for simulation (bulks tied to the rails,
+/// canonical order) as OUT/prep/CELL.sp, for benches outside the characterizer.
+fn prep(a: &Args) -> Result<()> {
+    let ext = a.ext.clone().unwrap_or_else(|| a.out.join("ext"));
+    let dir = a.out.join("prep");
+    std::fs::create_dir_all(&dir)?;
+    if a.cells.is_empty() {
+        return Err(Error::msg("prep needs at least one CELL"));
+    }
+    for c in &a.cells {
+        let path = dir.join(format!("{c}.sp"));
+        std::fs::write(&path, charz::prepared_netlist(&ext, c)?)?;
+        println!("{}", path.display());
     }
     Ok(())
 }
