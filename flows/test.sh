@@ -52,11 +52,13 @@ SS=build/branchsense_slow_1p08V_125C.lib
 # ---- stage 2: kit DRC ------------------------------------------------------
 check drc_lib "kit DRC: every cell between TAPs + abutment array (13 tracks)" \
   flows/drc.sh build/check/drc_top.gds DRC_TOP "$T/drc_lib"
+# Every height 11..15 for the row cells (the TADL trees are sized for the
+# default 13 tracks and refuse lower heights with a one-line error).
 for n in 11 12 14 15; do
-  d=$T/h$n; mkdir -p "$d"
+  d=$T/h$n; mkdir -p "$d/cases"; cp tests/cases/row.toml "$d/cases/"
   sed "s/^tracks = .*/tracks = $n/" template/branchsense.toml > "$d/template.toml"
-  "$BIN" build --template "$d/template.toml" --out "$d/out" > "$d/build.txt" || echo "build at $n tracks failed" > "$d/build.txt"
-  check "drc_h$n" "kit DRC at $n tracks: cells between TAPs + abutment array" \
+  "$BIN" build --template "$d/template.toml" --cases "$d/cases" --out "$d/out" > "$d/build.txt" || echo "build at $n tracks failed" > "$d/build.txt"
+  check "drc_h$n" "kit DRC at $n tracks: row cells between TAPs + abutment array" \
     flows/drc.sh "$d/out/check/drc_top.gds" DRC_TOP "$d/drc"
 done
 

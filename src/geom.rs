@@ -79,10 +79,12 @@ pub enum Layer {
     NWell,
     PSD,
     PrBoundary,
+    Via1,
+    Metal2,
 }
 
 impl Layer {
-    pub const ALL: [Layer; 9] = [
+    pub const ALL: [Layer; 11] = [
         Layer::Activ,
         Layer::GatPoly,
         Layer::Cont,
@@ -92,6 +94,8 @@ impl Layer {
         Layer::NWell,
         Layer::PSD,
         Layer::PrBoundary,
+        Layer::Via1,
+        Layer::Metal2,
     ];
     /// The kit's "name.purpose" in sg13g2.lyp.
     pub fn kit_name(&self) -> &'static str {
@@ -105,6 +109,8 @@ impl Layer {
             Layer::NWell => "NWell.drawing",
             Layer::PSD => "pSD.drawing",
             Layer::PrBoundary => "prBoundary.drawing",
+            Layer::Via1 => "Via1.drawing",
+            Layer::Metal2 => "Metal2.drawing",
         }
     }
 }
@@ -170,6 +176,17 @@ pub enum CellClass {
     WellTap,
 }
 
+/// How a clocked or state-holding cell behaves (static cells: none).
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub enum Seq {
+    /// N-section TADL: outputs precharged high while `clock` is low; on the
+    /// rising edge they take `logic` (sampled inputs) until the next low.
+    PrechargeHigh { clock: String },
+    /// Self-timed latch on precharged-high inputs: `set_n` low sets Q,
+    /// `reset_n` low resets it; both high holds.
+    SrLatch { set_n: String, reset_n: String, q: String, qn: String },
+}
+
 /// A generated cell: geometry plus the netlist it was meant to be.
 #[derive(Debug, Clone)]
 pub struct Cell {
@@ -184,6 +201,8 @@ pub struct Cell {
     pub devices: Vec<Mos>,
     /// Logic of each output, Liberty syntax ("!A", "A", "1", "0").
     pub logic: Vec<(String, String)>,
+    /// Clocked or state-holding behaviour; None for static logic.
+    pub seq: Option<Seq>,
 }
 
 impl Cell {
@@ -198,6 +217,7 @@ impl Cell {
             ports: Vec::new(),
             devices: Vec::new(),
             logic: Vec::new(),
+            seq: None,
         }
     }
     pub fn add(&mut self, layer: Layer, r: Rect) {

@@ -247,3 +247,76 @@ impl<'a> Frame<'a> {
         Rect::new(x - a / 2, y0, x - a / 2 + a, y1)
     }
 }
+
+/// A diffusion column of an explicitly placed strip: x, net, contacted.
+pub struct Col {
+    pub x: Nm,
+    pub net: String,
+    pub contacted: bool,
+}
+
+/// A gate of an explicitly placed strip: centre x, length, net.
+pub struct Gate {
+    pub x: Nm,
+    pub l: Nm,
+    pub net: String,
+}
+
+impl<'a> Frame<'a> {
+    /// Contact-to-gate-centre step for a gate of length l.
+    pub fn step(&self, l: Nm) -> Nm {
+        self.r.nm("Cnt_a") / 2 + self.r.nm("Cnt_f") + l / 2
+    }
+
+    /// Series pitch of two gates sharing an uncontacted diffusion: the pin
+    /// track pitch, so every series gate sits on a pin track (and its poly
+    /// contacts, Gat.b apart, fit side by side).
+    pub fn series_pitch(&self, l: Nm) -> Nm {
+        self.t.site_w.max(l + self.r.nm("Gat_b"))
+    }
+
+    /// A strip with explicit columns and gates (gate k between column k and
+    /// k+1). Draws Activ, gate poly with end caps, contact columns on the
+    /// contacted columns, and records the devices. Returns each column's
+    /// Metal1 strap (None where uncontacted).
+    pub fn strip_at(&self, c: &mut Cell, kind: MosKind, y0: Nm, y1: Nm, cols: &[Col], gates: &[Gate]) -> Vec<Option<Rect>> {
+        let enc = self.r.nm("Cnt_c") + self.r.nm("Cnt_a") / 2;
+        let x0 = cols[0].x - if cols[0].contacted { enc } else { 0 };
+        let xl = cols.last().unwrap();
+        let x1 = xl.x + if xl.contacted { enc } else { 0 };
+        c.add(Layer::Activ, Rect::new(x0, y0, x1, y1));
+        let cap = self.r.nm("Gat_c");
+        for g in gates {
+            c.add(Layer::GatPoly, Rect::new(g.x - g.l / 2, y0 - cap, g.x - g.l / 2 + g.l, y1 + cap));
+        }
+        for (k, g) in gates.iter().enumerate() {
+            c.mos(kind, &cols[k + 1].net, &g.net, &cols[k].net, y1 - y0, g.l);
+        }
+        cols.iter().map(|col| col.contacted.then(|| self.cont_column(c, col.x, y0, y1))).collect()
+    }
+
+    /// A Via1 at (x, y) with its Metal1 and Metal2 landing pads (end-cap
+    /// enclosures V1.c1 / Vn.c1 on every side). Returns the Metal2 pad.
+    pub fn via1(&self, c: &mut Cell, x: Nm, y: Nm) -> Rect {
+        let v = self.r.nm("V1_a");
+        let via = Rect::centred(x, y, v, v);
+        c.add(Layer::Via1, via);
+        // Metal1 landing: V1.c1 all round, widened to M1.d where alone.
+        let m1 = via.grow(self.r.nm("V1_c1"));
+        let area = self.r.area_nm2("M1_d");
+        // Even number of grid steps, so the pad stays centred on the grid.
+        let g2 = 2 * self.r.grid;
+        let w = (((area + m1.h() - 1) / m1.h() + g2 - 1) / g2 * g2).max(m1.w());
+        c.add(Layer::Metal1, Rect::centred(x, y, w, m1.h()));
+        let m2 = via.grow(self.r.nm("Vn_c1"));
+        c.add(Layer::Metal2, m2);
+        m2
+    }
+
+    /// A horizontal Metal2 jumper between two Via1 at height y.
+    pub fn m2_jumper(&self, c: &mut Cell, xa: Nm, xb: Nm, y: Nm) {
+        let a = self.via1(c, xa, y);
+        let b = self.via1(c, xb, y);
+        c.add(Layer::Metal2, a.union(&b));
+    }
+}

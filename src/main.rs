@@ -285,7 +285,9 @@ fn characterize(a: &Args) -> Result<()> {
     let t0 = Instant::now();
     let (kit, _t, built) = generate(a)?;
     let setup = charz::setup::Setup::load(&a.cases.join("char.toml"))?;
-    let cells = chosen(a, &built);
+    // Clocked TADL cells and latches need clocked arcs (not yet): the
+    // Liberty holds the static row cells.
+    let cells: Vec<&Cell> = chosen(a, &built).into_iter().filter(|c| c.seq.is_none()).collect();
     let names: Vec<String> =
         if a.corners.is_empty() { setup.corners.iter().map(|c| c.name.clone()).collect() } else { a.corners.clone() };
     let ext = a.out.join("ext");
@@ -328,7 +330,7 @@ fn verify_arc(a: &Args) -> Result<()> {
     println!("{:<8} {:<6} {:>6} {:>6}  {:>8} {:>8}  {:>8} {:>8}  {:>6}", "cell", "arc", "slew", "load", "lib rise", "sim rise", "lib fall", "sim fall", "err");
     let mut bad = 0;
     for c in chosen(a, &built) {
-        if c.devices.is_empty() {
+        if c.devices.is_empty() || c.seq.is_some() {
             continue;
         }
         std::fs::write(wd.dir.join(format!("{}.ext.sp", c.name)), charz::prepared_netlist(&a.ext.clone().unwrap_or_else(|| a.out.join("ext")), &c.name)?)?;

@@ -4,6 +4,8 @@
 pub mod buf;
 pub mod fill;
 pub mod inv;
+pub mod phs1;
+pub mod sdl;
 pub mod tap;
 pub mod tie;
 
@@ -22,7 +24,7 @@ pub struct Spec {
     pub source: String,
 }
 
-pub const FAMILIES: &[&str] = &["tap", "fill", "inv", "buf", "tie"];
+pub const FAMILIES: &[&str] = &["tap", "fill", "inv", "buf", "tie", "phs1", "sdl"];
 
 impl Spec {
     pub fn um(&self, key: &str) -> Result<Nm> {
@@ -88,6 +90,8 @@ pub fn build(spec: &Spec, f: &Frame) -> Result<Cell> {
         "inv" => inv::build(spec, f),
         "buf" => buf::build(spec, f),
         "tie" => tie::build(spec, f),
+        "phs1" => phs1::build(spec, f),
+        "sdl" => sdl::build(spec, f),
         other => Err(Error::msg(format!("unknown cell family '{other}'"))),
     }
 }

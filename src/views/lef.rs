@@ -82,6 +82,11 @@ fn lef_macro(c: &Cell, t: &Template) -> LefMacro {
     if !obs.is_empty() {
         m.obs.push(layer("Metal1", &obs));
     }
+    // Metal2 inside a cell (TADL cross-connections) is all obstruction.
+    let m2: Vec<Rect> = c.shapes.iter().filter(|(l, _)| *l == Layer::Metal2).map(|(_, r)| *r).collect();
+    if !m2.is_empty() {
+        m.obs.push(layer("Metal2", &m2));
+    }
     m
 }
 

@@ -3,19 +3,25 @@
 //! an arc per input->output pair. Supply pins are left out (as the kit's
 //! models do); tie, tap and fill cells get empty or constant modules.
 
-use crate::geom::{Cell, PinDir};
+use crate::geom::{Cell, PinDir, Seq};
 use std::fmt::Write;
 
 fn expr(liberty: &str) -> String {
     match liberty {
         "1" => "1'b1".into(),
         "0" => "1'b0".into(),
-        e => e.replace('!', "~").replace('*', " & ").replace('+', " | ").replace('^', " ^ "),
+        e => e.replace('!', "~").replace('*', " & ").replace('+', " | ").replace('^', " ^ ").replace(" &  ", " & "),
     }
 }
 
 pub fn module(c: &Cell) -> String {
-    let signals: Vec<_> = c.pins.iter().filter(|p| p.name != "VDD" && p.name != "VSS").collect();
+    // Ports in the intent netlist's order, supplies left out.
+    let signals: Vec<_> = c
+        .ports
+        .iter()
+        .filter(|n| *n != "VDD" && *n != "VSS")
+        .filter_map(|n| c.pins.iter().find(|p| &p.name == n))
+        .collect();
     let mut s = String::new();
     let names: Vec<&str> = signals.iter().map(|p| p.name.as_str()).collect();
     writeln!(s, "module {} ({});", c.name, names.join(", ")).unwrap();
@@ -27,11 +33,48 @@ pub fn module(c: &Cell) -> String {
         };
         writeln!(s, "  {dir} {};", p.name).unwrap();
     }
-    for (out, f) in &c.logic {
-        writeln!(s, "  assign {out} = {};", expr(f)).unwrap();
-    }
     let ins: Vec<_> = signals.iter().filter(|p| p.dir == PinDir::Input).collect();
     let outs: Vec<_> = signals.iter().filter(|p| p.dir == PinDir::Output).collect();
+    match &c.seq {
+        None => {
+            for (out, f) in &c.logic {
+                writeln!(s, "  assign {out} = {};", expr(f)).unwrap();
+            }
+        }
+        Some(Seq::PrechargeHigh { clock }) => {
+            // Precharge: both outputs high while the clock is low. On the
+            // rising edge the outputs take the function of the inputs as
+            // they are then, and hold it through the evaluation phase.
+            for o in &outs {
+                writeln!(s, "  reg {};", o.name).unwrap();
+            }
+            writeln!(s, "  always @({clock}) if (!{clock}) begin").unwrap();
+            for o in &outs {
+                writeln!(s, "    {} = 1'b1;", o.name).unwrap();
+            }
+            writeln!(s, "  end else begin").unwrap();
+            for (out, f) in &c.logic {
+                writeln!(s, "    {out} = {};", expr(f)).unwrap();
+            }
+            writeln!(s, "  end").unwrap();
+            writeln!(s, "  specify").unwrap();
+            for o in &outs {
+                writeln!(s, "    ({clock} => {}) = (0.0, 0.0);", o.name).unwrap();
+            }
+            writeln!(s, "  endspecify").unwrap();
+            writeln!(s, "endmodule").unwrap();
+            return s;
+        }
+        Some(Seq::SrLatch { set_n, reset_n, q, qn }) => {
+            // Self-timed: a low on set_n (reset_n) sets (resets) Q; both
+            // inputs high (precharged) hold the state.
+            writeln!(s, "  reg {q}, {qn};").unwrap();
+            writeln!(s, "  always @({set_n} or {reset_n})").unwrap();
+            writeln!(s, "    if (!{set_n} && {reset_n}) begin {q} = 1'b1; {qn} = 1'b0; end").unwrap();
+            writeln!(s, "    else if ({set_n} && !{reset_n}) begin {q} = 1'b0; {qn} = 1'b1; end").unwrap();
+            writeln!(s, "    else if (!{set_n} && !{reset_n}) begin {q} = 1'b1; {qn} = 1'b1; end").unwrap();
+        }
+    }
     if !ins.is_empty() && !outs.is_empty() {
         writeln!(s, "  specify").unwrap();
         for i in &ins {

@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+"""Write damaged copies of a TADL gate netlist, for proving the vector bench fails.
+
+  mutate.py swap-n1n2 IN.sp OUT.sp [--cell NAME]
+      exchange the sizes of the sense-amp pull-downs.  N1 = every NMOS whose gate
+      is H and one of whose channel terminals is HB; N2 = every NMOS whose gate is
+      HB and one of whose channel terminals is H.  Their total widths are
+      exchanged (one device each: the w= values are swapped; several fingers or
+      instances: each device's w is scaled by W2/W1 or W1/W2, m and ng kept).
+  mutate.py tree-to-h IN.sp OUT.sp [--cell NAME]
+      move the logic tree to the other output: every NMOS whose gate is A1 and
+      one of whose channel terminals is HB gets that terminal on H instead.
+
+Devices are found by their connections inside the gate's .subckt (the one
+with ports A1 ... CLK H HB, or --cell), never by instance name, so the same
+commands work on the schematic netlists and on `branchsense prep` output
+(Magic may write source and drain in either order).  Continuation lines (+)
+are joined.  Other subckts in the file are copied unchanged.  Exit 1 if the
+devices are not found.
+"""
+import argparse
+import re
+import sys
+
+SI = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def si(v):
+    m = re.fullmatch(r"([-+0-9.eE]+?)(meg|[tgkmunpf])?", v.strip().lower())
+    if not m:
+        raise ValueError(f"cannot read value {v!r}")
+    return float(m.group(1)) * SI.get(m.group(2) or "", 1.0)
+
+
+def logical_lines(text):
+    out = []
+    for line in text.splitlines():
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
+class Dev:
+    def __init__(self, idx, toks):
+        self.idx = idx
+        params = [t for t in toks if "=" in t]
+        plain = [t for t in toks if "=" not in t]
+        self.name, self.nodes, self.model = plain[0], plain[1:-1], plain[-1]
+        self.params = params
+
+    def is_nmos(self):
+        return self.model.lower().endswith("nmos") and len(self.nodes) == 4
+
+    def w(self):
+        for p in self.params:
+            k, v = p.split("=", 1)
+            if k.lower() == "w":
+                return si(v)
+        raise ValueError(f"{self.name}: no w=")
+
+    def set_w(self, w):
+        self.params = [f"w={w * 1e6:.6g}u" if p.split("=", 1)[0].lower() == "w" else p for p in self.params]
+
+    def line(self):
+        return " ".join([self.name] + self.nodes + [self.model] + self.params)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("kind", choices=["swap-n1n2", "tree-to-h"])
+    ap.add_argument("src")
+    ap.add_argument("dst")
+    ap.add_argument("--cell")
+    a = ap.parse_args()
+    lines = logical_lines(open(a.src).read())
+
+    # locate the gate subckt
+    start = end = None
+    for i, ln in enumerate(lines):
+        t = ln.split()
+        if t and t[0].lower() == ".subckt" and start is None:
+            ports = [x for x in t[2:] if "=" not in x]
+            if (a.cell and t[1] == a.cell) or (not a.cell and {"A1", "CLK", "H", "HB"} <= set(ports)):
+                start, cell = i, t[1]
+        elif t and t[0].lower() == ".ends" and start is not None and end is None:
+            end = i
+    if start is None or end is None:
+        sys.exit(f"mutate: no gate .subckt {'named ' + a.cell if a.cell else 'with ports A1 CLK H HB'} in {a.src}")
+
+    devs = []
+    for i in range(start + 1, end):
+        t = lines[i].split()
+        if t and t[0][0].upper() == "X":
+            d = Dev(i, t)
+            if d.is_nmos():
+                devs.append(d)
+
+    def chan(d, net):
+        return d.nodes[0] == net or d.nodes[2] == net
+
+    if a.kind == "swap-n1n2":
+        n1 = [d for d in devs if d.nodes[1] == "H" and chan(d, "HB")]
+        n2 = [d for d in devs if d.nodes[1] == "HB" and chan(d, "H")]
+        if not n1 or not n2:
+            sys.exit(f"mutate: N1 ({len(n1)}) or N2 ({len(n2)}) not found in {cell}")
+        w1, w2 = sum(d.w() for d in n1), sum(d.w() for d in n2)
+        for d in n1:
+            d.set_w(d.w() * w2 / w1)
+        for d in n2:
+            d.set_w(d.w() * w1 / w2)
+        changed = n1 + n2
+        msg = (f"N1 {','.join(d.name for d in n1)} total w {w1 * 1e6:.4g}u -> {w2 * 1e6:.4g}u; "
+               f"N2 {','.join(d.name for d in n2)} total w {w2 * 1e6:.4g}u -> {w1 * 1e6:.4g}u")
+    else:
+        top = [d for d in devs if d.nodes[1] == "A1" and chan(d, "HB")]
+        if not top:
+            sys.exit(f"mutate: no NMOS with gate A1 on HB in {cell}")
+        for d in top:
+            d.nodes = ["H" if (k in (0, 2) and n == "HB") else n for k, n in enumerate(d.nodes)]
+        changed = top
+        msg = f"tree top {','.join(d.name for d in top)}: HB -> H"
+    for d in changed:
+        lines[d.idx] = d.line()
+    with open(a.dst, "w") as f:
+        f.write(f"* damaged copy of {a.src}: {a.kind}: {msg}\n")
+        f.write("\n".join(lines) + "\n")
+    print(f"mutate {a.kind} {cell}: {msg} -> {a.dst}")
+
+
+if __name__ == "__main__":
+    main()
