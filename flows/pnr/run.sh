@@ -6,7 +6,7 @@
 # Stages: generate the structural netlist (gen_block.py), OpenROAD (pnr.tcl: floorplan, tracks, taps, PDN, place,
 # fill, route; zero detailed-route violations required), DEF -> GDS merge
 # (def2gds.py), kit DRC (zero markers), kit LVS against the routed netlist
-# (v2cdl.py + lvs_deep.sh, must match), gate-level Icarus simulation of the
+# (v2cdl.py + flows/lvs.sh in deep mode, must match), gate-level Icarus simulation of the
 # routed netlist against tests/cases/block/block_rtl.v (tb.v, must pass).
 # Every output goes to build/pnr/. Exits non-zero at the first failure.
 set -uo pipefail
@@ -96,7 +96,7 @@ note_last drc "$(tail -1 "$OUT/drc.log" | sed 's/^ *//') (kit deck, full, --no_d
 run cdl "$OUT/v2cdl.log" python3 "$here/v2cdl.py" "$OUT/${TOP}_routed_pg.v" "$LIB.cdl" "$TOP" \
   "$OUT/$TOP.cdl" --flatten
 note_last cdl "$(sed 's/^v2cdl: [^:]*: //' "$OUT/v2cdl.log")"
-run lvs "$OUT/lvs.log" "$here/lvs_deep.sh" "$OUT/$TOP.gds" "$OUT/$TOP.cdl" "$TOP" "$OUT/lvs"
+run lvs "$OUT/lvs.log" "$root/flows/lvs.sh" "$OUT/$TOP.gds" "$OUT/$TOP.cdl" "$TOP" "$OUT/lvs" deep
 note_last lvs "$(tail -1 "$OUT/lvs.log" | sed 's/^ *//') (kit deck, deep)"
 
 run sim "$OUT/sim.log" bash -c "iverilog -g2012 -o '$OUT/sim.vvp' '$CASE/tb.v' '$CASE/block_rtl.v' \

@@ -72,7 +72,7 @@ pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
     }
     // H and HB cross the gap on their columns.
     let (ph, phb) = (ps[1].unwrap(), ps[3].unwrap());
-    let (nh, nhb, ns_s) = (ns[0].unwrap(), ns[1].unwrap(), ns[2].unwrap());
+    let (nh, nhb) = (ns[0].unwrap(), ns[2].unwrap());
     c.add(Layer::Metal1, f.col(x1, nh.y0, ph.y1));
     c.add(Layer::Metal1, f.col(x3, nhb.y0, phb.y1));
     // The gates run N to P at the P length; the N end caps keep theirs.
@@ -129,11 +129,12 @@ pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
     let ysa = (sa0 + sa1) / 2;
     c.add(Layer::Metal1, Rect::new(x3 - a / 2, ysa - half, thb.x1, ysa + half));
     // S: Metal2 from the SA's S column to the tree's S column.
-    let _ = ns_s;
     f.m2_jumper(&mut c, x2, xs, ysa);
     // Inputs: poly contacts below the tree, pin bars down to the rail keep-out.
-    // (Their Metal1 keeps M1.b below the HB column's strap over the tree.)
-    let ya = (f.pc_below(t0)).min(t0 + r.nm("Cnt_c") - r.nm("M1_c1") - r.nm("M1_b") - half - (a / 2 + r.nm("M1_c1")) + half);
+    // Their Metal1 pads keep M1.b below the lowest possible end of the HB
+    // column's strap over the tree (first Cont at Cnt.c, less its end cap).
+    let strap_bottom = t0 + r.nm("Cnt_c") - r.nm("M1_c1");
+    let ya = f.pc_below(t0).min(strap_bottom - r.nm("M1_b") - (a / 2 + r.nm("M1_c1")));
     for i in 0..n {
         let gx = a1 + i * sp;
         let (pad, m1) = f.poly_contact(&mut c, gx, ya);
@@ -153,8 +154,7 @@ pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
     c.add(Layer::GatPoly, Rect::new(xfoot - lmin / 2, t1, xfoot + lmin / 2, yg));
     f.m2_jumper(&mut c, x0, xfoot, yg);
     f.via1(&mut c, x4, yg);
-    let clk = f.pin_bar(&mut c, "CLK", PinDir::Input, 1, f.m1_lo(), yg);
-    let _ = clk;
+    f.pin_bar(&mut c, "CLK", PinDir::Input, 1, f.m1_lo(), yg);
 
     // Output pins below the sense amplifier: H on the track nearest its
     // column (joined to the H route), HB on the track nearest the HB column.
@@ -162,7 +162,6 @@ pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
     f.pin_bar(&mut c, "H", PinDir::Output, kh, f.m1_lo(), yh + half);
     let khb = f.track_near(x3);
     f.pin_bar(&mut c, "HB", PinDir::Output, khb, f.m1_lo(), nhb.y1);
-    let _ = thb;
 
     c.width = f.sites_for(xv + r.nm("Cnt_c") + a / 2 + f.act_edge);
     f.draw_row(&mut c, true);

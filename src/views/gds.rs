@@ -5,7 +5,7 @@
 use crate::error::{Error, Result};
 use crate::geom::{Cell, Layer, Nm, Rect};
 use crate::tech::Kit;
-use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
+use gds21::{GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
 use std::path::Path;
 
 /// Orientation of a placed instance (DEF names).
@@ -86,9 +86,19 @@ pub fn top_struct(name: &str, insts: &[Inst]) -> GdsStruct {
     s
 }
 
-pub fn write(path: &Path, name: &str, structs: Vec<GdsStruct>) -> Result<()> {
+/// A fixed timestamp, so the same source writes the same bytes.
+fn fixed_dates() -> GdsDateTimes {
+    let t = GdsDateTime { year: 100, month: 1, day: 1, hour: 0, minute: 0, second: 0 };
+    GdsDateTimes { modified: t.clone(), accessed: t }
+}
+
+pub fn write(path: &Path, name: &str, mut structs: Vec<GdsStruct>) -> Result<()> {
     let mut lib = GdsLibrary::new(name);
     lib.units = GdsUnits::new(1e-3, 1e-9);
+    lib.dates = fixed_dates();
+    for s in structs.iter_mut() {
+        s.dates = fixed_dates();
+    }
     lib.structs = structs;
     lib.save(path).map_err(|e| Error::msg(format!("writing {}: {e:?}", path.display())))
 }

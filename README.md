@@ -87,6 +87,30 @@ run overwrites nothing.
   characterization of all cells at both corners (about 10 s on 8 cores) are
   printed at the end of the run.
 
+## TADL cells (work in progress)
+
+`NAND3_PHS1` … `NAND9_PHS1` (PreH-Sing-1: precharge-high, single-input TADL
+with an unbalanced sense amplifier) and `SDL_N` (the self-timed N-latch that
+loads every TADL bench) are generated, kit DRC and LVS clean, abut with every
+other cell, and have LEF and Verilog models (precharge modelled: both outputs
+high while CLK is low; H = AND, HB = NAND from the CLK rising edge). Their
+topologies are derived from the paper's text and Table I (its figures are
+lost): precharge PMOS on H and HB, sense amplifier P1 = P2 and N1 weaker than
+N2 (same width, longer channel), the series tree from HB to the sense
+amplifier's source, one clocked foot; the latch is a cross-coupled NAND pair
+on the precharged-high inputs. Sizes are in `tests/cases/phs1.toml` and
+`tests/cases/sdl.toml`; the tree gates sit on pin tracks with their contacts
+below the tree, and Metal2 (an obstruction in the LEF) carries the two nets
+that must cross inside the cell.
+
+Not yet done: they are not in the Liberty (clocked arcs come with the SDL
+issue), and the every-vector bench on the extracted netlists
+(`flows/tadl/vectors.py`, with `flows/tadl/mutate.py` for the N1/N2-swap and
+tree-moved damage copies) does not pass yet: with the present sizes NAND3
+fails tree-off vectors at tt by charge sharing onto HB, and the all-ones
+vector of the larger trees lets H dip below VDD/2 before the tree wins. The
+bench is not part of `make test` until the cells pass it.
+
 ## Characterization
 
 `branchsense char` drives ngspice (kit models, `.lib cornerMOSlv.lib mos_tt`
