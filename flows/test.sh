@@ -46,8 +46,26 @@ log "benchmark: branchsense build (all cells)"
 log "extraction (Magic, C only) and characterization (ngspice, tt + slow)"
 flows/extract.sh build/branchsense.gds build/branchsense.cdl build/ext | tail -1
 "$BIN" char --out build 2> "$T/char.err" | tee "$T/char.txt" | tail -1 || { cat "$T/char.err"; echo "characterization failed"; }
+TADL=$(ls tests/cases/vectors/*.txt 2>/dev/null | xargs -n1 basename 2>/dev/null | sed 's/\.txt$//' | tr '\n' ' ')
+"$BIN" prep --out build $TADL SDL_N > /dev/null || echo "prep of the TADL netlists failed"
 TT=build/branchsense_typ_1p20V_25C.lib
 SS=build/branchsense_slow_1p08V_125C.lib
+
+# ---- stage 2a: TADL cells, every vector on the extracted netlists (longest) --
+tadl_vectors() {
+  python3 flows/tadl/vectors.py run --corner tt --corner slow --jobs "$(( JOBS < 4 ? JOBS : 4 ))" \
+    --netlist-dir build/prep --model build/branchsense.v $TADL
+}
+check tadl_vectors "PreH-Sing-1 NAND3/5/7/9 + SDL_N load, extracted, every vector at tt and slow = Verilog model; no stay-high dip below VDD/2" tadl_vectors
+tadl_damage() {  # KIND: the damaged NAND3 copy must fail the same bench at both corners
+  python3 flows/tadl/mutate.py "$1" build/prep/NAND3_PHS1.sp "$T/damage/NAND3_PHS1.$1.sp" || return 1
+  expect_fail python3 flows/tadl/vectors.py run --corner tt --corner slow --jobs 2 --tag "$1" \
+    --netlist "$T/damage/NAND3_PHS1.$1.sp" --netlist build/prep/SDL_N.sp --model build/branchsense.v NAND3_PHS1 || return 1
+  grep -c "RESULT: FAIL" "$T/damage_tadl_$1.log" | grep -qx 2 || { echo "not caught at both corners"; return 1; }
+}
+mkdir -p "$T/damage"
+check damage_tadl_swap-n1n2 "damage: NAND3_PHS1 with N1/N2 sizes exchanged fails the vector bench at tt and slow" tadl_damage swap-n1n2
+check damage_tadl_tree-to-h "damage: NAND3_PHS1 with the tree moved to the other output fails the vector bench at tt and slow" tadl_damage tree-to-h
 
 # ---- stage 2: kit DRC ------------------------------------------------------
 check drc_lib "kit DRC: every cell between TAPs + abutment array (13 tracks)" \
@@ -70,7 +88,6 @@ for cdl in build/check/lvs/*_TAPPED.cdl; do
 done
 
 # ---- stage 4: damage (each must be caught) --------------------------------
-mkdir -p "$T/damage"
 damage_m1() {
   "$PYTHON_EXE" flows/damage.py m1_space build/check/lvs/INV_1_TAPPED.gds "$T/damage/m1.gds" INV_1 A || return 1
   local out; out=$(flows/drc.sh "$T/damage/m1.gds" INV_1_TAPPED "$T/damage/drc_m1"); local rc=$?
@@ -179,7 +196,9 @@ for n in "${NAMES[@]}"; do
   printf '%-22s %-6s %7s  %s\n' "$n" "$r" "$((ms / 1000)).$(( (ms % 1000) / 100 ))" "$(cat "$T/$n.desc")"
 done
 echo
+grep -E "^== [A-Z0-9_]+_(tt|slow) |worst CLK|smallest swing|min stay-high" "$T/tadl_vectors.log" 2>/dev/null | sed 's/^/tadl: /'
 echo "benchmark: $(tail -1 "$T/bench.txt")"
+echo "benchmark: TADL every-vector bench: $(grep -E '^== vectors:' "$T/tadl_vectors.log" 2>/dev/null)"
 echo "benchmark: $(tail -1 "$T/char.txt")"
 echo "total wall time: $(( $(date +%s) - t_start )) s"
 echo "$pass passed, $fail failed"

@@ -10,19 +10,10 @@ MACRO NAND3_PHS1
     CLASS CORE ;
     FOREIGN NAND3_PHS1 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 5.76 BY 5.46 ;
+    SIZE 11.52 BY 5.46 ;
     SYMMETRY X Y ;
     SITE branchsense_site ;
     PIN A1 
-        DIRECTION INPUT ; 
-        USE SIGNAL ; 
-        PORT 
-            LAYER Metal1 ;
-                RECT 3.5 0.4 3.7 2.1 ; 
-                RECT 3.47 1.84 3.73 2.1 ; 
-        END 
-    END A1 
-    PIN A2 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
         PORT 
@@ -30,8 +21,8 @@ MACRO NAND3_PHS1
                 RECT 3.98 0.4 4.18 2.1 ; 
                 RECT 3.95 1.84 4.21 2.1 ; 
         END 
-    END A2 
-    PIN A3 
+    END A1 
+    PIN A2 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
         PORT 
@@ -39,6 +30,15 @@ MACRO NAND3_PHS1
                 RECT 4.46 0.4 4.66 2.1 ; 
                 RECT 4.43 1.84 4.69 2.1 ; 
         END 
+    END A2 
+    PIN A3 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 4.94 0.4 5.14 2.1 ; 
+                RECT 4.91 1.84 5.17 2.1 ; 
+        END 
     END A3 
     PIN CLK 
         DIRECTION INPUT ; 
@@ -67,11 +67,11 @@ MACRO NAND3_PHS1
         PORT 
             LAYER Metal1 ;
                 RECT 2.54 0.4 2.74 3.19 ; 
-                RECT 2.52 2.93 2.68 4.26 ; 
+                RECT 2.62 2.93 2.78 4.26 ; 
                 RECT 1.6 3.44 1.86 3.7 ; 
-                RECT 1.6 3.49 2.68 3.65 ; 
-                RECT 3.265 2.29 3.425 3.23 ; 
-                RECT 2.52 2.98 3.425 3.14 ; 
+                RECT 1.6 3.49 2.78 3.65 ; 
+                RECT 3.745 2.29 3.905 3.23 ; 
+                RECT 2.62 2.98 3.905 3.14 ; 
         END 
     END HB 
     PIN VDD 
@@ -80,10 +80,14 @@ MACRO NAND3_PHS1
         SHAPE ABUTMENT ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0 5.24 5.76 5.68 ; 
+                RECT 0 5.24 11.52 5.68 ; 
                 RECT 0.64 4 0.8 5.46 ; 
                 RECT 1.79 4 1.95 5.46 ; 
-                RECT 3.03 4 3.19 5.46 ; 
+                RECT 3.13 4 3.29 5.46 ; 
+                RECT 6.235 4.05 6.395 5.46 ; 
+                RECT 7.255 4.05 7.415 5.46 ; 
+                RECT 8.275 4.05 8.435 5.46 ; 
+                RECT 9.295 4.05 9.455 5.46 ; 
         END 
     END VDD 
     PIN VSS 
@@ -92,39 +96,49 @@ MACRO NAND3_PHS1
         SHAPE ABUTMENT ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0 -0.22 5.76 0.22 ; 
-                RECT 5.245 0 5.405 3.23 ; 
+                RECT 0 -0.22 11.52 0.22 ; 
+                RECT 5.725 0 5.885 3.23 ; 
+                RECT 6.235 0 6.395 3.24 ; 
+                RECT 7.255 0 7.415 3.24 ; 
+                RECT 8.275 0 8.435 3.24 ; 
+                RECT 9.295 0 9.455 3.24 ; 
+                RECT 10.315 0 10.475 3.23 ; 
         END 
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 4.735 2.29 4.895 3.23 ; 
+            RECT 5.215 2.29 5.375 3.23 ; 
+            RECT 3.05 3.425 3.37 3.715 ; 
+            RECT 5.39 3.425 5.71 3.715 ; 
+            RECT 6.745 2.98 6.905 4.31 ; 
+            RECT 7.205 3.44 7.465 3.7 ; 
+            RECT 6.745 3.49 7.465 3.65 ; 
+            RECT 7.765 2.98 7.925 4.31 ; 
+            RECT 8.225 3.44 8.485 3.7 ; 
+            RECT 7.765 3.49 8.485 3.65 ; 
+            RECT 8.785 2.98 8.945 4.31 ; 
+            RECT 9.245 3.44 9.505 3.7 ; 
+            RECT 8.785 3.49 9.505 3.65 ; 
+            RECT 9.805 2.98 9.965 4.31 ; 
+            RECT 10.825 2.29 10.985 3.23 ; 
+            RECT 10.265 3.44 10.525 3.7 ; 
+            RECT 9.805 3.49 10.525 3.65 ; 
+            RECT 6.155 3.425 6.475 3.715 ; 
             RECT 1.71 2.915 2.03 3.205 ; 
-            RECT 4.655 2.915 4.975 3.205 ; 
-            RECT 4.91 3.425 5.23 3.715 ; 
-            RECT 2.95 3.425 3.27 3.715 ; 
+            RECT 10.745 2.915 11.065 3.205 ; 
         LAYER Metal2 ;
-            RECT 1.725 2.915 4.96 3.205 ; 
-            RECT 0.575 3.425 5.215 3.715 ; 
+            RECT 0.575 3.425 6.46 3.715 ; 
+            RECT 1.725 2.915 11.05 3.205 ; 
     END 
 END NAND3_PHS1 
 MACRO NAND5_PHS1
     CLASS CORE ;
     FOREIGN NAND5_PHS1 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 6.72 BY 5.46 ;
+    SIZE 12.48 BY 5.46 ;
     SYMMETRY X Y ;
     SITE branchsense_site ;
     PIN A1 
-        DIRECTION INPUT ; 
-        USE SIGNAL ; 
-        PORT 
-            LAYER Metal1 ;
-                RECT 3.5 0.4 3.7 1.7 ; 
-                RECT 3.47 1.44 3.73 1.7 ; 
-        END 
-    END A1 
-    PIN A2 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
         PORT 
@@ -132,8 +146,8 @@ MACRO NAND5_PHS1
                 RECT 3.98 0.4 4.18 1.7 ; 
                 RECT 3.95 1.44 4.21 1.7 ; 
         END 
-    END A2 
-    PIN A3 
+    END A1 
+    PIN A2 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
         PORT 
@@ -141,8 +155,8 @@ MACRO NAND5_PHS1
                 RECT 4.46 0.4 4.66 1.7 ; 
                 RECT 4.43 1.44 4.69 1.7 ; 
         END 
-    END A3 
-    PIN A4 
+    END A2 
+    PIN A3 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
         PORT 
@@ -150,8 +164,8 @@ MACRO NAND5_PHS1
                 RECT 4.94 0.4 5.14 1.7 ; 
                 RECT 4.91 1.44 5.17 1.7 ; 
         END 
-    END A4 
-    PIN A5 
+    END A3 
+    PIN A4 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
         PORT 
@@ -159,6 +173,15 @@ MACRO NAND5_PHS1
                 RECT 5.42 0.4 5.62 1.7 ; 
                 RECT 5.39 1.44 5.65 1.7 ; 
         END 
+    END A4 
+    PIN A5 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 5.9 0.4 6.1 1.7 ; 
+                RECT 5.87 1.44 6.13 1.7 ; 
+        END 
     END A5 
     PIN CLK 
         DIRECTION INPUT ; 
@@ -187,11 +210,11 @@ MACRO NAND5_PHS1
         PORT 
             LAYER Metal1 ;
                 RECT 2.54 0.4 2.74 3.19 ; 
-                RECT 2.52 2.93 2.68 4.26 ; 
+                RECT 2.62 2.93 2.78 4.26 ; 
                 RECT 1.6 3.44 1.86 3.7 ; 
-                RECT 1.6 3.49 2.68 3.65 ; 
-                RECT 3.265 1.92 3.425 3.2 ; 
-                RECT 2.52 2.98 3.425 3.14 ; 
+                RECT 1.6 3.49 2.78 3.65 ; 
+                RECT 3.745 1.92 3.905 3.2 ; 
+                RECT 2.62 2.98 3.905 3.14 ; 
         END 
     END HB 
     PIN VDD 
@@ -200,10 +223,14 @@ MACRO NAND5_PHS1
         SHAPE ABUTMENT ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0 5.24 6.72 5.68 ; 
+                RECT 0 5.24 12.48 5.68 ; 
                 RECT 0.64 4 0.8 5.46 ; 
                 RECT 1.79 4 1.95 5.46 ; 
-                RECT 3.03 4 3.19 5.46 ; 
+                RECT 3.13 4 3.29 5.46 ; 
+                RECT 7.195 4.05 7.355 5.46 ; 
+                RECT 8.215 4.05 8.375 5.46 ; 
+                RECT 9.235 4.05 9.395 5.46 ; 
+                RECT 10.255 4.05 10.415 5.46 ; 
         END 
     END VDD 
     PIN VSS 
@@ -212,39 +239,49 @@ MACRO NAND5_PHS1
         SHAPE ABUTMENT ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0 -0.22 6.72 0.22 ; 
-                RECT 6.205 0 6.365 3.2 ; 
+                RECT 0 -0.22 12.48 0.22 ; 
+                RECT 6.685 0 6.845 3.2 ; 
+                RECT 7.195 0 7.355 3.24 ; 
+                RECT 8.215 0 8.375 3.24 ; 
+                RECT 9.235 0 9.395 3.24 ; 
+                RECT 10.255 0 10.415 3.24 ; 
+                RECT 11.275 0 11.435 3.2 ; 
         END 
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 5.695 1.92 5.855 3.2 ; 
+            RECT 6.175 1.92 6.335 3.2 ; 
+            RECT 3.05 3.425 3.37 3.715 ; 
+            RECT 6.35 3.425 6.67 3.715 ; 
+            RECT 7.705 2.98 7.865 4.31 ; 
+            RECT 8.165 3.44 8.425 3.7 ; 
+            RECT 7.705 3.49 8.425 3.65 ; 
+            RECT 8.725 2.98 8.885 4.31 ; 
+            RECT 9.185 3.44 9.445 3.7 ; 
+            RECT 8.725 3.49 9.445 3.65 ; 
+            RECT 9.745 2.98 9.905 4.31 ; 
+            RECT 10.205 3.44 10.465 3.7 ; 
+            RECT 9.745 3.49 10.465 3.65 ; 
+            RECT 10.765 2.98 10.925 4.31 ; 
+            RECT 11.785 1.92 11.945 3.2 ; 
+            RECT 11.225 3.44 11.485 3.7 ; 
+            RECT 10.765 3.49 11.485 3.65 ; 
+            RECT 7.115 3.425 7.435 3.715 ; 
             RECT 1.71 2.915 2.03 3.205 ; 
-            RECT 5.615 2.915 5.935 3.205 ; 
-            RECT 5.87 3.425 6.19 3.715 ; 
-            RECT 2.95 3.425 3.27 3.715 ; 
+            RECT 11.705 2.915 12.025 3.205 ; 
         LAYER Metal2 ;
-            RECT 1.725 2.915 5.92 3.205 ; 
-            RECT 0.575 3.425 6.175 3.715 ; 
+            RECT 0.575 3.425 7.42 3.715 ; 
+            RECT 1.725 2.915 12.01 3.205 ; 
     END 
 END NAND5_PHS1 
 MACRO NAND7_PHS1
     CLASS CORE ;
     FOREIGN NAND7_PHS1 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 7.68 BY 5.46 ;
+    SIZE 13.44 BY 5.46 ;
     SYMMETRY X Y ;
     SITE branchsense_site ;
     PIN A1 
-        DIRECTION INPUT ; 
-        USE SIGNAL ; 
-        PORT 
-            LAYER Metal1 ;
-                RECT 3.5 0.4 3.7 1.3 ; 
-                RECT 3.47 1.04 3.73 1.3 ; 
-        END 
-    END A1 
-    PIN A2 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
         PORT 
@@ -252,8 +289,8 @@ MACRO NAND7_PHS1
                 RECT 3.98 0.4 4.18 1.3 ; 
                 RECT 3.95 1.04 4.21 1.3 ; 
         END 
-    END A2 
-    PIN A3 
+    END A1 
+    PIN A2 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
         PORT 
@@ -261,8 +298,8 @@ MACRO NAND7_PHS1
                 RECT 4.46 0.4 4.66 1.3 ; 
                 RECT 4.43 1.04 4.69 1.3 ; 
         END 
-    END A3 
-    PIN A4 
+    END A2 
+    PIN A3 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
         PORT 
@@ -270,8 +307,8 @@ MACRO NAND7_PHS1
                 RECT 4.94 0.4 5.14 1.3 ; 
                 RECT 4.91 1.04 5.17 1.3 ; 
         END 
-    END A4 
-    PIN A5 
+    END A3 
+    PIN A4 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
         PORT 
@@ -279,8 +316,8 @@ MACRO NAND7_PHS1
                 RECT 5.42 0.4 5.62 1.3 ; 
                 RECT 5.39 1.04 5.65 1.3 ; 
         END 
-    END A5 
-    PIN A6 
+    END A4 
+    PIN A5 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
         PORT 
@@ -288,14 +325,23 @@ MACRO NAND7_PHS1
                 RECT 5.9 0.4 6.1 1.3 ; 
                 RECT 5.87 1.04 6.13 1.3 ; 
         END 
-    END A6 
-    PIN A7 
+    END A5 
+    PIN A6 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
                 RECT 6.38 0.4 6.58 1.3 ; 
                 RECT 6.35 1.04 6.61 1.3 ; 
+        END 
+    END A6 
+    PIN A7 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 6.86 0.4 7.06 1.3 ; 
+                RECT 6.83 1.04 7.09 1.3 ; 
         END 
     END A7 
     PIN CLK 
@@ -325,11 +371,11 @@ MACRO NAND7_PHS1
         PORT 
             LAYER Metal1 ;
                 RECT 2.54 0.4 2.74 3.19 ; 
-                RECT 2.52 2.93 2.68 4.26 ; 
+                RECT 2.62 2.93 2.78 4.26 ; 
                 RECT 1.6 3.44 1.86 3.7 ; 
-                RECT 1.6 3.49 2.68 3.65 ; 
-                RECT 3.265 1.55 3.425 3.17 ; 
-                RECT 2.52 2.98 3.425 3.14 ; 
+                RECT 1.6 3.49 2.78 3.65 ; 
+                RECT 3.745 1.55 3.905 3.17 ; 
+                RECT 2.62 2.98 3.905 3.14 ; 
         END 
     END HB 
     PIN VDD 
@@ -338,10 +384,14 @@ MACRO NAND7_PHS1
         SHAPE ABUTMENT ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0 5.24 7.68 5.68 ; 
+                RECT 0 5.24 13.44 5.68 ; 
                 RECT 0.64 4 0.8 5.46 ; 
                 RECT 1.79 4 1.95 5.46 ; 
-                RECT 3.03 4 3.19 5.46 ; 
+                RECT 3.13 4 3.29 5.46 ; 
+                RECT 8.155 4.05 8.315 5.46 ; 
+                RECT 9.175 4.05 9.335 5.46 ; 
+                RECT 10.195 4.05 10.355 5.46 ; 
+                RECT 11.215 4.05 11.375 5.46 ; 
         END 
     END VDD 
     PIN VSS 
@@ -350,27 +400,46 @@ MACRO NAND7_PHS1
         SHAPE ABUTMENT ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0 -0.22 7.68 0.22 ; 
-                RECT 7.165 0 7.325 3.17 ; 
+                RECT 0 -0.22 13.44 0.22 ; 
+                RECT 7.645 0 7.805 3.17 ; 
+                RECT 8.155 0 8.315 3.24 ; 
+                RECT 9.175 0 9.335 3.24 ; 
+                RECT 10.195 0 10.355 3.24 ; 
+                RECT 11.215 0 11.375 3.24 ; 
+                RECT 12.235 0 12.395 3.17 ; 
         END 
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 6.655 1.55 6.815 3.17 ; 
+            RECT 7.135 1.55 7.295 3.17 ; 
+            RECT 3.05 3.425 3.37 3.715 ; 
+            RECT 7.31 3.425 7.63 3.715 ; 
+            RECT 8.665 2.98 8.825 4.31 ; 
+            RECT 9.125 3.44 9.385 3.7 ; 
+            RECT 8.665 3.49 9.385 3.65 ; 
+            RECT 9.685 2.98 9.845 4.31 ; 
+            RECT 10.145 3.44 10.405 3.7 ; 
+            RECT 9.685 3.49 10.405 3.65 ; 
+            RECT 10.705 2.98 10.865 4.31 ; 
+            RECT 11.165 3.44 11.425 3.7 ; 
+            RECT 10.705 3.49 11.425 3.65 ; 
+            RECT 11.725 2.98 11.885 4.31 ; 
+            RECT 12.745 1.55 12.905 3.17 ; 
+            RECT 12.185 3.44 12.445 3.7 ; 
+            RECT 11.725 3.49 12.445 3.65 ; 
+            RECT 8.075 3.425 8.395 3.715 ; 
             RECT 1.71 2.915 2.03 3.205 ; 
-            RECT 6.575 2.915 6.895 3.205 ; 
-            RECT 6.83 3.425 7.15 3.715 ; 
-            RECT 2.95 3.425 3.27 3.715 ; 
+            RECT 12.665 2.915 12.985 3.205 ; 
         LAYER Metal2 ;
-            RECT 1.725 2.915 6.88 3.205 ; 
-            RECT 0.575 3.425 7.135 3.715 ; 
+            RECT 0.575 3.425 8.38 3.715 ; 
+            RECT 1.725 2.915 12.97 3.205 ; 
     END 
 END NAND7_PHS1 
 MACRO NAND9_PHS1
     CLASS CORE ;
     FOREIGN NAND9_PHS1 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 8.64 BY 5.46 ;
+    SIZE 14.4 BY 5.46 ;
     SYMMETRY X Y ;
     SITE branchsense_site ;
     PIN A1 
@@ -378,8 +447,8 @@ MACRO NAND9_PHS1
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 3.5 0.4 3.7 1.1 ; 
-                RECT 3.47 0.84 3.73 1.1 ; 
+                RECT 3.98 0.4 4.18 1.1 ; 
+                RECT 3.95 0.84 4.21 1.1 ; 
         END 
     END A1 
     PIN A2 
@@ -387,8 +456,8 @@ MACRO NAND9_PHS1
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 3.98 0.4 4.18 1.1 ; 
-                RECT 3.95 0.84 4.21 1.1 ; 
+                RECT 4.46 0.4 4.66 1.1 ; 
+                RECT 4.43 0.84 4.69 1.1 ; 
         END 
     END A2 
     PIN A3 
@@ -396,8 +465,8 @@ MACRO NAND9_PHS1
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 4.46 0.4 4.66 1.1 ; 
-                RECT 4.43 0.84 4.69 1.1 ; 
+                RECT 4.94 0.4 5.14 1.1 ; 
+                RECT 4.91 0.84 5.17 1.1 ; 
         END 
     END A3 
     PIN A4 
@@ -405,8 +474,8 @@ MACRO NAND9_PHS1
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 4.94 0.4 5.14 1.1 ; 
-                RECT 4.91 0.84 5.17 1.1 ; 
+                RECT 5.42 0.4 5.62 1.1 ; 
+                RECT 5.39 0.84 5.65 1.1 ; 
         END 
     END A4 
     PIN A5 
@@ -414,8 +483,8 @@ MACRO NAND9_PHS1
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 5.42 0.4 5.62 1.1 ; 
-                RECT 5.39 0.84 5.65 1.1 ; 
+                RECT 5.9 0.4 6.1 1.1 ; 
+                RECT 5.87 0.84 6.13 1.1 ; 
         END 
     END A5 
     PIN A6 
@@ -423,8 +492,8 @@ MACRO NAND9_PHS1
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 5.9 0.4 6.1 1.1 ; 
-                RECT 5.87 0.84 6.13 1.1 ; 
+                RECT 6.38 0.4 6.58 1.1 ; 
+                RECT 6.35 0.84 6.61 1.1 ; 
         END 
     END A6 
     PIN A7 
@@ -432,8 +501,8 @@ MACRO NAND9_PHS1
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 6.38 0.4 6.58 1.1 ; 
-                RECT 6.35 0.84 6.61 1.1 ; 
+                RECT 6.86 0.4 7.06 1.1 ; 
+                RECT 6.83 0.84 7.09 1.1 ; 
         END 
     END A7 
     PIN A8 
@@ -441,8 +510,8 @@ MACRO NAND9_PHS1
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 6.86 0.4 7.06 1.1 ; 
-                RECT 6.83 0.84 7.09 1.1 ; 
+                RECT 7.34 0.4 7.54 1.1 ; 
+                RECT 7.31 0.84 7.57 1.1 ; 
         END 
     END A8 
     PIN A9 
@@ -450,8 +519,8 @@ MACRO NAND9_PHS1
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 7.34 0.4 7.54 1.1 ; 
-                RECT 7.31 0.84 7.57 1.1 ; 
+                RECT 7.82 0.4 8.02 1.1 ; 
+                RECT 7.79 0.84 8.05 1.1 ; 
         END 
     END A9 
     PIN CLK 
@@ -481,11 +550,11 @@ MACRO NAND9_PHS1
         PORT 
             LAYER Metal1 ;
                 RECT 2.54 0.4 2.74 3.19 ; 
-                RECT 2.52 2.93 2.68 4.26 ; 
+                RECT 2.62 2.93 2.78 4.26 ; 
                 RECT 1.6 3.44 1.86 3.7 ; 
-                RECT 1.6 3.49 2.68 3.65 ; 
-                RECT 3.265 1.28 3.425 3.24 ; 
-                RECT 2.52 2.98 3.425 3.14 ; 
+                RECT 1.6 3.49 2.78 3.65 ; 
+                RECT 3.745 1.28 3.905 3.24 ; 
+                RECT 2.62 2.98 3.905 3.14 ; 
         END 
     END HB 
     PIN VDD 
@@ -494,10 +563,14 @@ MACRO NAND9_PHS1
         SHAPE ABUTMENT ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0 5.24 8.64 5.68 ; 
+                RECT 0 5.24 14.4 5.68 ; 
                 RECT 0.64 4 0.8 5.46 ; 
                 RECT 1.79 4 1.95 5.46 ; 
-                RECT 3.03 4 3.19 5.46 ; 
+                RECT 3.13 4 3.29 5.46 ; 
+                RECT 9.115 4.05 9.275 5.46 ; 
+                RECT 10.135 4.05 10.295 5.46 ; 
+                RECT 11.155 4.05 11.315 5.46 ; 
+                RECT 12.175 4.05 12.335 5.46 ; 
         END 
     END VDD 
     PIN VSS 
@@ -506,20 +579,39 @@ MACRO NAND9_PHS1
         SHAPE ABUTMENT ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0 -0.22 8.64 0.22 ; 
-                RECT 8.125 0 8.285 3.24 ; 
+                RECT 0 -0.22 14.4 0.22 ; 
+                RECT 8.605 0 8.765 3.24 ; 
+                RECT 9.115 0 9.275 3.24 ; 
+                RECT 10.135 0 10.295 3.24 ; 
+                RECT 11.155 0 11.315 3.24 ; 
+                RECT 12.175 0 12.335 3.24 ; 
+                RECT 13.195 0 13.355 3.24 ; 
         END 
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 7.615 1.28 7.775 3.24 ; 
+            RECT 8.095 1.28 8.255 3.24 ; 
+            RECT 3.05 3.425 3.37 3.715 ; 
+            RECT 8.27 3.425 8.59 3.715 ; 
+            RECT 9.625 2.98 9.785 4.31 ; 
+            RECT 10.085 3.44 10.345 3.7 ; 
+            RECT 9.625 3.49 10.345 3.65 ; 
+            RECT 10.645 2.98 10.805 4.31 ; 
+            RECT 11.105 3.44 11.365 3.7 ; 
+            RECT 10.645 3.49 11.365 3.65 ; 
+            RECT 11.665 2.98 11.825 4.31 ; 
+            RECT 12.125 3.44 12.385 3.7 ; 
+            RECT 11.665 3.49 12.385 3.65 ; 
+            RECT 12.685 2.98 12.845 4.31 ; 
+            RECT 13.705 1.28 13.865 3.24 ; 
+            RECT 13.145 3.44 13.405 3.7 ; 
+            RECT 12.685 3.49 13.405 3.65 ; 
+            RECT 9.035 3.425 9.355 3.715 ; 
             RECT 1.71 2.915 2.03 3.205 ; 
-            RECT 7.535 2.915 7.855 3.205 ; 
-            RECT 7.79 3.425 8.11 3.715 ; 
-            RECT 2.95 3.425 3.27 3.715 ; 
+            RECT 13.625 2.915 13.945 3.205 ; 
         LAYER Metal2 ;
-            RECT 1.725 2.915 7.84 3.205 ; 
-            RECT 0.575 3.425 8.095 3.715 ; 
+            RECT 0.575 3.425 9.34 3.715 ; 
+            RECT 1.725 2.915 13.93 3.205 ; 
     END 
 END NAND9_PHS1 
 MACRO TAP

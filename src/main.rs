@@ -156,6 +156,7 @@ fn build(a: &Args) -> Result<()> {
             pins.join(" ")
         );
     }
+    kit_comparison(a, &kit, &chosen)?;
     println!(
         "built {} cells, {} tracks ({} um), into {} in {:.3} s",
         chosen.len(),
@@ -364,6 +365,51 @@ fn prep(a: &Args) -> Result<()> {
         let path = dir.join(format!("{c}.sp"));
         std::fs::write(&path, charz::prepared_netlist(&ext, c)?)?;
         println!("{}", path.display());
+    }
+    Ok(())
+}
+
+/// Area of each cell that names a `kit_equivalent` in its case (the
+/// sg13g2_stdcell cells a static pipeline stage of the same function needs),
+/// with its `load` cell (the latch it drives) added, beside that composition.
+fn kit_comparison(a: &Args, kit: &tech::Kit, cells: &[&Cell]) -> Result<()> {
+    let specs = cells::load_specs(&a.cases)?;
+    let lef_path = kit.root.join("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef");
+    let mut lef: Option<String> = None;
+    let area_um2 = |c: &Cell| (c.width * c.height) as f64 * 1e-6;
+    for c in cells {
+        let Some(spec) = specs.iter().find(|s| s.name == c.name) else { continue };
+        let Some(list) = spec.params.get("kit_equivalent").and_then(|v| v.as_array()) else { continue };
+        if lef.is_none() {
+            lef = Some(std::fs::read_to_string(&lef_path)
+                .map_err(|e| Error::msg(format!("kit file {} unreadable: {e}", lef_path.display())))?);
+        }
+        let text = lef.as_deref().unwrap();
+        let mut kit_area = 0.0;
+        let mut names = Vec::new();
+        for v in list {
+            let name = v.as_str().unwrap_or("");
+            let at = text.find(&format!("MACRO {name}\n")).ok_or_else(|| Error::msg(format!("{}: kit cell {name} not in {}", spec.source, lef_path.display())))?;
+            let size = text[at..].lines().find(|l| l.trim_start().starts_with("SIZE")).unwrap_or("");
+            let t: Vec<f64> = size.split_whitespace().filter_map(|x| x.parse().ok()).collect();
+            if t.len() < 2 {
+                return Err(Error::msg(format!("kit cell {name}: no SIZE in the kit LEF")));
+            }
+            kit_area += t[0] * t[1];
+            names.push(name.trim_start_matches("sg13g2_").to_string());
+        }
+        let load = spec.params.get("load").and_then(|v| v.as_str());
+        let load_area = load.and_then(|l| cells.iter().find(|x| x.name == l)).map(|x| area_um2(x)).unwrap_or(0.0);
+        let ours = area_um2(c) + load_area;
+        println!(
+            "area {:<11} {:>7.2} um2{}  vs kit {} = {:>7.2} um2  ({:.2}x)",
+            c.name,
+            ours,
+            load.map(|l| format!(" (+{l})")).unwrap_or_default(),
+            names.join("+"),
+            kit_area,
+            ours / kit_area
+        );
     }
     Ok(())
 }

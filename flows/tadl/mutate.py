@@ -4,9 +4,10 @@
   mutate.py swap-n1n2 IN.sp OUT.sp [--cell NAME]
       exchange the sizes of the sense-amp pull-downs.  N1 = every NMOS whose gate
       is H and one of whose channel terminals is HB; N2 = every NMOS whose gate is
-      HB and one of whose channel terminals is H.  Their total widths are
-      exchanged (one device each: the w= values are swapped; several fingers or
-      instances: each device's w is scaled by W2/W1 or W1/W2, m and ng kept).
+      HB and one of whose channel terminals is H.  Their sizes are exchanged:
+      total widths (one device each: the w= values are swapped; several
+      fingers or instances: each device's w is scaled by W2/W1 or W1/W2, m and
+      ng kept) and channel lengths (the cells make N1 weaker by a longer l).
   mutate.py tree-to-h IN.sp OUT.sp [--cell NAME]
       move the logic tree to the other output: every NMOS whose gate is A1 and
       one of whose channel terminals is HB gets that terminal on H instead.
@@ -63,6 +64,16 @@ class Dev:
     def set_w(self, w):
         self.params = [f"w={w * 1e6:.6g}u" if p.split("=", 1)[0].lower() == "w" else p for p in self.params]
 
+    def l(self):
+        for p in self.params:
+            k, _, v = p.partition("=")
+            if k.lower() == "l":
+                return si(v)
+        raise ValueError(f"{self.name}: no l=")
+
+    def set_l(self, l):
+        self.params = [f"l={l * 1e6:.6g}u" if p.split("=", 1)[0].lower() == "l" else p for p in self.params]
+
     def line(self):
         return " ".join([self.name] + self.nodes + [self.model] + self.params)
 
@@ -106,13 +117,16 @@ def main():
         if not n1 or not n2:
             sys.exit(f"mutate: N1 ({len(n1)}) or N2 ({len(n2)}) not found in {cell}")
         w1, w2 = sum(d.w() for d in n1), sum(d.w() for d in n2)
+        l1, l2 = n1[0].l(), n2[0].l()
         for d in n1:
             d.set_w(d.w() * w2 / w1)
+            d.set_l(l2)
         for d in n2:
             d.set_w(d.w() * w1 / w2)
+            d.set_l(l1)
         changed = n1 + n2
-        msg = (f"N1 {','.join(d.name for d in n1)} total w {w1 * 1e6:.4g}u -> {w2 * 1e6:.4g}u; "
-               f"N2 {','.join(d.name for d in n2)} total w {w2 * 1e6:.4g}u -> {w1 * 1e6:.4g}u")
+        msg = (f"N1 {','.join(d.name for d in n1)} w {w1 * 1e6:.4g}u l {l1 * 1e6:.4g}u -> w {w2 * 1e6:.4g}u l {l2 * 1e6:.4g}u; "
+               f"N2 {','.join(d.name for d in n2)} w {w2 * 1e6:.4g}u l {l2 * 1e6:.4g}u -> w {w1 * 1e6:.4g}u l {l1 * 1e6:.4g}u")
     else:
         top = [d for d in devs if d.nodes[1] == "A1" and chan(d, "HB")]
         if not top:

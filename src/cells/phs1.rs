@@ -30,6 +30,8 @@ pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
     let n = s.int("inputs")?;
     let (wt, wsa, wp) = (s.um("tree_w_um")?, s.um("sa_w_um")?, s.um("p_w_um")?);
     let (l1, l2) = (s.um("n1_l_um")?, s.um("n2_l_um")?);
+    let (s_int, s_um) = (|k: &str| s.int(k), |k: &str| s.um(k));
+    let (s_stages, s_wnd, s_wpd) = ("delay_stages", "delay_wn_um", "delay_wp_um");
     let lmin = r.nm("Gat_a");
     if n < 2 || wt > f.n_top - f.n_bot - 600 || wp > f.p_top - f.p_bot || l1 <= l2 {
         return Err(Error::msg(format!(
@@ -101,7 +103,9 @@ pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
 
     // ---- tree strip: HB [A1] .. [An] S [CLK] VSS, series gates on tracks.
     let sp = f.series_pitch(lmin);
-    let min_a1 = x3 + 2 * (r.nm("Cnt_c") + a / 2) + r.nm("Act_b") + f.step(lmin);
+    // A1 clears the SA's Activ (Act.b) and the CLK pad over x4 (Gat.b).
+    let min_a1 = (x3 + 2 * (r.nm("Cnt_c") + a / 2) + r.nm("Act_b") + f.step(lmin))
+        .max(x4 + pad_half + r.nm("Gat_b") + lmin / 2);
     let k1 = (min_a1 - f.t.site_w / 2 + f.t.site_w - 1).div_euclid(f.t.site_w);
     let a1 = f.t.pin_x(k1);
     let mut cols = vec![col(a1 - f.step(lmin), "HB", true)];
@@ -117,7 +121,7 @@ pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
     let xs = an + f.step(lmin);
     let xfoot = xs + f.step(lmin);
     let xv = xfoot + f.step(lmin);
-    cols.push(col(xs, "S", true));
+    cols.push(col(xs, "T", true));
     gates.push(gate(xfoot, lmin, "CLK"));
     cols.push(col(xv, "VSS", true));
     let (t0, t1) = (n_top - wt, n_top);
@@ -128,8 +132,6 @@ pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
     // HB: SA column to the tree's HB column at the SA strip's height.
     let ysa = (sa0 + sa1) / 2;
     c.add(Layer::Metal1, Rect::new(x3 - a / 2, ysa - half, thb.x1, ysa + half));
-    // S: Metal2 from the SA's S column to the tree's S column.
-    f.m2_jumper(&mut c, x2, xs, ysa);
     // Inputs: poly contacts below the tree, pin bars down to the rail keep-out.
     // Their Metal1 pads keep M1.b below the lowest possible end of the HB
     // column's strap over the tree (first Cont at Cnt.c, less its end cap).
@@ -152,8 +154,62 @@ pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
     c.add(Layer::GatPoly, Rect::new(g3 - lmin / 2, g3_pad.y0, g3 + lmin / 2, p0));
     f.poly_contact(&mut c, xfoot, yg);
     c.add(Layer::GatPoly, Rect::new(xfoot - lmin / 2, t1, xfoot + lmin / 2, yg));
-    f.m2_jumper(&mut c, x0, xfoot, yg);
     f.via1(&mut c, x4, yg);
+    f.via1(&mut c, xfoot, yg);
+
+    // ---- delayed sense enable: CLK through `delay_stages` inverters to
+    // CLKD, which gates the sense amplifier's foot N3 (S -> VSS). The tree
+    // has its own foot on CLK, so an on tree pulls HB down before the sense
+    // amplifier starts. Each inverter: rail [in] out, gate contacted in the
+    // gap over its rail column, fed from the previous output's strap.
+    let stages = s_int(s_stages)?;
+    if stages < 2 || stages % 2 != 0 {
+        return Err(Error::msg(format!("{}: {} delay_stages must be even and >= 2", s.source, s.name)));
+    }
+    let (wnd, wpd) = (s_um(s_wnd)?, s_um(s_wpd)?);
+    let enc = r.nm("Cnt_c") + a / 2;
+    let mut x_r = xv + 2 * enc + r.nm("Act_b");
+    let mut prev_out: Option<Rect> = None;
+    let mut clk_in = x_r;
+    let mut net_in = "CLK".to_string();
+    for i in 0..stages {
+        let out = if i + 1 == stages { "CLKD".to_string() } else { format!("d{i}") };
+        let xg = x_r + f.step(lmin);
+        let xd = xg + f.step(lmin);
+        let n_s = f.strip_at(&mut c, MosKind::N, n_top - wnd, n_top, &[col(x_r, "VSS", true), col(xd, &out, true)], &[gate(xg, lmin, &net_in)]);
+        let p_s = f.strip_at(&mut c, MosKind::P, p0, p0 + wpd, &[col(x_r, "VDD", true), col(xd, &out, true)], &[gate(xg, lmin, &net_in)]);
+        f.strap_to_rail(&mut c, n_s[0].unwrap(), false);
+        f.strap_to_rail(&mut c, p_s[0].unwrap(), true);
+        c.add(Layer::GatPoly, Rect::new(xg - lmin / 2, n_top, xg + lmin / 2, p0));
+        let (pad, m1) = f.poly_contact(&mut c, x_r, yg);
+        c.add(Layer::GatPoly, Rect::new(pad.x0, pad.y0, xg + lmin / 2, pad.y1));
+        if let Some(po) = prev_out {
+            c.add(Layer::Metal1, Rect::new(po.x0, yg - half, m1.x1, yg + half));
+        } else {
+            clk_in = x_r;
+        }
+        let (ns_o, ps_o) = (n_s[1].unwrap(), p_s[1].unwrap());
+        let strap = f.col(xd, ns_o.y0, ps_o.y1);
+        c.add(Layer::Metal1, strap);
+        prev_out = Some(strap);
+        net_in = out;
+        x_r = xd + 2 * enc + r.nm("Act_b");
+    }
+    // N3: VSS [CLKD] S, N only, gate contacted in the gap over its VSS column.
+    let (xn3v, xn3g) = (x_r, x_r + f.step(lmin));
+    let xn3s = xn3g + f.step(lmin);
+    let n3 = f.strip_at(&mut c, MosKind::N, n_top - wt, n_top, &[col(xn3v, "VSS", true), col(xn3s, "S", true)], &[gate(xn3g, lmin, "CLKD")]);
+    f.strap_to_rail(&mut c, n3[0].unwrap(), false);
+    let (pad, m1) = f.poly_contact(&mut c, xn3v, yg);
+    c.add(Layer::GatPoly, Rect::new(pad.x0, pad.y0, xn3g + lmin / 2, pad.y1));
+    c.add(Layer::GatPoly, Rect::new(xn3g - lmin / 2, n_top, xn3g + lmin / 2, pad.y1));
+    let po = prev_out.unwrap();
+    c.add(Layer::Metal1, Rect::new(po.x0, yg - half, m1.x1, yg + half));
+    // CLK trunk on Metal2 from the precharge gates to the tree foot and the
+    // chain's input; S on Metal2 from the sense amplifier to N3.
+    f.m2_jumper(&mut c, x0, clk_in, yg);
+    f.m2_jumper(&mut c, x2, xn3s, ysa);
+    let right_edge = xn3s + enc;
     f.pin_bar(&mut c, "CLK", PinDir::Input, 1, f.m1_lo(), yg);
 
     // Output pins below the sense amplifier: H on the track nearest its
@@ -163,7 +219,7 @@ pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
     let khb = f.track_near(x3);
     f.pin_bar(&mut c, "HB", PinDir::Output, khb, f.m1_lo(), nhb.y1);
 
-    c.width = f.sites_for(xv + r.nm("Cnt_c") + a / 2 + f.act_edge);
+    c.width = f.sites_for(right_edge + f.act_edge);
     f.draw_row(&mut c, true);
     let mut ports: Vec<String> = (1..=n).map(|i| format!("A{i}")).collect();
     ports.extend(["CLK", "H", "HB", "VDD", "VSS"].map(String::from));

@@ -1,44 +1,74 @@
 # PreH-Sing-1 NAND-n (single-input TADL, unbalanced sense amplifier).
-# N1 < N2 by channel length at equal width; tree devices and the clocked foot
-# share the tree width. Sizes from a schematic sweep at tt and slow with a
-# 4 ns clock: NAND9 needs the wide tree (1.6 um fails the all-on vector).
+# N1 < N2 by channel length at equal width. The tree has its own clocked
+# foot; the sense amplifier's foot takes CLK through `delay_stages`
+# inverters (beyond the paper: without it the all-ones vector of NAND5..9
+# lets H dip below VDD/2 before the tree wins, measured post-extraction).
+# Tree devices and both feet share the tree width. Clock: 4 ns period.
 
 [[cell]]
 name = "NAND3_PHS1"
 family = "phs1"
 inputs = 3
+# Nearest static composition of the kit plus the flip-flop a stage needs;
+# our side adds the SDL_N latch that holds the result.
+kit_equivalent = ["sg13g2_nand3_1", "sg13g2_dfrbp_1"]
+load = "SDL_N"
 tree_w_um = 1.0
 sa_w_um = 0.40
-n1_l_um = 0.35
+n1_l_um = 0.45
 n2_l_um = 0.26
 p_w_um = 0.50
+delay_stages = 4
+delay_wn_um = 0.30
+delay_wp_um = 0.60
 
 [[cell]]
 name = "NAND5_PHS1"
 family = "phs1"
 inputs = 5
+# Nearest static composition of the kit plus the flip-flop a stage needs;
+# our side adds the SDL_N latch that holds the result.
+kit_equivalent = ["sg13g2_and3_1", "sg13g2_nand3_1", "sg13g2_dfrbp_1"]
+load = "SDL_N"
 tree_w_um = 1.4
 sa_w_um = 0.40
-n1_l_um = 0.35
+n1_l_um = 0.45
 n2_l_um = 0.26
 p_w_um = 0.50
+delay_stages = 4
+delay_wn_um = 0.30
+delay_wp_um = 0.60
 
 [[cell]]
 name = "NAND7_PHS1"
 family = "phs1"
 inputs = 7
+# Nearest static composition of the kit plus the flip-flop a stage needs;
+# our side adds the SDL_N latch that holds the result.
+kit_equivalent = ["sg13g2_and4_1", "sg13g2_nand4_1", "sg13g2_dfrbp_1"]
+load = "SDL_N"
 tree_w_um = 1.8
 sa_w_um = 0.40
-n1_l_um = 0.35
+n1_l_um = 0.45
 n2_l_um = 0.26
 p_w_um = 0.50
+delay_stages = 4
+delay_wn_um = 0.30
+delay_wp_um = 0.60
 
 [[cell]]
 name = "NAND9_PHS1"
 family = "phs1"
 inputs = 9
+# Nearest static composition of the kit plus the flip-flop a stage needs;
+# our side adds the SDL_N latch that holds the result.
+kit_equivalent = ["sg13g2_and4_1", "sg13g2_and3_1", "sg13g2_nand4_1", "sg13g2_dfrbp_1"]
+load = "SDL_N"
 tree_w_um = 2.0
 sa_w_um = 0.40
-n1_l_um = 0.35
+n1_l_um = 0.45
 n2_l_um = 0.26
 p_w_um = 0.50
+delay_stages = 4
+delay_wn_um = 0.30
+delay_wp_um = 0.60

@@ -87,29 +87,42 @@ run overwrites nothing.
   characterization of all cells at both corners (about 10 s on 8 cores) are
   printed at the end of the run.
 
-## TADL cells (work in progress)
+## TADL cells
 
 `NAND3_PHS1` … `NAND9_PHS1` (PreH-Sing-1: precharge-high, single-input TADL
 with an unbalanced sense amplifier) and `SDL_N` (the self-timed N-latch that
 loads every TADL bench) are generated, kit DRC and LVS clean, abut with every
 other cell, and have LEF and Verilog models (precharge modelled: both outputs
-high while CLK is low; H = AND, HB = NAND from the CLK rising edge). Their
-topologies are derived from the paper's text and Table I (its figures are
-lost): precharge PMOS on H and HB, sense amplifier P1 = P2 and N1 weaker than
-N2 (same width, longer channel), the series tree from HB to the sense
-amplifier's source, one clocked foot; the latch is a cross-coupled NAND pair
-on the precharged-high inputs. Sizes are in `tests/cases/phs1.toml` and
-`tests/cases/sdl.toml`; the tree gates sit on pin tracks with their contacts
-below the tree, and Metal2 (an obstruction in the LEF) carries the two nets
-that must cross inside the cell.
+high while CLK is low; from the CLK rising edge H = AND, HB = NAND of the
+inputs). Topologies are derived from the paper's text and Table I (its
+figures are lost): precharge PMOS on H and HB; sense amplifier P1 = P2 and N1
+weaker than N2 (same width, longer channel); the series tree from HB to its
+own clocked foot; the latch a cross-coupled NAND pair on the precharged-high
+inputs. Sizes: `tests/cases/phs1.toml`, `tests/cases/sdl.toml`. The tree
+gates sit on pin tracks with their contacts below the tree; Metal2 (an
+obstruction in the LEF) carries the nets that must cross inside the cell.
 
-Not yet done: they are not in the Liberty (clocked arcs come with the SDL
-issue), and the every-vector bench on the extracted netlists
-(`flows/tadl/vectors.py`, with `flows/tadl/mutate.py` for the N1/N2-swap and
-tree-moved damage copies) does not pass yet: with the present sizes NAND3
-fails tree-off vectors at tt by charge sharing onto HB, and the all-ones
-vector of the larger trees lets H dip below VDD/2 before the tree wins. The
-bench is not part of `make test` until the cells pass it.
+Beyond the paper: the sense amplifier's foot is clocked by CLK delayed through
+four small inverters, so an on tree pulls HB down before the sense amplifier
+starts. Without it, the all-ones vector of NAND5..9 let H dip below VDD/2
+(to 0.02 V for NAND9) before the tree won, and NAND3 failed tree-off vectors
+by charge sharing at tt (measured post-extraction). Cost: 8 transistors and
+about 4.8 um of width per cell, and the delay is part of CLK→output.
+
+`make test` applies every input vector (2^n, 1131 cycles for NAND9 with
+long-idle and alternating histories, inputs changing in the precharge phase,
+4 ns clock) to each extracted cell loaded by the extracted SDL_N, at tt and
+slow, and compares each cycle with the Verilog model in Icarus
+(`flows/tadl/vectors.py`); it also fails if the output that should stay high
+dips below VDD/2 during evaluation, if precharge is incomplete or if the
+latch does not hold. Measured: worst CLK→output 242 ps (tt) / 385 ps (slow),
+smallest output swing 1.199 / 1.078 V, lowest stay-high output 0.686 V (tt,
+limit 0.60) / 0.647 V (slow, limit 0.54). Damaged copies — N1/N2 sizes
+exchanged, the tree moved to H (`flows/tadl/mutate.py`) — fail it at both
+corners. `branchsense build` prints each TADL cell's area (with its SDL_N)
+beside the nearest sg13g2_stdcell composition plus a dfrbp_1: 1.27x (NAND3)
+down to 1.04x (NAND9) today. Not yet: clocked Liberty arcs and datasheets
+(the SDL issue), a measured input set-up time, Monte-Carlo.
 
 ## Characterization
 
