@@ -14,7 +14,7 @@
 
 Devices are found by their connections inside the gate's .subckt (the one
 with ports A1 ... CLK H HB, or --cell), never by instance name, so the same
-commands work on the schematic netlists and on `branchsense prep` output
+commands work on intent (schematic) netlists and on `branchsense prep` output
 (Magic may write source and drain in either order).  Continuation lines (+)
 are joined.  Other subckts in the file are copied unchanged.  Exit 1 if the
 devices are not found.

@@ -18,10 +18,9 @@ same vectors.  Standard library only.
   vectors.py run [--corner tt|slow]... [--jobs N] [--netlist F]... [--netlist-dir D]
                  [--model V]... [--period NS] [--duty PCT] [--edge PS] [--tag T] CELL...
       Netlists: every --netlist file is included (must define CELL and SDL_N);
-      without --netlist, D/CELL.sp and D/SDL_N.sp (D defaults to build/tadl/schem;
-      use --netlist-dir build/prep for `branchsense prep` output).  Model: --model
-      files, else build/branchsense.v if it defines CELL and SDL_N, else
-      build/tadl/schem/model.v.  Output: build/tadl/runs/CELL[_T]_CORNER/.
+      without --netlist, D/CELL.sp and D/SDL_N.sp (D defaults to build/prep, the
+      `branchsense prep` output of the extracted cells).  Model: --model files,
+      else build/branchsense.v.  Output: build/tadl/runs/CELL[_T]_CORNER/.
       Exit status 1 on any mismatch, stay-high dip below VDD/2, failed latch
       hold, incomplete precharge, missing vector, or a tool failure.
 
@@ -407,7 +406,7 @@ def default_models(cell):
         txt = open(proj).read()
         if re.search(rf"\bmodule\s+{cell}\b", txt) and re.search(r"\bmodule\s+SDL_N\b", txt):
             return [proj]
-    return [os.path.join(ROOT, "build", "tadl", "schem", "model.v")]
+    sys.exit(f"vectors: {proj} does not model {cell} and SDL_N (run `make lib`, or pass --model)")
 
 
 def summary(r):
@@ -471,7 +470,7 @@ def main():
     r.add_argument("--corner", action="append", choices=sorted(CORNERS))
     r.add_argument("--jobs", type=int, default=4)
     r.add_argument("--netlist", action="append")
-    r.add_argument("--netlist-dir", default=os.path.join(ROOT, "build", "tadl", "schem"))
+    r.add_argument("--netlist-dir", default=os.path.join(ROOT, "build", "prep"))
     r.add_argument("--model", action="append")
     r.add_argument("--period", type=float, default=4.0, help="clock period, ns")
     r.add_argument("--duty", type=float, default=50.0, help="percent of the period CLK is high")
