@@ -54,25 +54,16 @@ class Dev:
     def is_nmos(self):
         return self.model.lower().endswith("nmos") and len(self.nodes) == 4
 
-    def w(self):
-        for p in self.params:
-            k, v = p.split("=", 1)
-            if k.lower() == "w":
-                return si(v)
-        raise ValueError(f"{self.name}: no w=")
-
-    def set_w(self, w):
-        self.params = [f"w={w * 1e6:.6g}u" if p.split("=", 1)[0].lower() == "w" else p for p in self.params]
-
-    def l(self):
+    def get(self, key):
+        """A size parameter (w or l) in metres."""
         for p in self.params:
             k, _, v = p.partition("=")
-            if k.lower() == "l":
+            if k.lower() == key:
                 return si(v)
-        raise ValueError(f"{self.name}: no l=")
+        raise ValueError(f"{self.name}: no {key}=")
 
-    def set_l(self, l):
-        self.params = [f"l={l * 1e6:.6g}u" if p.split("=", 1)[0].lower() == "l" else p for p in self.params]
+    def set(self, key, value):
+        self.params = [f"{key}={value * 1e6:.6g}u" if p.split("=", 1)[0].lower() == key else p for p in self.params]
 
     def line(self):
         return " ".join([self.name] + self.nodes + [self.model] + self.params)
@@ -116,14 +107,14 @@ def main():
         n2 = [d for d in devs if d.nodes[1] == "HB" and chan(d, "H")]
         if not n1 or not n2:
             sys.exit(f"mutate: N1 ({len(n1)}) or N2 ({len(n2)}) not found in {cell}")
-        w1, w2 = sum(d.w() for d in n1), sum(d.w() for d in n2)
-        l1, l2 = n1[0].l(), n2[0].l()
+        w1, w2 = sum(d.get('w') for d in n1), sum(d.get('w') for d in n2)
+        l1, l2 = n1[0].get('l'), n2[0].get('l')
         for d in n1:
-            d.set_w(d.w() * w2 / w1)
-            d.set_l(l2)
+            d.set('w', d.get('w') * w2 / w1)
+            d.set('l', l2)
         for d in n2:
-            d.set_w(d.w() * w1 / w2)
-            d.set_l(l1)
+            d.set('w', d.get('w') * w1 / w2)
+            d.set('l', l1)
         changed = n1 + n2
         msg = (f"N1 {','.join(d.name for d in n1)} w {w1 * 1e6:.4g}u l {l1 * 1e6:.4g}u -> w {w2 * 1e6:.4g}u l {l2 * 1e6:.4g}u; "
                f"N2 {','.join(d.name for d in n2)} w {w2 * 1e6:.4g}u l {l2 * 1e6:.4g}u -> w {w1 * 1e6:.4g}u l {l1 * 1e6:.4g}u")
