@@ -53,10 +53,6 @@ impl Rect {
     pub fn grow(&self, d: Nm) -> Rect {
         Rect::new(self.x0 - d, self.y0 - d, self.x1 + d, self.y1 + d)
     }
-    /// Grown by dx left/right and dy top/bottom.
-    pub fn grow_xy(&self, dx: Nm, dy: Nm) -> Rect {
-        Rect::new(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
-    }
     /// Smallest rectangle holding both.
     pub fn union(&self, o: &Rect) -> Rect {
         Rect::new(self.x0.min(o.x0), self.y0.min(o.y0), self.x1.max(o.x1), self.y1.max(o.y1))
@@ -225,9 +221,6 @@ impl Cell {
     }
     pub fn boundary(&self) -> Rect {
         Rect::new(0, 0, self.width, self.height)
-    }
-    pub fn pin(&self, name: &str) -> Option<&Pin> {
-        self.pins.iter().find(|p| p.name == name)
     }
     pub fn mos(&mut self, kind: MosKind, d: &str, g: &str, s: &str, w: Nm, l: Nm) {
         let b = match kind {

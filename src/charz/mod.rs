@@ -33,7 +33,6 @@ pub struct Arc {
 
 #[derive(Debug, Clone)]
 pub struct CellData {
-    pub name: String,
     /// (Liberty `when`, leakage in pW)
     pub leakage: Vec<(String, f64)>,
     /// (pin, capacitance in pF)
@@ -183,7 +182,7 @@ pub fn characterize(
 
 fn one_cell(c: &Cell, ext: &Path, wd: &Workdir, s: &Setup, corner: &Corner) -> Result<CellData> {
     let inputs: Vec<&str> = c.pins.iter().filter(|p| p.dir == PinDir::Input).map(|p| p.name.as_str()).collect();
-    let mut d = CellData { name: c.name.clone(), leakage: Vec::new(), caps: Vec::new(), arcs: Vec::new() };
+    let mut d = CellData { leakage: Vec::new(), caps: Vec::new(), arcs: Vec::new() };
     if c.devices.is_empty() {
         return Ok(d);
     }
