@@ -53,7 +53,7 @@ SS=build/branchsense_slow_1p08V_125C.lib
 
 # ---- stage 2a: TADL cells, every vector on the extracted netlists (longest) --
 tadl_vectors() {
-  python3 flows/tadl/vectors.py run --corner tt --corner slow --jobs "$(( JOBS < 4 ? JOBS : 4 ))" \
+  python3 flows/tadl/vectors.py run --corner tt --corner slow --jobs "$JOBS" \
     --netlist-dir build/prep --model build/branchsense.v $TADL
 }
 check tadl_vectors "PreH-Sing-1 NAND3/5/7/9 + SDL_N load, extracted, every vector at tt and slow = Verilog model; no stay-high dip below VDD/2" tadl_vectors

@@ -274,11 +274,12 @@ fn chosen<'a>(a: &Args, built: &'a [Cell]) -> Vec<&'a Cell> {
     built.iter().filter(|c| a.cells.is_empty() || a.cells.contains(&c.name)).collect()
 }
 
-/// ngspice jobs at once: measured on the 8-core chip machines, 4 jobs beat
-/// 6 and 8 (which slow every job several-fold); never more than the cores.
+/// ngspice jobs at once: one per core. (Each ngspice runs one thread, see
+/// `charz::Workdir`; measured: 8 s with 8 jobs, 10 s with 4 on 8 cores,
+/// 17 s with 2 on 2 cores.)
 fn jobs(a: &Args) -> usize {
     let cores = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(2);
-    a.jobs.unwrap_or(cores.min(4))
+    a.jobs.unwrap_or(cores)
 }
 
 /// Liberty for every corner asked (all by default) into --out.

@@ -267,6 +267,10 @@ def run_one(cell, corner, a):
     # time, and the summary says so.
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), out)
+    # ngspice's own thread count overrides OMP_NUM_THREADS; its second thread
+    # spin-waits and, with parallel jobs on few cores, slows a run 50-fold.
+    with open(os.path.join(out, ".spiceinit"), "a") as f:
+        f.write("\nset num_threads=1\n")
     t0 = time.time()
     tries = [a.maxstep * 1e-12 if a.maxstep else None]
     if not a.maxstep:

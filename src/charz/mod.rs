@@ -60,8 +60,13 @@ impl Workdir {
         let dir = root.join(&corner.name);
         std::fs::create_dir_all(&dir)?;
         let init = kit.join("libs.tech/ngspice/.spiceinit");
-        std::fs::copy(&init, dir.join(".spiceinit"))
+        let mut text = std::fs::read_to_string(&init)
             .map_err(|e| Error::msg(format!("kit file {} unreadable: {e}", init.display())))?;
+        // ngspice's own thread count overrides OMP_NUM_THREADS; its second
+        // thread spin-waits, and with parallel jobs on few cores a run
+        // becomes ~50 times slower (measured with 2 jobs on 2 cores).
+        text.push_str("\nset num_threads=1\n");
+        std::fs::write(dir.join(".spiceinit"), text)?;
         Ok(Workdir { dir })
     }
 

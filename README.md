@@ -130,8 +130,10 @@ down to 1.04x (NAND9) today. Not yet: clocked Liberty arcs and datasheets
 or `mos_ss`) on the Magic C-only extraction of each cell, with the tapless
 bulks tied to the rails. One transient per output load holds every input slew
 rising and falling, so a 7x7 arc costs seven transients in one ngspice run;
-cells run in parallel (4 ngspice jobs at most: on these machines more jobs
-slow every job down). Tables: input transition 0.01–1.2 ns (20–80 %) by load
+cells run in parallel, one ngspice job per core. Each ngspice is held to one
+thread (`set num_threads=1` in the deck folder's copy of the kit's
+`.spiceinit`): its default second thread spin-waits, and with parallel jobs on
+few cores that made every run about 50 times slower. Tables: input transition 0.01–1.2 ns (20–80 %) by load
 1 fF–0.2 pF; thresholds 50 % delay, 20/80 % transition. Internal energy is the
 supply energy over an output transition less C·V² on a rising output. Leakage
 is given per input state. Set-up: `tests/cases/char.toml`.
