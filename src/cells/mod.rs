@@ -6,6 +6,7 @@ pub mod fill;
 pub mod inv;
 pub mod phs1;
 pub mod sdl;
+pub mod tadl;
 pub mod tap;
 pub mod tie;
 

@@ -16,22 +16,14 @@
 use super::Spec;
 use crate::error::{Error, Result};
 use crate::geom::{Cell, CellClass, Layer, MosKind, PinDir, PinUse, Rect};
-use crate::layout::{Col, Frame, Gate};
-
-fn col(x: i64, net: &str, contacted: bool) -> Col {
-    Col { x, net: net.into(), contacted }
-}
-fn gate(x: i64, l: i64, net: &str) -> Gate {
-    Gate { x, l, net: net.into() }
-}
+use super::tadl::{col, delayed_foot, gate, precharge_clk, sense_amp};
+use crate::layout::Frame;
 
 pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
     let r = f.r;
     let n = s.int("inputs")?;
     let (wt, wsa, wp) = (s.um("tree_w_um")?, s.um("sa_w_um")?, s.um("p_w_um")?);
     let (l1, l2) = (s.um("n1_l_um")?, s.um("n2_l_um")?);
-    let (s_int, s_um) = (|k: &str| s.int(k), |k: &str| s.um(k));
-    let (s_stages, s_wnd, s_wpd) = ("delay_stages", "delay_wn_um", "delay_wp_um");
     let lmin = r.nm("Gat_a");
     if n < 2 || wt > f.n_top - f.n_bot - 600 || wp > f.p_top - f.p_bot || l1 <= l2 {
         return Err(Error::msg(format!(
@@ -42,64 +34,12 @@ pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
     let (a, half) = (r.nm("Cnt_a"), r.nm("M1_a") / 2);
     let mut c = Cell::new(&s.name, CellClass::Core, 0, f.h);
     let n_top = f.n_top;
-    let p0 = f.p_bot;
-    let yg = (f.pc_above(n_top) + f.pc_below(p0)) / 2;
+    let pad_half = a / 2 + r.nm("Cnt_d");
 
     // ---- sense amplifier and precharge columns
-    let x0 = f.t.pin_x(1);
-    let x1 = x0 + 2 * f.step(lmin);
-    let x2 = x1 + 2 * f.step(l2);
-    let x3 = x2 + 2 * f.step(l1);
-    let x4 = x3 + 2 * f.step(lmin);
-    let (g0, g1, g2, g3) = ((x0 + x1) / 2, (x1 + x2) / 2, (x2 + x3) / 2, (x3 + x4) / 2);
-    let ps = f.strip_at(
-        &mut c,
-        MosKind::P,
-        p0,
-        p0 + wp,
-        &[col(x0, "VDD", true), col(x1, "H", true), col(x2, "VDD", true), col(x3, "HB", true), col(x4, "VDD", true)],
-        &[gate(g0, lmin, "CLK"), gate(g1, lmin, "HB"), gate(g2, lmin, "H"), gate(g3, lmin, "CLK")],
-    );
-    let (sa0, sa1) = (n_top - wsa, n_top);
-    let ns = f.strip_at(
-        &mut c,
-        MosKind::N,
-        sa0,
-        sa1,
-        &[col(x1, "H", true), col(x2, "S", true), col(x3, "HB", true)],
-        &[gate(g1, l2, "HB"), gate(g2, l1, "H")],
-    );
-    for k in [0, 2, 4] {
-        f.strap_to_rail(&mut c, ps[k].unwrap(), true);
-    }
-    // H and HB cross the gap on their columns.
-    let (ph, phb) = (ps[1].unwrap(), ps[3].unwrap());
-    let (nh, nhb) = (ns[0].unwrap(), ns[2].unwrap());
-    c.add(Layer::Metal1, f.col(x1, nh.y0, ph.y1));
-    c.add(Layer::Metal1, f.col(x3, nhb.y0, phb.y1));
-    // The gates run N to P at the P length; the N end caps keep theirs.
-    let gp = |x: i64, l: i64| Rect::new(x - l / 2, sa1, x - l / 2 + l, p0);
-    c.add(Layer::GatPoly, gp(g1, lmin));
-    c.add(Layer::GatPoly, gp(g2, lmin));
-
-    // HB gate: poly contact in the gap, left of x2 by what keeps Gat.b to
-    // the H gate; Metal1 to the HB column.
-    let pad_half = a / 2 + r.nm("Cnt_d");
-    let hb_x = (g2 - l1.max(lmin) / 2 - r.nm("Gat_b") - pad_half).min(x2);
-    let (hb_pad, hb_m1) = f.poly_contact(&mut c, hb_x, yg);
-    c.add(Layer::GatPoly, Rect::new(g1 - lmin / 2, hb_pad.y0, hb_pad.x1, hb_pad.y1));
-    c.add(Layer::Metal1, Rect::new(hb_m1.x0, yg - half, x3 + a / 2, yg + half));
-
-    // H gate: poly contact below the NMOS strip, under the S column (which
-    // needs no Metal1 below), Gat.b clear of the HB gate's end cap; Metal1
-    // from the H column.
-    let cap = r.nm("Gat_c");
-    let yh = sa0 - cap - r.nm("Gat_b") - pad_half;
-    let (h_pad, h_m1) = f.poly_contact(&mut c, x2, yh);
-    c.add(Layer::GatPoly, Rect::new(g2 - l1 / 2, h_pad.y0, g2 - l1 / 2 + l1, sa0));
-    c.add(Layer::GatPoly, Rect::new(h_pad.x0, h_pad.y0, g2, h_pad.y1));
-    c.add(Layer::Metal1, Rect::new(x1 - a / 2, yh - half, x1 + a / 2, nh.y1));
-    c.add(Layer::Metal1, Rect::new(x1 - a / 2, yh - half, h_m1.x1, yh + half));
+    let sa = sense_amp(&mut c, f, wsa, wp, l1, l2);
+    let ([x0, _, x2, x3, x4], yg, ysa, yh, nhb) = (sa.x, sa.yg, sa.ysa, sa.yh, sa.nhb);
+    let x1 = sa.x[1];
 
     // ---- tree strip: HB [A1] .. [An] S [CLK] VSS, series gates on tracks.
     let sp = f.series_pitch(lmin);
@@ -130,7 +70,6 @@ pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
     f.strap_to_rail(&mut c, ts[last].unwrap(), false);
     let thb = ts[0].unwrap();
     // HB: SA column to the tree's HB column at the SA strip's height.
-    let ysa = (sa0 + sa1) / 2;
     c.add(Layer::Metal1, Rect::new(x3 - a / 2, ysa - half, thb.x1, ysa + half));
     // Inputs: poly contacts below the tree, pin bars down to the rail keep-out.
     // Their Metal1 pads keep M1.b below the lowest possible end of the HB
@@ -146,12 +85,7 @@ pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
 
     // CLK: precharge gates contacted in the gap over the VDD columns x0 and
     // x4, the foot in the gap over the tree; one Metal2 trunk joins them.
-    let (g0_pad, _) = f.poly_contact(&mut c, x0, yg);
-    c.add(Layer::GatPoly, Rect::new(x0 - pad_half, g0_pad.y0, g0 + lmin / 2, g0_pad.y1));
-    c.add(Layer::GatPoly, Rect::new(g0 - lmin / 2, g0_pad.y0, g0 + lmin / 2, p0));
-    let (g3_pad, _) = f.poly_contact(&mut c, x4, yg);
-    c.add(Layer::GatPoly, Rect::new(g3 - lmin / 2, g3_pad.y0, x4 + pad_half, g3_pad.y1));
-    c.add(Layer::GatPoly, Rect::new(g3 - lmin / 2, g3_pad.y0, g3 + lmin / 2, p0));
+    precharge_clk(&mut c, f, &sa);
     f.poly_contact(&mut c, xfoot, yg);
     c.add(Layer::GatPoly, Rect::new(xfoot - lmin / 2, t1, xfoot + lmin / 2, yg));
     f.via1(&mut c, x4, yg);
@@ -160,56 +94,16 @@ pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
     // ---- delayed sense enable: CLK through `delay_stages` inverters to
     // CLKD, which gates the sense amplifier's foot N3 (S -> VSS). The tree
     // has its own foot on CLK, so an on tree pulls HB down before the sense
-    // amplifier starts. Each inverter: rail [in] out, gate contacted in the
-    // gap over its rail column, fed from the previous output's strap.
-    let stages = s_int(s_stages)?;
-    if stages < 2 || stages % 2 != 0 {
-        return Err(Error::msg(format!("{}: {} delay_stages must be even and >= 2", s.source, s.name)));
-    }
-    let (wnd, wpd) = (s_um(s_wnd)?, s_um(s_wpd)?);
+    // amplifier starts.
     let enc = r.nm("Cnt_c") + a / 2;
-    let mut x_r = xv + 2 * enc + r.nm("Act_b");
-    let mut prev_out: Option<Rect> = None;
-    let mut clk_in = x_r;
-    let mut net_in = "CLK".to_string();
-    for i in 0..stages {
-        let out = if i + 1 == stages { "CLKD".to_string() } else { format!("d{i}") };
-        let xg = x_r + f.step(lmin);
-        let xd = xg + f.step(lmin);
-        let n_s = f.strip_at(&mut c, MosKind::N, n_top - wnd, n_top, &[col(x_r, "VSS", true), col(xd, &out, true)], &[gate(xg, lmin, &net_in)]);
-        let p_s = f.strip_at(&mut c, MosKind::P, p0, p0 + wpd, &[col(x_r, "VDD", true), col(xd, &out, true)], &[gate(xg, lmin, &net_in)]);
-        f.strap_to_rail(&mut c, n_s[0].unwrap(), false);
-        f.strap_to_rail(&mut c, p_s[0].unwrap(), true);
-        c.add(Layer::GatPoly, Rect::new(xg - lmin / 2, n_top, xg + lmin / 2, p0));
-        let (pad, m1) = f.poly_contact(&mut c, x_r, yg);
-        c.add(Layer::GatPoly, Rect::new(pad.x0, pad.y0, xg + lmin / 2, pad.y1));
-        if let Some(po) = prev_out {
-            c.add(Layer::Metal1, Rect::new(po.x0, yg - half, m1.x1, yg + half));
-        } else {
-            clk_in = x_r;
-        }
-        let (ns_o, ps_o) = (n_s[1].unwrap(), p_s[1].unwrap());
-        let strap = f.col(xd, ns_o.y0, ps_o.y1);
-        c.add(Layer::Metal1, strap);
-        prev_out = Some(strap);
-        net_in = out;
-        x_r = xd + 2 * enc + r.nm("Act_b");
-    }
-    // N3: VSS [CLKD] S, N only, gate contacted in the gap over its VSS column.
-    let (xn3v, xn3g) = (x_r, x_r + f.step(lmin));
-    let xn3s = xn3g + f.step(lmin);
-    let n3 = f.strip_at(&mut c, MosKind::N, n_top - wt, n_top, &[col(xn3v, "VSS", true), col(xn3s, "S", true)], &[gate(xn3g, lmin, "CLKD")]);
-    f.strap_to_rail(&mut c, n3[0].unwrap(), false);
-    let (pad, m1) = f.poly_contact(&mut c, xn3v, yg);
-    c.add(Layer::GatPoly, Rect::new(pad.x0, pad.y0, xn3g + lmin / 2, pad.y1));
-    c.add(Layer::GatPoly, Rect::new(xn3g - lmin / 2, n_top, xn3g + lmin / 2, pad.y1));
-    let po = prev_out.unwrap();
-    c.add(Layer::Metal1, Rect::new(po.x0, yg - half, m1.x1, yg + half));
+    let (wnd, wpd) = (s.um("delay_wn_um")?, s.um("delay_wp_um")?);
+    let chain = delayed_foot(&mut c, f, yg, xv + 2 * enc + r.nm("Act_b"), s.int("delay_stages")?, wnd, wpd, wt)?;
+    let (clk_in, xn3s) = (chain.clk_in, chain.s_col);
     // CLK trunk on Metal2 from the precharge gates to the tree foot and the
     // chain's input; S on Metal2 from the sense amplifier to N3.
     f.m2_jumper(&mut c, x0, clk_in, yg);
     f.m2_jumper(&mut c, x2, xn3s, ysa);
-    let right_edge = xn3s + enc;
+    let right_edge = chain.right_edge;
     f.pin_bar(&mut c, "CLK", PinDir::Input, 1, f.m1_lo(), yg);
 
     // Output pins below the sense amplifier: H on the track nearest its
