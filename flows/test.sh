@@ -47,7 +47,7 @@ log "extraction (Magic, C only) and characterization (ngspice, tt + slow)"
 flows/extract.sh build/branchsense.gds build/branchsense.cdl build/ext | tail -1
 "$BIN" char --out build 2> "$T/char.err" | tee "$T/char.txt" | tail -1 || { cat "$T/char.err"; echo "characterization failed"; }
 TADL=$(ls tests/cases/vectors/*.txt 2>/dev/null | xargs -n1 basename 2>/dev/null | sed 's/\.txt$//' | tr '\n' ' ')
-"$BIN" prep --out build $TADL SDL_N > /dev/null || echo "prep of the TADL netlists failed"
+"$BIN" prep --out build $TADL SDL_N SDL_P > /dev/null || echo "prep of the TADL netlists failed"
 TT=build/branchsense_typ_1p20V_25C.lib
 SS=build/branchsense_slow_1p08V_125C.lib
 
@@ -64,6 +64,15 @@ tadl_damage() {  # KIND: the damaged NAND3 copy must fail the same bench at both
   grep -c "RESULT: FAIL" "$T/damage_tadl_$1.log" | grep -qx 2 || { echo "not caught at both corners"; return 1; }
 }
 mkdir -p "$T/damage"
+check sdl_hold "SDL_N + SDL_P, extracted, store Q=1 and Q=0, hold through a 2 ns precharge phase at slow: Q, QB margin >= 0.4 VDD" \
+  python3 flows/tadl/hold.py run --corner slow --netlist-dir build/prep SDL_N SDL_P
+sdl_cut() {  # CELL: a copy with the Q feedback gates cut (floating) must lose a stored value at slow
+  python3 flows/tadl/hold.py cut-feedback "build/prep/$1.sp" "$T/damage/$1.cut.sp" || return 1
+  expect_fail python3 flows/tadl/hold.py run --corner slow --tag cut --netlist "$T/damage/$1.cut.sp" "$1" || return 1
+  grep -q "LOST" "$T/damage_hold_cut_$1.log" || { echo "not caught as a lost value"; return 1; }
+}
+check damage_hold_cut_SDL_N "damage: SDL_N with its Q feedback gates cut (floating) loses a stored value at slow" sdl_cut SDL_N
+check damage_hold_cut_SDL_P "damage: SDL_P with its Q feedback gates cut (floating) loses a stored value at slow" sdl_cut SDL_P
 check damage_tadl_swap-n1n2 "damage: NAND3_PHS1 with N1/N2 sizes exchanged fails the vector bench at tt and slow" tadl_damage swap-n1n2
 check damage_tadl_tree-to-h "damage: NAND3_PHS1 with the tree moved to the other output fails the vector bench at tt and slow" tadl_damage tree-to-h
 

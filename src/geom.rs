@@ -181,6 +181,9 @@ pub enum Seq {
     /// Self-timed latch on precharged-high inputs: `set_n` low sets Q,
     /// `reset_n` low resets it; both high holds.
     SrLatch { set_n: String, reset_n: String, q: String, qn: String },
+    /// Self-timed latch on precharged-low inputs (the NOR pair): `set` high
+    /// sets Q, `reset` high resets it; both low holds.
+    SrLatchHigh { set: String, reset: String, q: String, qn: String },
 }
 
 /// A generated cell: geometry plus the netlist it was meant to be.

@@ -74,6 +74,16 @@ pub fn module(c: &Cell) -> String {
             writeln!(s, "    else if ({set_n} && !{reset_n}) begin {q} = 1'b0; {qn} = 1'b1; end").unwrap();
             writeln!(s, "    else if (!{set_n} && !{reset_n}) begin {q} = 1'b1; {qn} = 1'b1; end").unwrap();
         }
+        Some(Seq::SrLatchHigh { set, reset, q, qn }) => {
+            // Self-timed, precharged low: a high on set (reset) sets
+            // (resets) Q; both inputs low (precharged) hold the state; both
+            // high drive both outputs low, as the NOR pair does.
+            writeln!(s, "  reg {q}, {qn};").unwrap();
+            writeln!(s, "  always @({set} or {reset})").unwrap();
+            writeln!(s, "    if ({set} && !{reset}) begin {q} = 1'b1; {qn} = 1'b0; end").unwrap();
+            writeln!(s, "    else if (!{set} && {reset}) begin {q} = 1'b0; {qn} = 1'b1; end").unwrap();
+            writeln!(s, "    else if ({set} && {reset}) begin {q} = 1'b0; {qn} = 1'b0; end").unwrap();
+        }
     }
     if !ins.is_empty() && !outs.is_empty() {
         writeln!(s, "  specify").unwrap();

@@ -1,0 +1,346 @@
+#!/usr/bin/env python3
+"""Hold check of the self-timed DCVS latches (SDL_N, SDL_P) on their extracted netlists.
+
+An SDL latch is not clocked: it takes the value an evaluation puts on its
+inputs and must then keep it, on its own feedback, through the following
+precharge phase while both inputs sit at their precharge level.  This bench
+stores each value and measures what is left at the end of that phase.
+Standard library only.
+
+  hold.py run [--corner slow|tt]... [--hold NS] [--eval NS] [--limit FRAC]
+              [--netlist F]... [--netlist-dir D] [--tag T] CELL...
+      Netlists: every --netlist file is included (each must define the CELLs
+      named); without --netlist, D/CELL.sp (D defaults to build/prep, the
+      `branchsense prep` output of the extracted cells).  The latch kind comes
+      from the subcircuit's ports: H HB Q QB VDD VSS is an N-latch (inputs
+      precharged high, one falls in evaluation; Q = H), L LB Q QB VDD VSS a
+      P-latch (inputs precharged low, one rises; Q = L).  Output:
+      build/tadl/hold/CELL[_T]_CORNER/.  Exit status 1 if any stored value is
+      lost or a margin is below the limit, or on a tool failure.
+
+  hold.py cut-feedback [--net Q] IN.sp OUT.sp
+      Damage: a copy of a latch netlist in which every transistor gated by NET
+      (default Q: the feedback input of the NAND/NOR that makes QB) has its
+      gate on a node of its own, NET_cut, as a missing poly contact would
+      leave it: floating, with a 0.1 fF stub to VSS and `.option rshunt=1e12`
+      so the operating point exists.  It must fail `run`.
+
+Bench (per cell and corner; default corner slow = mos_ss, 1.08 V, 125 C):
+each latch input is driven by a small inverter of kit devices (NMOS 0.5/0.13,
+PMOS 0.5/0.13 um) from an ideal 50 ps-edge source, so the input sits at its
+precharge level through a transistor, as a TADL gate's precharge device holds
+it; Q and QB each drive a load inverter of the same size.  The transient
+starts from the DC operating point with both inputs at the precharge level,
+settles 0.5 ns, then stores 1, 0, 1, 0: for each, one input moves for the
+evaluation time (--eval, default 2 ns: the high phase of the 4 ns bench
+clock) and returns to the precharge level, and the latch holds for --hold ns
+(default 2: the precharge phase of the 4 ns clock; the Liberty's minimum
+clock low time will set it later).  Each value is thus stored once from
+either state.
+
+Hold margin of an output at the end of its hold phase (50 ps before the next
+evaluation starts): V - VDD/2 when it should be high, VDD/2 - V when low
+(negative: the value is lost).  A stored value fails if the margin of Q or
+QB is below --limit * VDD (default 0.4: each output within 0.1 VDD of its
+rail) or if either output crosses VDD/2 at any time in the hold phase.  The
+table shows, per stored value, the smaller margin over its two stores.
+
+Simulator: ngspice with the kit's .spiceinit copied into the run folder plus
+`set num_threads=1`, `.option reltol=1e-4 trtol=1 method=gear`.
+"""
+import argparse
+import bisect
+import concurrent.futures
+import os
+import re
+import shutil
+import subprocess
+import sys
+import threading
+import time
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+OUTROOT = os.path.join(ROOT, "build", "tadl", "hold")
+CORNERS = {"tt": ("mos_tt", 1.2, 25.0), "slow": ("mos_ss", 1.08, 125.0)}
+KINDS = {("H", "HB", "Q", "QB", "VDD", "VSS"): "n", ("L", "LB", "Q", "QB", "VDD", "VSS"): "p"}
+PRINT_LOCK = threading.Lock()
+SETTLE, EDGE = 0.5e-9, 50e-12
+DEV = "w=0.5u l=0.13u"
+
+
+# ---------------------------------------------------------------- netlists
+def subckts(files):
+    """{name: [ports]} of every .subckt in the files."""
+    out = {}
+    for fn in files:
+        text = open(fn).read().replace("\n+", " ")
+        for line in text.splitlines():
+            t = line.split()
+            if len(t) >= 2 and t[0].lower() == ".subckt":
+                out[t[1]] = [x for x in t[2:] if "=" not in x]
+    return out
+
+
+def deck(cell, kind, ports, corner, files, ev, hold):
+    lib, vdd, temp = CORNERS[corner]
+    values = [1, 0, 1, 0]
+    e = EDGE
+    # inputs: (true input, complement); precharge level pre; Q follows the true input
+    inp, inb = ("H", "HB") if kind == "n" else ("L", "LB")
+    pre = vdd if kind == "n" else 0.0
+    act = vdd - pre
+    pts = {inp: [(0.0, pre)], inb: [(0.0, pre)]}
+    windows = []
+    t = SETTLE
+    for v in values:
+        # N: Q = H, so storing 1 pulls HB low; P: Q = L, so storing 1 raises L
+        moving = (inb if v == 1 else inp) if kind == "n" else (inp if v == 1 else inb)
+        pts[moving] += [(t, pre), (t + e, act), (t + ev, act), (t + ev + e, pre)]
+        windows.append((v, t + ev + e, t + ev + hold - e))
+        t += ev + hold
+    tstop = t
+    L = [f"* SDL hold bench {cell} {corner} (flows/tadl/hold.py)",
+         f".lib cornerMOSlv.lib {lib}"]
+    L += [f".include {os.path.abspath(f)}" for f in files]
+    L += [f".temp {temp}",
+          ".option reltol=1e-4 trtol=1 method=gear",
+          f"VVDD vdd 0 {vdd}", "VVSS vss 0 0"]
+    for name in (inp, inb):
+        # the driver inverter's input is the complement of the latch input
+        pwl = " ".join(f"{tt:.6g} {vdd - vv:.6g}" for tt, vv in pts[name])
+        n = name.lower()
+        L += [f"VD{n} d{n} 0 PWL({pwl})",
+              f"XDP{n} {n} d{n} vdd vdd sg13_lv_pmos {DEV}",
+              f"XDN{n} {n} d{n} vss vss sg13_lv_nmos {DEV}"]
+    for o in ("q", "qb"):
+        L += [f"XLP{o} l{o} {o} vdd vdd sg13_lv_pmos {DEV}",
+              f"XLN{o} l{o} {o} vss vss sg13_lv_nmos {DEV}"]
+    L += [f"XLAT {' '.join(p.lower() for p in ports)} {cell}",
+          ".control",
+          "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+          f"tran {ev + hold:.6g} {tstop:.6g}",
+          f"wrdata wave.txt v({inp.lower()}) v({inb.lower()}) v(q) v(qb)",
+          ".endc", ".end", ""]
+    return "\n".join(L), vdd, tstop, windows, (inp, inb)
+
+
+# ---------------------------------------------------------------- waveforms
+class Wave:
+    def __init__(self, t, y):
+        self.t, self.y = t, y
+
+    def at(self, x):
+        t, y = self.t, self.y
+        i = bisect.bisect_right(t, x)
+        if i <= 0:
+            return y[0]
+        if i >= len(t):
+            return y[-1]
+        t0, t1 = t[i - 1], t[i]
+        if t1 == t0:
+            return y[i]
+        return y[i - 1] + (y[i] - y[i - 1]) * (x - t0) / (t1 - t0)
+
+    def span(self, a, b):
+        i, j = bisect.bisect_left(self.t, a), bisect.bisect_right(self.t, b)
+        ys = [self.at(a), self.at(b)] + self.y[i:j]
+        return min(ys), max(ys)
+
+
+def read_waves(path):
+    lines = open(path).read().split("\n")
+    head = lines[0].split()
+    cols = {name: [] for name in head}
+    for ln in lines[1:]:
+        p = ln.split()
+        if len(p) != len(head):
+            continue
+        for name, v in zip(head, p):
+            cols[name].append(float(v))
+    t = cols[head[0]]
+    return {name.lower(): Wave(t, cols[name]) for name in head[1:]}
+
+
+# ---------------------------------------------------------------- one job
+def run_one(cell, corner, a):
+    t_start = time.time()
+    name = f"{cell}_{a.tag}_{corner}" if a.tag else f"{cell}_{corner}"
+    out = os.path.join(OUTROOT, name)
+    if os.path.isdir(out):
+        shutil.rmtree(out)
+    os.makedirs(out)
+    res = dict(cell=cell, corner=corner, run=name, fail=[])
+    files = a.netlist or [os.path.join(a.netlist_dir, f"{cell}.sp")]
+    for f in files:
+        if not os.path.exists(f):
+            raise RuntimeError(f"netlist {f} missing")
+    ports = subckts(files).get(cell)
+    if ports is None:
+        raise RuntimeError(f"no .subckt {cell} in {' '.join(files)}")
+    kind = KINDS.get(tuple(ports))
+    if kind is None:
+        raise RuntimeError(f"{cell}: ports {' '.join(ports)} are neither H HB Q QB VDD VSS nor L LB Q QB VDD VSS")
+    res["kind"] = kind
+    res["netlists"] = [os.path.relpath(os.path.abspath(f), ROOT) for f in files]
+    ev, hold = a.eval * 1e-9, a.hold * 1e-9
+    text, vdd, tstop, windows, ins = deck(cell, kind, ports, corner, files, ev, hold)
+    res["vdd"] = vdd
+    with open(os.path.join(out, "bench.sp"), "w") as f:
+        f.write(text)
+    shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), out)
+    # ngspice's own thread count overrides OMP_NUM_THREADS; its spinning
+    # second thread slows parallel runs many-fold.
+    with open(os.path.join(out, ".spiceinit"), "a") as f:
+        f.write("\nset num_threads=1\n")
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    t0 = time.time()
+    with open(os.path.join(out, "ngspice.log"), "w") as log:
+        r = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=out, env=env, stdout=log, stderr=subprocess.STDOUT)
+    res["spice_s"] = time.time() - t0
+    logtxt = open(os.path.join(out, "ngspice.log")).read()
+    wpath = os.path.join(out, "wave.txt")
+    if r.returncode != 0 or not os.path.exists(wpath):
+        raise RuntimeError(f"ngspice failed (rc {r.returncode}), see {out}/ngspice.log")
+    bad = [l for l in logtxt.splitlines() if re.search(r"(?i)error|singular|timestep too small|could not find", l)]
+    if bad:
+        raise RuntimeError(f"ngspice reported: {bad[0].strip()[-200:]} (see {out}/ngspice.log)")
+    W = read_waves(wpath)
+    Q, QB = W["v(q)"], W["v(qb)"]
+    if Q.t[-1] < tstop * (1 - 1e-6):
+        raise RuntimeError(f"transient stopped at {Q.t[-1]:.4g} s of {tstop:.4g} s")
+    half, limit = vdd / 2, a.limit * vdd
+    vin, vinb = W[f"v({ins[0].lower()})"], W[f"v({ins[1].lower()})"]
+    pre_ok = all(abs(w.at(0.0) - (vdd if kind == "n" else 0.0)) < 0.05 * vdd for w in (vin, vinb))
+    if not pre_ok:
+        res["fail"].append("inputs not at the precharge level at the operating point")
+    per = {}
+    for v, ta, tb in windows:
+        row = per.setdefault(v, dict(q=9.0, qb=9.0, vq=None, vqb=None, crossed=False, stores=0))
+        row["stores"] += 1
+        for key, w, want in (("q", Q, v), ("qb", QB, 1 - v)):
+            ve = w.at(tb)
+            m = (ve - half) if want else (half - ve)
+            lo, hi = w.span(ta, tb)
+            if (want and lo < half) or (not want and hi > half):
+                row["crossed"] = True
+            if m < row[key]:
+                row[key], row["v" + key] = m, ve
+    rows = []
+    for v in sorted(per, reverse=True):
+        p = per[v]
+        ok = not p["crossed"] and p["q"] >= limit and p["qb"] >= limit
+        lost = p["crossed"] or p["q"] < 0 or p["qb"] < 0
+        rows.append(dict(stored=v, vq=p["vq"], vqb=p["vqb"], mq=p["q"], mqb=p["qb"],
+                         status="ok" if ok else ("LOST" if lost else "LOW")))
+        if not ok:
+            res["fail"].append(f"Q={v} {'lost' if lost else 'margin below limit'}")
+    res.update(rows=rows, limit=limit, total_s=time.time() - t_start,
+               worst=min(min(r["mq"], r["mqb"]) for r in rows))
+    return res
+
+
+def report(r, a):
+    s = [f"== {r['run']}  ({r['cell']}, {'N' if r.get('kind') == 'n' else 'P'}-latch @ {r['corner']}, "
+         f"VDD {r.get('vdd', '?')} V, hold {a.hold:g} ns)"]
+    if "error" in r:
+        s += [f"   ERROR: {r['error']}", "   RESULT: FAIL"]
+        return "\n".join(s)
+    s.append(f"   netlists: {' '.join(r['netlists'])}")
+    s.append(f"   {'stored':>6} {'V(Q) end':>9} {'V(QB) end':>9} {'margin Q':>9} {'margin QB':>9}  status")
+    for x in r["rows"]:
+        s.append(f"   {'Q=' + str(x['stored']):>6} {x['vq']:9.3f} {x['vqb']:9.3f} {x['mq']:9.3f} {x['mqb']:9.3f}  {x['status']}")
+    s.append(f"   worst margin {r['worst']:.3f} V = {r['worst'] / r['vdd']:.2f} VDD (limit {r['limit']:.3f} V);"
+             f" ngspice {r['spice_s']:.1f} s, total {r['total_s']:.1f} s")
+    s.append(f"   RESULT: {'FAIL (' + '; '.join(r['fail']) + ')' if r['fail'] else 'PASS'}")
+    return "\n".join(s)
+
+
+def cmd_run(a):
+    if "PDK_ROOT" not in os.environ:
+        raise SystemExit("hold: PDK_ROOT is not set")
+    corners = a.corner or ["slow"]
+    jobs = [(c, k) for c in a.cells for k in corners]
+    t0 = time.time()
+
+    def job(ck):
+        cell, corner = ck
+        try:
+            r = run_one(cell, corner, a)
+        except Exception as ex:
+            r = dict(cell=cell, corner=corner, run=f"{cell}{'_' + a.tag if a.tag else ''}_{corner}",
+                     error=str(ex), fail=["error"])
+        with PRINT_LOCK:
+            print(report(r, a), flush=True)
+        return r
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
+        results = list(ex.map(job, jobs))
+    bad = [r for r in results if r["fail"]]
+    worst = [r["worst"] for r in results if "worst" in r]
+    print(f"RESULT: {'FAIL' if bad else 'PASS'}: {len(results) - len(bad)} of {len(results)} latch/corner runs hold "
+          f"through {a.hold:g} ns" + (f"; worst margin {min(worst):.3f} V" if worst else "")
+          + f" ({time.time() - t0:.1f} s wall)" + "".join(f"\n   FAIL {r['run']}: {'; '.join(r['fail'])}" for r in bad))
+    return 1 if bad else 0
+
+
+# ---------------------------------------------------------------- damage
+def cmd_cut(a):
+    text = open(a.inp).read()
+    lines = text.replace("\n+", " ").splitlines()
+    hdr = [l.split() for l in lines if l.split()[:1] and l.split()[0].lower() == ".subckt"]
+    if len(hdr) != 1:
+        raise SystemExit(f"hold: {a.inp} must hold exactly one .subckt")
+    ports = [x for x in hdr[0][2:] if "=" not in x]
+    if a.net not in ports:
+        raise SystemExit(f"hold: {a.net} is not a port of {hdr[0][1]}")
+    vss = "VSS" if "VSS" in ports else None
+    cut = f"{a.net}_cut"
+    out, n = [], 0
+    for l in lines:
+        t = l.split()
+        if t and t[0][0] in "Xx" and len(t) >= 6 and re.match(r"sg13_(lv|hv)_[np]mos$", t[5]) and t[2] == a.net:
+            t[2] = cut          # X d g s b model ...
+            l = " ".join(t)
+            n += 1
+        if t and t[0].lower() == ".ends":
+            out += [f"* cut-feedback: the gates of {n} transistors moved from {a.net} to {cut} (floating poly)",
+                    f"Ccut {cut} {vss} 0.1f"]
+        out.append(l)
+    if n == 0:
+        raise SystemExit(f"hold: no transistor in {a.inp} is gated by {a.net}")
+    out = [f"* {os.path.basename(a.inp)} damaged by flows/tadl/hold.py cut-feedback --net {a.net}",
+           ".option rshunt=1e12"] + out
+    os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
+    with open(a.out, "w") as f:
+        f.write("\n".join(out) + "\n")
+    print(f"cut-feedback: {n} gates moved from {a.net} to {cut}: {a.out}")
+    return 0
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    r = sub.add_parser("run")
+    r.add_argument("--corner", action="append", choices=sorted(CORNERS))
+    r.add_argument("--hold", type=float, default=2.0, help="hold (precharge) phase, ns")
+    r.add_argument("--eval", type=float, default=2.0, help="evaluation phase, ns")
+    r.add_argument("--limit", type=float, default=0.4, help="smallest margin, fraction of VDD")
+    r.add_argument("--jobs", type=int, default=4)
+    r.add_argument("--netlist", action="append")
+    r.add_argument("--netlist-dir", default=os.path.join(ROOT, "build", "prep"))
+    r.add_argument("--tag", default="")
+    r.add_argument("cells", nargs="+")
+    c = sub.add_parser("cut-feedback")
+    c.add_argument("--net", default="Q")
+    c.add_argument("inp", metavar="IN.sp")
+    c.add_argument("out", metavar="OUT.sp")
+    a = ap.parse_args()
+    if a.cmd == "cut-feedback":
+        return cmd_cut(a)
+    if a.hold <= 2 * EDGE * 1e9 or a.eval <= 2 * EDGE * 1e9:
+        raise SystemExit("hold: --hold and --eval must exceed two 50 ps edges")
+    return cmd_run(a)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
