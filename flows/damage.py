@@ -8,6 +8,10 @@ Each mutant is a copy written under build/; the library is never touched.
       node loses its only contact column.
   damage.py cut_rail IN.gds OUT.gds CELL PIN   the Metal1 rail labelled PIN
       removed from CELL (an open in the row's supply).
+  damage.py drop_foot_cont IN.gds OUT.gds CELL PIN   every Cont on the VSS
+      side of the NMOS gated by net PIN (CLK: the clocked foot) removed: the
+      foot loses its only contact to VSS. Nets are traced through Activ,
+      GatPoly, Cont, Metal1, Via1 and Metal2 (KLayout LayoutToNetlist).
 Rule values are read from the kit's JSON, as the generator reads them."""
 import json
 import os
@@ -97,6 +101,38 @@ def cut_rail(ly, cell, pin):
     print(f"damage: {cell.name} {pin} rail removed")
 
 
+def drop_foot_cont(ly, cell, pin):
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, cell, []))
+    lay = {n: l2n.make_layer(ly.layer(*ld), n) for n, ld in
+           {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "v1": (19, 0), "m2": (10, 0),
+            "nwell": (31, 0)}.items()}
+    text = l2n.make_text_layer(ly.layer(8, 25), "m1_text")
+    sd = lay["activ"] - lay["poly"]
+    nsd, psd = sd - lay["nwell"], sd & lay["nwell"]
+    l2n.register(nsd, "nsd")
+    l2n.register(psd, "psd")
+    for a in (nsd, psd, lay["poly"], lay["cont"], lay["m1"], lay["v1"], lay["m2"]):
+        l2n.connect(a)
+    for a, b in [(nsd, lay["cont"]), (psd, lay["cont"]), (lay["poly"], lay["cont"]), (lay["cont"], lay["m1"]),
+                 (lay["m1"], lay["v1"]), (lay["v1"], lay["m2"]), (lay["m1"], text)]:
+        l2n.connect(a, b)
+    l2n.extract_netlist()
+    nets = {n.name: n for n in l2n.netlist().circuit_by_name(cell.name).each_net() if n.name}
+    if pin not in nets or "VSS" not in nets:
+        sys.exit(f"damage: no net {pin} or VSS traced in {cell.name}")
+    gates = (l2n.shapes_of_net(nets[pin], lay["poly"], True) & lay["activ"]) - lay["nwell"]
+    vss_sd = l2n.shapes_of_net(nets["VSS"], nsd, True).interacting(gates.sized(1))
+    if vss_sd.is_empty():
+        sys.exit(f"damage: no NMOS gated by {pin} with a terminal on VSS in {cell.name}")
+    cont_layer = ly.layer(6, 0)
+    victims = [s for s in cell.each_shape(cont_layer) if not kdb.Region(s.box).inside(vss_sd).is_empty()]
+    if not victims:
+        sys.exit(f"damage: no Cont on the VSS side of the {pin} NMOS in {cell.name}")
+    for s in victims:
+        cell.shapes(cont_layer).erase(s)
+    print(f"damage: {cell.name}: removed {len(victims)} Cont from the VSS side of the NMOS gated by {pin} (the clocked foot)")
+
+
 def main():
     if len(sys.argv) != 6:
         sys.exit(__doc__)
@@ -106,7 +142,7 @@ def main():
     cell = ly.cell(cellname)
     if cell is None:
         sys.exit(f"damage: no cell {cellname} in {src}")
-    {"m1_space": m1_space, "drop_cont": drop_cont, "cut_rail": cut_rail}[mode](ly, cell, pin)
+    {"m1_space": m1_space, "drop_cont": drop_cont, "cut_rail": cut_rail, "drop_foot_cont": drop_foot_cont}[mode](ly, cell, pin)
     ly.write(dst)
 
 

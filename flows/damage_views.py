@@ -5,6 +5,10 @@
       every RECT of MACRO's PIN shifted by DX um (off its Metal1 shape).
   damage_views.py lib_halve IN.lib OUT.lib CELL TABLE
       every value of the first TABLE (cell_rise, cell_fall ...) of CELL halved.
+  damage_views.py cdl_swap_pins IN.cdl OUT.cdl CELL PIN1,PIN2
+      PIN1 and PIN2 exchanged in the port list of CELL's .SUBCKT line (its
+      instances keep their order): the nets meant for one input reach the
+      other's gates.
 """
 import re
 import sys
@@ -42,6 +46,22 @@ def lib_halve(src, dst, cell, table):
     print(f"damage: {cell} {table} halved")
 
 
+def cdl_swap_pins(src, dst, cell, pins):
+    p1, p2 = pins.split(",")
+    out, n = [], 0
+    for line in open(src):
+        t = line.split()
+        if len(t) > 2 and t[0].upper() == ".SUBCKT" and t[1] == cell and p1 in t[2:] and p2 in t[2:]:
+            t = [p2 if x == p1 else p1 if x == p2 else x for x in t]
+            line = " ".join(t) + "\n"
+            n += 1
+        out.append(line)
+    if n != 1:
+        sys.exit(f"damage: no .SUBCKT {cell} with ports {p1} and {p2} in {src}")
+    open(dst, "w").write("".join(out))
+    print(f"damage: {cell} ports {p1} and {p2} exchanged")
+
+
 if __name__ == "__main__":
     if len(sys.argv) < 6:
         sys.exit(__doc__)
@@ -50,5 +70,7 @@ if __name__ == "__main__":
         lef_pin_move(src, dst, sys.argv[4], sys.argv[5], float(sys.argv[6]))
     elif mode == "lib_halve" and len(sys.argv) == 6:
         lib_halve(src, dst, sys.argv[4], sys.argv[5])
+    elif mode == "cdl_swap_pins" and len(sys.argv) == 6:
+        cdl_swap_pins(src, dst, sys.argv[4], sys.argv[5])
     else:
         sys.exit(__doc__)

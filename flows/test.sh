@@ -56,12 +56,27 @@ tadl_vectors() {
   python3 flows/tadl/vectors.py run --corner tt --corner slow --jobs "$JOBS" \
     --netlist-dir build/prep --model build/branchsense.v $TADL
 }
-check tadl_vectors "PreH-Sing-1 NAND3/5/7/9 + SDL_N load, extracted, every vector at tt and slow = Verilog model; no stay-high dip below VDD/2" tadl_vectors
-tadl_damage() {  # KIND: the damaged NAND3 copy must fail the same bench at both corners
-  python3 flows/tadl/mutate.py "$1" build/prep/NAND3_PHS1.sp "$T/damage/NAND3_PHS1.$1.sp" || return 1
-  expect_fail python3 flows/tadl/vectors.py run --corner tt --corner slow --jobs 2 --tag "$1" \
-    --netlist "$T/damage/NAND3_PHS1.$1.sp" --netlist build/prep/SDL_N.sp --model build/branchsense.v NAND3_PHS1 || return 1
-  grep -c "RESULT: FAIL" "$T/damage_tadl_$1.log" | grep -qx 2 || { echo "not caught at both corners"; return 1; }
+check tadl_vectors "TADL PreH-Sing-1 NAND3/5/7/9 and PreH-Diff-1 XOR3/5/7/9 + SDL_N load, extracted, every vector at tt and slow = Verilog model; no stay-high dip below VDD/2; full swing" tadl_vectors
+bench_fails() {  # NAME CELL NETLIST TAG: a damaged copy must fail the vector bench at tt and slow
+  expect_fail python3 flows/tadl/vectors.py run --corner tt --corner slow --jobs 2 --tag "$4" \
+    --netlist "$3" --netlist build/prep/SDL_N.sp --model build/branchsense.v "$2" || return 1
+  grep -c "RESULT: FAIL" "$T/$1.log" | grep -qx 2 || { echo "not caught at both corners"; return 1; }
+}
+tadl_damage() {  # NAME CELL KIND: mutate.py KIND on the extracted CELL, then the bench must fail
+  python3 flows/tadl/mutate.py "$3" "build/prep/$2.sp" "$T/damage/$2.$3.sp" || return 1
+  bench_fails "$1" "$2" "$T/damage/$2.$3.sp" "$3"
+}
+foot_damage() {  # NAME CELL: the clocked foot's VSS contacts removed in a GDS copy: kit LVS and the extracted bench fail
+  local d=$T/damage/foot_$2 top=$2_TAPPED
+  mkdir -p "$d"
+  "$PYTHON_EXE" flows/damage.py drop_foot_cont "build/check/lvs/$top.gds" "$d/foot.gds" "$2" CLK || return 1
+  expect_fail flows/lvs.sh "$d/foot.gds" "build/check/lvs/$top.cdl" "$top" "$d/lvs" || return 1
+  flows/extract.sh "$d/foot.gds" "build/check/lvs/$top.cdl" "$d/ext" && "$BIN" prep --ext "$d/ext" --out "$d" "$2" || return 1
+  bench_fails "$1" "$2" "$d/prep/$2.sp" foot
+}
+pin_swap() {  # CELL P1,P2: two inputs of the asymmetric tree exchanged in a copy of the intent CDL: kit LVS fails
+  python3 flows/damage_views.py cdl_swap_pins "build/check/lvs/$1_TAPPED.cdl" "$T/damage/$1.swap.cdl" "$1" "$2" || return 1
+  expect_fail flows/lvs.sh "build/check/lvs/$1_TAPPED.gds" "$T/damage/$1.swap.cdl" "$1_TAPPED" "$T/damage/lvs_swap_$1"
 }
 mkdir -p "$T/damage"
 check sdl_hold "SDL_N + SDL_P, extracted, store Q=1 and Q=0, hold through a 2 ns precharge phase at slow: Q, QB margin >= 0.4 VDD" \
@@ -73,8 +88,12 @@ sdl_cut() {  # CELL: a copy with the Q feedback gates cut (floating) must lose a
 }
 check damage_hold_cut_SDL_N "damage: SDL_N with its Q feedback gates cut (floating) loses a stored value at slow" sdl_cut SDL_N
 check damage_hold_cut_SDL_P "damage: SDL_P with its Q feedback gates cut (floating) loses a stored value at slow" sdl_cut SDL_P
-check damage_tadl_swap-n1n2 "damage: NAND3_PHS1 with N1/N2 sizes exchanged fails the vector bench at tt and slow" tadl_damage swap-n1n2
-check damage_tadl_tree-to-h "damage: NAND3_PHS1 with the tree moved to the other output fails the vector bench at tt and slow" tadl_damage tree-to-h
+check damage_tadl_swap-n1n2 "damage: NAND3_PHS1 with N1/N2 sizes exchanged fails the vector bench at tt and slow" tadl_damage damage_tadl_swap-n1n2 NAND3_PHS1 swap-n1n2
+check damage_tadl_tree-to-h "damage: NAND3_PHS1 with the tree moved to the other output fails the vector bench at tt and slow" tadl_damage damage_tadl_tree-to-h NAND3_PHS1 tree-to-h
+check damage_xor_swap-n1n2 "damage: XOR3_PHD1 with N1/N2 exchanged (balanced: each takes the other's gate) fails the vector bench at tt and slow" tadl_damage damage_xor_swap-n1n2 XOR3_PHD1 swap-n1n2
+check damage_xor_tree-to-h "damage: XOR3_PHD1 with the tree moved to the other output fails the vector bench at tt and slow" tadl_damage damage_xor_tree-to-h XOR3_PHD1 tree-to-h
+check damage_xor_foot "damage: XOR3_PHD1 with the clocked foot's only (VSS) contacts removed fails kit LVS, and its extraction fails the bench at tt and slow" foot_damage damage_xor_foot XOR3_PHD1
+check damage_xor_pin_swap "damage: XOR9_PHD1 with inputs A1 and A2 exchanged in the intent CDL's port list is caught by kit LVS" pin_swap XOR9_PHD1 A1,A2
 
 # ---- stage 2: kit DRC ------------------------------------------------------
 check drc_lib "kit DRC: every cell between TAPs + abutment array (13 tracks)" \
@@ -205,7 +224,8 @@ for n in "${NAMES[@]}"; do
   printf '%-22s %-6s %7s  %s\n' "$n" "$r" "$((ms / 1000)).$(( (ms % 1000) / 100 ))" "$(cat "$T/$n.desc")"
 done
 echo
-grep -E "^== [A-Z0-9_]+_(tt|slow) |worst CLK|smallest swing|min stay-high" "$T/tadl_vectors.log" 2>/dev/null | sed 's/^/tadl: /'
+grep -E "^== [A-Z0-9_]+_(tt|slow) |worst CLK|smallest swing|energy per cycle|min stay-high" "$T/tadl_vectors.log" 2>/dev/null | sed 's/^/tadl: /'
+grep -E "^area " "$T/bench.txt"
 echo "benchmark: $(tail -1 "$T/bench.txt")"
 echo "benchmark: TADL every-vector bench: $(grep -E '^== vectors:' "$T/tadl_vectors.log" 2>/dev/null)"
 echo "benchmark: $(tail -1 "$T/char.txt")"

@@ -303,14 +303,42 @@ impl<'a> Frame<'a> {
         c.add(Layer::Via1, via);
         // Metal1 landing: V1.c1 all round, widened to M1.d where alone.
         let m1 = via.grow(self.r.nm("V1_c1"));
-        let area = self.r.area_nm2("M1_d");
-        // Even number of grid steps, so the pad stays centred on the grid.
-        let g2 = 2 * self.r.grid;
-        let w = (((area + m1.h() - 1) / m1.h() + g2 - 1) / g2 * g2).max(m1.w());
-        c.add(Layer::Metal1, Rect::centred(x, y, w, m1.h()));
+        c.add(Layer::Metal1, Rect::centred(x, y, self.via1_m1_w(), m1.h()));
         let m2 = via.grow(self.r.nm("Vn_c1"));
         c.add(Layer::Metal2, m2);
         m2
+    }
+
+    /// Width of `via1`'s Metal1 landing: V1.c1 all round, widened to M1.d
+    /// (an even number of grid steps, so the pad stays centred on the grid).
+    pub fn via1_m1_w(&self) -> Nm {
+        let h = self.r.nm("V1_a") + 2 * self.r.nm("V1_c1");
+        let g2 = 2 * self.r.grid;
+        (((self.r.area_nm2("M1_d") + h - 1) / h + g2 - 1) / g2 * g2).max(h)
+    }
+
+    /// A Via1 on a vertical Metal1 strap at (x, y): Metal1 landing V1.c on
+    /// the sides and V1.c1 at the ends (the strap carries the area), Metal2
+    /// the height of a minimum wire (Vn.c) and its end caps (Vn.c1) drawn
+    /// by the wire. Returns the Metal1 landing.
+    pub fn strap_via1(&self, c: &mut Cell, x: Nm, y: Nm) -> Rect {
+        let v = self.r.nm("V1_a");
+        c.add(Layer::Via1, Rect::centred(x, y, v, v));
+        let m1 = Rect::centred(x, y, v + 2 * self.r.nm("V1_c"), v + 2 * self.r.nm("V1_c1"));
+        c.add(Layer::Metal1, m1);
+        m1
+    }
+
+    /// A horizontal Metal2 wire at height y through Via1 on straps at xs.
+    pub fn m2_line(&self, c: &mut Cell, xs: &[Nm], y: Nm) {
+        let v = self.r.nm("V1_a");
+        let w2 = self.r.nm("Mn_a").max(v + 2 * self.r.nm("Vn_c"));
+        let end = v / 2 + self.r.nm("Vn_c1");
+        let (lo, hi) = (*xs.iter().min().unwrap(), *xs.iter().max().unwrap());
+        c.add(Layer::Metal2, Rect::new(lo - end, y - w2 / 2, hi + end, y + w2 / 2));
+        for x in xs {
+            self.strap_via1(c, *x, y);
+        }
     }
 
     /// A horizontal Metal2 jumper between two Via1 at height y.

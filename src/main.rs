@@ -389,15 +389,21 @@ fn kit_comparison(a: &Args, kit: &tech::Kit, cells: &[&Cell]) -> Result<()> {
         let mut kit_area = 0.0;
         let mut names = Vec::new();
         for v in list {
-            let name = v.as_str().unwrap_or("");
+            // "N*cell": N instances of the kit cell.
+            let entry = v.as_str().unwrap_or("");
+            let (count, name) = match entry.split_once('*') {
+                Some((k, nm)) => (k.trim().parse::<f64>().map_err(|_| Error::msg(format!("{}: bad kit_equivalent entry {entry}", spec.source)))?, nm.trim()),
+                None => (1.0, entry),
+            };
             let at = text.find(&format!("MACRO {name}\n")).ok_or_else(|| Error::msg(format!("{}: kit cell {name} not in {}", spec.source, lef_path.display())))?;
             let size = text[at..].lines().find(|l| l.trim_start().starts_with("SIZE")).unwrap_or("");
             let t: Vec<f64> = size.split_whitespace().filter_map(|x| x.parse().ok()).collect();
             if t.len() < 2 {
                 return Err(Error::msg(format!("kit cell {name}: no SIZE in the kit LEF")));
             }
-            kit_area += t[0] * t[1];
-            names.push(name.trim_start_matches("sg13g2_").to_string());
+            kit_area += count * t[0] * t[1];
+            let short = name.trim_start_matches("sg13g2_");
+            names.push(if count == 1.0 { short.to_string() } else { format!("{count}x{short}") });
         }
         let load = spec.params.get("load").and_then(|v| v.as_str());
         let load_area = load.and_then(|l| cells.iter().find(|x| x.name == l)).map(|x| area_um2(x)).unwrap_or(0.0);

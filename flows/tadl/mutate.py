@@ -8,9 +8,14 @@
       total widths (one device each: the w= values are swapped; several
       fingers or instances: each device's w is scaled by W2/W1 or W1/W2, m and
       ng kept) and channel lengths (the cells make N1 weaker by a longer l).
+      In a balanced sense amplifier (PreH-Diff-1: N1 = N2) exchanging equal
+      sizes would change nothing; there the two devices exchange places
+      instead: N1 takes N2's gate (HB) and N2 takes N1's (H), so each is
+      gated by its own drain and the cross-coupling is lost.
   mutate.py tree-to-h IN.sp OUT.sp [--cell NAME]
-      move the logic tree to the other output: every NMOS whose gate is A1 and
-      one of whose channel terminals is HB gets that terminal on H instead.
+      move the logic tree to the other output: every NMOS whose gate is A1
+      (or A1_N, for a differential tree) and one of whose channel terminals
+      is HB gets that terminal on H instead.
 
 Devices are found by their connections inside the gate's .subckt (the one
 with ports A1 ... CLK H HB, or --cell), never by instance name, so the same
@@ -109,6 +114,17 @@ def main():
             sys.exit(f"mutate: N1 ({len(n1)}) or N2 ({len(n2)}) not found in {cell}")
         w1, w2 = sum(d.get('w') for d in n1), sum(d.get('w') for d in n2)
         l1, l2 = n1[0].get('l'), n2[0].get('l')
+        if abs(w1 - w2) <= 1e-3 * w1 and abs(l1 - l2) <= 1e-3 * l1:
+            for d in n1:
+                d.nodes[1] = "HB"
+            for d in n2:
+                d.nodes[1] = "H"
+            for d in n1 + n2:
+                lines[d.idx] = d.line()
+            msg = (f"balanced (N1 = N2 = w {w1 * 1e6:.4g}u l {l1 * 1e6:.4g}u): N1 {','.join(d.name for d in n1)} "
+                   f"now gated by HB, N2 {','.join(d.name for d in n2)} by H")
+            write(a, lines, msg)
+            return
         for d in n1:
             d.set('w', d.get('w') * w2 / w1)
             d.set('l', l2)
@@ -119,19 +135,23 @@ def main():
         msg = (f"N1 {','.join(d.name for d in n1)} w {w1 * 1e6:.4g}u l {l1 * 1e6:.4g}u -> w {w2 * 1e6:.4g}u l {l2 * 1e6:.4g}u; "
                f"N2 {','.join(d.name for d in n2)} w {w2 * 1e6:.4g}u l {l2 * 1e6:.4g}u -> w {w1 * 1e6:.4g}u l {l1 * 1e6:.4g}u")
     else:
-        top = [d for d in devs if d.nodes[1] == "A1" and chan(d, "HB")]
+        top = [d for d in devs if d.nodes[1] in ("A1", "A1_N") and chan(d, "HB")]
         if not top:
-            sys.exit(f"mutate: no NMOS with gate A1 on HB in {cell}")
+            sys.exit(f"mutate: no NMOS with gate A1 or A1_N on HB in {cell}")
         for d in top:
             d.nodes = ["H" if (k in (0, 2) and n == "HB") else n for k, n in enumerate(d.nodes)]
         changed = top
         msg = f"tree top {','.join(d.name for d in top)}: HB -> H"
     for d in changed:
         lines[d.idx] = d.line()
+    write(a, lines, msg)
+
+
+def write(a, lines, msg):
     with open(a.dst, "w") as f:
         f.write(f"* damaged copy of {a.src}: {a.kind}: {msg}\n")
         f.write("\n".join(lines) + "\n")
-    print(f"mutate {a.kind} {cell}: {msg} -> {a.dst}")
+    print(f"mutate {a.kind}: {msg} -> {a.dst}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Every-vector bench for the TADL PreH-Sing-1 gates (NANDn_PHS1) with an SDL_N load.
+"""Every-vector bench for the N-section TADL gates with an SDL_N load: PreH-Sing-1
+(NANDn_PHS1, inputs A1..An) and PreH-Diff-1 (XORn_PHD1, inputs A1 A1_N .. An
+An_N, each complement driven with its true input).
 
 For one cell at one corner: one ngspice transient applies every input vector
 (2^n) over successive clock cycles, the gate's H/HB drive an SDL_N latch, and
@@ -8,7 +10,7 @@ same vectors.  Standard library only.
 
   vectors.py gen [--seed S] CELL...
       write tests/cases/vectors/CELL.txt (the vector order; deterministic in the
-      seed).  Order: 8 all-zero cycles then all-ones; 8 all-ones then all-zero;
+      seed).  XOR cells: see vector_order_xor.  NAND order: 8 all-zero cycles then all-ones; 8 all-ones then all-zero;
       all-ones alternating with each one-zero vector (A1 low ... An low); long
       idle before single vectors (8 all-zero -> all-ones, 8 all-ones -> A1 low,
       8 all-ones -> An low, 8 A1-low -> all-ones); a reflected Gray-code walk over
@@ -21,8 +23,9 @@ same vectors.  Standard library only.
       without --netlist, D/CELL.sp and D/SDL_N.sp (D defaults to build/prep, the
       `branchsense prep` output of the extracted cells).  Model: --model files,
       else build/branchsense.v.  Output: build/tadl/runs/CELL[_T]_CORNER/.
-      Exit status 1 on any mismatch, stay-high dip below VDD/2, failed latch
-      hold, incomplete precharge, missing vector, or a tool failure.
+      Exit status 1 on any mismatch, stay-high dip below VDD/2, evaluation
+      short of full swing, failed latch hold, incomplete precharge, missing
+      vector, or a tool failure.
 
 Timing (default period 4 ns, duty 50 % high, 50 ps edges): cycle k precharges
 (CLK low) from k*T, its inputs change 25 % into the low phase, CLK rises (50 %)
@@ -39,7 +42,8 @@ Per cycle: H, HB at (k+1)*T - edge (just before the falling edge starts);
 CLK-rise-to-output delay (50 % CLK rise to the first 50 % fall of H or HB);
 minimum of the output that should stay high (by the Verilog reference) from the
 start of the CLK rise to the start of the CLK fall (must stay above VDD/2);
-swing = V(stay-high) - V(fallen) at the sample; Q/QB and H/HB just before the
+swing = V(stay-high) - V(fallen) at the sample, where each must be within
+10 % of its rail (full swing: no ratioed fight, no static current); Q/QB and H/HB just before the
 next rise (latch hold: Q, QB within 10 % of their rails and equal to the
 evaluated H/HB; precharge: H, HB above 90 % VDD).
 """
@@ -65,11 +69,58 @@ PRINT_LOCK = threading.Lock()
 
 
 # ---------------------------------------------------------------- vectors
+# Families: name pattern -> (kind, differential inputs).  PreH-Sing-1 NANDs
+# take A1..An; PreH-Diff-1 XORs take A1 A1_N .. An An_N (true and complement
+# driven by the bench).  H = AND / XOR of A1..An, HB its complement.
+FAMILIES = [(r"NAND(\d+)_PHS\d+", "and", False), (r"XOR(\d+)_PHD\d+", "xor", True)]
+
+
+def family_of(cell):
+    for pat, kind, diff in FAMILIES:
+        m = re.fullmatch(pat, cell)
+        if m:
+            return int(m.group(1)), kind, diff
+    raise SystemExit(f"vectors: cannot tell the input count of {cell}")
+
+
 def width_of(cell):
-    m = re.fullmatch(r"NAND(\d+)_PHS\d+", cell)
-    if not m:
-        raise SystemExit(f"vectors: cannot tell the input count of {cell}")
-    return int(m.group(1))
+    return family_of(cell)[0]
+
+
+def function(kind, vec):
+    """H of the gate for a vector string (first character = A1)."""
+    ones = vec.count("1")
+    return int(ones == len(vec)) if kind == "and" else ones % 2
+
+
+def input_ports(cell):
+    n, _, diff = family_of(cell)
+    return [p for i in range(1, n + 1) for p in ([f"A{i}", f"A{i}_N"] if diff else [f"A{i}"])]
+
+
+def vector_order_xor(n, seed):
+    """Histories that stress a DCVS tree's internal nodes: long idle then every
+    node flipped, complementary alternation, long idle before single-bit
+    vectors, a Gray walk (H toggles each cycle), a seeded permutation, and a
+    tail alternating random vectors with their complements."""
+    full = (1 << n) - 1
+    one = [1 << (n - 1 - i) for i in range(n)]              # A(i+1) high; A1 is the MSB
+    alt = int("10" * n, 2) >> n if n > 1 else 1
+    seq = [0] * 8 + [full] + [full] * 7 + [0]
+    for v in (0, alt, full ^ alt):
+        seq += [v, full ^ v] * 4
+    for v in (one[0], one[-1], full ^ one[0], full ^ one[-1]):
+        seq += [0] * 8 + [v] + [full] * 8 + [v]
+    seq += [one[0]] * 8 + [0]
+    seq += [g ^ (g >> 1) for g in range(1 << n)]
+    rng = random.Random(seed * 1000003 + n)
+    perm = list(range(1 << n))
+    rng.shuffle(perm)
+    seq += perm
+    for _ in range(2 * n):
+        v = rng.randrange(1 << n)
+        seq += [v, full ^ v]
+    return seq
 
 
 def vector_order(n, seed):
@@ -98,8 +149,8 @@ def vec_path(cell):
 
 def cmd_gen(args):
     for cell in args.cells:
-        n = width_of(cell)
-        seq = vector_order(n, args.seed)
+        n, kind, _ = family_of(cell)
+        seq = (vector_order_xor if kind == "xor" else vector_order)(n, args.seed)
         with open(vec_path(cell), "w") as f:
             f.write(f"// {cell}: {len(seq)} cycles, {n} inputs, first character = A1\n")
             f.write(f"// generated by flows/tadl/vectors.py gen --seed {args.seed} {cell}\n")
@@ -140,6 +191,7 @@ def subckt_ports(files, name):
 
 
 def deck(cell, n, corner, files, seq, period, duty, edge, maxstep=None):
+    diff = family_of(cell)[2]
     lib, vdd, temp = CORNERS[corner]
     T, tlow, e = period, period * (1 - duty / 100.0), edge
     nv = len(seq)
@@ -151,7 +203,8 @@ def deck(cell, n, corner, files, seq, period, duty, edge, maxstep=None):
           # gear: trapezoidal integration hit "timestep too small" on node h at a
           # CLK rise of NAND7 (tt); gear ran it with the same tolerances.
           ".option reltol=1e-4 trtol=1 method=gear",
-          f"VVDD vdd 0 {vdd}", "VVSS vss 0 0",
+          # the gate has a supply of its own (energy), the latch another
+          f"VVDD vdd 0 {vdd}", f"VVDDL vddl 0 {vdd}", "VVSS vss 0 0",
           # 50 % rise at k*T + tlow, 50 % fall at (k+1)*T
           f"VCLK clk 0 PULSE(0 {vdd} {tlow - e / 2:.6g} {e:.6g} {e:.6g} {T - tlow - e:.6g} {T:.6g})"]
     for i in range(n):
@@ -163,16 +216,19 @@ def deck(cell, n, corner, files, seq, period, duty, edge, maxstep=None):
                 pts += [(tc - e / 2, v0), (tc + e / 2, vdd - v0)]
         pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in pts)
         L.append(f"VA{i + 1} a{i + 1} 0 PWL({pwl})")
-    ins = " ".join(f"a{i + 1}" for i in range(n))
+        if diff:  # the complement switches with the true input
+            pwl = " ".join(f"{t:.6g} {vdd - v:.6g}" for t, v in pts)
+            L.append(f"VA{i + 1}_N a{i + 1}_n 0 PWL({pwl})")
+    ins = " ".join(f"a{i + 1}" + (f" a{i + 1}_n" if diff else "") for i in range(n))
     L += [f"XDUT {ins} clk h hb vdd vss {cell}",
-          "XLAT h hb q qb vdd vss SDL_N",
+          "XLAT h hb q qb vddl vss SDL_N",
           ".control",
           "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
           # tstep = one period: ngspice caps its step at tstep, so a small tstep
           # would force tiny steps; the clock/input PWL corners are breakpoints
           # and reltol/trtol control the step elsewhere.  --maxstep caps it.
           f"tran {T:.6g} {tstop:.6g}" + (f" 0 {maxstep:.6g}" if maxstep else ""),
-          "wrdata wave.txt v(clk) v(h) v(hb) v(q) v(qb)",
+          "wrdata wave.txt v(clk) v(h) v(hb) v(q) v(qb) i(vvdd)",
           ".endc", ".end", ""]
     return "\n".join(L), vdd, tstop
 
@@ -235,7 +291,7 @@ def read_waves(path):
 # ---------------------------------------------------------------- one job
 def run_one(cell, corner, a):
     t_start = time.time()
-    n = width_of(cell)
+    n, kind, diff = family_of(cell)
     name = f"{cell}_{a.tag}_{corner}" if a.tag else f"{cell}_{corner}"
     out = os.path.join(OUTROOT, name)
     if os.path.isdir(out):
@@ -248,7 +304,7 @@ def run_one(cell, corner, a):
         if not os.path.exists(f):
             raise RuntimeError(f"netlist {f} missing")
     ports = subckt_ports(files, cell)
-    want = [f"A{i}" for i in range(1, n + 1)] + ["CLK", "H", "HB", "VDD", "VSS"]
+    want = input_ports(cell) + ["CLK", "H", "HB", "VDD", "VSS"]
     if ports != want:
         raise RuntimeError(f"{cell}: subckt ports {ports} in {files}, want {want}")
     lports = subckt_ports(files, "SDL_N")
@@ -305,7 +361,7 @@ def run_one(cell, corner, a):
     models = a.model or default_models(cell)
     res["models"] = [os.path.relpath(os.path.abspath(m), ROOT) for m in models]
     with open(os.path.join(out, "tadl_dut.vh"), "w") as f:
-        pins = ", ".join(f".A{i}(a[{i}])" for i in range(1, n + 1))
+        pins = ", ".join(f".A{i}(a[{i}])" + (f", .A{i}_N(~a[{i}])" if diff else "") for i in range(1, n + 1))
         f.write(f"{cell} dut ({pins}, .CLK(clk), .H(h), .HB(hb));\n")
     t0 = time.time()
     simv = os.path.join(out, "tb.vvp")
@@ -324,10 +380,16 @@ def run_one(cell, corner, a):
     if r.returncode != 0 or len(ref) != nv:
         raise RuntimeError(f"vvp gave {len(ref)} of {nv} cycles (rc {r.returncode}): {r.stdout[-300:]} {r.stderr[-300:]}")
 
+    # energy the gate draws from its supply per cycle (clock and input
+    # drivers and the latch are supplied apart), trapezoidal over the run
+    iv = W["i(vvdd)"]
+    q = sum((iv.t[j + 1] - iv.t[j]) * (iv.y[j] + iv.y[j + 1]) / 2 for j in range(len(iv.t) - 1))
+    res["energy_fj"] = round(-q * vdd / nv * 1e15, 2)
+
     # --- per-cycle measurements
     half = vdd / 2
     clk, H, HB, Q, QB = W["v(clk)"], W["v(h)"], W["v(hb)"], W["v(q)"], W["v(qb)"]
-    rows, mism, dips, latchf, pref = [], [], [], [], []
+    rows, mism, dips, latchf, pref, evalf = [], [], [], [], [], []
     worst_d = (-1.0, None)
     min_sw = (9.0, None)
     min_hi = (9.0, None, None)
@@ -339,11 +401,11 @@ def run_one(cell, corner, a):
         vq, vqb = Q.at(tl), QB.at(tl)
         sim_q, sim_qb = int(vq > half), int(vqb > half)
         rh, rhb, rq, rqb = ref[k]
-        want_and = int(all(c == "1" for c in vec))
+        want_h = function(kind, vec)
         if rh not in "01" or rhb not in "01" or rq not in "01" or rqb not in "01":
             mism.append((k, vec, "Verilog output X/Z"))
         # the output expected to stay high, per the Verilog reference (the function if X)
-        stay_h = (rh == "1") if rh in "01" else bool(want_and)
+        stay_h = (rh == "1") if rh in "01" else bool(want_h)
         sim = f"{sim_h}{sim_hb}{sim_q}{sim_qb}"
         refs = f"{rh}{rhb}{rq}{rqb}"
         if sim != refs:
@@ -366,6 +428,10 @@ def run_one(cell, corner, a):
         sw = hi.at(ts) - lo.at(ts)
         if sw < min_sw[0]:
             min_sw = (sw, k)
+        # full swing by the end of evaluation: a latched gate draws no static
+        # current, so its outputs sit at the rails (a ratioed fight does not)
+        if not any(m[0] == k for m in mism) and (hi.at(ts) < 0.9 * vdd or lo.at(ts) > 0.1 * vdd):
+            evalf.append((k, vec, f"outputs {hi.at(ts):.3f} V / {lo.at(ts):.3f} V at the end of evaluation, not within 10 % of the rails"))
         # latch hold at the end of the following precharge
         if rq in "01" and rqb in "01":
             okq = (vq > 0.9 * vdd) if rq == "1" else (vq < 0.1 * vdd)
@@ -380,14 +446,15 @@ def run_one(cell, corner, a):
                          swing=round(sw, 4), Q=round(vq, 4), QB=round(vqb, 4)))
 
     res.update(vectors=1 << n, cycles=nv, mismatches=len({m[0] for m in mism}), dips=len(dips), latch_fail=len(latchf),
-               precharge_fail=len(pref), vdd=vdd,
+               precharge_fail=len(pref), eval_fail=len(evalf), vdd=vdd,
                worst_delay_ps=None if worst_d[1] is None else round(worst_d[0] * 1e12, 1),
                worst_delay_cycle=worst_d[1],
                worst_delay_vec=None if worst_d[1] is None else seq[worst_d[1]],
                min_swing=round(min_sw[0], 4), min_swing_cycle=min_sw[1],
                min_stay_high=round(min_hi[0], 4), min_stay_high_cycle=min_hi[1],
                min_stay_high_vec=seq[min_hi[1]], min_stay_high_t_ns=round(min_hi[2] * 1e9, 3),
-               first_mismatch=mism[:3], first_dip=dips[:3], first_latch=latchf[:3], first_precharge=pref[:3])
+               first_mismatch=mism[:3], first_dip=dips[:3], first_latch=latchf[:3], first_precharge=pref[:3],
+               first_eval=evalf[:3])
     if mism:
         res["fail"].append(f"{res['mismatches']} mismatching cycles")
     if dips:
@@ -396,6 +463,8 @@ def run_one(cell, corner, a):
         res["fail"].append(f"{len(latchf)} latch-hold failures")
     if pref:
         res["fail"].append(f"{len(pref)} incomplete precharges")
+    if evalf:
+        res["fail"].append(f"{len(evalf)} evaluations short of full swing")
     res["total_s"] = time.time() - t_start
     with open(os.path.join(out, "cycles.json"), "w") as f:
         json.dump(rows, f)
@@ -423,13 +492,15 @@ def summary(r):
           f"   vectors applied: {r['vectors']} distinct in {r['cycles']} cycles   mismatches: {r['mismatches']}",
           f"   worst CLK->out delay: {r['worst_delay_ps']} ps (cycle {r['worst_delay_cycle']}, vec {r['worst_delay_vec']})",
           f"   smallest swing at sample: {r['min_swing']:.3f} V (cycle {r['min_swing_cycle']})",
+          f"   energy per cycle (gate supply, mean over the vectors): {r['energy_fj']} fJ",
           f"   min stay-high output: {r['min_stay_high']:.3f} V (cycle {r['min_stay_high_cycle']}, vec "
           f"{r['min_stay_high_vec']}, t {r['min_stay_high_t_ns']} ns; limit {r['vdd'] / 2:.2f} V)  dips: {r['dips']}",
           f"   latch hold: {'ok' if not r['latch_fail'] else str(r['latch_fail']) + ' failed'}   "
-          f"precharge: {'ok' if not r['precharge_fail'] else str(r['precharge_fail']) + ' incomplete'}",
+          f"precharge: {'ok' if not r['precharge_fail'] else str(r['precharge_fail']) + ' incomplete'}   "
+          f"full swing: {'ok' if not r['eval_fail'] else str(r['eval_fail']) + ' short'}",
           f"   run time: ngspice {r['spice_s']:.1f} s, Icarus {r['verilog_s']:.1f} s, total {r['total_s']:.1f} s"
           + (f"\n   note: {r['retry']}" if r.get("retry") else "")]
-    for key in ("first_mismatch", "first_dip", "first_latch", "first_precharge"):
+    for key in ("first_mismatch", "first_dip", "first_latch", "first_precharge", "first_eval"):
         for k, vec, msg in r[key]:
             s.append(f"   ! cycle {k} vec {vec}: {msg}")
     s.append(f"   RESULT: {'FAIL (' + '; '.join(r['fail']) + ')' if r['fail'] else 'PASS'}")

@@ -4,6 +4,7 @@
 pub mod buf;
 pub mod fill;
 pub mod inv;
+pub mod phd1;
 pub mod phs1;
 pub mod sdl;
 pub mod tadl;
@@ -25,7 +26,7 @@ pub struct Spec {
     pub source: String,
 }
 
-pub const FAMILIES: &[&str] = &["tap", "fill", "inv", "buf", "tie", "phs1", "sdl"];
+pub const FAMILIES: &[&str] = &["tap", "fill", "inv", "buf", "tie", "phs1", "phd1", "sdl"];
 
 impl Spec {
     pub fn um(&self, key: &str) -> Result<Nm> {
@@ -92,6 +93,7 @@ pub fn build(spec: &Spec, f: &Frame) -> Result<Cell> {
         "buf" => buf::build(spec, f),
         "tie" => tie::build(spec, f),
         "phs1" => phs1::build(spec, f),
+        "phd1" => phd1::build(spec, f),
         "sdl" => sdl::build(spec, f),
         other => Err(Error::msg(format!("unknown cell family '{other}'"))),
     }

@@ -48,7 +48,12 @@ pub fn sense_amp(c: &mut Cell, f: &Frame, wsa: Nm, wp: Nm, l1: Nm, l2: Nm) -> Se
     let yg = (f.pc_above(n_top) + f.pc_below(p0)) / 2;
     let x0 = f.t.pin_x(1);
     let x1 = x0 + 2 * f.step(lmin);
-    let x2 = x1 + 2 * f.step(l2);
+    // x2 also leaves room for the HB gate contact between the H column
+    // and the H gate (a short N2 would bring them within M1.b).
+    let pad_half = a / 2 + r.nm("Cnt_d");
+    let m1_pad_half = a / 2 + r.nm("M1_c1");
+    let hb_room = a / 2 + r.nm("M1_b") + m1_pad_half + pad_half + r.nm("Gat_b") + l1.max(lmin) / 2 - f.step(l1);
+    let x2 = x1 + (2 * f.step(l2)).max(r.snap_up(hb_room));
     let x3 = x2 + 2 * f.step(l1);
     let x4 = x3 + 2 * f.step(lmin);
     let (g0, g1, g2, g3) = ((x0 + x1) / 2, (x1 + x2) / 2, (x2 + x3) / 2, (x3 + x4) / 2);
@@ -84,7 +89,6 @@ pub fn sense_amp(c: &mut Cell, f: &Frame, wsa: Nm, wp: Nm, l1: Nm, l2: Nm) -> Se
 
     // HB gate: poly contact in the gap, left of x2 by what keeps Gat.b to
     // the H gate; Metal1 to the HB column.
-    let pad_half = a / 2 + r.nm("Cnt_d");
     let hb_x = (g2 - l1.max(lmin) / 2 - r.nm("Gat_b") - pad_half).min(x2);
     let (hb_pad, hb_m1) = f.poly_contact(c, hb_x, yg);
     c.add(Layer::GatPoly, Rect::new(g1 - lmin / 2, hb_pad.y0, hb_pad.x1, hb_pad.y1));

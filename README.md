@@ -114,8 +114,9 @@ long-idle and alternating histories, inputs changing in the precharge phase,
 4 ns clock) to each extracted cell loaded by the extracted SDL_N, at tt and
 slow, and compares each cycle with the Verilog model in Icarus
 (`flows/tadl/vectors.py`); it also fails if the output that should stay high
-dips below VDD/2 during evaluation, if precharge is incomplete or if the
-latch does not hold. Measured: worst CLK→output 242 ps (tt) / 385 ps (slow),
+dips below VDD/2 during evaluation, if either output ends the evaluation
+more than 10 % from its rail (a ratioed fight), if precharge is incomplete or
+if the latch does not hold. Measured: worst CLK→output 242 ps (tt) / 385 ps (slow),
 smallest output swing 1.199 / 1.078 V, lowest stay-high output 0.686 V (tt,
 limit 0.60) / 0.647 V (slow, limit 0.54). Damaged copies — N1/N2 sizes
 exchanged, the tree moved to H (`flows/tadl/mutate.py`) — fail it at both
@@ -123,6 +124,64 @@ corners. `branchsense build` prints each TADL cell's area (with its SDL_N)
 beside the nearest sg13g2_stdcell composition plus a dfrbp_1: 1.27x (NAND3)
 down to 1.04x (NAND9) today. Not yet: clocked Liberty arcs and datasheets
 (the SDL issue), a measured input set-up time, Monte-Carlo.
+
+### PreH-Diff-1 XOR/XNOR
+
+`XOR3_PHD1` … `XOR9_PHD1` (precharge-high, differential-input TADL): inputs
+`A1 A1_N … An An_N` (true and complement, as a DCVS gate takes them), `CLK`,
+outputs `H` = A1 ^ … ^ An and `HB` its complement, both precharged high while
+CLK is low. Derived from the paper's text (Fig. 2(a) is lost): precharge PMOS
+on H and HB; a balanced sense amplifier (P1 = P2 cross-coupled PMOS, N1 = N2
+cross-coupled NMOS to a node S); one shared DCVS tree from H and HB down to
+the clocked NMOS foot N4. Tree node u(i,b) is pulled down when
+A(i+1) ^ … ^ An = b; level i joins u(i-1,b) to u(i,b) through Ai_N and to
+u(i,1-b) through Ai, so a level is a ring of four devices drawn as one
+contacted strip (Ai gates bridged in poly above it, Ai_N gates below), the
+last level and the two-finger foot share one strip, tree nodes are joined
+on Metal2 tracks above the CLK trunk, inputs are contacted below the tree
+on pin bars. Sizes: `tests/cases/phd1.toml` (tree 1.0 um, N1 = N2 =
+0.4/0.13 um, P 0.5 um).
+
+Beyond the paper: N1/N2 reach the foot through N3 (S → F), gated by
+EN = NAND(H, HB), so the sense amplifier engages only once the tree has
+pulled one output down. Measured post-extraction, the paper's form (the
+amplifier started by CLK: N3's gate on CLK) fails the bench already for
+XOR3 (the output that should stay high dips to 0.58 V at tt, 0.51 V at
+slow, in the first cycle from the DC operating point), and at schematic level
+for XOR9 with one shared foot, a clocked separate foot, or CLK delayed through
+four inverters (stay-high output down to 0.02–0.43 V; the deep tree builds its
+difference in 300–400 ps, after the balanced amplifier has already pulled
+both outputs down; internal tree nodes precharged by PMOS did not help for the
+same reason). Cost of the fix: five transistors and 2.55 um of width (NAND2 and N3
+with their Activ breaks, 13.9 um²); for XOR3 CLK→output 143 ps against 130 ps (tt), 227 against 208 ps (slow);
+energy per cycle 46.5 against 46.2 fJ. Also measured: removing N1/N2
+altogether changes XOR5's worst CLK→output by −2 % (tt), with or without an
+extra 20 fF per output, so in this process the amplifier's worth lies in the
+paper's topology, not in speed (the conventional DCVS versions of the area
+record will show it side by side).
+
+All four pass every vector post-extraction at tt and slow with an SDL_N load
+(150 cycles for XOR3 up to 1182 for XOR9: 8 idle cycles before every output
+flip, complementary alternation, long idle before single-bit vectors, a Gray
+walk over all 2^n, a seeded permutation of all 2^n, a random tail of
+vector/complement pairs; the deck starts from the DC operating point).
+Worst CLK→output 143 / 278 / 452 / 663 ps (XOR3/5/7/9, tt) and
+227 / 442 / 723 / 1075 ps (slow), always the first evaluation after the DC
+operating point; lowest stay-high output 0.84 V (XOR9, tt) and 0.66 V (XOR9,
+slow; limit 0.54 V). Area with the SDL_N beside the kit's (n−1) x xor2_1 plus
+dfrbp_1, as `branchsense build` prints it: 0.90x (XOR3) to 0.93x (XOR9:
+157.3 against 168.7 um²).
+
+Damage, each on a copy and each caught: N1/N2 exchanged (for the balanced
+amplifier equal sizes make a size exchange the identity, so the devices
+exchange places: each takes the other's gate and the cross-coupling is lost;
+the outputs then end at 0.95 / 0.02 V, a ratioed fight, which the bench's
+full-swing check rejects), the tree moved to H, the clocked foot's only VSS
+contacts removed in the GDS (kit LVS fails, and the Magic extraction of the
+damaged layout fails the bench: no output ever falls), and inputs A1 and A2
+exchanged in the port list of a copy of XOR9's intent CDL (kit LVS fails).
+The bench also reports the gate's own supply energy per cycle (the latch has
+a supply of its own).
 
 ## Characterization
 
