@@ -83,19 +83,25 @@ impl<'a> Frame<'a> {
     /// strap (end caps M1.c1). Returns the strap.
     pub fn cont_column(&self, c: &mut Cell, x: Nm, y0: Nm, y1: Nm) -> Rect {
         let (a, b) = (self.r.nm("Cnt_a"), self.r.nm("Cnt_b"));
-        let n = self.cont_count(y1 - y0, self.r.nm("Cnt_c"));
-        let span = n * a + (n - 1) * b;
-        let mut y = self.r.snap_up((y0 + y1 - span) / 2);
-        let first = y;
-        for _ in 0..n {
+        let strap = self.cont_strap(x, y0, y1);
+        let cap = self.r.nm("M1_c1");
+        let mut y = strap.y0 + cap;
+        while y + a <= strap.y1 - cap {
             c.add(Layer::Cont, Rect::new(x - a / 2, y, x - a / 2 + a, y + a));
             y += a + b;
         }
-        let last = y - b;
-        let cap = self.r.nm("M1_c1");
-        let strap = Rect::new(x - a / 2, first - cap, x - a / 2 + a, last + cap);
         c.add(Layer::Metal1, strap);
         strap
+    }
+
+    /// The Metal1 strap a contact column over y0..y1 of Activ would have.
+    pub fn cont_strap(&self, x: Nm, y0: Nm, y1: Nm) -> Rect {
+        let (a, b) = (self.r.nm("Cnt_a"), self.r.nm("Cnt_b"));
+        let n = self.cont_count(y1 - y0, self.r.nm("Cnt_c"));
+        let span = n * a + (n - 1) * b;
+        let first = self.r.snap_up((y0 + y1 - span) / 2);
+        let cap = self.r.nm("M1_c1");
+        Rect::new(x - a / 2, first - cap, x - a / 2 + a, first + span + cap)
     }
 
     /// A contact array filling `activ` (ties): Cont on the Cnt pitch with

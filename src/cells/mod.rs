@@ -2,6 +2,8 @@
 //! its family and its parameters; `build` dispatches on the family.
 
 pub mod buf;
+pub mod domino;
+pub mod dcvs;
 pub mod fill;
 pub mod inv;
 pub mod phd1;
@@ -26,7 +28,7 @@ pub struct Spec {
     pub source: String,
 }
 
-pub const FAMILIES: &[&str] = &["tap", "fill", "inv", "buf", "tie", "phs1", "phd1", "sdl"];
+pub const FAMILIES: &[&str] = &["tap", "fill", "inv", "buf", "tie", "phs1", "phd1", "dcvs", "sdl"];
 
 impl Spec {
     pub fn um(&self, key: &str) -> Result<Nm> {
@@ -94,7 +96,9 @@ pub fn build(spec: &Spec, f: &Frame) -> Result<Cell> {
         "tie" => tie::build(spec, f),
         "phs1" => phs1::build(spec, f),
         "phd1" => phd1::build(spec, f),
+        "dcvs" => dcvs::build(spec, f),
         "sdl" => sdl::build(spec, f),
+        "domino" => domino::build(spec, f),
         other => Err(Error::msg(format!("unknown cell family '{other}'"))),
     }
 }

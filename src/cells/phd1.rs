@@ -49,6 +49,89 @@ pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
     let r = f.r;
     let n = s.int("inputs")?;
     let (wt, wsa, wp, lsa) = (s.um("tree_w_um")?, s.um("sa_w_um")?, s.um("p_w_um")?, s.um("sa_l_um")?);
+    let enc = r.nm("Cnt_c") + r.nm("Cnt_a") / 2;
+    if wp > f.p_top - f.p_bot {
+        return Err(Error::msg(format!("{}: {} PMOS do not fit the template", s.source, s.name)));
+    }
+    let mut c = Cell::new(&s.name, CellClass::Core, 0, f.h);
+
+    // ---- balanced sense amplifier (N1 = N2) and precharge
+    let sa = sense_amp(&mut c, f, true, wsa, wp, lsa, lsa);
+    let ([x0, x1, x2, x3, x4], yg) = (sa.x, sa.yg);
+
+    let det = detector(&mut c, f, s, &sa, first_x(f, &sa))?;
+    let tree = xor_tree(&mut c, f, n, wt, det.f_col + 2 * enc + r.nm("Act_b"), yg)?;
+    let (mut taps, mut f_cols) = (tree.taps, tree.f_cols);
+
+    // ---- CLK: precharge gates and the foot on one Metal2 trunk.
+    precharge_clk(&mut c, f, &sa);
+    f.m2_jumper(&mut c, x0, tree.foot_x, yg);
+    f.via1(&mut c, x4, yg);
+    f.pin_bar(&mut c, "CLK", PinDir::Input, 1, f.m1_lo(), yg);
+    // S (sense amplifier to N3) and F (N3 to the foot's columns) on Metal2
+    // at the sense amplifier's height, over the detector and the tree.
+    let ys = sa.ysa;
+    f.m2_line(&mut c, &[x2, det.s_col], ys);
+    // The S strap is short: its landing widened to M1.d, as Frame::via1 does.
+    c.add(Layer::Metal1, Rect::centred(x2, ys, f.via1_m1_w(), r.nm("V1_a") + 2 * r.nm("V1_c1")));
+    f_cols.push(det.f_col);
+    f.m2_line(&mut c, &f_cols, ys);
+
+    // ---- tree nodes on Metal2 tracks above the CLK trunk
+    taps.push(("H".into(), x1, sa.ph));
+    taps.push(("HB".into(), x3, sa.phb));
+    route_tracks(&mut c, f, yg, &taps)?;
+
+    c.width = f.sites_for(tree.right_edge + f.act_edge);
+    finish(&mut c, f, n);
+    Ok(c)
+}
+
+/// Ports, logic and clocked behaviour of an XOR-n / XNOR-n gate, and the row.
+pub(super) fn finish(c: &mut Cell, f: &Frame, n: i64) {
+    f.draw_row(c, true);
+    let mut ports: Vec<String> = (1..=n).flat_map(|i| [format!("A{i}"), format!("A{i}_N")]).collect();
+    ports.extend(["CLK", "H", "HB", "VDD", "VSS"].map(String::from));
+    c.ports = ports;
+    let x: Vec<String> = (1..=n).map(|i| format!("A{i}")).collect();
+    c.logic = vec![("H".into(), x.join("^")), ("HB".into(), format!("!({})", x.join("^")))];
+    c.seq = Some(crate::geom::Seq::PrechargeHigh { clock: "CLK".into() });
+    for p in c.pins.iter_mut().filter(|p| p.name == "CLK") {
+        p.use_ = PinUse::Clock;
+    }
+}
+
+/// Where the tree put what the rest of the cell joins.
+pub(super) struct XorTree {
+    /// (net, x, strap) of every tree column to join on Metal2 tracks.
+    pub taps: Vec<(String, Nm, Rect)>,
+    /// The foot node's columns.
+    pub f_cols: Vec<Nm>,
+    /// The foot's CLK contact (in the gap, over its VSS column).
+    pub foot_x: Nm,
+    /// Right edge of the last strip's Activ.
+    pub right_edge: Nm,
+}
+
+/// x of the first column right of the sense amplifier (or its PMOS): Act.b
+/// past x4's PMOS, Gat.b past the CLK pad over x4, and M1.b between a strap
+/// run up to its track and x4's Via1 landing and VDD strap.
+pub(super) fn first_x(f: &Frame, sa: &SenseAmp) -> Nm {
+    let r = f.r;
+    let (a, lmin) = (r.nm("Cnt_a"), r.nm("Gat_a"));
+    let (pad_half, enc) = (a / 2 + r.nm("Cnt_d"), r.nm("Cnt_c") + a / 2);
+    let x4 = sa.x[4];
+    let m1_clear = (f.via1_m1_w() / 2 + a / 2).max(a / 2 + r.nm("V1_a") / 2 + r.nm("V1_c")) + r.nm("M1_b");
+    (x4 + 2 * enc + r.nm("Act_b"))
+        .max(x4 + pad_half + r.nm("Gat_b") + lmin / 2 - f.step(lmin))
+        .max(r.snap_up(x4 + m1_clear))
+}
+
+/// The DCVS XOR tree from column x `x_first` on: one contacted strip per
+/// level and the bottom strip with the two-finger foot (see the module
+/// comment), inputs contacted below on their pin bars.
+pub(super) fn xor_tree(c: &mut Cell, f: &Frame, n: i64, wt: Nm, x_first: Nm, yg: Nm) -> Result<XorTree> {
+    let r = f.r;
     let lmin = r.nm("Gat_a");
     let a = r.nm("Cnt_a");
     let pad_half = a / 2 + r.nm("Cnt_d");
@@ -58,27 +141,12 @@ pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
     // Two rows of input contacts below the tree: Ai_N (on its bridge) over Ai.
     let y1 = t0 - gat_c - gat_b - pad_half;
     let y2 = y1 - 2 * pad_half - gat_b;
-    if n < 2 || wp > f.p_top - f.p_bot || y2 - pad_half < f.m1_lo() + r.nm("M1_b") {
-        return Err(Error::msg(format!("{}: {} needs >= 2 inputs and sizes that fit the template", s.source, s.name)));
+    if n < 2 || y2 - pad_half < f.m1_lo() + r.nm("M1_b") {
+        return Err(Error::msg(format!("{}: needs >= 2 inputs and a tree that fits the template", c.name)));
     }
-    let mut c = Cell::new(&s.name, CellClass::Core, 0, f.h);
-
-    // ---- balanced sense amplifier (N1 = N2) and precharge
-    let sa = sense_amp(&mut c, f, wsa, wp, lsa, lsa);
-    let ([x0, x1, x2, x3, x4], yg) = (sa.x, sa.yg);
-
-    // ---- tree strips, left to right. Contacted pitch: every column is a node.
+    // Contacted pitch: every column is a node.
     let p = 2 * f.step(lmin);
-    // The first gate clears the SA's Activ (Act.b) and the CLK pad over x4
-    // (Gat.b); the first column's strap, run up to its track, clears x4's
-    // Via1 landing and VDD strap (M1.b).
-    let m1_clear = (f.via1_m1_w() / 2 + a / 2).max(a / 2 + r.nm("V1_a") / 2 + r.nm("V1_c")) + r.nm("M1_b");
-    // The detector's PMOS clear the sense amplifier's (Act.b past x4).
-    let x_det = (x4 + 2 * enc + r.nm("Act_b"))
-        .max(x4 + pad_half + gat_b + lmin / 2 - f.step(lmin))
-        .max(r.snap_up(x4 + m1_clear));
-    let det = detector(&mut c, f, s, &sa, x_det)?;
-    let mut xl = det.f_col + 2 * enc + r.nm("Act_b");
+    let mut xl = x_first;
     let mut taps: Vec<(String, Nm, Rect)> = Vec::new(); // (net, x, strap) to join on Metal2
     let mut foot_x = 0;
     let mut f_cols: Vec<Nm> = Vec::new();
@@ -99,10 +167,10 @@ pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
                 [&ain, "CLK", "CLK", &ai].iter().zip(&gx).map(|(g, x)| gate(*x, lmin, g)).collect(),
             )
         };
-        let straps = f.strip_at(&mut c, MosKind::N, t0, t1, &cols, &gates);
+        let straps = f.strip_at(c, MosKind::N, t0, t1, &cols, &gates);
         for (k, cl) in cols.iter().enumerate() {
             match cl.net.as_str() {
-                "VSS" => f.strap_to_rail(&mut c, straps[k].unwrap(), false),
+                "VSS" => f.strap_to_rail(c, straps[k].unwrap(), false),
                 "F" => f_cols.push(cl.x),
                 _ => taps.push((cl.net.clone(), cl.x, straps[k].unwrap())),
             }
@@ -114,19 +182,19 @@ pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
         // gates either side), its Metal1 jogs to the pin track.
         let xn = if i < n { gx[1] } else { gx[0] };
         let k_n = f.track_near(xn);
-        let (_, m1n) = f.poly_contact(&mut c, xn, y1);
+        let (_, m1n) = f.poly_contact(c, xn, y1);
         let bridge_x1 = if i < n { gx[2] } else { gx[0] };
         c.add(Layer::GatPoly, Rect::new(gx[0] - lmin / 2, y1 - lmin / 2, bridge_x1 + lmin / 2, y1 + lmin / 2));
         c.add(Layer::GatPoly, gl(gx[0], y1, t0));
         c.add(Layer::GatPoly, gl(bridge_x1, y1, t0));
-        input_pin(&mut c, f, &ain, k_n, m1n);
+        input_pin(c, f, &ain, k_n, m1n);
         // The last gate's input (Ai, or An) is contacted on row y2 (y1 at the
         // bottom, where no bridge runs below); a level's Ai gates are bridged
         // above the strip.
         let yi = if i < n { y2 } else { y1 };
-        let (_, m1p) = f.poly_contact(&mut c, gx[3], yi);
+        let (_, m1p) = f.poly_contact(c, gx[3], yi);
         c.add(Layer::GatPoly, gl(gx[3], yi, t0));
-        input_pin(&mut c, f, &ai, f.track_near(gx[3]), m1p);
+        input_pin(c, f, &ai, f.track_near(gx[3]), m1p);
         if i < n {
             let yb = t1 + gat_c + gat_b;
             c.add(Layer::GatPoly, Rect::new(gx[1] - lmin / 2, yb, gx[3] + lmin / 2, yb + lmin));
@@ -134,7 +202,7 @@ pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
             c.add(Layer::GatPoly, gl(gx[3], t1, yb + lmin));
         } else {
             // Foot N4: both CLK fingers contacted in the gap over the VSS column.
-            let (pad, _) = f.poly_contact(&mut c, xs[2], yg);
+            let (pad, _) = f.poly_contact(c, xs[2], yg);
             c.add(Layer::GatPoly, Rect::new(gx[1] - lmin / 2, pad.y0, gx[2] + lmin / 2, pad.y1));
             c.add(Layer::GatPoly, gl(gx[1], t1, pad.y1));
             c.add(Layer::GatPoly, gl(gx[2], t1, pad.y1));
@@ -143,37 +211,7 @@ pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
         xl = xs[4] + 2 * enc + r.nm("Act_b");
     }
 
-    // ---- CLK: precharge gates and the foot on one Metal2 trunk.
-    precharge_clk(&mut c, f, &sa);
-    f.m2_jumper(&mut c, x0, foot_x, yg);
-    f.via1(&mut c, x4, yg);
-    f.pin_bar(&mut c, "CLK", PinDir::Input, 1, f.m1_lo(), yg);
-    // S (sense amplifier to N3) and F (N3 to the foot's columns) on Metal2
-    // at the sense amplifier's height, over the detector and the tree.
-    let ys = sa.ysa;
-    f.m2_line(&mut c, &[x2, det.s_col], ys);
-    // The S strap is short: its landing widened to M1.d, as Frame::via1 does.
-    c.add(Layer::Metal1, Rect::centred(x2, ys, f.via1_m1_w(), r.nm("V1_a") + 2 * r.nm("V1_c1")));
-    f_cols.push(det.f_col);
-    f.m2_line(&mut c, &f_cols, ys);
-
-    // ---- tree nodes on Metal2 tracks above the CLK trunk
-    taps.push(("H".into(), x1, sa.ph));
-    taps.push(("HB".into(), x3, sa.phb));
-    route_tracks(&mut c, f, yg, &taps)?;
-
-    c.width = f.sites_for(xl - r.nm("Act_b") - enc + f.act_edge);
-    f.draw_row(&mut c, true);
-    let mut ports: Vec<String> = (1..=n).flat_map(|i| [format!("A{i}"), format!("A{i}_N")]).collect();
-    ports.extend(["CLK", "H", "HB", "VDD", "VSS"].map(String::from));
-    c.ports = ports;
-    let x: Vec<String> = (1..=n).map(|i| format!("A{i}")).collect();
-    c.logic = vec![("H".into(), x.join("^")), ("HB".into(), format!("!({})", x.join("^")))];
-    c.seq = Some(crate::geom::Seq::PrechargeHigh { clock: "CLK".into() });
-    for p in c.pins.iter_mut().filter(|p| p.name == "CLK") {
-        p.use_ = PinUse::Clock;
-    }
-    Ok(c)
+    Ok(XorTree { taps, f_cols, foot_x, right_edge: xl - r.nm("Act_b") - enc })
 }
 
 /// An input pin bar on track k from the rail keep-out up to a poly
@@ -187,7 +225,7 @@ fn input_pin(c: &mut Cell, f: &Frame, name: &str, k: i64, pad: Rect) {
 /// trunk (left-edge track assignment): a Via1 on every column, its Metal1
 /// strap run up to it. Via1 enclosures: V1.c on the sides and V1.c1 at the
 /// ends in Metal1 (vertical), Vn.c / Vn.c1 likewise in Metal2 (horizontal).
-fn route_tracks(c: &mut Cell, f: &Frame, yg: Nm, taps: &[(String, Nm, Rect)]) -> Result<()> {
+pub(super) fn route_tracks(c: &mut Cell, f: &Frame, yg: Nm, taps: &[(String, Nm, Rect)]) -> Result<()> {
     let r = f.r;
     let v = r.nm("V1_a");
     let w2 = r.nm("Mn_a").max(v + 2 * r.nm("Vn_c"));
@@ -231,6 +269,18 @@ fn route_tracks(c: &mut Cell, f: &Frame, yg: Nm, taps: &[(String, Nm, Rect)]) ->
         }
     }
     Ok(())
+}
+
+/// Output pins below the sense amplifier: H on the track of its column
+/// (joined to the H route), HB one track right of its column (clear of the
+/// H gate contact), joined across the HB strap. Returns both bars.
+pub(super) fn out_pins(c: &mut Cell, f: &Frame, sa: &SenseAmp) -> (Rect, Rect) {
+    let half = f.r.nm("M1_a") / 2;
+    let (x1, x3) = (sa.x[1], sa.x[3]);
+    let hbar = f.pin_bar(c, "H", PinDir::Output, f.track_near(x1), f.m1_lo(), sa.yh + half);
+    let hbbar = f.pin_bar(c, "HB", PinDir::Output, f.track_near(x3) + 1, f.m1_lo(), sa.nhb.y1);
+    c.add(Layer::Metal1, Rect::new(sa.nhb.x0, sa.nhb.y0, hbbar.x1, sa.nhb.y1));
+    (hbar, hbbar)
 }
 
 /// Where the detector put the columns S and F cross to.
@@ -291,13 +341,7 @@ fn detector(c: &mut Cell, f: &Frame, s: &Spec, sa: &SenseAmp, x0: Nm) -> Result<
         c.add(Layer::GatPoly, Rect::new(g - lmin / 2, pad.y0, g + lmin / 2, nb0));
         c.add(Layer::GatPoly, Rect::new(g - lmin / 2, pad.y0, pad.x1, pad.y1));
     }
-    // Output pins below the sense amplifier: H on the track of its column
-    // (joined to the H route), HB one track right of its column (clear of
-    // the H gate contact), joined across the HB strap.
-    let (x1, x3) = (sa.x[1], sa.x[3]);
-    let hbar = f.pin_bar(c, "H", PinDir::Output, f.track_near(x1), f.m1_lo(), sa.yh + half);
-    let hbbar = f.pin_bar(c, "HB", PinDir::Output, f.track_near(x3) + 1, f.m1_lo(), sa.nhb.y1);
-    c.add(Layer::Metal1, Rect::new(sa.nhb.x0, sa.nhb.y0, hbbar.x1, sa.nhb.y1));
+    let (hbar, hbbar) = out_pins(c, f, sa);
     if ya - v / 2 - vc1 < f.m1_lo() {
         return Err(Error::msg(format!("{}: {} detector gate contacts fall below the rail keep-out", s.source, s.name)));
     }

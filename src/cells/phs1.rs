@@ -37,7 +37,7 @@ pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
     let pad_half = a / 2 + r.nm("Cnt_d");
 
     // ---- sense amplifier and precharge columns
-    let sa = sense_amp(&mut c, f, wsa, wp, l1, l2);
+    let sa = sense_amp(&mut c, f, true, wsa, wp, l1, l2);
     let ([x0, _, x2, x3, x4], yg, ysa, yh, nhb) = (sa.x, sa.yg, sa.ysa, sa.yh, sa.nhb);
     let x1 = sa.x[1];
 

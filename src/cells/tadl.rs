@@ -38,8 +38,11 @@ pub struct SenseAmp {
     pub phb: Rect,
 }
 
-/// Precharge PMOS and sense amplifier, from the first pin track on.
-pub fn sense_amp(c: &mut Cell, f: &Frame, wsa: Nm, wp: Nm, l1: Nm, l2: Nm) -> SenseAmp {
+/// Precharge PMOS and sense amplifier, from the first pin track on. With
+/// `with_n` false only the PMOS are drawn (a conventional DCVS gate's
+/// precharge and cross-coupled loads), in the same places, the H and HB
+/// routes and gate contacts where the amplifier would have them.
+pub fn sense_amp(c: &mut Cell, f: &Frame, with_n: bool, wsa: Nm, wp: Nm, l1: Nm, l2: Nm) -> SenseAmp {
     let r = f.r;
     let lmin = r.nm("Gat_a");
     let (a, half) = (r.nm("Cnt_a"), r.nm("M1_a") / 2);
@@ -66,14 +69,21 @@ pub fn sense_amp(c: &mut Cell, f: &Frame, wsa: Nm, wp: Nm, l1: Nm, l2: Nm) -> Se
         &[gate(g0, lmin, "CLK"), gate(g1, lmin, "HB"), gate(g2, lmin, "H"), gate(g3, lmin, "CLK")],
     );
     let (sa0, sa1) = (n_top - wsa, n_top);
-    let ns = f.strip_at(
-        c,
-        MosKind::N,
-        sa0,
-        sa1,
-        &[col(x1, "H", true), col(x2, "S", true), col(x3, "HB", true)],
-        &[gate(g1, l2, "HB"), gate(g2, l1, "H")],
-    );
+    let ns = if with_n {
+        f.strip_at(
+            c,
+            MosKind::N,
+            sa0,
+            sa1,
+            &[col(x1, "H", true), col(x2, "S", true), col(x3, "HB", true)],
+            &[gate(g1, l2, "HB"), gate(g2, l1, "H")],
+        )
+    } else {
+        // Metal1 where the H and HB straps would be; the H gate runs down
+        // through the empty strip to its contact.
+        c.add(Layer::GatPoly, Rect::new(g2 - l1 / 2, sa0, g2 - l1 / 2 + l1, sa1));
+        vec![Some(f.cont_strap(x1, sa0, sa1)), None, Some(f.cont_strap(x3, sa0, sa1))]
+    };
     for k in [0, 2, 4] {
         f.strap_to_rail(c, ps[k].unwrap(), true);
     }
