@@ -14,7 +14,8 @@ same vectors.  Standard library only.
       all-ones alternating with each one-zero vector (A1 low ... An low); long
       idle before single vectors (8 all-zero -> all-ones, 8 all-ones -> A1 low,
       8 all-ones -> An low, 8 A1-low -> all-ones); a reflected Gray-code walk over
-      all 2^n vectors; a seeded random permutation of all 2^n vectors; and a
+      all 2^n vectors; a seeded random permutation of all 2^n vectors (a sample of
+      64 above 128 vectors, see SHUFFLE_MAX); and a
       final seeded random tail alternating all-ones with random vectors.
 
   vectors.py run [--corner tt|slow]... [--jobs N] [--netlist F]... [--netlist-dir D]
@@ -73,7 +74,7 @@ PRINT_LOCK = threading.Lock()
 # take A1..An; PreH-Diff-1 XORs take A1 A1_N .. An An_N (true and complement
 # driven by the bench).  H = AND / XOR of A1..An, HB its complement.
 FAMILIES = [(r"NAND(\d+)_PHS\d+", "and", False), (r"XOR(\d+)_PHD\d+", "xor", True),
-            (r"XOR(\d+)_DCVS", "xor", True)]
+            (r"XOR(\d+)_DCVS", "xor", True), (r"NAND(\d+)_DOM", "and", False)]
 
 
 def family_of(cell):
@@ -99,10 +100,24 @@ def input_ports(cell):
     return [p for i in range(1, n + 1) for p in ([f"A{i}", f"A{i}_N"] if diff else [f"A{i}"])]
 
 
+# Above this many inputs the seeded shuffle is a sample, not a permutation of
+# all 2^n vectors (the Gray walk already applies every one): it keeps the
+# NAND9 / XOR9 benches near 600 cycles, inside the CI budget on two cores.
+SHUFFLE_MAX = 128
+
+
+def shuffled(rng, n):
+    """A seeded permutation of all 2^n vectors, or a sample of SHUFFLE_MAX/2."""
+    perm = list(range(1 << n))
+    rng.shuffle(perm)
+    return perm if len(perm) <= SHUFFLE_MAX else perm[:SHUFFLE_MAX // 2]
+
+
 def vector_order_xor(n, seed):
     """Histories that stress a DCVS tree's internal nodes: long idle then every
     node flipped, complementary alternation, long idle before single-bit
-    vectors, a Gray walk (H toggles each cycle), a seeded permutation, and a
+    vectors, a Gray walk (H toggles each cycle), a seeded permutation (or
+    sample, see SHUFFLE_MAX), and a
     tail alternating random vectors with their complements."""
     full = (1 << n) - 1
     one = [1 << (n - 1 - i) for i in range(n)]              # A(i+1) high; A1 is the MSB
@@ -115,9 +130,7 @@ def vector_order_xor(n, seed):
     seq += [one[0]] * 8 + [0]
     seq += [g ^ (g >> 1) for g in range(1 << n)]
     rng = random.Random(seed * 1000003 + n)
-    perm = list(range(1 << n))
-    rng.shuffle(perm)
-    seq += perm
+    seq += shuffled(rng, n)
     for _ in range(2 * n):
         v = rng.randrange(1 << n)
         seq += [v, full ^ v]
@@ -136,9 +149,7 @@ def vector_order(n, seed):
     seq += [onez[0]] * 8 + [ones]
     seq += [g ^ (g >> 1) for g in range(1 << n)]            # Gray walk
     rng = random.Random(seed * 1000003 + n)
-    perm = list(range(1 << n))
-    rng.shuffle(perm)
-    seq += perm
+    seq += shuffled(rng, n)
     for _ in range(2 * n):
         seq += [ones, rng.randrange(1 << n)]
     return seq
@@ -229,7 +240,7 @@ def deck(cell, n, corner, files, seq, period, duty, edge, maxstep=None):
           # would force tiny steps; the clock/input PWL corners are breakpoints
           # and reltol/trtol control the step elsewhere.  --maxstep caps it.
           f"tran {T:.6g} {tstop:.6g}" + (f" 0 {maxstep:.6g}" if maxstep else ""),
-          "wrdata wave.txt v(clk) v(h) v(hb) v(q) v(qb) i(vvdd)",
+          "wrdata wave.txt v(clk) v(h) v(hb) v(q) v(qb) i(vvdd) i(vvddl)",
           ".endc", ".end", ""]
     return "\n".join(L), vdd, tstop
 
@@ -383,9 +394,10 @@ def run_one(cell, corner, a):
 
     # energy the gate draws from its supply per cycle (clock and input
     # drivers and the latch are supplied apart), trapezoidal over the run
-    iv = W["i(vvdd)"]
-    q = sum((iv.t[j + 1] - iv.t[j]) * (iv.y[j] + iv.y[j + 1]) / 2 for j in range(len(iv.t) - 1))
-    res["energy_fj"] = round(-q * vdd / nv * 1e15, 2)
+    for key, src in (("energy_fj", "i(vvdd)"), ("latch_energy_fj", "i(vvddl)")):
+        iv = W[src]
+        q = sum((iv.t[j + 1] - iv.t[j]) * (iv.y[j] + iv.y[j + 1]) / 2 for j in range(len(iv.t) - 1))
+        res[key] = round(-q * vdd / nv * 1e15, 2)
 
     # --- per-cycle measurements
     half = vdd / 2
@@ -493,7 +505,8 @@ def summary(r):
           f"   vectors applied: {r['vectors']} distinct in {r['cycles']} cycles   mismatches: {r['mismatches']}",
           f"   worst CLK->out delay: {r['worst_delay_ps']} ps (cycle {r['worst_delay_cycle']}, vec {r['worst_delay_vec']})",
           f"   smallest swing at sample: {r['min_swing']:.3f} V (cycle {r['min_swing_cycle']})",
-          f"   energy per cycle (gate supply, mean over the vectors): {r['energy_fj']} fJ",
+          f"   energy per cycle (gate supply, mean over the vectors): {r['energy_fj']} fJ "
+          f"(SDL_N latch: {r['latch_energy_fj']} fJ)",
           f"   min stay-high output: {r['min_stay_high']:.3f} V (cycle {r['min_stay_high_cycle']}, vec "
           f"{r['min_stay_high_vec']}, t {r['min_stay_high_t_ns']} ns; limit {r['vdd'] / 2:.2f} V)  dips: {r['dips']}",
           f"   latch hold: {'ok' if not r['latch_fail'] else str(r['latch_fail']) + ' failed'}   "

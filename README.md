@@ -109,7 +109,7 @@ starts. Without it, the all-ones vector of NAND5..9 let H dip below VDD/2
 by charge sharing at tt (measured post-extraction). Cost: 8 transistors and
 about 4.8 um of width per cell, and the delay is part of CLK→output.
 
-`make test` applies every input vector (2^n, 1131 cycles for NAND9 with
+`make test` applies every input vector (2^n, 683 cycles for NAND9 with
 long-idle and alternating histories, inputs changing in the precharge phase,
 4 ns clock) to each extracted cell loaded by the extracted SDL_N, at tt and
 slow, and compares each cycle with the Verilog model in Icarus
@@ -161,9 +161,10 @@ paper's topology, not in speed (the conventional DCVS versions of the area
 record will show it side by side).
 
 All four pass every vector post-extraction at tt and slow with an SDL_N load
-(150 cycles for XOR3 up to 1182 for XOR9: 8 idle cycles before every output
+(150 cycles for XOR3 up to 734 for XOR9: 8 idle cycles before every output
 flip, complementary alternation, long idle before single-bit vectors, a Gray
-walk over all 2^n, a seeded permutation of all 2^n, a random tail of
+walk over all 2^n, a seeded permutation of all 2^n (a sample of 64 above
+128 vectors, to keep CI inside its budget on two cores), a random tail of
 vector/complement pairs; the deck starts from the DC operating point).
 Worst CLK→output 143 / 278 / 452 / 663 ps (XOR3/5/7/9, tt) and
 227 / 442 / 723 / 1075 ps (slow), always the first evaluation after the DC
@@ -204,7 +205,10 @@ Signal pins are vertical Metal1 bars centred on x = (k + 0.5) · 0.48 um. NWell
 and pSD run edge to edge from 1.89 um below the top edge, so abutting cells
 share one implant region; the NWell continues 0.31 um past the top edge. Cells
 carry no ties: the TAP cell (3 sites) ties NWell and substrate and is placed at
-most 20 um apart (LU.a/LU.b).
+most 36 um apart centre to centre (`max_tap_spacing_um`), so no diffusion is
+more than 18 um from a tie (LU.a/LU.b allow 20) and the widest cell (XOR9,
+about 27 um) fits between two TAPs; the kit DRC checks LU.a/LU.b on every
+check layout and on the routed block.
 
 The default height is **13 tracks (5.46 um)**: the TADL cells stack long NMOS
 trees (NAND9, XOR9) in few columns, and 13 tracks leaves about 2.7 um of NMOS
@@ -227,8 +231,9 @@ the code.
 - Tracks on the site grid, for every routing layer:
   `make_tracks MetalN -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42`.
   Signal pins are vertical Metal1 bars on those x tracks.
-- `tapcell -tapcell_master TAP -endcap_master TAP -distance 9` (taps are at
-  most 20 um apart, LU.a/LU.b; cells have no ties of their own).
+- `tapcell -tapcell_master TAP -endcap_master TAP -distance 18` (taps at most
+  36 um apart in a row, every point within 18 um of a tie, LU.a/LU.b; cells
+  have no ties of their own).
 - `filler_placement {FILL4 FILL2 FILL1}`; `add_pdn_stripe -layer Metal1
   -followpins -width 0.44` for the VDD/VSS rails.
 - Route on Metal2 and up (`set_routing_layers -signal Metal2-Metal5`).
