@@ -178,6 +178,10 @@ pub enum Seq {
     /// N-section TADL: outputs precharged high while `clock` is low; on the
     /// rising edge they take `logic` (sampled inputs) until the next low.
     PrechargeHigh { clock: String },
+    /// Domino gate: outputs low while `clock` is low (precharge); while it
+    /// is high an output rises once its `logic` is true and stays high
+    /// until the next precharge (monotonic).
+    Domino { clock: String },
     /// Self-timed latch on precharged-high inputs: `set_n` low sets Q,
     /// `reset_n` low resets it; both high holds.
     SrLatch { set_n: String, reset_n: String, q: String, qn: String },

@@ -28,7 +28,7 @@ pub struct Spec {
     pub source: String,
 }
 
-pub const FAMILIES: &[&str] = &["tap", "fill", "inv", "buf", "tie", "phs1", "phd1", "dcvs", "sdl"];
+pub const FAMILIES: &[&str] = &["tap", "fill", "inv", "buf", "tie", "phs1", "phd1", "dcvs", "sdl", "domino"];
 
 impl Spec {
     pub fn um(&self, key: &str) -> Result<Nm> {

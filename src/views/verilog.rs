@@ -65,6 +65,26 @@ pub fn module(c: &Cell) -> String {
             writeln!(s, "endmodule").unwrap();
             return s;
         }
+        Some(Seq::Domino { clock }) => {
+            // Precharge: outputs low while the clock is low. While it is
+            // high an output rises as soon as its function is true and stays
+            // high until the next precharge (monotonic, as the dynamic node
+            // cannot recharge during evaluation).
+            for o in &outs {
+                writeln!(s, "  reg {};", o.name).unwrap();
+            }
+            let sens: Vec<&str> = std::iter::once(clock.as_str()).chain(ins.iter().map(|p| p.name.as_str()).filter(|n| n != clock)).collect();
+            writeln!(s, "  always @({})", sens.join(" or ")).unwrap();
+            writeln!(s, "    if (!{clock}) begin").unwrap();
+            for o in &outs {
+                writeln!(s, "      {} = 1'b0;", o.name).unwrap();
+            }
+            writeln!(s, "    end else begin").unwrap();
+            for (out, f) in &c.logic {
+                writeln!(s, "      if ({}) {out} = 1'b1;", expr(f)).unwrap();
+            }
+            writeln!(s, "    end").unwrap();
+        }
         Some(Seq::SrLatch { set_n, reset_n, q, qn }) => {
             // Self-timed: a low on set_n (reset_n) sets (resets) Q; both
             // inputs high (precharged) hold the state.
