@@ -1,6 +1,8 @@
 # branchsense block place-and-route (OpenROAD). No Liberty is needed.
 # Inputs via environment: TECH_LEF, CELL_LEF, NETLIST, TOP, OUT (dir),
-# optional UTIL (core utilisation, default 0.45), TAP_DIST (um, default 9).
+# optional UTIL (core utilisation, default 0.45), MAX_TAP (the template's
+# max_tap_spacing_um, default 36): TAP cells are placed MAX_TAP/2 apart in
+# alternating rows and every row's TAP-to-TAP gap is checked against it.
 # Each stage prints "== pnr: NAME  T s" when it ends; any failure exits 1.
 
 proc env_or {name def} {
@@ -13,7 +15,8 @@ set netlist  $::env(NETLIST)
 set top      $::env(TOP)
 set out      $::env(OUT)
 set util     [env_or UTIL 0.45]
-set tap_dist [env_or TAP_DIST 9]
+set max_tap  [env_or MAX_TAP 36]
+set tap_dist [expr {$max_tap / 2.0}]
 set site     branchsense_site
 
 set ::t0 [clock milliseconds]
@@ -88,7 +91,7 @@ make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
 
 stage tapcell
 tapcell -tapcell_master TAP -endcap_master TAP -distance $tap_dist
-# Latch-up: every row needs a tie (TAP) at most 20 um from any point, so
+# Latch-up: every row needs a tie (TAP) near every point (LU.a/LU.b), so
 # check the largest centre-to-centre gap between TAPs in each row.
 set maxgap 0.0
 foreach row [$block getRows] {
@@ -107,7 +110,7 @@ foreach row [$block getRows] {
   }
 }
 puts [format "tapcell: largest TAP-to-TAP gap in a row %.2f um" $maxgap]
-if {$maxgap > 20.0} { fail "TAP cells $maxgap um apart (> 20 um)" }
+if {$maxgap > $max_tap} { fail "TAP cells $maxgap um apart (> $max_tap um)" }
 
 # ---------------------------------------------------------------- power
 stage pdn

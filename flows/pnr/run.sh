@@ -69,8 +69,9 @@ rm -f "$OUT"/*.def "$OUT"/*.odb "$OUT"/*.gds "$OUT"/${TOP}_routed*.v "$OUT"/$TOP
 run gen "$OUT/gen.log" python3 "$here/gen_block.py" "$OUT/$TOP.v"
 note_last gen "$(head -1 "$OUT/gen.log" | sed 's/ ->.*//; s/^gen_block: //')"
 
+MAX_TAP=$(sed -n 's/^max_tap_spacing_um *= *//p' template/branchsense.toml)
 pnr() {
-  TECH_LEF=$TECH_LEF CELL_LEF=$LIB.lef NETLIST=$OUT/$TOP.v TOP=$TOP OUT=$OUT \
+  MAX_TAP=$MAX_TAP TECH_LEF=$TECH_LEF CELL_LEF=$LIB.lef NETLIST=$OUT/$TOP.v TOP=$TOP OUT=$OUT \
     openroad -no_init -no_splash -threads 2 -exit "$here/pnr.tcl"
 }
 t0=$(now)

@@ -12,8 +12,39 @@ module block_rtl (
   output        t_hi,  // TIEHI straight to a pin
   output        t_lo,  // TIELO straight to a pin
   output        t_hin, // TIEHI -> inverters (odd count)
-  output        t_lob  // TIELO -> buffer
+  output        t_lob, // TIELO -> buffer
+  // clocked section (pclk low: precharge; rising edge: evaluate)
+  input         pclk,
+  input  [47:0] pa,    // each gate its own slice: NAND3..9_PHS1 pa[23:0], NAND3..9_DOM pa[47:24]
+  output [3:0]  pq,    // SDL_N Q after NAND3..9_PHS1 (AND)
+  output [3:0]  pqb,   // their QB
+  output [3:0]  py,    // NAND3..9_DOM domino outputs (AND, low in precharge)
+  output        pp,    // SDL_P Q on the inverted NAND9_PHS1 outputs
+  output        ppb,
+  output [3:0]  ph,    // the PHS1 gates' H and HB: high in precharge, AND / NAND from the rising edge
+  output [3:0]  phb
 );
+  // The latches take the gate's value at the rising edge of pclk and hold
+  // it through precharge; the domino outputs are low while pclk is low.
+  // Slice of the gate with 2j+3 inputs in a family's 24 bits: [j*j+2j .. +2j+2].
+  reg [3:0] lq;
+  reg [3:0] dom;
+  genvar j;
+  generate
+    for (j = 0; j < 4; j = j + 1) begin : p
+      localparam integer LO = j * j + 2 * j, HI = LO + 2 * j + 2;
+      always @(posedge pclk) lq[j] <= &pa[HI:LO];
+      always @(pclk) dom[j] <= pclk ? &pa[24 + HI:24 + LO] : 1'b0;
+    end
+  endgenerate
+  assign ph = pclk ? lq : 4'hf;
+  assign phb = pclk ? ~lq : 4'hf;
+  assign pq = lq;
+  assign pqb = ~lq;
+  assign py = dom;
+  assign pp = lq[3];
+  assign ppb = ~lq[3];
+
   assign ck = {16{clk}};
   genvar i;
   generate

@@ -77,12 +77,24 @@ run overwrites nothing.
 - Damage on views: a LEF pin moved 0.5 um off its Metal1 (caught by the
   LEF-vs-GDS check), a Liberty `cell_rise` table halved (caught by
   re-simulation).
-- A block of 333 row-cell instances (buffer trees, inverter chains, ties, a
-  CLKBUF clock tree) placed and routed by OpenROAD with our SITE, tracks on
-  the site grid, TAP as tap and end cap, FILL1/2/4, Metal1 followpin rails:
-  zero detailed-route violations; the merged GDS passes the kit DRC and the kit
-  LVS against the routed netlist; the routed netlist simulates equal to its RTL
-  in Icarus (4000 fixed-seed vectors); OpenSTA times it with both Liberty files.
+- A block of 349 instances (buffer trees, inverter chains, ties, a CLKBUF
+  clock tree, and a clocked section: NAND3..9_PHS1 each into an SDL_N,
+  NAND3..9_DOM, an SDL_P on the inverted outputs of NAND9_PHS1, every gate on
+  inputs of its own) placed and routed by OpenROAD with our SITE, tracks on
+  the site grid, TAP as tap and end cap (at most 36 um apart), FILL1/2/4,
+  Metal1 followpin rails: zero detailed-route violations; the merged GDS
+  passes the kit DRC and the kit LVS against the routed netlist; the routed
+  netlist simulates equal to its RTL in Icarus (4000 fixed-seed vectors, the
+  clocked section's data changing only while pclk is low); OpenSTA times it
+  with both Liberty files. Not in the block: the eight XOR cells (PreH-Diff-1
+  and DCVS). Measured: routed, DRC-clean blocks with them fail the kit LVS
+  (deep mode) by the deck's net matching, not by wiring: flattened, the deck
+  pairs twin tree nodes u(i,0)/u(i,1) by guess (nets "match with warning",
+  then devices mismatch); compared cell by cell (the tapless cells given two
+  bulk pins) the block matches except one or two XOR cells, a different pair
+  on each run; the same cells pass the per-cell LVS every time, where their
+  named pins anchor the match. Netgen was not brought to a clean comparison in
+  the time spent.
 - Benchmarks: `branchsense build` of all cells (about 0.02 s) and the
   characterization of all cells at both corners (about 10 s on 8 cores) are
   printed at the end of the run.
