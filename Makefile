@@ -11,7 +11,11 @@ SRC := $(shell find src -name '*.rs') Cargo.toml Cargo.lock
 GEN := template/branchsense.toml $(wildcard tests/cases/*.toml)
 LIBS := branchsense_typ_1p20V_25C.lib branchsense_slow_1p08V_125C.lib
 
-.PHONY: all lib test drc lvs list pnr clean
+JOBS ?= $(shell nproc)
+TADL := $(basename $(notdir $(wildcard tests/cases/vectors/*.txt)))
+DOM := NAND3_DOM NAND5_DOM NAND7_DOM NAND9_DOM
+
+.PHONY: all lib test drc lvs list pnr report clean
 
 all: lib
 
@@ -19,13 +23,24 @@ $(BIN): $(SRC)
 	cargo build --release --locked
 
 # Build every cell into build/, extract it (Magic, C only), characterize it
-# (ngspice, tt and slow; prints the time) and refresh the committed LEF,
-# Liberty and Verilog in lib/.
+# (ngspice, tt and slow; prints the time), write the datasheets of the
+# clocked cells (reports/datasheets, pictures in build/datasheets) and
+# refresh the committed LEF, Liberty and Verilog in lib/.
 lib: $(BIN) $(GEN)
 	$(BIN) build --out build
 	flows/extract.sh build/branchsense.gds build/branchsense.cdl build/ext
 	$(BIN) char --out build
+	$(BIN) datasheet --out build --reports reports
 	cp build/branchsense.lef build/branchsense.v $(addprefix build/,$(LIBS)) lib/
+
+# The area and delay record (reports/area.md, area.csv): every-vector
+# benches of the TADL, DCVS and domino cells, the kit compositions, leakage.
+report: lib
+	$(BIN) prep --out build $(TADL) $(DOM) SDL_N SDL_P
+	python3 flows/tadl/vectors.py run --corner tt --corner slow --jobs $(JOBS) $(TADL)
+	python3 flows/tadl/domino.py --corner tt --corner slow --jobs $(JOBS) --netlist-dir build/prep $(DOM)
+	python3 flows/report/kit.py --out build/report/kit.json --jobs $(JOBS)
+	python3 flows/report/report.py
 
 # Place and route a block of the row cells and sign it off (DRC, LVS, sim).
 pnr: lib

@@ -43,11 +43,11 @@ log "cargo test: $cargo_pass passed, $cargo_fail failed"
 
 log "benchmark: branchsense build (all cells)"
 "$BIN" build --out build | tee "$T/bench.txt" | tail -1
-log "extraction (Magic, C only) and characterization (ngspice, tt + slow)"
+log "extraction (Magic, C only)"
 flows/extract.sh build/branchsense.gds build/branchsense.cdl build/ext | tail -1
-"$BIN" char --out build 2> "$T/char.err" | tee "$T/char.txt" | tail -1 || { cat "$T/char.err"; echo "characterization failed"; }
 TADL=$(ls tests/cases/vectors/*.txt 2>/dev/null | xargs -n1 basename 2>/dev/null | sed 's/\.txt$//' | tr '\n' ' ')
-"$BIN" prep --out build $TADL SDL_N SDL_P > /dev/null || echo "prep of the TADL netlists failed"
+DOM="NAND3_DOM NAND5_DOM NAND7_DOM NAND9_DOM"
+"$BIN" prep --out build $TADL $DOM SDL_N SDL_P > /dev/null || echo "prep of the TADL netlists failed"
 TT=build/branchsense_typ_1p20V_25C.lib
 SS=build/branchsense_slow_1p08V_125C.lib
 
@@ -56,7 +56,20 @@ tadl_vectors() {
   python3 flows/tadl/vectors.py run --corner tt --corner slow --jobs "$JOBS" \
     --netlist-dir build/prep --model build/branchsense.v $TADL
 }
-check tadl_vectors "TADL PreH-Sing-1 NAND3/5/7/9 and PreH-Diff-1 XOR3/5/7/9 + SDL_N load, extracted, every vector at tt and slow = Verilog model; no stay-high dip below VDD/2; full swing" tadl_vectors
+check tadl_vectors "TADL PreH-Sing-1 NAND3/5/7/9, PreH-Diff-1 XOR3/5/7/9 and DCVS XOR3/5/7/9 + SDL_N load, extracted, every vector at tt and slow = Verilog model; no stay-high dip below VDD/2; full swing" tadl_vectors
+check domino_vectors "domino NAND3/5/7/9_DOM, extracted, every vector at tt and slow: Y low at the end of precharge, Y = AND at the end of evaluation (within 10 % of the rails), no stay-low glitch above 10 % VDD" \
+  python3 flows/tadl/domino.py --corner tt --corner slow --jobs "$JOBS" --netlist-dir build/prep $DOM
+domino_damage() {  # keeper made strong (3u/0.13u) in a copy of the extracted NAND3_DOM: the bench must fail
+  sed 's/w=0.5u l=0.5u/w=3u l=0.13u/' build/prep/NAND3_DOM.sp > "$T/damage/NAND3_DOM.keeper.sp"
+  grep -q 'w=3u l=0.13u' "$T/damage/NAND3_DOM.keeper.sp" || return 1
+  expect_fail python3 flows/tadl/domino.py --corner tt --tag keeper --netlist "$T/damage/NAND3_DOM.keeper.sp" NAND3_DOM
+}
+check kit_compositions "sg13g2_stdcell compositions (Yosys+ABC = recorded netlists) + dfrbp_1, Magic-extracted, measured at tt and slow" \
+  python3 flows/report/kit.py --out build/report/kit.json --jobs "$JOBS"
+# The characterization runs while those benches do (its ngspice jobs and
+# theirs share the cores); the checks below need its Liberty.
+log "characterization (ngspice, tt + slow)"
+"$BIN" char --out build 2> "$T/char.err" | tee "$T/char.txt" | tail -1 || { cat "$T/char.err"; echo "characterization failed"; }
 bench_fails() {  # NAME CELL NETLIST TAG: a damaged copy must fail the vector bench at tt and slow
   expect_fail python3 flows/tadl/vectors.py run --corner tt --corner slow --jobs 2 --tag "$4" \
     --netlist "$3" --netlist build/prep/SDL_N.sp --model build/branchsense.v "$2" || return 1
@@ -90,6 +103,7 @@ check damage_hold_cut_SDL_N "damage: SDL_N with its Q feedback gates cut (floati
 check damage_hold_cut_SDL_P "damage: SDL_P with its Q feedback gates cut (floating) loses a stored value at slow" sdl_cut SDL_P
 check damage_tadl_swap-n1n2 "damage: NAND3_PHS1 with N1/N2 sizes exchanged fails the vector bench at tt and slow" tadl_damage damage_tadl_swap-n1n2 NAND3_PHS1 swap-n1n2
 check damage_tadl_tree-to-h "damage: NAND3_PHS1 with the tree moved to the other output fails the vector bench at tt and slow" tadl_damage damage_tadl_tree-to-h NAND3_PHS1 tree-to-h
+check damage_domino_keeper "damage: NAND3_DOM with a strong keeper (3u/0.13u) fails the domino bench" domino_damage
 check damage_xor_swap-n1n2 "damage: XOR3_PHD1 with N1/N2 exchanged (balanced: each takes the other's gate) fails the vector bench at tt and slow" tadl_damage damage_xor_swap-n1n2 XOR3_PHD1 swap-n1n2
 check damage_xor_tree-to-h "damage: XOR3_PHD1 with the tree moved to the other output fails the vector bench at tt and slow" tadl_damage damage_xor_tree-to-h XOR3_PHD1 tree-to-h
 check damage_xor_foot "damage: XOR3_PHD1 with the clocked foot's only (VSS) contacts removed fails kit LVS, and its extraction fails the bench at tt and slow" foot_damage damage_xor_foot XOR3_PHD1
@@ -135,6 +149,18 @@ check damage_fill_rail "damage: FILL1 with its VSS rail cut is caught by kit LVS
 check damage_m1_space "damage: INV_1 Metal1 spacing cut below M1.b is caught by kit DRC" damage_m1
 check damage_drop_cont "damage: INV_1 output NMOS drain's only Cont column removed is caught by kit LVS" damage_cont
 
+check kit_xor "no cell equals a kit sg13g2_stdcell cell: Activ/GatPoly/Metal1 XOR after origin alignment, kit cell in R0, M90, M0, R180" \
+  "$PYTHON_EXE" flows/kit_xor.py build/branchsense.gds
+damage_kit() {  # TAG ORIENT [--mirror]: INV_1 replaced by the kit's sg13g2_inv_1 in a copy: the kit XOR must name the pair
+  "$PYTHON_EXE" flows/kit_xor.py plant build/branchsense.gds "$T/damage/kit_$1.gds" INV_1 sg13g2_inv_1 "${@:3}" || return 1
+  local out; out=$("$PYTHON_EXE" flows/kit_xor.py "$T/damage/kit_$1.gds"); local rc=$?
+  echo "$out"
+  [ $rc = 1 ] || { echo "kit XOR did not flag the planted kit cell"; return 1; }
+  grep -q "^EQUAL: INV_1 == sg13g2_inv_1 ($2)" <<< "$out" || { echo "pair INV_1 == sg13g2_inv_1 ($2) not named"; return 1; }
+}
+check damage_kit_plant "damage: INV_1 replaced by the kit's sg13g2_inv_1 in a GDS copy is caught by the kit XOR" damage_kit plant R0
+check damage_kit_mirror "damage: INV_1 replaced by sg13g2_inv_1 mirrored about y in a GDS copy is caught by the kit XOR (M90)" damage_kit plant_mirror M90 --mirror
+
 # ---- stage 5: LEF read back by OpenROAD -----------------------------------
 lef_readback() {
   TECH_LEF=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef LIB_LEF=build/branchsense.lef \
@@ -174,6 +200,28 @@ damage_lib() {
   expect_fail "$BIN" verify-arc --lib "$T/damage/halved.lib" --corner tt --seed "$seed" --ext build/ext --out "$T/verify_dmg" INV_1
 }
 check damage_lib_halved "damage: INV_1 cell_rise halved in a Liberty copy is caught by re-simulation" damage_lib
+sta_tadl_check() {  # LIB: u1 -> SDL_N -> u2 register-to-register path, setup and hold met, no error/warning
+  local out="$T/sta_tadl_$(basename "$1").out"
+  LIB=$1 sta -no_init -exit flows/sta_tadl.tcl > "$out" 2>&1; cat "$out"
+  grep -q "Startpoint: u1 (rising edge-triggered flip-flop clocked by clk)" "$out" &&
+  grep -q "Endpoint: u2 (rising edge-triggered flip-flop clocked by clk')" "$out" &&
+  grep -q "library setup time" "$out" && grep -q "library hold time" "$out" &&
+  ! grep -q VIOLATED "$out" && ! grep -Eq "^(Error|Warning)" "$out"
+}
+check sta_tadl_tt "OpenSTA: NAND3_PHS1 -> SDL_N -> NAND3_PHS1 (inverted clock) reg-to-reg path with setup and hold checks, all met: tt" sta_tadl_check "$TT"
+check sta_tadl_slow "OpenSTA: NAND3_PHS1 -> SDL_N -> NAND3_PHS1 (inverted clock) reg-to-reg path with setup and hold checks, all met: slow" sta_tadl_check "$SS"
+damage_lib_tadl() {
+  python3 flows/damage_views.py lib_halve "$TT" "$T/damage/halved_tadl.lib" NAND3_PHS1 cell_fall || return 1
+  expect_fail "$BIN" verify-arc --lib "$T/damage/halved_tadl.lib" --corner tt --seed "$seed" --ext build/ext --out "$T/verify_dmg_tadl" NAND3_PHS1
+}
+check damage_lib_tadl "damage: NAND3_PHS1 CLK->H evaluation delay (cell_fall) halved in a Liberty copy is caught by re-simulation" damage_lib_tadl
+ds_same() {
+  # --img as seen from reports/datasheets, so the picture links read the same
+  "$BIN" datasheet --out build --reports "$T/ds1" --img "$T/build/datasheets" --no-images &&
+  "$BIN" datasheet --out build --reports "$T/ds2" --img "$T/build/datasheets" --no-images &&
+  diff -r "$T/ds1/datasheets" "$T/ds2/datasheets" && diff -r reports/datasheets "$T/ds1/datasheets"
+}
+check datasheets "datasheets of every TADL cell and latch regenerate identically and equal the committed reports/datasheets" ds_same
 
 # ---- stage 5c: a routed block of the row cells ------------------------------
 pnr_and_sta() { flows/pnr/run.sh && sta_check "$TT" && sta_check "$SS"; }
@@ -213,6 +261,24 @@ bad nocell "build of a cell no case defines" PDK=ihp-sg13g2 -- NOSUCHCELL
 
 wait
 
+# ---- stage 7: the area and delay record, regenerated from this run's benches
+final() {  # NAME DESC CMD...: a check that needs every bench done, run after them
+  local name=$1; NAMES+=("$name"); echo "$2" > "$T/$name.desc"; shift 2
+  local s; s=$(date +%s%N); "$@" > "$T/$name.log" 2>&1; echo $? > "$T/$name.rc"
+  echo $(( ($(date +%s%N) - s) / 1000000 )) > "$T/$name.ms"
+  log "$([ "$(cat "$T/$name.rc")" = 0 ] && echo "pass " || echo "FAIL ") $name"
+}
+final report_current "reports/area.md and area.csv equal the record regenerated from this run (flows/report/report.py --check)" \
+  python3 flows/report/report.py --check
+mkdir -p "$T/report_damage"
+report_damage() {  # a copy of the record with one number changed must be told apart
+  cp reports/area.md reports/area.csv "$T/report_damage/" || return 1
+  sed -i '0,/| NAND3 | TADL |/s/\(| NAND3 | TADL |[^|]*|\) \([0-9.]*\) |/\1 9\2 |/' "$T/report_damage/area.md"
+  cmp -s reports/area.md "$T/report_damage/area.md" && { echo "damage not applied"; return 1; }
+  expect_fail python3 flows/report/report.py --check --out "$T/report_damage"
+}
+final damage_report_number "damage: one area number of the committed record changed in a copy is caught by the regeneration check" report_damage
+
 # ---- summary ---------------------------------------------------------------
 pass=$cargo_pass; fail=$cargo_fail
 printf '\n%-22s %-6s %7s  %s\n' check result seconds description
@@ -222,6 +288,14 @@ for n in "${NAMES[@]}"; do
   if [ "$rc" = 0 ]; then r=pass; pass=$((pass+1)); else r=FAIL; fail=$((fail+1)); fi
   ms=$(cat "$T/$n.ms" 2>/dev/null || echo 0)
   printf '%-22s %-6s %7s  %s\n' "$n" "$r" "$((ms / 1000)).$(( (ms % 1000) / 100 ))" "$(cat "$T/$n.desc")"
+done
+echo
+echo "damage campaign (each on a copy in build/test/damage; each must be caught):"
+printf '  %-28s %-10s %s\n' mutant result "what it is and what catches it"
+for n in "${NAMES[@]}"; do
+  case $n in damage_*) ;; *) continue ;; esac
+  rc=$(cat "$T/$n.rc" 2>/dev/null || echo 99)
+  printf '  %-28s %-10s %s\n' "${n#damage_}" "$([ "$rc" = 0 ] && echo caught || echo NOT-CAUGHT)" "$(sed 's/^damage: //' "$T/$n.desc")"
 done
 echo
 grep -E "^== [A-Z0-9_]+_(tt|slow) |worst CLK|smallest swing|energy per cycle|min stay-high" "$T/tadl_vectors.log" 2>/dev/null | sed 's/^/tadl: /'

@@ -23,7 +23,8 @@ const USAGE: &str = "usage: branchsense build [--template F] [--cases DIR] [--ou
        branchsense list [--cases DIR]
        branchsense char [--corner NAME]... [--jobs N] [--out DIR] [CELL...]
        branchsense prep [--ext DIR] [--out DIR] CELL...
-       branchsense verify-arc --lib F --corner NAME [--seed N] [--ext DIR] [--out DIR] [CELL...]";
+       branchsense verify-arc --lib F --corner NAME [--seed N] [--ext DIR] [--out DIR] [CELL...]
+       branchsense datasheet [--out DIR] [--reports DIR] [--img DIR] [--no-images] [CELL...]";
 
 struct Args {
     cmd: String,
@@ -36,6 +37,9 @@ struct Args {
     lib: Option<PathBuf>,
     seed: Option<u64>,
     ext: Option<PathBuf>,
+    reports: PathBuf,
+    img: Option<PathBuf>,
+    images: bool,
 }
 
 fn parse_args() -> Result<Args> {
@@ -52,6 +56,9 @@ fn parse_args() -> Result<Args> {
         lib: None,
         seed: None,
         ext: None,
+        reports: "reports".into(),
+        img: None,
+        images: true,
     };
     while let Some(x) = it.next() {
         let mut val = |name: &str| it.next().ok_or_else(|| Error::msg(format!("{name} needs a value")));
@@ -62,6 +69,9 @@ fn parse_args() -> Result<Args> {
             "--corner" => a.corners.push(val("--corner")?),
             "--lib" => a.lib = Some(val("--lib")?.into()),
             "--ext" => a.ext = Some(val("--ext")?.into()),
+            "--reports" => a.reports = val("--reports")?.into(),
+            "--img" => a.img = Some(val("--img")?.into()),
+            "--no-images" => a.images = false,
             "--jobs" => a.jobs = Some(val("--jobs")?.parse().map_err(|_| Error::msg("--jobs needs a number"))?),
             "--seed" => a.seed = Some(val("--seed")?.parse().map_err(|_| Error::msg("--seed needs a number"))?),
             s if s.starts_with('-') => return Err(Error::msg(format!("unknown option {s}; {USAGE}"))),
@@ -91,6 +101,7 @@ fn run() -> Result<()> {
         "char" => characterize(&a),
         "verify-arc" => verify_arc(&a),
         "prep" => prep(&a),
+        "datasheet" => datasheet(&a),
         other => Err(Error::msg(format!("unknown command {other}; {USAGE}"))),
     }
 }
@@ -275,39 +286,47 @@ fn chosen<'a>(a: &Args, built: &'a [Cell]) -> Vec<&'a Cell> {
 }
 
 /// ngspice jobs at once: one per core. (Each ngspice runs one thread, see
-/// `charz::Workdir`; measured: 8 s with 8 jobs, 10 s with 4 on 8 cores,
-/// 17 s with 2 on 2 cores.)
+/// `charz::Workdir`; measured for the static cells alone: 8 s with 8 jobs,
+/// 10 s with 4 on 8 cores, 17 s with 2 on 2 cores; with the 14 clocked
+/// cells, both corners: 118-164 s with 8 jobs on a shared 8-core machine,
+/// about 12.5 CPU-minutes.)
 fn jobs(a: &Args) -> usize {
     let cores = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(2);
     a.jobs.unwrap_or(cores)
 }
 
-/// Liberty for every corner asked (all by default) into --out.
+/// Liberty for every corner asked (all by default) into --out: static
+/// cells, TADL gates (clocked arcs, set-up/hold) and latches. Every corner's
+/// work runs in one pool.
 fn characterize(a: &Args) -> Result<()> {
     let t0 = Instant::now();
     let (kit, _t, built) = generate(a)?;
     let setup = charz::setup::Setup::load(&a.cases.join("char.toml"))?;
-    // Clocked TADL cells and latches need clocked arcs (not yet): the
-    // Liberty holds the static row cells.
-    let cells: Vec<&Cell> = chosen(a, &built).into_iter().filter(|c| c.seq.is_none()).collect();
+    let (cells, skipped): (Vec<&Cell>, Vec<&Cell>) = chosen(a, &built).into_iter().partition(|c| charz::supported(c));
+    for c in &skipped {
+        eprintln!("note: {} not characterized (no bench for its clocking)", c.name);
+    }
     let names: Vec<String> =
         if a.corners.is_empty() { setup.corners.iter().map(|c| c.name.clone()).collect() } else { a.corners.clone() };
     let ext = a.out.join("ext");
-    let mut written = Vec::new();
+    let mut wds = Vec::new();
     for n in &names {
         let corner = setup.corner(n)?;
-        let t1 = Instant::now();
-        let wd = charz::Workdir::new(&a.out.join("char"), corner, &kit.root)?;
-        let data = charz::characterize(&cells, &ext, &wd, &setup, corner, jobs(a))?;
-        let text = views::liberty::write(&cells, &data, &setup, corner);
+        wds.push((charz::Workdir::new(&a.out.join("char"), corner, &kit.root)?, corner));
+    }
+    let refs: Vec<(&charz::Workdir, &charz::setup::Corner)> = wds.iter().map(|(w, c)| (w, *c)).collect();
+    let data = charz::characterize(&cells, &ext, &refs, &setup, jobs(a))?;
+    for ((_, corner), d) in refs.iter().zip(&data) {
+        let text = views::liberty::write(&cells, d, &setup, corner);
         let path = a.out.join(format!("{}.lib", views::liberty::lib_name(corner)));
         std::fs::write(&path, text)?;
-        println!("{:<6} {:>3} cells  {:>6.1} s  {}", corner.name, cells.len(), t1.elapsed().as_secs_f64(), path.display());
-        written.push(path);
+        println!("{:<6} {:>3} cells  {}", corner.name, cells.len(), path.display());
     }
+    let clocked = cells.iter().filter(|c| c.seq.is_some()).count();
     println!(
-        "characterized {} cells at {} corner(s) in {:.1} s ({} ngspice jobs)",
+        "characterized {} cells ({} clocked) at {} corner(s) in {:.1} s ({} ngspice jobs)",
         cells.len(),
+        clocked,
         names.len(),
         t0.elapsed().as_secs_f64(),
         jobs(a)
@@ -315,7 +334,9 @@ fn characterize(a: &Args) -> Result<()> {
     Ok(())
 }
 
-/// One arc per cell at a random table point, re-simulated alone, within 10 %.
+/// One arc per cell at a random table point, re-simulated alone, within
+/// 10 %: a static cell's first arc; a TADL cell's CLK->H and CLK->HB
+/// (evaluation and precharge); a latch's set and reset edges.
 fn verify_arc(a: &Args) -> Result<()> {
     let (kit, _t, built) = generate(a)?;
     let setup = charz::setup::Setup::load(&a.cases.join("char.toml"))?;
@@ -329,27 +350,144 @@ fn verify_arc(a: &Args) -> Result<()> {
     let wd = charz::Workdir::new(&a.out.join("verify"), corner, &kit.root)?;
     let mut rng = charz::verify::Rng(seed);
     println!("seed {seed}, corner {}, {}", corner.name, lib_path.display());
-    println!("{:<8} {:<6} {:>6} {:>6}  {:>8} {:>8}  {:>8} {:>8}  {:>6}", "cell", "arc", "slew", "load", "lib rise", "sim rise", "lib fall", "sim fall", "err");
+    println!("{:<11} {:<10} {:>6} {:>6}  {:>8} {:>8}  {:>8} {:>8}  {:>6}", "cell", "arc", "slew", "load", "lib rise", "sim rise", "lib fall", "sim fall", "err");
+    let ext = a.ext.clone().unwrap_or_else(|| a.out.join("ext"));
+    let cells: Vec<&Cell> = chosen(a, &built).into_iter().filter(|c| !c.devices.is_empty() && charz::supported(c)).collect();
+    // Each cell gets its own generator state, drawn in cell order from the
+    // seed; then the cells run in parallel.
+    let mut jobs_in = Vec::new();
+    for c in &cells {
+        std::fs::write(wd.dir.join(format!("{}.ext.sp", c.name)), charz::prepared_netlist(&ext, &c.name)?)?;
+        rng.below(1 << 20);
+        jobs_in.push((*c, charz::verify::Rng(rng.0)));
+    }
+    let outs = charz::pool(jobs(a), &jobs_in, |(c, r)| -> Result<Vec<charz::verify::Outcome>> {
+        let mut r = charz::verify::Rng(r.0);
+        match &c.seq {
+            None => Ok(charz::verify::one(c, &lib, &wd, corner, &mut r)?.into_iter().collect()),
+            Some(geom::Seq::PrechargeHigh { .. }) => charz::verify::one_clocked(c, &lib, &wd, corner, &setup, &mut r),
+            Some(_) => charz::verify::one_latch(c, &lib, &wd, corner, &setup, &mut r),
+        }
+    });
     let mut bad = 0;
-    for c in chosen(a, &built) {
-        if c.devices.is_empty() || c.seq.is_some() {
-            continue;
+    for o in outs {
+        for o in o? {
+            let err = o.worst_err();
+            if err > 0.10 {
+                bad += 1;
+            }
+            println!(
+                "{:<11} {:<10} {:>6} {:>6}  {:>8.4} {:>8.4}  {:>8.4} {:>8.4}  {:>5.1}%{}",
+                o.cell, o.arc, o.slew, o.load, o.table.0, o.sim.0, o.table.1, o.sim.1, err * 100.0,
+                if err > 0.10 { "  FAIL" } else { "" }
+            );
         }
-        std::fs::write(wd.dir.join(format!("{}.ext.sp", c.name)), charz::prepared_netlist(&a.ext.clone().unwrap_or_else(|| a.out.join("ext")), &c.name)?)?;
-        let Some(o) = charz::verify::one(c, &lib, &wd, corner, &mut rng)? else { continue };
-        let err = o.worst_err();
-        if err > 0.10 {
-            bad += 1;
-        }
-        println!(
-            "{:<8} {:<6} {:>6} {:>6}  {:>8.4} {:>8.4}  {:>8.4} {:>8.4}  {:>5.1}%{}",
-            o.cell, o.arc, o.slew, o.load, o.table.0, o.sim.0, o.table.1, o.sim.1, err * 100.0,
-            if err > 0.10 { "  FAIL" } else { "" }
-        );
     }
     if bad > 0 {
         return Err(Error::msg(format!("{bad} arc(s) differ from the Liberty by more than 10 %")));
     }
+    Ok(())
+}
+
+/// `to` relative to the folder `from` (both made absolute first).
+fn relative(from: &Path, to: &Path) -> Result<PathBuf> {
+    let (f, t) = (std::path::absolute(from)?, std::path::absolute(to)?);
+    let (fc, tc): (Vec<_>, Vec<_>) = (f.components().collect(), t.components().collect());
+    let common = fc.iter().zip(&tc).take_while(|(a, b)| a == b).count();
+    let mut r = PathBuf::new();
+    for _ in common..fc.len() {
+        r.push("..");
+    }
+    for c in &tc[common..] {
+        r.push(c.as_os_str());
+    }
+    Ok(r)
+}
+
+/// Datasheets of the clocked cells (TADL gates, SDL latches) from the
+/// Liberty files in --out: REPORTS/datasheets/CELL.md and an index; the
+/// layout and waveform pictures they link to into --img (default
+/// OUT/datasheets), unless --no-images.
+fn datasheet(a: &Args) -> Result<()> {
+    let t0 = Instant::now();
+    let (kit, _t, built) = generate(a)?;
+    let setup = charz::setup::Setup::load(&a.cases.join("char.toml"))?;
+    let specs = cells::load_specs(&a.cases)?;
+    let mut libs = Vec::new();
+    for corner in &setup.corners {
+        let path = a.out.join(format!("{}.lib", views::liberty::lib_name(corner)));
+        let text = std::fs::read_to_string(&path).map_err(|e| Error::msg(format!("Liberty {} unreadable: {e} (run branchsense char)", path.display())))?;
+        libs.push(views::datasheet::Lib { corner, text });
+    }
+    let cells: Vec<&Cell> = chosen(a, &built)
+        .into_iter()
+        .filter(|c| c.seq.is_some() && charz::supported(c))
+        .filter(|c| libs.iter().all(|l| l.text.contains(&format!("  cell ({}) {{", c.name))))
+        .collect();
+    let dir = a.reports.join("datasheets");
+    let img = a.img.clone().unwrap_or_else(|| a.out.join("datasheets"));
+    std::fs::create_dir_all(&dir)?;
+    let link = relative(&dir, &img)?.to_string_lossy().replace('\\', "/");
+    let mut index = String::from("# Datasheets\n\nGenerated by `branchsense datasheet`; do not edit.\n\n| cell | family | function |\n|---|---|---|\n");
+    for c in &cells {
+        let spec = specs.iter().find(|s| s.name == c.name);
+        let family = spec.map(|s| s.family.as_str()).unwrap_or("");
+        let load = spec.and_then(|s| s.params.get("load")).and_then(|v| v.as_str());
+        let note = spec.and_then(|s| s.params.get("beyond_paper")).and_then(|v| v.as_str());
+        let md = views::datasheet::markdown(c, family, load, note, &libs, &setup, &link);
+        std::fs::write(dir.join(format!("{}.md", c.name)), md)?;
+        let f: Vec<String> = c.logic.iter().map(|(o, f)| format!("`{o} = {f}`")).collect();
+        let f = if c.logic.is_empty() { "latch".to_string() } else { f.join(", ") };
+        index.push_str(&format!("| [{0}]({0}.md) | `{family}` | {f} |\n", c.name));
+    }
+    std::fs::write(dir.join("README.md"), index)?;
+    if a.images {
+        std::fs::create_dir_all(&img)?;
+        let img = std::path::absolute(&img)?;
+        let corner = libs[0].corner;
+        let k = setup.clocked()?;
+        let wd = charz::Workdir::new(&img.join("sim"), corner, &kit.root)?;
+        let ext = a.ext.clone().unwrap_or_else(|| a.out.join("ext"));
+        for c in &built {
+            if !c.devices.is_empty() && ext.join(format!("{}.spice", c.name)).exists() {
+                std::fs::write(wd.dir.join(format!("{}.ext.sp", c.name)), charz::prepared_netlist(&ext, &c.name)?)?;
+            }
+        }
+        let res = charz::pool(jobs(a), &cells, |c| -> Result<()> {
+            let spec = specs.iter().find(|s| s.name == c.name);
+            let load = spec.and_then(|s| s.params.get("load")).and_then(|v| v.as_str()).and_then(|l| built.iter().find(|b| b.name == l));
+            let data = img.join(format!("{}_wave.txt", c.name));
+            let (deck, sigs, labels) = charz::clocked::wave_deck(c, load, k, corner, &data)?;
+            wd.run(&format!("{}_wave", c.name), &deck)?;
+            let title = format!("{} {} {} V {} C", c.name, corner.name, corner.vdd, corner.temp);
+            let st = std::process::Command::new("python3")
+                .args(["flows/wave_png.py"])
+                .arg(&data)
+                .arg(img.join(format!("{}_wave.png", c.name)))
+                .args(["--title", &title, "--vdd", &corner.vdd.to_string(), "--signals", &sigs.join(","), "--labels", &labels.join(",")])
+                .status()
+                .map_err(|e| Error::msg(format!("python3 could not start: {e}")))?;
+            if !st.success() {
+                return Err(Error::msg(format!("{}: waveform picture failed", c.name)));
+            }
+            let st = std::process::Command::new("klayout")
+                .args(["-zz", "-r", "flows/render.py", "-rd"])
+                .arg(format!("gds={}", a.out.join(format!("gds/{}.gds", c.name)).display()))
+                .args(["-rd", &format!("cell={}", c.name), "-rd"])
+                .arg(format!("out={}", img.join(format!("{}_layout.png", c.name)).display()))
+                .stdout(std::process::Stdio::null())
+                .status()
+                .map_err(|e| Error::msg(format!("klayout could not start: {e}")))?;
+            if !st.success() {
+                return Err(Error::msg(format!("{}: layout picture failed", c.name)));
+            }
+            Ok(())
+        });
+        for r in res {
+            r?;
+        }
+    }
+    println!("datasheets of {} cells into {} ({}) in {:.1} s", cells.len(), dir.display(), if a.images { format!("pictures in {}", img.display()) } else { "no pictures".into() }, t0.elapsed().as_secs_f64());
     Ok(())
 }
 

@@ -53,7 +53,8 @@ impl Spec {
 }
 
 /// Read every *.toml in the cases folder: `[[cell]]` tables with name,
-/// family and the family's parameters. Unknown families are refused.
+/// family and the family's parameters (top-level keys of the file are
+/// defaults for its cells). Unknown families are refused.
 pub fn load_specs(dir: &Path) -> Result<Vec<Spec>> {
     let mut files: Vec<_> = std::fs::read_dir(dir)
         .map_err(|e| Error::msg(format!("cases folder {} unreadable: {e}", dir.display())))?
@@ -68,8 +69,11 @@ pub fn load_specs(dir: &Path) -> Result<Vec<Spec>> {
         let table: toml::Table = toml::from_str(&text)
             .map_err(|e| Error::msg(format!("{src}: {}", e.message().replace('\n', " "))))?;
         let Some(cells) = table.get("cell").and_then(|c| c.as_array()) else { continue };
+        // Top-level keys of a case file are defaults for each of its cells.
+        let defaults: toml::Table = table.iter().filter(|(k, _)| *k != "cell").map(|(k, v)| (k.clone(), v.clone())).collect();
         for c in cells {
-            let mut params = c.as_table().cloned().unwrap_or_default();
+            let mut params = defaults.clone();
+            params.extend(c.as_table().cloned().unwrap_or_default());
             let name = params.remove("name").and_then(|v| v.as_str().map(str::to_string));
             let family = params.remove("family").and_then(|v| v.as_str().map(str::to_string));
             let (Some(name), Some(family)) = (name, family) else {

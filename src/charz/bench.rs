@@ -1,13 +1,13 @@
 //! ngspice benches: leakage per input state (DC operating points) and one
 //! input->output arc (a transient per load, every slew rising and falling).
 
-use super::{num, sig, Arc, Table, Workdir};
+use super::{num, sig, Arc, Table, Timing, Trans, Workdir};
 use crate::charz::setup::{Corner, Setup};
 use crate::error::Result;
 use crate::geom::Cell;
 use std::fmt::Write;
 
-fn header(c: &Cell, corner: &Corner, what: &str) -> String {
+pub fn header(c: &Cell, corner: &Corner, what: &str) -> String {
     format!(
         "* {} {what} at {}\n.lib cornerMOSlv.lib {}\n.include {}.ext.sp\n.temp {}\n.option reltol=1e-4 trtol=1\nVDD VDD 0 {}\nVSS VSS 0 0\nXDUT {} {}\n",
         c.name,
@@ -53,7 +53,7 @@ pub fn leakage(c: &Cell, inputs: &[&str], wd: &Workdir, corner: &Corner, digits:
 
 /// Settling window after each input edge (ns): room for the slowest output
 /// at the largest load.
-fn window(ramp: f64, max_load_pf: f64) -> f64 {
+pub fn window(ramp: f64, max_load_pf: f64) -> f64 {
     2.0 * ramp + 1.0 + 40.0 * max_load_pf
 }
 
@@ -117,17 +117,10 @@ pub fn arc_at(
 
     let (ns, nl) = (slews.len(), loads.len());
     let zero = || -> Table { vec![vec![0.0; nl]; ns] };
-    let mut arc = Arc {
-        from: a.into(),
-        to: o.into(),
-        negative,
-        cell_rise: zero(),
-        cell_fall: zero(),
-        rise_tr: zero(),
-        fall_tr: zero(),
-        rise_e: zero(),
-        fall_e: zero(),
-    };
+    let (mut rise, mut fall) = (
+        Trans { delay: zero(), tr: zero(), energy: zero() },
+        Trans { delay: zero(), tr: zero(), energy: zero() },
+    );
     let (mut cap_sum, mut cap_n) = (0.0, 0);
     for f in &res {
         let load_f = num(f, 0, "load")?;
@@ -143,14 +136,14 @@ pub fn arc_at(
         let out_rising = rising != negative;
         let r = |x: f64| sig(x, digits);
         if out_rising {
-            arc.cell_rise[i][j] = r(d);
-            arc.rise_tr[i][j] = r(tr);
+            rise.delay[i][j] = r(d);
+            rise.tr[i][j] = r(tr);
             // The supply also charged the load: C V^2 is switching, not internal.
-            arc.rise_e[i][j] = r(supply - loads[j] * v * v);
+            rise.energy[i][j] = r(supply - loads[j] * v * v);
         } else {
-            arc.cell_fall[i][j] = r(d);
-            arc.fall_tr[i][j] = r(tr);
-            arc.fall_e[i][j] = r(supply);
+            fall.delay[i][j] = r(d);
+            fall.tr[i][j] = r(tr);
+            fall.energy[i][j] = r(supply);
         }
         if i == ns / 2 && j == nl / 2 {
             cap_sum += q_in / v * 1e12;
@@ -158,6 +151,14 @@ pub fn arc_at(
         }
     }
     let cap = if cap_n > 0 { cap_sum / cap_n as f64 } else { 0.0 };
+    let arc = Arc {
+        from: a.into(),
+        to: o.into(),
+        timing: Timing::Combinational { negative },
+        clocked: false,
+        rise: Some(rise),
+        fall: Some(fall),
+    };
     Ok((arc, cap))
 }
 

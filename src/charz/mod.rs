@@ -4,6 +4,8 @@
 //! significant digits so a re-run writes the same Liberty.
 
 pub mod bench;
+pub mod clocked;
+pub mod logic;
 pub mod setup;
 pub mod verify;
 
@@ -17,27 +19,62 @@ use std::sync::Mutex;
 /// An NLDM table, [input slew][output load].
 pub type Table = Vec<Vec<f64>>;
 
+/// How a Liberty timing group relates its pins.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Timing {
+    Combinational { negative: bool },
+    /// Clock rising edge -> output (TADL evaluation).
+    RisingEdge,
+    /// Clock falling edge -> output (TADL precharge).
+    FallingEdge,
+}
+
+/// One output transition of an arc: delay, transition and internal energy
+/// (pJ) tables.
+#[derive(Debug, Clone)]
+pub struct Trans {
+    pub delay: Table,
+    pub tr: Table,
+    pub energy: Table,
+}
+
 #[derive(Debug, Clone)]
 pub struct Arc {
     pub from: String,
     pub to: String,
-    pub negative: bool,
-    pub cell_rise: Table,
-    pub cell_fall: Table,
-    pub rise_tr: Table,
-    pub fall_tr: Table,
-    /// Internal energy per output transition (pJ).
-    pub rise_e: Table,
-    pub fall_e: Table,
+    pub timing: Timing,
+    /// Tables on the clocked axes (clocked_template) rather than delay_template.
+    pub clocked: bool,
+    pub rise: Option<Trans>,
+    pub fall: Option<Trans>,
 }
 
+/// A set-up or hold constraint of a data pin against the clock (ns), for a
+/// rising and a falling data edge.
 #[derive(Debug, Clone)]
+pub struct Constraint {
+    pub pin: String,
+    pub related: String,
+    /// "setup_rising" or "hold_rising".
+    pub kind: &'static str,
+    pub rise: f64,
+    pub fall: f64,
+}
+
+#[derive(Debug, Clone, Default)]
 pub struct CellData {
     /// (Liberty `when`, leakage in pW)
     pub leakage: Vec<(String, f64)>,
+    /// cell_leakage_power if not the mean of `leakage` (pW).
+    pub leakage_total: Option<f64>,
     /// (pin, capacitance in pF)
     pub caps: Vec<(String, f64)>,
     pub arcs: Vec<Arc>,
+    pub constraints: Vec<Constraint>,
+    /// The clock pin, and its minimum high and low pulse widths (ns).
+    pub clock: Option<(String, f64, f64)>,
+    /// Comment lines for the cell's Liberty group.
+    pub notes: Vec<String>,
 }
 
 /// Round to `digits` significant digits.
@@ -70,6 +107,31 @@ impl Workdir {
         Ok(Workdir { dir })
     }
 
+    /// An interactive ngspice (`-p`, commands on stdin) on a deck, for
+    /// searches whose next simulation depends on the last. Its dialogue is
+    /// kept in NAME.log.
+    pub fn session(&self, name: &str, deck: &str) -> Result<Session> {
+        use std::process::Stdio;
+        std::fs::write(self.dir.join(format!("{name}.sp")), deck)?;
+        let err = std::fs::File::create(self.dir.join(format!("{name}.err")))?;
+        let mut child = Command::new("ngspice")
+            .arg("-p")
+            .arg(format!("{name}.sp"))
+            .current_dir(&self.dir)
+            .env("PDK", "ihp-sg13g2")
+            .env("OMP_NUM_THREADS", "1")
+            .stdin(Stdio::piped())
+            .stdout(Stdio::piped())
+            .stderr(Stdio::from(err))
+            .spawn()
+            .map_err(|e| Error::msg(format!("ngspice could not start: {e}")))?;
+        let stdin = child.stdin.take().unwrap();
+        let out = std::io::BufReader::new(child.stdout.take().unwrap());
+        let mut s = Session { child, stdin, out, log: String::new(), path: self.dir.join(format!("{name}.log")), n: 0 };
+        s.cmd("set noaskquit")?;
+        Ok(s)
+    }
+
     /// Run one deck; return its "RES ..." lines split into fields.
     pub fn run(&self, name: &str, deck: &str) -> Result<Vec<Vec<String>>> {
         let path = self.dir.join(format!("{name}.sp"));
@@ -99,6 +161,67 @@ impl Workdir {
             return Err(Error::msg(format!("ngspice failed on {} (see {}.log)", path.display(), name)));
         }
         Ok(res)
+    }
+}
+
+pub struct Session {
+    child: std::process::Child,
+    stdin: std::process::ChildStdin,
+    out: std::io::BufReader<std::process::ChildStdout>,
+    log: String,
+    path: PathBuf,
+    n: usize,
+}
+
+impl Session {
+    /// Send commands; return what ngspice printed until they were done.
+    pub fn cmd(&mut self, c: &str) -> Result<Vec<String>> {
+        use std::io::{BufRead, Write};
+        self.n += 1;
+        let mark = format!("@@done{}@@", self.n);
+        self.log.push_str(c);
+        self.log.push('\n');
+        write!(self.stdin, "{c}\necho {mark}\n").and_then(|_| self.stdin.flush()).map_err(|e| self.fail(format!("ngspice input: {e}")))?;
+        let mut lines = Vec::new();
+        loop {
+            let mut l = String::new();
+            let n = self.out.read_line(&mut l).map_err(|e| self.fail(format!("ngspice output: {e}")))?;
+            if n == 0 {
+                return Err(self.fail("ngspice ended".into()));
+            }
+            let t = l.trim_end().to_string();
+            if t.trim() == mark {
+                break;
+            }
+            self.log.push_str(&t);
+            self.log.push('\n');
+            lines.push(t);
+        }
+        Ok(lines)
+    }
+
+    /// Send commands; return their "RES ..." lines split into fields.
+    pub fn res(&mut self, c: &str) -> Result<Vec<Vec<String>>> {
+        Ok(self
+            .cmd(c)?
+            .iter()
+            .filter(|l| l.starts_with("RES "))
+            .map(|l| l.split_whitespace().skip(1).map(str::to_string).collect())
+            .collect())
+    }
+
+    fn fail(&self, e: String) -> Error {
+        let _ = std::fs::write(&self.path, &self.log);
+        Error::msg(format!("{e} (see {})", self.path.display()))
+    }
+
+    pub fn finish(mut self) -> Result<()> {
+        use std::io::Write;
+        let _ = writeln!(self.stdin, "quit");
+        let _ = self.stdin.flush();
+        let _ = self.child.wait();
+        std::fs::write(&self.path, &self.log)?;
+        Ok(())
     }
 }
 
@@ -159,23 +282,16 @@ pub fn prepared_netlist(ext: &Path, cell: &str) -> Result<String> {
     Ok(out.join("\n") + "\n")
 }
 
-/// Characterize every cell at one corner, `jobs` benches at a time.
-pub fn characterize(
-    cells: &[&Cell],
-    ext: &Path,
-    wd: &Workdir,
-    s: &Setup,
-    corner: &Corner,
-    jobs: usize,
-) -> Result<Vec<CellData>> {
-    let queue = Mutex::new(cells.iter().enumerate().collect::<Vec<_>>());
-    let results: Mutex<Vec<(usize, Result<CellData>)>> = Mutex::new(Vec::new());
+/// `f` over `items`, `jobs` at a time, results in the items' order.
+pub fn pool<T: Sync, R: Send>(jobs: usize, items: &[T], f: impl Fn(&T) -> R + Sync) -> Vec<R> {
+    let next = std::sync::atomic::AtomicUsize::new(0);
+    let results: Mutex<Vec<(usize, R)>> = Mutex::new(Vec::new());
     std::thread::scope(|sc| {
-        for _ in 0..jobs.max(1) {
+        for _ in 0..jobs.max(1).min(items.len().max(1)) {
             sc.spawn(|| loop {
-                let Some((i, c)) = queue.lock().unwrap().pop() else { break };
-                eprintln!("  [{}] {} ...", corner.name, c.name);
-                let r = one_cell(c, ext, wd, s, corner);
+                let i = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+                let Some(it) = items.get(i) else { break };
+                let r = f(it);
                 results.lock().unwrap().push((i, r));
             });
         }
@@ -185,17 +301,130 @@ pub fn characterize(
     r.into_iter().map(|(_, x)| x).collect()
 }
 
-fn one_cell(c: &Cell, ext: &Path, wd: &Workdir, s: &Setup, corner: &Corner) -> Result<CellData> {
+/// Whether the characterizer has benches for a cell: static cells, TADL
+/// gates (Seq::PrechargeHigh) and the SDL latches.
+pub fn supported(c: &Cell) -> bool {
+    use crate::geom::Seq;
+    matches!(c.seq, None | Some(Seq::PrechargeHigh { .. }) | Some(Seq::SrLatch { .. }) | Some(Seq::SrLatchHigh { .. }))
+}
+
+/// One unit of characterization work: a corner, a cell and a part of it.
+#[derive(Debug, Clone, Copy)]
+enum Part {
+    Static,
+    Latch,
+    /// CLK->output tables, pulse widths (and the vectors they use).
+    TadlArcs,
+    /// Leakage per state, pin capacitances.
+    TadlLeak,
+    /// One of the four set-up/hold searches, over every data variable.
+    TadlSetupHold(usize),
+}
+
+/// Characterize every cell at every corner (`wds` one per corner), `jobs`
+/// benches at a time. The work is split into parts (a TADL cell's tables,
+/// its leakage, each input's set-up/hold search) queued longest first, so
+/// the cores stay busy to the end.
+pub fn characterize(
+    cells: &[&Cell],
+    ext: &Path,
+    wds: &[(&Workdir, &Corner)],
+    s: &Setup,
+    jobs: usize,
+) -> Result<Vec<Vec<CellData>>> {
+    use crate::geom::Seq;
+    let mut ports = Vec::new();
+    for c in cells {
+        ports.push(match &c.seq {
+            Some(Seq::PrechargeHigh { clock }) => Some(logic::DataPort::of(c, clock)?),
+            _ => None,
+        });
+    }
+    for (wd, _) in wds {
+        for c in cells.iter().filter(|c| !c.devices.is_empty()) {
+            std::fs::write(wd.dir.join(format!("{}.ext.sp", c.name)), prepared_netlist(ext, &c.name)?)?;
+        }
+    }
+    // Longest parts first: TADL tables, then the set-up/hold searches, then the rest.
+    let mut tasks: Vec<(u8, usize, usize, Part)> = Vec::new();
+    for (k, _) in wds.iter().enumerate() {
+        for (i, c) in cells.iter().enumerate() {
+            match (&c.seq, &ports[i]) {
+                (Some(Seq::PrechargeHigh { .. }), Some(_)) => {
+                    tasks.push((0, k, i, Part::TadlArcs));
+                    for q in 0..4 {
+                        tasks.push((1, k, i, Part::TadlSetupHold(q)));
+                    }
+                    tasks.push((2, k, i, Part::TadlLeak));
+                }
+                (Some(_), _) => tasks.push((2, k, i, Part::Latch)),
+                (None, _) => tasks.push((3, k, i, Part::Static)),
+            }
+        }
+    }
+    tasks.sort_by_key(|t| (t.0, std::cmp::Reverse(ports[t.2].as_ref().map(|d| d.vars.len()).unwrap_or(0)), t.1, t.2));
+    let out = pool(jobs, &tasks, |&(_, k, i, part)| {
+        let (wd, corner) = wds[k];
+        let c = cells[i];
+        let t0 = std::time::Instant::now();
+        let r = match (part, &ports[i]) {
+            (Part::Static, _) => one_cell(c, wd, s, corner),
+            (Part::Latch, _) => clocked::latch(c, wd, s, corner),
+            (Part::TadlArcs, Some(dp)) => clocked::tadl_arcs(c, dp, wd, s, corner),
+            (Part::TadlLeak, Some(dp)) => clocked::tadl_leak(c, dp, wd, s, corner),
+            (Part::TadlSetupHold(q), Some(dp)) => clocked::tadl_setup_hold(c, dp, q, wd, s, corner),
+            _ => unreachable!(),
+        };
+        eprintln!("  [{}] {} {part:?} {:.1} s", corner.name, c.name, t0.elapsed().as_secs_f64());
+        r.map_err(|e| Error::msg(format!("{} at {}: {e}", c.name, corner.name)))
+    });
+    // Merge the parts of each cell, in a fixed order.
+    let mut data: Vec<Vec<CellData>> = vec![vec![CellData::default(); cells.len()]; wds.len()];
+    let mut merged: Vec<(usize, usize, Part, CellData)> = Vec::new();
+    for (t, r) in tasks.iter().zip(out) {
+        merged.push((t.1, t.2, t.3, r?));
+    }
+    let order = |p: &Part| match p {
+        Part::Static | Part::Latch | Part::TadlArcs => 0,
+        Part::TadlLeak => 1,
+        Part::TadlSetupHold(v) => 2 + *v,
+    };
+    merged.sort_by_key(|m| (m.0, m.1, order(&m.2)));
+    for (k, i, _, d) in merged {
+        let t = &mut data[k][i];
+        t.leakage.extend(d.leakage);
+        t.leakage_total = t.leakage_total.or(d.leakage_total);
+        t.caps.extend(d.caps);
+        t.arcs.extend(d.arcs);
+        // Set-up/hold searches each bring one of rise / fall (the other NaN).
+        for k in d.constraints {
+            match t.constraints.iter_mut().find(|x| x.pin == k.pin && x.kind == k.kind) {
+                Some(x) => {
+                    if !k.rise.is_nan() {
+                        x.rise = k.rise;
+                    }
+                    if !k.fall.is_nan() {
+                        x.fall = k.fall;
+                    }
+                }
+                None => t.constraints.push(k),
+            }
+        }
+        t.clock = t.clock.take().or(d.clock);
+        t.notes.extend(d.notes);
+    }
+    Ok(data)
+}
+
+fn one_cell(c: &Cell, wd: &Workdir, s: &Setup, corner: &Corner) -> Result<CellData> {
     let inputs: Vec<&str> = c.pins.iter().filter(|p| p.dir == PinDir::Input).map(|p| p.name.as_str()).collect();
-    let mut d = CellData { leakage: Vec::new(), caps: Vec::new(), arcs: Vec::new() };
+    let mut d = CellData::default();
     if c.devices.is_empty() {
         return Ok(d);
     }
     if inputs.len() > 1 {
         return Err(Error::msg(format!("{}: the characterizer handles single-input static cells so far", c.name)));
     }
-    let netlist = prepared_netlist(ext, &c.name)?;
-    std::fs::write(wd.dir.join(format!("{}.ext.sp", c.name)), &netlist)?;
     d.leakage = bench::leakage(c, &inputs, wd, corner, s.digits)?;
     for (out, f) in &c.logic {
         for a in &inputs {

@@ -22,11 +22,34 @@ pub struct Tables {
     pub digits: i32,
 }
 
+/// Clocked cells (TADL gates, SDL latches): the characterization clock,
+/// the CLK->output table axes, the point the scalar values are taken at and
+/// the set-up/hold search.
+#[derive(Debug, Clone, Deserialize)]
+pub struct Clocked {
+    pub period_ns: f64,
+    pub slews_ns: Vec<f64>,
+    pub loads_pf: Vec<f64>,
+    pub nominal_slew_ns: f64,
+    pub nominal_load_pf: f64,
+    pub setup_range_ns: [f64; 2],
+    pub hold_range_ns: [f64; 2],
+    pub resolution_ns: f64,
+}
+
+impl Clocked {
+    /// CLK high (evaluation) and low (precharge) phase, 50 % duty.
+    pub fn high(&self) -> f64 {
+        self.period_ns / 2.0
+    }
+}
+
 #[derive(Debug, Clone, Deserialize)]
 pub struct Setup {
     #[serde(rename = "corner")]
     pub corners: Vec<Corner>,
     pub tables: Tables,
+    pub clocked: Option<Clocked>,
     #[serde(skip)]
     pub digits: i32,
 }
@@ -41,7 +64,20 @@ impl Setup {
         if s.tables.slews_ns.len() < 2 || s.tables.loads_pf.len() < 2 {
             return Err(Error::msg(format!("{}: tables need at least two slews and two loads", path.display())));
         }
+        if let Some(k) = &s.clocked {
+            if k.slews_ns.len() < 2 || k.loads_pf.len() < 2 || k.resolution_ns <= 0.0 {
+                return Err(Error::msg(format!("{}: [clocked] needs two slews, two loads, resolution > 0", path.display())));
+            }
+            if k.hold_range_ns[1] > k.high() || k.setup_range_ns[0] >= k.setup_range_ns[1] || k.hold_range_ns[0] >= k.hold_range_ns[1] {
+                return Err(Error::msg(format!("{}: [clocked] search ranges must be increasing and end within the high phase", path.display())));
+            }
+        }
         Ok(s)
+    }
+
+    /// The clocked set-up, required once a clocked cell is characterized.
+    pub fn clocked(&self) -> Result<&Clocked> {
+        self.clocked.as_ref().ok_or_else(|| Error::msg("characterization set-up has no [clocked] section (needed by the TADL cells and latches)"))
     }
 
     pub fn corner(&self, name: &str) -> Result<&Corner> {

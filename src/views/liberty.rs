@@ -1,7 +1,7 @@
 //! Liberty (NLDM) from the characterizer's results, one file per corner.
 
 use crate::charz::setup::{Corner, Setup};
-use crate::charz::{CellData, Table};
+use crate::charz::{CellData, Table, Timing};
 use crate::geom::{Cell, PinDir, PinUse};
 use std::fmt::Write;
 
@@ -29,8 +29,82 @@ fn table(s: &mut String, kind: &str, tmpl: &str, t: &Table, digits: i32) {
     writeln!(s, "        }}").unwrap();
 }
 
+/// One internal_power group per related pin: rise_power and fall_power
+/// from the arcs that have them.
+fn internal_power(s: &mut String, arcs: &[&crate::charz::Arc], from: &str, d: i32) {
+    let mine: Vec<_> = arcs.iter().filter(|a| a.from == from).collect();
+    writeln!(s, "      internal_power () {{\n        related_pin : \"{from}\";").unwrap();
+    for a in &mine {
+        let tmpl = if a.clocked { "clocked_energy_template" } else { "energy_template" };
+        if let Some(r) = &a.rise {
+            table(s, "rise_power", tmpl, &r.energy, d);
+        }
+    }
+    for a in &mine {
+        let tmpl = if a.clocked { "clocked_energy_template" } else { "energy_template" };
+        if let Some(f) = &a.fall {
+            table(s, "fall_power", tmpl, &f.energy, d);
+        }
+    }
+    writeln!(s, "      }}").unwrap();
+}
+
 pub fn lib_name(corner: &Corner) -> String {
     format!("branchsense_{}", corner.suffix)
+}
+
+/// The clocked cells' templates and how they are modelled, if the set-up
+/// has a [clocked] section.
+fn clocked_header(st: &Setup, corner: &Corner) -> String {
+    let Some(k) = &st.clocked else { return String::new() };
+    let d = st.digits;
+    let (i1, i2) = (list(&k.slews_ns, d), list(&k.loads_pf, d));
+    format!(
+        r#"  /* Clocked cells. TADL gates (CLK H HB): both outputs are precharged
+     high while CLK is low; on the CLK rising edge the output whose function
+     is 0 for the inputs sampled then falls (rising_edge arcs: cell_fall, the
+     evaluation); the CLK falling edge precharges it back (falling_edge
+     arcs: cell_rise). Tables: CLK transition x load on both outputs, with
+     the slowest-evaluating of the screened vectors (all zeros, all ones,
+     each input alone high, each alone low; named per cell). Internal
+     energy: supply energy over the evaluation (fall_power) and over the
+     precharge less C*V^2 (rise_power). setup_rising / hold_rising: the data
+     edge's 50 % point before / after the CLK rise's 50 % point (data and CLK
+     slew {ns} ns, {nl} pF on each output, a {hi} ns high phase), found by
+     bisection to {res} ns; a point passes if at the end of the high phase
+     the output the expected inputs (new for set-up, old for hold) make fall
+     is below VDD/2 and the other output never went below VDD/2 from the CLK
+     rise on. A differential pair X / X_N switches together. A hold close
+     to the high phase means a late input edge flips the evaluated state:
+     the inputs must stay stable while CLK is high. min_pulse_width_high:
+     CLK rise (50 %) to the falling output at 10 % VDD; _low: CLK fall (50 %)
+     to that output back at 90 % VDD ({vdd} V). SDL latches: the active
+     input edge only (a precharged input returning to its inactive level
+     changes nothing), both outputs carry the table load; the event's
+     energy less C*V^2 is on the direct (negative-unate) arc. */
+  lu_table_template (clocked_template) {{
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("{i1}");
+    index_2 ("{i2}");
+  }}
+  power_lut_template (clocked_energy_template) {{
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("{i1}");
+    index_2 ("{i2}");
+  }}
+"#,
+        ns = num(k.nominal_slew_ns, d),
+        nl = num(k.nominal_load_pf, d),
+        hi = num(k.high(), d),
+        res = num(k.resolution_ns, d),
+        vdd = corner.vdd,
+    )
+}
+
+fn scalar(s: &mut String, kind: &str, v: f64, digits: i32) {
+    writeln!(s, "        {kind} (scalar) {{\n          values (\"{}\");\n        }}", num(v, digits)).unwrap();
 }
 
 pub fn write(cells: &[&Cell], data: &[CellData], st: &Setup, corner: &Corner) -> String {
@@ -39,7 +113,6 @@ pub fn write(cells: &[&Cell], data: &[CellData], st: &Setup, corner: &Corner) ->
     let mut s = String::new();
     let idx1 = list(&st.tables.slews_ns, d);
     let idx2 = list(&st.tables.loads_pf, d);
-    let max_load = st.tables.loads_pf.iter().cloned().fold(0.0, f64::max);
     write!(
         s,
         r#"/* branchsense, {cname} corner: {model}, {vdd} V, {temp} C.
@@ -86,18 +159,24 @@ library ({name}) {{
     index_1 ("{idx1}");
     index_2 ("{idx2}");
   }}
-"#,
+{clocked}"#,
         cname = corner.name,
         model = corner.model,
         vdd = corner.vdd,
         temp = corner.temp,
         maxtr = num(st.tables.slews_ns.iter().cloned().fold(0.0, f64::max), d),
+        clocked = clocked_header(st, corner),
     )
     .unwrap();
     for (c, cd) in cells.iter().zip(data) {
         writeln!(s, "  cell ({}) {{", c.name).unwrap();
         writeln!(s, "    area : {};", num((c.width * c.height) as f64 * 1e-6, 6)).unwrap();
-        let leak = if cd.leakage.is_empty() {
+        for n in &cd.notes {
+            writeln!(s, "    /* {n} */").unwrap();
+        }
+        let leak = if let Some(t) = cd.leakage_total {
+            t
+        } else if cd.leakage.is_empty() {
             0.0
         } else {
             cd.leakage.iter().map(|l| l.1).sum::<f64>() / cd.leakage.len() as f64
@@ -115,28 +194,66 @@ library ({name}) {{
                     writeln!(s, "      direction : input;").unwrap();
                     let cap = cd.caps.iter().find(|x| x.0 == p.name).map(|x| x.1).unwrap_or(0.0);
                     writeln!(s, "      capacitance : {};", num(cap, d)).unwrap();
+                    if let Some((_, hi, lo)) = cd.clock.as_ref().filter(|k| k.0 == p.name) {
+                        writeln!(s, "      clock : true;").unwrap();
+                        writeln!(s, "      min_pulse_width_high : {};", num(*hi, d)).unwrap();
+                        writeln!(s, "      min_pulse_width_low : {};", num(*lo, d)).unwrap();
+                    }
+                    for k in cd.constraints.iter().filter(|k| k.pin == p.name) {
+                        writeln!(s, "      timing () {{\n        related_pin : \"{}\";\n        timing_type : {};", k.related, k.kind).unwrap();
+                        scalar(&mut s, "rise_constraint", k.rise, d);
+                        scalar(&mut s, "fall_constraint", k.fall, d);
+                        writeln!(s, "      }}").unwrap();
+                    }
                 }
                 PinDir::Output | PinDir::Inout => {
                     writeln!(s, "      direction : output;").unwrap();
-                    if let Some((_, f)) = c.logic.iter().find(|(o, _)| o == &p.name) {
-                        writeln!(s, "      function : \"{f}\";").unwrap();
+                    // Clocked and latch outputs have no combinational function.
+                    if c.seq.is_none() {
+                        if let Some((_, f)) = c.logic.iter().find(|(o, _)| o == &p.name) {
+                            writeln!(s, "      function : \"{f}\";").unwrap();
+                        }
                     }
                     let arcs: Vec<_> = cd.arcs.iter().filter(|a| a.to == p.name).collect();
-                    if !arcs.is_empty() {
-                        writeln!(s, "      max_capacitance : {};", num(max_load, d)).unwrap();
+                    if let Some(a) = arcs.first() {
+                        let loads = match (&st.clocked, a.clocked) {
+                            (Some(k), true) => &k.loads_pf,
+                            _ => &st.tables.loads_pf,
+                        };
+                        writeln!(s, "      max_capacitance : {};", num(loads.iter().cloned().fold(0.0, f64::max), d)).unwrap();
                     }
-                    for a in arcs {
-                        let sense = if a.negative { "negative_unate" } else { "positive_unate" };
-                        writeln!(s, "      timing () {{\n        related_pin : \"{}\";\n        timing_sense : {sense};\n        timing_type : combinational;", a.from).unwrap();
-                        table(&mut s, "cell_rise", "delay_template", &a.cell_rise, d);
-                        table(&mut s, "rise_transition", "delay_template", &a.rise_tr, d);
-                        table(&mut s, "cell_fall", "delay_template", &a.cell_fall, d);
-                        table(&mut s, "fall_transition", "delay_template", &a.fall_tr, d);
+                    let mut related: Vec<&str> = Vec::new();
+                    for a in &arcs {
+                        let tmpl = if a.clocked { "clocked_template" } else { "delay_template" };
+                        writeln!(s, "      timing () {{\n        related_pin : \"{}\";", a.from).unwrap();
+                        match a.timing {
+                            Timing::Combinational { negative } => {
+                                let sense = if negative { "negative_unate" } else { "positive_unate" };
+                                writeln!(s, "        timing_sense : {sense};\n        timing_type : combinational;").unwrap();
+                            }
+                            Timing::RisingEdge => writeln!(s, "        timing_type : rising_edge;").unwrap(),
+                            Timing::FallingEdge => writeln!(s, "        timing_type : falling_edge;").unwrap(),
+                        }
+                        if let Some(r) = &a.rise {
+                            table(&mut s, "cell_rise", tmpl, &r.delay, d);
+                            table(&mut s, "rise_transition", tmpl, &r.tr, d);
+                        }
+                        if let Some(f) = &a.fall {
+                            table(&mut s, "cell_fall", tmpl, &f.delay, d);
+                            table(&mut s, "fall_transition", tmpl, &f.tr, d);
+                        }
                         writeln!(s, "      }}").unwrap();
-                        writeln!(s, "      internal_power () {{\n        related_pin : \"{}\";", a.from).unwrap();
-                        table(&mut s, "rise_power", "energy_template", &a.rise_e, d);
-                        table(&mut s, "fall_power", "energy_template", &a.fall_e, d);
-                        writeln!(s, "      }}").unwrap();
+                        if !related.contains(&a.from.as_str()) {
+                            related.push(&a.from);
+                        }
+                        // Static cells: internal power right after the timing group.
+                        if !a.clocked && c.seq.is_none() {
+                            internal_power(&mut s, &arcs, &a.from, d);
+                            related.pop();
+                        }
+                    }
+                    for r in related {
+                        internal_power(&mut s, &arcs, r, d);
                     }
                 }
             }

@@ -1,5 +1,6 @@
 //! Writers, one per view.
 pub mod cdl;
+pub mod datasheet;
 pub mod gds;
 pub mod lef;
 pub mod verilog;

@@ -61,6 +61,12 @@ pub fn module(c: &Cell) -> String {
             for o in &outs {
                 writeln!(s, "    ({clock} => {}) = (0.0, 0.0);", o.name).unwrap();
             }
+            // Data inputs are sampled on the rising edge; limits 0 here, the
+            // characterized values are in the Liberty (annotate with SDF).
+            for i in ins.iter().filter(|p| &p.name != clock) {
+                writeln!(s, "    $setup({}, posedge {clock}, 0.0);", i.name).unwrap();
+                writeln!(s, "    $hold(posedge {clock}, {}, 0.0);", i.name).unwrap();
+            }
             writeln!(s, "  endspecify").unwrap();
             writeln!(s, "endmodule").unwrap();
             return s;

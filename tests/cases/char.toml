@@ -22,3 +22,26 @@ loads_pf = [0.001, 0.003, 0.008, 0.02, 0.05, 0.1, 0.2]
 # Values are written with this many significant digits, so a re-run gives
 # the same file.
 digits = 3
+
+[clocked]
+# TADL gates (precharged high while CLK is low, evaluated on its rising edge)
+# and the SDL latches. The characterization clock is the every-vector
+# bench's (flows/tadl/vectors.py): 4 ns, 50 % duty.
+period_ns = 4.0
+# CLK transition (20-80 %, ns) x output load (pF) of the CLK->H/HB tables,
+# 5 x 5: the outputs drive one SDL latch, not a routed net.
+slews_ns = [0.01, 0.03, 0.08, 0.3, 1.2]
+loads_pf = [0.001, 0.003, 0.008, 0.02, 0.05]
+# Data and CLK slew, and the load on both outputs, of the scalar values
+# (set-up, hold, pulse widths, leakage states, datasheet delays); 3 fF is
+# about one SDL_N input.
+nominal_slew_ns = 0.08
+nominal_load_pf = 0.003
+# Set-up / hold search: the data edge's 50 % point this far before / after
+# the CLK rise's 50 % point. A search brackets the pass/fail boundary to
+# `resolution_ns` (the first input by bisection of the range, the next from
+# the previous input's result). Both ranges end / start a whole high phase
+# from the edge (a data edge at the CLK fall cannot be evaluated).
+setup_range_ns = [-2.0, 0.5]
+hold_range_ns = [-0.5, 2.0]
+resolution_ns = 0.01

@@ -7,6 +7,25 @@
 # ((n-1) x xor2) plus the flip-flop a pipeline stage needs; our side adds the
 # SDL_N latch that holds the result.
 
+# Printed in each cell's datasheet (measured post-extraction, 4 ns clock).
+beyond_paper = """
+Added to the paper's Fig. 2(a): N3, between the sense amplifier's NMOS (node S)
+and the tree's clocked foot F, gated by EN = NAND(H, HB) — five transistors
+(NAND2 PMOS/NMOS 0.3 um, N3 1.0 um) and 2.55 um of width (13.9 um²). The
+amplifier engages only once the tree has pulled one output down. In the
+paper's form (the amplifier started by CLK) XOR3 already fails the
+every-vector bench: the output that should stay high dips to 0.58 V (tt) /
+0.51 V (slow) in the first evaluation from the DC operating point; at XOR9
+with a shared foot, a separate clocked foot or CLK delayed through four
+inverters it fell to 0.02–0.43 V (schematic level), and precharging the
+tree's inner nodes did not help. Cost, measured on XOR3 against the same
+layout with N3 gated by CLK: worst CLK→output 143 ps against 130 ps (tt),
+227 against 208 ps (slow); energy per cycle 46.5 against 46.2 fJ (tt). With
+the self-timed enable the NMOS pair adds no measurable speed (XOR5 without
+N1/N2: −2 % delay at tt); see reports/area.md for the conventional DCVS
+versions beside these.
+"""
+
 [[cell]]
 name = "XOR3_PHD1"
 family = "phd1"

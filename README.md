@@ -182,8 +182,9 @@ Worst CLK→output 143 / 278 / 452 / 663 ps (XOR3/5/7/9, tt) and
 227 / 442 / 723 / 1075 ps (slow), always the first evaluation after the DC
 operating point; lowest stay-high output 0.84 V (XOR9, tt) and 0.66 V (XOR9,
 slow; limit 0.54 V). Area with the SDL_N beside the kit's (n−1) x xor2_1 plus
-dfrbp_1, as `branchsense build` prints it: 0.90x (XOR3) to 0.93x (XOR9:
-157.3 against 168.7 um²).
+dfrbp_1, as `branchsense build` prints it: 1.09x (XOR3) to 1.03x (XOR9:
+173.0 against 168.7 um²); the conventional DCVS versions without the sense
+amplifier and detector: 0.93x to 0.95x.
 
 Damage, each on a copy and each caught: N1/N2 exchanged (for the balanced
 amplifier equal sizes make a size exchange the identity, so the devices
