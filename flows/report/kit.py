@@ -24,7 +24,6 @@ Steps (work files under build/report/kit/):
  7. JSON keyed by function, values rounded to 3 significant digits.
 """
 import argparse
-import bisect
 import concurrent.futures
 import json
 import os
@@ -36,6 +35,8 @@ import sys
 import time
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+sys.path.insert(0, os.path.join(ROOT, "flows", "tadl"))
+from waves import read_waves  # noqa: E402
 CASES = os.path.join(ROOT, "tests", "cases", "kit")
 WORK = os.path.join(ROOT, "build", "report", "kit")
 FUNCS = [f"NAND{n}" for n in (3, 5, 7, 9)] + [f"XOR{n}" for n in (3, 5, 7, 9)]
@@ -351,48 +352,6 @@ def deck_leak(func, corner, inc):
           ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
           f"dc VRST 0 {vdd:g} {vdd / 20:g}", "wrdata leak.txt i(vvdd) v(q) v(qn)", ".endc", ".end", ""]
     return "\n".join(L), dict(vdd=vdd)
-
-
-# ---------------------------------------------------------------- waves
-class Wave:
-    def __init__(self, t, y):
-        self.t, self.y = t, y
-
-    def at(self, x):
-        t, y = self.t, self.y
-        i = bisect.bisect_right(t, x)
-        if i <= 0:
-            return y[0]
-        if i >= len(t):
-            return y[-1]
-        t0, t1 = t[i - 1], t[i]
-        if t1 == t0:
-            return y[i]
-        return y[i - 1] + (y[i] - y[i - 1]) * (x - t0) / (t1 - t0)
-
-    def crossings(self, a, b, level):
-        """[(time, +1 rise / -1 fall)] of level crossings in [a, b]."""
-        t, y = self.t, self.y
-        out = []
-        for k in range(max(bisect.bisect_left(t, a), 1), min(bisect.bisect_right(t, b) + 1, len(t))):
-            y0, y1 = y[k - 1] - level, y[k] - level
-            if (y0 < 0 <= y1) or (y0 >= 0 > y1):
-                tc = t[k - 1] + (-y0) * (t[k] - t[k - 1]) / (y1 - y0) if y1 != y0 else t[k]
-                if a <= tc <= b:
-                    out.append((tc, 1 if y1 > y0 else -1))
-        return out
-
-
-def read_waves(path):
-    lines = open(path).read().split("\n")
-    names = lines[0].split()
-    cols = [[] for _ in names]
-    for ln in lines[1:]:
-        p = ln.split()
-        if len(p) == len(names):
-            for c, v in zip(cols, p):
-                c.append(float(v))
-    return {nm.lower(): Wave(cols[0], c) for nm, c in zip(names[1:], cols[1:])}
 
 
 # ---------------------------------------------------------------- jobs

@@ -35,7 +35,6 @@ Energy per cycle: charge drawn from the cell's VDD source over the run times
 VDD, over the number of cycles (CLK and input drivers are ideal sources).
 """
 import argparse
-import bisect
 import concurrent.futures
 import json
 import os
@@ -50,6 +49,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
 sys.path.insert(0, HERE)
 import vectors  # noqa: E402  (vector order, family patterns)
+from waves import read_waves, subckt_ports  # noqa: E402
 
 CORNERS = {"tt": ("mos_tt", 1.2, 25.0), "slow": ("mos_ss", 1.08, 125.0)}
 PRINT_LOCK = threading.Lock()
@@ -59,74 +59,6 @@ def width_of(cell):
     if not re.fullmatch(r"NAND\d+_DOM", cell):
         raise RuntimeError(f"{cell} is not a domino NAND (NANDn_DOM)")
     return vectors.family_of(cell)[0]
-
-
-class Wave:
-    def __init__(self, t, y):
-        self.t, self.y = t, y
-
-    def at(self, x):
-        t, y = self.t, self.y
-        i = bisect.bisect_right(t, x)
-        if i <= 0:
-            return y[0]
-        if i >= len(t):
-            return y[-1]
-        t0, t1 = t[i - 1], t[i]
-        return y[i] if t1 == t0 else y[i - 1] + (y[i] - y[i - 1]) * (x - t0) / (t1 - t0)
-
-    def max_in(self, a, b):
-        i, j = bisect.bisect_left(self.t, a), bisect.bisect_right(self.t, b)
-        best = max((self.at(a), a), (self.at(b), b))
-        for k in range(i, j):
-            if self.y[k] > best[0]:
-                best = (self.y[k], self.t[k])
-        return best
-
-    def fall_cross(self, a, b, level):
-        """First time in [a, b] the wave goes from above to at/below level."""
-        t, y = self.t, self.y
-        if self.at(a) <= level:
-            return None
-        i, j = max(bisect.bisect_left(t, a), 1), bisect.bisect_right(t, b)
-        for k in range(i, min(j + 1, len(t))):
-            if y[k - 1] > level >= y[k]:
-                tc = t[k - 1] + (level - y[k - 1]) * (t[k] - t[k - 1]) / (y[k] - y[k - 1])
-                return tc if a <= tc <= b else None
-        return None
-
-    def rise_cross(self, a, b, level):
-        t, y = self.t, self.y
-        if self.at(a) >= level:
-            return None
-        i, j = max(bisect.bisect_left(t, a), 1), bisect.bisect_right(t, b)
-        for k in range(i, min(j + 1, len(t))):
-            if y[k - 1] < level <= y[k]:
-                tc = t[k - 1] + (level - y[k - 1]) * (t[k] - t[k - 1]) / (y[k] - y[k - 1])
-                return tc if a <= tc <= b else None
-        return None
-
-
-def read_waves(path):
-    lines = open(path).read().split("\n")
-    head = lines[0].split()
-    cols = [[] for _ in head]
-    for ln in lines[1:]:
-        p = ln.split()
-        if len(p) == len(head):
-            for c, v in zip(cols, p):
-                c.append(float(v))
-    return {h.lower(): Wave(cols[0], c) for h, c in zip(head[1:], cols[1:])}
-
-
-def subckt_ports(files, name):
-    for fn in files:
-        text = open(fn).read().replace("\n+", " ")
-        for line in text.splitlines():
-            t = line.split()
-            if len(t) >= 2 and t[0].lower() == ".subckt" and t[1] == name:
-                return [x for x in t[2:] if "=" not in x]
-    return None
 
 
 def deck(cell, n, corner, files, seq, T, e, load, maxstep):

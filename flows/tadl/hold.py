@@ -49,7 +49,6 @@ Simulator: ngspice with the kit's .spiceinit copied into the run folder plus
 `set num_threads=1`, `.option reltol=1e-4 trtol=1 method=gear`.
 """
 import argparse
-import bisect
 import concurrent.futures
 import os
 import re
@@ -58,6 +57,9 @@ import subprocess
 import sys
 import threading
 import time
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from waves import read_waves  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 OUTROOT = os.path.join(ROOT, "build", "tadl", "hold")
@@ -122,43 +124,6 @@ def deck(cell, kind, ports, corner, files, ev, hold):
           f"wrdata wave.txt v({inp.lower()}) v({inb.lower()}) v(q) v(qb)",
           ".endc", ".end", ""]
     return "\n".join(L), vdd, tstop, windows, (inp, inb)
-
-
-# ---------------------------------------------------------------- waveforms
-class Wave:
-    def __init__(self, t, y):
-        self.t, self.y = t, y
-
-    def at(self, x):
-        t, y = self.t, self.y
-        i = bisect.bisect_right(t, x)
-        if i <= 0:
-            return y[0]
-        if i >= len(t):
-            return y[-1]
-        t0, t1 = t[i - 1], t[i]
-        if t1 == t0:
-            return y[i]
-        return y[i - 1] + (y[i] - y[i - 1]) * (x - t0) / (t1 - t0)
-
-    def span(self, a, b):
-        i, j = bisect.bisect_left(self.t, a), bisect.bisect_right(self.t, b)
-        ys = [self.at(a), self.at(b)] + self.y[i:j]
-        return min(ys), max(ys)
-
-
-def read_waves(path):
-    lines = open(path).read().split("\n")
-    head = lines[0].split()
-    cols = {name: [] for name in head}
-    for ln in lines[1:]:
-        p = ln.split()
-        if len(p) != len(head):
-            continue
-        for name, v in zip(head, p):
-            cols[name].append(float(v))
-    t = cols[head[0]]
-    return {name.lower(): Wave(t, cols[name]) for name in head[1:]}
 
 
 # ---------------------------------------------------------------- one job

@@ -49,7 +49,6 @@ next rise (latch hold: Q, QB within 10 % of their rails and equal to the
 evaluated H/HB; precharge: H, HB above 90 % VDD).
 """
 import argparse
-import bisect
 import concurrent.futures
 import json
 import os
@@ -60,6 +59,9 @@ import subprocess
 import sys
 import threading
 import time
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from waves import read_waves, subckt_ports  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 VECDIR = os.path.join(ROOT, "tests", "cases", "vectors")
@@ -192,16 +194,6 @@ def read_vectors(cell, n):
 
 
 # ---------------------------------------------------------------- netlists
-def subckt_ports(files, name):
-    for fn in files:
-        text = open(fn).read().replace("\n+", " ")
-        for line in text.splitlines():
-            t = line.split()
-            if len(t) >= 2 and t[0].lower() == ".subckt" and t[1] == name:
-                return [x for x in t[2:] if "=" not in x]
-    return None
-
-
 def deck(cell, n, corner, files, seq, period, duty, edge, maxstep=None):
     diff = family_of(cell)[2]
     lib, vdd, temp = CORNERS[corner]
@@ -243,61 +235,6 @@ def deck(cell, n, corner, files, seq, period, duty, edge, maxstep=None):
           "wrdata wave.txt v(clk) v(h) v(hb) v(q) v(qb) i(vvdd) i(vvddl)",
           ".endc", ".end", ""]
     return "\n".join(L), vdd, tstop
-
-
-# ---------------------------------------------------------------- waveforms
-class Wave:
-    def __init__(self, t, y):
-        self.t, self.y = t, y
-
-    def at(self, x):
-        t, y = self.t, self.y
-        i = bisect.bisect_right(t, x)
-        if i <= 0:
-            return y[0]
-        if i >= len(t):
-            return y[-1]
-        t0, t1 = t[i - 1], t[i]
-        if t1 == t0:
-            return y[i]
-        return y[i - 1] + (y[i] - y[i - 1]) * (x - t0) / (t1 - t0)
-
-    def min_in(self, a, b):
-        i, j = bisect.bisect_left(self.t, a), bisect.bisect_right(self.t, b)
-        best = (self.at(a), a)
-        for k in range(i, j):
-            if self.y[k] < best[0]:
-                best = (self.y[k], self.t[k])
-        vb = self.at(b)
-        return min(best, (vb, b))
-
-    def fall_cross(self, a, b, level):
-        """First time in [a, b] the wave goes from above to at/below level."""
-        t, y = self.t, self.y
-        i = max(bisect.bisect_left(t, a), 1)
-        j = bisect.bisect_right(t, b)
-        if self.at(a) <= level:
-            return None          # already low: not a falling edge in this window
-        for k in range(i, min(j + 1, len(t))):
-            if y[k - 1] > level >= y[k]:
-                tc = t[k - 1] + (level - y[k - 1]) * (t[k] - t[k - 1]) / (y[k] - y[k - 1])
-                return tc if a <= tc <= b else None
-        return None
-
-
-def read_waves(path):
-    lines = open(path).read().split("\n")
-    head = lines[0].split()
-    cols = {name: [] for name in head}
-    for ln in lines[1:]:
-        p = ln.split()
-        if len(p) != len(head):
-            continue
-        for name, v in zip(head, p):
-            cols[name].append(float(v))
-    t = cols[head[0]]
-    # ngspice may repeat a time point at breakpoints; keep the last value
-    return {name.lower(): Wave(t, cols[name]) for name in head[1:]}
 
 
 # ---------------------------------------------------------------- one job
