@@ -15,7 +15,7 @@
 //! over the cell to the foot (contacted in the gap) and the CLK pin at the
 //! right end. Y's pin is left of the inverter.
 
-use super::tadl::{col, gate};
+use super::tadl::{col, gate, series_tree};
 use super::Spec;
 use crate::error::{Error, Result};
 use crate::geom::{Cell, CellClass, Layer, MosKind, PinDir, PinUse, Rect};
@@ -123,40 +123,12 @@ pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
     c.add(Layer::GatPoly, Rect::new((gi - lmin / 2).min(ipad.x0), ipad.y0, ipad.x1.max(gi + lmin / 2), ipad.y1));
     c.add(Layer::Metal1, Rect::new(im1.x0, yg - half, x1 + a / 2, yg + half));
 
-    // ---- tree strip: X [A1] .. [An] T [CLK] VSS, series gates on tracks.
-    let sp = f.series_pitch(lmin);
-    let mut cols = vec![col(x1, "X", true)];
-    let mut gates = Vec::new();
-    for i in 0..n {
-        let gx = a1 + i * sp;
-        gates.push(gate(gx, lmin, &format!("A{}", i + 1)));
-        if i + 1 < n {
-            cols.push(col(gx + sp / 2, &format!("t{}", i + 1), false));
-        }
-    }
-    let an = a1 + (n - 1) * sp;
-    let xs = an + f.step(lmin);
-    let xfoot = xs + f.step(lmin);
-    let xv = xfoot + f.step(lmin);
-    cols.push(col(xs, "T", true));
-    gates.push(gate(xfoot, lmin, "CLK"));
-    cols.push(col(xv, "VSS", true));
-    let (t0, t1) = (n_top - wt, n_top);
-    let ts = f.strip_at(&mut c, MosKind::N, t0, t1, &cols, &gates);
-    let last = ts.len() - 1;
-    f.strap_to_rail(&mut c, ts[last].unwrap(), false);
+    // ---- tree strip: X [A1] .. [An] T [CLK] VSS, series gates on tracks,
+    // inputs below the tree (as PreH-Sing-1).
+    let tree = series_tree(&mut c, f, "X", k1, n, wt, m1_pad_half);
+    let (xfoot, xv, t1) = (tree.foot, tree.vss, n_top);
     // X: tree column up to the PMOS X column.
-    let tx = ts[0].unwrap();
-    c.add(Layer::Metal1, f.col(x1, tx.y0, px1.y1));
-    // Inputs below the tree (as PreH-Sing-1).
-    let strap_bottom = t0 + r.nm("Cnt_c") - r.nm("M1_c1");
-    let ya = f.pc_below(t0).min(strap_bottom - r.nm("M1_b") - m1_pad_half);
-    for i in 0..n {
-        let gx = a1 + i * sp;
-        let (pad, m1) = f.poly_contact(&mut c, gx, ya);
-        c.add(Layer::GatPoly, Rect::new(gx - lmin / 2, pad.y0, gx - lmin / 2 + lmin, t0));
-        f.pin_bar(&mut c, &format!("A{}", i + 1), PinDir::Input, k1 + i, f.m1_lo(), m1.y1);
-    }
+    c.add(Layer::Metal1, f.col(x1, tree.top.y0, px1.y1));
 
     // ---- CLK: foot contacted in the gap; Metal2 from the precharge pad
     // along the pad row and down to the foot; pin right of the VSS column.

@@ -15,8 +15,8 @@
 
 use super::Spec;
 use crate::error::{Error, Result};
-use crate::geom::{Cell, CellClass, Layer, MosKind, PinDir, PinUse, Rect};
-use super::tadl::{col, delayed_foot, gate, precharge_clk, sense_amp};
+use crate::geom::{Cell, CellClass, Layer, PinDir, PinUse, Rect};
+use super::tadl::{delayed_foot, precharge_clk, sense_amp, series_tree};
 use crate::layout::Frame;
 
 pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
@@ -42,46 +42,14 @@ pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
     let x1 = sa.x[1];
 
     // ---- tree strip: HB [A1] .. [An] S [CLK] VSS, series gates on tracks.
-    let sp = f.series_pitch(lmin);
     // A1 clears the SA's Activ (Act.b) and the CLK pad over x4 (Gat.b).
     let min_a1 = (x3 + 2 * (r.nm("Cnt_c") + a / 2) + r.nm("Act_b") + f.step(lmin))
         .max(x4 + pad_half + r.nm("Gat_b") + lmin / 2);
     let k1 = (min_a1 - f.t.site_w / 2 + f.t.site_w - 1).div_euclid(f.t.site_w);
-    let a1 = f.t.pin_x(k1);
-    let mut cols = vec![col(a1 - f.step(lmin), "HB", true)];
-    let mut gates = Vec::new();
-    for i in 0..n {
-        let gx = a1 + i * sp;
-        gates.push(gate(gx, lmin, &format!("A{}", i + 1)));
-        if i + 1 < n {
-            cols.push(col(gx + sp / 2, &format!("t{}", i + 1), false));
-        }
-    }
-    let an = a1 + (n - 1) * sp;
-    let xs = an + f.step(lmin);
-    let xfoot = xs + f.step(lmin);
-    let xv = xfoot + f.step(lmin);
-    cols.push(col(xs, "T", true));
-    gates.push(gate(xfoot, lmin, "CLK"));
-    cols.push(col(xv, "VSS", true));
-    let (t0, t1) = (n_top - wt, n_top);
-    let ts = f.strip_at(&mut c, MosKind::N, t0, t1, &cols, &gates);
-    let last = ts.len() - 1;
-    f.strap_to_rail(&mut c, ts[last].unwrap(), false);
-    let thb = ts[0].unwrap();
+    let tree = series_tree(&mut c, f, "HB", k1, n, wt, a / 2 + r.nm("M1_c1"));
+    let (xfoot, xv, t1) = (tree.foot, tree.vss, n_top);
     // HB: SA column to the tree's HB column at the SA strip's height.
-    c.add(Layer::Metal1, Rect::new(x3 - a / 2, ysa - half, thb.x1, ysa + half));
-    // Inputs: poly contacts below the tree, pin bars down to the rail keep-out.
-    // Their Metal1 pads keep M1.b below the lowest possible end of the HB
-    // column's strap over the tree (first Cont at Cnt.c, less its end cap).
-    let strap_bottom = t0 + r.nm("Cnt_c") - r.nm("M1_c1");
-    let ya = f.pc_below(t0).min(strap_bottom - r.nm("M1_b") - (a / 2 + r.nm("M1_c1")));
-    for i in 0..n {
-        let gx = a1 + i * sp;
-        let (pad, m1) = f.poly_contact(&mut c, gx, ya);
-        c.add(Layer::GatPoly, Rect::new(gx - lmin / 2, pad.y0, gx - lmin / 2 + lmin, t0));
-        f.pin_bar(&mut c, &format!("A{}", i + 1), PinDir::Input, k1 + i, f.m1_lo(), m1.y1);
-    }
+    c.add(Layer::Metal1, Rect::new(x3 - a / 2, ysa - half, tree.top.x1, ysa + half));
 
     // CLK: precharge gates contacted in the gap over the VDD columns x0 and
     // x4, the foot in the gap over the tree; one Metal2 trunk joins them.

@@ -192,3 +192,55 @@ pub fn delayed_foot(c: &mut Cell, f: &Frame, yg: Nm, x_start: Nm, stages: i64, w
     c.add(Layer::Metal1, Rect::new(po.x0, yg - half, m1.x1, yg + half));
     Ok(Chain { clk_in, s_col: xn3s, right_edge: xn3s + enc })
 }
+
+/// Where a series tree put its columns.
+pub struct SeriesTree {
+    /// Metal1 strap of the top column (the net the tree pulls down).
+    pub top: Rect,
+    /// The foot's gate (CLK) and its VSS column.
+    pub foot: Nm,
+    pub vss: Nm,
+}
+
+/// A series NMOS tree `top` [A1] .. [An] T [CLK] VSS of width `wt` at the
+/// top of the NMOS region: the inputs' gates on pin tracks k1 .. k1+n-1
+/// (series pitch, uncontacted between them), its own clocked foot, the VSS
+/// column strapped to the rail. The inputs are contacted below the tree,
+/// on pin bars down to the rail keep-out; their Metal1 pads (half height
+/// `m1_pad_half`) keep M1.b below the lowest possible end of the top
+/// column's strap (first Cont at Cnt.c, less its end cap).
+pub fn series_tree(c: &mut Cell, f: &Frame, top: &str, k1: Nm, n: i64, wt: Nm, m1_pad_half: Nm) -> SeriesTree {
+    let r = f.r;
+    let lmin = r.nm("Gat_a");
+    let a1 = f.t.pin_x(k1);
+    let sp = f.series_pitch(lmin);
+    let mut cols = vec![col(a1 - f.step(lmin), top, true)];
+    let mut gates = Vec::new();
+    for i in 0..n {
+        let gx = a1 + i * sp;
+        gates.push(gate(gx, lmin, &format!("A{}", i + 1)));
+        if i + 1 < n {
+            cols.push(col(gx + sp / 2, &format!("t{}", i + 1), false));
+        }
+    }
+    let an = a1 + (n - 1) * sp;
+    let xs = an + f.step(lmin);
+    let xfoot = xs + f.step(lmin);
+    let xv = xfoot + f.step(lmin);
+    cols.push(col(xs, "T", true));
+    gates.push(gate(xfoot, lmin, "CLK"));
+    cols.push(col(xv, "VSS", true));
+    let (t0, t1) = (f.n_top - wt, f.n_top);
+    let ts = f.strip_at(c, MosKind::N, t0, t1, &cols, &gates);
+    let last = ts.len() - 1;
+    f.strap_to_rail(c, ts[last].unwrap(), false);
+    let strap_bottom = t0 + r.nm("Cnt_c") - r.nm("M1_c1");
+    let ya = f.pc_below(t0).min(strap_bottom - r.nm("M1_b") - m1_pad_half);
+    for i in 0..n {
+        let gx = a1 + i * sp;
+        let (pad, m1) = f.poly_contact(c, gx, ya);
+        c.add(Layer::GatPoly, Rect::new(gx - lmin / 2, pad.y0, gx - lmin / 2 + lmin, t0));
+        f.pin_bar(c, &format!("A{}", i + 1), crate::geom::PinDir::Input, k1 + i, f.m1_lo(), m1.y1);
+    }
+    SeriesTree { top: ts[0].unwrap(), foot: xfoot, vss: xv }
+}
