@@ -26,22 +26,28 @@ cargo (crates come from crates.io, pinned by `Cargo.lock`). `PDK` is set to
 | `src/` | the crate: `geom.rs` (integer-nm rectangles, kit layer names), `rules.rs` (rule table read from the kit's `sg13g2_tech_mod.json`), `tech.rs` (kit location, GDS numbers read from the kit's `sg13g2.lyp`), `template.rs`, `layout.rs` (row frame, contacts, poly contacts, transistor strips), `cells/` (one family per file), `views/` (GDS via gds21, LEF via lef21, CDL from intent), `checks.rs` (check layouts) |
 | `tests/cases/` | the cells to build and their parameters (widths, fingers, sites) |
 | `flows/` | kit DRC/LVS wrappers, damage mutator (KLayout Python), OpenROAD LEF read-back, the test runner |
-| `lib/` | committed views: `branchsense.lef` (with our SITE), `branchsense.v` (Verilog models with specify blocks), `branchsense_typ_1p20V_25C.lib` and `branchsense_slow_1p08V_125C.lib` (NLDM Liberty, named like the kit's) |
+| `lib/` | committed views: `branchsense.lef` (with our SITE), `branchsense.v` (Verilog models with specify blocks), `branchsense_typ_1p20V_25C.lib` and `branchsense_slow_1p08V_125C.lib` (NLDM Liberty, named like the kit's, clocked arcs for the dynamic cells) |
+| `reports/` | `area.md` / `area.csv` (the area and delay record against the kit), `datasheets/` (one per clocked cell) |
+| `flows/tadl/` | every-vector benches (`vectors.py` TADL and DCVS, `domino.py`), the SDL hold bench (`hold.py`), netlist mutations (`mutate.py`) |
+| `flows/report/` | the kit compositions (`kit.py`) and the record (`report.py`) |
 | `flows/pnr/` | OpenROAD place-and-route of a block made of the row cells, DEF-to-GDS merge, LVS netlist, gate-level simulation |
 
 ## Targets
 
 | target | does |
 |---|---|
-| `make` / `make lib` | `branchsense build` (every cell's GDS, LEF, CDL, the library GDS/LEF/CDL/Verilog, the DRC and LVS check layouts into `build/`), Magic C-only extraction (`flows/extract.sh`), `branchsense char` (Liberty at tt and slow from ngspice; prints the characterization time), and copies LEF, Verilog and Liberty to `lib/` |
+| `make` / `make lib` | `branchsense build` (every cell's GDS, LEF, CDL, the library GDS/LEF/CDL/Verilog, the DRC and LVS check layouts into `build/`), Magic C-only extraction (`flows/extract.sh`), `branchsense char` (Liberty at tt and slow from ngspice; prints the characterization time), `branchsense datasheet` (`reports/datasheets/`, pictures into `build/datasheets/`), and copies LEF, Verilog and Liberty to `lib/` |
+| `make report` | the every-vector benches, the kit compositions and `reports/area.md` / `area.csv` |
 | `make pnr` | `flows/pnr/run.sh`: the routed block and its sign-off |
 | `make test` | every check below, in parallel jobs (`JOBS=n` to limit) |
 | `make drc`, `make lvs` | the kit DRC / LVS alone |
 | `make list` | the cells the case files define |
 
 The CLI: `branchsense build [--template F] [--cases DIR] [--out DIR] [CELL...]`,
-`branchsense list`, `branchsense char [--corner NAME]... [--jobs N]` and
-`branchsense verify-arc --lib F --corner NAME [--seed N]`. A bad template (height outside 11–15 tracks or off the
+`branchsense list`, `branchsense char [--corner NAME]... [--jobs N]`,
+`branchsense verify-arc --lib F --corner NAME [--seed N]`, `branchsense prep
+CELL...` (extracted netlists ready for the benches) and `branchsense datasheet
+[--reports DIR] [--no-images]`. A bad template (height outside 11–15 tracks or off the
 track grid, a length off the 5 nm grid), a case naming an unknown cell family,
 or a missing `PDK_ROOT`/kit file stops it with one line on stderr and exit 1;
 output is staged and moved into place only when every cell built, so a failed
@@ -95,9 +101,25 @@ run overwrites nothing.
   on each run; the same cells pass the per-cell LVS every time, where their
   named pins anchor the match. Netgen was not brought to a clean comparison in
   the time spent.
-- Benchmarks: `branchsense build` of all cells (about 0.02 s) and the
-  characterization of all cells at both corners (about 10 s on 8 cores) are
-  printed at the end of the run.
+- Dynamic cells, post-extraction, every input vector at tt and slow against
+  their Verilog models (see "TADL cells"): PreH-Sing-1 NANDs, PreH-Diff-1 and
+  DCVS XORs (with an SDL_N load), domino NANDs; the SDL_N and SDL_P latches
+  hold both values through a precharge phase at slow.
+- A KLayout XOR of Activ, GatPoly and Metal1 of every cell against every
+  sg13g2_stdcell cell (origins aligned, four orientations) finds no equal
+  pair (`flows/kit_xor.py`); a kit inverter planted in a copy, as drawn and
+  mirrored, is found.
+- Clocked Liberty: OpenSTA reports a register-to-register path NAND3_PHS1 →
+  SDL_N → NAND3_PHS1 with set-up and hold checks met at both corners;
+  verify-arc re-simulates the clocked arcs too.
+- Datasheets and `reports/area.md` / `area.csv` must equal the ones
+  regenerated in the run (the record from this run's benches; a number
+  changed in a copy is caught).
+- The damage campaign prints a table at the end of the run; every mutant
+  must be caught.
+- Benchmarks: `branchsense build` of all cells (about 0.06 s), the
+  characterization (about 90 s on 8 idle cores, longer while the benches run
+  beside it) and the every-vector bench are printed at the end of the run.
 
 ## TADL cells
 
@@ -134,8 +156,20 @@ limit 0.60) / 0.647 V (slow, limit 0.54). Damaged copies — N1/N2 sizes
 exchanged, the tree moved to H (`flows/tadl/mutate.py`) — fail it at both
 corners. `branchsense build` prints each TADL cell's area (with its SDL_N)
 beside the nearest sg13g2_stdcell composition plus a dfrbp_1: 1.27x (NAND3)
-down to 1.04x (NAND9) today. Not yet: clocked Liberty arcs and datasheets
-(the SDL issue), a measured input set-up time, Monte-Carlo.
+down to 1.04x (NAND9) today. Clocked Liberty (set-up and hold included) and
+datasheets: see "Characterization" and `reports/datasheets/`. Not yet:
+Monte-Carlo.
+
+### SDL latches
+
+`SDL_N` (cross-coupled NAND pair on precharged-high inputs H/HB) and `SDL_P`
+(its mirror: a cross-coupled NOR pair on precharged-low inputs L/LB, which
+loads P-section gates) are tapless, kit DRC and LVS clean. `flows/tadl/hold.py`
+stores Q = 1 and Q = 0 in each extracted latch at slow (mos_ss, 1.08 V,
+125 C), inputs driven through kit-device inverters, and holds through a 2 ns
+precharge phase: margin 0.54 V (0.5 VDD, the outputs within 30 uV of the
+rails; the latch is static). A copy with the Q feedback gates cut (left
+floating) loses its stored value and fails.
 
 ### PreH-Diff-1 XOR/XNOR
 
@@ -197,6 +231,30 @@ exchanged in the port list of a copy of XOR9's intent CDL (kit LVS fails).
 The bench also reports the gate's own supply energy per cycle (the latch has
 a supply of its own).
 
+## The area and delay record
+
+`reports/area.md` (and `area.csv`) sets each function beside its nearest
+sg13g2_stdcell composition (Yosys + ABC on the kit Liberty, netlists recorded
+in `tests/cases/kit/`, plus the dfrbp_1 a pipeline stage needs), all
+post-extraction at tt and slow: stage area, transistors, delay, energy per
+cycle, leakage, and the ratio to the kit. Headlines at tt (ratio to the kit
+composition; TADL and DCVS with their SDL_N, whose own 0.08 ns is not added
+to their delay; the kit's delay is the flop's CLK→Q plus the logic):
+
+| function | TADL area / delay / energy | DCVS | domino (gate alone) |
+|---|---|---|---|
+| NAND3 | 1.27 / 0.78 / 1.30 | – | 0.43 / 0.57 / 0.35 |
+| NAND9 | 1.04 / 0.49 / 1.75 | – | 0.46 / 0.66 / 0.17 |
+| XOR3 | 1.09 / 0.32 / 0.78 | 0.93 / 0.26 / 0.48 | – |
+| XOR9 | 1.02 / 1.03 / 0.77 | 0.95 / 0.92 / 0.56 | – |
+
+The conventional DCVS XOR beats the PreH-Diff-1 cell on every count in this
+process (see "PreH-Diff-1 XOR/XNOR" for why its sense amplifier cannot be
+started early), and the TADL NANDs buy speed with energy. Not built: a DCVS
+NAND and a domino XOR (a single-rail domino gate cannot compute XOR), so the
+record has three styles per function, not four. The paper's 0.6 um figures
+are context only.
+
 ## Characterization
 
 `branchsense char` drives ngspice (kit models, `.lib cornerMOSlv.lib mos_tt`
@@ -210,6 +268,22 @@ few cores that made every run about 50 times slower. Tables: input transition 0.
 1 fF–0.2 pF; thresholds 50 % delay, 20/80 % transition. Internal energy is the
 supply energy over an output transition less C·V² on a rising output. Leakage
 is given per input state. Set-up: `tests/cases/char.toml`.
+
+Clocked cells (TADL gates, DCVS gates, SDL latches; `src/charz/clocked.rs`):
+CLK→H/HB `rising_edge` arcs (evaluation, the slowest of a few screened
+vectors, named in the Liberty) and `falling_edge` arcs (precharge) over CLK
+slew × load (5×5), `setup_rising`/`hold_rising` of every data input by
+bisection to 10 ps (criterion in the Liberty header), `min_pulse_width` high
+and low, energy per evaluation as `internal_power` on CLK, leakage per state;
+the latches get H/HB → Q/QB arcs. OpenSTA treats a TADL gate as a rising-edge
+register. **Inputs must stay stable while CLK is high**: an input that turns
+the tree on after the outputs have resolved still flips the sense amplifier
+(measured: `hold_rising` about 1.5–1.9 ns with the 2 ns high phase of the 4 ns
+characterization clock; with a longer high phase the real hold is longer),
+as the paper says ("input signals … have to be stable before the logic
+circuits turn into the evaluation phase"). So a gate must not take data from
+a latch of its own clock phase: the STA check clocks the second gate through
+an inverter, as the next pipeline section would be.
 
 ## The template and why 13 tracks
 
