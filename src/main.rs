@@ -336,7 +336,8 @@ fn characterize(a: &Args) -> Result<()> {
 
 /// One arc per cell at a random table point, re-simulated alone, within
 /// 10 %: a static cell's first arc; a TADL cell's CLK->H and CLK->HB
-/// (evaluation and precharge); a latch's set and reset edges.
+/// (evaluation and precharge); a domino gate's CLK->Y (evaluation and
+/// precharge); a latch's set and reset edges.
 fn verify_arc(a: &Args) -> Result<()> {
     let (kit, _t, built) = generate(a)?;
     let setup = charz::setup::Setup::load(&a.cases.join("char.toml"))?;
@@ -366,6 +367,7 @@ fn verify_arc(a: &Args) -> Result<()> {
         match &c.seq {
             None => Ok(charz::verify::one(c, &lib, &wd, corner, &mut r)?.into_iter().collect()),
             Some(geom::Seq::PrechargeHigh { .. }) => charz::verify::one_clocked(c, &lib, &wd, corner, &setup, &mut r),
+            Some(geom::Seq::Domino { .. }) => charz::verify::one_domino(c, &lib, &wd, corner, &setup, &mut r),
             Some(_) => charz::verify::one_latch(c, &lib, &wd, corner, &setup, &mut r),
         }
     });
@@ -404,7 +406,7 @@ fn relative(from: &Path, to: &Path) -> Result<PathBuf> {
     Ok(r)
 }
 
-/// Datasheets of the clocked cells (TADL gates, SDL latches) from the
+/// Datasheets of the clocked cells (TADL gates, domino gates, SDL latches) from the
 /// Liberty files in --out: REPORTS/datasheets/CELL.md and an index; the
 /// layout and waveform pictures they link to into --img (default
 /// OUT/datasheets), unless --no-images.

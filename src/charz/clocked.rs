@@ -33,11 +33,11 @@ use crate::geom::{Cell, Seq};
 use std::fmt::Write;
 
 /// 20-80 % slew to the 0-100 % ramp of a linear edge.
-fn ramp(slew: f64) -> f64 {
+pub(super) fn ramp(slew: f64) -> f64 {
     slew / 0.6
 }
 
-fn head(c: &Cell, corner: &Corner, what: &str) -> String {
+pub(super) fn head(c: &Cell, corner: &Corner, what: &str) -> String {
     format!(
         "* {} {what} at {}\n.lib cornerMOSlv.lib {}\n.include {}.ext.sp\n.temp {}\n.option reltol=1e-4 trtol=1\nVDD VDD 0 {}\nVSS VSS 0 0\n",
         c.name, corner.name, corner.model, c.name, corner.temp, corner.vdd
@@ -47,24 +47,24 @@ fn head(c: &Cell, corner: &Corner, what: &str) -> String {
 /// A piecewise-linear logic wave: start level, then edges (50 % time ns,
 /// 0-100 % ramp ns, new level), in time order.
 #[derive(Clone)]
-struct Wave {
+pub(super) struct Wave {
     v0: bool,
     edges: Vec<(f64, f64, bool)>,
 }
 
 impl Wave {
-    fn new(v0: bool) -> Wave {
+    pub(super) fn new(v0: bool) -> Wave {
         Wave { v0, edges: Vec::new() }
     }
-    fn level(&self) -> bool {
+    pub(super) fn level(&self) -> bool {
         self.edges.last().map(|e| e.2).unwrap_or(self.v0)
     }
-    fn to(&mut self, t50: f64, ramp: f64, v: bool) {
+    pub(super) fn to(&mut self, t50: f64, ramp: f64, v: bool) {
         if v != self.level() {
             self.edges.push((t50, ramp, v));
         }
     }
-    fn pwl(&self, vdd: f64, invert: bool) -> String {
+    pub(super) fn pwl(&self, vdd: f64, invert: bool) -> String {
         let lv = |b: bool| if b != invert { vdd } else { 0.0 };
         let mut s = format!("0 {}", lv(self.v0));
         let mut cur = self.v0;
@@ -76,17 +76,17 @@ impl Wave {
     }
 }
 
-fn rail(b: bool) -> String {
+pub(super) fn rail(b: bool) -> String {
     if b { "VDD".into() } else { "VSS".into() }
 }
 
-fn out_node(k: usize, j: usize) -> String {
+pub(super) fn out_node(k: usize, j: usize) -> String {
     format!("o{k}_{j}")
 }
 
 /// Instance k of a TADL cell: data pins on `data(pin)`, the clock on CLK,
 /// output j on o{k}_{j}.
-fn inst(c: &Cell, dp: &DataPort, k: usize, data: &dyn Fn(&str) -> String) -> String {
+pub(super) fn inst(c: &Cell, dp: &DataPort, k: usize, data: &dyn Fn(&str) -> String) -> String {
     let nodes: Vec<String> = c
         .ports
         .iter()
@@ -106,7 +106,7 @@ fn inst(c: &Cell, dp: &DataPort, k: usize, data: &dyn Fn(&str) -> String) -> Str
 }
 
 /// The rail a pin sits on for a constant vector.
-fn const_node(dp: &DataPort, v: &Vector, pin: &str) -> String {
+pub(super) fn const_node(dp: &DataPort, v: &Vector, pin: &str) -> String {
     for (i, (x, xn)) in dp.vars.iter().enumerate() {
         if x == pin {
             return rail(v[i]);
@@ -120,7 +120,7 @@ fn const_node(dp: &DataPort, v: &Vector, pin: &str) -> String {
 
 /// Sources for every data variable (and complement) following `waves`,
 /// on nodes d{k}_{pin}.
-fn data_sources(dp: &DataPort, k: usize, waves: &[Wave], vdd: f64) -> String {
+pub(super) fn data_sources(dp: &DataPort, k: usize, waves: &[Wave], vdd: f64) -> String {
     let mut s = String::new();
     for ((x, xn), w) in dp.vars.iter().zip(waves) {
         writeln!(s, "VD{k}_{x} d{k}_{x} 0 PWL({})", w.pwl(vdd, false)).unwrap();
@@ -131,7 +131,7 @@ fn data_sources(dp: &DataPort, k: usize, waves: &[Wave], vdd: f64) -> String {
     s
 }
 
-fn res_at<'a>(res: &'a [Vec<String>], key: &str) -> Result<&'a Vec<String>> {
+pub(super) fn res_at<'a>(res: &'a [Vec<String>], key: &str) -> Result<&'a Vec<String>> {
     res.iter().find(|f| f.first().map(|x| x == key).unwrap_or(false)).ok_or_else(|| Error::msg(format!("no result {key}")))
 }
 
@@ -473,7 +473,7 @@ fn first_vectors(c: &Cell, dp: &DataPort) -> Result<Vec<Vector>> {
 /// neighbouring input's result) the bracket is grown from it in doubling
 /// steps; without, the range is bisected (a probe passing everywhere ends
 /// within `res` of the range start: the constraint is at most that).
-fn search(probe: &mut dyn FnMut(f64) -> Result<bool>, lo: f64, hi: f64, res: f64, guess: Option<f64>) -> Result<f64> {
+pub(super) fn search(probe: &mut dyn FnMut(f64) -> Result<bool>, lo: f64, hi: f64, res: f64, guess: Option<f64>) -> Result<f64> {
     let (mut a, mut b);
     match guess {
         None => {
@@ -831,7 +831,9 @@ pub fn latch(c: &Cell, wd: &Workdir, s: &Setup, corner: &Corner) -> Result<CellD
 /// a TADL cell over four cycles of the characterization clock (vectors
 /// alternately making each output fall, changed a quarter into the low
 /// phase), loaded by `load` (its latch, if given; else the nominal load);
-/// a latch set, reset, set, reset. Returns the deck, the vectors recorded
+/// a domino gate over four cycles, alternately making its output rise and
+/// leaving it low, the nominal load on the output; a latch set, reset, set,
+/// reset. Returns the deck, the vectors recorded
 /// and their labels.
 pub fn wave_deck(c: &Cell, load: Option<&Cell>, k: &Clocked, corner: &Corner, out: &std::path::Path) -> Result<(String, Vec<String>, Vec<String>)> {
     let v = corner.vdd;
@@ -891,6 +893,40 @@ pub fn wave_deck(c: &Cell, load: Option<&Cell>, k: &Clocked, corner: &Corner, ou
                 }
             }
         }
+    } else if let Some(Seq::Domino { clock }) = &c.seq {
+        // A domino gate: cycles alternately making the output rise and
+        // leaving it low, the nominal load on the output.
+        let dp = DataPort::domino(c, clock)?;
+        let cands = dp.candidates();
+        let up = cands.iter().find(|x| dp.value(0, x)).cloned();
+        let low = cands.iter().find(|x| !dp.value(0, x)).cloned();
+        let (Some(up), Some(low)) = (up, low) else {
+            return Err(Error::msg(format!("{}: no vector makes the output rise, or none leaves it low", c.name)));
+        };
+        let vecs = [up, low];
+        let mut clk = Wave::new(false);
+        let mut data: Vec<Wave> = (0..dp.vars.len()).map(|i| Wave::new(vecs[0][i])).collect();
+        for n in 0..4 {
+            let t0 = n as f64 * t;
+            for (d, b) in data.iter_mut().zip(&vecs[n % 2]) {
+                d.to(t0 + t / 8.0, r, *b);
+            }
+            clk.to(t0 + t / 2.0, r, true);
+            clk.to(t0 + t, r, false);
+        }
+        stop = 4.0 * t + t / 2.0;
+        writeln!(deck, "VCLK CLK 0 PWL({})", clk.pwl(v, false)).unwrap();
+        deck.push_str(&data_sources(&dp, 0, &data, v));
+        deck.push_str(&inst(c, &dp, 0, &|p| format!("d0_{p}")));
+        writeln!(deck, "C0_0 {} 0 {}p", out_node(0, 0), k.nominal_load_pf).unwrap();
+        sigs.push("v(clk)".to_string());
+        labels.push(clock.clone());
+        for (x, _) in &dp.vars {
+            sigs.push(format!("v(d0_{})", x.to_lowercase()));
+            labels.push(x.clone());
+        }
+        sigs.push(format!("v({})", out_node(0, 0)));
+        labels.push(dp.outputs[0].0.clone());
     } else if let Some((set, reset, q, qn, active_low)) = latch_pins(c) {
         let inactive = active_low;
         let (mut ws, mut wr) = (Wave::new(inactive), Wave::new(inactive));

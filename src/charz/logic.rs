@@ -159,6 +159,23 @@ impl DataPort {
         Ok(DataPort { clock: clock.to_string(), vars, outputs })
     }
 
+    /// The data side of a domino gate (Seq::Domino): like `of`, but one
+    /// output (precharged low, rising once its function is true).
+    pub fn domino(c: &Cell, clock: &str) -> Result<DataPort> {
+        let mut ins: Vec<(String, Option<String>)> = Vec::new();
+        for p in c.pins.iter().filter(|p| p.dir == PinDir::Input && p.name != clock) {
+            ins.push((p.name.clone(), None));
+        }
+        let mut outputs = Vec::new();
+        for (o, f) in &c.logic {
+            outputs.push((o.clone(), Func::parse(f).map_err(|e| Error::msg(format!("{}: {e}", c.name)))?));
+        }
+        if outputs.len() != 1 {
+            return Err(Error::msg(format!("{}: a domino gate needs one output", c.name)));
+        }
+        Ok(DataPort { clock: clock.to_string(), vars: ins, outputs })
+    }
+
     /// Evaluated value of output k for a vector.
     pub fn value(&self, k: usize, v: &Vector) -> bool {
         self.outputs[k].1.eval(&|name| self.vars.iter().position(|(x, _)| x == name).map(|i| v[i]).unwrap_or(false))

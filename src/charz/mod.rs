@@ -5,6 +5,7 @@
 
 pub mod bench;
 pub mod clocked;
+pub mod domino;
 pub mod logic;
 pub mod setup;
 pub mod verify;
@@ -302,10 +303,14 @@ pub fn pool<T: Sync, R: Send>(jobs: usize, items: &[T], f: impl Fn(&T) -> R + Sy
 }
 
 /// Whether the characterizer has benches for a cell: static cells, TADL
-/// gates (Seq::PrechargeHigh) and the SDL latches.
+/// gates (Seq::PrechargeHigh), domino gates (Seq::Domino) and the SDL
+/// latches.
 pub fn supported(c: &Cell) -> bool {
     use crate::geom::Seq;
-    matches!(c.seq, None | Some(Seq::PrechargeHigh { .. }) | Some(Seq::SrLatch { .. }) | Some(Seq::SrLatchHigh { .. }))
+    matches!(
+        c.seq,
+        None | Some(Seq::PrechargeHigh { .. }) | Some(Seq::Domino { .. }) | Some(Seq::SrLatch { .. }) | Some(Seq::SrLatchHigh { .. })
+    )
 }
 
 /// One unit of characterization work: a corner, a cell and a part of it.
@@ -319,6 +324,12 @@ enum Part {
     TadlLeak,
     /// One of the four set-up/hold searches, over every data variable.
     TadlSetupHold(usize),
+    /// Domino gate: CLK->output tables, pulse widths, pin capacitances.
+    DominoArcs,
+    /// Domino gate: leakage per state.
+    DominoLeak,
+    /// Domino gate: one of the four set-up/hold searches.
+    DominoSetupHold(usize),
 }
 
 /// Characterize every cell at every corner (`wds` one per corner), `jobs`
@@ -337,6 +348,7 @@ pub fn characterize(
     for c in cells {
         ports.push(match &c.seq {
             Some(Seq::PrechargeHigh { clock }) => Some(logic::DataPort::of(c, clock)?),
+            Some(Seq::Domino { clock }) => Some(logic::DataPort::domino(c, clock)?),
             _ => None,
         });
     }
@@ -357,6 +369,13 @@ pub fn characterize(
                     }
                     tasks.push((2, k, i, Part::TadlLeak));
                 }
+                (Some(Seq::Domino { .. }), Some(_)) => {
+                    tasks.push((0, k, i, Part::DominoArcs));
+                    for q in 0..4 {
+                        tasks.push((1, k, i, Part::DominoSetupHold(q)));
+                    }
+                    tasks.push((2, k, i, Part::DominoLeak));
+                }
                 (Some(_), _) => tasks.push((2, k, i, Part::Latch)),
                 (None, _) => tasks.push((3, k, i, Part::Static)),
             }
@@ -373,6 +392,9 @@ pub fn characterize(
             (Part::TadlArcs, Some(dp)) => clocked::tadl_arcs(c, dp, wd, s, corner),
             (Part::TadlLeak, Some(dp)) => clocked::tadl_leak(c, dp, wd, s, corner),
             (Part::TadlSetupHold(q), Some(dp)) => clocked::tadl_setup_hold(c, dp, q, wd, s, corner),
+            (Part::DominoArcs, Some(dp)) => domino::domino_arcs(c, dp, wd, s, corner),
+            (Part::DominoLeak, Some(dp)) => domino::domino_leak(c, dp, wd, s, corner),
+            (Part::DominoSetupHold(q), Some(dp)) => domino::domino_setup_hold(c, dp, q, wd, s, corner),
             _ => unreachable!(),
         };
         eprintln!("  [{}] {} {part:?} {:.1} s", corner.name, c.name, t0.elapsed().as_secs_f64());
@@ -385,9 +407,9 @@ pub fn characterize(
         merged.push((t.1, t.2, t.3, r?));
     }
     let order = |p: &Part| match p {
-        Part::Static | Part::Latch | Part::TadlArcs => 0,
-        Part::TadlLeak => 1,
-        Part::TadlSetupHold(v) => 2 + *v,
+        Part::Static | Part::Latch | Part::TadlArcs | Part::DominoArcs => 0,
+        Part::TadlLeak | Part::DominoLeak => 1,
+        Part::TadlSetupHold(v) | Part::DominoSetupHold(v) => 2 + *v,
     };
     merged.sort_by_key(|m| (m.0, m.1, order(&m.2)));
     for (k, i, _, d) in merged {

@@ -4,6 +4,7 @@
 
 use super::bench::arc_at;
 use super::clocked;
+use super::domino;
 use super::logic::DataPort;
 use super::setup::{Corner, Setup};
 use super::{Timing, Workdir};
@@ -154,6 +155,34 @@ pub fn one_clocked(c: &Cell, lib: &str, wd: &Workdir, corner: &Corner, s: &Setup
         });
     }
     Ok(out)
+}
+
+/// A domino gate: the CLK->output arcs at one random point of the clocked
+/// table (the vector re-screened as the characterizer does): evaluation
+/// (rising_edge cell_rise) and precharge (falling_edge cell_fall); "rise"
+/// is the evaluation, "fall" the precharge.
+pub fn one_domino(c: &Cell, lib: &str, wd: &Workdir, corner: &Corner, s: &Setup, rng: &mut Rng) -> Result<Vec<Outcome>> {
+    let Some(Seq::Domino { clock }) = &c.seq else { return Ok(Vec::new()) };
+    let k = s.clocked()?;
+    let dp = DataPort::domino(c, clock)?;
+    let (slews, loads) = indexes_of(lib, "clocked_template").ok_or_else(|| Error::msg("Liberty has no clocked_template indexes"))?;
+    let (i, j) = (rng.below(slews.len()), rng.below(loads.len()));
+    let sc = domino::screen(c, &dp, wd, k, corner, "_verify")?;
+    // Every slew at the one load, in the order of the characterization.
+    let (arcs, _) = domino::tables(c, &dp, wd, k, corner, &sc.worst, &slews, &[loads[j]], max_of(&loads), 6, "_verify")?;
+    let o = &dp.outputs[0].0;
+    let rise = lib_table(lib, c, o, clock, "rising_edge", "cell_rise")?;
+    let fall = lib_table(lib, c, o, clock, "falling_edge", "cell_fall")?;
+    let sim_r = arcs.iter().find(|a| a.timing == Timing::RisingEdge).and_then(|a| a.rise.as_ref()).unwrap().delay[i][0];
+    let sim_f = arcs.iter().find(|a| a.timing == Timing::FallingEdge).and_then(|a| a.fall.as_ref()).unwrap().delay[i][0];
+    Ok(vec![Outcome {
+        cell: c.name.clone(),
+        arc: format!("{clock}->{o}"),
+        slew: slews[i],
+        load: loads[j],
+        table: (rise[i][j], fall[i][j]),
+        sim: (sim_r, sim_f),
+    }])
 }
 
 /// A latch: each input's active edge at one random table point; "rise" is

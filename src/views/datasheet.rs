@@ -1,5 +1,5 @@
-//! Datasheets (short Markdown) for the clocked cells — TADL gates and SDL
-//! latches — from the cell's intent and the Liberty files of every corner:
+//! Datasheets (short Markdown) for the clocked cells — TADL gates, domino
+//! gates and SDL latches — from the cell's intent and the Liberty files of every corner:
 //! function, pins, size, transistors, CLK->output delays, pulse widths,
 //! set-up/hold, energy and leakage; with links to a layout and a waveform
 //! picture rendered at build time (not committed).
@@ -93,6 +93,14 @@ pub fn markdown(c: &Cell, family: &str, load: Option<&str>, note: Option<&str>, 
             if !diff.is_empty() {
                 writeln!(s, "- differential inputs: each `X_N` must be the complement of `X`").unwrap();
             }
+            s.push('\n');
+        }
+        Some(Seq::Domino { clock }) => {
+            writeln!(s, "**Function.** Dynamic (domino), precharged low: while {clock} is low the output is low. While {clock} is high the output rises once its function is true and stays high until {clock} falls (monotonic: it never falls during the evaluation, and an input falling after it rose does not bring it back).\n").unwrap();
+            for (o, f) in &c.logic {
+                writeln!(s, "- `{o} = {f}` (rises during the evaluation when true)").unwrap();
+            }
+            writeln!(s, "- inputs may change only while {clock} is low (see set-up and hold)").unwrap();
             s.push('\n');
         }
         Some(Seq::SrLatch { set_n, reset_n, q, qn }) => {
@@ -211,6 +219,80 @@ pub fn markdown(c: &Cell, family: &str, load: Option<&str>, note: Option<&str>, 
                     let v = at(&l.text, "clocked_template", ns, nl).and_then(|(i, j, ..)| {
                         let g = group(b, o, "      internal_power () {", clock, None)?;
                         Some(table(g, "fall_power")?[i][j] + table(g, "rise_power")?[i][j])
+                    });
+                    write!(s, " {} |", fmt(v, 1.0)).unwrap();
+                }
+                s.push('\n');
+            }
+        }
+        Some(Seq::Domino { clock }) => {
+            let Some((_, _, sl, ld)) = libs.first().and_then(|l| at(&l.text, "clocked_template", ns, nl)) else { return s };
+            writeln!(s, "## Timing\n\n{clock} transition {} ns, {} fF on the output; delays 50 % to 50 %.\n", num(sl, 3), num(ld * 1000.0, 3)).unwrap();
+            write!(s, "| | {} |\n|---|{}\n", libs.iter().map(|l| l.corner.name.as_str()).collect::<Vec<_>>().join(" | "), "---:|".repeat(libs.len())).unwrap();
+            for (o, _) in &c.logic {
+                for (ttype, kind, what) in [("rising_edge", "cell_rise", "evaluation"), ("falling_edge", "cell_fall", "precharge")] {
+                    let arrow = if ttype == "rising_edge" { format!("{clock} rise -> {o} rise") } else { format!("{clock} fall -> {o} fall") };
+                    write!(s, "| {arrow} ({what}), ns |").unwrap();
+                    for (l, b) in libs.iter().zip(&bodies) {
+                        let v = at(&l.text, "clocked_template", ns, nl).and_then(|(i, j, ..)| {
+                            group(b, o, "      timing () {", clock, Some(ttype)).and_then(|g| table(g, kind)).map(|t| t[i][j])
+                        });
+                        write!(s, " {} |", fmt(v, 1.0)).unwrap();
+                    }
+                    s.push('\n');
+                }
+            }
+            for (a, what) in [("min_pulse_width_high", "minimum CLK high (evaluation to 90 % VDD)"), ("min_pulse_width_low", "minimum CLK low (precharge to 10 % VDD)")] {
+                write!(s, "| {what}, ns |").unwrap();
+                for b in &bodies {
+                    write!(s, " {} |", fmt(pin_body(b, clock).and_then(|p| attr(p, a)), 1.0)).unwrap();
+                }
+                s.push('\n');
+            }
+            s.push('\n');
+            writeln!(s, "Vectors (from the Liberty):\n").unwrap();
+            for line in bodies.first().map(|b| b.lines().filter(|l| l.trim_start().starts_with("/*")).collect::<Vec<_>>()).unwrap_or_default() {
+                writeln!(s, "- {}", line.trim().trim_start_matches("/*").trim_end_matches("*/").trim()).unwrap();
+            }
+            s.push('\n');
+
+            // Set-up / hold
+            writeln!(s, "## Set-up and hold (ns)\n").unwrap();
+            writeln!(
+                s,
+                "Data edge 50 % before (set-up) / after (hold) the {clock} rise 50 %, data and {clock} transition {} ns. Pass: an output the expected inputs (new for set-up, old for hold) make rise is above VDD/2 at the end of the high phase and already {} x its settled {clock}->output delay after the {clock} rise; one they leave low stays below {} % VDD over the whole high phase. rise / fall = the data input rising / falling. A hold close to the high phase means no input may rise while {clock} is high.\n",
+                num(ns, 3),
+                crate::charz::domino::PUSH_OUT,
+                (crate::charz::domino::GLITCH * 100.0).round() as i64
+            )
+            .unwrap();
+            write!(s, "| pin |").unwrap();
+            for l in libs {
+                write!(s, " set-up {0} rise / fall | hold {0} rise / fall |", l.corner.name).unwrap();
+            }
+            writeln!(s, "\n|---|{}", "---:|".repeat(2 * libs.len())).unwrap();
+            for p in c.pins.iter().filter(|p| p.dir == PinDir::Input && &p.name != clock) {
+                write!(s, "| {} |", p.name).unwrap();
+                for b in &bodies {
+                    for t in ["setup_rising", "hold_rising"] {
+                        let g = group(b, &p.name, "      timing () {", clock, Some(t));
+                        let v = |kind: &str| g.and_then(|g| table(g, kind)).and_then(|t| t.first().and_then(|r| r.first().copied()));
+                        write!(s, " {} / {} |", fmt(v("rise_constraint"), 1.0), fmt(v("fall_constraint"), 1.0)).unwrap();
+                    }
+                }
+                s.push('\n');
+            }
+            s.push('\n');
+
+            // Energy, leakage
+            writeln!(s, "## Energy and leakage\n").unwrap();
+            write!(s, "| | {} |\n|---|{}\n", libs.iter().map(|l| l.corner.name.as_str()).collect::<Vec<_>>().join(" | "), "---:|".repeat(libs.len())).unwrap();
+            for (o, _) in &c.logic {
+                write!(s, "| energy per cycle when {o} rises (evaluation + precharge), pJ |").unwrap();
+                for (l, b) in libs.iter().zip(&bodies) {
+                    let v = at(&l.text, "clocked_template", ns, nl).and_then(|(i, j, ..)| {
+                        let g = group(b, o, "      internal_power () {", clock, None)?;
+                        Some(table(g, "rise_power")?[i][j] + table(g, "fall_power")?[i][j])
                     });
                     write!(s, " {} |", fmt(v, 1.0)).unwrap();
                 }

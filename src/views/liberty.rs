@@ -53,11 +53,43 @@ pub fn lib_name(corner: &Corner) -> String {
     format!("branchsense_{}", corner.suffix)
 }
 
+/// How the domino gates are modelled (in the header only when the library
+/// has one).
+fn domino_header() -> String {
+    format!(
+        r#"  /* Domino gates (CLK, output Y): Y is low while CLK is low; while CLK
+     is high Y rises once its function is true and stays high to the next
+     precharge. rising_edge arc: cell_rise (the evaluation, with the
+     slowest-rising of the screened vectors, named per cell); falling_edge
+     arc: cell_fall (the precharge). Internal energy: supply energy over the
+     evaluation less C*V^2 (rise_power) and over the precharge (fall_power).
+     setup_rising / hold_rising as for the TADL gates, with the criterion
+     mirrored: an expected high Y (new inputs for set-up, old for hold) must
+     be above VDD/2 at the end of the high phase and already {po} x its
+     settled CLK->Y delay after the CLK rise (an input rising during the
+     evaluation still makes Y rise, only later, so the end of the phase
+     alone would allow set-ups of almost a whole high phase while the
+     rising_edge arc no longer holds); an expected low Y must stay below
+     {gl} % VDD from the CLK rise to the end of the high phase (a glitch
+     discharges the next stage's dynamic node). An input falling after Y
+     rose cannot bring it back: the hold of a falling input is the time the
+     tree must conduct. A hold close to the high phase means no input may
+     rise while CLK is high. min_pulse_width_high: CLK rise (50 %) to Y at
+     90 % VDD; _low: CLK fall (50 %) to Y back at 10 % VDD (the keeper
+     completes the dynamic node). Leakage of the evaluated states with Y
+     held at its level (the keeper loop is bistable with the tree off). */
+"#,
+        po = crate::charz::domino::PUSH_OUT,
+        gl = (crate::charz::domino::GLITCH * 100.0).round() as i64,
+    )
+}
+
 /// The clocked cells' templates and how they are modelled, if the set-up
 /// has a [clocked] section.
-fn clocked_header(st: &Setup, corner: &Corner) -> String {
+fn clocked_header(st: &Setup, corner: &Corner, domino: bool) -> String {
     let Some(k) = &st.clocked else { return String::new() };
     let d = st.digits;
+    let dom = if domino { domino_header() } else { String::new() };
     let (i1, i2) = (list(&k.slews_ns, d), list(&k.loads_pf, d));
     format!(
         r#"  /* Clocked cells. TADL gates (CLK H HB): both outputs are precharged
@@ -82,7 +114,7 @@ fn clocked_header(st: &Setup, corner: &Corner) -> String {
      input edge only (a precharged input returning to its inactive level
      changes nothing), both outputs carry the table load; the event's
      energy less C*V^2 is on the direct (negative-unate) arc. */
-  lu_table_template (clocked_template) {{
+{dom}  lu_table_template (clocked_template) {{
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("{i1}");
@@ -165,7 +197,7 @@ library ({name}) {{
         vdd = corner.vdd,
         temp = corner.temp,
         maxtr = num(st.tables.slews_ns.iter().cloned().fold(0.0, f64::max), d),
-        clocked = clocked_header(st, corner),
+        clocked = clocked_header(st, corner, cells.iter().any(|c| matches!(c.seq, Some(crate::geom::Seq::Domino { .. })))),
     )
     .unwrap();
     for (c, cd) in cells.iter().zip(data) {
