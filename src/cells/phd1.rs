@@ -19,11 +19,13 @@
 //! the last level joins u(n-1,0) to F through An_N and u(n-1,1) through An.
 //!
 //! Floorplan, left to right: the sense amplifier (cells/tadl.rs); the
-//! detector (NAND2 and N3); one contacted strip per level, the four devices
-//! of a level as a ring u(i-1,0) [Ai_N] u(i,0) [Ai] u(i-1,1) [Ai_N] u(i,1)
-//! [Ai] u(i-1,0), with the Ai gates bridged in poly above the strip and the
-//! Ai_N gates below; the bottom strip u(n-1,0) [An_N] F [CLK] VSS [CLK] F
-//! [An] u(n-1,1) (a two-finger foot). Inputs are contacted below the
+//! detector (NAND2 and N3); one contacted strip per pair of levels i, i+1:
+//! the four devices of a level form a ring, level i's drawn from its lower
+//! node u(i,0) [Ai] u(i-1,1) [Ai_N] u(i,1) [Ai] u(i-1,0) [Ai_N] u(i,0) and
+//! level i+1's from the same node, so the two share that column; in each
+//! ring the first and third gates are bridged in poly below the strip, the
+//! second and fourth above it; the bottom strip u(n-1,0) [An_N] F [CLK] VSS
+//! [CLK] F [An] u(n-1,1) (a two-finger foot). Inputs are contacted below the
 //! strips, on pin bars down to the rail keep-out. Tree nodes are joined on
 //! horizontal Metal2 tracks above the CLK trunk (straps run up in Metal1 to
 //! their Via1); S and F cross the cell on Metal2 at the sense amplifier's
@@ -128,8 +130,8 @@ pub(super) fn first_x(f: &Frame, sa: &SenseAmp) -> Nm {
 }
 
 /// The DCVS XOR tree from column x `x_first` on: one contacted strip per
-/// level and the bottom strip with the two-finger foot (see the module
-/// comment), inputs contacted below on their pin bars.
+/// pair of levels and the bottom strip with the two-finger foot (see the
+/// module comment), inputs contacted below on their pin bars.
 pub(super) fn xor_tree(c: &mut Cell, f: &Frame, n: i64, wt: Nm, x_first: Nm, yg: Nm) -> Result<XorTree> {
     let r = f.r;
     let lmin = r.nm("Gat_a");
@@ -141,76 +143,89 @@ pub(super) fn xor_tree(c: &mut Cell, f: &Frame, n: i64, wt: Nm, x_first: Nm, yg:
     // Two rows of input contacts below the tree: Ai_N (on its bridge) over Ai.
     let y1 = t0 - gat_c - gat_b - pad_half;
     let y2 = y1 - 2 * pad_half - gat_b;
-    if n < 2 || y2 - pad_half < f.m1_lo() + r.nm("M1_b") {
-        return Err(Error::msg(format!("{}: needs >= 2 inputs and a tree that fits the template", c.name)));
+    if n < 3 || n % 2 == 0 || y2 - pad_half < f.m1_lo() + r.nm("M1_b") {
+        return Err(Error::msg(format!("{}: needs an odd number of inputs >= 3 (levels in pairs) and a tree that fits the template", c.name)));
     }
     // Contacted pitch: every column is a node.
     let p = 2 * f.step(lmin);
     let mut xl = x_first;
     let mut taps: Vec<(String, Nm, Rect)> = Vec::new(); // (net, x, strap) to join on Metal2
-    let mut foot_x = 0;
     let mut f_cols: Vec<Nm> = Vec::new();
-    for i in 1..=n {
-        let (ai, ain) = (format!("A{i}"), format!("A{i}_N"));
-        let xs: Vec<Nm> = (0..5).map(|k| xl + k * p).collect();
-        let gx: Vec<Nm> = (0..4).map(|k| xl + k * p + p / 2).collect();
-        let (cols, gates): (Vec<Col>, Vec<Gate>) = if i < n {
-            let nets = [node(i - 1, 0, n), node(i, 0, n), node(i - 1, 1, n), node(i, 1, n), node(i - 1, 0, n)];
-            (
-                nets.iter().zip(&xs).map(|(m, x)| col(*x, m, true)).collect(),
-                [&ain, &ai, &ain, &ai].iter().zip(&gx).map(|(g, x)| gate(*x, lmin, g)).collect(),
-            )
-        } else {
-            let nets = [node(n - 1, 0, n), "F".into(), "VSS".into(), "F".into(), node(n - 1, 1, n)];
-            (
-                nets.iter().zip(&xs).map(|(m, x)| col(*x, m, true)).collect(),
-                [&ain, "CLK", "CLK", &ai].iter().zip(&gx).map(|(g, x)| gate(*x, lmin, g)).collect(),
-            )
-        };
+    let gl = |x: Nm, y0: Nm, y1: Nm| Rect::new(x - lmin / 2, y0, x - lmin / 2 + lmin, y1);
+    // Levels 1..n-1 in pairs (n is odd): one strip holds the ring of level
+    // i drawn from its lower node u(i,0) — u(i,0) [Ai] u(i-1,1) [Ai_N] u(i,1)
+    // [Ai] u(i-1,0) [Ai_N] u(i,0) — and the ring of level i+1 drawn from the
+    // same node: u(i,0) [Ai+1_N] u(i+1,0) [Ai+1] u(i,1) [Ai+1_N] u(i+1,1)
+    // [Ai+1] u(i,0); they share the u(i,0) column between them.
+    let mut i = 1;
+    while i < n {
+        let j = i + 1;
+        let nets = [
+            node(i, 0, n), node(i - 1, 1, n), node(i, 1, n), node(i - 1, 0, n), node(i, 0, n),
+            node(j, 0, n), node(i, 1, n), node(j, 1, n), node(i, 0, n),
+        ];
+        let (ai, ain, aj, ajn) = (format!("A{i}"), format!("A{i}_N"), format!("A{j}"), format!("A{j}_N"));
+        let g = [&ai, &ain, &ai, &ain, &ajn, &aj, &ajn, &aj];
+        let xs: Vec<Nm> = (0..9).map(|k| xl + k * p).collect();
+        let gx: Vec<Nm> = (0..8).map(|k| xl + k * p + p / 2).collect();
+        let cols: Vec<Col> = nets.iter().zip(&xs).map(|(m, x)| col(*x, m, true)).collect();
+        let gates: Vec<Gate> = g.iter().zip(&gx).map(|(m, x)| gate(*x, lmin, m)).collect();
         let straps = f.strip_at(c, MosKind::N, t0, t1, &cols, &gates);
         for (k, cl) in cols.iter().enumerate() {
-            match cl.net.as_str() {
-                "VSS" => f.strap_to_rail(c, straps[k].unwrap(), false),
-                "F" => f_cols.push(cl.x),
-                _ => taps.push((cl.net.clone(), cl.x, straps[k].unwrap())),
-            }
+            taps.push((cl.net.clone(), cl.x, straps[k].unwrap()));
         }
-        let gl = |x: Nm, y0: Nm, y1: Nm| Rect::new(x - lmin / 2, y0, x - lmin / 2 + lmin, y1);
-        // The first gate's input (Ai_N, or An_N) is contacted on row y1: a
-        // bridge to the third gate for a level, the gate alone at the bottom.
-        // The contact sits on the middle gate's axis (Gat.b to the bridged
-        // gates either side), its Metal1 jogs to the pin track.
-        let xn = if i < n { gx[1] } else { gx[0] };
-        let k_n = f.track_near(xn);
-        let (_, m1n) = f.poly_contact(c, xn, y1);
-        let bridge_x1 = if i < n { gx[2] } else { gx[0] };
-        c.add(Layer::GatPoly, Rect::new(gx[0] - lmin / 2, y1 - lmin / 2, bridge_x1 + lmin / 2, y1 + lmin / 2));
-        c.add(Layer::GatPoly, gl(gx[0], y1, t0));
-        c.add(Layer::GatPoly, gl(bridge_x1, y1, t0));
-        input_pin(c, f, &ain, k_n, m1n);
-        // The last gate's input (Ai, or An) is contacted on row y2 (y1 at the
-        // bottom, where no bridge runs below); a level's Ai gates are bridged
-        // above the strip.
-        let yi = if i < n { y2 } else { y1 };
-        let (_, m1p) = f.poly_contact(c, gx[3], yi);
-        c.add(Layer::GatPoly, gl(gx[3], yi, t0));
-        input_pin(c, f, &ai, f.track_near(gx[3]), m1p);
-        if i < n {
+        // Each ring's four gates: the first and third (one input) bridged
+        // below the strip and contacted on row y1 on the middle gate's axis
+        // (Gat.b to the bridged gates either side); the second and fourth
+        // (the other input) bridged above it and contacted on the fourth's
+        // extension on row y2. Metal1 jogs to the pin tracks.
+        for (q, (first, second)) in [(&ai, &ain), (&ajn, &aj)].into_iter().enumerate() {
+            let gq = &gx[4 * q..4 * q + 4];
+            let (_, m1n) = f.poly_contact(c, gq[1], y1);
+            c.add(Layer::GatPoly, Rect::new(gq[0] - lmin / 2, y1 - lmin / 2, gq[2] + lmin / 2, y1 + lmin / 2));
+            c.add(Layer::GatPoly, gl(gq[0], y1, t0));
+            c.add(Layer::GatPoly, gl(gq[2], y1, t0));
+            input_pin(c, f, first, f.track_near(gq[1]), m1n);
+            let (_, m1p) = f.poly_contact(c, gq[3], y2);
+            c.add(Layer::GatPoly, gl(gq[3], y2, t0));
+            input_pin(c, f, second, f.track_near(gq[3]), m1p);
             let yb = t1 + gat_c + gat_b;
-            c.add(Layer::GatPoly, Rect::new(gx[1] - lmin / 2, yb, gx[3] + lmin / 2, yb + lmin));
-            c.add(Layer::GatPoly, gl(gx[1], t1, yb + lmin));
-            c.add(Layer::GatPoly, gl(gx[3], t1, yb + lmin));
-        } else {
-            // Foot N4: both CLK fingers contacted in the gap over the VSS column.
-            let (pad, _) = f.poly_contact(c, xs[2], yg);
-            c.add(Layer::GatPoly, Rect::new(gx[1] - lmin / 2, pad.y0, gx[2] + lmin / 2, pad.y1));
-            c.add(Layer::GatPoly, gl(gx[1], t1, pad.y1));
-            c.add(Layer::GatPoly, gl(gx[2], t1, pad.y1));
-            foot_x = xs[2];
+            c.add(Layer::GatPoly, Rect::new(gq[1] - lmin / 2, yb, gq[3] + lmin / 2, yb + lmin));
+            c.add(Layer::GatPoly, gl(gq[1], t1, yb + lmin));
+            c.add(Layer::GatPoly, gl(gq[3], t1, yb + lmin));
         }
-        xl = xs[4] + 2 * enc + r.nm("Act_b");
+        xl = xs[8] + 2 * enc + r.nm("Act_b");
+        i += 2;
     }
 
+    // The last level and the two-finger foot: u(n-1,0) [An_N] F [CLK] VSS
+    // [CLK] F [An] u(n-1,1); An_N and An contacted on row y1 (no bridge
+    // runs below), the CLK fingers in the gap over the VSS column.
+    let (an, ann) = (format!("A{n}"), format!("A{n}_N"));
+    let xs: Vec<Nm> = (0..5).map(|k| xl + k * p).collect();
+    let gx: Vec<Nm> = (0..4).map(|k| xl + k * p + p / 2).collect();
+    let nets = [node(n - 1, 0, n), "F".into(), "VSS".into(), "F".into(), node(n - 1, 1, n)];
+    let cols: Vec<Col> = nets.iter().zip(&xs).map(|(m, x)| col(*x, m, true)).collect();
+    let gates: Vec<Gate> = [&ann, "CLK", "CLK", &an].iter().zip(&gx).map(|(g, x)| gate(*x, lmin, g)).collect();
+    let straps = f.strip_at(c, MosKind::N, t0, t1, &cols, &gates);
+    for (k, cl) in cols.iter().enumerate() {
+        match cl.net.as_str() {
+            "VSS" => f.strap_to_rail(c, straps[k].unwrap(), false),
+            "F" => f_cols.push(cl.x),
+            _ => taps.push((cl.net.clone(), cl.x, straps[k].unwrap())),
+        }
+    }
+    for (gxk, name) in [(gx[0], &ann), (gx[3], &an)] {
+        let (_, m1) = f.poly_contact(c, gxk, y1);
+        c.add(Layer::GatPoly, gl(gxk, y1, t0));
+        input_pin(c, f, name, f.track_near(gxk), m1);
+    }
+    let (pad, _) = f.poly_contact(c, xs[2], yg);
+    c.add(Layer::GatPoly, Rect::new(gx[1] - lmin / 2, pad.y0, gx[2] + lmin / 2, pad.y1));
+    c.add(Layer::GatPoly, gl(gx[1], t1, pad.y1));
+    c.add(Layer::GatPoly, gl(gx[2], t1, pad.y1));
+    let foot_x = xs[2];
+    xl = xs[4] + 2 * enc + r.nm("Act_b");
     Ok(XorTree { taps, f_cols, foot_x, right_edge: xl - r.nm("Act_b") - enc })
 }
 
