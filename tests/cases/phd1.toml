@@ -19,8 +19,8 @@ every-vector bench: the output that should stay high dips to 0.58 V (tt) /
 with a shared foot, a separate clocked foot or CLK delayed through four
 inverters it fell to 0.02–0.43 V (schematic level), and precharging the
 tree's inner nodes did not help. Cost, measured on XOR3 against the same
-layout with N3 gated by CLK: worst CLK→output 143 ps against 130 ps (tt),
-227 against 208 ps (slow); energy per cycle 46.5 against 46.2 fJ (tt). With
+layout with N3 gated by CLK: worst CLK→output 139 ps against 127 ps (tt),
+220 against 200 ps (slow); energy per cycle 45.6 against 45.2 fJ (tt). With
 the self-timed enable the NMOS pair adds no measurable speed (XOR5 without
 N1/N2: −2 % delay at tt); see reports/area.md for the conventional DCVS
 versions beside these.

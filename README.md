@@ -121,6 +121,25 @@ run overwrites nothing.
   characterization (about 90 s on 8 idle cores, longer while the benches run
   beside it) and the every-vector bench are printed at the end of the run.
 
+### Stage times
+
+`make test` prints each check's time and the total. One run on this 8-core
+machine (checks in parallel, one ngspice job per core per bench, so the
+longest checks overlap; times are wall seconds of each check):
+
+| stage | 8 cores |
+|---|---:|
+| build, unit tests, Magic extraction of every cell | 6 |
+| characterization, both corners (beside the benches) | 240 |
+| every-vector benches, TADL + DCVS (24 cell/corner runs) | 594 |
+| domino benches / kit compositions | 108 / 78 |
+| kit DRC: library check layout / each of 4 other heights | 249 / 115 |
+| kit LVS, 33 cells (each) | 5–20 |
+| damage campaign (18 mutants, each) | 1–71 |
+| routed block: P&R, DRC, LVS, simulation, STA | 105 |
+| area record regenerated and compared | 2 |
+| **total** | **604** |
+
 ## TADL cells
 
 `NAND3_PHS1` … `NAND9_PHS1` (PreH-Sing-1: precharge-high, single-input TADL
@@ -181,8 +200,10 @@ on H and HB; a balanced sense amplifier (P1 = P2 cross-coupled PMOS, N1 = N2
 cross-coupled NMOS to a node S); one shared DCVS tree from H and HB down to
 the clocked NMOS foot N4. Tree node u(i,b) is pulled down when
 A(i+1) ^ … ^ An = b; level i joins u(i-1,b) to u(i,b) through Ai_N and to
-u(i,1-b) through Ai, so a level is a ring of four devices drawn as one
-contacted strip (Ai gates bridged in poly above it, Ai_N gates below), the
+u(i,1-b) through Ai, so a level is a ring of four devices; the rings of two
+consecutive levels are drawn as one contacted strip sharing a column (level
+i's from its lower node u(i,0), level i+1's from that same node), in each
+ring two gates bridged in poly above the strip and two below; the
 last level and the two-finger foot share one strip, tree nodes are joined
 on Metal2 tracks above the CLK trunk, inputs are contacted below the tree
 on pin bars. Sizes: `tests/cases/phd1.toml` (tree 1.0 um, N1 = N2 =
@@ -199,8 +220,9 @@ four inverters (stay-high output down to 0.02–0.43 V; the deep tree builds its
 difference in 300–400 ps, after the balanced amplifier has already pulled
 both outputs down; internal tree nodes precharged by PMOS did not help for the
 same reason). Cost of the fix: five transistors and 2.55 um of width (NAND2 and N3
-with their Activ breaks, 13.9 um²); for XOR3 CLK→output 143 ps against 130 ps (tt), 227 against 208 ps (slow);
-energy per cycle 46.5 against 46.2 fJ. Also measured: removing N1/N2
+with their Activ breaks, 13.9 um²); for XOR3 CLK→output 139 ps against 127 ps
+(tt), 220 against 200 ps (slow); energy per cycle 45.6 against 45.2 fJ. Also
+measured (on the earlier one-level-per-strip layout): removing N1/N2
 altogether changes XOR5's worst CLK→output by −2 % (tt), with or without an
 extra 20 fF per output, so in this process the amplifier's worth lies in the
 paper's topology, not in speed (the conventional DCVS versions of the area
@@ -212,19 +234,19 @@ flip, complementary alternation, long idle before single-bit vectors, a Gray
 walk over all 2^n, a seeded permutation of all 2^n (a sample of 64 above
 128 vectors, to keep CI inside its budget on two cores), a random tail of
 vector/complement pairs; the deck starts from the DC operating point).
-Worst CLK→output 143 / 278 / 452 / 663 ps (XOR3/5/7/9, tt) and
-227 / 442 / 723 / 1075 ps (slow), always the first evaluation after the DC
-operating point; lowest stay-high output 0.84 V (XOR9, tt) and 0.66 V (XOR9,
+Worst CLK→output 139 / 266 / 431 / 631 ps (XOR3/5/7/9, tt) and
+220 / 423 / 688 / 1018 ps (slow), always the first evaluation after the DC
+operating point; lowest stay-high output 0.89 V (XOR9, tt) and 0.71 V (XOR9,
 slow; limit 0.54 V). Area with the SDL_N beside the kit's (n−1) x xor2_1 plus
-dfrbp_1, as `branchsense build` prints it: 1.09x (XOR3) to 1.03x (XOR9:
-173.0 against 168.7 um²); the conventional DCVS versions without the sense
-amplifier and detector: 0.93x to 0.95x.
+dfrbp_1, as `branchsense build` prints it: 1.06x (XOR3) to 0.96x (XOR9:
+162.5 against 168.7 um²); the conventional DCVS versions without the sense
+amplifier and detector: 0.90x to 0.87x.
 
 Damage, each on a copy and each caught: N1/N2 exchanged (for the balanced
 amplifier equal sizes make a size exchange the identity, so the devices
 exchange places: each takes the other's gate and the cross-coupling is lost;
-the outputs then end at 0.95 / 0.02 V, a ratioed fight, which the bench's
-full-swing check rejects), the tree moved to H, the clocked foot's only VSS
+the outputs then end near 0.95 / 0.02 V at tt, a ratioed fight, which the
+bench's full-swing check rejects), the tree moved to H, the clocked foot's only VSS
 contacts removed in the GDS (kit LVS fails, and the Magic extraction of the
 damaged layout fails the bench: no output ever falls), and inputs A1 and A2
 exchanged in the port list of a copy of XOR9's intent CDL (kit LVS fails).
@@ -245,8 +267,8 @@ to their delay; the kit's delay is the flop's CLK→Q plus the logic):
 |---|---|---|---|
 | NAND3 | 1.27 / 0.78 / 1.30 | – | 0.43 / 0.57 / 0.35 |
 | NAND9 | 1.04 / 0.49 / 1.75 | – | 0.46 / 0.66 / 0.17 |
-| XOR3 | 1.09 / 0.32 / 0.78 | 0.93 / 0.26 / 0.48 | – |
-| XOR9 | 1.02 / 1.03 / 0.77 | 0.95 / 0.92 / 0.56 | – |
+| XOR3 | 1.06 / 0.31 / 0.76 | 0.90 / 0.25 / 0.47 | – |
+| XOR9 | 0.96 / 0.98 / 0.74 | 0.87 / 0.88 / 0.54 | – |
 
 The conventional DCVS XOR beats the PreH-Diff-1 cell on every count in this
 process (see "PreH-Diff-1 XOR/XNOR" for why its sense amplifier cannot be

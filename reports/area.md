@@ -40,19 +40,19 @@ gear integration for the dynamic gates).
 | NAND9 | domino | NAND9_DOM | 41.9 | 41.9 | 0.462 | 14 | 322 | 502 | 0.656 | 5.42 | 4.09 | 0.166 | 0.0755 | 0.234 |
 | NAND9 | DCVS | not built: the project's DCVS versions are the XOR trees | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 | NAND9 | kit | and3_1 + and4_1 + nand4_1 + dfrbp_1 | 90.7 | 90.7 | 1 | 60 | 491 | 779 | 1 | 32.7 | 26.2 | 1 | 0.918 | 4.04 |
-| XOR3 | TADL | XOR3_PHD1 + SDL_N | 73.4 | 89.1 | 1.09 | 31 | 143 | 227 | 0.318 | 49 | 38.9 | 0.777 | 0.223 | 1.04 |
+| XOR3 | TADL | XOR3_PHD1 + SDL_N | 70.8 | 86.5 | 1.06 | 31 | 139 | 220 | 0.309 | 48.2 | 38.2 | 0.764 | 0.223 | 1.04 |
 | XOR3 | domino | not built: a single-rail domino gate cannot compute XOR (not monotone) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
-| XOR3 | DCVS | XOR3_DCVS + SDL_N | 60.3 | 76 | 0.931 | 24 | 116 | 182 | 0.258 | 30.3 | 24 | 0.48 | 0.177 | 0.823 |
+| XOR3 | DCVS | XOR3_DCVS + SDL_N | 57.7 | 73.4 | 0.9 | 24 | 112 | 176 | 0.249 | 29.5 | 23.4 | 0.468 | 0.177 | 0.822 |
 | XOR3 | kit | 2 x xnor2_1 + dfrbp_1 | 81.6 | 81.6 | 1 | 54 | 450 | 701 | 1 | 63.1 | 51.1 | 1 | 0.77 | 3.69 |
-| XOR5 | TADL | XOR5_PHD1 + SDL_N | 102 | 118 | 1.06 | 39 | 278 | 442 | 0.533 | 61.6 | 48.2 | 0.782 | 0.227 | 1.04 |
+| XOR5 | TADL | XOR5_PHD1 + SDL_N | 97 | 113 | 1.02 | 39 | 266 | 423 | 0.51 | 60.1 | 47 | 0.763 | 0.227 | 1.04 |
 | XOR5 | domino | not built: a single-rail domino gate cannot compute XOR (not monotone) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
-| XOR5 | DCVS | XOR5_DCVS + SDL_N | 86.5 | 102 | 0.919 | 32 | 237 | 381 | 0.454 | 41.3 | 32.2 | 0.524 | 0.181 | 0.826 |
+| XOR5 | DCVS | XOR5_DCVS + SDL_N | 81.2 | 97 | 0.874 | 32 | 226 | 361 | 0.433 | 40 | 31.2 | 0.508 | 0.181 | 0.826 |
 | XOR5 | kit | 2 x xor2_1 + 2 x xnor2_1 + dfrbp_1 | 111 | 111 | 1 | 74 | 522 | 812 | 1 | 78.8 | 63.6 | 1 | 1.13 | 5.18 |
-| XOR7 | TADL | XOR7_PHD1 + SDL_N | 128 | 144 | 1.03 | 47 | 452 | 723 | 0.781 | 73.7 | 57.2 | 0.813 | 0.231 | 1.05 |
+| XOR7 | TADL | XOR7_PHD1 + SDL_N | 121 | 136 | 0.971 | 47 | 431 | 688 | 0.744 | 71.6 | 55.5 | 0.79 | 0.231 | 1.05 |
 | XOR7 | domino | not built: a single-rail domino gate cannot compute XOR (not monotone) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
-| XOR7 | DCVS | XOR7_DCVS + SDL_N | 115 | 131 | 0.936 | 40 | 398 | 644 | 0.687 | 51.9 | 40 | 0.573 | 0.185 | 0.832 |
+| XOR7 | DCVS | XOR7_DCVS + SDL_N | 107 | 123 | 0.879 | 40 | 378 | 609 | 0.653 | 50.2 | 38.6 | 0.554 | 0.185 | 0.831 |
 | XOR7 | kit | 6 x xnor2_1 + dfrbp_1 | 140 | 140 | 1 | 94 | 579 | 909 | 1 | 90.6 | 72.4 | 1 | 1.42 | 6.14 |
-| XOR9 | TADL | XOR9_PHD1 + SDL_N | 157 | 173 | 1.02 | 55 | 663 | 1080 | 1.03 | 86.5 | 66.8 | 0.765 | 0.235 | 1.05 |
+| XOR9 | TADL | XOR9_PHD1 + SDL_N | 147 | 162 | 0.959 | 55 | 631 | 1020 | 0.977 | 83.8 | 64.7 | 0.742 | 0.235 | 1.05 |
 | XOR9 | domino | not built: a single-rail domino gate cannot compute XOR (not monotone) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
-| XOR9 | DCVS | XOR9_DCVS + SDL_N | 144 | 160 | 0.947 | 48 | 596 | 967 | 0.923 | 63.2 | 48 | 0.559 | 0.189 | 0.837 |
+| XOR9 | DCVS | XOR9_DCVS + SDL_N | 131 | 147 | 0.87 | 48 | 565 | 912 | 0.875 | 61.1 | 46.4 | 0.541 | 0.189 | 0.836 |
 | XOR9 | kit | 6 x xnor2_1 + 2 x xor2_1 + dfrbp_1 | 169 | 169 | 1 | 114 | 646 | 1020 | 1 | 113 | 90.2 | 1 | 1.78 | 7.67 |
