@@ -47,7 +47,8 @@ log "extraction (Magic, C only)"
 flows/extract.sh build/branchsense.gds build/branchsense.cdl build/ext | tail -1
 TADL=$(ls tests/cases/vectors/*.txt 2>/dev/null | xargs -n1 basename 2>/dev/null | sed 's/\.txt$//' | tr '\n' ' ')
 DOM="NAND3_DOM NAND5_DOM NAND7_DOM NAND9_DOM"
-"$BIN" prep --out build $TADL $DOM SDL_N SDL_P > /dev/null || echo "prep of the TADL netlists failed"
+ROW="TAP FILL1 FILL2 FILL4 INV_1 INV_2 INV_4 INV_8 BUF_1 BUF_2 BUF_4 BUF_8 CLKBUF TIEHI TIELO"
+"$BIN" prep --out build $TADL $DOM $ROW SDL_N SDL_P > /dev/null || echo "prep of the extracted netlists failed"
 TT=build/branchsense_typ_1p20V_25C.lib
 SS=build/branchsense_slow_1p08V_125C.lib
 
@@ -92,6 +93,16 @@ pin_swap() {  # CELL P1,P2: two inputs of the asymmetric tree exchanged in a cop
   expect_fail flows/lvs.sh "build/check/lvs/$1_TAPPED.gds" "$T/damage/$1.swap.cdl" "$1_TAPPED" "$T/damage/lvs_swap_$1"
 }
 mkdir -p "$T/damage"
+check row_vectors "static row cells, extracted, every vector at tt and slow = Verilog model; TIEHI/TIELO at their rail (DC); TAP/FILL no DC current between the rails" \
+  python3 flows/row_vectors.py $ROW
+row_damage() {  # two copies: INV_1 with its NMOS gate on VSS (output stuck high), FILL1 with a 1 kOhm rail short
+  mkdir -p "$T/damage/row"
+  sed '/^X.* sg13_lv_nmos/s/^\(X[0-9]* [^ ]* \)A /\1VSS /' build/prep/INV_1.sp > "$T/damage/row/INV_1.sp"
+  sed '/^\.ends/i Rshort VDD VSS 1k' build/prep/FILL1.sp > "$T/damage/row/FILL1.sp"
+  cmp -s build/prep/INV_1.sp "$T/damage/row/INV_1.sp" && { echo "INV_1 damage not applied"; return 1; }
+  expect_fail python3 flows/row_vectors.py --prep "$T/damage/row" --corner tt INV_1 || return 1
+  expect_fail python3 flows/row_vectors.py --prep "$T/damage/row" --corner tt FILL1
+}
 check sdl_hold "SDL_N + SDL_P, extracted, store Q=1 and Q=0, hold through a 2 ns precharge phase at slow: Q, QB margin >= 0.4 VDD" \
   python3 flows/tadl/hold.py run --corner slow --netlist-dir build/prep SDL_N SDL_P
 sdl_cut() {  # CELL: a copy with the Q feedback gates cut (floating) must lose a stored value at slow
@@ -101,6 +112,7 @@ sdl_cut() {  # CELL: a copy with the Q feedback gates cut (floating) must lose a
 }
 check damage_hold_cut_SDL_N "damage: SDL_N with its Q feedback gates cut (floating) loses a stored value at slow" sdl_cut SDL_N
 check damage_hold_cut_SDL_P "damage: SDL_P with its Q feedback gates cut (floating) loses a stored value at slow" sdl_cut SDL_P
+check damage_row "damage: INV_1 with its NMOS gate tied to VSS and FILL1 with its rails shorted (1 kOhm), in netlist copies, each fail the row-cell check" row_damage
 check damage_tadl_swap-n1n2 "damage: NAND3_PHS1 with N1/N2 sizes exchanged fails the vector bench at tt and slow" tadl_damage damage_tadl_swap-n1n2 NAND3_PHS1 swap-n1n2
 check damage_tadl_tree-to-h "damage: NAND3_PHS1 with the tree moved to the other output fails the vector bench at tt and slow" tadl_damage damage_tadl_tree-to-h NAND3_PHS1 tree-to-h
 check damage_domino_keeper "damage: NAND3_DOM with a strong keeper (3u/0.13u) fails the domino bench" domino_damage

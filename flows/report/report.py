@@ -60,10 +60,10 @@ def styles(func, n):
     """(style, cell or None, reason when None) for one function."""
     if func == "NAND":
         return [("TADL", f"NAND{n}_PHS1", None), ("domino", f"NAND{n}_DOM", None),
-                ("DCVS", None, "not built: the project's DCVS versions are the XOR trees"),
-                ("kit", None, None)]
+                ("DCVS", f"NAND{n}_DCVS", None), ("kit", None, None)]
     return [("TADL", f"XOR{n}_PHD1", None),
-            ("domino", None, "not built: a single-rail domino gate cannot compute XOR (not monotone)"),
+            ("domino", None, "none: a single-rail domino gate cannot compute XOR (not monotone); "
+                             "dual-rail domino is the DCVS gate"),
             ("DCVS", f"XOR{n}_DCVS", None), ("kit", None, None)]
 
 

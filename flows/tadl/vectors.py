@@ -76,7 +76,7 @@ PRINT_LOCK = threading.Lock()
 # take A1..An; PreH-Diff-1 XORs take A1 A1_N .. An An_N (true and complement
 # driven by the bench).  H = AND / XOR of A1..An, HB its complement.
 FAMILIES = [(r"NAND(\d+)_PHS\d+", "and", False), (r"XOR(\d+)_PHD\d+", "xor", True),
-            (r"XOR(\d+)_DCVS", "xor", True), (r"NAND(\d+)_DOM", "and", False)]
+            (r"XOR(\d+)_DCVS", "xor", True), (r"NAND(\d+)_DCVS", "and", True), (r"NAND(\d+)_DOM", "and", False)]
 
 
 def family_of(cell):

@@ -197,19 +197,21 @@ pub fn delayed_foot(c: &mut Cell, f: &Frame, yg: Nm, x_start: Nm, stages: i64, w
 pub struct SeriesTree {
     /// Metal1 strap of the top column (the net the tree pulls down).
     pub top: Rect,
+    /// The bottom column (above the foot).
+    pub bottom: Nm,
     /// The foot's gate (CLK) and its VSS column.
     pub foot: Nm,
     pub vss: Nm,
 }
 
-/// A series NMOS tree `top` [A1] .. [An] T [CLK] VSS of width `wt` at the
+/// A series NMOS tree `top` [A1] .. [An] `bottom` [CLK] VSS of width `wt` at the
 /// top of the NMOS region: the inputs' gates on pin tracks k1 .. k1+n-1
 /// (series pitch, uncontacted between them), its own clocked foot, the VSS
 /// column strapped to the rail. The inputs are contacted below the tree,
 /// on pin bars down to the rail keep-out; their Metal1 pads (half height
 /// `m1_pad_half`) keep M1.b below the lowest possible end of the top
 /// column's strap (first Cont at Cnt.c, less its end cap).
-pub fn series_tree(c: &mut Cell, f: &Frame, top: &str, k1: Nm, n: i64, wt: Nm, m1_pad_half: Nm) -> SeriesTree {
+pub fn series_tree(c: &mut Cell, f: &Frame, top: &str, bottom: &str, k1: Nm, n: i64, wt: Nm, m1_pad_half: Nm) -> SeriesTree {
     let r = f.r;
     let lmin = r.nm("Gat_a");
     let a1 = f.t.pin_x(k1);
@@ -227,7 +229,7 @@ pub fn series_tree(c: &mut Cell, f: &Frame, top: &str, k1: Nm, n: i64, wt: Nm, m
     let xs = an + f.step(lmin);
     let xfoot = xs + f.step(lmin);
     let xv = xfoot + f.step(lmin);
-    cols.push(col(xs, "T", true));
+    cols.push(col(xs, bottom, true));
     gates.push(gate(xfoot, lmin, "CLK"));
     cols.push(col(xv, "VSS", true));
     let (t0, t1) = (f.n_top - wt, f.n_top);
@@ -242,5 +244,5 @@ pub fn series_tree(c: &mut Cell, f: &Frame, top: &str, k1: Nm, n: i64, wt: Nm, m
         c.add(Layer::GatPoly, Rect::new(gx - lmin / 2, pad.y0, gx - lmin / 2 + lmin, t0));
         f.pin_bar(c, &format!("A{}", i + 1), crate::geom::PinDir::Input, k1 + i, f.m1_lo(), m1.y1);
     }
-    SeriesTree { top: ts[0].unwrap(), foot: xfoot, vss: xv }
+    SeriesTree { top: ts[0].unwrap(), bottom: xs, foot: xfoot, vss: xv }
 }

@@ -43,3 +43,49 @@ load = "SDL_N"
 tree_w_um = 1.0
 p_w_um = 0.50
 route_w_um = 0.40
+
+# DCVS NAND-n / AND-n: series stack on HB, parallel complements on H (the
+# tree widths as tests/cases/phs1.toml).
+[[cell]]
+name = "NAND3_DCVS"
+family = "dcvs"
+function = "and"
+inputs = 3
+kit_equivalent = ["sg13g2_nand3_1", "sg13g2_dfrbp_1"]
+load = "SDL_N"
+tree_w_um = 1.0
+p_w_um = 0.50
+route_w_um = 0.40
+
+[[cell]]
+name = "NAND5_DCVS"
+family = "dcvs"
+function = "and"
+inputs = 5
+kit_equivalent = ["sg13g2_and3_1", "sg13g2_nand3_1", "sg13g2_dfrbp_1"]
+load = "SDL_N"
+tree_w_um = 1.4
+p_w_um = 0.50
+route_w_um = 0.40
+
+[[cell]]
+name = "NAND7_DCVS"
+family = "dcvs"
+function = "and"
+inputs = 7
+kit_equivalent = ["sg13g2_and4_1", "sg13g2_nand4_1", "sg13g2_dfrbp_1"]
+load = "SDL_N"
+tree_w_um = 1.8
+p_w_um = 0.50
+route_w_um = 0.40
+
+[[cell]]
+name = "NAND9_DCVS"
+family = "dcvs"
+function = "and"
+inputs = 9
+kit_equivalent = ["sg13g2_and4_1", "sg13g2_and3_1", "sg13g2_nand4_1", "sg13g2_dfrbp_1"]
+load = "SDL_N"
+tree_w_um = 2.0
+p_w_um = 0.50
+route_w_um = 0.40
