@@ -57,7 +57,7 @@ tadl_vectors() {
   python3 flows/tadl/vectors.py run --corner tt --corner slow --jobs "$JOBS" \
     --netlist-dir build/prep --model build/branchsense.v $TADL
 }
-check tadl_vectors "TADL PreH-Sing-1 NAND3/5/7/9, PreH-Diff-1 XOR3/5/7/9 and DCVS XOR3/5/7/9 + SDL_N load, extracted, every vector at tt and slow = Verilog model; no stay-high dip below VDD/2; full swing" tadl_vectors
+check tadl_vectors "TADL PreH-Sing-1 NAND3/5/7/9, PreH-Diff-1 XOR3/5/7/9, DCVS XOR and NAND 3/5/7/9 + SDL_N load, extracted, every vector at tt and slow = Verilog model; no stay-high dip below VDD/2; full swing" tadl_vectors
 check domino_vectors "domino NAND3/5/7/9_DOM, extracted, every vector at tt and slow: Y low at the end of precharge, Y = AND at the end of evaluation (within 10 % of the rails), no stay-low glitch above 10 % VDD" \
   python3 flows/tadl/domino.py --corner tt --corner slow --jobs "$JOBS" --netlist-dir build/prep $DOM
 domino_damage() {  # keeper made strong (3u/0.13u) in a copy of the extracted NAND3_DOM: the bench must fail

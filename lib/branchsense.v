@@ -221,6 +221,226 @@ module XOR9_DCVS (A1, A1_N, A2, A2_N, A3, A3_N, A4, A4_N, A5, A5_N, A6, A6_N, A7
   endspecify
 endmodule
 
+module NAND3_DCVS (A1, A1_N, A2, A2_N, A3, A3_N, CLK, H, HB);
+  input A1;
+  input A1_N;
+  input A2;
+  input A2_N;
+  input A3;
+  input A3_N;
+  input CLK;
+  output H;
+  output HB;
+  reg H;
+  reg HB;
+  always @(CLK) if (!CLK) begin
+    H = 1'b1;
+    HB = 1'b1;
+  end else begin
+    H = A1 & A2 & A3;
+    HB = ~(A1 & A2 & A3);
+  end
+  specify
+    (CLK => H) = (0.0, 0.0);
+    (CLK => HB) = (0.0, 0.0);
+    $setup(A1, posedge CLK, 0.0);
+    $hold(posedge CLK, A1, 0.0);
+    $setup(A1_N, posedge CLK, 0.0);
+    $hold(posedge CLK, A1_N, 0.0);
+    $setup(A2, posedge CLK, 0.0);
+    $hold(posedge CLK, A2, 0.0);
+    $setup(A2_N, posedge CLK, 0.0);
+    $hold(posedge CLK, A2_N, 0.0);
+    $setup(A3, posedge CLK, 0.0);
+    $hold(posedge CLK, A3, 0.0);
+    $setup(A3_N, posedge CLK, 0.0);
+    $hold(posedge CLK, A3_N, 0.0);
+  endspecify
+endmodule
+
+module NAND5_DCVS (A1, A1_N, A2, A2_N, A3, A3_N, A4, A4_N, A5, A5_N, CLK, H, HB);
+  input A1;
+  input A1_N;
+  input A2;
+  input A2_N;
+  input A3;
+  input A3_N;
+  input A4;
+  input A4_N;
+  input A5;
+  input A5_N;
+  input CLK;
+  output H;
+  output HB;
+  reg H;
+  reg HB;
+  always @(CLK) if (!CLK) begin
+    H = 1'b1;
+    HB = 1'b1;
+  end else begin
+    H = A1 & A2 & A3 & A4 & A5;
+    HB = ~(A1 & A2 & A3 & A4 & A5);
+  end
+  specify
+    (CLK => H) = (0.0, 0.0);
+    (CLK => HB) = (0.0, 0.0);
+    $setup(A1, posedge CLK, 0.0);
+    $hold(posedge CLK, A1, 0.0);
+    $setup(A1_N, posedge CLK, 0.0);
+    $hold(posedge CLK, A1_N, 0.0);
+    $setup(A2, posedge CLK, 0.0);
+    $hold(posedge CLK, A2, 0.0);
+    $setup(A2_N, posedge CLK, 0.0);
+    $hold(posedge CLK, A2_N, 0.0);
+    $setup(A3, posedge CLK, 0.0);
+    $hold(posedge CLK, A3, 0.0);
+    $setup(A3_N, posedge CLK, 0.0);
+    $hold(posedge CLK, A3_N, 0.0);
+    $setup(A4, posedge CLK, 0.0);
+    $hold(posedge CLK, A4, 0.0);
+    $setup(A4_N, posedge CLK, 0.0);
+    $hold(posedge CLK, A4_N, 0.0);
+    $setup(A5, posedge CLK, 0.0);
+    $hold(posedge CLK, A5, 0.0);
+    $setup(A5_N, posedge CLK, 0.0);
+    $hold(posedge CLK, A5_N, 0.0);
+  endspecify
+endmodule
+
+module NAND7_DCVS (A1, A1_N, A2, A2_N, A3, A3_N, A4, A4_N, A5, A5_N, A6, A6_N, A7, A7_N, CLK, H, HB);
+  input A1;
+  input A1_N;
+  input A2;
+  input A2_N;
+  input A3;
+  input A3_N;
+  input A4;
+  input A4_N;
+  input A5;
+  input A5_N;
+  input A6;
+  input A6_N;
+  input A7;
+  input A7_N;
+  input CLK;
+  output H;
+  output HB;
+  reg H;
+  reg HB;
+  always @(CLK) if (!CLK) begin
+    H = 1'b1;
+    HB = 1'b1;
+  end else begin
+    H = A1 & A2 & A3 & A4 & A5 & A6 & A7;
+    HB = ~(A1 & A2 & A3 & A4 & A5 & A6 & A7);
+  end
+  specify
+    (CLK => H) = (0.0, 0.0);
+    (CLK => HB) = (0.0, 0.0);
+    $setup(A1, posedge CLK, 0.0);
+    $hold(posedge CLK, A1, 0.0);
+    $setup(A1_N, posedge CLK, 0.0);
+    $hold(posedge CLK, A1_N, 0.0);
+    $setup(A2, posedge CLK, 0.0);
+    $hold(posedge CLK, A2, 0.0);
+    $setup(A2_N, posedge CLK, 0.0);
+    $hold(posedge CLK, A2_N, 0.0);
+    $setup(A3, posedge CLK, 0.0);
+    $hold(posedge CLK, A3, 0.0);
+    $setup(A3_N, posedge CLK, 0.0);
+    $hold(posedge CLK, A3_N, 0.0);
+    $setup(A4, posedge CLK, 0.0);
+    $hold(posedge CLK, A4, 0.0);
+    $setup(A4_N, posedge CLK, 0.0);
+    $hold(posedge CLK, A4_N, 0.0);
+    $setup(A5, posedge CLK, 0.0);
+    $hold(posedge CLK, A5, 0.0);
+    $setup(A5_N, posedge CLK, 0.0);
+    $hold(posedge CLK, A5_N, 0.0);
+    $setup(A6, posedge CLK, 0.0);
+    $hold(posedge CLK, A6, 0.0);
+    $setup(A6_N, posedge CLK, 0.0);
+    $hold(posedge CLK, A6_N, 0.0);
+    $setup(A7, posedge CLK, 0.0);
+    $hold(posedge CLK, A7, 0.0);
+    $setup(A7_N, posedge CLK, 0.0);
+    $hold(posedge CLK, A7_N, 0.0);
+  endspecify
+endmodule
+
+module NAND9_DCVS (A1, A1_N, A2, A2_N, A3, A3_N, A4, A4_N, A5, A5_N, A6, A6_N, A7, A7_N, A8, A8_N, A9, A9_N, CLK, H, HB);
+  input A1;
+  input A1_N;
+  input A2;
+  input A2_N;
+  input A3;
+  input A3_N;
+  input A4;
+  input A4_N;
+  input A5;
+  input A5_N;
+  input A6;
+  input A6_N;
+  input A7;
+  input A7_N;
+  input A8;
+  input A8_N;
+  input A9;
+  input A9_N;
+  input CLK;
+  output H;
+  output HB;
+  reg H;
+  reg HB;
+  always @(CLK) if (!CLK) begin
+    H = 1'b1;
+    HB = 1'b1;
+  end else begin
+    H = A1 & A2 & A3 & A4 & A5 & A6 & A7 & A8 & A9;
+    HB = ~(A1 & A2 & A3 & A4 & A5 & A6 & A7 & A8 & A9);
+  end
+  specify
+    (CLK => H) = (0.0, 0.0);
+    (CLK => HB) = (0.0, 0.0);
+    $setup(A1, posedge CLK, 0.0);
+    $hold(posedge CLK, A1, 0.0);
+    $setup(A1_N, posedge CLK, 0.0);
+    $hold(posedge CLK, A1_N, 0.0);
+    $setup(A2, posedge CLK, 0.0);
+    $hold(posedge CLK, A2, 0.0);
+    $setup(A2_N, posedge CLK, 0.0);
+    $hold(posedge CLK, A2_N, 0.0);
+    $setup(A3, posedge CLK, 0.0);
+    $hold(posedge CLK, A3, 0.0);
+    $setup(A3_N, posedge CLK, 0.0);
+    $hold(posedge CLK, A3_N, 0.0);
+    $setup(A4, posedge CLK, 0.0);
+    $hold(posedge CLK, A4, 0.0);
+    $setup(A4_N, posedge CLK, 0.0);
+    $hold(posedge CLK, A4_N, 0.0);
+    $setup(A5, posedge CLK, 0.0);
+    $hold(posedge CLK, A5, 0.0);
+    $setup(A5_N, posedge CLK, 0.0);
+    $hold(posedge CLK, A5_N, 0.0);
+    $setup(A6, posedge CLK, 0.0);
+    $hold(posedge CLK, A6, 0.0);
+    $setup(A6_N, posedge CLK, 0.0);
+    $hold(posedge CLK, A6_N, 0.0);
+    $setup(A7, posedge CLK, 0.0);
+    $hold(posedge CLK, A7, 0.0);
+    $setup(A7_N, posedge CLK, 0.0);
+    $hold(posedge CLK, A7_N, 0.0);
+    $setup(A8, posedge CLK, 0.0);
+    $hold(posedge CLK, A8, 0.0);
+    $setup(A8_N, posedge CLK, 0.0);
+    $hold(posedge CLK, A8_N, 0.0);
+    $setup(A9, posedge CLK, 0.0);
+    $hold(posedge CLK, A9, 0.0);
+    $setup(A9_N, posedge CLK, 0.0);
+    $hold(posedge CLK, A9_N, 0.0);
+  endspecify
+endmodule
+
 module NAND3_DOM (A1, A2, A3, CLK, Y);
   input A1;
   input A2;

@@ -102,9 +102,14 @@ run overwrites nothing.
   named pins anchor the match. Netgen was not brought to a clean comparison in
   the time spent.
 - Dynamic cells, post-extraction, every input vector at tt and slow against
-  their Verilog models (see "TADL cells"): PreH-Sing-1 NANDs, PreH-Diff-1 and
-  DCVS XORs (with an SDL_N load), domino NANDs; the SDL_N and SDL_P latches
-  hold both values through a precharge phase at slow.
+  their Verilog models (see "TADL cells"): PreH-Sing-1 NANDs, PreH-Diff-1
+  XORs, DCVS XORs and NANDs (with an SDL_N load), domino NANDs; the SDL_N and
+  SDL_P latches hold both values through a precharge phase at slow.
+- Static row cells, post-extraction (`flows/row_vectors.py`): INV, BUF and
+  CLKBUF every input vector at tt and slow against their Verilog models;
+  TIEHI/TIELO at their rail (DC); TAP and FILL draw no DC current between the
+  rails. A copy of INV_1 with its NMOS gate on VSS and a copy of FILL1 with a
+  rail short fail it.
 - A KLayout XOR of Activ, GatPoly and Metal1 of every cell against every
   sg13g2_stdcell cell (origins aligned, four orientations) finds no equal
   pair (`flows/kit_xor.py`); a kit inverter planted in a copy, as drawn and
@@ -130,15 +135,16 @@ longest checks overlap; times are wall seconds of each check):
 | stage | 8 cores |
 |---|---:|
 | build, unit tests, Magic extraction of every cell | 6 |
-| characterization, both corners (beside the benches) | 240 |
-| every-vector benches, TADL + DCVS (24 cell/corner runs) | 594 |
-| domino benches / kit compositions | 108 / 78 |
-| kit DRC: library check layout / each of 4 other heights | 249 / 115 |
-| kit LVS, 33 cells (each) | 5–20 |
-| damage campaign (18 mutants, each) | 1–71 |
-| routed block: P&R, DRC, LVS, simulation, STA | 105 |
+| characterization, both corners (beside the benches) | 284 |
+| every-vector benches, TADL + DCVS (32 cell/corner runs) | 713 |
+| domino benches / kit compositions | 115 / 87 |
+| kit DRC: library check layout / each of 4 other heights | 306 / 130 |
+| kit LVS, 37 cells (each) | 5–20 |
+| row cells against their models, tt and slow | 15 |
+| damage campaign (19 mutants, each) | 1–71 |
+| routed block: P&R, DRC, LVS, simulation, STA | 118 |
 | area record regenerated and compared | 2 |
-| **total** | **604** |
+| **total** (a clean clone adds about 1 min of cargo build) | **724** |
 
 ## TADL cells
 
@@ -265,16 +271,18 @@ to their delay; the kit's delay is the flop's CLK→Q plus the logic):
 
 | function | TADL area / delay / energy | DCVS | domino (gate alone) |
 |---|---|---|---|
-| NAND3 | 1.27 / 0.78 / 1.30 | – | 0.43 / 0.57 / 0.35 |
-| NAND9 | 1.04 / 0.49 / 1.75 | – | 0.46 / 0.66 / 0.17 |
+| NAND3 | 1.27 / 0.78 / 1.30 | 0.94 / 0.28 / 0.57 | 0.43 / 0.57 / 0.35 |
+| NAND9 | 1.04 / 0.49 / 1.75 | 1.01 / 0.41 / 1.90 | 0.46 / 0.66 / 0.17 |
 | XOR3 | 1.06 / 0.31 / 0.76 | 0.90 / 0.25 / 0.47 | – |
 | XOR9 | 0.96 / 0.98 / 0.74 | 0.87 / 0.88 / 0.54 | – |
 
 The conventional DCVS XOR beats the PreH-Diff-1 cell on every count in this
 process (see "PreH-Diff-1 XOR/XNOR" for why its sense amplifier cannot be
-started early), and the TADL NANDs buy speed with energy. Not built: a DCVS
-NAND and a domino XOR (a single-rail domino gate cannot compute XOR), so the
-record has three styles per function, not four. The paper's 0.6 um figures
+started early), and the TADL NANDs buy speed with energy. The conventional
+DCVS NANDs (`NANDn_DCVS`: the series stack on HB, the complements in
+parallel on H) are in the record too. There is no domino XOR: a single-rail
+domino gate cannot compute XOR (not monotone), and a dual-rail domino XOR is
+the DCVS gate; the record says so in its place. The paper's 0.6 um figures
 are context only.
 
 ## Characterization

@@ -26,33 +26,33 @@ gear integration for the dynamic gates).
 |---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
 | NAND3 | TADL | NAND3_PHS1 + SDL_N | 62.9 | 78.6 | 1.27 | 27 | 225 | 370 | 0.784 | 50.1 | 39.9 | 1.3 | 0.263 | 1.27 |
 | NAND3 | domino | NAND3_DOM | 26.2 | 26.2 | 0.425 | 8 | 163 | 254 | 0.568 | 13.3 | 10.6 | 0.346 | 0.0746 | 0.234 |
-| NAND3 | DCVS | not built: the project's DCVS versions are the XOR trees | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| NAND3 | DCVS | NAND3_DCVS + SDL_N | 41.9 | 57.7 | 0.935 | 19 | 79.3 | 119 | 0.276 | 21.8 | 17.4 | 0.568 | 0.149 | 0.668 |
 | NAND3 | kit | nand3_1 + dfrbp_1 | 61.7 | 61.7 | 1 | 40 | 287 | 444 | 1 | 38.4 | 30.8 | 1 | 0.626 | 3.03 |
 | NAND5 | TADL | NAND5_PHS1 + SDL_N | 68.1 | 83.9 | 1.16 | 29 | 224 | 364 | 0.552 | 55 | 43.5 | 1.84 | 0.277 | 1.37 |
 | NAND5 | domino | NAND5_DOM | 31.4 | 31.4 | 0.433 | 10 | 200 | 311 | 0.493 | 12.1 | 9.44 | 0.405 | 0.075 | 0.234 |
-| NAND5 | DCVS | not built: the project's DCVS versions are the XOR trees | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| NAND5 | DCVS | NAND5_DCVS + SDL_N | 52.4 | 68.1 | 0.938 | 23 | 114 | 172 | 0.281 | 34 | 26.9 | 1.14 | 0.164 | 0.775 |
 | NAND5 | kit | and2_1 + nand4_1 + dfrbp_1 | 72.6 | 72.6 | 1 | 48 | 406 | 635 | 1 | 29.9 | 24.5 | 1 | 0.761 | 3.54 |
 | NAND7 | TADL | NAND7_PHS1 + SDL_N | 73.4 | 89.1 | 1.14 | 31 | 224 | 371 | 0.459 | 57 | 45.2 | 1.79 | 0.293 | 1.48 |
 | NAND7 | domino | NAND7_DOM | 36.7 | 36.7 | 0.471 | 12 | 252 | 392 | 0.516 | 8.24 | 6.31 | 0.259 | 0.0755 | 0.235 |
-| NAND7 | DCVS | not built: the project's DCVS versions are the XOR trees | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| NAND7 | DCVS | NAND7_DCVS + SDL_N | 65.5 | 81.2 | 1.04 | 27 | 144 | 214 | 0.295 | 48.9 | 38.6 | 1.54 | 0.181 | 0.896 |
 | NAND7 | kit | and4_1 + nand4_1 + dfrbp_1 | 78 | 78 | 1 | 52 | 488 | 777 | 1 | 31.8 | 25.3 | 1 | 0.789 | 3.54 |
 | NAND9 | TADL | NAND9_PHS1 + SDL_N | 78.6 | 94.3 | 1.04 | 33 | 242 | 384 | 0.493 | 57.2 | 45.3 | 1.75 | 0.301 | 1.53 |
 | NAND9 | domino | NAND9_DOM | 41.9 | 41.9 | 0.462 | 14 | 322 | 502 | 0.656 | 5.42 | 4.09 | 0.166 | 0.0755 | 0.234 |
-| NAND9 | DCVS | not built: the project's DCVS versions are the XOR trees | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| NAND9 | DCVS | NAND9_DCVS + SDL_N | 76 | 91.7 | 1.01 | 31 | 200 | 279 | 0.407 | 62.2 | 49.2 | 1.9 | 0.19 | 0.964 |
 | NAND9 | kit | and3_1 + and4_1 + nand4_1 + dfrbp_1 | 90.7 | 90.7 | 1 | 60 | 491 | 779 | 1 | 32.7 | 26.2 | 1 | 0.918 | 4.04 |
 | XOR3 | TADL | XOR3_PHD1 + SDL_N | 70.8 | 86.5 | 1.06 | 31 | 139 | 220 | 0.309 | 48.2 | 38.2 | 0.764 | 0.223 | 1.04 |
-| XOR3 | domino | not built: a single-rail domino gate cannot compute XOR (not monotone) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| XOR3 | domino | none: a single-rail domino gate cannot compute XOR (not monotone); dual-rail domino is the DCVS gate | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 | XOR3 | DCVS | XOR3_DCVS + SDL_N | 57.7 | 73.4 | 0.9 | 24 | 112 | 176 | 0.249 | 29.5 | 23.4 | 0.468 | 0.177 | 0.822 |
 | XOR3 | kit | 2 x xnor2_1 + dfrbp_1 | 81.6 | 81.6 | 1 | 54 | 450 | 701 | 1 | 63.1 | 51.1 | 1 | 0.77 | 3.69 |
 | XOR5 | TADL | XOR5_PHD1 + SDL_N | 97 | 113 | 1.02 | 39 | 266 | 423 | 0.51 | 60.1 | 47 | 0.763 | 0.227 | 1.04 |
-| XOR5 | domino | not built: a single-rail domino gate cannot compute XOR (not monotone) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| XOR5 | domino | none: a single-rail domino gate cannot compute XOR (not monotone); dual-rail domino is the DCVS gate | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 | XOR5 | DCVS | XOR5_DCVS + SDL_N | 81.2 | 97 | 0.874 | 32 | 226 | 361 | 0.433 | 40 | 31.2 | 0.508 | 0.181 | 0.826 |
 | XOR5 | kit | 2 x xor2_1 + 2 x xnor2_1 + dfrbp_1 | 111 | 111 | 1 | 74 | 522 | 812 | 1 | 78.8 | 63.6 | 1 | 1.13 | 5.18 |
 | XOR7 | TADL | XOR7_PHD1 + SDL_N | 121 | 136 | 0.971 | 47 | 431 | 688 | 0.744 | 71.6 | 55.5 | 0.79 | 0.231 | 1.05 |
-| XOR7 | domino | not built: a single-rail domino gate cannot compute XOR (not monotone) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| XOR7 | domino | none: a single-rail domino gate cannot compute XOR (not monotone); dual-rail domino is the DCVS gate | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 | XOR7 | DCVS | XOR7_DCVS + SDL_N | 107 | 123 | 0.879 | 40 | 378 | 609 | 0.653 | 50.2 | 38.6 | 0.554 | 0.185 | 0.831 |
 | XOR7 | kit | 6 x xnor2_1 + dfrbp_1 | 140 | 140 | 1 | 94 | 579 | 909 | 1 | 90.6 | 72.4 | 1 | 1.42 | 6.14 |
 | XOR9 | TADL | XOR9_PHD1 + SDL_N | 147 | 162 | 0.959 | 55 | 631 | 1020 | 0.977 | 83.8 | 64.7 | 0.742 | 0.235 | 1.05 |
-| XOR9 | domino | not built: a single-rail domino gate cannot compute XOR (not monotone) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| XOR9 | domino | none: a single-rail domino gate cannot compute XOR (not monotone); dual-rail domino is the DCVS gate | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 | XOR9 | DCVS | XOR9_DCVS + SDL_N | 131 | 147 | 0.87 | 48 | 565 | 912 | 0.875 | 61.1 | 46.4 | 0.541 | 0.189 | 0.836 |
 | XOR9 | kit | 6 x xnor2_1 + 2 x xor2_1 + dfrbp_1 | 169 | 169 | 1 | 114 | 646 | 1020 | 1 | 113 | 90.2 | 1 | 1.78 | 7.67 |
