@@ -159,144 +159,23 @@ pub fn markdown(c: &Cell, family: &str, load: Option<&str>, note: Option<&str>, 
     let (ns, nl) = k.map(|k| (k.nominal_slew_ns, k.nominal_load_pf)).unwrap_or((st.tables.slews_ns[0], st.tables.loads_pf[0]));
     match &c.seq {
         Some(Seq::PrechargeHigh { clock }) => {
-            let Some((_, _, sl, ld)) = libs.first().and_then(|l| at(&l.text, "clocked_template", ns, nl)) else { return s };
-            writeln!(s, "## Timing\n\n{clock} transition {} ns, {} fF on each output; delays 50 % to 50 %.\n", num(sl, 3), num(ld * 1000.0, 3)).unwrap();
-            write!(s, "| | {} |\n|---|{}\n", libs.iter().map(|l| l.corner.name.as_str()).collect::<Vec<_>>().join(" | "), "---:|".repeat(libs.len())).unwrap();
-            for (o, _) in &c.logic {
-                for (ttype, kind, what) in [("rising_edge", "cell_fall", "evaluation"), ("falling_edge", "cell_rise", "precharge")] {
-                    let arrow = if ttype == "rising_edge" { format!("{clock} rise -> {o} fall") } else { format!("{clock} fall -> {o} rise") };
-                    write!(s, "| {arrow} ({what}), ns |").unwrap();
-                    for (l, b) in libs.iter().zip(&bodies) {
-                        let v = at(&l.text, "clocked_template", ns, nl).and_then(|(i, j, ..)| {
-                            group(b, o, "      timing () {", clock, Some(ttype)).and_then(|g| table(g, kind)).map(|t| t[i][j])
-                        });
-                        write!(s, " {} |", fmt(v, 1.0)).unwrap();
-                    }
-                    s.push('\n');
-                }
-            }
-            for (a, what) in [("min_pulse_width_high", "minimum CLK high (evaluation to 10 % VDD)"), ("min_pulse_width_low", "minimum CLK low (precharge to 90 % VDD)")] {
-                write!(s, "| {what}, ns |").unwrap();
-                for b in &bodies {
-                    write!(s, " {} |", fmt(pin_body(b, clock).and_then(|p| attr(p, a)), 1.0)).unwrap();
-                }
-                s.push('\n');
-            }
-            s.push('\n');
-            writeln!(s, "Vectors (from the Liberty):\n").unwrap();
-            for line in bodies.first().map(|b| b.lines().filter(|l| l.trim_start().starts_with("/*")).collect::<Vec<_>>()).unwrap_or_default() {
-                writeln!(s, "- {}", line.trim().trim_start_matches("/*").trim_end_matches("*/").trim()).unwrap();
-            }
-            s.push('\n');
-
-            // Set-up / hold
-            writeln!(s, "## Set-up and hold (ns)\n").unwrap();
-            writeln!(s, "Data edge 50 % before (set-up) / after (hold) the {clock} rise 50 %, data and {clock} transition {} ns. Pass: at the end of the high phase the output the expected inputs make fall is below VDD/2, and the other never went below VDD/2. rise / fall = the data input rising / falling. A hold close to the high phase means the inputs must not change while {clock} is high.\n", num(ns, 3)).unwrap();
-            write!(s, "| pin |").unwrap();
-            for l in libs {
-                write!(s, " set-up {0} rise / fall | hold {0} rise / fall |", l.corner.name).unwrap();
-            }
-            writeln!(s, "\n|---|{}", "---:|".repeat(2 * libs.len())).unwrap();
-            for p in c.pins.iter().filter(|p| p.dir == PinDir::Input && &p.name != clock) {
-                write!(s, "| {} |", p.name).unwrap();
-                for b in &bodies {
-                    for t in ["setup_rising", "hold_rising"] {
-                        let g = group(b, &p.name, "      timing () {", clock, Some(t));
-                        let v = |kind: &str| g.and_then(|g| table(g, kind)).and_then(|t| t.first().and_then(|r| r.first().copied()));
-                        write!(s, " {} / {} |", fmt(v("rise_constraint"), 1.0), fmt(v("fall_constraint"), 1.0)).unwrap();
-                    }
-                }
-                s.push('\n');
-            }
-            s.push('\n');
-
-            // Energy, leakage
-            writeln!(s, "## Energy and leakage\n").unwrap();
-            write!(s, "| | {} |\n|---|{}\n", libs.iter().map(|l| l.corner.name.as_str()).collect::<Vec<_>>().join(" | "), "---:|".repeat(libs.len())).unwrap();
-            for (o, _) in &c.logic {
-                write!(s, "| energy per cycle when {o} falls (evaluation + precharge), pJ |").unwrap();
-                for (l, b) in libs.iter().zip(&bodies) {
-                    let v = at(&l.text, "clocked_template", ns, nl).and_then(|(i, j, ..)| {
-                        let g = group(b, o, "      internal_power () {", clock, None)?;
-                        Some(table(g, "fall_power")?[i][j] + table(g, "rise_power")?[i][j])
-                    });
-                    write!(s, " {} |", fmt(v, 1.0)).unwrap();
-                }
-                s.push('\n');
+            // Precharged high: the evaluation makes an output fall.
+            let rule = format!("Pass: at the end of the high phase the output the expected inputs make fall is below VDD/2, and the other never went below VDD/2. rise / fall = the data input rising / falling. A hold close to the high phase means the inputs must not change while {clock} is high.");
+            let d = Dynamic { each: "each output", eval: ("cell_fall", "fall"), prech: ("cell_rise", "rise"), pw_high: "evaluation to 10 % VDD", pw_low: "precharge to 90 % VDD", rule };
+            if !dynamic(&mut s, c, clock, &d, libs, &bodies, ns, nl) {
+                return s;
             }
         }
         Some(Seq::Domino { clock }) => {
-            let Some((_, _, sl, ld)) = libs.first().and_then(|l| at(&l.text, "clocked_template", ns, nl)) else { return s };
-            writeln!(s, "## Timing\n\n{clock} transition {} ns, {} fF on the output; delays 50 % to 50 %.\n", num(sl, 3), num(ld * 1000.0, 3)).unwrap();
-            write!(s, "| | {} |\n|---|{}\n", libs.iter().map(|l| l.corner.name.as_str()).collect::<Vec<_>>().join(" | "), "---:|".repeat(libs.len())).unwrap();
-            for (o, _) in &c.logic {
-                for (ttype, kind, what) in [("rising_edge", "cell_rise", "evaluation"), ("falling_edge", "cell_fall", "precharge")] {
-                    let arrow = if ttype == "rising_edge" { format!("{clock} rise -> {o} rise") } else { format!("{clock} fall -> {o} fall") };
-                    write!(s, "| {arrow} ({what}), ns |").unwrap();
-                    for (l, b) in libs.iter().zip(&bodies) {
-                        let v = at(&l.text, "clocked_template", ns, nl).and_then(|(i, j, ..)| {
-                            group(b, o, "      timing () {", clock, Some(ttype)).and_then(|g| table(g, kind)).map(|t| t[i][j])
-                        });
-                        write!(s, " {} |", fmt(v, 1.0)).unwrap();
-                    }
-                    s.push('\n');
-                }
-            }
-            for (a, what) in [("min_pulse_width_high", "minimum CLK high (evaluation to 90 % VDD)"), ("min_pulse_width_low", "minimum CLK low (precharge to 10 % VDD)")] {
-                write!(s, "| {what}, ns |").unwrap();
-                for b in &bodies {
-                    write!(s, " {} |", fmt(pin_body(b, clock).and_then(|p| attr(p, a)), 1.0)).unwrap();
-                }
-                s.push('\n');
-            }
-            s.push('\n');
-            writeln!(s, "Vectors (from the Liberty):\n").unwrap();
-            for line in bodies.first().map(|b| b.lines().filter(|l| l.trim_start().starts_with("/*")).collect::<Vec<_>>()).unwrap_or_default() {
-                writeln!(s, "- {}", line.trim().trim_start_matches("/*").trim_end_matches("*/").trim()).unwrap();
-            }
-            s.push('\n');
-
-            // Set-up / hold
-            writeln!(s, "## Set-up and hold (ns)\n").unwrap();
-            writeln!(
-                s,
-                "Data edge 50 % before (set-up) / after (hold) the {clock} rise 50 %, data and {clock} transition {} ns. Pass: an output the expected inputs (new for set-up, old for hold) make rise is above VDD/2 at the end of the high phase and already {} x its settled {clock}->output delay after the {clock} rise; one they leave low stays below {} % VDD over the whole high phase. rise / fall = the data input rising / falling. A hold close to the high phase means no input may rise while {clock} is high.\n",
-                num(ns, 3),
+            // Precharged low: the evaluation makes the output rise.
+            let rule = format!(
+                "Pass: an output the expected inputs (new for set-up, old for hold) make rise is above VDD/2 at the end of the high phase and already {} x its settled {clock}->output delay after the {clock} rise; one they leave low stays below {} % VDD over the whole high phase. rise / fall = the data input rising / falling. A hold close to the high phase means no input may rise while {clock} is high.",
                 crate::charz::domino::PUSH_OUT,
                 (crate::charz::domino::GLITCH * 100.0).round() as i64
-            )
-            .unwrap();
-            write!(s, "| pin |").unwrap();
-            for l in libs {
-                write!(s, " set-up {0} rise / fall | hold {0} rise / fall |", l.corner.name).unwrap();
-            }
-            writeln!(s, "\n|---|{}", "---:|".repeat(2 * libs.len())).unwrap();
-            for p in c.pins.iter().filter(|p| p.dir == PinDir::Input && &p.name != clock) {
-                write!(s, "| {} |", p.name).unwrap();
-                for b in &bodies {
-                    for t in ["setup_rising", "hold_rising"] {
-                        let g = group(b, &p.name, "      timing () {", clock, Some(t));
-                        let v = |kind: &str| g.and_then(|g| table(g, kind)).and_then(|t| t.first().and_then(|r| r.first().copied()));
-                        write!(s, " {} / {} |", fmt(v("rise_constraint"), 1.0), fmt(v("fall_constraint"), 1.0)).unwrap();
-                    }
-                }
-                s.push('\n');
-            }
-            s.push('\n');
-
-            // Energy, leakage
-            writeln!(s, "## Energy and leakage\n").unwrap();
-            write!(s, "| | {} |\n|---|{}\n", libs.iter().map(|l| l.corner.name.as_str()).collect::<Vec<_>>().join(" | "), "---:|".repeat(libs.len())).unwrap();
-            for (o, _) in &c.logic {
-                write!(s, "| energy per cycle when {o} rises (evaluation + precharge), pJ |").unwrap();
-                for (l, b) in libs.iter().zip(&bodies) {
-                    let v = at(&l.text, "clocked_template", ns, nl).and_then(|(i, j, ..)| {
-                        let g = group(b, o, "      internal_power () {", clock, None)?;
-                        Some(table(g, "rise_power")?[i][j] + table(g, "fall_power")?[i][j])
-                    });
-                    write!(s, " {} |", fmt(v, 1.0)).unwrap();
-                }
-                s.push('\n');
+            );
+            let d = Dynamic { each: "the output", eval: ("cell_rise", "rise"), prech: ("cell_fall", "fall"), pw_high: "evaluation to 90 % VDD", pw_low: "precharge to 10 % VDD", rule };
+            if !dynamic(&mut s, c, clock, &d, libs, &bodies, ns, nl) {
+                return s;
             }
         }
         Some(_) => {
@@ -363,4 +242,93 @@ pub fn markdown(c: &Cell, family: &str, load: Option<&str>, note: Option<&str>, 
     writeln!(s, "![{0} layout]({img}/{0}_layout.png)\n", c.name).unwrap();
     writeln!(s, "![{0} waveform, {1}]({img}/{0}_wave.png)", c.name, libs.first().map(|l| l.corner.name.as_str()).unwrap_or("")).unwrap();
     s
+}
+
+/// How a dynamic gate's datasheet words its timing: the output edge the
+/// evaluation makes (TADL: fall; domino: rise) and its set-up/hold rule.
+struct Dynamic {
+    each: &'static str,
+    /// (Liberty table, output edge) of the evaluation and the precharge arcs.
+    eval: (&'static str, &'static str),
+    prech: (&'static str, &'static str),
+    pw_high: &'static str,
+    pw_low: &'static str,
+    rule: String,
+}
+
+/// Timing, set-up/hold and energy sections of a clocked dynamic gate; false
+/// when the Liberty lacks the clocked template.
+#[allow(clippy::too_many_arguments)]
+fn dynamic(s: &mut String, c: &Cell, clock: &str, d: &Dynamic, libs: &[Lib], bodies: &[&str], ns: f64, nl: f64) -> bool {
+    let at = |lib: &str, slew: f64, load: f64| -> Option<(usize, usize, f64, f64)> {
+        let (a, b) = indexes_of(lib, "clocked_template")?;
+        let (i, j) = (nearest(&a, slew), nearest(&b, load));
+        Some((i, j, a[i], b[j]))
+    };
+    let Some((_, _, sl, ld)) = libs.first().and_then(|l| at(&l.text, ns, nl)) else { return false };
+    writeln!(s, "## Timing\n\n{clock} transition {} ns, {} fF on {}; delays 50 % to 50 %.\n", num(sl, 3), num(ld * 1000.0, 3), d.each).unwrap();
+    write!(s, "| | {} |\n|---|{}\n", libs.iter().map(|l| l.corner.name.as_str()).collect::<Vec<_>>().join(" | "), "---:|".repeat(libs.len())).unwrap();
+    for (o, _) in &c.logic {
+        for (ttype, (kind, dir), what, edge) in [("rising_edge", d.eval, "evaluation", "rise"), ("falling_edge", d.prech, "precharge", "fall")] {
+            write!(s, "| {clock} {edge} -> {o} {dir} ({what}), ns |").unwrap();
+            for (l, b) in libs.iter().zip(bodies) {
+                let v = at(&l.text, ns, nl).and_then(|(i, j, ..)| {
+                    group(b, o, "      timing () {", clock, Some(ttype)).and_then(|g| table(g, kind)).map(|t| t[i][j])
+                });
+                write!(s, " {} |", fmt(v, 1.0)).unwrap();
+            }
+            s.push('\n');
+        }
+    }
+    for (a, what) in [("min_pulse_width_high", format!("minimum CLK high ({})", d.pw_high)), ("min_pulse_width_low", format!("minimum CLK low ({})", d.pw_low))] {
+        write!(s, "| {what}, ns |").unwrap();
+        for b in bodies {
+            write!(s, " {} |", fmt(pin_body(b, clock).and_then(|p| attr(p, a)), 1.0)).unwrap();
+        }
+        s.push('\n');
+    }
+    s.push('\n');
+    writeln!(s, "Vectors (from the Liberty):\n").unwrap();
+    for line in bodies.first().map(|b| b.lines().filter(|l| l.trim_start().starts_with("/*")).collect::<Vec<_>>()).unwrap_or_default() {
+        writeln!(s, "- {}", line.trim().trim_start_matches("/*").trim_end_matches("*/").trim()).unwrap();
+    }
+    s.push('\n');
+
+    // Set-up / hold
+    writeln!(s, "## Set-up and hold (ns)\n").unwrap();
+    writeln!(s, "Data edge 50 % before (set-up) / after (hold) the {clock} rise 50 %, data and {clock} transition {} ns. {}\n", num(ns, 3), d.rule).unwrap();
+    write!(s, "| pin |").unwrap();
+    for l in libs {
+        write!(s, " set-up {0} rise / fall | hold {0} rise / fall |", l.corner.name).unwrap();
+    }
+    writeln!(s, "\n|---|{}", "---:|".repeat(2 * libs.len())).unwrap();
+    for p in c.pins.iter().filter(|p| p.dir == PinDir::Input && p.name != clock) {
+        write!(s, "| {} |", p.name).unwrap();
+        for b in bodies {
+            for t in ["setup_rising", "hold_rising"] {
+                let g = group(b, &p.name, "      timing () {", clock, Some(t));
+                let v = |kind: &str| g.and_then(|g| table(g, kind)).and_then(|t| t.first().and_then(|r| r.first().copied()));
+                write!(s, " {} / {} |", fmt(v("rise_constraint"), 1.0), fmt(v("fall_constraint"), 1.0)).unwrap();
+            }
+        }
+        s.push('\n');
+    }
+    s.push('\n');
+
+    // Energy, leakage
+    writeln!(s, "## Energy and leakage\n").unwrap();
+    write!(s, "| | {} |\n|---|{}\n", libs.iter().map(|l| l.corner.name.as_str()).collect::<Vec<_>>().join(" | "), "---:|".repeat(libs.len())).unwrap();
+    let verb = if d.eval.1 == "fall" { "falls" } else { "rises" };
+    for (o, _) in &c.logic {
+        write!(s, "| energy per cycle when {o} {verb} (evaluation + precharge), pJ |").unwrap();
+        for (l, b) in libs.iter().zip(bodies) {
+            let v = at(&l.text, ns, nl).and_then(|(i, j, ..)| {
+                let g = group(b, o, "      internal_power () {", clock, None)?;
+                Some(table(g, "fall_power")?[i][j] + table(g, "rise_power")?[i][j])
+            });
+            write!(s, " {} |", fmt(v, 1.0)).unwrap();
+        }
+        s.push('\n');
+    }
+    true
 }
