@@ -827,6 +827,26 @@ pub fn latch(c: &Cell, wd: &Workdir, s: &Setup, corner: &Corner) -> Result<CellD
 
 // ---------------------------------------------------------------- datasheet waveforms
 
+/// Four clock cycles, the data alternating between vecs[0] and vecs[1]
+/// (changing an eighth of a period into each cycle), the gate instance;
+/// returns the stop time (a final half period of precharge).
+fn four_cycles(deck: &mut String, c: &Cell, dp: &DataPort, vecs: &[Vec<bool>], t: f64, r: f64, v: f64) -> f64 {
+    let mut clk = Wave::new(false);
+    let mut data: Vec<Wave> = (0..dp.vars.len()).map(|i| Wave::new(vecs[0][i])).collect();
+    for n in 0..4 {
+        let t0 = n as f64 * t;
+        for (d, b) in data.iter_mut().zip(&vecs[n % 2]) {
+            d.to(t0 + t / 8.0, r, *b);
+        }
+        clk.to(t0 + t / 2.0, r, true);
+        clk.to(t0 + t, r, false);
+    }
+    writeln!(deck, "VCLK CLK 0 PWL({})", clk.pwl(v, false)).unwrap();
+    deck.push_str(&data_sources(dp, 0, &data, v));
+    deck.push_str(&inst(c, dp, 0, &|p| format!("d0_{p}")));
+    4.0 * t + t / 2.0
+}
+
 /// A short transient for a datasheet plot, written by `wrdata` to `out`:
 /// a TADL cell over four cycles of the characterization clock (vectors
 /// alternately making each output fall, changed a quarter into the low
@@ -845,20 +865,7 @@ pub fn wave_deck(c: &Cell, load: Option<&Cell>, k: &Clocked, corner: &Corner, ou
     if let Some(Seq::PrechargeHigh { clock }) = &c.seq {
         let dp = DataPort::of(c, clock)?;
         let vecs = first_vectors(c, &dp)?;
-        let mut clk = Wave::new(false);
-        let mut data: Vec<Wave> = (0..dp.vars.len()).map(|i| Wave::new(vecs[0][i])).collect();
-        for n in 0..4 {
-            let t0 = n as f64 * t;
-            for (d, b) in data.iter_mut().zip(&vecs[n % 2]) {
-                d.to(t0 + t / 8.0, r, *b);
-            }
-            clk.to(t0 + t / 2.0, r, true);
-            clk.to(t0 + t, r, false);
-        }
-        stop = 4.0 * t + t / 2.0;
-        writeln!(deck, "VCLK CLK 0 PWL({})", clk.pwl(v, false)).unwrap();
-        deck.push_str(&data_sources(&dp, 0, &data, v));
-        deck.push_str(&inst(c, &dp, 0, &|p| format!("d0_{p}")));
+        stop = four_cycles(&mut deck, c, &dp, &vecs, t, r, v);
         sigs.push("v(clk)".to_string());
         labels.push(clock.clone());
         for (x, _) in &dp.vars {
@@ -904,20 +911,7 @@ pub fn wave_deck(c: &Cell, load: Option<&Cell>, k: &Clocked, corner: &Corner, ou
             return Err(Error::msg(format!("{}: no vector makes the output rise, or none leaves it low", c.name)));
         };
         let vecs = [up, low];
-        let mut clk = Wave::new(false);
-        let mut data: Vec<Wave> = (0..dp.vars.len()).map(|i| Wave::new(vecs[0][i])).collect();
-        for n in 0..4 {
-            let t0 = n as f64 * t;
-            for (d, b) in data.iter_mut().zip(&vecs[n % 2]) {
-                d.to(t0 + t / 8.0, r, *b);
-            }
-            clk.to(t0 + t / 2.0, r, true);
-            clk.to(t0 + t, r, false);
-        }
-        stop = 4.0 * t + t / 2.0;
-        writeln!(deck, "VCLK CLK 0 PWL({})", clk.pwl(v, false)).unwrap();
-        deck.push_str(&data_sources(&dp, 0, &data, v));
-        deck.push_str(&inst(c, &dp, 0, &|p| format!("d0_{p}")));
+        stop = four_cycles(&mut deck, c, &dp, &vecs, t, r, v);
         writeln!(deck, "C0_0 {} 0 {}p", out_node(0, 0), k.nominal_load_pf).unwrap();
         sigs.push("v(clk)".to_string());
         labels.push(clock.clone());
