@@ -128,23 +128,25 @@ run overwrites nothing.
 
 ### Stage times
 
-`make test` prints each check's time and the total. One run on this 8-core
-machine (checks in parallel, one ngspice job per core per bench, so the
-longest checks overlap; times are wall seconds of each check):
+`make test` prints each check's time and the total. Two runs of `.ci/run` on
+clean clones on this 8-core machine, one with all cores and one held to two
+(`taskset -c 0,1`, so `JOBS=2`); checks run in parallel, one ngspice job per
+core per bench, so the longest checks overlap; times are wall seconds of each
+check:
 
-| stage | 8 cores |
-|---|---:|
-| build, unit tests, Magic extraction of every cell | 6 |
-| characterization, both corners (beside the benches) | 284 |
-| every-vector benches, TADL + DCVS (32 cell/corner runs) | 713 |
-| domino benches / kit compositions | 115 / 87 |
-| kit DRC: library check layout / each of 4 other heights | 306 / 130 |
-| kit LVS, 37 cells (each) | 5–20 |
-| row cells against their models, tt and slow | 15 |
-| damage campaign (19 mutants, each) | 1–71 |
-| routed block: P&R, DRC, LVS, simulation, STA | 118 |
-| area record regenerated and compared | 2 |
-| **total** (a clean clone adds about 1 min of cargo build) | **724** |
+| stage | 8 cores | 2 cores |
+|---|---:|---:|
+| build, unit tests, Magic extraction of every cell | 6 | 10 |
+| characterization, both corners (beside the benches) | 276 | 798 |
+| every-vector benches, TADL + DCVS (32 cell/corner runs) | 681 | 1647 |
+| domino benches / kit compositions | 115 / 87 | 113 / 223 |
+| kit DRC: library check layout / each of 4 other heights | 306 / 130 | 313 / 109 |
+| kit LVS, 37 cells (each) | 5–20 | 5–20 |
+| row cells against their models, tt and slow | 15 | 8 |
+| damage campaign (19 mutants, each) | 1–71 | 1–49 |
+| routed block: P&R, DRC, LVS, simulation, STA | 118 | 111 |
+| area record regenerated and compared | 2 | 2 |
+| **total of the run** (`.ci/run` adds about 1 min of cargo build) | **692** | **2039** |
 
 ## TADL cells
 
