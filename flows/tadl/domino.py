@@ -35,14 +35,12 @@ Energy per cycle: charge drawn from the cell's VDD source over the run times
 VDD, over the number of cycles (CLK and input drivers are ideal sources).
 """
 import argparse
-import concurrent.futures
 import json
 import os
 import re
 import shutil
 import subprocess
 import sys
-import threading
 import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -52,7 +50,6 @@ import vectors  # noqa: E402  (vector order, family patterns)
 from waves import read_waves, subckt_ports  # noqa: E402
 
 CORNERS = {"tt": ("mos_tt", 1.2, 25.0), "slow": ("mos_ss", 1.08, 125.0)}
-PRINT_LOCK = threading.Lock()
 
 
 def width_of(cell):
@@ -235,25 +232,7 @@ def main():
     if "PDK_ROOT" not in os.environ:
         sys.exit("domino: PDK_ROOT is not set")
     jobs = [(c, k) for c in a.cells for k in (a.corner or ["tt", "slow"])]
-    t0 = time.time()
-
-    def job(ck):
-        try:
-            r = run_one(ck[0], ck[1], a)
-        except Exception as ex:
-            r = dict(cell=ck[0], corner=ck[1], run=f"{ck[0]}{'_' + a.tag if a.tag else ''}_{ck[1]}", error=str(ex), fail=["error"])
-        with PRINT_LOCK:
-            print(summary(r), flush=True)
-        return r
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
-        results = list(ex.map(job, jobs))
-    bad = [r for r in results if r["fail"]]
-    print(f"== domino: {len(results) - len(bad)} passed, {len(bad)} failed "
-          f"({len(results)} cell/corner runs, {a.jobs} jobs, {time.time() - t0:.1f} s wall)")
-    for r in bad:
-        print(f"   FAIL {r['run']}: {'; '.join(r['fail'])}")
-    return 1 if bad else 0
+    return vectors.run_pool("domino", jobs, a, run_one, summary)
 
 
 if __name__ == "__main__":

@@ -463,6 +463,12 @@ def cmd_run(a):
         raise SystemExit("vectors: PDK_ROOT is not set")
     corners = a.corner or ["tt", "slow"]
     jobs = [(c, k) for c in a.cells for k in corners]
+    return run_pool("vectors", jobs, a, run_one, summary)
+
+
+def run_pool(what, jobs, a, run_one, summary):
+    """Run (cell, corner) jobs in a.jobs threads, print each summary as it
+    ends and a closing count; exit status 1 if any failed or errored."""
     t0 = time.time()
 
     def job(ck):
@@ -479,7 +485,7 @@ def cmd_run(a):
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
         results = list(ex.map(job, jobs))
     bad = [r for r in results if r["fail"]]
-    print(f"== vectors: {len(results) - len(bad)} passed, {len(bad)} failed "
+    print(f"== {what}: {len(results) - len(bad)} passed, {len(bad)} failed "
           f"({len(results)} cell/corner runs, {a.jobs} jobs, {time.time() - t0:.1f} s wall)")
     for r in bad:
         print(f"   FAIL {r['run']}: {'; '.join(r['fail'])}")
