@@ -42,7 +42,7 @@ report: lib
 	python3 flows/report/kit.py --out build/report/kit.json --jobs $(JOBS)
 	python3 flows/report/report.py
 
-# Place and route a block of the row cells and sign it off (DRC, LVS, sim).
+# Place and route a block of every library cell and sign it off (DRC, LVS, sim).
 pnr: lib
 	flows/pnr/run.sh
 

@@ -9,6 +9,9 @@
       PIN1 and PIN2 exchanged in the port list of CELL's .SUBCKT line (its
       instances keep their order): the nets meant for one input reach the
       other's gates.
+  damage_views.py v_swap_conns IN.v OUT.v INST PIN1,PIN2
+      the nets on PIN1 and PIN2 of instance INST exchanged in a structural
+      Verilog netlist (the block's wiring, not the cell, is damaged).
 """
 import re
 import sys
@@ -62,6 +65,23 @@ def cdl_swap_pins(src, dst, cell, pins):
     print(f"damage: {cell} ports {p1} and {p2} exchanged")
 
 
+def v_swap_conns(src, dst, inst, pins):
+    p1, p2 = pins.split(",")
+    text = open(src).read()
+    m = re.search(rf"^\s*\S+\s+\\?{re.escape(inst)}\s*\(.*?\);", text, re.M | re.S)
+    if not m:
+        sys.exit(f"damage: no instance {inst} in {src}")
+    stmt = m.group(0)
+    nets = {p: re.search(rf"\.{p}\s*\(([^()]*)\)", stmt) for p in (p1, p2)}
+    if not all(nets.values()):
+        sys.exit(f"damage: {inst} lacks pin {p1} or {p2}")
+    a, b = nets[p1].group(1), nets[p2].group(1)
+    swapped = re.sub(rf"\.({p1}|{p2})\s*\(([^()]*)\)",
+                     lambda k: f".{k.group(1)}({b if k.group(1) == p1 else a})", stmt)
+    open(dst, "w").write(text[:m.start()] + swapped + text[m.end():])
+    print(f"damage: {inst}: {p1} now on {b.strip()}, {p2} on {a.strip()}")
+
+
 if __name__ == "__main__":
     if len(sys.argv) < 6:
         sys.exit(__doc__)
@@ -72,5 +92,7 @@ if __name__ == "__main__":
         lib_halve(src, dst, sys.argv[4], sys.argv[5])
     elif mode == "cdl_swap_pins" and len(sys.argv) == 6:
         cdl_swap_pins(src, dst, sys.argv[4], sys.argv[5])
+    elif mode == "v_swap_conns" and len(sys.argv) == 6:
+        v_swap_conns(src, dst, sys.argv[4], sys.argv[5])
     else:
         sys.exit(__doc__)

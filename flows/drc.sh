@@ -8,9 +8,17 @@ here=$(cd "$(dirname "$0")" && pwd)
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 deck=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 [ -f "$deck" ] || { echo "drc: kit DRC script missing: $deck" >&2; exit 2; }
-rm -rf "$run"; mkdir -p "$run"
-"${PYTHON_EXE:-python3}" "$deck" --path="$gds" --topcell="$top" --run_dir="$run" --no_density \
-  > "$run/run.log" 2>&1 || true
-db=$(ls "$run"/*_full.lyrdb 2>/dev/null | head -1)
+# KLayout 0.30.8 sometimes dies (SIGSEGV in a worker thread of the deep
+# engine, measured once in the block's sg13g2_maximal deck; the same GDS ran
+# clean next time). A crash leaves no report; it is run once more, and said.
+for attempt in 1 2; do
+  rm -rf "$run"; mkdir -p "$run"
+  "${PYTHON_EXE:-python3}" "$deck" --path="$gds" --topcell="$top" --run_dir="$run" --no_density \
+    > "$run/run.log" 2>&1 || true
+  db=$(ls "$run"/*_full.lyrdb 2>/dev/null | head -1)
+  [ -z "$db" ] && [ $attempt = 1 ] && grep -q "returned non-zero exit status" "$run/run.log" &&
+    { echo "drc: KLayout exited abnormally ($(grep -o 'exit status [0-9-]*' "$run/run.log" | head -1)); running the deck again"; continue; }
+  break
+done
 [ -n "$db" ] || { echo "drc: no report from the kit deck (see $run/run.log)" >&2; exit 2; }
 python3 "$here/drc_report.py" "$db"

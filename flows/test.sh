@@ -235,9 +235,9 @@ ds_same() {
 }
 check datasheets "datasheets of every TADL cell and latch regenerate identically and equal the committed reports/datasheets" ds_same
 
-# ---- stage 5c: a routed block of the row cells ------------------------------
+# ---- stage 5c: a routed block of every library cell -------------------------
 pnr_and_sta() { flows/pnr/run.sh && sta_check "$TT" && sta_check "$SS"; }
-check pnr_block "OpenROAD block of row cells: 0 DRT violations, merged GDS kit DRC 0, kit LVS match, gate-level sim = RTL; OpenSTA times it (tt, slow)" pnr_and_sta
+check pnr_block "OpenROAD block of every library cell (TADL/DCVS/domino gates with SDL latches, INV/BUF, CLKBUF, ties, TAP, FILL): 0 DRT violations, merged GDS kit DRC 0, Magic+netgen LVS match, gate-level sim = RTL; OpenSTA times it (tt, slow)" pnr_and_sta
 
 # ---- stage 6: bad input ----------------------------------------------------
 B=$T/badin; mkdir -p "$B/cases"
@@ -290,6 +290,28 @@ report_damage() {  # a copy of the record with one number changed must be told a
   expect_fail python3 flows/report/report.py --check --out "$T/report_damage"
 }
 final damage_report_number "damage: one area number of the committed record changed in a copy is caught by the regeneration check" report_damage
+
+# Damaged schematics of the routed block against its one Magic extraction;
+# each first re-runs the undamaged compare as a control.
+block_lvs_damage() {  # KIND: swap (the rails of XOR9_DCVS's A1 exchanged) or size
+  local d=$T/damage/block_$1 ext=build/pnr/lvs/layout.spice
+  mkdir -p "$d"
+  [ -s "$ext" ] || { echo "no block extraction (pnr_block failed?)"; return 1; }
+  LAYOUT_NETLIST=$ext flows/lvs_netgen.sh build/pnr/block.gds block build/pnr/block.cdl "$d/control" ||
+    { echo "control compare failed"; return 1; }
+  case $1 in
+    swap)
+      python3 flows/damage_views.py v_swap_conns build/pnr/block_routed_pg.v "$d/block.v" g_XOR9_DCVS A1,A1_N || return 1
+      python3 flows/pnr/v2cdl.py "$d/block.v" build/branchsense.cdl block "$d/block.cdl" --flatten || return 1
+      cmp -s build/pnr/block.cdl "$d/block.cdl" && { echo "damage not applied"; return 1; } ;;
+    size)  # the first tree device of XOR9_PHD1 1 um -> 1.2 um wide
+      awk '!d && /^Mg_XOR9_PHD1\/[0-9]+ .* w=1u /{ sub(/w=1u/, "w=1.2u"); d = 1 } { print }' build/pnr/block.cdl > "$d/block.cdl"
+      cmp -s build/pnr/block.cdl "$d/block.cdl" && { echo "damage not applied"; return 1; } ;;
+  esac
+  LAYOUT_NETLIST=$ext expect_fail flows/lvs_netgen.sh build/pnr/block.gds block "$d/block.cdl" "$d/lvs"
+}
+final damage_block_lvs_swap "damage: routed block, the nets on XOR9_DCVS's A1 and A1_N exchanged in the schematic (H computes XNOR; the cell alone is symmetric under this swap with H<->HB): caught by Magic+netgen LVS" block_lvs_damage swap
+final damage_block_lvs_size "damage: routed block, one XOR9_PHD1 tree device 1.2 um wide instead of 1 um in the schematic: caught by Magic+netgen LVS" block_lvs_damage size
 
 # ---- summary ---------------------------------------------------------------
 pass=$cargo_pass; fail=$cargo_fail

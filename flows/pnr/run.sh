@@ -5,8 +5,9 @@
 #
 # Stages: generate the structural netlist (gen_block.py), OpenROAD (pnr.tcl: floorplan, tracks, taps, PDN, place,
 # fill, route; zero detailed-route violations required), DEF -> GDS merge
-# (def2gds.py), kit DRC (zero markers), kit LVS against the routed netlist
-# (v2cdl.py + flows/lvs.sh in deep mode, must match), gate-level Icarus simulation of the
+# (def2gds.py), kit DRC (zero markers), LVS against the routed netlist
+# (v2cdl.py, then Magic extraction + netgen with the kit's setup,
+# flows/lvs_netgen.sh; must match uniquely), gate-level Icarus simulation of the
 # routed netlist against tests/cases/block/block_rtl.v (tb.v, must pass).
 # Every output goes to build/pnr/. Exits non-zero at the first failure.
 set -uo pipefail
@@ -87,6 +88,19 @@ else
   finish 1
 fi
 
+# Every cell of the library must be placed in the routed block (the issue's
+# "a block that uses EVERY cell"): MACROs of our LEF against DEF COMPONENTS.
+every_cell() {
+  local missing=() c
+  for c in $(awk '$1 == "MACRO" { print $2 }' "$LIB.lef"); do
+    grep -Eq "^ *- [^ ]+ $c( |;)" "$OUT/$TOP.def" || missing+=("$c")
+  done
+  echo "$(awk '$1 == "MACRO"' "$LIB.lef" | wc -l) library cells, $(( $(awk '$1 == "MACRO"' "$LIB.lef" | wc -l) - ${#missing[@]} )) placed"
+  [ ${#missing[@]} = 0 ] || { echo "not in the block: ${missing[*]}"; return 1; }
+}
+run cells "$OUT/cells.log" every_cell
+note_last cells "$(head -1 "$OUT/cells.log")"
+
 run gds "$OUT/def2gds.log" "$PYTHON_EXE" "$here/def2gds.py" --def "$OUT/$TOP.def" \
   --lef "$TECH_LEF" --lef "$LIB.lef" --gds "$LIB.gds" --top "$TOP" --out "$OUT/$TOP.gds"
 note_last gds "$(grep -o '[0-9]* instances, [0-9]* block pins labelled' "$OUT/def2gds.log")"
@@ -97,8 +111,8 @@ note_last drc "$(tail -1 "$OUT/drc.log" | sed 's/^ *//') (kit deck, full, --no_d
 run cdl "$OUT/v2cdl.log" python3 "$here/v2cdl.py" "$OUT/${TOP}_routed_pg.v" "$LIB.cdl" "$TOP" \
   "$OUT/$TOP.cdl" --flatten
 note_last cdl "$(sed 's/^v2cdl: [^:]*: //' "$OUT/v2cdl.log")"
-run lvs "$OUT/lvs.log" "$root/flows/lvs.sh" "$OUT/$TOP.gds" "$OUT/$TOP.cdl" "$TOP" "$OUT/lvs" deep
-note_last lvs "$(tail -1 "$OUT/lvs.log" | sed 's/^ *//') (kit deck, deep)"
+run lvs "$OUT/lvs.log" "$root/flows/lvs_netgen.sh" "$OUT/$TOP.gds" "$TOP" "$OUT/$TOP.cdl" "$OUT/lvs"
+note_last lvs "$(tail -1 "$OUT/lvs.log" | sed 's/^ *//')"
 
 run sim "$OUT/sim.log" bash -c "iverilog -g2012 -o '$OUT/sim.vvp' '$CASE/tb.v' '$CASE/block_rtl.v' \
   '$OUT/${TOP}_routed.v' '$LIB.v' && vvp -n '$OUT/sim.vvp' && grep -q '^SIM PASS' '$OUT/sim.log'"

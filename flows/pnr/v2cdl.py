@@ -8,11 +8,9 @@ By default the output .INCLUDEs CELLS.cdl and instantiates its subcircuits
 with the pin order of their .SUBCKT lines. With --flatten each instance is
 replaced by its cell's devices from CELLS.cdl, verbatim but for the names:
 devices become M<inst>/<dev>, cell pins become the instance's nets and
-internal nets <inst>/<net>. (Why: our cells are tapless, so in the kit deck's
-deep mode each layout cell carries its NWell and substrate as two extra pins
-and cannot pair with its intent subcircuit; a flat schematic lets the deck
-flatten the layout cells into the block instead, while top-level ports still
-come from the block's own labels only.) The top subcircuit's pins are the
+internal nets <inst>/<net>. (Why: the block LVS, Magic + netgen, compares
+one flat layout netlist; our cells are tapless, so compared cell by cell each
+layout cell would carry its NWell and substrate as two extra pins.) The top subcircuit's pins are the
 module's ports (buses expanded to NAME[i]). Any construct this converter does not know
 (assign, constants, a cell or pin missing from CELLS.cdl, an unconnected cell
 pin) stops it with exit 1, so nothing is silently dropped.

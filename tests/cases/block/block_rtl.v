@@ -22,7 +22,14 @@ module block_rtl (
   output        pp,    // SDL_P Q on the inverted NAND9_PHS1 outputs
   output        ppb,
   output [3:0]  ph,    // the PHS1 gates' H and HB: high in precharge, AND / NAND from the rising edge
-  output [3:0]  phb
+  output [3:0]  phb,
+  // dual-rail gates (the complement rails made inside):
+  // XOR3..9_PHD1 xa[23:0], XOR3..9_DCVS xa[47:24], NAND3..9_DCVS xa[71:48]
+  input  [71:0] xa,
+  output [11:0] xh,    // H: high in precharge, XOR / AND from the rising edge
+  output [11:0] xhb,   // HB: high in precharge, XNOR / NAND
+  output [11:0] xq,    // their SDL_N latches
+  output [11:0] xqb
 );
   // The latches take the gate's value at the rising edge of pclk and hold
   // it through precharge; the domino outputs are low while pclk is low.
@@ -37,6 +44,17 @@ module block_rtl (
       always @(pclk) dom[j] <= pclk ? &pa[24 + HI:24 + LO] : 1'b0;
     end
   endgenerate
+  reg [11:0] xl;
+  generate
+    for (j = 0; j < 4; j = j + 1) begin : x
+      localparam integer LO = j * j + 2 * j, HI = LO + 2 * j + 2;
+      always @(posedge pclk) begin
+        xl[j]     <= ^xa[HI:LO];
+        xl[4 + j] <= ^xa[24 + HI:24 + LO];
+        xl[8 + j] <= &xa[48 + HI:48 + LO];
+      end
+    end
+  endgenerate
   assign ph = pclk ? lq : 4'hf;
   assign phb = pclk ? ~lq : 4'hf;
   assign pq = lq;
@@ -44,6 +62,10 @@ module block_rtl (
   assign py = dom;
   assign pp = lq[3];
   assign ppb = ~lq[3];
+  assign xh = pclk ? xl : 12'hfff;
+  assign xhb = pclk ? ~xl : 12'hfff;
+  assign xq = xl;
+  assign xqb = ~xl;
 
   assign ck = {16{clk}};
   genvar i;

@@ -11,18 +11,22 @@ module tb;
   reg         pclk;
   reg  [47:0] pa;
   wire [21:0] p_g, p_r;   // {ph, phb, pq, pqb, py, pp, ppb}
+  reg  [71:0] xa;
+  wire [47:0] x_g, x_r;   // {xh, xhb, xq, xqb}
 
   block_rtl u_ref (.clk(clk), .d(d), .e(e), .ck(ck_r), .q(q_r), .r(r_r),
                    .t_hi(t_r[3]), .t_lo(t_r[2]), .t_hin(t_r[1]), .t_lob(t_r[0]),
                    .pclk(pclk), .pa(pa), .pq(p_r[13:10]), .pqb(p_r[9:6]), .py(p_r[5:2]),
-                   .pp(p_r[1]), .ppb(p_r[0]), .ph(p_r[21:18]), .phb(p_r[17:14]));
+                   .pp(p_r[1]), .ppb(p_r[0]), .ph(p_r[21:18]), .phb(p_r[17:14]),
+                   .xa(xa), .xh(x_r[47:36]), .xhb(x_r[35:24]), .xq(x_r[23:12]), .xqb(x_r[11:0]));
   block u_dut (.clk(clk), .d(d), .e(e), .ck(ck_g), .q(q_g), .r(r_g),
                .t_hi(t_g[3]), .t_lo(t_g[2]), .t_hin(t_g[1]), .t_lob(t_g[0]),
                .pclk(pclk), .pa(pa), .pq(p_g[13:10]), .pqb(p_g[9:6]), .py(p_g[5:2]),
-               .pp(p_g[1]), .ppb(p_g[0]), .ph(p_g[21:18]), .phb(p_g[17:14]));
+               .pp(p_g[1]), .ppb(p_g[0]), .ph(p_g[21:18]), .phb(p_g[17:14]),
+               .xa(xa), .xh(x_g[47:36]), .xhb(x_g[35:24]), .xq(x_g[23:12]), .xqb(x_g[11:0]));
 
-  wire [73:0] got = {ck_g, q_g, r_g, t_g, p_g};
-  wire [73:0] exp = {ck_r, q_r, r_r, t_r, p_r};
+  wire [121:0] got = {ck_g, q_g, r_g, t_g, p_g, x_g};
+  wire [121:0] exp = {ck_r, q_r, r_r, t_r, p_r, x_r};
 
   integer seed, i, errors, nvec;
   initial begin
@@ -33,7 +37,8 @@ module tb;
       {clk, d, e} = $random(seed);
       // The clocked section: pclk falls (precharge) with new pa, then rises
       // (evaluate) with pa held, so the data never races its clock edge.
-      if (i % 2 == 0) begin pclk = 1'b0; pa = {$random(seed), $random(seed)}; end
+      if (i % 2 == 0) begin pclk = 1'b0; pa = {$random(seed), $random(seed)};
+                             xa = {$random(seed), $random(seed), $random(seed)}; end
       else pclk = 1'b1;
       #1;
       if (got !== exp) begin
@@ -47,7 +52,7 @@ module tb;
       $display("SIM FAIL: %0d of %0d vectors mismatched", errors, nvec);
       $fatal(1);
     end
-    $display("SIM PASS: %0d random vectors, 74 outputs each, gate-level == RTL", nvec);
+    $display("SIM PASS: %0d random vectors, 122 outputs each, gate-level == RTL", nvec);
     $finish;
   end
 endmodule

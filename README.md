@@ -30,7 +30,7 @@ cargo (crates come from crates.io, pinned by `Cargo.lock`). `PDK` is set to
 | `reports/` | `area.md` / `area.csv` (the area and delay record against the kit), `datasheets/` (one per clocked cell) |
 | `flows/tadl/` | every-vector benches (`vectors.py` TADL and DCVS, `domino.py`), the SDL hold bench (`hold.py`), netlist mutations (`mutate.py`) |
 | `flows/report/` | the kit compositions (`kit.py`) and the record (`report.py`) |
-| `flows/pnr/` | OpenROAD place-and-route of a block made of the row cells, DEF-to-GDS merge, LVS netlist, gate-level simulation |
+| `flows/pnr/` | OpenROAD place-and-route of a block made of every library cell, DEF-to-GDS merge, Magic + netgen LVS, gate-level simulation |
 
 ## Targets
 
@@ -83,24 +83,34 @@ run overwrites nothing.
 - Damage on views: a LEF pin moved 0.5 um off its Metal1 (caught by the
   LEF-vs-GDS check), a Liberty `cell_rise` table halved (caught by
   re-simulation).
-- A block of 349 instances (buffer trees, inverter chains, ties, a CLKBUF
-  clock tree, and a clocked section: NAND3..9_PHS1 each into an SDL_N,
-  NAND3..9_DOM, an SDL_P on the inverted outputs of NAND9_PHS1, every gate on
-  inputs of its own) placed and routed by OpenROAD with our SITE, tracks on
-  the site grid, TAP as tap and end cap (at most 36 um apart), FILL1/2/4,
-  Metal1 followpin rails: zero detailed-route violations; the merged GDS
-  passes the kit DRC and the kit LVS against the routed netlist; the routed
-  netlist simulates equal to its RTL in Icarus (4000 fixed-seed vectors, the
-  clocked section's data changing only while pclk is low); OpenSTA times it
-  with both Liberty files. Not in the block: the eight XOR cells (PreH-Diff-1
-  and DCVS). Measured: routed, DRC-clean blocks with them fail the kit LVS
-  (deep mode) by the deck's net matching, not by wiring: flattened, the deck
-  pairs twin tree nodes u(i,0)/u(i,1) by guess (nets "match with warning",
-  then devices mismatch); compared cell by cell (the tapless cells given two
-  bulk pins) the block matches except one or two XOR cells, a different pair
-  on each run; the same cells pass the per-cell LVS every time, where their
-  named pins anchor the match. Netgen was not brought to a clean comparison in
-  the time spent.
+- A block that uses every one of the 37 library cells (445 netlist
+  instances: buffer trees, inverter chains, ties, a CLKBUF clock tree, and a
+  clocked section: NAND3..9_PHS1, XOR3..9_PHD1, XOR3..9_DCVS and
+  NAND3..9_DCVS each into an SDL_N, NAND3..9_DOM, an SDL_P on the inverted
+  outputs of NAND9_PHS1, every gate on inputs of its own, the complement rails
+  of the dual-rail gates made by INV_1) placed and routed by OpenROAD with our
+  SITE, tracks on the site grid, TAP as tap and end cap (at most 36 um apart),
+  FILL1/2/4, Metal1 followpin rails. The flow fails if any library cell is
+  missing from the routed DEF. Zero detailed-route violations; the merged GDS
+  passes the kit DRC; LVS against the routed netlist matches uniquely (3766
+  devices); the routed netlist simulates equal to its RTL in Icarus (4000
+  fixed-seed vectors, the clocked data changing only while pclk is low);
+  OpenSTA times it with both Liberty files.
+- The block's LVS is Magic + netgen with the kit's netgen setup
+  (`flows/lvs_netgen.sh`: Magic flat extraction of the merged GDS, top labels
+  as ports; the flattened intent CDL; parallel devices merged, W and L
+  compared; the verdict must be exactly "Circuits match uniquely."). Why not
+  the kit KLayout deck, measured: with the XOR cells in the block it reports
+  "Netlists don't match" on a DRC-clean, correctly wired block. Flattened, it
+  pairs the twin tree nodes u(i,0)/u(i,1) by guess (60 nets "match with
+  warning", 24 PreH-Diff-1 tree devices mismatched); cell by cell, the XOR
+  cells are symmetric under A1<->A1_N with H<->HB, so their pins get assigned
+  by guess and one or two XOR instances fail, a different pair on each run.
+  Netgen refines the whole graph from the named block ports and resolves
+  symmetries by pin name. Every cell alone is still compared by the kit
+  KLayout deck. Damage on the block, each caught: the nets on XOR9_DCVS's A1
+  and A1_N exchanged (the half of the cell's symmetry that changes the
+  function), and one XOR9_PHD1 tree device 1.2 um wide instead of 1 um.
 - Dynamic cells, post-extraction, every input vector at tt and slow against
   their Verilog models (see "TADL cells"): PreH-Sing-1 NANDs, PreH-Diff-1
   XORs, DCVS XORs and NANDs (with an SDL_N load), domino NANDs; the SDL_N and
@@ -143,7 +153,7 @@ check:
 | kit DRC: library check layout / each of 4 other heights | 306 / 130 | 313 / 109 |
 | kit LVS, 37 cells (each) | 5–20 | 5–20 |
 | row cells against their models, tt and slow | 15 | 8 |
-| damage campaign (19 mutants, each) | 1–71 | 1–49 |
+| damage campaign (21 mutants, each) | 1–71 | 1–49 |
 | routed block: P&R, DRC, LVS, simulation, STA | 118 | 111 |
 | area record regenerated and compared | 2 | 2 |
 | **total of the run** (`.ci/run` adds about 1 min of cargo build) | **692** | **2039** |
