@@ -147,16 +147,19 @@ check:
 | stage | 8 cores | 2 cores |
 |---|---:|---:|
 | build, unit tests, Magic extraction of every cell | 6 | 10 |
-| characterization, both corners (beside the benches) | 276 | 798 |
-| every-vector benches, TADL + DCVS (32 cell/corner runs) | 681 | 1647 |
-| domino benches / kit compositions | 115 / 87 | 113 / 223 |
-| kit DRC: library check layout / each of 4 other heights | 306 / 130 | 313 / 109 |
-| kit LVS, 37 cells (each) | 5–20 | 5–20 |
-| row cells against their models, tt and slow | 15 | 8 |
-| damage campaign (21 mutants, each) | 1–71 | 1–49 |
-| routed block: P&R, DRC, LVS, simulation, STA | 118 | 111 |
-| area record regenerated and compared | 2 | 2 |
-| **total of the run** (`.ci/run` adds about 1 min of cargo build) | **692** | **2039** |
+| characterization, both corners (beside the benches) | 300 | 779 |
+| every-vector benches, TADL + DCVS (32 cell/corner runs) | 690 | 1597 |
+| domino benches / kit compositions | 127 / 101 | 96 / 205 |
+| kit DRC: library check layout / each of 4 other heights | 286 / 118–127 | 290 / 43–87 |
+| kit LVS, 37 cells (each) | 5–20 | 5–8 |
+| row cells against their models, tt and slow | 16 | 11 |
+| damage campaign (21 mutants, each) | 1–71 | 1–58 |
+| routed block of every cell: P&R, DRC, Magic + netgen LVS, simulation, STA | 175 | 166 |
+| area record regenerated and compared | 2 | 5 |
+| **total of the run** (`.ci/run` adds about 1 min of cargo build) | **702** | **1983** |
+
+Whole `.ci/run` on a clean clone: 12 min 24 s with 8 cores, 34 min 17 s with
+two; both 98 passed, 0 failed.
 
 ## TADL cells
 
