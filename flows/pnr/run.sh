@@ -91,11 +91,13 @@ fi
 # Every cell of the library must be placed in the routed block (the issue's
 # "a block that uses EVERY cell"): MACROs of our LEF against DEF COMPONENTS.
 every_cell() {
-  local missing=() c
-  for c in $(awk '$1 == "MACRO" { print $2 }' "$LIB.lef"); do
+  local missing=() c cells
+  cells=$(awk '$1 == "MACRO" { print $2 }' "$LIB.lef")
+  for c in $cells; do
     grep -Eq "^ *- [^ ]+ $c( |;)" "$OUT/$TOP.def" || missing+=("$c")
   done
-  echo "$(awk '$1 == "MACRO"' "$LIB.lef" | wc -l) library cells, $(( $(awk '$1 == "MACRO"' "$LIB.lef" | wc -l) - ${#missing[@]} )) placed"
+  local n; n=$(echo "$cells" | wc -w)
+  echo "$n library cells, $(( n - ${#missing[@]} )) placed"
   [ ${#missing[@]} = 0 ] || { echo "not in the block: ${missing[*]}"; return 1; }
 }
 run cells "$OUT/cells.log" every_cell

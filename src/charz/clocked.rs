@@ -135,6 +135,54 @@ pub(super) fn res_at<'a>(res: &'a [Vec<String>], key: &str) -> Result<&'a Vec<St
     res.iter().find(|f| f.first().map(|x| x == key).unwrap_or(false)).ok_or_else(|| Error::msg(format!("no result {key}")))
 }
 
+/// Input capacitances, appended to a screen deck's control block: CLK low,
+/// each variable toggled and back (with its complement, if the port has
+/// one), the charge its source delivers per edge. Returns each pin's
+/// (name, start, edge back, end) for `input_caps`.
+pub(super) fn input_cap_deck(deck: &mut String, dp: &DataPort, base: &Vector, v: f64, rd: f64) -> Vec<(String, f64, f64, f64)> {
+    let wc = window(rd, 0.0);
+    let mut t = 0.0;
+    let mut pins = Vec::new();
+    writeln!(deck, "alter @VCLK[pwl] = [ 0 0 1 0 ]").unwrap();
+    for (i, (x, xn)) in dp.vars.iter().enumerate() {
+        let b = base[i];
+        let mut w = Wave::new(b);
+        w.to(t + rd, rd, !b);
+        w.to(t + wc + rd, rd, b);
+        // Each variable keeps the first vector's level outside its own slot.
+        let as_vec = |inv: bool| w.pwl(v, inv).replace("n ", "e-9 ").replace('n', "e-9");
+        writeln!(deck, "alter @VD0_{x}[pwl] = [ {} ]", as_vec(false)).unwrap();
+        if let Some(xn) = xn {
+            writeln!(deck, "alter @VD0_{xn}[pwl] = [ {} ]", as_vec(true)).unwrap();
+        }
+        for p in std::iter::once(x).chain(xn.iter()) {
+            pins.push((p.clone(), t, t + wc, t + 2.0 * wc));
+        }
+        t += 2.0 * wc;
+    }
+    writeln!(deck, "tran 200p {t:.4}n").unwrap();
+    for (n, (p, a, b, e)) in pins.iter().enumerate() {
+        writeln!(
+            deck,
+            "meas tran qa{n} integ i(VD0_{p}) from={a:.4}n to={b:.4}n\nmeas tran qb{n} integ i(VD0_{p}) from={b:.4}n to={e:.4}n\necho \"RES c{n} $&qa{n} $&qb{n}\""
+        )
+        .unwrap();
+    }
+    pins
+}
+
+/// Pin capacitances (pF) from the results of `input_cap_deck`: the mean
+/// charge of the two edges over VDD.
+pub(super) fn input_caps(res: &[Vec<String>], pins: &[(String, f64, f64, f64)], v: f64) -> Result<Vec<(String, f64)>> {
+    let mut caps = Vec::new();
+    for (n, (p, ..)) in pins.iter().enumerate() {
+        let f = res_at(res, &format!("c{n}"))?;
+        let q = (num(f, 1, p)?.abs() + num(f, 2, p)?.abs()) / 2.0;
+        caps.push((p.clone(), q / v * 1e12));
+    }
+    Ok(caps)
+}
+
 /// Slowest vector per output at the nominal point, and the pulse widths.
 pub struct Screen {
     pub worst: Vec<Vector>,
@@ -192,46 +240,10 @@ pub fn screen(c: &Cell, dp: &DataPort, wd: &Workdir, k: &Clocked, corner: &Corne
         )
         .unwrap();
     }
-    // Input capacitances: CLK low, each variable toggled and back (with its
-    // complement), the charge its source delivers per edge.
-    let rd = rc;
-    let wc = window(rd, 0.0);
-    let base = &cands[0];
-    let mut t = 0.0;
-    let mut pins = Vec::new();
-    writeln!(deck, "alter @VCLK[pwl] = [ 0 0 1 0 ]").unwrap();
-    for (i, (x, xn)) in dp.vars.iter().enumerate() {
-        let b = base[i];
-        let mut w = Wave::new(b);
-        w.to(t + rd, rd, !b);
-        w.to(t + wc + rd, rd, b);
-        // Each variable keeps the first vector's level outside its own slot.
-        let as_vec = |inv: bool| w.pwl(v, inv).replace("n ", "e-9 ").replace('n', "e-9");
-        writeln!(deck, "alter @VD0_{x}[pwl] = [ {} ]", as_vec(false)).unwrap();
-        if let Some(xn) = xn {
-            writeln!(deck, "alter @VD0_{xn}[pwl] = [ {} ]", as_vec(true)).unwrap();
-        }
-        for p in std::iter::once(x).chain(xn.iter()) {
-            pins.push((p.clone(), t, t + wc, t + 2.0 * wc));
-        }
-        t += 2.0 * wc;
-    }
-    writeln!(deck, "tran 200p {t:.4}n").unwrap();
-    for (n, (p, a, b, e)) in pins.iter().enumerate() {
-        writeln!(
-            deck,
-            "meas tran qa{n} integ i(VD0_{p}) from={a:.4}n to={b:.4}n\nmeas tran qb{n} integ i(VD0_{p}) from={b:.4}n to={e:.4}n\necho \"RES c{n} $&qa{n} $&qb{n}\""
-        )
-        .unwrap();
-    }
+    let pins = input_cap_deck(&mut deck, dp, &cands[0], v, rc);
     deck.push_str("quit\n.endc\n.end\n");
     let res = wd.run(&format!("{}_screen{tag}", c.name), &deck)?;
-    let mut sc = Screen { worst: vec![Vec::new(), Vec::new()], delay: vec![-1.0, -1.0], high: 0.0, low: 0.0, caps: Vec::new() };
-    for (n, (p, ..)) in pins.iter().enumerate() {
-        let f = res_at(&res, &format!("c{n}"))?;
-        let q = (num(f, 1, p)?.abs() + num(f, 2, p)?.abs()) / 2.0;
-        sc.caps.push((p.clone(), q / v * 1e12));
-    }
+    let mut sc = Screen { worst: vec![Vec::new(), Vec::new()], delay: vec![-1.0, -1.0], high: 0.0, low: 0.0, caps: input_caps(&res, &pins, v)? };
     for (n, vec) in cands.iter().enumerate() {
         let f = res_at(&res, &n.to_string())?;
         let what = format!("{} vector {}", c.name, vec_text(vec));

@@ -43,7 +43,7 @@
 //! - input capacitances from the charge drawn by an input edge in precharge.
 
 use super::bench::window;
-use super::clocked::{const_node, data_sources, head, inst, out_node, ramp, res_at, search, Wave};
+use super::clocked::{const_node, data_sources, head, input_cap_deck, input_caps, inst, out_node, ramp, res_at, search, Wave};
 use super::logic::{vec_text, DataPort, Vector};
 use super::setup::{Clocked, Corner, Setup};
 use super::{num, sig, Arc, CellData, Constraint, Table, Timing, Trans, Workdir};
@@ -120,40 +120,10 @@ pub fn screen(c: &Cell, dp: &DataPort, wd: &Workdir, k: &Clocked, corner: &Corne
             writeln!(deck, "meas tran m{n} max v({o}) from={:.4}n to={:.4}n\necho \"RES {n} $&m{n}\"", tr - rc / 2.0, tf - rc / 2.0).unwrap();
         }
     }
-    // Input capacitances: CLK low, each input toggled and back, the charge
-    // its source delivers per edge.
-    let rd = rc;
-    let wc = window(rd, 0.0);
-    let base = &cands[0];
-    let mut t = 0.0;
-    let mut pins = Vec::new();
-    writeln!(deck, "alter @VCLK[pwl] = [ 0 0 1 0 ]").unwrap();
-    for (i, (x, _)) in dp.vars.iter().enumerate() {
-        let b = base[i];
-        let mut w = Wave::new(b);
-        w.to(t + rd, rd, !b);
-        w.to(t + wc + rd, rd, b);
-        let as_vec = w.pwl(v, false).replace("n ", "e-9 ").replace('n', "e-9");
-        writeln!(deck, "alter @VD0_{x}[pwl] = [ {as_vec} ]").unwrap();
-        pins.push((x.clone(), t, t + wc, t + 2.0 * wc));
-        t += 2.0 * wc;
-    }
-    writeln!(deck, "tran 200p {t:.4}n").unwrap();
-    for (n, (p, a, b, e)) in pins.iter().enumerate() {
-        writeln!(
-            deck,
-            "meas tran qa{n} integ i(VD0_{p}) from={a:.4}n to={b:.4}n\nmeas tran qb{n} integ i(VD0_{p}) from={b:.4}n to={e:.4}n\necho \"RES c{n} $&qa{n} $&qb{n}\""
-        )
-        .unwrap();
-    }
+    let pins = input_cap_deck(&mut deck, dp, &cands[0], v, rc);
     deck.push_str("quit\n.endc\n.end\n");
     let res = wd.run(&format!("{}_screen{tag}", c.name), &deck)?;
-    let mut sc = Screen { worst: Vec::new(), delay: -1.0, high: 0.0, low: 0.0, caps: Vec::new() };
-    for (n, (p, ..)) in pins.iter().enumerate() {
-        let f = res_at(&res, &format!("c{n}"))?;
-        let q = (num(f, 1, p)?.abs() + num(f, 2, p)?.abs()) / 2.0;
-        sc.caps.push((p.clone(), q / v * 1e12));
-    }
+    let mut sc = Screen { worst: Vec::new(), delay: -1.0, high: 0.0, low: 0.0, caps: input_caps(&res, &pins, v)? };
     for (n, vec) in cands.iter().enumerate() {
         let f = res_at(&res, &n.to_string())?;
         let what = format!("{} vector {}", c.name, vec_text(vec));
