@@ -14,7 +14,8 @@ operating point, each output within 10 % of the model's constant. A cell
 without signal pins (TAP, FILL*): DC operating point of the extracted cell
 between its rails, the supply current must stay below 1 nA (no short).
 Netlists: DIR/CELL.sp (`branchsense prep`, default build/prep); model:
-build/branchsense.v. Runs go to build/row/CELL_CORNER/. Exit 1 on any
+build/branchsense.v. Runs go to RUNS/CELL_CORNER/ (--runs, default
+build/row; a damage run gets a directory of its own). Exit 1 on any
 failure.
 """
 import argparse
@@ -67,7 +68,7 @@ def reference(model, cell, ins, outs, vecs, d):
 
 def run(cell, corner, a):
     lib, vdd, temp = CORNERS[corner]
-    d = os.path.join(ROOT, "build", "row", f"{cell}_{corner}")
+    d = os.path.join(a.runs, f"{cell}_{corner}")
     shutil.rmtree(d, ignore_errors=True)
     os.makedirs(d)
     shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), d)
@@ -140,6 +141,7 @@ def main():
     ap.add_argument("--corner", action="append", choices=sorted(CORNERS))
     ap.add_argument("--prep", default=os.path.join(ROOT, "build", "prep"))
     ap.add_argument("--model", default=os.path.join(ROOT, "build", "branchsense.v"))
+    ap.add_argument("--runs", default=os.path.join(ROOT, "build", "row"))
     ap.add_argument("cells", nargs="+")
     a = ap.parse_args()
     if "PDK_ROOT" not in os.environ:

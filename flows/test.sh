@@ -100,8 +100,8 @@ row_damage() {  # two copies: INV_1 with its NMOS gate on VSS (output stuck high
   sed '/^X.* sg13_lv_nmos/s/^\(X[0-9]* [^ ]* \)A /\1VSS /' build/prep/INV_1.sp > "$T/damage/row/INV_1.sp"
   sed '/^\.ends/i Rshort VDD VSS 1k' build/prep/FILL1.sp > "$T/damage/row/FILL1.sp"
   cmp -s build/prep/INV_1.sp "$T/damage/row/INV_1.sp" && { echo "INV_1 damage not applied"; return 1; }
-  expect_fail python3 flows/row_vectors.py --prep "$T/damage/row" --corner tt INV_1 || return 1
-  expect_fail python3 flows/row_vectors.py --prep "$T/damage/row" --corner tt FILL1
+  expect_fail python3 flows/row_vectors.py --prep "$T/damage/row" --runs "$T/damage/row/runs" --corner tt INV_1 || return 1
+  expect_fail python3 flows/row_vectors.py --prep "$T/damage/row" --runs "$T/damage/row/runs" --corner tt FILL1
 }
 check sdl_hold "SDL_N + SDL_P, extracted, store Q=1 and Q=0, hold through a 2 ns precharge phase at slow: Q, QB margin >= 0.4 VDD" \
   python3 flows/tadl/hold.py run --corner slow --netlist-dir build/prep SDL_N SDL_P
