@@ -6,9 +6,11 @@
 mod cells;
 mod charz;
 mod checks;
+mod engine;
 mod error;
 mod geom;
 mod layout;
+mod netlist;
 mod rules;
 mod tech;
 mod template;
@@ -19,7 +21,7 @@ use geom::Cell;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
-const USAGE: &str = "usage: branchsense build [--template F] [--cases DIR] [--out DIR] [CELL...]
+const USAGE: &str = "usage: branchsense build [--template F] [--cases DIR] [--out DIR] [--damage KIND:CELL[:ARGS]] [CELL...]
        branchsense list [--cases DIR]
        branchsense char [--corner NAME]... [--jobs N] [--out DIR] [CELL...]
        branchsense prep [--ext DIR] [--out DIR] CELL...
@@ -40,6 +42,25 @@ struct Args {
     reports: PathBuf,
     img: Option<PathBuf>,
     images: bool,
+    damage: Option<DamageArg>,
+}
+
+/// `--damage KIND:CELL[:ARGS]`: a fault planted in one cell's layout input
+/// (never in its CDL), for the LVS damage checks.
+#[derive(Clone, Default)]
+struct DamageArg {
+    cell: Option<String>,
+    engine: engine::Options,
+}
+
+fn parse_damage(v: &str) -> Result<DamageArg> {
+    let parts: Vec<&str> = v.split(':').collect();
+    let kind = match parts.as_slice() {
+        ["rename", _, from, to] => engine::Damage::Rename { from: from.to_string(), to: to.to_string() },
+        ["merge-diffusion", _] => engine::Damage::MergeDiffusion,
+        _ => return Err(Error::msg(format!("--damage {v}: expected rename:CELL:FROM:TO or merge-diffusion:CELL"))),
+    };
+    Ok(DamageArg { cell: Some(parts[1].to_string()), engine: engine::Options { damage: Some(kind) } })
 }
 
 fn parse_args() -> Result<Args> {
@@ -59,6 +80,7 @@ fn parse_args() -> Result<Args> {
         reports: "reports".into(),
         img: None,
         images: true,
+        damage: None,
     };
     while let Some(x) = it.next() {
         let mut val = |name: &str| it.next().ok_or_else(|| Error::msg(format!("{name} needs a value")));
@@ -72,6 +94,7 @@ fn parse_args() -> Result<Args> {
             "--reports" => a.reports = val("--reports")?.into(),
             "--img" => a.img = Some(val("--img")?.into()),
             "--no-images" => a.images = false,
+            "--damage" => a.damage = Some(parse_damage(&val("--damage")?)?),
             "--jobs" => a.jobs = Some(val("--jobs")?.parse().map_err(|_| Error::msg("--jobs needs a number"))?),
             "--seed" => a.seed = Some(val("--seed")?.parse().map_err(|_| Error::msg("--seed needs a number"))?),
             s if s.starts_with('-') => return Err(Error::msg(format!("unknown option {s}; {USAGE}"))),
@@ -117,9 +140,23 @@ fn generate(a: &Args) -> Result<(tech::Kit, template::Template, Vec<Cell>)> {
         }
     }
     let frame = layout::Frame::new(&t, &kit.rules);
+    // A named subset builds those cells, the tap cell and the latches they load.
+    let wanted = |s: &cells::Spec| {
+        a.cells.is_empty()
+            || a.cells.contains(&s.name)
+            || s.name == t.tap_cell
+            || specs.iter().any(|o| a.cells.contains(&o.name) && o.params.get("load").and_then(|v| v.as_str()) == Some(s.name.as_str()))
+    };
+    let todo: Vec<&cells::Spec> = specs.iter().filter(|s| wanted(s)).collect();
+    let opt = a.damage.clone().unwrap_or_default();
+    // Cells are independent: build them on every core, report in case order.
+    let results = charz::pool(jobs(a), &todo, |s| {
+        let o = if opt.cell.as_deref() == Some(s.name.as_str()) { opt.engine.clone() } else { engine::Options::default() };
+        cells::build(s, &frame, &o)
+    });
     let mut built: Vec<Cell> = Vec::new();
-    for s in &specs {
-        let c = cells::build(s, &frame)?;
+    for r in results {
+        let c = r?;
         for (l, r) in &c.shapes {
             if !r.on_grid(kit.rules.grid) {
                 return Err(Error::msg(format!("{}: {l:?} shape {r:?} is off the grid", c.name)));

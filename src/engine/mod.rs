@@ -1,0 +1,328 @@
+//! The layout engine: a cell's netlist in, its layout out, in stages as
+//! librecell's lclayout has them. `place` chains the transistors into
+//! diffusion strips and tries floorplans; `route` joins every net inside
+//! the cell on poly, Metal1 and Metal2 and places the pins; `finish`
+//! closes same-net gaps, fixes minimum areas and checks. The search keeps
+//! the narrowest floorplan that routes. Geometry never feeds back into the
+//! netlist: the cell's devices are the circuit's.
+
+pub mod finish;
+pub mod place;
+pub mod probe;
+pub mod route;
+pub mod shapes;
+
+use crate::error::{Error, Result};
+use crate::geom::{Cell, Layer, Nm, Pin, PinUse, Rect};
+use crate::layout::Frame;
+use crate::netlist::Circuit;
+use place::{compact, trails, Fanout, Plan, Placed, Rng, Row, Rows, Strip, Unit};
+use route::{NetReq, Router};
+use shapes::{Dr, Shape, L};
+
+/// Faults planted on purpose, in the layout input only, to prove that LVS
+/// catches them (`branchsense build --damage`).
+#[derive(Debug, Clone)]
+pub enum Damage {
+    /// Every use of net `from` in the netlist handed to the layout renamed
+    /// to `to` (two nets of the schematic become one in the layout).
+    Rename { from: String, to: String },
+    /// The first two strips of a row drawn as one: the second strip's first
+    /// column takes the first strip's last net, so diffusion joins two nets
+    /// the netlist keeps apart.
+    MergeDiffusion,
+}
+
+#[derive(Debug, Clone, Default)]
+pub struct Options {
+    pub damage: Option<Damage>,
+}
+
+/// How many floorplans are routed at most, and rip-ups per routing.
+const TRIES: usize = 24;
+const RIPS: usize = 80;
+
+pub fn realise(c: &Circuit, f: &Frame, opt: &Options) -> Result<Cell> {
+    let dr = Dr::new(f);
+    let rows = Rows::new(f, &dr);
+    let mut lc = c.clone();
+    if let Some(Damage::Rename { from, to }) = &opt.damage {
+        for m in lc.devices.iter_mut() {
+            for n in [&mut m.d, &mut m.g, &mut m.s] {
+                if n == from {
+                    *n = to.clone();
+                }
+            }
+        }
+    }
+    let names = lc.nets();
+    let id = |n: &str| names.binary_search_by(|x| x.as_str().cmp(n)).unwrap() as u32;
+    let units: Vec<Unit> = lc
+        .devices
+        .iter()
+        .map(|m| Unit { kind: m.kind, g: id(&m.g), s: id(&m.s), d: id(&m.d), w: dr.up(m.w), l: m.l })
+        .collect();
+    for (u, m) in units.iter().zip(&lc.devices) {
+        if u.w != m.w || m.l % dr.g != 0 && (m.l / 2) % (dr.g / 2) != 0 {
+            return Err(Error::msg(format!("{}: device width {} nm is off the {} nm engine grid", c.name, m.w, dr.g)));
+        }
+    }
+    let external: Vec<bool> = names.iter().map(|n| c.port_names().contains(n)).collect();
+    let fan = Fanout::new(&units, names.len(), external);
+    let vss = id("VSS");
+    let vdd = id("VDD");
+
+    let mut plans = candidates(&units, &rows, &dr, &fan, &c.name);
+    if matches!(opt.damage, Some(Damage::MergeDiffusion)) {
+        for p in plans.iter_mut() {
+            merge_first_two(p, &units);
+        }
+    }
+    let edge = dr.up(f.act_edge);
+    let mut scored: Vec<(Nm, i64, usize, Placed)> = Vec::new();
+    for (k, p) in plans.iter().enumerate() {
+        if let Some(pl) = compact(p, &units, &fan, &dr, &rows, edge) {
+            let w = f.sites_for(pl.right + f.act_edge);
+            scored.push((w, wirelength(&pl), k, pl));
+        }
+    }
+    scored.sort_by_key(|(w, wl, k, _)| (*w, *wl, *k));
+    scored.dedup_by_key(|(w, wl, _, _)| (*w, *wl));
+    let mut tried = Vec::new();
+    let trace = std::env::var("BRANCHSENSE_TRACE").map(|v| v == c.name).unwrap_or(false);
+    if trace {
+        eprintln!("{}: {} plans, {} placed", c.name, plans.len(), scored.len());
+        for (w, wl, k, _) in scored.iter().take(8) {
+            eprintln!("  plan {k}: {} sites, wirelength {wl}", w / f.t.site_w);
+        }
+    }
+    for (w, _, k, pl) in scored.iter().take(TRIES) {
+        for extra in 0..2 {
+            let width = w + extra * f.t.site_w;
+            let t0 = std::time::Instant::now();
+            let res = attempt(c, f, &dr, pl, width, &names, vss, vdd, *k);
+            if trace {
+                eprintln!("  plan {k} at {} sites: {} in {:.2} s", width / f.t.site_w, res.as_ref().err().map(String::as_str).unwrap_or("ok"), t0.elapsed().as_secs_f64());
+            }
+            match res {
+                Ok(cell) => return Ok(cell),
+                Err(e) => tried.push(format!("plan {k} at {} sites: {e}", width / f.t.site_w)),
+            }
+        }
+    }
+    let last = tried.last().cloned().unwrap_or_else(|| "no floorplan".into());
+    Err(Error::msg(format!("{}: no floorplan routed ({} tried; last: {last})", c.name, tried.len())))
+}
+
+/// Sum over nets of the x-span of their terminals: a routing estimate.
+fn wirelength(pl: &Placed) -> i64 {
+    let mut span: std::collections::HashMap<u32, (Nm, Nm)> = std::collections::HashMap::new();
+    for s in &pl.strips {
+        let pts = s.cols.iter().filter(|c| c.contacted).map(|c| (c.net, c.x)).chain(s.gates.iter().map(|g| (g.net, g.x)));
+        for (n, x) in pts {
+            let e = span.entry(n).or_insert((x, x));
+            e.0 = e.0.min(x);
+            e.1 = e.1.max(x);
+        }
+    }
+    span.values().map(|(a, b)| b - a).sum()
+}
+
+fn merge_first_two(p: &mut Plan, units: &[Unit]) {
+    for row in [Row::P, Row::N1, Row::N2] {
+        let idx: Vec<usize> = (0..p.strips.len()).filter(|&k| p.strips[k].row == row).collect();
+        if idx.len() >= 2 {
+            let b = p.strips.remove(idx[1]);
+            p.strips[idx[0]].units.extend(b.units);
+            let _ = units;
+            return;
+        }
+    }
+}
+
+/// Route one placed floorplan at one width and finish it.
+#[allow(clippy::too_many_arguments)]
+fn attempt(c: &Circuit, f: &Frame, dr: &Dr, pl: &Placed, width: Nm, names: &[String], vss: u32, vdd: u32, plan: usize) -> std::result::Result<Cell, String> {
+    let h = f.h;
+    let mut r = Router::new(dr, width, h, names.len());
+    for s in pl.shapes(dr, &|_, _| (0, 0)) {
+        r.add(s);
+    }
+    let half = f.t.rail_w / 2;
+    for (net, y) in [(vss, 0), (vdd, h)] {
+        let mut s = Shape::new(L::M1, Rect::new(0, y - half, width, y + half), net, true);
+        s.wide = true;
+        r.add(s);
+    }
+    // Requests: the rails' straps first, then signal nets, shortest first.
+    let mut reqs: Vec<NetReq> = Vec::new();
+    let port = |n: &str| c.ports.iter().any(|p| p.name == n);
+    for (k, n) in names.iter().enumerate() {
+        reqs.push(NetReq { id: k as u32, name: n.clone(), pin: port(n) });
+    }
+    let span = |id: u32| -> Nm {
+        let ss = r.net_shapes(id);
+        if ss.is_empty() {
+            return 0;
+        }
+        let b = ss.iter().skip(1).fold(ss[0].r, |a, s| a.union(&s.r));
+        b.w() + b.h()
+    };
+    let mut keyed: Vec<(i64, NetReq)> = reqs.into_iter().map(|q| (if q.id == vss || q.id == vdd { -1 } else { span(q.id) }, q)).collect();
+    keyed.sort_by_key(|(k, q)| (*k, q.id));
+    let reqs: Vec<NetReq> = keyed.into_iter().map(|(_, q)| q).collect();
+    let failed = r.route_all(&reqs, RIPS);
+    if !failed.is_empty() {
+        let shapes: Vec<Shape> = r.shapes.iter().flatten().copied().collect();
+        trace_dump(c, names, &shapes, width, h, &format!("p{plan}_failed"));
+        if std::env::var("BRANCHSENSE_TRACE").map(|v| v == c.name).unwrap_or(false) {
+            for l in r.log.iter().rev().take(12) {
+                eprintln!("    {l}");
+            }
+        }
+        let n: Vec<&str> = failed.iter().map(|k| names[*k as usize].as_str()).collect();
+        return Err(format!("unrouted {}", n.join(" ")));
+    }
+    let pins: Vec<(u32, Rect)> = reqs
+        .iter()
+        .filter(|q| q.pin)
+        .map(|q| (q.id, r.shapes[r.pins[q.id as usize].unwrap()].unwrap().r))
+        .collect();
+    let mut shapes: Vec<Shape> = r.shapes.iter().flatten().copied().collect();
+    trace_dump(c, names, &shapes, width, h, &format!("p{plan}_routed"));
+    finish::fill_gaps(dr, &mut shapes, width, h)?;
+    finish::min_area(dr, &mut shapes, width, h)?;
+    let errs = finish::check(dr, &shapes, width, h);
+    if !errs.is_empty() {
+        return Err(format!("{} rule errors, first: {}", errs.len(), errs[0]));
+    }
+    let mut cell = Cell::new(&c.name, c.class, width, h);
+    for s in &shapes {
+        if s.wide {
+            continue; // the rails come with the row frame
+        }
+        cell.add(s.layer.geom(), s.r);
+    }
+    for p in &c.ports {
+        let (_, bar) = pins.iter().find(|(k, _)| names[*k as usize] == p.name).unwrap();
+        cell.pins.push(Pin { name: p.name.clone(), dir: p.dir, use_: p.use_, rects: vec![*bar] });
+    }
+    f.draw_row(&mut cell, true);
+    cell.ports = c.port_names();
+    cell.devices = c.devices.clone();
+    cell.logic = c.logic.clone();
+    cell.seq = c.seq.clone();
+    let _ = (Layer::Metal1, PinUse::Signal);
+    Ok(cell)
+}
+
+/// Floorplans to try, from the netlist alone: strips from several Euler
+/// walks of each kind; NMOS strips all in N1, or shared between N1 and N2
+/// (long strips cut in two); each row's strips in every order (or a sample)
+/// and both orientations; N1 strips level with the gap or lowered to free
+/// it for gate contacts; P/N1 gate alignment on and off.
+fn candidates(units: &[Unit], rows: &Rows, dr: &Dr, fan: &Fanout, name: &str) -> Vec<Plan> {
+    let mut rng = Rng::from_name(name);
+    let of = |k: crate::geom::MosKind| (0..units.len()).filter(|&u| units[u].kind == k).collect::<Vec<_>>();
+    let (pu, nu) = (of(crate::geom::MosKind::P), of(crate::geom::MosKind::N));
+    let mut walks_p: Vec<Vec<Vec<(usize, bool)>>> = vec![trails(&pu, units, &mut None)];
+    let mut walks_n: Vec<Vec<Vec<(usize, bool)>>> = vec![trails(&nu, units, &mut None)];
+    for _ in 0..6 {
+        let mut r = Some(Rng(rng.next() | 1));
+        walks_p.push(trails(&pu, units, &mut r));
+        let mut r = Some(Rng(rng.next() | 1));
+        walks_n.push(trails(&nu, units, &mut r));
+    }
+    // Lower an N1 strip so a gate contact fits between it and P Activ:
+    // a neighbour's end cap, poly space, the contact pad, Gat.d.
+    let pad = dr.cnt_a + 2 * dr.cnt_d;
+    let lower = dr.up((dr.gat_c + dr.gat_b + pad + dr.gat_d) - (rows.p_bot - rows.n_top)).max(0);
+    let mut plans = Vec::new();
+    for wp in &walks_p {
+        for wn in &walks_n {
+            for split in [false, true] {
+                let mut ns: Vec<Strip> = wn.iter().map(|t| Strip { units: t.clone(), row: Row::N1, shift: 0 }).collect();
+                if split {
+                    // Cut the longest strip at its middle contacted column and
+                    // put the second half in N2; the rest alternate.
+                    ns = split_rows(ns, units, fan);
+                }
+                let ps: Vec<Strip> = wp.iter().map(|t| Strip { units: t.clone(), row: Row::P, shift: 0 }).collect();
+                for variant in 0..6 {
+                    let mut p = ps.clone();
+                    let mut n = ns.clone();
+                    if variant > 0 {
+                        rng.shuffle(&mut p);
+                        rng.shuffle(&mut n);
+                        for s in p.iter_mut().chain(n.iter_mut()) {
+                            if rng.below(2) == 1 {
+                                *s = s.reversed();
+                            }
+                        }
+                    }
+                    for &low in &[0, lower] {
+                        for align in [true, false] {
+                            let mut strips = p.clone();
+                            strips.extend(n.iter().cloned().map(|mut s| {
+                                if s.row == Row::N1 {
+                                    s.shift = low;
+                                }
+                                s
+                            }));
+                            let slack = vec![0; strips.len()];
+                            plans.push(Plan { strips, align, slack });
+                        }
+                    }
+                }
+            }
+        }
+    }
+    plans
+}
+
+/// NMOS strips shared between N1 and N2: the longest strip cut at its
+/// middle contacted column, then strips dealt to the shorter row.
+fn split_rows(ns: Vec<Strip>, units: &[Unit], fan: &Fanout) -> Vec<Strip> {
+    let mut ns = ns;
+    ns.sort_by_key(|s| std::cmp::Reverse(s.units.len()));
+    let mut out: Vec<Strip> = Vec::new();
+    if let Some(first) = ns.first().cloned() {
+        let nets = first.nets(units);
+        let k = first.units.len();
+        let cut = (1..k).filter(|&i| !fan.internal(nets[i])).min_by_key(|&i| (2 * i as i64 - k as i64).abs());
+        if let Some(i) = cut {
+            out.push(Strip { units: first.units[..i].to_vec(), row: Row::N1, shift: 0 });
+            out.push(Strip { units: first.units[i..].to_vec(), row: Row::N2, shift: 0 });
+            ns.remove(0);
+        }
+    }
+    let len = |r: Row, v: &[Strip]| v.iter().filter(|s| s.row == r).map(|s| s.units.len()).sum::<usize>();
+    for mut s in ns {
+        s.row = if len(Row::N2, &out) < len(Row::N1, &out) { Row::N2 } else { Row::N1 };
+        out.push(s);
+    }
+    out
+}
+
+/// With BRANCHSENSE_TRACE=CELL, the shapes of each attempt as text
+/// (layer net x0 y0 x1 y1) into $BRANCHSENSE_TRACE_DIR (default /tmp).
+fn trace_dump(c: &Circuit, names: &[String], shapes: &[Shape], w: Nm, h: Nm, tag: &str) {
+    if std::env::var("BRANCHSENSE_TRACE").map(|v| v != c.name).unwrap_or(true) {
+        return;
+    }
+    let dir = std::env::var("BRANCHSENSE_TRACE_DIR").unwrap_or_else(|_| "/tmp".into());
+    let mut s = format!("Bound - 0 0 {w} {h}\n");
+    for sh in shapes {
+        let net = names.get(sh.net as usize).map(String::as_str).unwrap_or("-");
+        let l = match sh.layer {
+            L::Activ => "Activ",
+            L::Poly => "Poly",
+            L::Cont => "Cont",
+            L::M1 => "M1",
+            L::V1 => "V1",
+            L::M2 => "M2",
+        };
+        s.push_str(&format!("{l} {net} {} {} {} {} label\n", sh.r.x0, sh.r.y0, sh.r.x1, sh.r.y1));
+    }
+    let _ = std::fs::write(format!("{dir}/{}_{}_{}.txt", c.name, w, tag), s);
+}
