@@ -4,7 +4,7 @@
 //! the engine is responsible for. The kit's deck is the final word; this
 //! check stops a wrong cell before it is written.
 
-use super::shapes::{dist2, overlaps, touches, Dr, Shape, L, NONE};
+use super::shapes::{clean_join, dist2, overlaps, touches, Dr, Shape, L, NONE};
 use crate::geom::{Nm, Rect};
 
 /// Rule distance between two shapes on one layer, or None when they may
@@ -22,10 +22,23 @@ fn needed(dr: &Dr, a: &Shape, b: &Shape) -> Option<Nm> {
         return None;
     }
     let mut s = dr.space(a.layer);
-    if a.layer == L::M1 && (a.wide || b.wide) {
+    if a.layer == L::M1 && (a.wide || b.wide) && parallel_run(&a.r, &b.r) > dr.m1_wide_run {
         s = s.max(dr.m1_wide_s);
     }
     Some(s)
+}
+
+/// Length over which two rectangles face each other (M1.e counts it).
+fn parallel_run(a: &Rect, b: &Rect) -> Nm {
+    let ox = a.x1.min(b.x1) - a.x0.max(b.x0);
+    let oy = a.y1.min(b.y1) - a.y0.max(b.y0);
+    if ox > 0 && oy <= 0 {
+        ox
+    } else if oy > 0 && ox <= 0 {
+        oy
+    } else {
+        0
+    }
 }
 
 /// Cross-layer rules the router keeps: routed poly off Activ (Gat.d), poly
@@ -73,6 +86,16 @@ pub fn check(dr: &Dr, shapes: &[Shape], w: Nm, h: Nm) -> Vec<String> {
             }
         }
     }
+    for (i, a) in shapes.iter().enumerate() {
+        if !matches!(a.layer, L::Poly | L::M1 | L::M2) || a.wide {
+            continue;
+        }
+        for b in &shapes[i + 1..] {
+            if b.layer == a.layer && b.net == a.net && !b.wide && !clean_join(&a.r, &b.r, dr.width(a.layer)) {
+                errs.push(format!("{:?} neck of net {} between {:?} and {:?}", a.layer, a.net, a.r, b.r));
+            }
+        }
+    }
     for (i, j) in notches(dr, shapes) {
         errs.push(format!("{:?} notch of net {} between {:?} and {:?}", shapes[i].layer, shapes[i].net, shapes[i].r, shapes[j].r));
     }
@@ -90,6 +113,9 @@ fn fits(dr: &Dr, shapes: &[Shape], layer: L, net: u32, r: &Rect, w: Nm, h: Nm) -
         return false;
     }
     for s in shapes {
+        if s.layer == layer && s.net == net && !clean_join(r, &s.r, dr.width(layer)) {
+            return false;
+        }
         if let Some(sp) = needed(dr, &probe, s) {
             if dist2(r, &s.r) < sp * sp {
                 return false;
@@ -133,22 +159,28 @@ fn covered(g: &Rect, rs: &[Rect]) -> bool {
 /// a space or notch violation: closer than the rule with the gap not
 /// filled by other shapes of the net, or meeting at a lone corner.
 fn notches(dr: &Dr, shapes: &[Shape]) -> Vec<(usize, usize)> {
+    // Shapes grouped by (layer, net): only those can notch each other.
+    let mut groups: std::collections::BTreeMap<(L, u32), Vec<usize>> = std::collections::BTreeMap::new();
+    for (i, s) in shapes.iter().enumerate() {
+        if s.net != NONE && matches!(s.layer, L::Poly | L::M1 | L::M2) {
+            groups.entry((s.layer, s.net)).or_default().push(i);
+        }
+    }
     let mut out = Vec::new();
-    for i in 0..shapes.len() {
-        for j in i + 1..shapes.len() {
-            let (a, b) = (&shapes[i], &shapes[j]);
-            if a.layer != b.layer || a.net != b.net || a.net == NONE || !matches!(a.layer, L::Poly | L::M1 | L::M2) {
-                continue;
-            }
-            let s = dr.space(a.layer);
-            let d2 = dist2(&a.r, &b.r);
-            let corner = d2 == 0 && !overlaps(&a.r, &b.r) && !touches(&a.r, &b.r);
-            if !(corner || (d2 > 0 && d2 < s * s)) {
-                continue;
-            }
-            let same: Vec<Rect> = shapes.iter().filter(|x| x.layer == a.layer && x.net == a.net).map(|x| x.r).collect();
-            if !covered(&gap_region(&a.r, &b.r), &same) {
-                out.push((i, j));
+    for ((layer, _), idx) in groups {
+        let sp = dr.space(layer);
+        let same: Vec<Rect> = idx.iter().map(|&k| shapes[k].r).collect();
+        for (x, &i) in idx.iter().enumerate() {
+            for &j in &idx[x + 1..] {
+                let (a, b) = (&shapes[i].r, &shapes[j].r);
+                let d2 = dist2(a, b);
+                let corner = d2 == 0 && !overlaps(a, b) && !touches(a, b);
+                if !(corner || (d2 > 0 && d2 < sp * sp)) {
+                    continue;
+                }
+                if !covered(&gap_region(a, b), &same) {
+                    out.push((i, j));
+                }
             }
         }
     }
@@ -161,6 +193,9 @@ fn notches(dr: &Dr, shapes: &[Shape]) -> Vec<(usize, usize)> {
 pub fn fill_gaps(dr: &Dr, shapes: &mut Vec<Shape>, w: Nm, h: Nm) -> Result<(), String> {
     for _round in 0..8 {
         let todo = notches(dr, shapes);
+        if std::env::var("BRANCHSENSE_TRACE").is_ok() {
+            eprintln!("    fill round {_round}: {} gaps over {} shapes", todo.len(), shapes.len());
+        }
         if todo.is_empty() {
             return Ok(());
         }
@@ -175,22 +210,21 @@ pub fn fill_gaps(dr: &Dr, shapes: &mut Vec<Shape>, w: Nm, h: Nm) -> Result<(), S
                 L::M1 => dr.m1_a,
                 _ => dr.m2_a,
             };
-            let f = filler(&a.r, &b.r, wmin);
-            if !fits(dr, shapes, a.layer, a.net, &f, w, h) {
+            let Some(f) = fillers(&a.r, &b.r, wmin).into_iter().find(|f| fits(dr, shapes, a.layer, a.net, f, w, h)) else {
                 return Err(format!("{:?} gap of net {} between {:?} and {:?} cannot be closed", a.layer, a.net, a.r, b.r));
-            }
+            };
             shapes.push(Shape::new(a.layer, f, a.net, false));
         }
     }
     Err("gap filling did not settle".into())
 }
 
-/// A rectangle joining a and b across their gap, at least `wmin` across.
-fn filler(a: &Rect, b: &Rect, wmin: Nm) -> Rect {
-    let ox0 = a.x0.max(b.x0);
-    let ox1 = a.x1.min(b.x1);
-    let oy0 = a.y0.max(b.y0);
-    let oy1 = a.y1.min(b.y1);
+/// Rectangles that would join a and b across their gap, at least `wmin`
+/// across, best first: the gap itself (widened), one shape stretched along
+/// its axis to the other, the square over two facing corners.
+fn fillers(a: &Rect, b: &Rect, wmin: Nm) -> Vec<Rect> {
+    let (ox0, ox1) = (a.x0.max(b.x0), a.x1.min(b.x1));
+    let (oy0, oy1) = (a.y0.max(b.y0), a.y1.min(b.y1));
     let widen = |lo: Nm, hi: Nm, min_lo: Nm, max_hi: Nm| -> (Nm, Nm) {
         if hi - lo >= wmin {
             return (lo, hi);
@@ -210,19 +244,25 @@ fn filler(a: &Rect, b: &Rect, wmin: Nm) -> Rect {
         (l, h)
     };
     let u = a.union(b);
+    let mut out = Vec::new();
     if ox1 > ox0 {
         let (x0, x1) = widen(ox0, ox1, u.x0, u.x1);
-        Rect::new(x0, a.y1.min(b.y1).min(oy0), x1, a.y0.max(b.y0).max(oy1))
+        out.push(Rect::new(x0, oy1.min(oy0), x1, oy0.max(oy1)));
     } else if oy1 > oy0 {
         let (y0, y1) = widen(oy0, oy1, u.y0, u.y1);
-        Rect::new(a.x1.min(b.x1).min(ox0), y0, a.x0.max(b.x0).max(ox1), y1)
-    } else {
-        // Diagonal: a square over the two facing corners.
-        let (l, r) = if a.x1 <= b.x0 { (a, b) } else { (b, a) };
-        let (cx0, cx1) = (l.x1 - wmin, r.x0 + wmin);
-        let (cy0, cy1) = if l.y1 <= r.y0 { (l.y1 - wmin, r.y0 + wmin) } else { (r.y1 - wmin, l.y0 + wmin) };
-        Rect::new(cx0, cy0, cx1, cy1)
+        out.push(Rect::new(ox1.min(ox0), y0, ox0.max(ox1), y1));
     }
+    // One shape stretched along an axis until it spans the other's range.
+    for (p, q) in [(a, b), (b, a)] {
+        out.push(Rect::new(p.x0, p.y0.min(q.y0), p.x1, p.y1.max(q.y1)));
+        out.push(Rect::new(p.x0.min(q.x0), p.y0, p.x1.max(q.x1), p.y1));
+    }
+    if ox1 <= ox0 && oy1 <= oy0 {
+        let (l, r) = if a.x1 <= b.x0 { (a, b) } else { (b, a) };
+        let (cy0, cy1) = if l.y1 <= r.y0 { (l.y1 - wmin, r.y0 + wmin) } else { (r.y1 - wmin, l.y0 + wmin) };
+        out.push(Rect::new(l.x1 - wmin, cy0, r.x0 + wmin, cy1));
+    }
+    out
 }
 
 /// Area of a union of rectangles (exact, by coordinate compression).
@@ -301,24 +341,28 @@ pub fn min_area(dr: &Dr, shapes: &mut Vec<Shape>, w: Nm, h: Nm) -> Result<(), St
             let rs: Vec<Rect> = members.iter().map(|&k| shapes[k].r).collect();
             let area = union_area(&rs);
             let net = shapes[members[0]].net;
-            // Try each member, longest first, each direction, shortest growth that fits.
+            // Try each member, longest first, each direction; keep the
+            // first growth that fits and brings the piece to the minimum.
             let mut order = members.clone();
             order.sort_by_key(|&k| -(shapes[k].r.w().max(shapes[k].r.h())));
             let mut done = false;
             'grow: for &k in &order {
                 let r = shapes[k].r;
-                let vertical = r.h() >= r.w();
-                let across = if vertical { r.w() } else { r.h() };
-                let need = ((min - area) + across - 1) / across;
-                let need = dr.up(need);
-                for (lo, hi) in [(need, 0), (0, need), (need / 2, need - need / 2)] {
-                    let (lo, hi) = (dr.up(lo), dr.up(hi));
-                    let g = if vertical { Rect::new(r.x0, r.y0 - lo, r.x1, r.y1 + hi) } else { Rect::new(r.x0 - lo, r.y0, r.x1 + hi, r.y1) };
-                    let others: Vec<Shape> = shapes.iter().enumerate().filter(|(i, _)| *i != k).map(|(_, s)| *s).collect();
-                    if fits(dr, &others, layer, net, &g, w, h) {
-                        shapes[k].r = g;
-                        done = true;
-                        break 'grow;
+                for vertical in [r.h() >= r.w(), r.h() < r.w()] {
+                    let across = if vertical { r.w() } else { r.h() };
+                    for step in 1..=4 {
+                        let need = dr.up(((min - area) + across - 1) / across * step);
+                        for (lo, hi) in [(need, 0), (0, need), (dr.up(need / 2), dr.up(need - need / 2))] {
+                            let g = if vertical { Rect::new(r.x0, r.y0 - lo, r.x1, r.y1 + hi) } else { Rect::new(r.x0 - lo, r.y0, r.x1 + hi, r.y1) };
+                            let others: Vec<Shape> = shapes.iter().enumerate().filter(|(i, _)| *i != k).map(|(_, s)| *s).collect();
+                            let mut rs2: Vec<Rect> = members.iter().filter(|&&m| m != k).map(|&m| shapes[m].r).collect();
+                            rs2.push(g);
+                            if union_area(&rs2) >= min && fits(dr, &others, layer, net, &g, w, h) {
+                                shapes[k].r = g;
+                                done = true;
+                                break 'grow;
+                            }
+                        }
                     }
                 }
             }

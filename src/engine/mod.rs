@@ -13,7 +13,7 @@ pub mod route;
 pub mod shapes;
 
 use crate::error::{Error, Result};
-use crate::geom::{Cell, Layer, Nm, Pin, PinUse, Rect};
+use crate::geom::{Cell, Nm, Pin, Rect};
 use crate::layout::Frame;
 use crate::netlist::Circuit;
 use place::{compact, trails, Fanout, Plan, Placed, Rng, Row, Rows, Strip, Unit};
@@ -40,7 +40,6 @@ pub struct Options {
 
 /// How many floorplans are routed at most, and rip-ups per routing.
 const TRIES: usize = 24;
-const RIPS: usize = 80;
 
 pub fn realise(c: &Circuit, f: &Frame, opt: &Options) -> Result<Cell> {
     let dr = Dr::new(f);
@@ -144,8 +143,9 @@ fn merge_first_two(p: &mut Plan, units: &[Unit]) {
 #[allow(clippy::too_many_arguments)]
 fn attempt(c: &Circuit, f: &Frame, dr: &Dr, pl: &Placed, width: Nm, names: &[String], vss: u32, vdd: u32, plan: usize) -> std::result::Result<Cell, String> {
     let h = f.h;
-    let mut r = Router::new(dr, width, h, names.len());
-    for s in pl.shapes(dr, &|_, _| (0, 0)) {
+    let fixed = pl.shapes(dr, &|_, _| (0, 0));
+    let mut r = Router::new(dr, grid_for(dr, f, pl, &fixed, width), names.len());
+    for s in fixed {
         r.add(s);
     }
     let half = f.t.rail_w / 2;
@@ -155,11 +155,7 @@ fn attempt(c: &Circuit, f: &Frame, dr: &Dr, pl: &Placed, width: Nm, names: &[Str
         r.add(s);
     }
     // Requests: the rails' straps first, then signal nets, shortest first.
-    let mut reqs: Vec<NetReq> = Vec::new();
     let port = |n: &str| c.ports.iter().any(|p| p.name == n);
-    for (k, n) in names.iter().enumerate() {
-        reqs.push(NetReq { id: k as u32, name: n.clone(), pin: port(n) });
-    }
     let span = |id: u32| -> Nm {
         let ss = r.net_shapes(id);
         if ss.is_empty() {
@@ -168,18 +164,24 @@ fn attempt(c: &Circuit, f: &Frame, dr: &Dr, pl: &Placed, width: Nm, names: &[Str
         let b = ss.iter().skip(1).fold(ss[0].r, |a, s| a.union(&s.r));
         b.w() + b.h()
     };
-    let mut keyed: Vec<(i64, NetReq)> = reqs.into_iter().map(|q| (if q.id == vss || q.id == vdd { -1 } else { span(q.id) }, q)).collect();
+    let mut keyed: Vec<(i64, NetReq)> = names
+        .iter()
+        .enumerate()
+        .map(|(k, n)| NetReq { id: k as u32, name: n.clone(), pin: port(n) })
+        .map(|q| (if q.id == vss || q.id == vdd { -1 } else { span(q.id) }, q))
+        .collect();
     keyed.sort_by_key(|(k, q)| (*k, q.id));
     let reqs: Vec<NetReq> = keyed.into_iter().map(|(_, q)| q).collect();
-    let failed = r.route_all(&reqs, RIPS);
+    let failed = r.route_all(&reqs, route::ROUNDS);
+    let trace = std::env::var("BRANCHSENSE_TRACE").map(|v| v == c.name).unwrap_or(false);
+    if trace {
+        for l in r.log.iter().rev().take(6) {
+            eprintln!("    {l}");
+        }
+    }
     if !failed.is_empty() {
         let shapes: Vec<Shape> = r.shapes.iter().flatten().copied().collect();
         trace_dump(c, names, &shapes, width, h, &format!("p{plan}_failed"));
-        if std::env::var("BRANCHSENSE_TRACE").map(|v| v == c.name).unwrap_or(false) {
-            for l in r.log.iter().rev().take(12) {
-                eprintln!("    {l}");
-            }
-        }
         let n: Vec<&str> = failed.iter().map(|k| names[*k as usize].as_str()).collect();
         return Err(format!("unrouted {}", n.join(" ")));
     }
@@ -192,6 +194,7 @@ fn attempt(c: &Circuit, f: &Frame, dr: &Dr, pl: &Placed, width: Nm, names: &[Str
     trace_dump(c, names, &shapes, width, h, &format!("p{plan}_routed"));
     finish::fill_gaps(dr, &mut shapes, width, h)?;
     finish::min_area(dr, &mut shapes, width, h)?;
+    trace_dump(c, names, &shapes, width, h, &format!("p{plan}_final"));
     let errs = finish::check(dr, &shapes, width, h);
     if !errs.is_empty() {
         return Err(format!("{} rule errors, first: {}", errs.len(), errs[0]));
@@ -212,8 +215,44 @@ fn attempt(c: &Circuit, f: &Frame, dr: &Dr, pl: &Placed, width: Nm, names: &[Str
     cell.devices = c.devices.clone();
     cell.logic = c.logic.clone();
     cell.seq = c.seq.clone();
-    let _ = (Layer::Metal1, PinUse::Signal);
     Ok(cell)
+}
+
+/// The routing grid of a floorplan: a background finer than the narrowest
+/// wire, plus the placement's own lines: gate and contact columns, pin
+/// tracks, and beside every strip the rows where a poly wire or a poly
+/// contact first clears its Activ; beside the rails, the first Metal1 row.
+fn grid_for(dr: &Dr, f: &Frame, pl: &Placed, fixed: &[Shape], width: Nm) -> probe::Grid {
+    let mut fx: Vec<Nm> = Vec::new();
+    let mut fy: Vec<Nm> = Vec::new();
+    for s in &pl.strips {
+        fx.extend(s.gates.iter().map(|g| g.x));
+        fx.extend(s.cols.iter().map(|c| c.x));
+        for g in &s.gates {
+            for d in [dr.gat_d + dr.gat_a / 2, dr.cnt_e + dr.cnt_a / 2] {
+                fy.push(dr.up(g.y1 + d));
+                fy.push(g.y0 - dr.up(d));
+            }
+        }
+    }
+    for s in fixed.iter().filter(|s| s.layer == L::M1) {
+        fy.push(s.r.y0 + dr.m1_a / 2);
+        fy.push(s.r.y1 - dr.m1_a / 2);
+    }
+    let mut k = 0;
+    while k * f.t.site_w + f.t.site_w / 2 < width {
+        fx.push(k * f.t.site_w + f.t.site_w / 2);
+        k += 1;
+    }
+    let rail = f.t.rail_w / 2 + dr.m1_wide_s + dr.m1_a / 2;
+    fy.push(dr.up(rail));
+    fy.push(f.h - dr.up(rail));
+    fx.retain(|x| x % dr.g == 0);
+    fy.retain(|y| y % dr.g == 0);
+    // Background pitch: the largest engine-grid step below the narrowest
+    // wire (GatPoly, Gat.a), so consecutive nodes of a path overlap.
+    let step = (dr.gat_a - 1) / dr.g * dr.g;
+    probe::Grid::new(step, width, f.h, &fx, &fy)
 }
 
 /// Floorplans to try, from the netlist alone: strips from several Euler

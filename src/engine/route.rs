@@ -1,33 +1,38 @@
 //! Routing inside the cell on GatPoly, Metal1 and Metal2 (contacts and
-//! Via1 change layer), on the engine grid. Each net is grown as a tree: an
-//! A* search from everything the net already has to any part it does not
-//! yet reach, until it is one piece; a port net then gets its pin, a bar
-//! on a pin track found by the same search. Legality is the probe maps
-//! (exact rule distances). A net that finds no way looks again through the
-//! routed wires of other nets, rips up the ones it crosses and queues them
-//! again (rip-up and reroute), within a budget.
+//! Via1 change layer) over the engine's grid, by negotiated congestion
+//! (PathFinder): every net is grown as a tree by A* from what it already
+//! has to a part it does not yet reach, then to a pin bar if it is a port.
+//! The placement is a hard block; wires of other nets only cost, more each
+//! round they are still shared, plus a history cost where they have been
+//! shared before, until no two nets break a rule against each other.
 
-use super::probe::{footprint, Maps, Pk};
-use super::shapes::{dist2, touches, Dr, Shape, L, NONE};
+use super::probe::{footprint, Grid, Maps, Pk};
+use super::shapes::{clean_join, dist2, overlaps, touches, Dr, Shape, L, NONE};
 use crate::geom::{Nm, Rect};
 use std::cmp::Reverse;
-use std::collections::{BinaryHeap, VecDeque};
+use std::collections::BinaryHeap;
 
 /// Routing layers in order, with their wire probes.
 const LAYERS: [L; 3] = [L::Poly, L::M1, L::M2];
 const WIRE: [Pk; 3] = [Pk::PolyW, Pk::M1W, Pk::M2W];
+/// Layer changes: the probes that go between layer l and l + 1.
+const VIAS: [[Pk; 2]; 2] = [[Pk::PolyContV, Pk::PolyContH], [Pk::Via1V, Pk::Via1H]];
 
-/// Costs per grid step (horizontal, vertical) on each routing layer, and
-/// per bend and layer change. Metal1 is the cheap layer; poly is resistive;
-/// Metal2 is left to the block router where the cell can spare it.
-const STEP: [(u32, u32); 3] = [(5, 5), (2, 2), (5, 6)];
-const BEND: u32 = 10;
-const VIA: [u32; 2] = [60, 80];
-/// Extra cost of a node closer than the spacing to its own net's shapes
-/// without touching them (a gap the finish must fill).
-const NEAR: u32 = 6;
-/// Extra cost of a node that only routed wires of other nets forbid.
-const SOFT: u32 = 60;
+/// Cost per nm of wire on each layer (Metal1 is the cheap layer; poly is
+/// resistive; Metal2 is left to the block router where the cell can spare
+/// it), per bend and per layer change.
+const PER_NM: [u32; 3] = [3, 1, 3];
+const BEND: u32 = 60;
+const VIA_COST: [u32; 2] = [150, 400];
+/// Cost per node and other net in the way, first round; it grows by half
+/// each round.
+const PRES0: u32 = 40;
+/// History cost added to a node each round it is shared.
+const HIST: u32 = 60;
+/// Rounds of negotiation before a floorplan is given up.
+pub const ROUNDS: usize = 40;
+/// States one search may expand before it gives up.
+const LIMIT: usize = 400_000;
 
 pub struct NetReq {
     pub id: u32,
@@ -42,26 +47,44 @@ pub struct Router<'a> {
     by_net: Vec<Vec<usize>>,
     /// Index of each net's pin bar (into shapes), once placed.
     pub pins: Vec<Option<usize>>,
+    /// Probes each net's routed shapes put on nodes: (probe, state).
+    used: Vec<Vec<(Pk, usize)>>,
     pin_cols: Vec<usize>,
+    hist: Vec<u32>,
+    pres: u32,
     seen: Vec<u32>,
     cost: Vec<u32>,
     parent: Vec<u32>,
     dir: Vec<u8>,
+    /// How a state was entered from another layer (index into VIAS[..]).
+    viak: Vec<u8>,
     cur: u32,
-    /// Shapes of the net being routed, per routing layer: a new wire or
-    /// via landing that touches one must join it cleanly.
-    own_now: [Vec<Rect>; 3],
+    /// Shapes of the net being routed, per layer (Poly, M1, M2, Cont, V1):
+    /// a new wire or via that touches one must join it cleanly, and a new
+    /// cut keeps the cut spacing to the net's own cuts.
+    own_now: [Vec<Rect>; 5],
+    /// Conducting and cut rectangles of each probe: (own layer, half sizes).
+    fp: Vec<Vec<(usize, Nm, Nm)>>,
+    mark: Vec<u32>,
+    tgen: u32,
     pub log: Vec<String>,
 }
 
-fn layer_index(l: L) -> Option<usize> {
-    LAYERS.iter().position(|x| *x == l)
+fn own_index(l: L) -> Option<usize> {
+    match l {
+        L::Poly => Some(0),
+        L::M1 => Some(1),
+        L::M2 => Some(2),
+        L::Cont => Some(3),
+        L::V1 => Some(4),
+        L::Activ => None,
+    }
 }
 
 /// Shapes of one net connect when they touch on one layer, or a cut
 /// overlaps the layers it joins.
 fn joined(a: &Shape, b: &Shape) -> bool {
-    if !touches(&a.r, &b.r) {
+    if !touches(&a.r, &b.r) && !overlaps(&a.r, &b.r) {
         return false;
     }
     if a.layer == b.layer {
@@ -72,36 +95,51 @@ fn joined(a: &Shape, b: &Shape) -> bool {
         L::V1 => matches!(m, L::M1 | L::M2),
         _ => false,
     };
-    (cut(a.layer, b.layer) || cut(b.layer, a.layer)) && crate::engine::shapes::overlaps(&a.r, &b.r)
+    (cut(a.layer, b.layer) || cut(b.layer, a.layer)) && overlaps(&a.r, &b.r)
 }
 
 impl<'a> Router<'a> {
-    pub fn new(dr: &'a Dr, w: Nm, h: Nm, nets: usize) -> Router<'a> {
-        let maps = Maps::new(dr, w, h);
-        let n = maps.grid.n() * LAYERS.len();
-        let pin_cols = (0..)
+    pub fn new(dr: &'a Dr, grid: Grid, nets: usize) -> Router<'a> {
+        let pin_cols: Vec<usize> = (0..)
             .map(|k: i64| k * dr.site + dr.site / 2)
-            .take_while(|x| *x < w)
-            .filter(|x| x % dr.g == 0)
-            .map(|x| (x / dr.g) as usize)
+            .take_while(|x| *x < grid.w)
+            .filter_map(|x| grid.xi(x))
             .collect();
+        let maps = Maps::new(dr, grid);
+        let n = maps.grid.n() * LAYERS.len();
         Router {
             dr,
             maps,
             shapes: Vec::new(),
             by_net: vec![Vec::new(); nets],
             pins: vec![None; nets],
+            used: vec![Vec::new(); nets],
             pin_cols,
+            hist: vec![0; n],
+            pres: PRES0,
             seen: vec![0; n],
             cost: vec![0; n],
             parent: vec![0; n],
             dir: vec![0; n],
+            viak: vec![0; n],
             cur: 0,
-            own_now: [Vec::new(), Vec::new(), Vec::new()],
+            own_now: Default::default(),
+            fp: super::probe::PROBES
+                .iter()
+                .map(|p| {
+                    footprint(dr, *p, 0, 0)
+                        .into_iter()
+                        .filter_map(|(l, r)| own_index(l).map(|li| (li, r.x1, r.y1)))
+                        .collect()
+                })
+                .collect(),
+            mark: vec![0; n],
+            tgen: 0,
             log: Vec::new(),
         }
     }
 
+    /// A shape of the placement (terminals, Activ, rails).
     pub fn add(&mut self, s: Shape) -> usize {
         let k = self.shapes.len();
         self.maps.stamp(&s, 1, true, true);
@@ -112,27 +150,36 @@ impl<'a> Router<'a> {
         k
     }
 
-    fn remove(&mut self, k: usize, net_part: bool) {
-        if let Some(s) = self.shapes[k].take() {
-            self.maps.stamp(&s, -1, net_part, true);
-            self.by_net[s.net as usize].retain(|x| *x != k);
-        }
-    }
-
-    /// Take a net's own shapes out of (or back into) the different-net counts.
+    /// Take a net's own fixed shapes out of (or back into) the
+    /// different-net counts.
     fn own(&mut self, net: u32, delta: i32) {
         for &k in &self.by_net[net as usize] {
             let s = self.shapes[k].unwrap();
-            self.maps.stamp(&s, delta, true, false);
+            if s.fixed {
+                self.maps.stamp(&s, delta, true, false);
+            }
         }
     }
 
-    fn rip(&mut self, net: u32) {
+    /// Put a net's routed shapes into (1) or out of (-1) the congestion maps.
+    fn stamp_routed(&mut self, net: u32, delta: i32) {
+        for &k in &self.by_net[net as usize] {
+            let s = self.shapes[k].unwrap();
+            if !s.fixed {
+                self.maps.stamp(&s, delta, true, true);
+            }
+        }
+    }
+
+    /// Remove a net's routed shapes (they are out of the maps already).
+    fn clear(&mut self, net: u32) {
         let routed: Vec<usize> = self.by_net[net as usize].iter().copied().filter(|k| !self.shapes[*k].unwrap().fixed).collect();
         for k in routed {
-            self.remove(k, true);
+            self.shapes[k] = None;
         }
+        self.by_net[net as usize].retain(|k| self.shapes[*k].is_some());
         self.pins[net as usize] = None;
+        self.used[net as usize].clear();
     }
 
     /// The net's shapes grouped into connected pieces.
@@ -166,41 +213,43 @@ impl<'a> Router<'a> {
         out.into_iter().map(|(_, v)| v).collect()
     }
 
-    /// Grid nodes (state indices) whose wire square joins one of `shapes`
-    /// with its full width along one axis.
-    fn nodes_on(&self, shapes: &[usize], soft: bool) -> Vec<usize> {
-        let g = &self.maps.grid;
+    fn state(&self, l: usize, i: usize, j: usize) -> usize {
+        (l * self.maps.grid.ny() + j) * self.maps.grid.nx() + i
+    }
+
+    fn unpack(&self, s: usize) -> (usize, usize, usize) {
+        let (nx, ny) = (self.maps.grid.nx(), self.maps.grid.ny());
+        (s / (nx * ny), s % nx, (s / nx) % ny)
+    }
+
+    fn xy(&self, i: usize, j: usize) -> (Nm, Nm) {
+        (self.maps.grid.xs[i], self.maps.grid.ys[j])
+    }
+
+    /// States whose wire square joins one of `shapes` with its full width
+    /// along one axis.
+    fn nodes_on(&self, shapes: &[usize]) -> Vec<usize> {
         let mut out = Vec::new();
         for &k in shapes {
             let s = self.shapes[k].unwrap();
-            let Some(li) = layer_index(s.layer) else { continue };
-            let h = match s.layer {
-                L::Poly => self.dr.gat_a / 2,
-                L::M1 => self.dr.m1_a / 2,
-                _ => self.dr.m2_a / 2,
-            };
+            let Some(li) = LAYERS.iter().position(|x| *x == s.layer) else { continue };
+            let h = self.dr.width(s.layer) / 2;
             let r = s.r;
-            let i0 = ((r.x0 - h).max(0) + g.g - 1) / g.g;
-            let i1 = (r.x1 + h).min(g.w) / g.g;
-            let j0 = ((r.y0 - h).max(0) + g.g - 1) / g.g;
-            let j1 = (r.y1 + h).min(g.h) / g.g;
-            for j in j0..=j1 {
-                for i in i0..=i1 {
-                    let (x, y) = (i * g.g, j * g.g);
+            let g = &self.maps.grid;
+            for j in Grid::span(&g.ys, r.y0 - h + 1, r.y1 + h - 1) {
+                for i in Grid::span(&g.xs, r.x0 - h + 1, r.x1 + h - 1) {
+                    let (x, y) = (g.xs[i], g.ys[j]);
                     let f = Rect::new(x - h, y - h, x + h, y + h);
                     let ox = f.x1.min(r.x1) - f.x0.max(r.x0);
                     let oy = f.y1.min(r.y1) - f.y0.max(r.y0);
                     if ox <= 0 || oy <= 0 {
                         continue;
                     }
-                    let full_x = ox >= (2 * h).min(r.w()) - g.g / 2;
-                    let full_y = oy >= (2 * h).min(r.h()) - g.g / 2;
-                    if !(full_x || full_y) {
+                    if !(ox >= (2 * h).min(r.w()) || oy >= (2 * h).min(r.h())) {
                         continue;
                     }
-                    let (iu, ju) = (i as usize, j as usize);
-                    if self.maps.legal(WIRE[li], iu, ju, soft) && self.join(li, &f).is_some() {
-                        out.push((li * g.ny + ju) * g.nx + iu);
+                    if self.maps.legal(WIRE[li], i, j) && self.join(li, &f).is_some() {
+                        out.push(self.state(li, i, j));
                     }
                 }
             }
@@ -210,64 +259,76 @@ impl<'a> Router<'a> {
         out
     }
 
-    /// How a probe rectangle on routing layer `li` meets the shapes of its
-    /// own net: None if it would leave a neck (touching, but neither nested
-    /// across the join nor overlapping by a full width both ways: the deck's
-    /// Euclidean width check flags two shapes offset by less than a width);
-    /// Some(true) if it passes closer than the spacing rule without
-    /// touching (a gap to fill later, so it costs extra).
-    fn join(&self, li: usize, f: &Rect) -> Option<bool> {
-        let wmin = match li {
-            0 => self.dr.gat_a,
-            1 => self.dr.m1_a,
-            _ => self.dr.m2_a,
-        };
-        let sp = self.dr.space(LAYERS[li]);
-        let mut near = false;
+    /// How a probe rectangle on own-layer `li` meets the net's own shapes.
+    /// None: forbidden (a neck: touching, but neither nested across the
+    /// join nor overlapping a full width both ways; an own corner passed
+    /// closer than the spacing; a cut closer than the cut spacing to an own
+    /// cut). Else the axes along which it is near an own shape without
+    /// touching it (bit 0: across a gap in x, bit 1: in y); such a node may
+    /// only be crossed head-on along that axis, so the wire ends up touching
+    /// the shape or leaves no gap beside it.
+    fn join(&self, li: usize, f: &Rect) -> Option<u8> {
+        let layer = [L::Poly, L::M1, L::M2, L::Cont, L::V1][li];
+        let sp = self.dr.space(layer);
+        if li >= 3 {
+            let bad = self.own_now[li].iter().any(|r| r != f && dist2(f, r) < sp * sp);
+            return if bad { None } else { Some(0) };
+        }
+        let wmin = self.dr.width(layer);
+        let mut near = 0u8;
         for r in &self.own_now[li] {
-            if !crate::engine::shapes::touches(f, r) && !crate::engine::shapes::overlaps(f, r) {
-                near |= dist2(f, r) < sp * sp;
+            if !touches(f, r) && !overlaps(f, r) {
+                if dist2(f, r) < sp * sp {
+                    let ox = f.x1.min(r.x1) - f.x0.max(r.x0);
+                    let oy = f.y1.min(r.y1) - f.y0.max(r.y0);
+                    if oy > 0 {
+                        near |= 1;
+                    } else if ox > 0 {
+                        near |= 2;
+                    } else {
+                        return None;
+                    }
+                }
                 continue;
             }
-            let nest_x = (f.x0 >= r.x0 && f.x1 <= r.x1) || (r.x0 >= f.x0 && r.x1 <= f.x1);
-            let nest_y = (f.y0 >= r.y0 && f.y1 <= r.y1) || (r.y0 >= f.y0 && r.y1 <= f.y1);
-            let ox = f.x1.min(r.x1) - f.x0.max(r.x0);
-            let oy = f.y1.min(r.y1) - f.y0.max(r.y0);
-            if !(nest_x || nest_y || (ox >= wmin && oy >= wmin)) {
+            if !clean_join(f, r, wmin) {
                 return None;
             }
         }
         Some(near)
     }
 
-    /// `join` over every conducting rectangle of a probe at (i, j).
-    fn join_probe(&self, p: Pk, i: usize, j: usize) -> Option<bool> {
-        let g = self.maps.grid.g;
-        let mut near = false;
-        for (l, r) in footprint(self.dr, p, i as Nm * g, j as Nm * g) {
-            if let Some(li) = layer_index(l) {
-                near |= self.join(li, &r)?;
+    /// `join` over every rectangle of a probe at (i, j).
+    fn join_probe(&self, p: Pk, i: usize, j: usize) -> Option<u8> {
+        let (x, y) = self.xy(i, j);
+        let mut near = 0;
+        for &(li, hx, hy) in &self.fp[p.idx()] {
+            if self.own_now[li].is_empty() {
+                continue;
             }
+            near |= self.join(li, &Rect { x0: x - hx, y0: y - hy, x1: x + hx, y1: y + hy })?;
         }
         Some(near)
     }
 
-    fn unpack(&self, s: usize) -> (usize, usize, usize) {
-        let g = &self.maps.grid;
-        let i = s % g.nx;
-        let j = (s / g.nx) % g.ny;
-        let l = s / (g.nx * g.ny);
-        (l, i, j)
+    /// Extra cost of putting probe p at (i, j): other nets' wires there,
+    /// priced by this round's factor, and the node's history.
+    fn congestion(&self, p: Pk, l: usize, i: usize, j: usize) -> u32 {
+        self.maps.occupancy(p, i, j) * self.pres + self.hist[self.state(l, i, j)]
     }
 
-    /// A* from `src` to any state in `dst` (a mask over states) or, for a
-    /// pin, to any Metal1 node on a pin track where a pin bar fits.
-    fn search(&mut self, src: &[usize], dst: &[bool], boxes: &[Rect], pin: bool, soft: bool) -> Option<Vec<usize>> {
-        let (nx, ny, gg) = (self.maps.grid.nx, self.maps.grid.ny, self.maps.grid.g);
+    fn pin_ok(&self, l: usize, i: usize, j: usize) -> bool {
+        l == 1 && self.pin_cols.binary_search(&i).is_ok() && self.maps.legal(Pk::Pin, i, j) && self.join_probe(Pk::Pin, i, j) == Some(0)
+    }
+
+    /// A* from `src` to any marked state or, for a pin, to any Metal1 node
+    /// on a pin track where a pin bar fits.
+    fn search(&mut self, src: &[usize], boxes: &[Rect], pin: bool) -> Option<Vec<usize>> {
         self.cur += 1;
         let cur = self.cur;
-        let hfun = |i: usize, j: usize| -> u32 {
-            let (x, y) = (i as Nm * gg, j as Nm * gg);
+        let (nx, ny) = (self.maps.grid.nx(), self.maps.grid.ny());
+        let hfun = |me: &Self, i: usize, j: usize| -> u32 {
+            let (x, y) = me.xy(i, j);
             let mut best = Nm::MAX;
             for b in boxes {
                 let dx = (b.x0 - x).max(x - b.x1).max(0);
@@ -277,7 +338,7 @@ impl<'a> Router<'a> {
             if boxes.is_empty() {
                 0
             } else {
-                (best / gg) as u32 * 2
+                best as u32
             }
         };
         let mut heap: BinaryHeap<Reverse<(u32, u32, u32)>> = BinaryHeap::new();
@@ -287,19 +348,27 @@ impl<'a> Router<'a> {
             self.parent[s] = s as u32;
             self.dir[s] = 0;
             let (_, i, j) = self.unpack(s);
-            heap.push(Reverse((hfun(i, j), 0, s as u32)));
+            heap.push(Reverse((hfun(self, i, j), 0, s as u32)));
         }
-        let pin_ok = |me: &Self, l: usize, i: usize, j: usize| -> bool {
-            l == 1 && me.pin_cols.binary_search(&i).is_ok() && me.maps.legal(Pk::Pin, i, j, soft) && me.join_probe(Pk::Pin, i, j) == Some(false)
-        };
+        let mut budget = LIMIT;
         while let Some(Reverse((_, c, s))) = heap.pop() {
             let s = s as usize;
+            if budget == 0 {
+                return None;
+            }
+            budget -= 1;
             if self.seen[s] != cur || self.cost[s] != c {
                 continue;
             }
             let (l, i, j) = self.unpack(s);
-            let done = if pin { pin_ok(self, l, i, j) } else { dst[s] };
+            let done = if pin {
+                self.pin_ok(l, i, j)
+            } else {
+                self.mark[s] == self.tgen
+            };
             if done {
+                let extra = if pin { self.congestion(Pk::Pin, l, i, j) } else { 0 };
+                let _ = extra;
                 let mut path = vec![s];
                 let mut k = s;
                 while self.parent[k] as usize != k {
@@ -310,6 +379,9 @@ impl<'a> Router<'a> {
                 return Some(path);
             }
             let d0 = self.dir[s];
+            // Near an own shape here: only straight on along the gap axis.
+            let here = self.join_probe(WIRE[l], i, j).unwrap_or(3);
+            let (x, y) = self.xy(i, j);
             let mut next: [(usize, usize, usize, u8); 6] = [(usize::MAX, 0, 0, 0); 6];
             let mut m = 0;
             if i > 0 {
@@ -337,57 +409,69 @@ impl<'a> Router<'a> {
                 m += 1;
             }
             for &(nl, ni, nj, nd) in &next[..m] {
-                let mut step = if nl != l {
-                    let via = if nl.min(l) == 0 { Pk::PolyCont } else { Pk::Via1 };
-                    if !self.maps.legal(via, i, j, soft) || !self.maps.legal(WIRE[nl], ni, nj, soft) {
+                let mut vk = 0u8;
+                let step = if nl != l {
+                    if here != 0 || !self.maps.legal(WIRE[nl], ni, nj) || self.join_probe(WIRE[nl], ni, nj) != Some(0) {
                         continue;
                     }
-                    let Some(near) = self.join_probe(via, i, j) else { continue };
-                    let mut k = VIA[nl.min(l)] + if near { NEAR } else { 0 };
-                    if soft && !self.maps.legal(via, i, j, false) {
-                        k += SOFT;
+                    let lo = nl.min(l);
+                    let mut best: Option<u32> = None;
+                    for (k, &v) in VIAS[lo].iter().enumerate() {
+                        if !self.maps.legal(v, i, j) || self.join_probe(v, i, j) != Some(0) {
+                            continue;
+                        }
+                        let c = VIA_COST[lo] + self.congestion(v, lo, i, j);
+                        if best.map(|b| c < b).unwrap_or(true) {
+                            best = Some(c);
+                            vk = k as u8;
+                        }
                     }
-                    k
+                    let Some(b) = best else { continue };
+                    b + self.congestion(WIRE[nl], nl, ni, nj)
                 } else {
-                    if !self.maps.legal(WIRE[nl], ni, nj, soft) {
+                    if !self.maps.legal(WIRE[nl], ni, nj) {
                         continue;
                     }
                     let Some(near) = self.join_probe(WIRE[nl], ni, nj) else { continue };
-                    let base = if nd == 1 { STEP[nl].0 } else { STEP[nl].1 };
+                    // nd: 1 moves in x, 2 in y; the near axes must be the move's.
+                    if near & !nd != 0 || (here != 0 && d0 != 0 && d0 != nd) {
+                        continue;
+                    }
+                    let (nxp, nyp) = self.xy(ni, nj);
+                    let len = ((nxp - x).abs() + (nyp - y).abs()) as u32;
                     let bend = if d0 != 0 && d0 != nd { BEND } else { 0 };
-                    base + bend + if near { NEAR } else { 0 }
+                    len * PER_NM[nl] + bend + self.congestion(WIRE[nl], nl, ni, nj)
                 };
-                if soft && !self.maps.legal(WIRE[nl], ni, nj, false) {
-                    step += SOFT;
-                }
-                let ns = (nl * ny + nj) * nx + ni;
+                let ns = self.state(nl, ni, nj);
                 let nc = c + step;
                 if self.seen[ns] != cur || nc < self.cost[ns] {
                     self.seen[ns] = cur;
                     self.cost[ns] = nc;
                     self.parent[ns] = s as u32;
                     self.dir[ns] = if nl != l { 0 } else { nd };
-                    heap.push(Reverse((nc + hfun(ni, nj), nc, ns as u32)));
+                    self.viak[ns] = vk;
+                    heap.push(Reverse((nc + hfun(self, ni, nj), nc, ns as u32)));
                 }
             }
         }
         None
     }
 
-    /// The shapes a path draws: a rectangle per straight run, the full
-    /// probe at each layer change, and for a pin the bar at its end (its
-    /// index among the shapes returned).
-    fn path_shapes(&self, path: &[usize], pin: bool) -> (Vec<(L, Rect)>, Option<usize>) {
-        let g = self.maps.grid.g;
+    /// The shapes a path draws, with the probe and state behind each node
+    /// it covers: a rectangle per straight run, the via at each layer
+    /// change, and for a pin the bar at its end (its index among the shapes).
+    fn path_shapes(&self, path: &[usize], pin: bool) -> (Vec<(L, Rect)>, Vec<(Pk, usize)>, Option<usize>) {
         let pts: Vec<(usize, Nm, Nm)> = path
             .iter()
             .map(|&s| {
                 let (l, i, j) = self.unpack(s);
-                (l, i as Nm * g, j as Nm * g)
+                let (x, y) = self.xy(i, j);
+                (l, x, y)
             })
             .collect();
         let wire = |l: usize, x: Nm, y: Nm| footprint(self.dr, WIRE[l], x, y)[0].1;
         let mut out: Vec<(L, Rect)> = Vec::new();
+        let mut used: Vec<(Pk, usize)> = path.iter().map(|&s| (WIRE[self.unpack(s).0], s)).collect();
         let n = pts.len();
         let mut k = 0;
         loop {
@@ -411,8 +495,10 @@ impl<'a> Router<'a> {
                 break;
             }
             if pts[e + 1].0 != l {
-                let via = if l.min(pts[e + 1].0) == 0 { Pk::PolyCont } else { Pk::Via1 };
-                out.extend(footprint(self.dr, via, pts[e].1, pts[e].2));
+                let lo = l.min(pts[e + 1].0);
+                let v = VIAS[lo][self.viak[path[e + 1]] as usize];
+                out.extend(footprint(self.dr, v, pts[e].1, pts[e].2));
+                used.push((v, path[e]));
                 k = e + 1;
             } else {
                 k = e;
@@ -423,159 +509,141 @@ impl<'a> Router<'a> {
             let (_, x, y) = pts[n - 1];
             bar = Some(out.len());
             out.extend(footprint(self.dr, Pk::Pin, x, y));
+            used.push((Pk::Pin, path[n - 1]));
         }
-        (out, bar)
+        (out, used, bar)
     }
 
-    /// Routed shapes of other nets a path would break a rule against.
-    fn blockers(&self, net: u32, drawn: &[(L, Rect)]) -> Vec<u32> {
-        let mut out: Vec<u32> = Vec::new();
-        for s in self.shapes.iter().flatten() {
-            if s.fixed || s.net == net || out.contains(&s.net) {
-                continue;
-            }
-            for (l, r) in drawn {
-                if *l != s.layer {
-                    continue;
-                }
-                let sp = self.dr.space(*l);
-                if dist2(r, &s.r) < sp * sp {
-                    out.push(s.net);
-                    break;
-                }
-            }
-        }
-        out
-    }
-
-    fn commit(&mut self, net: u32, drawn: &[(L, Rect)], bar: Option<usize>) {
+    fn commit(&mut self, net: u32, drawn: &[(L, Rect)], used: Vec<(Pk, usize)>, bar: Option<usize>) {
         for (n, (l, r)) in drawn.iter().enumerate() {
-            let s = Shape::new(*l, *r, net, false);
-            // Different-net counts of the net being routed stay out until
-            // it is done; the any-net ones (cuts) go in at once.
             let k = self.shapes.len();
-            self.maps.stamp(&s, 1, false, true);
             self.by_net[net as usize].push(k);
-            self.shapes.push(Some(s));
+            self.shapes.push(Some(Shape::new(*l, *r, net, false)));
             if bar == Some(n) {
                 self.pins[net as usize] = Some(k);
             }
         }
-    }
-
-    /// Route one net to completion (one piece, and its pin if it needs one).
-    /// Err(nets) names routed nets in the way when no legal way exists.
-    fn route_net(&mut self, req: &NetReq, allow_rip: bool) -> Result<(), Vec<u32>> {
-        let net = req.id;
-        self.own(net, -1);
-        let res = self.grow(req, allow_rip);
-        self.own(net, 1);
-        res
+        self.used[net as usize].extend(used);
     }
 
     fn refresh_own(&mut self, net: u32) {
-        let mut own: [Vec<Rect>; 3] = [Vec::new(), Vec::new(), Vec::new()];
+        let mut own: [Vec<Rect>; 5] = Default::default();
         for &k in &self.by_net[net as usize] {
             let s = self.shapes[k].unwrap();
-            if let Some(li) = layer_index(s.layer) {
+            if let Some(li) = own_index(s.layer) {
                 own[li].push(s.r);
             }
         }
         self.own_now = own;
     }
 
-    fn grow(&mut self, req: &NetReq, allow_rip: bool) -> Result<(), Vec<u32>> {
+    /// Route one net to completion (one piece, and its pin if it needs one)
+    /// over the placement; other nets' wires only cost. False when no way
+    /// exists at all.
+    fn route_net(&mut self, req: &NetReq) -> bool {
+        let net = req.id;
+        self.own(net, -1);
+        let ok = self.grow(req);
+        self.own(net, 1);
+        self.stamp_routed(net, 1);
+        ok
+    }
+
+    fn grow(&mut self, req: &NetReq) -> bool {
         let net = req.id;
         loop {
             self.refresh_own(net);
             let groups = self.groups(net);
             let need_pin = req.pin && self.pins[net as usize].is_none();
             if groups.len() <= 1 && !need_pin {
-                return Ok(());
+                return true;
             }
             // Grow from the largest piece.
             let (gi, _) = groups.iter().enumerate().max_by_key(|(_, g)| g.len()).unwrap();
             let tree: Vec<usize> = groups[gi].clone();
             let pin = groups.len() <= 1;
-            let mut dst = Vec::new();
             let mut boxes = Vec::new();
+            self.tgen += 1;
             if !pin {
                 let others: Vec<usize> = groups.iter().enumerate().filter(|(k, _)| *k != gi).flat_map(|(_, g)| g.clone()).collect();
                 for k in &others {
                     boxes.push(self.shapes[*k].unwrap().r);
                 }
-                dst = vec![false; self.seen.len()];
-                for s in self.nodes_on(&others, false) {
-                    dst[s] = true;
+                for s in self.nodes_on(&others) {
+                    self.mark[s] = self.tgen;
                 }
             } else {
                 let g = &self.maps.grid;
                 for &c in &self.pin_cols {
-                    boxes.push(Rect::new(c as Nm * g.g, 0, c as Nm * g.g, g.h));
+                    boxes.push(Rect::new(g.xs[c], 0, g.xs[c], g.h));
                 }
             }
-            let src = self.nodes_on(&tree, false);
-            if let Some(path) = self.search(&src, &dst, &boxes, pin, false) {
-                let (drawn, bar) = self.path_shapes(&path, pin);
-                self.commit(net, &drawn, bar);
-                continue;
-            }
-            if !allow_rip {
-                return Err(Vec::new());
-            }
-            // Look through other nets' wires, then rip up what is in the way.
-            let src = self.nodes_on(&tree, true);
-            if !pin {
-                let others: Vec<usize> = groups.iter().enumerate().filter(|(k, _)| *k != gi).flat_map(|(_, g)| g.clone()).collect();
-                for s in self.nodes_on(&others, true) {
-                    dst[s] = true;
+            let src = self.nodes_on(&tree);
+            match self.search(&src, &boxes, pin) {
+                Some(path) => {
+                    let (drawn, used, bar) = self.path_shapes(&path, pin);
+                    self.commit(net, &drawn, used, bar);
+                }
+                None => {
+                    self.log.push(format!("{}: no way ({} pieces)", req.name, groups.len()));
+                    return false;
                 }
             }
-            let Some(path) = self.search(&src, &dst, &boxes, pin, true) else {
-                return Err(Vec::new());
-            };
-            let (drawn, _) = self.path_shapes(&path, pin);
-            let b = self.blockers(net, &drawn);
-            if b.is_empty() {
-                // Soft only in the any-net counts of its own net: give up.
-                return Err(Vec::new());
-            }
-            return Err(b);
         }
     }
 
-    /// Route every net; `order` is the first-try order. Returns the nets
-    /// left unrouted (empty on success).
-    pub fn route_all(&mut self, reqs: &[NetReq], budget: usize) -> Vec<u32> {
-        let mut queue: VecDeque<usize> = (0..reqs.len()).collect();
-        let mut rips = vec![0usize; self.by_net.len()];
-        let mut spent = 0;
-        let mut failed: Vec<u32> = Vec::new();
-        while let Some(q) = queue.pop_front() {
-            let req = &reqs[q];
-            match self.route_net(req, spent < budget) {
-                Ok(()) => {}
-                Err(blockers) if !blockers.is_empty() && spent < budget => {
-                    spent += 1;
-                    for b in &blockers {
-                        rips[*b as usize] += 1;
-                        self.rip(*b);
-                        if let Some(k) = reqs.iter().position(|r| r.id == *b) {
-                            if !queue.contains(&k) {
-                                queue.push_back(k);
-                            }
-                        }
-                    }
-                    self.log.push(format!("{} ripped up {:?}", req.name, blockers));
-                    queue.push_front(q);
+    /// Nets whose routed shapes share a node with another net's wires, and
+    /// the shared states (history grows there).
+    fn conflicts(&mut self, nets: &[u32]) -> (Vec<u32>, Vec<usize>) {
+        let mut bad = Vec::new();
+        let mut states = Vec::new();
+        for &n in nets {
+            self.stamp_routed(n, -1);
+            let mut hit = false;
+            for &(p, s) in &self.used[n as usize] {
+                let (_, i, j) = self.unpack(s);
+                if self.maps.occupancy(p, i, j) > 0 {
+                    hit = true;
+                    states.push(s);
                 }
-                Err(_) => {
-                    self.log.push(format!("{} unroutable", req.name));
-                    failed.push(req.id);
+            }
+            self.stamp_routed(n, 1);
+            if hit {
+                bad.push(n);
+            }
+        }
+        (bad, states)
+    }
+
+    /// Route every net, then negotiate: nets still sharing space with
+    /// others are ripped up and routed again with dearer congestion, until
+    /// none do. Returns the nets left in conflict or without a way.
+    pub fn route_all(&mut self, reqs: &[NetReq], rounds: usize) -> Vec<u32> {
+        let ids: Vec<u32> = reqs.iter().map(|r| r.id).collect();
+        for r in reqs {
+            if !self.route_net(r) {
+                return vec![r.id];
+            }
+        }
+        for round in 0..rounds {
+            let (bad, states) = self.conflicts(&ids);
+            if bad.is_empty() {
+                return Vec::new();
+            }
+            self.log.push(format!("round {round}: {} nets in conflict", bad.len()));
+            for s in states {
+                self.hist[s] += HIST;
+            }
+            self.pres += self.pres / 2;
+            for r in reqs.iter().filter(|r| bad.contains(&r.id)) {
+                self.stamp_routed(r.id, -1);
+                self.clear(r.id);
+                if !self.route_net(r) {
+                    return vec![r.id];
                 }
             }
         }
-        failed
+        self.conflicts(&ids).0
     }
 
     /// Live shapes of a net.

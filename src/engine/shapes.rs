@@ -69,6 +69,22 @@ pub fn touches(a: &Rect, b: &Rect) -> bool {
     ox && oy && (a.x0.max(b.x0) < a.x1.min(b.x1) || a.y0.max(b.y0) < a.y1.min(b.y1))
 }
 
+/// Whether two touching rectangles of one net keep the minimum width `w`
+/// across their union: nested across the join, or else the two concave
+/// corners where their outlines cross at least `w` apart (the deck's width
+/// check is Euclidean: two shapes overlapping by less than a width in both
+/// directions leave a diagonal neck).
+pub fn clean_join(a: &Rect, b: &Rect, w: Nm) -> bool {
+    if !touches(a, b) && !overlaps(a, b) {
+        return true;
+    }
+    let nest_x = (a.x0 >= b.x0 && a.x1 <= b.x1) || (b.x0 >= a.x0 && b.x1 <= a.x1);
+    let nest_y = (a.y0 >= b.y0 && a.y1 <= b.y1) || (b.y0 >= a.y0 && b.y1 <= a.y1);
+    let ox = a.x1.min(b.x1) - a.x0.max(b.x0);
+    let oy = a.y1.min(b.y1) - a.y0.max(b.y0);
+    nest_x || nest_y || ox * ox + oy * oy >= w * w
+}
+
 /// The design rules the engine uses, in nm (areas in nm²), read once from
 /// the kit's table and the template.
 #[derive(Debug, Clone)]
@@ -97,6 +113,7 @@ pub struct Dr {
     pub m1_area: i64,
     pub m1_wide_s: Nm,
     pub m1_wide_w: Nm,
+    pub m1_wide_run: Nm,
     pub v1_a: Nm,
     pub v1_b: Nm,
     pub v1_c: Nm,
@@ -142,6 +159,7 @@ impl Dr {
             m1_area: r.area_nm2("M1_d"),
             m1_wide_s: r.nm("M1_e"),
             m1_wide_w: r.nm("M1_e_w"),
+            m1_wide_run: r.nm("M1_e_cr"),
             v1_a: r.nm("V1_a"),
             v1_b: r.nm("V1_b"),
             v1_c: r.nm("V1_c"),
@@ -161,6 +179,18 @@ impl Dr {
     /// Round up to the engine grid.
     pub fn up(&self, v: Nm) -> Nm {
         (v + self.g - 1).div_euclid(self.g) * self.g
+    }
+
+    /// Minimum width of a conducting layer.
+    pub fn width(&self, l: L) -> Nm {
+        match l {
+            L::Poly => self.gat_a,
+            L::M1 => self.m1_a,
+            L::M2 => self.m2_a,
+            L::Activ => 150,
+            L::Cont => self.cnt_a,
+            L::V1 => self.v1_a,
+        }
     }
 
     /// Spacing rule between two shapes on the same layer (None: no rule).
