@@ -91,7 +91,7 @@ pub fn check(dr: &Dr, shapes: &[Shape], w: Nm, h: Nm) -> Vec<String> {
             continue;
         }
         for b in &shapes[i + 1..] {
-            if b.layer == a.layer && b.net == a.net && !b.wide && !clean_join(&a.r, &b.r, dr.width(a.layer)) {
+            if b.layer == a.layer && b.net == a.net && !b.wide && !clean_join(&a.r, &b.r, dr.width(a.layer)) && !bridged(dr, shapes, a, b) {
                 errs.push(format!("{:?} neck of net {} between {:?} and {:?}", a.layer, a.net, a.r, b.r));
             }
         }
@@ -100,6 +100,26 @@ pub fn check(dr: &Dr, shapes: &[Shape], w: Nm, h: Nm) -> Vec<String> {
         errs.push(format!("{:?} notch of net {} between {:?} and {:?}", shapes[i].layer, shapes[i].net, shapes[i].r, shapes[j].r));
     }
     errs
+}
+
+/// Two shapes of one net that meet with a neck are fine when a third
+/// shape of the net holds their overlap and joins each of them cleanly:
+/// the outline there is the third shape's, not the neck.
+fn bridged(dr: &Dr, shapes: &[Shape], a: &Shape, b: &Shape) -> bool {
+    let i = Rect::new(a.r.x0.max(b.r.x0), a.r.y0.max(b.r.y0), a.r.x1.min(b.r.x1), a.r.y1.min(b.r.y1));
+    let w = dr.width(a.layer);
+    shapes.iter().any(|c| {
+        c.layer == a.layer
+            && c.net == a.net
+            && c.r != a.r
+            && c.r != b.r
+            && c.r.x0 <= i.x0
+            && c.r.y0 <= i.y0
+            && c.r.x1 >= i.x1
+            && c.r.y1 >= i.y1
+            && clean_join(&a.r, &c.r, w)
+            && clean_join(&b.r, &c.r, w)
+    })
 }
 
 /// Is `r` on `layer` of net `net` legal against every other shape?
@@ -112,9 +132,18 @@ fn fits(dr: &Dr, shapes: &[Shape], layer: L, net: u32, r: &Rect, w: Nm, h: Nm) -
     if layer != L::M1 && (r.y0 < k || r.y1 > h - k) {
         return false;
     }
+    let sp = dr.space(layer);
     for s in shapes {
         if s.layer == layer && s.net == net && !clean_join(r, &s.r, dr.width(layer)) {
             return false;
+        }
+        // No new corner-to-corner gap to a shape of the same net.
+        if s.layer == layer && s.net == net && !touches(r, &s.r) && !overlaps(r, &s.r) && dist2(r, &s.r) < sp * sp {
+            let ox = r.x1.min(s.r.x1) - r.x0.max(s.r.x0);
+            let oy = r.y1.min(s.r.y1) - r.y0.max(s.r.y0);
+            if ox <= 0 && oy <= 0 {
+                return false;
+            }
         }
         if let Some(sp) = needed(dr, &probe, s) {
             if dist2(r, &s.r) < sp * sp {
@@ -130,7 +159,7 @@ fn fits(dr: &Dr, shapes: &[Shape], layer: L, net: u32, r: &Rect, w: Nm, h: Nm) -
 
 /// The region between two rectangles that face each other across a gap
 /// (within their common x or y range, or the box between facing corners).
-fn gap_region(a: &Rect, b: &Rect) -> Rect {
+pub fn gap_region(a: &Rect, b: &Rect) -> Rect {
     let (ox0, ox1) = (a.x0.max(b.x0), a.x1.min(b.x1));
     let (oy0, oy1) = (a.y0.max(b.y0), a.y1.min(b.y1));
     if ox1 > ox0 {
@@ -144,7 +173,7 @@ fn gap_region(a: &Rect, b: &Rect) -> Rect {
 
 /// Is every point of `g` inside one of `rs`? A gap of no width (two
 /// corners meeting) counts as its 1 nm neighbourhood.
-fn covered(g: &Rect, rs: &[Rect]) -> bool {
+pub fn covered(g: &Rect, rs: &[Rect]) -> bool {
     let g = Rect::new(g.x0, g.y0, g.x1.max(g.x0 + 1), g.y1.max(g.y0 + 1));
     let g = if g.w() == 1 || g.h() == 1 { g.grow(1) } else { g };
     let clipped: Vec<Rect> = rs
@@ -216,7 +245,9 @@ pub fn fill_gaps(dr: &Dr, shapes: &mut Vec<Shape>, w: Nm, h: Nm) -> Result<(), S
             shapes.push(Shape::new(a.layer, f, a.net, false));
         }
     }
-    Err("gap filling did not settle".into())
+    let left = notches(dr, shapes);
+    let (i, j) = left[0];
+    Err(format!("gap filling did not settle: {:?} gap of net {} between {:?} and {:?}", shapes[i].layer, shapes[i].net, shapes[i].r, shapes[j].r))
 }
 
 /// Rectangles that would join a and b across their gap, at least `wmin`

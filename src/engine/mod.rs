@@ -96,7 +96,7 @@ pub fn realise(c: &Circuit, f: &Frame, opt: &Options) -> Result<Cell> {
         }
     }
     for (w, _, k, pl) in scored.iter().take(TRIES) {
-        for extra in 0..2 {
+        for extra in 0..std::env::var("BS_EXTRA").ok().and_then(|v| v.parse().ok()).unwrap_or(2) {
             let width = w + extra * f.t.site_w;
             let t0 = std::time::Instant::now();
             let res = attempt(c, f, &dr, pl, width, &names, vss, vdd, *k);
@@ -192,13 +192,25 @@ fn attempt(c: &Circuit, f: &Frame, dr: &Dr, pl: &Placed, width: Nm, names: &[Str
         .collect();
     let mut shapes: Vec<Shape> = r.shapes.iter().flatten().copied().collect();
     trace_dump(c, names, &shapes, width, h, &format!("p{plan}_routed"));
+    if trace {
+        for e in finish::check(dr, &shapes, width, h).iter().take(3) {
+            eprintln!("    routed: {e}");
+        }
+    }
     finish::fill_gaps(dr, &mut shapes, width, h)?;
+    if trace {
+        for e in finish::check(dr, &shapes, width, h).iter().take(3) {
+            eprintln!("    filled: {e}");
+        }
+    }
     finish::min_area(dr, &mut shapes, width, h)?;
     trace_dump(c, names, &shapes, width, h, &format!("p{plan}_final"));
     let errs = finish::check(dr, &shapes, width, h);
     if !errs.is_empty() {
         return Err(format!("{} rule errors, first: {}", errs.len(), errs[0]));
     }
+    // Pin bars are as wide as a Via1 landing (at least the template's pin
+    // width), so the block router lands anywhere on them.
     let mut cell = Cell::new(&c.name, c.class, width, h);
     for s in &shapes {
         if s.wide {
@@ -207,8 +219,8 @@ fn attempt(c: &Circuit, f: &Frame, dr: &Dr, pl: &Placed, width: Nm, names: &[Str
         cell.add(s.layer.geom(), s.r);
     }
     for p in &c.ports {
-        let (_, bar) = pins.iter().find(|(k, _)| names[*k as usize] == p.name).unwrap();
-        cell.pins.push(Pin { name: p.name.clone(), dir: p.dir, use_: p.use_, rects: vec![*bar] });
+        let (_, r) = pins.iter().find(|(k, _)| names[*k as usize] == p.name).unwrap();
+        cell.pins.push(Pin { name: p.name.clone(), dir: p.dir, use_: p.use_, rects: vec![*r] });
     }
     f.draw_row(&mut cell, true);
     cell.ports = c.port_names();
@@ -266,7 +278,7 @@ fn candidates(units: &[Unit], rows: &Rows, dr: &Dr, fan: &Fanout, name: &str) ->
     let (pu, nu) = (of(crate::geom::MosKind::P), of(crate::geom::MosKind::N));
     let mut walks_p: Vec<Vec<Vec<(usize, bool)>>> = vec![trails(&pu, units, &mut None)];
     let mut walks_n: Vec<Vec<Vec<(usize, bool)>>> = vec![trails(&nu, units, &mut None)];
-    for _ in 0..6 {
+    for _ in 0..3 {
         let mut r = Some(Rng(rng.next() | 1));
         walks_p.push(trails(&pu, units, &mut r));
         let mut r = Some(Rng(rng.next() | 1));
@@ -276,6 +288,13 @@ fn candidates(units: &[Unit], rows: &Rows, dr: &Dr, fan: &Fanout, name: &str) ->
     // a neighbour's end cap, poly space, the contact pad, Gat.d.
     let pad = dr.cnt_a + 2 * dr.cnt_d;
     let lower = dr.up((dr.gat_c + dr.gat_b + pad + dr.gat_d) - (rows.p_bot - rows.n_top)).max(0);
+    // Gate pitch across an uncontacted column: the rule minimum (poly
+    // contacts on alternate sides, pushed out past the neighbours' end
+    // caps), a poly pad clear of its neighbour's gate (alternate sides,
+    // beside the strip), or two pads side by side (one side).
+    let pad = dr.cnt_a / 2 + dr.cnt_d;
+    let lmin = dr.gat_a;
+    let pitches = [0, dr.up(pad + dr.gat_b + lmin / 2), dr.up(2 * pad + dr.gat_b)];
     let mut plans = Vec::new();
     for wp in &walks_p {
         for wn in &walks_n {
@@ -287,7 +306,7 @@ fn candidates(units: &[Unit], rows: &Rows, dr: &Dr, fan: &Fanout, name: &str) ->
                     ns = split_rows(ns, units, fan);
                 }
                 let ps: Vec<Strip> = wp.iter().map(|t| Strip { units: t.clone(), row: Row::P, shift: 0 }).collect();
-                for variant in 0..6 {
+                for variant in 0..4 {
                     let mut p = ps.clone();
                     let mut n = ns.clone();
                     if variant > 0 {
@@ -301,15 +320,17 @@ fn candidates(units: &[Unit], rows: &Rows, dr: &Dr, fan: &Fanout, name: &str) ->
                     }
                     for &low in &[0, lower] {
                         for align in [true, false] {
-                            let mut strips = p.clone();
-                            strips.extend(n.iter().cloned().map(|mut s| {
-                                if s.row == Row::N1 {
-                                    s.shift = low;
-                                }
-                                s
-                            }));
-                            let slack = vec![0; strips.len()];
-                            plans.push(Plan { strips, align, slack });
+                            for &pitch in &pitches {
+                                let mut strips = p.clone();
+                                strips.extend(n.iter().cloned().map(|mut s| {
+                                    if s.row == Row::N1 {
+                                        s.shift = low;
+                                    }
+                                    s
+                                }));
+                                let slack = vec![0; strips.len()];
+                                plans.push(Plan { strips, align, slack, pitch });
+                            }
                         }
                     }
                 }

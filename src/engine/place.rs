@@ -73,6 +73,10 @@ pub struct Plan {
     pub align: bool,
     /// Extra space (nm) added after each strip, for routing.
     pub slack: Vec<Nm>,
+    /// Least distance between two gates across an uncontacted column: the
+    /// rule minimum, room for poly contacts on alternate sides, or on one
+    /// side (see `Pitch`).
+    pub pitch: Nm,
 }
 
 /// Placed column of a strip.
@@ -385,7 +389,7 @@ pub fn compact(plan: &Plan, units: &[Unit], fan: &Fanout, dr: &Dr, rows: &Rows, 
                 let v = vars.len();
                 vars.push(El { strip: si, kind: 1, idx: i });
                 let (pv, pk, pl) = prev.unwrap();
-                let d = if pk == 0 { dr.up(dr.cnt_a / 2 + dr.cnt_f + l / 2) } else { dr.up(pl / 2 + dr.gat_b + l / 2) };
+                let d = if pk == 0 { dr.up(dr.cnt_a / 2 + dr.cnt_f + l / 2) } else { dr.up(pl / 2 + dr.gat_b + l / 2).max(plan.pitch) };
                 cons.push((pv, v, d));
                 prev = Some((v, 1, l));
             }

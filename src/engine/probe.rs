@@ -104,10 +104,6 @@ pub fn footprint(dr: &Dr, p: Pk, x: Nm, y: Nm) -> Vec<(L, Rect)> {
             out.push((c.layer, r));
         }
     }
-    if p == Pk::Pin {
-        // Drawn at the template's pin width; the probe reserved the landing.
-        out[0].1 = Rect::new(x - dr.pin_w / 2, y - dr.pin_len / 2, x + dr.pin_w / 2, y + dr.pin_len / 2);
-    }
     out
 }
 

@@ -7,6 +7,7 @@
 //! shared before, until no two nets break a rule against each other.
 
 use super::probe::{footprint, Grid, Maps, Pk};
+use super::finish::{covered, gap_region};
 use super::shapes::{clean_join, dist2, overlaps, touches, Dr, Shape, L, NONE};
 use crate::geom::{Nm, Rect};
 use std::cmp::Reverse;
@@ -27,6 +28,8 @@ const VIA_COST: [u32; 2] = [150, 400];
 /// Cost per node and other net in the way, first round; it grows by half
 /// each round.
 const PRES0: u32 = 40;
+/// The congestion factor stops growing here (costs stay far from overflow).
+const PRES_MAX: u32 = 1 << 16;
 /// History cost added to a node each round it is shared.
 const HIST: u32 = 60;
 /// Rounds of negotiation before a floorplan is given up.
@@ -58,6 +61,7 @@ pub struct Router<'a> {
     dir: Vec<u8>,
     /// How a state was entered from another layer (index into VIAS[..]).
     viak: Vec<u8>,
+
     cur: u32,
     /// Shapes of the net being routed, per layer (Poly, M1, M2, Cont, V1):
     /// a new wire or via that touches one must join it cleanly, and a new
@@ -248,7 +252,7 @@ impl<'a> Router<'a> {
                     if !(ox >= (2 * h).min(r.w()) || oy >= (2 * h).min(r.h())) {
                         continue;
                     }
-                    if self.maps.legal(WIRE[li], i, j) && self.join(li, &f).is_some() {
+                    if self.maps.legal(WIRE[li], i, j) && self.join(li, &f, Some(&r), &[]) {
                         out.push(self.state(li, i, j));
                     }
                 }
@@ -259,66 +263,145 @@ impl<'a> Router<'a> {
         out
     }
 
-    /// How a probe rectangle on own-layer `li` meets the net's own shapes.
-    /// None: forbidden (a neck: touching, but neither nested across the
-    /// join nor overlapping a full width both ways; an own corner passed
-    /// closer than the spacing; a cut closer than the cut spacing to an own
-    /// cut). Else the axes along which it is near an own shape without
-    /// touching it (bit 0: across a gap in x, bit 1: in y); such a node may
-    /// only be crossed head-on along that axis, so the wire ends up touching
-    /// the shape or leaves no gap beside it.
-    fn join(&self, li: usize, f: &Rect) -> Option<u8> {
+    /// Whether a probe rectangle on own-layer `li` may join the net's own
+    /// shapes: no neck (touching, but neither nested across the join nor
+    /// with its concave corners a width apart), no own shape passed corner
+    /// to corner closer than the spacing, no cut closer than the cut
+    /// spacing to an own cut. A gap to an own shape alongside is allowed:
+    /// `finish` fills it, and the filler lies between two shapes of the net
+    /// that every other net already keeps clear of. Shapes that `via`
+    /// touches (the square the path comes from) bridge their own gaps.
+    fn join(&self, li: usize, f: &Rect, via: Option<&Rect>, path: &[(usize, Rect)]) -> bool {
         let layer = [L::Poly, L::M1, L::M2, L::Cont, L::V1][li];
         let sp = self.dr.space(layer);
+        let reach = f.grow(sp);
+        // The net's shapes that could touch f or come within the spacing.
+        let near: Vec<Rect> = self.own_now[li]
+            .iter()
+            .chain(path.iter().filter(|(l, _)| *l == li).map(|(_, r)| r))
+            .chain(via.filter(|_| li < 3))
+            .filter(|r| overlaps(&reach, r))
+            .copied()
+            .collect();
         if li >= 3 {
-            let bad = self.own_now[li].iter().any(|r| r != f && dist2(f, r) < sp * sp);
-            return if bad { None } else { Some(0) };
+            return !near.iter().any(|r| r != f && dist2(f, r) < sp * sp);
         }
         let wmin = self.dr.width(layer);
-        let mut near = 0u8;
-        for r in &self.own_now[li] {
-            if !touches(f, r) && !overlaps(f, r) {
-                if dist2(f, r) < sp * sp {
-                    let ox = f.x1.min(r.x1) - f.x0.max(r.x0);
-                    let oy = f.y1.min(r.y1) - f.y0.max(r.y0);
-                    if oy > 0 {
-                        near |= 1;
-                    } else if ox > 0 {
-                        near |= 2;
-                    } else {
-                        return None;
-                    }
+        for r in &near {
+            if touches(f, r) || overlaps(f, r) {
+                if clean_join(f, r, wmin) {
+                    continue;
+                }
+                // A neck is fine where a third shape holds the overlap and
+                // joins both cleanly.
+                let i = Rect::new(f.x0.max(r.x0), f.y0.max(r.y0), f.x1.min(r.x1), f.y1.min(r.y1));
+                let held = near.iter().any(|c| {
+                    c != r && c.x0 <= i.x0 && c.y0 <= i.y0 && c.x1 >= i.x1 && c.y1 >= i.y1 && clean_join(f, c, wmin) && clean_join(r, c, wmin)
+                });
+                if !held {
+                    return false;
                 }
                 continue;
             }
-            if !clean_join(f, r, wmin) {
-                return None;
-            }
-        }
-        Some(near)
-    }
-
-    /// `join` over every rectangle of a probe at (i, j).
-    fn join_probe(&self, p: Pk, i: usize, j: usize) -> Option<u8> {
-        let (x, y) = self.xy(i, j);
-        let mut near = 0;
-        for &(li, hx, hy) in &self.fp[p.idx()] {
-            if self.own_now[li].is_empty() {
+            if dist2(f, r) >= sp * sp {
                 continue;
             }
-            near |= self.join(li, &Rect { x0: x - hx, y0: y - hy, x1: x + hx, y1: y + hy })?;
+            // Closer than the spacing without touching: fine where shapes
+            // of the net already fill the gap, or where the two face each
+            // other over at least a wire's width: `finish` fills that gap
+            // with a clean rectangle that lies between two shapes of the net
+            // every other net keeps clear of. Corner to corner, or facing
+            // over less, a filler would leave a neck.
+            let mut with_f = near.clone();
+            with_f.push(*f);
+            if covered(&gap_region(f, r), &with_f) {
+                continue;
+            }
+            let ox = f.x1.min(r.x1) - f.x0.max(r.x0);
+            let oy = f.y1.min(r.y1) - f.y0.max(r.y0);
+            if ox.max(oy) < wmin {
+                return false;
+            }
+            // The filler must not itself pass another shape of the net
+            // corner to corner.
+            let g = gap_region(f, r);
+            let bad = with_f.iter().any(|c| {
+                !touches(&g, c) && !overlaps(&g, c) && dist2(&g, c) < sp * sp && {
+                    let (cx, cy) = (g.x1.min(c.x1) - g.x0.max(c.x0), g.y1.min(c.y1) - g.y0.max(c.y0));
+                    cx.max(cy) < wmin
+                }
+            });
+            if bad {
+                return false;
+            }
         }
-        Some(near)
+        true
+    }
+
+    /// `join` over every rectangle of a probe at (i, j); `from` is the
+    /// wire square the path reaches it by (same layer), if any.
+    fn join_probe(&self, p: Pk, i: usize, j: usize, from: Option<(usize, Rect)>, path: &[(usize, Rect)]) -> bool {
+        let (x, y) = self.xy(i, j);
+        for &(li, hx, hy) in &self.fp[p.idx()] {
+            if self.own_now[li].is_empty() && !path.iter().any(|(l, _)| *l == li) {
+                continue;
+            }
+            let via = from.as_ref().filter(|(l, _)| *l == li).map(|(_, r)| r);
+            if !self.join(li, &Rect { x0: x - hx, y0: y - hy, x1: x + hx, y1: y + hy }, via, path) {
+                return false;
+            }
+        }
+        true
+    }
+
+    /// The shapes of the path that reaches state `s` in the current search
+    /// (wire squares, and the landings and cuts of its layer changes),
+    /// back as far as they could still come near a next step: a path must
+    /// keep the same rules against itself as against the net's other parts.
+    fn path_back(&self, s: usize, out: &mut Vec<(usize, Rect)>) {
+        out.clear();
+        let mut k = s;
+        let mut reach: Nm = 0;
+        let far = 2 * (self.dr.m2_a + self.dr.m2_b + self.dr.v1_a);
+        for _ in 0..64 {
+            let p = self.parent[k] as usize;
+            let (kl, ki, kj) = self.unpack(k);
+            if k != s {
+                out.push((kl, self.square(kl, ki, kj)));
+            }
+            if p == k || reach > far {
+                return;
+            }
+            let (pl, pi, pj) = self.unpack(p);
+            if pl != kl {
+                let lo = pl.min(kl);
+                let (x, y) = self.xy(ki, kj);
+                for (l, r) in footprint(self.dr, VIAS[lo][self.viak[k] as usize], x, y) {
+                    if let Some(li) = own_index(l) {
+                        out.push((li, r));
+                    }
+                }
+            }
+            let ((kx, ky), (px, py)) = (self.xy(ki, kj), self.xy(pi, pj));
+            reach += (kx - px).abs() + (ky - py).abs();
+            k = p;
+        }
+    }
+
+    fn square(&self, l: usize, i: usize, j: usize) -> Rect {
+        let (x, y) = self.xy(i, j);
+        let h = self.dr.width(LAYERS[l]) / 2;
+        Rect::new(x - h, y - h, x + h, y + h)
     }
 
     /// Extra cost of putting probe p at (i, j): other nets' wires there,
     /// priced by this round's factor, and the node's history.
     fn congestion(&self, p: Pk, l: usize, i: usize, j: usize) -> u32 {
-        self.maps.occupancy(p, i, j) * self.pres + self.hist[self.state(l, i, j)]
+        (self.maps.occupancy(p, i, j) * self.pres).min(1 << 20) + self.hist[self.state(l, i, j)]
     }
 
-    fn pin_ok(&self, l: usize, i: usize, j: usize) -> bool {
-        l == 1 && self.pin_cols.binary_search(&i).is_ok() && self.maps.legal(Pk::Pin, i, j) && self.join_probe(Pk::Pin, i, j) == Some(0)
+    fn pin_ok(&self, l: usize, i: usize, j: usize, path: &[(usize, Rect)]) -> bool {
+        l == 1 && self.pin_cols.binary_search(&i).is_ok() && self.maps.legal(Pk::Pin, i, j) && self.join_probe(Pk::Pin, i, j, Some((1, self.square(1, i, j))), path)
     }
 
     /// A* from `src` to any marked state or, for a pin, to any Metal1 node
@@ -351,6 +434,7 @@ impl<'a> Router<'a> {
             heap.push(Reverse((hfun(self, i, j), 0, s as u32)));
         }
         let mut budget = LIMIT;
+        let mut trail: Vec<(usize, Rect)> = Vec::new();
         while let Some(Reverse((_, c, s))) = heap.pop() {
             let s = s as usize;
             if budget == 0 {
@@ -361,14 +445,13 @@ impl<'a> Router<'a> {
                 continue;
             }
             let (l, i, j) = self.unpack(s);
+            self.path_back(s, &mut trail);
             let done = if pin {
-                self.pin_ok(l, i, j)
+                self.pin_ok(l, i, j, &trail)
             } else {
                 self.mark[s] == self.tgen
             };
             if done {
-                let extra = if pin { self.congestion(Pk::Pin, l, i, j) } else { 0 };
-                let _ = extra;
                 let mut path = vec![s];
                 let mut k = s;
                 while self.parent[k] as usize != k {
@@ -379,8 +462,7 @@ impl<'a> Router<'a> {
                 return Some(path);
             }
             let d0 = self.dir[s];
-            // Near an own shape here: only straight on along the gap axis.
-            let here = self.join_probe(WIRE[l], i, j).unwrap_or(3);
+            let sq = self.square(l, i, j);
             let (x, y) = self.xy(i, j);
             let mut next: [(usize, usize, usize, u8); 6] = [(usize::MAX, 0, 0, 0); 6];
             let mut m = 0;
@@ -411,13 +493,13 @@ impl<'a> Router<'a> {
             for &(nl, ni, nj, nd) in &next[..m] {
                 let mut vk = 0u8;
                 let step = if nl != l {
-                    if here != 0 || !self.maps.legal(WIRE[nl], ni, nj) || self.join_probe(WIRE[nl], ni, nj) != Some(0) {
+                    if !self.maps.legal(WIRE[nl], ni, nj) || !self.join_probe(WIRE[nl], ni, nj, None, &trail) {
                         continue;
                     }
                     let lo = nl.min(l);
                     let mut best: Option<u32> = None;
                     for (k, &v) in VIAS[lo].iter().enumerate() {
-                        if !self.maps.legal(v, i, j) || self.join_probe(v, i, j) != Some(0) {
+                        if !self.maps.legal(v, i, j) || !self.join_probe(v, i, j, Some((l, sq)), &trail) {
                             continue;
                         }
                         let c = VIA_COST[lo] + self.congestion(v, lo, i, j);
@@ -432,25 +514,44 @@ impl<'a> Router<'a> {
                     if !self.maps.legal(WIRE[nl], ni, nj) {
                         continue;
                     }
-                    let Some(near) = self.join_probe(WIRE[nl], ni, nj) else { continue };
-                    // nd: 1 moves in x, 2 in y; the near axes must be the move's.
-                    if near & !nd != 0 || (here != 0 && d0 != 0 && d0 != nd) {
+                    if !self.join_probe(WIRE[nl], ni, nj, Some((l, sq)), &trail) {
                         continue;
                     }
+                    let bend = d0 != 0 && d0 != nd;
                     let (nxp, nyp) = self.xy(ni, nj);
                     let len = ((nxp - x).abs() + (nyp - y).abs()) as u32;
-                    let bend = if d0 != 0 && d0 != nd { BEND } else { 0 };
-                    len * PER_NM[nl] + bend + self.congestion(WIRE[nl], nl, ni, nj)
+                    len * PER_NM[nl] + if bend { BEND } else { 0 } + self.congestion(WIRE[nl], nl, ni, nj)
                 };
                 let ns = self.state(nl, ni, nj);
-                let nc = c + step;
+                let nc = c.saturating_add(step);
                 if self.seen[ns] != cur || nc < self.cost[ns] {
                     self.seen[ns] = cur;
                     self.cost[ns] = nc;
                     self.parent[ns] = s as u32;
                     self.dir[ns] = if nl != l { 0 } else { nd };
                     self.viak[ns] = vk;
-                    heap.push(Reverse((nc + hfun(self, ni, nj), nc, ns as u32)));
+
+                    heap.push(Reverse((nc.saturating_add(hfun(self, ni, nj)), nc, ns as u32)));
+                }
+            }
+        }
+        if std::env::var("BS_DEBUG").is_ok() {
+            let mut by_layer = [0usize; 3];
+            let mut ex: Vec<(usize, Nm, Nm)> = Vec::new();
+            for st in 0..self.seen.len() {
+                if self.seen[st] == cur {
+                    let (l, i, j) = self.unpack(st);
+                    by_layer[l] += 1;
+                    let (x, y) = self.xy(i, j);
+                    ex.push((l, x, y));
+                }
+            }
+            eprintln!("      search failed: {} expansions left, reached per layer {:?}", budget, by_layer);
+            for l in 0..3 {
+                let pts: Vec<&(usize, Nm, Nm)> = ex.iter().filter(|e| e.0 == l).collect();
+                if let (Some(a), Some(b)) = (pts.iter().map(|e| e.1).min(), pts.iter().map(|e| e.1).max()) {
+                    let (c, d) = (pts.iter().map(|e| e.2).min().unwrap(), pts.iter().map(|e| e.2).max().unwrap());
+                    eprintln!("        layer {l}: x {a}..{b} y {c}..{d}");
                 }
             }
         }
@@ -551,6 +652,7 @@ impl<'a> Router<'a> {
 
     fn grow(&mut self, req: &NetReq) -> bool {
         let net = req.id;
+        let mut last = usize::MAX;
         loop {
             self.refresh_own(net);
             let groups = self.groups(net);
@@ -558,6 +660,13 @@ impl<'a> Router<'a> {
             if groups.len() <= 1 && !need_pin {
                 return true;
             }
+            if groups.len() >= last && groups.len() > 1 {
+                // A path that joined nothing: the search and `joined`
+                // disagree; give the floorplan up rather than loop.
+                self.log.push(format!("{}: a path joined no piece", req.name));
+                return false;
+            }
+            last = groups.len();
             // Grow from the largest piece.
             let (gi, _) = groups.iter().enumerate().max_by_key(|(_, g)| g.len()).unwrap();
             let tree: Vec<usize> = groups[gi].clone();
@@ -585,7 +694,7 @@ impl<'a> Router<'a> {
                     self.commit(net, &drawn, used, bar);
                 }
                 None => {
-                    self.log.push(format!("{}: no way ({} pieces)", req.name, groups.len()));
+                    self.log.push(format!("{}: no way ({} pieces, {} sources, pin {pin})", req.name, groups.len(), src.len()));
                     return false;
                 }
             }
@@ -632,9 +741,9 @@ impl<'a> Router<'a> {
             }
             self.log.push(format!("round {round}: {} nets in conflict", bad.len()));
             for s in states {
-                self.hist[s] += HIST;
+                self.hist[s] = (self.hist[s] + HIST).min(PRES_MAX);
             }
-            self.pres += self.pres / 2;
+            self.pres = (self.pres + self.pres / 2).min(PRES_MAX);
             for r in reqs.iter().filter(|r| bad.contains(&r.id)) {
                 self.stamp_routed(r.id, -1);
                 self.clear(r.id);

@@ -124,9 +124,9 @@ pub struct Dr {
     pub vn_c1: Nm,
     pub m2_area: i64,
     pub pin_w: Nm,
-    /// A pin bar long enough that one Via1 landing (V1.a + 2 V1.c1) fits on
-    /// some horizontal routing track whatever the bar's position: one track
-    /// pitch more than the landing.
+    /// A pin bar: one Via1 landing (V1.a + 2 V1.c1) that meets the Metal1
+    /// minimum area at the pin width; the block router lands on it where it
+    /// lies, so pins stay short and two can share a track.
     pub pin_len: Nm,
     pub site: Nm,
     pub track: Nm,
@@ -170,7 +170,7 @@ impl Dr {
             vn_c1: r.nm("Vn_c1"),
             m2_area: r.area_nm2("Mn_d"),
             pin_w: f.t.pin_w,
-            pin_len: up(crate::template::TRACK_NM + r.nm("V1_a") + 2 * r.nm("V1_c1")),
+            pin_len: up((r.nm("V1_a") + 2 * r.nm("V1_c1")).max((r.area_nm2("M1_d") + f.t.pin_w - 1) / f.t.pin_w)),
             site: f.t.site_w,
             track: crate::template::TRACK_NM,
         }
