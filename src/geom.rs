@@ -206,6 +206,9 @@ pub struct Cell {
     pub logic: Vec<(String, String)>,
     /// Clocked or state-holding behaviour; None for static logic.
     pub seq: Option<Seq>,
+    /// Names of inner nets (not ports), each at a point of its Metal1: the
+    /// LVS compare resolves the twin nodes of symmetric trees by them.
+    pub labels: Vec<(String, Rect)>,
 }
 
 impl Cell {
@@ -221,6 +224,7 @@ impl Cell {
             devices: Vec::new(),
             logic: Vec::new(),
             seq: None,
+            labels: Vec::new(),
         }
     }
     pub fn add(&mut self, layer: Layer, r: Rect) {

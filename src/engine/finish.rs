@@ -171,6 +171,31 @@ pub fn gap_region(a: &Rect, b: &Rect) -> Rect {
     }
 }
 
+/// Two shapes of one net passing corner to corner (no overlap in x or y)
+/// are no notch when metal of the net holds one of the other two corners
+/// of the box between them: the two then sit on the arms of one inner
+/// corner of the outline, whose edges meet there (the deck's space check
+/// flags facing edges of an outline, not the two arms of a corner).
+pub fn inner_corner(a: &Rect, b: &Rect, same: &[Rect]) -> bool {
+    let (l, r) = if a.x1 <= b.x0 { (a, b) } else { (b, a) };
+    if l.x1 > r.x0 {
+        return false;
+    }
+    // Other corners of the box between the facing corners, each with the
+    // point just outside the box beyond it.
+    let (x0, x1) = (l.x1, r.x0);
+    let pts = if l.y1 <= r.y0 {
+        // l below-left of r: box corners (x0, r.y0) and (x1, l.y1).
+        [(x0 - 1, r.y0 + 1), (x1 + 1, l.y1 - 1)]
+    } else if r.y1 <= l.y0 {
+        // l above-left of r: box corners (x0, r.y1) and (x1, l.y0).
+        [(x0 - 1, r.y1 - 1), (x1 + 1, l.y0 + 1)]
+    } else {
+        return false;
+    };
+    pts.iter().any(|&(x, y)| same.iter().any(|m| m.x0 < x && x < m.x1 && m.y0 < y && y < m.y1))
+}
+
 /// Is every point of `g` inside one of `rs`? A gap of no width (two
 /// corners meeting) counts as its 1 nm neighbourhood.
 pub fn covered(g: &Rect, rs: &[Rect]) -> bool {
@@ -207,7 +232,7 @@ fn notches(dr: &Dr, shapes: &[Shape]) -> Vec<(usize, usize)> {
                 if !(corner || (d2 > 0 && d2 < sp * sp)) {
                     continue;
                 }
-                if !covered(&gap_region(a, b), &same) {
+                if !covered(&gap_region(a, b), &same) && !inner_corner(a, b, &same) {
                     out.push((i, j));
                 }
             }

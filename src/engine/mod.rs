@@ -39,7 +39,11 @@ pub struct Options {
 }
 
 /// How many floorplans are routed at most, and rip-ups per routing.
-const TRIES: usize = 24;
+const TRIES: usize = 48;
+/// Floorplans tried at one width before a wider one.
+const PER_WIDTH: usize = 6;
+/// Floorplans sampled per cell.
+const PLANS: usize = 3000;
 
 pub fn realise(c: &Circuit, f: &Frame, opt: &Options) -> Result<Cell> {
     let dr = Dr::new(f);
@@ -95,18 +99,35 @@ pub fn realise(c: &Circuit, f: &Frame, opt: &Options) -> Result<Cell> {
             eprintln!("  plan {k}: {} sites, wirelength {wl}", w / f.t.site_w);
         }
     }
-    for (w, _, k, pl) in scored.iter().take(TRIES) {
-        for extra in 0..std::env::var("BS_EXTRA").ok().and_then(|v| v.parse().ok()).unwrap_or(2) {
-            let width = w + extra * f.t.site_w;
-            let t0 = std::time::Instant::now();
-            let res = attempt(c, f, &dr, pl, width, &names, vss, vdd, *k);
-            if trace {
-                eprintln!("  plan {k} at {} sites: {} in {:.2} s", width / f.t.site_w, res.as_ref().err().map(String::as_str).unwrap_or("ok"), t0.elapsed().as_secs_f64());
-            }
-            match res {
-                Ok(cell) => return Ok(cell),
-                Err(e) => tried.push(format!("plan {k} at {} sites: {e}", width / f.t.site_w)),
-            }
+    // Narrowest first, a few floorplans per width, wider until one routes.
+    let mut per_width: std::collections::HashMap<Nm, usize> = std::collections::HashMap::new();
+    let order: Vec<&(Nm, i64, usize, Placed)> = scored
+        .iter()
+        .filter(|(w, _, _, _)| {
+            let n = per_width.entry(*w).or_insert(0);
+            *n += 1;
+            *n <= PER_WIDTH
+        })
+        .collect();
+    let only: Option<usize> = std::env::var("BS_PLAN").ok().and_then(|v| v.parse().ok());
+    let order: Vec<&(Nm, i64, usize, Placed)> = match only {
+        Some(p) => scored.iter().filter(|(_, _, k, _)| *k == p).collect(),
+        None => order,
+    };
+    for (w, _, k, pl) in order.into_iter().take(TRIES) {
+        if trace {
+            let p = &plans[*k];
+            let rows: Vec<String> = p.strips.iter().map(|s| format!("{:?}{}+{}", s.row, s.units.len(), s.shift)).collect();
+            eprintln!("  plan {k}: {} align {} pitch {} slack {}", rows.join(" "), p.align, p.pitch, p.slack.first().unwrap_or(&0));
+        }
+        let t0 = std::time::Instant::now();
+        let res = attempt(c, f, &dr, pl, *w, &names, vss, vdd, *k);
+        if trace {
+            eprintln!("  plan {k} at {} sites: {} in {:.2} s", w / f.t.site_w, res.as_ref().err().map(String::as_str).unwrap_or("ok"), t0.elapsed().as_secs_f64());
+        }
+        match res {
+            Ok(cell) => return Ok(cell),
+            Err(e) => tried.push(format!("plan {k} at {} sites: {e}", w / f.t.site_w)),
         }
     }
     let last = tried.last().cloned().unwrap_or_else(|| "no floorplan".into());
@@ -222,6 +243,18 @@ fn attempt(c: &Circuit, f: &Frame, dr: &Dr, pl: &Placed, width: Nm, names: &[Str
         let (_, r) = pins.iter().find(|(k, _)| names[*k as usize] == p.name).unwrap();
         cell.pins.push(Pin { name: p.name.clone(), dir: p.dir, use_: p.use_, rects: vec![*r] });
     }
+    // Inner nets named at the first Metal1 shape of each, on a point of it
+    // that is on the kit grid.
+    for (k, n) in names.iter().enumerate() {
+        if c.port_names().contains(n) {
+            continue;
+        }
+        if let Some(s) = shapes.iter().find(|s| s.layer == L::M1 && s.net == k as u32 && !s.wide) {
+            let g = f.r.grid;
+            let (x, y) = (s.r.cx().div_euclid(g) * g, s.r.cy().div_euclid(g) * g);
+            cell.labels.push((n.clone(), Rect::new(x, y, x, y)));
+        }
+    }
     f.draw_row(&mut cell, true);
     cell.ports = c.port_names();
     cell.devices = c.devices.clone();
@@ -269,9 +302,12 @@ fn grid_for(dr: &Dr, f: &Frame, pl: &Placed, fixed: &[Shape], width: Nm) -> prob
 
 /// Floorplans to try, from the netlist alone: strips from several Euler
 /// walks of each kind; NMOS strips all in N1, or shared between N1 and N2
-/// (long strips cut in two); each row's strips in every order (or a sample)
-/// and both orientations; N1 strips level with the gap or lowered to free
-/// it for gate contacts; P/N1 gate alignment on and off.
+/// (long strips cut in two); each row's strips in netlist order or a
+/// shuffle, each strip either way round; rows level with their reference
+/// edge or moved to free room for gate contacts (P up from the gap, N1
+/// down from it, N2 up from the rail); P/N1 gate alignment on and off; the
+/// gate pitch of series stacks; extra room between strips. A deterministic
+/// sample of that product (seeded by the cell name).
 fn candidates(units: &[Unit], rows: &Rows, dr: &Dr, fan: &Fanout, name: &str) -> Vec<Plan> {
     let mut rng = Rng::from_name(name);
     let of = |k: crate::geom::MosKind| (0..units.len()).filter(|&u| units[u].kind == k).collect::<Vec<_>>();
@@ -284,58 +320,70 @@ fn candidates(units: &[Unit], rows: &Rows, dr: &Dr, fan: &Fanout, name: &str) ->
         let mut r = Some(Rng(rng.next() | 1));
         walks_n.push(trails(&nu, units, &mut r));
     }
-    // Lower an N1 strip so a gate contact fits between it and P Activ:
-    // a neighbour's end cap, poly space, the contact pad, Gat.d.
-    let pad = dr.cnt_a + 2 * dr.cnt_d;
-    let lower = dr.up((dr.gat_c + dr.gat_b + pad + dr.gat_d) - (rows.p_bot - rows.n_top)).max(0);
+    // Room for a row of poly contacts beside a strip: Cnt.e, the contact,
+    // and the Metal1 pad's end cap clear of the rail (N2 up from VSS), or
+    // a neighbour's end cap, poly space, the pad and Gat.d (N1 down from
+    // the gap).
+    let pad = dr.cnt_a / 2 + dr.cnt_d;
+    let n1_low = dr.up((dr.gat_c + dr.gat_b + 2 * pad + dr.gat_d) - (rows.p_bot - rows.n_top)).max(0);
+    let rail_edge = rows.rail_m1;
+    let n2_low = dr.up(rail_edge + dr.m1_b + dr.cnt_a + dr.m1_c1 + dr.cnt_e - rows.n_bot).max(0);
     // Gate pitch across an uncontacted column: the rule minimum (poly
     // contacts on alternate sides, pushed out past the neighbours' end
     // caps), a poly pad clear of its neighbour's gate (alternate sides,
     // beside the strip), or two pads side by side (one side).
-    let pad = dr.cnt_a / 2 + dr.cnt_d;
-    let lmin = dr.gat_a;
-    let pitches = [0, dr.up(pad + dr.gat_b + lmin / 2), dr.up(2 * pad + dr.gat_b)];
+    let pitches = [0, dr.up(pad + dr.gat_b + dr.gat_a / 2), dr.up(2 * pad + dr.gat_b)];
+    let p_max = pu.iter().map(|&u| units[u].w).max().unwrap_or(0);
+    let p_up = (rows.p_top - rows.p_bot - p_max).max(0) / dr.g * dr.g;
     let mut plans = Vec::new();
-    for wp in &walks_p {
-        for wn in &walks_n {
-            for split in [false, true] {
-                let mut ns: Vec<Strip> = wn.iter().map(|t| Strip { units: t.clone(), row: Row::N1, shift: 0 }).collect();
-                if split {
-                    // Cut the longest strip at its middle contacted column and
-                    // put the second half in N2; the rest alternate.
-                    ns = split_rows(ns, units, fan);
-                }
-                let ps: Vec<Strip> = wp.iter().map(|t| Strip { units: t.clone(), row: Row::P, shift: 0 }).collect();
-                for variant in 0..4 {
-                    let mut p = ps.clone();
-                    let mut n = ns.clone();
-                    if variant > 0 {
-                        rng.shuffle(&mut p);
-                        rng.shuffle(&mut n);
-                        for s in p.iter_mut().chain(n.iter_mut()) {
-                            if rng.below(2) == 1 {
-                                *s = s.reversed();
-                            }
-                        }
-                    }
-                    for &low in &[0, lower] {
-                        for align in [true, false] {
-                            for &pitch in &pitches {
-                                let mut strips = p.clone();
-                                strips.extend(n.iter().cloned().map(|mut s| {
-                                    if s.row == Row::N1 {
-                                        s.shift = low;
-                                    }
-                                    s
-                                }));
-                                let slack = vec![0; strips.len()];
-                                plans.push(Plan { strips, align, slack, pitch });
-                            }
-                        }
-                    }
+    let mut seen = std::collections::HashSet::new();
+    let total = walks_p.len() * walks_n.len() * 2 * 4 * 2 * 2 * 2 * 2 * pitches.len() * 2;
+    let want = total.min(PLANS);
+    let mut guard = 0;
+    while plans.len() < want && guard < 20 * want {
+        guard += 1;
+        // The first plans are the plain ones; then a sample.
+        let k = if plans.len() < 4 { plans.len() } else { rng.below(total) };
+        if !seen.insert(k) {
+            continue;
+        }
+        let mut r = k;
+        let mut pick = |n: usize| {
+            let v = r % n;
+            r /= n;
+            v
+        };
+        let (wp, wn, split, order) = (pick(walks_p.len()), pick(walks_n.len()), pick(2) == 1, pick(4));
+        let (p_shift, n1_shift, n2_shift, align) = (pick(2), pick(2), pick(2), pick(2) == 0);
+        let (pitch, slack) = (pitches[pick(pitches.len())], pick(2));
+        let mut ns: Vec<Strip> = walks_n[wn].iter().map(|t| Strip { units: t.clone(), row: Row::N1, shift: 0 }).collect();
+        if split {
+            // Cut the longest strip at its middle contacted column and put
+            // the second half in N2; the rest alternate.
+            ns = split_rows(ns, units, fan);
+        }
+        let mut ps: Vec<Strip> = walks_p[wp].iter().map(|t| Strip { units: t.clone(), row: Row::P, shift: 0 }).collect();
+        if order > 0 {
+            let mut o = Rng(k as u64 * 2654435761 + 1);
+            o.shuffle(&mut ps);
+            o.shuffle(&mut ns);
+            for s in ps.iter_mut().chain(ns.iter_mut()) {
+                if o.below(2) == 1 {
+                    *s = s.reversed();
                 }
             }
         }
+        let mut strips = ps;
+        strips.extend(ns);
+        for s in strips.iter_mut() {
+            s.shift = match s.row {
+                Row::P => p_shift as Nm * p_up,
+                Row::N1 => n1_shift as Nm * n1_low,
+                Row::N2 => n2_shift as Nm * n2_low,
+            };
+        }
+        let slack = vec![slack as Nm * dr.site; strips.len()];
+        plans.push(Plan { strips, align, slack, pitch });
     }
     plans
 }

@@ -307,13 +307,22 @@ pub struct Rows {
     /// Least gap between stacked N1 and N2 strips: two end caps and the
     /// poly spacing between them.
     pub chan: Nm,
+    /// Top of the VSS rail (and its mirror below the VDD rail).
+    pub rail_m1: Nm,
 }
 
 impl Rows {
     pub fn new(f: &Frame, dr: &Dr) -> Rows {
         let up = |v: Nm| dr.up(v);
         let dn = |v: Nm| v.div_euclid(dr.g) * dr.g;
-        Rows { p_bot: up(f.p_bot), p_top: dn(f.p_top), n_top: dn(f.n_top), n_bot: up(f.n_bot), chan: up(2 * dr.gat_c + dr.gat_b) }
+        Rows {
+            p_bot: up(f.p_bot),
+            p_top: dn(f.p_top),
+            n_top: dn(f.n_top),
+            n_bot: up(f.n_bot),
+            chan: up(2 * dr.gat_c + dr.gat_b),
+            rail_m1: f.t.rail_w / 2,
+        }
     }
     /// Activ y-range of a unit of width w in a strip.
     pub fn y(&self, s: &Strip, w: Nm) -> (Nm, Nm) {

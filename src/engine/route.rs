@@ -7,7 +7,7 @@
 //! shared before, until no two nets break a rule against each other.
 
 use super::probe::{footprint, Grid, Maps, Pk};
-use super::finish::{covered, gap_region};
+use super::finish::{covered, gap_region, inner_corner};
 use super::shapes::{clean_join, dist2, overlaps, touches, Dr, Shape, L, NONE};
 use crate::geom::{Nm, Rect};
 use std::cmp::Reverse;
@@ -314,7 +314,7 @@ impl<'a> Router<'a> {
             // over less, a filler would leave a neck.
             let mut with_f = near.clone();
             with_f.push(*f);
-            if covered(&gap_region(f, r), &with_f) {
+            if covered(&gap_region(f, r), &with_f) || inner_corner(f, r, &with_f) {
                 continue;
             }
             let ox = f.x1.min(r.x1) - f.x0.max(r.x0);
@@ -547,6 +547,63 @@ impl<'a> Router<'a> {
                 }
             }
             eprintln!("      search failed: {} expansions left, reached per layer {:?}", budget, by_layer);
+            if std::env::var("BS_MAP").is_ok() {
+                for l in 0..3 {
+                    eprintln!("        layer {l} (rows top to bottom, every 2nd line):");
+                    let g = &self.maps.grid;
+                    for j in (0..g.ny()).rev().step_by(2) {
+                        let row: String = (0..g.nx())
+                            .step_by(1)
+                            .map(|i| {
+                                let st = self.state(l, i, j);
+                                if self.mark[st] == self.tgen { 'T' } else if self.seen[st] == cur { '#' } else if self.maps.legal(WIRE[l], i, j) { '.' } else { 'x' }
+                            })
+                            .collect();
+                        eprintln!("        {:5} {row}", g.ys[j]);
+                    }
+                }
+            }
+            for (li, v) in self.own_now.iter().enumerate() {
+                for r in v {
+                    eprintln!("        own l{li} {:?}", r);
+                }
+            }
+            let mut shown = 0;
+            for st in 0..self.mark.len() {
+                if self.mark[st] != self.tgen || pin || shown > 6 {
+                    continue;
+                }
+                shown += 1;
+                let (l, i, j) = self.unpack(st);
+                let (x, y) = self.xy(i, j);
+                let up = if l + 1 < 3 { self.seen[self.state(l + 1, i, j)] == cur } else { false };
+                let dn = if l > 0 { self.seen[self.state(l - 1, i, j)] == cur } else { false };
+                let vias: Vec<String> = [Pk::PolyContV, Pk::PolyContH, Pk::Via1V, Pk::Via1H]
+                    .iter()
+                    .map(|v| format!("{:?}:{}{}", v, self.maps.legal(*v, i, j) as u8, self.join_probe(*v, i, j, None, &[]) as u8))
+                    .collect();
+                eprintln!("        target l{l} ({x},{y}) wire {} seen up {up} down {dn} {}", self.maps.legal(WIRE[l], i, j), vias.join(" "));
+                if l == 1 {
+                    let m2: Vec<String> = [(i.wrapping_sub(1), j), (i + 1, j), (i, j.wrapping_sub(1)), (i, j + 1), (i, j)]
+                        .iter()
+                        .filter(|(a, b)| *a < self.maps.grid.nx() && *b < self.maps.grid.ny())
+                        .map(|&(a, b)| format!("({},{}) legal {} seen {}", self.maps.grid.xs[a], self.maps.grid.ys[b], self.maps.legal(Pk::M2W, a, b), self.seen[self.state(2, a, b)] == cur))
+                        .collect();
+                    eprintln!("          m2: {}", m2.join("; "));
+                    // Walk down the column to the first seen M2 node and say
+                    // why its upward step is refused.
+                    let mut jj = j;
+                    while jj > 0 && self.seen[self.state(2, i, jj)] != cur {
+                        jj -= 1;
+                    }
+                    let s0 = self.state(2, i, jj);
+                    let mut trail = Vec::new();
+                    self.path_back(s0, &mut trail);
+                    let sq = self.square(2, i, jj);
+                    let ok = self.join_probe(Pk::M2W, i, jj + 1, Some((2, sq)), &trail);
+                    eprintln!("          from ({},{}) up: legal {} join {} trail {:?}", self.maps.grid.xs[i], self.maps.grid.ys[jj], self.maps.legal(Pk::M2W, i, jj + 1), ok, trail.iter().filter(|(l, _)| *l == 2).take(6).collect::<Vec<_>>());
+                }
+            }
             for l in 0..3 {
                 let pts: Vec<&(usize, Nm, Nm)> = ex.iter().filter(|e| e.0 == l).collect();
                 if let (Some(a), Some(b)) = (pts.iter().map(|e| e.1).min(), pts.iter().map(|e| e.1).max()) {
