@@ -4,6 +4,7 @@
 //! the engine is responsible for. The kit's deck is the final word; this
 //! check stops a wrong cell before it is written.
 
+use super::place::Site;
 use super::shapes::{clean_join, dist2, overlaps, touches, Dr, Shape, L, NONE};
 use crate::geom::{Nm, Rect};
 
@@ -45,6 +46,11 @@ fn parallel_run(a: &Rect, b: &Rect) -> Nm {
 /// contacts off Activ (Cnt.e).
 fn cross(dr: &Dr, a: &Shape, b: &Shape) -> Option<Nm> {
     if b.layer != L::Activ || a.fixed {
+        return None;
+    }
+    // A contact on Activ is a diffusion contact (its place is its site;
+    // the router keeps poly contacts off Activ).
+    if a.layer == L::Cont && (overlaps(&a.r, &b.r) || touches(&a.r, &b.r)) {
         return None;
     }
     match a.layer {
@@ -428,4 +434,35 @@ pub fn min_area(dr: &Dr, shapes: &mut Vec<Shape>, w: Nm, h: Nm) -> Result<(), St
         }
     }
     Ok(())
+}
+
+/// More contacts on every contacted column: from the contacts the router
+/// placed, outward along the column on the contact pitch while the Metal1
+/// strap that joins them keeps its spacing to every other net (a column's
+/// resistance falls with its contacts; where routing needs the room, the
+/// column keeps the ones it has).
+pub fn grow_straps(dr: &Dr, shapes: &mut Vec<Shape>, sites: &[Site], w: Nm, h: Nm) {
+    let (a, pitch) = (dr.cnt_a, dr.cnt_a + dr.cnt_b);
+    for site in sites {
+        let on = |s: &Shape| s.layer == L::Cont && s.net == site.net && s.r.cx() == site.x && s.r.cy() >= site.y0 && s.r.cy() <= site.y1;
+        let ys: Vec<Nm> = shapes.iter().filter(|s| on(s)).map(|s| s.r.cy()).collect();
+        let (Some(&lo), Some(&hi)) = (ys.iter().min(), ys.iter().max()) else { continue };
+        for dir in [-1i64, 1] {
+            let mut y = if dir < 0 { lo } else { hi };
+            loop {
+                let ny = y + dir * pitch;
+                if ny < site.y0 || ny > site.y1 {
+                    break;
+                }
+                let cut = Rect::new(site.x - a / 2, ny - a / 2, site.x - a / 2 + a, ny - a / 2 + a);
+                let strap = Rect::new(site.x - a / 2, y.min(ny) - a / 2 - dr.m1_c1, site.x - a / 2 + a, y.max(ny) + a / 2 + dr.m1_c1);
+                if !fits(dr, shapes, L::Cont, site.net, &cut, w, h) || !fits(dr, shapes, L::M1, site.net, &strap, w, h) {
+                    break;
+                }
+                shapes.push(Shape::new(L::Cont, cut, site.net, false));
+                shapes.push(Shape::new(L::M1, strap, site.net, false));
+                y = ny;
+            }
+        }
+    }
 }

@@ -165,9 +165,13 @@ fn merge_first_two(p: &mut Plan, units: &[Unit]) {
 fn attempt(c: &Circuit, f: &Frame, dr: &Dr, pl: &Placed, width: Nm, names: &[String], vss: u32, vdd: u32, plan: usize) -> std::result::Result<Cell, String> {
     let h = f.h;
     let fixed = pl.shapes(dr, &|_, _| (0, 0));
-    let mut r = Router::new(dr, grid_for(dr, f, pl, &fixed, width), names.len());
+    let sites = pl.sites(dr);
+    let mut r = Router::new(dr, grid_for(dr, f, pl, &fixed, &sites, width), names.len());
     for s in fixed {
         r.add(s);
+    }
+    for s in &sites {
+        r.add_site(*s);
     }
     let half = f.t.rail_w / 2;
     for (net, y) in [(vss, 0), (vdd, h)] {
@@ -196,6 +200,7 @@ fn attempt(c: &Circuit, f: &Frame, dr: &Dr, pl: &Placed, width: Nm, names: &[Str
     let failed = r.route_all(&reqs, route::ROUNDS);
     let trace = std::env::var("BRANCHSENSE_TRACE").map(|v| v == c.name).unwrap_or(false);
     if trace {
+        eprintln!("    {} searches, {} states expanded, {} rounds", r.stats.0, r.stats.1, r.log.iter().filter(|l| l.starts_with("round")).count());
         for l in r.log.iter().rev().take(6) {
             eprintln!("    {l}");
         }
@@ -212,6 +217,7 @@ fn attempt(c: &Circuit, f: &Frame, dr: &Dr, pl: &Placed, width: Nm, names: &[Str
         .map(|q| (q.id, r.shapes[r.pins[q.id as usize].unwrap()].unwrap().r))
         .collect();
     let mut shapes: Vec<Shape> = r.shapes.iter().flatten().copied().collect();
+    finish::grow_straps(dr, &mut shapes, &sites, width, h);
     trace_dump(c, names, &shapes, width, h, &format!("p{plan}_routed"));
     if trace {
         for e in finish::check(dr, &shapes, width, h).iter().take(3) {
@@ -267,7 +273,7 @@ fn attempt(c: &Circuit, f: &Frame, dr: &Dr, pl: &Placed, width: Nm, names: &[Str
 /// wire, plus the placement's own lines: gate and contact columns, pin
 /// tracks, and beside every strip the rows where a poly wire or a poly
 /// contact first clears its Activ; beside the rails, the first Metal1 row.
-fn grid_for(dr: &Dr, f: &Frame, pl: &Placed, fixed: &[Shape], width: Nm) -> probe::Grid {
+fn grid_for(dr: &Dr, f: &Frame, pl: &Placed, fixed: &[Shape], sites: &[place::Site], width: Nm) -> probe::Grid {
     let mut fx: Vec<Nm> = Vec::new();
     let mut fy: Vec<Nm> = Vec::new();
     for s in &pl.strips {
@@ -279,6 +285,9 @@ fn grid_for(dr: &Dr, f: &Frame, pl: &Placed, fixed: &[Shape], width: Nm) -> prob
                 fy.push(g.y0 - dr.up(d));
             }
         }
+    }
+    for s in sites {
+        fy.extend([s.y0, s.y1, dr.up((s.y0 + s.y1) / 2)]);
     }
     for s in fixed.iter().filter(|s| s.layer == L::M1) {
         fy.push(s.r.y0 + dr.m1_a / 2);

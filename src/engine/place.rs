@@ -529,9 +529,29 @@ pub fn compact(plan: &Plan, units: &[Unit], fan: &Fanout, dr: &Dr, rows: &Rows, 
     Some(Placed { strips, right })
 }
 
+/// Where a contacted column may take its contacts: x, and the range of
+/// contact centres inside the Activ both its neighbours share (Cnt.c).
+#[derive(Debug, Clone, Copy)]
+pub struct Site {
+    pub net: u32,
+    pub x: Nm,
+    pub y0: Nm,
+    pub y1: Nm,
+}
+
 impl Placed {
-    /// Activ, gate poly, contacts and their Metal1 straps: the fixed
-    /// shapes the router starts from.
+    /// Contact sites of every contacted column.
+    pub fn sites(&self, dr: &Dr) -> Vec<Site> {
+        let e = dr.cnt_c + dr.cnt_a / 2;
+        self.strips
+            .iter()
+            .flat_map(|s| s.cols.iter().filter(|c| c.contacted))
+            .map(|c| Site { net: c.net, x: c.x, y0: dr.up(c.y0 + e), y1: (c.y1 - e).div_euclid(dr.g) * dr.g })
+            .collect()
+    }
+
+    /// Activ and gate poly: the fixed shapes the router starts from (the
+    /// columns' contacts are the router's to place, see `sites`).
     pub fn shapes(&self, dr: &Dr, units_w: &dyn Fn(usize, usize) -> (Nm, Nm)) -> Vec<Shape> {
         let _ = units_w;
         let enc = dr.cnt_a / 2 + dr.cnt_c;
@@ -558,25 +578,6 @@ impl Placed {
                     L::Poly,
                     Rect::new(g.x - g.l / 2, g.y0 - dr.gat_c, g.x - g.l / 2 + g.l, g.y1 + dr.gat_c),
                     g.net,
-                    true,
-                ));
-            }
-            for c in s.cols.iter().filter(|c| c.contacted) {
-                let (a, b) = (dr.cnt_a, dr.cnt_b);
-                let len = c.y1 - c.y0;
-                let n = ((len - 2 * dr.cnt_c + b) / (a + b)).max(1);
-                let span = n * a + (n - 1) * b;
-                // On the engine grid, so wires meet the strap without a step.
-                let y = dr.up(c.y0 + (len - span) / 2);
-                let y = if y + span > c.y1 - dr.cnt_c { y - dr.g } else { y };
-                for m in 0..n {
-                    let yy = y + m * (a + b);
-                    out.push(Shape::new(L::Cont, Rect::new(c.x - a / 2, yy, c.x + a / 2, yy + a), c.net, true));
-                }
-                out.push(Shape::new(
-                    L::M1,
-                    Rect::new(c.x - a / 2, y - dr.m1_c1, c.x + a / 2, y + span + dr.m1_c1),
-                    c.net,
                     true,
                 ));
             }

@@ -35,9 +35,11 @@ pub enum Pk {
     Via1H,
     M2W,
     Pin,
+    /// A contact on a diffusion column (its site), Metal1 pad long in y.
+    DiffCont,
 }
 
-pub const PROBES: [Pk; 8] = [Pk::PolyW, Pk::PolyContV, Pk::PolyContH, Pk::M1W, Pk::Via1V, Pk::Via1H, Pk::M2W, Pk::Pin];
+pub const PROBES: [Pk; 9] = [Pk::PolyW, Pk::PolyContV, Pk::PolyContH, Pk::M1W, Pk::Via1V, Pk::Via1H, Pk::M2W, Pk::Pin, Pk::DiffCont];
 
 impl Pk {
     pub fn idx(self) -> usize {
@@ -92,6 +94,8 @@ pub fn comps(dr: &Dr, p: Pk) -> Vec<Comp> {
         // The pin bar, as wide as a Via1 landing so the block router can
         // land a via anywhere on it without breaking M1.b.
         Pk::Pin => vec![c(L::M1, (dr.pin_w / 2).max(v + dr.v1_c), dr.pin_len / 2, L::M1, dr.m1_b, false)],
+        // On Activ by its site (Cnt.c, Cnt.f hold by the column's place).
+        Pk::DiffCont => vec![c(L::Cont, hc, hc, L::Cont, dr.cnt_b, true), c(L::M1, hc, hc + dr.m1_c1, L::M1, dr.m1_b, false)],
     }
 }
 

@@ -8,6 +8,7 @@
 
 use super::probe::{footprint, Grid, Maps, Pk};
 use super::finish::{covered, gap_region, inner_corner};
+use super::place::Site;
 use super::shapes::{clean_join, dist2, overlaps, touches, Dr, Shape, L, NONE};
 use crate::geom::{Nm, Rect};
 use std::cmp::Reverse;
@@ -33,7 +34,10 @@ const PRES_MAX: u32 = 1 << 16;
 /// History cost added to a node each round it is shared.
 const HIST: u32 = 60;
 /// Rounds of negotiation before a floorplan is given up.
-pub const ROUNDS: usize = 40;
+pub const ROUNDS: usize = 12;
+/// Weight of the distance estimate in A* (above 1: fewer states expanded
+/// for paths a little longer than the shortest).
+const HWEIGHT: u32 = 2;
 /// States one search may expand before it gives up.
 const LIMIT: usize = 400_000;
 
@@ -70,8 +74,18 @@ pub struct Router<'a> {
     /// Conducting and cut rectangles of each probe: (own layer, half sizes).
     fp: Vec<Vec<(usize, Nm, Nm)>>,
     mark: Vec<u32>,
+    /// Target states on a contact site not yet contacted: reaching one
+    /// places a contact there.
+    mark_site: Vec<u32>,
+    /// Source states on such a site (the path starts with a contact).
+    src_site: Vec<u32>,
     tgen: u32,
+    /// Contact sites of the placement, per net.
+    pub sites: Vec<Site>,
+    net_sites: Vec<Vec<usize>>,
     pub log: Vec<String>,
+    /// Searches run and states expanded (for the trace).
+    pub stats: (usize, usize),
 }
 
 fn own_index(l: L) -> Option<usize> {
@@ -138,8 +152,13 @@ impl<'a> Router<'a> {
                 })
                 .collect(),
             mark: vec![0; n],
+            mark_site: vec![0; n],
+            src_site: vec![0; n],
             tgen: 0,
+            sites: Vec::new(),
+            net_sites: vec![Vec::new(); nets],
             log: Vec::new(),
+            stats: (0, 0),
         }
     }
 
@@ -152,6 +171,28 @@ impl<'a> Router<'a> {
         }
         self.shapes.push(Some(s));
         k
+    }
+
+    /// A contact site of the placement.
+    pub fn add_site(&mut self, site: Site) {
+        self.net_sites[site.net as usize].push(self.sites.len());
+        self.sites.push(site);
+    }
+
+    /// Is a contact (cut rectangle) on a site?
+    fn on_site(site: &Site, r: &Rect) -> bool {
+        r.cx() == site.x && r.cy() >= site.y0 && r.cy() <= site.y1
+    }
+
+    /// States where a contact may go on a site: Metal1 nodes on its column
+    /// inside its range, the contact legal and joining the net cleanly.
+    fn site_nodes(&self, site: &Site) -> Vec<usize> {
+        let g = &self.maps.grid;
+        let Some(i) = g.xi(site.x) else { return Vec::new() };
+        Grid::span(&g.ys, site.y0, site.y1)
+            .filter(|&j| self.maps.legal(Pk::DiffCont, i, j) && self.maps.legal(Pk::M1W, i, j) && self.join_probe(Pk::DiffCont, i, j, None, &[]))
+            .map(|j| self.state(1, i, j))
+            .collect()
     }
 
     /// Take a net's own fixed shapes out of (or back into) the
@@ -186,11 +227,14 @@ impl<'a> Router<'a> {
         self.used[net as usize].clear();
     }
 
-    /// The net's shapes grouped into connected pieces.
-    fn groups(&self, net: u32) -> Vec<Vec<usize>> {
+    /// The net's pieces: its shapes grouped by connection (contacts on one
+    /// site join through the diffusion), and each site without a contact.
+    /// A piece is (shape indices, site indices).
+    fn groups(&self, net: u32) -> Vec<(Vec<usize>, Vec<usize>)> {
         let ks = &self.by_net[net as usize];
+        let ss = &self.net_sites[net as usize];
         let n = ks.len();
-        let mut parent: Vec<usize> = (0..n).collect();
+        let mut parent: Vec<usize> = (0..n + ss.len()).collect();
         fn find(p: &mut [usize], mut i: usize) -> usize {
             while p[i] != i {
                 p[i] = p[p[i]];
@@ -199,19 +243,36 @@ impl<'a> Router<'a> {
             i
         }
         for a in 0..n {
+            let sa = self.shapes[ks[a]].unwrap();
             for b in a + 1..n {
-                if joined(&self.shapes[ks[a]].unwrap(), &self.shapes[ks[b]].unwrap()) {
+                if joined(&sa, &self.shapes[ks[b]].unwrap()) {
                     let (x, y) = (find(&mut parent, a), find(&mut parent, b));
                     parent[x] = y;
                 }
             }
+            if sa.layer == L::Cont {
+                for (k, &si) in ss.iter().enumerate() {
+                    if Self::on_site(&self.sites[si], &sa.r) {
+                        let (x, y) = (find(&mut parent, a), find(&mut parent, n + k));
+                        parent[x] = y;
+                    }
+                }
+            }
         }
-        let mut out: Vec<(usize, Vec<usize>)> = Vec::new();
-        for a in 0..n {
+        let mut out: Vec<(usize, (Vec<usize>, Vec<usize>))> = Vec::new();
+        for a in 0..n + ss.len() {
             let r = find(&mut parent, a);
-            match out.iter_mut().find(|(k, _)| *k == r) {
-                Some((_, v)) => v.push(ks[a]),
-                None => out.push((r, vec![ks[a]])),
+            let pos = match out.iter().position(|(k, _)| *k == r) {
+                Some(p) => p,
+                None => {
+                    out.push((r, (Vec::new(), Vec::new())));
+                    out.len() - 1
+                }
+            };
+            if a < n {
+                out[pos].1 .0.push(ks[a]);
+            } else {
+                out[pos].1 .1.push(ss[a - n]);
             }
         }
         out.into_iter().map(|(_, v)| v).collect()
@@ -275,19 +336,35 @@ impl<'a> Router<'a> {
         let layer = [L::Poly, L::M1, L::M2, L::Cont, L::V1][li];
         let sp = self.dr.space(layer);
         let reach = f.grow(sp);
-        // The net's shapes that could touch f or come within the spacing.
-        let near: Vec<Rect> = self.own_now[li]
-            .iter()
-            .chain(path.iter().filter(|(l, _)| *l == li).map(|(_, r)| r))
-            .chain(via.filter(|_| li < 3))
-            .filter(|r| overlaps(&reach, r))
-            .copied()
-            .collect();
+        // The net's shapes that could touch f or come within the spacing
+        // (most probes have none: no allocation then).
+        let mut buf = [Rect { x0: 0, y0: 0, x1: 0, y1: 0 }; 32];
+        let mut n = 0;
+        let mut spill: Vec<Rect> = Vec::new();
+        for r in self.own_now[li].iter().chain(path.iter().filter(|(l, _)| *l == li).map(|(_, r)| r)).chain(via.filter(|_| li < 3)) {
+            if overlaps(&reach, r) {
+                if n < buf.len() {
+                    buf[n] = *r;
+                    n += 1;
+                } else {
+                    spill.push(*r);
+                }
+            }
+        }
+        if n == 0 {
+            return true;
+        }
+        let near: &[Rect] = if spill.is_empty() {
+            &buf[..n]
+        } else {
+            spill.extend_from_slice(&buf[..n]);
+            &spill
+        };
         if li >= 3 {
             return !near.iter().any(|r| r != f && dist2(f, r) < sp * sp);
         }
         let wmin = self.dr.width(layer);
-        for r in &near {
+        for r in near {
             if touches(f, r) || overlaps(f, r) {
                 if clean_join(f, r, wmin) {
                     continue;
@@ -312,9 +389,13 @@ impl<'a> Router<'a> {
             // with a clean rectangle that lies between two shapes of the net
             // every other net keeps clear of. Corner to corner, or facing
             // over less, a filler would leave a neck.
-            let mut with_f = near.clone();
+            let g = gap_region(f, r);
+            if via.map(|v| v.x0 <= g.x0 && v.y0 <= g.y0 && v.x1 >= g.x1 && v.y1 >= g.y1).unwrap_or(false) {
+                continue; // the square the path comes from fills the gap
+            }
+            let mut with_f = near.to_vec();
             with_f.push(*f);
-            if covered(&gap_region(f, r), &with_f) || inner_corner(f, r, &with_f) {
+            if covered(&g, &with_f) || inner_corner(f, r, &with_f) {
                 continue;
             }
             let ox = f.x1.min(r.x1) - f.x0.max(r.x0);
@@ -324,7 +405,6 @@ impl<'a> Router<'a> {
             }
             // The filler must not itself pass another shape of the net
             // corner to corner.
-            let g = gap_region(f, r);
             let bad = with_f.iter().any(|c| {
                 !touches(&g, c) && !overlaps(&g, c) && dist2(&g, c) < sp * sp && {
                     let (cx, cy) = (g.x1.min(c.x1) - g.x0.max(c.x0), g.y1.min(c.y1) - g.y0.max(c.y0));
@@ -363,29 +443,61 @@ impl<'a> Router<'a> {
         let mut k = s;
         let mut reach: Nm = 0;
         let far = 2 * (self.dr.m2_a + self.dr.m2_b + self.dr.v1_a);
+        // Collinear squares of one layer merge into their run, as drawn.
+        let mut run: Option<(usize, Rect, u8)> = None;
+        let flush = |run: &mut Option<(usize, Rect, u8)>, out: &mut Vec<(usize, Rect)>| {
+            if let Some((l, r, _)) = run.take() {
+                out.push((l, r));
+            }
+        };
         for _ in 0..64 {
             let p = self.parent[k] as usize;
             let (kl, ki, kj) = self.unpack(k);
             if k != s {
-                out.push((kl, self.square(kl, ki, kj)));
+                let sq = self.square(kl, ki, kj);
+                let (kx, ky) = self.xy(ki, kj);
+                run = match run.take() {
+                    Some((l, r, axis)) if l == kl => {
+                        // axis 1: a run along x (same y), 2: along y.
+                        let along = if r.cy() == ky && (axis == 0 || axis == 1) {
+                            1
+                        } else if r.cx() == kx && (axis == 0 || axis == 2) {
+                            2
+                        } else {
+                            0
+                        };
+                        if along != 0 {
+                            Some((l, r.union(&sq), along))
+                        } else {
+                            out.push((l, r));
+                            Some((kl, sq, 0))
+                        }
+                    }
+                    other => {
+                        if let Some((l, r, _)) = other {
+                            out.push((l, r));
+                        }
+                        Some((kl, sq, 0))
+                    }
+                };
             }
             if p == k || reach > far {
+                flush(&mut run, out);
                 return;
             }
             let (pl, pi, pj) = self.unpack(p);
             if pl != kl {
                 let lo = pl.min(kl);
                 let (x, y) = self.xy(ki, kj);
-                for (l, r) in footprint(self.dr, VIAS[lo][self.viak[k] as usize], x, y) {
-                    if let Some(li) = own_index(l) {
-                        out.push((li, r));
-                    }
+                for &(li, hx, hy) in &self.fp[VIAS[lo][self.viak[k] as usize].idx()] {
+                    out.push((li, Rect { x0: x - hx, y0: y - hy, x1: x + hx, y1: y + hy }));
                 }
             }
             let ((kx, ky), (px, py)) = (self.xy(ki, kj), self.xy(pi, pj));
             reach += (kx - px).abs() + (ky - py).abs();
             k = p;
         }
+        flush(&mut run, out);
     }
 
     fn square(&self, l: usize, i: usize, j: usize) -> Rect {
@@ -421,7 +533,7 @@ impl<'a> Router<'a> {
             if boxes.is_empty() {
                 0
             } else {
-                best as u32
+                (best as u32).saturating_mul(HWEIGHT)
             }
         };
         let mut heap: BinaryHeap<Reverse<(u32, u32, u32)>> = BinaryHeap::new();
@@ -433,6 +545,7 @@ impl<'a> Router<'a> {
             let (_, i, j) = self.unpack(s);
             heap.push(Reverse((hfun(self, i, j), 0, s as u32)));
         }
+        self.stats.0 += 1;
         let mut budget = LIMIT;
         let mut trail: Vec<(usize, Rect)> = Vec::new();
         while let Some(Reverse((_, c, s))) = heap.pop() {
@@ -441,6 +554,7 @@ impl<'a> Router<'a> {
                 return None;
             }
             budget -= 1;
+            self.stats.1 += 1;
             if self.seen[s] != cur || self.cost[s] != c {
                 continue;
             }
@@ -449,7 +563,7 @@ impl<'a> Router<'a> {
             let done = if pin {
                 self.pin_ok(l, i, j, &trail)
             } else {
-                self.mark[s] == self.tgen
+                self.mark[s] == self.tgen || (self.mark_site[s] == self.tgen && self.join_probe(Pk::DiffCont, i, j, None, &trail))
             };
             if done {
                 let mut path = vec![s];
@@ -568,6 +682,25 @@ impl<'a> Router<'a> {
                     eprintln!("        own l{li} {:?}", r);
                 }
             }
+            for st in 0..self.mark_site.len() {
+                if self.mark_site[st] == self.tgen {
+                    let (l, i, j) = self.unpack(st);
+                    let mut tr = Vec::new();
+                    if self.seen[st] == cur {
+                        self.path_back(st, &mut tr);
+                    }
+                    eprintln!("        site target l{l} {:?} seen {} diffcont {} wire {}", self.xy(i, j), self.seen[st] == cur, self.join_probe(Pk::DiffCont, i, j, None, &tr), self.maps.legal(Pk::M1W, i, j));
+                    let (x, y) = self.xy(i, j);
+                    for &(li, hx, hy) in &self.fp[Pk::DiffCont.idx()] {
+                        let f = Rect { x0: x - hx, y0: y - hy, x1: x + hx, y1: y + hy };
+                        let ok = self.join(li, &f, None, &tr);
+                        if !ok {
+                            let near: Vec<&Rect> = self.own_now[li].iter().chain(tr.iter().filter(|(l, _)| *l == li).map(|(_, r)| r)).filter(|r| overlaps(&f.grow(300), r)).collect();
+                            eprintln!("          comp l{li} {:?} fails; near {:?}", f, near);
+                        }
+                    }
+                }
+            }
             let mut shown = 0;
             for st in 0..self.mark.len() {
                 if self.mark[st] != self.tgen || pin || shown > 6 {
@@ -662,6 +795,15 @@ impl<'a> Router<'a> {
                 k = e;
             }
         }
+        for end in if n > 1 { vec![0, n - 1] } else { vec![0] } {
+            let st = path[end];
+            let site_end = if end == 0 { self.src_site[st] == self.tgen } else { self.mark_site[st] == self.tgen && self.mark[st] != self.tgen };
+            if site_end && !(end == n - 1 && pin) {
+                let (_, x, y) = pts[end];
+                out.extend(footprint(self.dr, Pk::DiffCont, x, y));
+                used.push((Pk::DiffCont, st));
+            }
+        }
         let mut bar = None;
         if pin {
             let (_, x, y) = pts[n - 1];
@@ -724,19 +866,35 @@ impl<'a> Router<'a> {
                 return false;
             }
             last = groups.len();
-            // Grow from the largest piece.
-            let (gi, _) = groups.iter().enumerate().max_by_key(|(_, g)| g.len()).unwrap();
-            let tree: Vec<usize> = groups[gi].clone();
+            // Grow from the largest piece (shapes first).
+            let (gi, _) = groups.iter().enumerate().max_by_key(|(_, g)| (g.0.len(), g.1.len())).unwrap();
             let pin = groups.len() <= 1;
             let mut boxes = Vec::new();
             self.tgen += 1;
             if !pin {
-                let others: Vec<usize> = groups.iter().enumerate().filter(|(k, _)| *k != gi).flat_map(|(_, g)| g.clone()).collect();
-                for k in &others {
-                    boxes.push(self.shapes[*k].unwrap().r);
-                }
-                for s in self.nodes_on(&others) {
-                    self.mark[s] = self.tgen;
+                for (k, (shapes, sites)) in groups.iter().enumerate() {
+                    if k == gi {
+                        continue;
+                    }
+                    for &sh in shapes {
+                        boxes.push(self.shapes[sh].unwrap().r);
+                    }
+                    for s in self.nodes_on(shapes) {
+                        self.mark[s] = self.tgen;
+                    }
+                    if shapes.is_empty() {
+                        for &si in sites {
+                            let st = self.sites[si];
+                            boxes.push(Rect::new(st.x, st.y0, st.x, st.y1));
+                            let nodes = self.site_nodes(&st);
+                            if std::env::var("BS_DEBUG").is_ok() {
+                                self.log.push(format!("{}: site {:?} has {} contact places", req.name, st, nodes.len()));
+                            }
+                            for s in nodes {
+                                self.mark_site[s] = self.tgen;
+                            }
+                        }
+                    }
                 }
             } else {
                 let g = &self.maps.grid;
@@ -744,7 +902,17 @@ impl<'a> Router<'a> {
                     boxes.push(Rect::new(g.xs[c], 0, g.xs[c], g.h));
                 }
             }
-            let src = self.nodes_on(&tree);
+            let (tree, tsites) = &groups[gi];
+            let mut src = self.nodes_on(tree);
+            if tree.is_empty() {
+                for &si in tsites {
+                    let st = self.sites[si];
+                    for s in self.site_nodes(&st) {
+                        self.src_site[s] = self.tgen;
+                        src.push(s);
+                    }
+                }
+            }
             match self.search(&src, &boxes, pin) {
                 Some(path) => {
                     let (drawn, used, bar) = self.path_shapes(&path, pin);
@@ -771,6 +939,10 @@ impl<'a> Router<'a> {
                 if self.maps.occupancy(p, i, j) > 0 {
                     hit = true;
                     states.push(s);
+                    if std::env::var("BS_DEBUG").is_ok() {
+                        let (l, _, _) = self.unpack(s);
+                        self.log.push(format!("conflict: net {n} {p:?} l{l} at {:?}", self.xy(i, j)));
+                    }
                 }
             }
             self.stamp_routed(n, 1);
