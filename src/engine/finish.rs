@@ -5,7 +5,7 @@
 //! check stops a wrong cell before it is written.
 
 use super::place::Site;
-use super::shapes::{clean_join, dist2, overlaps, touches, Dr, Shape, L, NONE};
+use super::shapes::{clean_join, dist2, neck_held, overlaps, touches, Dr, Shape, L, NONE};
 use crate::geom::{Nm, Rect};
 
 /// Rule distance between two shapes on one layer, or None when they may
@@ -109,23 +109,10 @@ pub fn check(dr: &Dr, shapes: &[Shape], w: Nm, h: Nm) -> Vec<String> {
 }
 
 /// Two shapes of one net that meet with a neck are fine when a third
-/// shape of the net holds their overlap and joins each of them cleanly:
-/// the outline there is the third shape's, not the neck.
-fn bridged(dr: &Dr, shapes: &[Shape], a: &Shape, b: &Shape) -> bool {
-    let i = Rect::new(a.r.x0.max(b.r.x0), a.r.y0.max(b.r.y0), a.r.x1.min(b.r.x1), a.r.y1.min(b.r.y1));
-    let w = dr.width(a.layer);
-    shapes.iter().any(|c| {
-        c.layer == a.layer
-            && c.net == a.net
-            && c.r != a.r
-            && c.r != b.r
-            && c.r.x0 <= i.x0
-            && c.r.y0 <= i.y0
-            && c.r.x1 >= i.x1
-            && c.r.y1 >= i.y1
-            && clean_join(&a.r, &c.r, w)
-            && clean_join(&b.r, &c.r, w)
-    })
+/// shape of the net removes one of the neck's concave corners.
+fn bridged(_dr: &Dr, shapes: &[Shape], a: &Shape, b: &Shape) -> bool {
+    let others: Vec<Rect> = shapes.iter().filter(|c| c.layer == a.layer && c.net == a.net).map(|c| c.r).collect();
+    neck_held(&a.r, &b.r, &others)
 }
 
 /// Is `r` on `layer` of net `net` legal against every other shape?

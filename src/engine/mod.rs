@@ -39,9 +39,9 @@ pub struct Options {
 }
 
 /// How many floorplans are routed at most, and rip-ups per routing.
-const TRIES: usize = 48;
+const TRIES: usize = 320;
 /// Floorplans tried at one width before a wider one.
-const PER_WIDTH: usize = 6;
+const PER_WIDTH: usize = 12;
 /// Floorplans sampled per cell.
 const PLANS: usize = 3000;
 
@@ -114,20 +114,35 @@ pub fn realise(c: &Circuit, f: &Frame, opt: &Options) -> Result<Cell> {
         Some(p) => scored.iter().filter(|(_, _, k, _)| *k == p).collect(),
         None => order,
     };
-    for (w, _, k, pl) in order.into_iter().take(TRIES) {
-        if trace {
-            let p = &plans[*k];
-            let rows: Vec<String> = p.strips.iter().map(|s| format!("{:?}{}+{}", s.row, s.units.len(), s.shift)).collect();
-            eprintln!("  plan {k}: {} align {} pitch {} slack {}", rows.join(" "), p.align, p.pitch, p.slack.first().unwrap_or(&0));
-        }
-        let t0 = std::time::Instant::now();
-        let res = attempt(c, f, &dr, pl, *w, &names, vss, vdd, *k);
-        if trace {
-            eprintln!("  plan {k} at {} sites: {} in {:.2} s", w / f.t.site_w, res.as_ref().err().map(String::as_str).unwrap_or("ok"), t0.elapsed().as_secs_f64());
-        }
-        match res {
-            Ok(cell) => return Ok(cell),
-            Err(e) => tried.push(format!("plan {k} at {} sites: {e}", w / f.t.site_w)),
+    // Floorplans are routed in batches on every core; the first that
+    // routes, in the order above, is the cell (the same for any core count).
+    let order: Vec<&(Nm, i64, usize, Placed)> = order.into_iter().take(TRIES).collect();
+    let par = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1).max(1);
+    for batch in order.chunks(par) {
+        let results: Vec<(usize, Nm, std::result::Result<Cell, String>)> = std::thread::scope(|sc| {
+            let hs: Vec<_> = batch
+                .iter()
+                .map(|(w, _, k, pl)| {
+                    let (names, dr, plans) = (&names, &dr, &plans);
+                    sc.spawn(move || {
+                        let t0 = std::time::Instant::now();
+                        let res = attempt(c, f, dr, pl, *w, names, vss, vdd, *k);
+                        if trace {
+                            let p = &plans[*k];
+                            let rows: Vec<String> = p.strips.iter().map(|s| format!("{:?}{}+{}", s.row, s.units.len(), s.shift)).collect();
+                            eprintln!("  plan {k} ({} align {} pitch {} slack {}) at {} sites: {} in {:.2} s", rows.join(" "), p.align, p.pitch, p.slack.first().unwrap_or(&0), w / f.t.site_w, res.as_ref().err().map(String::as_str).unwrap_or("ok"), t0.elapsed().as_secs_f64());
+                        }
+                        (*k, *w, res)
+                    })
+                })
+                .collect();
+            hs.into_iter().map(|h| h.join().expect("routing thread panicked")).collect()
+        });
+        for (k, w, res) in results {
+            match res {
+                Ok(cell) => return Ok(cell),
+                Err(e) => tried.push(format!("plan {k} at {} sites: {e}", w / f.t.site_w)),
+            }
         }
     }
     let last = tried.last().cloned().unwrap_or_else(|| "no floorplan".into());
@@ -346,7 +361,7 @@ fn candidates(units: &[Unit], rows: &Rows, dr: &Dr, fan: &Fanout, name: &str) ->
     let p_up = (rows.p_top - rows.p_bot - p_max).max(0) / dr.g * dr.g;
     let mut plans = Vec::new();
     let mut seen = std::collections::HashSet::new();
-    let total = walks_p.len() * walks_n.len() * 2 * 4 * 2 * 2 * 2 * 2 * pitches.len() * 2;
+    let total = walks_p.len() * walks_n.len() * 3 * 4 * 2 * 2 * 2 * 2 * pitches.len() * 2;
     let want = total.min(PLANS);
     let mut guard = 0;
     while plans.len() < want && guard < 20 * want {
@@ -362,14 +377,12 @@ fn candidates(units: &[Unit], rows: &Rows, dr: &Dr, fan: &Fanout, name: &str) ->
             r /= n;
             v
         };
-        let (wp, wn, split, order) = (pick(walks_p.len()), pick(walks_n.len()), pick(2) == 1, pick(4));
+        let (wp, wn, split, order) = (pick(walks_p.len()), pick(walks_n.len()), pick(3), pick(4));
         let (p_shift, n1_shift, n2_shift, align) = (pick(2), pick(2), pick(2), pick(2) == 0);
         let (pitch, slack) = (pitches[pick(pitches.len())], pick(2));
         let mut ns: Vec<Strip> = walks_n[wn].iter().map(|t| Strip { units: t.clone(), row: Row::N1, shift: 0 }).collect();
-        if split {
-            // Cut the longest strip at its middle contacted column and put
-            // the second half in N2; the rest alternate.
-            ns = split_rows(ns, units, fan);
+        if split > 0 {
+            ns = split_rows(ns, units, fan, rows, split == 1);
         }
         let mut ps: Vec<Strip> = walks_p[wp].iter().map(|t| Strip { units: t.clone(), row: Row::P, shift: 0 }).collect();
         if order > 0 {
@@ -397,25 +410,32 @@ fn candidates(units: &[Unit], rows: &Rows, dr: &Dr, fan: &Fanout, name: &str) ->
     plans
 }
 
-/// NMOS strips shared between N1 and N2: the longest strip cut at its
-/// middle contacted column, then strips dealt to the shorter row.
-fn split_rows(ns: Vec<Strip>, units: &[Unit], fan: &Fanout) -> Vec<Strip> {
+/// NMOS strips shared between N1 and N2. A strip may go to N2 only if it
+/// and a strip like it fit one above the other in the NMOS band; `cut`
+/// first cuts the longest such strip at its middle contacted column (one
+/// half a row). The rest go, longest first, to the row with less length.
+fn split_rows(ns: Vec<Strip>, units: &[Unit], fan: &Fanout, rows: &Rows, cut: bool) -> Vec<Strip> {
+    let height = |s: &Strip| s.units.iter().map(|&(u, _)| units[u].w).max().unwrap_or(0);
+    let stacks = |s: &Strip| 2 * height(s) + rows.chan <= rows.n_top - rows.n_bot;
     let mut ns = ns;
     ns.sort_by_key(|s| std::cmp::Reverse(s.units.len()));
     let mut out: Vec<Strip> = Vec::new();
-    if let Some(first) = ns.first().cloned() {
-        let nets = first.nets(units);
-        let k = first.units.len();
-        let cut = (1..k).filter(|&i| !fan.internal(nets[i])).min_by_key(|&i| (2 * i as i64 - k as i64).abs());
-        if let Some(i) = cut {
-            out.push(Strip { units: first.units[..i].to_vec(), row: Row::N1, shift: 0 });
-            out.push(Strip { units: first.units[i..].to_vec(), row: Row::N2, shift: 0 });
-            ns.remove(0);
+    if cut {
+        if let Some(pos) = ns.iter().position(|s| stacks(s)) {
+            let first = ns[pos].clone();
+            let nets = first.nets(units);
+            let k = first.units.len();
+            let at = (1..k).filter(|&i| !fan.internal(nets[i])).min_by_key(|&i| (2 * i as i64 - k as i64).abs());
+            if let Some(i) = at {
+                out.push(Strip { units: first.units[..i].to_vec(), row: Row::N1, shift: 0 });
+                out.push(Strip { units: first.units[i..].to_vec(), row: Row::N2, shift: 0 });
+                ns.remove(pos);
+            }
         }
     }
-    let len = |r: Row, v: &[Strip]| v.iter().filter(|s| s.row == r).map(|s| s.units.len()).sum::<usize>();
+    let len = |r: Row, v: &[Strip]| v.iter().filter(|s| s.row == r && stacks(s)).map(|s| s.units.len()).sum::<usize>();
     for mut s in ns {
-        s.row = if len(Row::N2, &out) < len(Row::N1, &out) { Row::N2 } else { Row::N1 };
+        s.row = if stacks(&s) && len(Row::N2, &out) < len(Row::N1, &out) { Row::N2 } else { Row::N1 };
         out.push(s);
     }
     out

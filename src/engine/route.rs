@@ -9,7 +9,7 @@
 use super::probe::{footprint, Grid, Maps, Pk};
 use super::finish::{covered, gap_region, inner_corner};
 use super::place::Site;
-use super::shapes::{clean_join, dist2, overlaps, touches, Dr, Shape, L, NONE};
+use super::shapes::{clean_join, dist2, neck_held, overlaps, touches, Dr, Shape, L, NONE};
 use crate::geom::{Nm, Rect};
 use std::cmp::Reverse;
 use std::collections::BinaryHeap;
@@ -369,13 +369,9 @@ impl<'a> Router<'a> {
                 if clean_join(f, r, wmin) {
                     continue;
                 }
-                // A neck is fine where a third shape holds the overlap and
-                // joins both cleanly.
-                let i = Rect::new(f.x0.max(r.x0), f.y0.max(r.y0), f.x1.min(r.x1), f.y1.min(r.y1));
-                let held = near.iter().any(|c| {
-                    c != r && c.x0 <= i.x0 && c.y0 <= i.y0 && c.x1 >= i.x1 && c.y1 >= i.y1 && clean_join(f, c, wmin) && clean_join(r, c, wmin)
-                });
-                if !held {
+                // A neck is fine where a third shape removes one of its
+                // concave corners.
+                if !neck_held(f, r, near) {
                     return false;
                 }
                 continue;

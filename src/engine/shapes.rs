@@ -85,6 +85,20 @@ pub fn clean_join(a: &Rect, b: &Rect, w: Nm) -> bool {
     nest_x || nest_y || ox * ox + oy * oy >= w * w
 }
 
+/// Whether a neck between two overlapping rectangles of one net is
+/// removed by the others: the union of a and b has its two concave corners
+/// at the corners of their overlap that lie on both outlines; a third
+/// shape holding either strictly inside makes it no corner at all.
+pub fn neck_held(a: &Rect, b: &Rect, others: &[Rect]) -> bool {
+    let i = Rect::new(a.x0.max(b.x0), a.y0.max(b.y0), a.x1.min(b.x1), a.y1.min(b.y1));
+    let on_edge = |r: &Rect, x: Nm, y: Nm| (x == r.x0 || x == r.x1) && y >= r.y0 && y <= r.y1 || (y == r.y0 || y == r.y1) && x >= r.x0 && x <= r.x1;
+    let corners = [(i.x0, i.y0), (i.x1, i.y0), (i.x0, i.y1), (i.x1, i.y1)];
+    corners
+        .iter()
+        .filter(|&&(x, y)| on_edge(a, x, y) && on_edge(b, x, y))
+        .any(|&(x, y)| others.iter().any(|c| c != a && c != b && c.x0 < x && x < c.x1 && c.y0 < y && y < c.y1))
+}
+
 /// The design rules the engine uses, in nm (areas in nm²), read once from
 /// the kit's table and the template.
 #[derive(Debug, Clone)]
