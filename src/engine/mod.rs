@@ -39,11 +39,13 @@ pub struct Options {
 }
 
 /// How many floorplans are routed at most, and rip-ups per routing.
-const TRIES: usize = 320;
+const TRIES: usize = 400;
 /// Floorplans tried at one width before a wider one.
-const PER_WIDTH: usize = 12;
+const PER_WIDTH: usize = 16;
 /// Floorplans sampled per cell.
 const PLANS: usize = 3000;
+/// Random NMOS walks drawn per cell before the best are kept.
+const WALKS: usize = 400;
 
 pub fn realise(c: &Circuit, f: &Frame, opt: &Options) -> Result<Cell> {
     let dr = Dr::new(f);
@@ -341,9 +343,19 @@ fn candidates(units: &[Unit], rows: &Rows, dr: &Dr, fan: &Fanout, name: &str) ->
     for _ in 0..3 {
         let mut r = Some(Rng(rng.next() | 1));
         walks_p.push(trails(&pu, units, &mut r));
-        let mut r = Some(Rng(rng.next() | 1));
-        walks_n.push(trails(&nu, units, &mut r));
     }
+    // NMOS walks: many drawn, the three whose nets stay closest together
+    // when the longest strip is folded into two rows kept (a walk down a
+    // tree and back up it meets each node twice, one above the other).
+    let mut drawn: Vec<(i64, Vec<Vec<(usize, bool)>>)> = (0..WALKS)
+        .map(|_| {
+            let mut r = Some(Rng(rng.next() | 1));
+            let w = trails(&nu, units, &mut r);
+            (fold_span(&w, units), w)
+        })
+        .collect();
+    drawn.sort_by_key(|(k, _)| *k);
+    walks_n.extend(drawn.into_iter().take(3).map(|(_, w)| w));
     // Room for a row of poly contacts beside a strip: Cnt.e, the contact,
     // and the Metal1 pad's end cap clear of the rail (N2 up from VSS), or
     // a neighbour's end cap, poly space, the pad and Gat.d (N1 down from
@@ -361,7 +373,7 @@ fn candidates(units: &[Unit], rows: &Rows, dr: &Dr, fan: &Fanout, name: &str) ->
     let p_up = (rows.p_top - rows.p_bot - p_max).max(0) / dr.g * dr.g;
     let mut plans = Vec::new();
     let mut seen = std::collections::HashSet::new();
-    let total = walks_p.len() * walks_n.len() * 3 * 4 * 2 * 2 * 2 * 2 * pitches.len() * 2;
+    let total = walks_p.len() * walks_n.len() * 3 * 4 * 2 * 2 * 2 * 2 * 2 * pitches.len() * 2;
     let want = total.min(PLANS);
     let mut guard = 0;
     while plans.len() < want && guard < 20 * want {
@@ -378,7 +390,7 @@ fn candidates(units: &[Unit], rows: &Rows, dr: &Dr, fan: &Fanout, name: &str) ->
             v
         };
         let (wp, wn, split, order) = (pick(walks_p.len()), pick(walks_n.len()), pick(3), pick(4));
-        let (p_shift, n1_shift, n2_shift, align) = (pick(2), pick(2), pick(2), pick(2) == 0);
+        let (p_shift, n1_shift, n2_shift, align, align_n) = (pick(2), pick(2), pick(2), pick(2) == 0, pick(2) == 0);
         let (pitch, slack) = (pitches[pick(pitches.len())], pick(2));
         let mut ns: Vec<Strip> = walks_n[wn].iter().map(|t| Strip { units: t.clone(), row: Row::N1, shift: 0 }).collect();
         if split > 0 {
@@ -405,9 +417,36 @@ fn candidates(units: &[Unit], rows: &Rows, dr: &Dr, fan: &Fanout, name: &str) ->
             };
         }
         let slack = vec![slack as Nm * dr.site; strips.len()];
-        plans.push(Plan { strips, align, slack, pitch });
+        plans.push(Plan { strips, align, align_n, slack, pitch });
     }
     plans
+}
+
+/// How far apart the columns of each net lie when the longest strip of a
+/// walk is cut at its middle and its second half folded back under the
+/// first (other strips count as they are): the sum over nets of the
+/// column distance between their first and last appearance.
+fn fold_span(walk: &[Vec<(usize, bool)>], units: &[Unit]) -> i64 {
+    let mut pos: std::collections::HashMap<u32, (i64, i64)> = std::collections::HashMap::new();
+    let mut note = |n: u32, p: i64| {
+        let e = pos.entry(n).or_insert((p, p));
+        e.0 = e.0.min(p);
+        e.1 = e.1.max(p);
+    };
+    let longest = (0..walk.len()).max_by_key(|&k| walk[k].len()).unwrap_or(0);
+    let mut base = 0i64;
+    for (k, t) in walk.iter().enumerate() {
+        let s = Strip { units: t.clone(), row: Row::N1, shift: 0 };
+        let nets = s.nets(units);
+        let m = nets.len() as i64;
+        for (i, &n) in nets.iter().enumerate() {
+            let i = i as i64;
+            let p = if k == longest { base + i.min(m - 1 - i) } else { base + i };
+            note(n, p);
+        }
+        base += if k == longest { m / 2 + 1 } else { m } + 1;
+    }
+    pos.values().map(|(a, b)| b - a).sum()
 }
 
 /// NMOS strips shared between N1 and N2. A strip may go to N2 only if it
@@ -428,7 +467,8 @@ fn split_rows(ns: Vec<Strip>, units: &[Unit], fan: &Fanout, rows: &Rows, cut: bo
             let at = (1..k).filter(|&i| !fan.internal(nets[i])).min_by_key(|&i| (2 * i as i64 - k as i64).abs());
             if let Some(i) = at {
                 out.push(Strip { units: first.units[..i].to_vec(), row: Row::N1, shift: 0 });
-                out.push(Strip { units: first.units[i..].to_vec(), row: Row::N2, shift: 0 });
+                // Folded back under the first half.
+                out.push(Strip { units: first.units[i..].to_vec(), row: Row::N2, shift: 0 }.reversed());
                 ns.remove(pos);
             }
         }

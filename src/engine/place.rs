@@ -71,6 +71,9 @@ impl Strip {
 pub struct Plan {
     pub strips: Vec<Strip>,
     pub align: bool,
+    /// Whether N1 and N2 gates of one net are aligned (one poly line
+    /// through the channel between the rows).
+    pub align_n: bool,
     /// Extra space (nm) added after each strip, for routing.
     pub slack: Vec<Nm>,
     /// Least distance between two gates across an uncontacted column: the
@@ -430,18 +433,28 @@ pub fn compact(plan: &Plan, units: &[Unit], fan: &Fanout, dr: &Dr, rows: &Rows, 
     }
     // Alignment of P and N1 gates of one net: a longest common subsequence
     // of the two rows' gate nets, in row order.
-    if plan.align {
-        let row_gates = |row: Row| -> Vec<(usize, u32)> {
-            let mut v = Vec::new();
-            for (k, e) in vars.iter().enumerate() {
-                let s = &plan.strips[e.strip];
-                if e.kind == 1 && s.row == row {
-                    v.push((k, units[s.units[e.idx].0].g));
-                }
+    // Gates of one net aligned across rows, so one poly line serves both
+    // (P over N1; N1 over N2 where the rows stack): a longest common
+    // subsequence of the two rows' gate nets, in row order.
+    let row_gates = |row: Row| -> Vec<(usize, u32)> {
+        let mut v = Vec::new();
+        for (k, e) in vars.iter().enumerate() {
+            let s = &plan.strips[e.strip];
+            if e.kind == 1 && s.row == row {
+                v.push((k, units[s.units[e.idx].0].g));
             }
-            v
-        };
-        let (pg, ng) = (row_gates(Row::P), row_gates(Row::N1));
+        }
+        v
+    };
+    let mut pairs: Vec<(Row, Row)> = Vec::new();
+    if plan.align {
+        pairs.push((Row::P, Row::N1));
+    }
+    if plan.align_n {
+        pairs.push((Row::N1, Row::N2));
+    }
+    for (ra, rb) in pairs {
+        let (pg, ng) = (row_gates(ra), row_gates(rb));
         let (m, q) = (pg.len(), ng.len());
         let mut t = vec![vec![0u32; q + 1]; m + 1];
         for i in (0..m).rev() {
