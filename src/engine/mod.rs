@@ -46,6 +46,8 @@ const PER_WIDTH: usize = 16;
 const PLANS: usize = 3000;
 /// Random NMOS walks drawn per cell before the best are kept.
 const WALKS: usize = 400;
+/// Devices per piece when long strips are cut into short ones.
+const CHUNK: usize = 8;
 
 pub fn realise(c: &Circuit, f: &Frame, opt: &Options) -> Result<Cell> {
     let dr = Dr::new(f);
@@ -73,7 +75,8 @@ pub fn realise(c: &Circuit, f: &Frame, opt: &Options) -> Result<Cell> {
         }
     }
     let external: Vec<bool> = names.iter().map(|n| c.port_names().contains(n)).collect();
-    let fan = Fanout::new(&units, names.len(), external);
+    let mut fan = Fanout::new(&units, names.len(), external);
+    fan.rail = names.iter().map(|n| n == "VDD" || n == "VSS").collect();
     let vss = id("VSS");
     let vdd = id("VDD");
 
@@ -96,7 +99,16 @@ pub fn realise(c: &Circuit, f: &Frame, opt: &Options) -> Result<Cell> {
     let mut tried = Vec::new();
     let trace = std::env::var("BRANCHSENSE_TRACE").map(|v| v == c.name).unwrap_or(false);
     if trace {
-        eprintln!("{}: {} plans, {} placed", c.name, plans.len(), scored.len());
+        let many = |k: usize| plans[k].strips.iter().filter(|s| s.row != Row::P).count() >= 6;
+        eprintln!(
+            "{}: {} plans ({} with 6+ NMOS strips), {} placed ({} with 6+, narrowest {:?} sites)",
+            c.name,
+            plans.len(),
+            (0..plans.len()).filter(|&k| many(k)).count(),
+            scored.len(),
+            scored.iter().filter(|(_, _, k, _)| many(*k)).count(),
+            scored.iter().filter(|(_, _, k, _)| many(*k)).map(|(w, _, _, _)| w / f.t.site_w).min()
+        );
         for (w, wl, k, _) in scored.iter().take(8) {
             eprintln!("  plan {k}: {} sites, wirelength {wl}", w / f.t.site_w);
         }
@@ -356,6 +368,14 @@ fn candidates(units: &[Unit], rows: &Rows, dr: &Dr, fan: &Fanout, name: &str) ->
         .collect();
     drawn.sort_by_key(|(k, _)| *k);
     walks_n.extend(drawn.into_iter().take(3).map(|(_, w)| w));
+    // And walks level by level: devices grouped by how far (in diffusion
+    // steps) their nearer terminal lies from the ports, each group walked
+    // on its own, groups in order; a tree becomes one short strip per
+    // level, each next to the levels it shares nodes with.
+    for k in 0..2 {
+        let mut r = if k == 0 { None } else { Some(Rng(rng.next() | 1)) };
+        walks_n.push(level_trails(&nu, units, fan, &mut r));
+    }
     // Room for a row of poly contacts beside a strip: Cnt.e, the contact,
     // and the Metal1 pad's end cap clear of the rail (N2 up from VSS), or
     // a neighbour's end cap, poly space, the pad and Gat.d (N1 down from
@@ -373,7 +393,7 @@ fn candidates(units: &[Unit], rows: &Rows, dr: &Dr, fan: &Fanout, name: &str) ->
     let p_up = (rows.p_top - rows.p_bot - p_max).max(0) / dr.g * dr.g;
     let mut plans = Vec::new();
     let mut seen = std::collections::HashSet::new();
-    let total = walks_p.len() * walks_n.len() * 3 * 4 * 2 * 2 * 2 * 2 * 2 * pitches.len() * 2;
+    let total = walks_p.len() * walks_n.len() * 4 * 4 * 2 * 2 * 2 * 2 * 2 * pitches.len() * 2;
     let want = total.min(PLANS);
     let mut guard = 0;
     while plans.len() < want && guard < 20 * want {
@@ -389,11 +409,13 @@ fn candidates(units: &[Unit], rows: &Rows, dr: &Dr, fan: &Fanout, name: &str) ->
             r /= n;
             v
         };
-        let (wp, wn, split, order) = (pick(walks_p.len()), pick(walks_n.len()), pick(3), pick(4));
+        let (wp, wn, split, order) = (pick(walks_p.len()), pick(walks_n.len()), pick(4), pick(4));
         let (p_shift, n1_shift, n2_shift, align, align_n) = (pick(2), pick(2), pick(2), pick(2) == 0, pick(2) == 0);
         let (pitch, slack) = (pitches[pick(pitches.len())], pick(2));
         let mut ns: Vec<Strip> = walks_n[wn].iter().map(|t| Strip { units: t.clone(), row: Row::N1, shift: 0 }).collect();
-        if split > 0 {
+        if split == 3 {
+            ns = chunk_rows(ns, units, fan, rows);
+        } else if split > 0 {
             ns = split_rows(ns, units, fan, rows, split == 1);
         }
         let mut ps: Vec<Strip> = walks_p[wp].iter().map(|t| Strip { units: t.clone(), row: Row::P, shift: 0 }).collect();
@@ -447,6 +469,76 @@ fn fold_span(walk: &[Vec<(usize, bool)>], units: &[Unit]) -> i64 {
         base += if k == longest { m / 2 + 1 } else { m } + 1;
     }
     pos.values().map(|(a, b)| b - a).sum()
+}
+
+/// Euler trails of `set` level by level: each unit's level is the smaller
+/// diffusion distance of its two nets from a port (breadth first over the
+/// units of `set`); the units of one level are walked together.
+fn level_trails(set: &[usize], units: &[Unit], fan: &Fanout, rng: &mut Option<Rng>) -> Vec<Vec<(usize, bool)>> {
+    let n = fan.external.len();
+    let mut depth = vec![usize::MAX; n];
+    let mut queue: std::collections::VecDeque<u32> = std::collections::VecDeque::new();
+    for &u in set {
+        for net in [units[u].s, units[u].d] {
+            if fan.external[net as usize] && depth[net as usize] == usize::MAX && !fan.rail[net as usize] {
+                depth[net as usize] = 0;
+                queue.push_back(net);
+            }
+        }
+    }
+    while let Some(a) = queue.pop_front() {
+        for &u in set {
+            let (s, d) = (units[u].s, units[u].d);
+            for (x, y) in [(s, d), (d, s)] {
+                if x == a && depth[y as usize] == usize::MAX && !fan.rail[y as usize] {
+                    depth[y as usize] = depth[a as usize] + 1;
+                    queue.push_back(y);
+                }
+            }
+        }
+    }
+    let level = |u: usize| depth[units[u].s as usize].min(depth[units[u].d as usize]);
+    let mut levels: Vec<usize> = set.iter().map(|&u| level(u)).collect();
+    levels.sort_unstable();
+    levels.dedup();
+    let mut out = Vec::new();
+    for l in levels {
+        let group: Vec<usize> = set.iter().copied().filter(|&u| level(u) == l).collect();
+        out.extend(trails(&group, units, rng));
+    }
+    out
+}
+
+/// Long NMOS strips cut into pieces of about `CHUNK` devices at contacted
+/// columns, dealt to N1 and N2 in turn (those in N2 turned round), so a
+/// long tree becomes short strips with room to route between them.
+fn chunk_rows(ns: Vec<Strip>, units: &[Unit], fan: &Fanout, rows: &Rows) -> Vec<Strip> {
+    let height = |s: &Strip| s.units.iter().map(|&(u, _)| units[u].w).max().unwrap_or(0);
+    let mut out: Vec<Strip> = Vec::new();
+    let mut n2 = false;
+    for s in ns {
+        let stacks = 2 * height(&s) + rows.chan <= rows.n_top - rows.n_bot;
+        if !stacks {
+            out.push(Strip { row: Row::N1, ..s });
+            continue;
+        }
+        let nets = s.nets(units);
+        let mut start = 0;
+        while start < s.units.len() {
+            let want = (start + CHUNK).min(s.units.len());
+            // The nearest contacted column at or before `want` (past start).
+            let end = if want == s.units.len() {
+                want
+            } else {
+                (start + 1..=want).rev().find(|&i| !fan.internal(nets[i])).unwrap_or(want)
+            };
+            let piece = Strip { units: s.units[start..end].to_vec(), row: if n2 { Row::N2 } else { Row::N1 }, shift: 0 };
+            out.push(if n2 { piece.reversed() } else { piece });
+            n2 = !n2;
+            start = end;
+        }
+    }
+    out
 }
 
 /// NMOS strips shared between N1 and N2. A strip may go to N2 only if it

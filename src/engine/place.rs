@@ -120,6 +120,8 @@ pub struct Fanout {
     pub diff: Vec<u32>,
     pub gate: Vec<u32>,
     pub external: Vec<bool>,
+    /// The supply rails.
+    pub rail: Vec<bool>,
 }
 
 impl Fanout {
@@ -131,7 +133,7 @@ impl Fanout {
             diff[u.d as usize] += 1;
             gate[u.g as usize] += 1;
         }
-        Fanout { diff, gate, external }
+        Fanout { diff, gate, external, rail: vec![false; nets] }
     }
     /// A column shared by exactly the two units that own all of its net's
     /// terminals needs no contact.

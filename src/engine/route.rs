@@ -84,6 +84,8 @@ pub struct Router<'a> {
     pub sites: Vec<Site>,
     net_sites: Vec<Vec<usize>>,
     pub log: Vec<String>,
+    /// The last search stopped at its budget, not for want of a way.
+    limited: bool,
     /// Searches run and states expanded (for the trace).
     pub stats: (usize, usize),
 }
@@ -158,6 +160,7 @@ impl<'a> Router<'a> {
             sites: Vec::new(),
             net_sites: vec![Vec::new(); nets],
             log: Vec::new(),
+            limited: false,
             stats: (0, 0),
         }
     }
@@ -547,6 +550,7 @@ impl<'a> Router<'a> {
         while let Some(Reverse((_, c, s))) = heap.pop() {
             let s = s as usize;
             if budget == 0 {
+                self.limited = true;
                 return None;
             }
             budget -= 1;
@@ -954,13 +958,25 @@ impl<'a> Router<'a> {
     /// none do. Returns the nets left in conflict or without a way.
     pub fn route_all(&mut self, reqs: &[NetReq], rounds: usize) -> Vec<u32> {
         let ids: Vec<u32> = reqs.iter().map(|r| r.id).collect();
+        // Nets whose search ran out of budget in the congestion: tried
+        // again next round (a net with no way at all ends the floorplan).
+        let mut open: Vec<u32> = Vec::new();
         for r in reqs {
+            self.limited = false;
             if !self.route_net(r) {
-                return vec![r.id];
+                if !self.limited {
+                    return vec![r.id];
+                }
+                open.push(r.id);
             }
         }
         for round in 0..rounds {
-            let (bad, states) = self.conflicts(&ids);
+            let (mut bad, states) = self.conflicts(&ids);
+            for n in open.drain(..) {
+                if !bad.contains(&n) {
+                    bad.push(n);
+                }
+            }
             if bad.is_empty() {
                 return Vec::new();
             }
@@ -972,12 +988,18 @@ impl<'a> Router<'a> {
             for r in reqs.iter().filter(|r| bad.contains(&r.id)) {
                 self.stamp_routed(r.id, -1);
                 self.clear(r.id);
+                self.limited = false;
                 if !self.route_net(r) {
-                    return vec![r.id];
+                    if !self.limited {
+                        return vec![r.id];
+                    }
+                    open.push(r.id);
                 }
             }
         }
-        self.conflicts(&ids).0
+        let mut left = self.conflicts(&ids).0;
+        left.extend(open);
+        left
     }
 
     /// Live shapes of a net.
