@@ -43,6 +43,10 @@ log "cargo test: $cargo_pass passed, $cargo_fail failed"
 
 log "benchmark: branchsense build (all cells)"
 "$BIN" build --out build | tee "$T/bench.txt" | tail -1
+floorplans_current() {  # every cell took its recorded floorplan (tests/cases/floorplans.toml is current)
+  grep "^floorplans:" "$T/bench.txt"
+  grep -q "^floorplans: [0-9]* recorded, 0 searched" "$T/bench.txt"
+}
 log "extraction (Magic, C only)"
 flows/extract.sh build/branchsense.gds build/branchsense.cdl build/ext | tail -1
 TADL=$(ls tests/cases/vectors/*.txt 2>/dev/null | xargs -n1 basename 2>/dev/null | sed 's/\.txt$//' | tr '\n' ' ')
@@ -65,6 +69,7 @@ domino_damage() {  # keeper made strong (3u/0.13u) in a copy of the extracted NA
   grep -q 'w=3u l=0.13u' "$T/damage/NAND3_DOM.keeper.sp" || return 1
   expect_fail python3 flows/tadl/domino.py --corner tt --tag keeper --netlist "$T/damage/NAND3_DOM.keeper.sp" NAND3_DOM
 }
+check floorplans_current "every cell drawn from its recorded floorplan (tests/cases/floorplans.toml current with the netlists, template, rules and engine; make floorplans rewrites it)" floorplans_current
 check kit_compositions "sg13g2_stdcell compositions (Yosys+ABC = recorded netlists) + dfrbp_1, Magic-extracted, measured at tt and slow" \
   python3 flows/report/kit.py --out build/report/kit.json --jobs "$JOBS"
 # The characterization runs while those benches do (its ngspice jobs and

@@ -209,6 +209,8 @@ pub struct Cell {
     /// Names of inner nets (not ports), each at a point of its Metal1: the
     /// LVS compare resolves the twin nodes of symmetric trees by them.
     pub labels: Vec<(String, Rect)>,
+    /// The engine's floorplan for a cell drawn from a netlist.
+    pub floorplan: Option<crate::engine::Floorplan>,
 }
 
 impl Cell {
@@ -225,6 +227,7 @@ impl Cell {
             logic: Vec::new(),
             seq: None,
             labels: Vec::new(),
+            floorplan: None,
         }
     }
     pub fn add(&mut self, layer: Layer, r: Rect) {

@@ -21,7 +21,7 @@ use geom::Cell;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
-const USAGE: &str = "usage: branchsense build [--template F] [--cases DIR] [--out DIR] [--damage KIND:CELL[:ARGS]] [CELL...]
+const USAGE: &str = "usage: branchsense build [--template F] [--cases DIR] [--out DIR] [--damage KIND:CELL[:ARGS]] [--floorplans F] [--write-floorplans] [CELL...]
        branchsense list [--cases DIR]
        branchsense char [--corner NAME]... [--jobs N] [--out DIR] [CELL...]
        branchsense prep [--ext DIR] [--out DIR] CELL...
@@ -43,6 +43,10 @@ struct Args {
     img: Option<PathBuf>,
     images: bool,
     damage: Option<DamageArg>,
+    /// Floorplans recorded by an earlier search (tried first).
+    floorplans: PathBuf,
+    /// Write the floorplans this build took to `floorplans`.
+    write_floorplans: bool,
 }
 
 /// `--damage KIND:CELL[:ARGS]`: a fault planted in one cell's layout input
@@ -60,7 +64,7 @@ fn parse_damage(v: &str) -> Result<DamageArg> {
         ["merge-diffusion", _] => engine::Damage::MergeDiffusion,
         _ => return Err(Error::msg(format!("--damage {v}: expected rename:CELL:FROM:TO or merge-diffusion:CELL"))),
     };
-    Ok(DamageArg { cell: Some(parts[1].to_string()), engine: engine::Options { damage: Some(kind) } })
+    Ok(DamageArg { cell: Some(parts[1].to_string()), engine: engine::Options { damage: Some(kind), hint: None } })
 }
 
 fn parse_args() -> Result<Args> {
@@ -81,6 +85,8 @@ fn parse_args() -> Result<Args> {
         img: None,
         images: true,
         damage: None,
+        floorplans: "tests/cases/floorplans.toml".into(),
+        write_floorplans: false,
     };
     while let Some(x) = it.next() {
         let mut val = |name: &str| it.next().ok_or_else(|| Error::msg(format!("{name} needs a value")));
@@ -95,6 +101,8 @@ fn parse_args() -> Result<Args> {
             "--img" => a.img = Some(val("--img")?.into()),
             "--no-images" => a.images = false,
             "--damage" => a.damage = Some(parse_damage(&val("--damage")?)?),
+            "--floorplans" => a.floorplans = val("--floorplans")?.into(),
+            "--write-floorplans" => a.write_floorplans = true,
             "--jobs" => a.jobs = Some(val("--jobs")?.parse().map_err(|_| Error::msg("--jobs needs a number"))?),
             "--seed" => a.seed = Some(val("--seed")?.parse().map_err(|_| Error::msg("--seed needs a number"))?),
             s if s.starts_with('-') => return Err(Error::msg(format!("unknown option {s}; {USAGE}"))),
@@ -149,9 +157,12 @@ fn generate(a: &Args) -> Result<(tech::Kit, template::Template, Vec<Cell>)> {
     };
     let todo: Vec<&cells::Spec> = specs.iter().filter(|s| wanted(s)).collect();
     let opt = a.damage.clone().unwrap_or_default();
+    // --write-floorplans searches afresh; otherwise recorded floorplans first.
+    let hints = if a.write_floorplans { Default::default() } else { read_floorplans(&a.floorplans)? };
     // Cells are independent: build them on every core, report in case order.
     let results = charz::pool(jobs(a), &todo, |s| {
-        let o = if opt.cell.as_deref() == Some(s.name.as_str()) { opt.engine.clone() } else { engine::Options::default() };
+        let mut o = if opt.cell.as_deref() == Some(s.name.as_str()) { opt.engine.clone() } else { engine::Options::default() };
+        o.hint = hints.get(&s.name).cloned();
         cells::build(s, &frame, &o)
     });
     let mut built: Vec<Cell> = Vec::new();
@@ -205,6 +216,14 @@ fn build(a: &Args) -> Result<()> {
         );
     }
     kit_comparison(a, &kit, &chosen)?;
+    let drawn: Vec<&Cell> = built.iter().filter(|c| c.floorplan.is_some()).collect();
+    let searched: Vec<&str> = drawn.iter().filter(|c| c.floorplan.as_ref().unwrap().searched).map(|c| c.name.as_str()).collect();
+    println!("floorplans: {} recorded, {} searched{}", drawn.len() - searched.len(), searched.len(),
+        if searched.is_empty() { String::new() } else { format!(" ({})", searched.join(" ")) });
+    if a.write_floorplans {
+        write_floorplans(&a.floorplans, &drawn)?;
+        println!("floorplans written to {}", a.floorplans.display());
+    }
     println!(
         "built {} cells, {} tracks ({} um), into {} in {:.3} s",
         chosen.len(),
@@ -292,6 +311,45 @@ fn context_cdl(uniq: &[&Cell], users: &[&Cell], top: &str) -> String {
     ports.extend(["VDD".to_string(), "VSS".to_string()]);
     s.push_str(&format!("\n.SUBCKT {top} {}\n{body}.ENDS {top}\n", ports.join(" ")));
     s
+}
+
+/// The floorplans file: one table per cell (key, plan, sites). Missing is
+/// an empty record (every cell is searched).
+fn read_floorplans(path: &Path) -> Result<std::collections::HashMap<String, engine::Floorplan>> {
+    let mut out = std::collections::HashMap::new();
+    let Ok(text) = std::fs::read_to_string(path) else { return Ok(out) };
+    let table: toml::Table = toml::from_str(&text).map_err(|e| Error::msg(format!("{}: {}", path.display(), e.message().replace('\n', " "))))?;
+    for (name, v) in table {
+        let t = v.as_table();
+        let get = |k: &str| t.and_then(|t| t.get(k));
+        match (get("key").and_then(|v| v.as_str()), get("plan").and_then(|v| v.as_integer()), get("sites").and_then(|v| v.as_integer())) {
+            (Some(key), Some(plan), Some(sites)) if plan >= 0 => {
+                out.insert(name, engine::Floorplan { key: key.into(), plan: plan as usize, sites, searched: false });
+            }
+            _ => return Err(Error::msg(format!("{}: entry {name} needs key, plan and sites", path.display()))),
+        }
+    }
+    Ok(out)
+}
+
+fn write_floorplans(path: &Path, cells: &[&Cell]) -> Result<()> {
+    let mut s = String::from(
+        "# The floorplan each cell's layout took, written by `make floorplans`\n\
+         # (branchsense build --write-floorplans). The engine routes the recorded\n\
+         # one first while its key (netlist, row frame, rule values, engine\n\
+         # revision) still matches, and searches again when it does not;\n\
+         # `make test` fails when a build had to search.\n",
+    );
+    // Cells not built this time keep their entries.
+    let mut all: std::collections::BTreeMap<String, engine::Floorplan> = read_floorplans(path)?.into_iter().collect();
+    for c in cells {
+        all.insert(c.name.clone(), c.floorplan.clone().unwrap());
+    }
+    for (name, f) in all {
+        s.push_str(&format!("\n[{}]\nkey = \"{}\"\nplan = {}\nsites = {}\n", name, f.key, f.plan, f.sites));
+    }
+    std::fs::write(path, s)?;
+    Ok(())
 }
 
 /// Move every staged file over its counterpart in `out`.

@@ -36,10 +36,40 @@ pub enum Damage {
 #[derive(Debug, Clone, Default)]
 pub struct Options {
     pub damage: Option<Damage>,
+    /// The floorplan that routed last time (tests/cases/floorplans.toml):
+    /// tried first when its key still matches.
+    pub hint: Option<Floorplan>,
+}
+
+/// Which floorplan a cell took: the key of everything the search depends
+/// on (netlist, row frame, rule values, engine revision), the plan's index
+/// in the deterministic sample and the width in sites; `searched` when the
+/// engine had to search for it (no hint, or a stale one).
+#[derive(Debug, Clone, PartialEq)]
+pub struct Floorplan {
+    pub key: String,
+    pub plan: usize,
+    pub sites: i64,
+    pub searched: bool,
+}
+
+/// Bumped whenever the engine changes what a floorplan index means or how
+/// it routes, so recorded floorplans are searched again.
+const REVISION: &str = "engine-1";
+
+/// FNV-1a over the debug text of what the search depends on.
+fn key_of(c: &Circuit, f: &Frame, dr: &Dr) -> String {
+    let text = format!("{REVISION}|{c:?}|{dr:?}|{}|{}|{}|{}|{}|{}|{}", f.h, f.n_bot, f.n_top, f.p_bot, f.p_top, f.act_edge, f.t.rail_w);
+    let mut h: u64 = 0xcbf29ce484222325;
+    for b in text.bytes() {
+        h ^= b as u64;
+        h = h.wrapping_mul(0x100000001b3);
+    }
+    format!("{h:016x}")
 }
 
 /// How many floorplans are routed at most, and rip-ups per routing.
-const TRIES: usize = 400;
+const TRIES: usize = 1200;
 /// Floorplans tried at one width before a wider one.
 const PER_WIDTH: usize = 16;
 /// Floorplans sampled per cell.
@@ -123,7 +153,19 @@ pub fn realise(c: &Circuit, f: &Frame, opt: &Options) -> Result<Cell> {
             *n <= PER_WIDTH
         })
         .collect();
+    let key = key_of(c, f, &dr);
+    let hinted = opt.hint.as_ref().filter(|h| h.key == key && opt.damage.is_none()).map(|h| (h.plan, h.sites));
     let only: Option<usize> = std::env::var("BS_PLAN").ok().and_then(|v| v.parse().ok());
+    if let Some((plan, sites)) = hinted {
+        // The recorded floorplan first: it routed when the key was made.
+        if let Some((w, _, k, pl)) = scored.iter().find(|(w, _, k, _)| *k == plan && w / f.t.site_w <= sites) {
+            let width = sites * f.t.site_w;
+            if let Ok(mut cell) = attempt(c, f, &dr, pl, width.max(*w), &names, vss, vdd, *k) {
+                cell.floorplan = Some(Floorplan { key, plan, sites, searched: false });
+                return Ok(cell);
+            }
+        }
+    }
     let order: Vec<&(Nm, i64, usize, Placed)> = match only {
         Some(p) => scored.iter().filter(|(_, _, k, _)| *k == p).collect(),
         None => order,
@@ -154,7 +196,10 @@ pub fn realise(c: &Circuit, f: &Frame, opt: &Options) -> Result<Cell> {
         });
         for (k, w, res) in results {
             match res {
-                Ok(cell) => return Ok(cell),
+                Ok(mut cell) => {
+                    cell.floorplan = Some(Floorplan { key: key.clone(), plan: k, sites: w / f.t.site_w, searched: true });
+                    return Ok(cell);
+                }
                 Err(e) => tried.push(format!("plan {k} at {} sites: {e}", w / f.t.site_w)),
             }
         }
@@ -398,8 +443,20 @@ fn candidates(units: &[Unit], rows: &Rows, dr: &Dr, fan: &Fanout, name: &str) ->
     let mut guard = 0;
     while plans.len() < want && guard < 20 * want {
         guard += 1;
-        // The first plans are the plain ones; then a sample.
-        let k = if plans.len() < 4 { plans.len() } else { rng.below(total) };
+        // The first plans are the plain ones; then a sample, half of it
+        // level-by-level walks dealt to the two NMOS rows in turn (the
+        // arrangement that keeps a deep tree's nodes together).
+        let radix = [walks_p.len(), walks_n.len(), 4, 4, 2, 2, 2, 2, 2, pitches.len(), 2];
+        let k = if plans.len() < 4 {
+            plans.len()
+        } else {
+            let mut d: Vec<usize> = radix.iter().map(|&n| rng.below(n)).collect();
+            if rng.below(2) == 0 {
+                d[1] = walks_n.len() - 1 - rng.below(2);
+                d[2] = 3;
+            }
+            d.iter().zip(radix.iter()).rev().fold(0, |acc, (&v, &n)| acc * n + v)
+        };
         if !seen.insert(k) {
             continue;
         }

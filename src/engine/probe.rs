@@ -207,7 +207,10 @@ impl Maps {
                 if c.target != s.layer || (c.any_net && !any_part) || (!c.any_net && !net_part) {
                     continue;
                 }
-                let space = if s.wide && c.target == L::M1 { self.wide_s.max(c.space) } else { c.space };
+                // A rail is wide: a wire could run along it past M1.e's
+                // parallel run, so wire squares keep M1.e; pads, landings
+                // and pin bars meet it over their own width, and M1.b holds.
+                let space = if s.wide && c.target == L::M1 && PROBES[p] == Pk::M1W { self.wide_s.max(c.space) } else { c.space };
                 let map = match (c.any_net, s.fixed) {
                     (true, true) => &mut self.any_f[p],
                     (false, true) => &mut self.net_f[p],

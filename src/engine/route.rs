@@ -34,7 +34,7 @@ const PRES_MAX: u32 = 1 << 16;
 /// History cost added to a node each round it is shared.
 const HIST: u32 = 60;
 /// Rounds of negotiation before a floorplan is given up.
-pub const ROUNDS: usize = 12;
+pub const ROUNDS: usize = 20;
 /// Weight of the distance estimate in A* (above 1: fewer states expanded
 /// for paths a little longer than the shortest).
 const HWEIGHT: u32 = 2;
@@ -638,6 +638,41 @@ impl<'a> Router<'a> {
                 };
                 let ns = self.state(nl, ni, nj);
                 let nc = c.saturating_add(step);
+                // A contact site reached by this step, its contact joining
+                // the path that comes here: done (the site's only place may
+                // be settled already by a path that cannot take a contact).
+                if !pin && nl == 1 && self.mark_site[ns] == self.tgen && self.mark[ns] != self.tgen {
+                    let mut t2 = trail.clone();
+                    t2.push((l, sq));
+                    let on_path = {
+                        let mut k = s;
+                        loop {
+                            if k == ns {
+                                break true;
+                            }
+                            let p = self.parent[k] as usize;
+                            if p == k {
+                                break false;
+                            }
+                            k = p;
+                        }
+                    };
+                    if !on_path && self.join_probe(Pk::DiffCont, ni, nj, None, &t2) {
+                        self.seen[ns] = cur;
+                        self.cost[ns] = nc;
+                        self.parent[ns] = s as u32;
+                        self.dir[ns] = if nl != l { 0 } else { nd };
+                        self.viak[ns] = vk;
+                        let mut path = vec![ns];
+                        let mut k = ns;
+                        while self.parent[k] as usize != k {
+                            k = self.parent[k] as usize;
+                            path.push(k);
+                        }
+                        path.reverse();
+                        return Some(path);
+                    }
+                }
                 if self.seen[ns] != cur || nc < self.cost[ns] {
                     self.seen[ns] = cur;
                     self.cost[ns] = nc;
@@ -970,6 +1005,7 @@ impl<'a> Router<'a> {
                 open.push(r.id);
             }
         }
+        let (mut best, mut best_round) = (usize::MAX, 0);
         for round in 0..rounds {
             let (mut bad, states) = self.conflicts(&ids);
             for n in open.drain(..) {
@@ -981,6 +1017,15 @@ impl<'a> Router<'a> {
                 return Vec::new();
             }
             self.log.push(format!("round {round}: {} nets in conflict", bad.len()));
+            // A floorplan this congested after a few rounds does not settle:
+            // give it up early (the next one may).
+            if bad.len() < best {
+                best = bad.len();
+                best_round = round;
+            }
+            if round >= 6 && (2 * bad.len() > ids.len() || round >= best_round + 5) {
+                return bad;
+            }
             for s in states {
                 self.hist[s] = (self.hist[s] + HIST).min(PRES_MAX);
             }
