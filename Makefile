@@ -15,7 +15,7 @@ JOBS ?= $(shell nproc)
 TADL := $(basename $(notdir $(wildcard tests/cases/vectors/*.txt)))
 DOM := NAND3_DOM NAND5_DOM NAND7_DOM NAND9_DOM
 
-.PHONY: all lib test drc lvs list pnr report clean floorplans
+.PHONY: all lib test drc lvs list pnr report clean
 
 all: lib
 
@@ -45,11 +45,6 @@ report: lib
 # Place and route a block of every library cell and sign it off (DRC, LVS, sim).
 pnr: lib
 	flows/pnr/run.sh
-
-# Search every cell's floorplan afresh and record the ones that route in
-# tests/cases/floorplans.toml (make test needs it current).
-floorplans: $(BIN)
-	$(BIN) build --out build --write-floorplans
 
 list: $(BIN)
 	$(BIN) list

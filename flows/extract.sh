@@ -18,13 +18,6 @@ foreach cell [lsort [array names cells]] {
   load \$cell
   select top cell
   port makeall
-  # Labels of inner nets (the LVS names twin tree nodes by them) are no ports.
-  set inner {}
-  for {set k [port first]} {\$k != -1} {set k [port \$k next]} {
-    set n [port \$k name]
-    if {[lsearch -exact \$cells(\$cell) \$n] < 0} { lappend inner \$n }
-  }
-  foreach n \$inner { port \$n remove }
   set i 1
   foreach p \$cells(\$cell) { port \$p index \$i; incr i }
   extract path $out

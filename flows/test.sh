@@ -43,10 +43,6 @@ log "cargo test: $cargo_pass passed, $cargo_fail failed"
 
 log "benchmark: branchsense build (all cells)"
 "$BIN" build --out build | tee "$T/bench.txt" | tail -1
-floorplans_current() {  # every cell took its recorded floorplan (tests/cases/floorplans.toml is current)
-  grep "^floorplans:" "$T/bench.txt"
-  grep -q "^floorplans: [0-9]* recorded, 0 searched" "$T/bench.txt"
-}
 log "extraction (Magic, C only)"
 flows/extract.sh build/branchsense.gds build/branchsense.cdl build/ext | tail -1
 TADL=$(ls tests/cases/vectors/*.txt 2>/dev/null | xargs -n1 basename 2>/dev/null | sed 's/\.txt$//' | tr '\n' ' ')
@@ -69,7 +65,6 @@ domino_damage() {  # keeper made strong (3u/0.13u) in a copy of the extracted NA
   grep -q 'w=3u l=0.13u' "$T/damage/NAND3_DOM.keeper.sp" || return 1
   expect_fail python3 flows/tadl/domino.py --corner tt --tag keeper --netlist "$T/damage/NAND3_DOM.keeper.sp" NAND3_DOM
 }
-check floorplans_current "every cell drawn from its recorded floorplan (tests/cases/floorplans.toml current with the netlists, template, rules and engine; make floorplans rewrites it)" floorplans_current
 check kit_compositions "sg13g2_stdcell compositions (Yosys+ABC = recorded netlists) + dfrbp_1, Magic-extracted, measured at tt and slow" \
   python3 flows/report/kit.py --out build/report/kit.json --jobs "$JOBS"
 # The characterization runs while those benches do (its ngspice jobs and
@@ -162,18 +157,6 @@ damage_rail() {
   "$PYTHON_EXE" flows/damage.py cut_rail build/check/lvs/FILL1_TAPPED.gds "$T/damage/rail.gds" FILL1 VSS || return 1
   expect_fail flows/lvs.sh "$T/damage/rail.gds" build/check/lvs/FILL1_TAPPED.cdl FILL1_TAPPED "$T/damage/lvs_rail"
 }
-# Faults in the layout input only (the netlist, the CDL, stays the circuit):
-# the engine draws a damaged netlist, kit LVS against the intent must fail.
-damage_engine() {  # KIND CELL [ARGS]: branchsense build --damage KIND:CELL[:ARGS], then kit LVS
-  local kind=$1 cell=$2 d=$T/damage/engine_$1
-  shift 2
-  local arg="$kind:$cell"; [ $# -gt 0 ] && arg="$arg:$(IFS=:; echo "$*")"
-  "$BIN" build --out "$d/out" --damage "$arg" "$cell" > "$d.build.log" 2>&1 || { cat "$d.build.log"; return 1; }
-  cmp -s "$d/out/check/lvs/${cell}_TAPPED.cdl" "build/check/lvs/${cell}_TAPPED.cdl" || { echo "the CDL changed: the damage must be in the layout input only"; return 1; }
-  expect_fail flows/lvs.sh "$d/out/check/lvs/${cell}_TAPPED.gds" "build/check/lvs/${cell}_TAPPED.cdl" "${cell}_TAPPED" "$d/lvs"
-}
-check damage_engine_rename "damage: NAND3_PHS1 drawn from a netlist with net t1 renamed t2 (the layout input only; the CDL unchanged) is caught by kit LVS" damage_engine rename NAND3_PHS1 t1 t2
-check damage_engine_merge "damage: NAND3_DOM drawn with the first two strips of a row as one (diffusion joins two nets the netlist keeps apart) is caught by kit LVS" damage_engine merge-diffusion NAND3_DOM
 check damage_fill_rail "damage: FILL1 with its VSS rail cut is caught by kit LVS (probe loses its tie)" damage_rail
 check damage_m1_space "damage: INV_1 Metal1 spacing cut below M1.b is caught by kit DRC" damage_m1
 check damage_drop_cont "damage: INV_1 output NMOS drain's only Cont column removed is caught by kit LVS" damage_cont
@@ -327,8 +310,6 @@ block_lvs_damage() {  # KIND: swap (the rails of XOR9_DCVS's A1 exchanged) or si
   esac
   LAYOUT_NETLIST=$ext expect_fail flows/lvs_netgen.sh build/pnr/block.gds block "$d/block.cdl" "$d/lvs"
 }
-final unmet_current "reports/unmet.md (the target figures not yet met) and reports/rowcells.md equal the lists regenerated from this run's LEF, Liberty and record" \
-  python3 flows/report/unmet.py --check --out reports
 final damage_block_lvs_swap "damage: routed block, the nets on XOR9_DCVS's A1 and A1_N exchanged in the schematic (H computes XNOR; the cell alone is symmetric under this swap with H<->HB): caught by Magic+netgen LVS" block_lvs_damage swap
 final damage_block_lvs_size "damage: routed block, one XOR9_PHD1 tree device 1.2 um wide instead of 1 um in the schematic: caught by Magic+netgen LVS" block_lvs_damage size
 
@@ -356,8 +337,6 @@ grep -E "^area " "$T/bench.txt"
 echo "benchmark: $(tail -1 "$T/bench.txt")"
 echo "benchmark: TADL every-vector bench: $(grep -E '^== vectors:' "$T/tadl_vectors.log" 2>/dev/null)"
 echo "benchmark: $(tail -1 "$T/char.txt")"
-echo
-python3 flows/report/unmet.py --out "$T/unmet" --print 2>&1 | sed 's/^/unmet: /'
 echo "total wall time: $(( $(date +%s) - t_start )) s"
 echo "$pass passed, $fail failed"
 [ "$fail" = 0 ]

@@ -206,11 +206,6 @@ pub struct Cell {
     pub logic: Vec<(String, String)>,
     /// Clocked or state-holding behaviour; None for static logic.
     pub seq: Option<Seq>,
-    /// Names of inner nets (not ports), each at a point of its Metal1: the
-    /// LVS compare resolves the twin nodes of symmetric trees by them.
-    pub labels: Vec<(String, Rect)>,
-    /// The engine's floorplan for a cell drawn from a netlist.
-    pub floorplan: Option<crate::engine::Floorplan>,
 }
 
 impl Cell {
@@ -226,8 +221,6 @@ impl Cell {
             devices: Vec::new(),
             logic: Vec::new(),
             seq: None,
-            labels: Vec::new(),
-            floorplan: None,
         }
     }
     pub fn add(&mut self, layer: Layer, r: Rect) {

@@ -6,11 +6,9 @@
 mod cells;
 mod charz;
 mod checks;
-mod engine;
 mod error;
 mod geom;
 mod layout;
-mod netlist;
 mod rules;
 mod tech;
 mod template;
@@ -21,7 +19,7 @@ use geom::Cell;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
-const USAGE: &str = "usage: branchsense build [--template F] [--cases DIR] [--out DIR] [--damage KIND:CELL[:ARGS]] [--floorplans F] [--write-floorplans] [CELL...]
+const USAGE: &str = "usage: branchsense build [--template F] [--cases DIR] [--out DIR] [CELL...]
        branchsense list [--cases DIR]
        branchsense char [--corner NAME]... [--jobs N] [--out DIR] [CELL...]
        branchsense prep [--ext DIR] [--out DIR] CELL...
@@ -42,29 +40,6 @@ struct Args {
     reports: PathBuf,
     img: Option<PathBuf>,
     images: bool,
-    damage: Option<DamageArg>,
-    /// Floorplans recorded by an earlier search (tried first).
-    floorplans: PathBuf,
-    /// Write the floorplans this build took to `floorplans`.
-    write_floorplans: bool,
-}
-
-/// `--damage KIND:CELL[:ARGS]`: a fault planted in one cell's layout input
-/// (never in its CDL), for the LVS damage checks.
-#[derive(Clone, Default)]
-struct DamageArg {
-    cell: Option<String>,
-    engine: engine::Options,
-}
-
-fn parse_damage(v: &str) -> Result<DamageArg> {
-    let parts: Vec<&str> = v.split(':').collect();
-    let kind = match parts.as_slice() {
-        ["rename", _, from, to] => engine::Damage::Rename { from: from.to_string(), to: to.to_string() },
-        ["merge-diffusion", _] => engine::Damage::MergeDiffusion,
-        _ => return Err(Error::msg(format!("--damage {v}: expected rename:CELL:FROM:TO or merge-diffusion:CELL"))),
-    };
-    Ok(DamageArg { cell: Some(parts[1].to_string()), engine: engine::Options { damage: Some(kind), hint: None } })
 }
 
 fn parse_args() -> Result<Args> {
@@ -84,9 +59,6 @@ fn parse_args() -> Result<Args> {
         reports: "reports".into(),
         img: None,
         images: true,
-        damage: None,
-        floorplans: "tests/cases/floorplans.toml".into(),
-        write_floorplans: false,
     };
     while let Some(x) = it.next() {
         let mut val = |name: &str| it.next().ok_or_else(|| Error::msg(format!("{name} needs a value")));
@@ -100,9 +72,6 @@ fn parse_args() -> Result<Args> {
             "--reports" => a.reports = val("--reports")?.into(),
             "--img" => a.img = Some(val("--img")?.into()),
             "--no-images" => a.images = false,
-            "--damage" => a.damage = Some(parse_damage(&val("--damage")?)?),
-            "--floorplans" => a.floorplans = val("--floorplans")?.into(),
-            "--write-floorplans" => a.write_floorplans = true,
             "--jobs" => a.jobs = Some(val("--jobs")?.parse().map_err(|_| Error::msg("--jobs needs a number"))?),
             "--seed" => a.seed = Some(val("--seed")?.parse().map_err(|_| Error::msg("--seed needs a number"))?),
             s if s.starts_with('-') => return Err(Error::msg(format!("unknown option {s}; {USAGE}"))),
@@ -148,26 +117,9 @@ fn generate(a: &Args) -> Result<(tech::Kit, template::Template, Vec<Cell>)> {
         }
     }
     let frame = layout::Frame::new(&t, &kit.rules);
-    // A named subset builds those cells, the tap cell and the latches they load.
-    let wanted = |s: &cells::Spec| {
-        a.cells.is_empty()
-            || a.cells.contains(&s.name)
-            || s.name == t.tap_cell
-            || specs.iter().any(|o| a.cells.contains(&o.name) && o.params.get("load").and_then(|v| v.as_str()) == Some(s.name.as_str()))
-    };
-    let todo: Vec<&cells::Spec> = specs.iter().filter(|s| wanted(s)).collect();
-    let opt = a.damage.clone().unwrap_or_default();
-    // --write-floorplans searches afresh; otherwise recorded floorplans first.
-    let hints = if a.write_floorplans { Default::default() } else { read_floorplans(&a.floorplans)? };
-    // Cells are independent: build them on every core, report in case order.
-    let results = charz::pool(jobs(a), &todo, |s| {
-        let mut o = if opt.cell.as_deref() == Some(s.name.as_str()) { opt.engine.clone() } else { engine::Options::default() };
-        o.hint = hints.get(&s.name).cloned();
-        cells::build(s, &frame, &o)
-    });
     let mut built: Vec<Cell> = Vec::new();
-    for r in results {
-        let c = r?;
+    for s in &specs {
+        let c = cells::build(s, &frame)?;
         for (l, r) in &c.shapes {
             if !r.on_grid(kit.rules.grid) {
                 return Err(Error::msg(format!("{}: {l:?} shape {r:?} is off the grid", c.name)));
@@ -216,14 +168,6 @@ fn build(a: &Args) -> Result<()> {
         );
     }
     kit_comparison(a, &kit, &chosen)?;
-    let drawn: Vec<&Cell> = built.iter().filter(|c| c.floorplan.is_some()).collect();
-    let searched: Vec<&str> = drawn.iter().filter(|c| c.floorplan.as_ref().unwrap().searched).map(|c| c.name.as_str()).collect();
-    println!("floorplans: {} recorded, {} searched{}", drawn.len() - searched.len(), searched.len(),
-        if searched.is_empty() { String::new() } else { format!(" ({})", searched.join(" ")) });
-    if a.write_floorplans {
-        write_floorplans(&a.floorplans, &drawn)?;
-        println!("floorplans written to {}", a.floorplans.display());
-    }
     println!(
         "built {} cells, {} tracks ({} um), into {} in {:.3} s",
         chosen.len(),
@@ -311,45 +255,6 @@ fn context_cdl(uniq: &[&Cell], users: &[&Cell], top: &str) -> String {
     ports.extend(["VDD".to_string(), "VSS".to_string()]);
     s.push_str(&format!("\n.SUBCKT {top} {}\n{body}.ENDS {top}\n", ports.join(" ")));
     s
-}
-
-/// The floorplans file: one table per cell (key, plan, sites). Missing is
-/// an empty record (every cell is searched).
-fn read_floorplans(path: &Path) -> Result<std::collections::HashMap<String, engine::Floorplan>> {
-    let mut out = std::collections::HashMap::new();
-    let Ok(text) = std::fs::read_to_string(path) else { return Ok(out) };
-    let table: toml::Table = toml::from_str(&text).map_err(|e| Error::msg(format!("{}: {}", path.display(), e.message().replace('\n', " "))))?;
-    for (name, v) in table {
-        let t = v.as_table();
-        let get = |k: &str| t.and_then(|t| t.get(k));
-        match (get("key").and_then(|v| v.as_str()), get("plan").and_then(|v| v.as_integer()), get("sites").and_then(|v| v.as_integer())) {
-            (Some(key), Some(plan), Some(sites)) if plan >= 0 => {
-                out.insert(name, engine::Floorplan { key: key.into(), plan: plan as usize, sites, searched: false });
-            }
-            _ => return Err(Error::msg(format!("{}: entry {name} needs key, plan and sites", path.display()))),
-        }
-    }
-    Ok(out)
-}
-
-fn write_floorplans(path: &Path, cells: &[&Cell]) -> Result<()> {
-    let mut s = String::from(
-        "# The floorplan each cell's layout took, written by `make floorplans`\n\
-         # (branchsense build --write-floorplans). The engine routes the recorded\n\
-         # one first while its key (netlist, row frame, rule values, engine\n\
-         # revision) still matches, and searches again when it does not;\n\
-         # `make test` fails when a build had to search.\n",
-    );
-    // Cells not built this time keep their entries.
-    let mut all: std::collections::BTreeMap<String, engine::Floorplan> = read_floorplans(path)?.into_iter().collect();
-    for c in cells {
-        all.insert(c.name.clone(), c.floorplan.clone().unwrap());
-    }
-    for (name, f) in all {
-        s.push_str(&format!("\n[{}]\nkey = \"{}\"\nplan = {}\nsites = {}\n", name, f.key, f.plan, f.sites));
-    }
-    std::fs::write(path, s)?;
-    Ok(())
 }
 
 /// Move every staged file over its counterpart in `out`.

@@ -15,9 +15,7 @@ pub mod tie;
 
 use crate::error::{Error, Result};
 use crate::geom::{to_nm, Cell, Nm};
-use crate::engine;
 use crate::layout::Frame;
-use crate::netlist::Circuit;
 use std::path::Path;
 
 /// One cell as a case file asks for it.
@@ -93,30 +91,18 @@ pub fn load_specs(dir: &Path) -> Result<Vec<Spec>> {
     Ok(specs)
 }
 
-/// The transistor netlist a case asks for (None: a row cell without
-/// devices, drawn by its family).
-pub fn netlist(spec: &Spec, f: &Frame) -> Result<Option<Circuit>> {
-    Ok(Some(match spec.family.as_str() {
-        "tap" | "fill" => return Ok(None),
-        "inv" => inv::netlist(spec, f)?,
-        "buf" => buf::netlist(spec, f)?,
-        "tie" => tie::netlist(spec, f)?,
-        "phs1" => phs1::netlist(spec, f)?,
-        "phd1" => phd1::netlist(spec, f)?,
-        "dcvs" => dcvs::netlist(spec, f)?,
-        "sdl" => sdl::netlist(spec, f)?,
-        "domino" => domino::netlist(spec, f)?,
-        other => return Err(Error::msg(format!("unknown cell family '{other}'"))),
-    }))
-}
-
-/// Netlist first, then the engine draws it; TAP and FILL are frames.
-pub fn build(spec: &Spec, f: &Frame, opt: &engine::Options) -> Result<Cell> {
-    match netlist(spec, f)? {
-        Some(c) => engine::realise(&c, f, opt),
-        None => match spec.family.as_str() {
-            "tap" => tap::build(spec, f),
-            _ => fill::build(spec, f),
-        },
+pub fn build(spec: &Spec, f: &Frame) -> Result<Cell> {
+    match spec.family.as_str() {
+        "tap" => tap::build(spec, f),
+        "fill" => fill::build(spec, f),
+        "inv" => inv::build(spec, f),
+        "buf" => buf::build(spec, f),
+        "tie" => tie::build(spec, f),
+        "phs1" => phs1::build(spec, f),
+        "phd1" => phd1::build(spec, f),
+        "dcvs" => dcvs::build(spec, f),
+        "sdl" => sdl::build(spec, f),
+        "domino" => domino::build(spec, f),
+        other => Err(Error::msg(format!("unknown cell family '{other}'"))),
     }
 }

@@ -62,15 +62,6 @@ pub fn cell_struct(kit: &Kit, c: &Cell) -> GdsStruct {
             ..Default::default()
         }));
     }
-    for (name, r) in &c.labels {
-        s.elems.push(GdsElement::GdsTextElem(GdsTextElem {
-            string: name.clone(),
-            layer: tl,
-            texttype: tt,
-            xy: pt(r.cx(), r.cy()),
-            ..Default::default()
-        }));
-    }
     s
 }
 

@@ -64,34 +64,32 @@ fingers = 8
 wn_um = 0.74
 wp_um = 1.12
 
-# Buffers: a small first stage, the drive in the second. The first stage
-# has the total widths of the kit buffer of the same drive (the issue holds
-# each to within 10 % of the kit's delay at 0.1 ns / 10 fF).
+# Buffers: a small first stage, the drive in the second.
 [[cell]]
 name = "BUF_1"
 family = "buf"
 fingers = [1, 1]
-wn_um = [0.55, 0.74]
-wp_um = [0.84, 1.12]
+wn_um = [0.50, 0.74]
+wp_um = [0.74, 1.12]
 
 [[cell]]
 name = "BUF_2"
 family = "buf"
 fingers = [1, 2]
-wn_um = [0.64, 0.74]
-wp_um = [1.00, 1.12]
+wn_um = [0.50, 0.74]
+wp_um = [0.74, 1.12]
 
 [[cell]]
 name = "BUF_4"
 family = "buf"
-fingers = [2, 4]
-wn_um = [0.37, 0.74]
-wp_um = [0.84, 1.12]
+fingers = [1, 4]
+wn_um = [0.74, 0.74]
+wp_um = [1.12, 1.12]
 
 [[cell]]
 name = "BUF_8"
 family = "buf"
-fingers = [3, 8]
+fingers = [2, 8]
 wn_um = [0.74, 0.74]
 wp_um = [1.12, 1.12]
 
