@@ -15,7 +15,7 @@ JOBS ?= $(shell nproc)
 TADL := $(basename $(notdir $(wildcard tests/cases/vectors/*.txt)))
 DOM := NAND3_DOM NAND5_DOM NAND7_DOM NAND9_DOM
 
-.PHONY: all lib test drc lvs list pnr report clean
+.PHONY: all lib views test drc lvs list pnr block report clean
 
 all: lib
 
@@ -42,7 +42,23 @@ report: lib
 	python3 flows/report/kit.py --out build/report/kit.json --jobs $(JOBS)
 	python3 flows/report/report.py
 
-# Place and route a block of every library cell and sign it off (DRC, LVS, sim).
+# The cell views P&R needs (GDS, LEF, CDL): `branchsense build`, no characterization.
+VIEWS := build/branchsense.gds build/branchsense.lef build/branchsense.cdl
+$(VIEWS) &: $(BIN) $(GEN)
+	$(BIN) build --out build
+views: $(VIEWS)
+
+# Place, route and sign off a structural netlist of library cells:
+#   make block NETLIST=my.v TOP=name [CLOCK=clk] [PERIOD=ns] [SDC=f] [UTIL=u]
+# Outputs in build/block/<name>/. The netlist is checked first, before
+# anything is built or written (bad input: one line on stderr, exit 1).
+block:
+	@flows/block/run.sh --check-only "$(NETLIST)" "$(TOP)" "$(CLOCK)" "$(PERIOD)" > /dev/null
+	@$(MAKE) -s --no-print-directory views
+	@flows/block/run.sh "$(NETLIST)" "$(TOP)" "$(CLOCK)" "$(PERIOD)"
+
+# The block of every library cell (a client of `make block`) and its
+# gate-level simulation against its RTL.
 pnr: lib
 	flows/pnr/run.sh
 

@@ -193,11 +193,6 @@ damage_lef() {
 check damage_lef_pin "damage: INV_1 pin A moved 0.5 um off its Metal1 in a LEF copy is caught" damage_lef
 
 # ---- stage 5b: Liberty read by the tools, checked against fresh simulation --
-sta_check() {  # LIB
-  LIB=$1 NETLIST=build/pnr/block_routed.v TOP=block sta -no_init -exit flows/sta.tcl > "$T/sta_$(basename "$1").out" 2>&1
-  cat "$T/sta_$(basename "$1").out" | tail -25
-  grep -q "data arrival time" "$T/sta_$(basename "$1").out" && ! grep -Eq "^(Error|Warning)" "$T/sta_$(basename "$1").out"
-}
 yosys_check() { yosys -q -p "read_liberty -lib $TT; read_liberty -lib $SS; read_verilog build/branchsense.v; hierarchy -check" ; }
 check yosys_liberty "Yosys read_liberty -lib of both corners and the Verilog models" yosys_check
 check clkbuf_balance "CLKBUF rise/fall within 10 % over the whole tt table (delay and transition)" \
@@ -235,9 +230,45 @@ ds_same() {
 }
 check datasheets "datasheets of every TADL cell and latch regenerate identically and equal the committed reports/datasheets" ds_same
 
-# ---- stage 5c: a routed block of every library cell -------------------------
-pnr_and_sta() { flows/pnr/run.sh && sta_check "$TT" && sta_check "$SS"; }
-check pnr_block "OpenROAD block of every library cell (TADL/DCVS/domino gates with SDL latches, INV/BUF, CLKBUF, ties, TAP, FILL): 0 DRT violations, merged GDS kit DRC 0, Magic+netgen LVS match, gate-level sim = RTL; OpenSTA times it (tt, slow)" pnr_and_sta
+# ---- stage 5c: make block, on the block of every library cell and on a -----
+# netlist written here
+export LIBERTY_DIR=build   # the Liberty of this run (equal to lib/, checked above)
+check pnr_block "make block's flow on the block of every library cell (TADL/DCVS/domino gates with SDL latches, INV/BUF, CLKBUF, ties; TAP, FILL placed): CTS, 0 DRT violations, merged GDS kit DRC 0, Magic+netgen LVS match, OpenSTA met at tt and slow with SPEF; every cell placed; gate-level sim = RTL" \
+  flows/pnr/run.sh
+block_ci() {  # a two-section TADL pipeline written on the fly, through `make block`; must end clean
+  mkdir -p "$T/block_ci"
+  python3 flows/block/gen_pipeline.py "$T/block_ci/ci_pipe.v" --top ci_pipe --lanes 3 || return 1
+  make -s --no-print-directory block NETLIST="$T/block_ci/ci_pipe.v" TOP=ci_pipe || return 1
+  grep -q "^block ci_pipe: clean" build/block/ci_pipe/summary.txt
+}
+check block_ci "make block on a netlist written on the fly (flows/block/gen_pipeline.py, 3 lanes: NAND3_PHS1, XOR3_DCVS, NAND3_DOM on CLK; XOR3_PHD1, NAND3_PHS1 on CLK inverted; SDL_N latches, buffers, ties): ends clean (0 DRT, DRC 0, LVS match, STA met at every corner)" block_ci
+netlist_checker() {  # every fault of damage_netlist.py on a copy of a pipeline netlist: one-line error naming it, exit 1
+  local d=$T/damage/netlist k ph err rc bad=0
+  mkdir -p "$d"
+  python3 flows/block/gen_pipeline.py "$d/pipe.v" --top pipe > /dev/null || return 1
+  python3 flows/block/check_netlist.py --liberty "$TT" "$d/pipe.v" pipe || { echo "the intact netlist is refused"; return 1; }
+  for k in $(python3 flows/block/damage_netlist.py --list); do
+    ph=$(python3 flows/block/damage_netlist.py "$k" "$d/pipe.v" "$d/$k.v") || { bad=1; continue; }
+    err=$(python3 flows/block/check_netlist.py --liberty "$TT" "$d/$k.v" pipe 2>&1 > /dev/null); rc=$?
+    if [ $rc != 0 ] && [ "$(grep -c . <<< "$err")" = 1 ] && grep -qF -- "$ph" <<< "$err"; then
+      echo "caught     $k: $err"
+    else
+      echo "NOT CAUGHT $k (exit $rc, expected '$ph'): $err"; bad=1
+    fi
+  done
+  return $bad
+}
+check damage_netlist_checker "damage: 12 faults in copies of a pipeline netlist (unknown cell, missing input, net driven twice, no clock net, a constant, assign, a tie on CLK, two clock ports, an undriven net, an undriven output, a TAP instance, an unknown pin): flows/block/check_netlist.py refuses each with one line naming it" netlist_checker
+drc_hang() {  # a kit DRC run past DRC_TIMEOUT is stopped (KLayout too) and run again, then reported
+  local d=$T/damage/drc_hang out rc
+  out=$(DRC_TIMEOUT=2 flows/drc.sh build/check/lvs/INV_1_TAPPED.gds INV_1_TAPPED "$d" 2>&1); rc=$?
+  echo "$out"
+  [ $rc = 2 ] || { echo "exit $rc, expected 2"; return 1; }
+  grep -q "ran past 2 s (stopped); running it again" <<< "$out" && grep -q "ran past 2 s twice" <<< "$out" || return 1
+  sleep 1
+  ! pgrep -f -- "--run_dir=$d" > /dev/null || { echo "a DRC process of the stopped run is still there"; return 1; }
+}
+check damage_drc_hang "damage: a kit DRC run held to DRC_TIMEOUT=2 s is stopped with its KLayout, run once more and reported (exit 2), as a hung run would be" drc_hang
 
 # ---- stage 6: bad input ----------------------------------------------------
 B=$T/badin; mkdir -p "$B/cases"
@@ -294,24 +325,73 @@ final damage_report_number "damage: one area number of the committed record chan
 # Damaged schematics of the routed block against its one Magic extraction;
 # each first re-runs the undamaged compare as a control.
 block_lvs_damage() {  # KIND: swap (the rails of XOR9_DCVS's A1 exchanged) or size
-  local d=$T/damage/block_$1 ext=build/pnr/lvs/layout.spice
+  local d=$T/damage/block_$1 B=build/block/block
+  local ext=$B/lvs/layout.spice
   mkdir -p "$d"
   [ -s "$ext" ] || { echo "no block extraction (pnr_block failed?)"; return 1; }
-  LAYOUT_NETLIST=$ext flows/lvs_netgen.sh build/pnr/block.gds block build/pnr/block.cdl "$d/control" ||
+  LAYOUT_NETLIST=$ext flows/lvs_netgen.sh $B/block.gds block $B/block.cdl "$d/control" ||
     { echo "control compare failed"; return 1; }
   case $1 in
     swap)
-      python3 flows/damage_views.py v_swap_conns build/pnr/block_routed_pg.v "$d/block.v" g_XOR9_DCVS A1,A1_N || return 1
-      python3 flows/pnr/v2cdl.py "$d/block.v" build/branchsense.cdl block "$d/block.cdl" --flatten || return 1
-      cmp -s build/pnr/block.cdl "$d/block.cdl" && { echo "damage not applied"; return 1; } ;;
+      python3 flows/damage_views.py v_swap_conns $B/block_routed_pg.v "$d/block.v" g_XOR9_DCVS A1,A1_N || return 1
+      python3 flows/block/v2cdl.py "$d/block.v" build/branchsense.cdl block "$d/block.cdl" --flatten --liberty "$TT" || return 1
+      cmp -s $B/block.cdl "$d/block.cdl" && { echo "damage not applied"; return 1; } ;;
     size)  # the first tree device of XOR9_PHD1 1 um -> 1.2 um wide
-      awk '!d && /^Mg_XOR9_PHD1\/[0-9]+ .* w=1u /{ sub(/w=1u/, "w=1.2u"); d = 1 } { print }' build/pnr/block.cdl > "$d/block.cdl"
-      cmp -s build/pnr/block.cdl "$d/block.cdl" && { echo "damage not applied"; return 1; } ;;
+      awk '!d && /^Mg_XOR9_PHD1\/[0-9]+ .* w=1u /{ sub(/w=1u/, "w=1.2u"); d = 1 } { print }' $B/block.cdl > "$d/block.cdl"
+      cmp -s $B/block.cdl "$d/block.cdl" && { echo "damage not applied"; return 1; } ;;
   esac
-  LAYOUT_NETLIST=$ext expect_fail flows/lvs_netgen.sh build/pnr/block.gds block "$d/block.cdl" "$d/lvs"
+  LAYOUT_NETLIST=$ext expect_fail flows/lvs_netgen.sh $B/block.gds block "$d/block.cdl" "$d/lvs"
 }
 final damage_block_lvs_swap "damage: routed block, the nets on XOR9_DCVS's A1 and A1_N exchanged in the schematic (H computes XNOR; the cell alone is symmetric under this swap with H<->HB): caught by Magic+netgen LVS" block_lvs_damage swap
 final damage_block_lvs_size "damage: routed block, one XOR9_PHD1 tree device 1.2 um wide instead of 1 um in the schematic: caught by Magic+netgen LVS" block_lvs_damage size
+
+# Bad input to `make block` (after block_ci, whose outputs must survive):
+# one line on stderr naming the problem (make adds its own "make: ***"
+# line), non-zero exit, nothing under build/block/ changed.
+blk_snapshot() { (cd build/block && find . -type f -exec md5sum {} + | sort); }
+bad_block() {  # KIND [CLOCK]: a fault of damage_netlist.py (or "none"), through make block
+  local d=$T/badblock k=$1 clk=${2:-} ph net err rc
+  mkdir -p "$d"
+  [ -d build/block/ci_pipe ] || { echo "no build/block/ci_pipe to protect (block_ci failed?)"; return 1; }
+  if [ "$k" = none ]; then net=$T/block_ci/ci_pipe.v; ph="no clock net: CLOCK=$clk is not an input port"
+  else ph=$(python3 flows/block/damage_netlist.py "$k" "$T/block_ci/ci_pipe.v" "$d/$k.v") || return 1; net=$d/$k.v; fi
+  blk_snapshot > "$d/$k.before"
+  make -s --no-print-directory block NETLIST="$net" TOP=ci_pipe ${clk:+CLOCK=$clk} > "$d/$k.out" 2> "$d/$k.err"; rc=$?
+  err=$(grep -Ev '^make(\[[0-9]+\])?: \*\*\* ' "$d/$k.err")
+  echo "exit $rc; stderr: $err"
+  [ $rc != 0 ] || { echo "exit status 0"; return 1; }
+  [ "$(grep -c . <<< "$err")" = 1 ] || { echo "error is not one line"; return 1; }
+  grep -qF -- "$ph" <<< "$err" || { echo "error does not name the problem ('$ph')"; return 1; }
+  blk_snapshot | cmp -s - "$d/$k.before" || { echo "build/block/ was changed"; return 1; }
+}
+final bad_block_unknown_cell "bad input to make block: an unknown cell (NAND2_1) in a copy of the CI netlist" bad_block unknown_cell
+final bad_block_missing_port "bad input to make block: an input pin (A2 of a NAND3_PHS1) left unconnected" bad_block missing_port
+final bad_block_driven_twice "bad input to make block: a net driven by two cell outputs" bad_block driven_twice
+final bad_block_no_clock "bad input to make block: the clock port removed (the gates' CLK net has no driver)" bad_block no_clock
+final bad_block_no_clock_port "bad input to make block: CLOCK=nosuch, no such input port" bad_block none nosuch
+failed_run() {  # a run that fails after the netlist check (an SDC OpenROAD refuses) leaves build/block/ci_pipe as it was
+  local d=$T/badblock
+  mkdir -p "$d"
+  [ -d build/block/ci_pipe ] || { echo "no build/block/ci_pipe (block_ci failed?)"; return 1; }
+  printf 'create_clock -name clk -period 4 [get_ports clk]\nno_such_sdc_command 1\n' > "$d/bad.sdc"
+  (cd build/block && find ci_pipe -type f -exec md5sum {} + | sort) > "$d/late.before"
+  SDC=$d/bad.sdc make -s --no-print-directory block NETLIST="$T/block_ci/ci_pipe.v" TOP=ci_pipe > "$d/late.out" 2>&1 &&
+    { echo "the run did not fail"; return 1; }
+  tail -4 "$d/late.out"
+  grep -q "FAILED at pnr" "$d/late.out" || { echo "not the failure expected (pnr)"; return 1; }
+  (cd build/block && find ci_pipe -type f -exec md5sum {} + | sort) | cmp -s - "$d/late.before" ||
+    { echo "build/block/ci_pipe was changed by a failed run"; return 1; }
+  [ -s build/block/ci_pipe.work/pnr.log ] || { echo "the failed run's files are not in ci_pipe.work"; return 1; }
+}
+final block_failed_run "make block failing late (an SDC OpenROAD refuses) leaves the last good build/block/ci_pipe/ as it was; the failed run's files are in ci_pipe.work/" failed_run
+snapshot_damage() {  # the comparison the two checks above use must see one changed byte
+  local d=$T/damage/snapshot
+  rm -rf "$d"; mkdir -p "$d"; cp -r build/block/ci_pipe "$d/" || return 1
+  (cd "$d" && find . -type f -exec md5sum {} + | sort) > "$d.before"
+  printf 'x' >> "$d/ci_pipe/summary.txt"
+  ! (cd "$d" && find . -type f -exec md5sum {} + | sort) | cmp -s - "$d.before"
+}
+final damage_block_snapshot "damage: one byte added to summary.txt in a copy of build/block/ci_pipe is seen by the before/after comparison of the bad-input checks" snapshot_damage
 
 # ---- summary ---------------------------------------------------------------
 pass=$cargo_pass; fail=$cargo_fail

@@ -1,9 +1,22 @@
-# branchsense block place-and-route (OpenROAD). No Liberty is needed.
-# Inputs via environment: TECH_LEF, CELL_LEF, NETLIST, TOP, OUT (dir),
-# optional UTIL (core utilisation, default 0.45), MAX_TAP (the template's
-# max_tap_spacing_um, default 36): TAP cells are placed MAX_TAP/2 apart in
-# alternating rows and every row's TAP-to-TAP gap is checked against it.
+# branchsense block place-and-route (OpenROAD), run by flows/block/run.sh.
+#
+# Inputs via environment:
+#   TECH_LEF, CELL_LEF   the kit tech LEF, then ours (with our SITE)
+#   LIBERTY              the Liberty used for CTS (the tt corner)
+#   NETLIST, TOP, OUT    structural netlist of library cells, its module, output dir
+#   SDC                  constraints (clock, I/O delays) for CTS and the timing report
+#   CLOCK                the clock port, empty for a block without clocked cells
+#   CTS_ROOT_BUF, CTS_BUFS  CTS buffers (library cells with a buffer function)
+#   RCX_RULES            the kit's OpenRCX rules (parasitics for the sign-off STA)
+#   PLATFORM             platforms/branchsense (its make_tracks, tapcell, pdn)
+#   BRANCHSENSE_MAX_TAP, BRANCHSENSE_RAIL_WIDTH  the template's TAP spacing
+#                        and rail width (read by the platform scripts)
+#   UTIL (core utilisation, default 0.45)
+# Nothing here depends on a cell's size: the site and row height come from
+# the LEF, track pitches from the tech LEF.
 # Each stage prints "== pnr: NAME  T s" when it ends; any failure exits 1.
+# Writes OUT/TOP.def, TOP_routed.v, TOP_routed_pg.v, TOP.odb, TOP.spef and
+# OUT/pnr_stats.txt (key value lines the summary reads).
 
 proc env_or {name def} {
   if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
@@ -11,12 +24,17 @@ proc env_or {name def} {
 }
 set tech_lef $::env(TECH_LEF)
 set cell_lef $::env(CELL_LEF)
+set liberty  $::env(LIBERTY)
 set netlist  $::env(NETLIST)
 set top      $::env(TOP)
 set out      $::env(OUT)
+set sdc      $::env(SDC)
+set clock    [env_or CLOCK ""]
+set root_buf [env_or CTS_ROOT_BUF CLKBUF]
+set cts_bufs [env_or CTS_BUFS CLKBUF]
+set rcx      $::env(RCX_RULES)
 set util     [env_or UTIL 0.45]
-set max_tap  [env_or MAX_TAP 36]
-set tap_dist [expr {$max_tap / 2.0}]
+set platform $::env(PLATFORM)
 set site     branchsense_site
 
 set ::t0 [clock milliseconds]
@@ -31,12 +49,16 @@ proc stage {name} {
   set ::tstage $now
 }
 proc fail {msg} { puts stderr "pnr: FAIL: $msg"; exit 1 }
+set stats [open $out/pnr_stats.txt w]
+proc stat {k v} { puts $::stats "$k $v"; flush $::stats }
 
 stage read
 read_lef $tech_lef
 read_lef $cell_lef
+read_liberty $liberty
 read_verilog $netlist
 link_design $top
+read_sdc $sdc
 
 set db    [ord::get_db]
 set block [ord::get_db_block]
@@ -50,19 +72,29 @@ if {$sitedb eq "NULL"} { fail "site $site not found in $cell_lef" }
 set sw [expr {[$sitedb getWidth]  / double($dbu)}]
 set sh [expr {[$sitedb getHeight] / double($dbu)}]
 
+proc cell_area {block dbu} {
+  set a 0.0
+  foreach inst [$block getInsts] {
+    set m [$inst getMaster]
+    set a [expr {$a + [$m getWidth] * [$m getHeight] / double($dbu) / $dbu}]
+  }
+  return $a
+}
+
 # ---------------------------------------------------------------- floorplan
 stage floorplan
-set area 0.0
-foreach inst [$block getInsts] {
-  set m [$inst getMaster]
-  set area [expr {$area + [$m getWidth] * [$m getHeight] / double($dbu) / $dbu}]
-}
+set area [cell_area $block $dbu]
+set ninst [llength [$block getInsts]]
+stat netlist_instances $ninst
+stat netlist_area_um2 [format %.2f $area]
 # Square-ish core on the site grid; core origin on the site/row grid.
+# Room for the TAP cells and the clock buffers CTS adds: the core holds the
+# netlist at UTIL; a small netlist gets at least 4 rows of 40 sites.
 set side  [expr {sqrt($area / $util)}]
-set nrows [expr {int(ceil($side / $sh))}]
-set nsite [expr {int(ceil($side / $sw))}]
-set mx 10 ;# margin in sites (4.8 um) left/right
-set my 1  ;# margin in rows (5.46 um) bottom/top
+set nrows [expr {max(4, int(ceil($side / $sh)))}]
+set nsite [expr {max(40, int(ceil($side / $sw)))}]
+set mx 10 ;# margin in sites left/right
+set my 1  ;# margin in rows bottom/top
 set cx0 [expr {$mx * $sw}]
 set cy0 [expr {$my * $sh}]
 set cx1 [expr {$cx0 + $nsite * $sw}]
@@ -71,71 +103,78 @@ set dx1 [expr {$cx1 + $mx * $sw}]
 set dy1 [expr {$cy1 + $my * $sh}]
 puts [format "cell area %.1f um2, core %.2f x %.2f um (%d rows x %d sites), die %.2f x %.2f" \
       $area [expr {$cx1-$cx0}] [expr {$cy1-$cy0}] $nrows $nsite $dx1 $dy1]
+stat core_um [format "%.2f %.2f" [expr {$cx1-$cx0}] [expr {$cy1-$cy0}]]
+stat die_um [format "%.2f %.2f" $dx1 $dy1]
+stat rows "$nrows $nsite"
 initialize_floorplan -site $site -die_area "0 0 $dx1 $dy1" -core_area "$cx0 $cy0 $cx1 $cy1"
 
-# Tracks on the site grid: vertical layers at (k+0.5)*0.48, horizontal at k*0.42
-# (row height 5.46 = 13 * 0.42, so rails sit on tracks). Pitches checked
-# against the kit tech LEF: Metal1/3/5 horizontal 0.42, Metal2/4 vertical 0.48.
-foreach l {Metal1 Metal2 Metal3 Metal4 Metal5} {
-  set layer [[ord::get_db_tech] findLayer $l]
-  set p [expr {[$layer getPitch] / double($dbu)}]
-  if {[$layer getDirection] eq "HORIZONTAL"} {
-    if {abs($p - 0.42) > 1e-6} { fail "$l pitch $p, expected 0.42" }
-  } else {
-    if {abs($p - $sw) > 1e-6} { fail "$l pitch $p, expected $sw" }
-  }
-  make_tracks $l -x_offset [expr {$sw / 2}] -x_pitch $sw -y_offset 0 -y_pitch 0.42
-}
-make_tracks TopMetal1 -x_offset 1.64 -x_pitch 3.28 -y_offset 1.64 -y_pitch 3.28
-make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
+# Tracks on the site grid, TAP cells, power grid: the ORFS platform's own
+# scripts (platforms/branchsense/), so both flows build the same floorplan.
+source $platform/make_tracks.tcl
 
 stage tapcell
-tapcell -tapcell_master TAP -endcap_master TAP -distance $tap_dist
-# Latch-up: every row needs a tie (TAP) near every point (LU.a/LU.b), so
-# check the largest centre-to-centre gap between TAPs in each row.
-set maxgap 0.0
-foreach row [$block getRows] {
-  set rb [$row getBBox]
-  set xs {}
-  foreach inst [$block getInsts] {
-    if {[[$inst getMaster] getName] ne "TAP"} continue
-    set ib [$inst getBBox]
-    if {[$ib yMin] == [$rb yMin]} { lappend xs [expr {([$ib xMin] + [$ib xMax]) / 2.0 / $dbu}] }
-  }
-  set xs [lsort -real $xs]
-  if {[llength $xs] < 2} { fail "row [$row getName] has [llength $xs] TAP cells" }
-  for {set k 1} {$k < [llength $xs]} {incr k} {
-    set g [expr {[lindex $xs $k] - [lindex $xs [expr {$k-1}]]}]
-    if {$g > $maxgap} { set maxgap $g }
-  }
-}
-puts [format "tapcell: largest TAP-to-TAP gap in a row %.2f um" $maxgap]
-if {$maxgap > $max_tap} { fail "TAP cells $maxgap um apart (> $max_tap um)" }
+source $platform/tapcell.tcl
+lassign $::branchsense_taps ntap maxgap
+stat taps "$ntap $maxgap"
 
 # ---------------------------------------------------------------- power
+# Metal1 followpin rails on every row, Metal4 straps across the core joined
+# to the rails by stacked vias; the Metal4 straps are the block's VDD/VSS
+# pins (DEF PINS, labelled in the GDS). Checked here: both nets have a grid
+# and a pin.
 stage pdn
-add_global_connection -net VDD -pin_pattern {^VDD$} -power
-add_global_connection -net VSS -pin_pattern {^VSS$} -ground
-global_connect
-set_voltage_domain -power VDD -ground VSS
-define_pdn_grid -name core -pins {Metal4}
-add_pdn_stripe -grid core -layer Metal1 -followpins -width 0.44
-add_pdn_stripe -grid core -layer Metal4 -width 0.84 -pitch 19.2 -offset 4.8 -extend_to_boundary
-add_pdn_connect -grid core -layers {Metal1 Metal4}
+source $platform/pdn.tcl
 pdngen
-
-stage io
-place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 2
+foreach n {VDD VSS} {
+  set net [$block findNet $n]
+  if {$net eq "NULL" || [llength [$net getSWires]] == 0} { fail "no $n power grid" }
+  set bt [$block findBTerm $n]
+  if {$bt eq "NULL" || [llength [$bt getBPins]] == 0} { fail "no $n power pin" }
+  stat power_pins_$n [llength [[lindex [$bt getBPins] 0] getBoxes]]
+}
 
 # ---------------------------------------------------------------- placement
+# Cells first without the pins, then the pins beside the cells that use
+# them, then the cells again (pins placed before any cell sat wherever
+# they fell, and the cells spread out to reach them: the XOR9_PHD1 H net of
+# the every-cell block grew to 40 fF and overran the 1.2 ns max transition).
 stage global_place
+global_placement -skip_io -density [expr {$util + 0.15}]
+stage io
+place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 2
+stage global_place_io
 global_placement -density [expr {$util + 0.15}]
 stage detailed_place
 detailed_placement
 if {[catch {check_placement -verbose} msg]} { fail "check_placement: $msg" }
+
+# ---------------------------------------------------------------- clock tree
+# TritonCTS on every clock net (the clock port's net and the nets after the
+# user's own clock buffers and inverters), buffers from the library's
+# buffer cells; then the new buffers are legalised.
+stage cts
+set_wire_rc -signal -layer Metal2
+set_wire_rc -clock -layer Metal3
+set n0 [llength [$block getInsts]]
+if {$clock ne ""} {
+  clock_tree_synthesis -root_buf $root_buf -buf_list $cts_bufs -sink_clustering_enable -dont_use_dummy_load
+  foreach c [all_clocks] {
+    if {[llength [get_property $c sources]] > 0} { set_propagated_clock $c }
+  }
+  detailed_placement
+  if {[catch {check_placement -verbose} msg]} { fail "check_placement after CTS: $msg" }
+}
+set ncts [expr {[llength [$block getInsts]] - $n0}]
+set cts_masters {}
+foreach inst [$block getInsts] {
+  if {[$inst getSourceType] eq "TIMING"} { dict incr cts_masters [[$inst getMaster] getName] }
+}
+puts "cts: $ncts clock buffers inserted ($cts_masters)"
+stat cts_buffers "$ncts $cts_masters"
+
 stage filler
 filler_placement {FILL4 FILL2 FILL1}
-global_connect ;# fillers placed after pdngen get their VDD/VSS too
+global_connect ;# fillers and clock buffers placed after pdngen get their VDD/VSS too
 if {[catch {check_placement -verbose} msg]} { fail "check_placement after fill: $msg" }
 
 # ---------------------------------------------------------------- routing
@@ -146,13 +185,33 @@ stage detailed_route
 detailed_route -output_drc $out/drt.rpt -droute_end_iter 64 -verbose 1
 set nviol [detailed_route_num_drvs]
 puts "detailed_route violations: $nviol"
-set f [open $out/drt_count.txt w]; puts $f $nviol; close $f
+stat drt_violations $nviol
 if {$nviol != 0} { fail "$nviol detailed-route violations (see $out/drt.rpt)" }
 
 stage write
+set core_area [expr {($cx1 - $cx0) * ($cy1 - $cy0)}]
+set std 0.0
+foreach inst [$block getInsts] {
+  set m [$inst getMaster]
+  if {[$m getType] eq "CORE_SPACER"} continue
+  set std [expr {$std + [$m getWidth] * [$m getHeight] / double($dbu) / $dbu}]
+}
+stat placed_area_um2 [format %.2f $std]
+stat utilisation [format %.3f [expr {$std / $core_area}]]
 write_def $out/$top.def
 write_verilog $out/${top}_routed.v
 write_verilog -include_pwr_gnd $out/${top}_routed_pg.v
 write_db $out/$top.odb
+
+# ---------------------------------------------------------------- parasitics
+# After the writes: extract_parasitics rewrites the routed wires of the
+# database it works on, and the min-area patches of the detailed router are
+# lost from it (measured: 111 patches in the DEF written before, 0 after,
+# and the kit DRC then reports M2.d/M3.d on stacked vias).
+stage extract
+define_process_corner -ext_model_index 0 nom
+extract_parasitics -ext_model_file $rcx
+write_spef $out/$top.spef
 stage ""
+close $stats
 puts [format "== pnr: total %.1f s" [expr {([clock milliseconds] - $::t0) / 1000.0}]]

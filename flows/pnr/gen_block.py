@@ -7,12 +7,13 @@ The function is the one of tests/cases/block/block_rtl.v; the structure
 (chain lengths, drive strengths) is drawn from a fixed-seed RNG so the
 output is reproducible. Only branchsense cells are used:
   INV_1/2/4/8 (A->Y), BUF_1/2/4/8 and CLKBUF (A->X), TIEHI/TIELO (Y);
-  a clocked section on pclk/pa[47:0]: NAND3..9_PHS1 (H/HB block outputs and
-  into an SDL_N latch whose Q/QB are block outputs), NAND3..9_DOM (Y a block
+  a clocked section on pclk/pa[47:0]: NAND3..9_PHS1 (H/HB block outputs
+  through BUF_1, and into an SDL_N latch whose Q/QB are block outputs), NAND3..9_DOM (Y a block
   output), each on a slice of pa of its own, and an SDL_P latch on the
   inverted H/HB of NAND9_PHS1 (precharged-low inputs, as a P-section latch
   sees them); XOR3..9_PHD1, XOR3..9_DCVS and NAND3..9_DCVS on xa (the
-  complement rails from INV_1), each into an SDL_N. TAP and FILL
+  complement rails from INV_1), each into an SDL_N (H/HB out through
+  BUF_1 too). TAP and FILL
   are placed by the flow. Every library cell is used.
 """
 import random
@@ -89,9 +90,13 @@ def build(seed):
             if fam == "DOM":
                 nl.cell(cell, f"g_{cell}", CLK=pck, Y=f"py[{(n - 3) // 2}]", **pins)
                 continue
-            # H and HB are block outputs too (named nets anchor the kit LVS).
-            h, hb = f"ph[{k}]", f"phb[{k}]"
+            # H and HB are block outputs too, each through a BUF_1 (a
+            # dynamic node straight on a port overran the 1.2 ns max
+            # transition at slow with the port's wire and load).
+            h, hb = nl.wire(f"ph{k}"), nl.wire(f"phb{k}")
             nl.cell(cell, f"g_{cell}", CLK=pck, H=h, HB=hb, **pins)
+            nl.cell("BUF_1", f"ob_ph{k}", A=h, X=f"ph[{k}]")
+            nl.cell("BUF_1", f"ob_phb{k}", A=hb, X=f"phb[{k}]")
             nl.cell("SDL_N", f"l_{cell}", H=h, HB=hb, Q=f"pq[{k}]", QB=f"pqb[{k}]")
             if cell == "NAND9_PHS1":
                 lo, lob = nl.wire("sdlp_l"), nl.wire("sdlp_lb")
@@ -113,8 +118,10 @@ def build(seed):
                 nl.cell("INV_1", f"xinv{bit + i}", A=f"xa[{bit + i}]", Y=an)
                 pins[f"A{i + 1}_N"] = an
             bit += n
-            h, hb = f"xh[{k}]", f"xhb[{k}]"
+            h, hb = nl.wire(f"xh{k}"), nl.wire(f"xhb{k}")
             nl.cell(cell, f"g_{cell}", CLK=pck, H=h, HB=hb, **pins)
+            nl.cell("BUF_1", f"ob_xh{k}", A=h, X=f"xh[{k}]")
+            nl.cell("BUF_1", f"ob_xhb{k}", A=hb, X=f"xhb[{k}]")
             nl.cell("SDL_N", f"l_{cell}", H=h, HB=hb, Q=f"xq[{k}]", QB=f"xqb[{k}]")
             k += 1
     # Tie cells: straight to pins, and into logic.

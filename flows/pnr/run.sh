@@ -1,123 +1,57 @@
 #!/usr/bin/env bash
-# branchsense block: place and route with OpenROAD, merge to GDS, sign off.
+# The block of every library cell: one client of `make block`.
 #
 #   flows/pnr/run.sh            (from anywhere; needs `make lib` done first)
 #
-# Stages: generate the structural netlist (gen_block.py), OpenROAD (pnr.tcl: floorplan, tracks, taps, PDN, place,
-# fill, route; zero detailed-route violations required), DEF -> GDS merge
-# (def2gds.py), kit DRC (zero markers), LVS against the routed netlist
-# (v2cdl.py, then Magic extraction + netgen with the kit's setup,
-# flows/lvs_netgen.sh; must match uniquely), gate-level Icarus simulation of the
-# routed netlist against tests/cases/block/block_rtl.v (tb.v, must pass).
-# Every output goes to build/pnr/. Exits non-zero at the first failure.
+# Stages: generate the structural netlist (gen_block.py -> build/pnr/block.v),
+# `make block`'s flow on it (flows/block/run.sh: P&R with CTS, GDS, kit DRC,
+# Magic + netgen LVS, OpenSTA at every corner; outputs in build/block/block/),
+# then the checks only this block has: every library cell is placed in the
+# routed DEF, and the routed netlist simulates equal to
+# tests/cases/block/block_rtl.v in Icarus (tb.v). Exits non-zero at the
+# first failure.
 set -uo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 cd "$root"
-export PDK=ihp-sg13g2   # this flow is for this kit only (the machine default may be another)
+export PDK=ihp-sg13g2
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 export PYTHON_EXE=${PYTHON_EXE:-/opt/eda/bin/python3}
-OUT=build/pnr
+IN=build/pnr
 TOP=block
-TECH_LEF=$PDK_ROOT/$PDK/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
-LIB=build/branchsense
+OUT=build/block/$TOP
+LIB=${VIEWS:-build/branchsense}
 CASE=tests/cases/block
-
-t_start=$(date +%s.%N)
-summary=()
-now() { date +%s.%N; }
-secs() { awk -v a="$1" -v b="$2" 'BEGIN { printf "%.1f", b - a }'; }
-
-# run NAME LOG CMD... : one stage; its output goes to LOG, its tail on failure.
-run() {
-  local name=$1 log=$2; shift 2
-  local t0; t0=$(now)
-  echo "== $name ..."
-  if "$@" > "$log" 2>&1; then
-    local dt; dt=$(secs "$t0" "$(now)")
-    echo "   $name ok (${dt} s)"
-    last_dt=$dt
-    summary+=("$(printf '%-10s %6s s  ok' "$name" "$dt")")
-  else
-    local dt; dt=$(secs "$t0" "$(now)")
-    echo "   $name FAILED (${dt} s), log $log:"
-    tail -25 "$log" | sed 's/^/   | /'
-    summary+=("$(printf '%-10s %6s s  FAILED' "$name" "$dt")")
-    finish 1
-  fi
-}
-
-# note_last NAME TEXT : replace the last summary line's "ok" with TEXT.
-note_last() { summary[-1]="$(printf '%-10s %6s s  %s' "$1" "$last_dt" "$2")"; }
-
-finish() {
-  echo
-  echo "== summary (total $(secs "$t_start" "$(now)") s)"
-  printf '   %s\n' "${summary[@]}"
-  [ "$1" = 0 ] && echo "PNR FLOW PASSED" || echo "PNR FLOW FAILED"
-  exit "$1"
-}
-
-for f in "$LIB.lef" "$LIB.gds" "$LIB.cdl" "$LIB.v" "$TECH_LEF"; do
-  [ -f "$f" ] || { echo "run.sh: missing $f (run 'make lib' first)" >&2; exit 1; }
-done
-for t in openroad iverilog vvp; do
+for t in iverilog vvp; do
   command -v "$t" > /dev/null || { echo "run.sh: $t not on PATH" >&2; exit 1; }
 done
-mkdir -p "$OUT"
-rm -f "$OUT"/*.def "$OUT"/*.odb "$OUT"/*.gds "$OUT"/${TOP}_routed*.v "$OUT"/$TOP.cdl "$OUT"/drt*.{rpt,txt}
+mkdir -p "$IN"
 
-run gen "$OUT/gen.log" python3 "$here/gen_block.py" "$OUT/$TOP.v"
-note_last gen "$(head -1 "$OUT/gen.log" | sed 's/ ->.*//; s/^gen_block: //')"
+echo "== gen ..."
+python3 "$here/gen_block.py" "$IN/$TOP.v" > "$IN/gen.log" 2>&1 || { cat "$IN/gen.log"; exit 1; }
+head -1 "$IN/gen.log" | sed 's/^/   /'
 
-MAX_TAP=$(sed -n 's/^max_tap_spacing_um *= *//p' template/branchsense.toml)
-pnr() {
-  MAX_TAP=$MAX_TAP TECH_LEF=$TECH_LEF CELL_LEF=$LIB.lef NETLIST=$OUT/$TOP.v TOP=$TOP OUT=$OUT \
-    openroad -no_init -no_splash -threads 2 -exit "$here/pnr.tcl"
-}
-t0=$(now)
-echo "== pnr ..."
-if pnr > "$OUT/pnr.log" 2>&1; then
-  grep -E "^== pnr:" "$OUT/pnr.log" | sed 's/^/   /'
-  drvs=$(cat "$OUT/drt_count.txt")
-  summary+=("$(printf '%-10s %6s s  %s' pnr "$(secs "$t0" "$(now)")" \
-    "$(grep -m1 '^cell area' "$OUT/pnr.log" | sed 's/,.*die/, die/'); $(grep -m1 '^tapcell:' "$OUT/pnr.log" | sed 's/tapcell: largest TAP-to-TAP gap in a row/TAP gap/'); DRT violations $drvs")")
+# The clocked section runs on pclk; clk only feeds a CLKBUF tree to outputs
+# (constraints: tests/cases/block/block.sdc).
+SDC=$CASE/block.sdc "$root/flows/block/run.sh" "$IN/$TOP.v" "$TOP" pclk 4 || { echo "PNR FLOW FAILED (make block)"; exit 1; }
+
+# Every cell of the library must be placed in the routed block: MACROs of
+# our LEF against DEF COMPONENTS.
+echo "== cells ..."
+missing=()
+cells=$(awk '$1 == "MACRO" { print $2 }' "$LIB.lef")
+for c in $cells; do
+  grep -Eq "^ *- [^ ]+ $c( |;)" "$OUT/$TOP.def" || missing+=("$c")
+done
+n=$(echo "$cells" | wc -w)
+echo "   $n library cells, $(( n - ${#missing[@]} )) placed"
+[ ${#missing[@]} = 0 ] || { echo "   not in the block: ${missing[*]}"; echo "PNR FLOW FAILED"; exit 1; }
+
+echo "== sim ..."
+if iverilog -g2012 -o "$IN/sim.vvp" "$CASE/tb.v" "$CASE/block_rtl.v" "$OUT/${TOP}_routed.v" "$LIB.v" \
+     > "$IN/sim.log" 2>&1 && vvp -n "$IN/sim.vvp" >> "$IN/sim.log" 2>&1 && grep -q '^SIM PASS' "$IN/sim.log"; then
+  echo "   $(grep -m1 '^SIM' "$IN/sim.log")"
 else
-  grep -E "^== pnr:|FAIL|ERROR|Error" "$OUT/pnr.log" | sed 's/^/   | /' | tail -25
-  summary+=("$(printf '%-10s %6s s  FAILED (see %s)' pnr "$(secs "$t0" "$(now)")" "$OUT/pnr.log")")
-  finish 1
+  tail -15 "$IN/sim.log" | sed 's/^/   | /'; echo "PNR FLOW FAILED (sim)"; exit 1
 fi
-
-# Every cell of the library must be placed in the routed block (the issue's
-# "a block that uses EVERY cell"): MACROs of our LEF against DEF COMPONENTS.
-every_cell() {
-  local missing=() c cells
-  cells=$(awk '$1 == "MACRO" { print $2 }' "$LIB.lef")
-  for c in $cells; do
-    grep -Eq "^ *- [^ ]+ $c( |;)" "$OUT/$TOP.def" || missing+=("$c")
-  done
-  local n; n=$(echo "$cells" | wc -w)
-  echo "$n library cells, $(( n - ${#missing[@]} )) placed"
-  [ ${#missing[@]} = 0 ] || { echo "not in the block: ${missing[*]}"; return 1; }
-}
-run cells "$OUT/cells.log" every_cell
-note_last cells "$(head -1 "$OUT/cells.log")"
-
-run gds "$OUT/def2gds.log" "$PYTHON_EXE" "$here/def2gds.py" --def "$OUT/$TOP.def" \
-  --lef "$TECH_LEF" --lef "$LIB.lef" --gds "$LIB.gds" --top "$TOP" --out "$OUT/$TOP.gds"
-note_last gds "$(grep -o '[0-9]* instances, [0-9]* block pins labelled' "$OUT/def2gds.log")"
-
-run drc "$OUT/drc.log" "$root/flows/drc.sh" "$OUT/$TOP.gds" "$TOP" "$OUT/drc"
-note_last drc "$(tail -1 "$OUT/drc.log" | sed 's/^ *//') (kit deck, full, --no_density)"
-
-run cdl "$OUT/v2cdl.log" python3 "$here/v2cdl.py" "$OUT/${TOP}_routed_pg.v" "$LIB.cdl" "$TOP" \
-  "$OUT/$TOP.cdl" --flatten
-note_last cdl "$(sed 's/^v2cdl: [^:]*: //' "$OUT/v2cdl.log")"
-run lvs "$OUT/lvs.log" "$root/flows/lvs_netgen.sh" "$OUT/$TOP.gds" "$TOP" "$OUT/$TOP.cdl" "$OUT/lvs"
-note_last lvs "$(tail -1 "$OUT/lvs.log" | sed 's/^ *//')"
-
-run sim "$OUT/sim.log" bash -c "iverilog -g2012 -o '$OUT/sim.vvp' '$CASE/tb.v' '$CASE/block_rtl.v' \
-  '$OUT/${TOP}_routed.v' '$LIB.v' && vvp -n '$OUT/sim.vvp' && grep -q '^SIM PASS' '$OUT/sim.log'"
-note_last sim "$(grep -m1 '^SIM' "$OUT/sim.log")"
-
-finish 0
+echo "PNR FLOW PASSED"
