@@ -231,7 +231,7 @@ ds_same() {
 check datasheets "datasheets of every TADL cell and latch regenerate identically and equal the committed reports/datasheets" ds_same
 
 # ---- stage 5c: make block, on the block of every library cell and on a -----
-# netlist written here
+# netlist written here; ORFS with the branchsense platform
 export LIBERTY_DIR=build   # the Liberty of this run (equal to lib/, checked above)
 check pnr_block "make block's flow on the block of every library cell (TADL/DCVS/domino gates with SDL latches, INV/BUF, CLKBUF, ties; TAP, FILL placed): CTS, 0 DRT violations, merged GDS kit DRC 0, Magic+netgen LVS match, OpenSTA met at tt and slow with SPEF; every cell placed; gate-level sim = RTL" \
   flows/pnr/run.sh
@@ -242,6 +242,8 @@ block_ci() {  # a two-section TADL pipeline written on the fly, through `make bl
   grep -q "^block ci_pipe: clean" build/block/ci_pipe/summary.txt
 }
 check block_ci "make block on a netlist written on the fly (flows/block/gen_pipeline.py, 3 lanes: NAND3_PHS1, XOR3_DCVS, NAND3_DOM on CLK; XOR3_PHD1, NAND3_PHS1 on CLK inverted; SDL_N latches, buffers, ties): ends clean (0 DRT, DRC 0, LVS match, STA met at every corner)" block_ci
+check orfs_route "OpenROAD-flow-scripts with platforms/branchsense on a one-lane pipeline (25 cells) through detailed route: 0 violations, netlist kept, tracks on the site grid, TAP gaps, every net routed, VDD/VSS pins" \
+  flows/block/orfs_ci.sh "$T/orfs"
 netlist_checker() {  # every fault of damage_netlist.py on a copy of a pipeline netlist: one-line error naming it, exit 1
   local d=$T/damage/netlist k ph err rc bad=0
   mkdir -p "$d"
@@ -392,6 +394,25 @@ snapshot_damage() {  # the comparison the two checks above use must see one chan
   ! (cd "$d" && find . -type f -exec md5sum {} + | sort) | cmp -s - "$d.before"
 }
 final damage_block_snapshot "damage: one byte added to summary.txt in a copy of build/block/ci_pipe is seen by the before/after comparison of the bad-input checks" snapshot_damage
+orfs_damage() {  # KIND: a damaged copy of the ORFS-routed block (or its route metrics) must fail orfs_check
+  local d=$T/damage/orfs R=$T/orfs/orfs/results/branchsense/orfs_pipe/base L=$T/orfs/orfs/logs/branchsense/orfs_pipe/base
+  mkdir -p "$d"
+  [ -s "$R/5_route.odb" ] || { echo "no ORFS result (orfs_route failed?)"; return 1; }
+  if [ "$1" = drv ]; then
+    sed 's/"detailedroute__route__drc_errors": 0/"detailedroute__route__drc_errors": 3/' "$L/5_2_route.json" > "$d/route.json"
+    cmp -s "$L/5_2_route.json" "$d/route.json" && { echo "damage not applied"; return 1; }
+    ORFS_CHECK_JSON=$d/route.json expect_fail flows/block/orfs_ci.sh "$T/orfs" --check-only
+  else
+    ODB=$R/5_route.odb OUT=$d/$1.odb KIND=$1 openroad -no_init -no_splash -exit flows/block/orfs_damage.tcl 2>&1 |
+      grep orfs_damage || return 1
+    [ -s "$d/$1.odb" ] || return 1
+    ORFS_CHECK_ODB=$d/$1.odb expect_fail flows/block/orfs_ci.sh "$T/orfs" --check-only
+  fi
+}
+final damage_orfs_tracks "damage: Metal2 tracks as the kit platform of ORFS makes them (0.42 um pitch, off the 0.48 um site grid) in a copy of the ORFS-routed block: caught" orfs_damage tracks
+final damage_orfs_drop_inst "damage: one SDL_N of the netlist gone from a copy of the ORFS-routed block: caught" orfs_damage drop_inst
+final damage_orfs_unroute "damage: one signal net's wires removed in a copy of the ORFS-routed block: caught" orfs_damage unroute
+final damage_orfs_drv "damage: ORFS's route metrics in a copy report 3 detailed-route violations: caught" orfs_damage drv
 
 # ---- summary ---------------------------------------------------------------
 pass=$cargo_pass; fail=$cargo_fail

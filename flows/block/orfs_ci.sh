@@ -1,0 +1,66 @@
+#!/usr/bin/env bash
+# OpenROAD-flow-scripts with the branchsense platform on one small netlist,
+# through detailed route (CI; not ORFS's LVS step, which fails as
+# installed: LVS stays Magic + netgen, in `make block`).
+#
+#   flows/block/orfs_ci.sh WORKDIR [--lanes N]
+#   flows/block/orfs_ci.sh WORKDIR --check-only   (the checks again on WORKDIR;
+#       ORFS_CHECK_ODB / ORFS_CHECK_JSON name damaged copies to check instead)
+#
+# Writes a one-lane TADL pipeline (gen_pipeline.py: 25 cells), checks it
+# (check_netlist.py), writes its ORFS design config and SDC into WORKDIR,
+# runs `make -C $FLOW_HOME ... route` with WORK_HOME=WORKDIR/orfs, then
+# checks the routed block with orfs_check.tcl: ORFS's detailed-route
+# violation count 0, netlist kept, tracks on the site grid, TAP gaps, every
+# net routed, power pins. Exit 0 only if all of it holds.
+set -uo pipefail
+here=$(cd "$(dirname "$0")" && pwd)
+root=$(cd "$here/../.." && pwd)
+W=${1:?usage: orfs_ci.sh WORKDIR [--lanes N | --check-only]}; shift
+lanes=1 check_only=0
+[ "${1:-}" = --lanes ] && { lanes=$2; shift 2; }
+[ "${1:-}" = --check-only ] && { check_only=1; shift; }
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+export PYTHON_EXE=${PYTHON_EXE:-/opt/eda/bin/python3}
+: "${FLOW_HOME:?FLOW_HOME (OpenROAD-flow-scripts/flow) is not set}"
+[ -f "$root/build/branchsense.gds" ] || { echo "orfs_ci: run 'make views' first" >&2; exit 1; }
+top=orfs_pipe
+check() {
+  local R=$W/orfs/results/branchsense/$top/base L=$W/orfs/logs/branchsense/$top/base
+  local MAX_TAP; MAX_TAP=$(sed -n 's/^max_tap_spacing_um *= *//p' "$root/template/branchsense.toml")
+  ODB=${ORFS_CHECK_ODB:-$R/5_route.odb} ROUTE_JSON=${ORFS_CHECK_JSON:-$L/5_2_route.json} \
+    INSTANCES=$W/instances.txt PLATFORM=$root/platforms/branchsense BRANCHSENSE_MAX_TAP=$MAX_TAP \
+    openroad -no_init -no_splash -exit "$here/orfs_check.tcl" > "$W/check.log" 2>&1
+  local rc=$?
+  grep "^orfs_check" "$W/check.log" | sed 's/^/   /'
+  [ $rc = 0 ] && grep -q "^orfs_check: [0-9]* netlist instances kept" "$W/check.log"
+}
+if [ $check_only = 1 ]; then check; exit; fi
+rm -rf "$W"; mkdir -p "$W"; W=$(cd "$W" && pwd)
+python3 "$here/gen_pipeline.py" "$W/$top.v" --lanes "$lanes" --top "$top" || exit 1
+python3 "$here/check_netlist.py" --liberty "$root/lib/branchsense_typ_1p20V_25C.lib" \
+  --instances "$W/instances.txt" "$W/$top.v" "$top" || exit 1
+cat > "$W/constraint.sdc" <<'EOF'
+create_clock -name clk -period 4 [get_ports clk]
+set_clock_transition 0.08 [get_clocks clk]
+set_input_delay 1 -clock clk -clock_fall [delete_from_list [all_inputs] [get_ports clk]]
+set_output_delay 0 -clock clk [all_outputs]
+set_input_transition 0.08 [all_inputs]
+set_load 0.005 [all_outputs]
+EOF
+cat > "$W/config.mk" <<EOF
+export DESIGN_NAME = $top
+export PLATFORM = branchsense
+export SYNTH_NETLIST_FILES = $W/$top.v
+export SDC_FILE = $W/constraint.sdc
+export CORE_UTILIZATION = 40
+EOF
+t0=$(date +%s)
+echo "== ORFS (make -C \$FLOW_HOME ... route), log $W/orfs.log"
+env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
+  make -C "$FLOW_HOME" DESIGN_CONFIG="$W/config.mk" PLATFORM_DIR="$root/platforms/branchsense" \
+    WORK_HOME="$W/orfs" NUM_CORES="${ORFS_CORES:-2}" route > "$W/orfs.log" 2>&1
+rc=$?
+echo "   ORFS ended with exit $rc after $(( $(date +%s) - t0 )) s"
+[ $rc = 0 ] || { grep -E "ERROR|Error" "$W/orfs.log" | tail -5; tail -5 "$W/orfs.log"; exit 1; }
+check
