@@ -11,12 +11,14 @@ written in every view the flow needs.
 ```
 make        # build the whole library into build/ (and refresh lib/)
 make test   # run every check; ends with "N passed, N failed"
+make block NETLIST=my.v TOP=name   # place, route and sign off a netlist of our cells
 ```
 
-Both need `PDK_ROOT` holding `ihp-sg13g2` (default `/opt/pdk`), KLayout with the
-EDA Python in `$PYTHON_EXE` (default `/opt/eda/bin/python3`), OpenROAD and
-cargo (crates come from crates.io, pinned by `Cargo.lock`). `PDK` is set to
-`ihp-sg13g2` by the Makefile.
+They need `PDK_ROOT` holding `ihp-sg13g2` (default `/opt/pdk`), KLayout with the
+EDA Python in `$PYTHON_EXE` (default `/opt/eda/bin/python3`), OpenROAD,
+OpenSTA, Magic, netgen, Icarus and cargo (crates come from crates.io, pinned
+by `Cargo.lock`); `make test` also runs OpenROAD-flow-scripts from
+`$FLOW_HOME`. `PDK` is set to `ihp-sg13g2` by the Makefile.
 
 ## What is here
 
@@ -30,7 +32,9 @@ cargo (crates come from crates.io, pinned by `Cargo.lock`). `PDK` is set to
 | `reports/` | `area.md` / `area.csv` (the area and delay record against the kit), `datasheets/` (one per clocked cell) |
 | `flows/tadl/` | every-vector benches (`vectors.py` TADL and DCVS, `domino.py`), the SDL hold bench (`hold.py`), netlist mutations (`mutate.py`) |
 | `flows/report/` | the kit compositions (`kit.py`) and the record (`report.py`) |
-| `flows/pnr/` | OpenROAD place-and-route of a block made of every library cell, DEF-to-GDS merge, Magic + netgen LVS, gate-level simulation |
+| `flows/block/` | `make block`: the netlist check (`check_netlist.py`), OpenROAD P&R with CTS (`pnr.tcl`), DEF-to-GDS merge (`def2gds.py`), routed netlist to CDL (`v2cdl.py`), OpenSTA (`sta.tcl`), the flow and its summary (`run.sh`); the CI pipeline generator (`gen_pipeline.py`), netlist faults (`damage_netlist.py`), the ORFS run and its checks (`orfs_ci.sh`, `orfs_check.tcl`, `orfs_damage.tcl`) |
+| `flows/pnr/` | the block of every library cell (`gen_block.py`), one client of `make block`, with its gate-level simulation against `tests/cases/block/` |
+| `platforms/branchsense/` | the OpenROAD-flow-scripts platform: `config.mk`, `make_tracks.tcl`, `tapcell.tcl`, `pdn.tcl`, `setRC.tcl`, `keep_netlist.tcl` (`make block` sources the first three, so both flows build the same floorplan) |
 
 ## Targets
 
@@ -38,7 +42,9 @@ cargo (crates come from crates.io, pinned by `Cargo.lock`). `PDK` is set to
 |---|---|
 | `make` / `make lib` | `branchsense build` (every cell's GDS, LEF, CDL, the library GDS/LEF/CDL/Verilog, the DRC and LVS check layouts into `build/`), Magic C-only extraction (`flows/extract.sh`), `branchsense char` (Liberty at tt and slow from ngspice; prints the characterization time), `branchsense datasheet` (`reports/datasheets/`, pictures into `build/datasheets/`), and copies LEF, Verilog and Liberty to `lib/` |
 | `make report` | the every-vector benches, the kit compositions and `reports/area.md` / `area.csv` |
-| `make pnr` | `flows/pnr/run.sh`: the routed block and its sign-off |
+| `make block NETLIST=my.v TOP=name [CLOCK=clk] [PERIOD=ns]` | place, route and sign off a structural netlist of library cells; outputs in `build/block/<name>/` (see "Place and route a block") |
+| `make views` | only the cell views P&R needs (`branchsense build`: GDS, LEF, CDL; no characterization) |
+| `make pnr` | `flows/pnr/run.sh`: the block of every library cell through `make block`'s flow, every cell placed, gate-level simulation |
 | `make test` | every check below, in parallel jobs (`JOBS=n` to limit) |
 | `make drc`, `make lvs` | the kit DRC / LVS alone |
 | `make list` | the cells the case files define |
@@ -83,19 +89,46 @@ run overwrites nothing.
 - Damage on views: a LEF pin moved 0.5 um off its Metal1 (caught by the
   LEF-vs-GDS check), a Liberty `cell_rise` table halved (caught by
   re-simulation).
-- A block that uses every one of the 37 library cells (445 netlist
+- A block that uses every one of the 37 library cells (477 netlist
   instances: buffer trees, inverter chains, ties, a CLKBUF clock tree, and a
   clocked section: NAND3..9_PHS1, XOR3..9_PHD1, XOR3..9_DCVS and
-  NAND3..9_DCVS each into an SDL_N, NAND3..9_DOM, an SDL_P on the inverted
-  outputs of NAND9_PHS1, every gate on inputs of its own, the complement rails
-  of the dual-rail gates made by INV_1) placed and routed by OpenROAD with our
-  SITE, tracks on the site grid, TAP as tap and end cap (at most 36 um apart),
-  FILL1/2/4, Metal1 followpin rails. The flow fails if any library cell is
-  missing from the routed DEF. Zero detailed-route violations; the merged GDS
-  passes the kit DRC; LVS against the routed netlist matches uniquely (3766
-  devices); the routed netlist simulates equal to its RTL in Icarus (4000
-  fixed-seed vectors, the clocked data changing only while pclk is low);
-  OpenSTA times it with both Liberty files.
+  NAND3..9_DCVS each into an SDL_N, their H/HB out through BUF_1,
+  NAND3..9_DOM, an SDL_P on the inverted outputs of NAND9_PHS1, every gate
+  on inputs of its own, the complement rails of the dual-rail gates made by
+  INV_1) through `make block`'s flow (`flows/pnr/run.sh`, constraints
+  `tests/cases/block/block.sdc`): CTS adds CLKBUFs on pclk, zero
+  detailed-route violations, the merged GDS passes the kit DRC, LVS against
+  the routed netlist matches uniquely (3924 devices), OpenSTA with the SPEF
+  meets set-up and hold at tt and slow with no slew, capacitance or fan-out
+  violation. The run fails if any library cell is missing from the routed
+  DEF; the routed netlist simulates equal to its RTL in Icarus (4000
+  fixed-seed vectors, the clocked data changing only while pclk is low).
+- `make block` on a netlist CI writes on the fly
+  (`flows/block/gen_pipeline.py`, three lanes of a two-section pipeline: a
+  NAND3_PHS1, an XOR3_DCVS with INV_1 complements and a NAND3_DOM on CLK,
+  an XOR3_PHD1 and a NAND3_PHS1 on CLK through an inverter, SDL_N latches,
+  buffers, ties; 71 instances) ends clean with its default constraints.
+- Bad input to `make block`, each in a copy of that netlist and each with
+  one line on stderr naming it (make adds its own `make: *** ... Error`
+  line), a non-zero exit and nothing under `build/block/` changed: an
+  unknown cell, an input pin left unconnected, a net driven twice, the
+  clock port removed, `CLOCK=` naming no port. A run that fails after the
+  check (an SDC OpenROAD refuses) leaves the last good `build/block/<name>/`
+  as it was. The netlist checker refuses 12 faults, each with one line
+  naming it (the four above plus a constant on a pin, `assign`, a tie on
+  CLK, two clock ports, an undriven net, an undriven output, a TAP
+  instance, an unknown pin).
+- OpenROAD-flow-scripts with `platforms/branchsense` on a one-lane pipeline
+  (25 cells) through detailed route: zero violations, every instance of
+  the netlist outside the clock network kept with its own cell, every
+  routing layer's tracks on the site grid, TAP gaps within 36 um, every net
+  routed, VDD/VSS grid and pins. Damaged copies, each caught: Metal2 tracks
+  as the kit platform of ORFS makes them (0.42 um pitch), an SDL_N gone, a
+  net's wires removed, the route metrics reporting 3 violations. ORFS's
+  own LVS step is not run (it fails as installed).
+- Kit DRC: a run held to `DRC_TIMEOUT=2` s is stopped together with its
+  KLayout, run once more and reported (`flows/drc.sh` does this at 1200 s:
+  the deck once hung for 24 min on a block it checks in 45 s).
 - The block's LVS is Magic + netgen with the kit's netgen setup
   (`flows/lvs_netgen.sh`: Magic flat extraction of the merged GDS, top labels
   as ports; the flattened intent CDL; parallel devices merged, W and L
@@ -160,6 +193,23 @@ check:
 
 Whole `.ci/run` on a clean clone: 12 min 24 s with 8 cores, 34 min 17 s with
 two; both 98 passed, 0 failed.
+
+`make block` and the ORFS platform changed the block row and added checks
+(113 now). Measured alone, each held to two cores (`taskset -c 0,1`) on a
+quiet machine, and inside one whole `make test` with 8 jobs while the
+machine ran other engineers' jobs (load 25–45 on 8 cores; that run took
+2581 s, every check slower, the every-vector bench 2480 s instead of 690):
+
+| check | 2 cores, alone | 8 jobs, busy machine |
+|---|---:|---:|
+| every-cell block through `make block`'s flow (P&R 30 s with CTS; DRC, LVS and STA at both corners side by side 64 s) + simulation | 95 | 426 |
+| `make block` on the CI pipeline (71 cells; P&R 10 s, sign-off 30 s) | 41 | 276 |
+| ORFS `route` on the one-lane pipeline (25 cells) and its checks | 49 | 272 |
+| netlist checker, 12 faults / DRC hang / bad input through `make block` (5) / late failure / ORFS damage (4) | 6 / 5 / under 1 each / 1 / under 1 each | 35 / 5 / 1 each / 1 / under 1 each |
+
+So on two cores the run grows by about the CI pipeline and the ORFS run
+(some 90 s of two-core work, the every-cell block itself now shorter than
+the 166 s above, DRC and LVS running side by side), well inside the hour.
 
 ## TADL cells
 
@@ -351,21 +401,167 @@ All distances inside cells come from the kit's rule table (`drc_rules` in
 `sg13g2_tech_mod.json`) or from the template; rule values are never typed into
 the code.
 
-## Using the library in OpenROAD
+## Place and route a block
 
-`flows/pnr/pnr.tcl` is a complete example. In short:
+```
+make block NETLIST=my.v TOP=name [CLOCK=clk] [PERIOD=ns] [SDC=my.sdc] [UTIL=0.45]
+```
+
+`my.v` is a structural Verilog netlist of library cells (module `name`:
+port and wire declarations and cell instances with pins connected by
+name). The library has no static logic gates, so there is no synthesis:
+the netlist is written by hand or by a generator
+(`flows/block/gen_pipeline.py` and `flows/pnr/gen_block.py` are two).
+Paths are from the repository root. What happens, in order:
+
+1. **Netlist check** (`flows/block/check_netlist.py`, reading the Liberty
+   for cells, pin directions, clock pins and which cells are buffers or
+   inverters). Refused, with one line on stderr naming the problem and the
+   file:line, exit 1, before anything is built or written: an unknown cell,
+   TAP/FILL in the netlist (the flow places them), a pin the cell lacks, an
+   unconnected input ("missing port"), a net driven twice, a net or output
+   with no driver, a constant or `assign` (use TIEHI/TIELO, BUF), nets
+   named VDD/VSS, and "no clock net": a clock pin that does not trace back
+   through buffers and inverters to an input port, clock pins on two ports,
+   or `CLOCK=` naming no input port. Unconnected outputs are allowed.
+   `CLOCK` defaults to the port the clock pins trace to; a block without
+   clocked cells is timed against a virtual clock.
+2. **OpenROAD** (`flows/block/pnr.tcl`): a square-ish floorplan on the
+   site grid (`SITE branchsense_site` from the LEF; core origin on the
+   site and row grid; the core holds the netlist at `UTIL`), routing
+   tracks on the site grid, TAP cells as taps and end caps at most 36 um
+   apart in every row (checked), a power grid of Metal1 followpin rails and
+   Metal4 straps every 40 sites joined by stacked vias, the straps being
+   the block's VDD/VSS pins; placement without the pins, pin placement
+   (Metal2/Metal3), placement again; **CTS** (TritonCTS on every clock net,
+   including the nets after the netlist's own clock buffers and inverters,
+   with `CLKBUF`, the buffer whose rise and fall match, as root, tree and
+   sink buffer; `CTS_BUFS="CLKBUF BUF_8 ..."` adds BUF cells, at a cost:
+   with all five, CTS on the CI pipeline took 24 s instead of 1.7 s on two
+   cores and still chose 12 CLKBUFs, the same tree), FILL4/2/1, global and detailed route on Metal2
+   to Metal5 (zero violations required), then parasitics (OpenRCX with the
+   kit's rules) into a SPEF. The platform's `make_tracks.tcl`,
+   `tapcell.tcl` and `pdn.tcl` are the ones ORFS uses (below). The
+   netlist itself is not resized or rebuffered.
+3. **GDS**: the routed DEF merged with the cells' GDS (KLayout,
+   `flows/block/def2gds.py`; block pins labelled on the metal text layers).
+4. **Sign-off**, side by side: the kit DRC (full deck, `--no_density`,
+   zero markers), LVS with Magic + netgen against the routed netlist
+   (`flows/lvs_netgen.sh`; see "Checks" for why not the kit KLayout deck),
+   and OpenSTA with the SPEF at every corner (every
+   `branchsense_*.lib` in `lib/`): no negative set-up or hold slack and no
+   slew, capacitance or fan-out violation.
+
+Default constraints (`build/block/<name>/constraints.sdc`; `SDC=` replaces
+them): a clock of `PERIOD` (default 4 ns, the characterization clock) on
+`CLOCK`; data inputs change a quarter period after the clock falls, while
+the gates precharge (a TADL or domino gate needs its inputs stable while
+CLK is high, so an input that changes at the falling edge itself breaks
+hold once the clock tree delays CLK); outputs captured at the rising edge;
+0.08 ns input transition, 5 fF on each output. A gate on the inverted
+clock (the next pipeline section) must take its data from latches of the
+section before, not from block inputs. The Liberty's hold times are those
+of a 2 ns high phase; a longer high phase holds longer.
+
+Outputs go to `build/block/<name>/`: `<name>.gds` (merged), `.def`,
+`.odb`, `_routed.v` and `_routed_pg.v`, `.spef`, `.cdl` (the flattened
+LVS schematic), `constraints.sdc`, the logs (`pnr.log`, `drc/`, `lvs/`,
+`sta_<corner>.log`) and `summary.txt`, which is also printed:
+
+```
+== block ci_pipe: clean
+   netlist      build/test/block_ci/ci_pipe.v: check_netlist: ci_pipe: 71 instances of 11 cells, 8 ports, clock clk (15 clocked cells)
+   constraints  clock clk, period 4 ns (constraints.sdc)
+   floorplan    core 60.48 x 65.52 um (12 rows x 126 sites), die 70.08 x 76.44 um
+   area         netlist 1638.00 um2; placed 2274.85 um2 with TAPs and clock buffers; core utilisation 57.4 %
+   taps         45 TAP cells, largest TAP-to-TAP gap 36.00 um (limit 36.0)
+   power        Metal1 rails, Metal4 straps; VDD/VSS pins 9/9 Metal4 shapes
+   cts          12 clock buffers added on the clock nets of clk (CLKBUF 12; from CLKBUF)
+   route        0 detailed-route violations
+   drc          0 marker(s) (kit deck, full, --no_density)
+   lvs          netlists match (639 layout devices, 639 schematic devices; Magic + netgen)
+   sta slow_1p08V_125C worst setup slack 0.2635 ns, worst hold slack 0.4132 ns: met
+   sta typ_1p20V_25C worst setup slack 0.9140 ns, worst hold slack 0.3815 ns: met
+   time         pnr 15.6 s, gds 0.4 s, cdl 0.5 s, drc+lvs+sta 87.8 s, total 104.6 s
+BLOCK ci_pipe CLEAN: outputs in build/block/ci_pipe/ (...)
+```
+
+A run works in `build/block/<name>.work/` and replaces `build/block/<name>/`
+only when every stage passed: a failed run (a stage that fails, DRC
+markers, an LVS mismatch, a timing violation) says which, exits 1 and
+leaves the last good outputs as they were, its own files in `.work/` to
+read. `make block` needs the cell views (`make views`, run by the target
+when they are older than the generator) and the committed Liberty in
+`lib/` (`LIBERTY_DIR=` elsewhere); `make test` uses the freshly
+characterized files in `build/`.
+
+### OpenROAD-flow-scripts
+
+`platforms/branchsense/` is a platform for ORFS (`$FLOW_HOME`):
+
+```
+make views        # the GDS and CDL the platform names (for ORFS's final stage)
+make -C $FLOW_HOME PLATFORM=branchsense PLATFORM_DIR=$PWD/platforms/branchsense \
+     DESIGN_CONFIG=my/config.mk WORK_HOME=$PWD/build/orfs-work route   # or finish
+```
+
+with a design config such as (what `flows/block/orfs_ci.sh` writes):
+
+```
+export DESIGN_NAME = orfs_pipe
+export PLATFORM = branchsense
+export SYNTH_NETLIST_FILES = /path/to/orfs_pipe.v    # the structural netlist
+export SDC_FILE = /path/to/constraint.sdc
+export CORE_UTILIZATION = 40
+```
+
+The platform uses the repository's views where they lie (`lib/`
+LEF and Liberty, `build/branchsense.gds` and `.cdl`), the kit's tech LEF,
+KLayout technology and OpenRCX rules, and ORFS's ihp-sg13g2 RC table
+(`setRC.tcl` sources it). Tracks on the site grid (`make_tracks.tcl`: the
+kit platform's own tracks drift against our 0.48 um site, a 7-site
+period, see the kit-flow notes), TAP cells at most the template's
+`max_tap_spacing_um` apart (`tapcell.tcl`, checked), the same power grid
+as `make block` (`pdn.tcl`), CTS with CLKBUF and no dummy loads. Its
+defaults keep the netlist as written: every instance outside the clock
+network is `dont_touch` (`keep_netlist.tcl`, before the floorplan; VDD/VSS
+are connected first, since `global_connect` passes over `dont_touch`
+instances), and tie fan-out repair, port buffering, timing-driven buffer
+removal, repair after CTS and global route, and antenna repair (there is
+no diode cell) are off; each is a `?=`, so a design config can turn it on.
+CTS still clones the netlist's own clock inverters next to their loads.
+Measured on the one-lane pipeline: `route` in 49 s on two quiet cores
+(most of it ORFS's own start-up of each stage; 2 to 4.5 minutes while the
+machine was busy), zero violations; `finish` writes `6_final.gds`, which
+passes the kit DRC and matches its routed netlist in Magic + netgen LVS
+(211 devices). ORFS's own LVS step (`make lvs`) fails as installed: LVS
+stays Magic + netgen.
+
+### In your own OpenROAD script
+
+`flows/block/pnr.tcl` is a complete example. In short:
 
 - `read_lef` the kit's `libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef`, then
-  `lib/branchsense.lef`; `read_liberty lib/branchsense_typ_1p20V_25C.lib` (or
-  the slow file) where timing is wanted.
+  `lib/branchsense.lef`; `read_liberty lib/branchsense_typ_1p20V_25C.lib`
+  (CTS needs it).
 - `initialize_floorplan -site branchsense_site` with the core origin on the
-  site grid (x a multiple of 0.48 um, y of the row height, 5.46 um at 13 tracks).
-- Tracks on the site grid, for every routing layer:
-  `make_tracks MetalN -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42`.
-  Signal pins are vertical Metal1 bars on those x tracks.
-- `tapcell -tapcell_master TAP -endcap_master TAP -distance 18` (taps at most
-  36 um apart in a row, every point within 18 um of a tie, LU.a/LU.b; cells
-  have no ties of their own).
-- `filler_placement {FILL4 FILL2 FILL1}`; `add_pdn_stripe -layer Metal1
-  -followpins -width 0.44` for the VDD/VSS rails.
+  site grid (x a multiple of 0.48 um, y of the row height, 5.46 um at 13
+  tracks).
+- Tracks, TAP cells and the power grid: `source` the platform's
+  `make_tracks.tcl` (every routing layer at `(k + 1/2) * 0.48` um in x and
+  `k * 0.42` um in y), `tapcell.tcl` (with `BRANCHSENSE_MAX_TAP` set to
+  the template's 36 um: `tapcell -tapcell_master TAP -endcap_master TAP
+  -distance 18`, then every row's gap checked; cells have no ties of their
+  own) and `pdn.tcl` (with `BRANCHSENSE_RAIL_WIDTH` 0.44 um: Metal1
+  followpins, Metal4 straps, VDD/VSS pins on Metal4), then `pdngen`.
+- `clock_tree_synthesis -root_buf CLKBUF -buf_list CLKBUF
+  -sink_clustering_enable -dont_use_dummy_load` after placement, then
+  `detailed_placement`.
+- `filler_placement {FILL4 FILL2 FILL1}` and `global_connect` again.
 - Route on Metal2 and up (`set_routing_layers -signal Metal2-Metal5`).
+- Write the DEF before `extract_parasitics`: measured, it drops the
+  detailed router's min-area patches from the database it works on (111 in
+  a DEF written before, none after, and the kit DRC then finds M2.d/M3.d
+  on stacked vias).
+- GDS: `flows/block/def2gds.py` (KLayout) merges the DEF with
+  `build/branchsense.gds`.
