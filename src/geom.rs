@@ -21,7 +21,7 @@ pub fn um(v: Nm) -> String {
     }
 }
 
-#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Default, Hash)]
 pub struct Rect {
     pub x0: Nm,
     pub y0: Nm,

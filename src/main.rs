@@ -6,9 +6,11 @@
 mod cells;
 mod charz;
 mod checks;
+mod engine;
 mod error;
 mod geom;
 mod layout;
+mod netlist;
 mod rules;
 mod tech;
 mod template;
@@ -117,9 +119,20 @@ fn generate(a: &Args) -> Result<(tech::Kit, template::Template, Vec<Cell>)> {
         }
     }
     let frame = layout::Frame::new(&t, &kit.rules);
+    // A named subset builds those cells, the tap cell and the latches they load.
+    let wanted = |s: &cells::Spec| {
+        a.cells.is_empty()
+            || a.cells.contains(&s.name)
+            || s.name == t.tap_cell
+            || specs.iter().any(|o| a.cells.contains(&o.name) && o.params.get("load").and_then(|v| v.as_str()) == Some(s.name.as_str()))
+    };
+    let todo: Vec<&cells::Spec> = specs.iter().filter(|s| wanted(s)).collect();
+    let opt = engine::Options::default();
+    // Cells are independent: built on every core, reported in case order.
+    let results = charz::pool(jobs(a), &todo, |s| cells::build(s, &frame, &opt));
     let mut built: Vec<Cell> = Vec::new();
-    for s in &specs {
-        let c = cells::build(s, &frame)?;
+    for r in results {
+        let c = r?;
         for (l, r) in &c.shapes {
             if !r.on_grid(kit.rules.grid) {
                 return Err(Error::msg(format!("{}: {l:?} shape {r:?} is off the grid", c.name)));

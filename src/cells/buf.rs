@@ -3,10 +3,11 @@
 
 use super::Spec;
 use crate::error::{Error, Result};
-use crate::geom::{Cell, PinUse};
+use crate::geom::PinUse;
 use crate::layout::Frame;
+use crate::netlist::Circuit;
 
-pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
+fn stages(s: &Spec) -> Result<Vec<(i64, crate::geom::Nm, crate::geom::Nm)>> {
     let list = |k: &str| -> Result<Vec<f64>> {
         s.params
             .get(k)
@@ -18,14 +19,17 @@ pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
     if fg.len() != 2 || wn.len() != 2 || wp.len() != 2 {
         return Err(Error::msg(format!("{}: {} needs two stages in fingers, wn_um, wp_um", s.source, s.name)));
     }
-    let stages: Vec<_> = (0..2)
-        .map(|i| (fg[i] as i64, crate::geom::to_nm(wn[i]), crate::geom::to_nm(wp[i])))
-        .collect();
-    let mut c = super::inv::chain(s, f, &stages, "X")?;
+    Ok((0..2).map(|i| (fg[i] as i64, crate::geom::to_nm(wn[i]), crate::geom::to_nm(wp[i]))).collect())
+}
+
+/// The circuit: two inverter stages A -> n1 -> X.
+pub fn netlist(s: &Spec, f: &Frame) -> Result<Circuit> {
+    let mut c = super::inv::chain_netlist(s, f, &stages(s)?, "X")?;
     if s.params.get("clock").and_then(|v| v.as_bool()).unwrap_or(false) {
-        for p in c.pins.iter_mut().filter(|p| p.name == "A") {
+        for p in c.ports.iter_mut().filter(|p| p.name == "A") {
             p.use_ = PinUse::Clock;
         }
     }
     Ok(c)
 }
+

@@ -13,7 +13,9 @@ pub mod tadl;
 pub mod tap;
 pub mod tie;
 
+use crate::engine;
 use crate::error::{Error, Result};
+use crate::netlist::Circuit;
 use crate::geom::{to_nm, Cell, Nm};
 use crate::layout::Frame;
 use std::path::Path;
@@ -91,17 +93,33 @@ pub fn load_specs(dir: &Path) -> Result<Vec<Spec>> {
     Ok(specs)
 }
 
-pub fn build(spec: &Spec, f: &Frame) -> Result<Cell> {
+/// Families drawn by the netlist-first engine (the rest by their own
+/// drawing code until they move over).
+pub const ENGINE: &[&str] = &["inv", "buf", "tie", "sdl"];
+
+/// The transistor netlist a case asks for (None: a family without one).
+pub fn netlist(spec: &Spec, f: &Frame) -> Result<Option<Circuit>> {
+    Ok(Some(match spec.family.as_str() {
+        "inv" => inv::netlist(spec, f)?,
+        "buf" => buf::netlist(spec, f)?,
+        "tie" => tie::netlist(spec, f)?,
+        "sdl" => sdl::netlist(spec, f)?,
+        _ => return Ok(None),
+    }))
+}
+
+pub fn build(spec: &Spec, f: &Frame, opt: &engine::Options) -> Result<Cell> {
+    if ENGINE.contains(&spec.family.as_str()) {
+        if let Some(c) = netlist(spec, f)? {
+            return engine::realise(&c, f, opt);
+        }
+    }
     match spec.family.as_str() {
         "tap" => tap::build(spec, f),
         "fill" => fill::build(spec, f),
-        "inv" => inv::build(spec, f),
-        "buf" => buf::build(spec, f),
-        "tie" => tie::build(spec, f),
         "phs1" => phs1::build(spec, f),
         "phd1" => phd1::build(spec, f),
         "dcvs" => dcvs::build(spec, f),
-        "sdl" => sdl::build(spec, f),
         "domino" => domino::build(spec, f),
         other => Err(Error::msg(format!("unknown cell family '{other}'"))),
     }

@@ -1,0 +1,441 @@
+//! The layout engine: a cell's transistor netlist in, its layout out, in
+//! stages as librecell's lclayout has them. `chain` strings the
+//! transistors into diffusion strips (Euler trails), `place` puts the
+//! strips in rows and compacts them, `route` joins every net on poly,
+//! Metal1 and Metal2 and places the pins, `finish` grows small pieces to
+//! their minimum area. Every stage is deterministic: the same netlist,
+//! template and rule table give the same cell.
+//!
+//! The layout never feeds back into the netlist: the cell's devices (its
+//! CDL) are the circuit's. A device wider than its row is drawn as
+//! parallel fingers (kit LVS combines parallel devices).
+
+pub mod chain;
+pub mod check;
+pub mod dr;
+pub mod finish;
+pub mod place;
+pub mod poly;
+pub mod route;
+pub mod space;
+
+use crate::error::{Error, Result};
+use crate::geom::{Cell, Layer, MosKind, Nm, Pin, PinDir, PinUse, Rect};
+use crate::layout::Frame;
+use crate::netlist::Circuit;
+use chain::Unit;
+use dr::Dr;
+use place::{Bands, Fanout, Placed, Placer, Row};
+use route::{NetReq, Router};
+use space::{GateLine, Kind, Shape, Space, L, NONE};
+
+/// Faults planted on purpose, in the layout input only, to prove that LVS
+/// catches them (`branchsense build --damage`).
+#[derive(Debug, Clone)]
+pub enum Damage {
+    /// Every use of net `from` in the netlist handed to the layout renamed
+    /// to `to` (two nets of the schematic become one in the layout).
+    Rename { from: String, to: String },
+    /// The first two strips of a row drawn as one: the second strip's first
+    /// column takes the first strip's last net, so diffusion joins two nets
+    /// the netlist keeps apart.
+    MergeDiffusion,
+}
+
+#[derive(Debug, Clone, Default)]
+pub struct Options {
+    pub damage: Option<Damage>,
+}
+
+/// Placements routed per cell before a wider cell is tried, and the sites
+/// added at most.
+const CANDIDATES: usize = 4;
+const WIDEN: i64 = 3;
+/// Background line spacing of the routing grid.
+const STEP: Nm = 40;
+
+pub fn realise(c: &Circuit, f: &Frame, opt: &Options) -> Result<Cell> {
+    let dr = Dr::new(f);
+    let mut lc = c.clone();
+    if let Some(Damage::Rename { from, to }) = &opt.damage {
+        for m in lc.devices.iter_mut() {
+            for n in [&mut m.d, &mut m.g, &mut m.s] {
+                if n == from {
+                    *n = to.clone();
+                }
+            }
+        }
+    }
+    let names = lc.nets();
+    if names.len() > 128 {
+        return Err(Error::msg(format!("{}: {} nets; the engine routes at most 128", c.name, names.len())));
+    }
+    let id = |n: &str| names.binary_search_by(|x| x.as_str().cmp(n)).unwrap() as u32;
+    let bands = Bands {
+        n_bot: f.n_bot,
+        n_top: f.n_top,
+        p_bot: f.p_bot,
+        p_top: f.p_top,
+        chan: 2 * dr.cnt_e + dr.cnt_a,
+    };
+    // Units: a device wider than its row is drawn as equal parallel fingers.
+    let mut units: Vec<Unit> = Vec::new();
+    for m in &lc.devices {
+        let room = match m.kind {
+            MosKind::N => bands.n_top - bands.n_bot,
+            MosKind::P => bands.p_top - bands.p_bot,
+        };
+        let k = (m.w + room - 1) / room;
+        let w = m.w / k;
+        if w * k != m.w || w % dr.grid != 0 {
+            return Err(Error::msg(format!("{}: device {} {} {} of width {} nm cannot be split into {k} fingers on the {} nm grid", c.name, m.d, m.g, m.s, m.w, dr.grid)));
+        }
+        for _ in 0..k {
+            units.push(Unit { kind: m.kind, g: id(&m.g), s: id(&m.s), d: id(&m.d), w, l: m.l });
+        }
+    }
+    let port: Vec<bool> = names.iter().map(|n| c.ports.iter().any(|p| &p.name == n)).collect();
+    let rail: Vec<bool> = names.iter().map(|n| n == "VDD" || n == "VSS").collect();
+    let fan = Fanout::new(&units, names.len(), port, rail);
+    let (mut strips, pairs) = place::pieces(&units, &fan);
+    if matches!(opt.damage, Some(Damage::MergeDiffusion)) {
+        // Join the first two NMOS pieces into one strip: its first unit now
+        // meets the other's last column in one diffusion.
+        let n: Vec<usize> = (0..strips.len()).filter(|&k| strips[k].kind == MosKind::N).collect();
+        if n.len() >= 2 {
+            let b = strips.remove(n[1]);
+            strips[n[0]].units.extend(b.units);
+        }
+    }
+    let placer = Placer { units: &units, fan: &fan, dr: &dr, bands, edge: f.act_edge };
+    let cands = placer.candidates(&strips, &pairs, CANDIDATES);
+    if cands.is_empty() {
+        return Err(Error::msg(format!("{}: no placement fits the template's rows", c.name)));
+    }
+    let trace = std::env::var("BRANCHSENSE_TRACE").map(|v| v == c.name).unwrap_or(false);
+    let mut why = Vec::new();
+    for extra in 0..=WIDEN {
+        for (k, p) in cands.iter().enumerate() {
+            let w = f.sites_for(p.right) + extra * f.t.site_w;
+            if trace {
+                eprintln!("{}: candidate {k} ({} rows, wire {}) at {} sites", c.name, p.rows_used, p.wire, w / f.t.site_w);
+                for s in &p.strips {
+                    eprintln!("  {}", place::describe(s));
+                }
+            }
+            match attempt(c, f, &dr, p, w, &names, trace) {
+                Ok(cell) => return Ok(cell),
+                Err(e) => {
+                    if trace {
+                        eprintln!("  -> {e}");
+                    }
+                    why.push(format!("{} sites: {e}", w / f.t.site_w));
+                }
+            }
+        }
+    }
+    Err(Error::msg(format!("{}: no placement routed ({})", c.name, why.last().cloned().unwrap_or_default())))
+}
+
+/// The placement's own shapes: Activ, gates, bridges, contacts and their
+/// straps, and the rails. Contacted columns at one x in one row (two
+/// strips sharing a column) are drawn once, over the range both allow.
+struct Fixed {
+    shapes: Vec<Shape>,
+    gates: Vec<GateLine>,
+    /// Per net, the pieces routing must join: strap rectangles (Metal1)
+    /// and gate poly pieces (gate rectangles joined by bridges).
+    straps: Vec<(u32, Rect)>,
+    polys: Vec<(u32, Vec<Rect>)>,
+}
+
+fn fixed(p: &Placed, dr: &Dr, w: Nm, vss: u32, vdd: u32) -> Fixed {
+    let mut shapes = Vec::new();
+    let mut gates = Vec::new();
+    for a in &p.activ {
+        shapes.push(Shape { layer: L::Activ, r: *a, net: NONE });
+    }
+    for s in &p.strips {
+        for gt in &s.gates {
+            let poly = Rect::new(gt.x - gt.l / 2, gt.y0 - dr.gat_c, gt.x - gt.l / 2 + gt.l, gt.y1 + dr.gat_c);
+            shapes.push(Shape { layer: L::Poly, r: poly, net: gt.net });
+            // The Activ rectangle the gate crosses.
+            let activ = *p.activ.iter().find(|a| a.y0 == gt.y0 && a.y1 == gt.y1 && a.x0 <= gt.x && gt.x <= a.x1).unwrap();
+            gates.push(GateLine { poly, activ, net: gt.net });
+        }
+    }
+    for b in &p.bridges {
+        shapes.push(Shape { layer: L::Poly, r: b.r, net: b.net });
+    }
+    // Contact columns, merged where two strips share one.
+    let mut cols: Vec<(Row, Nm, u32, Nm, Nm)> = Vec::new();
+    for s in &p.strips {
+        for c in s.cols.iter().filter(|c| c.contacted) {
+            if let Some(k) = cols.iter().position(|q| q.0 == s.row && q.1 == c.x) {
+                cols[k].3 = cols[k].3.max(c.y0);
+                cols[k].4 = cols[k].4.min(c.y1);
+            } else {
+                cols.push((s.row, c.x, c.net, c.y0, c.y1));
+            }
+        }
+    }
+    let mut straps = Vec::new();
+    let (a, b) = (dr.cnt_a, dr.cnt_b);
+    for &(_, x, net, y0, y1) in &cols {
+        let n = ((y1 - y0 + b) / (a + b)).max(1);
+        let span = n * a + (n - 1) * b;
+        let first = dr.up((y0 + y1 - span) / 2);
+        for k in 0..n {
+            let y = first + k * (a + b);
+            shapes.push(Shape { layer: L::Cont, r: Rect::new(x - a / 2, y, x + a / 2, y + a), net });
+        }
+        let strap = Rect::new(x - a / 2, first - dr.m1_c1, x + a / 2, first + span + dr.m1_c1);
+        shapes.push(Shape { layer: L::M1, r: strap, net });
+        straps.push((net, strap));
+    }
+    // Gate poly pieces: gates joined by bridges are one piece.
+    let mut polys: Vec<(u32, Vec<Rect>)> = Vec::new();
+    for sh in shapes.iter().filter(|s| s.layer == L::Poly) {
+        let hit: Vec<usize> = (0..polys.len()).filter(|&k| polys[k].0 == sh.net && polys[k].1.iter().any(|r| space::touches(r, &sh.r) || space::overlaps(r, &sh.r))).collect();
+        match hit.as_slice() {
+            [] => polys.push((sh.net, vec![sh.r])),
+            [k, rest @ ..] => {
+                let k = *k;
+                let mut merged = vec![sh.r];
+                for &q in rest.iter().rev() {
+                    merged.extend(polys.remove(q).1);
+                }
+                polys[k].1.extend(merged);
+            }
+        }
+    }
+    // Rails.
+    shapes.push(Shape { layer: L::M1, r: Rect::new(0, -dr.rail_half, w, dr.rail_half), net: vss });
+    shapes.push(Shape { layer: L::M1, r: Rect::new(0, dr.h - dr.rail_half, w, dr.h + dr.rail_half), net: vdd });
+    Fixed { shapes, gates, straps, polys }
+}
+
+fn attempt(c: &Circuit, f: &Frame, dr: &Dr, p: &Placed, w: Nm, names: &[String], trace: bool) -> std::result::Result<Cell, String> {
+    let id = |n: &str| names.binary_search_by(|x| x.as_str().cmp(n)).unwrap() as u32;
+    let (vss, vdd) = (id("VSS"), id("VDD"));
+    let fx = fixed(p, dr, w, vss, vdd);
+    // Grid lines: the placement's coordinates and the pin tracks.
+    let mut xs: Vec<Nm> = Vec::new();
+    let mut ys: Vec<Nm> = vec![0, dr.h];
+    for s in &p.strips {
+        xs.extend(s.gates.iter().map(|g| g.x));
+        xs.extend(s.cols.iter().map(|c| c.x));
+        for g in &s.gates {
+            let pc = dr.cnt_e + dr.cnt_a / 2;
+            ys.extend([g.y1 + dr.gat_c / 2, g.y0 - dr.gat_c / 2, g.y1 + pc, g.y0 - pc]);
+        }
+    }
+    for (_, r) in &fx.straps {
+        ys.extend([r.y0 + dr.m1_a / 2, r.y1 - dr.m1_a / 2]);
+    }
+    let mut k = 0;
+    while k * dr.site + dr.site / 2 < w {
+        xs.push(k * dr.site + dr.site / 2);
+        k += 1;
+    }
+    let xs: Vec<Nm> = xs.into_iter().map(|x| x - x.rem_euclid(dr.grid)).collect();
+    let ys: Vec<Nm> = ys.into_iter().map(|y| y - y.rem_euclid(dr.grid)).collect();
+    let mut sp = Space::new(dr, w, dr.h, &xs, &ys, STEP, fx.gates.clone());
+    for s in &fx.shapes {
+        sp.stamp_fixed(s);
+    }
+    // What each net must join.
+    let n = sp.nodes();
+    let node_in = |sp: &Space, l: usize, r: &Rect, half: Nm| -> Vec<usize> {
+        let mut out = Vec::new();
+        let i0 = sp.xs.partition_point(|&x| x < r.x0 + half);
+        let i1 = sp.xs.partition_point(|&x| x <= r.x1 - half);
+        let j0 = sp.ys.partition_point(|&y| y < r.y0 + half);
+        let j1 = sp.ys.partition_point(|&y| y <= r.y1 - half);
+        for j in j0..j1 {
+            for i in i0..i1 {
+                out.push(l * sp.nodes() + j * sp.nx + i);
+            }
+        }
+        out
+    };
+    let mut reqs: Vec<NetReq> = Vec::new();
+    for (net, name) in names.iter().enumerate() {
+        let net = net as u32;
+        let mut groups: Vec<Vec<usize>> = Vec::new();
+        for (sn, r) in &fx.straps {
+            if *sn == net {
+                groups.push(node_in(&sp, 1, r, dr.m1_a / 2));
+            }
+        }
+        for (pn, rs) in &fx.polys {
+            if *pn == net {
+                let mut g: Vec<usize> = rs.iter().flat_map(|r| node_in(&sp, 0, r, dr.gat_a / 2)).collect();
+                g.sort_unstable();
+                g.dedup();
+                // Not over Activ.
+                g.retain(|&s| {
+                    let node = s % n;
+                    let (x, y) = (sp.xs[node % sp.nx], sp.ys[node / sp.nx]);
+                    !fx.shapes.iter().any(|a| a.layer == L::Activ && a.r.x0 <= x && x <= a.r.x1 && a.r.y0 <= y && y <= a.r.y1)
+                });
+                groups.push(g);
+            }
+        }
+        if net == vss || net == vdd {
+            let rail = fx.shapes.iter().rev().find(|s| s.layer == L::M1 && s.net == net).unwrap().r;
+            groups.push(node_in(&sp, 1, &rail, dr.m1_a / 2));
+        }
+        let pin = c.ports.iter().any(|p| &p.name == name);
+        if groups.len() <= 1 && !pin {
+            continue;
+        }
+        if groups.iter().any(|g| g.is_empty()) {
+            return Err(format!("net {name}: a terminal has no grid node on it"));
+        }
+        reqs.push(NetReq { id: net, name: name.clone(), groups, pin });
+    }
+    // Nets with more parts first, then by name: a fixed order.
+    reqs.sort_by(|a, b| (b.groups.len() + b.pin as usize).cmp(&(a.groups.len() + a.pin as usize)).then(a.name.cmp(&b.name)));
+    if let Ok(v) = std::env::var("BRANCHSENSE_PROBE") {
+        // x,y,net: the masks of the elements at a node.
+        let q: Vec<i64> = v.split(',').filter_map(|t| t.parse().ok()).collect();
+        if q.len() == 3 {
+            let i = sp.xs.partition_point(|&x| x < q[0]);
+            let j0 = sp.ys.partition_point(|&y| y < q[1]);
+            for j in j0..(j0 + 12).min(sp.ny) {
+                let mut line = format!("probe ({}, {}):", sp.xs[i], sp.ys[j]);
+                for k in [Kind::Node(1), Kind::SegY(1), Kind::SegX(1), Kind::Via(0)] {
+                    let e = sp.id(k, i, j);
+                    line.push_str(&format!(" {k:?}={}", if sp.blk[e] & space::bit(q[2] as u32) != 0 { "X" } else { "." }));
+                }
+                eprintln!("{line}");
+            }
+        }
+    }
+    let mut router = Router::new(&mut sp, names.len());
+    router.trace = trace;
+    let res = router.run(&reqs, &fx.shapes, &fx.gates);
+    if trace {
+        for l in &router.log {
+            eprintln!("  {l}");
+        }
+    }
+    if let Some((path, shapes)) = router.dump.take() {
+        if !std::path::Path::new(&path).exists() {
+            dump(f, &c.name, w, &shapes, &path);
+        }
+    }
+    let fills = res?;
+    let used = router.used.clone();
+    drop(router);
+    // Drawn shapes: the placement's and every route's.
+    let mut shapes: Vec<Shape> = fx.shapes.clone();
+    let mut pins: Vec<(u32, Rect)> = Vec::new();
+    for (net, els) in used.iter().enumerate() {
+        for &e in els {
+            let (k, _, _) = sp.decode(e);
+            for (l, r) in sp.drawn(e) {
+                shapes.push(Shape { layer: l, r, net: net as u32 });
+                if k == Kind::Pin && l == L::M1 {
+                    pins.push((net as u32, r));
+                }
+            }
+        }
+    }
+    shapes.extend(fills);
+    // Merge runs of one net on one layer (fewer, longer rectangles).
+    let mut shapes = merge_runs(shapes);
+    finish::min_area(dr, &mut shapes, &fx.gates, w, dr.h)?;
+    let v = check::violations(dr, &shapes, &fx.gates);
+    if let Some(x) = v.first() {
+        return Err(format!("{} rule breaks after finishing, first {:?} at {:?} nets {:?}", v.len(), x.layer, x.region, x.nets));
+    }
+    // The cell.
+    let mut cell = Cell::new(&c.name, c.class, w, dr.h);
+    for s in &shapes {
+        // The rails are drawn by the row frame.
+        if s.layer == L::M1 && (s.net == vss || s.net == vdd) && s.r.w() == w && s.r.h() == 2 * f.rail_half {
+            continue;
+        }
+        let layer = match s.layer {
+            L::Activ => Layer::Activ,
+            L::Poly => Layer::GatPoly,
+            L::Cont => Layer::Cont,
+            L::M1 => Layer::Metal1,
+            L::V1 => Layer::Via1,
+            L::M2 => Layer::Metal2,
+            L::M1Keep | L::M2Keep => continue,
+        };
+        cell.add(layer, s.r);
+    }
+    for port in &c.ports {
+        let net = id(&port.name);
+        let rects: Vec<Rect> = pins.iter().filter(|(n, _)| *n == net).map(|(_, r)| *r).collect();
+        if rects.is_empty() {
+            return Err(format!("port {} got no pin", port.name));
+        }
+        cell.pins.push(Pin { name: port.name.clone(), dir: port.dir, use_: port.use_, rects });
+    }
+    f.draw_row(&mut cell, true);
+    cell.ports = c.port_names();
+    cell.devices = c.devices.clone();
+    cell.logic = c.logic.clone();
+    cell.seq = c.seq.clone();
+    let _ = (PinDir::Input, PinUse::Signal);
+    Ok(cell)
+}
+
+/// A picture of a failed attempt (BRANCHSENSE_DUMP=file.gds): every shape,
+/// keep-outs on Metal1.pin / Metal2 text layers' numbers of the kit.
+fn dump(f: &Frame, name: &str, w: Nm, shapes: &[Shape], path: &str) {
+    let Ok(kit) = crate::tech::Kit::open() else { return };
+    let mut cell = Cell::new(name, crate::geom::CellClass::Core, w, f.h);
+    for s in shapes {
+        let layer = match s.layer {
+            L::Activ => Layer::Activ,
+            L::Poly => Layer::GatPoly,
+            L::Cont => Layer::Cont,
+            L::M1 => Layer::Metal1,
+            L::V1 => Layer::Via1,
+            L::M2 => Layer::Metal2,
+            L::M1Keep | L::M2Keep => Layer::Metal1Pin,
+        };
+        cell.add(layer, s.r);
+    }
+    f.draw_row(&mut cell, true);
+    let _ = crate::views::gds::write(std::path::Path::new(path), name, vec![crate::views::gds::cell_struct(&kit, &cell)]);
+}
+
+/// Rectangles of one net and layer that continue each other (same span
+/// across, touching along) joined into one.
+pub fn merge_runs(mut shapes: Vec<Shape>) -> Vec<Shape> {
+    shapes.sort_by_key(|s| (s.layer, s.net, s.r.y0, s.r.y1, s.r.x0, s.r.x1));
+    shapes.dedup();
+    let mut changed = true;
+    while changed {
+        changed = false;
+        let mut out: Vec<Shape> = Vec::with_capacity(shapes.len());
+        for s in shapes.drain(..) {
+            if matches!(s.layer, L::Cont | L::V1 | L::Activ | L::M1Keep | L::M2Keep) {
+                out.push(s);
+                continue;
+            }
+            if let Some(o) = out.iter_mut().rev().take(64).find(|o| {
+                o.layer == s.layer
+                    && o.net == s.net
+                    && ((o.r.y0 == s.r.y0 && o.r.y1 == s.r.y1 && s.r.x0 <= o.r.x1 && o.r.x0 <= s.r.x1)
+                        || (o.r.x0 == s.r.x0 && o.r.x1 == s.r.x1 && s.r.y0 <= o.r.y1 && o.r.y0 <= s.r.y1)
+                        || (o.r.x0 <= s.r.x0 && s.r.x1 <= o.r.x1 && o.r.y0 <= s.r.y0 && s.r.y1 <= o.r.y1))
+            }) {
+                o.r = o.r.union(&s.r);
+                changed = true;
+            } else {
+                out.push(s);
+            }
+        }
+        out.sort_by_key(|s| (s.layer, s.net, s.r.x0, s.r.x1, s.r.y0, s.r.y1));
+        shapes = out;
+    }
+    shapes
+}

@@ -1,0 +1,687 @@
+//! Placement: strips (pieces) in rows, ordered and oriented, compacted.
+//!
+//! Rows, bottom to top: N2 along the VSS rail, N1 under the NWell edge,
+//! P under the VDD rail. Each row's devices hug their reference edge (N2
+//! its bottom, N1 and P their top), so rail columns drop straight into the
+//! rails and the channels between the rows stay free for poly contacts and
+//! Metal1. A one-row cell uses N2 and P only.
+//!
+//! Pieces are the chained strips cut at their rail columns (a rail column
+//! needs no wire, so a cut there is free); two pieces that stand next to
+//! each other in a row with the same net at their facing ends share that
+//! column again. A CMOS pair (P and N chained to the same gate order) and
+//! twin N pieces (the same gate order in N1 and N2) keep their gates on
+//! one x, so one poly line serves both.
+//!
+//! Compaction is a longest path over difference constraints: every piece
+//! at the least x the rules allow after its left neighbour, aligned gates
+//! equal. Arrangements are improved by local moves (swap, move to the
+//! other N row, flip) while the cell gets narrower or, at equal width,
+//! the estimated wire length shorter.
+
+use super::chain::{ends, follow, trails, Strip, Unit};
+use super::dr::Dr;
+use crate::geom::{MosKind, Nm, Rect};
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Row {
+    N2,
+    N1,
+    P,
+}
+
+/// Vertical room of the rows (Activ limits), from the row frame.
+#[derive(Debug, Clone)]
+pub struct Bands {
+    pub n_bot: Nm,
+    pub n_top: Nm,
+    pub p_bot: Nm,
+    pub p_top: Nm,
+    /// Least gap between N2 and N1 Activ: one row of poly contacts (Cnt.e
+    /// on both sides of a Cont).
+    pub chan: Nm,
+}
+
+/// A diffusion column as placed.
+#[derive(Debug, Clone)]
+pub struct PCol {
+    pub x: Nm,
+    pub net: u32,
+    pub contacted: bool,
+    /// Contact range in y (Cnt.c inside the Activ of both neighbours).
+    pub y0: Nm,
+    pub y1: Nm,
+}
+
+#[derive(Debug, Clone)]
+pub struct PGate {
+    pub x: Nm,
+    pub l: Nm,
+    pub net: u32,
+    /// The device's Activ band.
+    pub y0: Nm,
+    pub y1: Nm,
+    pub unit: usize,
+}
+
+#[derive(Debug, Clone)]
+pub struct PStrip {
+    pub kind: MosKind,
+    pub row: Row,
+    pub cols: Vec<PCol>,
+    pub gates: Vec<PGate>,
+    pub activ: Vec<Rect>,
+}
+
+/// Poly joining two aligned gates across a channel.
+#[derive(Debug, Clone)]
+pub struct Bridge {
+    pub r: Rect,
+    pub net: u32,
+}
+
+#[derive(Debug, Clone)]
+pub struct Placed {
+    pub strips: Vec<PStrip>,
+    /// The Activ of all strips as maximal rectangles (touching pieces of
+    /// one band joined).
+    pub activ: Vec<Rect>,
+    pub bridges: Vec<Bridge>,
+    /// Right end of the rightmost Activ plus the edge keep-out.
+    pub right: Nm,
+    /// Estimated wire length (for ordering candidates).
+    pub wire: Nm,
+    pub rows_used: usize,
+}
+
+/// What each net needs: its diffusion terminal count, gate count, whether
+/// it leaves the cell (port) or is a rail.
+pub struct Fanout {
+    pub diff: Vec<u32>,
+    pub gate: Vec<u32>,
+    pub port: Vec<bool>,
+    pub rail: Vec<bool>,
+}
+
+impl Fanout {
+    pub fn new(units: &[Unit], nets: usize, port: Vec<bool>, rail: Vec<bool>) -> Fanout {
+        let mut diff = vec![0; nets];
+        let mut gate = vec![0; nets];
+        for u in units {
+            diff[u.s as usize] += 1;
+            diff[u.d as usize] += 1;
+            gate[u.g as usize] += 1;
+        }
+        Fanout { diff, gate, port, rail }
+    }
+    /// A net joining exactly two units' diffusion and nothing else: the
+    /// column between them needs no contact when they are neighbours.
+    pub fn internal(&self, net: u32) -> bool {
+        let n = net as usize;
+        !self.port[n] && !self.rail[n] && self.gate[n] == 0 && self.diff[n] == 2
+    }
+}
+
+/// A placement unit: a strip with its place in the arrangement.
+#[derive(Debug, Clone)]
+struct Piece {
+    strip: Strip,
+    row: Row,
+    flipped: bool,
+    /// Order within its row (pieces keep their index: alignments name them).
+    pos: usize,
+}
+
+impl Piece {
+    fn oriented(&self) -> Strip {
+        if self.flipped { self.strip.reversed() } else { self.strip.clone() }
+    }
+}
+
+/// Aligned gates: gate `ga` of piece `a` (in its own, unflipped order) on
+/// the x of gate `gb` of piece `b`.
+#[derive(Debug, Clone, Copy)]
+struct Align {
+    a: usize,
+    ga: usize,
+    b: usize,
+    gb: usize,
+}
+
+/// Geometry of a strip relative to its first column at x = 0.
+struct Shape {
+    cols: Vec<(Nm, u32, bool)>,
+    gates: Vec<(Nm, usize)>,
+    /// Activ beyond the first / last column.
+    e0: Nm,
+    e1: Nm,
+}
+
+fn strip_shape(s: &Strip, units: &[Unit], fan: &Fanout, dr: &Dr) -> Shape {
+    let nets = s.nets(units);
+    let n = s.units.len();
+    let mut cols = Vec::with_capacity(n + 1);
+    let mut gates = Vec::with_capacity(n);
+    let mut x = 0;
+    for k in 0..=n {
+        let net = nets[k];
+        let inner = k > 0 && k < n;
+        let contacted = !(inner && fan.internal(net));
+        if k > 0 {
+            let (ul, _) = s.units[k - 1];
+            // gate k-1 sits between columns k-1 and k
+            let _ = ul;
+        }
+        cols.push((x, net, contacted));
+        if k < n {
+            let u = &units[s.units[k].0];
+            // Left column to this gate.
+            let lc = cols[k].2;
+            let left = if lc {
+                dr.cont_to_gate(u.l)
+            } else {
+                let p = &units[s.units[k - 1].0];
+                // Uncontacted: half of the gate-to-gate spacing (Gat.b, or
+                // Act.c where the width steps) measured from the column.
+                series_gap(p, u, dr) / 2 + u.l / 2
+            };
+            let gx = x + left;
+            gates.push((gx, s.units[k].0));
+            // This gate to the next column.
+            let next_contacted = !(k + 1 < n && fan.internal(nets[k + 1]));
+            let right = if next_contacted {
+                dr.cont_to_gate(u.l)
+            } else {
+                let q = &units[s.units[k + 1].0];
+                u.l / 2 + series_gap(u, q, dr) - series_gap(u, q, dr) / 2
+            };
+            x = gx + right;
+        }
+    }
+    let e = dr.cont_to_edge();
+    Shape { cols, gates, e0: e, e1: e }
+}
+
+/// Gate edge to gate edge across an uncontacted column.
+fn series_gap(a: &Unit, b: &Unit, dr: &Dr) -> Nm {
+    let g = if a.w != b.w { dr.gat_b.max(dr.act_c) } else { dr.gat_b };
+    dr.up(g)
+}
+
+/// Build the placement units: chained strips cut at their rail columns.
+/// NMOS first; PMOS follow the NMOS pieces' gate order where they can.
+pub fn pieces(units: &[Unit], fan: &Fanout) -> (Vec<Strip>, Vec<(usize, usize, usize)>) {
+    let idx = |k: MosKind| -> Vec<usize> { (0..units.len()).filter(|&u| units[u].kind == k).collect() };
+    let n_units = idx(MosKind::N);
+    let p_units = idx(MosKind::P);
+    let mut out: Vec<Strip> = Vec::new();
+    for s in trails(units, &n_units) {
+        out.extend(cut_at_rails(&s, units, fan));
+    }
+    let n_count = out.len();
+    // CMOS pairs: a P strip whose gates follow an N piece's gate order.
+    let mut left = p_units.clone();
+    let mut pairs: Vec<(usize, usize, usize)> = Vec::new();
+    for k in 0..n_count {
+        let target = out[k].gates(units);
+        for start in 0..target.len() {
+            if let Some(s) = follow(units, &left, &target[start..]) {
+                if s.units.len() >= 1 {
+                    left.retain(|u| !s.units.iter().any(|&(x, _)| x == *u));
+                    // Cut the P strip at its rail columns too: each cut part
+                    // keeps its alignment.
+                    let mut off = 0;
+                    for part in cut_at_rails(&s, units, fan) {
+                        let len = part.units.len();
+                        out.push(part);
+                        pairs.push((out.len() - 1, k, start + off));
+                        off += len;
+                    }
+                    break;
+                }
+            }
+        }
+    }
+    for s in trails(units, &left) {
+        out.extend(cut_at_rails(&s, units, fan));
+    }
+    (out, pairs)
+}
+
+/// Cut a strip at every inner column on a rail net.
+fn cut_at_rails(s: &Strip, units: &[Unit], fan: &Fanout) -> Vec<Strip> {
+    let nets = s.nets(units);
+    let mut out = Vec::new();
+    let mut cur = Strip { kind: s.kind, units: Vec::new() };
+    for (k, &u) in s.units.iter().enumerate() {
+        if k > 0 && fan.rail[nets[k] as usize] {
+            out.push(std::mem::replace(&mut cur, Strip { kind: s.kind, units: Vec::new() }));
+        }
+        cur.units.push(u);
+    }
+    out.push(cur);
+    out
+}
+
+pub struct Placer<'a> {
+    pub units: &'a [Unit],
+    pub fan: &'a Fanout,
+    pub dr: &'a Dr,
+    pub bands: Bands,
+    /// The edge keep-out of Activ (half Act.b).
+    pub edge: Nm,
+}
+
+struct Solved {
+    x: Vec<Nm>,
+    right: Nm,
+    merged: Vec<bool>,
+    aligned: Vec<bool>,
+}
+
+impl<'a> Placer<'a> {
+    /// Candidate placements, best (narrowest, then shortest estimated
+    /// wire) first: one N row and, where the widths allow, two.
+    pub fn candidates(&self, strips: &[Strip], pairs: &[(usize, usize, usize)], keep: usize) -> Vec<Placed> {
+        let mut aligns: Vec<Align> = Vec::new();
+        for &(p, n, off) in pairs {
+            for g in 0..strips[p].units.len() {
+                aligns.push(Align { a: p, ga: g, b: n, gb: off + g });
+            }
+        }
+        // Twin N pieces: the same gate order (parallel halves of a tree).
+        let n_idx: Vec<usize> = (0..strips.len()).filter(|&k| strips[k].kind == MosKind::N).collect();
+        let mut twin: Vec<(usize, usize)> = Vec::new();
+        for (i, &a) in n_idx.iter().enumerate() {
+            for &b in &n_idx[i + 1..] {
+                if strips[a].units.len() >= 2 && strips[a].gates(self.units) == strips[b].gates(self.units) && !twin.iter().any(|&(x, y)| x == a || y == a || x == b || y == b) {
+                    twin.push((a, b));
+                }
+            }
+        }
+        let mut out: Vec<Placed> = Vec::new();
+        for two_rows in [false, true] {
+            let mut pcs: Vec<Piece> = strips
+                .iter()
+                .enumerate()
+                .map(|(k, s)| Piece { strip: s.clone(), row: if s.kind == MosKind::P { Row::P } else { Row::N2 }, flipped: false, pos: k })
+                .collect();
+            let mut al = aligns.clone();
+            if two_rows {
+                if n_idx.len() < 2 {
+                    continue;
+                }
+                // Start: CMOS-paired N pieces and one of each twin in N1,
+                // the rest balanced by length.
+                let paired: Vec<usize> = pairs.iter().map(|p| p.1).collect();
+                for &(a, b) in &twin {
+                    pcs[a].row = Row::N1;
+                    pcs[b].row = Row::N2;
+                    for g in 0..strips[a].units.len() {
+                        al.push(Align { a, ga: g, b, gb: g });
+                    }
+                }
+                let mut len1: usize = pcs.iter().filter(|p| p.row == Row::N1).map(|p| p.strip.units.len()).sum();
+                let mut len2: usize = pcs.iter().filter(|p| p.row == Row::N2 && p.strip.kind == MosKind::N).map(|p| p.strip.units.len()).sum();
+                for &k in &n_idx {
+                    if twin.iter().any(|&(a, b)| a == k || b == k) {
+                        continue;
+                    }
+                    len2 -= pcs[k].strip.units.len();
+                    if paired.contains(&k) || len1 < len2 {
+                        pcs[k].row = Row::N1;
+                        len1 += pcs[k].strip.units.len();
+                    } else {
+                        len2 += pcs[k].strip.units.len();
+                    }
+                }
+                if !self.rows_fit(&pcs) {
+                    continue;
+                }
+            } else if !self.rows_fit(&pcs) {
+                continue;
+            }
+            let order = self.improve(pcs, &al);
+            for (pcs, _) in order {
+                if let Some(p) = self.realise(&pcs, &al) {
+                    out.push(p);
+                }
+            }
+        }
+        out.sort_by_key(|p| (p.right, p.wire, p.rows_used));
+        out.dedup_by_key(|p| (p.right, p.wire));
+        out.truncate(keep);
+        out
+    }
+
+    fn max_w(&self, pcs: &[Piece], row: Row) -> Nm {
+        pcs.iter().filter(|p| p.row == row).flat_map(|p| p.strip.units.iter().map(|&(u, _)| self.units[u].w)).max().unwrap_or(0)
+    }
+
+    fn rows_fit(&self, pcs: &[Piece]) -> bool {
+        let b = &self.bands;
+        let (w1, w2) = (self.max_w(pcs, Row::N1), self.max_w(pcs, Row::N2));
+        let wp = self.max_w(pcs, Row::P);
+        let n_ok = if w1 > 0 { w1 + w2 + b.chan <= b.n_top - b.n_bot } else { w2 <= b.n_top - b.n_bot };
+        n_ok && wp <= b.p_top - b.p_bot
+    }
+
+    /// The row an N piece's strip is in, with N1 empty counting as N2 (the
+    /// top N row is the one a CMOS pair aligns with).
+    fn solve(&self, pcs: &[Piece], al: &[Align]) -> Option<Solved> {
+        let shapes: Vec<Shape> = pcs.iter().map(|p| strip_shape(&p.oriented(), self.units, self.fan, self.dr)).collect();
+        let n1_used = pcs.iter().any(|p| p.row == Row::N1);
+        let top_n = if n1_used { Row::N1 } else { Row::N2 };
+        // Row sequences in arrangement order.
+        let mut rows: Vec<Vec<usize>> = vec![Vec::new(); 3];
+        for (k, p) in pcs.iter().enumerate() {
+            rows[p.row as usize].push(k);
+        }
+        for r in rows.iter_mut() {
+            r.sort_by_key(|&k| pcs[k].pos);
+        }
+        let x: Vec<Nm> = shapes.iter().map(|s| self.edge + s.e0).collect();
+        let mut merged = vec![false; pcs.len()];
+        // Row constraints: (left piece, right piece, least distance of first
+        // columns, exact).
+        let mut cons: Vec<(usize, usize, Nm, bool)> = Vec::new();
+        for r in &rows {
+            for w in r.windows(2) {
+                let (a, b) = (w[0], w[1]);
+                let (sa, sb) = (&shapes[a], &shapes[b]);
+                let last = sa.cols.last().unwrap();
+                let first = sb.cols[0];
+                if last.1 == first.1 {
+                    cons.push((a, b, last.0, true));
+                    merged[b] = true;
+                } else {
+                    cons.push((a, b, last.0 + sa.e1 + self.dr.act_b + sb.e0, false));
+                }
+            }
+        }
+        // Alignments usable in this arrangement: adjacent rows only.
+        let gate_at = |k: usize, g: usize| -> Nm {
+            let n = pcs[k].strip.units.len();
+            let gi = if pcs[k].flipped { n - 1 - g } else { g };
+            shapes[k].gates[gi].0
+        };
+        let ok_rows = |a: Row, b: Row| matches!((a, b), (Row::P, r) | (r, Row::P) if r == top_n) || matches!((a, b), (Row::N1, Row::N2) | (Row::N2, Row::N1));
+        let mut aligned = vec![false; al.len()];
+        let mut eqs: Vec<(usize, usize, Nm)> = Vec::new();
+        for (i, a) in al.iter().enumerate() {
+            if ok_rows(pcs[a.a].row, pcs[a.b].row) && a.gb < pcs[a.b].strip.units.len() {
+                aligned[i] = true;
+                // x_a + ga == x_b + gb
+                eqs.push((a.a, a.b, gate_at(a.b, a.gb) - gate_at(a.a, a.ga)));
+            }
+        }
+        // Relax; an alignment that cannot hold (a positive cycle) is dropped,
+        // the last first, and the solve repeated.
+        loop {
+            let mut xs = x.clone();
+            let mut ok = true;
+            let limit = 4 * (pcs.len() + 2) * (cons.len() + eqs.len() + 1);
+            let mut it = 0;
+            loop {
+                let mut changed = false;
+                for &(a, b, d, exact) in &cons {
+                    if xs[b] < xs[a] + d {
+                        xs[b] = xs[a] + d;
+                        changed = true;
+                    }
+                    if exact && xs[a] < xs[b] - d {
+                        xs[a] = xs[b] - d;
+                        changed = true;
+                    }
+                }
+                for &(a, b, d) in &eqs {
+                    // x_a = x_b + d
+                    if xs[a] < xs[b] + d {
+                        xs[a] = xs[b] + d;
+                        changed = true;
+                    }
+                    if xs[b] < xs[a] - d {
+                        xs[b] = xs[a] - d;
+                        changed = true;
+                    }
+                }
+                if !changed {
+                    break;
+                }
+                it += 1;
+                if it > limit {
+                    ok = false;
+                    break;
+                }
+            }
+            if ok {
+                let right = (0..pcs.len()).map(|k| xs[k] + shapes[k].cols.last().unwrap().0 + shapes[k].e1).max().unwrap_or(0) + self.edge;
+                return Some(Solved { x: xs, right, merged, aligned });
+            }
+            if eqs.is_empty() {
+                return None;
+            }
+            eqs.pop();
+            let last = aligned.iter().rposition(|&v| v).unwrap();
+            aligned[last] = false;
+        }
+    }
+
+    /// Estimated wire length: per net, the x span of its terminals plus a
+    /// row change where it has terminals in more than one row.
+    fn wire(&self, pcs: &[Piece], s: &Solved) -> Nm {
+        let nets = self.fan.diff.len();
+        let mut lo = vec![Nm::MAX; nets];
+        let mut hi = vec![Nm::MIN; nets];
+        let mut rows = vec![0u8; nets];
+        for (k, p) in pcs.iter().enumerate() {
+            let sh = strip_shape(&p.oriented(), self.units, self.fan, self.dr);
+            let mut put = |net: u32, x: Nm| {
+                let n = net as usize;
+                lo[n] = lo[n].min(x);
+                hi[n] = hi[n].max(x);
+                rows[n] |= 1 << (p.row as u8);
+            };
+            for &(cx, net, c) in &sh.cols {
+                if c && !self.fan.rail[net as usize] {
+                    put(net, s.x[k] + cx);
+                }
+            }
+            for &(gx, u) in &sh.gates {
+                put(self.units[u].g, s.x[k] + gx);
+            }
+        }
+        (0..nets).filter(|&n| lo[n] <= hi[n]).map(|n| hi[n] - lo[n] + 600 * (rows[n].count_ones() as Nm - 1)).sum()
+    }
+
+    fn cost(&self, pcs: &[Piece], al: &[Align]) -> Option<(Nm, Nm)> {
+        let s = self.solve(pcs, al)?;
+        let sites = (s.right + self.dr.site - 1) / self.dr.site;
+        let dropped = s.aligned.iter().zip(al).filter(|(v, a)| !**v && self.would_align(pcs, a)).count() as Nm;
+        Some((sites, self.wire(pcs, &s) + 2000 * dropped))
+    }
+
+    fn would_align(&self, pcs: &[Piece], a: &Align) -> bool {
+        pcs[a.a].row != pcs[a.b].row
+    }
+
+    /// Local search over the arrangement: swaps within a row, moves between
+    /// the N rows, flips; the best few distinct arrangements seen.
+    fn improve(&self, mut pcs: Vec<Piece>, al: &[Align]) -> Vec<(Vec<Piece>, (Nm, Nm))> {
+        let mut seen: Vec<(Vec<Piece>, (Nm, Nm))> = Vec::new();
+        let Some(mut best) = self.cost(&pcs, al) else { return seen };
+        seen.push((pcs.clone(), best));
+        let two = pcs.iter().any(|p| p.row == Row::N1);
+        for _round in 0..20 {
+            let mut improved = false;
+            let n = pcs.len();
+            let mut moves: Vec<Vec<Piece>> = Vec::new();
+            for i in 0..n {
+                let mut f = pcs.clone();
+                f[i].flipped = !f[i].flipped;
+                moves.push(f);
+                for j in i + 1..n {
+                    if pcs[i].row == pcs[j].row {
+                        let mut s = pcs.clone();
+                        let (a, b) = (s[i].pos, s[j].pos);
+                        s[i].pos = b;
+                        s[j].pos = a;
+                        moves.push(s);
+                    }
+                }
+                if two && pcs[i].strip.kind == MosKind::N {
+                    let mut m = pcs.clone();
+                    m[i].row = if m[i].row == Row::N1 { Row::N2 } else { Row::N1 };
+                    if self.rows_fit(&m) {
+                        moves.push(m);
+                    }
+                }
+            }
+            for m in moves {
+                if let Some(c) = self.cost(&m, al) {
+                    if c < best {
+                        best = c;
+                        pcs = m.clone();
+                        improved = true;
+                        seen.push((m, c));
+                    }
+                }
+            }
+            if !improved {
+                break;
+            }
+        }
+        seen.sort_by_key(|(_, c)| *c);
+        seen.truncate(4);
+        seen
+    }
+
+    /// Absolute geometry of an arrangement.
+    fn realise(&self, pcs: &[Piece], al: &[Align]) -> Option<Placed> {
+        let s = self.solve(pcs, al)?;
+        let b = &self.bands;
+        let dr = self.dr;
+        let mut strips = Vec::new();
+        for (k, p) in pcs.iter().enumerate() {
+            let st = p.oriented();
+            let sh = strip_shape(&st, self.units, self.fan, dr);
+            let band = |u: usize| -> (Nm, Nm) {
+                let w = self.units[u].w;
+                match p.row {
+                    Row::N2 => (b.n_bot, b.n_bot + w),
+                    Row::N1 => (b.n_top - w, b.n_top),
+                    Row::P => (b.p_top - w, b.p_top),
+                }
+            };
+            let x0 = s.x[k];
+            let gates: Vec<PGate> = sh
+                .gates
+                .iter()
+                .map(|&(gx, u)| {
+                    let (y0, y1) = band(u);
+                    PGate { x: x0 + gx, l: self.units[u].l, net: self.units[u].g, y0, y1, unit: u }
+                })
+                .collect();
+            let n = gates.len();
+            let mut cols = Vec::with_capacity(n + 1);
+            for (ci, &(cx, net, contacted)) in sh.cols.iter().enumerate() {
+                // Contacts inside the Activ of both neighbours (Cnt.c).
+                let nb: Vec<(Nm, Nm)> = [ci.checked_sub(1), (ci < n).then_some(ci)].into_iter().flatten().map(|g| (gates[g].y0, gates[g].y1)).collect();
+                let y0 = nb.iter().map(|v| v.0).max().unwrap() + dr.cnt_c;
+                let y1 = nb.iter().map(|v| v.1).min().unwrap() - dr.cnt_c;
+                cols.push(PCol { x: x0 + cx, net, contacted, y0, y1 });
+            }
+            // Activ: each device from its left to its right column, a wider
+            // device reaching Act.c past its gate where the width steps.
+            let mut activ = Vec::new();
+            for (g, gt) in gates.iter().enumerate() {
+                let mut xl = cols[g].x;
+                let mut xr = cols[g + 1].x;
+                let wider = |o: Option<&PGate>| o.map(|o| (o.y1 - o.y0) < (gt.y1 - gt.y0)).unwrap_or(false);
+                if g == 0 {
+                    xl -= sh.e0;
+                } else if wider(gates.get(g - 1)) {
+                    xl = xl.min(gt.x - gt.l / 2 - dr.act_c);
+                }
+                if g + 1 == n {
+                    xr += sh.e1;
+                } else if wider(gates.get(g + 1)) {
+                    xr = xr.max(gt.x + gt.l / 2 + dr.act_c);
+                }
+                activ.push(Rect::new(xl, gt.y0, xr, gt.y1));
+            }
+            strips.push(PStrip { kind: st.kind, row: p.row, cols, gates, activ });
+        }
+        // Two strips sharing a column: their Activ meets there as inside one
+        // strip (the wider reaching Act.c past its gate), not each
+        // reaching Cnt.c past the column.
+        let n_strips = strips.len();
+        for a in 0..n_strips {
+            for b in 0..n_strips {
+                if a == b || strips[a].row != strips[b].row {
+                    continue;
+                }
+                let (la, fb) = (strips[a].cols.last().unwrap().x, strips[b].cols[0].x);
+                if la != fb {
+                    continue;
+                }
+                let ga = strips[a].gates.last().unwrap().clone();
+                let gb = strips[b].gates[0].clone();
+                let (wa, wb) = (ga.y1 - ga.y0, gb.y1 - gb.y0);
+                let ra = strips[a].activ.last_mut().unwrap();
+                ra.x1 = if wa > wb { la.max(ga.x + ga.l / 2 + dr.act_c) } else { la };
+                let rb = &mut strips[b].activ[0];
+                rb.x0 = if wb > wa { fb.min(gb.x - gb.l / 2 - dr.act_c) } else { fb };
+            }
+        }
+        // Poly bridges between aligned gates.
+        let mut bridges = Vec::new();
+        for (i, a) in al.iter().enumerate() {
+            if !s.aligned[i] {
+                continue;
+            }
+            let ga = gate_of(&strips[a.a], pcs[a.a].flipped, a.ga);
+            let gb = gate_of(&strips[a.b], pcs[a.b].flipped, a.gb);
+            debug_assert_eq!(ga.x, gb.x);
+            let l = ga.l.min(gb.l);
+            let (lo, hi) = if ga.y0 > gb.y0 { (gb, ga) } else { (ga, gb) };
+            bridges.push(Bridge { r: Rect::new(ga.x - l / 2, lo.y1, ga.x - l / 2 + l, hi.y0), net: ga.net });
+        }
+        let _ = &s.merged;
+        let rows_used = [Row::N2, Row::N1, Row::P].iter().filter(|r| pcs.iter().any(|p| p.row == **r)).count();
+        let activ = merge_bands(strips.iter().flat_map(|s| s.activ.iter().copied()).collect());
+        Some(Placed { wire: self.wire(pcs, &s), strips, activ, bridges, right: s.right, rows_used })
+    }
+}
+
+/// Rectangles of one y band that touch or overlap, joined.
+fn merge_bands(mut rs: Vec<Rect>) -> Vec<Rect> {
+    rs.sort_by_key(|r| (r.y0, r.y1, r.x0));
+    let mut out: Vec<Rect> = Vec::new();
+    for r in rs {
+        match out.last_mut() {
+            Some(o) if o.y0 == r.y0 && o.y1 == r.y1 && r.x0 <= o.x1 => o.x1 = o.x1.max(r.x1),
+            _ => out.push(r),
+        }
+    }
+    out
+}
+
+fn gate_of(s: &PStrip, flipped: bool, g: usize) -> &PGate {
+    let n = s.gates.len();
+    &s.gates[if flipped { n - 1 - g } else { g }]
+}
+
+/// Units as placed left to right in a strip (for tests and traces).
+#[allow(dead_code)]
+pub fn describe(s: &PStrip) -> String {
+    let mut t = format!("{:?}:", s.row);
+    for (k, c) in s.cols.iter().enumerate() {
+        t.push_str(&format!(" {}{}", c.net, if c.contacted { "*" } else { "" }));
+        if k < s.gates.len() {
+            t.push_str(&format!(" [{}]", s.gates[k].net));
+        }
+    }
+    let _ = ends;
+    t
+}
