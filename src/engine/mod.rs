@@ -49,7 +49,7 @@ pub struct Options {
 
 /// Placements routed per cell before a wider cell is tried, and the sites
 /// added at most.
-const CANDIDATES: usize = 4;
+const CANDIDATES: usize = 2;
 const WIDEN: i64 = 3;
 /// Background line spacing of the routing grid.
 const STEP: Nm = 40;
@@ -314,6 +314,7 @@ fn attempt(c: &Circuit, f: &Frame, dr: &Dr, p: &Placed, w: Nm, names: &[String],
         }
     }
     let mut router = Router::new(&mut sp, names.len());
+    router.set_fixed(&fx.shapes);
     router.trace = trace;
     let res = router.run(&reqs, &fx.shapes, &fx.gates);
     if trace {

@@ -273,9 +273,10 @@ pub struct Placer<'a> {
 }
 
 struct Solved {
-    x: Vec<Nm>,
+    /// Per piece (in its oriented order): column and gate centres.
+    cols: Vec<Vec<Nm>>,
+    gates: Vec<Vec<Nm>>,
     right: Nm,
-    merged: Vec<bool>,
     aligned: Vec<bool>,
 }
 
@@ -299,12 +300,21 @@ impl<'a> Placer<'a> {
                 }
             }
         }
-        let mut out: Vec<Placed> = Vec::new();
-        for two_rows in [false, true] {
+        let mut out: Vec<Vec<Placed>> = Vec::new();
+        // One N row along the rail, one N row under the NWell edge (a
+        // channel below it for gate contacts), or two N rows.
+        let only = std::env::var("BRANCHSENSE_ROWS").ok();
+        for (two_rows, one_row) in [(false, Row::N2), (false, Row::N1), (true, Row::N2)] {
+            if let Some(o) = &only {
+                let tag = if two_rows { "2" } else if one_row == Row::N1 { "n1" } else { "n2" };
+                if o != tag {
+                    continue;
+                }
+            }
             let mut pcs: Vec<Piece> = strips
                 .iter()
                 .enumerate()
-                .map(|(k, s)| Piece { strip: s.clone(), row: if s.kind == MosKind::P { Row::P } else { Row::N2 }, flipped: false, pos: k })
+                .map(|(k, s)| Piece { strip: s.clone(), row: if s.kind == MosKind::P { Row::P } else { one_row }, flipped: false, pos: k })
                 .collect();
             let mut al = aligns.clone();
             if two_rows {
@@ -341,17 +351,23 @@ impl<'a> Placer<'a> {
             } else if !self.rows_fit(&pcs) {
                 continue;
             }
-            let order = self.improve(pcs, &al);
-            for (pcs, _) in order {
-                if let Some(p) = self.realise(&pcs, &al) {
-                    out.push(p);
-                }
-            }
+            // The best few of this row layout.
+            let mut mine: Vec<Placed> = self.improve(pcs, &al).into_iter().filter_map(|(pcs, _)| self.realise(&pcs, &al)).collect();
+            mine.sort_by_key(|p| (p.right, p.wire));
+            mine.dedup_by_key(|p| (p.right, p.wire));
+            mine.truncate(keep);
+            out.push(mine);
         }
-        out.sort_by_key(|p| (p.right, p.wire, p.rows_used));
-        out.dedup_by_key(|p| (p.right, p.wire));
-        out.truncate(keep);
-        out
+        // Round robin over the row layouts, best first in each: the first
+        // that routes is the cell.
+        let mut merged = Vec::new();
+        let depth = out.iter().map(|v| v.len()).max().unwrap_or(0);
+        for k in 0..depth {
+            let mut layer: Vec<Placed> = out.iter_mut().filter_map(|v| (k < v.len()).then(|| v[k].clone())).collect();
+            layer.sort_by_key(|p| p.right);
+            merged.extend(layer);
+        }
+        merged
     }
 
     fn max_w(&self, pcs: &[Piece], row: Row) -> Nm {
@@ -362,17 +378,22 @@ impl<'a> Placer<'a> {
         let b = &self.bands;
         let (w1, w2) = (self.max_w(pcs, Row::N1), self.max_w(pcs, Row::N2));
         let wp = self.max_w(pcs, Row::P);
-        let n_ok = if w1 > 0 { w1 + w2 + b.chan <= b.n_top - b.n_bot } else { w2 <= b.n_top - b.n_bot };
+        let n_ok = if w1 > 0 && w2 > 0 { w1 + w2 + b.chan <= b.n_top - b.n_bot } else { w1.max(w2) <= b.n_top - b.n_bot };
         n_ok && wp <= b.p_top - b.p_bot
     }
 
     /// The row an N piece's strip is in, with N1 empty counting as N2 (the
     /// top N row is the one a CMOS pair aligns with).
+    /// Positions by difference constraints on every column and gate: in a
+    /// piece each gate at least its step from the columns beside it (an
+    /// uncontacted column may stretch), row neighbours Act.b apart or
+    /// sharing their facing column, aligned gates on one x. Longest path
+    /// from the left edge; an alignment that cannot hold (a positive cycle)
+    /// is dropped, the last first.
     fn solve(&self, pcs: &[Piece], al: &[Align]) -> Option<Solved> {
         let shapes: Vec<Shape> = pcs.iter().map(|p| strip_shape(&p.oriented(), self.units, self.fan, self.dr)).collect();
         let n1_used = pcs.iter().any(|p| p.row == Row::N1);
         let top_n = if n1_used { Row::N1 } else { Row::N2 };
-        // Row sequences in arrangement order.
         let mut rows: Vec<Vec<usize>> = vec![Vec::new(); 3];
         for (k, p) in pcs.iter().enumerate() {
             rows[p.row as usize].push(k);
@@ -380,83 +401,88 @@ impl<'a> Placer<'a> {
         for r in rows.iter_mut() {
             r.sort_by_key(|&k| pcs[k].pos);
         }
-        let x: Vec<Nm> = shapes.iter().map(|s| self.edge + s.e0).collect();
-        let mut merged = vec![false; pcs.len()];
-        // Row constraints: (left piece, right piece, least distance of first
-        // columns, exact).
-        let mut cons: Vec<(usize, usize, Nm, bool)> = Vec::new();
+        // Variables: per piece its columns then its gates.
+        let mut base = Vec::with_capacity(pcs.len());
+        let mut nv = 0;
+        for sh in &shapes {
+            base.push(nv);
+            nv += sh.cols.len() + sh.gates.len();
+        }
+        let col = |k: usize, c: usize| base[k] + c;
+        let gate = |k: usize, g: usize| base[k] + shapes[k].cols.len() + g;
+        // x_b >= x_a + d
+        let mut cons: Vec<(usize, usize, Nm)> = Vec::new();
+        let mut lower = vec![Nm::MIN; nv];
+        for (k, sh) in shapes.iter().enumerate() {
+            lower[col(k, 0)] = self.edge + sh.e0;
+            for g in 0..sh.gates.len() {
+                let (c0, c1, gx) = (sh.cols[g].0, sh.cols[g + 1].0, sh.gates[g].0);
+                cons.push((col(k, g), gate(k, g), gx - c0));
+                cons.push((gate(k, g), col(k, g + 1), c1 - gx));
+            }
+        }
         for r in &rows {
             for w in r.windows(2) {
                 let (a, b) = (w[0], w[1]);
                 let (sa, sb) = (&shapes[a], &shapes[b]);
-                let last = sa.cols.last().unwrap();
-                let first = sb.cols[0];
-                if last.1 == first.1 {
-                    cons.push((a, b, last.0, true));
-                    merged[b] = true;
+                let (la, fb) = (col(a, sa.cols.len() - 1), col(b, 0));
+                if sa.cols.last().unwrap().1 == sb.cols[0].1 {
+                    cons.push((la, fb, 0));
+                    cons.push((fb, la, 0));
                 } else {
-                    cons.push((a, b, last.0 + sa.e1 + self.dr.act_b + sb.e0, false));
+                    cons.push((la, fb, sa.e1 + self.dr.act_b + sb.e0));
                 }
             }
         }
-        // Alignments usable in this arrangement: adjacent rows only.
-        let gate_at = |k: usize, g: usize| -> Nm {
+        let gi = |k: usize, g: usize| -> usize {
             let n = pcs[k].strip.units.len();
-            let gi = if pcs[k].flipped { n - 1 - g } else { g };
-            shapes[k].gates[gi].0
+            if pcs[k].flipped { n - 1 - g } else { g }
         };
         let ok_rows = |a: Row, b: Row| matches!((a, b), (Row::P, r) | (r, Row::P) if r == top_n) || matches!((a, b), (Row::N1, Row::N2) | (Row::N2, Row::N1));
         let mut aligned = vec![false; al.len()];
-        let mut eqs: Vec<(usize, usize, Nm)> = Vec::new();
+        let mut eqs: Vec<(usize, usize)> = Vec::new();
         for (i, a) in al.iter().enumerate() {
-            if ok_rows(pcs[a.a].row, pcs[a.b].row) && a.gb < pcs[a.b].strip.units.len() {
+            if ok_rows(pcs[a.a].row, pcs[a.b].row) && a.gb < pcs[a.b].strip.units.len() && a.ga < pcs[a.a].strip.units.len() {
                 aligned[i] = true;
-                // x_a + ga == x_b + gb
-                eqs.push((a.a, a.b, gate_at(a.b, a.gb) - gate_at(a.a, a.ga)));
+                eqs.push((gate(a.a, gi(a.a, a.ga)), gate(a.b, gi(a.b, a.gb))));
             }
         }
-        // Relax; an alignment that cannot hold (a positive cycle) is dropped,
-        // the last first, and the solve repeated.
         loop {
-            let mut xs = x.clone();
+            let mut x: Vec<Nm> = lower.iter().map(|&v| v.max(0)).collect();
+            let limit = nv + 2;
             let mut ok = true;
-            let limit = 4 * (pcs.len() + 2) * (cons.len() + eqs.len() + 1);
-            let mut it = 0;
-            loop {
+            for it in 0.. {
                 let mut changed = false;
-                for &(a, b, d, exact) in &cons {
-                    if xs[b] < xs[a] + d {
-                        xs[b] = xs[a] + d;
-                        changed = true;
-                    }
-                    if exact && xs[a] < xs[b] - d {
-                        xs[a] = xs[b] - d;
+                for &(a, b, d) in &cons {
+                    if x[b] < x[a] + d {
+                        x[b] = x[a] + d;
                         changed = true;
                     }
                 }
-                for &(a, b, d) in &eqs {
-                    // x_a = x_b + d
-                    if xs[a] < xs[b] + d {
-                        xs[a] = xs[b] + d;
+                for &(a, b) in &eqs {
+                    if x[a] < x[b] {
+                        x[a] = x[b];
                         changed = true;
-                    }
-                    if xs[b] < xs[a] - d {
-                        xs[b] = xs[a] - d;
+                    } else if x[b] < x[a] {
+                        x[b] = x[a];
                         changed = true;
                     }
                 }
                 if !changed {
                     break;
                 }
-                it += 1;
                 if it > limit {
                     ok = false;
                     break;
                 }
             }
             if ok {
-                let right = (0..pcs.len()).map(|k| xs[k] + shapes[k].cols.last().unwrap().0 + shapes[k].e1).max().unwrap_or(0) + self.edge;
-                return Some(Solved { x: xs, right, merged, aligned });
+                let g = self.dr.grid;
+                let snap = |v: Nm| (v + g - 1).div_euclid(g) * g;
+                let cols: Vec<Vec<Nm>> = (0..pcs.len()).map(|k| (0..shapes[k].cols.len()).map(|c| snap(x[col(k, c)])).collect()).collect();
+                let gates: Vec<Vec<Nm>> = (0..pcs.len()).map(|k| (0..shapes[k].gates.len()).map(|c| snap(x[gate(k, c)])).collect()).collect();
+                let right = (0..pcs.len()).map(|k| cols[k].last().unwrap() + shapes[k].e1).max().unwrap_or(0) + self.edge;
+                return Some(Solved { cols, gates, right, aligned });
             }
             if eqs.is_empty() {
                 return None;
@@ -482,13 +508,13 @@ impl<'a> Placer<'a> {
                 hi[n] = hi[n].max(x);
                 rows[n] |= 1 << (p.row as u8);
             };
-            for &(cx, net, c) in &sh.cols {
-                if c && !self.fan.rail[net as usize] {
-                    put(net, s.x[k] + cx);
+            for (c, &(_, net, contacted)) in sh.cols.iter().enumerate() {
+                if contacted && !self.fan.rail[net as usize] {
+                    put(net, s.cols[k][c]);
                 }
             }
-            for &(gx, u) in &sh.gates {
-                put(self.units[u].g, s.x[k] + gx);
+            for (g, &(_, u)) in sh.gates.iter().enumerate() {
+                put(self.units[u].g, s.gates[k][g]);
             }
         }
         (0..nets).filter(|&n| lo[n] <= hi[n]).map(|n| hi[n] - lo[n] + 600 * (rows[n].count_ones() as Nm - 1)).sum()
@@ -511,7 +537,7 @@ impl<'a> Placer<'a> {
         let mut seen: Vec<(Vec<Piece>, (Nm, Nm))> = Vec::new();
         let Some(mut best) = self.cost(&pcs, al) else { return seen };
         seen.push((pcs.clone(), best));
-        let two = pcs.iter().any(|p| p.row == Row::N1);
+        let two = pcs.iter().any(|p| p.row == Row::N1) && pcs.iter().any(|p| p.row == Row::N2);
         for _round in 0..20 {
             let mut improved = false;
             let n = pcs.len();
@@ -573,23 +599,24 @@ impl<'a> Placer<'a> {
                     Row::P => (b.p_top - w, b.p_top),
                 }
             };
-            let x0 = s.x[k];
             let gates: Vec<PGate> = sh
                 .gates
                 .iter()
-                .map(|&(gx, u)| {
+                .enumerate()
+                .map(|(g, &(_, u))| {
                     let (y0, y1) = band(u);
-                    PGate { x: x0 + gx, l: self.units[u].l, net: self.units[u].g, y0, y1, unit: u }
+                    PGate { x: s.gates[k][g], l: self.units[u].l, net: self.units[u].g, y0, y1, unit: u }
                 })
                 .collect();
             let n = gates.len();
             let mut cols = Vec::with_capacity(n + 1);
-            for (ci, &(cx, net, contacted)) in sh.cols.iter().enumerate() {
+            for (ci, &(_, net, contacted)) in sh.cols.iter().enumerate() {
+                let cx = s.cols[k][ci];
                 // Contacts inside the Activ of both neighbours (Cnt.c).
                 let nb: Vec<(Nm, Nm)> = [ci.checked_sub(1), (ci < n).then_some(ci)].into_iter().flatten().map(|g| (gates[g].y0, gates[g].y1)).collect();
                 let y0 = nb.iter().map(|v| v.0).max().unwrap() + dr.cnt_c;
                 let y1 = nb.iter().map(|v| v.1).min().unwrap() - dr.cnt_c;
-                cols.push(PCol { x: x0 + cx, net, contacted, y0, y1 });
+                cols.push(PCol { x: cx, net, contacted, y0, y1 });
             }
             // Activ: each device from its left to its right column, a wider
             // device reaching Act.c past its gate where the width steps.
@@ -647,7 +674,6 @@ impl<'a> Placer<'a> {
             let (lo, hi) = if ga.y0 > gb.y0 { (gb, ga) } else { (ga, gb) };
             bridges.push(Bridge { r: Rect::new(ga.x - l / 2, lo.y1, ga.x - l / 2 + l, hi.y0), net: ga.net });
         }
-        let _ = &s.merged;
         let rows_used = [Row::N2, Row::N1, Row::P].iter().filter(|r| pcs.iter().any(|p| p.row == **r)).count();
         let activ = merge_bands(strips.iter().flat_map(|s| s.activ.iter().copied()).collect());
         Some(Placed { wire: self.wire(pcs, &s), strips, activ, bridges, right: s.right, rows_used })

@@ -31,13 +31,20 @@ const HIST: u64 = 100;
 /// touching leaves a notch to fill.
 const NEAR: u64 = 150;
 pub const ROUNDS: usize = 40;
+/// Rounds without progress before a floorplan is given up.
+const STALL: usize = 10;
 
 pub struct Router<'a, 'b> {
     pub sp: &'b mut Space<'a>,
     hist: Vec<u32>,
     pres: u64,
-    /// Elements each net's route uses, and the soft marks it made.
+    /// Elements each net's route uses, its notch fills, and the soft marks
+    /// it made.
     pub used: Vec<Vec<usize>>,
+    pub fills: Vec<Vec<Shape>>,
+    /// The placement's shapes, by net (for the fills of a net's route).
+    fixed_by_net: Vec<Vec<Shape>>,
+    fixed_all: Vec<Shape>,
     marks: Vec<Vec<usize>>,
     /// Blocks the current net's own route puts on itself (notches, necks,
     /// cut spacing), by element.
@@ -73,6 +80,9 @@ impl<'a, 'b> Router<'a, 'b> {
             hist: vec![0; ne],
             pres: 1,
             used: vec![Vec::new(); nets],
+            fills: vec![Vec::new(); nets],
+            fixed_by_net: vec![Vec::new(); nets],
+            fixed_all: Vec::new(),
             marks: vec![Vec::new(); nets],
             own: vec![0; ne],
             own_gen: 1,
@@ -281,12 +291,72 @@ impl<'a, 'b> Router<'a, 'b> {
         }
         self.marks[net as usize].clear();
         self.used[net as usize].clear();
+        self.fills[net as usize].clear();
+    }
+
+    /// The placement's shapes, once.
+    pub fn set_fixed(&mut self, fixed: &[Shape]) {
+        self.fixed_all = fixed.to_vec();
+        for s in fixed {
+            if s.net != NONE && (s.net as usize) < self.fixed_by_net.len() {
+                self.fixed_by_net[s.net as usize].push(*s);
+            }
+        }
+    }
+
+    /// Elements of `path` at a neck or notch of the net's metal (its
+    /// placement shapes, its route so far and the path).
+    fn path_breaches(&self, net: u32, used: &[usize], path: &[usize]) -> Vec<usize> {
+        let dr = self.sp.dr;
+        let mut all: Vec<usize> = used.to_vec();
+        all.extend_from_slice(path);
+        let mut shapes: Vec<Shape> = self.fixed_by_net[net as usize].clone();
+        shapes.extend(self.shapes_of(&all, net).into_iter().filter(|s| !matches!(s.layer, L::M1Keep | L::M2Keep | L::Cont | L::V1)));
+        let mut out = Vec::new();
+        for layer in LAYERS {
+            let rects: Vec<crate::geom::Rect> = shapes.iter().filter(|s| s.layer == layer).map(|s| s.r).collect();
+            if rects.is_empty() {
+                continue;
+            }
+            let (w, sp) = match layer {
+                L::Poly => (dr.gat_a, dr.gat_b),
+                L::M1 => (dr.m1_a, dr.m1_b),
+                _ => (dr.m2_a, dr.m2_b),
+            };
+            for b in super::poly::breaches(&super::poly::outline(&rects), w, sp) {
+                let g = b.region.grow(sp);
+                for &e in path {
+                    if self.sp.rects(e).iter().any(|(l, r)| l == layer && super::space::overlaps(&r, &g)) && !out.contains(&e) {
+                        out.push(e);
+                    }
+                }
+            }
+        }
+        // Terminal states (the path's ends on the placement) stay usable.
+        if let (Some(&first), Some(&last)) = (path.first(), path.last()) {
+            out.retain(|&e| e != first && e != last);
+        }
+        out
+    }
+
+    /// Notch fills of net's route with its placement shapes; false when a
+    /// fill would break a rule against the placement.
+    fn net_fills(&mut self, net: u32) -> bool {
+        let mut mine: Vec<Shape> = self.fixed_by_net[net as usize].clone();
+        mine.extend(self.shapes_of(&self.used[net as usize].clone(), net).into_iter().filter(|s| !matches!(s.layer, L::M1Keep | L::M2Keep)));
+        let fills = notch_fills(self.sp.dr, &mine);
+        let dr = self.sp.dr;
+        let ok = fills.iter().all(|f| super::finish::legal(dr, &self.fixed_all, &self.sp.gates, f, None, self.sp.w, self.sp.h));
+        self.fills[net as usize] = fills;
+        ok
     }
 
     fn commit_soft(&mut self, net: u32) {
         let mut marks = Vec::new();
         let used = self.used[net as usize].clone();
-        for s in self.shapes_of(&used, net) {
+        let mut shapes = self.shapes_of(&used, net);
+        shapes.extend(self.fills[net as usize].iter().copied());
+        for s in shapes {
             for (x, m, _) in self.sp.stamp_list(&s) {
                 // Other nets' conflicts with this net's wires.
                 if m & !bit(net) != 0 && self.sp.soft[x] & bit(net) == 0 {
@@ -345,11 +415,21 @@ impl<'a, 'b> Router<'a, 'b> {
                     self.log.push(format!("net {net}: try {_try}: {}", r.as_ref().map(|(p, _)| format!("path of {}", p.len())).unwrap_or("none".into())));
                 }
                 let Some((path, end)) = r else { break };
-                let bad = self.self_cut_clash(&path, &used);
+                let mut bad = self.self_cut_clash(&path, &used);
                 if bad.is_empty() {
-                    found = Some((path, end));
-                    break;
+                    // A path that leaves a neck or a notch in its net's metal
+                    // is searched again without its elements there.
+                    let near = self.path_breaches(net, &used, &path);
+                    if near.is_empty() || _try >= 12 {
+                        found = Some((path, end));
+                        break;
+                    }
+                    for e in near {
+                        self.own[e] = self.own_gen;
+                    }
+                    continue;
                 }
+                let _ = &mut bad;
                 if self.trace {
                     for &e in &bad {
                         let (k, i, j) = self.sp.decode(e);
@@ -408,6 +488,29 @@ impl<'a, 'b> Router<'a, 'b> {
         true
     }
 
+    /// Route a net and fill its notches; a route whose fills would break a
+    /// rule against the placement is priced around them and done again.
+    fn route_filled(&mut self, req: &NetReq) -> bool {
+        for _ in 0..4 {
+            if !self.route_net(req) {
+                return false;
+            }
+            if self.net_fills(req.id) {
+                return true;
+            }
+            let fs = self.fills[req.id as usize].clone();
+            for f in fs {
+                let g = f.r.grow(200);
+                for &x in &self.used[req.id as usize] {
+                    if self.sp.rects(x).iter().any(|(_, r)| super::space::overlaps(&r, &g)) {
+                        self.hist[x] += 4;
+                    }
+                }
+            }
+        }
+        true
+    }
+
     /// Every shape of the placement and the routes as they stand, with the
     /// (net, element) each routed one comes from; then the notch fills.
     fn geometry(&self, reqs: &[NetReq], fixed: &[Shape]) -> (Vec<Shape>, Vec<Option<(u32, usize)>>) {
@@ -420,9 +523,15 @@ impl<'a, 'b> Router<'a, 'b> {
                     origin.push(Some((r.id, e)));
                 }
             }
+            for f in &self.fills[r.id as usize] {
+                shapes.push(*f);
+                origin.push(Some((r.id, usize::MAX)));
+            }
         }
-        let fills = notch_fills(self.sp.dr, &shapes);
-        for f in fills {
+        // Fills between two nets' shapes joined only by the sum of both
+        // (rare): one more pass over the whole.
+        let more = notch_fills(self.sp.dr, &shapes);
+        for f in more {
             shapes.push(f);
             origin.push(Some((f.net, usize::MAX)));
         }
@@ -434,12 +543,14 @@ impl<'a, 'b> Router<'a, 'b> {
     pub fn run(&mut self, reqs: &[NetReq], fixed: &[Shape], gates: &[GateLine]) -> Result<Vec<Shape>, String> {
         let mut todo: Vec<usize> = (0..reqs.len()).collect();
         let mut last_err = String::new();
+        // Given up when the conflicts have not shrunk for a while.
+        let mut best = (usize::MAX, 0usize);
         for round in 0..ROUNDS {
             let mut failed = Vec::new();
             for &k in &todo {
                 let r = &reqs[k];
                 self.rip_up(r.id);
-                if self.route_net(r) {
+                if self.route_filled(r) {
                     self.commit_soft(r.id);
                 } else {
                     failed.push(r.name.clone());
@@ -523,6 +634,12 @@ impl<'a, 'b> Router<'a, 'b> {
                 format!("unrouted {}", failed.join(" "))
             };
             self.pres = (self.pres * 3 / 2 + 1).min(1 << 12);
+            let score = hot + geo_bad + 1000 * bad.len();
+            if score < best.0 {
+                best = (score, round);
+            } else if round - best.1 >= STALL {
+                break;
+            }
             // Re-route the nets in conflict, and the ones they clash with.
             let mut next: Vec<usize> = bad.clone();
             for &k in &bad {

@@ -123,7 +123,7 @@ fn kind_of(p: usize) -> Kind {
 #[derive(Clone, Copy, Default)]
 pub struct Rs {
     pub n: usize,
-    pub r: [(Option<L>, Rect); 4],
+    pub r: [(Option<L>, Rect); 3],
 }
 
 impl Rs {
@@ -140,6 +140,14 @@ impl Default for L {
     fn default() -> L {
         L::Activ
     }
+}
+
+/// The rectangles of one plane's elements, as offsets from the node.
+#[derive(Clone, Copy)]
+pub struct Tpl {
+    n: usize,
+    r: [(L, Nm, Nm, Nm, Nm); 3],
+    seg: u8,
 }
 
 /// A gate as the placement draws it: poly on its line beside its own
@@ -169,6 +177,7 @@ pub struct Space<'a> {
     /// Lines x that are pin tracks.
     pub pin_x: Vec<bool>,
     pub gates: Vec<GateLine>,
+    tpl: Vec<Tpl>,
     /// Per plane: largest half extent of its rectangles around the node
     /// (x, y), a segment's reach included.
     ext: [(Nm, Nm); PLANES],
@@ -190,7 +199,7 @@ impl<'a> Space<'a> {
         let site = dr.site;
         let pin_x = xs.iter().map(|&x| (x - site / 2).rem_euclid(site) == 0).collect();
         let n = nx * ny * PLANES;
-        let mut s = Space { dr, xs, ys, nx, ny, w, h, blk: vec![0; n], soft: vec![0; n], near: vec![0; n], pin_x, gates, ext: [(0, 0); PLANES] };
+        let mut s = Space { dr, xs, ys, nx, ny, w, h, blk: vec![0; n], soft: vec![0; n], near: vec![0; n], pin_x, gates, tpl: Self::templates(dr), ext: [(0, 0); PLANES] };
         let gx = s.xs.windows(2).map(|w| w[1] - w[0]).max().unwrap_or(0);
         let gy = s.ys.windows(2).map(|w| w[1] - w[0]).max().unwrap_or(0);
         for p in 0..PLANES {
@@ -243,55 +252,86 @@ impl<'a> Space<'a> {
 
     /// The rectangles element e draws, and its keep-outs.
     pub fn rects(&self, e: usize) -> Rs {
-        let (k, i, j) = self.decode(e);
-        let (x, y) = (self.xs[i], self.ys[j]);
-        let dr = self.dr;
+        let n = self.nodes();
+        let r = e % n;
+        self.rects_at(e / n, r % self.nx, r / self.nx)
+    }
+
+    #[inline]
+    pub fn rects_at(&self, p: usize, i: usize, j: usize) -> Rs {
+        let t = &self.tpl[p];
         let mut o = Rs::default();
-        match k {
-            Kind::Node(l) => {
-                let h = self.wire_half(l);
-                o.push(LAYERS[l as usize], Rect::new(x - h, y - h, x + h, y + h));
-            }
-            Kind::SegX(l) => {
-                if i + 1 < self.nx {
-                    let h = self.wire_half(l);
-                    o.push(LAYERS[l as usize], Rect::new(x - h, y - h, self.xs[i + 1] + h, y + h));
-                }
-            }
-            Kind::SegY(l) => {
-                if j + 1 < self.ny {
-                    let h = self.wire_half(l);
-                    o.push(LAYERS[l as usize], Rect::new(x - h, y - h, x + h, self.ys[j + 1] + h));
-                }
-            }
-            Kind::PCon(v) => {
-                let c = dr.cnt_a / 2;
-                let p = c + dr.cnt_d;
-                let (mx, my) = if v == 0 { (c, c + dr.m1_c1) } else { (c + dr.m1_c1, c) };
-                o.push(L::Cont, Rect::new(x - c, y - c, x + c, y + c));
-                o.push(L::Poly, Rect::new(x - p, y - p, x + p, y + p));
-                o.push(L::M1, Rect::new(x - mx, y - my, x + mx, y + my));
-            }
-            Kind::Via(v) => {
-                let c = dr.v1_a / 2;
-                let (m1x, m1y) = if v & 1 == 0 { (c + dr.v1_c, c + dr.v1_c1) } else { (c + dr.v1_c1, c + dr.v1_c) };
-                let (m2x, m2y) = if v & 2 == 0 { (c + dr.m2_c, c + dr.m2_c1) } else { (c + dr.m2_c1, c + dr.m2_c) };
-                o.push(L::V1, Rect::new(x - c, y - c, x + c, y + c));
-                o.push(L::M1, Rect::new(x - m1x, y - m1y, x + m1x, y + m1y));
-                o.push(L::M2, Rect::new(x - m2x, y - m2y, x + m2x, y + m2y));
-            }
-            Kind::Pin => {
-                if self.pin_x[i] {
-                    let hw = dr.pin_w / 2;
-                    let hl = dr.pin_len / 2;
-                    let v = dr.v1_a / 2;
-                    o.push(L::M1, Rect::new(x - hw, y - hl, x + hw, y + hl));
-                    o.push(L::M1Keep, Rect::new(x - (v + dr.v1_c).max(hw), y - v - dr.v1_c1, x + (v + dr.v1_c).max(hw), y + v + dr.v1_c1));
-                    o.push(L::M2Keep, Rect::new(x - v - dr.m2_c, y - v - dr.m2_c1, x + v + dr.m2_c, y + v + dr.m2_c1));
-                }
-            }
+        match t.seg {
+            1 if i + 1 >= self.nx => return o,
+            2 if j + 1 >= self.ny => return o,
+            3 if !self.pin_x[i] => return o,
+            _ => {}
         }
+        let (x, y) = (self.xs[i], self.ys[j]);
+        let (x1, y1) = match t.seg {
+            1 => (self.xs[i + 1], y),
+            2 => (x, self.ys[j + 1]),
+            _ => (x, y),
+        };
+        for k in 0..t.n {
+            let (l, a, b, c, d) = t.r[k];
+            o.r[k] = (Some(l), Rect { x0: x - a, y0: y - b, x1: x1 + c, y1: y1 + d });
+        }
+        o.n = t.n;
         o
+    }
+
+    /// The rectangles of each plane around a node at the origin (segments
+    /// reaching the next line, seg 1 in x, 2 in y; seg 3: pin tracks only).
+    fn templates(dr: &Dr) -> Vec<Tpl> {
+        let mut out = Vec::new();
+        for p in 0..PLANES {
+            let mut t = Tpl { n: 0, r: [(L::Activ, 0, 0, 0, 0); 3], seg: 0 };
+            let mut push = |l: L, hx: Nm, hy: Nm| {
+                t.r[t.n] = (l, hx, hy, hx, hy);
+                t.n += 1;
+            };
+            let half = |l: u8| match LAYERS[l as usize] {
+                L::Poly => dr.gat_a / 2,
+                L::M1 => dr.m1_a / 2,
+                _ => dr.m2_a / 2,
+            };
+            match kind_of(p) {
+                Kind::Node(l) => push(LAYERS[l as usize], half(l), half(l)),
+                Kind::SegX(l) => {
+                    push(LAYERS[l as usize], half(l), half(l));
+                    t.seg = 1;
+                }
+                Kind::SegY(l) => {
+                    push(LAYERS[l as usize], half(l), half(l));
+                    t.seg = 2;
+                }
+                Kind::PCon(v) => {
+                    let c = dr.cnt_a / 2;
+                    let (mx, my) = if v == 0 { (c, c + dr.m1_c1) } else { (c + dr.m1_c1, c) };
+                    push(L::Cont, c, c);
+                    push(L::Poly, c + dr.cnt_d, c + dr.cnt_d);
+                    push(L::M1, mx, my);
+                }
+                Kind::Via(v) => {
+                    let c = dr.v1_a / 2;
+                    let (m1x, m1y) = if v & 1 == 0 { (c + dr.v1_c, c + dr.v1_c1) } else { (c + dr.v1_c1, c + dr.v1_c) };
+                    let (m2x, m2y) = if v & 2 == 0 { (c + dr.m2_c, c + dr.m2_c1) } else { (c + dr.m2_c1, c + dr.m2_c) };
+                    push(L::V1, c, c);
+                    push(L::M1, m1x, m1y);
+                    push(L::M2, m2x, m2y);
+                }
+                Kind::Pin => {
+                    let (hw, hl, v) = (dr.pin_w / 2, dr.pin_len / 2, dr.v1_a / 2);
+                    push(L::M1, hw, hl);
+                    push(L::M1Keep, (v + dr.v1_c).max(hw), v + dr.v1_c1);
+                    push(L::M2Keep, v + dr.m2_c, v + dr.m2_c1);
+                    t.seg = 3;
+                }
+            }
+            out.push(t);
+        }
+        out
     }
 
     /// The rectangles element e draws (keep-outs left out).
@@ -409,7 +449,7 @@ impl<'a> Space<'a> {
             for j in rj {
                 for i in ri.clone() {
                     let e = p * self.nodes() + j * self.nx + i;
-                    let rs = self.rects(e);
+                    let rs = self.rects_at(p, i, j);
                     if rs.n == 0 {
                         continue;
                     }
