@@ -3,6 +3,9 @@
 
   damage_views.py lef_pin_move IN.lef OUT.lef MACRO PIN DX
       every RECT of MACRO's PIN shifted by DX um (off its Metal1 shape).
+  damage_views.py lef_antenna_scale IN.lef OUT.lef MACRO PIN KEY FACTOR
+      MACRO's PIN statement KEY (ANTENNAGATEAREA, ANTENNADIFFAREA) multiplied
+      by FACTOR (0.5: the pin's gate area halved).
   damage_views.py lib_halve IN.lib OUT.lib CELL TABLE
       every value of the first TABLE (cell_rise, cell_fall ...) of CELL halved.
   damage_views.py cdl_swap_pins IN.cdl OUT.cdl CELL PIN1,PIN2
@@ -36,6 +39,27 @@ def lef_pin_move(src, dst, macro, pin, dx):
         sys.exit(f"damage: no {macro}.{pin} rects")
     open(dst, "w").write("".join(out))
     print(f"damage: {macro}.{pin}: {n} rect(s) moved by {dx} um")
+
+
+def lef_antenna_scale(src, dst, macro, pin, key, factor):
+    out, in_macro, in_pin, n = [], False, False, 0
+    for line in open(src):
+        t = line.split()
+        if t[:1] == ["MACRO"]:
+            in_macro = t[1] == macro
+        if in_macro and t[:2] == ["PIN", pin]:
+            in_pin = True
+        elif in_pin and t[:2] == ["END", pin]:
+            in_pin = False
+        if in_pin and t[:1] == [key]:
+            old = float(t[1])
+            line = line.replace(f"{key} {t[1]} ", f"{key} {old * factor:.6g} ", 1)
+            n += 1
+        out.append(line)
+    if n != 1:
+        sys.exit(f"damage: {n} {key} statements on {macro}.{pin}, expected 1")
+    open(dst, "w").write("".join(out))
+    print(f"damage: {macro}.{pin} {key} x {factor}")
 
 
 def lib_halve(src, dst, cell, table):
@@ -88,6 +112,8 @@ if __name__ == "__main__":
     mode, src, dst = sys.argv[1:4]
     if mode == "lef_pin_move" and len(sys.argv) == 7:
         lef_pin_move(src, dst, sys.argv[4], sys.argv[5], float(sys.argv[6]))
+    elif mode == "lef_antenna_scale" and len(sys.argv) == 8:
+        lef_antenna_scale(src, dst, sys.argv[4], sys.argv[5], sys.argv[6], float(sys.argv[7]))
     elif mode == "lib_halve" and len(sys.argv) == 6:
         lib_halve(src, dst, sys.argv[4], sys.argv[5])
     elif mode == "cdl_swap_pins" and len(sys.argv) == 6:

@@ -191,6 +191,16 @@ damage_lef() {
   expect_fail "$PYTHON_EXE" flows/lef_vs_gds.py "$T/damage/pin.lef" build/branchsense.gds
 }
 check damage_lef_pin "damage: INV_1 pin A moved 0.5 um off its Metal1 in a LEF copy is caught" damage_lef
+check lef_antenna "LEF antenna data (ANTENNAGATEAREA, ANTENNADIFFAREA per signal pin) equals the gate and diffusion area each pin's net reaches, recomputed from the GDS by KLayout" \
+  "$PYTHON_EXE" flows/lef_antenna.py build/branchsense.lef build/branchsense.gds
+damage_lef_antenna() {  # INV_1 A's gate area halved in a LEF copy: the GDS recomputation must name it
+  python3 flows/damage_views.py lef_antenna_scale build/branchsense.lef "$T/damage/antenna.lef" INV_1 A ANTENNAGATEAREA 0.5 || return 1
+  local out; out=$("$PYTHON_EXE" flows/lef_antenna.py "$T/damage/antenna.lef" build/branchsense.gds); local rc=$?
+  echo "$out"
+  [ $rc = 1 ] || { echo "the halved gate area was not caught"; return 1; }
+  grep -q "^INV_1.A: ANTENNAGATEAREA" <<< "$out" || { echo "INV_1.A not named"; return 1; }
+}
+check damage_lef_antenna "damage: INV_1 pin A's ANTENNAGATEAREA halved in a LEF copy is caught by the recomputation from the GDS" damage_lef_antenna
 
 # ---- stage 5b: Liberty read by the tools, checked against fresh simulation --
 sta_check() {  # LIB
