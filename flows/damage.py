@@ -12,6 +12,12 @@ Each mutant is a copy written under build/; the library is never touched.
       side of the NMOS gated by net PIN (CLK: the clocked foot) removed: the
       foot loses its only contact to VSS. Nets are traced through Activ,
       GatPoly, Cont, Metal1, Via1 and Metal2 (KLayout LayoutToNetlist).
+  damage.py antenna_plate IN.gds OUT.gds TOP PORT   a 50 x 50 um plate of the
+      port's own metal added 1 um outside the die edge nearest to the block
+      port PORT (its label on a metal text layer, x/25, in TOP), joined to
+      the port shape by a 0.2 um strip: an input port's net, with no
+      diffusion on it, gets
+      2500 um^2 of metal over a gate area of a few tenths of a um^2.
 Rule values are read from the kit's JSON, as the generator reads them."""
 import json
 import os
@@ -133,6 +139,47 @@ def drop_foot_cont(ly, cell, pin):
     print(f"damage: {cell.name}: removed {len(victims)} Cont from the VSS side of the NMOS gated by {pin} (the clocked foot)")
 
 
+PLATE_UM = 50.0
+
+
+def antenna_plate(ly, cell, port):
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        if info.datatype != 25:
+            continue
+        for s in cell.each_shape(li):
+            if not (s.is_text() and s.text.string == port):
+                continue
+            metal = ly.layer(info.layer, 0)
+            p = kdb.Point(s.text.x, s.text.y)
+            shape = kdb.Region(cell.shapes(metal)).interacting(kdb.Region(kdb.Box(p, p).enlarged(1, 1)))
+            if shape.is_empty():
+                sys.exit(f"damage: port {port} has no shape on layer {info.layer}/0")
+            die = cell.bbox()
+            size, w, gap = round(PLATE_UM / ly.dbu), round(0.2 / ly.dbu), round(1.0 / ly.dbu)
+            c = p  # the label sits on the port shape
+            gaps = {"left": c.x - die.left, "right": die.right - c.x, "bottom": c.y - die.bottom, "top": die.top - c.y}
+            side = min(gaps, key=gaps.get)
+            # A 0.2 um strip from the label to 1 um beyond the die edge (it
+            # touches no other port), then the plate.
+            strip, plate = {
+                "left": (kdb.Box(die.left - gap, c.y - w // 2, c.x, c.y + w // 2),
+                         kdb.Box(die.left - gap - size, c.y - size // 2, die.left - gap, c.y + size // 2)),
+                "right": (kdb.Box(c.x, c.y - w // 2, die.right + gap, c.y + w // 2),
+                          kdb.Box(die.right + gap, c.y - size // 2, die.right + gap + size, c.y + size // 2)),
+                "bottom": (kdb.Box(c.x - w // 2, die.bottom - gap, c.x + w // 2, c.y),
+                           kdb.Box(c.x - size // 2, die.bottom - gap - size, c.x + size // 2, die.bottom - gap)),
+                "top": (kdb.Box(c.x - w // 2, c.y, c.x + w // 2, die.top + gap),
+                        kdb.Box(c.x - size // 2, die.top + gap, c.x + size // 2, die.top + gap + size)),
+            }[side]
+            cell.shapes(metal).insert(strip)
+            cell.shapes(metal).insert(plate)
+            print(f"damage: {cell.name} port {port}: {PLATE_UM:g} x {PLATE_UM:g} um plate on layer "
+                  f"{info.layer}/0 beyond the {side} edge")
+            return
+    sys.exit(f"damage: no label {port} on a text layer in {cell.name}")
+
+
 def main():
     if len(sys.argv) != 6:
         sys.exit(__doc__)
@@ -142,7 +189,8 @@ def main():
     cell = ly.cell(cellname)
     if cell is None:
         sys.exit(f"damage: no cell {cellname} in {src}")
-    {"m1_space": m1_space, "drop_cont": drop_cont, "cut_rail": cut_rail, "drop_foot_cont": drop_foot_cont}[mode](ly, cell, pin)
+    {"m1_space": m1_space, "drop_cont": drop_cont, "cut_rail": cut_rail, "drop_foot_cont": drop_foot_cont,
+     "antenna_plate": antenna_plate}[mode](ly, cell, pin)
     ly.write(dst)
 
 

@@ -6,6 +6,8 @@
   damage_views.py lef_antenna_scale IN.lef OUT.lef MACRO PIN KEY FACTOR
       MACRO's PIN statement KEY (ANTENNAGATEAREA, ANTENNADIFFAREA) multiplied
       by FACTOR (0.5: the pin's gate area halved).
+  damage_views.py lef_antenna_drop IN.lef OUT.lef MACRO PIN
+      every ANTENNA* statement of MACRO's PIN removed (a pin without data).
   damage_views.py lib_halve IN.lib OUT.lib CELL TABLE
       every value of the first TABLE (cell_rise, cell_fall ...) of CELL halved.
   damage_views.py cdl_swap_pins IN.cdl OUT.cdl CELL PIN1,PIN2
@@ -62,6 +64,26 @@ def lef_antenna_scale(src, dst, macro, pin, key, factor):
     print(f"damage: {macro}.{pin} {key} x {factor}")
 
 
+def lef_antenna_drop(src, dst, macro, pin):
+    out, in_macro, in_pin, n = [], False, False, 0
+    for line in open(src):
+        t = line.split()
+        if t[:1] == ["MACRO"]:
+            in_macro = t[1] == macro
+        if in_macro and t[:2] == ["PIN", pin]:
+            in_pin = True
+        elif in_pin and t[:2] == ["END", pin]:
+            in_pin = False
+        if in_pin and t and t[0].startswith("ANTENNA"):
+            n += 1
+            continue
+        out.append(line)
+    if not n:
+        sys.exit(f"damage: no ANTENNA statement on {macro}.{pin}")
+    open(dst, "w").write("".join(out))
+    print(f"damage: {macro}.{pin}: {n} ANTENNA statement(s) removed")
+
+
 def lib_halve(src, dst, cell, table):
     text = open(src).read()
     start = text.index(f"  cell ({cell}) {{")
@@ -114,6 +136,8 @@ if __name__ == "__main__":
         lef_pin_move(src, dst, sys.argv[4], sys.argv[5], float(sys.argv[6]))
     elif mode == "lef_antenna_scale" and len(sys.argv) == 8:
         lef_antenna_scale(src, dst, sys.argv[4], sys.argv[5], sys.argv[6], float(sys.argv[7]))
+    elif mode == "lef_antenna_drop" and len(sys.argv) == 6:
+        lef_antenna_drop(src, dst, sys.argv[4], sys.argv[5])
     elif mode == "lib_halve" and len(sys.argv) == 6:
         lib_halve(src, dst, sys.argv[4], sys.argv[5])
     elif mode == "cdl_swap_pins" and len(sys.argv) == 6:

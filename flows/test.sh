@@ -247,7 +247,7 @@ check datasheets "datasheets of every TADL cell and latch regenerate identically
 
 # ---- stage 5c: a routed block of every library cell -------------------------
 pnr_and_sta() { flows/pnr/run.sh && sta_check "$TT" && sta_check "$SS"; }
-check pnr_block "OpenROAD block of every library cell (TADL/DCVS/domino gates with SDL latches, INV/BUF, CLKBUF, ties, TAP, FILL): 0 DRT violations, merged GDS kit DRC 0, Magic+netgen LVS match, gate-level sim = RTL; OpenSTA times it (tt, slow)" pnr_and_sta
+check pnr_block "OpenROAD block of every library cell (TADL/DCVS/domino gates with SDL latches, INV/BUF, CLKBUF, ties, TAP, FILL): 0 DRT violations, merged GDS kit DRC 0, check_antennas 0 with antenna data on every signal pin, kit antenna deck 0, Magic+netgen LVS match, gate-level sim = RTL; OpenSTA times it (tt, slow)" pnr_and_sta
 
 # ---- stage 6: bad input ----------------------------------------------------
 B=$T/badin; mkdir -p "$B/cases"
@@ -322,6 +322,37 @@ block_lvs_damage() {  # KIND: swap (the rails of XOR9_DCVS's A1 exchanged) or si
 }
 final damage_block_lvs_swap "damage: routed block, the nets on XOR9_DCVS's A1 and A1_N exchanged in the schematic (H computes XNOR; the cell alone is symmetric under this swap with H<->HB): caught by Magic+netgen LVS" block_lvs_damage swap
 final damage_block_lvs_size "damage: routed block, one XOR9_PHD1 tree device 1.2 um wide instead of 1 um in the schematic: caught by Magic+netgen LVS" block_lvs_damage size
+
+# Antenna checks of the routed block on damaged copies (each must be caught).
+block_antenna_damage() {  # KIND: pins (SDL_N HB's antenna data removed) or ratio (SDL_N H's gate area / 100)
+  local d=$T/damage/block_antenna_$1 want
+  mkdir -p "$d"
+  [ -s build/pnr/block.def ] || { echo "no routed block (pnr_block failed?)"; return 1; }
+  case $1 in
+    pins) python3 flows/damage_views.py lef_antenna_drop build/branchsense.lef "$d/lib.lef" SDL_N HB || return 1
+          want="signal pins without antenna data: SDL_N/HB" ;;
+    ratio) python3 flows/damage_views.py lef_antenna_scale build/branchsense.lef "$d/lib.lef" SDL_N H ANTENNAGATEAREA 0.01 || return 1
+           want="FAIL: [0-9]* antenna violation" ;;
+  esac
+  local out; out=$(TECH_LEF=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef CELL_LEF=$d/lib.lef \
+    DEF=build/pnr/block.def REPORT=$d/antenna.rpt openroad -python -no_init -no_splash -exit flows/pnr/antenna.py 2>&1); local rc=$?
+  grep '^antenna' <<< "$out"
+  [ $rc != 0 ] || { echo "antenna.py passed the damaged LEF"; return 1; }
+  grep -q "$want" <<< "$out" || { echo "not caught as: $want"; return 1; }
+}
+block_antenna_plate() {  # a 50 x 50 um plate on input port xa[0] in a copy of the merged GDS: the kit antenna deck must flag Ant.b
+  local d=$T/damage/block_antenna_plate
+  mkdir -p "$d"
+  [ -s build/pnr/block.gds ] || { echo "no merged block GDS (pnr_block failed?)"; return 1; }
+  "$PYTHON_EXE" flows/damage.py antenna_plate build/pnr/block.gds "$d/block.gds" block 'xa[0]' || return 1
+  local out; out=$(flows/drc.sh "$d/block.gds" block "$d/drc" --antenna_only); local rc=$?
+  echo "$out"
+  [ $rc = 1 ] || { echo "the kit antenna deck did not flag the damaged copy"; return 1; }
+  grep -q " Ant.b_" <<< "$out" || { echo "Ant.b not among the violations"; return 1; }
+}
+final damage_block_ant_pins "damage: routed block read with a LEF copy whose SDL_N pin HB has no antenna data: the pin count (pins with data = signal pins) fails" block_antenna_damage pins
+final damage_block_ant_ratio "damage: routed block read with a LEF copy whose SDL_N pin H has 1/100 of its gate area: OpenROAD check_antennas reports violations" block_antenna_damage ratio
+final damage_block_ant_plate "damage: routed block GDS copy with a 50 x 50 um plate of its own metal on input port xa[0]: the kit antenna deck reports Ant.b" block_antenna_plate
 
 # ---- summary ---------------------------------------------------------------
 pass=$cargo_pass; fail=$cargo_fail

@@ -140,7 +140,15 @@ if {[catch {check_placement -verbose} msg]} { fail "check_placement after fill: 
 
 # ---------------------------------------------------------------- routing
 stage global_route
-set_routing_layers -signal Metal2-Metal5 -clock Metal2-Metal5
+# Signals on Metal2..Metal4. With Metal5 the router bridged two long
+# Metal4 runs to their drivers on Metal5, so while Metal4 is etched those
+# runs hang on the SDL_N gates alone (check_antennas: cumulative ratio 251
+# and 217 against the tech LEF's 200, measured). repair_antennas cannot
+# help: it needs a CORE ANTENNACELL diode and the library has none
+# (GRT-0246, even with -jumper_only). With Metal4 on top no run waits for a
+# higher layer to reach its driver; flows/pnr/antenna.py requires 0
+# violations and prints the worst ratio.
+set_routing_layers -signal Metal2-Metal4 -clock Metal2-Metal4
 global_route -congestion_report_file $out/grt_congestion.rpt
 stage detailed_route
 detailed_route -output_drc $out/drt.rpt -droute_end_iter 64 -verbose 1

@@ -5,7 +5,10 @@
 #
 # Stages: generate the structural netlist (gen_block.py), OpenROAD (pnr.tcl: floorplan, tracks, taps, PDN, place,
 # fill, route; zero detailed-route violations required), DEF -> GDS merge
-# (def2gds.py), kit DRC (zero markers), LVS against the routed netlist
+# (def2gds.py), kit DRC (zero markers), antennas (antenna.py: OpenROAD
+# check_antennas on our LEF's pin data, every signal pin carrying it, zero
+# violations; the kit's KLayout antenna deck on the merged GDS, zero
+# markers), LVS against the routed netlist
 # (v2cdl.py, then Magic extraction + netgen with the kit's setup,
 # flows/lvs_netgen.sh; must match uniquely), gate-level Icarus simulation of the
 # routed netlist against tests/cases/block/block_rtl.v (tb.v, must pass).
@@ -65,7 +68,7 @@ for t in openroad iverilog vvp; do
   command -v "$t" > /dev/null || { echo "run.sh: $t not on PATH" >&2; exit 1; }
 done
 mkdir -p "$OUT"
-rm -f "$OUT"/*.def "$OUT"/*.odb "$OUT"/*.gds "$OUT"/${TOP}_routed*.v "$OUT"/$TOP.cdl "$OUT"/drt*.{rpt,txt}
+rm -f "$OUT"/*.def "$OUT"/*.odb "$OUT"/*.gds "$OUT"/${TOP}_routed*.v "$OUT"/$TOP.cdl "$OUT"/drt*.{rpt,txt} "$OUT"/antenna.rpt
 
 run gen "$OUT/gen.log" python3 "$here/gen_block.py" "$OUT/$TOP.v"
 note_last gen "$(head -1 "$OUT/gen.log" | sed 's/ ->.*//; s/^gen_block: //')"
@@ -109,6 +112,18 @@ note_last gds "$(grep -o '[0-9]* instances, [0-9]* block pins labelled' "$OUT/de
 
 run drc "$OUT/drc.log" "$root/flows/drc.sh" "$OUT/$TOP.gds" "$TOP" "$OUT/drc"
 note_last drc "$(tail -1 "$OUT/drc.log" | sed 's/^ *//') (kit deck, full, --no_density)"
+
+# Antennas: OpenROAD's check_antennas on the routed DEF with our LEF's pin
+# data (every signal pin must carry it; 0 violations), then the kit's KLayout
+# antenna deck (Ant.a..Ant.i) on the merged GDS (zero markers).
+antenna() {
+  TECH_LEF=$TECH_LEF CELL_LEF=$LIB.lef DEF=$OUT/$TOP.def REPORT=$OUT/antenna.rpt \
+    openroad -python -no_init -no_splash -exit "$here/antenna.py"
+}
+run antenna "$OUT/antenna.log" antenna
+note_last antenna "$(grep '^antenna: pins' "$OUT/antenna.log" | sed 's/^antenna: //') (OpenROAD)"
+run antdrc "$OUT/antdrc.log" "$root/flows/drc.sh" "$OUT/$TOP.gds" "$TOP" "$OUT/antdrc" --antenna_only
+note_last antdrc "$(tail -1 "$OUT/antdrc.log" | sed 's/^ *//') (kit antenna deck)"
 
 run cdl "$OUT/v2cdl.log" python3 "$here/v2cdl.py" "$OUT/${TOP}_routed_pg.v" "$LIB.cdl" "$TOP" \
   "$OUT/$TOP.cdl" --flatten
