@@ -23,7 +23,7 @@ cargo (crates come from crates.io, pinned by `Cargo.lock`). `PDK` is set to
 | path | what |
 |---|---|
 | `template/branchsense.toml` | the one row template: height in 0.42 um tracks (11–15), SITE, rails, pin tracks, NWell/pSD edges, tap policy |
-| `src/` | the crate: `geom.rs` (integer-nm rectangles, kit layer names), `rules.rs` (rule table read from the kit's `sg13g2_tech_mod.json`), `tech.rs` (kit location, GDS numbers read from the kit's `sg13g2.lyp`), `template.rs`, `layout.rs` (row frame, contacts, poly contacts, transistor strips), `cells/` (one family per file), `views/` (GDS via gds21, LEF via lef21, CDL from intent), `checks.rs` (check layouts) |
+| `src/` | the crate: `geom.rs` (integer-nm rectangles, kit layer names), `rules.rs` (rule table read from the kit's `sg13g2_tech_mod.json`), `tech.rs` (kit location, GDS numbers read from the kit's `sg13g2.lyp`), `template.rs`, `layout.rs` (row frame, contacts, poly contacts, transistor strips), `cells/` (one family per file), `views/` (GDS via gds21, LEF via lef21 with antenna data per pin, CDL from intent), `checks.rs` (check layouts) |
 | `tests/cases/` | the cells to build and their parameters (widths, fingers, sites) |
 | `flows/` | kit DRC/LVS wrappers, damage mutator (KLayout Python), OpenROAD LEF read-back, the test runner |
 | `lib/` | committed views: `branchsense.lef` (with our SITE), `branchsense.v` (Verilog models with specify blocks), `branchsense_typ_1p20V_25C.lib` and `branchsense_slow_1p08V_125C.lib` (NLDM Liberty, named like the kit's, clocked arcs for the dynamic cells) |
@@ -70,6 +70,11 @@ run overwrites nothing.
   rail cut (LVS must fail).
 - OpenROAD reads the kit tech LEF then ours without error or warning; the
   committed `lib/branchsense.lef` equals the regenerated one.
+- LEF antenna data (see "Antenna data"): `flows/lef_antenna.py` recomputes
+  every signal pin's gate and diffusion area from the library GDS (KLayout
+  net extraction from the pin label) and compares them with the LEF's
+  ANTENNAGATEAREA / ANTENNADIFFAREA; a signal pin that reaches neither, a
+  missing or extra statement, or a difference above 1e-4 um² fails it.
 - Bad inputs (10 and 16 tracks, 12.5 tracks, a pin width off grid, no
   `PDK_ROOT`, a `PDK_ROOT` without the kit, an unknown cell family, an unknown
   cell name): one-line error, non-zero exit, `build/` unchanged.
@@ -81,8 +86,9 @@ run overwrites nothing.
   printed) and must land within 10 % of the table read back from the file;
   CLKBUF rise and fall agree within 10 % over its whole tt table.
 - Damage on views: a LEF pin moved 0.5 um off its Metal1 (caught by the
-  LEF-vs-GDS check), a Liberty `cell_rise` table halved (caught by
-  re-simulation).
+  LEF-vs-GDS check), INV_1 A's ANTENNAGATEAREA halved (caught by the
+  antenna recomputation from the GDS), a Liberty `cell_rise` table halved
+  (caught by re-simulation).
 - A block that uses every one of the 37 library cells (445 netlist
   instances: buffer trees, inverter chains, ties, a CLKBUF clock tree, and a
   clocked section: NAND3..9_PHS1, XOR3..9_PHD1, XOR3..9_DCVS and
@@ -92,10 +98,14 @@ run overwrites nothing.
   SITE, tracks on the site grid, TAP as tap and end cap (at most 36 um apart),
   FILL1/2/4, Metal1 followpin rails. The flow fails if any library cell is
   missing from the routed DEF. Zero detailed-route violations; the merged GDS
-  passes the kit DRC; LVS against the routed netlist matches uniquely (3766
-  devices); the routed netlist simulates equal to its RTL in Icarus (4000
-  fixed-seed vectors, the clocked data changing only while pclk is low);
-  OpenSTA times it with both Liberty files.
+  passes the kit DRC; OpenROAD `check_antennas` on the routed block reads our
+  pins' antenna data (every one of its 1128 instance signal pins carries it;
+  the count is checked) and finds 0 violations, and the kit's KLayout antenna
+  deck finds 0 markers on the merged GDS (see "Antenna data"); LVS against
+  the routed netlist matches uniquely (3766 devices); the routed netlist
+  simulates equal to its RTL in Icarus (4000 fixed-seed vectors, the
+  clocked data changing only while pclk is low); OpenSTA times it with both
+  Liberty files.
 - The block's LVS is Magic + netgen with the kit's netgen setup
   (`flows/lvs_netgen.sh`: Magic flat extraction of the merged GDS, top labels
   as ports; the flattened intent CDL; parallel devices merged, W and L
@@ -130,11 +140,17 @@ run overwrites nothing.
 - Datasheets and `reports/area.md` / `area.csv` must equal the ones
   regenerated in the run (the record from this run's benches; a number
   changed in a copy is caught).
+- Antenna damage on the routed block, each caught: a LEF copy without SDL_N
+  HB's antenna data (the pin count fails: 1112 of 1128 pins), a LEF copy
+  with SDL_N H's gate area divided by 100 (`check_antennas` reports 16
+  violations: it reads the pin values), and a GDS copy with a 50 x 50 um
+  plate on input port `xa[0]` (the kit antenna deck reports Ant.b).
 - The damage campaign prints a table at the end of the run; every mutant
   must be caught.
-- Benchmarks: `branchsense build` of all cells (about 0.06 s), the
-  characterization (about 90 s on 8 idle cores, longer while the benches run
-  beside it) and the every-vector bench are printed at the end of the run.
+- Benchmarks: `branchsense build` of all cells (about 0.13 s CPU with the
+  antenna areas, 0.06 s before), the characterization (about 90 s on 8 idle
+  cores, longer while the benches run beside it) and the every-vector bench
+  are printed at the end of the run.
 
 ### Stage times
 
@@ -160,6 +176,14 @@ check:
 
 Whole `.ci/run` on a clean clone: 12 min 24 s with 8 cores, 34 min 17 s with
 two; both 98 passed, 0 failed.
+
+The antenna checks came after these runs. Measured in a full `make test`
+on this machine while it was shared (load 25–50 on 8 cores, so every stage
+ran slower than in the table): `lef_antenna` 4.5 s, its damage 9 s, the
+block's OpenROAD antenna check 2 s and kit antenna deck 21 s (inside the
+routed-block stage), the three block antenna damages 2, 2 and 18 s; that run
+ended 104 passed, 0 failed. `branchsense build` spends about 0.07 s more CPU
+on the antenna areas (0.13 s against 0.06 s).
 
 ## TADL cells
 
@@ -351,6 +375,55 @@ All distances inside cells come from the kit's rule table (`drc_rules` in
 `sg13g2_tech_mod.json`) or from the template; rule values are never typed into
 the code.
 
+## Antenna data
+
+Every signal pin (USE SIGNAL or CLOCK) of the LEF carries the areas its net
+reaches inside the cell, in the kit's form (`sg13g2_stdcell.lef`):
+`ANTENNAMODEL OXIDE1 ; ANTENNAGATEAREA a LAYER Metal1 ;` when it reaches
+gates, `ANTENNADIFFAREA d LAYER Metal1 ;` when it reaches source/drain
+diffusion, in um². Inputs carry a gate area, outputs a diffusion area;
+outputs that also drive gates inside the cell (SDL Q/QB, TADL and DCVS H/HB
+on their sense amplifier or keeper, domino Y on its keeper) carry both, as
+the kit's `sg13g2_sighold` SH does. Power pins carry none.
+
+`src/views/lef.rs` computes them from the cell's own shapes, whatever they
+are: on the grid of every shape edge it joins GatPoly, source/drain Activ
+(Activ NOT GatPoly), Cont, Metal1, Via1 and Metal2 where they overlap
+(across layers) or touch (within a layer), then sums GatPoly AND Activ and
+Activ NOT GatPoly on each pin's net, exactly in nm². No area is typed per
+cell. Measured: INV_1's A 0.2418 um² (the kit's inv_1 has the same widths
+and the same value), gate areas from 0.065 um² (an output's share) to
+1.93 um² (INV_8 A); all 276 signal pins of the 37 cells carry data.
+`flows/lef_antenna.py` is the independent check (KLayout net extraction
+from each pin label, see "Checks"). Run on the kit's own LEF and GDS, the
+same script agrees with the kit's numbers on 282 of its 283 signal pins (the
+one left, sdfbbp_1 D, has its label on Metal2, which the script does not
+read): the areas mean what the kit's mean.
+
+The routed block, measured: with signals on Metal2–Metal5 OpenROAD's
+`check_antennas` found 2 violations: the nets into SDL_N HB of NAND9_DCVS
+and XOR7_DCVS run ~140 um on Metal4 and reach their driver through a
+Metal5 jog next to the driver, so while Metal4 is etched they hang on the
+latch's 0.13 um² input gate alone (cumulative ratio 250.8 and 217.2 against
+the tech LEF's 200). The kit's KLayout antenna deck was clean on that
+block: it decides "has a diode" on the whole net, not layer by layer.
+`repair_antennas` needs a CORE ANTENNACELL diode, which the library does not
+have (GRT-0246, also with `-jumper_only`). With Metal4 as the top signal
+layer no run waits for a higher layer to reach its driver: 0 violations,
+the worst gate at 0.79 of its limit (SDL_N H of XOR3_DCVS, a Metal2 piece,
+157 of 200), 0 detailed-route violations, kit DRC, LVS and simulation as
+before. `flows/pnr/antenna.py` (OpenROAD Python) runs `check_antennas` on
+the routed DEF with our LEF, requires 0 violations and every instance
+signal pin with antenna data (1128 of 1128), and prints the worst ratio;
+then the kit's antenna deck (`run_drc.py --antenna_only`, through
+`flows/drc.sh BLOCK.gds TOP DIR --antenna_only`) must report 0 markers.
+Costs: `lef_antenna.py` about 2 s, `antenna.py` about 2 s, the kit antenna
+deck on the block 10–16 s (8 cores).
+
+Not yet: an antenna diode cell, so `repair_antennas` could fix a violation
+where placement makes one; ANTENNAPARTIAL* statements for the cells' own
+Metal1 (the kit writes them on 9 pins only).
+
 ## Using the library in OpenROAD
 
 `flows/pnr/pnr.tcl` is a complete example. In short:
@@ -368,4 +441,10 @@ the code.
   have no ties of their own).
 - `filler_placement {FILL4 FILL2 FILL1}`; `add_pdn_stripe -layer Metal1
   -followpins -width 0.44` for the VDD/VSS rails.
-- Route on Metal2 and up (`set_routing_layers -signal Metal2-Metal5`).
+- Route signals on Metal2–Metal4 (`set_routing_layers -signal Metal2-Metal4
+  -clock Metal2-Metal4`): see "Antenna data" for why not Metal5.
+- `check_antennas` after routing: our LEF carries ANTENNAGATEAREA /
+  ANTENNADIFFAREA on every signal pin, so it checks against real gate areas.
+  The library has no antenna diode (CORE ANTENNACELL) yet, so
+  `repair_antennas` cannot fix a violation (GRT-0246, even with
+  `-jumper_only`).
