@@ -544,6 +544,143 @@ pub(super) fn search(probe: &mut dyn FnMut(f64) -> Result<bool>, lo: f64, hi: f6
     Ok(b)
 }
 
+/// The smallest passing offset within [lo, hi], to `res`, of a probe that
+/// returns a margin (passes where it is > 0; fails below the boundary,
+/// passes above). The margin is close to linear near the boundary, so the
+/// probes follow its zero: from a guess the bracket grows towards the
+/// zero predicted by the last two probes (by steps from `res`, doubling
+/// where no prediction holds); inside a bracket each round probes just
+/// above and just below the zero predicted by its ends (regula falsi,
+/// Illinois weighting), a round that does not halve the bracket is followed
+/// by a bisection. Without a guess the range ends are probed first; passing
+/// at `lo` gives `lo` (the constraint is at most that).
+pub(super) fn search_margin(probe: &mut dyn FnMut(f64) -> Result<f64>, lo: f64, hi: f64, res: f64, guess: Option<f64>) -> Result<f64> {
+    let fails_hi = || Error::msg(format!("fails even at {hi} ns (end of the search range)"));
+    // The zero of the line through two probes, where the margin rises.
+    let zero = |(x0, m0): (f64, f64), (x1, m1): (f64, f64)| -> Option<f64> {
+        let sl = (m1 - m0) / (x1 - x0);
+        (sl.is_finite() && sl > 0.0).then(|| x0 - m0 / sl)
+    };
+    let tol = res * (1.0 + 1e-9);
+    // a: failing (x, margin); b: passing.
+    let (mut a, mut b);
+    match guess {
+        None => {
+            let m = probe(lo)?;
+            if m > 0.0 {
+                return Ok(lo);
+            }
+            a = (lo, m);
+            let m = probe(hi)?;
+            if m <= 0.0 {
+                return Err(fails_hi());
+            }
+            b = (hi, m);
+        }
+        Some(g) => {
+            let g = g.clamp(lo, hi);
+            let first = (g, probe(g)?);
+            let mut last = first;
+            let mut prev: Option<(f64, f64)> = None;
+            let mut d = res;
+            if first.1 > 0.0 {
+                b = first;
+                loop {
+                    if b.0 <= lo {
+                        return Ok(lo);
+                    }
+                    // Past the predicted zero by half a step, at least one step.
+                    let jump = prev.and_then(|p| zero(p, last)).map(|z| b.0 - z + 0.5 * res).filter(|j| *j > d).unwrap_or(d);
+                    let x = (b.0 - jump).max(lo);
+                    let p = (x, probe(x)?);
+                    prev = Some(last);
+                    last = p;
+                    if p.1 > 0.0 {
+                        b = p;
+                        d *= 2.0;
+                    } else {
+                        a = p;
+                        break;
+                    }
+                }
+            } else {
+                a = first;
+                loop {
+                    if a.0 >= hi {
+                        return Err(fails_hi());
+                    }
+                    let jump = prev.and_then(|p| zero(p, last)).map(|z| z - a.0 + 0.5 * res).filter(|j| *j > d).unwrap_or(d);
+                    let x = (a.0 + jump).min(hi);
+                    let p = (x, probe(x)?);
+                    prev = Some(last);
+                    last = p;
+                    if p.1 > 0.0 {
+                        b = p;
+                        break;
+                    }
+                    a = p;
+                    d *= 2.0;
+                }
+            }
+        }
+    }
+    // Illinois weights on the ends kept from round to round.
+    let (mut wa, mut wb) = (1.0, 1.0);
+    let mut bisect = false;
+    while b.0 - a.0 > tol {
+        let w0 = b.0 - a.0;
+        let mid = a.0 + 0.5 * w0;
+        let z = if bisect || w0 <= 2.0 * res { None } else { zero((a.0, a.1 * wa), (b.0, b.1 * wb)) };
+        let (old_a, old_b) = (a.0, b.0);
+        match z {
+            None => {
+                let p = (mid, probe(mid)?);
+                if p.1 > 0.0 {
+                    b = p;
+                } else {
+                    a = p;
+                }
+            }
+            Some(z) => {
+                // Just above the predicted zero, then just below it when the
+                // margin there puts the zero within `res` (by the bracket's slope).
+                let slope = (b.1 - a.1) / (b.0 - a.0);
+                let x = (z + 0.5 * res).clamp(a.0 + 0.25 * res, b.0 - 0.25 * res);
+                let p = (x, probe(x)?);
+                let near = p.1.abs() < slope * res;
+                if p.1 > 0.0 {
+                    b = p;
+                    let y = x - res;
+                    if near && y > a.0 {
+                        let q = (y, probe(y)?);
+                        if q.1 > 0.0 {
+                            b = q;
+                        } else {
+                            a = q;
+                        }
+                    }
+                } else {
+                    a = p;
+                    let y = x + res;
+                    if near && y < b.0 {
+                        let q = (y, probe(y)?);
+                        if q.1 > 0.0 {
+                            b = q;
+                        } else {
+                            a = q;
+                        }
+                    }
+                }
+            }
+        }
+        // An end kept twice in a row weighs half (Illinois).
+        wa = if a.0 == old_a { wa * 0.5 } else { 1.0 };
+        wb = if b.0 == old_b { wb * 0.5 } else { 1.0 };
+        bisect = !bisect && b.0 - a.0 > 0.5 * w0;
+    }
+    Ok(b.0)
+}
+
 /// One of the four set-up/hold searches (q: 0 set-up rise, 1 set-up fall,
 /// 2 hold rise, 3 hold fall; rise = the data input rising) for every data
 /// variable in turn, in one interactive ngspice (one instance; the data
@@ -628,7 +765,7 @@ pub fn tadl_setup_hold(c: &Cell, dp: &DataPort, q: usize, wd: &Workdir, s: &Setu
         // A complement input moves the other way.
         for (pin, up) in std::iter::once((x, rising)).chain(xn.iter().map(|p| (p, !rising))) {
             let (r, f) = if up { (val, f64::NAN) } else { (f64::NAN, val) };
-            d.constraints.push(Constraint { pin: pin.clone(), related: dp.clock.clone(), kind, rise: r, fall: f });
+            d.constraints.push(Constraint { pin: pin.clone(), related: dp.clock.clone(), kind, rise: r, fall: f, rise_t: None, fall_t: None });
         }
         if q == 0 {
             d.notes.push(format!("{x}: set-up/hold with {} = {} ({x} toggled)", names.join(" "), vec_text(&base)));
@@ -636,6 +773,186 @@ pub fn tadl_setup_hold(c: &Cell, dp: &DataPort, q: usize, wd: &Workdir, s: &Setu
     }
     sess.finish()?;
     Ok(d)
+}
+
+/// The falling-edge hold of every data variable for one data direction
+/// (`rising`: the input rising; a complement input falls with it): the
+/// data edge's 50 % point after the CLK fall's 50 % point (negative: before
+/// the fall, in the high phase) from which on a change no longer disturbs
+/// the evaluated outputs. A TADL gate evaluates the old vector (CLK rise at
+/// the nominal slew, a high phase of the characterization clock), CLK falls
+/// with the table's CLK transition, the variable toggles with the table's
+/// data transition; a point passes if the output the old vector makes fall
+/// is below VDD/2 at the CLK fall (50 %) and the other never went below
+/// VDD/2 from the CLK rise to the end of the low phase that follows. A
+/// domino gate (`domino`): an output the old vector makes rise is above
+/// VDD/2 at the CLK fall; one it leaves low stays below domino::GLITCH x
+/// VDD from the CLK rise to the end of the low phase. A point is searched
+/// to `resolution_ns` within `hold_falling_range_ns`; one passing at the
+/// range start gets the range start (the constraint is at most that). The
+/// other variables hold a vector under which the variable decides the
+/// outputs. Tables: `hold_falling_clk_slews_ns` x
+/// `hold_falling_data_slews_ns`; each variable is also searched at the
+/// nominal slews, and its table raised where it would be optimistic there
+/// (`raise_to`). One interactive ngspice.
+pub fn hold_falling(c: &Cell, dp: &DataPort, rising: bool, domino: bool, wd: &Workdir, s: &Setup, corner: &Corner) -> Result<CellData> {
+    let k = s.clocked()?;
+    let v = corner.vdd;
+    let range = k.hold_falling_range_ns;
+    let rn = ramp(k.nominal_slew_ns);
+    let (tr, tf) = (2.0 * rn, 2.0 * rn + k.high());
+    // To the end of the low phase that follows (where the next rise would be).
+    let t_end = tf + k.high();
+    let mid = 0.5 * v;
+    let name = format!("{}_hold_falling_{}", c.name, if rising { "rise" } else { "fall" });
+    let mut deck = head(c, corner, &format!("{name} search (interactive)"));
+    // As the set-up/hold searches: pass/fail at ps resolution.
+    deck = deck.replace(".option reltol=1e-4 trtol=1", ".option reltol=1e-3 trtol=1");
+    writeln!(deck, "VCLK CLK 0 PWL(0 0 1 0)").unwrap();
+    let waves: Vec<Wave> = dp.vars.iter().map(|_| Wave::new(false)).collect();
+    deck.push_str(&data_sources(dp, 0, &waves, v));
+    deck.push_str(&inst(c, dp, 0, &|p| format!("d0_{p}")));
+    for j in 0..dp.outputs.len() {
+        writeln!(deck, "C0_{j} {} 0 {}p", out_node(0, j), k.nominal_load_pf).unwrap();
+    }
+    deck.push_str(".end\n");
+    let mut sess = wd.session(&name, &deck)?;
+    let lv = |b: bool| if b { v } else { 0.0 };
+    let as_vec = |w: &Wave, inv: bool| w.pwl(v, inv).replace("n ", "e-9 ").replace('n', "e-9");
+    let (cs, ds) = (&k.hold_falling_clk_slews_ns, &k.hold_falling_data_slews_ns);
+    // Table points in index space, the data transition outer.
+    let points: Vec<(usize, usize)> = (0..ds.len()).flat_map(|j| (0..cs.len()).map(move |i| (i, j))).collect();
+    let mut d = CellData::default();
+    // The previous variable's table (before any raise) and nominal value.
+    let mut prev: Option<(Table, f64)> = None;
+    let mut max_raise: f64 = 0.0;
+    for (vi, (x, xn)) in dp.vars.iter().enumerate() {
+        let base = dp.sensitizing(vi)?;
+        let mut hi_vec = base.clone();
+        hi_vec[vi] = true;
+        let before = if rising { base.clone() } else { hi_vec.clone() };
+        let mut fixed = String::new();
+        for (i, (y, yn)) in dp.vars.iter().enumerate().filter(|(i, _)| *i != vi) {
+            let b = before[i];
+            writeln!(fixed, "alter @VD0_{y}[pwl] = [ 0 {} 1 {} ]", lv(b), lv(b)).unwrap();
+            if let Some(yn) = yn {
+                writeln!(fixed, "alter @VD0_{yn}[pwl] = [ 0 {} 1 {} ]", lv(!b), lv(!b)).unwrap();
+            }
+        }
+        sess.cmd(fixed.trim_end())?;
+        // f: the output the old vector decides, at the CLK fall; m: the
+        // extreme of the output that must not move.
+        let (o, other, ext) = if domino {
+            (out_node(0, 0), out_node(0, 0), "max")
+        } else {
+            let j = dp.falling(&before)?;
+            (out_node(0, j), out_node(0, 1 - j), "min")
+        };
+        let up = dp.value(0, &before);
+        let mut point = |sc: f64, sd: f64, guess: Option<f64>| -> Result<f64> {
+            let mut clk = Wave::new(false);
+            clk.to(tr, rn, true);
+            clk.to(tf, ramp(sc), false);
+            sess.cmd(&format!("alter @VCLK[pwl] = [ {} ]", as_vec(&clk, false)))?;
+            let rd = ramp(sd);
+            let what = format!("{name} {x} CLK {sc} ns data {sd} ns");
+            let mut probe = |off: f64| -> Result<f64> {
+                let mut w = Wave::new(before[vi]);
+                w.to(tf + off, rd, !before[vi]);
+                let mut cmd = format!("alter @VD0_{x}[pwl] = [ {} ]\n", as_vec(&w, false));
+                if let Some(xn) = xn {
+                    writeln!(cmd, "alter @VD0_{xn}[pwl] = [ {} ]", as_vec(&w, true)).unwrap();
+                }
+                write!(
+                    cmd,
+                    "tran 100p {t_end:.4}n\nmeas tran f find v({o}) at={tf:.4}n\nmeas tran m {ext} v({other}) from={:.4}n to={t_end:.4}n\n\
+                     echo \"RES $&f $&m\"\ndestroy all",
+                    tr - rn / 2.0
+                )
+                .unwrap();
+                let r = sess.res(&cmd)?;
+                let f = r.first().ok_or_else(|| Error::msg(format!("{what}: probe at {off} ns gave no result")))?;
+                let w = format!("{what} probe at {off} ns");
+                let (fv, mv) = (num(f, 0, &w)?, num(f, 1, &w)?);
+                // The margin (V) of the pass condition: > 0 passes.
+                Ok(if !domino {
+                    (mid - fv).min(mv - mid)
+                } else if up {
+                    fv - mid
+                } else {
+                    // A glitch grows about exponentially with the offset
+                    // (the keeper loop): its logarithm is near linear.
+                    (super::domino::GLITCH * v / mv.max(1e-6)).ln()
+                })
+            };
+            search_margin(&mut probe, range[0], range[1], k.resolution_ns, guess).map_err(|e| Error::msg(format!("{what}: {e}")))
+        };
+        let mut table: Table = vec![vec![f64::NAN; ds.len()]; cs.len()];
+        // Each variable: the nominal slews first (from the previous
+        // variable's value there), then the table points from the nominal
+        // value shifted as the previous variable's was; the first variable
+        // adds the shifts it has already measured (they add up nearly).
+        let nv = point(k.nominal_slew_ns, k.nominal_slew_ns, prev.as_ref().map(|p| p.1))?;
+        for &(i, j) in &points {
+            let guess = match &prev {
+                Some((pt, pn)) => nv + pt[i][j] - pn,
+                None => {
+                    let known = |a: usize, b: usize| Some(table[a][b]).filter(|x| !x.is_nan());
+                    match (known(i, 0), known(0, j), known(0, 0)) {
+                        (Some(a), Some(b), Some(c)) if i > 0 && j > 0 => a + b - c,
+                        _ => nv,
+                    }
+                }
+            };
+            table[i][j] = point(cs[i], ds[j], Some(guess))?;
+        }
+        prev = Some((table.clone(), nv));
+        let raise = raise_to(&mut table, cs, ds, k.nominal_slew_ns, nv);
+        max_raise = max_raise.max(raise);
+        let t: Table = table.iter().map(|r| r.iter().map(|x| sig(*x, s.digits)).collect()).collect();
+        let at_nominal = sig(interpolate(&table, cs, ds, k.nominal_slew_ns, k.nominal_slew_ns), s.digits);
+        // A complement input moves the other way.
+        for (pin, up) in std::iter::once((x, rising)).chain(xn.iter().map(|p| (p, !rising))) {
+            let (r, f, rt, ft) = if up { (at_nominal, f64::NAN, Some(t.clone()), None) } else { (f64::NAN, at_nominal, None, Some(t.clone())) };
+            d.constraints.push(Constraint { pin: pin.clone(), related: dp.clock.clone(), kind: "hold_falling", rise: r, fall: f, rise_t: rt, fall_t: ft });
+        }
+    }
+    sess.finish()?;
+    if max_raise > 0.0 {
+        d.notes.push(format!(
+            "hold_falling, data {}: tables raised by up to {} ps to the values searched at the nominal slews",
+            if rising { "rising" } else { "falling" },
+            sig(max_raise * 1e3, 2)
+        ));
+    }
+    Ok(d)
+}
+
+/// Bilinear interpolation (extrapolated past the ends) of a table
+/// [index_1][index_2] at (x, y).
+pub fn interpolate(t: &Table, i1: &[f64], i2: &[f64], x: f64, y: f64) -> f64 {
+    let locate = |ax: &[f64], v: f64| -> (usize, usize, f64) {
+        if ax.len() < 2 {
+            return (0, 0, 0.0);
+        }
+        let i = ax.windows(2).position(|w| v <= w[1]).unwrap_or(ax.len() - 2);
+        (i, i + 1, (v - ax[i]) / (ax[i + 1] - ax[i]))
+    };
+    let ((a0, a1, wa), (b0, b1, wb)) = (locate(i1, x), locate(i2, y));
+    let row = |a: usize| (1.0 - wb) * t[a][b0] + wb * t[a][b1];
+    (1.0 - wa) * row(a0) + wa * row(a1)
+}
+
+/// A falling-edge hold table may be coarse, but not optimistic: where its
+/// interpolation at the nominal slews lies below the value searched there
+/// (a smaller hold would let data change later than measured), every
+/// value is raised by the difference. Returns the raise (ns, 0 if none).
+pub fn raise_to(t: &mut Table, i1: &[f64], i2: &[f64], nominal: f64, measured: f64) -> f64 {
+    let r = (measured - interpolate(t, i1, i2, nominal, nominal)).max(0.0);
+    for v in t.iter_mut().flatten() {
+        *v += r;
+    }
+    r
 }
 
 // ---------------------------------------------------------------- latches
@@ -982,6 +1299,47 @@ mod tests {
         // Passing everywhere: within the resolution of the range start.
         let v = search(&mut |_| Ok(true), -0.5, 2.0, 0.01, None).unwrap();
         assert!(v - -0.5 <= 0.01);
+        // The margin search: linear, kinked, steep, flat-topped margins,
+        // with and without guesses; it must bracket within the resolution
+        // and cost few probes near a guess.
+        let shapes: Vec<Box<dyn Fn(f64, f64) -> f64>> = vec![
+            Box::new(|x, b| 7.5 * (x - b)),
+            Box::new(|x, b| (9.0 * (x - b)).min(0.4 + 0.5 * (x - b))),
+            Box::new(|x, b| if x > b { 0.8 } else { -0.8 }),
+            Box::new(|x, b| ((x - b) * 30.0).tanh()),
+            Box::new(|x, b| if x > b { 0.01 + (x - b) } else { -(b - x).sqrt() }),
+        ];
+        let mut total = 0;
+        for (k, f) in shapes.iter().enumerate() {
+            for &b in &[-0.987, -0.2, 0.0, 0.456, 0.995] {
+                for g in [None, Some(b), Some(b + 0.004), Some(b - 0.004), Some(b + 0.3), Some(b - 0.7), Some(-1.0), Some(1.0)] {
+                    let mut n = 0;
+                    let v = super::search_margin(&mut |x: f64| { n += 1; Ok(f(x, b)) }, -1.0, 1.0, 0.01, g).unwrap();
+                    assert!(v > b - 1e-12 && v - b <= 0.01 + 1e-9, "shape {k} boundary {b} guess {g:?}: {v}");
+                    assert!(n <= 20, "shape {k} boundary {b} guess {g:?}: {n} probes");
+                    if g == Some(b + 0.004) && k == 0 {
+                        assert!(n <= 3, "linear margin, close guess: {n} probes");
+                    }
+                    total += n;
+                }
+            }
+        }
+        assert!(total < 25 * 40 * 8, "{total} probes");
+        assert_eq!(super::search_margin(&mut |x| Ok(x + 2.0), -1.0, 1.0, 0.01, Some(-0.5)).unwrap(), -1.0);
+        assert_eq!(super::search_margin(&mut |x| Ok(x + 2.0), -1.0, 1.0, 0.01, None).unwrap(), -1.0);
+        assert!(super::search_margin(&mut |_| Ok(-1.0), -1.0, 1.0, 0.01, Some(0.3)).is_err());
+        assert!(super::search_margin(&mut |_| Ok(-1.0), -1.0, 1.0, 0.01, None).is_err());
+        // A table optimistic at the nominal point is raised to the value
+        // searched there, one that is not is left alone.
+        let t = vec![vec![-0.15, -0.87], vec![-0.81, -1.0]];
+        let (i1, i2) = ([0.01, 1.2], [0.08, 1.2]);
+        let mut u = t.clone();
+        assert_eq!(super::raise_to(&mut u, &i1, &i2, 0.08, -0.211), 0.0);
+        assert_eq!(u, t);
+        let r = super::raise_to(&mut u, &i1, &i2, 0.08, -0.15);
+        assert!(r > 0.0 && (super::interpolate(&u, &i1, &i2, 0.08, 0.08) + 0.15).abs() < 1e-12);
+        assert!((u[1][1] - (t[1][1] + r)).abs() < 1e-12);
+        assert!((super::interpolate(&t, &i1, &i2, 0.01, 0.08) + 0.15).abs() < 1e-12);
         // Failing everywhere is an error.
         assert!(search(&mut |_| Ok(false), -0.5, 2.0, 0.01, Some(0.3)).is_err());
         assert!(search(&mut |_| Ok(false), -0.5, 2.0, 0.01, None).is_err());

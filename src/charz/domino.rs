@@ -421,7 +421,7 @@ pub fn domino_setup_hold(c: &Cell, dp: &DataPort, q: usize, wd: &Workdir, s: &Se
         let val = sig(val, s.digits);
         let kind = if setup { "setup_rising" } else { "hold_rising" };
         let (r, f) = if rising { (val, f64::NAN) } else { (f64::NAN, val) };
-        d.constraints.push(Constraint { pin: x.clone(), related: dp.clock.clone(), kind, rise: r, fall: f });
+        d.constraints.push(Constraint { pin: x.clone(), related: dp.clock.clone(), kind, rise: r, fall: f, rise_t: None, fall_t: None });
         if q == 0 {
             d.notes.push(format!("{x}: set-up/hold with {} = {} ({x} toggled)", names.join(" "), vec_text(&base)));
         }

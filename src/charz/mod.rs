@@ -51,15 +51,20 @@ pub struct Arc {
 }
 
 /// A set-up or hold constraint of a data pin against the clock (ns), for a
-/// rising and a falling data edge.
+/// rising and a falling data edge: a scalar (`rise`, `fall`) or, where the
+/// value depends on the slews, tables [CLK transition][data transition]
+/// (`rise_t`, `fall_t`; `rise`, `fall` then hold the value at the nominal
+/// slews).
 #[derive(Debug, Clone)]
 pub struct Constraint {
     pub pin: String,
     pub related: String,
-    /// "setup_rising" or "hold_rising".
+    /// "setup_rising", "hold_rising" or "hold_falling".
     pub kind: &'static str,
     pub rise: f64,
     pub fall: f64,
+    pub rise_t: Option<Table>,
+    pub fall_t: Option<Table>,
 }
 
 #[derive(Debug, Clone, Default)]
@@ -330,6 +335,9 @@ enum Part {
     DominoLeak,
     /// Domino gate: one of the four set-up/hold searches.
     DominoSetupHold(usize),
+    /// The falling-edge hold tables for a rising (0) or falling (1) data
+    /// edge, every data variable (TADL or domino gate).
+    HoldFalling(usize),
 }
 
 /// Characterize every cell at every corner (`wds` one per corner), `jobs`
@@ -367,12 +375,18 @@ pub fn characterize(
                     for q in 0..4 {
                         tasks.push((1, k, i, Part::TadlSetupHold(q)));
                     }
+                    for q in 0..2 {
+                        tasks.push((1, k, i, Part::HoldFalling(q)));
+                    }
                     tasks.push((2, k, i, Part::TadlLeak));
                 }
                 (Some(Seq::Domino { .. }), Some(_)) => {
                     tasks.push((0, k, i, Part::DominoArcs));
                     for q in 0..4 {
                         tasks.push((1, k, i, Part::DominoSetupHold(q)));
+                    }
+                    for q in 0..2 {
+                        tasks.push((1, k, i, Part::HoldFalling(q)));
                     }
                     tasks.push((2, k, i, Part::DominoLeak));
                 }
@@ -395,6 +409,7 @@ pub fn characterize(
             (Part::DominoArcs, Some(dp)) => domino::domino_arcs(c, dp, wd, s, corner),
             (Part::DominoLeak, Some(dp)) => domino::domino_leak(c, dp, wd, s, corner),
             (Part::DominoSetupHold(q), Some(dp)) => domino::domino_setup_hold(c, dp, q, wd, s, corner),
+            (Part::HoldFalling(q), Some(dp)) => clocked::hold_falling(c, dp, q == 0, matches!(c.seq, Some(Seq::Domino { .. })), wd, s, corner),
             _ => unreachable!(),
         };
         eprintln!("  [{}] {} {part:?} {:.1} s", corner.name, c.name, t0.elapsed().as_secs_f64());
@@ -410,6 +425,7 @@ pub fn characterize(
         Part::Static | Part::Latch | Part::TadlArcs | Part::DominoArcs => 0,
         Part::TadlLeak | Part::DominoLeak => 1,
         Part::TadlSetupHold(v) | Part::DominoSetupHold(v) => 2 + *v,
+        Part::HoldFalling(v) => 6 + *v,
     };
     merged.sort_by_key(|m| (m.0, m.1, order(&m.2)));
     for (k, i, _, d) in merged {
@@ -424,9 +440,11 @@ pub fn characterize(
                 Some(x) => {
                     if !k.rise.is_nan() {
                         x.rise = k.rise;
+                        x.rise_t = k.rise_t;
                     }
                     if !k.fall.is_nan() {
                         x.fall = k.fall;
+                        x.fall_t = k.fall_t;
                     }
                 }
                 None => t.constraints.push(k),

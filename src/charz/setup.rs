@@ -35,6 +35,13 @@ pub struct Clocked {
     pub setup_range_ns: [f64; 2],
     pub hold_range_ns: [f64; 2],
     pub resolution_ns: f64,
+    /// Falling-edge hold search: the data edge's 50 % point this far after
+    /// the CLK fall's 50 % point (negative: before it, in the high phase).
+    pub hold_falling_range_ns: [f64; 2],
+    /// The falling-edge hold tables' indexes: CLK transition (index_1) and
+    /// data transition (index_2), 20-80 %, ns.
+    pub hold_falling_clk_slews_ns: Vec<f64>,
+    pub hold_falling_data_slews_ns: Vec<f64>,
 }
 
 impl Clocked {
@@ -70,6 +77,15 @@ impl Setup {
             }
             if k.hold_range_ns[1] > k.high() || k.setup_range_ns[0] >= k.setup_range_ns[1] || k.hold_range_ns[0] >= k.hold_range_ns[1] {
                 return Err(Error::msg(format!("{}: [clocked] search ranges must be increasing and end within the high phase", path.display())));
+            }
+            let hf = k.hold_falling_range_ns;
+            if hf[0] >= hf[1] || hf[0] <= -k.high() || hf[1] >= k.high() {
+                return Err(Error::msg(format!("{}: [clocked] hold_falling_range_ns must be increasing and lie within the high phase before and the low phase after the CLK fall", path.display())));
+            }
+            for ax in [&k.hold_falling_clk_slews_ns, &k.hold_falling_data_slews_ns] {
+                if ax.is_empty() || ax.windows(2).any(|w| w[0] >= w[1]) {
+                    return Err(Error::msg(format!("{}: [clocked] hold_falling_*_slews_ns must be increasing", path.display())));
+                }
             }
         }
         Ok(s)

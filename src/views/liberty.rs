@@ -71,7 +71,10 @@ fn domino_header() -> String {
      alone would allow set-ups of almost a whole high phase while the
      rising_edge arc no longer holds); an expected low Y must stay below
      {gl} % VDD from the CLK rise to the end of the high phase (a glitch
-     discharges the next stage's dynamic node). An input falling after Y
+     discharges the next stage's dynamic node). hold_falling as for the
+     TADL gates with this criterion: an expected high Y above VDD/2 at the
+     CLK fall, an expected low Y below {gl} % VDD from the CLK rise to the
+     end of the low phase. An input falling after Y
      rose cannot bring it back: the hold of a falling input is the time the
      tree must conduct. A hold close to the high phase means no input may
      rise while CLK is high. min_pulse_width_high: CLK rise (50 %) to Y at
@@ -91,6 +94,7 @@ fn clocked_header(st: &Setup, corner: &Corner, domino: bool) -> String {
     let d = st.digits;
     let dom = if domino { domino_header() } else { String::new() };
     let (i1, i2) = (list(&k.slews_ns, d), list(&k.loads_pf, d));
+    let (i3, i4) = (list(&k.hold_falling_clk_slews_ns, d), list(&k.hold_falling_data_slews_ns, d));
     format!(
         r#"  /* Clocked cells. TADL gates (CLK H HB): both outputs are precharged
      high while CLK is low; on the CLK rising edge the output whose function
@@ -108,7 +112,20 @@ fn clocked_header(st: &Setup, corner: &Corner, domino: bool) -> String {
      is below VDD/2 and the other output never went below VDD/2 from the CLK
      rise on. A differential pair X / X_N switches together. A hold close
      to the high phase means a late input edge flips the evaluated state:
-     the inputs must stay stable while CLK is high. min_pulse_width_high:
+     the inputs must stay stable while CLK is high. hold_falling (TADL,
+     DCVS and domino gates): how long after the CLK fall (50 % to the data
+     edge's 50 %; negative: before it) an input must keep its value, i.e.
+     until the falling clock has turned the foot off and the gate stops
+     evaluating; the old vector evaluated over the {hi} ns high phase, CLK
+     falling with index_1's transition, the input toggling with index_2's;
+     a point passes if the output the old vector makes fall is below VDD/2
+     at the CLK fall and the other never went below VDD/2 from the CLK rise
+     to the end of the low phase (domino: the criterion below); searched
+     to {res} ns within {hf0} .. {hf1} ns (the range start: at most that);
+     each input also searched at {ns} ns / {ns} ns and its table raised
+     where it would be lower there. OpenSTA checks it against the CLK fall
+     at or before the launching edge: data launched at (or referenced to)
+     the fall. min_pulse_width_high:
      CLK rise (50 %) to the falling output at 10 % VDD; _low: CLK fall (50 %)
      to that output back at 90 % VDD ({vdd} V). SDL latches: the active
      input edge only (a precharged input returning to its inactive level
@@ -126,11 +143,19 @@ fn clocked_header(st: &Setup, corner: &Corner, domino: bool) -> String {
     index_1 ("{i1}");
     index_2 ("{i2}");
   }}
+  lu_table_template (hold_falling_template) {{
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("{i3}");
+    index_2 ("{i4}");
+  }}
 "#,
         ns = num(k.nominal_slew_ns, d),
         nl = num(k.nominal_load_pf, d),
         hi = num(k.high(), d),
         res = num(k.resolution_ns, d),
+        hf0 = num(k.hold_falling_range_ns[0], d),
+        hf1 = num(k.hold_falling_range_ns[1], d),
         vdd = corner.vdd,
     )
 }
@@ -233,8 +258,12 @@ library ({name}) {{
                     }
                     for k in cd.constraints.iter().filter(|k| k.pin == p.name) {
                         writeln!(s, "      timing () {{\n        related_pin : \"{}\";\n        timing_type : {};", k.related, k.kind).unwrap();
-                        scalar(&mut s, "rise_constraint", k.rise, d);
-                        scalar(&mut s, "fall_constraint", k.fall, d);
+                        for (kind, v, t) in [("rise_constraint", k.rise, &k.rise_t), ("fall_constraint", k.fall, &k.fall_t)] {
+                            match t {
+                                Some(t) => table(&mut s, kind, "hold_falling_template", t, d),
+                                None => scalar(&mut s, kind, v, d),
+                            }
+                        }
                         writeln!(s, "      }}").unwrap();
                     }
                 }

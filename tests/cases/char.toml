@@ -45,3 +45,18 @@ nominal_load_pf = 0.003
 setup_range_ns = [-2.0, 0.5]
 hold_range_ns = [-0.5, 2.0]
 resolution_ns = 0.01
+# Falling-edge hold search (TADL and domino gates): the data edge's 50 %
+# point this far after the CLK fall's 50 % point (negative: before the
+# fall, inside the high phase); a point passing at the range start gets
+# the range start.
+hold_falling_range_ns = [-1.0, 1.0]
+# Tables over CLK transition (index_1) x data transition (index_2), 20-80 %,
+# ns; two points each to keep CI short. The hold falls with either slew,
+# more steeply at small CLK slews and at large data slews (NAND3_PHS1 A1 at
+# tt over 0.01 / 0.08 / 1.2 ns: -0.15 / -0.21 / -0.81 ns along the CLK axis,
+# -0.18 / -0.21 / -0.93 ns along the data axis), so interpolation and
+# extrapolation from these points mostly err on the large (safe) side;
+# every input is also searched at the nominal slews and its table raised
+# where it would be lower there.
+hold_falling_clk_slews_ns = [0.01, 1.2]
+hold_falling_data_slews_ns = [0.08, 1.2]

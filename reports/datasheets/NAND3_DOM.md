@@ -40,6 +40,7 @@ Vectors (from the Liberty):
 - A1: set-up/hold with A1 A2 A3 = 011 (A1 toggled)
 - A2: set-up/hold with A1 A2 A3 = 101 (A2 toggled)
 - A3: set-up/hold with A1 A2 A3 = 110 (A3 toggled)
+- hold_falling, data rising: tables raised by up to 3.6 ps to the values searched at the nominal slews
 
 ## Set-up and hold (ns)
 

@@ -52,6 +52,7 @@ Vectors (from the Liberty):
 - A7: set-up/hold with A1 A2 A3 A4 A5 A6 A7 A8 A9 = 111111011 (A7 toggled)
 - A8: set-up/hold with A1 A2 A3 A4 A5 A6 A7 A8 A9 = 111111101 (A8 toggled)
 - A9: set-up/hold with A1 A2 A3 A4 A5 A6 A7 A8 A9 = 111111110 (A9 toggled)
+- hold_falling, data rising: tables raised by up to 21 ps to the values searched at the nominal slews
 
 ## Set-up and hold (ns)
 

@@ -55,6 +55,8 @@ Vectors (from the Liberty):
 - A3: set-up/hold with A1 A2 A3 A4 A5 = 11011 (A3 toggled)
 - A4: set-up/hold with A1 A2 A3 A4 A5 = 11101 (A4 toggled)
 - A5: set-up/hold with A1 A2 A3 A4 A5 = 11110 (A5 toggled)
+- hold_falling, data rising: tables raised by up to 0.87 ps to the values searched at the nominal slews
+- hold_falling, data falling: tables raised by up to 2.6 ps to the values searched at the nominal slews
 
 ## Set-up and hold (ns)
 

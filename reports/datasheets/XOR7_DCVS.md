@@ -61,6 +61,7 @@ Vectors (from the Liberty):
 - A5: set-up/hold with A1 A2 A3 A4 A5 A6 A7 = 1111011 (A5 toggled)
 - A6: set-up/hold with A1 A2 A3 A4 A5 A6 A7 = 1111101 (A6 toggled)
 - A7: set-up/hold with A1 A2 A3 A4 A5 A6 A7 = 1111110 (A7 toggled)
+- hold_falling, data rising: tables raised by up to 1.6 ps to the values searched at the nominal slews
 
 ## Set-up and hold (ns)
 
