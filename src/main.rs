@@ -22,6 +22,7 @@ use std::time::Instant;
 const USAGE: &str = "usage: branchsense build [--template F] [--cases DIR] [--out DIR] [CELL...]
        branchsense list [--cases DIR]
        branchsense char [--corner NAME]... [--jobs N] [--out DIR] [CELL...]
+       branchsense verilog [--out DIR] [CELL...]
        branchsense prep [--ext DIR] [--out DIR] CELL...
        branchsense verify-arc --lib F --corner NAME [--seed N] [--ext DIR] [--out DIR] [CELL...]
        branchsense datasheet [--out DIR] [--reports DIR] [--img DIR] [--no-images] [CELL...]";
@@ -99,6 +100,11 @@ fn run() -> Result<()> {
         }
         "build" => build(&a),
         "char" => characterize(&a),
+        "verilog" => {
+            let (_kit, _t, built) = generate(&a)?;
+            let setup = charz::setup::Setup::load(&a.cases.join("char.toml"))?;
+            verilog(&a, &chosen(&a, &built), &setup)
+        }
         "verify-arc" => verify_arc(&a),
         "prep" => prep(&a),
         "datasheet" => datasheet(&a),
@@ -192,7 +198,6 @@ fn write_all(stage: &Path, kit: &tech::Kit, t: &template::Template, cells: &[&Ce
     views::gds::write(&stage.join("branchsense.gds"), "branchsense", structs())?;
     std::fs::write(stage.join("branchsense.cdl"), views::cdl::file(cells))?;
     std::fs::write(stage.join("branchsense.lef"), views::lef::library(cells, t)?)?;
-    std::fs::write(stage.join("branchsense.v"), views::verilog::file(cells))?;
 
     // DRC: every cell between TAPs (one row each, rows apart) plus the
     // abutment array above them, in one top cell.
@@ -322,6 +327,7 @@ fn characterize(a: &Args) -> Result<()> {
         std::fs::write(&path, text)?;
         println!("{:<6} {:>3} cells  {}", corner.name, cells.len(), path.display());
     }
+    verilog(a, &chosen(a, &built), &setup)?;
     let clocked = cells.iter().filter(|c| c.seq.is_some()).count();
     println!(
         "characterized {} cells ({} clocked) at {} corner(s) in {:.1} s ({} ngspice jobs)",
@@ -331,6 +337,27 @@ fn characterize(a: &Args) -> Result<()> {
         t0.elapsed().as_secs_f64(),
         jobs(a)
     );
+    Ok(())
+}
+
+/// The Verilog models (OUT/branchsense.v) with their timing from the
+/// Liberty of the first corner in OUT (tt), written once that file exists:
+/// moved into place whole, so a bench reading the models meanwhile sees the
+/// old file or the new one.
+fn verilog(a: &Args, cells: &[&Cell], setup: &charz::setup::Setup) -> Result<()> {
+    let first = setup.corners.first().ok_or_else(|| Error::msg("characterization set-up has no corner"))?;
+    let k = setup.clocked()?;
+    let lib_file = format!("{}.lib", views::liberty::lib_name(first));
+    let path = a.out.join(&lib_file);
+    let Ok(lib) = std::fs::read_to_string(&path) else {
+        eprintln!("note: {} not written: no {} to take its timing from", a.out.join("branchsense.v").display(), path.display());
+        return Ok(());
+    };
+    let t = views::verilog::Timing { lib: &lib, name: &lib_file, slew: k.nominal_slew_ns, load: k.nominal_load_pf };
+    let tmp = a.out.join(format!(".branchsense.v.{}", std::process::id()));
+    std::fs::write(&tmp, views::verilog::file(cells, Some(&t)))?;
+    std::fs::rename(&tmp, a.out.join("branchsense.v"))?;
+    println!("Verilog models, timing from {lib_file}: {}", a.out.join("branchsense.v").display());
     Ok(())
 }
 

@@ -8,7 +8,9 @@
 # (def2gds.py), kit DRC (zero markers), LVS against the routed netlist
 # (v2cdl.py, then Magic extraction + netgen with the kit's setup,
 # flows/lvs_netgen.sh; must match uniquely), gate-level Icarus simulation of the
-# routed netlist against tests/cases/block/block_rtl.v (tb.v, must pass).
+# routed netlist with the models' specify delays and timing checks
+# (flows/pnr/sim.sh: tb.v against tests/cases/block/block_rtl.v, the X cases
+# of tb_x.v; no iverilog warning).
 # Every output goes to build/pnr/. Exits non-zero at the first failure.
 set -uo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
@@ -116,8 +118,7 @@ note_last cdl "$(sed 's/^v2cdl: [^:]*: //' "$OUT/v2cdl.log")"
 run lvs "$OUT/lvs.log" "$root/flows/lvs_netgen.sh" "$OUT/$TOP.gds" "$TOP" "$OUT/$TOP.cdl" "$OUT/lvs"
 note_last lvs "$(tail -1 "$OUT/lvs.log" | sed 's/^ *//')"
 
-run sim "$OUT/sim.log" bash -c "iverilog -g2012 -o '$OUT/sim.vvp' '$CASE/tb.v' '$CASE/block_rtl.v' \
-  '$OUT/${TOP}_routed.v' '$LIB.v' && vvp -n '$OUT/sim.vvp' && grep -q '^SIM PASS' '$OUT/sim.log'"
-note_last sim "$(grep -m1 '^SIM' "$OUT/sim.log")"
+run sim "$OUT/sim.log" "$here/sim.sh" "$LIB.v" "$OUT/sim" "$OUT/${TOP}_routed.v"
+note_last sim "$(grep -m1 '^SIM PASS' "$OUT/sim.log" | sed 's/ at the end.*//'); $(grep -m1 '^XTEST PASS' "$OUT/sim.log" | sed 's/: .*//')"
 
 finish 0

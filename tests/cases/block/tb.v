@@ -1,5 +1,12 @@
 // Self-checking testbench: routed gate-level "block" vs behavioural "block_rtl".
 // Fixed-seed random stimulus; any mismatch (including X/Z) fails with $fatal.
+// Run with the cell models' specify delays (iverilog -gspecify): each step
+// lasts +half=NS (default 5 ns, one pclk phase), the outputs are compared at
+// its end; pclk falls (precharge) at a step, the clocked data change a
+// quarter period later (CLK low, away from both edges), pclk rises the
+// step after. The models' timing checks must stay silent on this
+// stimulus. Delays must show: at 1 ps after the step's input change some
+// outputs must still differ from the (zero-delay) reference in some steps.
 `timescale 1ns / 1ps
 module tb;
   reg         clk;
@@ -28,19 +35,34 @@ module tb;
   wire [121:0] got = {ck_g, q_g, r_g, t_g, p_g, x_g};
   wire [121:0] exp = {ck_r, q_r, r_r, t_r, p_r, x_r};
 
-  integer seed, i, errors, nvec;
+  // The latest change of any gate-level output, for the settling time.
+  real t_last, t_step, settle;
+  always @(got) t_last = $realtime;
+
+  integer seed, i, errors, nvec, lagging;
+  real half;
   initial begin
     seed = 32'h0b5e_5e11;
     errors = 0;
+    lagging = 0;
+    settle = 0.0;
     if (!$value$plusargs("nvec=%d", nvec)) nvec = 4000;
+    if (!$value$plusargs("half=%f", half)) half = 5.0;
     for (i = 0; i < nvec; i = i + 1) begin
       {clk, d, e} = $random(seed);
-      // The clocked section: pclk falls (precharge) with new pa, then rises
-      // (evaluate) with pa held, so the data never races its clock edge.
-      if (i % 2 == 0) begin pclk = 1'b0; pa = {$random(seed), $random(seed)};
-                             xa = {$random(seed), $random(seed), $random(seed)}; end
+      t_step = $realtime;
+      if (i % 2 == 0) pclk = 1'b0;
       else pclk = 1'b1;
-      #1;
+      #0.001;
+      if (got !== exp) lagging = lagging + 1;
+      if (i % 2 == 0) begin
+        #(half / 2 - 0.001);
+        pa = {$random(seed), $random(seed)};
+        xa = {$random(seed), $random(seed), $random(seed)};
+        #(half / 2);
+      end else
+        #(half - 0.001);
+      if (t_last - t_step > settle) settle = t_last - t_step;
       if (got !== exp) begin
         errors = errors + 1;
         if (errors <= 10)
@@ -52,7 +74,12 @@ module tb;
       $display("SIM FAIL: %0d of %0d vectors mismatched", errors, nvec);
       $fatal(1);
     end
-    $display("SIM PASS: %0d random vectors, 122 outputs each, gate-level == RTL", nvec);
+    if (lagging == 0) begin
+      $display("SIM FAIL: no output lags its inputs (no specify delays took effect)");
+      $fatal(1);
+    end
+    $display("SIM PASS: %0d random vectors, 122 outputs each, gate-level == RTL at the end of each %0.1f ns step", nvec, half);
+    $display("SIM DELAYS: in %0d of %0d steps outputs still differed 1 ps after the input change; latest output change %0.3f ns into a step", lagging, nvec, settle);
     $finish;
   end
 endmodule
