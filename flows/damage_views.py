@@ -12,6 +12,23 @@
   damage_views.py v_swap_conns IN.v OUT.v INST PIN1,PIN2
       the nets on PIN1 and PIN2 of instance INST exchanged in a structural
       Verilog netlist (the block's wiring, not the cell, is damaged).
+  damage_views.py lib_drop IN.lib OUT.lib TIMING_TYPE
+      every timing group of that timing_type (hold_falling ...) removed.
+  damage_views.py lib_shift IN.lib OUT.lib CELL TIMING_TYPE DELTA
+      DELTA ns added to every value of CELL's TIMING_TYPE groups.
+  damage_views.py v_zero_delays IN.v OUT.v
+      every specify path delay of the cell models set to 0.
+  damage_views.py v_unguard IN.v OUT.v
+      the `ifndef __ICARUS__ guards around the specify timing checks
+      removed (Icarus then sees checks it does not perform).
+  damage_views.py v_no_notifier IN.v OUT.v
+      the notifier no longer drives the outputs to X (every model).
+  damage_views.py v_latch_keeps_x IN.v OUT.v CELL
+      latch CELL ignores an unknown input (keeps its state), as the old
+      SDL models did.
+  damage_views.py v_no_x_rule IN.v OUT.v CELL
+      gate CELL evaluates an unknown data input as Verilog operators do
+      (no X on the outputs when the other inputs decide the function).
 """
 import re
 import sys
@@ -82,8 +99,111 @@ def v_swap_conns(src, dst, inst, pins):
     print(f"damage: {inst}: {p1} now on {b.strip()}, {p2} on {a.strip()}")
 
 
+def _groups(text, ttype):
+    """(start, end) of every `timing () {` group of that timing_type."""
+    out = []
+    for m in re.finditer(r"^      timing \(\) \{\n", text, re.M):
+        end = text.index("\n      }\n", m.end()) + len("\n      }\n")
+        if f"timing_type : {ttype};" in text[m.end():end]:
+            out.append((m.start(), end))
+    return out
+
+
+def lib_drop(src, dst, ttype):
+    text = open(src).read()
+    g = _groups(text, ttype)
+    if not g:
+        sys.exit(f"damage: no {ttype} groups in {src}")
+    for a, b in reversed(g):
+        text = text[:a] + text[b:]
+    open(dst, "w").write(text)
+    print(f"damage: {len(g)} {ttype} group(s) removed")
+
+
+def lib_shift(src, dst, cell, ttype, delta):
+    text = open(src).read()
+    c0 = text.index(f"  cell ({cell}) {{")
+    c1 = text.find("\n  cell (", c0 + 1)
+    c1 = len(text) if c1 < 0 else c1
+    g = [(a, b) for a, b in _groups(text, ttype) if c0 < a < c1]
+    if not g:
+        sys.exit(f"damage: {cell} has no {ttype} groups")
+    num = re.compile(r"-?\d+\.?\d*(?:[eE]-?\d+)?")
+    for a, b in reversed(g):
+        grp = text[a:b]
+        grp = re.sub(r"values \(([^;]*)\);", lambda m: "values (" + num.sub(lambda k: f"{float(k.group()) + delta:.6g}", m.group(1)) + ");", grp)
+        text = text[:a] + grp + text[b:]
+    open(dst, "w").write(text)
+    print(f"damage: {cell}: {len(g)} {ttype} group(s) shifted by {delta} ns")
+
+
+def _module(text, cell):
+    m = re.search(rf"^module {re.escape(cell)} \(.*?^endmodule\n", text, re.M | re.S)
+    if not m:
+        sys.exit(f"damage: no module {cell}")
+    return m
+
+
+def v_zero_delays(src, dst):
+    text, n = re.subn(r"^(\s*\(\S+ => \S+\) = ).*;$", r"\g<1>0;", open(src).read(), flags=re.M)
+    if not n:
+        sys.exit("damage: no specify paths")
+    open(dst, "w").write(text)
+    print(f"damage: {n} specify path delays set to 0")
+
+
+def v_unguard(src, dst):
+    lines, out, n, skip_endif = open(src).read().split("\n"), [], 0, False
+    for ln in lines:
+        if ln.strip() == "`ifndef __ICARUS__":
+            n += 1
+            skip_endif = True
+            continue
+        if skip_endif and ln.strip() == "`endif":
+            skip_endif = False
+            continue
+        out.append(ln)
+    if not n:
+        sys.exit("damage: no `ifndef __ICARUS__ guards")
+    open(dst, "w").write("\n".join(out))
+    print(f"damage: {n} timing-check guards removed")
+
+
+def v_no_notifier(src, dst):
+    text, n = re.subn(r"^\s*always @\(notifier\).*\n", "", open(src).read(), flags=re.M)
+    if not n:
+        sys.exit("damage: no notifier processes")
+    open(dst, "w").write(text)
+    print(f"damage: {n} notifier processes removed")
+
+
+def v_latch_keeps_x(src, dst, cell):
+    text = open(src).read()
+    m = _module(text, cell)
+    body = m.group(0)
+    k = re.search(r"always @\((\w+) or (\w+)\) begin : (\w+)\n", body)
+    if not k:
+        sys.exit(f"damage: {cell} has no latch block")
+    ins = f"    if (^{{{k.group(1)}, {k.group(2)}}} === 1'bx) disable {k.group(3)};\n"
+    # after the block's declarations
+    at = body.index("    integer i;\n", k.end()) + len("    integer i;\n")
+    body = body[:at] + ins + body[at:]
+    open(dst, "w").write(text[:m.start()] + body + text[m.end():])
+    print(f"damage: {cell} keeps its state on an unknown input")
+
+
+def v_no_x_rule(src, dst, cell):
+    text = open(src).read()
+    m = _module(text, cell)
+    body, n = re.subn(r"\^\{[^}]*\} !== 1'bx", "1'b1", m.group(0))
+    if not n:
+        sys.exit(f"damage: {cell} has no X rule")
+    open(dst, "w").write(text[:m.start()] + body + text[m.end():])
+    print(f"damage: {cell} evaluates unknown inputs as Verilog operators do")
+
+
 if __name__ == "__main__":
-    if len(sys.argv) < 6:
+    if len(sys.argv) < 4:
         sys.exit(__doc__)
     mode, src, dst = sys.argv[1:4]
     if mode == "lef_pin_move" and len(sys.argv) == 7:
@@ -94,5 +214,19 @@ if __name__ == "__main__":
         cdl_swap_pins(src, dst, sys.argv[4], sys.argv[5])
     elif mode == "v_swap_conns" and len(sys.argv) == 6:
         v_swap_conns(src, dst, sys.argv[4], sys.argv[5])
+    elif mode == "lib_drop" and len(sys.argv) == 5:
+        lib_drop(src, dst, sys.argv[4])
+    elif mode == "lib_shift" and len(sys.argv) == 7:
+        lib_shift(src, dst, sys.argv[4], sys.argv[5], float(sys.argv[6]))
+    elif mode == "v_zero_delays" and len(sys.argv) == 4:
+        v_zero_delays(src, dst)
+    elif mode == "v_unguard" and len(sys.argv) == 4:
+        v_unguard(src, dst)
+    elif mode == "v_no_notifier" and len(sys.argv) == 4:
+        v_no_notifier(src, dst)
+    elif mode == "v_latch_keeps_x" and len(sys.argv) == 5:
+        v_latch_keeps_x(src, dst, sys.argv[4])
+    elif mode == "v_no_x_rule" and len(sys.argv) == 5:
+        v_no_x_rule(src, dst, sys.argv[4])
     else:
         sys.exit(__doc__)

@@ -53,9 +53,11 @@ TT=build/branchsense_typ_1p20V_25C.lib
 SS=build/branchsense_slow_1p08V_125C.lib
 
 # ---- stage 2a: TADL cells, every vector on the extracted netlists (longest) --
+# The committed models (the regenerated ones are written by the
+# characterization, which runs beside this bench; check current_.v compares them).
 tadl_vectors() {
   python3 flows/tadl/vectors.py run --corner tt --corner slow --jobs "$JOBS" \
-    --netlist-dir build/prep --model build/branchsense.v $TADL
+    --netlist-dir build/prep --model lib/branchsense.v $TADL
 }
 check tadl_vectors "TADL PreH-Sing-1 NAND3/5/7/9, PreH-Diff-1 XOR3/5/7/9, DCVS XOR and NAND 3/5/7/9 + SDL_N load, extracted, every vector at tt and slow = Verilog model; no stay-high dip below VDD/2; full swing" tadl_vectors
 check domino_vectors "domino NAND3/5/7/9_DOM, extracted, every vector at tt and slow: Y low at the end of precharge, Y = AND at the end of evaluation (within 10 % of the rails), no stay-low glitch above 10 % VDD" \
@@ -220,6 +222,32 @@ sta_tadl_check() {  # LIB: u1 -> SDL_N -> u2 register-to-register path, setup an
   grep -q "library setup time" "$out" && grep -q "library hold time" "$out" &&
   ! grep -q VIOLATED "$out" && ! grep -Eq "^(Error|Warning)" "$out"
 }
+sta_hold_falling_check() {  # LIB: 8 ns clock; u1's inputs change 2.1 ns into the high phase: flagged by its falling-edge hold; 0.3 ns after the fall: every check met
+  local o=$T/sta_hf_$(basename "$1") hi
+  LIB=$1 PERIOD=8 A_DELAY=-1.9 sta -no_init -exit flows/sta_tadl.tcl > "$o.high" 2>&1
+  LIB=$1 PERIOD=8 A_DELAY=0.3 sta -no_init -exit flows/sta_tadl.tcl > "$o.low" 2>&1
+  hi=$(sed -n '/^== hold at u1\/A1/,/^== end hold/p' "$o.high"); echo "$hi"
+  grep -q "clock clk (fall edge)" <<< "$hi" && grep -q "library hold time" <<< "$hi" && grep -q "slack (VIOLATED)" <<< "$hi" ||
+    { echo "NOT FLAGGED: the change 2.1 ns into the high phase meets u1's hold"; return 1; }
+  sed -n '/^== hold at u1\/A1/,/^== end hold/p' "$o.low"
+  grep -q "library hold time" "$o.low" && ! grep -q VIOLATED "$o.low" ||
+    { echo "NOT CLEAN: a change while CLK is low violates a check"; grep -m3 -B2 VIOLATED "$o.low"; return 1; }
+  ! grep -Eq "^(Error|Warning)" "$o.high" "$o.low"
+}
+check sta_hold_falling_tt "OpenSTA, 8 ns clock: u1's inputs changing 2.1 ns into the high phase (1.9 ns before the fall) violate its falling-edge hold; changing 0.3 ns after the fall meet every check: tt" sta_hold_falling_check "$TT"
+check sta_hold_falling_slow "OpenSTA, 8 ns clock: u1's inputs changing 2.1 ns into the high phase violate its falling-edge hold; changing while CLK is low meet every check: slow" sta_hold_falling_check "$SS"
+damage_sta_hf() {  # KIND WHY: a Liberty copy without the falling-edge holds (drop), or with NAND3_PHS1's 1 ns larger (shift), fails the check with WHY
+  case $1 in
+    drop) python3 flows/damage_views.py lib_drop "$TT" "$T/damage/hf_drop.lib" hold_falling ;;
+    shift) python3 flows/damage_views.py lib_shift "$TT" "$T/damage/hf_shift.lib" NAND3_PHS1 hold_falling 1.0 ;;
+  esac || return 1
+  local out; out=$(sta_hold_falling_check "$T/damage/hf_$1.lib"); local rc=$?
+  echo "$out" | tail -3
+  [ $rc != 0 ] || { echo "the damaged Liberty passed"; return 1; }
+  grep -q "^$2" <<< "$out" || { echo "failed, but not as $2"; return 1; }
+}
+check damage_sta_hf_drop "damage: every hold_falling group removed from a copy of the tt Liberty: the mid-high-phase change is no longer flagged (sta_hold_falling fails)" damage_sta_hf drop "NOT FLAGGED"
+check damage_sta_hf_shift "damage: NAND3_PHS1's hold_falling 1 ns larger in a copy of the tt Liberty: the change 0.3 ns after the fall is flagged (sta_hold_falling fails)" damage_sta_hf shift "NOT CLEAN"
 check sta_tadl_tt "OpenSTA: NAND3_PHS1 -> SDL_N -> NAND3_PHS1 (inverted clock) reg-to-reg path with setup and hold checks, all met: tt" sta_tadl_check "$TT"
 check sta_tadl_slow "OpenSTA: NAND3_PHS1 -> SDL_N -> NAND3_PHS1 (inverted clock) reg-to-reg path with setup and hold checks, all met: slow" sta_tadl_check "$SS"
 damage_lib_tadl() {
@@ -237,7 +265,7 @@ check datasheets "datasheets of every TADL cell and latch regenerate identically
 
 # ---- stage 5c: a routed block of every library cell -------------------------
 pnr_and_sta() { flows/pnr/run.sh && sta_check "$TT" && sta_check "$SS"; }
-check pnr_block "OpenROAD block of every library cell (TADL/DCVS/domino gates with SDL latches, INV/BUF, CLKBUF, ties, TAP, FILL): 0 DRT violations, merged GDS kit DRC 0, Magic+netgen LVS match, gate-level sim = RTL; OpenSTA times it (tt, slow)" pnr_and_sta
+check pnr_block "OpenROAD block of every library cell (TADL/DCVS/domino gates with SDL latches, INV/BUF, CLKBUF, ties, TAP, FILL): 0 DRT violations, merged GDS kit DRC 0, Magic+netgen LVS match, gate-level sim with specify delays and timing checks (iverilog -gspecify, no warning) = RTL, late input change and X input give X up to Q; OpenSTA times it (tt, slow)" pnr_and_sta
 
 # ---- stage 6: bad input ----------------------------------------------------
 B=$T/badin; mkdir -p "$B/cases"
@@ -312,6 +340,29 @@ block_lvs_damage() {  # KIND: swap (the rails of XOR9_DCVS's A1 exchanged) or si
 }
 final damage_block_lvs_swap "damage: routed block, the nets on XOR9_DCVS's A1 and A1_N exchanged in the schematic (H computes XNOR; the cell alone is symmetric under this swap with H<->HB): caught by Magic+netgen LVS" block_lvs_damage swap
 final damage_block_lvs_size "damage: routed block, one XOR9_PHD1 tree device 1.2 um wide instead of 1 um in the schematic: caught by Magic+netgen LVS" block_lvs_damage size
+
+# Damaged copies of the cell models against the routed block's simulation
+# (flows/pnr/sim.sh), each failing for its own reason.
+block_sim_damage() {  # KIND CELL WHY
+  local d=$T/damage/sim_$1
+  mkdir -p "$d"
+  [ -s build/pnr/block_routed.v ] || { echo "no routed netlist (pnr_block failed?)"; return 1; }
+  python3 flows/damage_views.py "$1" build/branchsense.v "$d/models.v" ${2:+"$2"} || return 1
+  local out; out=$(flows/pnr/sim.sh "$d/models.v" "$d/sim" 2>&1); local rc=$?
+  echo "$out" | tail -6
+  [ $rc != 0 ] || { echo "the damaged models passed"; return 1; }
+  grep -q "$3" <<< "$out" || { echo "failed, but not with: $3"; return 1; }
+}
+final damage_sim_zero_delays "damage: every specify path delay of the models 0 in a copy: the routed block's simulation finds no output lagging its inputs" \
+  block_sim_damage v_zero_delays "" "no output lags its inputs"
+final damage_sim_unguarded "damage: the __ICARUS__ guards of the specify timing checks removed in a copy: iverilog warns of checks it ignores" \
+  block_sim_damage v_unguard "" "warning line(s)"
+final damage_sim_no_notifier "damage: the notifier no longer drives the outputs to X in a copy: the late input change leaves H/HB known" \
+  block_sim_damage v_no_notifier "" "XTEST FAIL.*late change: NAND3_PHS1 H and HB are X"
+final damage_sim_latch_x "damage: SDL_N keeps its state on an unknown input in a copy (the old model): the X does not reach Q" \
+  block_sim_damage v_latch_keeps_x SDL_N "XTEST FAIL.*reaches SDL_N Q and QB"
+final damage_sim_x_rule "damage: NAND3_PHS1 evaluates an unknown input as Verilog operators do in a copy: X on A2 with A3 = 0 gives known H/HB" \
+  block_sim_damage v_no_x_rule NAND3_PHS1 "XTEST FAIL.*X on A2 at the edge: NAND3_PHS1 H and HB are X"
 
 # ---- summary ---------------------------------------------------------------
 pass=$cargo_pass; fail=$cargo_fail

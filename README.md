@@ -26,17 +26,17 @@ cargo (crates come from crates.io, pinned by `Cargo.lock`). `PDK` is set to
 | `src/` | the crate: `geom.rs` (integer-nm rectangles, kit layer names), `rules.rs` (rule table read from the kit's `sg13g2_tech_mod.json`), `tech.rs` (kit location, GDS numbers read from the kit's `sg13g2.lyp`), `template.rs`, `layout.rs` (row frame, contacts, poly contacts, transistor strips), `cells/` (one family per file), `views/` (GDS via gds21, LEF via lef21, CDL from intent), `checks.rs` (check layouts) |
 | `tests/cases/` | the cells to build and their parameters (widths, fingers, sites) |
 | `flows/` | kit DRC/LVS wrappers, damage mutator (KLayout Python), OpenROAD LEF read-back, the test runner |
-| `lib/` | committed views: `branchsense.lef` (with our SITE), `branchsense.v` (Verilog models with specify blocks), `branchsense_typ_1p20V_25C.lib` and `branchsense_slow_1p08V_125C.lib` (NLDM Liberty, named like the kit's, clocked arcs for the dynamic cells) |
+| `lib/` | committed views: `branchsense.lef` (with our SITE), `branchsense.v` (Verilog models: specify delays and timing checks from the tt Liberty, see "Verilog models"), `branchsense_typ_1p20V_25C.lib` and `branchsense_slow_1p08V_125C.lib` (NLDM Liberty, named like the kit's, clocked arcs for the dynamic cells) |
 | `reports/` | `area.md` / `area.csv` (the area and delay record against the kit), `datasheets/` (one per clocked cell) |
 | `flows/tadl/` | every-vector benches (`vectors.py` TADL and DCVS, `domino.py`), the SDL hold bench (`hold.py`), netlist mutations (`mutate.py`) |
 | `flows/report/` | the kit compositions (`kit.py`) and the record (`report.py`) |
-| `flows/pnr/` | OpenROAD place-and-route of a block made of every library cell, DEF-to-GDS merge, Magic + netgen LVS, gate-level simulation |
+| `flows/pnr/` | OpenROAD place-and-route of a block made of every library cell, DEF-to-GDS merge, Magic + netgen LVS, gate-level simulation with the models' delays and timing checks (`sim.sh`, test benches in `tests/cases/block/`) |
 
 ## Targets
 
 | target | does |
 |---|---|
-| `make` / `make lib` | `branchsense build` (every cell's GDS, LEF, CDL, the library GDS/LEF/CDL/Verilog, the DRC and LVS check layouts into `build/`), Magic C-only extraction (`flows/extract.sh`), `branchsense char` (Liberty at tt and slow from ngspice; prints the characterization time), `branchsense datasheet` (`reports/datasheets/`, pictures into `build/datasheets/`), and copies LEF, Verilog and Liberty to `lib/` |
+| `make` / `make lib` | `branchsense build` (every cell's GDS, LEF, CDL, the library GDS/LEF/CDL, the DRC and LVS check layouts into `build/`), Magic C-only extraction (`flows/extract.sh`), `branchsense char` (Liberty at tt and slow from ngspice, then the Verilog models with their timing from the tt Liberty; prints the characterization time), `branchsense datasheet` (`reports/datasheets/`, pictures into `build/datasheets/`), and copies LEF, Verilog and Liberty to `lib/` |
 | `make report` | the every-vector benches, the kit compositions and `reports/area.md` / `area.csv` |
 | `make pnr` | `flows/pnr/run.sh`: the routed block and its sign-off |
 | `make test` | every check below, in parallel jobs (`JOBS=n` to limit) |
@@ -45,6 +45,8 @@ cargo (crates come from crates.io, pinned by `Cargo.lock`). `PDK` is set to
 
 The CLI: `branchsense build [--template F] [--cases DIR] [--out DIR] [CELL...]`,
 `branchsense list`, `branchsense char [--corner NAME]... [--jobs N]`,
+`branchsense verilog [--out DIR]` (the Verilog models again from the tt
+Liberty in OUT, without characterizing),
 `branchsense verify-arc --lib F --corner NAME [--seed N]`, `branchsense prep
 CELL...` (extracted netlists ready for the benches) and `branchsense datasheet
 [--reports DIR] [--no-images]`. A bad template (height outside 11–15 tracks or off the
@@ -93,9 +95,13 @@ run overwrites nothing.
   FILL1/2/4, Metal1 followpin rails. The flow fails if any library cell is
   missing from the routed DEF. Zero detailed-route violations; the merged GDS
   passes the kit DRC; LVS against the routed netlist matches uniquely (3766
-  devices); the routed netlist simulates equal to its RTL in Icarus (4000
-  fixed-seed vectors, the clocked data changing only while pclk is low);
-  OpenSTA times it with both Liberty files.
+  devices); the routed netlist simulates equal to its RTL in Icarus with
+  the models' specify delays and timing checks (`iverilog -gspecify`,
+  `flows/pnr/sim.sh`: 4000 fixed-seed vectors, one 5 ns step per pclk
+  phase, the clocked data changing a quarter period after pclk falls;
+  no iverilog warning, no timing violation, outputs lagging their inputs)
+  and shows the X cases (`tests/cases/block/tb_x.v`, see "Verilog
+  models"); OpenSTA times it with both Liberty files.
 - The block's LVS is Magic + netgen with the kit's netgen setup
   (`flows/lvs_netgen.sh`: Magic flat extraction of the merged GDS, top labels
   as ports; the flattened intent CDL; parallel devices merged, W and L
@@ -126,7 +132,25 @@ run overwrites nothing.
   mirrored, is found.
 - Clocked Liberty: OpenSTA reports a register-to-register path NAND3_PHS1 →
   SDL_N → NAND3_PHS1 with set-up and hold checks met at both corners;
-  verify-arc re-simulates the clocked arcs too.
+  verify-arc re-simulates the clocked arcs too. The same block with an
+  8 ns clock (`sta_hold_falling_tt`, `_slow`): u1's inputs changing
+  2.1 ns into the 4 ns high phase (input delay −1.9 ns from the CLK fall)
+  violate its falling-edge hold (tt: slack −1.71 ns; without the
+  `hold_falling` groups OpenSTA reports the hold met by +0.34 ns, the
+  issue's case), and changing 0.3 ns after the fall meet every check.
+  Damage, each caught: every `hold_falling` group removed from a copy of
+  the tt Liberty (the mid-high-phase change is no longer flagged);
+  NAND3_PHS1's falling-edge holds 1 ns larger (the low-phase change is
+  flagged).
+- Verilog models against the routed block (after it is built; each a
+  damaged copy of `build/branchsense.v` that `flows/pnr/sim.sh` must
+  fail, for its own reason): every specify path delay 0 (no output lags
+  its inputs); the `__ICARUS__` guards of the specify timing checks
+  removed (iverilog warns of checks it ignores); the notifier no longer
+  driving X (the late change leaves H/HB known); SDL_N keeping its state
+  on an unknown input, as the old model did (the X does not reach Q);
+  NAND3_PHS1 evaluating an unknown input as Verilog operators do (X on A2
+  with A3 = 0 gives known H/HB).
 - Datasheets and `reports/area.md` / `area.csv` must equal the ones
   regenerated in the run (the record from this run's benches; a number
   changed in a copy is caught).
@@ -329,6 +353,104 @@ as the paper says ("input signals … have to be stable before the logic
 circuits turn into the evaluation phase"). So a gate must not take data from
 a latch of its own clock phase: the STA check clocks the second gate through
 an inverter, as the next pipeline section would be.
+
+**Falling-edge hold** (`hold_falling` of every data input of the TADL, DCVS
+and domino gates, `clocked::hold_falling`): the end of the window in which
+the inputs must stay stable, measured from the CLK fall rather than
+assumed at it. The gate stops evaluating only once the CLK fall has turned
+its foot off; until then an input that turns on the tree of the output that
+must stay high still pulls it down. Bench: the old vector evaluated over a
+2 ns high phase (the characterization clock), CLK falls with the table's
+CLK transition, one input toggles with the table's data transition at an
+offset from the CLK fall (50 % to 50 %; negative: before it); a point
+passes if the output the old vector makes fall is below VDD/2 at the CLK
+fall and the other never went below VDD/2 from the CLK rise to the end of
+the low phase (the set-up/hold criterion); domino gates: an output the old
+vector makes rise is above VDD/2 at the CLK fall, one it leaves low stays
+below 10 % VDD. The boundary is searched to 10 ps in −1…+1 ns by a
+margin-guided search (the probes follow the zero of the measured margin;
+a point passing at −1 ns gets −1 ns, "at most"). Tables over CLK
+transition {0.01, 1.2} × data transition {0.08, 1.2} ns (2×2 to keep CI
+short: the hold falls steeply with both slews, measured on NAND3_PHS1 A1
+at tt over 0.01 / 0.08 / 1.2 ns: −0.15 / −0.21 / −0.81 ns along the CLK
+axis, −0.18 / −0.21 / −0.93 ns along the data axis); every input is also searched at the nominal slews (0.08 /
+0.08 ns) and its table raised where it would be lower there (by at most
+25 ps, NAND9_DOM at slow; the Liberty notes each raise). Measured at the
+nominal slews, tt (slow): TADL NANDs, input rising −0.43…−0.17 ns
+(−0.74…−0.28); DCVS NANDs −0.61…−0.15 (−1…−0.39), input falling
+−0.10…−0.04 (−0.12…−0.07); XOR PHD1 −1…−0.08 (−1…−0.09); XOR DCVS −1…−0.04
+(−1…−0.05); domino NANDs, input rising −0.23…−0.04 (−0.37…−0.07). A
+falling input of a TADL or domino NAND cannot flip an evaluated gate
+(−1 ns). With a slow CLK fall the hold turns positive: up to +0.37 ns
+(NAND9_DOM) and +0.29 ns (XOR DCVS) at a 1.2 ns CLK transition. Cost:
+the falling-edge hold searches are 43 % of the characterization's
+ngspice time (2570 of 6020 job-seconds in one `make` on the shared
+8-core machine), about 0.8 times the rest; their tables (4 points and the
+nominal point per input and data edge, about 3.3 probes a search with
+the margin-guided search) are the smallest that resolve the slew
+dependence.
+
+OpenSTA pairs a hold check with the latest capture edge at or before the
+edge that launches the data, so `hold_falling` is checked for data
+launched at (or referenced to) the CLK fall: the outputs of the next
+section, whose gates evaluate on the inverted clock, and inputs given
+relative to the fall — with an 8 ns clock, an input delay of −1.9 ns from
+the fall (a change 2.1 ns into the high phase) is a violation
+(`sta_hold_falling_*`). Data launched at the CLK rise of the same clock (a
+same-phase cascade, or an input delay of +2.1 ns referenced to the rise)
+is checked against the rise only, by `hold_rising`, whose value belongs to
+the 2 ns high phase of the characterization: OpenSTA reports such a change
+2.1 ns into a 4 ns high phase as met (+0.34 ns), with or without
+`hold_falling`. The Liberty construct for "stable while CLK is high",
+`nochange_high_high`, is read by OpenSTA without making a check. With a
+high phase above 2 ns, keep data launched at the rise off the gate (the
+pipeline rule above) or constrain it in the SDC.
+
+## Verilog models
+
+`branchsense char` writes `branchsense.v` after the Liberty files (and
+`branchsense verilog` rewrites it from the Liberty in `--out`): every
+number in it is read back from `branchsense_typ_1p20V_25C.lib` (the first
+corner of `tests/cases/char.toml`) at the nominal point, 0.08 ns CLK / data
+/ input transition and 3 fF per output, interpolated in the tables.
+
+- Specify path delays: static cells `(A => Y) = (cell_rise, cell_fall)`;
+  precharged-high gates `(CLK => H) = (precharge, evaluation)` from the
+  `falling_edge` `cell_rise` and the `rising_edge` `cell_fall`; domino
+  gates `(CLK => Y) = (evaluation, precharge)`; latches one delay per
+  input→output arc (the active edge's).
+- Timing checks of every data input of the clocked gates, with a notifier:
+  `$setup(edge D, posedge CLK)` (`setup_rising`), `$hold(posedge CLK, edge D)`
+  (`hold_rising`) and `$nochange(posedge CLK, edge D, 0, hold_falling)`:
+  the input must not change from the CLK rise until `hold_falling` after
+  the CLK fall, for each data edge its own limit. Verilog checks take no
+  negative limits: a negative Liberty value is written as 0, a stricter
+  window (so a change anywhere in the high phase is flagged, including the
+  harmless ones the Liberty allows). A violation toggles the notifier,
+  which drives H/HB (Y) to X until the next precharge.
+- Icarus Verilog performs no specify timing checks: it warns "Timing
+  checks are not supported" and ignores them. The checks therefore sit
+  under `` `ifndef __ICARUS__ `` for simulators that do them (and SDF), and
+  under `` `ifdef __ICARUS__ `` the same windows are checked by behavioural
+  code that prints `TIMING VIOLATION <instance> at <t> ns: <check>` and
+  toggles the same notifier. `iverilog -gspecify` on the block prints no
+  warning.
+- X handling: an X/Z on CLK, an X/Z data input at the CLK 0→1 edge, or a
+  differential pair X / X_N that is not complementary there gives X on
+  both outputs, even where the other inputs would decide the function (a
+  floating input may pull a tree node half way). The SDL latches are the
+  cross-coupled NAND (SDL_N) / NOR (SDL_P) pair solved gate by gate, so an
+  X on H/HB reaches Q/QB wherever the gates pass it (the old model kept
+  its state), and a pair that does not settle gives X.
+
+`tests/cases/block/tb_x.v` on the routed block (`flows/pnr/sim.sh`): A1 of
+NAND3_PHS1 and of NAND3_DOM falls 2.5 ns into the high phase → both
+models print a violation (`$nochange`), H/HB and Y go X, the X reaches the
+SDL_N's Q/QB and stays there through the precharge, and a legal cycle
+recovers; A2 of NAND3_PHS1 X at the edge while A3 = 0 → H/HB X, Q/QB X; an
+unknown `xa[0]` (A1 and, through its INV_1, A1_N of XOR3_PHD1) → H/HB and Q
+X. The vector benches (`flows/tadl/vectors.py`) run the same models, checks
+active, on their legal stimulus.
 
 ## The template and why 13 tracks
 
