@@ -185,6 +185,17 @@ check:
 Whole `.ci/run` on a clean clone: 12 min 24 s with 8 cores, 34 min 17 s with
 two; both 98 passed, 0 failed.
 
+The table predates the falling-edge hold searches and the timed models.
+With them, one `make test` in the worktree on the same 8 cores while other
+engineers loaded them (load average 30–42): 2323 s wall, characterization
+1605 s, TADL vector bench 2224 s, the new checks 1–4 s each (the block's
+simulation stage 4 s), 107 passed, 0 failed — not comparable with the
+table's runs. The added work is the characterization's: the hold
+searches are 43 % of its ngspice job-time, about 0.8 times the rest of it,
+so on two cores (where characterization and benches share the CPU) the
+run should grow by roughly 6–8 minutes, to about 41 minutes; not
+measured on two idle cores.
+
 ## TADL cells
 
 `NAND3_PHS1` … `NAND9_PHS1` (PreH-Sing-1: precharge-high, single-input TADL
