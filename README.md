@@ -191,7 +191,7 @@ engineers loaded them (load average 30–42): 2323 s wall, characterization
 1605 s, TADL vector bench 2224 s, the new checks 1–4 s each (the block's
 simulation stage 4 s), 107 passed, 0 failed — not comparable with the
 table's runs. The added work is the characterization's: the hold
-searches are 43 % of its ngspice job-time, about 0.8 times the rest of it,
+searches are 43 % of its ngspice job-time, about three quarters of the time of the rest,
 so on two cores (where characterization and benches share the CPU) the
 run should grow by roughly 6–8 minutes, to about 41 minutes; not
 measured on two idle cores.
@@ -396,7 +396,7 @@ falling input of a TADL or domino NAND cannot flip an evaluated gate
 (NAND9_DOM) and +0.29 ns (XOR DCVS) at a 1.2 ns CLK transition. Cost:
 the falling-edge hold searches are 43 % of the characterization's
 ngspice time (2570 of 6020 job-seconds in one `make` on the shared
-8-core machine), about 0.8 times the rest; their tables (4 points and the
+8-core machine), about three quarters of the rest; their tables (4 points and the
 nominal point per input and data edge, about 3.3 probes a search with
 the margin-guided search) are the smallest that resolve the slew
 dependence.
