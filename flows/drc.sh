@@ -1,13 +1,20 @@
 #!/usr/bin/env bash
 # Kit DRC, full deck (no rule disabled), density excluded as cells are not
-# a chip. Usage: drc.sh LAYOUT.gds TOPCELL RUN_DIR
+# a chip. Usage: drc.sh LAYOUT.gds TOPCELL RUN_DIR [--antenna_only]
+# With --antenna_only the kit's antenna deck (rule_decks/antenna.drc,
+# Ant.a..Ant.i) runs instead of the main and maximal decks.
 # Prints the violated rules; exits 0 only on zero markers.
 set -euo pipefail
-gds=$1; top=$2; run=$3
+gds=$1; top=$2; run=$3; mode=${4:-}
 here=$(cd "$(dirname "$0")" && pwd)
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 deck=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 [ -f "$deck" ] || { echo "drc: kit DRC script missing: $deck" >&2; exit 2; }
+case $mode in
+  "") flags=(--no_density); report='*_full.lyrdb' ;;
+  --antenna_only) flags=(--antenna_only); report='*_antenna.lyrdb' ;;
+  *) echo "drc: unknown mode $mode" >&2; exit 2 ;;
+esac
 # KLayout 0.30.8 sometimes dies (SIGSEGV in a worker thread of the deep
 # engine, measured once in the block's sg13g2_maximal deck; the same GDS ran
 # clean next time). A crash leaves no report; it is run once more, and said.
@@ -23,8 +30,8 @@ for attempt in 1 2; do
   # (timeout's KILL reaches the KLayout the deck starts in the same process
   # group; TERM only ended the Python wrapper and left KLayout running)
   ( timeout -s KILL "$limit" "${PYTHON_EXE:-python3}" "$deck" --path="$gds" --topcell="$top" \
-    --run_dir="$run" --no_density > "$run/run.log" 2>&1; exit $? ) 2> /dev/null || rc=$?
-  db=$(ls "$run"/*_full.lyrdb 2>/dev/null | head -1 || true)  # (without "|| true", set -e ended the script here: no retry)
+    --run_dir="$run" "${flags[@]}" > "$run/run.log" 2>&1; exit $? ) 2> /dev/null || rc=$?
+  db=$(ls "$run"/$report 2>/dev/null | head -1 || true)  # (without "|| true", set -e ended the script here: no retry)
   if [ $rc = 124 ] || [ $rc = 137 ]; then
     db=""
     [ $attempt = 1 ] && { echo "drc: the kit deck ran past $limit s (stopped); running it again"; continue; }

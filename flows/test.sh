@@ -53,9 +53,11 @@ TT=build/branchsense_typ_1p20V_25C.lib
 SS=build/branchsense_slow_1p08V_125C.lib
 
 # ---- stage 2a: TADL cells, every vector on the extracted netlists (longest) --
+# The committed models (the regenerated ones are written by the
+# characterization, which runs beside this bench; check current_.v compares them).
 tadl_vectors() {
   python3 flows/tadl/vectors.py run --corner tt --corner slow --jobs "$JOBS" \
-    --netlist-dir build/prep --model build/branchsense.v $TADL
+    --netlist-dir build/prep --model lib/branchsense.v $TADL
 }
 check tadl_vectors "TADL PreH-Sing-1 NAND3/5/7/9, PreH-Diff-1 XOR3/5/7/9, DCVS XOR and NAND 3/5/7/9 + SDL_N load, extracted, every vector at tt and slow = Verilog model; no stay-high dip below VDD/2; full swing" tadl_vectors
 check domino_vectors "domino NAND3/5/7/9_DOM, extracted, every vector at tt and slow: Y low at the end of precharge, Y = AND at the end of evaluation (within 10 % of the rails), no stay-low glitch above 10 % VDD" \
@@ -191,6 +193,16 @@ damage_lef() {
   expect_fail "$PYTHON_EXE" flows/lef_vs_gds.py "$T/damage/pin.lef" build/branchsense.gds
 }
 check damage_lef_pin "damage: INV_1 pin A moved 0.5 um off its Metal1 in a LEF copy is caught" damage_lef
+check lef_antenna "LEF antenna data (ANTENNAGATEAREA, ANTENNADIFFAREA per signal pin) equals the gate and diffusion area each pin's net reaches, recomputed from the GDS by KLayout" \
+  "$PYTHON_EXE" flows/lef_antenna.py build/branchsense.lef build/branchsense.gds
+damage_lef_antenna() {  # INV_1 A's gate area halved in a LEF copy: the GDS recomputation must name it
+  python3 flows/damage_views.py lef_antenna_scale build/branchsense.lef "$T/damage/antenna.lef" INV_1 A ANTENNAGATEAREA 0.5 || return 1
+  local out; out=$("$PYTHON_EXE" flows/lef_antenna.py "$T/damage/antenna.lef" build/branchsense.gds); local rc=$?
+  echo "$out"
+  [ $rc = 1 ] || { echo "the halved gate area was not caught"; return 1; }
+  grep -q "^INV_1.A: ANTENNAGATEAREA" <<< "$out" || { echo "INV_1.A not named"; return 1; }
+}
+check damage_lef_antenna "damage: INV_1 pin A's ANTENNAGATEAREA halved in a LEF copy is caught by the recomputation from the GDS" damage_lef_antenna
 
 # ---- stage 5b: Liberty read by the tools, checked against fresh simulation --
 yosys_check() { yosys -q -p "read_liberty -lib $TT; read_liberty -lib $SS; read_verilog build/branchsense.v; hierarchy -check" ; }
@@ -215,6 +227,32 @@ sta_tadl_check() {  # LIB: u1 -> SDL_N -> u2 register-to-register path, setup an
   grep -q "library setup time" "$out" && grep -q "library hold time" "$out" &&
   ! grep -q VIOLATED "$out" && ! grep -Eq "^(Error|Warning)" "$out"
 }
+sta_hold_falling_check() {  # LIB: 8 ns clock; u1's inputs change 2.1 ns into the high phase: flagged by its falling-edge hold; 0.3 ns after the fall: every check met
+  local o=$T/sta_hf_$(basename "$1") hi
+  LIB=$1 PERIOD=8 A_DELAY=-1.9 sta -no_init -exit flows/sta_tadl.tcl > "$o.high" 2>&1
+  LIB=$1 PERIOD=8 A_DELAY=0.3 sta -no_init -exit flows/sta_tadl.tcl > "$o.low" 2>&1
+  hi=$(sed -n '/^== hold at u1\/A1/,/^== end hold/p' "$o.high"); echo "$hi"
+  grep -q "clock clk (fall edge)" <<< "$hi" && grep -q "library hold time" <<< "$hi" && grep -q "slack (VIOLATED)" <<< "$hi" ||
+    { echo "NOT FLAGGED: the change 2.1 ns into the high phase meets u1's hold"; return 1; }
+  sed -n '/^== hold at u1\/A1/,/^== end hold/p' "$o.low"
+  grep -q "library hold time" "$o.low" && ! grep -q VIOLATED "$o.low" ||
+    { echo "NOT CLEAN: a change while CLK is low violates a check"; grep -m3 -B2 VIOLATED "$o.low"; return 1; }
+  ! grep -Eq "^(Error|Warning)" "$o.high" "$o.low"
+}
+check sta_hold_falling_tt "OpenSTA, 8 ns clock: u1's inputs changing 2.1 ns into the high phase (1.9 ns before the fall) violate its falling-edge hold; changing 0.3 ns after the fall meet every check: tt" sta_hold_falling_check "$TT"
+check sta_hold_falling_slow "OpenSTA, 8 ns clock: u1's inputs changing 2.1 ns into the high phase violate its falling-edge hold; changing while CLK is low meet every check: slow" sta_hold_falling_check "$SS"
+damage_sta_hf() {  # KIND WHY: a Liberty copy without the falling-edge holds (drop), or with NAND3_PHS1's 1 ns larger (shift), fails the check with WHY
+  case $1 in
+    drop) python3 flows/damage_views.py lib_drop "$TT" "$T/damage/hf_drop.lib" hold_falling ;;
+    shift) python3 flows/damage_views.py lib_shift "$TT" "$T/damage/hf_shift.lib" NAND3_PHS1 hold_falling 1.0 ;;
+  esac || return 1
+  local out; out=$(sta_hold_falling_check "$T/damage/hf_$1.lib"); local rc=$?
+  echo "$out" | tail -3
+  [ $rc != 0 ] || { echo "the damaged Liberty passed"; return 1; }
+  grep -q "^$2" <<< "$out" || { echo "failed, but not as $2"; return 1; }
+}
+check damage_sta_hf_drop "damage: every hold_falling group removed from a copy of the tt Liberty: the mid-high-phase change is no longer flagged (sta_hold_falling fails)" damage_sta_hf drop "NOT FLAGGED"
+check damage_sta_hf_shift "damage: NAND3_PHS1's hold_falling 1 ns larger in a copy of the tt Liberty: the change 0.3 ns after the fall is flagged (sta_hold_falling fails)" damage_sta_hf shift "NOT CLEAN"
 check sta_tadl_tt "OpenSTA: NAND3_PHS1 -> SDL_N -> NAND3_PHS1 (inverted clock) reg-to-reg path with setup and hold checks, all met: tt" sta_tadl_check "$TT"
 check sta_tadl_slow "OpenSTA: NAND3_PHS1 -> SDL_N -> NAND3_PHS1 (inverted clock) reg-to-reg path with setup and hold checks, all met: slow" sta_tadl_check "$SS"
 damage_lib_tadl() {
@@ -233,7 +271,7 @@ check datasheets "datasheets of every TADL cell and latch regenerate identically
 # ---- stage 5c: make block, on the block of every library cell and on a -----
 # netlist written here; ORFS with the branchsense platform
 export LIBERTY_DIR=build   # the Liberty of this run (equal to lib/, checked above)
-check pnr_block "make block's flow on the block of every library cell (TADL/DCVS/domino gates with SDL latches, INV/BUF, CLKBUF, ties; TAP, FILL placed): CTS, 0 DRT violations, merged GDS kit DRC 0, Magic+netgen LVS match, OpenSTA met at tt and slow with SPEF; every cell placed; gate-level sim = RTL" \
+check pnr_block "make block's flow on the block of every library cell (TADL/DCVS/domino gates with SDL latches, INV/BUF, CLKBUF, ties; TAP, FILL placed): CTS, signals on Metal2-Metal4, 0 DRT violations, merged GDS kit DRC 0, check_antennas 0 with antenna data on every signal pin, kit antenna deck 0, Magic+netgen LVS match, OpenSTA met at tt and slow with SPEF; every cell placed; gate-level sim with specify delays and timing checks (iverilog -gspecify, no warning) = RTL, late input change and X input give X up to Q" \
   flows/pnr/run.sh
 block_ci() {  # a two-section TADL pipeline written on the fly, through `make block`; must end clean
   mkdir -p "$T/block_ci"
@@ -241,8 +279,8 @@ block_ci() {  # a two-section TADL pipeline written on the fly, through `make bl
   make -s --no-print-directory block NETLIST="$T/block_ci/ci_pipe.v" TOP=ci_pipe || return 1
   grep -q "^block ci_pipe: clean" build/block/ci_pipe/summary.txt
 }
-check block_ci "make block on a netlist written on the fly (flows/block/gen_pipeline.py, 3 lanes: NAND3_PHS1, XOR3_DCVS, NAND3_DOM on CLK; XOR3_PHD1, NAND3_PHS1 on CLK inverted; SDL_N latches, buffers, ties): ends clean (0 DRT, DRC 0, LVS match, STA met at every corner)" block_ci
-check orfs_route "OpenROAD-flow-scripts with platforms/branchsense on a one-lane pipeline (25 cells) through detailed route: 0 violations, netlist kept, tracks on the site grid, TAP gaps, every net routed, VDD/VSS pins" \
+check block_ci "make block on a netlist written on the fly (flows/block/gen_pipeline.py, 3 lanes: NAND3_PHS1, XOR3_DCVS, NAND3_DOM on CLK; XOR3_PHD1, NAND3_PHS1 on CLK inverted; SDL_N latches, buffers, ties): ends clean (0 DRT, DRC 0, check_antennas 0 with data on every signal pin, kit antenna deck 0, LVS match, STA met at every corner, routed netlist elaborates with the timed models)" block_ci
+check orfs_route "OpenROAD-flow-scripts with platforms/branchsense on a one-lane pipeline (25 cells) through detailed route (signals on Metal2-Metal4): 0 violations, netlist kept, tracks on the site grid, TAP gaps, every net routed, VDD/VSS pins, check_antennas 0 with antenna data on every signal pin" \
   flows/block/orfs_ci.sh "$T/orfs"
 netlist_checker() {  # every fault of damage_netlist.py on a copy of a pipeline netlist: one-line error naming it, exit 1
   local d=$T/damage/netlist k ph err rc bad=0
@@ -347,6 +385,70 @@ block_lvs_damage() {  # KIND: swap (the rails of XOR9_DCVS's A1 exchanged) or si
 final damage_block_lvs_swap "damage: routed block, the nets on XOR9_DCVS's A1 and A1_N exchanged in the schematic (H computes XNOR; the cell alone is symmetric under this swap with H<->HB): caught by Magic+netgen LVS" block_lvs_damage swap
 final damage_block_lvs_size "damage: routed block, one XOR9_PHD1 tree device 1.2 um wide instead of 1 um in the schematic: caught by Magic+netgen LVS" block_lvs_damage size
 
+# Antenna checks of the routed block on damaged copies (each must be caught).
+block_antenna_damage() {  # KIND: pins (SDL_N HB's antenna data removed) or ratio (SDL_N H's gate area / 100)
+  local d=$T/damage/block_antenna_$1 want B=build/block/block
+  mkdir -p "$d"
+  [ -s $B/block.def ] || { echo "no routed block (pnr_block failed?)"; return 1; }
+  case $1 in
+    pins) python3 flows/damage_views.py lef_antenna_drop build/branchsense.lef "$d/lib.lef" SDL_N HB || return 1
+          want="signal pins without antenna data: SDL_N/HB" ;;
+    ratio) python3 flows/damage_views.py lef_antenna_scale build/branchsense.lef "$d/lib.lef" SDL_N H ANTENNAGATEAREA 0.01 || return 1
+           want="FAIL: [0-9]* antenna violation" ;;
+  esac
+  local out; out=$(TECH_LEF=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef CELL_LEF=$d/lib.lef \
+    DEF=$B/block.def REPORT=$d/antenna.rpt openroad -python -no_init -no_splash -exit flows/block/antenna.py 2>&1); local rc=$?
+  grep '^antenna' <<< "$out"
+  [ $rc != 0 ] || { echo "antenna.py passed the damaged LEF"; return 1; }
+  grep -q "$want" <<< "$out" || { echo "not caught as: $want"; return 1; }
+}
+block_antenna_plate() {  # a 50 x 50 um plate on input port xa[0] in a copy of the merged GDS: the kit antenna deck must flag Ant.b
+  local d=$T/damage/block_antenna_plate B=build/block/block
+  mkdir -p "$d"
+  [ -s $B/block.gds ] || { echo "no merged block GDS (pnr_block failed?)"; return 1; }
+  "$PYTHON_EXE" flows/damage.py antenna_plate $B/block.gds "$d/block.gds" block 'xa[0]' || return 1
+  local out; out=$(flows/drc.sh "$d/block.gds" block "$d/drc" --antenna_only); local rc=$?
+  echo "$out"
+  [ $rc = 1 ] || { echo "the kit antenna deck did not flag the damaged copy"; return 1; }
+  grep -q " Ant.b_" <<< "$out" || { echo "Ant.b not among the violations"; return 1; }
+}
+final damage_block_ant_pins "damage: routed block read with a LEF copy whose SDL_N pin HB has no antenna data: the pin count (pins with data = signal pins) fails" block_antenna_damage pins
+final damage_block_ant_ratio "damage: routed block read with a LEF copy whose SDL_N pin H has 1/100 of its gate area: OpenROAD check_antennas reports violations" block_antenna_damage ratio
+final damage_block_ant_plate "damage: routed block GDS copy with a 50 x 50 um plate of its own metal on input port xa[0]: the kit antenna deck reports Ant.b" block_antenna_plate
+# Damaged copies of the cell models against the routed block's simulation
+# (flows/pnr/sim.sh), each failing for its own reason.
+block_sim_damage() {  # KIND CELL WHY
+  local d=$T/damage/sim_$1 B=build/block/block
+  mkdir -p "$d"
+  [ -s $B/block_routed.v ] || { echo "no routed netlist (pnr_block failed?)"; return 1; }
+  python3 flows/damage_views.py "$1" build/branchsense.v "$d/models.v" ${2:+"$2"} || return 1
+  local out; out=$(flows/pnr/sim.sh "$d/models.v" "$d/sim" "$B/block_routed.v" 2>&1); local rc=$?
+  echo "$out" | tail -6
+  [ $rc != 0 ] || { echo "the damaged models passed"; return 1; }
+  grep -q "$3" <<< "$out" || { echo "failed, but not with: $3"; return 1; }
+}
+block_models_damage() {  # make block's models stage on the CI pipeline's routed netlist: clean with the models, caught with unguarded checks
+  local d=$T/damage/block_models N=build/block/ci_pipe/ci_pipe_routed.v
+  mkdir -p "$d"
+  [ -s "$N" ] || { echo "no routed CI pipeline (block_ci failed?)"; return 1; }
+  flows/block/models.sh "$N" build/branchsense.v ci_pipe "$d/control" || { echo "control failed"; return 1; }
+  python3 flows/damage_views.py v_unguard build/branchsense.v "$d/models.v" || return 1
+  local out; out=$(flows/block/models.sh "$N" "$d/models.v" ci_pipe "$d/damaged"); local rc=$?
+  echo "$out"
+  [ $rc != 0 ] || { echo "the unguarded models passed"; return 1; }
+  grep -q "models: FAIL: .* line(s) on ci_pipe" <<< "$out" || { echo "not caught as iverilog lines"; return 1; }
+}
+final damage_block_models "damage: the __ICARUS__ guards of the specify timing checks removed in a copy of the models: make block's models stage (flows/block/models.sh) fails on the routed CI pipeline" block_models_damage
+final damage_sim_zero_delays "damage: every specify path delay of the models 0 in a copy: the routed block's simulation finds no output lagging its inputs" \
+  block_sim_damage v_zero_delays "" "no output lags its inputs"
+final damage_sim_unguarded "damage: the __ICARUS__ guards of the specify timing checks removed in a copy: iverilog warns of checks it ignores" \
+  block_sim_damage v_unguard "" "warning line(s)"
+final damage_sim_no_notifier "damage: the notifier no longer drives the outputs to X in a copy: the late input change leaves H/HB known" \
+  block_sim_damage v_no_notifier "" "XTEST FAIL.*late change: NAND3_PHS1 H and HB are X"
+final damage_sim_latch_x "damage: SDL_N keeps its state on an unknown input in a copy (the old model): the X does not reach Q" \
+  block_sim_damage v_latch_keeps_x SDL_N "XTEST FAIL.*reaches SDL_N Q and QB"
+final damage_sim_x_rule "damage: NAND3_PHS1 evaluates an unknown input as Verilog operators do in a copy: X on A2 with A3 = 0 gives known H/HB" \
+  block_sim_damage v_no_x_rule NAND3_PHS1 "XTEST FAIL.*X on A2 at the edge: NAND3_PHS1 H and HB are X"
 # Bad input to `make block` (after block_ci, whose outputs must survive):
 # one line on stderr naming the problem (make adds its own "make: ***"
 # line), non-zero exit, nothing under build/block/ changed.
@@ -398,7 +500,13 @@ orfs_damage() {  # KIND: a damaged copy of the ORFS-routed block (or its route m
   local d=$T/damage/orfs R=$T/orfs/orfs/results/branchsense/orfs_pipe/base L=$T/orfs/orfs/logs/branchsense/orfs_pipe/base
   mkdir -p "$d"
   [ -s "$R/5_route.odb" ] || { echo "no ORFS result (orfs_route failed?)"; return 1; }
-  if [ "$1" = drv ]; then
+  if [ "$1" = antenna ]; then
+    python3 flows/damage_views.py lef_antenna_drop lib/branchsense.lef "$d/antenna.lef" SDL_N HB || return 1
+    local out; out=$(ORFS_CHECK_LEF=$d/antenna.lef flows/block/orfs_ci.sh "$T/orfs" --check-only 2>&1); local rc=$?
+    echo "$out"
+    [ $rc != 0 ] || { echo "the ORFS block passed with the damaged LEF"; return 1; }
+    grep -q "signal pins without antenna data: SDL_N/HB" <<< "$out" || { echo "not caught as SDL_N/HB without antenna data"; return 1; }
+  elif [ "$1" = drv ]; then
     sed 's/"detailedroute__route__drc_errors": 0/"detailedroute__route__drc_errors": 3/' "$L/5_2_route.json" > "$d/route.json"
     cmp -s "$L/5_2_route.json" "$d/route.json" && { echo "damage not applied"; return 1; }
     ORFS_CHECK_JSON=$d/route.json expect_fail flows/block/orfs_ci.sh "$T/orfs" --check-only
@@ -413,6 +521,7 @@ final damage_orfs_tracks "damage: Metal2 tracks as the kit platform of ORFS make
 final damage_orfs_drop_inst "damage: one SDL_N of the netlist gone from a copy of the ORFS-routed block: caught" orfs_damage drop_inst
 final damage_orfs_unroute "damage: one signal net's wires removed in a copy of the ORFS-routed block: caught" orfs_damage unroute
 final damage_orfs_drv "damage: ORFS's route metrics in a copy report 3 detailed-route violations: caught" orfs_damage drv
+final damage_orfs_antenna "damage: the ORFS-routed block read with a LEF copy whose SDL_N pin HB has no antenna data: the antenna check's pin count fails" orfs_damage antenna
 
 # ---- summary ---------------------------------------------------------------
 pass=$cargo_pass; fail=$cargo_fail

@@ -6,9 +6,11 @@
 mod cells;
 mod charz;
 mod checks;
+mod engine;
 mod error;
 mod geom;
 mod layout;
+mod netlist;
 mod rules;
 mod tech;
 mod template;
@@ -19,9 +21,10 @@ use geom::Cell;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
-const USAGE: &str = "usage: branchsense build [--template F] [--cases DIR] [--out DIR] [CELL...]
+const USAGE: &str = "usage: branchsense build [--template F] [--cases DIR] [--out DIR] [--damage KIND:CELL[:ARGS]] [CELL...]
        branchsense list [--cases DIR]
        branchsense char [--corner NAME]... [--jobs N] [--out DIR] [CELL...]
+       branchsense verilog [--out DIR] [CELL...]
        branchsense prep [--ext DIR] [--out DIR] CELL...
        branchsense verify-arc --lib F --corner NAME [--seed N] [--ext DIR] [--out DIR] [CELL...]
        branchsense datasheet [--out DIR] [--reports DIR] [--img DIR] [--no-images] [CELL...]";
@@ -40,6 +43,25 @@ struct Args {
     reports: PathBuf,
     img: Option<PathBuf>,
     images: bool,
+    damage: Option<DamageArg>,
+}
+
+/// `--damage KIND:CELL[:ARGS]`: a fault planted in one cell's layout input
+/// (never in its CDL), for the LVS damage checks.
+#[derive(Clone)]
+struct DamageArg {
+    cell: String,
+    kind: engine::Damage,
+}
+
+fn parse_damage(v: &str) -> Result<DamageArg> {
+    let parts: Vec<&str> = v.split(':').collect();
+    let kind = match parts.as_slice() {
+        ["rename", _, from, to] => engine::Damage::Rename { from: from.to_string(), to: to.to_string() },
+        ["merge-diffusion", _] => engine::Damage::MergeDiffusion,
+        _ => return Err(Error::msg(format!("--damage {v}: expected rename:CELL:FROM:TO or merge-diffusion:CELL"))),
+    };
+    Ok(DamageArg { cell: parts[1].to_string(), kind })
 }
 
 fn parse_args() -> Result<Args> {
@@ -59,6 +81,7 @@ fn parse_args() -> Result<Args> {
         reports: "reports".into(),
         img: None,
         images: true,
+        damage: None,
     };
     while let Some(x) = it.next() {
         let mut val = |name: &str| it.next().ok_or_else(|| Error::msg(format!("{name} needs a value")));
@@ -73,6 +96,7 @@ fn parse_args() -> Result<Args> {
             "--img" => a.img = Some(val("--img")?.into()),
             "--no-images" => a.images = false,
             "--jobs" => a.jobs = Some(val("--jobs")?.parse().map_err(|_| Error::msg("--jobs needs a number"))?),
+            "--damage" => a.damage = Some(parse_damage(&val("--damage")?)?),
             "--seed" => a.seed = Some(val("--seed")?.parse().map_err(|_| Error::msg("--seed needs a number"))?),
             s if s.starts_with('-') => return Err(Error::msg(format!("unknown option {s}; {USAGE}"))),
             s => a.cells.push(s.to_string()),
@@ -99,6 +123,11 @@ fn run() -> Result<()> {
         }
         "build" => build(&a),
         "char" => characterize(&a),
+        "verilog" => {
+            let (_kit, _t, built) = generate(&a)?;
+            let setup = charz::setup::Setup::load(&a.cases.join("char.toml"))?;
+            verilog(&a, &chosen(&a, &built), &setup)
+        }
         "verify-arc" => verify_arc(&a),
         "prep" => prep(&a),
         "datasheet" => datasheet(&a),
@@ -117,9 +146,25 @@ fn generate(a: &Args) -> Result<(tech::Kit, template::Template, Vec<Cell>)> {
         }
     }
     let frame = layout::Frame::new(&t, &kit.rules);
+    // A named subset builds those cells, the tap cell and the latches they load.
+    let wanted = |s: &cells::Spec| {
+        a.cells.is_empty()
+            || a.cells.contains(&s.name)
+            || s.name == t.tap_cell
+            || specs.iter().any(|o| a.cells.contains(&o.name) && o.params.get("load").and_then(|v| v.as_str()) == Some(s.name.as_str()))
+    };
+    let todo: Vec<&cells::Spec> = specs.iter().filter(|s| wanted(s)).collect();
+    // Cells are independent: built on every core, reported in case order.
+    let results = charz::pool(jobs(a), &todo, |s| {
+        let mut opt = engine::Options::default();
+        if let Some(d) = a.damage.as_ref().filter(|d| d.cell == s.name) {
+            opt.damage = Some(d.kind.clone());
+        }
+        cells::build(s, &frame, &opt)
+    });
     let mut built: Vec<Cell> = Vec::new();
-    for s in &specs {
-        let c = cells::build(s, &frame)?;
+    for r in results {
+        let c = r?;
         for (l, r) in &c.shapes {
             if !r.on_grid(kit.rules.grid) {
                 return Err(Error::msg(format!("{}: {l:?} shape {r:?} is off the grid", c.name)));
@@ -192,7 +237,6 @@ fn write_all(stage: &Path, kit: &tech::Kit, t: &template::Template, cells: &[&Ce
     views::gds::write(&stage.join("branchsense.gds"), "branchsense", structs())?;
     std::fs::write(stage.join("branchsense.cdl"), views::cdl::file(cells))?;
     std::fs::write(stage.join("branchsense.lef"), views::lef::library(cells, t)?)?;
-    std::fs::write(stage.join("branchsense.v"), views::verilog::file(cells))?;
 
     // DRC: every cell between TAPs (one row each, rows apart) plus the
     // abutment array above them, in one top cell.
@@ -322,6 +366,7 @@ fn characterize(a: &Args) -> Result<()> {
         std::fs::write(&path, text)?;
         println!("{:<6} {:>3} cells  {}", corner.name, cells.len(), path.display());
     }
+    verilog(a, &chosen(a, &built), &setup)?;
     let clocked = cells.iter().filter(|c| c.seq.is_some()).count();
     println!(
         "characterized {} cells ({} clocked) at {} corner(s) in {:.1} s ({} ngspice jobs)",
@@ -331,6 +376,27 @@ fn characterize(a: &Args) -> Result<()> {
         t0.elapsed().as_secs_f64(),
         jobs(a)
     );
+    Ok(())
+}
+
+/// The Verilog models (OUT/branchsense.v) with their timing from the
+/// Liberty of the first corner in OUT (tt), written once that file exists:
+/// moved into place whole, so a bench reading the models meanwhile sees the
+/// old file or the new one.
+fn verilog(a: &Args, cells: &[&Cell], setup: &charz::setup::Setup) -> Result<()> {
+    let first = setup.corners.first().ok_or_else(|| Error::msg("characterization set-up has no corner"))?;
+    let k = setup.clocked()?;
+    let lib_file = format!("{}.lib", views::liberty::lib_name(first));
+    let path = a.out.join(&lib_file);
+    let Ok(lib) = std::fs::read_to_string(&path) else {
+        eprintln!("note: {} not written: no {} to take its timing from", a.out.join("branchsense.v").display(), path.display());
+        return Ok(());
+    };
+    let t = views::verilog::Timing { lib: &lib, name: &lib_file, slew: k.nominal_slew_ns, load: k.nominal_load_pf };
+    let tmp = a.out.join(format!(".branchsense.v.{}", std::process::id()));
+    std::fs::write(&tmp, views::verilog::file(cells, Some(&t)))?;
+    std::fs::rename(&tmp, a.out.join("branchsense.v"))?;
+    println!("Verilog models, timing from {lib_file}: {}", a.out.join("branchsense.v").display());
     Ok(())
 }
 

@@ -14,6 +14,8 @@
 #   - every row has TAP cells no more than BRANCHSENSE_MAX_TAP apart;
 #   - every signal net with two or more pins has routed wires;
 #   - VDD and VSS have a grid and a pin.
+# With DEF_OUT set, the checked block is also written as DEF there (for
+# the antenna check, flows/block/antenna.py, that orfs_ci.sh runs next).
 proc fail {msg} { puts "orfs_check: FAIL: $msg"; exit 1 }
 set f [open $::env(ROUTE_JSON)]; set json [read $f]; close $f
 if {![regexp {"detailedroute__route__drc_errors"\s*:\s*(\d+)} $json -> ndrv]} {
@@ -81,6 +83,7 @@ foreach n {VDD VSS} {
   set bt [$block findBTerm $n]
   if {$bt eq "NULL" || [llength [$bt getBPins]] == 0} { fail "no $n power pin" }
 }
+if {[info exists ::env(DEF_OUT)] && $::env(DEF_OUT) ne ""} { write_def $::env(DEF_OUT) }
 puts "orfs_check: $ninst netlist instances kept, 0 detailed-route violations,\
  [expr {$nall - $ninst}] others (TAPs, the clock network),\
  tracks on the site grid, [lindex $taps 0] TAP cells (largest gap [lindex $taps 1] um),\

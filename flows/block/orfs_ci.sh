@@ -5,14 +5,18 @@
 #
 #   flows/block/orfs_ci.sh WORKDIR [--lanes N]
 #   flows/block/orfs_ci.sh WORKDIR --check-only   (the checks again on WORKDIR;
-#       ORFS_CHECK_ODB / ORFS_CHECK_JSON name damaged copies to check instead)
+#       ORFS_CHECK_ODB / ORFS_CHECK_JSON / ORFS_CHECK_LEF name damaged copies
+#       to check instead)
 #
 # Writes a one-lane TADL pipeline (gen_pipeline.py: 25 cells), checks it
 # (check_netlist.py), writes its ORFS design config and SDC into WORKDIR,
 # runs `make -C $FLOW_HOME ... route` with WORK_HOME=WORKDIR/orfs, then
 # checks the routed block with orfs_check.tcl: ORFS's detailed-route
 # violation count 0, netlist kept, tracks on the site grid, TAP gaps, every
-# net routed, power pins. Exit 0 only if all of it holds.
+# net routed, power pins; then its antennas with `make block`'s check
+# (antenna.py: OpenROAD check_antennas with the platform's LEF,
+# lib/branchsense.lef, every signal pin carrying antenna data, zero
+# violations). Exit 0 only if all of it holds.
 set -uo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
@@ -30,10 +34,16 @@ check() {
   local MAX_TAP; MAX_TAP=$(sed -n 's/^max_tap_spacing_um *= *//p' "$root/template/branchsense.toml")
   ODB=${ORFS_CHECK_ODB:-$R/5_route.odb} ROUTE_JSON=${ORFS_CHECK_JSON:-$L/5_2_route.json} \
     INSTANCES=$W/instances.txt PLATFORM=$root/platforms/branchsense BRANCHSENSE_MAX_TAP=$MAX_TAP \
-    openroad -no_init -no_splash -exit "$here/orfs_check.tcl" > "$W/check.log" 2>&1
+    DEF_OUT=$W/check.def openroad -no_init -no_splash -exit "$here/orfs_check.tcl" > "$W/check.log" 2>&1
   local rc=$?
   grep "^orfs_check" "$W/check.log" | sed 's/^/   /'
-  [ $rc = 0 ] && grep -q "^orfs_check: [0-9]* netlist instances kept" "$W/check.log"
+  [ $rc = 0 ] && grep -q "^orfs_check: [0-9]* netlist instances kept" "$W/check.log" || return 1
+  TECH_LEF=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef \
+    CELL_LEF=${ORFS_CHECK_LEF:-$root/lib/branchsense.lef} DEF=$W/check.def REPORT=$W/antenna.rpt \
+    openroad -python -no_init -no_splash -exit "$here/antenna.py" > "$W/antenna.log" 2>&1
+  rc=$?
+  grep "^antenna" "$W/antenna.log" | sed 's/^/   /'
+  [ $rc = 0 ] && grep -q "^antenna: pins with antenna data" "$W/antenna.log"
 }
 if [ $check_only = 1 ]; then check; exit; fi
 rm -rf "$W"; mkdir -p "$W"; W=$(cd "$W" && pwd)

@@ -95,6 +95,35 @@ set nrows [expr {max(4, int(ceil($side / $sh)))}]
 set nsite [expr {max(40, int(ceil($side / $sw)))}]
 set mx 10 ;# margin in sites left/right
 set my 1  ;# margin in rows bottom/top
+# The ports must fit on the die edge too: place_pins puts them on Metal2
+# (top and bottom edges) and Metal3 (left and right) at least $pin_dist um
+# apart, on tracks. A netlist with many ports and small cells (the
+# every-cell block: 260 ports, 8370 um2 of cells) needs a longer perimeter
+# than its area gives (PPL-0024, measured: 258 places on a 146 um die),
+# so the core grows, square-ish, until the edges hold the ports with 10 %
+# to spare (and the utilisation falls below UTIL).
+set pin_dist 2.0
+set nio 0
+foreach bt [$block getBTerms] {
+  if {[$bt getSigType] ni {POWER GROUND}} { incr nio }
+}
+proc pin_step {layer dist} {
+  set p [expr {[[[ord::get_db_tech] findLayer $layer] getPitch] / double([[ord::get_db_block] getDefUnits])}]
+  return [expr {ceil($dist / $p - 1e-9) * $p}]
+}
+set step_v [pin_step Metal2 $pin_dist]
+set step_h [pin_step Metal3 $pin_dist]
+proc pin_places {nsite nrows} {
+  upvar sw sw sh sh mx mx my my step_v step_v step_h step_h
+  set w [expr {($nsite + 2 * $mx) * $sw}]
+  set h [expr {($nrows + 2 * $my) * $sh}]
+  return [expr {2 * int($w / $step_v) + 2 * int($h / $step_h) - 8}]
+}
+while {[pin_places $nsite $nrows] < 1.1 * $nio} {
+  incr nsite
+  if {$nsite * $sw > ($nrows + 0.5) * $sh} { incr nrows }
+}
+stat io_pins "$nio [pin_places $nsite $nrows]"
 set cx0 [expr {$mx * $sw}]
 set cy0 [expr {$my * $sh}]
 set cx1 [expr {$cx0 + $nsite * $sw}]
@@ -141,7 +170,7 @@ foreach n {VDD VSS} {
 stage global_place
 global_placement -skip_io -density [expr {$util + 0.15}]
 stage io
-place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 2
+place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance $pin_dist
 stage global_place_io
 global_placement -density [expr {$util + 0.15}]
 stage detailed_place
@@ -179,7 +208,18 @@ if {[catch {check_placement -verbose} msg]} { fail "check_placement after fill: 
 
 # ---------------------------------------------------------------- routing
 stage global_route
-set_routing_layers -signal Metal2-Metal5 -clock Metal2-Metal5
+# Signals and clocks on Metal2..Metal4 (the ORFS platform's
+# MAX_ROUTING_LAYER too). With Metal5 the router bridged two long Metal4
+# runs to their drivers on Metal5 in the every-cell block, so while Metal4
+# is etched those runs hang on the SDL_N gates alone (check_antennas:
+# cumulative ratio 251 and 217 against the tech LEF's 200, measured).
+# repair_antennas cannot help: it needs a CORE ANTENNACELL diode and the
+# library has none (GRT-0246, even with -jumper_only). With Metal4 on top
+# no run waits for a higher layer to reach its driver; run.sh's antenna
+# stage (antenna.py) requires 0 violations and prints the worst ratio.
+set route_layers Metal2-Metal4
+set_routing_layers -signal $route_layers -clock $route_layers
+stat route_layers $route_layers
 global_route -congestion_report_file $out/grt_congestion.rpt
 stage detailed_route
 detailed_route -output_drc $out/drt.rpt -droute_end_iter 64 -verbose 1

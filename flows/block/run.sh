@@ -8,11 +8,16 @@
 # connected, one driver a net, the clock traced to an input port), OpenROAD
 # (pnr.tcl: floorplan on the site grid, tracks on the site grid, TAP cells,
 # PDN with Metal1 rails, Metal4 straps and VDD/VSS pins, placement, CTS with
-# the library's CLKBUF, fill, global and detailed route with zero
-# violations, OpenRCX parasitics with the kit's rules), GDS merge
-# (def2gds.py), kit DRC (full deck), Magic + netgen LVS against the routed
+# the library's CLKBUF, fill, global and detailed route on Metal2-Metal4
+# with zero violations, OpenRCX parasitics with the kit's rules), GDS merge
+# (def2gds.py), then side by side: kit DRC (full deck), antennas (antenna.py:
+# OpenROAD check_antennas on the routed DEF with our LEF's pin data, every
+# signal pin carrying it, zero violations; the kit's KLayout antenna deck
+# on the merged GDS, zero markers), Magic + netgen LVS against the routed
 # netlist (v2cdl.py, flows/lvs_netgen.sh), OpenSTA with every Liberty corner
-# (sta.tcl, the SPEF), and a one-screen summary (also summary.txt).
+# (sta.tcl, the SPEF), the routed netlist elaborated with the timed Verilog
+# models (iverilog -gspecify, no warning); and a one-screen summary (also
+# summary.txt).
 #
 # Outputs: build/block/TOP/. A run works in build/block/TOP.work/ and moves
 # it to build/block/TOP/ only when every stage passed, so a failed run leaves
@@ -22,7 +27,8 @@
 #
 # Environment: SDC (constraints replacing the defaults below), UTIL (core
 # utilisation, default 0.45), LIBERTY_DIR (default lib: every
-# branchsense_*.lib there is a corner), CTS_BUFS (CTS buffer list, default
+# branchsense_*.lib there is a corner), MODELS (the timed Verilog models,
+# default LIBERTY_DIR/branchsense.v), CTS_BUFS (CTS buffer list, default
 # CLKBUF), VIEWS (prefix of the LEF/GDS/CDL, default build/branchsense).
 #
 # Default constraints (PERIOD default 4 ns, the characterization clock):
@@ -60,6 +66,8 @@ LIBERTY_DIR=${LIBERTY_DIR:-lib}
 corners=$(ls "$LIBERTY_DIR"/branchsense_*.lib 2>/dev/null)
 [ -n "$corners" ] || die "no branchsense_*.lib in $LIBERTY_DIR"
 cts_lib=$(echo "$corners" | grep -m1 _typ_ || echo "$corners" | head -1)
+MODELS=${MODELS:-$LIBERTY_DIR/branchsense.v}
+[ -f "$MODELS" ] || die "MODELS=$MODELS: no such file (the timed Verilog models)"
 
 # ---- the netlist check: writes nothing (its notes go to a temporary file)
 info=$(mktemp); trap 'rm -f "$info"' EXIT
@@ -76,7 +84,7 @@ RCX_RULES=$PDK_ROOT/$PDK/libs.tech/librelane/openrcx/IHP_rcx_patterns.rules
 for f in "$VIEWS.lef" "$VIEWS.gds" "$VIEWS.cdl" "$TECH_LEF" "$RCX_RULES"; do
   [ -f "$f" ] || die "missing $f (run 'make' first; the kit at PDK_ROOT=$PDK_ROOT)"
 done
-for t in openroad sta magic netgen; do
+for t in openroad sta magic netgen iverilog; do
   command -v "$t" > /dev/null || die "$t not on PATH"
 done
 
@@ -154,11 +162,20 @@ stage gds "$W/def2gds.log" "$PYTHON_EXE" "$here/def2gds.py" --def "$W/$TOP.def" 
 stage cdl "$W/v2cdl.log" python3 "$here/v2cdl.py" "$W/${TOP}_routed_pg.v" "$VIEWS.cdl" "$TOP" \
   "$W/$TOP.cdl" --flatten --liberty "$cts_lib"
 
-# kit DRC, LVS and STA are independent: run them side by side
+# kit DRC, antennas, LVS, STA and the models are independent: run them side by side
 t0=$(now)
-echo "== drc, lvs, sta ..."
+echo "== drc, antenna, lvs, sta, models ..."
 "$root/flows/drc.sh" "$W/$TOP.gds" "$TOP" "$W/drc" > "$W/drc.log" 2>&1 & drc_pid=$!
 "$root/flows/lvs_netgen.sh" "$W/$TOP.gds" "$TOP" "$W/$TOP.cdl" "$W/lvs" > "$W/lvs.log" 2>&1 & lvs_pid=$!
+# Antennas: OpenROAD's check_antennas on the routed DEF with our LEF's pin
+# data (every signal pin must carry it; 0 violations), and the kit's
+# KLayout antenna deck (Ant.a..Ant.i) on the merged GDS (zero markers).
+TECH_LEF=$TECH_LEF CELL_LEF=$VIEWS.lef DEF=$W/$TOP.def REPORT=$W/antenna.rpt \
+  openroad -python -no_init -no_splash -exit "$here/antenna.py" > "$W/antenna.log" 2>&1 & ant_pid=$!
+"$root/flows/drc.sh" "$W/$TOP.gds" "$TOP" "$W/antdrc" --antenna_only > "$W/antdrc.log" 2>&1 & antdrc_pid=$!
+# The routed netlist with the timed models (models.sh): every instance and
+# pin resolves, and Icarus sees no specify check it would ignore.
+"$here/models.sh" "$W/${TOP}_routed.v" "$MODELS" "$TOP" "$W/models" > "$W/models.log" 2>&1 & models_pid=$!
 sta_rc=0
 for lib in $corners; do
   c=$(basename "$lib" .lib); c=${c#branchsense_}
@@ -167,13 +184,24 @@ for lib in $corners; do
 done
 wait $drc_pid; drc_rc=$?
 wait $lvs_pid; lvs_rc=$?
-times+=("drc+lvs+sta $(secs "$t0" "$(now)")")
+wait $ant_pid; ant_rc=$?
+wait $antdrc_pid; antdrc_rc=$?
+wait $models_pid; models_rc=$?
+times+=("drc+antenna+lvs+sta $(secs "$t0" "$(now)")")
 
 # ---- verdicts and the summary
 bad=()
 drc_line=$(grep -E '^ *[0-9]+ marker' "$W/drc.log" | tail -1 | sed 's/^ *//')
 [ -n "$drc_line" ] || drc_line="no result: $(tail -1 "$W/drc.log") (see $W/drc.log)"
 [ $drc_rc = 0 ] && [[ $drc_line == "0 marker"* ]] || bad+=("DRC")
+ant_line=$(sed -n 's/^antenna: pins with antenna data/pins with antenna data/p' "$W/antenna.log" | tail -1)
+[ -n "$ant_line" ] || ant_line="$(grep -m1 'FAIL' "$W/antenna.log" | sed 's/^antenna: //') (see $W/antenna.log)"
+[ $ant_rc = 0 ] || bad+=("antenna")
+antdrc_line=$(grep -E '^ *[0-9]+ marker' "$W/antdrc.log" | tail -1 | sed 's/^ *//')
+[ -n "$antdrc_line" ] || antdrc_line="no result: $(tail -1 "$W/antdrc.log") (see $W/antdrc.log)"
+[ $antdrc_rc = 0 ] && [[ $antdrc_line == "0 marker"* ]] || bad+=("antenna deck")
+models_line=$(grep -m1 '^models: ' "$W/models.log" | sed 's/^models: //')
+[ $models_rc = 0 ] || { models_line="$models_line (see $W/models.log)"; bad+=("models"); }
 lvs_line=$(tail -1 "$W/lvs.log" | sed "s/^ *$TOP: //")
 [ -n "$lvs_line" ] || lvs_line="no result (see $W/lvs.log)"
 [ $lvs_rc = 0 ] || bad+=("LVS")
@@ -214,10 +242,13 @@ total=$(secs "$t_start" "$(now)")
   else
     printf '%-12s %s\n' cts "none (no clocked cells)"
   fi
-  printf '%-12s %s\n' route "$(st drt_violations) detailed-route violations"
+  printf '%-12s %s\n' route "$(st drt_violations) detailed-route violations (signals and clocks on $(st route_layers))"
   printf '%-12s %s\n' drc "$drc_line (kit deck, full, --no_density)"
+  printf '%-12s %s\n' antenna "$ant_line (OpenROAD check_antennas)"
+  printf '%-12s %s\n' "antenna deck" "$antdrc_line (kit antenna deck)"
   printf '%-12s %s\n' lvs "$lvs_line"
   printf '%s\n' "${sta_lines[@]}"
+  printf '%-12s %s\n' models "$models_line"
   printf '%-12s %s\n' time "$(printf '%s s, ' "${times[@]}")total $total s"
 } > "$W/summary.txt"
 echo

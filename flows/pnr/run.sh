@@ -4,12 +4,16 @@
 #   flows/pnr/run.sh            (from anywhere; needs `make lib` done first)
 #
 # Stages: generate the structural netlist (gen_block.py -> build/pnr/block.v),
-# `make block`'s flow on it (flows/block/run.sh: P&R with CTS, GDS, kit DRC,
-# Magic + netgen LVS, OpenSTA at every corner; outputs in build/block/block/),
-# then the checks only this block has: every library cell is placed in the
-# routed DEF, and the routed netlist simulates equal to
-# tests/cases/block/block_rtl.v in Icarus (tb.v). Exits non-zero at the
-# first failure.
+# `make block`'s flow on it (flows/block/run.sh: P&R with CTS, signals on
+# Metal2-Metal4, GDS, kit DRC, antennas (OpenROAD check_antennas on our
+# LEF's pin data, the kit's KLayout antenna deck), Magic + netgen LVS,
+# OpenSTA at every corner, the routed netlist elaborated with the timed
+# models; outputs in build/block/block/), then the checks only this block
+# has: every library cell is placed in the routed DEF, and the gate-level
+# Icarus simulation of the routed netlist with the models' specify delays
+# and timing checks (flows/pnr/sim.sh: tb.v against
+# tests/cases/block/block_rtl.v, the X cases of tb_x.v; no iverilog
+# warning; its files in build/pnr/sim/). Exits non-zero at the first failure.
 set -uo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
@@ -21,11 +25,14 @@ IN=build/pnr
 TOP=block
 OUT=build/block/$TOP
 LIB=${VIEWS:-build/branchsense}
+# the timed models: those beside the Liberty make block times the block with
+MODELS=${MODELS:-${LIBERTY_DIR:-lib}/branchsense.v}
 CASE=tests/cases/block
 for t in iverilog vvp; do
   command -v "$t" > /dev/null || { echo "run.sh: $t not on PATH" >&2; exit 1; }
 done
 mkdir -p "$IN"
+rm -rf "$IN/sim"
 
 echo "== gen ..."
 python3 "$here/gen_block.py" "$IN/$TOP.v" > "$IN/gen.log" 2>&1 || { cat "$IN/gen.log"; exit 1; }
@@ -33,10 +40,11 @@ head -1 "$IN/gen.log" | sed 's/^/   /'
 
 # The clocked section runs on pclk; clk only feeds a CLKBUF tree to outputs
 # (constraints: tests/cases/block/block.sdc).
-SDC=$CASE/block.sdc "$root/flows/block/run.sh" "$IN/$TOP.v" "$TOP" pclk 4 || { echo "PNR FLOW FAILED (make block)"; exit 1; }
+SDC=$CASE/block.sdc MODELS=$MODELS "$root/flows/block/run.sh" "$IN/$TOP.v" "$TOP" pclk 4 ||
+  { echo "PNR FLOW FAILED (make block)"; exit 1; }
 
-# Every cell of the library must be placed in the routed block: MACROs of
-# our LEF against DEF COMPONENTS.
+# Every cell of the library must be placed in the routed block (the issue's
+# "a block that uses EVERY cell"): MACROs of our LEF against DEF COMPONENTS.
 echo "== cells ..."
 missing=()
 cells=$(awk '$1 == "MACRO" { print $2 }' "$LIB.lef")
@@ -48,9 +56,8 @@ echo "   $n library cells, $(( n - ${#missing[@]} )) placed"
 [ ${#missing[@]} = 0 ] || { echo "   not in the block: ${missing[*]}"; echo "PNR FLOW FAILED"; exit 1; }
 
 echo "== sim ..."
-if iverilog -g2012 -o "$IN/sim.vvp" "$CASE/tb.v" "$CASE/block_rtl.v" "$OUT/${TOP}_routed.v" "$LIB.v" \
-     > "$IN/sim.log" 2>&1 && vvp -n "$IN/sim.vvp" >> "$IN/sim.log" 2>&1 && grep -q '^SIM PASS' "$IN/sim.log"; then
-  echo "   $(grep -m1 '^SIM' "$IN/sim.log")"
+if "$here/sim.sh" "$MODELS" "$IN/sim" "$OUT/${TOP}_routed.v" > "$IN/sim.log" 2>&1; then
+  echo "   $(grep -m1 '^SIM PASS' "$IN/sim.log" | sed 's/ at the end.*//'); $(grep -m1 '^XTEST PASS' "$IN/sim.log" | sed 's/: .*//')"
 else
   tail -15 "$IN/sim.log" | sed 's/^/   | /'; echo "PNR FLOW FAILED (sim)"; exit 1
 fi

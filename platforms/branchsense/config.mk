@@ -100,8 +100,12 @@ export PLACE_DENSITY ?= 0.60
 # floating output is one more thing for LVS to explain).
 export CTS_BUF_LIST ?= CLKBUF
 export CTS_ARGS ?= -sink_clustering_enable -root_buf CLKBUF -buf_list CLKBUF -dont_use_dummy_load
+# Signals (and with them the clock) on Metal2-Metal4, as in `make block`:
+# with Metal5 a long Metal4 run can reach its driver only through Metal5,
+# and while Metal4 is etched it hangs on the load's gate alone (the
+# library has no antenna diode; see the README, "Antenna data").
 export MIN_ROUTING_LAYER ?= Metal2
-export MAX_ROUTING_LAYER ?= Metal5
+export MAX_ROUTING_LAYER ?= Metal4
 export RCX_RULES ?= $(KIT)/libs.tech/librelane/openrcx/IHP_rcx_patterns.rules
 
 #-----------------------------------------------------

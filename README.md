@@ -25,32 +25,34 @@ by `Cargo.lock`); `make test` also runs OpenROAD-flow-scripts from
 | path | what |
 |---|---|
 | `template/branchsense.toml` | the one row template: height in 0.42 um tracks (11–15), SITE, rails, pin tracks, NWell/pSD edges, tap policy |
-| `src/` | the crate: `geom.rs` (integer-nm rectangles, kit layer names), `rules.rs` (rule table read from the kit's `sg13g2_tech_mod.json`), `tech.rs` (kit location, GDS numbers read from the kit's `sg13g2.lyp`), `template.rs`, `layout.rs` (row frame, contacts, poly contacts, transistor strips), `cells/` (one family per file), `views/` (GDS via gds21, LEF via lef21, CDL from intent), `checks.rs` (check layouts) |
+| `src/` | the crate: `geom.rs` (integer-nm rectangles, kit layer names), `rules.rs` (rule table read from the kit's `sg13g2_tech_mod.json`), `tech.rs` (kit location, GDS numbers read from the kit's `sg13g2.lyp`), `template.rs`, `layout.rs` (row frame, contacts, poly contacts, transistor strips), `cells/` (one family per file), `netlist.rs` (the families' transistor netlists), `engine/` (the netlist-first layout engine that draws the row cells and the SDL latches), `views/` (GDS via gds21, LEF via lef21 with antenna data per pin, CDL from intent), `checks.rs` (check layouts) |
 | `tests/cases/` | the cells to build and their parameters (widths, fingers, sites) |
 | `flows/` | kit DRC/LVS wrappers, damage mutator (KLayout Python), OpenROAD LEF read-back, the test runner |
-| `lib/` | committed views: `branchsense.lef` (with our SITE), `branchsense.v` (Verilog models with specify blocks), `branchsense_typ_1p20V_25C.lib` and `branchsense_slow_1p08V_125C.lib` (NLDM Liberty, named like the kit's, clocked arcs for the dynamic cells) |
+| `lib/` | committed views: `branchsense.lef` (with our SITE), `branchsense.v` (Verilog models: specify delays and timing checks from the tt Liberty, see "Verilog models"), `branchsense_typ_1p20V_25C.lib` and `branchsense_slow_1p08V_125C.lib` (NLDM Liberty, named like the kit's, clocked arcs for the dynamic cells) |
 | `reports/` | `area.md` / `area.csv` (the area and delay record against the kit), `datasheets/` (one per clocked cell) |
 | `flows/tadl/` | every-vector benches (`vectors.py` TADL and DCVS, `domino.py`), the SDL hold bench (`hold.py`), netlist mutations (`mutate.py`) |
 | `flows/report/` | the kit compositions (`kit.py`) and the record (`report.py`) |
-| `flows/block/` | `make block`: the netlist check (`check_netlist.py`), OpenROAD P&R with CTS (`pnr.tcl`), DEF-to-GDS merge (`def2gds.py`), routed netlist to CDL (`v2cdl.py`), OpenSTA (`sta.tcl`), the flow and its summary (`run.sh`); the CI pipeline generator (`gen_pipeline.py`), netlist faults (`damage_netlist.py`), the ORFS run and its checks (`orfs_ci.sh`, `orfs_check.tcl`, `orfs_damage.tcl`) |
-| `flows/pnr/` | the block of every library cell (`gen_block.py`), one client of `make block`, with its gate-level simulation against `tests/cases/block/` |
+| `flows/block/` | `make block`: the netlist check (`check_netlist.py`), OpenROAD P&R with CTS (`pnr.tcl`), DEF-to-GDS merge (`def2gds.py`), routed netlist to CDL (`v2cdl.py`), the antenna check on real pin data (`antenna.py`), OpenSTA (`sta.tcl`), the routed netlist with the timed models (`models.sh`), the flow and its summary (`run.sh`); the CI pipeline generator (`gen_pipeline.py`), netlist faults (`damage_netlist.py`), the ORFS run and its checks (`orfs_ci.sh`, `orfs_check.tcl`, `orfs_damage.tcl`) |
+| `flows/pnr/` | the block of every library cell (`gen_block.py`), one client of `make block`, with its gate-level simulation with the models' delays and timing checks (`sim.sh`, test benches in `tests/cases/block/`) |
 | `platforms/branchsense/` | the OpenROAD-flow-scripts platform: `config.mk`, `make_tracks.tcl`, `tapcell.tcl`, `pdn.tcl`, `setRC.tcl`, `keep_netlist.tcl` (`make block` sources the first three, so both flows build the same floorplan) |
 
 ## Targets
 
 | target | does |
 |---|---|
-| `make` / `make lib` | `branchsense build` (every cell's GDS, LEF, CDL, the library GDS/LEF/CDL/Verilog, the DRC and LVS check layouts into `build/`), Magic C-only extraction (`flows/extract.sh`), `branchsense char` (Liberty at tt and slow from ngspice; prints the characterization time), `branchsense datasheet` (`reports/datasheets/`, pictures into `build/datasheets/`), and copies LEF, Verilog and Liberty to `lib/` |
+| `make` / `make lib` | `branchsense build` (every cell's GDS, LEF, CDL, the library GDS/LEF/CDL, the DRC and LVS check layouts into `build/`), Magic C-only extraction (`flows/extract.sh`), `branchsense char` (Liberty at tt and slow from ngspice, then the Verilog models with their timing from the tt Liberty; prints the characterization time), `branchsense datasheet` (`reports/datasheets/`, pictures into `build/datasheets/`), and copies LEF, Verilog and Liberty to `lib/` |
 | `make report` | the every-vector benches, the kit compositions and `reports/area.md` / `area.csv` |
 | `make block NETLIST=my.v TOP=name [CLOCK=clk] [PERIOD=ns]` | place, route and sign off a structural netlist of library cells; outputs in `build/block/<name>/` (see "Place and route a block") |
 | `make views` | only the cell views P&R needs (`branchsense build`: GDS, LEF, CDL; no characterization) |
-| `make pnr` | `flows/pnr/run.sh`: the block of every library cell through `make block`'s flow, every cell placed, gate-level simulation |
+| `make pnr` | `flows/pnr/run.sh`: the block of every library cell through `make block`'s flow (antennas included), every cell placed, gate-level simulation with the timed models and the X cases (`flows/pnr/sim.sh`) |
 | `make test` | every check below, in parallel jobs (`JOBS=n` to limit) |
 | `make drc`, `make lvs` | the kit DRC / LVS alone |
 | `make list` | the cells the case files define |
 
 The CLI: `branchsense build [--template F] [--cases DIR] [--out DIR] [CELL...]`,
 `branchsense list`, `branchsense char [--corner NAME]... [--jobs N]`,
+`branchsense verilog [--out DIR]` (the Verilog models again from the tt
+Liberty in OUT, without characterizing),
 `branchsense verify-arc --lib F --corner NAME [--seed N]`, `branchsense prep
 CELL...` (extracted netlists ready for the benches) and `branchsense datasheet
 [--reports DIR] [--no-images]`. A bad template (height outside 11–15 tracks or off the
@@ -76,6 +78,11 @@ run overwrites nothing.
   rail cut (LVS must fail).
 - OpenROAD reads the kit tech LEF then ours without error or warning; the
   committed `lib/branchsense.lef` equals the regenerated one.
+- LEF antenna data (see "Antenna data"): `flows/lef_antenna.py` recomputes
+  every signal pin's gate and diffusion area from the library GDS (KLayout
+  net extraction from the pin label) and compares them with the LEF's
+  ANTENNAGATEAREA / ANTENNADIFFAREA; a signal pin that reaches neither, a
+  missing or extra statement, or a difference above 1e-4 um² fails it.
 - Bad inputs (10 and 16 tracks, 12.5 tracks, a pin width off grid, no
   `PDK_ROOT`, a `PDK_ROOT` without the kit, an unknown cell family, an unknown
   cell name): one-line error, non-zero exit, `build/` unchanged.
@@ -87,8 +94,9 @@ run overwrites nothing.
   printed) and must land within 10 % of the table read back from the file;
   CLKBUF rise and fall agree within 10 % over its whole tt table.
 - Damage on views: a LEF pin moved 0.5 um off its Metal1 (caught by the
-  LEF-vs-GDS check), a Liberty `cell_rise` table halved (caught by
-  re-simulation).
+  LEF-vs-GDS check), INV_1 A's ANTENNAGATEAREA halved (caught by the
+  antenna recomputation from the GDS), a Liberty `cell_rise` table halved
+  (caught by re-simulation).
 - A block that uses every one of the 37 library cells (477 netlist
   instances: buffer trees, inverter chains, ties, a CLKBUF clock tree, and a
   clocked section: NAND3..9_PHS1, XOR3..9_PHD1, XOR3..9_DCVS and
@@ -96,18 +104,31 @@ run overwrites nothing.
   NAND3..9_DOM, an SDL_P on the inverted outputs of NAND9_PHS1, every gate
   on inputs of its own, the complement rails of the dual-rail gates made by
   INV_1) through `make block`'s flow (`flows/pnr/run.sh`, constraints
-  `tests/cases/block/block.sdc`): CTS adds CLKBUFs on pclk, zero
-  detailed-route violations, the merged GDS passes the kit DRC, LVS against
-  the routed netlist matches uniquely (3924 devices), OpenSTA with the SPEF
-  meets set-up and hold at tt and slow with no slew, capacitance or fan-out
-  violation. The run fails if any library cell is missing from the routed
-  DEF; the routed netlist simulates equal to its RTL in Icarus (4000
-  fixed-seed vectors, the clocked data changing only while pclk is low).
+  `tests/cases/block/block.sdc`): CTS adds CLKBUFs on pclk, signals and
+  clocks routed on Metal2–Metal4 with zero detailed-route violations, the
+  merged GDS passes the kit DRC, OpenROAD `check_antennas` on the routed
+  block reads our pins' antenna data (every instance signal pin carries it;
+  the count is checked) and finds 0 violations, and the kit's KLayout
+  antenna deck finds 0 markers on the merged GDS (see "Antenna data"), LVS
+  against the routed netlist matches uniquely (3924 devices), OpenSTA
+  with the SPEF meets set-up and hold at tt and slow with no slew,
+  capacitance or fan-out violation. The run fails if any library cell is
+  missing from the routed DEF; the routed netlist simulates equal to its
+  RTL in Icarus with the models' specify delays and timing checks
+  (`iverilog -gspecify`, `flows/pnr/sim.sh`: 4000 fixed-seed vectors, one
+  5 ns step per pclk phase, the clocked data changing a quarter period
+  after pclk falls; no iverilog warning, no timing violation, outputs
+  lagging their inputs) and shows the X cases (`tests/cases/block/tb_x.v`,
+  see "Verilog models").
 - `make block` on a netlist CI writes on the fly
   (`flows/block/gen_pipeline.py`, three lanes of a two-section pipeline: a
   NAND3_PHS1, an XOR3_DCVS with INV_1 complements and a NAND3_DOM on CLK,
   an XOR3_PHD1 and a NAND3_PHS1 on CLK through an inverter, SDL_N latches,
-  buffers, ties; 71 instances) ends clean with its default constraints.
+  buffers, ties; 71 instances) ends clean with its default constraints:
+  the same sign-off as above, antennas included, and its routed netlist
+  elaborates with the timed models (`iverilog -gspecify`, no warning;
+  `flows/block/models.sh`). Damage: the models' `__ICARUS__` guards
+  removed in a copy, the same stage fails on that routed netlist.
 - Bad input to `make block`, each in a copy of that netlist and each with
   one line on stderr naming it (make adds its own `make: *** ... Error`
   line), a non-zero exit and nothing under `build/block/` changed: an
@@ -119,16 +140,21 @@ run overwrites nothing.
   CLK, two clock ports, an undriven net, an undriven output, a TAP
   instance, an unknown pin).
 - OpenROAD-flow-scripts with `platforms/branchsense` on a one-lane pipeline
-  (25 cells) through detailed route: zero violations, every instance of
-  the netlist outside the clock network kept with its own cell, every
-  routing layer's tracks on the site grid, TAP gaps within 36 um, every net
-  routed, VDD/VSS grid and pins. Damaged copies, each caught: Metal2 tracks
+  (25 cells) through detailed route, signals on Metal2–Metal4 as in `make
+  block`: zero violations, every instance of the netlist outside the clock
+  network kept with its own cell, every routing layer's tracks on the site
+  grid, TAP gaps within 36 um, every net routed, VDD/VSS grid and pins, and
+  `make block`'s antenna check (`flows/block/antenna.py` on the routed
+  block with the platform's LEF: every signal pin with antenna data, 0
+  `check_antennas` violations). Damaged copies, each caught: Metal2 tracks
   as the kit platform of ORFS makes them (0.42 um pitch), an SDL_N gone, a
-  net's wires removed, the route metrics reporting 3 violations. ORFS's
-  own LVS step is not run (it fails as installed).
+  net's wires removed, the route metrics reporting 3 violations, the block
+  read with a LEF copy without SDL_N HB's antenna data. ORFS's own LVS
+  step is not run (it fails as installed).
 - Kit DRC: a run held to `DRC_TIMEOUT=2` s is stopped together with its
-  KLayout, run once more and reported (`flows/drc.sh` does this at 1200 s:
-  the deck once hung for 24 min on a block it checks in 45 s).
+  KLayout, run once more and reported (`flows/drc.sh` does this at 1200 s,
+  for the main deck and the antenna deck alike: the deck once hung for
+  24 min on a block it checks in 45 s).
 - The block's LVS is Magic + netgen with the kit's netgen setup
   (`flows/lvs_netgen.sh`: Magic flat extraction of the merged GDS, top labels
   as ports; the flattened intent CDL; parallel devices merged, W and L
@@ -159,15 +185,40 @@ run overwrites nothing.
   mirrored, is found.
 - Clocked Liberty: OpenSTA reports a register-to-register path NAND3_PHS1 →
   SDL_N → NAND3_PHS1 with set-up and hold checks met at both corners;
-  verify-arc re-simulates the clocked arcs too.
+  verify-arc re-simulates the clocked arcs too. The same block with an
+  8 ns clock (`sta_hold_falling_tt`, `_slow`): u1's inputs changing
+  2.1 ns into the 4 ns high phase (input delay −1.9 ns from the CLK fall)
+  violate its falling-edge hold (tt: slack −1.71 ns; without the
+  `hold_falling` groups OpenSTA reports the hold met by +0.34 ns, the
+  issue's case), and changing 0.3 ns after the fall meet every check.
+  Damage, each caught: every `hold_falling` group removed from a copy of
+  the tt Liberty (the mid-high-phase change is no longer flagged);
+  NAND3_PHS1's falling-edge holds 1 ns larger (the low-phase change is
+  flagged).
+- Verilog models against the routed block (after it is built; each a
+  damaged copy of `build/branchsense.v` that `flows/pnr/sim.sh` must
+  fail, for its own reason): every specify path delay 0 (no output lags
+  its inputs); the `__ICARUS__` guards of the specify timing checks
+  removed (iverilog warns of checks it ignores); the notifier no longer
+  driving X (the late change leaves H/HB known); SDL_N keeping its state
+  on an unknown input, as the old model did (the X does not reach Q);
+  NAND3_PHS1 evaluating an unknown input as Verilog operators do (X on A2
+  with A3 = 0 gives known H/HB).
 - Datasheets and `reports/area.md` / `area.csv` must equal the ones
   regenerated in the run (the record from this run's benches; a number
   changed in a copy is caught).
+- Antenna damage on the every-cell block's `make block` outputs
+  (`build/block/block/`), each caught: a LEF copy without SDL_N HB's
+  antenna data (the pin count fails: 1182 of 1198 pins), a LEF copy with
+  SDL_N H's gate area divided by 100 (`check_antennas` reports 16
+  violations: it reads the pin values), and a GDS copy with a 50 x 50 um
+  plate on input port `xa[0]` (the kit antenna deck reports Ant.b).
 - The damage campaign prints a table at the end of the run; every mutant
   must be caught.
-- Benchmarks: `branchsense build` of all cells (about 0.06 s), the
-  characterization (about 90 s on 8 idle cores, longer while the benches run
-  beside it) and the every-vector bench are printed at the end of the run.
+- Benchmarks: `branchsense build` of all cells (3.8 s with the layout
+  engine; 0.13 s CPU with the antenna areas before it), the characterization (about 90 s on 8 idle
+  cores, longer while the benches run beside it) and the every-vector bench
+  are printed at the end of the run.
 
 ### Stage times
 
@@ -211,6 +262,40 @@ So on two cores the run grows by about the CI pipeline and the ORFS run
 (some 90 s of two-core work, the every-cell block itself now shorter than
 the 166 s above, DRC and LVS running side by side), well inside the hour.
 
+The antenna checks came after these runs. Measured in a full `make test`
+on this machine while it was shared (load 25–50 on 8 cores, so every stage
+ran slower than in the table): `lef_antenna` 4.5 s, its damage 9 s, the
+block's OpenROAD antenna check 2 s and kit antenna deck 21 s (inside the
+routed-block stage), the three block antenna damages 2, 2 and 18 s; that run
+ended 104 passed, 0 failed. `branchsense build` spends about 0.07 s more CPU
+on the antenna areas (0.13 s against 0.06 s).
+
+The table predates the falling-edge hold searches and the timed models.
+With them, one `make test` in the worktree on the same 8 cores while other
+engineers loaded them (load average 30–42): 2323 s wall, characterization
+1605 s, TADL vector bench 2224 s, the new checks 1–4 s each (the block's
+simulation stage 4 s), 107 passed, 0 failed — not comparable with the
+table's runs. The added work is the characterization's: the hold
+searches are 43 % of its ngspice job-time, about three quarters of the time of the rest,
+so on two cores (where characterization and benches share the CPU) the
+run should grow by roughly 6–8 minutes, to about 41 minutes; not
+measured on two idle cores.
+
+The merge of `main` (antenna data, falling-edge holds and timed models,
+the layout engine's row cells and SDL latches) into `make block`: one
+`make test` in the worktree on these 8 cores while other jobs ran (load
+7–13): 841 s wall, 136 passed, 0 failed (the Rust unit tests included).
+Characterization 440 s, TADL vector bench 743 s, kit DRC of the library
+277 s; the every-cell block through `make block`'s flow 164 s (P&R 83 s,
+75 s of it the detailed route on Metal2–Metal4 of a die grown for its 260
+ports; DRC, antennas, LVS, STA and the models side by side 74 s;
+simulation a few s), the CI pipeline 89 s, ORFS `route` 85 s; the
+antenna, model and simulation damage checks 0.3–8 s each. `branchsense
+build` of all cells now takes 3.8 s with the layout engine. The
+every-cell block's worst set-up slack at slow is 0.017 ns (XOR9_PHD1's
+precharge to its `xhb[3]` port through BUF_1 in the 2 ns low phase,
+4 ns clock): met, but thin.
+
 ## TADL cells
 
 `NAND3_PHS1` … `NAND9_PHS1` (PreH-Sing-1: precharge-high, single-input TADL
@@ -240,9 +325,9 @@ slow, and compares each cycle with the Verilog model in Icarus
 (`flows/tadl/vectors.py`); it also fails if the output that should stay high
 dips below VDD/2 during evaluation, if either output ends the evaluation
 more than 10 % from its rail (a ratioed fight), if precharge is incomplete or
-if the latch does not hold. Measured: worst CLK→output 242 ps (tt) / 385 ps (slow),
-smallest output swing 1.199 / 1.078 V, lowest stay-high output 0.686 V (tt,
-limit 0.60) / 0.647 V (slow, limit 0.54). Damaged copies — N1/N2 sizes
+if the latch does not hold. Measured: worst CLK→output 235 ps (tt) / 380 ps (slow),
+smallest output swing 1.199 / 1.078 V, lowest stay-high output 0.683 V (tt,
+limit 0.60) / 0.652 V (slow, limit 0.54). Damaged copies — N1/N2 sizes
 exchanged, the tree moved to H (`flows/tadl/mutate.py`) — fail it at both
 corners. `branchsense build` prints each TADL cell's area (with its SDL_N)
 beside the nearest sg13g2_stdcell composition plus a dfrbp_1: 1.27x (NAND3)
@@ -305,8 +390,8 @@ flip, complementary alternation, long idle before single-bit vectors, a Gray
 walk over all 2^n, a seeded permutation of all 2^n (a sample of 64 above
 128 vectors, to keep CI inside its budget on two cores), a random tail of
 vector/complement pairs; the deck starts from the DC operating point).
-Worst CLK→output 139 / 266 / 431 / 631 ps (XOR3/5/7/9, tt) and
-220 / 423 / 688 / 1018 ps (slow), always the first evaluation after the DC
+Worst CLK→output 139 / 265 / 429 / 629 ps (XOR3/5/7/9, tt) and
+219 / 423 / 685 / 1016 ps (slow), always the first evaluation after the DC
 operating point; lowest stay-high output 0.89 V (XOR9, tt) and 0.71 V (XOR9,
 slow; limit 0.54 V). Area with the SDL_N beside the kit's (n−1) x xor2_1 plus
 dfrbp_1, as `branchsense build` prints it: 1.06x (XOR3) to 0.96x (XOR9:
@@ -336,10 +421,10 @@ to their delay; the kit's delay is the flop's CLK→Q plus the logic):
 
 | function | TADL area / delay / energy | DCVS | domino (gate alone) |
 |---|---|---|---|
-| NAND3 | 1.27 / 0.78 / 1.30 | 0.94 / 0.28 / 0.57 | 0.43 / 0.57 / 0.35 |
-| NAND9 | 1.04 / 0.49 / 1.75 | 1.01 / 0.41 / 1.90 | 0.46 / 0.66 / 0.17 |
-| XOR3 | 1.06 / 0.31 / 0.76 | 0.90 / 0.25 / 0.47 | – |
-| XOR9 | 0.96 / 0.98 / 0.74 | 0.87 / 0.88 / 0.54 | – |
+| NAND3 | 1.27 / 0.78 / 1.30 | 0.94 / 0.28 / 0.56 | 0.43 / 0.57 / 0.35 |
+| NAND9 | 1.04 / 0.48 / 1.74 | 1.01 / 0.41 / 1.90 | 0.46 / 0.66 / 0.17 |
+| XOR3 | 1.06 / 0.31 / 0.76 | 0.90 / 0.25 / 0.46 | – |
+| XOR9 | 0.96 / 0.97 / 0.74 | 0.87 / 0.87 / 0.54 | – |
 
 The conventional DCVS XOR beats the PreH-Diff-1 cell on every count in this
 process (see "PreH-Diff-1 XOR/XNOR" for why its sense amplifier cannot be
@@ -380,6 +465,104 @@ circuits turn into the evaluation phase"). So a gate must not take data from
 a latch of its own clock phase: the STA check clocks the second gate through
 an inverter, as the next pipeline section would be.
 
+**Falling-edge hold** (`hold_falling` of every data input of the TADL, DCVS
+and domino gates, `clocked::hold_falling`): the end of the window in which
+the inputs must stay stable, measured from the CLK fall rather than
+assumed at it. The gate stops evaluating only once the CLK fall has turned
+its foot off; until then an input that turns on the tree of the output that
+must stay high still pulls it down. Bench: the old vector evaluated over a
+2 ns high phase (the characterization clock), CLK falls with the table's
+CLK transition, one input toggles with the table's data transition at an
+offset from the CLK fall (50 % to 50 %; negative: before it); a point
+passes if the output the old vector makes fall is below VDD/2 at the CLK
+fall and the other never went below VDD/2 from the CLK rise to the end of
+the low phase (the set-up/hold criterion); domino gates: an output the old
+vector makes rise is above VDD/2 at the CLK fall, one it leaves low stays
+below 10 % VDD. The boundary is searched to 10 ps in −1…+1 ns by a
+margin-guided search (the probes follow the zero of the measured margin;
+a point passing at −1 ns gets −1 ns, "at most"). Tables over CLK
+transition {0.01, 1.2} × data transition {0.08, 1.2} ns (2×2 to keep CI
+short: the hold falls steeply with both slews, measured on NAND3_PHS1 A1
+at tt over 0.01 / 0.08 / 1.2 ns: −0.15 / −0.21 / −0.81 ns along the CLK
+axis, −0.18 / −0.21 / −0.93 ns along the data axis); every input is also searched at the nominal slews (0.08 /
+0.08 ns) and its table raised where it would be lower there (by at most
+25 ps, NAND9_DOM at slow; the Liberty notes each raise). Measured at the
+nominal slews, tt (slow): TADL NANDs, input rising −0.43…−0.17 ns
+(−0.74…−0.28); DCVS NANDs −0.61…−0.15 (−1…−0.39), input falling
+−0.10…−0.04 (−0.12…−0.07); XOR PHD1 −1…−0.08 (−1…−0.09); XOR DCVS −1…−0.04
+(−1…−0.05); domino NANDs, input rising −0.23…−0.04 (−0.37…−0.07). A
+falling input of a TADL or domino NAND cannot flip an evaluated gate
+(−1 ns). With a slow CLK fall the hold turns positive: up to +0.37 ns
+(NAND9_DOM) and +0.29 ns (XOR DCVS) at a 1.2 ns CLK transition. Cost:
+the falling-edge hold searches are 43 % of the characterization's
+ngspice time (2570 of 6020 job-seconds in one `make` on the shared
+8-core machine), about three quarters of the rest; their tables (4 points and the
+nominal point per input and data edge, about 3.3 probes a search with
+the margin-guided search) are the smallest that resolve the slew
+dependence.
+
+OpenSTA pairs a hold check with the latest capture edge at or before the
+edge that launches the data, so `hold_falling` is checked for data
+launched at (or referenced to) the CLK fall: the outputs of the next
+section, whose gates evaluate on the inverted clock, and inputs given
+relative to the fall — with an 8 ns clock, an input delay of −1.9 ns from
+the fall (a change 2.1 ns into the high phase) is a violation
+(`sta_hold_falling_*`). Data launched at the CLK rise of the same clock (a
+same-phase cascade, or an input delay of +2.1 ns referenced to the rise)
+is checked against the rise only, by `hold_rising`, whose value belongs to
+the 2 ns high phase of the characterization: OpenSTA reports such a change
+2.1 ns into a 4 ns high phase as met (+0.34 ns), with or without
+`hold_falling`. The Liberty construct for "stable while CLK is high",
+`nochange_high_high`, is read by OpenSTA without making a check. With a
+high phase above 2 ns, keep data launched at the rise off the gate (the
+pipeline rule above) or constrain it in the SDC.
+
+## Verilog models
+
+`branchsense char` writes `branchsense.v` after the Liberty files (and
+`branchsense verilog` rewrites it from the Liberty in `--out`): every
+number in it is read back from `branchsense_typ_1p20V_25C.lib` (the first
+corner of `tests/cases/char.toml`) at the nominal point, 0.08 ns CLK / data
+/ input transition and 3 fF per output, interpolated in the tables.
+
+- Specify path delays: static cells `(A => Y) = (cell_rise, cell_fall)`;
+  precharged-high gates `(CLK => H) = (precharge, evaluation)` from the
+  `falling_edge` `cell_rise` and the `rising_edge` `cell_fall`; domino
+  gates `(CLK => Y) = (evaluation, precharge)`; latches one delay per
+  input→output arc (the active edge's).
+- Timing checks of every data input of the clocked gates, with a notifier:
+  `$setup(edge D, posedge CLK)` (`setup_rising`), `$hold(posedge CLK, edge D)`
+  (`hold_rising`) and `$nochange(posedge CLK, edge D, 0, hold_falling)`:
+  the input must not change from the CLK rise until `hold_falling` after
+  the CLK fall, for each data edge its own limit. Verilog checks take no
+  negative limits: a negative Liberty value is written as 0, a stricter
+  window (so a change anywhere in the high phase is flagged, including the
+  harmless ones the Liberty allows). A violation toggles the notifier,
+  which drives H/HB (Y) to X until the next precharge.
+- Icarus Verilog performs no specify timing checks: it warns "Timing
+  checks are not supported" and ignores them. The checks therefore sit
+  under `` `ifndef __ICARUS__ `` for simulators that do them (and SDF), and
+  under `` `ifdef __ICARUS__ `` the same windows are checked by behavioural
+  code that prints `TIMING VIOLATION <instance> at <t> ns: <check>` and
+  toggles the same notifier. `iverilog -gspecify` on the block prints no
+  warning.
+- X handling: an X/Z on CLK, an X/Z data input at the CLK 0→1 edge, or a
+  differential pair X / X_N that is not complementary there gives X on
+  both outputs, even where the other inputs would decide the function (a
+  floating input may pull a tree node half way). The SDL latches are the
+  cross-coupled NAND (SDL_N) / NOR (SDL_P) pair solved gate by gate, so an
+  X on H/HB reaches Q/QB wherever the gates pass it (the old model kept
+  its state), and a pair that does not settle gives X.
+
+`tests/cases/block/tb_x.v` on the routed block (`flows/pnr/sim.sh`): A1 of
+NAND3_PHS1 and of NAND3_DOM falls 2.5 ns into the high phase → both
+models print a violation (`$nochange`), H/HB and Y go X, the X reaches the
+SDL_N's Q/QB and stays there through the precharge, and a legal cycle
+recovers; A2 of NAND3_PHS1 X at the edge while A3 = 0 → H/HB X, Q/QB X; an
+unknown `xa[0]` (A1 and, through its INV_1, A1_N of XOR3_PHD1) → H/HB and Q
+X. The vector benches (`flows/tadl/vectors.py`) run the same models, checks
+active, on their legal stimulus.
+
 ## The template and why 13 tracks
 
 Rails are Metal1, 0.44 um, centred on the cell edges so flipped rows share them.
@@ -400,6 +583,74 @@ devices. Every cell is built and DRC-checked at all heights 11–15 in `make tes
 All distances inside cells come from the kit's rule table (`drc_rules` in
 `sg13g2_tech_mod.json`) or from the template; rule values are never typed into
 the code.
+
+## Antenna data
+
+Every signal pin (USE SIGNAL or CLOCK) of the LEF carries the areas its net
+reaches inside the cell, in the kit's form (`sg13g2_stdcell.lef`):
+`ANTENNAMODEL OXIDE1 ; ANTENNAGATEAREA a LAYER Metal1 ;` when it reaches
+gates, `ANTENNADIFFAREA d LAYER Metal1 ;` when it reaches source/drain
+diffusion, in um². Inputs carry a gate area, outputs a diffusion area;
+outputs that also drive gates inside the cell (SDL Q/QB, TADL and DCVS H/HB
+on their sense amplifier or keeper, domino Y on its keeper) carry both, as
+the kit's `sg13g2_sighold` SH does. Power pins carry none.
+
+`src/views/lef.rs` computes them from the cell's own shapes, whatever they
+are: on the grid of every shape edge it joins GatPoly, source/drain Activ
+(Activ NOT GatPoly), Cont, Metal1, Via1 and Metal2 where they overlap
+(across layers) or touch (within a layer), then sums GatPoly AND Activ and
+Activ NOT GatPoly on each pin's net, exactly in nm². No area is typed per
+cell. Measured: INV_1's A 0.2418 um² (the kit's inv_1 has the same widths
+and the same value), gate areas from 0.065 um² (an output's share) to
+1.93 um² (INV_8 A); all 276 signal pins of the 37 cells carry data.
+`flows/lef_antenna.py` is the independent check (KLayout net extraction
+from each pin label, see "Checks"). Run on the kit's own LEF and GDS, the
+same script agrees with the kit's numbers on 282 of its 283 signal pins (the
+one left, sdfbbp_1 D, has its label on Metal2, which the script does not
+read): the areas mean what the kit's mean.
+
+Routing, measured on the every-cell block (before `make block`, with the
+cells of that time): with signals on Metal2–Metal5 OpenROAD's
+`check_antennas` found 2 violations: the nets into SDL_N HB of NAND9_DCVS
+and XOR7_DCVS ran ~140 um on Metal4 and reached their driver through a
+Metal5 jog next to the driver, so while Metal4 is etched they hung on the
+latch's 0.13 um² input gate alone (cumulative ratio 250.8 and 217.2 against
+the tech LEF's 200). The kit's KLayout antenna deck was clean on that
+block: it decides "has a diode" on the whole net, not layer by layer.
+`repair_antennas` needs a CORE ANTENNACELL diode, which the library does not
+have (GRT-0246, also with `-jumper_only`). With Metal4 as the top signal
+layer no run waits for a higher layer to reach its driver: 0 violations,
+the worst gate then at 0.79 of its limit. So every block is routed with
+signals and clocks on Metal2–Metal4: `make block` (`flows/block/pnr.tcl`,
+`set_routing_layers -signal Metal2-Metal4 -clock Metal2-Metal4`) and the
+ORFS platform (`MAX_ROUTING_LAYER ?= Metal4` in `config.mk`; a design
+config that raises it should read ORFS's own `check_antennas` report after
+detailed route, `reports/.../drt_antennas.log`, or run `antenna.py`).
+
+The antenna check is a stage of `make block`, for every block it runs
+(`flows/block/run.sh`, beside DRC, LVS and STA): `flows/block/antenna.py`
+(OpenROAD Python) runs `check_antennas` on the routed DEF with our LEF,
+requires 0 violations and every instance signal pin with antenna data (a
+pin without data would make `check_antennas` find no gate and report 0
+whatever the routing), and prints the worst ratio; the kit's antenna deck
+(`run_drc.py --antenna_only`, through `flows/drc.sh BLOCK.gds TOP DIR
+--antenna_only`) must report 0 markers on the merged GDS. `summary.txt`
+has a line for each. The ORFS CI run applies `antenna.py` to its routed
+block too (`flows/block/orfs_ci.sh`, with the platform's LEF). Measured
+with the engine's row cells and SDL latches, Metal2–Metal4: the
+every-cell block 1198 of 1198 instance signal pins with antenna data, 0
+violations, the worst gate at 0.65 of its limit (SDL_N HB of NAND9_DCVS,
+Metal3, 129.7 of 200), the kit antenna deck 0 markers; the CI pipeline 261
+of 261, 0 violations, worst 0.15 (a NAND3_DOM input, Metal3), deck 0
+markers; the ORFS one-lane pipeline 89 of 89, 0 violations, worst 0.12 (a
+BUF_1 input, Metal4), and its `finish` GDS 0 markers in the kit antenna
+deck. Costs: `lef_antenna.py` about 2 s, `antenna.py` about
+2 s, the kit antenna deck on the every-cell block 10–21 s (8 cores, beside
+the DRC, LVS and STA).
+
+Not yet: an antenna diode cell, so `repair_antennas` could fix a violation
+where placement makes one; ANTENNAPARTIAL* statements for the cells' own
+Metal1 (the kit writes them on 9 pins only).
 
 ## Place and route a block
 
@@ -428,7 +679,11 @@ Paths are from the repository root. What happens, in order:
    clocked cells is timed against a virtual clock.
 2. **OpenROAD** (`flows/block/pnr.tcl`): a square-ish floorplan on the
    site grid (`SITE branchsense_site` from the LEF; core origin on the
-   site and row grid; the core holds the netlist at `UTIL`), routing
+   site and row grid; the core holds the netlist at `UTIL`, or more room
+   when the ports need a longer die edge: they go at least 2 um apart on
+   tracks, and the core grows until the edges hold them with 10 % to
+   spare; the every-cell block, 260 ports on 8370 um² of cells, needs
+   this since the engine's smaller row cells), routing
    tracks on the site grid, TAP cells as taps and end caps at most 36 um
    apart in every row (checked), a power grid of Metal1 followpin rails and
    Metal4 straps every 40 sites joined by stacked vias, the straps being
@@ -438,19 +693,30 @@ Paths are from the repository root. What happens, in order:
    with `CLKBUF`, the buffer whose rise and fall match, as root, tree and
    sink buffer; `CTS_BUFS="CLKBUF BUF_8 ..."` adds BUF cells, at a cost:
    with all five, CTS on the CI pipeline took 24 s instead of 1.7 s on two
-   cores and still chose 12 CLKBUFs, the same tree), FILL4/2/1, global and detailed route on Metal2
-   to Metal5 (zero violations required), then parasitics (OpenRCX with the
+   cores and still chose 12 CLKBUFs, the same tree), FILL4/2/1, global and detailed route,
+   signals and clocks on Metal2–Metal4 (see "Antenna data" for why not
+   Metal5; zero violations required), then parasitics (OpenRCX with the
    kit's rules) into a SPEF. The platform's `make_tracks.tcl`,
    `tapcell.tcl` and `pdn.tcl` are the ones ORFS uses (below). The
    netlist itself is not resized or rebuffered.
 3. **GDS**: the routed DEF merged with the cells' GDS (KLayout,
    `flows/block/def2gds.py`; block pins labelled on the metal text layers).
 4. **Sign-off**, side by side: the kit DRC (full deck, `--no_density`,
-   zero markers), LVS with Magic + netgen against the routed netlist
-   (`flows/lvs_netgen.sh`; see "Checks" for why not the kit KLayout deck),
-   and OpenSTA with the SPEF at every corner (every
-   `branchsense_*.lib` in `lib/`): no negative set-up or hold slack and no
-   slew, capacitance or fan-out violation.
+   zero markers); antennas (`flows/block/antenna.py`: OpenROAD
+   `check_antennas` on the routed DEF with our LEF's pin data, every
+   instance signal pin carrying it, zero violations; the kit's KLayout
+   antenna deck on the merged GDS, zero markers; see "Antenna data"); LVS
+   with Magic + netgen against the routed netlist (`flows/lvs_netgen.sh`;
+   see "Checks" for why not the kit KLayout deck); OpenSTA with the SPEF
+   at every corner (every `branchsense_*.lib` in `lib/`): no negative
+   set-up or hold slack and no slew, capacitance or fan-out violation;
+   and the routed netlist with the timed Verilog models
+   (`flows/block/models.sh`, `MODELS=`, default `branchsense.v` beside
+   the Liberty): `iverilog -gspecify` elaborates it without a single
+   line of output, so every cell and pin resolves and no specify check
+   is one Icarus would ignore (see "Verilog models"). A netlist has no
+   test bench here; the every-cell block's simulation
+   (`flows/pnr/sim.sh`) runs on the routed netlist `make block` writes.
 
 Default constraints (`build/block/<name>/constraints.sdc`; `SDC=` replaces
 them): a clock of `PERIOD` (default 4 ns, the characterization clock) on
@@ -465,30 +731,35 @@ of a 2 ns high phase; a longer high phase holds longer.
 
 Outputs go to `build/block/<name>/`: `<name>.gds` (merged), `.def`,
 `.odb`, `_routed.v` and `_routed_pg.v`, `.spef`, `.cdl` (the flattened
-LVS schematic), `constraints.sdc`, the logs (`pnr.log`, `drc/`, `lvs/`,
-`sta_<corner>.log`) and `summary.txt`, which is also printed:
+LVS schematic), `constraints.sdc`, the logs (`pnr.log`, `drc/`,
+`antenna.log` with `antenna.rpt`, `antdrc/`, `lvs/`, `sta_<corner>.log`,
+`models.log`) and `summary.txt`, which is also printed:
 
 ```
 == block ci_pipe: clean
    netlist      build/test/block_ci/ci_pipe.v: check_netlist: ci_pipe: 71 instances of 11 cells, 8 ports, clock clk (15 clocked cells)
    constraints  clock clk, period 4 ns (constraints.sdc)
-   floorplan    core 60.48 x 65.52 um (12 rows x 126 sites), die 70.08 x 76.44 um
-   area         netlist 1638.00 um2; placed 2274.85 um2 with TAPs and clock buffers; core utilisation 57.4 %
-   taps         45 TAP cells, largest TAP-to-TAP gap 36.00 um (limit 36.0)
+   floorplan    core 57.60 x 60.06 um (11 rows x 120 sites), die 67.20 x 70.98 um
+   area         netlist 1480.75 um2; placed 2023.26 um2 with TAPs and clock buffers; core utilisation 58.5 %
+   taps         41 TAP cells, largest TAP-to-TAP gap 36.00 um (limit 36.0)
    power        Metal1 rails, Metal4 straps; VDD/VSS pins 9/9 Metal4 shapes
    cts          12 clock buffers added on the clock nets of clk (CLKBUF 12; from CLKBUF)
-   route        0 detailed-route violations
+   route        0 detailed-route violations (signals and clocks on Metal2-Metal4)
    drc          0 marker(s) (kit deck, full, --no_density)
+   antenna      pins with antenna data 261 = signal pins 261; violations 0; worst 0.15 of limit (OpenROAD check_antennas)
+   antenna deck 0 marker(s) (kit antenna deck)
    lvs          netlists match (639 layout devices, 639 schematic devices; Magic + netgen)
-   sta slow_1p08V_125C worst setup slack 0.2635 ns, worst hold slack 0.4132 ns: met
-   sta typ_1p20V_25C worst setup slack 0.9140 ns, worst hold slack 0.3815 ns: met
-   time         pnr 15.6 s, gds 0.4 s, cdl 0.5 s, drc+lvs+sta 87.8 s, total 104.6 s
+   sta slow_1p08V_125C worst setup slack 0.2877 ns, worst hold slack 0.2740 ns: met
+   sta typ_1p20V_25C worst setup slack 0.9278 ns, worst hold slack 0.3094 ns: met
+   models       ci_pipe elaborates with branchsense.v (iverilog -gspecify), no warning
+   time         pnr 31.9 s, gds 0.3 s, cdl 0.6 s, drc+antenna+lvs+sta 52.6 s, total 85.6 s
 BLOCK ci_pipe CLEAN: outputs in build/block/ci_pipe/ (...)
 ```
 
 A run works in `build/block/<name>.work/` and replaces `build/block/<name>/`
 only when every stage passed: a failed run (a stage that fails, DRC
-markers, an LVS mismatch, a timing violation) says which, exits 1 and
+markers, an antenna violation or a pin without antenna data, an LVS
+mismatch, a timing violation, a line from Icarus on the models) says which, exits 1 and
 leaves the last good outputs as they were, its own files in `.work/` to
 read. `make block` needs the cell views (`make views`, run by the target
 when they are older than the generator) and the committed Liberty in
@@ -529,11 +800,19 @@ are connected first, since `global_connect` passes over `dont_touch`
 instances), and tie fan-out repair, port buffering, timing-driven buffer
 removal, repair after CTS and global route, and antenna repair (there is
 no diode cell) are off; each is a `?=`, so a design config can turn it on.
-CTS still clones the netlist's own clock inverters next to their loads.
-Measured on the one-lane pipeline: `route` in 49 s on two quiet cores
-(most of it ORFS's own start-up of each stage; 2 to 4.5 minutes while the
-machine was busy), zero violations; `finish` writes `6_final.gds`, which
-passes the kit DRC and matches its routed netlist in Magic + netgen LVS
+Signals route on Metal2–Metal4 (`MAX_ROUTING_LAYER ?= Metal4`), as in
+`make block`, for the same antenna reason. CTS still clones the netlist's
+own clock inverters next to their loads. `flows/block/orfs_ci.sh` checks
+the routed block with `orfs_check.tcl` and then `make block`'s antenna
+check (`antenna.py` with `lib/branchsense.lef`; ORFS's own
+`check_antennas` after detailed route agrees: 0 violations, but it cannot
+tell a pin without antenna data). Measured on the one-lane pipeline:
+`route` in 49 s on two quiet cores with signals up to Metal5 (most of it
+ORFS's own start-up of each stage; 2 to 4.5 minutes while the machine was
+busy), 98 s with the Metal4 limit while other jobs loaded the machine
+(load 8–10 on 8 cores), zero violations; with the Metal4 limit `finish`
+writes `6_final.gds`, which passes the kit DRC and the kit antenna deck
+(0 markers each) and matches its routed netlist in Magic + netgen LVS
 (211 devices). ORFS's own LVS step (`make lvs`) fails as installed: LVS
 stays Magic + netgen.
 
@@ -558,10 +837,17 @@ stays Magic + netgen.
   -sink_clustering_enable -dont_use_dummy_load` after placement, then
   `detailed_placement`.
 - `filler_placement {FILL4 FILL2 FILL1}` and `global_connect` again.
-- Route on Metal2 and up (`set_routing_layers -signal Metal2-Metal5`).
+- Route signals and clocks on Metal2–Metal4 (`set_routing_layers -signal
+  Metal2-Metal4 -clock Metal2-Metal4`): see "Antenna data" for why not
+  Metal5.
 - Write the DEF before `extract_parasitics`: measured, it drops the
   detailed router's min-area patches from the database it works on (111 in
   a DEF written before, none after, and the kit DRC then finds M2.d/M3.d
   on stacked vias).
 - GDS: `flows/block/def2gds.py` (KLayout) merges the DEF with
   `build/branchsense.gds`.
+- `check_antennas` after routing: our LEF carries ANTENNAGATEAREA /
+  ANTENNADIFFAREA on every signal pin, so it checks against real gate areas
+  (`flows/block/antenna.py` also counts the pins with data). The library
+  has no antenna diode (CORE ANTENNACELL) yet, so `repair_antennas` cannot
+  fix a violation (GRT-0246, even with `-jumper_only`).
