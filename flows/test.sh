@@ -361,6 +361,17 @@ report_damage() {  # a copy of the record with one number changed must be told a
   expect_fail python3 flows/report/report.py --check --out "$T/report_damage"
 }
 final damage_report_number "damage: one area number of the committed record changed in a copy is caught by the regeneration check" report_damage
+# The one list of target figures not yet met (DEVELOPERS.md), from this run's
+# LEF, tt Liberty and record; printed at the end of the run.
+final unmet_current "reports/unmet.md (target figures not yet met) and reports/rowcells.md equal the lists regenerated from this run's LEF, Liberty and record (flows/report/unmet.py --check)" \
+  python3 flows/report/unmet.py --check --out reports
+unmet_damage() {  # a copy of the list with one row dropped must be told apart
+  mkdir -p "$T/unmet_damage" && cp reports/unmet.md reports/rowcells.md "$T/unmet_damage/" || return 1
+  sed -i '0,/^| [A-Z]/{/^| [A-Z]/d}' "$T/unmet_damage/unmet.md"
+  cmp -s reports/unmet.md "$T/unmet_damage/unmet.md" && { echo "damage not applied"; return 1; }
+  expect_fail python3 flows/report/unmet.py --check --out "$T/unmet_damage"
+}
+final damage_unmet_row "damage: one row dropped from a copy of the list of unmet figures is caught by its regeneration check" unmet_damage
 
 # Damaged schematics of the routed block against its one Magic extraction;
 # each first re-runs the undamaged compare as a control.
@@ -547,6 +558,8 @@ grep -E "^area " "$T/bench.txt"
 echo "benchmark: $(tail -1 "$T/bench.txt")"
 echo "benchmark: TADL every-vector bench: $(grep -E '^== vectors:' "$T/tadl_vectors.log" 2>/dev/null)"
 echo "benchmark: $(tail -1 "$T/char.txt")"
+echo
+python3 flows/report/unmet.py --out "$T/unmet" --print 2>&1 | sed 's/^/unmet: /'
 echo "total wall time: $(( $(date +%s) - t_start )) s"
 echo "$pass passed, $fail failed"
 [ "$fail" = 0 ]

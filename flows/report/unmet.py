@@ -1,0 +1,223 @@
+#!/usr/bin/env python3
+"""The one list of target figures not yet met: reports/unmet.md, and the
+row-cell table beside the kit: reports/rowcells.md.
+
+  unmet.py [--lef F] [--csv F] [--lib F] [--kit-lib F] [--targets F] [--out DIR] [--check] [--print]
+
+Targets come from tests/cases/targets.toml; measured values from this
+run's views: cell widths from the LEF (SIZE, in sites of the LEF's SITE),
+stage-area ratios, delays and energies from the record (reports/area.csv
+of the same run), row-cell delays from our tt Liberty and the kit's (the
+NLDM tables bilinearly interpolated at the target slew and load; the worse
+of rise and fall). A target met is no row; every target not met is one
+row: figure, target, measured now, where it is measured. --check compares
+with the committed files (exit 1 on a difference); --print writes the list
+to stdout as well. Standard library only.
+"""
+import argparse
+import csv
+import os
+import re
+import sys
+import tomllib
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+
+
+def lef_sizes(path):
+    """{macro: (width um, height um)} and the site width."""
+    text = open(path).read()
+    site = float(re.search(r"SITE\s+\S+\s*\n(?:.*\n)*?\s*SIZE\s+([\d.]+)\s+BY", text).group(1))
+    sizes = {}
+    for m in re.finditer(r"MACRO\s+(\S+)(.*?)END\s+\1", text, re.S):
+        s = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", m.group(2))
+        if s:
+            sizes[m.group(1)] = (float(s.group(1)), float(s.group(2)))
+    return sizes, site
+
+
+def liberty_cells(path):
+    """{cell: {(related, out, 'cell_rise'|'cell_fall'): (idx1, idx2, values)}} for combinational arcs."""
+    text = open(path).read()
+    nums = lambda s: [float(x) for x in re.findall(r"[-\d.eE+]+", s)]
+    templates = {}
+    for m in re.finditer(r"lu_table_template\s*\(\s*(\w+)\s*\)\s*\{(.*?)\}", text, re.S):
+        i1 = re.search(r"index_1\s*\(\s*\"([^\"]*)\"", m.group(2))
+        i2 = re.search(r"index_2\s*\(\s*\"([^\"]*)\"", m.group(2))
+        templates[m.group(1)] = (nums(i1.group(1)) if i1 else None, nums(i2.group(1)) if i2 else None)
+    out = {}
+    for m in re.finditer(r"\n\s*cell\s*\(\s*\"?([\w]+)\"?\s*\)\s*\{", text):
+        name = m.group(1)
+        start = m.end()
+        depth, i = 1, start
+        while depth and i < len(text):
+            depth += {"{": 1, "}": -1}.get(text[i], 0)
+            i += 1
+        body = text[start:i]
+        arcs = {}
+        for p in re.finditer(r"pin\s*\(\s*\"?(\w+)\"?\s*\)\s*\{", body):
+            pin = p.group(1)
+            j, depth = p.end(), 1
+            while depth and j < len(body):
+                depth += {"{": 1, "}": -1}.get(body[j], 0)
+                j += 1
+            pbody = body[p.end():j]
+            for t in re.finditer(r"timing\s*\(\s*\)\s*\{", pbody):
+                k, depth = t.end(), 1
+                while depth and k < len(pbody):
+                    depth += {"{": 1, "}": -1}.get(pbody[k], 0)
+                    k += 1
+                tbody = pbody[t.end():k]
+                rel = re.search(r"related_pin\s*:\s*\"?(\w+)\"?", tbody)
+                if not rel or re.search(r"timing_type\s*:\s*\"?(rising_edge|falling_edge|setup|hold)", tbody):
+                    continue
+                for kind in ("cell_rise", "cell_fall"):
+                    tm = re.search(kind + r"\s*\(\s*(\w*)\s*\)\s*\{(.*?)\}", tbody, re.S)
+                    if not tm:
+                        continue
+                    blk = tm.group(2)
+                    ti1, ti2 = templates.get(tm.group(1), (None, None))
+                    f1 = re.search(r"index_1\s*\(\s*\"([^\"]*)\"", blk)
+                    f2 = re.search(r"index_2\s*\(\s*\"([^\"]*)\"", blk)
+                    i1 = nums(f1.group(1)) if f1 else ti1
+                    i2 = nums(f2.group(1)) if f2 else ti2
+                    rows = re.findall(r"\"([^\"]*)\"", re.search(r"values\s*\((.*?)\)\s*;", blk, re.S).group(1))
+                    vals = [nums(r) for r in rows]
+                    arcs[(rel.group(1), pin, kind)] = (i1, i2, vals)
+        out[name] = arcs
+    return out
+
+
+def interp(i1, i2, vals, x, y):
+    """Bilinear interpolation (extrapolation at the edges) of a 2-D table."""
+    def bracket(idx, v):
+        k = 0
+        while k < len(idx) - 2 and idx[k + 1] < v:
+            k += 1
+        return k
+    a, b = bracket(i1, x), bracket(i2, y)
+    tx = (x - i1[a]) / (i1[a + 1] - i1[a])
+    ty = (y - i2[b]) / (i2[b + 1] - i2[b])
+    v00, v01, v10, v11 = vals[a][b], vals[a][b + 1], vals[a + 1][b], vals[a + 1][b + 1]
+    return (v00 * (1 - tx) * (1 - ty) + v01 * (1 - tx) * ty + v10 * tx * (1 - ty) + v11 * tx * ty)
+
+
+def worst_delay(arcs, x, y):
+    """Worst cell_rise/cell_fall over the cell's combinational arcs, ns."""
+    return max(interp(*t, x, y) for t in arcs.values())
+
+
+def g3(v):
+    return f"{v:.3g}"
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--lef", default=os.path.join(ROOT, "build/branchsense.lef"))
+    ap.add_argument("--csv", default=os.path.join(ROOT, "reports/area.csv"))
+    ap.add_argument("--lib", default=os.path.join(ROOT, "build/branchsense_typ_1p20V_25C.lib"))
+    ap.add_argument("--kit-lib", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                                       "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"))
+    ap.add_argument("--kit-lef", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                                       "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"))
+    ap.add_argument("--targets", default=os.path.join(ROOT, "tests/cases/targets.toml"))
+    ap.add_argument("--out", default=os.path.join(ROOT, "reports"))
+    ap.add_argument("--check", action="store_true")
+    ap.add_argument("--print", action="store_true")
+    a = ap.parse_args()
+    for f in (a.lef, a.csv, a.lib, a.kit_lib, a.kit_lef, a.targets):
+        if not os.path.isfile(f):
+            sys.exit(f"unmet: input missing: {f}")
+    t = tomllib.load(open(a.targets, "rb"))
+    sizes, site = lef_sizes(a.lef)
+    kit_sizes, _ = lef_sizes(a.kit_lef) if "SITE" in open(a.kit_lef).read() else (None, None)
+    if kit_sizes is None:
+        kit_sizes = {m.group(1): (float(m.group(2)), 0.0) for m in
+                     re.finditer(r"MACRO\s+(\S+)(?:.*?\n)*?\s*SIZE\s+([\d.]+)\s+BY", open(a.kit_lef).read())}
+    kit_site = 0.48
+    rec = {(r["function"], r["style"]): r for r in csv.DictReader(open(a.csv))}
+    rows = []  # (figure, target, measured, where)
+
+    def sites(cell):
+        return round(sizes[cell][0] / site)
+
+    for func, lim in t["stage_ratio"].items():
+        r = rec.get((func, "TADL"))
+        v = float(r["area_ratio"]) if r else None
+        if v is None or v > lim:
+            rows.append((f"{func} stage area (gate + SDL_N) / kit composition", f"<= {lim}",
+                         "n/a" if v is None else g3(v), "reports/area.csv (stage_area, LEF SIZE)"))
+    frac = t["shrink"]["max_fraction"]
+    for cell, before in t["before_sites"].items():
+        lim = int(before * frac)
+        if cell not in sizes:
+            rows.append((f"{cell} width", f"<= {lim} sites", "not built", "build/branchsense.lef"))
+            continue
+        if sites(cell) > lim:
+            rows.append((f"{cell} width (33 % below {before} sites)", f"<= {lim} sites", f"{sites(cell)} sites",
+                         "build/branchsense.lef SIZE"))
+    ours = liberty_cells(a.lib)
+    kit = liberty_cells(a.kit_lib)
+    x, y, rmax = t["row"]["slew_ns"], t["row"]["load_pf"], t["row"]["max_delay_ratio"]
+    table = []
+    for cell, kcell in t["row"]["kit"].items():
+        ks = round(kit_sizes[kcell][0] / kit_site)
+        s = sites(cell) if cell in sizes else None
+        d = worst_delay(ours[cell], x, y) if cell in ours and ours[cell] else None
+        kd = worst_delay(kit[kcell], x, y)
+        ratio = d / kd if d is not None else None
+        table.append((cell, s, kcell, ks, d, kd, ratio))
+        if s is None or s > ks:
+            rows.append((f"{cell} width", f"<= {ks} sites ({kcell})", f"{s} sites", "build/branchsense.lef SIZE"))
+        if ratio is None or ratio > rmax:
+            rows.append((f"{cell} delay at {x} ns / {y * 1000:g} fF, tt", f"<= {rmax} x {kcell}",
+                         "n/a" if ratio is None else f"{g3(ratio)} x ({g3(d * 1000)} ps)",
+                         "branchsense_typ_1p20V_25C.lib vs sg13g2_stdcell_typ_1p20V_25C.lib"))
+    bmax = t["tadl_before"]["max_ratio"]
+    for func, before in t["tadl_before"].items():
+        if not isinstance(before, dict):
+            continue
+        r = rec.get((func, "TADL"))
+        for key, col, unit in (("delay_ps", "delay_tt", "ps"), ("energy_fj", "energy_tt", "fJ")):
+            v = float(r[col]) if r and r[col] not in ("", "n/a") else None
+            if v is None or v > before[key] * bmax:
+                rows.append((f"{func} TADL {key.split('_')[0]} at tt", f"<= {g3(before[key] * bmax)} {unit} (+10 %)",
+                             "n/a" if v is None else f"{g3(v)} {unit}", "reports/area.csv (every-vector bench)"))
+    md = ["# Target figures not yet met", "",
+          "Regenerated by `flows/report/unmet.py` from this run's views and record (`make test` compares it",
+          "and prints it at the end); targets in `tests/cases/targets.toml`. No release is tagged while",
+          "this list holds a row.", ""]
+    if rows:
+        md += ["| figure | target | measured now | where measured |", "|---|---|---|---|"]
+        md += [f"| {f} | {tg} | {m} | {w} |" for f, tg, m, w in rows]
+    else:
+        md.append("Every target is met.")
+    md.append("")
+    rc = ["# Row cells beside the kit", "",
+          f"Width in sites and the worst of rise and fall delay at {x} ns input slew and {y * 1000:g} fF load",
+          "(tt, NLDM tables interpolated), from `build/branchsense_typ_1p20V_25C.lib` and the kit's",
+          "`sg13g2_stdcell_typ_1p20V_25C.lib`; regenerated by `flows/report/unmet.py`.", "",
+          "| cell | sites | kit cell | kit sites | delay ps | kit delay ps | ratio |", "|---|---:|---|---:|---:|---:|---:|"]
+    for cell, s, kcell, ks, d, kd, ratio in table:
+        rc.append(f"| {cell} | {s} | {kcell} | {ks} | {'n/a' if d is None else g3(d * 1000)} | {g3(kd * 1000)} | "
+                  f"{'n/a' if ratio is None else g3(ratio)} |")
+    rc.append("")
+    files = {"unmet.md": "\n".join(md), "rowcells.md": "\n".join(rc)}
+    if a.print:
+        print(files["unmet.md"])
+    bad = 0
+    for name, body in files.items():
+        path = os.path.join(a.out, name)
+        if a.check:
+            old = open(path).read() if os.path.isfile(path) else None
+            if old != body:
+                print(f"unmet: {path} differs from the one regenerated from this run")
+                bad = 1
+        else:
+            os.makedirs(a.out, exist_ok=True)
+            open(path, "w").write(body)
+    sys.exit(bad)
+
+
+if __name__ == "__main__":
+    main()
