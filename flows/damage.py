@@ -18,6 +18,13 @@ Each mutant is a copy written under build/; the library is never touched.
       the port shape by a 0.2 um strip: an input port's net, with no
       diffusion on it, gets
       2500 um^2 of metal over a gate area of a few tenths of a um^2.
+  damage.py kit_plant IN.gds OUT.gds CELL KITCELL   CELL's shapes (all
+      layers) replaced by the kit standard cell KITCELL's (from
+      $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds), flattened, its
+      boundary's lower-left moved to CELL's prBoundary lower-left: a copied
+      kit cell that flows/kit_xor.py must name.
+  damage.py kit_plant_mirror IN.gds OUT.gds CELL KITCELL   the same with
+      the kit cell mirrored about the y axis.
 Rule values are read from the kit's JSON, as the generator reads them."""
 import json
 import os
@@ -180,6 +187,41 @@ def antenna_plate(ly, cell, port):
     sys.exit(f"damage: no label {port} on a text layer in {cell.name}")
 
 
+KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+BOUNDARY = [(189, 0), (189, 4)]
+
+
+def boundary(ly, cell):
+    """Lower-left of the prBoundary (189/0, else 189/4), else of the cell bbox."""
+    for ld in BOUNDARY:
+        li = ly.find_layer(*ld)
+        if li is not None:
+            r = kdb.Region(cell.begin_shapes_rec(li))
+            if not r.is_empty():
+                return r.bbox()
+    return cell.bbox()
+
+
+def kit_plant(ly, cell, kitname, mirror=False):
+    kit = kdb.Layout()
+    kit.read(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", KIT_GDS))
+    kc = kit.cell(kitname)
+    if kc is None:
+        sys.exit(f"damage: no cell {kitname} in the kit GDS")
+    at = boundary(ly, cell).p1
+    o = kdb.Trans(kdb.Trans.M90 if mirror else kdb.Trans.R0)
+    bnd = boundary(kit, kc).transformed(o)
+    t = kdb.Trans(at.x - bnd.left, at.y - bnd.bottom) * o
+    cell.clear()  # shapes and instances
+    for li in kit.layer_indexes():
+        info = kit.get_info(li)
+        dl = ly.layer(info.layer, info.datatype)
+        it = kc.begin_shapes_rec(li)
+        while not it.at_end():
+            cell.shapes(dl).insert(it.shape(), kdb.ICplxTrans(t) * it.trans())
+            it.next()
+
+
 def main():
     if len(sys.argv) != 6:
         sys.exit(__doc__)
@@ -190,7 +232,8 @@ def main():
     if cell is None:
         sys.exit(f"damage: no cell {cellname} in {src}")
     {"m1_space": m1_space, "drop_cont": drop_cont, "cut_rail": cut_rail, "drop_foot_cont": drop_foot_cont,
-     "antenna_plate": antenna_plate}[mode](ly, cell, pin)
+     "antenna_plate": antenna_plate, "kit_plant": kit_plant,
+     "kit_plant_mirror": lambda ly, c, k: kit_plant(ly, c, k, mirror=True)}[mode](ly, cell, pin)
     ly.write(dst)
 
 

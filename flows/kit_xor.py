@@ -19,11 +19,7 @@
       Pre-filter: equal geometry implies an equal size of that bbox; only
       pairs with equal bbox sizes are XORed, every pair is counted.
 
-  kit_xor.py plant OURS.gds OUT.gds OURCELL KITCELL [--kit KIT.gds] [--mirror]
-      Damage: a copy of OURS.gds in which OURCELL's shapes (all layers) are
-      replaced by KITCELL's, flattened (mirrored about the y axis with
-      --mirror), its boundary lower-left moved to OURCELL's prBoundary
-      lower-left. The check on OUT.gds must exit 1 naming the pair.
+      A kit cell planted in a copy (flows/damage.py kit_plant) must be named.
 """
 import os
 import sys
@@ -120,40 +116,6 @@ def check(ours_path, kit_path):
     return 1 if equal else 0
 
 
-def plant(src, dst, ourname, kitname, kit_path, mirror):
-    ours = read(src)
-    kit = read(kit_path)
-    oc = ours.cell(ourname)
-    kc = kit.cell(kitname)
-    if oc is None:
-        sys.exit(f"kit_xor: no cell {ourname} in {src}")
-    if kc is None:
-        sys.exit(f"kit_xor: no cell {kitname} in {kit_path}")
-    at = origin(ours, oc)
-    o = kdb.Trans(kdb.Trans.M90 if mirror else kdb.Trans.R0)
-    # kit boundary after the orientation, its lower-left moved to our origin
-    bnd = None
-    for ld in BOUNDARY:
-        li = kit.find_layer(*ld)
-        if li is not None and not kdb.Region(kc.begin_shapes_rec(li)).is_empty():
-            bnd = kdb.Region(kc.begin_shapes_rec(li)).transformed(o).bbox()
-            break
-    if bnd is None:
-        bnd = kc.bbox().transformed(o)
-    t = kdb.Trans(at.x - bnd.left, at.y - bnd.bottom) * o
-    oc.clear()  # shapes and instances
-    for li in kit.layer_indexes():
-        info = kit.get_info(li)
-        dl = ours.layer(info.layer, info.datatype)
-        it = kc.begin_shapes_rec(li)
-        while not it.at_end():
-            oc.shapes(dl).insert(it.shape(), kdb.ICplxTrans(t) * it.trans())
-            it.next()
-    ours.write(dst)
-    print(f"kit_xor: {ourname} in {dst} replaced by {kitname}"
-          f"{' mirrored about the y axis' if mirror else ''}, flattened, at {at}")
-
-
 def main(argv):
     kit = None
     if "--kit" in argv:
@@ -162,13 +124,8 @@ def main(argv):
             sys.exit(__doc__)
         kit = argv[i + 1]
         argv = argv[:i] + argv[i + 2:]
-    mirror = "--mirror" in argv
-    argv = [a for a in argv if a != "--mirror"]
     kit = kit or default_kit()
-    if len(argv) == 5 and argv[0] == "plant":
-        plant(*argv[1:], kit, mirror)
-        return 0
-    if len(argv) == 1 and not mirror and not argv[0].startswith("-"):
+    if len(argv) == 1 and not argv[0].startswith("-"):
         return check(argv[0], kit)
     sys.exit(__doc__)
 

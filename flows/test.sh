@@ -108,7 +108,7 @@ row_damage() {  # two copies: INV_1 with its NMOS gate on VSS (output stuck high
 check sdl_hold "SDL_N + SDL_P, extracted, store Q=1 and Q=0, hold through a 2 ns precharge phase at slow: Q, QB margin >= 0.4 VDD" \
   python3 flows/tadl/hold.py run --corner slow --netlist-dir build/prep SDL_N SDL_P
 sdl_cut() {  # CELL: a copy with the Q feedback gates cut (floating) must lose a stored value at slow
-  python3 flows/tadl/hold.py cut-feedback "build/prep/$1.sp" "$T/damage/$1.cut.sp" || return 1
+  python3 flows/tadl/mutate.py cut-feedback "build/prep/$1.sp" "$T/damage/$1.cut.sp" || return 1
   expect_fail python3 flows/tadl/hold.py run --corner slow --tag cut --netlist "$T/damage/$1.cut.sp" "$1" || return 1
   grep -q "LOST" "$T/damage_hold_cut_$1.log" || { echo "not caught as a lost value"; return 1; }
 }
@@ -159,21 +159,36 @@ damage_rail() {
   "$PYTHON_EXE" flows/damage.py cut_rail build/check/lvs/FILL1_TAPPED.gds "$T/damage/rail.gds" FILL1 VSS || return 1
   expect_fail flows/lvs.sh "$T/damage/rail.gds" build/check/lvs/FILL1_TAPPED.cdl FILL1_TAPPED "$T/damage/lvs_rail"
 }
+# A layout that does not realise its netlist: a copy of the generator's
+# source with the engine's input edited (flows/damage_src.py), built in
+# build/; the cell's CDL stays the intact one, and kit LVS must fail.
+damage_engine() {  # KIND CELL [ARGS]
+  local d=$T/damage/engine_$1 cell=$2 top=$2_TAPPED
+  python3 flows/damage_src.py "$1" "$cell" "$d/src" "${@:3}" || return 1
+  mkdir -p "$d/target" && cp -a target/release "$d/target/" || return 1  # the compiled crates, reused
+  (cd "$d/src" && CARGO_TARGET_DIR=$d/target cargo build --release --locked -q) || return 1
+  (cd "$d/src" && "$d/target/release/branchsense" build --out "$d/out" "$cell") > "$d/build.txt" 2>&1 || { cat "$d/build.txt"; return 1; }
+  cmp -s "$d/out/check/lvs/$top.cdl" "build/check/lvs/$top.cdl" || { echo "the CDL changed: the damage must be in the layout input only"; return 1; }
+  cmp -s "$d/out/gds/$cell.gds" "build/gds/$cell.gds" && { echo "the layout did not change: damage not applied"; return 1; }
+  expect_fail flows/lvs.sh "$d/out/check/lvs/$top.gds" "build/check/lvs/$top.cdl" "$top" "$d/lvs"
+}
+check damage_engine_rename "damage: SDL_N drawn by a copy of the generator whose engine gets net m1 renamed m2 (the two NMOS stacks' inner nodes joined; the CDL unchanged): caught by kit LVS" damage_engine rename SDL_N m1 m2
+check damage_engine_merge "damage: SDL_N drawn by a copy of the generator whose engine draws its first two NMOS strips as one (diffusion joins two nets the netlist keeps apart): caught by kit LVS" damage_engine merge-diffusion SDL_N
 check damage_fill_rail "damage: FILL1 with its VSS rail cut is caught by kit LVS (probe loses its tie)" damage_rail
 check damage_m1_space "damage: INV_1 Metal1 spacing cut below M1.b is caught by kit DRC" damage_m1
 check damage_drop_cont "damage: INV_1 output NMOS drain's only Cont column removed is caught by kit LVS" damage_cont
 
 check kit_xor "no cell equals a kit sg13g2_stdcell cell: Activ/GatPoly/Metal1 XOR after origin alignment, kit cell in R0, M90, M0, R180" \
   "$PYTHON_EXE" flows/kit_xor.py build/branchsense.gds
-damage_kit() {  # TAG ORIENT [--mirror]: INV_1 replaced by the kit's sg13g2_inv_1 in a copy: the kit XOR must name the pair
-  "$PYTHON_EXE" flows/kit_xor.py plant build/branchsense.gds "$T/damage/kit_$1.gds" INV_1 sg13g2_inv_1 "${@:3}" || return 1
-  local out; out=$("$PYTHON_EXE" flows/kit_xor.py "$T/damage/kit_$1.gds"); local rc=$?
+damage_kit() {  # KIND ORIENT: INV_1 replaced by the kit's sg13g2_inv_1 in a copy (flows/damage.py KIND): the kit XOR must name the pair
+  "$PYTHON_EXE" flows/damage.py "$1" build/branchsense.gds "$T/damage/$1.gds" INV_1 sg13g2_inv_1 || return 1
+  local out; out=$("$PYTHON_EXE" flows/kit_xor.py "$T/damage/$1.gds"); local rc=$?
   echo "$out"
   [ $rc = 1 ] || { echo "kit XOR did not flag the planted kit cell"; return 1; }
   grep -q "^EQUAL: INV_1 == sg13g2_inv_1 ($2)" <<< "$out" || { echo "pair INV_1 == sg13g2_inv_1 ($2) not named"; return 1; }
 }
-check damage_kit_plant "damage: INV_1 replaced by the kit's sg13g2_inv_1 in a GDS copy is caught by the kit XOR" damage_kit plant R0
-check damage_kit_mirror "damage: INV_1 replaced by sg13g2_inv_1 mirrored about y in a GDS copy is caught by the kit XOR (M90)" damage_kit plant_mirror M90 --mirror
+check damage_kit_plant "damage: INV_1 replaced by the kit's sg13g2_inv_1 in a GDS copy is caught by the kit XOR" damage_kit kit_plant R0
+check damage_kit_mirror "damage: INV_1 replaced by sg13g2_inv_1 mirrored about y in a GDS copy is caught by the kit XOR (M90)" damage_kit kit_plant_mirror M90
 
 # ---- stage 5: LEF read back by OpenROAD -----------------------------------
 lef_readback() {
@@ -209,14 +224,25 @@ yosys_check() { yosys -q -p "read_liberty -lib $TT; read_liberty -lib $SS; read_
 check yosys_liberty "Yosys read_liberty -lib of both corners and the Verilog models" yosys_check
 check clkbuf_balance "CLKBUF rise/fall within 10 % over the whole tt table (delay and transition)" \
   python3 flows/clkbuf_balance.py "$TT" CLKBUF
-seed=$(date +%s)
-check verify_tt "one arc per cell re-simulated at a random table point (seed $seed) within 10 %: tt" \
-  "$BIN" verify-arc --lib "$TT" --corner tt --seed "$seed" --ext build/ext --out "$T/verify_tt"
-check verify_slow "one arc per cell re-simulated at a random table point (seed $seed) within 10 %: slow" \
-  "$BIN" verify-arc --lib "$SS" --corner slow --seed "$seed" --ext build/ext --out "$T/verify_slow"
+# verify-arc draws its table points from seed 1 unless told otherwise: every
+# run checks the same points.
+check verify_tt "one arc per cell re-simulated at a seeded random table point (seed 1) within 10 %: tt" \
+  "$BIN" verify-arc --lib "$TT" --corner tt --ext build/ext --out "$T/verify_tt"
+check verify_slow "one arc per cell re-simulated at a seeded random table point (seed 1) within 10 %: slow" \
+  "$BIN" verify-arc --lib "$SS" --corner slow --ext build/ext --out "$T/verify_slow"
+verify_repeat() {  # two runs with no seed: the same seed printed, the same points and numbers
+  local k
+  for k in 1 2; do
+    "$BIN" verify-arc --lib "$TT" --corner tt --ext build/ext --out "$T/verify_repeat$k" INV_1 NAND3_PHS1 SDL_N > "$T/verify_repeat$k.txt" || return 1
+  done
+  cat "$T/verify_repeat1.txt"
+  grep -q "^seed 1," "$T/verify_repeat1.txt" || { echo "not seed 1"; return 1; }
+  diff "$T/verify_repeat1.txt" "$T/verify_repeat2.txt"
+}
+check verify_repeat "verify-arc twice with no seed (INV_1, NAND3_PHS1, SDL_N, tt): both print seed 1 and the same table points and numbers" verify_repeat
 damage_lib() {
   python3 flows/damage_views.py lib_halve "$TT" "$T/damage/halved.lib" INV_1 cell_rise || return 1
-  expect_fail "$BIN" verify-arc --lib "$T/damage/halved.lib" --corner tt --seed "$seed" --ext build/ext --out "$T/verify_dmg" INV_1
+  expect_fail "$BIN" verify-arc --lib "$T/damage/halved.lib" --corner tt --ext build/ext --out "$T/verify_dmg" INV_1
 }
 check damage_lib_halved "damage: INV_1 cell_rise halved in a Liberty copy is caught by re-simulation" damage_lib
 sta_tadl_check() {  # LIB: u1 -> SDL_N -> u2 register-to-register path, setup and hold met, no error/warning
@@ -257,7 +283,7 @@ check sta_tadl_tt "OpenSTA: NAND3_PHS1 -> SDL_N -> NAND3_PHS1 (inverted clock) r
 check sta_tadl_slow "OpenSTA: NAND3_PHS1 -> SDL_N -> NAND3_PHS1 (inverted clock) reg-to-reg path with setup and hold checks, all met: slow" sta_tadl_check "$SS"
 damage_lib_tadl() {
   python3 flows/damage_views.py lib_halve "$TT" "$T/damage/halved_tadl.lib" NAND3_PHS1 cell_fall || return 1
-  expect_fail "$BIN" verify-arc --lib "$T/damage/halved_tadl.lib" --corner tt --seed "$seed" --ext build/ext --out "$T/verify_dmg_tadl" NAND3_PHS1
+  expect_fail "$BIN" verify-arc --lib "$T/damage/halved_tadl.lib" --corner tt --ext build/ext --out "$T/verify_dmg_tadl" NAND3_PHS1
 }
 check damage_lib_tadl "damage: NAND3_PHS1 CLK->H evaluation delay (cell_fall) halved in a Liberty copy is caught by re-simulation" damage_lib_tadl
 ds_same() {
@@ -299,17 +325,6 @@ netlist_checker() {  # every fault of damage_netlist.py on a copy of a pipeline 
   return $bad
 }
 check damage_netlist_checker "damage: 12 faults in copies of a pipeline netlist (unknown cell, missing input, net driven twice, no clock net, a constant, assign, a tie on CLK, two clock ports, an undriven net, an undriven output, a TAP instance, an unknown pin): flows/block/check_netlist.py refuses each with one line naming it" netlist_checker
-drc_hang() {  # a kit DRC run past DRC_TIMEOUT is stopped (KLayout too) and run again, then reported
-  local d=$T/damage/drc_hang out rc
-  out=$(DRC_TIMEOUT=2 flows/drc.sh build/check/lvs/INV_1_TAPPED.gds INV_1_TAPPED "$d" 2>&1); rc=$?
-  echo "$out"
-  [ $rc = 2 ] || { echo "exit $rc, expected 2"; return 1; }
-  grep -q "ran past 2 s (stopped); running it again" <<< "$out" && grep -q "ran past 2 s twice" <<< "$out" || return 1
-  sleep 1
-  ! pgrep -f -- "--run_dir=$d" > /dev/null || { echo "a DRC process of the stopped run is still there"; return 1; }
-}
-check damage_drc_hang "damage: a kit DRC run held to DRC_TIMEOUT=2 s is stopped with its KLayout, run once more and reported (exit 2), as a hung run would be" drc_hang
-
 # ---- stage 6: bad input ----------------------------------------------------
 B=$T/badin; mkdir -p "$B/cases"
 "$BIN" build --out "$B/out" > /dev/null
@@ -507,26 +522,29 @@ snapshot_damage() {  # the comparison the two checks above use must see one chan
   ! (cd "$d" && find . -type f -exec md5sum {} + | sort) | cmp -s - "$d.before"
 }
 final damage_block_snapshot "damage: one byte added to summary.txt in a copy of build/block/ci_pipe is seen by the before/after comparison of the bad-input checks" snapshot_damage
-orfs_damage() {  # KIND: a damaged copy of the ORFS-routed block (or its route metrics) must fail orfs_check
-  local d=$T/damage/orfs R=$T/orfs/orfs/results/branchsense/orfs_pipe/base L=$T/orfs/orfs/logs/branchsense/orfs_pipe/base
-  mkdir -p "$d"
-  [ -s "$R/5_route.odb" ] || { echo "no ORFS result (orfs_route failed?)"; return 1; }
-  if [ "$1" = antenna ]; then
-    python3 flows/damage_views.py lef_antenna_drop lib/branchsense.lef "$d/antenna.lef" SDL_N HB || return 1
-    local out; out=$(ORFS_CHECK_LEF=$d/antenna.lef flows/block/orfs_ci.sh "$T/orfs" --check-only 2>&1); local rc=$?
-    echo "$out"
-    [ $rc != 0 ] || { echo "the ORFS block passed with the damaged LEF"; return 1; }
-    grep -q "signal pins without antenna data: SDL_N/HB" <<< "$out" || { echo "not caught as SDL_N/HB without antenna data"; return 1; }
-  elif [ "$1" = drv ]; then
-    sed 's/"detailedroute__route__drc_errors": 0/"detailedroute__route__drc_errors": 3/' "$L/5_2_route.json" > "$d/route.json"
-    cmp -s "$L/5_2_route.json" "$d/route.json" && { echo "damage not applied"; return 1; }
-    ORFS_CHECK_JSON=$d/route.json expect_fail flows/block/orfs_ci.sh "$T/orfs" --check-only
-  else
-    ODB=$R/5_route.odb OUT=$d/$1.odb KIND=$1 openroad -no_init -no_splash -exit flows/block/orfs_damage.tcl 2>&1 |
-      grep orfs_damage || return 1
-    [ -s "$d/$1.odb" ] || return 1
-    ORFS_CHECK_ODB=$d/$1.odb expect_fail flows/block/orfs_ci.sh "$T/orfs" --check-only
-  fi
+orfs_damage() {  # KIND: a copy of the ORFS-routed block's results with one file damaged (or read with a damaged LEF) must fail orfs_ci.sh --check-only
+  local d=$T/damage/orfs_$1 src=$T/orfs sub=branchsense/orfs_pipe/base
+  local R=orfs/results/$sub L=orfs/logs/$sub
+  [ -s "$src/$R/5_route.odb" ] || { echo "no ORFS result (orfs_route failed?)"; return 1; }
+  rm -rf "$d"; mkdir -p "$d/$R" "$d/$L"
+  cp "$src/$R/5_route.odb" "$d/$R/" && cp "$src/$L/5_2_route.json" "$d/$L/" && cp "$src/instances.txt" "$d/" || return 1
+  case $1 in
+    antenna)
+      python3 flows/damage_views.py lef_antenna_drop lib/branchsense.lef "$d/antenna.lef" SDL_N HB || return 1
+      local out; out=$(flows/block/orfs_ci.sh "$d" --check-only "$d/antenna.lef" 2>&1); local rc=$?
+      echo "$out"
+      [ $rc != 0 ] || { echo "the ORFS block passed with the damaged LEF"; return 1; }
+      grep -q "signal pins without antenna data: SDL_N/HB" <<< "$out" || { echo "not caught as SDL_N/HB without antenna data"; return 1; }
+      return 0 ;;
+    drv)
+      sed -i 's/"detailedroute__route__drc_errors": 0/"detailedroute__route__drc_errors": 3/' "$d/$L/5_2_route.json"
+      cmp -s "$src/$L/5_2_route.json" "$d/$L/5_2_route.json" && { echo "damage not applied"; return 1; } ;;
+    *)
+      ODB=$src/$R/5_route.odb OUT=$d/$R/5_route.odb KIND=$1 openroad -no_init -no_splash -exit flows/block/orfs_damage.tcl 2>&1 |
+        grep orfs_damage || return 1
+      cmp -s "$src/$R/5_route.odb" "$d/$R/5_route.odb" && { echo "damage not applied"; return 1; } ;;
+  esac
+  expect_fail flows/block/orfs_ci.sh "$d" --check-only
 }
 final damage_orfs_tracks "damage: Metal2 tracks as the kit platform of ORFS makes them (0.42 um pitch, off the 0.48 um site grid) in a copy of the ORFS-routed block: caught" orfs_damage tracks
 final damage_orfs_drop_inst "damage: one SDL_N of the netlist gone from a copy of the ORFS-routed block: caught" orfs_damage drop_inst

@@ -21,7 +21,7 @@ use geom::Cell;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
-const USAGE: &str = "usage: branchsense build [--template F] [--cases DIR] [--out DIR] [--damage KIND:CELL[:ARGS]] [CELL...]
+const USAGE: &str = "usage: branchsense build [--template F] [--cases DIR] [--out DIR] [CELL...]
        branchsense list [--cases DIR]
        branchsense char [--corner NAME]... [--jobs N] [--out DIR] [CELL...]
        branchsense verilog [--out DIR] [CELL...]
@@ -43,25 +43,6 @@ struct Args {
     reports: PathBuf,
     img: Option<PathBuf>,
     images: bool,
-    damage: Option<DamageArg>,
-}
-
-/// `--damage KIND:CELL[:ARGS]`: a fault planted in one cell's layout input
-/// (never in its CDL), for the LVS damage checks.
-#[derive(Clone)]
-struct DamageArg {
-    cell: String,
-    kind: engine::Damage,
-}
-
-fn parse_damage(v: &str) -> Result<DamageArg> {
-    let parts: Vec<&str> = v.split(':').collect();
-    let kind = match parts.as_slice() {
-        ["rename", _, from, to] => engine::Damage::Rename { from: from.to_string(), to: to.to_string() },
-        ["merge-diffusion", _] => engine::Damage::MergeDiffusion,
-        _ => return Err(Error::msg(format!("--damage {v}: expected rename:CELL:FROM:TO or merge-diffusion:CELL"))),
-    };
-    Ok(DamageArg { cell: parts[1].to_string(), kind })
 }
 
 fn parse_args() -> Result<Args> {
@@ -81,7 +62,6 @@ fn parse_args() -> Result<Args> {
         reports: "reports".into(),
         img: None,
         images: true,
-        damage: None,
     };
     while let Some(x) = it.next() {
         let mut val = |name: &str| it.next().ok_or_else(|| Error::msg(format!("{name} needs a value")));
@@ -96,7 +76,6 @@ fn parse_args() -> Result<Args> {
             "--img" => a.img = Some(val("--img")?.into()),
             "--no-images" => a.images = false,
             "--jobs" => a.jobs = Some(val("--jobs")?.parse().map_err(|_| Error::msg("--jobs needs a number"))?),
-            "--damage" => a.damage = Some(parse_damage(&val("--damage")?)?),
             "--seed" => a.seed = Some(val("--seed")?.parse().map_err(|_| Error::msg("--seed needs a number"))?),
             s if s.starts_with('-') => return Err(Error::msg(format!("unknown option {s}; {USAGE}"))),
             s => a.cells.push(s.to_string()),
@@ -155,13 +134,7 @@ fn generate(a: &Args) -> Result<(tech::Kit, template::Template, Vec<Cell>)> {
     };
     let todo: Vec<&cells::Spec> = specs.iter().filter(|s| wanted(s)).collect();
     // Cells are independent: built on every core, reported in case order.
-    let results = charz::pool(jobs(a), &todo, |s| {
-        let mut opt = engine::Options::default();
-        if let Some(d) = a.damage.as_ref().filter(|d| d.cell == s.name) {
-            opt.damage = Some(d.kind.clone());
-        }
-        cells::build(s, &frame, &opt)
-    });
+    let results = charz::pool(jobs(a), &todo, |s| cells::build(s, &frame));
     let mut built: Vec<Cell> = Vec::new();
     for r in results {
         let c = r?;

@@ -4,9 +4,10 @@
 # installed: LVS stays Magic + netgen, in `make block`).
 #
 #   flows/block/orfs_ci.sh WORKDIR [--lanes N]
-#   flows/block/orfs_ci.sh WORKDIR --check-only   (the checks again on WORKDIR;
-#       ORFS_CHECK_ODB / ORFS_CHECK_JSON / ORFS_CHECK_LEF name damaged copies
-#       to check instead)
+#   flows/block/orfs_ci.sh WORKDIR --check-only [CELL_LEF]   (the checks
+#       again on what WORKDIR holds: orfs/results/.../5_route.odb,
+#       orfs/logs/.../5_2_route.json, instances.txt; the antenna check reads
+#       CELL_LEF, default lib/branchsense.lef, the platform's)
 #
 # Writes a one-lane TADL pipeline (gen_pipeline.py: 25 cells), checks it
 # (check_netlist.py), writes its ORFS design config and SDC into WORKDIR,
@@ -20,10 +21,11 @@
 set -uo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
-W=${1:?usage: orfs_ci.sh WORKDIR [--lanes N | --check-only]}; shift
+W=${1:?usage: orfs_ci.sh WORKDIR [--lanes N | --check-only [CELL_LEF]]}; shift
 lanes=1 check_only=0
 [ "${1:-}" = --lanes ] && { lanes=$2; shift 2; }
 [ "${1:-}" = --check-only ] && { check_only=1; shift; }
+cell_lef=${1:-$root/lib/branchsense.lef}
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 export PYTHON_EXE=${PYTHON_EXE:-/opt/eda/bin/python3}
 : "${FLOW_HOME:?FLOW_HOME (OpenROAD-flow-scripts/flow) is not set}"
@@ -32,14 +34,14 @@ top=orfs_pipe
 check() {
   local R=$W/orfs/results/branchsense/$top/base L=$W/orfs/logs/branchsense/$top/base
   local MAX_TAP; MAX_TAP=$(sed -n 's/^max_tap_spacing_um *= *//p' "$root/template/branchsense.toml")
-  ODB=${ORFS_CHECK_ODB:-$R/5_route.odb} ROUTE_JSON=${ORFS_CHECK_JSON:-$L/5_2_route.json} \
+  ODB=$R/5_route.odb ROUTE_JSON=$L/5_2_route.json \
     INSTANCES=$W/instances.txt PLATFORM=$root/platforms/branchsense BRANCHSENSE_MAX_TAP=$MAX_TAP \
     DEF_OUT=$W/check.def openroad -no_init -no_splash -exit "$here/orfs_check.tcl" > "$W/check.log" 2>&1
   local rc=$?
   grep "^orfs_check" "$W/check.log" | sed 's/^/   /'
   [ $rc = 0 ] && grep -q "^orfs_check: [0-9]* netlist instances kept" "$W/check.log" || return 1
   TECH_LEF=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef \
-    CELL_LEF=${ORFS_CHECK_LEF:-$root/lib/branchsense.lef} DEF=$W/check.def REPORT=$W/antenna.rpt \
+    CELL_LEF=$cell_lef DEF=$W/check.def REPORT=$W/antenna.rpt \
     openroad -python -no_init -no_splash -exit "$here/antenna.py" > "$W/antenna.log" 2>&1
   rc=$?
   grep "^antenna" "$W/antenna.log" | sed 's/^/   /'

@@ -18,12 +18,7 @@ Standard library only.
       build/tadl/hold/CELL[_T]_CORNER/.  Exit status 1 if any stored value is
       lost or a margin is below the limit, or on a tool failure.
 
-  hold.py cut-feedback [--net Q] IN.sp OUT.sp
-      Damage: a copy of a latch netlist in which every transistor gated by NET
-      (default Q: the feedback input of the NAND/NOR that makes QB) has its
-      gate on a node of its own, NET_cut, as a missing poly contact would
-      leave it: floating, with a 0.1 fF stub to VSS and `.option rshunt=1e12`
-      so the operating point exists.  It must fail `run`.
+  A latch with its feedback cut (flows/tadl/mutate.py cut-feedback) must fail `run`.
 
 Bench (per cell and corner; default corner slow = mos_ss, 1.08 V, 125 C):
 each latch input is driven by a small inverter of kit devices (NMOS 0.5/0.13,
@@ -248,40 +243,6 @@ def cmd_run(a):
     return 1 if bad else 0
 
 
-# ---------------------------------------------------------------- damage
-def cmd_cut(a):
-    text = open(a.inp).read()
-    lines = text.replace("\n+", " ").splitlines()
-    hdr = [l.split() for l in lines if l.split()[:1] and l.split()[0].lower() == ".subckt"]
-    if len(hdr) != 1:
-        raise SystemExit(f"hold: {a.inp} must hold exactly one .subckt")
-    ports = [x for x in hdr[0][2:] if "=" not in x]
-    if a.net not in ports:
-        raise SystemExit(f"hold: {a.net} is not a port of {hdr[0][1]}")
-    vss = "VSS" if "VSS" in ports else None
-    cut = f"{a.net}_cut"
-    out, n = [], 0
-    for l in lines:
-        t = l.split()
-        if t and t[0][0] in "Xx" and len(t) >= 6 and re.match(r"sg13_(lv|hv)_[np]mos$", t[5]) and t[2] == a.net:
-            t[2] = cut          # X d g s b model ...
-            l = " ".join(t)
-            n += 1
-        if t and t[0].lower() == ".ends":
-            out += [f"* cut-feedback: the gates of {n} transistors moved from {a.net} to {cut} (floating poly)",
-                    f"Ccut {cut} {vss} 0.1f"]
-        out.append(l)
-    if n == 0:
-        raise SystemExit(f"hold: no transistor in {a.inp} is gated by {a.net}")
-    out = [f"* {os.path.basename(a.inp)} damaged by flows/tadl/hold.py cut-feedback --net {a.net}",
-           ".option rshunt=1e12"] + out
-    os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
-    with open(a.out, "w") as f:
-        f.write("\n".join(out) + "\n")
-    print(f"cut-feedback: {n} gates moved from {a.net} to {cut}: {a.out}")
-    return 0
-
-
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -295,13 +256,7 @@ def main():
     r.add_argument("--netlist-dir", default=os.path.join(ROOT, "build", "prep"))
     r.add_argument("--tag", default="")
     r.add_argument("cells", nargs="+")
-    c = sub.add_parser("cut-feedback")
-    c.add_argument("--net", default="Q")
-    c.add_argument("inp", metavar="IN.sp")
-    c.add_argument("out", metavar="OUT.sp")
     a = ap.parse_args()
-    if a.cmd == "cut-feedback":
-        return cmd_cut(a)
     if a.hold <= 2 * EDGE * 1e9 or a.eval <= 2 * EDGE * 1e9:
         raise SystemExit("hold: --hold and --eval must exceed two 50 ps edges")
     return cmd_run(a)

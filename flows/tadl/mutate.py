@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write damaged copies of a TADL gate netlist, for proving the vector bench fails.
+"""Write damaged copies of a TADL gate or SDL latch netlist, for proving the benches fail.
 
   mutate.py swap-n1n2 IN.sp OUT.sp [--cell NAME]
       exchange the sizes of the sense-amp pull-downs.  N1 = every NMOS whose gate
@@ -16,6 +16,12 @@
       move the logic tree to the other output: every NMOS whose gate is A1
       (or A1_N, for a differential tree) and one of whose channel terminals
       is HB gets that terminal on H instead.
+  mutate.py cut-feedback IN.sp OUT.sp [--net Q]
+      a latch netlist (one .subckt) in which every transistor gated by NET
+      (default Q: the feedback input of the NAND/NOR that makes QB) has its
+      gate on a node of its own, NET_cut, as a missing poly contact would
+      leave it: floating, with a 0.1 fF stub to VSS and `.option rshunt=1e12`
+      so the operating point exists.  It must fail flows/tadl/hold.py run.
 
 Devices are found by their connections inside the gate's .subckt (the one
 with ports A1 ... CLK H HB, or --cell), never by instance name, so the same
@@ -76,12 +82,15 @@ class Dev:
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("kind", choices=["swap-n1n2", "tree-to-h"])
+    ap.add_argument("kind", choices=["swap-n1n2", "tree-to-h", "cut-feedback"])
     ap.add_argument("src")
     ap.add_argument("dst")
     ap.add_argument("--cell")
+    ap.add_argument("--net", default="Q", help="cut-feedback: the net whose gates are cut")
     a = ap.parse_args()
     lines = logical_lines(open(a.src).read())
+    if a.kind == "cut-feedback":
+        return cut_feedback(a, lines)
 
     # locate the gate subckt
     start = end = None
@@ -145,6 +154,31 @@ def main():
     for d in changed:
         lines[d.idx] = d.line()
     write(a, lines, msg)
+
+
+def cut_feedback(a, lines):
+    hdr = [l.split() for l in lines if l.split()[:1] and l.split()[0].lower() == ".subckt"]
+    if len(hdr) != 1:
+        sys.exit(f"mutate: {a.src} must hold exactly one .subckt")
+    ports = [x for x in hdr[0][2:] if "=" not in x]
+    if a.net not in ports:
+        sys.exit(f"mutate: {a.net} is not a port of {hdr[0][1]}")
+    vss = "VSS" if "VSS" in ports else None
+    cut = f"{a.net}_cut"
+    out, n = [".option rshunt=1e12"], 0
+    for l in lines:
+        t = l.split()
+        if t and t[0][0] in "Xx" and len(t) >= 6 and re.match(r"sg13_(lv|hv)_[np]mos$", t[5]) and t[2] == a.net:
+            t[2] = cut          # X d g s b model ...
+            l = " ".join(t)
+            n += 1
+        if t and t[0].lower() == ".ends":
+            out += [f"* the gates of {n} transistors moved from {a.net} to {cut} (floating poly)",
+                    f"Ccut {cut} {vss} 0.1f"]
+        out.append(l)
+    if n == 0:
+        sys.exit(f"mutate: no transistor in {a.src} is gated by {a.net}")
+    write(a, out, f"{n} gates moved from {a.net} to {cut}")
 
 
 def write(a, lines, msg):

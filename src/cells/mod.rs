@@ -108,10 +108,10 @@ pub fn netlist(spec: &Spec, f: &Frame) -> Result<Option<Circuit>> {
     }))
 }
 
-pub fn build(spec: &Spec, f: &Frame, opt: &engine::Options) -> Result<Cell> {
+pub fn build(spec: &Spec, f: &Frame) -> Result<Cell> {
     if ENGINE.contains(&spec.family.as_str()) {
         if let Some(c) = netlist(spec, f)? {
-            return engine::realise(&c, f, opt);
+            return engine::realise(&c, f);
         }
     }
     match spec.family.as_str() {

@@ -29,24 +29,6 @@ use place::{Bands, Fanout, Placed, Placer, Row};
 use route::{NetReq, Router};
 use space::{GateLine, Kind, Shape, Space, L, NONE};
 
-/// Faults planted on purpose, in the layout input only, to prove that LVS
-/// catches them (`branchsense build --damage`).
-#[derive(Debug, Clone)]
-pub enum Damage {
-    /// Every use of net `from` in the netlist handed to the layout renamed
-    /// to `to` (two nets of the schematic become one in the layout).
-    Rename { from: String, to: String },
-    /// The first two strips of a row drawn as one: the second strip's first
-    /// column takes the first strip's last net, so diffusion joins two nets
-    /// the netlist keeps apart.
-    MergeDiffusion,
-}
-
-#[derive(Debug, Clone, Default)]
-pub struct Options {
-    pub damage: Option<Damage>,
-}
-
 /// Placements routed per cell before a wider cell is tried, and the sites
 /// added at most.
 const CANDIDATES: usize = 2;
@@ -54,19 +36,9 @@ const WIDEN: i64 = 3;
 /// Background line spacing of the routing grid.
 const STEP: Nm = 40;
 
-pub fn realise(c: &Circuit, f: &Frame, opt: &Options) -> Result<Cell> {
+pub fn realise(c: &Circuit, f: &Frame) -> Result<Cell> {
     let dr = Dr::new(f);
-    let mut lc = c.clone();
-    if let Some(Damage::Rename { from, to }) = &opt.damage {
-        for m in lc.devices.iter_mut() {
-            for n in [&mut m.d, &mut m.g, &mut m.s] {
-                if n == from {
-                    *n = to.clone();
-                }
-            }
-        }
-    }
-    let names = lc.nets();
+    let names = c.nets();
     if names.len() > 128 {
         return Err(Error::msg(format!("{}: {} nets; the engine routes at most 128", c.name, names.len())));
     }
@@ -80,7 +52,7 @@ pub fn realise(c: &Circuit, f: &Frame, opt: &Options) -> Result<Cell> {
     };
     // Units: a device wider than its row is drawn as equal parallel fingers.
     let mut units: Vec<Unit> = Vec::new();
-    for m in &lc.devices {
+    for m in &c.devices {
         let room = match m.kind {
             MosKind::N => bands.n_top - bands.n_bot,
             MosKind::P => bands.p_top - bands.p_bot,
@@ -97,16 +69,7 @@ pub fn realise(c: &Circuit, f: &Frame, opt: &Options) -> Result<Cell> {
     let port: Vec<bool> = names.iter().map(|n| c.ports.iter().any(|p| &p.name == n)).collect();
     let rail: Vec<bool> = names.iter().map(|n| n == "VDD" || n == "VSS").collect();
     let fan = Fanout::new(&units, names.len(), port, rail);
-    let (mut strips, pairs) = place::pieces(&units, &fan);
-    if matches!(opt.damage, Some(Damage::MergeDiffusion)) {
-        // Join the first two NMOS pieces into one strip: its first unit now
-        // meets the other's last column in one diffusion.
-        let n: Vec<usize> = (0..strips.len()).filter(|&k| strips[k].kind == MosKind::N).collect();
-        if n.len() >= 2 {
-            let b = strips.remove(n[1]);
-            strips[n[0]].units.extend(b.units);
-        }
-    }
+    let (strips, pairs) = place::pieces(&units, &fan);
     let placer = Placer { units: &units, fan: &fan, dr: &dr, bands, edge: f.act_edge };
     let cands = placer.candidates(&strips, &pairs, CANDIDATES);
     if cands.is_empty() {
