@@ -18,25 +18,10 @@ esac
 # KLayout 0.30.8 sometimes dies (SIGSEGV in a worker thread of the deep
 # engine, measured once in the block's sg13g2_maximal deck; the same GDS ran
 # clean next time). A crash leaves no report; it is run once more, and said.
-# It also hangs now and then: measured once on a 70 um block whose deck
-# normally ends in 45 s, still in its first rules after 24 min with every
-# worker thread busy, and the same GDS clean in 84 s next time. So a run
-# longer than DRC_TIMEOUT seconds (default 1200, four times the longest
-# measured run) is stopped and the deck run once more, and said.
-limit=${DRC_TIMEOUT:-1200}
 for attempt in 1 2; do
   rm -rf "$run"; mkdir -p "$run"
-  rc=0
-  # (timeout's KILL reaches the KLayout the deck starts in the same process
-  # group; TERM only ended the Python wrapper and left KLayout running)
-  ( timeout -s KILL "$limit" "${PYTHON_EXE:-python3}" "$deck" --path="$gds" --topcell="$top" \
-    --run_dir="$run" "${flags[@]}" > "$run/run.log" 2>&1; exit $? ) 2> /dev/null || rc=$?
+  "${PYTHON_EXE:-python3}" "$deck" --path="$gds" --topcell="$top" --run_dir="$run" "${flags[@]}" > "$run/run.log" 2>&1 || true
   db=$(ls "$run"/$report 2>/dev/null | head -1 || true)  # (without "|| true", set -e ended the script here: no retry)
-  if [ $rc = 124 ] || [ $rc = 137 ]; then
-    db=""
-    [ $attempt = 1 ] && { echo "drc: the kit deck ran past $limit s (stopped); running it again"; continue; }
-    echo "drc: the kit deck ran past $limit s twice" >&2; exit 2
-  fi
   [ -z "$db" ] && [ $attempt = 1 ] && grep -q "returned non-zero exit status" "$run/run.log" &&
     { echo "drc: KLayout exited abnormally ($(grep -o 'exit status [0-9-]*' "$run/run.log" | head -1)); running the deck again"; continue; }
   break

@@ -111,13 +111,13 @@ def synth(func):
     rtl = os.path.join(CASES, f"{func}.v")
     if not os.path.exists(rtl):
         raise RuntimeError(f"RTL {rtl} missing")
-    d = os.path.join(WORK, "synth")
+    d = os.path.join(WORK, "synth", func)  # one run folder per parallel Yosys run
     os.makedirs(d, exist_ok=True)
     out = os.path.join(d, f"{func}_kit.v")
     lib = kit("libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
     script = f"read_verilog {rtl}; synth -top {func}; abc -liberty {lib}; opt_clean; write_verilog -noattr {out}"
     r = subprocess.run(["yosys", "-q", "-p", script], cwd=d, capture_output=True, text=True,
-                       env=dict(os.environ, TMPDIR="/tmp"), timeout=300)
+                       env=dict(os.environ, TMPDIR="/tmp"))
     if r.returncode != 0:
         raise RuntimeError(f"yosys failed on {func}: {(r.stdout + r.stderr).strip()[-400:]}")
     return open(out).read()
@@ -184,8 +184,7 @@ def extract(cells, cdl):
         f.write("\n".join(tcl) + "\n")
     with open(os.path.join(d, "extract.log"), "w") as log:
         subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", kit("libs.tech", "magic", "ihp-sg13g2.magicrc"),
-                        "extract.tcl"], cwd=d, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                       timeout=300)
+                        "extract.tcl"], cwd=d, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     devices = {}
     for c in cells:
         p = os.path.join(d, f"{c}.spice")
@@ -367,7 +366,7 @@ def run_spice(d, text):
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     with open(os.path.join(d, "ngspice.log"), "w") as log:
         r = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=d, env=env, stdout=log, stderr=subprocess.STDOUT,
-                           stdin=subprocess.DEVNULL, timeout=1200)
+                           stdin=subprocess.DEVNULL)
     logtxt = open(os.path.join(d, "ngspice.log")).read()
     bad = [l for l in logtxt.splitlines() if re.search(r"(?i)\berror\b|singular|timestep too small|could not find", l)]
     if r.returncode != 0 or bad:
@@ -457,7 +456,7 @@ def job(func, corner, kind, inc):
 # ---------------------------------------------------------------- main
 def tool_version(cmd):
     try:
-        r = subprocess.run(cmd, capture_output=True, text=True, timeout=60, stdin=subprocess.DEVNULL)
+        r = subprocess.run(cmd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
         for line in (r.stdout + r.stderr).splitlines():
             if re.search(r"(?i)yosys \d|ngspice-\d|^\d+\.\d+", line.strip(" *")):
                 return line.strip(" *")
