@@ -1,10 +1,16 @@
 # branchsense — build the library (make) and run every check (make test).
 # Needs a chip machine: PDK_ROOT with ihp-sg13g2, KLayout (+ $PYTHON_EXE with
-# klayout.db), OpenROAD, cargo. Crates come from crates.io (Cargo.lock).
+# klayout.db), Magic, ngspice, OpenROAD, cargo. Crates come from crates.io
+# (Cargo.lock).
 
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
+# Where this machine keeps the Rust toolchain and ORFS: an empty HOME finds
+# no toolchain of its own ("rustup could not choose a version of cargo").
+export RUSTUP_HOME ?= /root/.rustup
+export CARGO_HOME ?= /root/.cargo
+export FLOW_HOME ?= /opt/orfs/flow
 
 BIN := target/release/branchsense
 SRC := $(shell find src -name '*.rs') Cargo.toml Cargo.lock
