@@ -78,7 +78,7 @@ fn build_and(s: &Spec, f: &Frame) -> Result<Cell> {
     // and the CLK pad over x4 (as PreH-Sing-1); HB joined at the band's top.
     let min_a1 = (x4 + 2 * enc + r.nm("Act_b") + f.step(lmin)).max(x4 + pad_half + r.nm("Gat_b") + lmin / 2);
     let k1 = (min_a1 - f.t.site_w / 2 + f.t.site_w - 1).div_euclid(f.t.site_w);
-    let tree = series_tree(&mut c, f, "HB", "F", k1, n, wt, a / 2 + r.nm("M1_c1"));
+    let tree = series_tree(&mut c, f, "HB", "F", k1, n, wt, a / 2 + r.nm("M1_c1"))?;
     c.add(Layer::Metal1, Rect::new(x3 - a / 2, ysa - half, tree.top.x1, ysa + half));
     f.poly_contact(&mut c, tree.foot, yg);
     c.add(Layer::GatPoly, Rect::new(tree.foot - lmin / 2, f.n_top, tree.foot + lmin / 2, yg));

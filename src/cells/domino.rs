@@ -125,7 +125,7 @@ pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
 
     // ---- tree strip: X [A1] .. [An] T [CLK] VSS, series gates on tracks,
     // inputs below the tree (as PreH-Sing-1).
-    let tree = series_tree(&mut c, f, "X", "T", k1, n, wt, m1_pad_half);
+    let tree = series_tree(&mut c, f, "X", "T", k1, n, wt, m1_pad_half)?;
     let (xfoot, xv, t1) = (tree.foot, tree.vss, n_top);
     // X: tree column up to the PMOS X column.
     c.add(Layer::Metal1, f.col(x1, tree.top.y0, px1.y1));

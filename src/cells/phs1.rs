@@ -46,7 +46,7 @@ pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
     let min_a1 = (x3 + 2 * (r.nm("Cnt_c") + a / 2) + r.nm("Act_b") + f.step(lmin))
         .max(x4 + pad_half + r.nm("Gat_b") + lmin / 2);
     let k1 = (min_a1 - f.t.site_w / 2 + f.t.site_w - 1).div_euclid(f.t.site_w);
-    let tree = series_tree(&mut c, f, "HB", "T", k1, n, wt, a / 2 + r.nm("M1_c1"));
+    let tree = series_tree(&mut c, f, "HB", "T", k1, n, wt, a / 2 + r.nm("M1_c1"))?;
     let (xfoot, xv, t1) = (tree.foot, tree.vss, n_top);
     // HB: SA column to the tree's HB column at the SA strip's height.
     c.add(Layer::Metal1, Rect::new(x3 - a / 2, ysa - half, tree.top.x1, ysa + half));

@@ -211,7 +211,7 @@ pub struct SeriesTree {
 /// on pin bars down to the rail keep-out; their Metal1 pads (half height
 /// `m1_pad_half`) keep M1.b below the lowest possible end of the top
 /// column's strap (first Cont at Cnt.c, less its end cap).
-pub fn series_tree(c: &mut Cell, f: &Frame, top: &str, bottom: &str, k1: Nm, n: i64, wt: Nm, m1_pad_half: Nm) -> SeriesTree {
+pub fn series_tree(c: &mut Cell, f: &Frame, top: &str, bottom: &str, k1: Nm, n: i64, wt: Nm, m1_pad_half: Nm) -> Result<SeriesTree> {
     let r = f.r;
     let lmin = r.nm("Gat_a");
     let a1 = f.t.pin_x(k1);
@@ -241,8 +241,17 @@ pub fn series_tree(c: &mut Cell, f: &Frame, top: &str, bottom: &str, k1: Nm, n: 
     for i in 0..n {
         let gx = a1 + i * sp;
         let (pad, m1) = f.poly_contact(c, gx, ya);
+        // A wide stack on a low row pushes the input contacts into the VSS
+        // rail's Metal1 keep-out: joined to the rail, DRC-clean and shorted.
+        if m1.y0 < f.m1_lo() {
+            return Err(Error::msg(format!(
+                "{}: the input contacts under its {} um series stack reach the VSS rail at this row height",
+                c.name,
+                crate::geom::um(wt)
+            )));
+        }
         c.add(Layer::GatPoly, Rect::new(gx - lmin / 2, pad.y0, gx - lmin / 2 + lmin, t0));
         f.pin_bar(c, &format!("A{}", i + 1), crate::geom::PinDir::Input, k1 + i, f.m1_lo(), m1.y1);
     }
-    SeriesTree { top: ts[0].unwrap(), bottom: xs, foot: xfoot, vss: xv }
+    Ok(SeriesTree { top: ts[0].unwrap(), bottom: xs, foot: xfoot, vss: xv })
 }
