@@ -330,7 +330,7 @@ fn chosen<'a>(a: &Args, built: &'a [Cell]) -> Vec<&'a Cell> {
 }
 
 /// ngspice jobs at once: one per core. (Each ngspice runs one thread, see
-/// `charz::Workdir`; measured for the static cells alone: 8 s with 8 jobs,
+/// `charz::CornerDir`; measured for the static cells alone: 8 s with 8 jobs,
 /// 10 s with 4 on 8 cores, 17 s with 2 on 2 cores; with the 14 clocked
 /// cells, both corners: 118-164 s with 8 jobs on a shared 8-core machine,
 /// about 12.5 CPU-minutes.)
@@ -356,9 +356,9 @@ fn characterize(a: &Args) -> Result<()> {
     let mut wds = Vec::new();
     for n in &names {
         let corner = setup.corner(n)?;
-        wds.push((charz::Workdir::new(&a.out.join("char"), corner, &kit.root)?, corner));
+        wds.push((charz::CornerDir::new(&a.out.join("char"), corner, &kit.root)?, corner));
     }
-    let refs: Vec<(&charz::Workdir, &charz::setup::Corner)> = wds.iter().map(|(w, c)| (w, *c)).collect();
+    let refs: Vec<(&charz::CornerDir, &charz::setup::Corner)> = wds.iter().map(|(w, c)| (w, *c)).collect();
     let data = charz::characterize(&cells, &ext, &refs, &setup, jobs(a))?;
     for ((_, corner), d) in refs.iter().zip(&data) {
         let text = views::liberty::write(&cells, d, &setup, corner);
@@ -414,7 +414,7 @@ fn verify_arc(a: &Args) -> Result<()> {
     let seed = a.seed.unwrap_or_else(|| {
         std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH).map(|d| d.as_secs()).unwrap_or(1)
     });
-    let wd = charz::Workdir::new(&a.out.join("verify"), corner, &kit.root)?;
+    let cd = charz::CornerDir::new(&a.out.join("verify"), corner, &kit.root)?;
     let mut rng = charz::verify::Rng(seed);
     println!("seed {seed}, corner {}, {}", corner.name, lib_path.display());
     println!("{:<11} {:<10} {:>6} {:>6}  {:>8} {:>8}  {:>8} {:>8}  {:>6}", "cell", "arc", "slew", "load", "lib rise", "sim rise", "lib fall", "sim fall", "err");
@@ -424,12 +424,13 @@ fn verify_arc(a: &Args) -> Result<()> {
     // seed; then the cells run in parallel.
     let mut jobs_in = Vec::new();
     for c in &cells {
-        std::fs::write(wd.dir.join(format!("{}.ext.sp", c.name)), charz::prepared_netlist(&ext, &c.name)?)?;
+        cd.netlist(&ext, &c.name)?;
         rng.below(1 << 20);
         jobs_in.push((*c, charz::verify::Rng(rng.0)));
     }
     let outs = charz::pool(jobs(a), &jobs_in, |(c, r)| -> Result<Vec<charz::verify::Outcome>> {
         let mut r = charz::verify::Rng(r.0);
+        let wd = cd.task(&format!("{}_verify", c.name))?;
         match &c.seq {
             None => Ok(charz::verify::one(c, &lib, &wd, corner, &mut r)?.into_iter().collect()),
             Some(geom::Seq::PrechargeHigh { .. }) => charz::verify::one_clocked(c, &lib, &wd, corner, &setup, &mut r),
@@ -514,11 +515,11 @@ fn datasheet(a: &Args) -> Result<()> {
         let img = std::path::absolute(&img)?;
         let corner = libs[0].corner;
         let k = setup.clocked()?;
-        let wd = charz::Workdir::new(&img.join("sim"), corner, &kit.root)?;
+        let cd = charz::CornerDir::new(&img.join("sim"), corner, &kit.root)?;
         let ext = a.ext.clone().unwrap_or_else(|| a.out.join("ext"));
         for c in &built {
             if !c.devices.is_empty() && ext.join(format!("{}.spice", c.name)).exists() {
-                std::fs::write(wd.dir.join(format!("{}.ext.sp", c.name)), charz::prepared_netlist(&ext, &c.name)?)?;
+                cd.netlist(&ext, &c.name)?;
             }
         }
         let res = charz::pool(jobs(a), &cells, |c| -> Result<()> {
@@ -526,7 +527,7 @@ fn datasheet(a: &Args) -> Result<()> {
             let load = spec.and_then(|s| s.params.get("load")).and_then(|v| v.as_str()).and_then(|l| built.iter().find(|b| b.name == l));
             let data = img.join(format!("{}_wave.txt", c.name));
             let (deck, sigs, labels) = charz::clocked::wave_deck(c, load, k, corner, &data)?;
-            wd.run(&format!("{}_wave", c.name), &deck)?;
+            cd.task(&format!("{}_wave", c.name))?.run(&format!("{}_wave", c.name), &deck)?;
             let title = format!("{} {} {} V {} C", c.name, corner.name, corner.vdd, corner.temp);
             let st = std::process::Command::new("python3")
                 .args(["flows/wave_png.py"])

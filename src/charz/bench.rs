@@ -9,11 +9,11 @@ use std::fmt::Write;
 
 pub fn header(c: &Cell, corner: &Corner, what: &str) -> String {
     format!(
-        "* {} {what} at {}\n.lib cornerMOSlv.lib {}\n.include {}.ext.sp\n.temp {}\n.option reltol=1e-4 trtol=1\nVDD VDD 0 {}\nVSS VSS 0 0\nXDUT {} {}\n",
+        "* {} {what} at {}\n.lib cornerMOSlv.lib {}\n{}\n.temp {}\n.option reltol=1e-4 trtol=1\nVDD VDD 0 {}\nVSS VSS 0 0\nXDUT {} {}\n",
         c.name,
         corner.name,
         corner.model,
-        c.name,
+        super::include(&c.name),
         corner.temp,
         corner.vdd,
         c.ports.join(" "),

@@ -39,8 +39,8 @@ pub(super) fn ramp(slew: f64) -> f64 {
 
 pub(super) fn head(c: &Cell, corner: &Corner, what: &str) -> String {
     format!(
-        "* {} {what} at {}\n.lib cornerMOSlv.lib {}\n.include {}.ext.sp\n.temp {}\n.option reltol=1e-4 trtol=1\nVDD VDD 0 {}\nVSS VSS 0 0\n",
-        c.name, corner.name, corner.model, c.name, corner.temp, corner.vdd
+        "* {} {what} at {}\n.lib cornerMOSlv.lib {}\n{}\n.temp {}\n.option reltol=1e-4 trtol=1\nVDD VDD 0 {}\nVSS VSS 0 0\n",
+        c.name, corner.name, corner.model, super::include(&c.name), corner.temp, corner.vdd
     )
 }
 
@@ -1207,7 +1207,7 @@ pub fn wave_deck(c: &Cell, load: Option<&Cell>, k: &Clocked, corner: &Corner, ou
         }
         match load {
             Some(l) => {
-                writeln!(deck, ".include {}.ext.sp", l.name).unwrap();
+                writeln!(deck, "{}", super::include(&l.name)).unwrap();
                 let nodes: Vec<String> = l
                     .ports
                     .iter()

@@ -93,26 +93,61 @@ pub fn sig(v: f64, digits: i32) -> f64 {
     (v * f).round() / f
 }
 
-/// Where a corner's benches run: the deck folder with the kit's .spiceinit.
-pub struct Workdir {
-    pub dir: PathBuf,
+/// A corner's folder: the extracted netlists, written once, that the run
+/// folders of its tasks include. No deck runs here: only `task` gives a
+/// `Workdir`, so parallel tasks never share a folder.
+pub struct CornerDir {
+    dir: PathBuf,
+    spiceinit: String,
 }
 
-impl Workdir {
-    pub fn new(root: &Path, corner: &Corner, kit: &Path) -> Result<Workdir> {
+impl CornerDir {
+    pub fn new(root: &Path, corner: &Corner, kit: &Path) -> Result<CornerDir> {
         let dir = root.join(&corner.name);
         std::fs::create_dir_all(&dir)?;
         let init = kit.join("libs.tech/ngspice/.spiceinit");
-        let mut text = std::fs::read_to_string(&init)
+        let mut spiceinit = std::fs::read_to_string(&init)
             .map_err(|e| Error::msg(format!("kit file {} unreadable: {e}", init.display())))?;
         // ngspice's own thread count overrides OMP_NUM_THREADS; its second
         // thread spin-waits, and with parallel jobs on few cores a run
         // becomes ~50 times slower (measured with 2 jobs on 2 cores).
-        text.push_str("\nset num_threads=1\n");
-        std::fs::write(dir.join(".spiceinit"), text)?;
-        Ok(Workdir { dir })
+        spiceinit.push_str("\nset num_threads=1\n");
+        Ok(CornerDir { dir, spiceinit })
     }
 
+    /// CELL.ext.sp, the netlist the decks include (see `include`).
+    pub fn netlist(&self, ext: &Path, cell: &str) -> Result<()> {
+        std::fs::write(self.dir.join(format!("{cell}.ext.sp")), prepared_netlist(ext, cell)?)?;
+        Ok(())
+    }
+
+    /// The run folder of one task, NAME unique per task (CELL_part), emptied
+    /// so its files are this run's; with its own .spiceinit, which ngspice
+    /// reads from its working folder.
+    pub fn task(&self, name: &str) -> Result<Workdir> {
+        let dir = self.dir.join(name);
+        if dir.exists() {
+            std::fs::remove_dir_all(&dir)?;
+        }
+        std::fs::create_dir(&dir)?;
+        std::fs::write(dir.join(".spiceinit"), &self.spiceinit)?;
+        Ok(Workdir { dir })
+    }
+}
+
+/// A deck's include of a cell's netlist: the run folder sits in the corner
+/// folder that holds it.
+pub fn include(cell: &str) -> String {
+    format!(".include ../{cell}.ext.sp")
+}
+
+/// One task's run folder (from `CornerDir::task`): its decks, logs and
+/// ngspice runs.
+pub struct Workdir {
+    dir: PathBuf,
+}
+
+impl Workdir {
     /// An interactive ngspice (`-p`, commands on stdin) on a deck, for
     /// searches whose next simulation depends on the last. Its dialogue is
     /// kept in NAME.log.
@@ -340,14 +375,32 @@ enum Part {
     HoldFalling(usize),
 }
 
+impl Part {
+    /// The run folder's suffix: CELL_<this>.
+    fn folder(self) -> String {
+        match self {
+            Part::Static => "static".into(),
+            Part::Latch => "latch".into(),
+            Part::TadlArcs => "tadl_arcs".into(),
+            Part::TadlLeak => "tadl_leak".into(),
+            Part::TadlSetupHold(q) => format!("tadl_setup_hold{q}"),
+            Part::DominoArcs => "domino_arcs".into(),
+            Part::DominoLeak => "domino_leak".into(),
+            Part::DominoSetupHold(q) => format!("domino_setup_hold{q}"),
+            Part::HoldFalling(q) => format!("hold_falling{q}"),
+        }
+    }
+}
+
 /// Characterize every cell at every corner (`wds` one per corner), `jobs`
-/// benches at a time. The work is split into parts (a TADL cell's tables,
-/// its leakage, each input's set-up/hold search) queued longest first, so
-/// the cores stay busy to the end.
+/// benches at a time, each task in a run folder of its own. The work is
+/// split into parts (a TADL cell's tables, its leakage, each input's
+/// set-up/hold search) queued longest first, so the cores stay busy to the
+/// end.
 pub fn characterize(
     cells: &[&Cell],
     ext: &Path,
-    wds: &[(&Workdir, &Corner)],
+    wds: &[(&CornerDir, &Corner)],
     s: &Setup,
     jobs: usize,
 ) -> Result<Vec<Vec<CellData>>> {
@@ -360,9 +413,9 @@ pub fn characterize(
             _ => None,
         });
     }
-    for (wd, _) in wds {
+    for (cd, _) in wds {
         for c in cells.iter().filter(|c| !c.devices.is_empty()) {
-            std::fs::write(wd.dir.join(format!("{}.ext.sp", c.name)), prepared_netlist(ext, &c.name)?)?;
+            cd.netlist(ext, &c.name)?;
         }
     }
     // Longest parts first: TADL tables, then the set-up/hold searches, then the rest.
@@ -391,27 +444,33 @@ pub fn characterize(
                     tasks.push((2, k, i, Part::DominoLeak));
                 }
                 (Some(_), _) => tasks.push((2, k, i, Part::Latch)),
+                // A cell without devices (filler) has nothing to simulate.
+                (None, _) if c.devices.is_empty() => {}
                 (None, _) => tasks.push((3, k, i, Part::Static)),
             }
         }
     }
     tasks.sort_by_key(|t| (t.0, std::cmp::Reverse(ports[t.2].as_ref().map(|d| d.vars.len()).unwrap_or(0)), t.1, t.2));
     let out = pool(jobs, &tasks, |&(_, k, i, part)| {
-        let (wd, corner) = wds[k];
+        let (cd, corner) = wds[k];
         let c = cells[i];
         let t0 = std::time::Instant::now();
-        let r = match (part, &ports[i]) {
-            (Part::Static, _) => one_cell(c, wd, s, corner),
-            (Part::Latch, _) => clocked::latch(c, wd, s, corner),
-            (Part::TadlArcs, Some(dp)) => clocked::tadl_arcs(c, dp, wd, s, corner),
-            (Part::TadlLeak, Some(dp)) => clocked::tadl_leak(c, dp, wd, s, corner),
-            (Part::TadlSetupHold(q), Some(dp)) => clocked::tadl_setup_hold(c, dp, q, wd, s, corner),
-            (Part::DominoArcs, Some(dp)) => domino::domino_arcs(c, dp, wd, s, corner),
-            (Part::DominoLeak, Some(dp)) => domino::domino_leak(c, dp, wd, s, corner),
-            (Part::DominoSetupHold(q), Some(dp)) => domino::domino_setup_hold(c, dp, q, wd, s, corner),
-            (Part::HoldFalling(q), Some(dp)) => clocked::hold_falling(c, dp, q == 0, matches!(c.seq, Some(Seq::Domino { .. })), wd, s, corner),
-            _ => unreachable!(),
-        };
+        // Its own run folder, CELL_part: no two tasks write the same deck.
+        let r = cd.task(&format!("{}_{}", c.name, part.folder())).and_then(|wd| {
+            let wd = &wd;
+            match (part, &ports[i]) {
+                (Part::Static, _) => one_cell(c, wd, s, corner),
+                (Part::Latch, _) => clocked::latch(c, wd, s, corner),
+                (Part::TadlArcs, Some(dp)) => clocked::tadl_arcs(c, dp, wd, s, corner),
+                (Part::TadlLeak, Some(dp)) => clocked::tadl_leak(c, dp, wd, s, corner),
+                (Part::TadlSetupHold(q), Some(dp)) => clocked::tadl_setup_hold(c, dp, q, wd, s, corner),
+                (Part::DominoArcs, Some(dp)) => domino::domino_arcs(c, dp, wd, s, corner),
+                (Part::DominoLeak, Some(dp)) => domino::domino_leak(c, dp, wd, s, corner),
+                (Part::DominoSetupHold(q), Some(dp)) => domino::domino_setup_hold(c, dp, q, wd, s, corner),
+                (Part::HoldFalling(q), Some(dp)) => clocked::hold_falling(c, dp, q == 0, matches!(c.seq, Some(Seq::Domino { .. })), wd, s, corner),
+                _ => unreachable!(),
+            }
+        });
         eprintln!("  [{}] {} {part:?} {:.1} s", corner.name, c.name, t0.elapsed().as_secs_f64());
         r.map_err(|e| Error::msg(format!("{} at {}: {e}", c.name, corner.name)))
     });
