@@ -403,7 +403,8 @@ fn verilog(a: &Args, cells: &[&Cell], setup: &charz::setup::Setup) -> Result<()>
 /// One arc per cell at a random table point, re-simulated alone, within
 /// 10 %: a static cell's first arc; a TADL cell's CLK->H and CLK->HB
 /// (evaluation and precharge); a domino gate's CLK->Y (evaluation and
-/// precharge); a latch's set and reset edges.
+/// precharge); a latch's set and reset edges. The points come from --seed,
+/// 1 if not given, so a re-run simulates the same ones.
 fn verify_arc(a: &Args) -> Result<()> {
     let (kit, _t, built) = generate(a)?;
     let setup = charz::setup::Setup::load(&a.cases.join("char.toml"))?;
@@ -411,9 +412,7 @@ fn verify_arc(a: &Args) -> Result<()> {
     let lib_path = a.lib.clone().ok_or_else(|| Error::msg("verify-arc needs --lib"))?;
     let lib = std::fs::read_to_string(&lib_path)
         .map_err(|e| Error::msg(format!("Liberty {} unreadable: {e}", lib_path.display())))?;
-    let seed = a.seed.unwrap_or_else(|| {
-        std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH).map(|d| d.as_secs()).unwrap_or(1)
-    });
+    let seed = a.seed.unwrap_or(1);
     let cd = charz::CornerDir::new(&a.out.join("verify"), corner, &kit.root)?;
     let mut rng = charz::verify::Rng(seed);
     println!("seed {seed}, corner {}, {}", corner.name, lib_path.display());

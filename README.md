@@ -91,8 +91,9 @@ run overwrites nothing.
   netlists are put in a canonical order, ngspice runs with fixed options,
   values are rounded to 3 significant digits); Yosys `read_liberty -lib` reads
   both; one arc per cell is re-simulated alone at a random table point (seed
-  printed) and must land within 10 % of the table read back from the file;
-  CLKBUF rise and fall agree within 10 % over its whole tt table.
+  1 unless `--seed`, printed) and must land within 10 % of the table read
+  back from the file; CLKBUF rise and fall agree within 10 % over its whole
+  tt table.
 - Damage on views: a LEF pin moved 0.5 um off its Metal1 (caught by the
   LEF-vs-GDS check), INV_1 A's ANTENNAGATEAREA halved (caught by the
   antenna recomputation from the GDS), a Liberty `cell_rise` table halved
