@@ -126,15 +126,30 @@ check damage_xor_pin_swap "damage: XOR9_PHD1 with inputs A1 and A2 exchanged in 
 # ---- stage 2: kit DRC ------------------------------------------------------
 check drc_lib "kit DRC: every cell between TAPs + abutment array (13 tracks)" \
   flows/drc.sh build/check/drc_top.gds DRC_TOP "$T/drc_lib"
-# Every height 11..15 for the row cells (the TADL trees are sized for the
-# default 13 tracks and refuse lower heights with a one-line error).
+# The other heights the template allows (11, 12, 14, 15 tracks): every cell
+# built alone there (flows/heights.py; what does not build, and why, goes to
+# build/test/heights.tsv and from there to reports/unmet.md); all that built
+# kit-DRC-checked between TAPs and in the abutment array, and each kit-LVS-
+# checked between TAPs (DRC alone passed an input contact merged into the
+# VSS rail).
+lvs_all() {  # DIR: kit LVS of every DIR/check/lvs/*_TAPPED cell, one after the other
+  local cdl top bad=0
+  for cdl in "$1"/check/lvs/*_TAPPED.cdl; do
+    top=$(basename "$cdl" .cdl)
+    flows/lvs.sh "$1/check/lvs/$top.gds" "$cdl" "$top" "$1/lvs/$top" || bad=1
+  done
+  return $bad
+}
 for n in 11 12 14 15; do
-  d=$T/h$n; mkdir -p "$d/cases"; cp tests/cases/row.toml "$d/cases/"
-  sed "s/^tracks = .*/tracks = $n/" template/branchsense.toml > "$d/template.toml"
-  "$BIN" build --template "$d/template.toml" --cases "$d/cases" --out "$d/out" > "$d/build.txt" || echo "build at $n tracks failed" > "$d/build.txt"
-  check "drc_h$n" "kit DRC at $n tracks: row cells between TAPs + abutment array" \
-    flows/drc.sh "$d/out/check/drc_top.gds" DRC_TOP "$d/drc"
+  python3 flows/heights.py --tracks $n --out "$T/h$n" --jobs "$JOBS" > "$T/h$n.txt" 2>&1 || echo "heights.py at $n tracks failed" >> "$T/h$n.txt"
+  head -1 "$T/h$n.txt"
+  built=$(grep -o '[0-9]* of [0-9]* cells built' "$T/h$n.txt" | head -1)
+  check "drc_h$n" "kit DRC at $n tracks: every cell that builds there (${built:-none}; the rest in reports/unmet.md) between TAPs + abutment array" \
+    flows/drc.sh "$T/h$n/out/check/drc_top.gds" DRC_TOP "$T/h$n/drc"
+  check "lvs_h$n" "kit LVS at $n tracks: every cell that builds there (${built:-none}) between TAPs vs its intent CDL" \
+    lvs_all "$T/h$n/out"
 done
+cat "$T"/h1[1245]/heights.tsv > "$T/heights.tsv" 2>/dev/null
 
 # ---- stage 3: kit LVS per cell ---------------------------------------------
 for cdl in build/check/lvs/*_TAPPED.cdl; do

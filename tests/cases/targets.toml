@@ -1,4 +1,4 @@
-# Target figures the library is held to (issue 13), read by
+# The specification's target figures, read by
 # flows/report/unmet.py; every one not met is a row of reports/unmet.md with
 # its measured value. Numbers here are targets and the figures of the
 # record they are measured against, never rule values.
@@ -67,3 +67,8 @@ XOR3 = { delay_ps = 139, energy_fj = 48.2 }
 XOR5 = { delay_ps = 266, energy_fj = 60.1 }
 XOR7 = { delay_ps = 431, energy_fj = 71.6 }
 XOR9 = { delay_ps = 631, energy_fj = 83.8 }
+
+# Every cell built and kit-DRC clean at each height the template accepts
+# besides the default 13 tracks (measured by flows/heights.py in make test).
+[heights]
+tracks = [11, 12, 14, 15]

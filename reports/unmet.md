@@ -36,3 +36,6 @@ this list holds a row.
 | BUF_1 delay at 0.1 ns / 10 fF, tt | <= 1.1 x sg13g2_buf_1 | 1.12 x (123 ps) | branchsense_typ_1p20V_25C.lib vs sg13g2_stdcell_typ_1p20V_25C.lib |
 | BUF_2 delay at 0.1 ns / 10 fF, tt | <= 1.1 x sg13g2_buf_2 | 1.2 x (133 ps) | branchsense_typ_1p20V_25C.lib vs sg13g2_stdcell_typ_1p20V_25C.lib |
 | BUF_8 delay at 0.1 ns / 10 fF, tt | <= 1.1 x sg13g2_buf_8 | 1.2 x (126 ps) | branchsense_typ_1p20V_25C.lib vs sg13g2_stdcell_typ_1p20V_25C.lib |
+| cells built at 11 tracks (what builds is kit DRC and LVS checked) | all 37 | 23 of 37; not built: XOR3_DCVS, XOR5_DCVS, XOR7_DCVS, XOR9_DCVS, XOR3_PHD1, XOR5_PHD1, XOR7_PHD1, XOR9_PHD1 (needs an odd number of inputs >= 3 (levels in pairs) and a tree that fits the template); NAND7_DCVS (the input contacts under its 1.8 um series stack reach the VSS rail at this row height); NAND9_DCVS (the input contacts under its 2 um series stack reach the VSS rail at this row height); NAND7_DOM, NAND9_DOM (needs >= 2 inputs, a keeper at least the minimum length, and sizes that fit the template); NAND7_PHS1, NAND9_PHS1 (needs >= 2 inputs, N1 longer than N2, and sizes that fit the template) | build/test/heights.tsv (flows/heights.py) |
+| cells built at 12 tracks (what builds is kit DRC and LVS checked) | all 37 | 19 of 37; not built: XOR3_DCVS, XOR5_DCVS, XOR7_DCVS, XOR9_DCVS, NAND3_DCVS, NAND5_DCVS, NAND7_DCVS, NAND9_DCVS, XOR3_PHD1, XOR5_PHD1, XOR7_PHD1, XOR9_PHD1, NAND3_PHS1, NAND5_PHS1, NAND7_PHS1, NAND9_PHS1 (its load SDL_N is not built at 12 tracks); NAND9_DOM (needs >= 2 inputs, a keeper at least the minimum length, and sizes that fit the template); SDL_N (no placement routed (9 sites: unrouted Q QB)) | build/test/heights.tsv (flows/heights.py) |
+| cells built at 14 tracks (what builds is kit DRC and LVS checked) | all 37 | 20 of 37; not built: XOR3_DCVS, XOR5_DCVS, XOR7_DCVS, XOR9_DCVS, NAND3_DCVS, NAND5_DCVS, NAND7_DCVS, NAND9_DCVS, XOR3_PHD1, XOR5_PHD1, XOR7_PHD1, XOR9_PHD1, NAND3_PHS1, NAND5_PHS1, NAND7_PHS1, NAND9_PHS1 (its load SDL_N is not built at 14 tracks); SDL_N (no placement routed (9 sites: unrouted Q QB)) | build/test/heights.tsv (flows/heights.py) |
