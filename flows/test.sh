@@ -391,7 +391,7 @@ report_damage() {  # a copy of the record with one number changed must be told a
   expect_fail python3 flows/report/report.py --check --out "$T/report_damage"
 }
 final damage_report_number "damage: one area number of the committed record changed in a copy is caught by the regeneration check" report_damage
-# The one list of target figures not yet met (DEVELOPERS.md), from this run's
+# The one list of the specification's targets not yet met, from this run's
 # LEF, tt Liberty and record; printed at the end of the run.
 final unmet_current "reports/unmet.md (target figures not yet met) and reports/rowcells.md equal the lists regenerated from this run's LEF, Liberty and record (flows/report/unmet.py --check)" \
   python3 flows/report/unmet.py --check --out reports

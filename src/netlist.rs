@@ -1,5 +1,5 @@
 //! The schematic: a cell's transistor netlist, written by its family from
-//! the paper's text and the sizes in tests/cases, with no geometry. It is
+//! the TADL paper's text (section 2) and the sizes in tests/cases, with no geometry. It is
 //! the intent CDL, and the one input the layout engine realises; drawing
 //! code never adds a device to it.
 

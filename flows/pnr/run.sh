@@ -43,8 +43,8 @@ head -1 "$IN/gen.log" | sed 's/^/   /'
 SDC=$CASE/block.sdc MODELS=$MODELS "$root/flows/block/run.sh" "$IN/$TOP.v" "$TOP" pclk 4 ||
   { echo "PNR FLOW FAILED (make block)"; exit 1; }
 
-# Every cell of the library must be placed in the routed block (the issue's
-# "a block that uses EVERY cell"): MACROs of our LEF against DEF COMPONENTS.
+# Every cell of the library must be placed in the routed block (a block that
+# uses every cell): MACROs of our LEF against DEF COMPONENTS.
 echo "== cells ..."
 missing=()
 cells=$(awk '$1 == "MACRO" { print $2 }' "$LIB.lef")

@@ -8,7 +8,7 @@
 # the site comes from the rows, the pitches from the tech LEF. (The kit
 # platform's make_tracks.tcl drifts against this 0.48 um site grid: a
 # 7-site period, 8x the pin-access patterns, Metal2 pins that did not
-# converge; measured, see the kit-flow notes.)
+# converge, measured.)
 proc branchsense_make_tracks {} {
   set block [ord::get_db_block]
   set tech  [ord::get_db_tech]

@@ -1,11 +1,12 @@
 //! PreH-Diff-1 XOR-n / XNOR-n: differential-input TADL on a shared DCVS
 //! tree with a clocked NMOS foot and a balanced sense amplifier.
-//! Topology derived from the paper's text (Fig. 2(a) is lost): precharge
+//! Topology derived from the text of the TADL paper, section 2 (its
+//! Fig. 2(a) is lost): precharge
 //! PMOS VDD->H, VDD->HB on CLK low; balanced sense amplifier P1 = P2
 //! (cross-coupled PMOS) and N1 = N2 (cross-coupled NMOS to S); the DCVS
 //! tree hangs from H and HB down to its clocked foot N4 (F -> VSS on CLK).
 //!
-//! Beyond the paper: the sense amplifier's NMOS reach the foot through N3
+//! Beyond the TADL paper: the sense amplifier's NMOS reach the foot through N3
 //! (S -> F), gated by EN = NAND(H, HB), so the amplifier engages only once
 //! the tree has pulled one output down. Started with CLK (one foot for
 //! both) the balanced amplifier pulls H and HB down together before a deep

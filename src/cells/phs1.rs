@@ -1,6 +1,6 @@
 //! PreH-Sing-1 NAND-n: single-input TADL with an unbalanced sense amplifier.
-//! Topology derived from the paper's text and Table I (its figures are
-//! lost): precharge PMOS VDD->H, VDD->HB on CLK low; sense amplifier P2
+//! Topology derived from the TADL paper, section 2 and Table I (its
+//! figures are lost): precharge PMOS VDD->H, VDD->HB on CLK low; sense amplifier P2
 //! (VDD->H, gate HB), P1 (VDD->HB, gate H) with P1 = P2, N2 (H->S, gate HB)
 //! and N1 (HB->S, gate H) with N1 weaker than N2 (here: same width, longer
 //! channel); the NMOS tree (series A1..An) from HB to S, in parallel with N1;

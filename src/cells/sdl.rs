@@ -1,5 +1,5 @@
 //! The self-timed DCVS latches (SDL) that load the TADL gates. Topology
-//! derived from the paper's text (Fig. 4 is lost).
+//! derived from the TADL paper's text, section 2 (its Fig. 4 is lost).
 //!
 //! SDL_N (`polarity = "n"`, the default) loads every N-section gate: the
 //! inputs H and HB are precharged high in the N-section precharge phase, when

@@ -73,7 +73,7 @@ fn fmt(v: Option<f64>, scale: f64) -> String {
 /// Markdown for one cell. `img` is the folder of the pictures relative to
 /// the Markdown file.
 /// `note`: the case file's `beyond_paper` text (what the cell adds to the
-/// paper's circuit and what it costs), printed under its own heading.
+/// TADL paper's circuit and what it costs), printed under its own heading.
 pub fn markdown(c: &Cell, family: &str, load: Option<&str>, note: Option<&str>, libs: &[Lib], st: &Setup, img: &str) -> String {
     let k = st.clocked.as_ref();
     let mut s = String::new();
@@ -126,7 +126,7 @@ pub fn markdown(c: &Cell, family: &str, load: Option<&str>, note: Option<&str>, 
     s.push('\n');
 
     if let Some(n) = note {
-        writeln!(s, "## Beyond the paper\n\n{}\n", n.trim()).unwrap();
+        writeln!(s, "## Beyond the TADL paper\n\n{}\n", n.trim()).unwrap();
     }
 
     // Pins

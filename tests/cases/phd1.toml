@@ -1,6 +1,6 @@
 # PreH-Diff-1 XOR-n / XNOR-n (differential-input TADL, shared DCVS tree,
 # clocked NMOS foot N4, balanced sense amplifier N1 = N2, P1 = P2).
-# Beyond the paper: the sense amplifier reaches the foot through N3, gated
+# Beyond the TADL paper: the sense amplifier reaches the foot through N3, gated
 # by EN = NAND(H, HB) (en_wn/en_wp), so it engages once the tree has pulled
 # one output down (see src/cells/phd1.rs). Clock: 4 ns.
 # kit_equivalent: the static XOR of n inputs on the kit's 2-input cells
@@ -9,21 +9,21 @@
 
 # Printed in each cell's datasheet (measured post-extraction, 4 ns clock).
 beyond_paper = """
-Added to the paper's Fig. 2(a): N3, between the sense amplifier's NMOS (node S)
-and the tree's clocked foot F, gated by EN = NAND(H, HB) — five transistors
-(NAND2 PMOS/NMOS 0.3 um, N3 1.0 um) and 2.55 um of width (13.9 um²). The
-amplifier engages only once the tree has pulled one output down. In the
-paper's form (the amplifier started by CLK) XOR3 already fails the
-every-vector bench: the output that should stay high dips to 0.58 V (tt) /
-0.51 V (slow) in the first evaluation from the DC operating point; at XOR9
-with a shared foot, a separate clocked foot or CLK delayed through four
-inverters it fell to 0.02–0.43 V (schematic level), and precharging the
-tree's inner nodes did not help. Cost, measured on XOR3 against the same
-layout with N3 gated by CLK: worst CLK→output 139 ps against 127 ps (tt),
-220 against 200 ps (slow); energy per cycle 45.6 against 45.2 fJ (tt). With
-the self-timed enable the NMOS pair adds no measurable speed (XOR5 without
-N1/N2: −2 % delay at tt); see reports/area.md for the conventional DCVS
-versions beside these.
+Added to PreH-Diff-1 as the TADL paper describes it (section 2, Fig. 2(a)):
+N3, between the sense amplifier's NMOS (node S) and the tree's clocked foot F,
+gated by EN = NAND(H, HB) — five transistors (NAND2 PMOS/NMOS 0.3 um, N3 1.0
+um) and 2.55 um of width (13.9 um²). The amplifier engages only once the tree
+has pulled one output down. In the TADL paper's form (the amplifier started by
+CLK) XOR3 already fails the every-vector bench: the output that should stay
+high dips to 0.58 V (tt) / 0.51 V (slow) in the first evaluation from the DC
+operating point; at XOR9 with a shared foot, a separate clocked foot or CLK
+delayed through four inverters it fell to 0.02–0.43 V (schematic level), and
+precharging the tree's inner nodes did not help. Cost, measured on XOR3
+against the same layout with N3 gated by CLK: worst CLK→output 139 ps against
+127 ps (tt), 220 against 200 ps (slow); energy per cycle 45.6 against 45.2 fJ
+(tt). With the self-timed enable the NMOS pair adds no measurable speed (XOR5
+without N1/N2: −2 % delay at tt); see reports/area.md for the conventional
+DCVS versions beside these.
 """
 
 [[cell]]

@@ -1,17 +1,17 @@
 # PreH-Sing-1 NAND-n (single-input TADL, unbalanced sense amplifier).
 # N1 < N2 by channel length at equal width. The tree has its own clocked
 # foot; the sense amplifier's foot takes CLK through `delay_stages`
-# inverters (beyond the paper: without it the all-ones vector of NAND5..9
+# inverters (beyond the TADL paper: without it the all-ones vector of NAND5..9
 # lets H dip below VDD/2 before the tree wins, measured post-extraction).
 # Tree devices and both feet share the tree width. Clock: 4 ns period.
 
 # Printed in each cell's datasheet.
 beyond_paper = """
-Added to the paper's PreH-Sing-1 (Table I): the tree has its own clocked
-foot, and the sense amplifier's foot N3 is clocked by CLK delayed through
-four small inverters, so an on tree pulls HB down before the amplifier
-starts. Without it the all-ones vector of NAND5..9 let H dip below VDD/2
-(to 0.02 V for NAND9) before the tree won, and NAND3 failed tree-off
+Added to PreH-Sing-1 as the TADL paper gives it (section 2, Table I): the tree
+has its own clocked foot, and the sense amplifier's foot N3 is clocked by CLK
+delayed through four small inverters, so an on tree pulls HB down before the
+amplifier starts. Without it the all-ones vector of NAND5..9 let H dip below
+VDD/2 (to 0.02 V for NAND9) before the tree won, and NAND3 failed tree-off
 vectors by charge sharing at tt (measured post-extraction). Cost: 8
 transistors and about 4.8 um of width, and the chain's delay is part of
 CLK→output.

@@ -15,10 +15,23 @@ make block NETLIST=my.v TOP=name   # place, route and sign off a netlist of our 
 ```
 
 They need `PDK_ROOT` holding `ihp-sg13g2` (default `/opt/pdk`), KLayout with the
-EDA Python in `$PYTHON_EXE` (default `/opt/eda/bin/python3`), OpenROAD,
-OpenSTA, Magic, netgen, Icarus and cargo (crates come from crates.io, pinned
-by `Cargo.lock`); `make test` also runs OpenROAD-flow-scripts from
-`$FLOW_HOME`. `PDK` is set to `ihp-sg13g2` by the Makefile.
+EDA Python in `$PYTHON_EXE` (default `/opt/eda/bin/python3`), Magic, ngspice
+(39 or newer: the kit's models are OSDI), OpenROAD, OpenSTA, netgen, Icarus,
+Yosys and cargo (crates come from crates.io, pinned by `Cargo.lock`); `make
+test` also runs OpenROAD-flow-scripts from `$FLOW_HOME`. `PDK` is set to
+`ihp-sg13g2` by the Makefile. Where `RUSTUP_HOME`, `CARGO_HOME` or
+`FLOW_HOME` is unset, the Makefile takes this machine's (`/root/.rustup`,
+`/root/.cargo`, `/opt/orfs/flow`), so `make` works with an empty `HOME`
+(without them rustup finds no toolchain: "rustup could not choose a
+version of cargo to run").
+
+`make` builds, extracts and characterizes the 37 cells in about 4 minutes on
+8 cores (about 3.5 of them ngspice); `make test` takes about TEST_MINUTES
+minutes on 8 cores. CI runs `.ci/run`: it sets the same defaults, checks
+every tool the checks call (the klayout module in `$PYTHON_EXE`, KLayout,
+Magic, netgen, ngspice, Icarus, Yosys, OpenROAD, OpenSTA, ORFS, the kit),
+installs with `apt-get` what a Debian package provides and is missing,
+stops with one line naming a tool it cannot have, then runs `make test`.
 
 ## What is here
 
@@ -27,10 +40,10 @@ by `Cargo.lock`); `make test` also runs OpenROAD-flow-scripts from
 | `template/branchsense.toml` | the one row template: height in 0.42 um tracks (11–15), SITE, rails, pin tracks, NWell/pSD edges, tap policy |
 | `src/` | the crate: `geom.rs` (integer-nm rectangles, kit layer names), `rules.rs` (rule table read from the kit's `sg13g2_tech_mod.json`), `tech.rs` (kit location, GDS numbers read from the kit's `sg13g2.lyp`), `template.rs`, `layout.rs` (row frame, contacts, poly contacts, transistor strips), `cells/` (one family per file), `netlist.rs` (the families' transistor netlists), `engine/` (the netlist-first layout engine that draws the row cells and the SDL latches), `views/` (GDS via gds21, LEF via lef21 with antenna data per pin, CDL from intent), `checks.rs` (check layouts) |
 | `tests/cases/` | the cells to build and their parameters (widths, fingers, sites) |
-| `flows/` | kit DRC/LVS wrappers, damage mutator (KLayout Python), OpenROAD LEF read-back, the test runner |
+| `flows/` | kit DRC/LVS wrappers, the damage tools that make faulty copies (`damage.py` GDS in KLayout Python, `damage_views.py` LEF/Liberty/Verilog/CDL, `damage_src.py` the generator's source), the other heights (`heights.py`), OpenROAD LEF read-back, the test runner |
 | `lib/` | committed views: `branchsense.lef` (with our SITE), `branchsense.v` (Verilog models: specify delays and timing checks from the tt Liberty, see "Verilog models"), `branchsense_typ_1p20V_25C.lib` and `branchsense_slow_1p08V_125C.lib` (NLDM Liberty, named like the kit's, clocked arcs for the dynamic cells) |
-| `reports/` | `area.md` / `area.csv` (the area and delay record against the kit), `datasheets/` (one per clocked cell) |
-| `flows/tadl/` | every-vector benches (`vectors.py` TADL and DCVS, `domino.py`), the SDL hold bench (`hold.py`), netlist mutations (`mutate.py`) |
+| `reports/` | `area.md` / `area.csv` (the area and delay record against the kit), `unmet.md` (every target not yet met), `datasheets/` (one per clocked cell) |
+| `flows/tadl/` | every-vector benches (`vectors.py` TADL and DCVS, `domino.py`), the SDL hold bench (`hold.py`), netlist mutations (`mutate.py`: sense amplifier, tree, latch feedback) |
 | `flows/report/` | the kit compositions (`kit.py`) and the record (`report.py`) |
 | `flows/block/` | `make block`: the netlist check (`check_netlist.py`), OpenROAD P&R with CTS (`pnr.tcl`), DEF-to-GDS merge (`def2gds.py`), routed netlist to CDL (`v2cdl.py`), the antenna check on real pin data (`antenna.py`), OpenSTA (`sta.tcl`), the routed netlist with the timed models (`models.sh`), the flow and its summary (`run.sh`); the CI pipeline generator (`gen_pipeline.py`), netlist faults (`damage_netlist.py`), the ORFS run and its checks (`orfs_ci.sh`, `orfs_check.tcl`, `orfs_damage.tcl`) |
 | `flows/pnr/` | the block of every library cell (`gen_block.py`), one client of `make block`, with its gate-level simulation with the models' delays and timing checks (`sim.sh`, test benches in `tests/cases/block/`) |
@@ -66,8 +79,15 @@ run overwrites nothing.
 - Rust unit tests (template limits, lef21 repair, all-pairs abutment sequence).
 - Kit DRC, full deck, zero markers: every cell between TAP cells, plus an
   abutment array in which every cell stands next to every other cell (and
-  itself) in rows of all four orientations (N, FS, FN, S) sharing rails — at the
-  default height and at 11, 12, 14 and 15 tracks.
+  itself) in rows of all four orientations (N, FS, FN, S) sharing rails, at
+  the default 13 tracks.
+- The other heights the template accepts (11, 12, 14, 15 tracks): every cell
+  is built alone there (`flows/heights.py`); the cells that build are kit
+  DRC checked the same way (between TAPs and in their abutment array) and
+  each is kit LVS checked between TAPs; the cells that do not build, with
+  the generator's reason, are rows of `reports/unmet.md`. Today 23 of 37
+  build at 11 tracks, 19 at 12, 20 at 14 and all 37 at 15 (see "The
+  template and why 13 tracks").
 - Kit LVS of every cell against its intent CDL (the wrapper reads the log,
   since `run_lvs.py` exits 0 on mismatch). Cells are tapless, so each is checked
   between TAP cells; a cell with no devices (TAP, FILL) is checked ahead of a
@@ -152,10 +172,17 @@ run overwrites nothing.
   net's wires removed, the route metrics reporting 3 violations, the block
   read with a LEF copy without SDL_N HB's antenna data. ORFS's own LVS
   step is not run (it fails as installed).
-- Kit DRC: a run held to `DRC_TIMEOUT=2` s is stopped together with its
-  KLayout, run once more and reported (`flows/drc.sh` does this at 1200 s,
-  for the main deck and the antenna deck alike: the deck once hung for
-  24 min on a block it checks in 45 s).
+- Kit DRC: a KLayout crash (no report written) is run once more, and said
+  (`flows/drc.sh`); no check is limited by seconds.
+- A layout that does not realise its netlist is caught by kit LVS: two
+  copies of the generator's source (`flows/damage_src.py`, built in
+  `build/test/damage/`) whose engine draws SDL_N from an edited circuit
+  while its CDL stays the intact one: net m1 renamed m2 (the two NMOS
+  stacks' inner nodes joined), and its first two NMOS strips drawn as one
+  diffusion (QB joined to VSS). The product has no fault switch; every
+  planted fault is an edit a damage tool (`flows/damage*.py`,
+  `flows/tadl/mutate.py`, `flows/block/damage_netlist.py`) makes to a
+  copy.
 - The block's LVS is Magic + netgen with the kit's netgen setup
   (`flows/lvs_netgen.sh`: Magic flat extraction of the merged GDS, top labels
   as ports; the flattened intent CDL; parallel devices merged, W and L
@@ -182,16 +209,16 @@ run overwrites nothing.
   rail short fail it.
 - A KLayout XOR of Activ, GatPoly and Metal1 of every cell against every
   sg13g2_stdcell cell (origins aligned, four orientations) finds no equal
-  pair (`flows/kit_xor.py`); a kit inverter planted in a copy, as drawn and
-  mirrored, is found.
+  pair (`flows/kit_xor.py`); a kit inverter planted in a copy
+  (`flows/damage.py kit_plant`, as drawn and mirrored) is found.
 - Clocked Liberty: OpenSTA reports a register-to-register path NAND3_PHS1 →
   SDL_N → NAND3_PHS1 with set-up and hold checks met at both corners;
   verify-arc re-simulates the clocked arcs too. The same block with an
   8 ns clock (`sta_hold_falling_tt`, `_slow`): u1's inputs changing
   2.1 ns into the 4 ns high phase (input delay −1.9 ns from the CLK fall)
   violate its falling-edge hold (tt: slack −1.71 ns; without the
-  `hold_falling` groups OpenSTA reports the hold met by +0.34 ns, the
-  issue's case), and changing 0.3 ns after the fall meet every check.
+  `hold_falling` groups OpenSTA reports the hold met by +0.34 ns: the case
+  this check exists for), and changing 0.3 ns after the fall meet every check.
   Damage, each caught: every `hold_falling` group removed from a copy of
   the tt Liberty (the mid-high-phase change is no longer flagged);
   NAND3_PHS1's falling-edge holds 1 ns larger (the low-phase change is
@@ -249,7 +276,7 @@ two; both 98 passed, 0 failed.
 `make block` and the ORFS platform changed the block row and added checks
 (113 now). Measured alone, each held to two cores (`taskset -c 0,1`) on a
 quiet machine, and inside one whole `make test` with 8 jobs while the
-machine ran other engineers' jobs (load 25–45 on 8 cores; that run took
+machine ran other jobs (load 25–45 on 8 cores; that run took
 2581 s, every check slower, the every-vector bench 2480 s instead of 690):
 
 | check | 2 cores, alone | 8 jobs, busy machine |
@@ -257,7 +284,7 @@ machine ran other engineers' jobs (load 25–45 on 8 cores; that run took
 | every-cell block through `make block`'s flow (P&R 30 s with CTS; DRC, LVS and STA at both corners side by side 64 s) + simulation | 95 | 426 |
 | `make block` on the CI pipeline (71 cells; P&R 10 s, sign-off 30 s) | 41 | 276 |
 | ORFS `route` on the one-lane pipeline (25 cells) and its checks | 49 | 272 |
-| netlist checker, 12 faults / DRC hang / bad input through `make block` (5) / late failure / ORFS damage (4) | 6 / 5 / under 1 each / 1 / under 1 each | 35 / 5 / 1 each / 1 / under 1 each |
+| netlist checker, 12 faults / bad input through `make block` (5) / late failure / ORFS damage (4) | 6 / under 1 each / 1 / under 1 each | 35 / 1 each / 1 / under 1 each |
 
 So on two cores the run grows by about the CI pipeline and the ORFS run
 (some 90 s of two-core work, the every-cell block itself now shorter than
@@ -304,15 +331,15 @@ with an unbalanced sense amplifier) and `SDL_N` (the self-timed N-latch that
 loads every TADL bench) are generated, kit DRC and LVS clean, abut with every
 other cell, and have LEF and Verilog models (precharge modelled: both outputs
 high while CLK is low; from the CLK rising edge H = AND, HB = NAND of the
-inputs). Topologies are derived from the paper's text and Table I (its
-figures are lost): precharge PMOS on H and HB; sense amplifier P1 = P2 and N1
+inputs). Topologies are derived from the TADL paper, section 2 and Table I
+(its figures are lost): precharge PMOS on H and HB; sense amplifier P1 = P2 and N1
 weaker than N2 (same width, longer channel); the series tree from HB to its
 own clocked foot; the latch a cross-coupled NAND pair on the precharged-high
 inputs. Sizes: `tests/cases/phs1.toml`, `tests/cases/sdl.toml`. The tree
 gates sit on pin tracks with their contacts below the tree; Metal2 (an
 obstruction in the LEF) carries the nets that must cross inside the cell.
 
-Beyond the paper: the sense amplifier's foot is clocked by CLK delayed through
+Beyond the TADL paper: the sense amplifier's foot is clocked by CLK delayed through
 four small inverters, so an on tree pulls HB down before the sense amplifier
 starts. Without it, the all-ones vector of NAND5..9 let H dip below VDD/2
 (to 0.02 V for NAND9) before the tree won, and NAND3 failed tree-off vectors
@@ -352,7 +379,8 @@ floating) loses its stored value and fails.
 `XOR3_PHD1` … `XOR9_PHD1` (precharge-high, differential-input TADL): inputs
 `A1 A1_N … An An_N` (true and complement, as a DCVS gate takes them), `CLK`,
 outputs `H` = A1 ^ … ^ An and `HB` its complement, both precharged high while
-CLK is low. Derived from the paper's text (Fig. 2(a) is lost): precharge PMOS
+CLK is low. Derived from the TADL paper's text, section 2 (its Fig. 2(a) is
+lost): precharge PMOS
 on H and HB; a balanced sense amplifier (P1 = P2 cross-coupled PMOS, N1 = N2
 cross-coupled NMOS to a node S); one shared DCVS tree from H and HB down to
 the clocked NMOS foot N4. Tree node u(i,b) is pulled down when
@@ -366,7 +394,7 @@ on Metal2 tracks above the CLK trunk, inputs are contacted below the tree
 on pin bars. Sizes: `tests/cases/phd1.toml` (tree 1.0 um, N1 = N2 =
 0.4/0.13 um, P 0.5 um).
 
-Beyond the paper: N1/N2 reach the foot through N3 (S → F), gated by
+Beyond the TADL paper: N1/N2 reach the foot through N3 (S → F), gated by
 EN = NAND(H, HB), so the sense amplifier engages only once the tree has
 pulled one output down. Measured post-extraction, the paper's form (the
 amplifier started by CLK: N3's gate on CLK) fails the bench already for
@@ -382,7 +410,7 @@ with their Activ breaks, 13.9 um²); for XOR3 CLK→output 139 ps against 127 ps
 measured (on the earlier one-level-per-strip layout): removing N1/N2
 altogether changes XOR5's worst CLK→output by −2 % (tt), with or without an
 extra 20 fF per output, so in this process the amplifier's worth lies in the
-paper's topology, not in speed (the conventional DCVS versions of the area
+TADL paper's topology, not in speed (the conventional DCVS versions of the area
 record will show it side by side).
 
 All four pass every vector post-extraction at tt and slow with an SDL_N load
@@ -415,10 +443,11 @@ a supply of its own).
 `reports/unmet.md` is the one list of every target figure the library does
 not reach yet (figure, target, measured now, where measured), regenerated by
 `flows/report/unmet.py` from the run's LEF, tt Liberty and the record, with
-the targets in `tests/cases/targets.toml` (issue 13: stage area against the
-kit composition, every dynamic cell a third narrower than before the layout
-engine, row cells no wider and no more than 10 % slower than the kit's,
-TADL delay and energy no worse than before). `make test` fails if the
+the specification's targets in `tests/cases/targets.toml` (stage area
+against the kit composition, every dynamic cell a third narrower than before
+the layout engine, row cells no wider and no more than 10 % slower than the
+kit's, TADL delay and energy no worse than before, every cell built at every
+height the template accepts; the last measured by `flows/heights.py`). `make test` fails if the
 committed list differs from the regenerated one, and prints the list at the
 end of its run. `reports/rowcells.md` gives the row cells beside the kit's.
 No release is tagged while the list holds a row.
@@ -446,8 +475,8 @@ started early), and the TADL NANDs buy speed with energy. The conventional
 DCVS NANDs (`NANDn_DCVS`: the series stack on HB, the complements in
 parallel on H) are in the record too. There is no domino XOR: a single-rail
 domino gate cannot compute XOR (not monotone), and a dual-rail domino XOR is
-the DCVS gate; the record says so in its place. The paper's 0.6 um figures
-are context only.
+the DCVS gate; the record says so in its place. The TADL paper's 0.6 um
+figures (section 3, Tables II and III) are context only.
 
 ## Characterization
 
@@ -474,8 +503,9 @@ register. **Inputs must stay stable while CLK is high**: an input that turns
 the tree on after the outputs have resolved still flips the sense amplifier
 (measured: `hold_rising` about 1.5–1.9 ns with the 2 ns high phase of the 4 ns
 characterization clock; with a longer high phase the real hold is longer),
-as the paper says ("input signals … have to be stable before the logic
-circuits turn into the evaluation phase"). So a gate must not take data from
+as the TADL paper says of differential logic with a sense amplifier
+(section 1: "input signals … have to be stable before the logic circuits
+turn into the evaluation phase"). So a gate must not take data from
 a latch of its own clock phase: the STA check clocks the second gate through
 an inverter, as the next pipeline section would be.
 
@@ -592,7 +622,14 @@ check layout and on the routed block.
 The default height is **13 tracks (5.46 um)**: the TADL cells stack long NMOS
 trees (NAND9, XOR9) in few columns, and 13 tracks leaves about 2.7 um of NMOS
 region beside a 1.89 um PMOS region that holds only precharge and sense-amplifier
-devices. Every cell is built and DRC-checked at all heights 11–15 in `make test`.
+devices. Every cell is built, kit DRC and LVS checked at 13 tracks. At 11, 12,
+14 and 15 tracks `make test` builds every cell alone and checks (DRC and
+LVS) those that build: all 37 at 15 tracks; at 14 and 12 the SDL_N latch
+finds no routed placement in the engine, so no cell that loads it (the
+PHS1, PHD1 and DCVS gates) is built, and at 12 NAND9_DOM's tree does not
+fit; at 11 the XOR trees, the NAND7/9 PHS1 and domino trees and the
+NAND7/9 DCVS stacks (their input contacts would reach the VSS rail) do not
+fit. Each of these is a row of `reports/unmet.md`.
 
 All distances inside cells come from the kit's rule table (`drc_rules` in
 `sg13g2_tech_mod.json`) or from the template; rule values are never typed into
@@ -805,7 +842,7 @@ LEF and Liberty, `build/branchsense.gds` and `.cdl`), the kit's tech LEF,
 KLayout technology and OpenRCX rules, and ORFS's ihp-sg13g2 RC table
 (`setRC.tcl` sources it). Tracks on the site grid (`make_tracks.tcl`: the
 kit platform's own tracks drift against our 0.48 um site, a 7-site
-period, see the kit-flow notes), TAP cells at most the template's
+period, measured), TAP cells at most the template's
 `max_tap_spacing_um` apart (`tapcell.tcl`, checked), the same power grid
 as `make block` (`pdn.tcl`), CTS with CLKBUF and no dummy loads. Its
 defaults keep the netlist as written: every instance outside the clock
