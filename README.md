@@ -26,8 +26,9 @@ test` also runs OpenROAD-flow-scripts from `$FLOW_HOME`. `PDK` is set to
 version of cargo to run").
 
 `make` builds, extracts and characterizes the 37 cells in about 4 minutes on
-8 cores (about 3.5 of them ngspice); `make test` takes about TEST_MINUTES
-minutes on 8 cores. CI runs `.ci/run`: it sets the same defaults, checks
+8 cores (measured on a clean clone with an empty `HOME`: 4 min 11 s, most of
+it ngspice); `make test` takes about 15 minutes on 8 cores (`.ci/run` on a
+clean clone with an empty `HOME`: 904 s, 144 passed, 0 failed). CI runs `.ci/run`: it sets the same defaults, checks
 every tool the checks call (the klayout module in `$PYTHON_EXE`, KLayout,
 Magic, netgen, ngspice, Icarus, Yosys, OpenROAD, OpenSTA, ORFS, the kit),
 installs with `apt-get` what a Debian package provides and is missing,
