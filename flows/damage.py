@@ -32,6 +32,8 @@ import sys
 
 import klayout.db as kdb
 
+from kit_xor import boundary  # the cell origin the kit XOR check prints
+
 TECH_JSON = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json"
 
 
@@ -188,18 +190,6 @@ def antenna_plate(ly, cell, port):
 
 
 KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
-BOUNDARY = [(189, 0), (189, 4)]
-
-
-def boundary(ly, cell):
-    """Lower-left of the prBoundary (189/0, else 189/4), else of the cell bbox."""
-    for ld in BOUNDARY:
-        li = ly.find_layer(*ld)
-        if li is not None:
-            r = kdb.Region(cell.begin_shapes_rec(li))
-            if not r.is_empty():
-                return r.bbox()
-    return cell.bbox()
 
 
 def kit_plant(ly, cell, kitname, mirror=False):

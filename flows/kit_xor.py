@@ -47,15 +47,20 @@ def read(path):
     return ly
 
 
-def origin(ly, cell):
-    """Lower-left of the prBoundary (189/0, else 189/4), else of the cell bbox."""
+def boundary(ly, cell):
+    """The prBoundary (189/0, else 189/4), else the cell bbox."""
     for ld in BOUNDARY:
         li = ly.find_layer(*ld)
         if li is not None:
             r = kdb.Region(cell.begin_shapes_rec(li))
             if not r.is_empty():
-                return r.bbox().p1
-    return cell.bbox().p1
+                return r.bbox()
+    return cell.bbox()
+
+
+def origin(ly, cell):
+    """Lower-left of the boundary."""
+    return boundary(ly, cell).p1
 
 
 def regions(ly, cell):
