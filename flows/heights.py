@@ -8,7 +8,8 @@ cell of the case files alone at that height (with the TAP and the latch it
 loads, as `branchsense build CELL` does), the latches first: a cell whose
 load latch did not build is not tried (it would fail on the latch) and says
 so. The cells that built are then built together into DIR/out, whose
-check layouts (out/check/drc_top.gds) the kit DRC reads. DIR/heights.tsv has
+check layouts make test checks (out/check/drc_top.gds by the kit DRC,
+out/check/lvs/*_TAPPED by the kit LVS). DIR/heights.tsv has
 one line per cell: tracks, cell, "built" or "not built: REASON" (the
 builder's one-line error). Exit 1 only if the cells that built one by one
 fail together. Standard library only.
