@@ -160,6 +160,9 @@ pub struct Mos {
     pub b: String,
     pub w: Nm,
     pub l: Nm,
+    /// The part of the circuit the device belongs to (a floorplan places
+    /// parts; the CDL does not carry it).
+    pub group: String,
 }
 
 /// What the LEF says the cell is.
@@ -242,6 +245,7 @@ impl Cell {
             b: b.into(),
             w,
             l,
+            group: String::new(),
         });
     }
 }

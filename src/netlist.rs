@@ -23,11 +23,13 @@ pub struct Circuit {
     pub devices: Vec<Mos>,
     pub logic: Vec<(String, String)>,
     pub seq: Option<Seq>,
+    /// Group the next devices belong to (see `group`).
+    part: String,
 }
 
 impl Circuit {
     pub fn new(name: &str, class: CellClass) -> Circuit {
-        Circuit { name: name.into(), class, ports: Vec::new(), devices: Vec::new(), logic: Vec::new(), seq: None }
+        Circuit { name: name.into(), class, ports: Vec::new(), devices: Vec::new(), logic: Vec::new(), seq: None, part: String::new() }
     }
 
     fn port(&mut self, name: &str, dir: PinDir, use_: PinUse) {
@@ -43,6 +45,13 @@ impl Circuit {
         self.port(name, PinDir::Output, PinUse::Signal);
     }
 
+    /// The devices that follow belong to part `name` of the circuit (the
+    /// precharge, the tree, the delay chain, ...): a floorplan in the case
+    /// file places parts, the engine everything within them.
+    pub fn group(&mut self, name: &str) {
+        self.part = name.into();
+    }
+
     /// One transistor: drain, gate, source, width, length; the bulk is the
     /// rail of its kind.
     pub fn mos(&mut self, kind: MosKind, d: &str, g: &str, s: &str, w: Nm, l: Nm) {
@@ -50,7 +59,7 @@ impl Circuit {
             MosKind::N => "VSS",
             MosKind::P => "VDD",
         };
-        self.devices.push(Mos { kind, d: d.into(), g: g.into(), s: s.into(), b: b.into(), w, l });
+        self.devices.push(Mos { kind, d: d.into(), g: g.into(), s: s.into(), b: b.into(), w, l, group: self.part.clone() });
     }
     pub fn nmos(&mut self, d: &str, g: &str, s: &str, w: Nm, l: Nm) {
         self.mos(MosKind::N, d, g, s, w, l);

@@ -95,7 +95,7 @@ pub fn load_specs(dir: &Path) -> Result<Vec<Spec>> {
 
 /// Families drawn by the netlist-first engine (the rest by their own
 /// drawing code until they move over).
-pub const ENGINE: &[&str] = &["inv", "buf", "tie", "sdl"];
+pub const ENGINE: &[&str] = &["inv", "buf", "tie", "sdl", "phs1"];
 
 /// The transistor netlist a case asks for (None: a family without one).
 pub fn netlist(spec: &Spec, f: &Frame) -> Result<Option<Circuit>> {
@@ -104,20 +104,34 @@ pub fn netlist(spec: &Spec, f: &Frame) -> Result<Option<Circuit>> {
         "buf" => buf::netlist(spec, f)?,
         "tie" => tie::netlist(spec, f)?,
         "sdl" => sdl::netlist(spec, f)?,
+        "phs1" => phs1::netlist(spec, f)?,
         _ => return Ok(None),
     }))
+}
+
+/// The case's `floorplan`: ["P: a b", "N: c d"] (rows top to bottom,
+/// netlist groups left to right).
+fn floorplan(spec: &Spec) -> Result<Option<Vec<(String, Vec<String>)>>> {
+    let Some(v) = spec.params.get("floorplan") else { return Ok(None) };
+    let bad = || Error::msg(format!("{}: {} floorplan must be a list of \"ROW: group group ...\" strings", spec.source, spec.name));
+    let mut rows = Vec::new();
+    for r in v.as_array().ok_or_else(bad)? {
+        let (row, groups) = r.as_str().and_then(|t| t.split_once(':')).ok_or_else(bad)?;
+        rows.push((row.trim().to_string(), groups.split_whitespace().map(str::to_string).collect()));
+    }
+    Ok(Some(rows))
 }
 
 pub fn build(spec: &Spec, f: &Frame) -> Result<Cell> {
     if ENGINE.contains(&spec.family.as_str()) {
         if let Some(c) = netlist(spec, f)? {
-            return engine::realise(&c, f);
+            let o = engine::Options { floorplan: floorplan(spec)? };
+            return engine::realise(&c, f, &o);
         }
     }
     match spec.family.as_str() {
         "tap" => tap::build(spec, f),
         "fill" => fill::build(spec, f),
-        "phs1" => phs1::build(spec, f),
         "phd1" => phd1::build(spec, f),
         "dcvs" => dcvs::build(spec, f),
         "domino" => domino::build(spec, f),

@@ -1,7 +1,16 @@
-//! Pieces every N-section TADL gate shares (PreH-Sing-1, PreH-Diff-1): the
-//! precharge PMOS and the cross-coupled sense amplifier at the cell's left
-//! end, and the delayed sense enable (CLK through an even inverter chain to
-//! the sense amplifier's own foot N3) at its right end.
+//! Pieces every N-section TADL gate shares (PreH-Sing-1, PreH-Diff-1).
+//! Topologies derived from the TADL paper's text, section 2 and Table I
+//! (its figures are lost).
+//!
+//! Netlist pieces (`precharge_sa`, `delay_chain`, `nand_tree`, `ports_hhb`)
+//! for the families the layout engine draws: the precharge PMOS and the
+//! cross-coupled sense amplifier, the delayed sense enable (CLK through an
+//! even inverter chain), the series NMOS tree with its clocked foot. Each
+//! piece names its devices' group, which a case's floorplan places.
+//!
+//! Drawing pieces for the families still drawn by hand (PreH-Diff-1, DCVS,
+//! domino): the precharge PMOS and the sense amplifier at the cell's left
+//! end, and the series tree.
 //!
 //! Sense amplifier floorplan: the PMOS strip (VDD CLK H HB VDD H HB CLK VDD)
 //! over the NMOS strip (H HB S H HB): N2 (H->S, gate HB) of length l2, N1
@@ -9,8 +18,65 @@
 //! H gate below the NMOS strip; H and HB cross the gap on their columns.
 
 use crate::error::{Error, Result};
-use crate::geom::{Cell, Layer, MosKind, Nm, Rect};
+use crate::geom::{Cell, Layer, MosKind, Nm, Rect, Seq};
 use crate::layout::{Col, Frame, Gate};
+use crate::netlist::Circuit;
+
+/// Precharge PMOS VDD->H and VDD->HB on CLK (low: precharge) and the
+/// cross-coupled PMOS P2 (VDD->H, gate HB) and P1 (VDD->HB, gate H), all of
+/// width wp; the amplifier's NMOS N2 (H->S, gate HB, length l2) and N1
+/// (HB->S, gate H, length l1) of width wsa. One group ("sa"), so the
+/// engine pairs P2/N2 and P1/N1 on shared gate lines.
+pub fn precharge_sa(c: &mut Circuit, wp: Nm, lmin: Nm, wsa: Nm, l1: Nm, l2: Nm) {
+    c.group("sa");
+    c.pmos("H", "CLK", "VDD", wp, lmin);
+    c.pmos("VDD", "HB", "H", wp, lmin);
+    c.pmos("HB", "H", "VDD", wp, lmin);
+    c.pmos("VDD", "CLK", "HB", wp, lmin);
+    c.nmos("S", "HB", "H", wsa, l2);
+    c.nmos("HB", "H", "S", wsa, l1);
+}
+
+/// CLK through `stages` inverters (NMOS wn, PMOS wp) to CLKD: d0, d1, ..
+/// (group "delay").
+pub fn delay_chain(c: &mut Circuit, stages: i64, wn: Nm, wp: Nm, lmin: Nm) {
+    c.group("delay");
+    let mut input = "CLK".to_string();
+    for i in 0..stages {
+        let out = if i + 1 == stages { "CLKD".to_string() } else { format!("d{i}") };
+        c.nmos(&out, &input, "VSS", wn, lmin);
+        c.pmos(&out, &input, "VDD", wp, lmin);
+        input = out;
+    }
+}
+
+/// The series tree `top` [A1] t1 [A2] .. [An] `bottom` over its clocked foot
+/// `bottom` [CLK] VSS, all of width w (group "tree").
+pub fn nand_tree(c: &mut Circuit, top: &str, bottom: &str, n: i64, w: Nm, lmin: Nm) {
+    c.group("tree");
+    let mut up = top.to_string();
+    for i in 1..=n {
+        let down = if i == n { bottom.to_string() } else { format!("t{i}") };
+        c.nmos(&down, &format!("A{i}"), &up, w, lmin);
+        up = down;
+    }
+    c.nmos("VSS", "CLK", bottom, w, lmin);
+}
+
+/// Ports, logic and clocking of an N-section gate with outputs H / HB:
+/// inputs A1..An, CLK, H, HB; H is the function (`op` joins the inputs), HB
+/// its complement; precharged high on CLK low.
+pub fn ports_hhb(c: &mut Circuit, n: i64, op: &str) {
+    for i in 1..=n {
+        c.input(&format!("A{i}"));
+    }
+    c.clock("CLK");
+    c.output("H");
+    c.output("HB");
+    let x: Vec<String> = (1..=n).map(|i| format!("A{i}")).collect();
+    c.logic = vec![("H".into(), x.join(op)), ("HB".into(), format!("!({})", x.join(op)))];
+    c.seq = Some(Seq::PrechargeHigh { clock: "CLK".into() });
+}
 
 pub fn col(x: Nm, net: &str, contacted: bool) -> Col {
     Col { x, net: net.into(), contacted }
@@ -130,67 +196,6 @@ pub fn precharge_clk(c: &mut Cell, f: &Frame, sa: &SenseAmp) {
     let (g3_pad, _) = f.poly_contact(c, x4, yg);
     c.add(Layer::GatPoly, Rect::new(g3 - lmin / 2, g3_pad.y0, x4 + pad_half, g3_pad.y1));
     c.add(Layer::GatPoly, Rect::new(g3 - lmin / 2, g3_pad.y0, g3 + lmin / 2, p0));
-}
-
-/// The delayed sense enable, from `x_start` (the right end of the tree's
-/// Activ plus Act.b): CLK through `stages` inverters (NMOS wn, PMOS wp) to
-/// CLKD, which gates N3 (VSS -> S, width w3). Each inverter: rail [in] out,
-/// gate contacted in the gap over its rail column, fed from the previous
-/// output's strap. Returns (x of the chain's CLK contact, x of N3's S
-/// column, right edge of N3's Activ).
-pub struct Chain {
-    pub clk_in: Nm,
-    pub s_col: Nm,
-    pub right_edge: Nm,
-}
-
-pub fn delayed_foot(c: &mut Cell, f: &Frame, yg: Nm, x_start: Nm, stages: i64, wnd: Nm, wpd: Nm, w3: Nm) -> Result<Chain> {
-    let r = f.r;
-    if stages < 2 || stages % 2 != 0 {
-        return Err(Error::msg(format!("{}: delay_stages must be even and >= 2", c.name)));
-    }
-    let lmin = r.nm("Gat_a");
-    let (a, half) = (r.nm("Cnt_a"), r.nm("M1_a") / 2);
-    let (n_top, p0) = (f.n_top, f.p_bot);
-    let enc = r.nm("Cnt_c") + a / 2;
-    let mut x_r = x_start;
-    let mut prev_out: Option<Rect> = None;
-    let mut clk_in = x_r;
-    let mut net_in = "CLK".to_string();
-    for i in 0..stages {
-        let out = if i + 1 == stages { "CLKD".to_string() } else { format!("d{i}") };
-        let xg = x_r + f.step(lmin);
-        let xd = xg + f.step(lmin);
-        let n_s = f.strip_at(c, MosKind::N, n_top - wnd, n_top, &[col(x_r, "VSS", true), col(xd, &out, true)], &[gate(xg, lmin, &net_in)]);
-        let p_s = f.strip_at(c, MosKind::P, p0, p0 + wpd, &[col(x_r, "VDD", true), col(xd, &out, true)], &[gate(xg, lmin, &net_in)]);
-        f.strap_to_rail(c, n_s[0].unwrap(), false);
-        f.strap_to_rail(c, p_s[0].unwrap(), true);
-        c.add(Layer::GatPoly, Rect::new(xg - lmin / 2, n_top, xg + lmin / 2, p0));
-        let (pad, m1) = f.poly_contact(c, x_r, yg);
-        c.add(Layer::GatPoly, Rect::new(pad.x0, pad.y0, xg + lmin / 2, pad.y1));
-        if let Some(po) = prev_out {
-            c.add(Layer::Metal1, Rect::new(po.x0, yg - half, m1.x1, yg + half));
-        } else {
-            clk_in = x_r;
-        }
-        let (ns_o, ps_o) = (n_s[1].unwrap(), p_s[1].unwrap());
-        let strap = f.col(xd, ns_o.y0, ps_o.y1);
-        c.add(Layer::Metal1, strap);
-        prev_out = Some(strap);
-        net_in = out;
-        x_r = xd + 2 * enc + r.nm("Act_b");
-    }
-    // N3: VSS [CLKD] S, N only, gate contacted in the gap over its VSS column.
-    let (xn3v, xn3g) = (x_r, x_r + f.step(lmin));
-    let xn3s = xn3g + f.step(lmin);
-    let n3 = f.strip_at(c, MosKind::N, n_top - w3, n_top, &[col(xn3v, "VSS", true), col(xn3s, "S", true)], &[gate(xn3g, lmin, "CLKD")]);
-    f.strap_to_rail(c, n3[0].unwrap(), false);
-    let (pad, m1) = f.poly_contact(c, xn3v, yg);
-    c.add(Layer::GatPoly, Rect::new(pad.x0, pad.y0, xn3g + lmin / 2, pad.y1));
-    c.add(Layer::GatPoly, Rect::new(xn3g - lmin / 2, n_top, xn3g + lmin / 2, pad.y1));
-    let po = prev_out.unwrap();
-    c.add(Layer::Metal1, Rect::new(po.x0, yg - half, m1.x1, yg + half));
-    Ok(Chain { clk_in, s_col: xn3s, right_edge: xn3s + enc })
 }
 
 /// Where a series tree put its columns.

@@ -17,6 +17,8 @@ pub struct Unit {
     pub d: u32,
     pub w: Nm,
     pub l: Nm,
+    /// The circuit part (netlist group) the device is in.
+    pub group: u32,
 }
 
 /// A strip: units left to right, each flipped or not (not flipped: the
@@ -72,9 +74,13 @@ pub fn trails(units: &[Unit], avail: &[usize]) -> Vec<Strip> {
             vs.dedup();
             vs.into_iter().filter(|&v| deg(v, &left) % 2 == 1).collect()
         };
-        let mut at = odd.first().copied().unwrap_or(units[comp[0]].s);
+        // Of the odd vertices, the one the netlist's earliest unit touches:
+        // strips then come out in netlist order (a chain's first stage first).
+        let first_of = |v: u32| avail.iter().position(|&u| left.contains(&u) && (units[u].s == v || units[u].d == v)).unwrap_or(usize::MAX);
+        let mut at = odd.iter().copied().min_by_key(|&v| (first_of(v), v)).unwrap_or(units[comp[0]].s);
         let mut strip = Strip { kind, units: Vec::new() };
         let mut last_w: Option<Nm> = None;
+        let mut last: Option<usize> = None;
         loop {
             let cands: Vec<usize> = left.iter().copied().filter(|&u| units[u].s == at || units[u].d == at).collect();
             if cands.is_empty() {
@@ -87,12 +93,20 @@ pub fn trails(units: &[Unit], avail: &[usize]) -> Vec<Strip> {
                     let rest: Vec<usize> = left.iter().copied().filter(|&x| x != u).collect();
                     // A bridge: crossing it strands the edges left at `at`.
                     let bridge = cands.len() > 1 && !reaches(units, &rest, other, at);
-                    (bridge, last_w.map(|w| w != units[u].w).unwrap_or(false), avail.iter().position(|&x| x == u))
+                    // A unit whose gate the last one drives (or drives the
+                    // last one's gate) keeps a stage next to its load: an
+                    // inverter chain pairs stage k with k + 1.
+                    let linked = last.is_some_and(|p: usize| {
+                        let (a, b) = (&units[p], &units[u]);
+                        b.g == a.s || b.g == a.d || a.g == b.s || a.g == b.d
+                    });
+                    (bridge, !linked, last_w.map(|w| w != units[u].w).unwrap_or(false), avail.iter().position(|&x| x == u))
                 })
                 .unwrap();
             let flipped = units[pick].s != at;
             at = if flipped { units[pick].s } else { units[pick].d };
             last_w = Some(units[pick].w);
+            last = Some(pick);
             strip.units.push((pick, flipped));
             left.retain(|&u| u != pick);
         }
@@ -199,7 +213,7 @@ mod tests {
     use super::*;
 
     fn u(g: u32, s: u32, d: u32) -> Unit {
-        Unit { kind: MosKind::N, g, s, d, w: 500, l: 130 }
+        Unit { kind: MosKind::N, g, s, d, w: 500, l: 130, group: 0 }
     }
 
     #[test]

@@ -168,7 +168,7 @@ pub fn violations(dr: &Dr, shapes: &[Shape], gates: &[GateLine]) -> Vec<Viol> {
     out
 }
 
-fn pair_bad(dr: &Dr, s: &Shape, o: &Shape, gates: &[GateLine]) -> bool {
+pub fn pair_bad(dr: &Dr, s: &Shape, o: &Shape, gates: &[GateLine]) -> bool {
     match (s.layer, o.layer) {
         (L::Poly, L::Activ) => {
             if s.net == NONE {

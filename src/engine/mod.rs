@@ -16,6 +16,7 @@ pub mod dr;
 pub mod finish;
 pub mod place;
 pub mod poly;
+pub mod prewire;
 pub mod route;
 pub mod space;
 
@@ -29,6 +30,14 @@ use place::{Bands, Fanout, Placed, Placer, Row};
 use route::{NetReq, Router};
 use space::{GateLine, Kind, Shape, Space, L, NONE};
 
+#[derive(Debug, Clone, Default)]
+pub struct Options {
+    /// The case file's floorplan: rows ("P", "N" for one N row, "N1"/"N2"
+    /// for two) top to bottom, each with the netlist groups it holds, left
+    /// to right. Without one the placer chooses rows and order itself.
+    pub floorplan: Option<Vec<(String, Vec<String>)>>,
+}
+
 /// Placements routed per cell before a wider cell is tried, and the sites
 /// added at most.
 const CANDIDATES: usize = 2;
@@ -36,7 +45,7 @@ const WIDEN: i64 = 3;
 /// Background line spacing of the routing grid.
 const STEP: Nm = 40;
 
-pub fn realise(c: &Circuit, f: &Frame) -> Result<Cell> {
+pub fn realise(c: &Circuit, f: &Frame, opt: &Options) -> Result<Cell> {
     let dr = Dr::new(f);
     let names = c.nets();
     if names.len() > 128 {
@@ -51,9 +60,16 @@ pub fn realise(c: &Circuit, f: &Frame) -> Result<Cell> {
         chan: 2 * dr.cnt_e + dr.cnt_a,
     };
     // Units: a device wider than its row is drawn as equal parallel fingers.
+    let mut groups: Vec<String> = c.devices.iter().map(|m| m.group.clone()).collect();
+    groups.sort();
+    groups.dedup();
     let mut units: Vec<Unit> = Vec::new();
+    // With a floorplan of two N rows each holds half the N region less a
+    // channel.
+    let two_n = opt.floorplan.as_ref().is_some_and(|fp| fp.iter().any(|(r, _)| r == "N1" || r == "N2"));
     for m in &c.devices {
         let room = match m.kind {
+            MosKind::N if two_n => (bands.n_top - bands.n_bot - bands.chan) / 2,
             MosKind::N => bands.n_top - bands.n_bot,
             MosKind::P => bands.p_top - bands.p_bot,
         };
@@ -63,15 +79,39 @@ pub fn realise(c: &Circuit, f: &Frame) -> Result<Cell> {
             return Err(Error::msg(format!("{}: device {} {} {} of width {} nm cannot be split into {k} fingers on the {} nm grid", c.name, m.d, m.g, m.s, m.w, dr.grid)));
         }
         for _ in 0..k {
-            units.push(Unit { kind: m.kind, g: id(&m.g), s: id(&m.s), d: id(&m.d), w, l: m.l });
+            let group = groups.binary_search(&m.group).unwrap() as u32;
+            units.push(Unit { kind: m.kind, g: id(&m.g), s: id(&m.s), d: id(&m.d), w, l: m.l, group });
         }
     }
     let port: Vec<bool> = names.iter().map(|n| c.ports.iter().any(|p| &p.name == n)).collect();
     let rail: Vec<bool> = names.iter().map(|n| n == "VDD" || n == "VSS").collect();
     let fan = Fanout::new(&units, names.len(), port, rail);
-    let (strips, pairs) = place::pieces(&units, &fan);
     let placer = Placer { units: &units, fan: &fan, dr: &dr, bands, edge: f.act_edge };
-    let cands = placer.candidates(&strips, &pairs, CANDIDATES);
+    // Strips as chained (long, sharing every column they can) and cut at
+    // their rail columns (free to move apart): both placed, best first.
+    let mut cands: Vec<Placed> = Vec::new();
+    if let Some(fp) = &opt.floorplan {
+        let mut rows = Vec::new();
+        for (row, names) in fp {
+            let mut ids = Vec::new();
+            for n in names {
+                let g = groups.binary_search(n).map_err(|_| Error::msg(format!("{}: floorplan names group '{n}', which the netlist does not have", c.name)))?;
+                ids.push(g as u32);
+            }
+            rows.push((row.clone(), ids));
+        }
+        for g in 0..groups.len() as u32 {
+            if !rows.iter().any(|(_, ids)| ids.contains(&g)) {
+                return Err(Error::msg(format!("{}: floorplan leaves group '{}' out", c.name, groups[g as usize])));
+            }
+        }
+        cands = placer.planned(&rows, CANDIDATES)?;
+    }
+    for cut in if opt.floorplan.is_some() { vec![] } else { vec![false, true] } {
+        let (strips, pairs) = place::pieces(&units, &fan, cut);
+        cands.extend(placer.candidates(&strips, &pairs, CANDIDATES));
+    }
+    cands.sort_by_key(|p| p.right);
     if cands.is_empty() {
         return Err(Error::msg(format!("{}: no placement fits the template's rows", c.name)));
     }
@@ -79,6 +119,9 @@ pub fn realise(c: &Circuit, f: &Frame) -> Result<Cell> {
     let mut why = Vec::new();
     for extra in 0..=WIDEN {
         for (k, p) in cands.iter().enumerate() {
+            if trace && std::env::var("BRANCHSENSE_CAND").is_ok_and(|v| v != k.to_string()) {
+                continue;
+            }
             let w = f.sites_for(p.right) + extra * f.t.site_w;
             if trace {
                 eprintln!("{}: candidate {k} ({} rows, wire {}) at {} sites", c.name, p.rows_used, p.wire, w / f.t.site_w);
@@ -181,7 +224,39 @@ fn fixed(p: &Placed, dr: &Dr, w: Nm, vss: u32, vdd: u32) -> Fixed {
 fn attempt(c: &Circuit, f: &Frame, dr: &Dr, p: &Placed, w: Nm, names: &[String], trace: bool) -> std::result::Result<Cell, String> {
     let id = |n: &str| names.binary_search_by(|x| x.as_str().cmp(n)).unwrap() as u32;
     let (vss, vdd) = (id("VSS"), id("VDD"));
-    let fx = fixed(p, dr, w, vss, vdd);
+    let mut fx = fixed(p, dr, w, vss, vdd);
+    // Inputs that reach one poly piece get their contact and pin first.
+    let mut inputs: Vec<prewire::Input> = Vec::new();
+    for port in c.ports.iter().filter(|p| p.dir == PinDir::Input) {
+        let net = id(&port.name);
+        let pieces: Vec<&(u32, Vec<Rect>)> = fx.polys.iter().filter(|(n, _)| *n == net).collect();
+        if pieces.len() != 1 || fx.straps.iter().any(|(n, _)| *n == net) {
+            continue;
+        }
+        let gs: Vec<(&place::PGate, usize)> = p.strips.iter().flat_map(|s| s.gates.iter().enumerate().map(|(k, g)| (g, k))).filter(|(g, _)| g.net == net).collect();
+        let Some(&(g0, k0)) = gs.first() else { continue };
+        inputs.push(prewire::Input {
+            net,
+            poly: pieces[0].1.clone(),
+            bands: gs.iter().map(|(g, _)| (g.y0, g.y1)).collect(),
+            x: g0.x,
+            prefer: if k0 % 2 == 0 { 1 } else { -1 },
+        });
+    }
+    inputs.sort_by_key(|i| i.x);
+    let pre = prewire::place(dr, &fx.shapes, &fx.gates, &inputs, w, dr.h);
+    if trace {
+        let done: Vec<&str> = pre.iter().map(|d| names[d.net as usize].as_str()).collect();
+        let left: Vec<&str> = inputs.iter().filter(|i| !pre.iter().any(|d| d.net == i.net)).map(|i| names[i.net as usize].as_str()).collect();
+        eprintln!("  prewired {done:?}, left to the router {left:?}");
+    }
+    let mut pre_pins: Vec<(u32, Rect)> = Vec::new();
+    let mut pre_done: Vec<u32> = Vec::new();
+    for d in &pre {
+        fx.shapes.extend(d.shapes.iter().copied());
+        pre_pins.push((d.net, d.pin));
+        pre_done.push(d.net);
+    }
     // Grid lines: the placement's coordinates and the pin tracks.
     let mut xs: Vec<Nm> = Vec::new();
     let mut ys: Vec<Nm> = vec![0, dr.h];
@@ -249,6 +324,9 @@ fn attempt(c: &Circuit, f: &Frame, dr: &Dr, p: &Placed, w: Nm, names: &[String],
             let rail = fx.shapes.iter().rev().find(|s| s.layer == L::M1 && s.net == net).unwrap().r;
             groups.push(node_in(&sp, 1, &rail, dr.m1_a / 2));
         }
+        if pre_done.contains(&net) {
+            continue;
+        }
         let pin = c.ports.iter().any(|p| &p.name == name);
         if groups.len() <= 1 && !pin {
             continue;
@@ -260,17 +338,26 @@ fn attempt(c: &Circuit, f: &Frame, dr: &Dr, p: &Placed, w: Nm, names: &[String],
     }
     // Nets with more parts first, then by name: a fixed order.
     reqs.sort_by(|a, b| (b.groups.len() + b.pin as usize).cmp(&(a.groups.len() + a.pin as usize)).then(a.name.cmp(&b.name)));
-    if let Ok(v) = std::env::var("BRANCHSENSE_PROBE") {
+    if let (Ok(v), true) = (std::env::var("BRANCHSENSE_PROBE"), trace) {
         // x,y,net: the masks of the elements at a node.
         let q: Vec<i64> = v.split(',').filter_map(|t| t.parse().ok()).collect();
         if q.len() == 3 {
             let i = sp.xs.partition_point(|&x| x < q[0]);
             let j0 = sp.ys.partition_point(|&y| y < q[1]);
-            for j in j0..(j0 + 12).min(sp.ny) {
+            for j in (j0..sp.ny).step_by(4).take(20) {
                 let mut line = format!("probe ({}, {}):", sp.xs[i], sp.ys[j]);
                 for k in [Kind::Node(1), Kind::SegY(1), Kind::SegX(1), Kind::Via(0)] {
                     let e = sp.id(k, i, j);
                     line.push_str(&format!(" {k:?}={}", if sp.blk[e] & space::bit(q[2] as u32) != 0 { "X" } else { "." }));
+                    if k == Kind::Node(1) && sp.blk[e] & space::bit(q[2] as u32) != 0 {
+                        let rs = sp.rects(e);
+                        for s in &fx.shapes {
+                            let (m, _) = sp.block_mask(s, &rs);
+                            if m & space::bit(q[2] as u32) != 0 {
+                                line.push_str(&format!(" [by {:?} {:?} net {}]", s.layer, s.r, s.net));
+                            }
+                        }
+                    }
                 }
                 eprintln!("{line}");
             }
@@ -285,7 +372,7 @@ fn attempt(c: &Circuit, f: &Frame, dr: &Dr, p: &Placed, w: Nm, names: &[String],
             eprintln!("  {l}");
         }
     }
-    if let Some((path, shapes)) = router.dump.take() {
+    if let (Some((path, shapes)), true) = (router.dump.take(), trace) {
         if !std::path::Path::new(&path).exists() {
             dump(f, &c.name, w, &shapes, &path);
         }
@@ -295,7 +382,7 @@ fn attempt(c: &Circuit, f: &Frame, dr: &Dr, p: &Placed, w: Nm, names: &[String],
     drop(router);
     // Drawn shapes: the placement's and every route's.
     let mut shapes: Vec<Shape> = fx.shapes.clone();
-    let mut pins: Vec<(u32, Rect)> = Vec::new();
+    let mut pins: Vec<(u32, Rect)> = pre_pins;
     for (net, els) in used.iter().enumerate() {
         for &e in els {
             let (k, _, _) = sp.decode(e);

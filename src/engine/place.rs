@@ -210,7 +210,8 @@ fn series_gap(a: &Unit, b: &Unit, dr: &Dr) -> Nm {
 
 /// Build the placement units: chained strips cut at their rail columns.
 /// NMOS first; PMOS follow the NMOS pieces' gate order where they can.
-pub fn pieces(units: &[Unit], fan: &Fanout) -> (Vec<Strip>, Vec<(usize, usize, usize)>) {
+pub fn pieces(units: &[Unit], fan: &Fanout, cut: bool) -> (Vec<Strip>, Vec<(usize, usize, usize)>) {
+    let cut_at_rails = |s: &Strip, units: &[Unit], fan: &Fanout| if cut { cut_at_rails(s, units, fan) } else { vec![s.clone()] };
     let idx = |k: MosKind| -> Vec<usize> { (0..units.len()).filter(|&u| units[u].kind == k).collect() };
     let n_units = idx(MosKind::N);
     let p_units = idx(MosKind::P);
@@ -281,6 +282,130 @@ struct Solved {
 }
 
 impl<'a> Placer<'a> {
+    /// Placements that follow a floorplan: rows top to bottom ("P", "N",
+    /// or "N1" and "N2"), each with its netlist groups left to right. Each
+    /// group's devices of the row's kind are chained in their own strips
+    /// (a group with devices in P and an N row is chained as CMOS pairs);
+    /// pieces keep the floorplan's order, only flipping (and swapping
+    /// within a group) to shorten the wiring. A single N row is tried on
+    /// the rail, lifted by a row of gate contacts, and under the NWell.
+    pub fn planned(&self, rows: &[(String, Vec<u32>)], keep: usize) -> crate::error::Result<Vec<Placed>> {
+        let row_of = |r: &str| -> crate::error::Result<Option<Row>> {
+            Ok(match r {
+                "P" => Some(Row::P),
+                "N" => None,
+                "N1" => Some(Row::N1),
+                "N2" => Some(Row::N2),
+                o => return Err(crate::error::Error::msg(format!("floorplan row '{o}' is not P, N, N1 or N2"))),
+            })
+        };
+        let mut strips: Vec<Strip> = Vec::new();
+        let mut placed: Vec<(Option<Row>, usize)> = Vec::new();
+        let mut aligns: Vec<Align> = Vec::new();
+        let mut n_pieces_of_group: Vec<(u32, Vec<usize>)> = Vec::new();
+        // N rows first (P strips follow the N gate order of their group).
+        let order: Vec<usize> = (0..rows.len()).filter(|&k| rows[k].0 != "P").chain((0..rows.len()).filter(|&k| rows[k].0 == "P")).collect();
+        let mut pos = vec![0usize; rows.len()];
+        let mut per_row: Vec<Vec<(usize, usize)>> = vec![Vec::new(); rows.len()];
+        for &ri in &order {
+            let (rname, groups) = &rows[ri];
+            let row = row_of(rname)?;
+            let kind = if row == Some(Row::P) { MosKind::P } else { MosKind::N };
+            for (gi, &g) in groups.iter().enumerate() {
+                let avail: Vec<usize> = (0..self.units.len()).filter(|&u| self.units[u].kind == kind && self.units[u].group == g).collect();
+                if avail.is_empty() {
+                    continue;
+                }
+                let mut left = avail.clone();
+                let mut made: Vec<Strip> = Vec::new();
+                if kind == MosKind::P {
+                    // CMOS pairs with this group's N pieces.
+                    let ns: Vec<usize> = n_pieces_of_group.iter().filter(|(gg, _)| *gg == g).flat_map(|(_, v)| v.clone()).collect();
+                    for k in ns {
+                        let target = strips[k].gates(self.units);
+                        for start in 0..target.len() {
+                            if let Some(st) = follow(self.units, &left, &target[start..]) {
+                                left.retain(|u| !st.units.iter().any(|&(x, _)| x == *u));
+                                let idx = strips.len() + made.len();
+                                for gg in 0..st.units.len() {
+                                    aligns.push(Align { a: idx, ga: gg, b: k, gb: start + gg });
+                                }
+                                made.push(st);
+                                break;
+                            }
+                        }
+                    }
+                }
+                made.extend(trails(self.units, &left));
+                for st in made {
+                    let idx = strips.len();
+                    if kind == MosKind::N {
+                        match n_pieces_of_group.iter_mut().find(|(gg, _)| *gg == g) {
+                            Some((_, v)) => v.push(idx),
+                            None => n_pieces_of_group.push((g, vec![idx])),
+                        }
+                    }
+                    strips.push(st);
+                    placed.push((row, pos[ri] * 64 + gi));
+                    per_row[ri].push((idx, pos[ri]));
+                    pos[ri] += 1;
+                }
+            }
+        }
+        // Twins: N pieces in N1 and N2 with the same gate order.
+        for a in 0..strips.len() {
+            for b in a + 1..strips.len() {
+                let (ra, rb) = (placed[a].0, placed[b].0);
+                if strips[a].kind == MosKind::N && strips[b].kind == MosKind::N && ra != rb && ra.is_some() && rb.is_some() && ra != Some(Row::P) && rb != Some(Row::P) && strips[a].units.len() >= 2 && strips[a].gates(self.units) == strips[b].gates(self.units) {
+                    for g in 0..strips[a].units.len() {
+                        aligns.push(Align { a, ga: g, b, gb: g });
+                    }
+                }
+            }
+        }
+        let dr = self.dr;
+        let lift = (dr.rail_half + dr.m1_e + dr.m1_a / 2 + contact_reach(dr) - self.bands.n_bot).max(0);
+        let single = placed.iter().any(|p| p.0.is_none());
+        // Two N rows: a row of gate contacts between them, or (series gates
+        // bridged from row to row leave no room there) the lower row lifted
+        // by a row of contacts and only Act.b between the rows.
+        let variants: Vec<(Row, Nm, Nm)> = if single {
+            vec![(Row::N2, lift, self.bands.chan), (Row::N2, 0, self.bands.chan), (Row::N1, 0, self.bands.chan)]
+        } else {
+            vec![(Row::N2, lift, dr.act_b), (Row::N2, 0, self.bands.chan)]
+        };
+        let mut out: Vec<Vec<Placed>> = Vec::new();
+        for (one_row, up, chan) in variants {
+            let mut bands = self.bands.clone();
+            bands.n_bot += up;
+            bands.chan = chan;
+            let me = Placer { units: self.units, fan: self.fan, dr: self.dr, bands, edge: self.edge };
+            let pcs: Vec<Piece> = strips
+                .iter()
+                .zip(&placed)
+                .map(|(s, &(row, pos))| Piece { strip: s.clone(), row: row.unwrap_or(one_row), flipped: false, pos })
+                .collect();
+            if !me.rows_fit(&pcs) {
+                continue;
+            }
+            let mut mine: Vec<Placed> = me.improve_in(pcs, &aligns, false).into_iter().filter_map(|(pcs, _)| me.realise(&pcs, &aligns)).collect();
+            mine.sort_by_key(|p| (p.right, p.wire));
+            mine.dedup_by_key(|p| (p.right, p.wire));
+            mine.truncate(keep);
+            out.push(mine);
+        }
+        let _ = per_row;
+        let mut merged = Vec::new();
+        let depth = out.iter().map(|v| v.len()).max().unwrap_or(0);
+        for k in 0..depth {
+            merged.extend(out.iter().filter_map(|v| v.get(k).cloned()));
+        }
+        if merged.is_empty() {
+            return Err(crate::error::Error::msg("the floorplan's rows do not fit the template"));
+        }
+        Ok(merged)
+    }
+
     /// Candidate placements, best (narrowest, then shortest estimated
     /// wire) first: one N row and, where the widths allow, two.
     pub fn candidates(&self, strips: &[Strip], pairs: &[(usize, usize, usize)], keep: usize) -> Vec<Placed> {
@@ -303,14 +428,22 @@ impl<'a> Placer<'a> {
         let mut out: Vec<Vec<Placed>> = Vec::new();
         // One N row along the rail, one N row under the NWell edge (a
         // channel below it for gate contacts), or two N rows.
+        // A lifted rail-side row leaves one row of gate contacts (Cnt.e
+        // from its Activ, their Metal1 M1.e from the rail) below it.
+        let dr = self.dr;
+        let lift = (dr.rail_half + dr.m1_e + dr.m1_a / 2 + contact_reach(dr) - self.bands.n_bot).max(0);
         let only = std::env::var("BRANCHSENSE_ROWS").ok();
-        for (two_rows, one_row) in [(false, Row::N2), (false, Row::N1), (true, Row::N2)] {
+        for (two_rows, one_row, up) in [(false, Row::N2, 0), (false, Row::N2, lift), (false, Row::N1, 0), (true, Row::N2, 0)] {
             if let Some(o) = &only {
-                let tag = if two_rows { "2" } else if one_row == Row::N1 { "n1" } else { "n2" };
+                let tag = if two_rows { "2" } else if one_row == Row::N1 { "n1" } else if up > 0 { "n2up" } else { "n2" };
                 if o != tag {
                     continue;
                 }
             }
+            let mut bands = self.bands.clone();
+            bands.n_bot += up;
+            let this = Placer { units: self.units, fan: self.fan, dr: self.dr, bands, edge: self.edge };
+            let me = &this;
             let mut pcs: Vec<Piece> = strips
                 .iter()
                 .enumerate()
@@ -345,14 +478,14 @@ impl<'a> Placer<'a> {
                         len2 += pcs[k].strip.units.len();
                     }
                 }
-                if !self.rows_fit(&pcs) {
+                if !me.rows_fit(&pcs) {
                     continue;
                 }
-            } else if !self.rows_fit(&pcs) {
+            } else if !me.rows_fit(&pcs) {
                 continue;
             }
             // The best few of this row layout.
-            let mut mine: Vec<Placed> = self.improve(pcs, &al).into_iter().filter_map(|(pcs, _)| self.realise(&pcs, &al)).collect();
+            let mut mine: Vec<Placed> = me.improve(pcs, &al).into_iter().filter_map(|(pcs, _)| me.realise(&pcs, &al)).collect();
             mine.sort_by_key(|p| (p.right, p.wire));
             mine.dedup_by_key(|p| (p.right, p.wire));
             mine.truncate(keep);
@@ -533,7 +666,13 @@ impl<'a> Placer<'a> {
 
     /// Local search over the arrangement: swaps within a row, moves between
     /// the N rows, flips; the best few distinct arrangements seen.
-    fn improve(&self, mut pcs: Vec<Piece>, al: &[Align]) -> Vec<(Vec<Piece>, (Nm, Nm))> {
+    fn improve(&self, pcs: Vec<Piece>, al: &[Align]) -> Vec<(Vec<Piece>, (Nm, Nm))> {
+        self.improve_in(pcs, al, true)
+    }
+
+    /// `free`: pieces may swap anywhere in their row and change N row;
+    /// else only flip and swap within their netlist group (a floorplan).
+    fn improve_in(&self, mut pcs: Vec<Piece>, al: &[Align], free: bool) -> Vec<(Vec<Piece>, (Nm, Nm))> {
         let mut seen: Vec<(Vec<Piece>, (Nm, Nm))> = Vec::new();
         let Some(mut best) = self.cost(&pcs, al) else { return seen };
         seen.push((pcs.clone(), best));
@@ -547,7 +686,8 @@ impl<'a> Placer<'a> {
                 f[i].flipped = !f[i].flipped;
                 moves.push(f);
                 for j in i + 1..n {
-                    if pcs[i].row == pcs[j].row {
+                    let same_group = self.units[pcs[i].strip.units[0].0].group == self.units[pcs[j].strip.units[0].0].group;
+                    if pcs[i].row == pcs[j].row && (free || same_group) {
                         let mut s = pcs.clone();
                         let (a, b) = (s[i].pos, s[j].pos);
                         s[i].pos = b;
@@ -555,7 +695,7 @@ impl<'a> Placer<'a> {
                         moves.push(s);
                     }
                 }
-                if two && pcs[i].strip.kind == MosKind::N {
+                if free && two && pcs[i].strip.kind == MosKind::N {
                     let mut m = pcs.clone();
                     m[i].row = if m[i].row == Row::N1 { Row::N2 } else { Row::N1 };
                     if self.rows_fit(&m) {
@@ -680,6 +820,20 @@ impl<'a> Placer<'a> {
     }
 }
 
+/// How far from a strip's Activ a gate contact must sit when the gates
+/// beside it are at the series pitch: past their end caps (Gat.c) by what
+/// Gat.b asks across the diagonal to the contact's poly pad.
+pub fn contact_reach(dr: &Dr) -> Nm {
+    let pad = dr.cnt_a / 2 + dr.cnt_d;
+    let dx = (dr.gat_a + dr.gat_b) - dr.gat_a / 2 - pad;
+    let dy2 = dr.gat_b * dr.gat_b - dx.max(0) * dx.max(0);
+    let mut dy = (dy2.max(0) as f64).sqrt().ceil() as Nm;
+    while dy * dy < dy2 {
+        dy += 1;
+    }
+    (dr.gat_c + dr.up(dy) + pad).max(dr.cnt_e + dr.cnt_a / 2)
+}
+
 /// Rectangles of one y band that touch or overlap, joined.
 fn merge_bands(mut rs: Vec<Rect>) -> Vec<Rect> {
     rs.sort_by_key(|r| (r.y0, r.y1, r.x0));
@@ -701,7 +855,8 @@ fn gate_of(s: &PStrip, flipped: bool, g: usize) -> &PGate {
 /// Units as placed left to right in a strip (for tests and traces).
 #[allow(dead_code)]
 pub fn describe(s: &PStrip) -> String {
-    let mut t = format!("{:?}:", s.row);
+    let (y0, y1) = s.gates.first().map(|g| (g.y0, g.y1)).unwrap_or((0, 0));
+    let mut t = format!("{:?} [{y0}..{y1}]:", s.row);
     for (k, c) in s.cols.iter().enumerate() {
         t.push_str(&format!(" {}{}", c.net, if c.contacted { "*" } else { "" }));
         if k < s.gates.len() {

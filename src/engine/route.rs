@@ -308,14 +308,19 @@ impl<'a, 'b> Router<'a, 'b> {
     /// placement shapes, its route so far and the path).
     fn path_breaches(&self, net: u32, used: &[usize], path: &[usize]) -> Vec<usize> {
         let dr = self.sp.dr;
+        let metal = |els: &[usize]| -> Vec<Shape> {
+            let mut v: Vec<Shape> = self.fixed_by_net[net as usize].clone();
+            v.extend(self.shapes_of(els, net).into_iter().filter(|s| !matches!(s.layer, L::M1Keep | L::M2Keep | L::Cont | L::V1)));
+            v
+        };
         let mut all: Vec<usize> = used.to_vec();
         all.extend_from_slice(path);
-        let mut shapes: Vec<Shape> = self.fixed_by_net[net as usize].clone();
-        shapes.extend(self.shapes_of(&all, net).into_iter().filter(|s| !matches!(s.layer, L::M1Keep | L::M2Keep | L::Cont | L::V1)));
+        let (before, after) = (metal(used), metal(&all));
         let mut out = Vec::new();
         for layer in LAYERS {
-            let rects: Vec<crate::geom::Rect> = shapes.iter().filter(|s| s.layer == layer).map(|s| s.r).collect();
-            if rects.is_empty() {
+            let rects = |v: &[Shape]| -> Vec<crate::geom::Rect> { v.iter().filter(|s| s.layer == layer).map(|s| s.r).collect() };
+            let (rb, ra) = (rects(&before), rects(&after));
+            if ra.is_empty() {
                 continue;
             }
             let (w, sp) = match layer {
@@ -323,7 +328,12 @@ impl<'a, 'b> Router<'a, 'b> {
                 L::M1 => (dr.m1_a, dr.m1_b),
                 _ => (dr.m2_a, dr.m2_b),
             };
-            for b in super::poly::breaches(&super::poly::outline(&rects), w, sp) {
+            // Only breaches the path brings: a pre-existing one is not its doing.
+            let old: Vec<crate::geom::Rect> = super::poly::breaches(&super::poly::outline(&rb), w, sp).into_iter().map(|b| b.region).collect();
+            for b in super::poly::breaches(&super::poly::outline(&ra), w, sp) {
+                if old.contains(&b.region) {
+                    continue;
+                }
                 let g = b.region.grow(sp);
                 for &e in path {
                     if self.sp.rects(e).iter().any(|(l, r)| l == layer && super::space::overlaps(&r, &g)) && !out.contains(&e) {
@@ -409,12 +419,19 @@ impl<'a, 'b> Router<'a, 'b> {
             // (a via down right after a via up): such a via is kept off and
             // the search repeated.
             let mut found = None;
+            // The last path found: taken if the retries close every way (its
+            // breach then shows in the cell check and is negotiated).
+            let mut fallback: Option<(Vec<usize>, usize)> = None;
             for _try in 0..16 {
                 let r = self.search(net, &tree, pin_now, bx);
                 if self.trace {
                     self.log.push(format!("net {net}: try {_try}: {}", r.as_ref().map(|(p, _)| format!("path of {}", p.len())).unwrap_or("none".into())));
                 }
-                let Some((path, end)) = r else { break };
+                let Some((path, end)) = r else {
+                    found = fallback.take();
+                    break;
+                };
+                fallback = Some((path.clone(), end));
                 let mut bad = self.self_cut_clash(&path, &used);
                 if bad.is_empty() {
                     // A path that leaves a neck or a notch in its net's metal

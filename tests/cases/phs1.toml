@@ -33,6 +33,7 @@ p_w_um = 0.50
 delay_stages = 4
 delay_wn_um = 0.30
 delay_wp_um = 0.60
+floorplan = ["P: sa delay", "N: sa tree n3 delay"]
 
 [[cell]]
 name = "NAND5_PHS1"
@@ -50,6 +51,7 @@ p_w_um = 0.50
 delay_stages = 4
 delay_wn_um = 0.30
 delay_wp_um = 0.60
+floorplan = ["P: sa delay", "N: sa tree n3 delay"]
 
 [[cell]]
 name = "NAND7_PHS1"
@@ -67,6 +69,7 @@ p_w_um = 0.50
 delay_stages = 4
 delay_wn_um = 0.30
 delay_wp_um = 0.60
+floorplan = ["P: sa delay", "N: sa tree n3 delay"]
 
 [[cell]]
 name = "NAND9_PHS1"
@@ -84,3 +87,4 @@ p_w_um = 0.50
 delay_stages = 4
 delay_wn_um = 0.30
 delay_wp_um = 0.60
+floorplan = ["P: sa delay", "N: sa tree n3 delay"]
