@@ -42,6 +42,9 @@ pub struct Options {
 /// added at most.
 const CANDIDATES: usize = 2;
 const WIDEN: i64 = 3;
+/// Routing attempts per cell at most (placements times widths): a cell
+/// that does not route within them is refused, by count, not by time.
+const ATTEMPTS: usize = 8;
 /// Background line spacing of the routing grid.
 const STEP: Nm = 40;
 
@@ -121,6 +124,9 @@ pub fn realise(c: &Circuit, f: &Frame, opt: &Options) -> Result<Cell> {
         for (k, p) in cands.iter().enumerate() {
             if trace && std::env::var("BRANCHSENSE_CAND").is_ok_and(|v| v != k.to_string()) {
                 continue;
+            }
+            if why.len() >= ATTEMPTS {
+                break;
             }
             let w = f.sites_for(p.right) + extra * f.t.site_w;
             if trace {
@@ -225,6 +231,27 @@ fn attempt(c: &Circuit, f: &Frame, dr: &Dr, p: &Placed, w: Nm, names: &[String],
     let id = |n: &str| names.binary_search_by(|x| x.as_str().cmp(n)).unwrap() as u32;
     let (vss, vdd) = (id("VSS"), id("VDD"));
     let mut fx = fixed(p, dr, w, vss, vdd);
+    // Rail columns drop straight into their rail where nothing of another
+    // net stands in the way (a row lifted off the rail, a P row under the
+    // VDD rail): drawn before routing, they are no work for the router.
+    let rails: Vec<Shape> = fx.shapes.iter().filter(|s| s.layer == L::M1 && (s.net == vss || s.net == vdd) && s.r.w() == w).copied().collect();
+    let mut dropped: Vec<Rect> = Vec::new();
+    for k in 0..fx.straps.len() {
+        let (net, r) = fx.straps[k];
+        let Some(rail) = rails.iter().find(|s| s.net == net) else { continue };
+        let ext = if net == vss { Rect::new(r.x0, rail.r.y1, r.x1, r.y0) } else { Rect::new(r.x0, r.y1, r.x1, rail.r.y0) };
+        if ext.h() <= 0 {
+            continue;
+        }
+        let sh = Shape { layer: L::M1, r: ext, net };
+        if fx.shapes.iter().any(|o| check::pair_bad(dr, &sh, o, &fx.gates) || check::pair_bad(dr, o, &sh, &fx.gates)) {
+            continue;
+        }
+        fx.shapes.push(sh);
+        dropped.push(r);
+    }
+    // Those straps are joined to the rail already.
+    fx.straps.retain(|(_, r)| !dropped.contains(r));
     // Inputs that reach one poly piece get their contact and pin first.
     let mut inputs: Vec<prewire::Input> = Vec::new();
     for port in c.ports.iter().filter(|p| p.dir == PinDir::Input) {
@@ -344,7 +371,7 @@ fn attempt(c: &Circuit, f: &Frame, dr: &Dr, p: &Placed, w: Nm, names: &[String],
         if q.len() == 3 {
             let i = sp.xs.partition_point(|&x| x < q[0]);
             let j0 = sp.ys.partition_point(|&y| y < q[1]);
-            for j in (j0..sp.ny).step_by(4).take(20) {
+            for j in (j0..sp.ny).take(24) {
                 let mut line = format!("probe ({}, {}):", sp.xs[i], sp.ys[j]);
                 for k in [Kind::Node(1), Kind::SegY(1), Kind::SegX(1), Kind::Via(0)] {
                     let e = sp.id(k, i, j);
