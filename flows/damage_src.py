@@ -13,10 +13,11 @@ builds that copy and draws the cell with it.
   rename CELL OUT FROM TO   every use of net FROM in the circuit handed to
       the engine renamed TO (two nets of the schematic become one in the
       layout).
-  merge-diffusion CELL OUT  the first two NMOS strips the engine chains are
-      drawn as one strip (the second turned so that its first column is on
-      another net than the first strip's last), so one diffusion column
-      joins two nets the netlist keeps apart.
+  merge-diffusion CELL OUT  in the routed cell, the first two NMOS Activ
+      rectangles that face each other across a gap in one row are joined by
+      Activ, so diffusion joins two nets the netlist keeps apart (whether
+      the placement came from the placer's own search or from the case's
+      floorplan).
 
 Each edit is anchored on a line of the engine; exit 1 when the anchor is
 gone (the damage would silently not apply). Standard library only.
@@ -55,27 +56,20 @@ def edits(kind, cell, args):
                  "    let names = lc.nets();\n"),
                 ("    for m in &c.devices {\n", "    for m in &lc.devices {\n")]
     if kind == "merge-diffusion" and not args:
-        # The second NMOS strip appended to the first, turned so that its
-        # first column (which the first strip's last column replaces) is on
-        # another net; alignments with it dropped, indices past it shifted.
-        return [("    let (strips, pairs) = place::pieces(&units, &fan);\n",
-                 "    let (mut strips, mut pairs) = place::pieces(&units, &fan);\n"
+        # In the routed cell, the gap between the first two facing NMOS
+        # Activ rectangles of a row filled with Activ (over the y range both
+        # cover); the routing is the intact one's.
+        return [("    let mut cell = Cell::new(&c.name, c.class, w, dr.h);\n",
+                 "    let mut cell = Cell::new(&c.name, c.class, w, dr.h);\n"
                  f"    if c.name == {name} {{\n"
-                 "        let n: Vec<usize> = (0..strips.len()).filter(|&k| strips[k].kind == MosKind::N).collect();\n"
-                 "        assert!(n.len() >= 2, \"damage: fewer than two NMOS strips\");\n"
-                 "        let (a, r) = (n[0], n[1]);\n"
-                 "        let last = *strips[a].nets(&units).last().unwrap();\n"
-                 "        let mut b = strips.remove(r);\n"
-                 "        if b.nets(&units)[0] == last {\n"
-                 "            b = b.reversed();\n"
-                 "        }\n"
-                 "        assert!(b.nets(&units)[0] != last, \"damage: both ends of the strip on the same net\");\n"
-                 "        strips[a].units.extend(b.units);\n"
-                 "        pairs.retain(|&(p, q, _)| p != r && q != r);\n"
-                 "        for x in pairs.iter_mut() {\n"
-                 "            x.0 -= (x.0 > r) as usize;\n"
-                 "            x.1 -= (x.1 > r) as usize;\n"
-                 "        }\n"
+                 "        let mut n: Vec<Rect> = p.activ.iter().filter(|a| a.y1 <= f.n_top).copied().collect();\n"
+                 "        n.sort_by_key(|a| (a.x0, a.y0));\n"
+                 "        let pair = n.iter().enumerate().find_map(|(i, a)| {\n"
+                 "            n[i + 1..].iter().find(|b| b.x0 > a.x1 && b.y0 < a.y1 && a.y0 < b.y1\n"
+                 "                && !n.iter().any(|m| m.x0 >= a.x1 && m.x1 <= b.x0 && m.y0 < a.y1.min(b.y1) && a.y0.max(b.y0) < m.y1))\n"
+                 "                .map(|b| Rect::new(a.x1, a.y0.max(b.y0), b.x0, a.y1.min(b.y1)))\n"
+                 "        });\n"
+                 "        cell.add(Layer::Activ, pair.expect(\"damage: no two facing NMOS Activ rectangles\"));\n"
                  "    }\n")]
     sys.exit(__doc__)
 

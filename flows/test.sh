@@ -178,7 +178,7 @@ damage_rail() {
 # source with the engine's input edited (flows/damage_src.py), built in
 # build/; the cell's CDL stays the intact one, and kit LVS must fail.
 damage_engine() {  # KIND CELL [ARGS]
-  local d=$T/damage/engine_$1 cell=$2 top=$2_TAPPED
+  local d=$T/damage/engine_$1_$2 cell=$2 top=$2_TAPPED
   python3 flows/damage_src.py "$1" "$cell" "$d/src" "${@:3}" || return 1
   mkdir -p "$d/target" && cp -a target/release "$d/target/" || return 1  # the compiled crates, reused
   (cd "$d/src" && CARGO_TARGET_DIR=$d/target cargo build --release --locked -q) || return 1
@@ -188,7 +188,9 @@ damage_engine() {  # KIND CELL [ARGS]
   expect_fail flows/lvs.sh "$d/out/check/lvs/$top.gds" "build/check/lvs/$top.cdl" "$top" "$d/lvs"
 }
 check damage_engine_rename "damage: SDL_N drawn by a copy of the generator whose engine gets net m1 renamed m2 (the two NMOS stacks' inner nodes joined; the CDL unchanged): caught by kit LVS" damage_engine rename SDL_N m1 m2
-check damage_engine_merge "damage: SDL_N drawn by a copy of the generator whose engine draws its first two NMOS strips as one (diffusion joins two nets the netlist keeps apart): caught by kit LVS" damage_engine merge-diffusion SDL_N
+check damage_engine_merge "damage: SDL_N drawn by a copy of the generator whose engine joins its first two facing NMOS Activ rectangles (diffusion joins two nets the netlist keeps apart): caught by kit LVS" damage_engine merge-diffusion SDL_N
+check damage_engine_rename_phs1 "damage: NAND3_PHS1 drawn by a copy of the generator whose engine gets the tree's foot node T renamed S (the tree's bottom joined to the amplifier's source; the CDL unchanged): caught by kit LVS" damage_engine rename NAND3_PHS1 T S
+check damage_engine_merge_phs1 "damage: NAND3_PHS1 drawn by a copy of the generator whose engine joins its first two facing NMOS Activ rectangles: caught by kit LVS" damage_engine merge-diffusion NAND3_PHS1
 check damage_fill_rail "damage: FILL1 with its VSS rail cut is caught by kit LVS (probe loses its tie)" damage_rail
 check damage_m1_space "damage: INV_1 Metal1 spacing cut below M1.b is caught by kit DRC" damage_m1
 check damage_drop_cont "damage: INV_1 output NMOS drain's only Cont column removed is caught by kit LVS" damage_cont
