@@ -2,20 +2,22 @@
 """The one list of target figures not yet met: reports/unmet.md, and the
 row-cell table beside the kit: reports/rowcells.md.
 
-  unmet.py [--lef F] [--csv F] [--lib F] [--kit-lib F] [--targets F] [--heights F] [--out DIR] [--check] [--print]
+  unmet.py [--lef F] [--csv F] [--lib F] [--kit-lib F] [--targets F] [--heights F] [--runs DIR] [--out DIR] [--check] [--print]
 
 Targets come from tests/cases/targets.toml; measured values from this
 run's views and the cells flows/heights.py built at the other heights: cell widths from the LEF (SIZE, in sites of the LEF's SITE),
 stage-area ratios, delays and energies from the record (reports/area.csv
 of the same run), row-cell delays from our tt Liberty and the kit's (the
 NLDM tables bilinearly interpolated at the target slew and load; the worse
-of rise and fall). A target met is no row; every target not met is one
+of rise and fall), the PreH-Sing-1 cells' lowest stay-high output from the
+every-vector bench's summaries (--runs). A target met is no row; every target not met is one
 row: figure, target, measured now, where it is measured. --check compares
 with the committed files (exit 1 on a difference); --print writes the list
 to stdout as well. Standard library only.
 """
 import argparse
 import csv
+import json
 import os
 import re
 import sys
@@ -123,6 +125,8 @@ def main():
     ap.add_argument("--targets", default=os.path.join(ROOT, "tests/cases/targets.toml"))
     ap.add_argument("--heights", default=os.path.join(ROOT, "build/test/heights.tsv"),
                     help="tracks, cell, built or 'not built: why' (flows/heights.py, in make test)")
+    ap.add_argument("--runs", default=os.path.join(ROOT, "build/tadl/runs"),
+                    help="CELL_CORNER/summary.json of flows/tadl/vectors.py")
     ap.add_argument("--out", default=os.path.join(ROOT, "reports"))
     ap.add_argument("--check", action="store_true")
     ap.add_argument("--print", action="store_true")
@@ -185,6 +189,19 @@ def main():
             if v is None or v > before[key] * bmax:
                 rows.append((f"{func} TADL {key.split('_')[0]} at tt", f"<= {g3(before[key] * bmax)} {unit} (+10 %)",
                              "n/a" if v is None else f"{g3(v)} {unit}", "reports/area.csv (every-vector bench)"))
+    # The lowest stay-high output of the PreH-Sing-1 cells at slow (the
+    # every-vector bench's summaries).
+    sh = t["phs1_stay_high"]
+    low = []
+    for cell in sh["cells"]:
+        p = os.path.join(a.runs, f"{cell}_{sh['corner']}", "summary.json")
+        low.append((json.load(open(p))["min_stay_high"] if os.path.isfile(p) else None, cell))
+    measured = [x for x in low if x[0] is not None]
+    worst = min(measured) if measured else None
+    if worst is None or len(measured) < len(low) or worst[0] < sh["min_v"]:
+        rows.append((f"lowest stay-high output of the PreH-Sing-1 cells at {sh['corner']}", f">= {sh['min_v']} V",
+                     "not measured" if worst is None else f"{g3(worst[0])} V ({worst[1]})",
+                     "build/tadl/runs/*/summary.json (every-vector bench)"))
     # Every cell at every height the template allows (13, the default, is
     # the library build itself: every cell or nothing).
     built_at = {}

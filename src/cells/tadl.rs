@@ -255,6 +255,19 @@ pub fn series_tree(c: &mut Cell, f: &Frame, top: &str, bottom: &str, k1: Nm, n: 
                 crate::geom::um(wt)
             )));
         }
+        // The pin bar from the rail keep-out up to the pad, with the pad's
+        // Metal1, must hold M1.d: a low row leaves too short a bar.
+        let x = f.t.pin_x(k1 + i);
+        let bar = Rect::new(x - f.t.pin_w / 2, f.m1_lo(), x + f.t.pin_w / 2, m1.y1);
+        let area = |r: &Rect| r.w().max(0) * r.h().max(0);
+        let both = Rect::new(bar.x0.max(m1.x0), bar.y0.max(m1.y0), bar.x1.min(m1.x1), bar.y1.min(m1.y1));
+        if area(&bar) + area(&m1) - area(&both) < r.area_nm2("M1_d") {
+            return Err(Error::msg(format!(
+                "{}: the input pins under its {} um series stack are below the Metal1 minimum area (M1.d) at this row height",
+                c.name,
+                crate::geom::um(wt)
+            )));
+        }
         c.add(Layer::GatPoly, Rect::new(gx - lmin / 2, pad.y0, gx - lmin / 2 + lmin, t0));
         f.pin_bar(c, &format!("A{}", i + 1), crate::geom::PinDir::Input, k1 + i, f.m1_lo(), m1.y1);
     }

@@ -267,7 +267,7 @@ fn attempt(c: &Circuit, f: &Frame, dr: &Dr, p: &Placed, w: Nm, names: &[String],
             poly: pieces[0].1.clone(),
             bands: gs.iter().map(|(g, _)| (g.y0, g.y1)).collect(),
             x: g0.x,
-            prefer: if k0 % 2 == 0 { 1 } else { -1 },
+            prefer: match std::env::var("BRANCHSENSE_PREFER").ok().as_deref() { Some("below") => -1, Some("above") => 1, _ => if k0 % 2 == 0 { 1 } else { -1 } },
         });
     }
     inputs.sort_by_key(|i| i.x);

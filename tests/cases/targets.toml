@@ -55,18 +55,28 @@ BUF_4 = "sg13g2_buf_4"
 BUF_8 = "sg13g2_buf_8"
 
 # Delay and energy of every TADL cell at tt no worse than 10 % against the
-# record before the engine (reports/area.md of commit f8d1644): worst
-# CLK->output in ps, energy per cycle in fJ (gate + SDL_N).
+# record before the engine (reports/area.md of commit f8d1644; for the NAND
+# rows, PreH-Sing-1, the lower of that and the record of commit 1698604, the
+# last with the hand-drawn cells): worst CLK->output in ps, energy per
+# cycle in fJ (gate + SDL_N).
 [tadl_before]
 max_ratio = 1.10
-NAND3 = { delay_ps = 225, energy_fj = 50.1 }
-NAND5 = { delay_ps = 224, energy_fj = 55.0 }
-NAND7 = { delay_ps = 224, energy_fj = 57.0 }
-NAND9 = { delay_ps = 242, energy_fj = 57.2 }
+NAND3 = { delay_ps = 223, energy_fj = 49.8 }
+NAND5 = { delay_ps = 224, energy_fj = 54.9 }
+NAND7 = { delay_ps = 223, energy_fj = 56.8 }
+NAND9 = { delay_ps = 235, energy_fj = 57.0 }
 XOR3 = { delay_ps = 139, energy_fj = 48.2 }
 XOR5 = { delay_ps = 266, energy_fj = 60.1 }
 XOR7 = { delay_ps = 431, energy_fj = 71.6 }
 XOR9 = { delay_ps = 631, energy_fj = 83.8 }
+
+# The lowest output that should stay high, over every vector of the
+# every-vector bench at the slow corner, of the PreH-Sing-1 cells: no lower
+# than the record of the hand-drawn cells (commit 1698604).
+[phs1_stay_high]
+cells = ["NAND3_PHS1", "NAND5_PHS1", "NAND7_PHS1", "NAND9_PHS1"]
+corner = "slow"
+min_v = 0.652
 
 # Every cell built and kit-DRC clean at each height the template accepts
 # besides the default 13 tracks (measured by flows/heights.py in make test).
