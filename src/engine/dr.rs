@@ -43,8 +43,8 @@ pub struct Dr {
     pub m2_area: i64,
     pub site: Nm,
     pub pin_w: Nm,
-    /// A pin bar: long enough for one Via1 landing with its end caps (the
-    /// piece it belongs to carries the Metal1 minimum area).
+    /// A pin bar: long enough for the Metal1 minimum area at the pin width
+    /// and for one Via1 landing with its end caps.
     pub pin_len: Nm,
     /// Row height (the cell height), and half the rail width.
     pub h: Nm,
@@ -92,7 +92,7 @@ impl Dr {
             m2_area: r.area_nm2("Mn_d"),
             site: f.t.site_w,
             pin_w,
-            pin_len: up(r.nm("V1_a") + 2 * r.nm("V1_c1")),
+            pin_len: up((r.nm("V1_a") + 2 * r.nm("V1_c1")).max((m1_area + pin_w - 1) / pin_w)),
             h: f.h,
             rail_half: f.rail_half,
         }

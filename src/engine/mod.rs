@@ -67,12 +67,8 @@ pub fn realise(c: &Circuit, f: &Frame, opt: &Options) -> Result<Cell> {
     groups.sort();
     groups.dedup();
     let mut units: Vec<Unit> = Vec::new();
-    // With a floorplan of two N rows each holds half the N region less a
-    // channel.
-    let two_n = opt.floorplan.as_ref().is_some_and(|fp| fp.iter().any(|(r, _)| r == "N1" || r == "N2"));
     for m in &c.devices {
         let room = match m.kind {
-            MosKind::N if two_n => (bands.n_top - bands.n_bot - bands.chan) / 2,
             MosKind::N => bands.n_top - bands.n_bot,
             MosKind::P => bands.p_top - bands.p_bot,
         };

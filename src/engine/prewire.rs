@@ -96,7 +96,7 @@ fn place_with(dr: &Dr, fixed: &[Shape], gates: &[GateLine], inputs: &[Input], w:
         let mut found: Option<Done> = None;
         let sides: &[i64] = if strict { &[inp.prefer][..] } else { &[inp.prefer, -inp.prefer][..] };
         'search: for &side in sides {
-            for step in 0..40 {
+            for step in 0..100 {
                 let d = base + step * g;
                 let yc = if side > 0 { act_top + d } else { act_bot - d };
                 for k in 0..=8 {
