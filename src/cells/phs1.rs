@@ -13,9 +13,10 @@
 //! pulls HB down before the amplifier starts.
 //!
 //! The circuit only: the layout engine draws it, placed by the case's
-//! floorplan (groups "sa", "tree", "n3", "delay").
+//! floorplan (groups "sa", "tree", "n3", "delay"; with `tree_chains` = k the
+//! tree is k parallel chains of width tree_w / k, groups "tree", "tree2", ..).
 
-use super::tadl::{delay_chain, nand_tree, ports_hhb, precharge_sa};
+use super::tadl::{delay_chain, nand_tree_chains, ports_hhb, precharge_sa};
 use super::Spec;
 use crate::error::{Error, Result};
 use crate::geom::CellClass;
@@ -27,9 +28,11 @@ pub fn netlist(s: &Spec, f: &Frame) -> Result<Circuit> {
     let (wt, wsa, wp) = (s.um("tree_w_um")?, s.um("sa_w_um")?, s.um("p_w_um")?);
     let (l1, l2) = (s.um("n1_l_um")?, s.um("n2_l_um")?);
     let stages = s.int("delay_stages")?;
-    if n < 2 || l1 <= l2 || stages < 2 || stages % 2 != 0 {
+    // The tree as parallel chains of equal part widths (optional, default 1).
+    let chains = s.params.get("tree_chains").map(|_| s.int("tree_chains")).transpose()?.unwrap_or(1);
+    if n < 2 || l1 <= l2 || stages < 2 || stages % 2 != 0 || chains < 1 || wt % (chains * f.r.grid) != 0 {
         return Err(Error::msg(format!(
-            "{}: {} needs >= 2 inputs, N1 longer than N2 and an even delay_stages >= 2",
+            "{}: {} needs >= 2 inputs, N1 longer than N2, an even delay_stages >= 2 and tree_chains >= 1 that splits tree_w_um on the grid",
             s.source, s.name
         )));
     }
@@ -37,7 +40,7 @@ pub fn netlist(s: &Spec, f: &Frame) -> Result<Circuit> {
     let mut c = Circuit::new(&s.name, CellClass::Core);
     ports_hhb(&mut c, n, "*");
     precharge_sa(&mut c, wp, lmin, wsa, l1, l2);
-    nand_tree(&mut c, "HB", "T", n, wt, lmin);
+    nand_tree_chains(&mut c, "HB", "T", n, wt, lmin, chains);
     delay_chain(&mut c, stages, s.um("delay_wn_um")?, s.um("delay_wp_um")?, lmin);
     c.group("n3");
     c.nmos("S", "CLKD", "VSS", wt, lmin);

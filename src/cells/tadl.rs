@@ -54,9 +54,30 @@ pub fn delay_chain(c: &mut Circuit, stages: i64, wn: Nm, wp: Nm, lmin: Nm) {
 /// `bottom` [CLK] VSS, all of width w (group "tree").
 pub fn nand_tree(c: &mut Circuit, top: &str, bottom: &str, n: i64, w: Nm, lmin: Nm) {
     c.group("tree");
+    series_chain(c, top, bottom, "t", n, w, lmin);
+}
+
+/// The tree as `chains` parallel series chains of width w / chains, each
+/// with its own inner nodes and clocked foot (chain k: inner nodes t1_k..,
+/// bottom `bottom`_k, group "tree" for the first, "tree<k>" for the
+/// others), so a floorplan can put them in different rows. One chain is
+/// `nand_tree`. The on resistance is the same; the inputs' nodes are not
+/// shared between chains.
+pub fn nand_tree_chains(c: &mut Circuit, top: &str, bottom: &str, n: i64, w: Nm, lmin: Nm, chains: i64) {
+    if chains <= 1 {
+        return nand_tree(c, top, bottom, n, w, lmin);
+    }
+    for k in 1..=chains {
+        c.group(&if k == 1 { "tree".to_string() } else { format!("tree{k}") });
+        series_chain(c, top, &format!("{bottom}_{k}"), &format!("t_{k}_"), n, w / chains, lmin);
+    }
+}
+
+/// `top` [A1] <inner>1 [A2] .. [An] `bottom` [CLK] VSS.
+fn series_chain(c: &mut Circuit, top: &str, bottom: &str, inner: &str, n: i64, w: Nm, lmin: Nm) {
     let mut up = top.to_string();
     for i in 1..=n {
-        let down = if i == n { bottom.to_string() } else { format!("t{i}") };
+        let down = if i == n { bottom.to_string() } else { format!("{inner}{i}") };
         c.nmos(&down, &format!("A{i}"), &up, w, lmin);
         up = down;
     }
