@@ -89,6 +89,9 @@ pub fn realise(c: &Circuit, f: &Frame, opt: &Options) -> Result<Cell> {
     let port: Vec<bool> = names.iter().map(|n| c.ports.iter().any(|p| &p.name == n)).collect();
     let rail: Vec<bool> = names.iter().map(|n| n == "VDD" || n == "VSS").collect();
     let fan = Fanout::new(&units, names.len(), port, rail);
+    if std::env::var("BRANCHSENSE_TRACE").is_ok_and(|v| v == c.name) {
+        eprintln!("{}: bands N {}..{} P {}..{} chan {}", c.name, bands.n_bot, bands.n_top, bands.p_bot, bands.p_top, bands.chan);
+    }
     let placer = Placer { units: &units, fan: &fan, dr: &dr, bands, edge: f.act_edge };
     // Strips as chained (long, sharing every column they can) and cut at
     // their rail columns (free to move apart): both placed, best first.

@@ -653,11 +653,21 @@ impl<'a> Placer<'a> {
         (0..nets).filter(|&n| lo[n] <= hi[n]).map(|n| hi[n] - lo[n] + 600 * (rows[n].count_ones() as Nm - 1)).sum()
     }
 
-    fn cost(&self, pcs: &[Piece], al: &[Align]) -> Option<(Nm, Nm)> {
+    /// (sites, wire) with each dropped alignment counted as wire; with
+    /// `keep_aligned` (a floorplan) a dropped twin alignment (the two
+    /// chains of a tree in N1 and N2) counts before width.
+    fn cost(&self, pcs: &[Piece], al: &[Align], keep_aligned: bool) -> Option<(Nm, Nm)> {
         let s = self.solve(pcs, al)?;
         let sites = (s.right + self.dr.site - 1) / self.dr.site;
         let dropped = s.aligned.iter().zip(al).filter(|(v, a)| !**v && self.would_align(pcs, a)).count() as Nm;
-        Some((sites, self.wire(pcs, &s) + 2000 * dropped))
+        // Twin N pieces of a floorplan unaligned: every series gate on
+        // its own poly, never worth a site.
+        let twins = if keep_aligned {
+            s.aligned.iter().zip(al).filter(|(v, a)| !**v && self.would_align(pcs, a) && pcs[a.a].strip.kind == MosKind::N && pcs[a.b].strip.kind == MosKind::N).count() as Nm
+        } else {
+            0
+        };
+        Some((twins * 1000 + sites, self.wire(pcs, &s) + 2000 * dropped))
     }
 
     fn would_align(&self, pcs: &[Piece], a: &Align) -> bool {
@@ -674,7 +684,7 @@ impl<'a> Placer<'a> {
     /// else only flip and swap within their netlist group (a floorplan).
     fn improve_in(&self, mut pcs: Vec<Piece>, al: &[Align], free: bool) -> Vec<(Vec<Piece>, (Nm, Nm))> {
         let mut seen: Vec<(Vec<Piece>, (Nm, Nm))> = Vec::new();
-        let Some(mut best) = self.cost(&pcs, al) else { return seen };
+        let Some(mut best) = self.cost(&pcs, al, !free) else { return seen };
         seen.push((pcs.clone(), best));
         let two = pcs.iter().any(|p| p.row == Row::N1) && pcs.iter().any(|p| p.row == Row::N2);
         for _round in 0..20 {
@@ -695,6 +705,37 @@ impl<'a> Placer<'a> {
                         moves.push(s);
                     }
                 }
+                if !free {
+                    // Mirror piece i with every piece aligned to it: all
+                    // flipped, their order in each row reversed (a CMOS
+                    // pair or twins turn as one).
+                    let mut set: Vec<usize> = vec![i];
+                    let mut grew = true;
+                    while grew {
+                        grew = false;
+                        for a in al {
+                            for (x, y) in [(a.a, a.b), (a.b, a.a)] {
+                                if set.contains(&x) && !set.contains(&y) {
+                                    set.push(y);
+                                    grew = true;
+                                }
+                            }
+                        }
+                    }
+                    if set.len() > 1 {
+                        let mut m = pcs.clone();
+                        for r in [Row::N2, Row::N1, Row::P] {
+                            let mut ks: Vec<usize> = set.iter().copied().filter(|&k| pcs[k].row == r).collect();
+                            ks.sort_by_key(|&k| pcs[k].pos);
+                            let ps: Vec<usize> = ks.iter().map(|&k| pcs[k].pos).collect();
+                            for (t, &k) in ks.iter().enumerate() {
+                                m[k].pos = ps[ps.len() - 1 - t];
+                                m[k].flipped = !m[k].flipped;
+                            }
+                        }
+                        moves.push(m);
+                    }
+                }
                 if free && two && pcs[i].strip.kind == MosKind::N {
                     let mut m = pcs.clone();
                     m[i].row = if m[i].row == Row::N1 { Row::N2 } else { Row::N1 };
@@ -704,7 +745,7 @@ impl<'a> Placer<'a> {
                 }
             }
             for m in moves {
-                if let Some(c) = self.cost(&m, al) {
+                if let Some(c) = self.cost(&m, al, !free) {
                     if c < best {
                         best = c;
                         pcs = m.clone();
