@@ -134,7 +134,7 @@ pub fn realise(c: &Circuit, f: &Frame, opt: &Options) -> Result<Cell> {
                     eprintln!("  {}", place::describe(s));
                 }
             }
-            match attempt(c, f, &dr, p, w, &names, trace) {
+            match attempt(c, f, &dr, p, w, &names, opt.floorplan.is_some(), trace) {
                 Ok(cell) => return Ok(cell),
                 Err(e) => {
                     if trace {
@@ -226,20 +226,24 @@ fn fixed(p: &Placed, dr: &Dr, w: Nm, vss: u32, vdd: u32) -> Fixed {
     Fixed { shapes, gates, straps, polys }
 }
 
-fn attempt(c: &Circuit, f: &Frame, dr: &Dr, p: &Placed, w: Nm, names: &[String], trace: bool) -> std::result::Result<Cell, String> {
+fn attempt(c: &Circuit, f: &Frame, dr: &Dr, p: &Placed, w: Nm, names: &[String], drop_rails: bool, trace: bool) -> std::result::Result<Cell, String> {
     let id = |n: &str| names.binary_search_by(|x| x.as_str().cmp(n)).unwrap() as u32;
     let (vss, vdd) = (id("VSS"), id("VDD"));
     let mut fx = fixed(p, dr, w, vss, vdd);
-    // Rail columns drop straight into their rail where nothing of another
-    // net stands in the way (a row lifted off the rail, a P row under the
-    // VDD rail): drawn before routing, they are no work for the router.
+    // In a floorplanned cell (rows lifted off the rail for the inputs'
+    // contacts), rail columns drop straight into their rail where nothing
+    // of another net stands in the way: drawn before routing, they are no
+    // work for the router. (The placer's own small cells keep the room
+    // under a lifted row for their wires.)
     let rails: Vec<Shape> = fx.shapes.iter().filter(|s| s.layer == L::M1 && (s.net == vss || s.net == vdd) && s.r.w() == w).copied().collect();
     let mut dropped: Vec<Rect> = Vec::new();
-    for k in 0..fx.straps.len() {
+    for k in 0..if drop_rails { fx.straps.len() } else { 0 } {
         let (net, r) = fx.straps[k];
         let Some(rail) = rails.iter().find(|s| s.net == net) else { continue };
         let ext = if net == vss { Rect::new(r.x0, rail.r.y1, r.x1, r.y0) } else { Rect::new(r.x0, r.y1, r.x1, rail.r.y0) };
-        if ext.h() <= 0 {
+        // A row on its rail is joined by the router in one step; only a row
+        // lifted off it (room for a wire between) gets its columns dropped.
+        if ext.h() < 2 * dr.m1_b + dr.m1_a {
             continue;
         }
         let sh = Shape { layer: L::M1, r: ext, net };
