@@ -115,9 +115,7 @@ sdl_cut() {  # CELL: a copy with the Q feedback gates cut (floating) must lose a
 check damage_hold_cut_SDL_N "damage: SDL_N with its Q feedback gates cut (floating) loses a stored value at slow" sdl_cut SDL_N
 check damage_hold_cut_SDL_P "damage: SDL_P with its Q feedback gates cut (floating) loses a stored value at slow" sdl_cut SDL_P
 check damage_row "damage: INV_1 with its NMOS gate tied to VSS and FILL1 with its rails shorted (1 kOhm), in netlist copies, each fail the row-cell check" row_damage
-# On NAND5 (its tree-off race is decided by N1 < N2; in NAND3 the H/HB wiring
-# alone already lets H fall first, so there the exchange goes unseen).
-check damage_tadl_swap-n1n2 "damage: NAND5_PHS1 with N1/N2 sizes exchanged fails the vector bench at tt and slow" tadl_damage damage_tadl_swap-n1n2 NAND5_PHS1 swap-n1n2
+check damage_tadl_swap-n1n2 "damage: NAND3_PHS1 with N1/N2 sizes exchanged fails the vector bench at tt and slow" tadl_damage damage_tadl_swap-n1n2 NAND3_PHS1 swap-n1n2
 check damage_tadl_tree-to-h "damage: NAND3_PHS1 with the tree moved to the other output fails the vector bench at tt and slow" tadl_damage damage_tadl_tree-to-h NAND3_PHS1 tree-to-h
 check damage_domino_keeper "damage: NAND3_DOM with a strong keeper (3u/0.13u) fails the domino bench" domino_damage
 check damage_xor_swap-n1n2 "damage: XOR3_PHD1 with N1/N2 exchanged (balanced: each takes the other's gate) fails the vector bench at tt and slow" tadl_damage damage_xor_swap-n1n2 XOR3_PHD1 swap-n1n2

@@ -113,14 +113,26 @@ pub fn realise(c: &Circuit, f: &Frame, opt: &Options) -> Result<Cell> {
         let (strips, pairs) = place::pieces(&units, &fan, cut);
         cands.extend(placer.candidates(&strips, &pairs, CANDIDATES));
     }
-    cands.sort_by_key(|p| p.right);
+    if opt.floorplan.is_none() {
+        cands.sort_by_key(|p| p.right);
+    }
     if cands.is_empty() {
         return Err(Error::msg(format!("{}: no placement fits the template's rows", c.name)));
     }
     let trace = std::env::var("BRANCHSENSE_TRACE").map(|v| v == c.name).unwrap_or(false);
     let mut why = Vec::new();
-    for extra in 0..=WIDEN {
-        for (k, p) in cands.iter().enumerate() {
+    // The placer's own candidates are tried narrowest first, each width in
+    // turn; a floorplan's come in the order of its row variants (the N row
+    // under the NWell edge first: short amplifier and delay-chain wires),
+    // each widened before the next is tried.
+    let order: Vec<(i64, usize)> = if opt.floorplan.is_some() {
+        (0..cands.len()).flat_map(|k| (0..=WIDEN).map(move |e| (e, k))).collect()
+    } else {
+        (0..=WIDEN).flat_map(|e| (0..cands.len()).map(move |k| (e, k))).collect()
+    };
+    for (extra, k) in order {
+        let p = &cands[k];
+        {
             if trace && std::env::var("BRANCHSENSE_CAND").is_ok_and(|v| v != k.to_string()) {
                 continue;
             }
@@ -257,6 +269,7 @@ fn attempt(c: &Circuit, f: &Frame, dr: &Dr, p: &Placed, w: Nm, names: &[String],
     fx.straps.retain(|(_, r)| !dropped.contains(r));
     // Inputs that reach one poly piece get their contact and pin first.
     let mut inputs: Vec<prewire::Input> = Vec::new();
+    let below_room = |g: &place::PGate| g.y0 - f.m1_lo();
     for port in c.ports.iter().filter(|p| p.dir == PinDir::Input) {
         let net = id(&port.name);
         let pieces: Vec<&(u32, Vec<Rect>)> = fx.polys.iter().filter(|(n, _)| *n == net).collect();
@@ -270,7 +283,11 @@ fn attempt(c: &Circuit, f: &Frame, dr: &Dr, p: &Placed, w: Nm, names: &[String],
             poly: pieces[0].1.clone(),
             bands: gs.iter().map(|(g, _)| (g.y0, g.y1)).collect(),
             x: g0.x,
-            prefer: match std::env::var("BRANCHSENSE_PREFER").ok().as_deref() { Some("below") => -1, Some("above") => 1, _ => if k0 % 2 == 0 { 1 } else { -1 } },
+            // A row with more room below than up to the PMOS takes all its
+            // contacts below (staggered: the gate line to the other side
+            // stays free for the amplifier and the clock); else they
+            // alternate above and below.
+            prefer: if below_room(g0) > f.p_bot - g0.y1 { -1 } else if k0 % 2 == 0 { 1 } else { -1 },
         });
     }
     inputs.sort_by_key(|i| i.x);

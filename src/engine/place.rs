@@ -370,7 +370,7 @@ impl<'a> Placer<'a> {
         // bridged from row to row leave no room there) the lower row lifted
         // by a row of contacts and only Act.b between the rows.
         let variants: Vec<(Row, Nm, Nm)> = if single {
-            vec![(Row::N2, lift, self.bands.chan), (Row::N1, 0, self.bands.chan), (Row::N2, 0, self.bands.chan)]
+            vec![(Row::N1, 0, self.bands.chan), (Row::N2, lift, self.bands.chan), (Row::N2, 0, self.bands.chan)]
         } else {
             vec![(Row::N2, lift, dr.act_b), (Row::N2, 0, self.bands.chan)]
         };

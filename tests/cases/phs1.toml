@@ -33,7 +33,7 @@ p_w_um = 0.50
 delay_stages = 4
 delay_wn_um = 0.30
 delay_wp_um = 0.60
-floorplan = ["P: sa delay", "N: sa delay n3 tree"]
+floorplan = ["P: delay sa", "N: delay n3 tree sa"]
 
 [[cell]]
 name = "NAND5_PHS1"
@@ -87,4 +87,4 @@ p_w_um = 0.50
 delay_stages = 4
 delay_wn_um = 0.30
 delay_wp_um = 0.60
-floorplan = ["P: sa delay", "N: sa delay n3 tree"]
+floorplan = ["P: sa delay", "N2: sa delay n3 tree"]
