@@ -403,6 +403,14 @@ unmet_damage() {  # a copy of the list with one row dropped must be told apart
   cmp -s reports/unmet.md "$T/unmet_damage/unmet.md" && { echo "damage not applied"; return 1; }
   expect_fail python3 flows/report/unmet.py --check --out "$T/unmet_damage"
 }
+unmet_lowest() {  # the lowest stay-high output is the least value, whichever order the cells come in
+  (cd flows/report && python3 -c "
+from unmet import lowest
+a, b = (0.70, 'NAND3_PHS1'), (0.66, 'NAND9_PHS1')
+assert lowest([a, b]) == b and lowest([b, a]) == b, 'lowest took the greater'
+assert lowest([]) is None")
+}
+final unmet_lowest "unmet.py: the PreH-Sing-1 cells' lowest stay-high output is the least of unequal values, in both orders" unmet_lowest
 final damage_unmet_row "damage: one row dropped from a copy of the list of unmet figures is caught by its regeneration check" unmet_damage
 
 # Damaged schematics of the routed block against its one Magic extraction;

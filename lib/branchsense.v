@@ -5273,26 +5273,26 @@ module NAND3_PHS1 (A1, A2, A3, CLK, H, HB);
   buf (H, h_r);
   buf (HB, hb_r);
   specify
-    (CLK => H) = (0.179, 0.252);
-    (CLK => HB) = (0.199, 0.0903);
+    (CLK => H) = (0.204, 0.274);
+    (CLK => HB) = (0.215, 0.0866);
 `ifndef __ICARUS__
     $setup(posedge A1, posedge CLK, 0, notifier);
     $hold(posedge CLK, posedge A1, 1.76, notifier);
     $nochange(posedge CLK, posedge A1, 0, 0, notifier);
-    $setup(negedge A1, posedge CLK, 0.00195, notifier);
-    $hold(posedge CLK, negedge A1, 0.00781, notifier);
+    $setup(negedge A1, posedge CLK, 0, notifier);
+    $hold(posedge CLK, negedge A1, 0.0664, notifier);
     $nochange(posedge CLK, negedge A1, 0, 0, notifier);
     $setup(posedge A2, posedge CLK, 0, notifier);
     $hold(posedge CLK, posedge A2, 1.74, notifier);
     $nochange(posedge CLK, posedge A2, 0, 0, notifier);
     $setup(negedge A2, posedge CLK, 0, notifier);
-    $hold(posedge CLK, negedge A2, 0.0678, notifier);
+    $hold(posedge CLK, negedge A2, 0.0664, notifier);
     $nochange(posedge CLK, negedge A2, 0, 0, notifier);
     $setup(posedge A3, posedge CLK, 0, notifier);
     $hold(posedge CLK, posedge A3, 1.74, notifier);
     $nochange(posedge CLK, posedge A3, 0, 0, notifier);
     $setup(negedge A3, posedge CLK, 0, notifier);
-    $hold(posedge CLK, negedge A3, 0.0628, notifier);
+    $hold(posedge CLK, negedge A3, 0.0614, notifier);
     $nochange(posedge CLK, negedge A3, 0, 0, notifier);
 `endif
   endspecify
@@ -5315,7 +5315,7 @@ module NAND3_PHS1 (A1, A2, A3, CLK, H, HB);
   always @(posedge CLK) if (CLK === 1'b1) begin
     t_rise = $realtime;
     if ($realtime - t_A1_r < 0) violation("$setup(posedge A1, posedge CLK, 0)");
-    if ($realtime - t_A1_f < 0.00195) violation("$setup(negedge A1, posedge CLK, 0.00195)");
+    if ($realtime - t_A1_f < 0) violation("$setup(negedge A1, posedge CLK, 0)");
     if ($realtime - t_A2_r < 0) violation("$setup(posedge A2, posedge CLK, 0)");
     if ($realtime - t_A2_f < 0) violation("$setup(negedge A2, posedge CLK, 0)");
     if ($realtime - t_A3_r < 0) violation("$setup(posedge A3, posedge CLK, 0)");
@@ -5332,10 +5332,10 @@ module NAND3_PHS1 (A1, A2, A3, CLK, H, HB);
     end
     if (A1 !== 1'b1) begin
       t_A1_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0.00781) violation("$hold(posedge CLK, negedge A1, 0.00781)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.0664) violation("$hold(posedge CLK, negedge A1, 0.0664)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A1, 0, 0): A1 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A1, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0.00781) violation("$hold(posedge CLK, negedge A1, 0.00781)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.0664) violation("$hold(posedge CLK, negedge A1, 0.0664)");
     end
   end
   always @(A2) begin
@@ -5348,10 +5348,10 @@ module NAND3_PHS1 (A1, A2, A3, CLK, H, HB);
     end
     if (A2 !== 1'b1) begin
       t_A2_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0.0678) violation("$hold(posedge CLK, negedge A2, 0.0678)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.0664) violation("$hold(posedge CLK, negedge A2, 0.0664)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A2, 0, 0): A2 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A2, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0.0678) violation("$hold(posedge CLK, negedge A2, 0.0678)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.0664) violation("$hold(posedge CLK, negedge A2, 0.0664)");
     end
   end
   always @(A3) begin
@@ -5364,10 +5364,10 @@ module NAND3_PHS1 (A1, A2, A3, CLK, H, HB);
     end
     if (A3 !== 1'b1) begin
       t_A3_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0.0628) violation("$hold(posedge CLK, negedge A3, 0.0628)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.0614) violation("$hold(posedge CLK, negedge A3, 0.0614)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A3, 0, 0): A3 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A3, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0.0628) violation("$hold(posedge CLK, negedge A3, 0.0628)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.0614) violation("$hold(posedge CLK, negedge A3, 0.0614)");
     end
   end
 `endif
@@ -5401,38 +5401,38 @@ module NAND5_PHS1 (A1, A2, A3, A4, A5, CLK, H, HB);
   buf (H, h_r);
   buf (HB, hb_r);
   specify
-    (CLK => H) = (0.190, 0.249);
-    (CLK => HB) = (0.242, 0.0962);
+    (CLK => H) = (0.208, 0.261);
+    (CLK => HB) = (0.248, 0.101);
 `ifndef __ICARUS__
     $setup(posedge A1, posedge CLK, 0, notifier);
-    $hold(posedge CLK, posedge A1, 1.76, notifier);
+    $hold(posedge CLK, posedge A1, 1.75, notifier);
     $nochange(posedge CLK, posedge A1, 0, 0, notifier);
-    $setup(negedge A1, posedge CLK, 0.0313, notifier);
-    $hold(posedge CLK, negedge A1, 0.00781, notifier);
+    $setup(negedge A1, posedge CLK, 0, notifier);
+    $hold(posedge CLK, negedge A1, 0.0957, notifier);
     $nochange(posedge CLK, negedge A1, 0, 0, notifier);
     $setup(posedge A2, posedge CLK, 0, notifier);
-    $hold(posedge CLK, posedge A2, 1.73, notifier);
+    $hold(posedge CLK, posedge A2, 1.72, notifier);
     $nochange(posedge CLK, posedge A2, 0, 0, notifier);
     $setup(negedge A2, posedge CLK, 0, notifier);
-    $hold(posedge CLK, negedge A2, 0.0978, notifier);
+    $hold(posedge CLK, negedge A2, 0.0957, notifier);
     $nochange(posedge CLK, negedge A2, 0, 0, notifier);
     $setup(posedge A3, posedge CLK, 0, notifier);
     $hold(posedge CLK, posedge A3, 1.71, notifier);
     $nochange(posedge CLK, posedge A3, 0, 0, notifier);
     $setup(negedge A3, posedge CLK, 0, notifier);
-    $hold(posedge CLK, negedge A3, 0.0878, notifier);
+    $hold(posedge CLK, negedge A3, 0.0907, notifier);
     $nochange(posedge CLK, negedge A3, 0, 0, notifier);
     $setup(posedge A4, posedge CLK, 0, notifier);
     $hold(posedge CLK, posedge A4, 1.70, notifier);
     $nochange(posedge CLK, posedge A4, 0, 0, notifier);
     $setup(negedge A4, posedge CLK, 0, notifier);
-    $hold(posedge CLK, negedge A4, 0.0828, notifier);
+    $hold(posedge CLK, negedge A4, 0.0807, notifier);
     $nochange(posedge CLK, negedge A4, 0, 0, notifier);
     $setup(posedge A5, posedge CLK, 0, notifier);
     $hold(posedge CLK, posedge A5, 1.69, notifier);
     $nochange(posedge CLK, posedge A5, 0, 0, notifier);
     $setup(negedge A5, posedge CLK, 0, notifier);
-    $hold(posedge CLK, negedge A5, 0.0778, notifier);
+    $hold(posedge CLK, negedge A5, 0.0757, notifier);
     $nochange(posedge CLK, negedge A5, 0, 0, notifier);
 `endif
   endspecify
@@ -5459,7 +5459,7 @@ module NAND5_PHS1 (A1, A2, A3, A4, A5, CLK, H, HB);
   always @(posedge CLK) if (CLK === 1'b1) begin
     t_rise = $realtime;
     if ($realtime - t_A1_r < 0) violation("$setup(posedge A1, posedge CLK, 0)");
-    if ($realtime - t_A1_f < 0.0313) violation("$setup(negedge A1, posedge CLK, 0.0313)");
+    if ($realtime - t_A1_f < 0) violation("$setup(negedge A1, posedge CLK, 0)");
     if ($realtime - t_A2_r < 0) violation("$setup(posedge A2, posedge CLK, 0)");
     if ($realtime - t_A2_f < 0) violation("$setup(negedge A2, posedge CLK, 0)");
     if ($realtime - t_A3_r < 0) violation("$setup(posedge A3, posedge CLK, 0)");
@@ -5473,33 +5473,33 @@ module NAND5_PHS1 (A1, A2, A3, A4, A5, CLK, H, HB);
   always @(A1) begin
     if (A1 !== 1'b0) begin
       t_A1_r = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 1.76) violation("$hold(posedge CLK, posedge A1, 1.76)");
+      if (CLK === 1'b1 && $realtime - t_rise < 1.75) violation("$hold(posedge CLK, posedge A1, 1.75)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, posedge A1, 0, 0): A1 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, posedge A1, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 1.76) violation("$hold(posedge CLK, posedge A1, 1.76)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 1.75) violation("$hold(posedge CLK, posedge A1, 1.75)");
     end
     if (A1 !== 1'b1) begin
       t_A1_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0.00781) violation("$hold(posedge CLK, negedge A1, 0.00781)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.0957) violation("$hold(posedge CLK, negedge A1, 0.0957)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A1, 0, 0): A1 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A1, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0.00781) violation("$hold(posedge CLK, negedge A1, 0.00781)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.0957) violation("$hold(posedge CLK, negedge A1, 0.0957)");
     end
   end
   always @(A2) begin
     if (A2 !== 1'b0) begin
       t_A2_r = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 1.73) violation("$hold(posedge CLK, posedge A2, 1.73)");
+      if (CLK === 1'b1 && $realtime - t_rise < 1.72) violation("$hold(posedge CLK, posedge A2, 1.72)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, posedge A2, 0, 0): A2 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, posedge A2, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 1.73) violation("$hold(posedge CLK, posedge A2, 1.73)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 1.72) violation("$hold(posedge CLK, posedge A2, 1.72)");
     end
     if (A2 !== 1'b1) begin
       t_A2_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0.0978) violation("$hold(posedge CLK, negedge A2, 0.0978)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.0957) violation("$hold(posedge CLK, negedge A2, 0.0957)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A2, 0, 0): A2 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A2, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0.0978) violation("$hold(posedge CLK, negedge A2, 0.0978)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.0957) violation("$hold(posedge CLK, negedge A2, 0.0957)");
     end
   end
   always @(A3) begin
@@ -5512,10 +5512,10 @@ module NAND5_PHS1 (A1, A2, A3, A4, A5, CLK, H, HB);
     end
     if (A3 !== 1'b1) begin
       t_A3_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0.0878) violation("$hold(posedge CLK, negedge A3, 0.0878)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.0907) violation("$hold(posedge CLK, negedge A3, 0.0907)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A3, 0, 0): A3 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A3, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0.0878) violation("$hold(posedge CLK, negedge A3, 0.0878)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.0907) violation("$hold(posedge CLK, negedge A3, 0.0907)");
     end
   end
   always @(A4) begin
@@ -5528,10 +5528,10 @@ module NAND5_PHS1 (A1, A2, A3, A4, A5, CLK, H, HB);
     end
     if (A4 !== 1'b1) begin
       t_A4_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0.0828) violation("$hold(posedge CLK, negedge A4, 0.0828)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.0807) violation("$hold(posedge CLK, negedge A4, 0.0807)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A4, 0, 0): A4 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A4, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0.0828) violation("$hold(posedge CLK, negedge A4, 0.0828)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.0807) violation("$hold(posedge CLK, negedge A4, 0.0807)");
     end
   end
   always @(A5) begin
@@ -5544,10 +5544,10 @@ module NAND5_PHS1 (A1, A2, A3, A4, A5, CLK, H, HB);
     end
     if (A5 !== 1'b1) begin
       t_A5_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0.0778) violation("$hold(posedge CLK, negedge A5, 0.0778)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.0757) violation("$hold(posedge CLK, negedge A5, 0.0757)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A5, 0, 0): A5 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A5, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0.0778) violation("$hold(posedge CLK, negedge A5, 0.0778)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.0757) violation("$hold(posedge CLK, negedge A5, 0.0757)");
     end
   end
 `endif
@@ -5583,50 +5583,50 @@ module NAND7_PHS1 (A1, A2, A3, A4, A5, A6, A7, CLK, H, HB);
   buf (H, h_r);
   buf (HB, hb_r);
   specify
-    (CLK => H) = (0.200, 0.250);
-    (CLK => HB) = (0.298, 0.0879);
+    (CLK => H) = (0.221, 0.274);
+    (CLK => HB) = (0.302, 0.127);
 `ifndef __ICARUS__
     $setup(posedge A1, posedge CLK, 0, notifier);
-    $hold(posedge CLK, posedge A1, 1.78, notifier);
+    $hold(posedge CLK, posedge A1, 1.75, notifier);
     $nochange(posedge CLK, posedge A1, 0, 0, notifier);
-    $setup(negedge A1, posedge CLK, 0.0313, notifier);
-    $hold(posedge CLK, negedge A1, 0, notifier);
+    $setup(negedge A1, posedge CLK, 0.0117, notifier);
+    $hold(posedge CLK, negedge A1, 0.0273, notifier);
     $nochange(posedge CLK, negedge A1, 0, 0, notifier);
     $setup(posedge A2, posedge CLK, 0, notifier);
-    $hold(posedge CLK, posedge A2, 1.73, notifier);
+    $hold(posedge CLK, posedge A2, 1.70, notifier);
     $nochange(posedge CLK, posedge A2, 0, 0, notifier);
     $setup(negedge A2, posedge CLK, 0, notifier);
-    $hold(posedge CLK, negedge A2, 0.138, notifier);
+    $hold(posedge CLK, negedge A2, 0.137, notifier);
     $nochange(posedge CLK, negedge A2, 0, 0, notifier);
     $setup(posedge A3, posedge CLK, 0, notifier);
-    $hold(posedge CLK, posedge A3, 1.70, notifier);
+    $hold(posedge CLK, posedge A3, 1.68, notifier);
     $nochange(posedge CLK, posedge A3, 0, 0, notifier);
     $setup(negedge A3, posedge CLK, 0, notifier);
-    $hold(posedge CLK, negedge A3, 0.128, notifier);
+    $hold(posedge CLK, negedge A3, 0.127, notifier);
     $nochange(posedge CLK, negedge A3, 0, 0, notifier);
     $setup(posedge A4, posedge CLK, 0, notifier);
-    $hold(posedge CLK, posedge A4, 1.68, notifier);
+    $hold(posedge CLK, posedge A4, 1.66, notifier);
     $nochange(posedge CLK, posedge A4, 0, 0, notifier);
     $setup(negedge A4, posedge CLK, 0, notifier);
-    $hold(posedge CLK, negedge A4, 0.118, notifier);
+    $hold(posedge CLK, negedge A4, 0.117, notifier);
     $nochange(posedge CLK, negedge A4, 0, 0, notifier);
     $setup(posedge A5, posedge CLK, 0, notifier);
-    $hold(posedge CLK, posedge A5, 1.66, notifier);
+    $hold(posedge CLK, posedge A5, 1.64, notifier);
     $nochange(posedge CLK, posedge A5, 0, 0, notifier);
     $setup(negedge A5, posedge CLK, 0, notifier);
-    $hold(posedge CLK, negedge A5, 0.108, notifier);
+    $hold(posedge CLK, negedge A5, 0.107, notifier);
     $nochange(posedge CLK, negedge A5, 0, 0, notifier);
     $setup(posedge A6, posedge CLK, 0, notifier);
-    $hold(posedge CLK, posedge A6, 1.65, notifier);
+    $hold(posedge CLK, posedge A6, 1.63, notifier);
     $nochange(posedge CLK, posedge A6, 0, 0, notifier);
     $setup(negedge A6, posedge CLK, 0, notifier);
-    $hold(posedge CLK, negedge A6, 0.0980, notifier);
+    $hold(posedge CLK, negedge A6, 0.0973, notifier);
     $nochange(posedge CLK, negedge A6, 0, 0, notifier);
     $setup(posedge A7, posedge CLK, 0, notifier);
-    $hold(posedge CLK, posedge A7, 1.64, notifier);
+    $hold(posedge CLK, posedge A7, 1.63, notifier);
     $nochange(posedge CLK, posedge A7, 0, 0, notifier);
     $setup(negedge A7, posedge CLK, 0, notifier);
-    $hold(posedge CLK, negedge A7, 0.0930, notifier);
+    $hold(posedge CLK, negedge A7, 0.0873, notifier);
     $nochange(posedge CLK, negedge A7, 0, 0, notifier);
 `endif
   endspecify
@@ -5657,7 +5657,7 @@ module NAND7_PHS1 (A1, A2, A3, A4, A5, A6, A7, CLK, H, HB);
   always @(posedge CLK) if (CLK === 1'b1) begin
     t_rise = $realtime;
     if ($realtime - t_A1_r < 0) violation("$setup(posedge A1, posedge CLK, 0)");
-    if ($realtime - t_A1_f < 0.0313) violation("$setup(negedge A1, posedge CLK, 0.0313)");
+    if ($realtime - t_A1_f < 0.0117) violation("$setup(negedge A1, posedge CLK, 0.0117)");
     if ($realtime - t_A2_r < 0) violation("$setup(posedge A2, posedge CLK, 0)");
     if ($realtime - t_A2_f < 0) violation("$setup(negedge A2, posedge CLK, 0)");
     if ($realtime - t_A3_r < 0) violation("$setup(posedge A3, posedge CLK, 0)");
@@ -5675,113 +5675,113 @@ module NAND7_PHS1 (A1, A2, A3, A4, A5, A6, A7, CLK, H, HB);
   always @(A1) begin
     if (A1 !== 1'b0) begin
       t_A1_r = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 1.78) violation("$hold(posedge CLK, posedge A1, 1.78)");
+      if (CLK === 1'b1 && $realtime - t_rise < 1.75) violation("$hold(posedge CLK, posedge A1, 1.75)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, posedge A1, 0, 0): A1 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, posedge A1, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 1.78) violation("$hold(posedge CLK, posedge A1, 1.78)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 1.75) violation("$hold(posedge CLK, posedge A1, 1.75)");
     end
     if (A1 !== 1'b1) begin
       t_A1_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0) violation("$hold(posedge CLK, negedge A1, 0)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.0273) violation("$hold(posedge CLK, negedge A1, 0.0273)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A1, 0, 0): A1 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A1, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0) violation("$hold(posedge CLK, negedge A1, 0)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.0273) violation("$hold(posedge CLK, negedge A1, 0.0273)");
     end
   end
   always @(A2) begin
     if (A2 !== 1'b0) begin
       t_A2_r = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 1.73) violation("$hold(posedge CLK, posedge A2, 1.73)");
+      if (CLK === 1'b1 && $realtime - t_rise < 1.70) violation("$hold(posedge CLK, posedge A2, 1.70)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, posedge A2, 0, 0): A2 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, posedge A2, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 1.73) violation("$hold(posedge CLK, posedge A2, 1.73)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 1.70) violation("$hold(posedge CLK, posedge A2, 1.70)");
     end
     if (A2 !== 1'b1) begin
       t_A2_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0.138) violation("$hold(posedge CLK, negedge A2, 0.138)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.137) violation("$hold(posedge CLK, negedge A2, 0.137)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A2, 0, 0): A2 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A2, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0.138) violation("$hold(posedge CLK, negedge A2, 0.138)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.137) violation("$hold(posedge CLK, negedge A2, 0.137)");
     end
   end
   always @(A3) begin
     if (A3 !== 1'b0) begin
       t_A3_r = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 1.70) violation("$hold(posedge CLK, posedge A3, 1.70)");
+      if (CLK === 1'b1 && $realtime - t_rise < 1.68) violation("$hold(posedge CLK, posedge A3, 1.68)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, posedge A3, 0, 0): A3 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, posedge A3, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 1.70) violation("$hold(posedge CLK, posedge A3, 1.70)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 1.68) violation("$hold(posedge CLK, posedge A3, 1.68)");
     end
     if (A3 !== 1'b1) begin
       t_A3_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0.128) violation("$hold(posedge CLK, negedge A3, 0.128)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.127) violation("$hold(posedge CLK, negedge A3, 0.127)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A3, 0, 0): A3 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A3, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0.128) violation("$hold(posedge CLK, negedge A3, 0.128)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.127) violation("$hold(posedge CLK, negedge A3, 0.127)");
     end
   end
   always @(A4) begin
     if (A4 !== 1'b0) begin
       t_A4_r = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 1.68) violation("$hold(posedge CLK, posedge A4, 1.68)");
+      if (CLK === 1'b1 && $realtime - t_rise < 1.66) violation("$hold(posedge CLK, posedge A4, 1.66)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, posedge A4, 0, 0): A4 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, posedge A4, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 1.68) violation("$hold(posedge CLK, posedge A4, 1.68)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 1.66) violation("$hold(posedge CLK, posedge A4, 1.66)");
     end
     if (A4 !== 1'b1) begin
       t_A4_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0.118) violation("$hold(posedge CLK, negedge A4, 0.118)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.117) violation("$hold(posedge CLK, negedge A4, 0.117)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A4, 0, 0): A4 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A4, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0.118) violation("$hold(posedge CLK, negedge A4, 0.118)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.117) violation("$hold(posedge CLK, negedge A4, 0.117)");
     end
   end
   always @(A5) begin
     if (A5 !== 1'b0) begin
       t_A5_r = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 1.66) violation("$hold(posedge CLK, posedge A5, 1.66)");
+      if (CLK === 1'b1 && $realtime - t_rise < 1.64) violation("$hold(posedge CLK, posedge A5, 1.64)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, posedge A5, 0, 0): A5 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, posedge A5, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 1.66) violation("$hold(posedge CLK, posedge A5, 1.66)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 1.64) violation("$hold(posedge CLK, posedge A5, 1.64)");
     end
     if (A5 !== 1'b1) begin
       t_A5_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0.108) violation("$hold(posedge CLK, negedge A5, 0.108)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.107) violation("$hold(posedge CLK, negedge A5, 0.107)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A5, 0, 0): A5 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A5, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0.108) violation("$hold(posedge CLK, negedge A5, 0.108)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.107) violation("$hold(posedge CLK, negedge A5, 0.107)");
     end
   end
   always @(A6) begin
     if (A6 !== 1'b0) begin
       t_A6_r = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 1.65) violation("$hold(posedge CLK, posedge A6, 1.65)");
+      if (CLK === 1'b1 && $realtime - t_rise < 1.63) violation("$hold(posedge CLK, posedge A6, 1.63)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, posedge A6, 0, 0): A6 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, posedge A6, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 1.65) violation("$hold(posedge CLK, posedge A6, 1.65)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 1.63) violation("$hold(posedge CLK, posedge A6, 1.63)");
     end
     if (A6 !== 1'b1) begin
       t_A6_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0.0980) violation("$hold(posedge CLK, negedge A6, 0.0980)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.0973) violation("$hold(posedge CLK, negedge A6, 0.0973)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A6, 0, 0): A6 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A6, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0.0980) violation("$hold(posedge CLK, negedge A6, 0.0980)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.0973) violation("$hold(posedge CLK, negedge A6, 0.0973)");
     end
   end
   always @(A7) begin
     if (A7 !== 1'b0) begin
       t_A7_r = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 1.64) violation("$hold(posedge CLK, posedge A7, 1.64)");
+      if (CLK === 1'b1 && $realtime - t_rise < 1.63) violation("$hold(posedge CLK, posedge A7, 1.63)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, posedge A7, 0, 0): A7 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, posedge A7, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 1.64) violation("$hold(posedge CLK, posedge A7, 1.64)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 1.63) violation("$hold(posedge CLK, posedge A7, 1.63)");
     end
     if (A7 !== 1'b1) begin
       t_A7_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0.0930) violation("$hold(posedge CLK, negedge A7, 0.0930)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.0873) violation("$hold(posedge CLK, negedge A7, 0.0873)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A7, 0, 0): A7 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A7, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0.0930) violation("$hold(posedge CLK, negedge A7, 0.0930)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.0873) violation("$hold(posedge CLK, negedge A7, 0.0873)");
     end
   end
 `endif
@@ -5819,59 +5819,59 @@ module NAND9_PHS1 (A1, A2, A3, A4, A5, A6, A7, A8, A9, CLK, H, HB);
   buf (H, h_r);
   buf (HB, hb_r);
   specify
-    (CLK => H) = (0.205, 0.251);
-    (CLK => HB) = (0.342, 0.0628);
+    (CLK => H) = (0.264, 0.300);
+    (CLK => HB) = (0.381, 0.0807);
 `ifndef __ICARUS__
     $setup(posedge A1, posedge CLK, 0, notifier);
-    $hold(posedge CLK, posedge A1, 1.74, notifier);
+    $hold(posedge CLK, posedge A1, 1.65, notifier);
     $nochange(posedge CLK, posedge A1, 0, 0, notifier);
-    $setup(negedge A1, posedge CLK, 0.0313, notifier);
-    $hold(posedge CLK, negedge A1, 0, notifier);
+    $setup(negedge A1, posedge CLK, 0, notifier);
+    $hold(posedge CLK, negedge A1, 0.213, notifier);
     $nochange(posedge CLK, negedge A1, 0, 0, notifier);
     $setup(posedge A2, posedge CLK, 0, notifier);
-    $hold(posedge CLK, posedge A2, 1.64, notifier);
+    $hold(posedge CLK, posedge A2, 1.58, notifier);
     $nochange(posedge CLK, posedge A2, 0, 0, notifier);
     $setup(negedge A2, posedge CLK, 0, notifier);
-    $hold(posedge CLK, negedge A2, 0.193, notifier);
+    $hold(posedge CLK, negedge A2, 0.203, notifier);
     $nochange(posedge CLK, negedge A2, 0, 0, notifier);
     $setup(posedge A3, posedge CLK, 0, notifier);
-    $hold(posedge CLK, posedge A3, 1.59, notifier);
+    $hold(posedge CLK, posedge A3, 1.53, notifier);
     $nochange(posedge CLK, posedge A3, 0, 0, notifier);
     $setup(negedge A3, posedge CLK, 0, notifier);
-    $hold(posedge CLK, negedge A3, 0.183, notifier);
+    $hold(posedge CLK, negedge A3, 0.193, notifier);
     $nochange(posedge CLK, negedge A3, 0, 0, notifier);
     $setup(posedge A4, posedge CLK, 0, notifier);
-    $hold(posedge CLK, posedge A4, 1.56, notifier);
+    $hold(posedge CLK, posedge A4, 1.51, notifier);
     $nochange(posedge CLK, posedge A4, 0, 0, notifier);
     $setup(negedge A4, posedge CLK, 0, notifier);
     $hold(posedge CLK, negedge A4, 0.173, notifier);
     $nochange(posedge CLK, negedge A4, 0, 0, notifier);
     $setup(posedge A5, posedge CLK, 0, notifier);
-    $hold(posedge CLK, posedge A5, 1.54, notifier);
+    $hold(posedge CLK, posedge A5, 1.48, notifier);
     $nochange(posedge CLK, posedge A5, 0, 0, notifier);
     $setup(negedge A5, posedge CLK, 0, notifier);
-    $hold(posedge CLK, negedge A5, 0.153, notifier);
+    $hold(posedge CLK, negedge A5, 0.158, notifier);
     $nochange(posedge CLK, negedge A5, 0, 0, notifier);
     $setup(posedge A6, posedge CLK, 0, notifier);
-    $hold(posedge CLK, posedge A6, 1.51, notifier);
+    $hold(posedge CLK, posedge A6, 1.46, notifier);
     $nochange(posedge CLK, posedge A6, 0, 0, notifier);
     $setup(negedge A6, posedge CLK, 0, notifier);
-    $hold(posedge CLK, negedge A6, 0.143, notifier);
+    $hold(posedge CLK, negedge A6, 0.148, notifier);
     $nochange(posedge CLK, negedge A6, 0, 0, notifier);
     $setup(posedge A7, posedge CLK, 0, notifier);
-    $hold(posedge CLK, posedge A7, 1.50, notifier);
+    $hold(posedge CLK, posedge A7, 1.45, notifier);
     $nochange(posedge CLK, posedge A7, 0, 0, notifier);
     $setup(negedge A7, posedge CLK, 0, notifier);
-    $hold(posedge CLK, negedge A7, 0.133, notifier);
+    $hold(posedge CLK, negedge A7, 0.138, notifier);
     $nochange(posedge CLK, negedge A7, 0, 0, notifier);
     $setup(posedge A8, posedge CLK, 0, notifier);
-    $hold(posedge CLK, posedge A8, 1.49, notifier);
+    $hold(posedge CLK, posedge A8, 1.44, notifier);
     $nochange(posedge CLK, posedge A8, 0, 0, notifier);
     $setup(negedge A8, posedge CLK, 0, notifier);
-    $hold(posedge CLK, negedge A8, 0.123, notifier);
+    $hold(posedge CLK, negedge A8, 0.128, notifier);
     $nochange(posedge CLK, negedge A8, 0, 0, notifier);
     $setup(posedge A9, posedge CLK, 0, notifier);
-    $hold(posedge CLK, posedge A9, 1.49, notifier);
+    $hold(posedge CLK, posedge A9, 1.44, notifier);
     $nochange(posedge CLK, posedge A9, 0, 0, notifier);
     $setup(negedge A9, posedge CLK, 0, notifier);
     $hold(posedge CLK, negedge A9, 0.118, notifier);
@@ -5909,7 +5909,7 @@ module NAND9_PHS1 (A1, A2, A3, A4, A5, A6, A7, A8, A9, CLK, H, HB);
   always @(posedge CLK) if (CLK === 1'b1) begin
     t_rise = $realtime;
     if ($realtime - t_A1_r < 0) violation("$setup(posedge A1, posedge CLK, 0)");
-    if ($realtime - t_A1_f < 0.0313) violation("$setup(negedge A1, posedge CLK, 0.0313)");
+    if ($realtime - t_A1_f < 0) violation("$setup(negedge A1, posedge CLK, 0)");
     if ($realtime - t_A2_r < 0) violation("$setup(posedge A2, posedge CLK, 0)");
     if ($realtime - t_A2_f < 0) violation("$setup(negedge A2, posedge CLK, 0)");
     if ($realtime - t_A3_r < 0) violation("$setup(posedge A3, posedge CLK, 0)");
@@ -5931,58 +5931,58 @@ module NAND9_PHS1 (A1, A2, A3, A4, A5, A6, A7, A8, A9, CLK, H, HB);
   always @(A1) begin
     if (A1 !== 1'b0) begin
       t_A1_r = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 1.74) violation("$hold(posedge CLK, posedge A1, 1.74)");
+      if (CLK === 1'b1 && $realtime - t_rise < 1.65) violation("$hold(posedge CLK, posedge A1, 1.65)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, posedge A1, 0, 0): A1 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, posedge A1, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 1.74) violation("$hold(posedge CLK, posedge A1, 1.74)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 1.65) violation("$hold(posedge CLK, posedge A1, 1.65)");
     end
     if (A1 !== 1'b1) begin
       t_A1_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0) violation("$hold(posedge CLK, negedge A1, 0)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.213) violation("$hold(posedge CLK, negedge A1, 0.213)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A1, 0, 0): A1 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A1, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0) violation("$hold(posedge CLK, negedge A1, 0)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.213) violation("$hold(posedge CLK, negedge A1, 0.213)");
     end
   end
   always @(A2) begin
     if (A2 !== 1'b0) begin
       t_A2_r = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 1.64) violation("$hold(posedge CLK, posedge A2, 1.64)");
+      if (CLK === 1'b1 && $realtime - t_rise < 1.58) violation("$hold(posedge CLK, posedge A2, 1.58)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, posedge A2, 0, 0): A2 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, posedge A2, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 1.64) violation("$hold(posedge CLK, posedge A2, 1.64)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 1.58) violation("$hold(posedge CLK, posedge A2, 1.58)");
     end
     if (A2 !== 1'b1) begin
       t_A2_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0.193) violation("$hold(posedge CLK, negedge A2, 0.193)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.203) violation("$hold(posedge CLK, negedge A2, 0.203)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A2, 0, 0): A2 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A2, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0.193) violation("$hold(posedge CLK, negedge A2, 0.193)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.203) violation("$hold(posedge CLK, negedge A2, 0.203)");
     end
   end
   always @(A3) begin
     if (A3 !== 1'b0) begin
       t_A3_r = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 1.59) violation("$hold(posedge CLK, posedge A3, 1.59)");
+      if (CLK === 1'b1 && $realtime - t_rise < 1.53) violation("$hold(posedge CLK, posedge A3, 1.53)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, posedge A3, 0, 0): A3 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, posedge A3, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 1.59) violation("$hold(posedge CLK, posedge A3, 1.59)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 1.53) violation("$hold(posedge CLK, posedge A3, 1.53)");
     end
     if (A3 !== 1'b1) begin
       t_A3_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0.183) violation("$hold(posedge CLK, negedge A3, 0.183)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.193) violation("$hold(posedge CLK, negedge A3, 0.193)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A3, 0, 0): A3 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A3, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0.183) violation("$hold(posedge CLK, negedge A3, 0.183)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.193) violation("$hold(posedge CLK, negedge A3, 0.193)");
     end
   end
   always @(A4) begin
     if (A4 !== 1'b0) begin
       t_A4_r = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 1.56) violation("$hold(posedge CLK, posedge A4, 1.56)");
+      if (CLK === 1'b1 && $realtime - t_rise < 1.51) violation("$hold(posedge CLK, posedge A4, 1.51)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, posedge A4, 0, 0): A4 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, posedge A4, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 1.56) violation("$hold(posedge CLK, posedge A4, 1.56)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 1.51) violation("$hold(posedge CLK, posedge A4, 1.51)");
     end
     if (A4 !== 1'b1) begin
       t_A4_f = $realtime;
@@ -5995,74 +5995,74 @@ module NAND9_PHS1 (A1, A2, A3, A4, A5, A6, A7, A8, A9, CLK, H, HB);
   always @(A5) begin
     if (A5 !== 1'b0) begin
       t_A5_r = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 1.54) violation("$hold(posedge CLK, posedge A5, 1.54)");
+      if (CLK === 1'b1 && $realtime - t_rise < 1.48) violation("$hold(posedge CLK, posedge A5, 1.48)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, posedge A5, 0, 0): A5 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, posedge A5, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 1.54) violation("$hold(posedge CLK, posedge A5, 1.54)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 1.48) violation("$hold(posedge CLK, posedge A5, 1.48)");
     end
     if (A5 !== 1'b1) begin
       t_A5_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0.153) violation("$hold(posedge CLK, negedge A5, 0.153)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.158) violation("$hold(posedge CLK, negedge A5, 0.158)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A5, 0, 0): A5 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A5, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0.153) violation("$hold(posedge CLK, negedge A5, 0.153)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.158) violation("$hold(posedge CLK, negedge A5, 0.158)");
     end
   end
   always @(A6) begin
     if (A6 !== 1'b0) begin
       t_A6_r = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 1.51) violation("$hold(posedge CLK, posedge A6, 1.51)");
+      if (CLK === 1'b1 && $realtime - t_rise < 1.46) violation("$hold(posedge CLK, posedge A6, 1.46)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, posedge A6, 0, 0): A6 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, posedge A6, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 1.51) violation("$hold(posedge CLK, posedge A6, 1.51)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 1.46) violation("$hold(posedge CLK, posedge A6, 1.46)");
     end
     if (A6 !== 1'b1) begin
       t_A6_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0.143) violation("$hold(posedge CLK, negedge A6, 0.143)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.148) violation("$hold(posedge CLK, negedge A6, 0.148)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A6, 0, 0): A6 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A6, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0.143) violation("$hold(posedge CLK, negedge A6, 0.143)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.148) violation("$hold(posedge CLK, negedge A6, 0.148)");
     end
   end
   always @(A7) begin
     if (A7 !== 1'b0) begin
       t_A7_r = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 1.50) violation("$hold(posedge CLK, posedge A7, 1.50)");
+      if (CLK === 1'b1 && $realtime - t_rise < 1.45) violation("$hold(posedge CLK, posedge A7, 1.45)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, posedge A7, 0, 0): A7 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, posedge A7, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 1.50) violation("$hold(posedge CLK, posedge A7, 1.50)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 1.45) violation("$hold(posedge CLK, posedge A7, 1.45)");
     end
     if (A7 !== 1'b1) begin
       t_A7_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0.133) violation("$hold(posedge CLK, negedge A7, 0.133)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.138) violation("$hold(posedge CLK, negedge A7, 0.138)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A7, 0, 0): A7 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A7, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0.133) violation("$hold(posedge CLK, negedge A7, 0.133)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.138) violation("$hold(posedge CLK, negedge A7, 0.138)");
     end
   end
   always @(A8) begin
     if (A8 !== 1'b0) begin
       t_A8_r = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 1.49) violation("$hold(posedge CLK, posedge A8, 1.49)");
+      if (CLK === 1'b1 && $realtime - t_rise < 1.44) violation("$hold(posedge CLK, posedge A8, 1.44)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, posedge A8, 0, 0): A8 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, posedge A8, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 1.49) violation("$hold(posedge CLK, posedge A8, 1.49)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 1.44) violation("$hold(posedge CLK, posedge A8, 1.44)");
     end
     if (A8 !== 1'b1) begin
       t_A8_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0.123) violation("$hold(posedge CLK, negedge A8, 0.123)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.128) violation("$hold(posedge CLK, negedge A8, 0.128)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A8, 0, 0): A8 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A8, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0.123) violation("$hold(posedge CLK, negedge A8, 0.123)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.128) violation("$hold(posedge CLK, negedge A8, 0.128)");
     end
   end
   always @(A9) begin
     if (A9 !== 1'b0) begin
       t_A9_r = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 1.49) violation("$hold(posedge CLK, posedge A9, 1.49)");
+      if (CLK === 1'b1 && $realtime - t_rise < 1.44) violation("$hold(posedge CLK, posedge A9, 1.44)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, posedge A9, 0, 0): A9 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, posedge A9, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 1.49) violation("$hold(posedge CLK, posedge A9, 1.49)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 1.44) violation("$hold(posedge CLK, posedge A9, 1.44)");
     end
     if (A9 !== 1'b1) begin
       t_A9_f = $realtime;
@@ -6138,7 +6138,7 @@ module BUF_1 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (0.0910, 0.0969);
+    (A => X) = (0.0886, 0.0943);
   endspecify
 endmodule
 
@@ -6156,7 +6156,7 @@ module BUF_4 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (0.102, 0.115);
+    (A => X) = (0.103, 0.116);
   endspecify
 endmodule
 
@@ -6165,7 +6165,7 @@ module BUF_8 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (0.0999, 0.112);
+    (A => X) = (0.101, 0.113);
   endspecify
 endmodule
 
@@ -6174,7 +6174,7 @@ module CLKBUF (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (0.107, 0.113);
+    (A => X) = (0.108, 0.113);
   endspecify
 endmodule
 
@@ -6200,10 +6200,10 @@ module SDL_N (H, HB, Q, QB);
   buf (Q, q_r);
   buf (QB, qb_r);
   specify
-    (HB => Q) = 0.0802;
-    (HB => QB) = 0.167;
-    (H => Q) = 0.167;
-    (H => QB) = 0.0803;
+    (HB => Q) = 0.0826;
+    (HB => QB) = 0.177;
+    (H => Q) = 0.177;
+    (H => QB) = 0.0826;
   endspecify
 endmodule
 
@@ -6229,9 +6229,9 @@ module SDL_P (L, LB, Q, QB);
   buf (Q, q_r);
   buf (QB, qb_r);
   specify
-    (L => Q) = 0.193;
-    (L => QB) = 0.0621;
-    (LB => Q) = 0.0629;
-    (LB => QB) = 0.191;
+    (L => Q) = 0.200;
+    (L => QB) = 0.0628;
+    (LB => Q) = 0.0636;
+    (LB => QB) = 0.199;
   endspecify
 endmodule

@@ -109,6 +109,12 @@ def worst_delay(arcs, x, y):
     return max(interp(*t, x, y) for t in arcs.values())
 
 
+def lowest(pairs):
+    """The (value, cell) with the least value (None for none): the worst
+    stay-high output is the lowest."""
+    return min(pairs, key=lambda p: p[0]) if pairs else None
+
+
 def g3(v):
     return f"{v:.3g}"
 
@@ -197,7 +203,7 @@ def main():
         p = os.path.join(a.runs, f"{cell}_{sh['corner']}", "summary.json")
         low.append((json.load(open(p))["min_stay_high"] if os.path.isfile(p) else None, cell))
     measured = [x for x in low if x[0] is not None]
-    worst = min(measured) if measured else None
+    worst = lowest(measured)
     if worst is None or len(measured) < len(low) or worst[0] < sh["min_v"]:
         rows.append((f"lowest stay-high output of the PreH-Sing-1 cells at {sh['corner']}", f">= {sh['min_v']} V",
                      "not measured" if worst is None else f"{g3(worst[0])} V ({worst[1]})",

@@ -4,6 +4,15 @@
 # inverters (beyond the TADL paper: without it the all-ones vector of NAND5..9
 # lets H dip below VDD/2 before the tree wins, measured post-extraction).
 # Tree devices and both feet share the tree width. Clock: 4 ns period.
+#
+# The layout engine draws each cell from its `floorplan`: rows top to bottom,
+# each with the circuit's groups left to right (sa: precharge and sense
+# amplifier, P and N; tree: the series tree and its clocked foot; n3: the
+# amplifier's foot; delay: the sense-enable chain, P and N). "N" is one N
+# row, tried first under the NWell edge (short amplifier and chain wires),
+# then lifted off the VSS rail; "N2" is the lifted row only. NAND9 keeps the
+# lifted row: under the NWell edge its H/HB wiring let HB fall first in the
+# tree-off race (every-vector bench, tt and slow).
 
 # Printed in each cell's datasheet.
 beyond_paper = """
@@ -13,8 +22,8 @@ delayed through four small inverters, so an on tree pulls HB down before the
 amplifier starts. Without it the all-ones vector of NAND5..9 let H dip below
 VDD/2 (to 0.02 V for NAND9) before the tree won, and NAND3 failed tree-off
 vectors by charge sharing at tt (measured post-extraction). Cost: 8
-transistors and about 4.8 um of width, and the chain's delay is part of
-CLK→output.
+transistors (two CMOS strips, about 2.9 um of width), and the chain's delay
+is part of CLK→output.
 """
 
 [[cell]]

@@ -24,35 +24,35 @@ gear integration for the dynamic gates).
 
 | function | style | cells | area um² | stage area um² | × kit | transistors | delay tt ps | delay slow ps | × kit (tt) | energy tt fJ | energy slow fJ | × kit (tt) | leakage tt nW | leakage slow nW |
 |---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| NAND3 | TADL | NAND3_PHS1 + SDL_N | 62.9 | 78.6 | 1.27 | 27 | 223 | 366 | 0.777 | 49.8 | 39.6 | 1.3 | 0.263 | 1.27 |
+| NAND3 | TADL | NAND3_PHS1 + SDL_N | 41.9 | 57.7 | 0.935 | 27 | 247 | 404 | 0.861 | 57.3 | 45.8 | 1.49 | 0.263 | 1.27 |
 | NAND3 | domino | NAND3_DOM | 26.2 | 26.2 | 0.425 | 8 | 163 | 254 | 0.568 | 13.3 | 10.6 | 0.346 | 0.0746 | 0.234 |
-| NAND3 | DCVS | NAND3_DCVS + SDL_N | 41.9 | 57.7 | 0.935 | 19 | 78.9 | 119 | 0.275 | 21.6 | 17.2 | 0.563 | 0.149 | 0.668 |
+| NAND3 | DCVS | NAND3_DCVS + SDL_N | 41.9 | 57.7 | 0.935 | 19 | 80.4 | 121 | 0.28 | 22.4 | 17.8 | 0.583 | 0.149 | 0.668 |
 | NAND3 | kit | nand3_1 + dfrbp_1 | 61.7 | 61.7 | 1 | 40 | 287 | 444 | 1 | 38.4 | 30.8 | 1 | 0.626 | 3.03 |
-| NAND5 | TADL | NAND5_PHS1 + SDL_N | 68.1 | 83.9 | 1.16 | 29 | 232 | 360 | 0.571 | 54.9 | 43.4 | 1.84 | 0.277 | 1.37 |
+| NAND5 | TADL | NAND5_PHS1 + SDL_N | 41.9 | 57.7 | 0.795 | 29 | 234 | 384 | 0.576 | 59.9 | 47.8 | 2 | 0.277 | 1.37 |
 | NAND5 | domino | NAND5_DOM | 31.4 | 31.4 | 0.433 | 10 | 200 | 311 | 0.493 | 12.1 | 9.44 | 0.405 | 0.075 | 0.234 |
-| NAND5 | DCVS | NAND5_DCVS + SDL_N | 52.4 | 68.1 | 0.938 | 23 | 113 | 171 | 0.278 | 33.8 | 26.8 | 1.13 | 0.164 | 0.775 |
+| NAND5 | DCVS | NAND5_DCVS + SDL_N | 52.4 | 68.1 | 0.938 | 23 | 115 | 173 | 0.283 | 34.5 | 27.3 | 1.15 | 0.164 | 0.775 |
 | NAND5 | kit | and2_1 + nand4_1 + dfrbp_1 | 72.6 | 72.6 | 1 | 48 | 406 | 635 | 1 | 29.9 | 24.5 | 1 | 0.761 | 3.54 |
-| NAND7 | TADL | NAND7_PHS1 + SDL_N | 73.4 | 89.1 | 1.14 | 31 | 223 | 366 | 0.457 | 56.8 | 44.9 | 1.79 | 0.293 | 1.48 |
+| NAND7 | TADL | NAND7_PHS1 + SDL_N | 47.2 | 62.9 | 0.806 | 31 | 249 | 412 | 0.51 | 63.1 | 50.2 | 1.98 | 0.293 | 1.48 |
 | NAND7 | domino | NAND7_DOM | 36.7 | 36.7 | 0.471 | 12 | 252 | 392 | 0.516 | 8.24 | 6.31 | 0.259 | 0.0755 | 0.235 |
-| NAND7 | DCVS | NAND7_DCVS + SDL_N | 65.5 | 81.2 | 1.04 | 27 | 143 | 214 | 0.293 | 48.7 | 38.4 | 1.53 | 0.181 | 0.896 |
+| NAND7 | DCVS | NAND7_DCVS + SDL_N | 65.5 | 81.2 | 1.04 | 27 | 145 | 216 | 0.297 | 49.2 | 38.9 | 1.55 | 0.181 | 0.896 |
 | NAND7 | kit | and4_1 + nand4_1 + dfrbp_1 | 78 | 78 | 1 | 52 | 488 | 777 | 1 | 31.8 | 25.3 | 1 | 0.789 | 3.54 |
-| NAND9 | TADL | NAND9_PHS1 + SDL_N | 78.6 | 94.3 | 1.04 | 33 | 235 | 380 | 0.479 | 57 | 45.1 | 1.74 | 0.301 | 1.53 |
+| NAND9 | TADL | NAND9_PHS1 + SDL_N | 52.4 | 68.1 | 0.751 | 33 | 274 | 449 | 0.558 | 74.4 | 59.6 | 2.28 | 0.301 | 1.53 |
 | NAND9 | domino | NAND9_DOM | 41.9 | 41.9 | 0.462 | 14 | 322 | 502 | 0.656 | 5.42 | 4.09 | 0.166 | 0.0755 | 0.234 |
-| NAND9 | DCVS | NAND9_DCVS + SDL_N | 76 | 91.7 | 1.01 | 31 | 200 | 278 | 0.407 | 62 | 49.1 | 1.9 | 0.19 | 0.964 |
+| NAND9 | DCVS | NAND9_DCVS + SDL_N | 76 | 91.7 | 1.01 | 31 | 202 | 281 | 0.411 | 62.6 | 49.5 | 1.91 | 0.19 | 0.964 |
 | NAND9 | kit | and3_1 + and4_1 + nand4_1 + dfrbp_1 | 90.7 | 90.7 | 1 | 60 | 491 | 779 | 1 | 32.7 | 26.2 | 1 | 0.918 | 4.04 |
-| XOR3 | TADL | XOR3_PHD1 + SDL_N | 70.8 | 86.5 | 1.06 | 31 | 139 | 219 | 0.309 | 47.9 | 38 | 0.759 | 0.223 | 1.04 |
+| XOR3 | TADL | XOR3_PHD1 + SDL_N | 70.8 | 86.5 | 1.06 | 31 | 140 | 221 | 0.311 | 48.7 | 38.6 | 0.772 | 0.223 | 1.04 |
 | XOR3 | domino | none: a single-rail domino gate cannot compute XOR (not monotone); dual-rail domino is the DCVS gate | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
-| XOR3 | DCVS | XOR3_DCVS + SDL_N | 57.7 | 73.4 | 0.9 | 24 | 111 | 174 | 0.247 | 29.3 | 23.2 | 0.464 | 0.177 | 0.822 |
+| XOR3 | DCVS | XOR3_DCVS + SDL_N | 57.7 | 73.4 | 0.9 | 24 | 112 | 177 | 0.249 | 30 | 23.8 | 0.475 | 0.177 | 0.822 |
 | XOR3 | kit | 2 x xnor2_1 + dfrbp_1 | 81.6 | 81.6 | 1 | 54 | 450 | 701 | 1 | 63.1 | 51.1 | 1 | 0.77 | 3.69 |
-| XOR5 | TADL | XOR5_PHD1 + SDL_N | 97 | 113 | 1.02 | 39 | 265 | 423 | 0.508 | 59.9 | 46.9 | 0.76 | 0.227 | 1.04 |
+| XOR5 | TADL | XOR5_PHD1 + SDL_N | 97 | 113 | 1.02 | 39 | 268 | 427 | 0.513 | 60.7 | 47.6 | 0.77 | 0.227 | 1.04 |
 | XOR5 | domino | none: a single-rail domino gate cannot compute XOR (not monotone); dual-rail domino is the DCVS gate | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
-| XOR5 | DCVS | XOR5_DCVS + SDL_N | 81.2 | 97 | 0.874 | 32 | 225 | 358 | 0.431 | 39.8 | 31 | 0.505 | 0.181 | 0.826 |
+| XOR5 | DCVS | XOR5_DCVS + SDL_N | 81.2 | 97 | 0.874 | 32 | 227 | 362 | 0.435 | 40.6 | 31.7 | 0.515 | 0.181 | 0.826 |
 | XOR5 | kit | 2 x xor2_1 + 2 x xnor2_1 + dfrbp_1 | 111 | 111 | 1 | 74 | 522 | 812 | 1 | 78.8 | 63.6 | 1 | 1.13 | 5.18 |
-| XOR7 | TADL | XOR7_PHD1 + SDL_N | 121 | 136 | 0.971 | 47 | 429 | 685 | 0.741 | 71.3 | 55.3 | 0.787 | 0.231 | 1.05 |
+| XOR7 | TADL | XOR7_PHD1 + SDL_N | 121 | 136 | 0.971 | 47 | 433 | 691 | 0.748 | 72.2 | 56 | 0.797 | 0.231 | 1.05 |
 | XOR7 | domino | none: a single-rail domino gate cannot compute XOR (not monotone); dual-rail domino is the DCVS gate | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
-| XOR7 | DCVS | XOR7_DCVS + SDL_N | 107 | 123 | 0.879 | 40 | 376 | 604 | 0.649 | 49.9 | 38.4 | 0.551 | 0.185 | 0.831 |
+| XOR7 | DCVS | XOR7_DCVS + SDL_N | 107 | 123 | 0.879 | 40 | 380 | 611 | 0.656 | 50.9 | 39.2 | 0.562 | 0.185 | 0.831 |
 | XOR7 | kit | 6 x xnor2_1 + dfrbp_1 | 140 | 140 | 1 | 94 | 579 | 909 | 1 | 90.6 | 72.4 | 1 | 1.42 | 6.14 |
-| XOR9 | TADL | XOR9_PHD1 + SDL_N | 147 | 162 | 0.959 | 55 | 629 | 1020 | 0.974 | 83.5 | 64.4 | 0.739 | 0.235 | 1.05 |
+| XOR9 | TADL | XOR9_PHD1 + SDL_N | 147 | 162 | 0.959 | 55 | 634 | 1020 | 0.981 | 84.6 | 65.3 | 0.749 | 0.235 | 1.05 |
 | XOR9 | domino | none: a single-rail domino gate cannot compute XOR (not monotone); dual-rail domino is the DCVS gate | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
-| XOR9 | DCVS | XOR9_DCVS + SDL_N | 131 | 147 | 0.87 | 48 | 562 | 908 | 0.87 | 60.8 | 46.1 | 0.538 | 0.189 | 0.836 |
+| XOR9 | DCVS | XOR9_DCVS + SDL_N | 131 | 147 | 0.87 | 48 | 567 | 916 | 0.878 | 61.9 | 47 | 0.548 | 0.189 | 0.836 |
 | XOR9 | kit | 6 x xnor2_1 + 2 x xor2_1 + dfrbp_1 | 169 | 169 | 1 | 114 | 646 | 1020 | 1 | 113 | 90.2 | 1 | 1.78 | 7.67 |

@@ -10,7 +10,7 @@ Width in sites and the worst of rise and fall delay at 0.1 ns input slew and 10 
 | INV_2 | 4 | sg13g2_inv_2 | 4 | 61 | 52.5 | 1.16 |
 | INV_4 | 6 | sg13g2_inv_4 | 6 | 49.4 | 40.8 | 1.21 |
 | INV_8 | 10 | sg13g2_inv_8 | 10 | 41.8 | 35.7 | 1.17 |
-| BUF_1 | 4 | sg13g2_buf_1 | 4 | 123 | 111 | 1.12 |
+| BUF_1 | 4 | sg13g2_buf_1 | 4 | 120 | 111 | 1.09 |
 | BUF_2 | 5 | sg13g2_buf_2 | 5 | 133 | 111 | 1.2 |
-| BUF_4 | 7 | sg13g2_buf_4 | 8 | 132 | 121 | 1.08 |
-| BUF_8 | 12 | sg13g2_buf_8 | 13 | 126 | 105 | 1.2 |
+| BUF_4 | 7 | sg13g2_buf_4 | 8 | 133 | 121 | 1.09 |
+| BUF_8 | 12 | sg13g2_buf_8 | 13 | 127 | 105 | 1.21 |
