@@ -41,7 +41,7 @@ stops with one line naming a tool it cannot have, then runs `make test`.
 | path | what |
 |---|---|
 | `template/branchsense.toml` | the one row template: height in 0.42 um tracks (11–15), SITE, rails, pin tracks, NWell/pSD edges, tap policy |
-| `src/` | the crate: `geom.rs` (integer-nm rectangles, kit layer names), `rules.rs` (rule table read from the kit's `sg13g2_tech_mod.json`), `tech.rs` (kit location, GDS numbers read from the kit's `sg13g2.lyp`), `template.rs`, `layout.rs` (row frame, contacts, poly contacts, transistor strips), `cells/` (one family per file), `netlist.rs` (the families' transistor netlists), `engine/` (the netlist-first layout engine that draws the row cells and the SDL latches), `views/` (GDS via gds21, LEF via lef21 with antenna data per pin, CDL from intent), `checks.rs` (check layouts) |
+| `src/` | the crate: `geom.rs` (integer-nm rectangles, kit layer names), `rules.rs` (rule table read from the kit's `sg13g2_tech_mod.json`), `tech.rs` (kit location, GDS numbers read from the kit's `sg13g2.lyp`), `template.rs`, `layout.rs` (row frame, contacts, poly contacts, transistor strips), `cells/` (one family per file), `netlist.rs` (the families' transistor netlists), `engine/` (the netlist-first layout engine that draws the row cells, the SDL latches and the PreH-Sing-1 cells), `views/` (GDS via gds21, LEF via lef21 with antenna data per pin, CDL from intent), `checks.rs` (check layouts) |
 | `tests/cases/` | the cells to build and their parameters (widths, fingers, sites) |
 | `flows/` | kit DRC/LVS wrappers, the damage tools that make faulty copies (`damage.py` GDS in KLayout Python, `damage_views.py` LEF/Liberty/Verilog/CDL, `damage_src.py` the generator's source), the other heights (`heights.py`), OpenROAD LEF read-back, the test runner |
 | `lib/` | committed views: `branchsense.lef` (with our SITE), `branchsense.v` (Verilog models: specify delays and timing checks from the tt Liberty, see "Verilog models"), `branchsense_typ_1p20V_25C.lib` and `branchsense_slow_1p08V_125C.lib` (NLDM Liberty, named like the kit's, clocked arcs for the dynamic cells) |
@@ -177,12 +177,13 @@ run overwrites nothing.
   step is not run (it fails as installed).
 - Kit DRC: a KLayout crash (no report written) is run once more, and said
   (`flows/drc.sh`); no check is limited by seconds.
-- A layout that does not realise its netlist is caught by kit LVS: two
-  copies of the generator's source (`flows/damage_src.py`, built in
-  `build/test/damage/`) whose engine draws SDL_N from an edited circuit
-  while its CDL stays the intact one: net m1 renamed m2 (the two NMOS
-  stacks' inner nodes joined), and its first two NMOS strips drawn as one
-  diffusion (QB joined to VSS). The product has no fault switch; every
+- A layout that does not realise its netlist is caught by kit LVS: copies
+  of the generator's source (`flows/damage_src.py`, built in
+  `build/test/damage/`) whose engine draws a cell wrongly while its CDL
+  stays the intact one: SDL_N from a circuit with net m1 renamed m2 (the two
+  NMOS stacks' inner nodes joined), NAND3_PHS1 from one with the tree's foot
+  node T renamed S, and each of them with its first two facing NMOS Activ
+  rectangles joined (diffusion joins two nets). The product has no fault switch; every
   planted fault is an edit a damage tool (`flows/damage*.py`,
   `flows/tadl/mutate.py`, `flows/block/damage_netlist.py`) makes to a
   copy.
@@ -338,16 +339,31 @@ inputs). Topologies are derived from the TADL paper, section 2 and Table I
 (its figures are lost): precharge PMOS on H and HB; sense amplifier P1 = P2 and N1
 weaker than N2 (same width, longer channel); the series tree from HB to its
 own clocked foot; the latch a cross-coupled NAND pair on the precharged-high
-inputs. Sizes: `tests/cases/phs1.toml`, `tests/cases/sdl.toml`. The tree
-gates sit on pin tracks with their contacts below the tree; Metal2 (an
-obstruction in the LEF) carries the nets that must cross inside the cell.
+inputs. Sizes: `tests/cases/phs1.toml`, `tests/cases/sdl.toml`.
+
+The PreH-Sing-1 cells are netlist first, like the row cells and latches:
+`src/cells/phs1.rs` writes the circuit (pieces in `src/cells/tadl.rs`, each
+naming its group: `sa` the precharge and sense amplifier, `tree`, `n3` the
+amplifier's foot, `delay` the sense-enable chain), and the layout engine
+draws it from the case entry's `floorplan` (rows, and the groups' order in
+each). The engine chains each group into diffusion strips (P and N of one
+group on shared gate lines, the inverter chain stage beside stage), places
+them in the one N row under the NWell edge where that routes (NAND3/5/7:
+the amplifier's and the delay chain's wires stay short) or lifted off the
+VSS rail (NAND9: under the NWell edge its H/HB wiring let HB win the
+tree-off race), contacts the series tree's inputs at the series pitch,
+staggered below the tree or alternately above and below it, with short pin
+bars beside their contacts, drops rail columns into the rails, and routes
+the rest. Widths 16/16/18/20 sites for NAND3/5/7/9 (the hand-drawn cells
+were 24/26/28/30); the tree is not yet folded into two NMOS rows (tried: such
+placements are 12-15 sites but do not route yet).
 
 Beyond the TADL paper: the sense amplifier's foot is clocked by CLK delayed through
 four small inverters, so an on tree pulls HB down before the sense amplifier
 starts. Without it, the all-ones vector of NAND5..9 let H dip below VDD/2
 (to 0.02 V for NAND9) before the tree won, and NAND3 failed tree-off vectors
-by charge sharing at tt (measured post-extraction). Cost: 8 transistors and
-about 4.8 um of width per cell, and the delay is part of CLK→output.
+by charge sharing at tt (measured post-extraction). Cost: 8 transistors (two
+CMOS strips, about 2.9 um of width), and the delay is part of CLK→output.
 
 `make test` applies every input vector (2^n, 683 cycles for NAND9 with
 long-idle and alternating histories, inputs changing in the precharge phase,
@@ -356,13 +372,17 @@ slow, and compares each cycle with the Verilog model in Icarus
 (`flows/tadl/vectors.py`); it also fails if the output that should stay high
 dips below VDD/2 during evaluation, if either output ends the evaluation
 more than 10 % from its rail (a ratioed fight), if precharge is incomplete or
-if the latch does not hold. Measured: worst CLK→output 235 ps (tt) / 380 ps (slow),
-smallest output swing 1.199 / 1.078 V, lowest stay-high output 0.683 V (tt,
-limit 0.60) / 0.652 V (slow, limit 0.54). Damaged copies — N1/N2 sizes
-exchanged, the tree moved to H (`flows/tadl/mutate.py`) — fail it at both
-corners. `branchsense build` prints each TADL cell's area (with its SDL_N)
-beside the nearest sg13g2_stdcell composition plus a dfrbp_1: 1.27x (NAND3)
-down to 1.04x (NAND9) today. Clocked Liberty (set-up and hold included) and
+if the latch does not hold. Measured: worst CLK→output 274 ps (tt) / 449 ps (slow),
+smallest output swing 1.199 / 1.078 V, lowest stay-high output 0.771 V (tt,
+limit 0.60) / 0.689 V (slow, limit 0.54). Against the hand-drawn cells the
+engine's wiring costs delay and energy at tt: NAND3 247 ps / 57.3 fJ (were
+223 / 49.8), NAND5 234 / 59.9 (232 / 54.9), NAND7 249 / 63.1 (223 / 56.8),
+NAND9 274 / 74.4 (235 / 57.0); those more than 10 % above are rows of
+`reports/unmet.md`. Damaged copies — N1/N2 sizes exchanged, the tree moved
+to H (`flows/tadl/mutate.py`) — fail it at both corners. `branchsense build`
+prints each TADL cell's area (with its SDL_N) beside the nearest
+sg13g2_stdcell composition plus a dfrbp_1: 0.93x (NAND3) down to 0.75x
+(NAND9) today. Clocked Liberty (set-up and hold included) and
 datasheets: see "Characterization" and `reports/datasheets/`. Not yet:
 Monte-Carlo.
 
@@ -467,10 +487,10 @@ to their delay; the kit's delay is the flop's CLK→Q plus the logic):
 
 | function | TADL area / delay / energy | DCVS | domino (gate alone) |
 |---|---|---|---|
-| NAND3 | 1.27 / 0.78 / 1.30 | 0.94 / 0.28 / 0.56 | 0.43 / 0.57 / 0.35 |
-| NAND9 | 1.04 / 0.48 / 1.74 | 1.01 / 0.41 / 1.90 | 0.46 / 0.66 / 0.17 |
-| XOR3 | 1.06 / 0.31 / 0.76 | 0.90 / 0.25 / 0.46 | – |
-| XOR9 | 0.96 / 0.97 / 0.74 | 0.87 / 0.87 / 0.54 | – |
+| NAND3 | 0.94 / 0.86 / 1.49 | 0.94 / 0.28 / 0.58 | 0.43 / 0.57 / 0.35 |
+| NAND9 | 0.75 / 0.56 / 2.28 | 1.01 / 0.41 / 1.91 | 0.46 / 0.66 / 0.17 |
+| XOR3 | 1.06 / 0.31 / 0.77 | 0.90 / 0.25 / 0.48 | – |
+| XOR9 | 0.96 / 0.98 / 0.75 | 0.87 / 0.88 / 0.55 | – |
 
 The conventional DCVS XOR beats the PreH-Diff-1 cell on every count in this
 process (see "PreH-Diff-1 XOR/XNOR" for why its sense amplifier cannot be
@@ -627,12 +647,13 @@ trees (NAND9, XOR9) in few columns, and 13 tracks leaves about 2.7 um of NMOS
 region beside a 1.89 um PMOS region that holds only precharge and sense-amplifier
 devices. Every cell is built, kit DRC and LVS checked at 13 tracks. At 11, 12,
 14 and 15 tracks `make test` builds every cell alone and checks (DRC and
-LVS) those that build: all 37 at 15 tracks; at 14 and 12 the SDL_N latch
-finds no routed placement in the engine, so no cell that loads it (the
-PHS1, PHD1 and DCVS gates) is built, and at 12 NAND9_DOM's tree does not
-fit; at 11 the XOR trees, the NAND7/9 PHS1 and domino trees and the
-NAND7/9 DCVS stacks (their input contacts would reach the VSS rail) do not
-fit. Each of these is a row of `reports/unmet.md`.
+LVS) those that build: all 37 at 15 tracks, 35 at 14 (NAND5/9_PHS1 find no
+routed placement there), 32 at 12 (NAND3/5/9_PHS1 find none; NAND9_DCVS's
+input pins would be below the Metal1 minimum area; NAND9_DOM's tree does not
+fit), 22 at 11 (the XOR trees, the NAND7/9 domino trees and the NAND7/9
+DCVS stacks do not fit; NAND5/7/9_PHS1 find no routed placement). A case's
+floorplan is laid out for 13 tracks. Each of these is a row of
+`reports/unmet.md`.
 
 All distances inside cells come from the kit's rule table (`drc_rules` in
 `sg13g2_tech_mod.json`) or from the template; rule values are never typed into
