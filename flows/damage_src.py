@@ -13,11 +13,11 @@ builds that copy and draws the cell with it.
   rename CELL OUT FROM TO   every use of net FROM in the circuit handed to
       the engine renamed TO (two nets of the schematic become one in the
       layout).
-  merge-diffusion CELL OUT  in the routed cell, the first two NMOS Activ
-      rectangles that face each other across a gap in one row are joined by
-      Activ, so diffusion joins two nets the netlist keeps apart (whether
-      the placement came from the placer's own search or from the case's
-      floorplan).
+  merge-diffusion CELL OUT  in the routed cell, the channel of the leftmost
+      NMOS gate is drawn as diffusion (its GatPoly cut where it crosses the
+      Activ), so one diffusion joins the two nets beside it that the
+      netlist keeps apart (whatever the placement: the placer's own search
+      or the case's floorplan).
 
 Each edit is anchored on a line of the engine; exit 1 when the anchor is
 gone (the damage would silently not apply). Standard library only.
@@ -56,21 +56,26 @@ def edits(kind, cell, args):
                  "    let names = lc.nets();\n"),
                 ("    for m in &c.devices {\n", "    for m in &lc.devices {\n")]
     if kind == "merge-diffusion" and not args:
-        # In the routed cell, the gap between the first two facing NMOS
-        # Activ rectangles of a row filled with Activ (over the y range both
-        # cover); the routing is the intact one's.
-        return [("    let mut cell = Cell::new(&c.name, c.class, w, dr.h);\n",
-                 "    let mut cell = Cell::new(&c.name, c.class, w, dr.h);\n"
+        # In the routed cell, the channel of the leftmost NMOS gate drawn as
+        # diffusion: its GatPoly cut where it crosses the Activ, so the
+        # columns on both sides (two nets) are one diffusion.
+        return [("    for port in &c.ports {\n",
                  f"    if c.name == {name} {{\n"
-                 "        let mut n: Vec<Rect> = p.activ.iter().filter(|a| a.y1 <= f.n_top).copied().collect();\n"
-                 "        n.sort_by_key(|a| (a.x0, a.y0));\n"
-                 "        let pair = n.iter().enumerate().find_map(|(i, a)| {\n"
-                 "            n[i + 1..].iter().find(|b| b.x0 > a.x1 && b.y0 < a.y1 && a.y0 < b.y1\n"
-                 "                && !n.iter().any(|m| m.x0 >= a.x1 && m.x1 <= b.x0 && m.y0 < a.y1.min(b.y1) && a.y0.max(b.y0) < m.y1))\n"
-                 "                .map(|b| Rect::new(a.x1, a.y0.max(b.y0), b.x0, a.y1.min(b.y1)))\n"
-                 "        });\n"
-                 "        cell.add(Layer::Activ, pair.expect(\"damage: no two facing NMOS Activ rectangles\"));\n"
-                 "    }\n")]
+                 "        let g = p.strips.iter().filter(|s| s.kind == MosKind::N).flat_map(|s| s.gates.iter()).min_by_key(|g| (g.x, g.y0))\n"
+                 "            .expect(\"damage: no NMOS gate\");\n"
+                 "        let ch = Rect::new(g.x - g.l / 2, g.y0, g.x - g.l / 2 + g.l, g.y1);\n"
+                 "        let mut out = Vec::new();\n"
+                 "        for (l, r) in cell.shapes.drain(..) {\n"
+                 "            if l == Layer::GatPoly && r.x0 < ch.x1 && ch.x0 < r.x1 && r.y0 < ch.y1 && ch.y0 < r.y1 {\n"
+                 "                if r.y0 < ch.y0 { out.push((l, Rect::new(r.x0, r.y0, r.x1, ch.y0))); }\n"
+                 "                if r.y1 > ch.y1 { out.push((l, Rect::new(r.x0, ch.y1, r.x1, r.y1))); }\n"
+                 "            } else {\n"
+                 "                out.push((l, r));\n"
+                 "            }\n"
+                 "        }\n"
+                 "        cell.shapes = out;\n"
+                 "    }\n"
+                 "    for port in &c.ports {\n")]
     sys.exit(__doc__)
 
 
