@@ -1,10 +1,13 @@
 //! The layout engine: a cell's transistor netlist in, its layout out, in
 //! stages as librecell's lclayout has them. `chain` strings the
 //! transistors into diffusion strips (Euler trails), `place` puts the
-//! strips in rows and compacts them, `route` joins every net on poly,
-//! Metal1 and Metal2 and places the pins, `finish` grows small pieces to
-//! their minimum area. Every stage is deterministic: the same netlist,
-//! template and rule table give the same cell.
+//! strips in rows and compacts them (by its own search, or in the order a
+//! case's floorplan gives the netlist's groups), `prewire` gives each input
+//! that drives one poly piece its contact and pin bar (series gates
+//! staggered or alternating above and below their strip), `route` joins
+//! every other net on poly, Metal1 and Metal2 and places the pins, `finish`
+//! grows small pieces to their minimum area. Every stage is deterministic:
+//! the same netlist, template and rule table give the same cell.
 //!
 //! The layout never feeds back into the netlist: the cell's devices (its
 //! CDL) are the circuit's. A device wider than its row is drawn as
