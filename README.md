@@ -175,7 +175,7 @@ run overwrites nothing.
   net's wires removed, the route metrics reporting 3 violations, the block
   read with a LEF copy without SDL_N HB's antenna data. ORFS's own LVS
   step is not run (it fails as installed).
-- Kit DRC: a KLayout crash (no report written) is run once more, and said
+- Kit DRC: a KLayout crash (no report written) is run again, three runs at most, and said
   (`flows/drc.sh`); no check is limited by seconds.
 - A layout that does not realise its netlist is caught by kit LVS: copies
   of the generator's source (`flows/damage_src.py`, built in
