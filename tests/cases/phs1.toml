@@ -10,9 +10,10 @@
 # amplifier, P and N; tree: the series tree and its clocked foot; n3: the
 # amplifier's foot; delay: the sense-enable chain, P and N). "N" is one N
 # row, tried first under the NWell edge (short amplifier and chain wires),
-# then lifted off the VSS rail; "N2" is the lifted row only. NAND9 keeps the
-# lifted row: under the NWell edge its H/HB wiring let HB fall first in the
-# tree-off race (every-vector bench, tt and slow).
+# then lifted off the VSS rail; "N2" is the lifted row only. The orders are
+# the measured best at each width (delay and energy of the every-vector
+# bench): the tree beside the amplifier keeps HB short; with the amplifier
+# far from the tree (NAND9 "tree n3 sa delay") HB won the tree-off race.
 
 # Printed in each cell's datasheet.
 beyond_paper = """
@@ -42,7 +43,7 @@ p_w_um = 0.50
 delay_stages = 4
 delay_wn_um = 0.30
 delay_wp_um = 0.60
-floorplan = ["P: delay sa", "N: delay n3 tree sa"]
+floorplan = ["P: sa delay", "N: n3 tree sa delay"]
 
 [[cell]]
 name = "NAND5_PHS1"
@@ -96,4 +97,4 @@ p_w_um = 0.50
 delay_stages = 4
 delay_wn_um = 0.30
 delay_wp_um = 0.60
-floorplan = ["P: sa delay", "N2: sa delay n3 tree"]
+floorplan = ["P: sa delay", "N: tree sa n3 delay"]
