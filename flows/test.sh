@@ -189,7 +189,7 @@ damage_engine() {  # KIND CELL [ARGS]
 }
 check damage_engine_rename "damage: SDL_N drawn by a copy of the generator whose engine gets net m1 renamed m2 (the two NMOS stacks' inner nodes joined; the CDL unchanged): caught by kit LVS" damage_engine rename SDL_N m1 m2
 check damage_engine_merge "damage: SDL_N drawn by a copy of the generator whose engine draws its leftmost NMOS gate's channel as diffusion (one diffusion joins two nets the netlist keeps apart): caught by kit LVS" damage_engine merge-diffusion SDL_N
-check damage_engine_rename_phs1 "damage: NAND3_PHS1 drawn by a copy of the generator whose engine gets net d1 renamed d0 (the delay chain's first two stage outputs joined; the CDL unchanged): caught by kit LVS" damage_engine rename NAND3_PHS1 d1 d0
+check damage_engine_rename_phs1 "damage: NAND5_PHS1 drawn by a copy of the generator whose engine gets net d1 renamed d0 (the delay chain's first two stage outputs joined; the CDL unchanged): caught by kit LVS" damage_engine rename NAND5_PHS1 d1 d0
 check damage_engine_merge_phs1 "damage: NAND3_PHS1 drawn by a copy of the generator whose engine draws its leftmost NMOS gate's channel as diffusion: caught by kit LVS" damage_engine merge-diffusion NAND3_PHS1
 check damage_fill_rail "damage: FILL1 with its VSS rail cut is caught by kit LVS (probe loses its tie)" damage_rail
 check damage_m1_space "damage: INV_1 Metal1 spacing cut below M1.b is caught by kit DRC" damage_m1

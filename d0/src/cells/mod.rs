@@ -1,0 +1,140 @@
+//! Cell families, one per file. A case file in tests/cases names each cell,
+//! its family and its parameters; `build` dispatches on the family.
+
+pub mod buf;
+pub mod domino;
+pub mod dcvs;
+pub mod fill;
+pub mod inv;
+pub mod phd1;
+pub mod phs1;
+pub mod sdl;
+pub mod tadl;
+pub mod tap;
+pub mod tie;
+
+use crate::engine;
+use crate::error::{Error, Result};
+use crate::netlist::Circuit;
+use crate::geom::{to_nm, Cell, Nm};
+use crate::layout::Frame;
+use std::path::Path;
+
+/// One cell as a case file asks for it.
+#[derive(Debug, Clone)]
+pub struct Spec {
+    pub name: String,
+    pub family: String,
+    pub params: toml::Table,
+    /// The case file it came from (for messages).
+    pub source: String,
+}
+
+pub const FAMILIES: &[&str] = &["tap", "fill", "inv", "buf", "tie", "phs1", "phd1", "dcvs", "sdl", "domino"];
+
+impl Spec {
+    pub fn um(&self, key: &str) -> Result<Nm> {
+        let v = self.params.get(key).ok_or_else(|| {
+            Error::msg(format!("{}: cell {} lacks parameter {key}", self.source, self.name))
+        })?;
+        let f = v.as_float().or_else(|| v.as_integer().map(|i| i as f64)).ok_or_else(|| {
+            Error::msg(format!("{}: cell {} parameter {key} is not a number", self.source, self.name))
+        })?;
+        Ok(to_nm(f))
+    }
+    pub fn int(&self, key: &str) -> Result<i64> {
+        self.params.get(key).and_then(|v| v.as_integer()).ok_or_else(|| {
+            Error::msg(format!("{}: cell {} lacks integer parameter {key}", self.source, self.name))
+        })
+    }
+    pub fn text(&self, key: &str) -> Result<String> {
+        self.params.get(key).and_then(|v| v.as_str()).map(str::to_string).ok_or_else(|| {
+            Error::msg(format!("{}: cell {} lacks text parameter {key}", self.source, self.name))
+        })
+    }
+}
+
+/// Read every *.toml in the cases folder: `[[cell]]` tables with name,
+/// family and the family's parameters (top-level keys of the file are
+/// defaults for its cells). Unknown families are refused.
+pub fn load_specs(dir: &Path) -> Result<Vec<Spec>> {
+    let mut files: Vec<_> = std::fs::read_dir(dir)
+        .map_err(|e| Error::msg(format!("cases folder {} unreadable: {e}", dir.display())))?
+        .filter_map(|e| e.ok().map(|e| e.path()))
+        .filter(|p| p.extension().map(|x| x == "toml").unwrap_or(false))
+        .collect();
+    files.sort();
+    let mut specs: Vec<Spec> = Vec::new();
+    for f in files {
+        let src = f.display().to_string();
+        let text = std::fs::read_to_string(&f)?;
+        let table: toml::Table = toml::from_str(&text)
+            .map_err(|e| Error::msg(format!("{src}: {}", e.message().replace('\n', " "))))?;
+        let Some(cells) = table.get("cell").and_then(|c| c.as_array()) else { continue };
+        // Top-level keys of a case file are defaults for each of its cells.
+        let defaults: toml::Table = table.iter().filter(|(k, _)| *k != "cell").map(|(k, v)| (k.clone(), v.clone())).collect();
+        for c in cells {
+            let mut params = defaults.clone();
+            params.extend(c.as_table().cloned().unwrap_or_default());
+            let name = params.remove("name").and_then(|v| v.as_str().map(str::to_string));
+            let family = params.remove("family").and_then(|v| v.as_str().map(str::to_string));
+            let (Some(name), Some(family)) = (name, family) else {
+                return Err(Error::msg(format!("{src}: every [[cell]] needs name and family")));
+            };
+            if !FAMILIES.contains(&family.as_str()) {
+                return Err(Error::msg(format!("{src}: cell {name} names unknown cell family '{family}'")));
+            }
+            if specs.iter().any(|s| s.name == name) {
+                return Err(Error::msg(format!("{src}: cell {name} is defined twice")));
+            }
+            specs.push(Spec { name, family, params, source: src.clone() });
+        }
+    }
+    Ok(specs)
+}
+
+/// Families drawn by the netlist-first engine (the rest by their own
+/// drawing code until they move over).
+pub const ENGINE: &[&str] = &["inv", "buf", "tie", "sdl", "phs1"];
+
+/// The transistor netlist a case asks for (None: a family without one).
+pub fn netlist(spec: &Spec, f: &Frame) -> Result<Option<Circuit>> {
+    Ok(Some(match spec.family.as_str() {
+        "inv" => inv::netlist(spec, f)?,
+        "buf" => buf::netlist(spec, f)?,
+        "tie" => tie::netlist(spec, f)?,
+        "sdl" => sdl::netlist(spec, f)?,
+        "phs1" => phs1::netlist(spec, f)?,
+        _ => return Ok(None),
+    }))
+}
+
+/// The case's `floorplan`: ["P: a b", "N: c d"] (rows top to bottom,
+/// netlist groups left to right).
+fn floorplan(spec: &Spec) -> Result<Option<Vec<(String, Vec<String>)>>> {
+    let Some(v) = spec.params.get("floorplan") else { return Ok(None) };
+    let bad = || Error::msg(format!("{}: {} floorplan must be a list of \"ROW: group group ...\" strings", spec.source, spec.name));
+    let mut rows = Vec::new();
+    for r in v.as_array().ok_or_else(bad)? {
+        let (row, groups) = r.as_str().and_then(|t| t.split_once(':')).ok_or_else(bad)?;
+        rows.push((row.trim().to_string(), groups.split_whitespace().map(str::to_string).collect()));
+    }
+    Ok(Some(rows))
+}
+
+pub fn build(spec: &Spec, f: &Frame) -> Result<Cell> {
+    if ENGINE.contains(&spec.family.as_str()) {
+        if let Some(c) = netlist(spec, f)? {
+            let o = engine::Options { floorplan: floorplan(spec)? };
+            return engine::realise(&c, f, &o);
+        }
+    }
+    match spec.family.as_str() {
+        "tap" => tap::build(spec, f),
+        "fill" => fill::build(spec, f),
+        "phd1" => phd1::build(spec, f),
+        "dcvs" => dcvs::build(spec, f),
+        "domino" => domino::build(spec, f),
+        other => Err(Error::msg(format!("unknown cell family '{other}'"))),
+    }
+}

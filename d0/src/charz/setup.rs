@@ -1,0 +1,105 @@
+//! Corners and table indexes, from tests/cases/char.toml.
+
+use crate::error::{Error, Result};
+use serde::Deserialize;
+use std::path::Path;
+
+#[derive(Debug, Clone, Deserialize)]
+pub struct Corner {
+    pub name: String,
+    /// Liberty file suffix, as the kit names its own (typ_1p20V_25C ...).
+    pub suffix: String,
+    /// Section of cornerMOSlv.lib.
+    pub model: String,
+    pub vdd: f64,
+    pub temp: f64,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+pub struct Tables {
+    pub slews_ns: Vec<f64>,
+    pub loads_pf: Vec<f64>,
+    pub digits: i32,
+}
+
+/// Clocked cells (TADL gates, SDL latches): the characterization clock,
+/// the CLK->output table axes, the point the scalar values are taken at and
+/// the set-up/hold search.
+#[derive(Debug, Clone, Deserialize)]
+pub struct Clocked {
+    pub period_ns: f64,
+    pub slews_ns: Vec<f64>,
+    pub loads_pf: Vec<f64>,
+    pub nominal_slew_ns: f64,
+    pub nominal_load_pf: f64,
+    pub setup_range_ns: [f64; 2],
+    pub hold_range_ns: [f64; 2],
+    pub resolution_ns: f64,
+    /// Falling-edge hold search: the data edge's 50 % point this far after
+    /// the CLK fall's 50 % point (negative: before it, in the high phase).
+    pub hold_falling_range_ns: [f64; 2],
+    /// The falling-edge hold tables' indexes: CLK transition (index_1) and
+    /// data transition (index_2), 20-80 %, ns.
+    pub hold_falling_clk_slews_ns: Vec<f64>,
+    pub hold_falling_data_slews_ns: Vec<f64>,
+}
+
+impl Clocked {
+    /// CLK high (evaluation) and low (precharge) phase, 50 % duty.
+    pub fn high(&self) -> f64 {
+        self.period_ns / 2.0
+    }
+}
+
+#[derive(Debug, Clone, Deserialize)]
+pub struct Setup {
+    #[serde(rename = "corner")]
+    pub corners: Vec<Corner>,
+    pub tables: Tables,
+    pub clocked: Option<Clocked>,
+    #[serde(skip)]
+    pub digits: i32,
+}
+
+impl Setup {
+    pub fn load(path: &Path) -> Result<Setup> {
+        let text = std::fs::read_to_string(path)
+            .map_err(|e| Error::msg(format!("characterization set-up {} unreadable: {e}", path.display())))?;
+        let mut s: Setup = toml::from_str(&text)
+            .map_err(|e| Error::msg(format!("{}: {}", path.display(), e.message().replace('\n', " "))))?;
+        s.digits = s.tables.digits;
+        if s.tables.slews_ns.len() < 2 || s.tables.loads_pf.len() < 2 {
+            return Err(Error::msg(format!("{}: tables need at least two slews and two loads", path.display())));
+        }
+        if let Some(k) = &s.clocked {
+            if k.slews_ns.len() < 2 || k.loads_pf.len() < 2 || k.resolution_ns <= 0.0 {
+                return Err(Error::msg(format!("{}: [clocked] needs two slews, two loads, resolution > 0", path.display())));
+            }
+            if k.hold_range_ns[1] > k.high() || k.setup_range_ns[0] >= k.setup_range_ns[1] || k.hold_range_ns[0] >= k.hold_range_ns[1] {
+                return Err(Error::msg(format!("{}: [clocked] search ranges must be increasing and end within the high phase", path.display())));
+            }
+            let hf = k.hold_falling_range_ns;
+            if hf[0] >= hf[1] || hf[0] <= -k.high() || hf[1] >= k.high() {
+                return Err(Error::msg(format!("{}: [clocked] hold_falling_range_ns must be increasing and lie within the high phase before and the low phase after the CLK fall", path.display())));
+            }
+            for ax in [&k.hold_falling_clk_slews_ns, &k.hold_falling_data_slews_ns] {
+                if ax.is_empty() || ax.windows(2).any(|w| w[0] >= w[1]) {
+                    return Err(Error::msg(format!("{}: [clocked] hold_falling_*_slews_ns must be increasing", path.display())));
+                }
+            }
+        }
+        Ok(s)
+    }
+
+    /// The clocked set-up, required once a clocked cell is characterized.
+    pub fn clocked(&self) -> Result<&Clocked> {
+        self.clocked.as_ref().ok_or_else(|| Error::msg("characterization set-up has no [clocked] section (needed by the TADL cells and latches)"))
+    }
+
+    pub fn corner(&self, name: &str) -> Result<&Corner> {
+        self.corners
+            .iter()
+            .find(|c| c.name == name)
+            .ok_or_else(|| Error::msg(format!("no corner named {name} in the characterization set-up")))
+    }
+}

@@ -180,10 +180,11 @@ run overwrites nothing.
 - A layout that does not realise its netlist is caught by kit LVS: copies
   of the generator's source (`flows/damage_src.py`, built in
   `build/test/damage/`) whose engine draws a cell wrongly while its CDL
-  stays the intact one: SDL_N from a circuit with net m1 renamed m2 (the two
-  NMOS stacks' inner nodes joined), NAND3_PHS1 from one with the delay
-  chain's net d1 renamed d0 (two stage outputs joined), and each of them with its first two facing NMOS Activ
-  rectangles joined (diffusion joins two nets). The product has no fault switch; every
+  stays the intact one: SDL_N from a circuit with net m1 renamed m2 (the
+  two NMOS stacks' inner nodes joined), NAND5_PHS1 from one with the delay
+  chain's net d1 renamed d0 (two stage outputs joined), and SDL_N and
+  NAND3_PHS1 each with the channel of its leftmost NMOS gate drawn as
+  diffusion (one diffusion joins two nets). The product has no fault switch; every
   planted fault is an edit a damage tool (`flows/damage*.py`,
   `flows/tadl/mutate.py`, `flows/block/damage_netlist.py`) makes to a
   copy.

@@ -29,10 +29,10 @@ is part of CLK→output.
 
 | pin | direction | C tt (fF) | C slow (fF) |
 |---|---|---:|---:|
-| A1 | input | 1.21 | 1.36 |
-| A2 | input | 1.32 | 1.19 |
-| A3 | input | 1.11 | 1.37 |
-| CLK | input | 7.71 | 7.33 |
+| A1 | input | 1.21 | 1.37 |
+| A2 | input | 1.36 | 1.08 |
+| A3 | input | 1.21 | 1.47 |
+| CLK | input | 7.12 | 6.79 |
 | H | output | - | - |
 | HB | output | - | - |
 
@@ -42,12 +42,12 @@ CLK transition 0.0800 ns, 3.00 fF on each output; delays 50 % to 50 %.
 
 | | tt | slow |
 |---|---:|---:|
-| CLK rise -> H fall (evaluation), ns | 0.274 | 0.438 |
-| CLK fall -> H rise (precharge), ns | 0.204 | 0.293 |
-| CLK rise -> HB fall (evaluation), ns | 0.0866 | 0.132 |
-| CLK fall -> HB rise (precharge), ns | 0.215 | 0.304 |
-| minimum CLK high (evaluation to 10 % VDD), ns | 0.388 | 0.632 |
-| minimum CLK low (precharge to 90 % VDD), ns | 0.307 | 0.449 |
+| CLK rise -> H fall (evaluation), ns | 0.256 | 0.405 |
+| CLK fall -> H rise (precharge), ns | 0.191 | 0.273 |
+| CLK rise -> HB fall (evaluation), ns | 0.0874 | 0.133 |
+| CLK fall -> HB rise (precharge), ns | 0.206 | 0.292 |
+| minimum CLK high (evaluation to 10 % VDD), ns | 0.362 | 0.587 |
+| minimum CLK low (precharge to 90 % VDD), ns | 0.296 | 0.435 |
 
 Vectors (from the Liberty):
 
@@ -63,16 +63,16 @@ Data edge 50 % before (set-up) / after (hold) the CLK rise 50 %, data and CLK tr
 
 | pin | set-up tt rise / fall | hold tt rise / fall | set-up slow rise / fall | hold slow rise / fall |
 |---|---:|---:|---:|---:|
-| A1 | -0.223 / -0.0566 | 1.76 / 0.0664 | -0.359 / -0.0859 | 1.60 / 0.0957 |
-| A2 | -0.203 / -0.0616 | 1.74 / 0.0664 | -0.344 / -0.0809 | 1.58 / 0.0907 |
-| A3 | -0.193 / -0.0566 | 1.74 / 0.0614 | -0.329 / -0.0759 | 1.56 / 0.0807 |
+| A1 | -0.193 / -0.0664 | 1.75 / 0.0762 | -0.320 / -0.0859 | 1.59 / 0.105 |
+| A2 | -0.188 / -0.0664 | 1.74 / 0.0712 | -0.305 / -0.0859 | 1.57 / 0.0955 |
+| A3 | -0.178 / -0.0614 | 1.73 / 0.0662 | -0.295 / -0.0809 | 1.56 / 0.0855 |
 
 ## Energy and leakage
 
 | | tt | slow |
 |---|---:|---:|
-| energy per cycle when H falls (evaluation + precharge), pJ | 0.0504 | 0.0407 |
-| energy per cycle when HB falls (evaluation + precharge), pJ | 0.0521 | 0.0412 |
+| energy per cycle when H falls (evaluation + precharge), pJ | 0.0472 | 0.0378 |
+| energy per cycle when HB falls (evaluation + precharge), pJ | 0.0502 | 0.0397 |
 | leakage, cell average, pW | 268 | 1310 |
 | leakage when `!CLK`, pW | 169 | 860 |
 | leakage when `CLK*!H*HB`, pW | 357 | 2000 |

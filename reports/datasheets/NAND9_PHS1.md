@@ -29,16 +29,16 @@ is part of CLK→output.
 
 | pin | direction | C tt (fF) | C slow (fF) |
 |---|---|---:|---:|
-| A1 | input | 2.17 | 2.41 |
-| A2 | input | 2.06 | 2.25 |
-| A3 | input | 2.42 | 1.92 |
-| A4 | input | 1.94 | 2.37 |
-| A5 | input | 2.21 | 2.40 |
-| A6 | input | 2.39 | 2.35 |
-| A7 | input | 2.00 | 2.42 |
-| A8 | input | 1.98 | 2.41 |
-| A9 | input | 2.23 | 2.39 |
-| CLK | input | 9.07 | 8.53 |
+| A1 | input | 2.05 | 2.34 |
+| A2 | input | 2.34 | 2.32 |
+| A3 | input | 2.09 | 2.10 |
+| A4 | input | 2.16 | 2.17 |
+| A5 | input | 2.17 | 2.40 |
+| A6 | input | 2.20 | 2.15 |
+| A7 | input | 1.94 | 2.16 |
+| A8 | input | 2.26 | 2.49 |
+| A9 | input | 2.20 | 2.39 |
+| CLK | input | 9.19 | 8.68 |
 | H | output | - | - |
 | HB | output | - | - |
 
@@ -48,12 +48,12 @@ CLK transition 0.0800 ns, 3.00 fF on each output; delays 50 % to 50 %.
 
 | | tt | slow |
 |---|---:|---:|
-| CLK rise -> H fall (evaluation), ns | 0.300 | 0.477 |
-| CLK fall -> H rise (precharge), ns | 0.264 | 0.387 |
-| CLK rise -> HB fall (evaluation), ns | 0.0807 | 0.293 |
-| CLK fall -> HB rise (precharge), ns | 0.381 | 0.562 |
-| minimum CLK high (evaluation to 10 % VDD), ns | 0.370 | 0.595 |
-| minimum CLK low (precharge to 90 % VDD), ns | 0.568 | 0.835 |
+| CLK rise -> H fall (evaluation), ns | 0.243 | 0.384 |
+| CLK fall -> H rise (precharge), ns | 0.211 | 0.305 |
+| CLK rise -> HB fall (evaluation), ns | 0.0819 | 0.295 |
+| CLK fall -> HB rise (precharge), ns | 0.345 | 0.506 |
+| minimum CLK high (evaluation to 10 % VDD), ns | 0.320 | 0.499 |
+| minimum CLK low (precharge to 90 % VDD), ns | 0.530 | 0.782 |
 
 Vectors (from the Liberty):
 
@@ -75,22 +75,22 @@ Data edge 50 % before (set-up) / after (hold) the CLK rise 50 %, data and CLK tr
 
 | pin | set-up tt rise / fall | hold tt rise / fall | set-up slow rise / fall | hold slow rise / fall |
 |---|---:|---:|---:|---:|
-| A1 | -0.242 / -0.203 | 1.65 / 0.213 | -0.389 / -0.291 | 1.33 / 0.301 |
-| A2 | -0.212 / -0.193 | 1.58 / 0.203 | -0.359 / -0.271 | 1.22 / 0.281 |
-| A3 | -0.192 / -0.173 | 1.53 / 0.193 | -0.324 / -0.251 | 1.16 / 0.261 |
-| A4 | -0.167 / -0.163 | 1.51 / 0.173 | -0.289 / -0.231 | 1.11 / 0.241 |
-| A5 | -0.147 / -0.153 | 1.48 / 0.158 | -0.254 / -0.211 | 1.08 / 0.221 |
-| A6 | -0.127 / -0.133 | 1.46 / 0.148 | -0.224 / -0.191 | 1.05 / 0.201 |
-| A7 | -0.107 / -0.128 | 1.45 / 0.138 | -0.204 / -0.176 | 1.03 / 0.186 |
-| A8 | -0.0972 / -0.118 | 1.44 / 0.128 | -0.189 / -0.156 | 1.02 / 0.176 |
-| A9 | -0.102 / -0.108 | 1.44 / 0.118 | -0.179 / -0.146 | 1.00 / 0.166 |
+| A1 | -0.184 / -0.203 | 1.66 / 0.223 | -0.301 / -0.291 | 1.33 / 0.301 |
+| A2 | -0.154 / -0.198 | 1.58 / 0.203 | -0.266 / -0.276 | 1.22 / 0.286 |
+| A3 | -0.134 / -0.178 | 1.54 / 0.193 | -0.226 / -0.256 | 1.16 / 0.266 |
+| A4 | -0.104 / -0.168 | 1.51 / 0.183 | -0.191 / -0.236 | 1.12 / 0.246 |
+| A5 | -0.0836 / -0.158 | 1.49 / 0.163 | -0.156 / -0.221 | 1.08 / 0.226 |
+| A6 | -0.0686 / -0.138 | 1.47 / 0.153 | -0.131 / -0.201 | 1.05 / 0.216 |
+| A7 | -0.0536 / -0.133 | 1.45 / 0.143 | -0.111 / -0.186 | 1.03 / 0.196 |
+| A8 | -0.0386 / -0.123 | 1.44 / 0.133 | -0.0908 / -0.166 | 1.02 / 0.181 |
+| A9 | -0.0436 / -0.118 | 1.44 / 0.128 | -0.0858 / -0.156 | 1.01 / 0.176 |
 
 ## Energy and leakage
 
 | | tt | slow |
 |---|---:|---:|
-| energy per cycle when H falls (evaluation + precharge), pJ | 0.0678 | 0.0549 |
-| energy per cycle when HB falls (evaluation + precharge), pJ | 0.0976 | 0.0752 |
+| energy per cycle when H falls (evaluation + precharge), pJ | 0.0518 | 0.0423 |
+| energy per cycle when HB falls (evaluation + precharge), pJ | 0.0834 | 0.0641 |
 | leakage, cell average, pW | 316 | 1500 |
 | leakage when `!CLK`, pW | 224 | 1250 |
 | leakage when `CLK*!H*HB`, pW | 400 | 2000 |
