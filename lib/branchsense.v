@@ -5273,26 +5273,26 @@ module NAND3_PHS1 (A1, A2, A3, CLK, H, HB);
   buf (H, h_r);
   buf (HB, hb_r);
   specify
-    (CLK => H) = (0.204, 0.274);
-    (CLK => HB) = (0.215, 0.0866);
+    (CLK => H) = (0.191, 0.256);
+    (CLK => HB) = (0.206, 0.0874);
 `ifndef __ICARUS__
     $setup(posedge A1, posedge CLK, 0, notifier);
-    $hold(posedge CLK, posedge A1, 1.76, notifier);
+    $hold(posedge CLK, posedge A1, 1.75, notifier);
     $nochange(posedge CLK, posedge A1, 0, 0, notifier);
     $setup(negedge A1, posedge CLK, 0, notifier);
-    $hold(posedge CLK, negedge A1, 0.0664, notifier);
+    $hold(posedge CLK, negedge A1, 0.0762, notifier);
     $nochange(posedge CLK, negedge A1, 0, 0, notifier);
     $setup(posedge A2, posedge CLK, 0, notifier);
     $hold(posedge CLK, posedge A2, 1.74, notifier);
     $nochange(posedge CLK, posedge A2, 0, 0, notifier);
     $setup(negedge A2, posedge CLK, 0, notifier);
-    $hold(posedge CLK, negedge A2, 0.0664, notifier);
+    $hold(posedge CLK, negedge A2, 0.0712, notifier);
     $nochange(posedge CLK, negedge A2, 0, 0, notifier);
     $setup(posedge A3, posedge CLK, 0, notifier);
-    $hold(posedge CLK, posedge A3, 1.74, notifier);
+    $hold(posedge CLK, posedge A3, 1.73, notifier);
     $nochange(posedge CLK, posedge A3, 0, 0, notifier);
     $setup(negedge A3, posedge CLK, 0, notifier);
-    $hold(posedge CLK, negedge A3, 0.0614, notifier);
+    $hold(posedge CLK, negedge A3, 0.0662, notifier);
     $nochange(posedge CLK, negedge A3, 0, 0, notifier);
 `endif
   endspecify
@@ -5325,17 +5325,17 @@ module NAND3_PHS1 (A1, A2, A3, CLK, H, HB);
   always @(A1) begin
     if (A1 !== 1'b0) begin
       t_A1_r = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 1.76) violation("$hold(posedge CLK, posedge A1, 1.76)");
+      if (CLK === 1'b1 && $realtime - t_rise < 1.75) violation("$hold(posedge CLK, posedge A1, 1.75)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, posedge A1, 0, 0): A1 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, posedge A1, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 1.76) violation("$hold(posedge CLK, posedge A1, 1.76)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 1.75) violation("$hold(posedge CLK, posedge A1, 1.75)");
     end
     if (A1 !== 1'b1) begin
       t_A1_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0.0664) violation("$hold(posedge CLK, negedge A1, 0.0664)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.0762) violation("$hold(posedge CLK, negedge A1, 0.0762)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A1, 0, 0): A1 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A1, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0.0664) violation("$hold(posedge CLK, negedge A1, 0.0664)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.0762) violation("$hold(posedge CLK, negedge A1, 0.0762)");
     end
   end
   always @(A2) begin
@@ -5348,26 +5348,26 @@ module NAND3_PHS1 (A1, A2, A3, CLK, H, HB);
     end
     if (A2 !== 1'b1) begin
       t_A2_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0.0664) violation("$hold(posedge CLK, negedge A2, 0.0664)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.0712) violation("$hold(posedge CLK, negedge A2, 0.0712)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A2, 0, 0): A2 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A2, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0.0664) violation("$hold(posedge CLK, negedge A2, 0.0664)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.0712) violation("$hold(posedge CLK, negedge A2, 0.0712)");
     end
   end
   always @(A3) begin
     if (A3 !== 1'b0) begin
       t_A3_r = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 1.74) violation("$hold(posedge CLK, posedge A3, 1.74)");
+      if (CLK === 1'b1 && $realtime - t_rise < 1.73) violation("$hold(posedge CLK, posedge A3, 1.73)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, posedge A3, 0, 0): A3 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, posedge A3, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 1.74) violation("$hold(posedge CLK, posedge A3, 1.74)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 1.73) violation("$hold(posedge CLK, posedge A3, 1.73)");
     end
     if (A3 !== 1'b1) begin
       t_A3_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0.0614) violation("$hold(posedge CLK, negedge A3, 0.0614)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.0662) violation("$hold(posedge CLK, negedge A3, 0.0662)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A3, 0, 0): A3 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A3, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0.0614) violation("$hold(posedge CLK, negedge A3, 0.0614)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.0662) violation("$hold(posedge CLK, negedge A3, 0.0662)");
     end
   end
 `endif
@@ -5819,14 +5819,14 @@ module NAND9_PHS1 (A1, A2, A3, A4, A5, A6, A7, A8, A9, CLK, H, HB);
   buf (H, h_r);
   buf (HB, hb_r);
   specify
-    (CLK => H) = (0.264, 0.300);
-    (CLK => HB) = (0.381, 0.0807);
+    (CLK => H) = (0.211, 0.243);
+    (CLK => HB) = (0.345, 0.0819);
 `ifndef __ICARUS__
     $setup(posedge A1, posedge CLK, 0, notifier);
-    $hold(posedge CLK, posedge A1, 1.65, notifier);
+    $hold(posedge CLK, posedge A1, 1.66, notifier);
     $nochange(posedge CLK, posedge A1, 0, 0, notifier);
     $setup(negedge A1, posedge CLK, 0, notifier);
-    $hold(posedge CLK, negedge A1, 0.213, notifier);
+    $hold(posedge CLK, negedge A1, 0.223, notifier);
     $nochange(posedge CLK, negedge A1, 0, 0, notifier);
     $setup(posedge A2, posedge CLK, 0, notifier);
     $hold(posedge CLK, posedge A2, 1.58, notifier);
@@ -5835,7 +5835,7 @@ module NAND9_PHS1 (A1, A2, A3, A4, A5, A6, A7, A8, A9, CLK, H, HB);
     $hold(posedge CLK, negedge A2, 0.203, notifier);
     $nochange(posedge CLK, negedge A2, 0, 0, notifier);
     $setup(posedge A3, posedge CLK, 0, notifier);
-    $hold(posedge CLK, posedge A3, 1.53, notifier);
+    $hold(posedge CLK, posedge A3, 1.54, notifier);
     $nochange(posedge CLK, posedge A3, 0, 0, notifier);
     $setup(negedge A3, posedge CLK, 0, notifier);
     $hold(posedge CLK, negedge A3, 0.193, notifier);
@@ -5844,37 +5844,37 @@ module NAND9_PHS1 (A1, A2, A3, A4, A5, A6, A7, A8, A9, CLK, H, HB);
     $hold(posedge CLK, posedge A4, 1.51, notifier);
     $nochange(posedge CLK, posedge A4, 0, 0, notifier);
     $setup(negedge A4, posedge CLK, 0, notifier);
-    $hold(posedge CLK, negedge A4, 0.173, notifier);
+    $hold(posedge CLK, negedge A4, 0.183, notifier);
     $nochange(posedge CLK, negedge A4, 0, 0, notifier);
     $setup(posedge A5, posedge CLK, 0, notifier);
-    $hold(posedge CLK, posedge A5, 1.48, notifier);
+    $hold(posedge CLK, posedge A5, 1.49, notifier);
     $nochange(posedge CLK, posedge A5, 0, 0, notifier);
     $setup(negedge A5, posedge CLK, 0, notifier);
-    $hold(posedge CLK, negedge A5, 0.158, notifier);
+    $hold(posedge CLK, negedge A5, 0.163, notifier);
     $nochange(posedge CLK, negedge A5, 0, 0, notifier);
     $setup(posedge A6, posedge CLK, 0, notifier);
-    $hold(posedge CLK, posedge A6, 1.46, notifier);
+    $hold(posedge CLK, posedge A6, 1.47, notifier);
     $nochange(posedge CLK, posedge A6, 0, 0, notifier);
     $setup(negedge A6, posedge CLK, 0, notifier);
-    $hold(posedge CLK, negedge A6, 0.148, notifier);
+    $hold(posedge CLK, negedge A6, 0.153, notifier);
     $nochange(posedge CLK, negedge A6, 0, 0, notifier);
     $setup(posedge A7, posedge CLK, 0, notifier);
     $hold(posedge CLK, posedge A7, 1.45, notifier);
     $nochange(posedge CLK, posedge A7, 0, 0, notifier);
     $setup(negedge A7, posedge CLK, 0, notifier);
-    $hold(posedge CLK, negedge A7, 0.138, notifier);
+    $hold(posedge CLK, negedge A7, 0.143, notifier);
     $nochange(posedge CLK, negedge A7, 0, 0, notifier);
     $setup(posedge A8, posedge CLK, 0, notifier);
     $hold(posedge CLK, posedge A8, 1.44, notifier);
     $nochange(posedge CLK, posedge A8, 0, 0, notifier);
     $setup(negedge A8, posedge CLK, 0, notifier);
-    $hold(posedge CLK, negedge A8, 0.128, notifier);
+    $hold(posedge CLK, negedge A8, 0.133, notifier);
     $nochange(posedge CLK, negedge A8, 0, 0, notifier);
     $setup(posedge A9, posedge CLK, 0, notifier);
     $hold(posedge CLK, posedge A9, 1.44, notifier);
     $nochange(posedge CLK, posedge A9, 0, 0, notifier);
     $setup(negedge A9, posedge CLK, 0, notifier);
-    $hold(posedge CLK, negedge A9, 0.118, notifier);
+    $hold(posedge CLK, negedge A9, 0.128, notifier);
     $nochange(posedge CLK, negedge A9, 0, 0, notifier);
 `endif
   endspecify
@@ -5931,17 +5931,17 @@ module NAND9_PHS1 (A1, A2, A3, A4, A5, A6, A7, A8, A9, CLK, H, HB);
   always @(A1) begin
     if (A1 !== 1'b0) begin
       t_A1_r = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 1.65) violation("$hold(posedge CLK, posedge A1, 1.65)");
+      if (CLK === 1'b1 && $realtime - t_rise < 1.66) violation("$hold(posedge CLK, posedge A1, 1.66)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, posedge A1, 0, 0): A1 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, posedge A1, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 1.65) violation("$hold(posedge CLK, posedge A1, 1.65)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 1.66) violation("$hold(posedge CLK, posedge A1, 1.66)");
     end
     if (A1 !== 1'b1) begin
       t_A1_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0.213) violation("$hold(posedge CLK, negedge A1, 0.213)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.223) violation("$hold(posedge CLK, negedge A1, 0.223)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A1, 0, 0): A1 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A1, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0.213) violation("$hold(posedge CLK, negedge A1, 0.213)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.223) violation("$hold(posedge CLK, negedge A1, 0.223)");
     end
   end
   always @(A2) begin
@@ -5963,10 +5963,10 @@ module NAND9_PHS1 (A1, A2, A3, A4, A5, A6, A7, A8, A9, CLK, H, HB);
   always @(A3) begin
     if (A3 !== 1'b0) begin
       t_A3_r = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 1.53) violation("$hold(posedge CLK, posedge A3, 1.53)");
+      if (CLK === 1'b1 && $realtime - t_rise < 1.54) violation("$hold(posedge CLK, posedge A3, 1.54)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, posedge A3, 0, 0): A3 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, posedge A3, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 1.53) violation("$hold(posedge CLK, posedge A3, 1.53)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 1.54) violation("$hold(posedge CLK, posedge A3, 1.54)");
     end
     if (A3 !== 1'b1) begin
       t_A3_f = $realtime;
@@ -5986,42 +5986,42 @@ module NAND9_PHS1 (A1, A2, A3, A4, A5, A6, A7, A8, A9, CLK, H, HB);
     end
     if (A4 !== 1'b1) begin
       t_A4_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0.173) violation("$hold(posedge CLK, negedge A4, 0.173)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.183) violation("$hold(posedge CLK, negedge A4, 0.183)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A4, 0, 0): A4 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A4, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0.173) violation("$hold(posedge CLK, negedge A4, 0.173)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.183) violation("$hold(posedge CLK, negedge A4, 0.183)");
     end
   end
   always @(A5) begin
     if (A5 !== 1'b0) begin
       t_A5_r = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 1.48) violation("$hold(posedge CLK, posedge A5, 1.48)");
+      if (CLK === 1'b1 && $realtime - t_rise < 1.49) violation("$hold(posedge CLK, posedge A5, 1.49)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, posedge A5, 0, 0): A5 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, posedge A5, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 1.48) violation("$hold(posedge CLK, posedge A5, 1.48)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 1.49) violation("$hold(posedge CLK, posedge A5, 1.49)");
     end
     if (A5 !== 1'b1) begin
       t_A5_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0.158) violation("$hold(posedge CLK, negedge A5, 0.158)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.163) violation("$hold(posedge CLK, negedge A5, 0.163)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A5, 0, 0): A5 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A5, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0.158) violation("$hold(posedge CLK, negedge A5, 0.158)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.163) violation("$hold(posedge CLK, negedge A5, 0.163)");
     end
   end
   always @(A6) begin
     if (A6 !== 1'b0) begin
       t_A6_r = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 1.46) violation("$hold(posedge CLK, posedge A6, 1.46)");
+      if (CLK === 1'b1 && $realtime - t_rise < 1.47) violation("$hold(posedge CLK, posedge A6, 1.47)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, posedge A6, 0, 0): A6 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, posedge A6, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 1.46) violation("$hold(posedge CLK, posedge A6, 1.46)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 1.47) violation("$hold(posedge CLK, posedge A6, 1.47)");
     end
     if (A6 !== 1'b1) begin
       t_A6_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0.148) violation("$hold(posedge CLK, negedge A6, 0.148)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.153) violation("$hold(posedge CLK, negedge A6, 0.153)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A6, 0, 0): A6 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A6, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0.148) violation("$hold(posedge CLK, negedge A6, 0.148)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.153) violation("$hold(posedge CLK, negedge A6, 0.153)");
     end
   end
   always @(A7) begin
@@ -6034,10 +6034,10 @@ module NAND9_PHS1 (A1, A2, A3, A4, A5, A6, A7, A8, A9, CLK, H, HB);
     end
     if (A7 !== 1'b1) begin
       t_A7_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0.138) violation("$hold(posedge CLK, negedge A7, 0.138)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.143) violation("$hold(posedge CLK, negedge A7, 0.143)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A7, 0, 0): A7 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A7, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0.138) violation("$hold(posedge CLK, negedge A7, 0.138)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.143) violation("$hold(posedge CLK, negedge A7, 0.143)");
     end
   end
   always @(A8) begin
@@ -6050,10 +6050,10 @@ module NAND9_PHS1 (A1, A2, A3, A4, A5, A6, A7, A8, A9, CLK, H, HB);
     end
     if (A8 !== 1'b1) begin
       t_A8_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0.128) violation("$hold(posedge CLK, negedge A8, 0.128)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.133) violation("$hold(posedge CLK, negedge A8, 0.133)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A8, 0, 0): A8 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A8, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0.128) violation("$hold(posedge CLK, negedge A8, 0.128)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.133) violation("$hold(posedge CLK, negedge A8, 0.133)");
     end
   end
   always @(A9) begin
@@ -6066,10 +6066,10 @@ module NAND9_PHS1 (A1, A2, A3, A4, A5, A6, A7, A8, A9, CLK, H, HB);
     end
     if (A9 !== 1'b1) begin
       t_A9_f = $realtime;
-      if (CLK === 1'b1 && $realtime - t_rise < 0.118) violation("$hold(posedge CLK, negedge A9, 0.118)");
+      if (CLK === 1'b1 && $realtime - t_rise < 0.128) violation("$hold(posedge CLK, negedge A9, 0.128)");
       else if (CLK === 1'b1) violation("$nochange(posedge CLK, negedge A9, 0, 0): A9 changed while CLK is high");
       else if (CLK === 1'b0 && $realtime - t_fall < 0) violation("$nochange(posedge CLK, negedge A9, 0, 0)");
-      else if (CLK === 1'b0 && $realtime - t_rise < 0.118) violation("$hold(posedge CLK, negedge A9, 0.118)");
+      else if (CLK === 1'b0 && $realtime - t_rise < 0.128) violation("$hold(posedge CLK, negedge A9, 0.128)");
     end
   end
 `endif

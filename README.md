@@ -349,10 +349,11 @@ amplifier's foot, `delay` the sense-enable chain), and the layout engine
 draws it from the case entry's `floorplan` (rows, and the groups' order in
 each). The engine chains each group into diffusion strips (P and N of one
 group on shared gate lines, the inverter chain stage beside stage), places
-them in the one N row under the NWell edge where that routes (NAND3/5/7:
-the amplifier's and the delay chain's wires stay short) or lifted off the
-VSS rail (NAND9: under the NWell edge its H/HB wiring let HB win the
-tree-off race), contacts the series tree's inputs at the series pitch,
+them in the one N row under the NWell edge (the amplifier's and the delay
+chain's wires stay short; a row lifted off the VSS rail is the fallback,
+and was 20-35 % slower), with the group order that measured fastest at its
+width (the tree beside the amplifier keeps HB short; with them apart,
+NAND9's HB won the tree-off race), contacts the series tree's inputs at the series pitch,
 staggered below the tree or alternately above and below it, with short pin
 bars beside their contacts, drops rail columns into the rails, and routes
 the rest. Widths 16/16/18/20 sites for NAND3/5/7/9 (the hand-drawn cells
@@ -373,13 +374,12 @@ slow, and compares each cycle with the Verilog model in Icarus
 (`flows/tadl/vectors.py`); it also fails if the output that should stay high
 dips below VDD/2 during evaluation, if either output ends the evaluation
 more than 10 % from its rail (a ratioed fight), if precharge is incomplete or
-if the latch does not hold. Measured: worst CLK→output 274 ps (tt) / 449 ps (slow),
+if the latch does not hold. Measured: worst CLK→output 249 ps (tt) / 412 ps (slow),
 smallest output swing 1.199 / 1.078 V, lowest stay-high output 0.771 V (tt,
-limit 0.60) / 0.689 V (slow, limit 0.54). Against the hand-drawn cells the
-engine's wiring costs delay and energy at tt: NAND3 247 ps / 57.3 fJ (were
-223 / 49.8), NAND5 234 / 59.9 (232 / 54.9), NAND7 249 / 63.1 (223 / 56.8),
-NAND9 274 / 74.4 (235 / 57.0); those more than 10 % above are rows of
-`reports/unmet.md`. Damaged copies — N1/N2 sizes exchanged, the tree moved
+limit 0.60) / 0.689 V (slow, limit 0.54). Against the hand-drawn cells at
+tt: NAND3 228 ps / 54.5 fJ (were 223 / 49.8), NAND5 234 / 59.9 (232 / 54.9),
+NAND7 249 / 63.1 (223 / 56.8), NAND9 217 / 58.4 (235 / 57.0); NAND7, more
+than 10 % above, is a row of `reports/unmet.md`. Damaged copies — N1/N2 sizes exchanged, the tree moved
 to H (`flows/tadl/mutate.py`) — fail it at both corners. `branchsense build`
 prints each TADL cell's area (with its SDL_N) beside the nearest
 sg13g2_stdcell composition plus a dfrbp_1: 0.93x (NAND3) down to 0.75x
@@ -488,8 +488,8 @@ to their delay; the kit's delay is the flop's CLK→Q plus the logic):
 
 | function | TADL area / delay / energy | DCVS | domino (gate alone) |
 |---|---|---|---|
-| NAND3 | 0.94 / 0.86 / 1.49 | 0.94 / 0.28 / 0.58 | 0.43 / 0.57 / 0.35 |
-| NAND9 | 0.75 / 0.56 / 2.28 | 1.01 / 0.41 / 1.91 | 0.46 / 0.66 / 0.17 |
+| NAND3 | 0.94 / 0.79 / 1.42 | 0.94 / 0.28 / 0.58 | 0.43 / 0.57 / 0.35 |
+| NAND9 | 0.75 / 0.44 / 1.79 | 1.01 / 0.41 / 1.91 | 0.46 / 0.66 / 0.17 |
 | XOR3 | 1.06 / 0.31 / 0.77 | 0.90 / 0.25 / 0.48 | – |
 | XOR9 | 0.96 / 0.98 / 0.75 | 0.87 / 0.88 / 0.55 | – |
 
@@ -648,7 +648,7 @@ trees (NAND9, XOR9) in few columns, and 13 tracks leaves about 2.7 um of NMOS
 region beside a 1.89 um PMOS region that holds only precharge and sense-amplifier
 devices. Every cell is built, kit DRC and LVS checked at 13 tracks. At 11, 12,
 14 and 15 tracks `make test` builds every cell alone and checks (DRC and
-LVS) those that build: all 37 at 15 tracks, 35 at 14 (NAND5/9_PHS1 find no
+LVS) those that build: all 37 at 15 tracks, 36 at 14 (NAND5_PHS1 finds no
 routed placement there), 32 at 12 (NAND3/5/9_PHS1 find none; NAND9_DCVS's
 input pins would be below the Metal1 minimum area; NAND9_DOM's tree does not
 fit), 22 at 11 (the XOR trees, the NAND7/9 domino trees and the NAND7/9

@@ -24,7 +24,7 @@ gear integration for the dynamic gates).
 
 | function | style | cells | area um² | stage area um² | × kit | transistors | delay tt ps | delay slow ps | × kit (tt) | energy tt fJ | energy slow fJ | × kit (tt) | leakage tt nW | leakage slow nW |
 |---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| NAND3 | TADL | NAND3_PHS1 + SDL_N | 41.9 | 57.7 | 0.935 | 27 | 247 | 404 | 0.861 | 57.3 | 45.8 | 1.49 | 0.263 | 1.27 |
+| NAND3 | TADL | NAND3_PHS1 + SDL_N | 41.9 | 57.7 | 0.935 | 27 | 228 | 372 | 0.794 | 54.5 | 43.5 | 1.42 | 0.263 | 1.27 |
 | NAND3 | domino | NAND3_DOM | 26.2 | 26.2 | 0.425 | 8 | 163 | 254 | 0.568 | 13.3 | 10.6 | 0.346 | 0.0746 | 0.234 |
 | NAND3 | DCVS | NAND3_DCVS + SDL_N | 41.9 | 57.7 | 0.935 | 19 | 80.4 | 121 | 0.28 | 22.4 | 17.8 | 0.583 | 0.149 | 0.668 |
 | NAND3 | kit | nand3_1 + dfrbp_1 | 61.7 | 61.7 | 1 | 40 | 287 | 444 | 1 | 38.4 | 30.8 | 1 | 0.626 | 3.03 |
@@ -36,7 +36,7 @@ gear integration for the dynamic gates).
 | NAND7 | domino | NAND7_DOM | 36.7 | 36.7 | 0.471 | 12 | 252 | 392 | 0.516 | 8.24 | 6.31 | 0.259 | 0.0755 | 0.235 |
 | NAND7 | DCVS | NAND7_DCVS + SDL_N | 65.5 | 81.2 | 1.04 | 27 | 145 | 216 | 0.297 | 49.2 | 38.9 | 1.55 | 0.181 | 0.896 |
 | NAND7 | kit | and4_1 + nand4_1 + dfrbp_1 | 78 | 78 | 1 | 52 | 488 | 777 | 1 | 31.8 | 25.3 | 1 | 0.789 | 3.54 |
-| NAND9 | TADL | NAND9_PHS1 + SDL_N | 52.4 | 68.1 | 0.751 | 33 | 274 | 449 | 0.558 | 74.4 | 59.6 | 2.28 | 0.301 | 1.53 |
+| NAND9 | TADL | NAND9_PHS1 + SDL_N | 52.4 | 68.1 | 0.751 | 33 | 217 | 352 | 0.442 | 58.4 | 46.4 | 1.79 | 0.301 | 1.53 |
 | NAND9 | domino | NAND9_DOM | 41.9 | 41.9 | 0.462 | 14 | 322 | 502 | 0.656 | 5.42 | 4.09 | 0.166 | 0.0755 | 0.234 |
 | NAND9 | DCVS | NAND9_DCVS + SDL_N | 76 | 91.7 | 1.01 | 31 | 202 | 281 | 0.411 | 62.6 | 49.5 | 1.91 | 0.19 | 0.964 |
 | NAND9 | kit | and3_1 + and4_1 + nand4_1 + dfrbp_1 | 90.7 | 90.7 | 1 | 60 | 491 | 779 | 1 | 32.7 | 26.2 | 1 | 0.918 | 4.04 |

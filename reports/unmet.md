@@ -31,12 +31,8 @@ this list holds a row.
 | INV_8 delay at 0.1 ns / 10 fF, tt | <= 1.1 x sg13g2_inv_8 | 1.17 x (41.8 ps) | branchsense_typ_1p20V_25C.lib vs sg13g2_stdcell_typ_1p20V_25C.lib |
 | BUF_2 delay at 0.1 ns / 10 fF, tt | <= 1.1 x sg13g2_buf_2 | 1.2 x (133 ps) | branchsense_typ_1p20V_25C.lib vs sg13g2_stdcell_typ_1p20V_25C.lib |
 | BUF_8 delay at 0.1 ns / 10 fF, tt | <= 1.1 x sg13g2_buf_8 | 1.21 x (127 ps) | branchsense_typ_1p20V_25C.lib vs sg13g2_stdcell_typ_1p20V_25C.lib |
-| NAND3 TADL delay at tt | <= 245 ps (+10 %) | 247 ps | reports/area.csv (every-vector bench) |
-| NAND3 TADL energy at tt | <= 54.8 fJ (+10 %) | 57.3 fJ | reports/area.csv (every-vector bench) |
 | NAND7 TADL delay at tt | <= 245 ps (+10 %) | 249 ps | reports/area.csv (every-vector bench) |
 | NAND7 TADL energy at tt | <= 62.5 fJ (+10 %) | 63.1 fJ | reports/area.csv (every-vector bench) |
-| NAND9 TADL delay at tt | <= 258 ps (+10 %) | 274 ps | reports/area.csv (every-vector bench) |
-| NAND9 TADL energy at tt | <= 62.7 fJ (+10 %) | 74.4 fJ | reports/area.csv (every-vector bench) |
-| cells built at 11 tracks (what builds is kit DRC and LVS checked) | all 37 | 22 of 37; not built: XOR3_DCVS, XOR5_DCVS, XOR7_DCVS, XOR9_DCVS, XOR3_PHD1, XOR5_PHD1, XOR7_PHD1, XOR9_PHD1 (needs an odd number of inputs >= 3 (levels in pairs) and a tree that fits the template); NAND7_DCVS (the input contacts under its 1.8 um series stack reach the VSS rail at this row height); NAND9_DCVS (the input contacts under its 2 um series stack reach the VSS rail at this row height); NAND7_DOM, NAND9_DOM (needs >= 2 inputs, a keeper at least the minimum length, and sizes that fit the template); NAND5_PHS1 (no placement routed (19 sites: unrouted CLK HB)); NAND7_PHS1 (no placement routed (21 sites: unrouted CLK CLKD A2 A4 A6)); NAND9_PHS1 (no placement routed (23 sites: unrouted CLK A2 A4 A6 A8)) | build/test/heights.tsv (flows/heights.py) |
-| cells built at 12 tracks (what builds is kit DRC and LVS checked) | all 37 | 32 of 37; not built: NAND9_DCVS (the input pins under its 2 um series stack are below the Metal1 minimum area (M1.d) at this row height); NAND9_DOM (needs >= 2 inputs, a keeper at least the minimum length, and sizes that fit the template); NAND3_PHS1 (no placement routed (18 sites: unrouted S)); NAND5_PHS1 (no placement routed (19 sites: unrouted d0)); NAND9_PHS1 (no placement routed (23 sites: unrouted CLK A2 A4 A6 A8)) | build/test/heights.tsv (flows/heights.py) |
-| cells built at 14 tracks (what builds is kit DRC and LVS checked) | all 37 | 35 of 37; not built: NAND5_PHS1 (no placement routed (19 sites: unrouted CLK HB)); NAND9_PHS1 (no placement routed (23 sites: unrouted CLK d1 A2 A4 A6 A8)) | build/test/heights.tsv (flows/heights.py) |
+| cells built at 11 tracks (what builds is kit DRC and LVS checked) | all 37 | 22 of 37; not built: XOR3_DCVS, XOR5_DCVS, XOR7_DCVS, XOR9_DCVS, XOR3_PHD1, XOR5_PHD1, XOR7_PHD1, XOR9_PHD1 (needs an odd number of inputs >= 3 (levels in pairs) and a tree that fits the template); NAND7_DCVS (the input contacts under its 1.8 um series stack reach the VSS rail at this row height); NAND9_DCVS (the input contacts under its 2 um series stack reach the VSS rail at this row height); NAND7_DOM, NAND9_DOM (needs >= 2 inputs, a keeper at least the minimum length, and sizes that fit the template); NAND5_PHS1 (no placement routed (19 sites: unrouted CLK HB)); NAND7_PHS1 (no placement routed (21 sites: unrouted CLK CLKD A2 A4 A6)); NAND9_PHS1 (no placement routed (23 sites: unrouted CLK d1 A2 A4 A6 A8)) | build/test/heights.tsv (flows/heights.py) |
+| cells built at 12 tracks (what builds is kit DRC and LVS checked) | all 37 | 32 of 37; not built: NAND9_DCVS (the input pins under its 2 um series stack are below the Metal1 minimum area (M1.d) at this row height); NAND9_DOM (needs >= 2 inputs, a keeper at least the minimum length, and sizes that fit the template); NAND3_PHS1 (no placement routed (18 sites: unrouted CLK H)); NAND5_PHS1 (no placement routed (19 sites: unrouted d0)); NAND9_PHS1 (no placement routed (23 sites: unrouted CLK HB A2 A4 A6 A8)) | build/test/heights.tsv (flows/heights.py) |
+| cells built at 14 tracks (what builds is kit DRC and LVS checked) | all 37 | 36 of 37; not built: NAND5_PHS1 (no placement routed (19 sites: unrouted CLK HB)) | build/test/heights.tsv (flows/heights.py) |
