@@ -1,7 +1,0 @@
-//! Writers, one per view.
-pub mod cdl;
-pub mod datasheet;
-pub mod gds;
-pub mod lef;
-pub mod verilog;
-pub mod liberty;

@@ -1,5 +1,0 @@
-// NAND5, static reference function for the kit composition report
-// (flows/report/kit.py synthesizes it onto sg13g2_stdcell). NAND: y = !(a1 & ... & a5)
-module NAND5(input a1, a2, a3, a4, a5, output y);
-  assign y = ~(a1 & a2 & a3 & a4 & a5);
-endmodule

@@ -1,5 +1,0 @@
-// XOR7, static reference function for the kit composition report
-// (flows/report/kit.py synthesizes it onto sg13g2_stdcell). XOR: y = a1 ^ ... ^ a7
-module XOR7(input a1, a2, a3, a4, a5, a6, a7, output y);
-  assign y = a1 ^ a2 ^ a3 ^ a4 ^ a5 ^ a6 ^ a7;
-endmodule
