@@ -84,6 +84,10 @@ def main(argv):
         sys.exit(__doc__)
     kind, cell, out, args = argv[0], argv[1], argv[2], argv[3:]
     todo = edits(kind, cell, args)
+    # The copy goes to build/ or outside the repository, never over its sources.
+    o = os.path.abspath(out)
+    if o.startswith(ROOT + os.sep) and not o.startswith(os.path.join(ROOT, "build") + os.sep):
+        sys.exit(f"damage_src: {out} is inside the repository but not under build/; refused")
     if os.path.exists(out):
         shutil.rmtree(out)
     for p in TREE:
