@@ -135,28 +135,26 @@ pub fn realise(c: &Circuit, f: &Frame, opt: &Options) -> Result<Cell> {
     };
     for (extra, k) in order {
         let p = &cands[k];
-        {
-            if trace && std::env::var("BRANCHSENSE_CAND").is_ok_and(|v| v != k.to_string()) {
-                continue;
+        if trace && std::env::var("BRANCHSENSE_CAND").is_ok_and(|v| v != k.to_string()) {
+            continue;
+        }
+        if why.len() >= ATTEMPTS {
+            break;
+        }
+        let w = f.sites_for(p.right) + extra * f.t.site_w;
+        if trace {
+            eprintln!("{}: candidate {k} ({} rows, wire {}) at {} sites", c.name, p.rows_used, p.wire, w / f.t.site_w);
+            for s in &p.strips {
+                eprintln!("  {}", place::describe(s));
             }
-            if why.len() >= ATTEMPTS {
-                break;
-            }
-            let w = f.sites_for(p.right) + extra * f.t.site_w;
-            if trace {
-                eprintln!("{}: candidate {k} ({} rows, wire {}) at {} sites", c.name, p.rows_used, p.wire, w / f.t.site_w);
-                for s in &p.strips {
-                    eprintln!("  {}", place::describe(s));
+        }
+        match attempt(c, f, &dr, p, w, &names, opt.floorplan.is_some(), trace) {
+            Ok(cell) => return Ok(cell),
+            Err(e) => {
+                if trace {
+                    eprintln!("  -> {e}");
                 }
-            }
-            match attempt(c, f, &dr, p, w, &names, opt.floorplan.is_some(), trace) {
-                Ok(cell) => return Ok(cell),
-                Err(e) => {
-                    if trace {
-                        eprintln!("  -> {e}");
-                    }
-                    why.push(format!("{} sites: {e}", w / f.t.site_w));
-                }
+                why.push(format!("{} sites: {e}", w / f.t.site_w));
             }
         }
     }
