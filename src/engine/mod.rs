@@ -88,7 +88,8 @@ pub fn realise(c: &Circuit, f: &Frame, opt: &Options) -> Result<Cell> {
     let port: Vec<bool> = names.iter().map(|n| c.ports.iter().any(|p| &p.name == n)).collect();
     let rail: Vec<bool> = names.iter().map(|n| n == "VDD" || n == "VSS").collect();
     let fan = Fanout::new(&units, names.len(), port, rail);
-    if std::env::var("BRANCHSENSE_TRACE").is_ok_and(|v| v == c.name) {
+    let trace = std::env::var("BRANCHSENSE_TRACE").map(|v| v == c.name).unwrap_or(false);
+    if trace {
         eprintln!("{}: bands N {}..{} P {}..{} chan {}", c.name, bands.n_bot, bands.n_top, bands.p_bot, bands.p_top, bands.chan);
     }
     let placer = Placer { units: &units, fan: &fan, dr: &dr, bands, edge: f.act_edge };
@@ -122,7 +123,6 @@ pub fn realise(c: &Circuit, f: &Frame, opt: &Options) -> Result<Cell> {
     if cands.is_empty() {
         return Err(Error::msg(format!("{}: no placement fits the template's rows", c.name)));
     }
-    let trace = std::env::var("BRANCHSENSE_TRACE").map(|v| v == c.name).unwrap_or(false);
     let mut why = Vec::new();
     // The placer's own candidates are tried narrowest first, each width in
     // turn; a floorplan's come in the order of its row variants (the N row
@@ -239,19 +239,12 @@ fn fixed(p: &Placed, dr: &Dr, w: Nm, vss: u32, vdd: u32) -> Fixed {
     Fixed { shapes, gates, straps, polys }
 }
 
-fn attempt(c: &Circuit, f: &Frame, dr: &Dr, p: &Placed, w: Nm, names: &[String], drop_rails: bool, trace: bool) -> std::result::Result<Cell, String> {
-    let id = |n: &str| names.binary_search_by(|x| x.as_str().cmp(n)).unwrap() as u32;
-    let (vss, vdd) = (id("VSS"), id("VDD"));
-    let mut fx = fixed(p, dr, w, vss, vdd);
-    // In a floorplanned cell (rows lifted off the rail for the inputs'
-    // contacts), rail columns drop straight into their rail where nothing
-    // of another net stands in the way: drawn before routing, they are no
-    // work for the router. (The placer's own small cells keep the room
-    // under a lifted row for their wires.)
+/// Rail columns dropped straight into their rail where nothing of another
+/// net stands in the way; their straps leave the list the router joins.
+fn drop_rail_columns(dr: &Dr, fx: &mut Fixed, w: Nm, vss: u32, vdd: u32) {
     let rails: Vec<Shape> = fx.shapes.iter().filter(|s| s.layer == L::M1 && (s.net == vss || s.net == vdd) && s.r.w() == w).copied().collect();
     let mut dropped: Vec<Rect> = Vec::new();
-    for k in 0..if drop_rails { fx.straps.len() } else { 0 } {
-        let (net, r) = fx.straps[k];
+    for &(net, r) in &fx.straps {
         let Some(rail) = rails.iter().find(|s| s.net == net) else { continue };
         let ext = if net == vss { Rect::new(r.x0, rail.r.y1, r.x1, r.y0) } else { Rect::new(r.x0, r.y1, r.x1, rail.r.y0) };
         // A row on its rail is joined by the router in one step; only a row
@@ -268,6 +261,20 @@ fn attempt(c: &Circuit, f: &Frame, dr: &Dr, p: &Placed, w: Nm, names: &[String],
     }
     // Those straps are joined to the rail already.
     fx.straps.retain(|(_, r)| !dropped.contains(r));
+}
+
+fn attempt(c: &Circuit, f: &Frame, dr: &Dr, p: &Placed, w: Nm, names: &[String], drop_rails: bool, trace: bool) -> std::result::Result<Cell, String> {
+    let id = |n: &str| names.binary_search_by(|x| x.as_str().cmp(n)).unwrap() as u32;
+    let (vss, vdd) = (id("VSS"), id("VDD"));
+    let mut fx = fixed(p, dr, w, vss, vdd);
+    // In a floorplanned cell (rows lifted off the rail for the inputs'
+    // contacts), rail columns drop straight into their rail where nothing
+    // of another net stands in the way: drawn before routing, they are no
+    // work for the router. (The placer's own small cells keep the room
+    // under a lifted row for their wires.)
+    if drop_rails {
+        drop_rail_columns(dr, &mut fx, w, vss, vdd);
+    }
     // Inputs that reach one poly piece get their contact and pin first.
     let mut inputs: Vec<prewire::Input> = Vec::new();
     let below_room = |g: &place::PGate| g.y0 - f.m1_lo();
