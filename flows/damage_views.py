@@ -21,6 +21,12 @@
       every timing group of that timing_type (hold_falling ...) removed.
   damage_views.py lib_shift IN.lib OUT.lib CELL TIMING_TYPE DELTA
       DELTA ns added to every value of CELL's TIMING_TYPE groups.
+  damage_views.py lib_scale IN.lib OUT.lib CELL PIN TIMING_TYPE TABLE FACTOR
+      every value of TABLE (cell_fall ...) in the TIMING_TYPE group
+      (rising_edge ...) of CELL's PIN multiplied by FACTOR; the copy's
+      first line says it is a deliberate test damage.
+  damage_views.py lib_nan IN.lib OUT.lib CELL PIN TIMING_TYPE TABLE
+      every value of that table written as nan (a garbled file).
   damage_views.py lib_limit IN.lib STA.log OUT.lib slew|capacitance|fanout below|above
       the pin OpenSTA reports worst for that limit in STA.log (sta.tcl on
       the routed block with IN.lib; block_routed.v beside it): that cell
@@ -159,6 +165,44 @@ def _groups(text, ttype):
         if f"timing_type : {ttype};" in text[m.end():end]:
             out.append((m.start(), end))
     return out
+
+
+def _pin_table(text, cell, pin, ttype, table):
+    """(start, end) of the values of TABLE in CELL's PIN's TTYPE group."""
+    c0 = text.index(f"  cell ({cell}) {{")
+    c1 = text.find("\n  cell (", c0 + 1)
+    c1 = len(text) if c1 < 0 else c1
+    p0 = text.find(f"\n    pin ({pin}) {{", c0, c1)
+    if p0 < 0:
+        sys.exit(f"damage: {cell} has no pin {pin}")
+    p1 = text.find("\n    pin (", p0 + 1, c1)
+    p1 = c1 if p1 < 0 else p1
+    g = [(a, b) for a, b in _groups(text, ttype) if p0 < a < p1]
+    if len(g) != 1:
+        sys.exit(f"damage: {cell}.{pin} has {len(g)} {ttype} groups")
+    t = text.find(f"{table} (", g[0][0], g[0][1])
+    if t < 0:
+        sys.exit(f"damage: {cell}.{pin} {ttype} has no {table}")
+    v0 = text.index("values (", t) + len("values (")
+    return v0, text.index(");", v0)
+
+
+def lib_scale(src, dst, cell, pin, ttype, table, factor):
+    text = open(src).read()
+    v0, v1 = _pin_table(text, cell, pin, ttype, table)
+    new = re.sub(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?", lambda m: f"{float(m.group()) * factor:.6g}", text[v0:v1])
+    head = f"/* deliberate test damage: {cell}.{pin} {ttype} {table} multiplied by {factor:.6g} */\n"
+    open(dst, "w").write(head + text[:v0] + new + text[v1:])
+    print(f"damage: {cell}.{pin} {ttype} {table} x {factor:.6g}")
+
+
+def lib_nan(src, dst, cell, pin, ttype, table):
+    text = open(src).read()
+    v0, v1 = _pin_table(text, cell, pin, ttype, table)
+    new = re.sub(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?", "nan", text[v0:v1])
+    head = f"/* deliberate test damage: {cell}.{pin} {ttype} {table} written as nan */\n"
+    open(dst, "w").write(head + text[:v0] + new + text[v1:])
+    print(f"damage: {cell}.{pin} {ttype} {table} nan")
 
 
 def lib_drop(src, dst, ttype):
@@ -308,6 +352,10 @@ if __name__ == "__main__":
         lib_drop(src, dst, sys.argv[4])
     elif mode == "lib_limit" and len(sys.argv) == 7:
         lib_limit(src, dst, sys.argv[4], sys.argv[5], sys.argv[6])
+    elif mode == "lib_scale" and len(sys.argv) == 9:
+        lib_scale(src, dst, *sys.argv[4:8], float(sys.argv[8]))
+    elif mode == "lib_nan" and len(sys.argv) == 8:
+        lib_nan(src, dst, *sys.argv[4:8])
     elif mode == "lib_shift" and len(sys.argv) == 7:
         lib_shift(src, dst, sys.argv[4], sys.argv[5], float(sys.argv[6]))
     elif mode == "v_zero_delays" and len(sys.argv) == 4:

@@ -201,9 +201,14 @@ def liberty_limits(path):
         lib[key] = float(m.group(1)) if m else None
     m = re.search(r"corner: (\w+),", text)  # the header comment's models section
     lib["model"] = m.group(1) if m else None
+    lib["ranges"] = {}
     for cm in re.finditer(r"\n\s*cell\s*\(\s*\"?(\w+)\"?\s*\)\s*\{", text):
         cell = cm.group(1)
         body = block_at(text, cm.start() + 1)
+        # the characterization's load ranges (a cell's notes, as
+        # src/charz/history.rs range_note writes them)
+        for rm in re.finditer(r"/\*\s*(\w+): loads (\S+) \.\. (\S+) pF \(min_capacitance / max_capacitance\)", body):
+            lib["ranges"][(cell, rm.group(1))] = (float(rm.group(2)), float(rm.group(3)))
         for pm in re.finditer(r"\n\s*pin\s*\(\s*\"?(\w+)\"?\s*\)\s*\{", body):
             pb = block_at(body, pm.start() + 1)
             # the pin's own attributes: before its first group
@@ -216,6 +221,7 @@ def liberty_limits(path):
                  "capacitance": float(attr("capacitance")) if attr("capacitance") else None,
                  "max_transition": float(attr("max_transition")) if attr("max_transition") else None,
                  "max_capacitance": float(attr("max_capacitance")) if attr("max_capacitance") else None,
+                 "min_capacitance": float(attr("min_capacitance")) if attr("min_capacitance") else None,
                  "max_fanout": float(attr("max_fanout")) if attr("max_fanout") else None,
                  "tables": []}
             if p["dir"] == "output":
@@ -345,6 +351,17 @@ def check_liberty(rep, s, path):
             max_tr = L["clock_max_transition_ns"]
             rep.num(f"{cell}.{pin} max_transition", p["max_transition"], max_tr, name)
         mc = max_capacitance(p["tables"], max_tr)
+        # A load range the characterization noted: max_capacitance no more
+        # than its upper end, min_capacitance its lower end where that is
+        # above the table's first load; none noted, no min_capacitance.
+        lo_hi = lib["ranges"].get((cell, pin))
+        if lo_hi:
+            mc = min(mc, lo_hi[1])
+        want_min = lo_hi[0] if lo_hi and lo_hi[0] > p["tables"][0][1][0] * (1 + 1e-9) else None
+        if want_min is None:
+            rep.same(f"{cell}.{pin} min_capacitance", p["min_capacitance"], None, name)
+        else:
+            rep.num(f"{cell}.{pin} min_capacitance", p["min_capacitance"], want_min, name)
         if rep.num(f"{cell}.{pin} max_capacitance", p["max_capacitance"], mc, name):
             rep.num(f"{cell}.{pin} max_fanout", p["max_fanout"], max_fanout(p["max_capacitance"], med), name)
 

@@ -308,6 +308,34 @@ damage_lib_tadl() {
   expect_fail "$BIN" verify-arc --lib "$T/damage/halved_tadl.lib" --corner tt --ext build/ext --out "$T/verify_dmg_tadl" NAND3_PHS1
 }
 check damage_lib_tadl "damage: NAND3_PHS1 CLK->H evaluation delay (cell_fall) halved in a Liberty copy is caught by re-simulation" damage_lib_tadl
+# The clocked gates' evaluation arcs against transients whose stimulus is
+# not the characterizer's. The case c-hb-arrival (tests/fixtures: a running
+# 4 ns clock, the inputs 1 ns before each CLK rise, eight cycles of the
+# vector that makes H fall, then all ones), with eight cycles of every
+# representative vector before all ones, and again with the inputs at the
+# Liberty's set-up: the Liberty within 10 % of the slowest evaluation.
+CASE=tests/fixtures/c-hb-arrival/case.toml
+check arrival_case "case c-hb-arrival (tests/fixtures): NAND5/7/9_PHS1 CLK->HB of the tt Liberty within 10 % of the slowest evaluation of the extracted cell with the case's clock, load and inputs 1 ns before each CLK rise, over the case's vectors and eight cycles of every representative vector before all ones, and again with the inputs at the Liberty's set-up" \
+  python3 flows/tadl/arrival.py --lib "$TT" --jobs 3 --histories --setup-arrival --out "$T/arrival" --report "$T/arrival.json" "$CASE"
+arrival_input() {  # KIND: the check without its input or with it garbled must fail
+  local d=$T/damage/arrival_$1; mkdir -p "$d"
+  case $1 in
+    no_case) expect_fail python3 flows/tadl/arrival.py --lib "$TT" --out "$d/runs" "$d/none.toml" ;;
+    bad_case) sed '0,/"011111111"/s//"011111121"/' "$CASE" > "$d/case.toml"
+      cmp -s "$CASE" "$d/case.toml" && { echo "damage not applied"; return 1; }
+      expect_fail python3 flows/tadl/arrival.py --lib "$TT" --out "$d/runs" "$d/case.toml" ;;
+    no_lib) expect_fail python3 flows/tadl/arrival.py --lib "$d/none.lib" --out "$d/runs" "$CASE" ;;
+    nan_lib) python3 flows/damage_views.py lib_nan "$TT" "$d/tt.lib" NAND9_PHS1 HB rising_edge cell_fall || return 1
+      expect_fail python3 flows/tadl/arrival.py --lib "$d/tt.lib" --out "$d/runs" "$CASE" ;;
+    no_netlist) mkdir -p "$d/prep"
+      expect_fail python3 flows/tadl/arrival.py --lib "$TT" --netlist-dir "$d/prep" --out "$d/runs" "$CASE" ;;
+  esac
+}
+check damage_arrival_no_case "damage: the arrival check given a case file that is not there fails" arrival_input no_case
+check damage_arrival_bad_case "damage: the arrival check given a copy of the case with a vector garbled (a 2 in it) fails" arrival_input bad_case
+check damage_arrival_no_lib "damage: the arrival check given a Liberty file that is not there fails" arrival_input no_lib
+check damage_arrival_nan_lib "damage: the arrival check given a tt Liberty copy whose NAND9_PHS1 CLK->HB evaluation table is nan fails" arrival_input nan_lib
+check damage_arrival_no_netlist "damage: the arrival check given a netlist folder without the cells' extracted netlists fails" arrival_input no_netlist
 ds_same() {
   # --img as seen from reports/datasheets, so the picture links read the same
   "$BIN" datasheet --out build --reports "$T/ds1" --img "$T/build/datasheets" --no-images &&
@@ -398,6 +426,77 @@ report_damage() {  # a copy of the record with one number changed must be told a
   expect_fail python3 flows/report/report.py --check --out "$T/report_damage"
 }
 final damage_report_number "damage: one area number of the committed record changed in a copy is caught by the regeneration check" report_damage
+# The planted Liberty copies of the arrival check: NAND9_PHS1's CLK->HB
+# table scaled so that its value is just past 10 % from the slowest
+# evaluation of the intact run (its simulations, read back), on each side,
+# the other cells untouched: the check fails naming NAND9_PHS1 alone; just
+# inside, it passes.
+arrival_planted() {  # FACTOR PASS|FAIL
+  local d=$T/damage/arrival_x$1; mkdir -p "$d"
+  [ -s "$T/arrival.json" ] || { echo "no report of the intact arrival check"; return 1; }
+  local k; k=$(python3 -c "
+import json; r = json.load(open('$T/arrival.json'))
+c = [x for x in r['cells'] if x['cell'] == 'NAND9_PHS1'][0]
+print(f\"{$1 * c['slowest_ps'] / c['liberty_ps']:.9f}\")") || return 1
+  python3 flows/damage_views.py lib_scale "$TT" "$d/tt.lib" NAND9_PHS1 HB rising_edge cell_fall "$k" || return 1
+  local out; out=$(python3 flows/tadl/arrival.py --lib "$d/tt.lib" --histories --setup-arrival --sims "$T/arrival.json" "$CASE"); local rc=$?
+  echo "$out"
+  if [ "$2" = PASS ]; then [ $rc = 0 ]; return; fi
+  [ $rc = 1 ] || { echo "the planted copy passed"; return 1; }
+  [ "$(grep -c 'FAIL$' <<< "$out")" = 1 ] && grep -q '^NAND9_PHS1 .*FAIL$' <<< "$out" || { echo "not NAND9_PHS1 alone"; return 1; }
+}
+final damage_arrival_above "damage: a tt Liberty copy with NAND9_PHS1's CLK->HB 1.101 x the slowest evaluation of the arrival check (the other cells untouched): the check fails naming NAND9_PHS1 alone" arrival_planted 1.101 FAIL
+final damage_arrival_below "damage: a tt Liberty copy with NAND9_PHS1's CLK->HB 0.899 x the slowest evaluation of the arrival check: the check fails naming NAND9_PHS1 alone" arrival_planted 0.899 FAIL
+final arrival_inside "the arrival check passes tt Liberty copies with NAND9_PHS1's CLK->HB at 1.099 and 0.901 x its slowest evaluation (the limit is 10 %, not wider)" \
+  bash -c "$(declare -f arrival_planted); T=$T TT=$TT CASE=$CASE; arrival_planted 1.099 PASS && arrival_planted 0.901 PASS"
+# The clocked gates' evaluation arcs against the every-vector benches (every
+# vector, a periodic clock, the inputs a quarter into the low phase, the
+# TADL gates driving an SDL_N latch): the Liberty no more than 10 % below
+# the slowest bench evaluation of each output and no more than 1.5 x it.
+for c in tt slow; do
+  L=$TT; [ $c = slow ] && L=$SS
+  final arcs_bench_$c "the clocked gates' CLK->output evaluation (every TADL, DCVS and domino output) in the $c Liberty at least 0.9 x and at most 1.5 x the slowest evaluation of the every-vector benches at $c (the first cycle, from the DC point, left out)" \
+    python3 flows/tadl/arcs_vs_bench.py --lib "$L" --corner $c --report "$T/arcs_bench_$c.json" $TADL $DOM
+done
+arcs_bench_planted() {  # CELL OUTPUT FACTOR PASS|FAIL: that output's table scaled to FACTOR x its slowest bench evaluation, the rest untouched
+  local d=$T/damage/arcs_bench_$1_$2_$3; mkdir -p "$d"
+  [ -s "$T/arcs_bench_tt.json" ] || { echo "no report of the intact comparison"; return 1; }
+  local k; k=$(python3 -c "
+import json; r = json.load(open('$T/arcs_bench_tt.json'))
+o = [x for x in r['outputs'] if x['cell'] == '$1' and x['output'] == '$2'][0]
+print(f\"{$3 * o['bench_ps'] / o['liberty_ps']:.9f}\")") || return 1
+  local kind=cell_fall; case $1 in *_DOM) kind=cell_rise ;; esac
+  python3 flows/damage_views.py lib_scale "$TT" "$d/tt.lib" "$1" "$2" rising_edge $kind "$k" || return 1
+  local out; out=$(python3 flows/tadl/arcs_vs_bench.py --lib "$d/tt.lib" --corner tt $TADL $DOM); local rc=$?
+  echo "$out" | grep -E "^$1 |FAIL|arcs_vs_bench"
+  if [ "$4" = PASS ]; then [ $rc = 0 ]; return; fi
+  [ $rc = 1 ] || { echo "the planted copy passed"; return 1; }
+  [ "$(grep -c 'FAIL' <<< "$out")" = 1 ] && grep -q "^$1 *$2 .*FAIL" <<< "$out" || { echo "not $1 $2 alone"; return 1; }
+}
+final damage_arcs_bench_below "damage: a tt Liberty copy with NAND9_PHS1's CLK->HB at 0.899 x its slowest bench evaluation (every other output untouched): the comparison fails naming it alone" arcs_bench_planted NAND9_PHS1 HB 0.899 FAIL
+final damage_arcs_bench_above "damage: a tt Liberty copy with XOR9_PHD1's CLK->H at 1.501 x its slowest bench evaluation: the comparison fails naming it alone" arcs_bench_planted XOR9_PHD1 H 1.501 FAIL
+final damage_arcs_bench_dom "damage: a tt Liberty copy with NAND9_DOM's CLK->Y at 0.899 x its slowest bench evaluation: the comparison fails naming it alone" arcs_bench_planted NAND9_DOM Y 0.899 FAIL
+final arcs_bench_inside "the bench comparison passes tt Liberty copies with NAND9_PHS1's CLK->HB at 0.901 x and XOR9_PHD1's CLK->H at 1.499 x their slowest bench evaluation" \
+  bash -c "$(declare -f arcs_bench_planted); T=$T TT=$TT TADL='$TADL' DOM='$DOM'; arcs_bench_planted NAND9_PHS1 HB 0.901 PASS && arcs_bench_planted XOR9_PHD1 H 1.499 PASS"
+arcs_bench_input() {  # KIND: the comparison without its input or with it garbled must fail
+  local d=$T/damage/arcs_bench_$1; rm -rf "$d"; mkdir -p "$d/runs"
+  cp -r build/tadl/runs/NAND9_PHS1_tt "$d/runs/" || return 1
+  case $1 in
+    no_cycles) rm "$d/runs/NAND9_PHS1_tt/cycles.json"
+      expect_fail python3 flows/tadl/arcs_vs_bench.py --lib "$TT" --corner tt --runs "$d/runs" NAND9_PHS1 ;;
+    nan_cycle) python3 -c "
+import json; p = '$d/runs/NAND9_PHS1_tt/cycles.json'; r = json.load(open(p))
+r[8]['delay_ps'] = float('nan'); json.dump(r, open(p, 'w'))" || return 1
+      expect_fail python3 flows/tadl/arcs_vs_bench.py --lib "$TT" --corner tt --runs "$d/runs" NAND9_PHS1 ;;
+    no_lib) expect_fail python3 flows/tadl/arcs_vs_bench.py --lib "$d/none.lib" --corner tt --runs "$d/runs" NAND9_PHS1 ;;
+    nan_lib) python3 flows/damage_views.py lib_nan "$TT" "$d/tt.lib" NAND9_PHS1 H rising_edge cell_fall || return 1
+      expect_fail python3 flows/tadl/arcs_vs_bench.py --lib "$d/tt.lib" --corner tt --runs "$d/runs" NAND9_PHS1 ;;
+  esac
+}
+final damage_arcs_bench_no_cycles "damage: the bench comparison given a copy of NAND9_PHS1's bench run without its cycle list fails" arcs_bench_input no_cycles
+final damage_arcs_bench_nan_cycle "damage: the bench comparison given a copy of NAND9_PHS1's cycle list with one delay nan fails" arcs_bench_input nan_cycle
+final damage_arcs_bench_no_lib "damage: the bench comparison given a Liberty file that is not there fails" arcs_bench_input no_lib
+final damage_arcs_bench_nan_lib "damage: the bench comparison given a tt Liberty copy whose NAND9_PHS1 CLK->H evaluation table is nan fails" arcs_bench_input nan_lib
 
 # Damaged schematics of the routed block against its one Magic extraction;
 # each first re-runs the undamaged compare as a control.

@@ -405,8 +405,7 @@ fn verify_arc(a: &Args) -> Result<()> {
         let wd = cd.task(&format!("{}_verify", c.name))?;
         match &c.seq {
             None => Ok(charz::verify::one(c, &lib, &wd, corner, &mut r)?.into_iter().collect()),
-            Some(geom::Seq::PrechargeHigh { .. }) => charz::verify::one_clocked(c, &lib, &wd, corner, &setup, &mut r),
-            Some(geom::Seq::Domino { .. }) => charz::verify::one_domino(c, &lib, &wd, corner, &setup, &mut r),
+            Some(geom::Seq::PrechargeHigh { .. }) | Some(geom::Seq::Domino { .. }) => charz::verify::one_clocked(c, &lib, &wd, corner, &setup, &mut r),
             Some(_) => charz::verify::one_latch(c, &lib, &wd, corner, &setup, &mut r),
         }
     });

@@ -5,7 +5,9 @@
 #   == sta CORNER: rc RC spef SPEF
 #   == sta CORNER: setup WNS TNS
 #   == sta CORNER: hold WNS TNS
-#   == sta CORNER: drv SLEW CAP FANOUT (max transition / capacitance / fanout violations)
+#   == sta CORNER: drv SLEW CAP FANOUT (max transition, max or min capacitance,
+#      max fanout violations: min_capacitance where the characterization
+#      limits a clocked output's loads)
 read_liberty $::env(LIB)
 read_verilog $::env(NETLIST)
 link_design $::env(TOP)
@@ -22,14 +24,14 @@ report_checks -path_delay min -fields {slew cap input_pins} -digits 4
 # the violators. A violation is a pin either report calls VIOLATED: OpenSTA's
 # violator list (and its max_capacitance_violation_count) left out a pin
 # 0.8 fF over its max_capacitance that its worst-pin report flags.
-with_output_to_variable worst { report_check_types -max_slew -max_capacitance -max_fanout -digits 4 }
-with_output_to_variable viol { report_check_types -max_slew -max_capacitance -max_fanout -violators -digits 4 }
+with_output_to_variable worst { report_check_types -max_slew -max_capacitance -min_capacitance -max_fanout -digits 4 }
+with_output_to_variable viol { report_check_types -max_slew -max_capacitance -min_capacitance -max_fanout -violators -digits 4 }
 puts $worst
 puts $viol
 set flagged [dict create slew {} capacitance {} fanout {}]
 set sec ""
 foreach line [split "$worst\n$viol" "\n"] {
-  if {[regexp {^max (slew|capacitance|fanout)$} $line -> k]} { set sec $k }
+  if {[regexp {^(?:max|min) (slew|capacitance|fanout)$} $line -> k]} { set sec $k }
   if {$sec ne "" && [string match "*VIOLATED*" $line]} {
     set pins [dict get $flagged $sec]
     if {[lsearch -exact $pins [lindex $line 0]] < 0} { dict lappend flagged $sec [lindex $line 0] }

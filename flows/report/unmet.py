@@ -295,6 +295,23 @@ def main():
         rows.append((f"lowest stay-high output of the PreH-Sing-1 cells at {sh['corner']}", f">= {sh['min_v']} V",
                      "not measured" if worst is None else f"{g3(worst[0])} V ({worst[1]})",
                      "build/tadl/runs/*/summary.json (every-vector bench)"))
+    # Every clocked gate evaluates right under every evaluation history the
+    # characterization screens, at every Liberty corner: the Liberty files'
+    # cell notes name the histories under which it does not.
+    hs = t["histories"]
+    for c in tomllib.load(open(a.spec, "rb"))["corner"]:
+        if not c["liberty"] or c["name"] not in hs["corners"]:
+            continue
+        f = os.path.join(os.path.dirname(a.lib), f"branchsense_{c['suffix']}.lib")
+        if not os.path.isfile(f):
+            continue  # a corner Liberty not built is a deliverable row below
+        text = open(f).read()
+        for m in re.finditer(r"\n\s*cell\s*\(\s*\"?(\w+)\"?\s*\)\s*\{", text):
+            body = spec.block_at(text, m.start() + 1)
+            for w in re.finditer(r"/\*\s*(\w+): EVALUATES WRONG under (\d+) of the screened evaluation histories, the first ([^*]*?)\s*\*/", body):
+                rows.append((f"{m.group(1)} {w.group(1)} evaluates right under every screened history, {c['name']}",
+                             "every history", f"wrong under {w.group(2)}, the first {w.group(3)}",
+                             f"build/branchsense_{c['suffix']}.lib (cell notes)"))
     # Every cell at every height the template allows (13, the default, is
     # the library build itself: every cell or nothing).
     built_at = {}

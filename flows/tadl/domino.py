@@ -149,6 +149,7 @@ def run_one(cell, corner, a):
     pre_f, eval_f, glitch_f = [], [], []
     worst_d, max_low = (-1.0, None), (-1.0, None, None)
     worst_p = (-1.0, None)
+    rows = []
     for k, vec in enumerate(seq):
         want = int(vec.count("1") == n)
         tin, tr, tf = k * T + 0.25 * tlow, k * T + tlow, (k + 1) * T
@@ -174,14 +175,17 @@ def run_one(cell, corner, a):
             c = Y.rise_cross(tr - e / 2, tf, half)
             if c is None:
                 eval_f.append((k, vec, "Y never rose through VDD/2"))
-            elif c - tr > worst_d[0]:
-                worst_d = (c - tr, k)
+            else:
+                rows.append(dict(k=k, vec=vec, delay_ps=round((c - tr) * 1e12, 2)))
+                if c - tr > worst_d[0]:
+                    worst_d = (c - tr, k)
         else:
             vm, tm = Y.max_in(tr - e / 2, tf + e / 2)
             if vm > max_low[0]:
                 max_low = (vm, k, tm)
             if vm > lo:
                 glitch_f.append((k, vec, f"Y glitched to {vm:.3f} V at {tm * 1e9:.3f} ns (should stay low)"))
+    res.update(period_ns=a.period, edge_ps=a.edge, load_ff=a.load_ff)
     res.update(vdd=vdd, cycles=len(seq), vectors=1 << n,
                worst_delay_ps=None if worst_d[1] is None else round(worst_d[0] * 1e12, 1),
                worst_delay_vec=None if worst_d[1] is None else seq[worst_d[1]],
@@ -193,6 +197,8 @@ def run_one(cell, corner, a):
         if lst:
             res["fail"].append(f"{len(lst)} {what}")
     res["total_s"] = round(time.time() - t_start, 1)
+    with open(os.path.join(out, "cycles.json"), "w") as f:
+        json.dump(rows, f)
     with open(os.path.join(out, "summary.json"), "w") as f:
         json.dump(res, f, indent=1)
     return res

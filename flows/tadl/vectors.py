@@ -397,6 +397,7 @@ def run_one(cell, corner, a):
                          delay_ps=None if d is None else round(d * 1e12, 2), stay_min=round(mn, 4),
                          swing=round(sw, 4), Q=round(vq, 4), QB=round(vqb, 4)))
 
+    res.update(period_ns=a.period, duty_pct=a.duty, edge_ps=a.edge)
     res.update(vectors=1 << n, cycles=nv, mismatches=len({m[0] for m in mism}), dips=len(dips), latch_fail=len(latchf),
                precharge_fail=len(pref), eval_fail=len(evalf), vdd=vdd,
                worst_delay_ps=None if worst_d[1] is None else round(worst_d[0] * 1e12, 1),

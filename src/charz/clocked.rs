@@ -265,152 +265,29 @@ pub fn screen(c: &Cell, dp: &DataPort, wd: &Workdir, k: &Clocked, corner: &Corne
     Ok(sc)
 }
 
-/// CLK->output tables over `slews` x `loads` with vector `vecs[j]` making
-/// output j fall. The phases last long enough for `window_load` (the
-/// table's largest load): a one-point re-simulation keeps the timing of the
-/// characterization (the trees' floating nodes make an evaluation depend on
-/// how long the phases before it lasted). Returns the arcs (per output: rising_edge, falling_edge)
-/// and the CLK capacitance (pF) at the middle point.
-#[allow(clippy::too_many_arguments)]
-pub fn tables(
-    c: &Cell,
-    dp: &DataPort,
-    wd: &Workdir,
-    k: &Clocked,
-    corner: &Corner,
-    vecs: &[Vector],
-    slews: &[f64],
-    loads: &[f64],
-    window_load: f64,
-    digits: i32,
-    tag: &str,
-) -> Result<(Vec<Arc>, f64)> {
-    let v = corner.vdd;
-    let rd = ramp(k.nominal_slew_ns);
-    let max_load = window_load;
-    let mut clk = Wave::new(false);
-    // (cycle, output j, CLK rise start, CLK fall start, next cycle start)
-    let mut cycles = Vec::new();
-    // A warm-up cycle with the last vector first, so every measured cycle
-    // follows an evaluation of the other output (the tree's internal nodes
-    // keep charge from one evaluation to the next), in the full table as in
-    // a one-point re-simulation.
-    let mut t = 0.0;
-    let last = vecs.len().min(2) - 1;
-    let mut data: Vec<Wave> = (0..dp.vars.len()).map(|i| Wave::new(vecs[last][i])).collect();
-    {
-        let rw = ramp(k.nominal_slew_ns);
-        let w = window(rw, max_load);
-        let tc0 = t + 2.0 * rd;
-        clk.to(tc0 + rw / 2.0, rw, true);
-        let tf0 = tc0 + rw + w;
-        clk.to(tf0 + rw / 2.0, rw, false);
-        t = tf0 + rw + w;
-    }
-    for (i, s) in slews.iter().enumerate() {
-        let rc = ramp(*s);
-        let w = window(rc, max_load);
-        for (j, vec) in vecs.iter().enumerate().take(2) {
-            for (d, b) in data.iter_mut().zip(vec) {
-                d.to(t + rd, rd, *b);
-            }
-            let tc0 = t + 2.0 * rd;
-            clk.to(tc0 + rc / 2.0, rc, true);
-            let tf0 = tc0 + rc + w;
-            clk.to(tf0 + rc / 2.0, rc, false);
-            let tn = tf0 + rc + w;
-            cycles.push((i, j, tc0, tf0, tn));
-            t = tn;
-        }
-    }
-    let mut deck = head(c, corner, "CLK->output tables");
-    writeln!(deck, "VCLK CLK 0 PWL({})", clk.pwl(v, false)).unwrap();
-    deck.push_str(&data_sources(dp, 0, &data, v));
-    deck.push_str(&inst(c, dp, 0, &|p| format!("d0_{p}")));
-    writeln!(deck, "CL0 {} 0 1f\nCL1 {} 0 1f", out_node(0, 0), out_node(0, 1)).unwrap();
-    deck.push_str(".control\nset noaskquit\n");
-    let loads_f: Vec<String> = loads.iter().map(|l| format!("{:e}", l * 1e-12)).collect();
-    writeln!(deck, "foreach cl {}\nalter CL0 $cl\nalter CL1 $cl\ntran 200p {t:.4}n", loads_f.join(" ")).unwrap();
-    let (lo, mid, hi) = (0.2 * v, 0.5 * v, 0.8 * v);
-    for (e, &(_, j, tc0, tf0, tn)) in cycles.iter().enumerate() {
-        let (o, other) = (out_node(0, j), out_node(0, 1 - j));
-        writeln!(
-            deck,
-            "meas tran df{e} trig v(CLK) val={mid} td={tc0:.4}n rise=1 targ v({o}) val={mid} td={tc0:.4}n fall=1\n\
-             meas tran sf{e} trig v({o}) val={hi} td={tc0:.4}n fall=1 targ v({o}) val={lo} td={tc0:.4}n fall=1\n\
-             meas tran ef{e} integ i(VDD) from={tc0:.4}n to={tf0:.4}n\n\
-             meas tran m{e} min v({other}) from={tc0:.4}n to={tf0:.4}n\n\
-             meas tran dr{e} trig v(CLK) val={mid} td={tf0:.4}n fall=1 targ v({o}) val={mid} td={tf0:.4}n rise=1\n\
-             meas tran sr{e} trig v({o}) val={lo} td={tf0:.4}n rise=1 targ v({o}) val={hi} td={tf0:.4}n rise=1\n\
-             meas tran er{e} integ i(VDD) from={tf0:.4}n to={tn:.4}n\n\
-             meas tran qr{e} integ i(VCLK) from={tc0:.4}n to={tf0:.4}n\n\
-             meas tran qf{e} integ i(VCLK) from={tf0:.4}n to={tn:.4}n\n\
-             echo \"RES $cl {e} $&df{e} $&sf{e} $&ef{e} $&m{e} $&dr{e} $&sr{e} $&er{e} $&qr{e} $&qf{e}\""
-        )
-        .unwrap();
-    }
-    deck.push_str("end\nquit\n.endc\n.end\n");
-    let res = wd.run(&format!("{}_clk{tag}", c.name), &deck)?;
-    let (ns, nl) = (slews.len(), loads.len());
-    let zero = || -> Table { vec![vec![0.0; nl]; ns] };
-    let tr = || Trans { delay: zero(), tr: zero(), energy: zero() };
-    let mut eval = vec![tr(), tr()];
-    let mut pre = vec![tr(), tr()];
-    let (mut cap_sum, mut cap_n) = (0.0, 0);
-    let r = |x: f64| sig(x, digits);
-    for f in &res {
-        let load_f = num(f, 0, "load")?;
-        let jl = loads_f.iter().position(|x| (x.parse::<f64>().unwrap() - load_f).abs() < 1e-18).unwrap_or(0);
-        let e: usize = f[1].parse().unwrap_or(0);
-        let (i, j, ..) = cycles[e];
-        let what = format!("{} CLK->{} slew {} load {}", c.name, dp.outputs[j].0, slews[i], loads[jl]);
-        let g = |n: usize| num(f, n, &what);
-        let m = g(5)?;
-        if m < mid {
-            return Err(Error::msg(format!("{what}: the output that should stay high fell to {m:.3} V")));
-        }
-        eval[j].delay[i][jl] = r(g(2)? * 1e9);
-        eval[j].tr[i][jl] = r(g(3)? * 1e9);
-        eval[j].energy[i][jl] = r(-g(4)? * v * 1e12);
-        pre[j].delay[i][jl] = r(g(6)? * 1e9);
-        pre[j].tr[i][jl] = r(g(7)? * 1e9);
-        // The supply also recharged the load: C V^2 is switching, not internal.
-        pre[j].energy[i][jl] = r(-g(8)? * v * 1e12 - loads[jl] * v * v);
-        if i == ns / 2 && jl == nl / 2 {
-            cap_sum += (g(9)?.abs() + g(10)?.abs()) / 2.0 / v * 1e12;
-            cap_n += 1;
-        }
-    }
-    let mut arcs = Vec::new();
-    for (j, (o, _)) in dp.outputs.iter().enumerate() {
-        let (ev, pr) = (eval[j].clone(), pre[j].clone());
-        arcs.push(Arc { from: dp.clock.clone(), to: o.clone(), timing: Timing::RisingEdge, clocked: true, rise: None, fall: Some(ev) });
-        arcs.push(Arc { from: dp.clock.clone(), to: o.clone(), timing: Timing::FallingEdge, clocked: true, rise: Some(pr), fall: None });
-    }
-    Ok((arcs, if cap_n > 0 { cap_sum / cap_n as f64 } else { 0.0 }))
-}
-
-/// CLK->output arcs, CLK capacitance, pulse widths.
+/// CLK->output arcs, CLK capacitance, pulse widths: the vector screen
+/// from the DC operating point (pulse widths, pin capacitances, and the
+/// first guess of the slowest vector per output), the evaluation histories
+/// (`history::screen`: the slowest history, vector and arrival per output)
+/// and the tables with them.
 pub fn tadl_arcs(c: &Cell, dp: &DataPort, wd: &Workdir, s: &Setup, corner: &Corner) -> Result<CellData> {
     let k = s.clocked()?;
     let sc = screen(c, dp, wd, k, corner, "")?;
-    let max_load = k.loads_pf.iter().cloned().fold(0.0, f64::max);
-    let (arcs, cap) = tables(c, dp, wd, k, corner, &sc.worst, &k.slews_ns, &k.loads_pf, max_load, s.digits, "")?;
-    let names: Vec<&str> = dp.vars.iter().map(|x| x.0.as_str()).collect();
-    let mut d = CellData { arcs, ..Default::default() };
+    let (worst, width) = super::history::screen(c, dp, false, wd, k, corner, &sc.worst, "")?;
+    let scen: Vec<super::history::Scenario> = worst.iter().map(|w| w.scenario.clone()).collect();
+    let t = super::history::tables(c, dp, false, wd, k, corner, &scen, &k.slews_ns, &k.loads_pf, s.digits, "")?;
+    let mut d = CellData::default();
     for (p, cp) in &sc.caps {
         d.caps.push((p.clone(), sig(*cp, s.digits)));
     }
-    d.caps.push((dp.clock.clone(), sig(cap, s.digits)));
-    d.clock = Some((dp.clock.clone(), sig(sc.high, s.digits), sig(sc.low, s.digits)));
-    for (j, (o, _)) in dp.outputs.iter().enumerate() {
-        d.notes.push(format!(
-            "{}->{o}: {} = {} (the slowest evaluation of the screened vectors)",
-            dp.clock,
-            names.join(" "),
-            vec_text(&sc.worst[j])
-        ));
+    // The high pulse: to the falling output at 10 % VDD, the slowest of
+    // the DC-start vectors and of every evaluation history screened.
+    d.clock = Some((dp.clock.clone(), sig(sc.high.max(width), s.digits), sig(sc.low, s.digits)));
+    let mut outs = Vec::new();
+    for w in &worst {
+        outs.push(dp.outputs[dp.falling(&w.scenario.vec)?].0.clone());
     }
+    super::history::into_cell(&mut d, dp, k, t, &worst, &outs, s.digits);
     Ok(d)
 }
 
@@ -717,6 +594,8 @@ pub fn tadl_setup_hold(c: &Cell, dp: &DataPort, q: usize, wd: &Workdir, s: &Setu
     let mut d = CellData::default();
     let mut guess: Option<f64> = None;
     let names: Vec<&str> = dp.vars.iter().map(|x| x.0.as_str()).collect();
+    let axes = super::history::setup_axes(s)?;
+    let mut searched = Vec::new();
     for (vi, (x, xn)) in dp.vars.iter().enumerate() {
         let base = dp.sensitizing(vi)?;
         let mut hi_vec = base.clone();
@@ -760,18 +639,29 @@ pub fn tadl_setup_hold(c: &Cell, dp: &DataPort, q: usize, wd: &Workdir, s: &Setu
         let val = search(&mut probe, range[0], range[1], k.resolution_ns, guess)
             .map_err(|e| Error::msg(format!("{name} {x}: {e}")))?;
         guess = Some(val);
-        let val = sig(val, s.digits);
+        searched.push(val);
+        // Set-up: the late-arrival floor, or the search where larger (a
+        // table over the CLK and data transitions); hold: the search.
+        let (val, table) = if setup {
+            let (v, t) = super::history::setup_table(k, &axes.0, &axes.1, val, s.digits);
+            (v, Some(t))
+        } else {
+            (sig(val, s.digits), None)
+        };
         let kind = if setup { "setup_rising" } else { "hold_rising" };
         // A complement input moves the other way.
         for (pin, up) in std::iter::once((x, rising)).chain(xn.iter().map(|p| (p, !rising))) {
-            let (r, f) = if up { (val, f64::NAN) } else { (f64::NAN, val) };
-            d.constraints.push(Constraint { pin: pin.clone(), related: dp.clock.clone(), kind, rise: r, fall: f, rise_t: None, fall_t: None });
+            let (r, f, rt, ft) = if up { (val, f64::NAN, table.clone(), None) } else { (f64::NAN, val, None, table.clone()) };
+            d.constraints.push(Constraint { pin: pin.clone(), related: dp.clock.clone(), kind, rise: r, fall: f, rise_t: rt, fall_t: ft });
         }
         if q == 0 {
             d.notes.push(format!("{x}: set-up/hold with {} = {} ({x} toggled)", names.join(" "), vec_text(&base)));
         }
     }
     sess.finish()?;
+    if setup {
+        d.notes.push(super::history::setup_note(k, rising, &searched));
+    }
     Ok(d)
 }
 

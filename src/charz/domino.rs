@@ -42,11 +42,10 @@
 //!   loop on the dynamic node when the tree is off);
 //! - input capacitances from the charge drawn by an input edge in precharge.
 
-use super::bench::window;
 use super::clocked::{const_node, data_sources, head, input_cap_deck, input_caps, inst, out_node, ramp, res_at, search, Wave};
 use super::logic::{vec_text, DataPort, Vector};
 use super::setup::{Clocked, Corner, Setup};
-use super::{num, sig, Arc, CellData, Constraint, Table, Timing, Trans, Workdir};
+use super::{num, sig, CellData, Constraint, Workdir};
 use crate::error::{Error, Result};
 use crate::geom::Cell;
 use std::fmt::Write;
@@ -151,136 +150,24 @@ pub fn screen(c: &Cell, dp: &DataPort, wd: &Workdir, k: &Clocked, corner: &Corne
     Ok(sc)
 }
 
-/// CLK->output tables over `slews` x `loads` with `vec` (making the output
-/// rise) in every cycle, after a warm-up cycle; the phases last long enough
-/// for `window_load`, so a one-point re-simulation keeps the timing of the
-/// characterization. Returns the arcs (rising_edge, falling_edge) and the
-/// CLK capacitance (pF) at the middle point.
-#[allow(clippy::too_many_arguments)]
-pub fn tables(
-    c: &Cell,
-    dp: &DataPort,
-    wd: &Workdir,
-    k: &Clocked,
-    corner: &Corner,
-    vec: &Vector,
-    slews: &[f64],
-    loads: &[f64],
-    window_load: f64,
-    digits: i32,
-    tag: &str,
-) -> Result<(Vec<Arc>, f64)> {
-    let v = corner.vdd;
-    let rd = ramp(k.nominal_slew_ns);
-    let mut clk = Wave::new(false);
-    // (slew index, CLK rise start, CLK fall start, next cycle start)
-    let mut cycles = Vec::new();
-    let mut t = 0.0;
-    {
-        let w = window(rd, window_load);
-        let tc0 = t + 2.0 * rd;
-        clk.to(tc0 + rd / 2.0, rd, true);
-        let tf0 = tc0 + rd + w;
-        clk.to(tf0 + rd / 2.0, rd, false);
-        t = tf0 + rd + w;
-    }
-    for (i, s) in slews.iter().enumerate() {
-        let rc = ramp(*s);
-        let w = window(rc, window_load);
-        let tc0 = t + 2.0 * rd;
-        clk.to(tc0 + rc / 2.0, rc, true);
-        let tf0 = tc0 + rc + w;
-        clk.to(tf0 + rc / 2.0, rc, false);
-        let tn = tf0 + rc + w;
-        cycles.push((i, tc0, tf0, tn));
-        t = tn;
-    }
-    let data: Vec<Wave> = vec.iter().map(|b| Wave::new(*b)).collect();
-    let mut deck = head(c, corner, "domino CLK->output tables");
-    writeln!(deck, "VCLK CLK 0 PWL({})", clk.pwl(v, false)).unwrap();
-    deck.push_str(&data_sources(dp, 0, &data, v));
-    deck.push_str(&inst(c, dp, 0, &|p| format!("d0_{p}")));
-    let o = out_node(0, 0);
-    writeln!(deck, "CL0 {o} 0 1f").unwrap();
-    deck.push_str(".control\nset noaskquit\n");
-    let loads_f: Vec<String> = loads.iter().map(|l| format!("{:e}", l * 1e-12)).collect();
-    writeln!(deck, "foreach cl {}\nalter CL0 $cl\ntran 200p {t:.4}n", loads_f.join(" ")).unwrap();
-    let (lo, mid, hi) = (0.2 * v, 0.5 * v, 0.8 * v);
-    for (e, &(_, tc0, tf0, tn)) in cycles.iter().enumerate() {
-        writeln!(
-            deck,
-            "meas tran dr{e} trig v(CLK) val={mid} td={tc0:.4}n rise=1 targ v({o}) val={mid} td={tc0:.4}n rise=1\n\
-             meas tran sr{e} trig v({o}) val={lo} td={tc0:.4}n rise=1 targ v({o}) val={hi} td={tc0:.4}n rise=1\n\
-             meas tran er{e} integ i(VDD) from={tc0:.4}n to={tf0:.4}n\n\
-             meas tran h{e} find v({o}) at={tf0:.4}n\n\
-             meas tran df{e} trig v(CLK) val={mid} td={tf0:.4}n fall=1 targ v({o}) val={mid} td={tf0:.4}n fall=1\n\
-             meas tran sf{e} trig v({o}) val={hi} td={tf0:.4}n fall=1 targ v({o}) val={lo} td={tf0:.4}n fall=1\n\
-             meas tran ef{e} integ i(VDD) from={tf0:.4}n to={tn:.4}n\n\
-             meas tran qr{e} integ i(VCLK) from={tc0:.4}n to={tf0:.4}n\n\
-             meas tran qf{e} integ i(VCLK) from={tf0:.4}n to={tn:.4}n\n\
-             echo \"RES $cl {e} $&dr{e} $&sr{e} $&er{e} $&h{e} $&df{e} $&sf{e} $&ef{e} $&qr{e} $&qf{e}\""
-        )
-        .unwrap();
-    }
-    deck.push_str("end\nquit\n.endc\n.end\n");
-    let res = wd.run(&format!("{}_clk{tag}", c.name), &deck)?;
-    let (ns, nl) = (slews.len(), loads.len());
-    let zero = || -> Table { vec![vec![0.0; nl]; ns] };
-    let tr = || Trans { delay: zero(), tr: zero(), energy: zero() };
-    let (mut eval, mut pre) = (tr(), tr());
-    let (mut cap_sum, mut cap_n) = (0.0, 0);
-    let r = |x: f64| sig(x, digits);
-    for f in &res {
-        let load_f = num(f, 0, "load")?;
-        let jl = loads_f.iter().position(|x| (x.parse::<f64>().unwrap() - load_f).abs() < 1e-18).unwrap_or(0);
-        let e: usize = f[1].parse().unwrap_or(0);
-        let (i, ..) = cycles[e];
-        let what = format!("{} CLK->{} slew {} load {}", c.name, dp.outputs[0].0, slews[i], loads[jl]);
-        let g = |n: usize| num(f, n, &what);
-        let h = g(5)?;
-        if h < hi {
-            return Err(Error::msg(format!("{what}: the output reached only {h:.3} V by the CLK fall")));
-        }
-        eval.delay[i][jl] = r(g(2)? * 1e9);
-        eval.tr[i][jl] = r(g(3)? * 1e9);
-        // The supply charged the load on the rise: C V^2 is switching, not internal.
-        eval.energy[i][jl] = r(-g(4)? * v * 1e12 - loads[jl] * v * v);
-        pre.delay[i][jl] = r(g(6)? * 1e9);
-        pre.tr[i][jl] = r(g(7)? * 1e9);
-        pre.energy[i][jl] = r(-g(8)? * v * 1e12);
-        if i == ns / 2 && jl == nl / 2 {
-            cap_sum += (g(9)?.abs() + g(10)?.abs()) / 2.0 / v * 1e12;
-            cap_n += 1;
-        }
-    }
-    let o = dp.outputs[0].0.clone();
-    let arcs = vec![
-        Arc { from: dp.clock.clone(), to: o.clone(), timing: Timing::RisingEdge, clocked: true, rise: Some(eval), fall: None },
-        Arc { from: dp.clock.clone(), to: o, timing: Timing::FallingEdge, clocked: true, rise: None, fall: Some(pre) },
-    ];
-    Ok((arcs, if cap_n > 0 { cap_sum / cap_n as f64 } else { 0.0 }))
-}
-
-/// CLK->output arcs, pin capacitances, pulse widths.
+/// CLK->output arcs, pin capacitances, pulse widths: the vector screen
+/// from the DC operating point (pulse widths, pin capacitances, the first
+/// guess of the slowest vector), the evaluation histories
+/// (`history::screen`) and the tables with the slowest.
 pub fn domino_arcs(c: &Cell, dp: &DataPort, wd: &Workdir, s: &Setup, corner: &Corner) -> Result<CellData> {
     let k = s.clocked()?;
     let sc = screen(c, dp, wd, k, corner, "")?;
-    let max_load = k.loads_pf.iter().cloned().fold(0.0, f64::max);
-    let (arcs, cap) = tables(c, dp, wd, k, corner, &sc.worst, &k.slews_ns, &k.loads_pf, max_load, s.digits, "")?;
-    let names: Vec<&str> = dp.vars.iter().map(|x| x.0.as_str()).collect();
-    let mut d = CellData { arcs, ..Default::default() };
+    let (worst, width) = super::history::screen(c, dp, true, wd, k, corner, std::slice::from_ref(&sc.worst), "")?;
+    let scen: Vec<super::history::Scenario> = worst.iter().map(|w| w.scenario.clone()).collect();
+    let t = super::history::tables(c, dp, true, wd, k, corner, &scen, &k.slews_ns, &k.loads_pf, s.digits, "")?;
+    let mut d = CellData::default();
     for (p, cp) in &sc.caps {
         d.caps.push((p.clone(), sig(*cp, s.digits)));
     }
-    d.caps.push((dp.clock.clone(), sig(cap, s.digits)));
-    d.clock = Some((dp.clock.clone(), sig(sc.high, s.digits), sig(sc.low, s.digits)));
-    d.notes.push(format!(
-        "{}->{}: {} = {} (the slowest evaluation of the screened vectors making it rise)",
-        dp.clock,
-        dp.outputs[0].0,
-        names.join(" "),
-        vec_text(&sc.worst)
-    ));
+    // The high pulse: to the output at 90 % VDD, the slowest of the
+    // DC-start vectors and of every evaluation history screened.
+    d.clock = Some((dp.clock.clone(), sig(sc.high.max(width), s.digits), sig(sc.low, s.digits)));
+    super::history::into_cell(&mut d, dp, k, t, &worst, &[dp.outputs[0].0.clone()], s.digits);
     Ok(d)
 }
 
@@ -367,6 +254,8 @@ pub fn domino_setup_hold(c: &Cell, dp: &DataPort, q: usize, wd: &Workdir, s: &Se
     let mut d = CellData::default();
     let mut guess: Option<f64> = None;
     let names: Vec<&str> = dp.vars.iter().map(|x| x.0.as_str()).collect();
+    let axes = super::history::setup_axes(s)?;
+    let mut searched = Vec::new();
     for (vi, (x, _)) in dp.vars.iter().enumerate() {
         let base = dp.sensitizing(vi)?;
         let mut hi_vec = base.clone();
@@ -418,14 +307,25 @@ pub fn domino_setup_hold(c: &Cell, dp: &DataPort, q: usize, wd: &Workdir, s: &Se
         };
         let val = search(&mut probe, range[0], range[1], k.resolution_ns, guess).map_err(|e| Error::msg(format!("{name} {x}: {e}")))?;
         guess = Some(val);
-        let val = sig(val, s.digits);
+        searched.push(val);
+        // Set-up: the late-arrival floor, or the search where larger (a
+        // table over the CLK and data transitions); hold: the search.
+        let (val, table) = if setup {
+            let (v, t) = super::history::setup_table(k, &axes.0, &axes.1, val, s.digits);
+            (v, Some(t))
+        } else {
+            (sig(val, s.digits), None)
+        };
         let kind = if setup { "setup_rising" } else { "hold_rising" };
-        let (r, f) = if rising { (val, f64::NAN) } else { (f64::NAN, val) };
-        d.constraints.push(Constraint { pin: x.clone(), related: dp.clock.clone(), kind, rise: r, fall: f, rise_t: None, fall_t: None });
+        let (r, f, rt, ft) = if rising { (val, f64::NAN, table, None) } else { (f64::NAN, val, None, table) };
+        d.constraints.push(Constraint { pin: x.clone(), related: dp.clock.clone(), kind, rise: r, fall: f, rise_t: rt, fall_t: ft });
         if q == 0 {
             d.notes.push(format!("{x}: set-up/hold with {} = {} ({x} toggled)", names.join(" "), vec_text(&base)));
         }
     }
     sess.finish()?;
+    if setup {
+        d.notes.push(super::history::setup_note(k, rising, &searched));
+    }
     Ok(d)
 }

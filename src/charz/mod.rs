@@ -6,6 +6,7 @@
 pub mod bench;
 pub mod clocked;
 pub mod domino;
+pub mod history;
 pub mod logic;
 pub mod setup;
 pub mod verify;
@@ -81,6 +82,9 @@ pub struct CellData {
     pub clock: Option<(String, f64, f64)>,
     /// Comment lines for the cell's Liberty group.
     pub notes: Vec<String>,
+    /// (output pin, min_capacitance, max_capacitance cap) where the
+    /// characterization limits an output's loads (pF).
+    pub cap_limits: Vec<(String, Option<f64>, Option<f64>)>,
 }
 
 /// Round to `digits` significant digits.
@@ -511,6 +515,7 @@ pub fn characterize(
         }
         t.clock = t.clock.take().or(d.clock);
         t.notes.extend(d.notes);
+        t.cap_limits.extend(d.cap_limits);
     }
     Ok(data)
 }

@@ -44,6 +44,10 @@ pub struct Clocked {
     /// data transition (index_2), 20-80 %, ns.
     pub hold_falling_clk_slews_ns: Vec<f64>,
     pub hold_falling_data_slews_ns: Vec<f64>,
+    /// The latest input arrival characterized: the data edge has ended
+    /// this long before the CLK rise begins (ns). The evaluation histories
+    /// are screened with it, and every set-up is at least it.
+    pub late_arrival_ns: f64,
 }
 
 impl Clocked {
@@ -128,6 +132,9 @@ impl Setup {
             }
             if k.hold_range_ns[1] > k.high() || k.setup_range_ns[0] >= k.setup_range_ns[1] || k.hold_range_ns[0] >= k.hold_range_ns[1] {
                 return Err(Error::msg(format!("{}: [clocked] search ranges must be increasing and end within the high phase", path.display())));
+            }
+            if !(k.late_arrival_ns > 0.0 && k.late_arrival_ns < k.high()) {
+                return Err(Error::msg(format!("{}: [clocked] late_arrival_ns must lie within the low phase (0 .. {} ns)", path.display(), k.high())));
             }
             let hf = k.hold_falling_range_ns;
             if hf[0] >= hf[1] || hf[0] <= -k.high() || hf[1] >= k.high() {

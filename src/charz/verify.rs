@@ -4,7 +4,7 @@
 
 use super::bench::arc_at;
 use super::clocked;
-use super::domino;
+use super::history;
 use super::logic::DataPort;
 use super::setup::{Corner, Setup};
 use super::{Timing, Workdir};
@@ -125,64 +125,57 @@ fn lib_table(lib: &str, c: &Cell, pin: &str, related: &str, ttype: &str, kind: &
         .ok_or_else(|| Error::msg(format!("{}: no {ttype} {kind} table for {related}->{pin} in the Liberty", c.name)))
 }
 
-/// A TADL cell: both CLK->output arcs at one random point of the clocked
-/// table (the vectors re-screened as the characterizer does): evaluation
-/// (rising_edge cell_fall) and precharge (falling_edge cell_rise).
+/// A TADL, DCVS or domino gate: each CLK->output arc at one random point
+/// of the clocked table, re-simulated with the evaluation history the
+/// Liberty names for it (read back from the file's notes): evaluation
+/// (rising_edge) and precharge (falling_edge). "rise" is the precharge and
+/// "fall" the evaluation of a TADL output; a domino output rises on
+/// evaluation and falls on precharge. This replays the characterizer's own
+/// stimulus at one point: it finds a table that is not what that stimulus
+/// gives (damaged, stale, or read from another file), not a stimulus that
+/// misses the slowest case (flows/tadl/arrival.py and the every-vector
+/// benches' comparison with the Liberty do that).
 pub fn one_clocked(c: &Cell, lib: &str, wd: &Workdir, corner: &Corner, s: &Setup, rng: &mut Rng) -> Result<Vec<Outcome>> {
-    let Some(Seq::PrechargeHigh { clock }) = &c.seq else { return Ok(Vec::new()) };
+    let (dp, domino) = match &c.seq {
+        Some(Seq::PrechargeHigh { clock }) => (DataPort::of(c, clock)?, false),
+        Some(Seq::Domino { clock }) => (DataPort::domino(c, clock)?, true),
+        _ => return Ok(Vec::new()),
+    };
     let k = s.clocked()?;
-    let dp = DataPort::of(c, clock)?;
     let (slews, loads) = indexes_of(lib, "clocked_template").ok_or_else(|| Error::msg("Liberty has no clocked_template indexes"))?;
     let (i, j) = (rng.below(slews.len()), rng.below(loads.len()));
-    let sc = clocked::screen(c, &dp, wd, k, corner, "_verify")?;
-    // Every slew at the one load: the cycles run in the order, and so with
-    // the history, of the characterization (a tree's internal nodes keep
-    // charge from earlier evaluations).
-    let (arcs, _) = clocked::tables(c, &dp, wd, k, corner, &sc.worst, &slews, &[loads[j]], max_of(&loads), 6, "_verify")?;
+    let body = cell_body(lib, &c.name).ok_or_else(|| Error::msg(format!("{}: no cell group in the Liberty", c.name)))?;
+    let mut scen = Vec::new();
+    for (o, _) in &dp.outputs {
+        let sc = history::from_note(body, &dp, o).map_err(|e| Error::msg(format!("{}: {e}", c.name)))?;
+        let e = history::Eval::of(&dp, domino, &sc.vec).map_err(|e| Error::msg(format!("{}: noted history of {o}: {e}", c.name)))?;
+        let at = match e {
+            history::Eval::Falls(x) => x,
+            history::Eval::Rises => 0,
+        };
+        if dp.outputs[at].0 != *o {
+            return Err(Error::msg(format!("{}: the history noted for {o} does not switch {o}", c.name)));
+        }
+        scen.push(sc);
+    }
+    // The point's row at every load: a load outside an output's load range
+    // holds a value extrapolated from the loads inside, as the table does.
+    let arcs = history::tables(c, &dp, domino, wd, k, corner, &scen, &[slews[i]], &loads, 6, "_verify")?.arcs;
+    let clock = &dp.clock;
     let mut out = Vec::new();
     for (o, _) in &dp.outputs {
-        let rise = lib_table(lib, c, o, clock, "falling_edge", "cell_rise")?;
-        let fall = lib_table(lib, c, o, clock, "rising_edge", "cell_fall")?;
-        let sim_r = arcs.iter().find(|a| &a.to == o && a.timing == Timing::FallingEdge).and_then(|a| a.rise.as_ref()).unwrap().delay[i][0];
-        let sim_f = arcs.iter().find(|a| &a.to == o && a.timing == Timing::RisingEdge).and_then(|a| a.fall.as_ref()).unwrap().delay[i][0];
-        out.push(Outcome {
-            cell: c.name.clone(),
-            arc: format!("{clock}->{o}"),
-            slew: slews[i],
-            load: loads[j],
-            table: (rise[i][j], fall[i][j]),
-            sim: (sim_r, sim_f),
-        });
+        let (ev_kind, pr_kind) = if domino { ("cell_rise", "cell_fall") } else { ("cell_fall", "cell_rise") };
+        let ev = lib_table(lib, c, o, clock, "rising_edge", ev_kind)?;
+        let pr = lib_table(lib, c, o, clock, "falling_edge", pr_kind)?;
+        let pick = |t: Timing| -> f64 {
+            let a = arcs.iter().find(|a| &a.to == o && a.timing == t).unwrap();
+            a.rise.as_ref().or(a.fall.as_ref()).unwrap().delay[0][j]
+        };
+        let (sim_ev, sim_pr) = (pick(Timing::RisingEdge), pick(Timing::FallingEdge));
+        let (table, sim) = if domino { ((ev[i][j], pr[i][j]), (sim_ev, sim_pr)) } else { ((pr[i][j], ev[i][j]), (sim_pr, sim_ev)) };
+        out.push(Outcome { cell: c.name.clone(), arc: format!("{clock}->{o}"), slew: slews[i], load: loads[j], table, sim });
     }
     Ok(out)
-}
-
-/// A domino gate: the CLK->output arcs at one random point of the clocked
-/// table (the vector re-screened as the characterizer does): evaluation
-/// (rising_edge cell_rise) and precharge (falling_edge cell_fall); "rise"
-/// is the evaluation, "fall" the precharge.
-pub fn one_domino(c: &Cell, lib: &str, wd: &Workdir, corner: &Corner, s: &Setup, rng: &mut Rng) -> Result<Vec<Outcome>> {
-    let Some(Seq::Domino { clock }) = &c.seq else { return Ok(Vec::new()) };
-    let k = s.clocked()?;
-    let dp = DataPort::domino(c, clock)?;
-    let (slews, loads) = indexes_of(lib, "clocked_template").ok_or_else(|| Error::msg("Liberty has no clocked_template indexes"))?;
-    let (i, j) = (rng.below(slews.len()), rng.below(loads.len()));
-    let sc = domino::screen(c, &dp, wd, k, corner, "_verify")?;
-    // Every slew at the one load, in the order of the characterization.
-    let (arcs, _) = domino::tables(c, &dp, wd, k, corner, &sc.worst, &slews, &[loads[j]], max_of(&loads), 6, "_verify")?;
-    let o = &dp.outputs[0].0;
-    let rise = lib_table(lib, c, o, clock, "rising_edge", "cell_rise")?;
-    let fall = lib_table(lib, c, o, clock, "falling_edge", "cell_fall")?;
-    let sim_r = arcs.iter().find(|a| a.timing == Timing::RisingEdge).and_then(|a| a.rise.as_ref()).unwrap().delay[i][0];
-    let sim_f = arcs.iter().find(|a| a.timing == Timing::FallingEdge).and_then(|a| a.fall.as_ref()).unwrap().delay[i][0];
-    Ok(vec![Outcome {
-        cell: c.name.clone(),
-        arc: format!("{clock}->{o}"),
-        slew: slews[i],
-        load: loads[j],
-        table: (rise[i][j], fall[i][j]),
-        sim: (sim_r, sim_f),
-    }])
 }
 
 /// A latch: each input's active edge at one random table point; "rise" is

@@ -59,12 +59,14 @@ fn domino_header() -> String {
     format!(
         r#"  /* Domino gates (CLK, output Y): Y is low while CLK is low; while CLK
      is high Y rises once its function is true and stays high to the next
-     precharge. rising_edge arc: cell_rise (the evaluation, with the
-     slowest-rising of the screened vectors, named per cell); falling_edge
-     arc: cell_fall (the precharge). Internal energy: supply energy over the
-     evaluation less C*V^2 (rise_power) and over the precharge (fall_power).
-     setup_rising / hold_rising as for the TADL gates, with the criterion
-     mirrored: an expected high Y (new inputs for set-up, old for hold) must
+     precharge. rising_edge arc: cell_rise (the evaluation, the slowest
+     evaluation history screened as for the TADL gates, named per cell);
+     falling_edge arc: cell_fall (the precharge). Internal energy: supply
+     energy over the evaluation less C*V^2 (rise_power) and over the
+     precharge (fall_power). setup_rising (the late-arrival floor, or the
+     search where larger) / hold_rising as for the TADL gates, with the
+     search's criterion mirrored: an expected high Y (new inputs for
+     set-up, old for hold) must
      be above VDD/2 at the end of the high phase and already {po} x its
      settled CLK->Y delay after the CLK rise (an input rising during the
      evaluation still makes Y rise, only later, so the end of the phase
@@ -95,22 +97,38 @@ fn clocked_header(st: &Setup, corner: &Corner, domino: bool) -> String {
     let dom = if domino { domino_header() } else { String::new() };
     let (i1, i2) = (list(&k.slews_ns, d), list(&k.loads_pf, d));
     let (i3, i4) = (list(&k.hold_falling_clk_slews_ns, d), list(&k.hold_falling_data_slews_ns, d));
+    let (sa, sb) = crate::charz::history::setup_axes(st).unwrap_or_default();
+    let (i5, i6) = (list(&sa, d), list(&sb, d));
     format!(
         r#"  /* Clocked cells. TADL gates (CLK H HB): both outputs are precharged
      high while CLK is low; on the CLK rising edge the output whose function
      is 0 for the inputs sampled then falls (rising_edge arcs: cell_fall, the
      evaluation); the CLK falling edge precharges it back (falling_edge
-     arcs: cell_rise). Tables: CLK transition x load on both outputs, with
-     the slowest-evaluating of the screened vectors (all zeros, all ones,
-     each input alone high, each alone low; named per cell). Internal
+     arcs: cell_rise). Tables: CLK transition x load on both outputs, each
+     point a transient from the DC operating point in precharge with a
+     previous vector, which is evaluated once, then the measured evaluation,
+     phases of {hi} ns (longer where a slow CLK edge or a large load needs
+     it). Per output the slowest evaluation history screened at {ns} ns and
+     {nl} pF: every representative vector making the output fall (all
+     zeros, all ones, each input alone high, each alone low), after every
+     representative vector, its inputs arriving at the CLK fall or settled
+     {late} ns before the CLK rise begins (named per cell). The tree's
+     floating nodes make an evaluation depend on the vector before it and
+     on when the inputs came. Not covered: the first evaluation after the
+     clock has been held low for long (slower on the XOR gates). Internal
      energy: supply energy over the evaluation (fall_power) and over the
-     precharge less C*V^2 (rise_power). setup_rising / hold_rising: the data
-     edge's 50 % point before / after the CLK rise's 50 % point (data and CLK
-     slew {ns} ns, {nl} pF on each output, a {hi} ns high phase), found by
-     bisection to {res} ns; a point passes if at the end of the high phase
-     the output the expected inputs (new for set-up, old for hold) make fall
-     is below VDD/2 and the other output never went below VDD/2 from the CLK
-     rise on. A differential pair X / X_N switches together. A hold close
+     precharge less C*V^2 (rise_power). setup_rising (setup_template, CLK x
+     data transition): the data edge's 50 % point before the CLK rise's
+     50 % point such that the data edge has ended {late} ns before the CLK
+     edge begins (the latest arrival screened), or, where larger, the
+     input's own search (it alone toggling after the DC operating point,
+     {ns} ns slews, {nl} pF on each output). hold_rising: the data edge's
+     50 % point after the CLK rise's 50 % point. Both searches by bisection
+     to {res} ns in a {hi} ns high phase; a point passes if at the end of
+     the high phase the output the expected inputs (new for set-up, old for
+     hold) make fall is below VDD/2 and the other output never went below
+     VDD/2 from the CLK rise on. A differential pair X / X_N switches
+     together. A hold close
      to the high phase means a late input edge flips the evaluated state:
      the inputs must stay stable while CLK is high. hold_falling (TADL,
      DCVS and domino gates): how long after the CLK fall (50 % to the data
@@ -149,7 +167,14 @@ fn clocked_header(st: &Setup, corner: &Corner, domino: bool) -> String {
     index_1 ("{i3}");
     index_2 ("{i4}");
   }}
+  lu_table_template (setup_template) {{
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("{i5}");
+    index_2 ("{i6}");
+  }}
 "#,
+        late = num(k.late_arrival_ns, d),
         ns = num(k.nominal_slew_ns, d),
         nl = num(k.nominal_load_pf, d),
         hi = num(k.high(), d),
@@ -323,7 +348,7 @@ library ({name}) {{
                         writeln!(s, "      timing () {{\n        related_pin : \"{}\";\n        timing_type : {};", k.related, k.kind).unwrap();
                         for (kind, v, t) in [("rise_constraint", k.rise, &k.rise_t), ("fall_constraint", k.fall, &k.fall_t)] {
                             match t {
-                                Some(t) => table(&mut s, kind, "hold_falling_template", t, d),
+                                Some(t) => table(&mut s, kind, if k.kind == "hold_falling" { "hold_falling_template" } else { "setup_template" }, t, d),
                                 None => scalar(&mut s, kind, v, d),
                             }
                         }
@@ -361,7 +386,17 @@ library ({name}) {{
                         } else {
                             lim.max_transition_ns
                         };
-                        let mc = num(max_capacitance(&refs, max_tr), LIMIT_DIGITS);
+                        // The transition rule, and no more than the loads the
+                        // characterization found the output evaluating right at.
+                        let limit = cd.cap_limits.iter().find(|x| x.0 == p.name);
+                        let mut mc = max_capacitance(&refs, max_tr);
+                        if let Some(hi) = limit.and_then(|x| x.2) {
+                            mc = mc.min(hi);
+                        }
+                        if let Some(lo) = limit.and_then(|x| x.1) {
+                            writeln!(s, "      min_capacitance : {};", num(lo, LIMIT_DIGITS)).unwrap();
+                        }
+                        let mc = num(mc, LIMIT_DIGITS);
                         writeln!(s, "      max_capacitance : {mc};").unwrap();
                         let mc: f64 = mc.parse().unwrap();
                         writeln!(s, "      max_fanout : {};", max_fanout(mc, median_cin)).unwrap();

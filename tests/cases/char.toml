@@ -24,6 +24,18 @@ loads_pf = [0.001, 0.003, 0.008, 0.02, 0.05]
 # about one SDL_N input.
 nominal_slew_ns = 0.08
 nominal_load_pf = 0.003
+# The latest input arrival characterized: every data input's edge has
+# ended this long before the CLK rise begins. The CLK->output evaluation
+# tables hold the slowest of the evaluation histories screened with the
+# inputs arriving at the CLK fall and at this point (see
+# src/charz/history.rs), and every setup_rising is at least this arrival
+# (50 % to 50 %: this plus half of each edge). Measured at tt on the
+# extracted cells: with the inputs 0.25 ns before the CLK edge begins
+# NAND7_PHS1 and NAND9_PHS1 evaluate 1111110 after 0111111 (111111110 after
+# 011111111) wrong (HB shares its charge with the tree's discharged nodes
+# and loses the race); with 0.5 ns they evaluate it right at every table
+# slew and load.
+late_arrival_ns = 0.5
 # Set-up / hold search: the data edge's 50 % point this far before / after
 # the CLK rise's 50 % point. A search brackets the pass/fail boundary to
 # `resolution_ns` (the first input by bisection of the range, the next from

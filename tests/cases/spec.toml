@@ -145,7 +145,11 @@ clock_drivers = ["CLKBUF"]     # choice: the cell CTS builds clock trees from
 # the output's worst transition (rise or fall, over the table's input slews
 # up to max_transition_ns) reaches max_transition_ns (a clock driver's:
 # clock_max_transition_ns), linear between table loads, at most the largest
-# table load; max_fanout is max_capacitance over the median input-pin
+# table load, and for a clocked output no more than the largest load (and,
+# as min_capacitance, no less than the smallest) around the nominal one at
+# which its slowest evaluation history evaluates right with the inputs at
+# the latest arrival the set-up allows (the characterization notes that
+# range in the cell's Liberty group); max_fanout is max_capacitance over the median input-pin
 # capacitance of the same Liberty file, rounded down (that many typical
 # loads before wire), at least 1.
 # choice: each input pin is one fan-out load (default_fanout_load), so

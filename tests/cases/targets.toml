@@ -82,3 +82,11 @@ min_v = 0.652
 # besides the default 13 tracks (measured by flows/heights.py in make test).
 [heights]
 tracks = [11, 12, 14, 15]
+
+# Every clocked gate evaluates right under every evaluation history the
+# characterization screens (src/charz/history.rs: every representative
+# vector after every representative vector, the inputs arriving at the CLK
+# fall or at the latest the set-up allows) at these Liberty corners; the
+# Liberty's cell notes name each history under which one does not.
+[histories]
+corners = ["tt", "slow"]
