@@ -112,6 +112,31 @@ def lib_cases(path, tol, s):
     for d, side in ((1, "above"), (-1, "below")):
         out.append((f"{cell} max_fanout {side}", f"{cell}.{first[0][1]} max_fanout",
                     text[:m.start(1)] + str(int(m.group(1)) + d) + text[m.end(1):]))
+    # A min_capacitance on the first output without a noted load range.
+    pin = f"{cell}.{first[0][1]}"
+    d = re.compile(r"direction : output;\n").search(text, text.index(f"cell ({cell})"))
+    out.append((f"{cell} min_capacitance without a load range", f"{pin} min_capacitance",
+                text[:d.end()] + "      min_capacitance : 0.002;\n" + text[d.end():]))
+    # The load ranges the characterization noted (src/charz/history.rs):
+    # the first output with a lower end, its min_capacitance past it on
+    # each side; the first with an upper end below the transition rule, its
+    # max_capacitance past that end on each side.
+    low = high = None
+    for (c, p_), (lo, hi) in sorted(lib["ranges"].items(), key=lambda kv: text.index(f"cell ({kv[0][0]})")):
+        pp = lib["pins"][(c, p_)]
+        if low is None and pp["min_capacitance"] is not None:
+            low = (c, p_, lo)
+        if high is None and hi < spec.max_capacitance(pp["tables"], s["liberty"]["max_transition_ns"]) * (1 - 1e-9):
+            high = (c, p_, hi)
+    for which, found in (("min_capacitance", low), ("max_capacitance", high)):
+        if found is None:
+            continue   # this file notes no such range: nothing to plant against
+        c, p_, v = found
+        c0 = text.index(f"cell ({c})")
+        pm = re.compile(rf"pin \({p_}\) \{{(?:\n[^\n]*?)*?\n\s*{which} : ([\d.eE+-]+);").search(text, c0)
+        for sign, side in ((1, "above"), (-1, "below")):
+            out.append((f"{c}.{p_} {which} {side} its noted load range", f"{c}.{p_} {which}",
+                        text[:pm.start(1)] + g(past(v, tol, sign)) + text[pm.end(1):]))
     return out
 
 

@@ -7,17 +7,19 @@ stimulus is not the characterizer's: a periodic clock, eight cycles of a
 previous vector, every input change at one fixed time in the low phase.
 
   arrival.py [--lib LIB] [--netlist-dir D] [--out DIR] [--jobs N]
-             [--histories] [--setup-arrival] [--report F] [--sims F] CASE
+             [--histories [--idle N]] [--setup-arrival] [--report F] [--sims F] CASE
 
-For each cell of the case: one ngspice transient of its vectors (the case's
+For each cell of the case: an ngspice transient of its vectors (the case's
 clock, CLK transition, edges and load on each output), measuring in every
 cycle whose vector is the case's target (all ones unless the case names
 `target`) the 50 % CLK rise to the 50 % fall of the output the target
 makes fall; a cycle in which the other output goes below VDD/2 while CLK is
 high, or the output does not fall, is an error. --histories adds, after the
-case's vectors, eight cycles of every representative vector P (all zeros,
+case's vectors, eight (--idle N: N) cycles of every representative vector P (all zeros,
 all ones, each input alone high, each alone low) followed by target, P,
-target, target: the histories the case's own vectors do not hold.
+target, target, each a transient of its own from the DC operating point
+with P applied (the nodes P leaves floating start where a long run of P
+leaves them): the histories the case's own vectors do not hold.
 --setup-arrival runs the same vectors again with every input change at the
 latest time the Liberty's setup_rising allows (its value at the case's CLK
 and input transition, the largest over the cell's inputs and both edges).
@@ -120,15 +122,19 @@ def falls(cell, vec):
     return "HB" if vectors.function(kind, vec) else "H"
 
 
-def sequence(case_cell, histories):
-    vecs = list(case_cell["vectors"])
-    n_case = len(vecs)
+def sequences(case_cell, histories, idle=IDLE):
+    """[(name, vectors)]: the case's own, and with --histories one for each
+    representative vector P other than the target T: P for IDLE cycles,
+    then T, P, T, T. Each is a transient of its own from the DC operating
+    point with its first vector applied (CLK low), so that the inner nodes
+    P leaves floating start where a long run of P leaves them."""
+    out = [("case", list(case_cell["vectors"]))]
     if histories:
         t = case_cell["target"]
         for p in representative(len(t)):
             if p != t:
-                vecs += [p] * IDLE + [t, p, t, t]
-    return vecs, n_case
+                out.append((f"after_{p}", [p] * idle + [t, p, t, t]))
+    return out
 
 
 def deck(cell, case, vecs, before, netlist):
@@ -241,22 +247,27 @@ def main():
     ap.add_argument("--jobs", type=int, default=4)
     ap.add_argument("--histories", action="store_true")
     ap.add_argument("--setup-arrival", action="store_true")
+    ap.add_argument("--idle", type=int, default=IDLE, help="cycles of each history vector (--histories)")
     ap.add_argument("--report")
     ap.add_argument("--sims")
     a = ap.parse_args()
     try:
+        if a.idle < 1:
+            raise CaseError(f"--idle {a.idle}: at least one cycle of each history vector")
         case = load_case(a.case)
         lib_path = a.lib or os.path.join(ROOT, "build", f"branchsense_{[c for c in spec.load()['corner'] if c['name'] == case['corner']][0]['suffix']}.lib")
         text, templates = libarc.read(lib_path)
-        runs = []   # (cell, run name, vectors, before)
+        runs = []   # (cell, run name, vectors, inputs this long before each CLK rise)
         for c in case["cell"]:
-            c_vecs, n_case = sequence(c, a.histories)
-            runs.append((c, "case", c_vecs, case["input_change_before_rise_ns"], n_case))
+            befores = [("", case["input_change_before_rise_ns"])]
             if a.setup_arrival:
                 sb = setup_before(text, templates, c["name"], case)
                 if not 0 < sb < case["clock_period_ns"] / 2:
                     raise CaseError(f"{c['name']}: the Liberty's set-up ({sb:.3f} ns) puts the inputs outside the low phase")
-                runs.append((c, "setup", c_vecs, sb, n_case))
+                befores.append(("setup_", sb))
+            for tag, before in befores:
+                for name, vecs in sequences(c, a.histories, a.idle):
+                    runs.append((c, tag + name, vecs, before))
         lib_vals = {}
         for c in case["cell"]:
             out = falls(c["name"], c["target"])
@@ -270,7 +281,7 @@ def main():
         try:
             prev = json.load(open(a.sims))
             sims = {(r["cell"], r["run"]): r["cycles"] for r in prev["runs"]}
-            results = [sims[(c["name"], run)] for c, run, *_ in runs]
+            results = [sims[(c["name"], run)] for c, run, _, _ in runs]
         except (OSError, ValueError, KeyError, TypeError) as e:
             print(f"arrival: simulations {a.sims} unusable: {e}", file=sys.stderr)
             return 1
@@ -288,7 +299,7 @@ def main():
                 return 1
 
         def one(r):
-            c, run, vecs, before, _ = r
+            c, run, vecs, before = r
             cs = dict(case, _target=c["target"])
             return simulate(c["name"], cs, vecs, before, os.path.join(a.netlist_dir, f"{c['name']}.sp"),
                             os.path.join(a.out, f"{c['name']}_{run}"))
@@ -305,11 +316,11 @@ def main():
     print(f"{'cell':<11} {'out':<3} {'Liberty':>8} {'case max':>9} {'all max':>8} {'Lib/max':>8}  slowest cycle")
     for c in case["cell"]:
         name = c["name"]
-        mine = [(run, before, n_case, cyc) for (cc, run, _, before, n_case), cyc in zip(runs, results) if cc is c]
-        for run, before, _, cyc in mine:
+        mine = [(run, before, cyc) for (cc, run, _, before), cyc in zip(runs, results) if cc is c]
+        for run, before, cyc in mine:
             report["runs"].append(dict(cell=name, run=run, before_ns=before, cycles=cyc))
-        case_cycles = [x for run, _, n_case, cyc in mine if run == "case" for x in cyc if x["k"] < n_case]
-        every = [dict(x, run=run) for run, _, _, cyc in mine for x in cyc]
+        case_cycles = [x for run, _, cyc in mine if run == "case" for x in cyc]
+        every = [dict(x, run=run) for run, _, cyc in mine for x in cyc]
         if not case_cycles or not every:
             print(f"arrival: {name}: no measured cycle of the target", file=sys.stderr)
             return 1

@@ -304,10 +304,20 @@ fn dynamic(s: &mut String, c: &Cell, clock: &str, d: &Dynamic, libs: &[Lib], bod
     writeln!(s, "\n|---|{}", "---:|".repeat(2 * libs.len())).unwrap();
     for p in c.pins.iter().filter(|p| p.dir == PinDir::Input && p.name != clock) {
         write!(s, "| {} |", p.name).unwrap();
-        for b in bodies {
+        for (l, b) in libs.iter().zip(bodies) {
             for t in ["setup_rising", "hold_rising"] {
                 let g = group(b, &p.name, "      timing () {", clock, Some(t));
-                let v = |kind: &str| g.and_then(|g| table(g, kind)).and_then(|t| t.first().and_then(|r| r.first().copied()));
+                // A scalar, or a table (setup_template: CLK x data
+                // transition) read at the data and CLK transition above.
+                let axes = crate::charz::verify::indexes_of(&l.text, "setup_template");
+                let v = |kind: &str| {
+                    let t = g.and_then(|g| table(g, kind))?;
+                    match (&axes, t.len() > 1) {
+                        (Some((i1, i2)), true) => Some(crate::charz::clocked::interpolate(&t, i1, i2, ns, ns)),
+                        (None, true) => None,
+                        _ => t.first().and_then(|r| r.first().copied()),
+                    }
+                };
                 write!(s, " {} / {} |", fmt(v("rise_constraint"), 1.0), fmt(v("fall_constraint"), 1.0)).unwrap();
             }
         }

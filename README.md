@@ -550,14 +550,62 @@ supply energy over an output transition less C·V² on a rising output. Leakage
 is given per input state. Set-up: `tests/cases/char.toml` (the corners
 characterized; their models, VDD and temperature in `tests/cases/spec.toml`).
 
-Clocked cells (TADL gates, DCVS gates, SDL latches; `src/charz/clocked.rs`):
-CLK→H/HB `rising_edge` arcs (evaluation, the slowest of a few screened
-vectors, named in the Liberty) and `falling_edge` arcs (precharge) over CLK
-slew × load (5×5), `setup_rising`/`hold_rising` of every data input by
+Clocked cells (TADL gates, DCVS gates, domino gates, SDL latches;
+`src/charz/clocked.rs`, `domino.rs`, `history.rs`): CLK→H/HB (domino
+CLK→Y) `rising_edge` arcs (evaluation, the slowest evaluation history, see
+below) and `falling_edge` arcs (precharge) over CLK slew × load (5×5),
+`setup_rising` (see below) and `hold_rising` of every data input by
 bisection to 10 ps (criterion in the Liberty header), `min_pulse_width` high
 and low, energy per evaluation as `internal_power` on CLK, leakage per state;
 the latches get H/HB → Q/QB arcs. OpenSTA treats a TADL gate as a rising-edge
-register. **Inputs must stay stable while CLK is high**: an input that turns
+register.
+
+**Evaluation histories** (`src/charz/history.rs`). A gate's tree has inner
+nodes that float between evaluations, so the delay of an evaluation depends
+on the vector evaluated before it (which nodes it discharged through the
+foot, which it left floating), on when the new inputs came (how long the
+precharge charged the nodes they connect to the output) and on the input
+edges themselves (their gate overlap kicks floating nodes up or down). The
+every-vector bench shows it: NAND9_PHS1's CLK→HB at tt is 186 ps when all
+ones follow all ones and 231 ps when they follow a long run of 100000000
+(the case `c-hb-arrival` with its histories, [RUN-ARRIVAL]). Each output's
+arc is therefore the slowest of the evaluation histories screened at the
+nominal point (0.08 ns, 3 fF, the 4 ns clock): every representative vector
+that makes the output switch (all zeros, all ones, each input alone high,
+each alone low), after every representative vector (itself too), with the
+inputs arriving at the CLK fall or settled `late_arrival_ns` (0.5 ns) before
+the CLK rise begins: for a 9-input gate 400 histories per output. Each
+history is a transient from the DC operating point in precharge with the
+previous vector applied, which is evaluated once, then the measured
+evaluation. The DC point stands for a long run of the previous vector (the
+nodes it leaves floating settle by leakage): with 1 to 24 cycles of it
+before all ones, NAND9_PHS1's CLK→HB changes by 1.4 ps at most. The
+history is named in the Liberty (`/* CLK->HB: ... = 111111111 after
+100000000, arriving ... */`) and measured at every table point. Not
+covered: the first evaluation after the clock has been held low for long
+(the DC point itself), which is slower on the XOR gates (XOR9_PHD1 at tt in
+the every-vector bench: 634 ps in its first cycle, at most 516 ps after,
+both at 0.03 ns and an SDL_N load).
+
+**Set-up** is a table over CLK and data transition (`setup_template`): the
+data edge's 50 % point at least `late_arrival_ns` plus half of each edge
+before the CLK rise's 50 % point (0.633 ns at 0.08 / 0.08 ns), so no input
+arrives later than the histories screened; an input's own search (it alone
+toggling after the DC point) raises it where larger (the Liberty notes the
+searches' range: −0.21 to −0.08 ns on NAND9_PHS1 at tt, below the floor).
+Later arrivals are not safe: with the inputs 0.25 ns before the CLK edge
+begins, NAND7_PHS1 and NAND9_PHS1 evaluate 1111110 after 0111111 (111111110
+after 011111111) wrong at tt, HB sharing its charge with the tree's
+discharged nodes and losing the race.
+
+**Where the slowest history evaluates wrong** (the other output past VDD/2
+while CLK is high, or the output short of 20 % of the rails by the CLK
+fall) the characterizer says so rather than write a value: at the nominal
+point, a cell note `EVALUATES WRONG` and a row of `reports/unmet.md`; at
+other table loads, the output's load range stops before them
+(`min_capacitance` / `max_capacitance`, noted in the cell, checked by
+`spec_check`, and by the block STA) and the table holds values extrapolated
+from the loads inside. [RANGES] **Inputs must stay stable while CLK is high**: an input that turns
 the tree on after the outputs have resolved still flips the sense amplifier
 (measured: `hold_rising` about 1.5–1.9 ns with the 2 ns high phase of the 4 ns
 characterization clock; with a longer high phase the real hold is longer),

@@ -32,7 +32,7 @@ is part of CLK→output.
 | A1 | input | 1.21 | 1.37 |
 | A2 | input | 1.36 | 1.08 |
 | A3 | input | 1.21 | 1.47 |
-| CLK | input | 7.12 | 6.79 |
+| CLK | input | 7.15 | 6.74 |
 | H | output | - | - |
 | HB | output | - | - |
 
@@ -42,20 +42,22 @@ CLK transition 0.0800 ns, 3.00 fF on each output; delays 50 % to 50 %.
 
 | | tt | slow |
 |---|---:|---:|
-| CLK rise -> H fall (evaluation), ns | 0.256 | 0.405 |
+| CLK rise -> H fall (evaluation), ns | 0.256 | 0.407 |
 | CLK fall -> H rise (precharge), ns | 0.191 | 0.273 |
-| CLK rise -> HB fall (evaluation), ns | 0.0874 | 0.133 |
+| CLK rise -> HB fall (evaluation), ns | 0.0995 | 0.148 |
 | CLK fall -> HB rise (precharge), ns | 0.206 | 0.292 |
-| minimum CLK high (evaluation to 10 % VDD), ns | 0.362 | 0.587 |
+| minimum CLK high (evaluation to 10 % VDD), ns | 0.369 | 0.606 |
 | minimum CLK low (precharge to 90 % VDD), ns | 0.296 | 0.435 |
 
 Vectors (from the Liberty):
 
-- CLK->H: A1 A2 A3 = 011 (the slowest evaluation of the screened vectors)
-- CLK->HB: A1 A2 A3 = 111 (the slowest evaluation of the screened vectors)
+- CLK->H: A1 A2 A3 = 001 after 000, arriving at the CLK fall (the slowest of 105 screened evaluation histories)
+- CLK->HB: A1 A2 A3 = 111 after 100, arriving at the CLK fall (the slowest of 15 screened evaluation histories)
 - A1: set-up/hold with A1 A2 A3 = 011 (A1 toggled)
 - A2: set-up/hold with A1 A2 A3 = 101 (A2 toggled)
 - A3: set-up/hold with A1 A2 A3 = 110 (A3 toggled)
+- setup_rising, data rising: each input's own search (it alone toggling, at the nominal slews) gave -0.193 .. -0.178 ns; the tables hold the 0.633 ns floor (the inputs settled 0.5 ns before the CLK rise begins) or the search where larger
+- setup_rising, data falling: each input's own search (it alone toggling, at the nominal slews) gave -0.0664 .. -0.0614 ns; the tables hold the 0.633 ns floor (the inputs settled 0.5 ns before the CLK rise begins) or the search where larger
 
 ## Set-up and hold (ns)
 
@@ -63,16 +65,16 @@ Data edge 50 % before (set-up) / after (hold) the CLK rise 50 %, data and CLK tr
 
 | pin | set-up tt rise / fall | hold tt rise / fall | set-up slow rise / fall | hold slow rise / fall |
 |---|---:|---:|---:|---:|
-| A1 | -0.193 / -0.0664 | 1.75 / 0.0762 | -0.320 / -0.0859 | 1.59 / 0.105 |
-| A2 | -0.188 / -0.0664 | 1.74 / 0.0712 | -0.305 / -0.0859 | 1.57 / 0.0955 |
-| A3 | -0.178 / -0.0614 | 1.73 / 0.0662 | -0.295 / -0.0809 | 1.56 / 0.0855 |
+| A1 | 0.634 / 0.634 | 1.75 / 0.0762 | 0.634 / 0.634 | 1.59 / 0.105 |
+| A2 | 0.634 / 0.634 | 1.74 / 0.0712 | 0.634 / 0.634 | 1.57 / 0.0955 |
+| A3 | 0.634 / 0.634 | 1.73 / 0.0662 | 0.634 / 0.634 | 1.56 / 0.0855 |
 
 ## Energy and leakage
 
 | | tt | slow |
 |---|---:|---:|
-| energy per cycle when H falls (evaluation + precharge), pJ | 0.0472 | 0.0378 |
-| energy per cycle when HB falls (evaluation + precharge), pJ | 0.0502 | 0.0397 |
+| energy per cycle when H falls (evaluation + precharge), pJ | 0.0472 | 0.0382 |
+| energy per cycle when HB falls (evaluation + precharge), pJ | 0.0497 | 0.0394 |
 | leakage, cell average, pW | 268 | 1310 |
 | leakage when `!CLK`, pW | 169 | 860 |
 | leakage when `CLK*!H*HB`, pW | 357 | 2000 |

@@ -34,7 +34,7 @@ is part of CLK→output.
 | A3 | input | 1.39 | 1.70 |
 | A4 | input | 1.84 | 1.80 |
 | A5 | input | 1.79 | 1.77 |
-| CLK | input | 7.70 | 7.35 |
+| CLK | input | 7.63 | 7.31 |
 | H | output | - | - |
 | HB | output | - | - |
 
@@ -44,22 +44,24 @@ CLK transition 0.0800 ns, 3.00 fF on each output; delays 50 % to 50 %.
 
 | | tt | slow |
 |---|---:|---:|
-| CLK rise -> H fall (evaluation), ns | 0.261 | 0.417 |
+| CLK rise -> H fall (evaluation), ns | 0.264 | 0.430 |
 | CLK fall -> H rise (precharge), ns | 0.208 | 0.300 |
-| CLK rise -> HB fall (evaluation), ns | 0.101 | 0.165 |
+| CLK rise -> HB fall (evaluation), ns | 0.133 | 0.199 |
 | CLK fall -> HB rise (precharge), ns | 0.248 | 0.359 |
-| minimum CLK high (evaluation to 10 % VDD), ns | 0.363 | 0.589 |
+| minimum CLK high (evaluation to 10 % VDD), ns | 0.383 | 0.653 |
 | minimum CLK low (precharge to 90 % VDD), ns | 0.358 | 0.524 |
 
 Vectors (from the Liberty):
 
-- CLK->H: A1 A2 A3 A4 A5 = 00001 (the slowest evaluation of the screened vectors)
-- CLK->HB: A1 A2 A3 A4 A5 = 11111 (the slowest evaluation of the screened vectors)
+- CLK->H: A1 A2 A3 A4 A5 = 11110 after 01111, arriving 0.5 ns before the CLK rise begins (the slowest of 253 screened evaluation histories)
+- CLK->HB: A1 A2 A3 A4 A5 = 11111 after 10000, arriving 0.5 ns before the CLK rise begins (the slowest of 23 screened evaluation histories)
 - A1: set-up/hold with A1 A2 A3 A4 A5 = 01111 (A1 toggled)
 - A2: set-up/hold with A1 A2 A3 A4 A5 = 10111 (A2 toggled)
 - A3: set-up/hold with A1 A2 A3 A4 A5 = 11011 (A3 toggled)
 - A4: set-up/hold with A1 A2 A3 A4 A5 = 11101 (A4 toggled)
 - A5: set-up/hold with A1 A2 A3 A4 A5 = 11110 (A5 toggled)
+- setup_rising, data rising: each input's own search (it alone toggling, at the nominal slews) gave -0.203 .. -0.158 ns; the tables hold the 0.633 ns floor (the inputs settled 0.5 ns before the CLK rise begins) or the search where larger
+- setup_rising, data falling: each input's own search (it alone toggling, at the nominal slews) gave -0.0859 .. -0.0709 ns; the tables hold the 0.633 ns floor (the inputs settled 0.5 ns before the CLK rise begins) or the search where larger
 
 ## Set-up and hold (ns)
 
@@ -67,18 +69,18 @@ Data edge 50 % before (set-up) / after (hold) the CLK rise 50 %, data and CLK tr
 
 | pin | set-up tt rise / fall | hold tt rise / fall | set-up slow rise / fall | hold slow rise / fall |
 |---|---:|---:|---:|---:|
-| A1 | -0.203 / -0.0859 | 1.75 / 0.0957 | -0.340 / -0.125 | 1.59 / 0.135 |
-| A2 | -0.193 / -0.0859 | 1.72 / 0.0957 | -0.315 / -0.120 | 1.55 / 0.130 |
-| A3 | -0.173 / -0.0809 | 1.71 / 0.0907 | -0.290 / -0.100 | 1.53 / 0.120 |
-| A4 | -0.163 / -0.0759 | 1.70 / 0.0807 | -0.280 / -0.100 | 1.51 / 0.110 |
-| A5 | -0.158 / -0.0709 | 1.69 / 0.0757 | -0.265 / -0.0900 | 1.50 / 0.0998 |
+| A1 | 0.634 / 0.634 | 1.75 / 0.0957 | 0.634 / 0.634 | 1.59 / 0.135 |
+| A2 | 0.634 / 0.634 | 1.72 / 0.0957 | 0.634 / 0.634 | 1.55 / 0.130 |
+| A3 | 0.634 / 0.634 | 1.71 / 0.0907 | 0.634 / 0.634 | 1.53 / 0.120 |
+| A4 | 0.634 / 0.634 | 1.70 / 0.0807 | 0.634 / 0.634 | 1.51 / 0.110 |
+| A5 | 0.634 / 0.634 | 1.69 / 0.0757 | 0.634 / 0.634 | 1.50 / 0.0998 |
 
 ## Energy and leakage
 
 | | tt | slow |
 |---|---:|---:|
-| energy per cycle when H falls (evaluation + precharge), pJ | 0.0516 | 0.0415 |
-| energy per cycle when HB falls (evaluation + precharge), pJ | 0.0599 | 0.0471 |
+| energy per cycle when H falls (evaluation + precharge), pJ | 0.0526 | 0.0427 |
+| energy per cycle when HB falls (evaluation + precharge), pJ | 0.0594 | 0.0466 |
 | leakage, cell average, pW | 286 | 1380 |
 | leakage when `!CLK`, pW | 190 | 1010 |
 | leakage when `CLK*!H*HB`, pW | 374 | 1990 |

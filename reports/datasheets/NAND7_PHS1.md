@@ -36,7 +36,7 @@ is part of CLK→output.
 | A5 | input | 2.20 | 2.20 |
 | A6 | input | 1.77 | 2.16 |
 | A7 | input | 2.20 | 2.20 |
-| CLK | input | 8.82 | 8.38 |
+| CLK | input | 8.73 | 8.32 |
 | H | output | - | - |
 | HB | output | - | - |
 
@@ -46,17 +46,17 @@ CLK transition 0.0800 ns, 3.00 fF on each output; delays 50 % to 50 %.
 
 | | tt | slow |
 |---|---:|---:|
-| CLK rise -> H fall (evaluation), ns | 0.274 | 0.440 |
+| CLK rise -> H fall (evaluation), ns | 0.288 | 0.514 |
 | CLK fall -> H rise (precharge), ns | 0.221 | 0.320 |
-| CLK rise -> HB fall (evaluation), ns | 0.127 | 0.218 |
+| CLK rise -> HB fall (evaluation), ns | 0.182 | 0.277 |
 | CLK fall -> HB rise (precharge), ns | 0.302 | 0.441 |
-| minimum CLK high (evaluation to 10 % VDD), ns | 0.391 | 0.638 |
+| minimum CLK high (evaluation to 10 % VDD), ns | 0.449 | 0.927 |
 | minimum CLK low (precharge to 90 % VDD), ns | 0.449 | 0.658 |
 
 Vectors (from the Liberty):
 
-- CLK->H: A1 A2 A3 A4 A5 A6 A7 = 0000001 (the slowest evaluation of the screened vectors)
-- CLK->HB: A1 A2 A3 A4 A5 A6 A7 = 1111111 (the slowest evaluation of the screened vectors)
+- CLK->H: A1 A2 A3 A4 A5 A6 A7 = 1111110 after 1011111, arriving 0.5 ns before the CLK rise begins (the slowest of 465 screened evaluation histories)
+- CLK->HB: A1 A2 A3 A4 A5 A6 A7 = 1111111 after 1000000, arriving 0.5 ns before the CLK rise begins (the slowest of 31 screened evaluation histories)
 - A1: set-up/hold with A1 A2 A3 A4 A5 A6 A7 = 0111111 (A1 toggled)
 - A2: set-up/hold with A1 A2 A3 A4 A5 A6 A7 = 1011111 (A2 toggled)
 - A3: set-up/hold with A1 A2 A3 A4 A5 A6 A7 = 1101111 (A3 toggled)
@@ -64,6 +64,8 @@ Vectors (from the Liberty):
 - A5: set-up/hold with A1 A2 A3 A4 A5 A6 A7 = 1111011 (A5 toggled)
 - A6: set-up/hold with A1 A2 A3 A4 A5 A6 A7 = 1111101 (A6 toggled)
 - A7: set-up/hold with A1 A2 A3 A4 A5 A6 A7 = 1111110 (A7 toggled)
+- setup_rising, data rising: each input's own search (it alone toggling, at the nominal slews) gave -0.213 .. -0.128 ns; the tables hold the 0.633 ns floor (the inputs settled 0.5 ns before the CLK rise begins) or the search where larger
+- setup_rising, data falling: each input's own search (it alone toggling, at the nominal slews) gave -0.123 .. 0.0117 ns; the tables hold the 0.633 ns floor (the inputs settled 0.5 ns before the CLK rise begins) or the search where larger
 
 ## Set-up and hold (ns)
 
@@ -71,20 +73,20 @@ Data edge 50 % before (set-up) / after (hold) the CLK rise 50 %, data and CLK tr
 
 | pin | set-up tt rise / fall | hold tt rise / fall | set-up slow rise / fall | hold slow rise / fall |
 |---|---:|---:|---:|---:|
-| A1 | -0.213 / 0.0117 | 1.75 / 0.0273 | -0.350 / -0.00781 | 1.57 / 0.184 |
-| A2 | -0.203 / -0.123 | 1.70 / 0.137 | -0.335 / -0.173 | 1.51 / 0.179 |
-| A3 | -0.173 / -0.113 | 1.68 / 0.127 | -0.300 / -0.153 | 1.48 / 0.169 |
-| A4 | -0.163 / -0.108 | 1.66 / 0.117 | -0.275 / -0.143 | 1.45 / 0.149 |
-| A5 | -0.143 / -0.0983 | 1.64 / 0.107 | -0.250 / -0.123 | 1.43 / 0.134 |
-| A6 | -0.133 / -0.0883 | 1.63 / 0.0973 | -0.230 / -0.113 | 1.41 / 0.124 |
-| A7 | -0.128 / -0.0783 | 1.63 / 0.0873 | -0.220 / -0.103 | 1.40 / 0.114 |
+| A1 | 0.634 / 0.634 | 1.75 / 0.0273 | 0.634 / 0.634 | 1.57 / 0.184 |
+| A2 | 0.634 / 0.634 | 1.70 / 0.137 | 0.634 / 0.634 | 1.51 / 0.179 |
+| A3 | 0.634 / 0.634 | 1.68 / 0.127 | 0.634 / 0.634 | 1.48 / 0.169 |
+| A4 | 0.634 / 0.634 | 1.66 / 0.117 | 0.634 / 0.634 | 1.45 / 0.149 |
+| A5 | 0.634 / 0.634 | 1.64 / 0.107 | 0.634 / 0.634 | 1.43 / 0.134 |
+| A6 | 0.634 / 0.634 | 1.63 / 0.0973 | 0.634 / 0.634 | 1.41 / 0.124 |
+| A7 | 0.634 / 0.634 | 1.63 / 0.0873 | 0.634 / 0.634 | 1.40 / 0.114 |
 
 ## Energy and leakage
 
 | | tt | slow |
 |---|---:|---:|
-| energy per cycle when H falls (evaluation + precharge), pJ | 0.0559 | 0.0451 |
-| energy per cycle when HB falls (evaluation + precharge), pJ | 0.0727 | 0.0568 |
+| energy per cycle when H falls (evaluation + precharge), pJ | 0.0589 | 0.0490 |
+| energy per cycle when HB falls (evaluation + precharge), pJ | 0.0719 | 0.0559 |
 | leakage, cell average, pW | 306 | 1460 |
 | leakage when `!CLK`, pW | 212 | 1170 |
 | leakage when `CLK*!H*HB`, pW | 392 | 2000 |

@@ -38,7 +38,7 @@ is part of CLK→output.
 | A7 | input | 1.94 | 2.16 |
 | A8 | input | 2.26 | 2.49 |
 | A9 | input | 2.20 | 2.39 |
-| CLK | input | 9.19 | 8.68 |
+| CLK | input | 9.07 | 8.66 |
 | H | output | - | - |
 | HB | output | - | - |
 
@@ -48,17 +48,17 @@ CLK transition 0.0800 ns, 3.00 fF on each output; delays 50 % to 50 %.
 
 | | tt | slow |
 |---|---:|---:|
-| CLK rise -> H fall (evaluation), ns | 0.243 | 0.384 |
+| CLK rise -> H fall (evaluation), ns | 0.253 | 0.432 |
 | CLK fall -> H rise (precharge), ns | 0.211 | 0.305 |
-| CLK rise -> HB fall (evaluation), ns | 0.0819 | 0.295 |
-| CLK fall -> HB rise (precharge), ns | 0.345 | 0.506 |
-| minimum CLK high (evaluation to 10 % VDD), ns | 0.320 | 0.499 |
+| CLK rise -> HB fall (evaluation), ns | 0.232 | 0.359 |
+| CLK fall -> HB rise (precharge), ns | 0.344 | 0.506 |
+| minimum CLK high (evaluation to 10 % VDD), ns | 0.349 | 0.667 |
 | minimum CLK low (precharge to 90 % VDD), ns | 0.530 | 0.782 |
 
 Vectors (from the Liberty):
 
-- CLK->H: A1 A2 A3 A4 A5 A6 A7 A8 A9 = 011111111 (the slowest evaluation of the screened vectors)
-- CLK->HB: A1 A2 A3 A4 A5 A6 A7 A8 A9 = 111111111 (the slowest evaluation of the screened vectors)
+- CLK->H: A1 A2 A3 A4 A5 A6 A7 A8 A9 = 111111110 after 110111111, arriving 0.5 ns before the CLK rise begins (the slowest of 741 screened evaluation histories)
+- CLK->HB: A1 A2 A3 A4 A5 A6 A7 A8 A9 = 111111111 after 100000000, arriving 0.5 ns before the CLK rise begins (the slowest of 39 screened evaluation histories)
 - A1: set-up/hold with A1 A2 A3 A4 A5 A6 A7 A8 A9 = 011111111 (A1 toggled)
 - A2: set-up/hold with A1 A2 A3 A4 A5 A6 A7 A8 A9 = 101111111 (A2 toggled)
 - A3: set-up/hold with A1 A2 A3 A4 A5 A6 A7 A8 A9 = 110111111 (A3 toggled)
@@ -68,6 +68,8 @@ Vectors (from the Liberty):
 - A7: set-up/hold with A1 A2 A3 A4 A5 A6 A7 A8 A9 = 111111011 (A7 toggled)
 - A8: set-up/hold with A1 A2 A3 A4 A5 A6 A7 A8 A9 = 111111101 (A8 toggled)
 - A9: set-up/hold with A1 A2 A3 A4 A5 A6 A7 A8 A9 = 111111110 (A9 toggled)
+- setup_rising, data rising: each input's own search (it alone toggling, at the nominal slews) gave -0.184 .. -0.0386 ns; the tables hold the 0.633 ns floor (the inputs settled 0.5 ns before the CLK rise begins) or the search where larger
+- setup_rising, data falling: each input's own search (it alone toggling, at the nominal slews) gave -0.203 .. -0.118 ns; the tables hold the 0.633 ns floor (the inputs settled 0.5 ns before the CLK rise begins) or the search where larger
 
 ## Set-up and hold (ns)
 
@@ -75,22 +77,22 @@ Data edge 50 % before (set-up) / after (hold) the CLK rise 50 %, data and CLK tr
 
 | pin | set-up tt rise / fall | hold tt rise / fall | set-up slow rise / fall | hold slow rise / fall |
 |---|---:|---:|---:|---:|
-| A1 | -0.184 / -0.203 | 1.66 / 0.223 | -0.301 / -0.291 | 1.33 / 0.301 |
-| A2 | -0.154 / -0.198 | 1.58 / 0.203 | -0.266 / -0.276 | 1.22 / 0.286 |
-| A3 | -0.134 / -0.178 | 1.54 / 0.193 | -0.226 / -0.256 | 1.16 / 0.266 |
-| A4 | -0.104 / -0.168 | 1.51 / 0.183 | -0.191 / -0.236 | 1.12 / 0.246 |
-| A5 | -0.0836 / -0.158 | 1.49 / 0.163 | -0.156 / -0.221 | 1.08 / 0.226 |
-| A6 | -0.0686 / -0.138 | 1.47 / 0.153 | -0.131 / -0.201 | 1.05 / 0.216 |
-| A7 | -0.0536 / -0.133 | 1.45 / 0.143 | -0.111 / -0.186 | 1.03 / 0.196 |
-| A8 | -0.0386 / -0.123 | 1.44 / 0.133 | -0.0908 / -0.166 | 1.02 / 0.181 |
-| A9 | -0.0436 / -0.118 | 1.44 / 0.128 | -0.0858 / -0.156 | 1.01 / 0.176 |
+| A1 | 0.634 / 0.634 | 1.66 / 0.223 | 0.634 / 0.634 | 1.33 / 0.301 |
+| A2 | 0.634 / 0.634 | 1.58 / 0.203 | 0.634 / 0.634 | 1.22 / 0.286 |
+| A3 | 0.634 / 0.634 | 1.54 / 0.193 | 0.634 / 0.634 | 1.16 / 0.266 |
+| A4 | 0.634 / 0.634 | 1.51 / 0.183 | 0.634 / 0.634 | 1.12 / 0.246 |
+| A5 | 0.634 / 0.634 | 1.49 / 0.163 | 0.634 / 0.634 | 1.08 / 0.226 |
+| A6 | 0.634 / 0.634 | 1.47 / 0.153 | 0.634 / 0.634 | 1.05 / 0.216 |
+| A7 | 0.634 / 0.634 | 1.45 / 0.143 | 0.634 / 0.634 | 1.03 / 0.196 |
+| A8 | 0.634 / 0.634 | 1.44 / 0.133 | 0.634 / 0.634 | 1.02 / 0.181 |
+| A9 | 0.634 / 0.634 | 1.44 / 0.128 | 0.634 / 0.634 | 1.01 / 0.176 |
 
 ## Energy and leakage
 
 | | tt | slow |
 |---|---:|---:|
-| energy per cycle when H falls (evaluation + precharge), pJ | 0.0518 | 0.0423 |
-| energy per cycle when HB falls (evaluation + precharge), pJ | 0.0834 | 0.0641 |
+| energy per cycle when H falls (evaluation + precharge), pJ | 0.0569 | 0.0474 |
+| energy per cycle when HB falls (evaluation + precharge), pJ | 0.0828 | 0.0637 |
 | leakage, cell average, pW | 316 | 1500 |
 | leakage when `!CLK`, pW | 224 | 1250 |
 | leakage when `CLK*!H*HB`, pW | 400 | 2000 |

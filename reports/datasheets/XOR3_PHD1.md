@@ -53,20 +53,22 @@ CLK transition 0.0800 ns, 3.00 fF on each output; delays 50 % to 50 %.
 
 | | tt | slow |
 |---|---:|---:|
-| CLK rise -> H fall (evaluation), ns | 0.148 | 0.227 |
-| CLK fall -> H rise (precharge), ns | 0.252 | 0.377 |
-| CLK rise -> HB fall (evaluation), ns | 0.130 | 0.197 |
-| CLK fall -> HB rise (precharge), ns | 0.220 | 0.327 |
+| CLK rise -> H fall (evaluation), ns | 0.161 | 0.253 |
+| CLK fall -> H rise (precharge), ns | 0.251 | 0.376 |
+| CLK rise -> HB fall (evaluation), ns | 0.143 | 0.223 |
+| CLK fall -> HB rise (precharge), ns | 0.221 | 0.326 |
 | minimum CLK high (evaluation to 10 % VDD), ns | 0.299 | 0.473 |
 | minimum CLK low (precharge to 90 % VDD), ns | 0.426 | 0.634 |
 
 Vectors (from the Liberty):
 
-- CLK->H: A1 A2 A3 = 000 (the slowest evaluation of the screened vectors)
-- CLK->HB: A1 A2 A3 = 100 (the slowest evaluation of the screened vectors)
+- CLK->H: A1 A2 A3 = 000 after 001, arriving 0.5 ns before the CLK rise begins (the slowest of 60 screened evaluation histories)
+- CLK->HB: A1 A2 A3 = 100 after 101, arriving 0.5 ns before the CLK rise begins (the slowest of 60 screened evaluation histories)
 - A1: set-up/hold with A1 A2 A3 = 011 (A1 toggled)
 - A2: set-up/hold with A1 A2 A3 = 101 (A2 toggled)
 - A3: set-up/hold with A1 A2 A3 = 110 (A3 toggled)
+- setup_rising, data rising: each input's own search (it alone toggling, at the nominal slews) gave -0.174 .. -0.124 ns; the tables hold the 0.633 ns floor (the inputs settled 0.5 ns before the CLK rise begins) or the search where larger
+- setup_rising, data falling: each input's own search (it alone toggling, at the nominal slews) gave -0.154 .. -0.0993 ns; the tables hold the 0.633 ns floor (the inputs settled 0.5 ns before the CLK rise begins) or the search where larger
 
 ## Set-up and hold (ns)
 
@@ -74,19 +76,19 @@ Data edge 50 % before (set-up) / after (hold) the CLK rise 50 %, data and CLK tr
 
 | pin | set-up tt rise / fall | hold tt rise / fall | set-up slow rise / fall | hold slow rise / fall |
 |---|---:|---:|---:|---:|
-| A1 | -0.174 / -0.154 | 1.83 / 1.82 | -0.262 / -0.223 | 1.79 / 1.79 |
-| A1_N | -0.154 / -0.174 | 1.82 / 1.83 | -0.223 / -0.262 | 1.79 / 1.79 |
-| A2_N | -0.129 / -0.144 | 1.77 / 1.78 | -0.183 / -0.217 | 1.68 / 1.69 |
-| A2 | -0.144 / -0.129 | 1.78 / 1.77 | -0.217 / -0.183 | 1.69 / 1.68 |
-| A3_N | -0.0993 / -0.124 | 1.72 / 1.73 | -0.138 / -0.172 | 1.57 / 1.59 |
-| A3 | -0.124 / -0.0993 | 1.73 / 1.72 | -0.172 / -0.138 | 1.59 / 1.57 |
+| A1 | 0.634 / 0.634 | 1.83 / 1.82 | 0.634 / 0.634 | 1.79 / 1.79 |
+| A1_N | 0.634 / 0.634 | 1.82 / 1.83 | 0.634 / 0.634 | 1.79 / 1.79 |
+| A2_N | 0.634 / 0.634 | 1.77 / 1.78 | 0.634 / 0.634 | 1.68 / 1.69 |
+| A2 | 0.634 / 0.634 | 1.78 / 1.77 | 0.634 / 0.634 | 1.69 / 1.68 |
+| A3_N | 0.634 / 0.634 | 1.72 / 1.73 | 0.634 / 0.634 | 1.57 / 1.59 |
+| A3 | 0.634 / 0.634 | 1.73 / 1.72 | 0.634 / 0.634 | 1.59 / 1.57 |
 
 ## Energy and leakage
 
 | | tt | slow |
 |---|---:|---:|
-| energy per cycle when H falls (evaluation + precharge), pJ | 0.0453 | 0.0364 |
-| energy per cycle when HB falls (evaluation + precharge), pJ | 0.0400 | 0.0321 |
+| energy per cycle when H falls (evaluation + precharge), pJ | 0.0479 | 0.0386 |
+| energy per cycle when HB falls (evaluation + precharge), pJ | 0.0427 | 0.0341 |
 | leakage, cell average, pW | 188 | 956 |
 | leakage when `!CLK`, pW | 119 | 557 |
 | leakage when `CLK*!H*HB`, pW | 254 | 1350 |

@@ -49,7 +49,7 @@ DCVS versions beside these.
 | A4 | input | 3.63 | 3.55 |
 | A5_N | input | 1.91 | 1.91 |
 | A5 | input | 1.87 | 1.87 |
-| CLK | input | 16.4 | 15.9 |
+| CLK | input | 16.6 | 16.1 |
 
 ## Timing
 
@@ -57,22 +57,24 @@ CLK transition 0.0800 ns, 3.00 fF on each output; delays 50 % to 50 %.
 
 | | tt | slow |
 |---|---:|---:|
-| CLK rise -> H fall (evaluation), ns | 0.249 | 0.389 |
-| CLK fall -> H rise (precharge), ns | 0.313 | 0.473 |
-| CLK rise -> HB fall (evaluation), ns | 0.223 | 0.343 |
-| CLK fall -> HB rise (precharge), ns | 0.281 | 0.420 |
+| CLK rise -> H fall (evaluation), ns | 0.287 | 0.466 |
+| CLK fall -> H rise (precharge), ns | 0.314 | 0.471 |
+| CLK rise -> HB fall (evaluation), ns | 0.259 | 0.420 |
+| CLK fall -> HB rise (precharge), ns | 0.281 | 0.419 |
 | minimum CLK high (evaluation to 10 % VDD), ns | 0.489 | 0.786 |
 | minimum CLK low (precharge to 90 % VDD), ns | 0.507 | 0.763 |
 
 Vectors (from the Liberty):
 
-- CLK->H: A1 A2 A3 A4 A5 = 00000 (the slowest evaluation of the screened vectors)
-- CLK->HB: A1 A2 A3 A4 A5 = 10000 (the slowest evaluation of the screened vectors)
+- CLK->H: A1 A2 A3 A4 A5 = 00000 after 00001, arriving 0.5 ns before the CLK rise begins (the slowest of 138 screened evaluation histories)
+- CLK->HB: A1 A2 A3 A4 A5 = 10000 after 00001, arriving 0.5 ns before the CLK rise begins (the slowest of 138 screened evaluation histories)
 - A1: set-up/hold with A1 A2 A3 A4 A5 = 01111 (A1 toggled)
 - A2: set-up/hold with A1 A2 A3 A4 A5 = 10111 (A2 toggled)
 - A3: set-up/hold with A1 A2 A3 A4 A5 = 11011 (A3 toggled)
 - A4: set-up/hold with A1 A2 A3 A4 A5 = 11101 (A4 toggled)
 - A5: set-up/hold with A1 A2 A3 A4 A5 = 11110 (A5 toggled)
+- setup_rising, data rising: each input's own search (it alone toggling, at the nominal slews) gave -0.291 .. -0.171 ns; the tables hold the 0.633 ns floor (the inputs settled 0.5 ns before the CLK rise begins) or the search where larger
+- setup_rising, data falling: each input's own search (it alone toggling, at the nominal slews) gave -0.262 .. -0.132 ns; the tables hold the 0.633 ns floor (the inputs settled 0.5 ns before the CLK rise begins) or the search where larger
 
 ## Set-up and hold (ns)
 
@@ -80,23 +82,23 @@ Data edge 50 % before (set-up) / after (hold) the CLK rise 50 %, data and CLK tr
 
 | pin | set-up tt rise / fall | hold tt rise / fall | set-up slow rise / fall | hold slow rise / fall |
 |---|---:|---:|---:|---:|
-| A1 | -0.291 / -0.262 | 1.80 / 1.79 | -0.447 / -0.389 | 1.75 / 1.73 |
-| A1_N | -0.262 / -0.291 | 1.79 / 1.80 | -0.389 / -0.447 | 1.73 / 1.75 |
-| A2_N | -0.232 / -0.261 | 1.70 / 1.71 | -0.344 / -0.397 | 1.58 / 1.60 |
-| A2 | -0.261 / -0.232 | 1.71 / 1.70 | -0.397 / -0.344 | 1.60 / 1.58 |
-| A3 | -0.241 / -0.202 | 1.35 / 1.20 | -0.367 / -0.299 | 0.916 / 0.737 |
-| A3_N | -0.202 / -0.241 | 1.20 / 1.35 | -0.299 / -0.367 | 0.737 / 0.916 |
-| A4_N | -0.172 / -0.211 | 0.460 / 0.530 | -0.254 / -0.322 | 0.562 / 0.661 |
-| A4 | -0.211 / -0.172 | 0.530 / 0.460 | -0.322 / -0.254 | 0.661 / 0.562 |
-| A5_N | -0.132 / -0.171 | 0.375 / 0.435 | -0.179 / -0.247 | 0.472 / 0.571 |
-| A5 | -0.171 / -0.132 | 0.435 / 0.375 | -0.247 / -0.179 | 0.571 / 0.472 |
+| A1 | 0.634 / 0.634 | 1.80 / 1.79 | 0.634 / 0.634 | 1.75 / 1.73 |
+| A1_N | 0.634 / 0.634 | 1.79 / 1.80 | 0.634 / 0.634 | 1.73 / 1.75 |
+| A2_N | 0.634 / 0.634 | 1.70 / 1.71 | 0.634 / 0.634 | 1.58 / 1.60 |
+| A2 | 0.634 / 0.634 | 1.71 / 1.70 | 0.634 / 0.634 | 1.60 / 1.58 |
+| A3 | 0.634 / 0.634 | 1.35 / 1.20 | 0.634 / 0.634 | 0.916 / 0.737 |
+| A3_N | 0.634 / 0.634 | 1.20 / 1.35 | 0.634 / 0.634 | 0.737 / 0.916 |
+| A4_N | 0.634 / 0.634 | 0.460 / 0.530 | 0.634 / 0.634 | 0.562 / 0.661 |
+| A4 | 0.634 / 0.634 | 0.530 / 0.460 | 0.634 / 0.634 | 0.661 / 0.562 |
+| A5_N | 0.634 / 0.634 | 0.375 / 0.435 | 0.634 / 0.634 | 0.472 / 0.571 |
+| A5 | 0.634 / 0.634 | 0.435 / 0.375 | 0.634 / 0.634 | 0.571 / 0.472 |
 
 ## Energy and leakage
 
 | | tt | slow |
 |---|---:|---:|
-| energy per cycle when H falls (evaluation + precharge), pJ | 0.0572 | 0.0454 |
-| energy per cycle when HB falls (evaluation + precharge), pJ | 0.0519 | 0.0408 |
+| energy per cycle when H falls (evaluation + precharge), pJ | 0.0626 | 0.0498 |
+| energy per cycle when HB falls (evaluation + precharge), pJ | 0.0573 | 0.0453 |
 | leakage, cell average, pW | 236 | 1260 |
 | leakage when `!CLK`, pW | 123 | 561 |
 | leakage when `CLK*!H*HB`, pW | 346 | 1970 |

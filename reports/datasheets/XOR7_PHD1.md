@@ -53,7 +53,7 @@ DCVS versions beside these.
 | A6 | input | 4.01 | 3.58 |
 | A7_N | input | 1.76 | 1.73 |
 | A7 | input | 1.73 | 1.69 |
-| CLK | input | 19.1 | 18.5 |
+| CLK | input | 19.4 | 18.8 |
 
 ## Timing
 
@@ -61,17 +61,17 @@ CLK transition 0.0800 ns, 3.00 fF on each output; delays 50 % to 50 %.
 
 | | tt | slow |
 |---|---:|---:|
-| CLK rise -> H fall (evaluation), ns | 0.370 | 0.575 |
-| CLK fall -> H rise (precharge), ns | 0.370 | 0.558 |
-| CLK rise -> HB fall (evaluation), ns | 0.333 | 0.514 |
-| CLK fall -> HB rise (precharge), ns | 0.337 | 0.503 |
+| CLK rise -> H fall (evaluation), ns | 0.445 | 0.734 |
+| CLK fall -> H rise (precharge), ns | 0.370 | 0.554 |
+| CLK rise -> HB fall (evaluation), ns | 0.408 | 0.672 |
+| CLK fall -> HB rise (precharge), ns | 0.335 | 0.501 |
 | minimum CLK high (evaluation to 10 % VDD), ns | 0.710 | 1.15 |
 | minimum CLK low (precharge to 90 % VDD), ns | 0.581 | 0.878 |
 
 Vectors (from the Liberty):
 
-- CLK->H: A1 A2 A3 A4 A5 A6 A7 = 0000000 (the slowest evaluation of the screened vectors)
-- CLK->HB: A1 A2 A3 A4 A5 A6 A7 = 1000000 (the slowest evaluation of the screened vectors)
+- CLK->H: A1 A2 A3 A4 A5 A6 A7 = 0000000 after 0000001, arriving 0.5 ns before the CLK rise begins (the slowest of 248 screened evaluation histories)
+- CLK->HB: A1 A2 A3 A4 A5 A6 A7 = 1000000 after 0000001, arriving 0.5 ns before the CLK rise begins (the slowest of 248 screened evaluation histories)
 - A1: set-up/hold with A1 A2 A3 A4 A5 A6 A7 = 0111111 (A1 toggled)
 - A2: set-up/hold with A1 A2 A3 A4 A5 A6 A7 = 1011111 (A2 toggled)
 - A3: set-up/hold with A1 A2 A3 A4 A5 A6 A7 = 1101111 (A3 toggled)
@@ -79,6 +79,8 @@ Vectors (from the Liberty):
 - A5: set-up/hold with A1 A2 A3 A4 A5 A6 A7 = 1111011 (A5 toggled)
 - A6: set-up/hold with A1 A2 A3 A4 A5 A6 A7 = 1111101 (A6 toggled)
 - A7: set-up/hold with A1 A2 A3 A4 A5 A6 A7 = 1111110 (A7 toggled)
+- setup_rising, data rising: each input's own search (it alone toggling, at the nominal slews) gave -0.438 .. -0.232 ns; the tables hold the 0.633 ns floor (the inputs settled 0.5 ns before the CLK rise begins) or the search where larger
+- setup_rising, data falling: each input's own search (it alone toggling, at the nominal slews) gave -0.398 .. -0.168 ns; the tables hold the 0.633 ns floor (the inputs settled 0.5 ns before the CLK rise begins) or the search where larger
 
 ## Set-up and hold (ns)
 
@@ -86,27 +88,27 @@ Data edge 50 % before (set-up) / after (hold) the CLK rise 50 %, data and CLK tr
 
 | pin | set-up tt rise / fall | hold tt rise / fall | set-up slow rise / fall | hold slow rise / fall |
 |---|---:|---:|---:|---:|
-| A1 | -0.438 / -0.398 | 1.78 / 1.76 | -0.682 / -0.613 | 1.71 / 1.68 |
-| A1_N | -0.398 / -0.438 | 1.76 / 1.78 | -0.613 / -0.682 | 1.68 / 1.71 |
-| A2_N | -0.358 / -0.402 | 1.60 / 1.61 | -0.548 / -0.622 | 1.41 / 1.44 |
-| A2 | -0.402 / -0.358 | 1.61 / 1.60 | -0.622 / -0.548 | 1.44 / 1.41 |
-| A3 | -0.382 / -0.323 | 0.745 / 0.596 | -0.597 / -0.488 | 1.10 / 0.938 |
-| A3_N | -0.323 / -0.382 | 0.596 / 0.745 | -0.488 / -0.597 | 0.938 / 1.10 |
-| A4_N | -0.288 / -0.352 | 0.501 / 0.585 | -0.448 / -0.547 | 0.803 / 0.932 |
-| A4 | -0.352 / -0.288 | 0.585 / 0.501 | -0.547 / -0.448 | 0.932 / 0.803 |
-| A5 | -0.327 / -0.258 | 0.535 / 0.441 | -0.512 / -0.388 | 0.857 / 0.703 |
-| A5_N | -0.258 / -0.327 | 0.441 / 0.535 | -0.388 / -0.512 | 0.703 / 0.857 |
-| A6_N | -0.223 / -0.292 | 0.396 / 0.485 | -0.328 / -0.442 | 0.628 / 0.772 |
-| A6 | -0.292 / -0.223 | 0.485 / 0.396 | -0.442 / -0.328 | 0.772 / 0.628 |
-| A7_N | -0.168 / -0.232 | 0.336 / 0.425 | -0.238 / -0.347 | 0.518 / 0.667 |
-| A7 | -0.232 / -0.168 | 0.425 / 0.336 | -0.347 / -0.238 | 0.667 / 0.518 |
+| A1 | 0.634 / 0.634 | 1.78 / 1.76 | 0.634 / 0.634 | 1.71 / 1.68 |
+| A1_N | 0.634 / 0.634 | 1.76 / 1.78 | 0.634 / 0.634 | 1.68 / 1.71 |
+| A2_N | 0.634 / 0.634 | 1.60 / 1.61 | 0.634 / 0.634 | 1.41 / 1.44 |
+| A2 | 0.634 / 0.634 | 1.61 / 1.60 | 0.634 / 0.634 | 1.44 / 1.41 |
+| A3 | 0.634 / 0.634 | 0.745 / 0.596 | 0.634 / 0.634 | 1.10 / 0.938 |
+| A3_N | 0.634 / 0.634 | 0.596 / 0.745 | 0.634 / 0.634 | 0.938 / 1.10 |
+| A4_N | 0.634 / 0.634 | 0.501 / 0.585 | 0.634 / 0.634 | 0.803 / 0.932 |
+| A4 | 0.634 / 0.634 | 0.585 / 0.501 | 0.634 / 0.634 | 0.932 / 0.803 |
+| A5 | 0.634 / 0.634 | 0.535 / 0.441 | 0.634 / 0.634 | 0.857 / 0.703 |
+| A5_N | 0.634 / 0.634 | 0.441 / 0.535 | 0.634 / 0.634 | 0.703 / 0.857 |
+| A6_N | 0.634 / 0.634 | 0.396 / 0.485 | 0.634 / 0.634 | 0.628 / 0.772 |
+| A6 | 0.634 / 0.634 | 0.485 / 0.396 | 0.634 / 0.634 | 0.772 / 0.628 |
+| A7_N | 0.634 / 0.634 | 0.336 / 0.425 | 0.634 / 0.634 | 0.518 / 0.667 |
+| A7 | 0.634 / 0.634 | 0.425 / 0.336 | 0.634 / 0.634 | 0.667 / 0.518 |
 
 ## Energy and leakage
 
 | | tt | slow |
 |---|---:|---:|
-| energy per cycle when H falls (evaluation + precharge), pJ | 0.0682 | 0.0534 |
-| energy per cycle when HB falls (evaluation + precharge), pJ | 0.0628 | 0.0488 |
+| energy per cycle when H falls (evaluation + precharge), pJ | 0.0759 | 0.0596 |
+| energy per cycle when HB falls (evaluation + precharge), pJ | 0.0706 | 0.0552 |
 | leakage, cell average, pW | 283 | 1560 |
 | leakage when `!CLK`, pW | 127 | 566 |
 | leakage when `CLK*!H*HB`, pW | 435 | 2560 |

@@ -57,7 +57,7 @@ DCVS versions beside these.
 | A8 | input | 3.63 | 3.62 |
 | A9_N | input | 1.75 | 1.55 |
 | A9 | input | 1.70 | 1.51 |
-| CLK | input | 21.7 | 20.9 |
+| CLK | input | 22.0 | 21.3 |
 
 ## Timing
 
@@ -65,17 +65,17 @@ CLK transition 0.0800 ns, 3.00 fF on each output; delays 50 % to 50 %.
 
 | | tt | slow |
 |---|---:|---:|
-| CLK rise -> H fall (evaluation), ns | 0.504 | 0.779 |
-| CLK fall -> H rise (precharge), ns | 0.422 | 0.635 |
-| CLK rise -> HB fall (evaluation), ns | 0.458 | 0.701 |
-| CLK fall -> HB rise (precharge), ns | 0.388 | 0.580 |
+| CLK rise -> H fall (evaluation), ns | 0.634 | 1.06 |
+| CLK fall -> H rise (precharge), ns | 0.420 | 0.622 |
+| CLK rise -> HB fall (evaluation), ns | 0.586 | 0.973 |
+| CLK fall -> HB rise (precharge), ns | 0.386 | 0.571 |
 | minimum CLK high (evaluation to 10 % VDD), ns | 0.961 | 1.56 |
 | minimum CLK low (precharge to 90 % VDD), ns | 0.648 | 0.974 |
 
 Vectors (from the Liberty):
 
-- CLK->H: A1 A2 A3 A4 A5 A6 A7 A8 A9 = 000000000 (the slowest evaluation of the screened vectors)
-- CLK->HB: A1 A2 A3 A4 A5 A6 A7 A8 A9 = 100000000 (the slowest evaluation of the screened vectors)
+- CLK->H: A1 A2 A3 A4 A5 A6 A7 A8 A9 = 000000000 after 000000001, arriving 0.5 ns before the CLK rise begins (the slowest of 390 screened evaluation histories)
+- CLK->HB: A1 A2 A3 A4 A5 A6 A7 A8 A9 = 100000000 after 000000001, arriving 0.5 ns before the CLK rise begins (the slowest of 390 screened evaluation histories)
 - A1: set-up/hold with A1 A2 A3 A4 A5 A6 A7 A8 A9 = 011111111 (A1 toggled)
 - A2: set-up/hold with A1 A2 A3 A4 A5 A6 A7 A8 A9 = 101111111 (A2 toggled)
 - A3: set-up/hold with A1 A2 A3 A4 A5 A6 A7 A8 A9 = 110111111 (A3 toggled)
@@ -85,6 +85,8 @@ Vectors (from the Liberty):
 - A7: set-up/hold with A1 A2 A3 A4 A5 A6 A7 A8 A9 = 111111011 (A7 toggled)
 - A8: set-up/hold with A1 A2 A3 A4 A5 A6 A7 A8 A9 = 111111101 (A8 toggled)
 - A9: set-up/hold with A1 A2 A3 A4 A5 A6 A7 A8 A9 = 111111110 (A9 toggled)
+- setup_rising, data rising: each input's own search (it alone toggling, at the nominal slews) gave -0.613 .. -0.308 ns; the tables hold the 0.633 ns floor (the inputs settled 0.5 ns before the CLK rise begins) or the search where larger
+- setup_rising, data falling: each input's own search (it alone toggling, at the nominal slews) gave -0.564 .. -0.209 ns; the tables hold the 0.633 ns floor (the inputs settled 0.5 ns before the CLK rise begins) or the search where larger
 
 ## Set-up and hold (ns)
 
@@ -92,31 +94,31 @@ Data edge 50 % before (set-up) / after (hold) the CLK rise 50 %, data and CLK tr
 
 | pin | set-up tt rise / fall | hold tt rise / fall | set-up slow rise / fall | hold slow rise / fall |
 |---|---:|---:|---:|---:|
-| A1 | -0.613 / -0.564 | 1.77 / 1.74 | -0.965 / -0.877 | 1.67 / 1.65 |
-| A1_N | -0.564 / -0.613 | 1.74 / 1.77 | -0.877 / -0.965 | 1.65 / 1.67 |
-| A2_N | -0.519 / -0.573 | 1.41 / 1.46 | -0.802 / -0.895 | 1.21 / 1.31 |
-| A2 | -0.573 / -0.519 | 1.46 / 1.41 | -0.895 / -0.802 | 1.31 / 1.21 |
-| A3 | -0.558 / -0.479 | 0.831 / 0.706 | -0.870 / -0.732 | 1.23 / 1.07 |
-| A3_N | -0.479 / -0.558 | 0.706 / 0.831 | -0.732 / -0.870 | 1.07 / 1.23 |
-| A4_N | -0.439 / -0.518 | 0.646 / 0.746 | -0.682 / -0.810 | 0.993 / 1.15 |
-| A4 | -0.518 / -0.439 | 0.746 / 0.646 | -0.810 / -0.682 | 1.15 / 0.993 |
-| A5 | -0.498 / -0.399 | 0.711 / 0.591 | -0.780 / -0.622 | 1.10 / 0.918 |
-| A5_N | -0.399 / -0.498 | 0.591 / 0.711 | -0.622 / -0.780 | 0.918 / 1.10 |
-| A6_N | -0.369 / -0.463 | 0.551 / 0.666 | -0.572 / -0.730 | 0.863 / 1.04 |
-| A6 | -0.463 / -0.369 | 0.666 / 0.551 | -0.730 / -0.572 | 1.04 / 0.863 |
-| A7 | -0.433 / -0.329 | 0.631 / 0.506 | -0.685 / -0.507 | 0.988 / 0.788 |
-| A7_N | -0.329 / -0.433 | 0.506 / 0.631 | -0.507 / -0.685 | 0.788 / 0.988 |
-| A8_N | -0.269 / -0.373 | 0.446 / 0.576 | -0.412 / -0.580 | 0.688 / 0.883 |
-| A8 | -0.373 / -0.269 | 0.576 / 0.446 | -0.580 / -0.412 | 0.883 / 0.688 |
-| A9_N | -0.209 / -0.308 | 0.366 / 0.496 | -0.302 / -0.460 | 0.548 / 0.748 |
-| A9 | -0.308 / -0.209 | 0.496 / 0.366 | -0.460 / -0.302 | 0.748 / 0.548 |
+| A1 | 0.634 / 0.634 | 1.77 / 1.74 | 0.634 / 0.634 | 1.67 / 1.65 |
+| A1_N | 0.634 / 0.634 | 1.74 / 1.77 | 0.634 / 0.634 | 1.65 / 1.67 |
+| A2_N | 0.634 / 0.634 | 1.41 / 1.46 | 0.634 / 0.634 | 1.21 / 1.31 |
+| A2 | 0.634 / 0.634 | 1.46 / 1.41 | 0.634 / 0.634 | 1.31 / 1.21 |
+| A3 | 0.634 / 0.634 | 0.831 / 0.706 | 0.634 / 0.634 | 1.23 / 1.07 |
+| A3_N | 0.634 / 0.634 | 0.706 / 0.831 | 0.634 / 0.634 | 1.07 / 1.23 |
+| A4_N | 0.634 / 0.634 | 0.646 / 0.746 | 0.634 / 0.634 | 0.993 / 1.15 |
+| A4 | 0.634 / 0.634 | 0.746 / 0.646 | 0.634 / 0.634 | 1.15 / 0.993 |
+| A5 | 0.634 / 0.634 | 0.711 / 0.591 | 0.634 / 0.634 | 1.10 / 0.918 |
+| A5_N | 0.634 / 0.634 | 0.591 / 0.711 | 0.634 / 0.634 | 0.918 / 1.10 |
+| A6_N | 0.634 / 0.634 | 0.551 / 0.666 | 0.634 / 0.634 | 0.863 / 1.04 |
+| A6 | 0.634 / 0.634 | 0.666 / 0.551 | 0.634 / 0.634 | 1.04 / 0.863 |
+| A7 | 0.634 / 0.634 | 0.631 / 0.506 | 0.634 / 0.634 | 0.988 / 0.788 |
+| A7_N | 0.634 / 0.634 | 0.506 / 0.631 | 0.634 / 0.634 | 0.788 / 0.988 |
+| A8_N | 0.634 / 0.634 | 0.446 / 0.576 | 0.634 / 0.634 | 0.688 / 0.883 |
+| A8 | 0.634 / 0.634 | 0.576 / 0.446 | 0.634 / 0.634 | 0.883 / 0.688 |
+| A9_N | 0.634 / 0.634 | 0.366 / 0.496 | 0.634 / 0.634 | 0.548 / 0.748 |
+| A9 | 0.634 / 0.634 | 0.496 / 0.366 | 0.634 / 0.634 | 0.748 / 0.548 |
 
 ## Energy and leakage
 
 | | tt | slow |
 |---|---:|---:|
-| energy per cycle when H falls (evaluation + precharge), pJ | 0.0784 | 0.0606 |
-| energy per cycle when HB falls (evaluation + precharge), pJ | 0.0729 | 0.0561 |
+| energy per cycle when H falls (evaluation + precharge), pJ | 0.0881 | 0.0684 |
+| energy per cycle when HB falls (evaluation + precharge), pJ | 0.0829 | 0.0640 |
 | leakage, cell average, pW | 328 | 1860 |
 | leakage when `!CLK`, pW | 131 | 571 |
 | leakage when `CLK*!H*HB`, pW | 522 | 3140 |
