@@ -10,7 +10,7 @@ output is reproducible. Only branchsense cells are used:
   a clocked section on pclk/pa[47:0]: NAND3..9_PHS1 (H/HB block outputs
   through BUF_1, and into an SDL_N latch whose Q/QB are block outputs), NAND3..9_DOM (Y a block
   output), each on a slice of pa of its own, and an SDL_P latch on the
-  inverted H/HB of NAND9_PHS1 (precharged-low inputs, as a P-section latch
+  inverted buffered H/HB of NAND9_PHS1 (precharged-low inputs, as a P-section latch
   sees them); XOR3..9_PHD1, XOR3..9_DCVS and NAND3..9_DCVS on xa (the
   complement rails from INV_1), each into an SDL_N (H/HB out through
   BUF_1 too). TAP and FILL
@@ -99,9 +99,12 @@ def build(seed):
             nl.cell("BUF_1", f"ob_phb{k}", A=hb, X=f"phb[{k}]")
             nl.cell("SDL_N", f"l_{cell}", H=h, HB=hb, Q=f"pq[{k}]", QB=f"pqb[{k}]")
             if cell == "NAND9_PHS1":
+                # From the buffered outputs: a third load on H itself would
+                # pass its max_capacitance at slow (the Liberty's load
+                # range: with more, a late input arrival evaluates wrong).
                 lo, lob = nl.wire("sdlp_l"), nl.wire("sdlp_lb")
-                nl.cell("INV_1", "sdlp_inv_l", A=hb, Y=lo)
-                nl.cell("INV_1", "sdlp_inv_lb", A=h, Y=lob)
+                nl.cell("INV_1", "sdlp_inv_l", A=f"phb[{k}]", Y=lo)
+                nl.cell("INV_1", "sdlp_inv_lb", A=f"ph[{k}]", Y=lob)
                 nl.cell("SDL_P", "l_sdlp", L=lo, LB=lob, Q="pp", QB="ppb")
             k += 1
     # The dual-rail gates (PreH-Diff-1 XOR, DCVS XOR and NAND) on xa, each

@@ -4,28 +4,28 @@
 //!
 //! A dynamic gate's tree has inner nodes that float between evaluations:
 //! their charge when the CLK rises depends on the vector evaluated in the
-//! cycle before (which nodes it discharged through the foot, which it left
-//! floating), on when the new vector arrived in the low phase (how long the
-//! precharge charged the nodes the new vector connects to the output) and
-//! on the gate edges of the inputs that switched (their overlap capacitance
-//! kicks floating nodes up or down). Measured on the extracted NAND9_PHS1 at
-//! tt (4 ns clock, 3 fF, CLK 0.08 ns): CLK->HB of the all-ones vector is
-//! 186 ps after an all-ones cycle, 222 ps after an all-zeros cycle and
-//! 231 ps after 100000000, and 118 ps when it follows 011111111 with the
-//! inputs changing 0.25 ns before the rise (the output shares its charge
-//! with the discharged inner nodes and is already lower when CLK rises).
+//! cycles before (which nodes it discharged through the foot, which it left
+//! floating, and for how long), on when the new vector arrived in the low
+//! phase (how long the precharge charged the nodes it connects to the
+//! output) and on the gate edges of the inputs that switched (their overlap
+//! capacitance kicks floating nodes up or down). `flows/tadl/arrival.py
+//! --histories` on the case c-hb-arrival shows it on the extracted
+//! NAND9_PHS1 at tt (4 ns clock, 3 fF, inputs 1 ns before each rise):
+//! CLK->HB of the all-ones vector is 186 ps after an all-ones cycle, 222 ps
+//! after a run of all zeros, 231 ps after a run of 100000000 and 200 ps
+//! after a single 100000000 cycle that followed all ones.
 //!
 //! A scenario is one such condition: the circuit starts from its DC
 //! operating point in precharge (CLK low) with the previous vector P
 //! applied, evaluates P in one cycle of the characterization clock, the
 //! evaluated vector T arrives (at the CLK fall that ends P's evaluation, or
-//! a given time before the next CLK rise), and T's evaluation is measured.
-//! One cycle of P after the DC start stands for a long run of P: on
-//! NAND7/9_PHS1 at tt (00..0 before 11..1) 1 to 16 cycles of P change the
-//! delay by less than 1 %. The first evaluation after the DC start itself
-//! (a clock held low for long, then started) is not a scenario: it is
-//! slower than any running-clock history on the XOR gates (XOR9_PHD1 at tt,
-//! every-vector bench: 634 ps in its first cycle, 516 ps at most after).
+//! settled a given time before the next CLK rise begins), and T's
+//! evaluation is measured. The DC point stands for a long run of P: the
+//! nodes P leaves floating settle by leakage, over many cycles. The first
+//! evaluation after the DC point itself (a clock held low for long, then
+//! started) is not a scenario: it is slower than the running-clock
+//! histories on the XOR gates (the every-vector bench, whose first cycle
+//! starts from the DC point).
 //!
 //! `screen` searches the scenarios at the nominal point for the slowest
 //! per output; `tables` measures the chosen scenario at every table point.

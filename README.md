@@ -119,7 +119,35 @@ run overwrites nothing.
   both; one arc per cell is re-simulated alone at a random table point (seed
   1 unless `--seed`, printed) and must land within 10 % of the table read
   back from the file; CLKBUF rise and fall agree within 10 % over its whole
-  tt table.
+  tt table. For a clocked gate that re-simulation replays the evaluation
+  history the Liberty names for the arc (`verify_tt`, `verify_slow`): it
+  finds a table that is not what that stimulus gives (damaged, stale, read
+  from another file), not a stimulus that misses the slowest case. Two
+  checks use stimuli that are not the characterizer's:
+  - `arrival_case`: the case `c-hb-arrival` (`tests/fixtures/`, a running
+    4 ns clock, the inputs 1 ns before each CLK rise, eight cycles of the
+    vector that makes H fall, then all ones), with eight cycles of every
+    representative vector before all ones (each from the DC point with it
+    applied), all again with the inputs at the Liberty's set-up
+    (`flows/tadl/arrival.py --histories --setup-arrival`): NAND5/7/9_PHS1's
+    CLK→HB in the tt Liberty within 10 % of the slowest evaluation. Its
+    planted copies: NAND9_PHS1's table at 1.101 and 0.899 × that slowest
+    value, the other cells untouched, each fails naming NAND9_PHS1 alone;
+    at 1.099 and 0.901 it passes; a case file missing or garbled, a
+    Liberty file missing or with that table `nan`, the netlists missing:
+    each fails.
+  - `arcs_bench_tt`, `arcs_bench_slow`: every TADL, DCVS and domino
+    output's CLK→output evaluation in the Liberty at least 0.9 × and at
+    most 1.5 × the slowest evaluation of the every-vector benches (every
+    vector, the inputs a quarter into the low phase, the TADL gates
+    driving an SDL_N; the first cycle, from the DC point, left out), at the
+    bench's CLK transition and load (`flows/tadl/arcs_vs_bench.py`). The
+    tables hold histories and arrivals the benches do not apply, hence the
+    wider upper side. Planted: one output at 0.899 × (NAND9_PHS1 HB,
+    NAND9_DOM Y) and one at 1.501 × (XOR9_PHD1 H), the rest untouched, each
+    fails naming it alone; 0.901 × and 1.499 × pass; a bench run without
+    its cycle list, a cycle list with a `nan` delay, a Liberty file missing
+    or with a table `nan`: each fails.
 - Damage on views: a LEF pin moved 0.5 um off its Metal1 (caught by the
   LEF-vs-GDS check), INV_1 A's ANTENNAGATEAREA halved (caught by the
   antenna recomputation from the GDS), a Liberty `cell_rise` table halved
@@ -592,7 +620,7 @@ data edge's 50 % point at least `late_arrival_ns` plus half of each edge
 before the CLK rise's 50 % point (0.633 ns at 0.08 / 0.08 ns), so no input
 arrives later than the histories screened; an input's own search (it alone
 toggling after the DC point) raises it where larger (the Liberty notes the
-searches' range: −0.21 to −0.08 ns on NAND9_PHS1 at tt, below the floor).
+searches' range: −0.20 to −0.04 ns on NAND9_PHS1 at tt, below the floor).
 Later arrivals are not safe: with the inputs 0.25 ns before the CLK edge
 begins, NAND7_PHS1 and NAND9_PHS1 evaluate 1111110 after 0111111 (111111110
 after 011111111) wrong at tt, HB sharing its charge with the tree's
