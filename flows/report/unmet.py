@@ -308,9 +308,9 @@ def main():
         text = open(f).read()
         for m in re.finditer(r"\n\s*cell\s*\(\s*\"?(\w+)\"?\s*\)\s*\{", text):
             body = spec.block_at(text, m.start() + 1)
-            for w in re.finditer(r"/\*\s*(\w+): EVALUATES WRONG under (\d+) of the screened evaluation histories, the first ([^*]*?)\s*\*/", body):
+            for w in re.finditer(r"/\*\s*(\w+): EVALUATES WRONG ([^*]*?)\s*\*/", body):
                 rows.append((f"{m.group(1)} {w.group(1)} evaluates right under every screened history, {c['name']}",
-                             "every history", f"wrong under {w.group(2)}, the first {w.group(3)}",
+                             "every history, at every table point of the nominal load", f"wrong {w.group(2)}",
                              f"build/branchsense_{c['suffix']}.lib (cell notes)"))
     # Every cell at every height the template allows (13, the default, is
     # the library build itself: every cell or nothing).

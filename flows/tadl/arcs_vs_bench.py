@@ -20,8 +20,8 @@ SDL_N pin's capacitance from the same Liberty; domino: the bench's load).
 Verdict per output: the Liberty at least (1 - 10 %) x the slowest bench
 evaluation (a table built on a fast case is caught) and at most UPPER x
 it (a factor of two is caught; the tables also hold histories and input
-arrivals up to the set-up that the bench does not apply, which make them
-up to about 1.25 x the bench). Exit 1 on a verdict past either limit, and
+arrivals up to the set-up that the bench does not apply, which put the
+large XOR gates' tables well above the bench, most at slow). Exit 1 on a verdict past either limit, and
 on a missing or garbled bench run, cycle list or Liberty table. Standard
 library only.
 """

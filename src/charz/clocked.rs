@@ -640,14 +640,7 @@ pub fn tadl_setup_hold(c: &Cell, dp: &DataPort, q: usize, wd: &Workdir, s: &Setu
             .map_err(|e| Error::msg(format!("{name} {x}: {e}")))?;
         guess = Some(val);
         searched.push(val);
-        // Set-up: the late-arrival floor, or the search where larger (a
-        // table over the CLK and data transitions); hold: the search.
-        let (val, table) = if setup {
-            let (v, t) = super::history::setup_table(k, &axes.0, &axes.1, val, s.digits);
-            (v, Some(t))
-        } else {
-            (sig(val, s.digits), None)
-        };
+        let (val, table) = super::history::constraint_value(k, &axes, setup, val, s.digits);
         let kind = if setup { "setup_rising" } else { "hold_rising" };
         // A complement input moves the other way.
         for (pin, up) in std::iter::once((x, rising)).chain(xn.iter().map(|p| (p, !rising))) {

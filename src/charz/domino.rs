@@ -308,14 +308,7 @@ pub fn domino_setup_hold(c: &Cell, dp: &DataPort, q: usize, wd: &Workdir, s: &Se
         let val = search(&mut probe, range[0], range[1], k.resolution_ns, guess).map_err(|e| Error::msg(format!("{name} {x}: {e}")))?;
         guess = Some(val);
         searched.push(val);
-        // Set-up: the late-arrival floor, or the search where larger (a
-        // table over the CLK and data transitions); hold: the search.
-        let (val, table) = if setup {
-            let (v, t) = super::history::setup_table(k, &axes.0, &axes.1, val, s.digits);
-            (v, Some(t))
-        } else {
-            (sig(val, s.digits), None)
-        };
+        let (val, table) = super::history::constraint_value(k, &axes, setup, val, s.digits);
         let kind = if setup { "setup_rising" } else { "hold_rising" };
         let (r, f, rt, ft) = if rising { (val, f64::NAN, table, None) } else { (f64::NAN, val, None, table) };
         d.constraints.push(Constraint { pin: x.clone(), related: dp.clock.clone(), kind, rise: r, fall: f, rise_t: rt, fall_t: ft });

@@ -444,6 +444,18 @@ pub fn setup_table(k: &Clocked, clk: &[f64], data: &[f64], searched: f64, digits
     (sig(setup_floor(k, k.nominal_slew_ns, k.nominal_slew_ns) + over, digits), t)
 }
 
+/// A set-up or hold search's result as the Liberty holds it: set-up, the
+/// late-arrival floor or the search where larger, a table over the CLK and
+/// data transitions (`axes`, `setup_axes`); hold, the search, a scalar.
+pub fn constraint_value(k: &Clocked, axes: &(Vec<f64>, Vec<f64>), setup: bool, searched: f64, digits: i32) -> (f64, Option<Table>) {
+    if setup {
+        let (v, t) = setup_table(k, &axes.0, &axes.1, searched, digits);
+        (v, Some(t))
+    } else {
+        (sig(searched, digits), None)
+    }
+}
+
 /// The note on a cell's set-ups for one data direction: its inputs' own
 /// searches against the floor.
 pub fn setup_note(k: &Clocked, rising: bool, searched: &[f64]) -> String {
@@ -510,9 +522,11 @@ pub fn screen(c: &Cell, dp: &DataPort, domino: bool, wd: &Workdir, k: &Clocked, 
                 Err(why) => wrong.push((s.clone(), why)),
             }
         }
-        // The slowest over every history that gave a delay, right or not.
-        let d: Vec<f64> = seen.iter().map(|x| x.delay).collect();
-        let b = slowest(&d).ok_or_else(|| Error::msg(format!("{}: no evaluation history gave a delay", c.name)))?;
+        // The slowest of the histories that evaluated right (those that did
+        // not are the cell's faults, noted; their delays are no arc).
+        let right: Vec<usize> = (0..seen.len()).filter(|&i| seen[i].wrong.is_none()).collect();
+        let d: Vec<f64> = right.iter().map(|&i| seen[i].delay).collect();
+        let b = right[slowest(&d).ok_or_else(|| Error::msg(format!("{}: no evaluation history evaluated right", c.name)))?];
         width = seen.iter().filter_map(|x| x.width).fold(width, f64::max);
         worst.push(Worst { scenario: seen[b].scenario.clone(), screened: scen.len(), wrong });
     }
@@ -528,6 +542,9 @@ pub struct Tables {
     pub clk_cap: f64,
     pub late_wrong: Vec<Vec<bool>>,
     pub why: Vec<Option<String>>,
+    /// Per output, the first point at the nominal load that evaluated
+    /// wrong (its words), and how many did.
+    pub nominal_wrong: Vec<(usize, Option<String>)>,
 }
 
 /// CLK->output tables over `slews` x `loads`, each point a transient of its
@@ -581,6 +598,7 @@ pub fn tables(
     let mut pre: Vec<Trans> = worst.iter().map(|_| tr()).collect();
     let mut late_wrong = vec![vec![false; nl]; worst.len()];
     let mut why: Vec<Option<String>> = vec![None; worst.len()];
+    let mut nominal_wrong: Vec<(usize, Option<String>)> = vec![(0, None); worst.len()];
     let mut caps = Vec::new();
     for (n, &(j, i, l, e)) in points.iter().enumerate() {
         let s = &worst[j];
@@ -588,7 +606,12 @@ pub fn tables(
         let jd = judge(&res, n, dp, s, e, v, &what)?;
         if let Some(w) = &jd.why {
             late_wrong[j][l] = true;
-            why[j].get_or_insert(format!("{}: {w} at CLK transition {} ns, {} pF", s.text(), slews[i], loads[l]));
+            let words = format!("{}: {w} at CLK transition {} ns, {} pF", s.text(), slews[i], loads[l]);
+            if (loads[l] - k.nominal_load_pf).abs() < 1e-12 {
+                nominal_wrong[j].0 += 1;
+                nominal_wrong[j].1.get_or_insert(words.clone());
+            }
+            why[j].get_or_insert(words);
         }
         let f = jd.f;
         // A point that evaluated wrong may lack measures (its output never
@@ -635,7 +658,7 @@ pub fn tables(
         let what = format!("{} CLK->{} ({})", c.name, dp.outputs[Eval::of(dp, domino, &s.vec)?.out()].0, s.text());
         let r = |t: &mut Table| -> Result<()> {
             for row in t.iter_mut() {
-                fill_row(row, loads, lo, hi).ok_or_else(|| Error::msg(format!("{what}: a table row without a measured value")))?;
+                fill_row(row, loads, lo, hi).ok_or_else(|| Error::msg(format!("{what}: no load of a table row evaluated right ({})", why[j].as_deref().unwrap_or(""))))?;
                 for x in row.iter_mut() {
                     *x = sig(*x, digits);
                 }
@@ -659,7 +682,7 @@ pub fn tables(
     }
     // The CLK's charge at the middle point, over the outputs measured there.
     let clk_cap = if caps.is_empty() { 0.0 } else { caps.iter().sum::<f64>() / caps.len() as f64 };
-    Ok(Tables { arcs, clk_cap, late_wrong, why })
+    Ok(Tables { arcs, clk_cap, late_wrong, why, nominal_wrong })
 }
 
 /// The index range [lo, hi] of the table loads inside an output's load
@@ -742,6 +765,9 @@ pub fn into_cell(d: &mut super::CellData, dp: &DataPort, k: &Clocked, t: Tables,
         }
     }
     for (j, o) in outs.iter().enumerate() {
+        if let (n, Some(words)) = &t.nominal_wrong[j] {
+            d.notes.push(format!("{o}: EVALUATES WRONG at {n} of its table points at the nominal load, the first {words}"));
+        }
         let range = load_range(&k.loads_pf, &t.late_wrong[j], k.nominal_load_pf);
         if range != (None, None) {
             d.notes.push(range_note(o, &k.loads_pf, range, t.why[j].as_deref().unwrap_or("")));
@@ -753,7 +779,7 @@ pub fn into_cell(d: &mut super::CellData, dp: &DataPort, k: &Clocked, t: Tables,
 /// The Liberty note of the histories under which an output's gate
 /// evaluated wrong at the nominal point: "HB: EVALUATES WRONG under 3 of
 /// the screened histories, the first 111 after 000, arriving ...: why"
-/// (flows/report/unmet.py lists it).
+/// (flows/report/unmet.py lists every "EVALUATES WRONG" note).
 pub fn wrong_note(output: &str, n: usize, first: &Scenario, why: &str) -> String {
     format!("{output}: EVALUATES WRONG under {n} of the screened evaluation histories, the first {}: {why}", first.text())
 }

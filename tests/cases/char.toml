@@ -29,12 +29,10 @@ nominal_load_pf = 0.003
 # tables hold the slowest of the evaluation histories screened with the
 # inputs arriving at the CLK fall and at this point (see
 # src/charz/history.rs), and every setup_rising is at least this arrival
-# (50 % to 50 %: this plus half of each edge). Measured at tt on the
-# extracted cells: with the inputs 0.25 ns before the CLK edge begins
-# NAND7_PHS1 and NAND9_PHS1 evaluate 1111110 after 0111111 (111111110 after
-# 011111111) wrong (HB shares its charge with the tree's discharged nodes
-# and loses the race); with 0.5 ns they evaluate it right at every table
-# slew and load.
+# (50 % to 50 %: this plus half of each edge). With 0.25 ns NAND7_PHS1
+# evaluates 1111110 after 0111111 wrong at tt (HB shares its charge with
+# the tree's discharged nodes and loses the race; README,
+# "Characterization").
 late_arrival_ns = 0.5
 # Set-up / hold search: the data edge's 50 % point this far before / after
 # the CLK rise's 50 % point. A search brackets the pass/fail boundary to

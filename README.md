@@ -621,10 +621,11 @@ before the CLK rise's 50 % point (0.633 ns at 0.08 / 0.08 ns), so no input
 arrives later than the histories screened; an input's own search (it alone
 toggling after the DC point) raises it where larger (the Liberty notes the
 searches' range: −0.20 to −0.04 ns on NAND9_PHS1 at tt, below the floor).
-Later arrivals are not safe: with the inputs 0.25 ns before the CLK edge
-begins, NAND7_PHS1 and NAND9_PHS1 evaluate 1111110 after 0111111 (111111110
-after 011111111) wrong at tt, HB sharing its charge with the tree's
-discharged nodes and losing the race.
+Later arrivals are not safe: with `late_arrival_ns = 0.25` in a copy of
+`tests/cases/char.toml` (`branchsense char --cases COPY --corner tt
+NAND7_PHS1 NAND9_PHS1`, [RUN-025]) NAND7_PHS1 evaluates wrong under 3
+screened histories at tt, the first 1111110 after 0111111: HB shares its
+charge with the tree's discharged nodes and loses the race.
 
 **Where the slowest history evaluates wrong** (the other output past VDD/2
 while CLK is high, or the output short of 20 % of the rails by the CLK
