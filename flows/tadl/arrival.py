@@ -137,7 +137,7 @@ def sequences(case_cell, histories, idle=IDLE):
     return out
 
 
-def deck(cell, case, vecs, before, netlist):
+def deck(cell, case, vecs, target, before, netlist):
     model, vdd, temp = spec.corners()[case["corner"]]
     T = case["clock_period_ns"]
     low = T / 2
@@ -167,7 +167,7 @@ def deck(cell, case, vecs, before, netlist):
           ".control", "set noaskquit", f"tran 10p {nc * T}n"]
     mid = vdd / 2
     for k in range(1, nc):
-        if vecs[k] != case["_target"]:
+        if vecs[k] != target:
             continue
         o = falls(cell, vecs[k]).lower()
         other = "h" if o == "hb" else "hb"
@@ -179,13 +179,13 @@ def deck(cell, case, vecs, before, netlist):
     return "\n".join(L), vdd
 
 
-def simulate(cell, case, vecs, before, netlist, out):
+def simulate(cell, case, vecs, target, before, netlist, out):
     shutil.rmtree(out, ignore_errors=True)
     os.makedirs(out)
     shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), out)
     with open(os.path.join(out, ".spiceinit"), "a") as f:
         f.write("\nset num_threads=1\n")  # one thread per ngspice run
-    text, vdd = deck(cell, case, vecs, before, netlist)
+    text, vdd = deck(cell, case, vecs, target, before, netlist)
     with open(os.path.join(out, "bench.sp"), "w") as f:
         f.write(text)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
@@ -201,7 +201,7 @@ def simulate(cell, case, vecs, before, netlist, out):
             got[int(t[1])] = dict(x.split("=", 1) for x in t[2:])
     cycles = []
     for k in range(1, len(vecs)):
-        if vecs[k] != case["_target"]:
+        if vecs[k] != target:
             continue
         f = got.get(k)
         try:
@@ -300,8 +300,7 @@ def main():
 
         def one(r):
             c, run, vecs, before = r
-            cs = dict(case, _target=c["target"])
-            return simulate(c["name"], cs, vecs, before, os.path.join(a.netlist_dir, f"{c['name']}.sp"),
+            return simulate(c["name"], case, vecs, c["target"], before, os.path.join(a.netlist_dir, f"{c['name']}.sp"),
                             os.path.join(a.out, f"{c['name']}_{run}"))
         try:
             with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:

@@ -183,10 +183,10 @@ pub(super) fn input_caps(res: &[Vec<String>], pins: &[(String, f64, f64, f64)], 
     Ok(caps)
 }
 
-/// Slowest vector per output at the nominal point, and the pulse widths.
+/// Every representative vector from the DC operating point at the nominal
+/// point: each evaluates right and some make each output fall (else an
+/// error), and the pulse widths.
 pub struct Screen {
-    pub worst: Vec<Vector>,
-    pub delay: Vec<f64>,
     pub high: f64,
     pub low: f64,
     /// Data pin capacitances (pF), CLK low.
@@ -243,7 +243,8 @@ pub fn screen(c: &Cell, dp: &DataPort, wd: &Workdir, k: &Clocked, corner: &Corne
     let pins = input_cap_deck(&mut deck, dp, &cands[0], v, rc);
     deck.push_str("quit\n.endc\n.end\n");
     let res = wd.run(&format!("{}_screen{tag}", c.name), &deck)?;
-    let mut sc = Screen { worst: vec![Vec::new(), Vec::new()], delay: vec![-1.0, -1.0], high: 0.0, low: 0.0, caps: input_caps(&res, &pins, v)? };
+    let mut sc = Screen { high: 0.0, low: 0.0, caps: input_caps(&res, &pins, v)? };
+    let mut falls = [false, false];
     for (n, vec) in cands.iter().enumerate() {
         let f = res_at(&res, &n.to_string())?;
         let what = format!("{} vector {}", c.name, vec_text(vec));
@@ -251,15 +252,11 @@ pub fn screen(c: &Cell, dp: &DataPort, wd: &Workdir, k: &Clocked, corner: &Corne
         if m < mid || tr + d > tf {
             return Err(Error::msg(format!("{what}: wrong evaluation at the nominal point (stay-high output down to {m:.3} V)")));
         }
-        let j = dp.falling(vec)?;
-        if d > sc.delay[j] {
-            sc.delay[j] = d;
-            sc.worst[j] = vec.clone();
-        }
+        falls[dp.falling(vec)?] = true;
         sc.high = sc.high.max(t10);
         sc.low = sc.low.max(p);
     }
-    if sc.worst.iter().any(|w| w.is_empty()) {
+    if falls.contains(&false) {
         return Err(Error::msg(format!("{}: no representative vector makes each output fall", c.name)));
     }
     Ok(sc)
@@ -273,7 +270,8 @@ pub fn screen(c: &Cell, dp: &DataPort, wd: &Workdir, k: &Clocked, corner: &Corne
 pub fn tadl_arcs(c: &Cell, dp: &DataPort, wd: &Workdir, s: &Setup, corner: &Corner) -> Result<CellData> {
     let k = s.clocked()?;
     let sc = screen(c, dp, wd, k, corner, "")?;
-    let (worst, width) = super::history::screen(c, dp, false, wd, k, corner, &sc.worst, "")?;
+    let evals = [super::history::Eval::Falls(0), super::history::Eval::Falls(1)];
+    let (worst, width) = super::history::screen(c, dp, false, wd, k, corner, &evals, "")?;
     let scen: Vec<super::history::Scenario> = worst.iter().map(|w| w.scenario.clone()).collect();
     let t = super::history::tables(c, dp, false, wd, k, corner, &scen, &k.slews_ns, &k.loads_pf, s.digits, "")?;
     let mut d = CellData::default();

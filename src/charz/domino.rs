@@ -58,10 +58,10 @@ pub const PUSH_OUT: f64 = 1.1;
 /// must stay low.
 pub const GLITCH: f64 = 0.1;
 
-/// Slowest rising vector at the nominal point, and the pulse widths.
+/// Every representative vector from the DC operating point at the nominal
+/// point: each evaluates right and some make the output rise (else an
+/// error), and the pulse widths.
 pub struct Screen {
-    pub worst: Vector,
-    pub delay: f64,
     pub high: f64,
     pub low: f64,
     /// Data pin capacitances (pF), CLK low.
@@ -122,7 +122,8 @@ pub fn screen(c: &Cell, dp: &DataPort, wd: &Workdir, k: &Clocked, corner: &Corne
     let pins = input_cap_deck(&mut deck, dp, &cands[0], v, rc);
     deck.push_str("quit\n.endc\n.end\n");
     let res = wd.run(&format!("{}_screen{tag}", c.name), &deck)?;
-    let mut sc = Screen { worst: Vec::new(), delay: -1.0, high: 0.0, low: 0.0, caps: input_caps(&res, &pins, v)? };
+    let mut sc = Screen { high: 0.0, low: 0.0, caps: input_caps(&res, &pins, v)? };
+    let mut rises = false;
     for (n, vec) in cands.iter().enumerate() {
         let f = res_at(&res, &n.to_string())?;
         let what = format!("{} vector {}", c.name, vec_text(vec));
@@ -137,14 +138,11 @@ pub fn screen(c: &Cell, dp: &DataPort, wd: &Workdir, k: &Clocked, corner: &Corne
         if h < mid || tr + d > tf {
             return Err(Error::msg(format!("{what}: wrong evaluation at the nominal point (output {h:.3} V at the CLK fall)")));
         }
-        if d > sc.delay {
-            sc.delay = d;
-            sc.worst = vec.clone();
-        }
+        rises = true;
         sc.high = sc.high.max(t90);
         sc.low = sc.low.max(p);
     }
-    if sc.worst.is_empty() {
+    if !rises {
         return Err(Error::msg(format!("{}: no representative vector makes the output rise", c.name)));
     }
     Ok(sc)
@@ -157,7 +155,7 @@ pub fn screen(c: &Cell, dp: &DataPort, wd: &Workdir, k: &Clocked, corner: &Corne
 pub fn domino_arcs(c: &Cell, dp: &DataPort, wd: &Workdir, s: &Setup, corner: &Corner) -> Result<CellData> {
     let k = s.clocked()?;
     let sc = screen(c, dp, wd, k, corner, "")?;
-    let (worst, width) = super::history::screen(c, dp, true, wd, k, corner, std::slice::from_ref(&sc.worst), "")?;
+    let (worst, width) = super::history::screen(c, dp, true, wd, k, corner, &[super::history::Eval::Rises], "")?;
     let scen: Vec<super::history::Scenario> = worst.iter().map(|w| w.scenario.clone()).collect();
     let t = super::history::tables(c, dp, true, wd, k, corner, &scen, &k.slews_ns, &k.loads_pf, s.digits, "")?;
     let mut d = CellData::default();

@@ -486,19 +486,17 @@ pub struct Worst {
     pub wrong: Vec<(Scenario, String)>,
 }
 
-/// The slowest scenario per output (TADL: output 0 and 1, each `start[j]`
-/// one of the vectors making it fall; domino: the output, `start[0]` a
-/// vector making it rise), at the nominal point: every candidate vector
+/// The slowest scenario per output (`evals`: TADL Falls(0) and Falls(1),
+/// domino Rises), at the nominal point: every candidate vector
 /// making the output switch, after every candidate vector (itself too: the
 /// vector held, at one arrival), at each arrival. Also returns the largest pulse-width
 /// point over every scenario measured (ns). One ngspice per output.
-pub fn screen(c: &Cell, dp: &DataPort, domino: bool, wd: &Workdir, k: &Clocked, corner: &Corner, start: &[Vector], tag: &str) -> Result<(Vec<Worst>, f64)> {
+pub fn screen(c: &Cell, dp: &DataPort, domino: bool, wd: &Workdir, k: &Clocked, corner: &Corner, evals: &[Eval], tag: &str) -> Result<(Vec<Worst>, f64)> {
     let cands = dp.candidates();
     let arr = arrivals(k);
     let mut worst = Vec::new();
     let mut width: f64 = 0.0;
-    for (j, t0) in start.iter().enumerate() {
-        let e0 = Eval::of(dp, domino, t0)?;
+    for (j, &e0) in evals.iter().enumerate() {
         let mut scen = Vec::new();
         for t in cands.iter().filter(|x| Eval::of(dp, domino, x).map(|e| e == e0).unwrap_or(false)) {
             for p in &cands {

@@ -25,9 +25,10 @@ test` also runs OpenROAD-flow-scripts from `$FLOW_HOME`. `PDK` is set to
 (without them rustup finds no toolchain: "rustup could not choose a
 version of cargo to run").
 
-`make` builds, extracts and characterizes the 37 cells in about 4 minutes on
-8 cores (measured on a clean clone with an empty `HOME`: 4 min 11 s, most of
-it ngspice); `make test` takes about 24 minutes on 8 cores (`.ci/run` on a
+`make` builds, extracts and characterizes the 37 cells in about 7 minutes on
+8 cores (`make lib` at commit 6614f5d on this 8-core machine: 6 min 27 s,
+most of it ngspice, the evaluation histories of the clocked cells the
+largest part); `make test` takes about 24 minutes on 8 cores (`.ci/run` on a
 clean clone with an empty `HOME`: 1435 s, 160 passed, 0 failed, with the
 specification checks) and about 69 on two (`taskset -c 0,1`, same clone:
 4129 s, 160 passed, 0 failed; the characterization beside the every-vector
@@ -593,27 +594,33 @@ nodes that float between evaluations, so the delay of an evaluation depends
 on the vector evaluated before it (which nodes it discharged through the
 foot, which it left floating), on when the new inputs came (how long the
 precharge charged the nodes they connect to the output) and on the input
-edges themselves (their gate overlap kicks floating nodes up or down). The
-every-vector bench shows it: NAND9_PHS1's CLK→HB at tt is 186 ps when all
-ones follow all ones and 231 ps when they follow a long run of 100000000
-(the case `c-hb-arrival` with its histories, [RUN-ARRIVAL]). Each output's
+edges themselves (their gate overlap kicks floating nodes up or down).
+NAND9_PHS1's CLK→HB at tt, inputs 1 ns before each rise, 3 fF, is 186 ps
+when all ones follow all ones, 222 ps after a run of all zeros, 231 ps after
+a run of 100000000 and 200 ps after a single 100000000 cycle that followed
+all ones (`flows/tadl/arrival.py --histories` on the case `c-hb-arrival`:
+check `arrival_case` of `make test`, its report `build/test/arrival.json`,
+commit 6614f5d, this 8-core chip machine). Each output's
 arc is therefore the slowest of the evaluation histories screened at the
 nominal point (0.08 ns, 3 fF, the 4 ns clock): every representative vector
 that makes the output switch (all zeros, all ones, each input alone high,
 each alone low), after every representative vector (itself too), with the
 inputs arriving at the CLK fall or settled `late_arrival_ns` (0.5 ns) before
-the CLK rise begins: for a 9-input gate 400 histories per output. Each
+the CLK rise begins: up to 741 histories per output (NAND9_PHS1's H). Each
 history is a transient from the DC operating point in precharge with the
 previous vector applied, which is evaluated once, then the measured
 evaluation. The DC point stands for a long run of the previous vector (the
-nodes it leaves floating settle by leakage): with 1 to 24 cycles of it
-before all ones, NAND9_PHS1's CLK→HB changes by 1.4 ps at most. The
+nodes it leaves floating settle by leakage): with 1 or 24 cycles of it
+(`arrival.py --histories --idle 1`, `--idle 24`, same commit and machine)
+CLK→HB of NAND5/7/9_PHS1 after its slowest history differs by 2.4 ps at
+most (1.6 %). The
 history is named in the Liberty (`/* CLK->HB: ... = 111111111 after
 100000000, arriving ... */`) and measured at every table point. Not
 covered: the first evaluation after the clock has been held low for long
 (the DC point itself), which is slower on the XOR gates (XOR9_PHD1 at tt in
 the every-vector bench: 634 ps in its first cycle, at most 516 ps after,
-both at 0.03 ns and an SDL_N load).
+both at 0.03 ns and an SDL_N load; `make test` at commit c470bfe, this
+machine).
 
 **Set-up** is a table over CLK and data transition (`setup_template`): the
 data edge's 50 % point at least `late_arrival_ns` plus half of each edge
@@ -623,7 +630,7 @@ toggling after the DC point) raises it where larger (the Liberty notes the
 searches' range: −0.20 to −0.04 ns on NAND9_PHS1 at tt, below the floor).
 Later arrivals are not safe: with `late_arrival_ns = 0.25` in a copy of
 `tests/cases/char.toml` (`branchsense char --cases COPY --corner tt
-NAND7_PHS1 NAND9_PHS1`, [RUN-025]) NAND7_PHS1 evaluates wrong under 3
+NAND7_PHS1 NAND9_PHS1`, commit 6614f5d, this machine) NAND7_PHS1 evaluates wrong under 3
 screened histories at tt, the first 1111110 after 0111111: HB shares its
 charge with the tree's discharged nodes and loses the race.
 
@@ -634,7 +641,17 @@ point, a cell note `EVALUATES WRONG` and a row of `reports/unmet.md`; at
 other table loads, the output's load range stops before them
 (`min_capacitance` / `max_capacitance`, noted in the cell, checked by
 `spec_check`, and by the block STA) and the table holds values extrapolated
-from the loads inside. [RANGES] **Inputs must stay stable while CLK is high**: an input that turns
+from the loads inside. In the committed Liberty files (commit 6614f5d):
+at slow, NAND7_PHS1 and NAND9_PHS1 H up to 8 fF (their slowest history,
+111..10 after a vector with one input low, falls short or lets HB fall
+with 20 fF), XOR7_DCVS H, XOR9_DCVS HB and XOR9_PHD1 H from 3 fF (the
+other output dips below VDD/2 with 1 fF); at tt, XOR9_DCVS H from 3 fF;
+and XOR9_DCVS H at slow evaluates 000000000 after 000000001 wrong at the
+nominal point (two rows of `reports/unmet.md`). The every-cell block
+feeds the SDL_P's inverters from NAND9_PHS1's buffered outputs so that H
+keeps to its slow-corner limit.
+
+**Inputs must stay stable while CLK is high**: an input that turns
 the tree on after the outputs have resolved still flips the sense amplifier
 (measured: `hold_rising` about 1.5–1.9 ns with the 2 ns high phase of the 4 ns
 characterization clock; with a longer high phase the real hold is longer),
