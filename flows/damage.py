@@ -14,10 +14,12 @@ Each mutant is a copy written under build/; the library is never touched.
       GatPoly, Cont, Metal1, Via1 and Metal2 (KLayout LayoutToNetlist).
   damage.py antenna_plate IN.gds OUT.gds TOP PORT   a 50 x 50 um plate of the
       port's own metal added 1 um outside the die edge nearest to the block
-      port PORT (its label on a metal text layer, x/25, in TOP), joined to
-      the port shape by a 0.2 um strip: an input port's net, with no
-      diffusion on it, gets
-      2500 um^2 of metal over a gate area of a few tenths of a um^2.
+      port PORT (its label on a metal text layer, x/25, in TOP; first:PREFIX
+      the first port named PREFIX... whose wire reaches its gates through its
+      own metal and those below), joined to the port shape by a 0.2 um
+      strip: an input port's net, with no diffusion on it, gets 2500 um^2
+      of metal over a gate area of a few tenths of a um^2 while that metal
+      is etched.
   damage.py kit_plant IN.gds OUT.gds CELL KITCELL   CELL's shapes (all
       layers) replaced by the kit standard cell KITCELL's (from
       $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds), flattened, its
@@ -28,6 +30,7 @@ Each mutant is a copy written under build/; the library is never touched.
 Rule values are read from the kit's JSON, as the generator reads them."""
 import json
 import os
+import re
 import sys
 
 import klayout.db as kdb
@@ -151,14 +154,67 @@ def drop_foot_cont(ly, cell, pin):
 PLATE_UM = 50.0
 
 
+# The metal and via stack, bottom up (GDS layer numbers of the kit).
+STACK = [(8, "Metal1"), (19, "Via1"), (10, "Metal2"), (29, "Via2"), (30, "Metal3"), (49, "Via3"),
+         (50, "Metal4"), (66, "Via4"), (67, "Metal5")]
+
+
+def reaches_gate(ly, cell, metal, points):
+    """Of `points` (on metal layer `metal`), those whose net reaches a
+    transistor gate through Cont and the metals and vias up to `metal`
+    only: when that metal is etched its charge reaches a gate (the kit
+    antenna deck's cumulative rules count it there), else it does not."""
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, cell, []))
+    poly = l2n.make_layer(ly.layer(5, 0), "poly")
+    activ = l2n.make_layer(ly.layer(1, 0), "activ")
+    gate = poly & activ
+    l2n.register(gate, "gate")
+    layers = [l2n.make_layer(ly.layer(6, 0), "cont")]
+    for num, name in STACK:
+        layers.append(l2n.make_layer(ly.layer(num, 0), name))
+        if num == metal:
+            break
+    for a in [poly, gate] + layers:
+        l2n.connect(a)
+    l2n.connect(poly, gate)
+    l2n.connect(poly, layers[0])
+    for a, b in zip(layers, layers[1:]):
+        l2n.connect(a, b)
+    l2n.extract_netlist()
+    out = []
+    for p in points:
+        net = l2n.probe_net(layers[-1], kdb.DPoint(p.x * ly.dbu, p.y * ly.dbu))
+        if net is not None and not l2n.shapes_of_net(net, gate, True).is_empty():
+            out.append(p)
+    return out
+
+
 def antenna_plate(ly, cell, port):
+    """PORT, or first:PREFIX: the first port (in name order) starting with
+    PREFIX whose wire reaches its gates through its own metal and those
+    below (a plate on a port that reaches its gates only through a higher
+    metal is no antenna while its own metal is etched)."""
+    labels = []
     for li in ly.layer_indexes():
         info = ly.get_info(li)
-        if info.datatype != 25:
-            continue
-        for s in cell.each_shape(li):
-            if not (s.is_text() and s.text.string == port):
-                continue
+        if info.datatype == 25:
+            labels += [(s.text.string, info, s) for s in cell.each_shape(li) if s.is_text()]
+    if port.startswith("first:"):
+        prefix = port[len("first:"):]
+        key = lambda n: [int(t) if t.isdigit() else t for t in re.split(r"(\d+)", n)]  # noqa: E731
+        cands = sorted((l for l in labels if l[0].startswith(prefix)), key=lambda l: key(l[0]))
+        found = None
+        for layer in sorted({l[1].layer for l in cands}):
+            pts = [kdb.Point(l[2].text.x, l[2].text.y) for l in cands if l[1].layer == layer]
+            ok = {(p.x, p.y) for p in reaches_gate(ly, cell, layer, pts)}
+            good = [l for l in cands if l[1].layer == layer and (l[2].text.x, l[2].text.y) in ok]
+            if good and (found is None or key(good[0][0]) < key(found)):
+                found = good[0][0]
+        if found is None:
+            sys.exit(f"damage: no port {prefix}* reaches a gate through its own metal and those below")
+        port = found
+    for name, info, s in labels:
+        if name == port:
             metal = ly.layer(info.layer, 0)
             p = kdb.Point(s.text.x, s.text.y)
             shape = kdb.Region(cell.shapes(metal)).interacting(kdb.Region(kdb.Box(p, p).enlarged(1, 1)))
@@ -181,6 +237,8 @@ def antenna_plate(ly, cell, port):
                 "top": (kdb.Box(c.x - w // 2, c.y, c.x + w // 2, die.top + gap),
                         kdb.Box(c.x - size // 2, die.top + gap, c.x + size // 2, die.top + gap + size)),
             }[side]
+            if not reaches_gate(ly, cell, info.layer, [p]):
+                sys.exit(f"damage: port {port} reaches no gate through its own metal and those below (the plate would be no antenna)")
             cell.shapes(metal).insert(strip)
             cell.shapes(metal).insert(plate)
             print(f"damage: {cell.name} port {port}: {PLATE_UM:g} x {PLATE_UM:g} um plate on layer "

@@ -17,13 +17,15 @@ case $mode in
 esac
 # KLayout 0.30.8 sometimes dies (SIGSEGV in a worker thread of the deep
 # engine, measured once in the block's sg13g2_maximal deck; the same GDS ran
-# clean next time; measured twice in a row once on a loaded machine). A crash
-# leaves no report; the deck is run again, at most three runs in all, and said.
-for attempt in 1 2 3; do
+# clean next time; measured twice in a row once on a loaded machine, and
+# three times in a row on the 12-track check layout in one .ci/run while the
+# characterization and the benches ran beside it). A crash leaves no report;
+# the deck is run again, at most five runs in all, and said.
+for attempt in 1 2 3 4 5; do
   rm -rf "$run"; mkdir -p "$run"
   "${PYTHON_EXE:-python3}" "$deck" --path="$gds" --topcell="$top" --run_dir="$run" "${flags[@]}" > "$run/run.log" 2>&1 || true
   db=$(ls "$run"/$report 2>/dev/null | head -1 || true)  # (without "|| true", set -e ended the script here: no retry)
-  [ -z "$db" ] && [ $attempt -lt 3 ] && grep -q "returned non-zero exit status" "$run/run.log" &&
+  [ -z "$db" ] && [ $attempt -lt 5 ] && grep -q "returned non-zero exit status" "$run/run.log" &&
     { echo "drc: KLayout exited abnormally ($(grep -o 'exit status [0-9-]*' "$run/run.log" | head -1)); running the deck again"; continue; }
   break
 done

@@ -538,11 +538,11 @@ block_antenna_damage() {  # KIND: pins (SDL_N HB's antenna data removed) or rati
   [ $rc != 0 ] || { echo "antenna.py passed the damaged LEF"; return 1; }
   grep -q "$want" <<< "$out" || { echo "not caught as: $want"; return 1; }
 }
-block_antenna_plate() {  # a 50 x 50 um plate on input port xa[0] in a copy of the merged GDS: the kit antenna deck must flag Ant.b
+block_antenna_plate() {  # a 50 x 50 um plate on the first xa input port whose wire reaches its gates through its own metal and those below, in a copy of the merged GDS: the kit antenna deck must flag Ant.b
   local d=$T/damage/block_antenna_plate B=build/block/block
   mkdir -p "$d"
   [ -s $B/block.gds ] || { echo "no merged block GDS (pnr_block failed?)"; return 1; }
-  "$PYTHON_EXE" flows/damage.py antenna_plate $B/block.gds "$d/block.gds" block 'xa[0]' || return 1
+  "$PYTHON_EXE" flows/damage.py antenna_plate $B/block.gds "$d/block.gds" block 'first:xa[' || return 1
   local out; out=$(flows/drc.sh "$d/block.gds" block "$d/drc" --antenna_only); local rc=$?
   echo "$out"
   [ $rc = 1 ] || { echo "the kit antenna deck did not flag the damaged copy"; return 1; }
@@ -550,7 +550,7 @@ block_antenna_plate() {  # a 50 x 50 um plate on input port xa[0] in a copy of t
 }
 final damage_block_ant_pins "damage: routed block read with a LEF copy whose SDL_N pin HB has no antenna data: the pin count (pins with data = signal pins) fails" block_antenna_damage pins
 final damage_block_ant_ratio "damage: routed block read with a LEF copy whose SDL_N pin H has 1/100 of its gate area: OpenROAD check_antennas reports violations" block_antenna_damage ratio
-final damage_block_ant_plate "damage: routed block GDS copy with a 50 x 50 um plate of its own metal on input port xa[0]: the kit antenna deck reports Ant.b" block_antenna_plate
+final damage_block_ant_plate "damage: routed block GDS copy with a 50 x 50 um plate of its own metal on the first xa input port whose wire reaches its gates through that metal and those below (xa[0] reaches them only through Metal4 since the block's netlist changed; a plate there is no antenna while Metal3 is etched): the kit antenna deck reports Ant.b" block_antenna_plate
 # Damaged copies of the cell models against the routed block's simulation
 # (flows/pnr/sim.sh), each failing for its own reason.
 block_sim_damage() {  # KIND CELL WHY

@@ -296,7 +296,12 @@ run overwrites nothing.
   antenna data (the pin count fails: 1182 of 1198 pins), a LEF copy with
   SDL_N H's gate area divided by 100 (`check_antennas` reports 16
   violations: it reads the pin values), and a GDS copy with a 50 x 50 um
-  plate on input port `xa[0]` (the kit antenna deck reports Ant.b).
+  plate on the first `xa` input port whose wire reaches its gates through
+  the plate's metal and those below (the kit antenna deck reports Ant.b;
+  `xa[0]`, the port it used to be, now reaches its gates only through
+  Metal4, and a Metal3 plate there is no antenna while Metal3 is etched:
+  the kit deck rightly passes it, and `flows/damage.py` refuses such a
+  port).
 - The damage campaign prints a table at the end of the run; every mutant
   must be caught.
 - Benchmarks: `branchsense build` of all cells (3.8 s with the layout
