@@ -124,7 +124,8 @@ impl Eval {
             Ok(Eval::Falls(dp.falling(v)?))
         }
     }
-    fn out(self) -> usize {
+    /// The index of the output it switches.
+    pub fn out(self) -> usize {
         match self {
             Eval::Falls(j) => j,
             Eval::Rises => 0,

@@ -149,11 +149,7 @@ pub fn one_clocked(c: &Cell, lib: &str, wd: &Workdir, corner: &Corner, s: &Setup
     for (o, _) in &dp.outputs {
         let sc = history::from_note(body, &dp, o).map_err(|e| Error::msg(format!("{}: {e}", c.name)))?;
         let e = history::Eval::of(&dp, domino, &sc.vec).map_err(|e| Error::msg(format!("{}: noted history of {o}: {e}", c.name)))?;
-        let at = match e {
-            history::Eval::Falls(x) => x,
-            history::Eval::Rises => 0,
-        };
-        if dp.outputs[at].0 != *o {
+        if dp.outputs[e.out()].0 != *o {
             return Err(Error::msg(format!("{}: the history noted for {o} does not switch {o}", c.name)));
         }
         scen.push(sc);

@@ -28,13 +28,14 @@ version of cargo to run").
 `make` builds, extracts and characterizes the 37 cells in about 7 minutes on
 8 cores (`make lib` at commit 6614f5d on this 8-core machine: 6 min 27 s,
 most of it ngspice, the evaluation histories of the clocked cells the
-largest part); `make test` takes about 24 minutes on 8 cores (`.ci/run` on a
-clean clone with an empty `HOME`: 1435 s, 160 passed, 0 failed, with the
-specification checks) and about 69 on two (`taskset -c 0,1`, same clone:
-4129 s, 160 passed, 0 failed; the characterization beside the every-vector
-benches takes the first 30 minutes, the other heights' builds with their
-kit DRC and LVS about 20; before the engine-drawn PreH-Sing-1 cells and the
-LVS at every height it was 2923 s). CI runs `.ci/run`: it sets the same defaults, checks
+largest part); `make test` takes about 26 minutes on 8 cores (`.ci/run` on a
+clean clone of commit 3c5fbbf with an empty `HOME`, this 8-core machine:
+1572 s, 186 passed, 0 failed; the characterization 610 s beside the
+every-vector benches, 572 s). On two cores (`taskset -c 0,1`) it was
+measured at commit 4a157a6, before the evaluation histories: 4129 s, 160
+passed, 0 failed (the characterization beside the every-vector benches the
+first 30 minutes, the other heights' builds with their kit DRC and LVS
+about 20); not measured since on two cores. CI runs `.ci/run`: it sets the same defaults, checks
 every tool the checks call (the klayout module in `$PYTHON_EXE`, KLayout,
 Magic, netgen, ngspice, Icarus, Yosys, OpenROAD, OpenSTA, ORFS, the kit),
 installs with `apt-get` what a Debian package provides and is missing,
@@ -168,7 +169,8 @@ run overwrites nothing.
   antenna deck finds 0 markers on the merged GDS (see "Antenna data"), LVS
   against the routed netlist matches uniquely (3924 devices), OpenSTA
   with the SPEF meets set-up and hold at tt and slow with no slew,
-  capacitance or fan-out violation. The run fails if any library cell is
+  capacitance (max, and min where the Liberty gives one) or fan-out
+  violation. The run fails if any library cell is
   missing from the routed DEF; the routed netlist simulates equal to its
   RTL in Icarus with the models' specify delays and timing checks
   (`iverilog -gspecify`, `flows/pnr/sim.sh`: 4000 fixed-seed vectors, one
@@ -181,7 +183,8 @@ run overwrites nothing.
   pipeline, ORFS, the two-stage STA, make block's default for a netlist
   without a clock), both Liberty files' limits (max_capacitance and
   max_fanout recomputed from each file's own tables and input
-  capacitances, default_max_transition, default_fanout_load, every CLK pin's
+  capacitances, a clocked output's max_capacitance and min_capacitance
+  against the load range its cell notes, default_max_transition, default_fanout_load, every CLK pin's
   and clock driver's max_transition, each table covering the limit, the
   corner's VDD, temperature and models), the ORFS platform's `config.mk`
   (as make reads it) and `setRC.tcl`, each block corner's RC set-up and CTS
@@ -190,8 +193,11 @@ run overwrites nothing.
   no source file types an SDC number of its own. `damage_spec_values`
   plants each compared value in a copy of the one file that holds it, 1.5
   tolerances off on each side (integers one off, names and paths changed),
-  the rest untouched: each copy fails the check naming that value (163
-  copies). The block STA's limits are each planted on the pin the intact
+  the rest untouched: each copy fails the check naming that value (171
+  copies at commit 3c5fbbf, among them a `min_capacitance` on an output
+  without a noted load range, and the noted `min_capacitance` and
+  `max_capacitance` of a clocked output past its load range on each
+  side). The block STA's limits are each planted on the pin the intact
   run reports worst (`damage_block_slew`, `_cap`, `_fanout`: just
   below its value, exactly one violation; `block_*_above`: just above,
   none).
@@ -310,6 +316,14 @@ run overwrites nothing.
   are printed at the end of the run.
 
 ### Stage times
+
+With the evaluation histories (commit 3c5fbbf, `.ci/run` on a clean clone
+with an empty `HOME`, this 8-core machine): 1572 s in all, 186 passed, 0
+failed; characterization 610 s and the every-vector benches 572 s side by
+side, the arrival check 102 s, `verify_tt` and `verify_slow` 43 and 42 s,
+the every-cell block 115 s. The kit DRC of the 11- and 12-track layouts
+crashed once each in KLayout and ran clean the second time
+(`flows/drc.sh`). The runs below are older.
 
 `make test` prints each check's time and the total. Two runs of `.ci/run` on
 clean clones on this 8-core machine, one with all cores and one held to two
