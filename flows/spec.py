@@ -491,7 +491,7 @@ def readme_section(s):
             ("derate", f"early {d['early']:g}, late {d['late']:g}", "set_timing_derate in every SDC"),
             ("routing layers", "-".join(b["routing_layers"]), "signals and clocks"),
             ("max_transition", f"{L['max_transition_ns']:g} ns (CLK pins and the outputs of {', '.join(L['clock_drivers'])}: {L['clock_max_transition_ns']:g} ns)", "Liberty default_max_transition; max_transition on every CLK pin and clock driver output"),
-            ("max_capacitance", "per output: the load at which its worst transition reaches its max_transition", "Liberty, each output"),
+            ("max_capacitance", "per output: the load at which its worst transition reaches its max_transition; a clocked output no more than the load range its cell notes (min_capacitance its lower end)", "Liberty, each output; checked by the block STA"),
             ("clock tree", f"sized with the {b['cts_corner']} corner's Liberty", "make block's CTS"),
             ("max_fanout", "per output: max_capacitance over the median input capacitance, rounded down", "Liberty, each output; checked by the block STA")]
     out = ["| constraint | value | applies to |", "|---|---|---|"]

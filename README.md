@@ -970,7 +970,7 @@ RC set-up with the file, and finds no SDC number typed anywhere else.
 | derate | early 1, late 1 | set_timing_derate in every SDC |
 | routing layers | Metal2-Metal4 | signals and clocks |
 | max_transition | 1.2 ns (CLK pins and the outputs of CLKBUF: 0.3 ns) | Liberty default_max_transition; max_transition on every CLK pin and clock driver output |
-| max_capacitance | per output: the load at which its worst transition reaches its max_transition | Liberty, each output |
+| max_capacitance | per output: the load at which its worst transition reaches its max_transition; a clocked output no more than the load range its cell notes (min_capacitance its lower end) | Liberty, each output; checked by the block STA |
 | clock tree | sized with the slow corner's Liberty | make block's CTS |
 | max_fanout | per output: max_capacitance over the median input capacitance, rounded down | Liberty, each output; checked by the block STA |
 
