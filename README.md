@@ -31,11 +31,10 @@ most of it ngspice, the evaluation histories of the clocked cells the
 largest part); `make test` takes about 26 minutes on 8 cores (`.ci/run` on a
 clean clone of commit 3c5fbbf with an empty `HOME`, this 8-core machine:
 1572 s, 186 passed, 0 failed; the characterization 610 s beside the
-every-vector benches, 572 s). On two cores (`taskset -c 0,1`) it was
-measured at commit 4a157a6, before the evaluation histories: 4129 s, 160
-passed, 0 failed (the characterization beside the every-vector benches the
-first 30 minutes, the other heights' builds with their kit DRC and LVS
-about 20); not measured since on two cores. CI runs `.ci/run`: it sets the same defaults, checks
+every-vector benches, 572 s) and about 62 on two (`taskset -c 0,1`, a
+clean clone of commit ef14554 with an empty `HOME`, same machine: 3735 s,
+186 passed, 0 failed; the characterization 1955 s beside the every-vector
+benches, 1545 s). CI runs `.ci/run`: it sets the same defaults, checks
 every tool the checks call (the klayout module in `$PYTHON_EXE`, KLayout,
 Magic, netgen, ngspice, Icarus, Yosys, OpenROAD, OpenSTA, ORFS, the kit),
 installs with `apt-get` what a Debian package provides and is missing,
