@@ -232,20 +232,4 @@ impl Cell {
     pub fn boundary(&self) -> Rect {
         Rect::new(0, 0, self.width, self.height)
     }
-    pub fn mos(&mut self, kind: MosKind, d: &str, g: &str, s: &str, w: Nm, l: Nm) {
-        let b = match kind {
-            MosKind::N => "VSS",
-            MosKind::P => "VDD",
-        };
-        self.devices.push(Mos {
-            kind,
-            d: d.into(),
-            g: g.into(),
-            s: s.into(),
-            b: b.into(),
-            w,
-            l,
-            group: String::new(),
-        });
-    }
 }

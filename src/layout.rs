@@ -3,7 +3,7 @@
 //! a diffusion strip of transistors sharing source/drain diffusion.
 //! All distances derive from the template and the kit rule table.
 
-use crate::geom::{Cell, Layer, MosKind, Nm, Pin, PinDir, PinUse, Rect};
+use crate::geom::{Cell, Layer, Nm, Pin, PinDir, PinUse, Rect};
 use crate::rules::Rules;
 use crate::template::Template;
 
@@ -171,72 +171,7 @@ impl<'a> Frame<'a> {
     }
 }
 
-/// One diffusion column or gate of a strip, left to right.
-#[derive(Clone, Debug)]
-pub enum Item {
-    /// Contacted source/drain diffusion on net.
-    Diff(String),
-    /// A gate on net.
-    Gate(String),
-}
-
-/// Placed strip: Activ over y0..y1, x centres of its diffusion columns and gates.
-pub struct Strip {
-    pub activ: Rect,
-    pub diffs: Vec<(Nm, String)>,
-    pub gates: Vec<(Nm, String)>,
-    /// Metal1 strap of each diffusion column, in order.
-    pub straps: Vec<Rect>,
-}
-
 impl<'a> Frame<'a> {
-    /// Place a strip of transistors (alternating contacted Diff and Gate,
-    /// starting and ending with Diff) whose first contact column centre is
-    /// at `x_first`. Draws Activ, gate poly (end caps Gat.c) and the
-    /// contact columns; records devices in the intent netlist.
-    pub fn strip(&self, c: &mut Cell, kind: MosKind, x_first: Nm, y0: Nm, y1: Nm, items: &[Item]) -> Strip {
-        let r = self.r;
-        let (a, l) = (r.nm("Cnt_a"), r.nm("Gat_a"));
-        // Contact centre to gate centre: half Cont, Cnt.f, half gate.
-        let step = a / 2 + r.nm("Cnt_f") + l / 2;
-        let mut x = x_first;
-        let mut diffs = Vec::new();
-        let mut gates = Vec::new();
-        for (i, it) in items.iter().enumerate() {
-            match it {
-                Item::Diff(n) => {
-                    if i > 0 {
-                        x += step;
-                    }
-                    diffs.push((x, n.clone()));
-                }
-                Item::Gate(n) => {
-                    x += step;
-                    gates.push((x, n.clone()));
-                }
-            }
-        }
-        let enc = r.nm("Cnt_c") + a / 2;
-        let activ = Rect::new(x_first - enc, y0, x + enc, y1);
-        c.add(Layer::Activ, activ);
-        for (gx, _) in &gates {
-            let cap = r.nm("Gat_c");
-            c.add(Layer::GatPoly, Rect::new(gx - l / 2, y0 - cap, gx - l / 2 + l, y1 + cap));
-        }
-        let straps = diffs.iter().map(|(dx, _)| self.cont_column(c, *dx, y0, y1)).collect();
-        for (k, (_, g)) in gates.iter().enumerate() {
-            let (s, d) = (&diffs[k].1, &diffs[k + 1].1);
-            c.mos(kind, d, g, s, y1 - y0, l);
-        }
-        Strip { activ, diffs, gates, straps }
-    }
-
-    /// x of the first contact column so the strip's Activ keeps `act_edge`
-    /// from the left edge (or from `left` if larger).
-    pub fn first_cont_x(&self, left: Nm) -> Nm {
-        left.max(self.act_edge) + self.r.nm("Cnt_c") + self.r.nm("Cnt_a") / 2
-    }
-
     /// Metal1 from a contact strap down to VSS or up to VDD.
     pub fn strap_to_rail(&self, c: &mut Cell, strap: Rect, to_vdd: bool) {
         let r = if to_vdd {
@@ -282,10 +217,12 @@ impl<'a> Frame<'a> {
     }
 
     /// A strip with explicit columns and gates (gate k between column k and
-    /// k+1). Draws Activ, gate poly with end caps, contact columns on the
-    /// contacted columns, and records the devices. Returns each column's
-    /// Metal1 strap (None where uncontacted).
-    pub fn strip_at(&self, c: &mut Cell, kind: MosKind, y0: Nm, y1: Nm, cols: &[Col], gates: &[Gate]) -> Vec<Option<Rect>> {
+    /// k+1). Draws Activ, gate poly with end caps and contact columns on the
+    /// contacted columns; it records nothing: the cell's devices (its CDL)
+    /// come from the family's netlist, and kit LVS compares the two. The
+    /// column and gate nets only name what the drawing joins. Returns each
+    /// column's Metal1 strap (None where uncontacted).
+    pub fn strip_at(&self, c: &mut Cell, y0: Nm, y1: Nm, cols: &[Col], gates: &[Gate]) -> Vec<Option<Rect>> {
         let enc = self.r.nm("Cnt_c") + self.r.nm("Cnt_a") / 2;
         let x0 = cols[0].x - if cols[0].contacted { enc } else { 0 };
         let xl = cols.last().unwrap();
@@ -294,9 +231,6 @@ impl<'a> Frame<'a> {
         let cap = self.r.nm("Gat_c");
         for g in gates {
             c.add(Layer::GatPoly, Rect::new(g.x - g.l / 2, y0 - cap, g.x - g.l / 2 + g.l, y1 + cap));
-        }
-        for (k, g) in gates.iter().enumerate() {
-            c.mos(kind, &cols[k + 1].net, &g.net, &cols[k].net, y1 - y0, g.l);
         }
         cols.iter().map(|col| col.contacted.then(|| self.cont_column(c, col.x, y0, y1))).collect()
     }

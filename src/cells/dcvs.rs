@@ -10,25 +10,68 @@
 //! contacted strip H [A1_N] F [A2_N] H ..., their gates contacted alternately
 //! below the strip (pins down to the rail keep-out) and above it (pins up),
 //! so neighbouring pads never meet. H and F cross on Metal2 in the strip band.
+//!
+//! The circuit (`netlist`) is written first, from the above and the case's
+//! sizes; it is the cell's CDL. The drawing (`draw`) is this file's own
+//! placement code, which reads the same sizes and records no device; kit LVS
+//! compares the two.
 
-use super::phd1::{finish, first_x, out_pins, route_tracks, xor_tree};
-use super::tadl::{col, gate, precharge_clk, sense_amp, series_tree};
+use super::phd1::{first_x, out_pins, route_tracks, xor_inputs, xor_net, xor_tree};
+use super::tadl::{col, gate, nand_tree, ports_diff, precharge_clk, precharge_loads, sense_amp, series_tree};
 use super::Spec;
 use crate::error::{Error, Result};
-use crate::geom::{Cell, CellClass, Layer, MosKind, Nm, PinDir, PinUse, Rect};
+use crate::geom::{Cell, CellClass, Layer, Nm, PinDir, Rect};
 use crate::layout::Frame;
+use crate::netlist::Circuit;
 
-pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
+fn function(s: &Spec) -> Result<&str> {
     match s.params.get("function").and_then(|v| v.as_str()).unwrap_or("xor") {
-        "xor" => build_xor(s, f),
-        "and" => build_and(s, f),
+        f @ ("xor" | "and") => Ok(f),
         other => Err(Error::msg(format!("{}: {} function '{other}' is not xor or and", s.source, s.name))),
     }
 }
 
-fn build_xor(s: &Spec, f: &Frame) -> Result<Cell> {
+/// The circuit: ports A1 A1_N .. An An_N CLK H HB; the precharge PMOS and
+/// cross-coupled PMOS loads (p_w_um); for "xor" the PreH-Diff-1 tree and
+/// two-finger foot, for "and" the series stack HB [A1] t1 .. [An] F [CLK]
+/// VSS and the parallel devices H [Ai_N] F (all tree_w_um).
+pub fn netlist(s: &Spec, f: &Frame) -> Result<Circuit> {
+    let (wt, wp) = (s.um("tree_w_um")?, s.um("p_w_um")?);
+    let lmin = f.r.nm("Gat_a");
+    let mut c = Circuit::new(&s.name, CellClass::Core);
+    if function(s)? == "xor" {
+        let n = xor_inputs(s)?;
+        ports_diff(&mut c, n, "^");
+        precharge_loads(&mut c, wp, lmin);
+        xor_net(&mut c, n, wt, lmin);
+    } else {
+        let n = s.int("inputs")?;
+        if n < 2 {
+            return Err(Error::msg(format!("{}: {} needs >= 2 inputs", s.source, s.name)));
+        }
+        ports_diff(&mut c, n, "*");
+        precharge_loads(&mut c, wp, lmin);
+        nand_tree(&mut c, "HB", "F", n, wt, lmin);
+        c.group("parallel");
+        for i in 1..=n {
+            c.nmos("F", &format!("A{i}_N"), "H", wt, lmin);
+        }
+    }
+    Ok(c)
+}
+
+/// The drawing of `netlist`: devices placed by this code from the case's
+/// sizes, none recorded.
+pub fn draw(s: &Spec, f: &Frame) -> Result<Cell> {
+    match function(s)? {
+        "xor" => draw_xor(s, f),
+        _ => draw_and(s, f),
+    }
+}
+
+fn draw_xor(s: &Spec, f: &Frame) -> Result<Cell> {
     let r = f.r;
-    let n = s.int("inputs")?;
+    let n = xor_inputs(s)?;
     let (wt, wp) = (s.um("tree_w_um")?, s.um("p_w_um")?);
     // Where PreH-Diff-1 has its NMOS pair: here only the H/HB routes and the
     // H gate contact, placed as there.
@@ -56,11 +99,11 @@ fn build_xor(s: &Spec, f: &Frame) -> Result<Cell> {
     route_tracks(&mut c, f, yg, &taps)?;
     out_pins(&mut c, f, &sa);
     c.width = f.sites_for(tree.right_edge + f.act_edge);
-    finish(&mut c, f, n);
+    f.draw_row(&mut c, true);
     Ok(c)
 }
 
-fn build_and(s: &Spec, f: &Frame) -> Result<Cell> {
+fn draw_and(s: &Spec, f: &Frame) -> Result<Cell> {
     let r = f.r;
     let n = s.int("inputs")?;
     let (wt, wp, wroute) = (s.um("tree_w_um")?, s.um("p_w_um")?, s.um("route_w_um")?);
@@ -89,7 +132,7 @@ fn build_and(s: &Spec, f: &Frame) -> Result<Cell> {
     let (t0, t1) = (f.n_top - wt, f.n_top);
     let cols: Vec<_> = (0..=n).map(|k| col(xp + k * p, if k % 2 == 0 { "H" } else { "F" }, true)).collect();
     let gates: Vec<_> = (0..n).map(|k| gate(xp + k * p + p / 2, lmin, &format!("A{}_N", k + 1))).collect();
-    f.strip_at(&mut c, MosKind::N, t0, t1, &cols, &gates);
+    f.strip_at(&mut c, t0, t1, &cols, &gates);
     // Odd inputs contacted below (row y1, pins down), even ones above (in the
     // gap, pins up); each pad on its gate's axis, Metal1 to its pin track.
     let y_lo = f.pc_below(t0).min(t0 + r.nm("Cnt_c") - r.nm("M1_c1") - r.nm("M1_b") - (a / 2 + r.nm("M1_c1")));
@@ -123,14 +166,5 @@ fn build_and(s: &Spec, f: &Frame) -> Result<Cell> {
     out_pins(&mut c, f, &sa);
     c.width = f.sites_for(xp + n * p + enc + f.act_edge);
     f.draw_row(&mut c, true);
-    let mut ports: Vec<String> = (1..=n).flat_map(|i| [format!("A{i}"), format!("A{i}_N")]).collect();
-    ports.extend(["CLK", "H", "HB", "VDD", "VSS"].map(String::from));
-    c.ports = ports;
-    let x: Vec<String> = (1..=n).map(|i| format!("A{i}")).collect();
-    c.logic = vec![("H".into(), x.join("*")), ("HB".into(), format!("!({})", x.join("*")))];
-    c.seq = Some(crate::geom::Seq::PrechargeHigh { clock: "CLK".into() });
-    for p in c.pins.iter_mut().filter(|p| p.name == "CLK") {
-        p.use_ = PinUse::Clock;
-    }
     Ok(c)
 }

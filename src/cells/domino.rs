@@ -14,14 +14,52 @@
 //! carries Y from the inverter to the keeper and CLK from the precharge gate
 //! over the cell to the foot (contacted in the gap) and the CLK pin at the
 //! right end. Y's pin is left of the inverter.
+//!
+//! The circuit (`netlist`) is written first, from the above and the case's
+//! sizes; it is the cell's CDL. The drawing (`draw`) is this file's own
+//! placement code, which reads the same sizes and records no device; kit LVS
+//! compares the two.
 
-use super::tadl::{col, gate, series_tree};
+use super::tadl::{col, gate, nand_tree, series_tree};
 use super::Spec;
 use crate::error::{Error, Result};
-use crate::geom::{Cell, CellClass, Layer, MosKind, PinDir, PinUse, Rect};
+use crate::geom::{Cell, CellClass, Layer, PinDir, Rect, Seq};
 use crate::layout::Frame;
+use crate::netlist::Circuit;
 
-pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
+/// The circuit: ports A1 .. An CLK Y; precharge PMOS VDD->X on CLK and the
+/// half keeper VDD->X gated by Y (p_w_um; the keeper keeper_l_um long); the
+/// output inverter X->Y (PMOS p_w_um, NMOS inv_wn_um); the series tree X
+/// [A1] t1 .. [An] T [CLK] VSS (tree_w_um).
+pub fn netlist(s: &Spec, f: &Frame) -> Result<Circuit> {
+    let n = s.int("inputs")?;
+    let (wt, wp, wn, lk) = (s.um("tree_w_um")?, s.um("p_w_um")?, s.um("inv_wn_um")?, s.um("keeper_l_um")?);
+    let lmin = f.r.nm("Gat_a");
+    if n < 2 || lk < lmin {
+        return Err(Error::msg(format!("{}: {} needs >= 2 inputs and a keeper at least the minimum length", s.source, s.name)));
+    }
+    let mut c = Circuit::new(&s.name, CellClass::Core);
+    for i in 1..=n {
+        c.input(&format!("A{i}"));
+    }
+    c.clock("CLK");
+    c.output("Y");
+    let all: Vec<String> = (1..=n).map(|i| format!("A{i}")).collect();
+    c.logic = vec![("Y".into(), all.join("*"))];
+    c.seq = Some(Seq::Domino { clock: "CLK".into() });
+    c.group("precharge");
+    c.pmos("X", "CLK", "VDD", wp, lmin);
+    c.pmos("X", "Y", "VDD", wp, lk);
+    c.group("inv");
+    c.pmos("Y", "X", "VDD", wp, lmin);
+    c.nmos("Y", "X", "VSS", wn, lmin);
+    nand_tree(&mut c, "X", "T", n, wt, lmin);
+    Ok(c)
+}
+
+/// The drawing of `netlist`: devices placed by this code from the case's
+/// sizes, none recorded.
+pub fn draw(s: &Spec, f: &Frame) -> Result<Cell> {
     let r = f.r;
     let n = s.int("inputs")?;
     let (wt, wp, wn) = (s.um("tree_w_um")?, s.um("p_w_um")?, s.um("inv_wn_um")?);
@@ -77,13 +115,12 @@ pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
     // ---- PMOS strip: Y [X] VDD [Y] X [CLK] VDD; inverter NMOS Y [X] VSS.
     let ps = f.strip_at(
         &mut c,
-        MosKind::P,
         p0,
         p0 + wp,
         &[col(xi0, "Y", true), col(x0, "VDD", true), col(x1, "X", true), col(x2, "VDD", true)],
         &[gate(gi, lmin, "X"), gate(g0, lk, "Y"), gate(g1, lmin, "CLK")],
     );
-    let ns = f.strip_at(&mut c, MosKind::N, n_top - wn, n_top, &[col(xi0, "Y", true), col(x0, "VSS", true)], &[gate(gi, lmin, "X")]);
+    let ns = f.strip_at(&mut c, n_top - wn, n_top, &[col(xi0, "Y", true), col(x0, "VSS", true)], &[gate(gi, lmin, "X")]);
     let (py, pv0, px1, pv2) = (ps[0].unwrap(), ps[1].unwrap(), ps[2].unwrap(), ps[3].unwrap());
     let (ny, nv) = (ns[0].unwrap(), ns[1].unwrap());
     f.strap_to_rail(&mut c, pv0, true);
@@ -146,14 +183,5 @@ pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
     let right = (xv + enc).max(x2 + enc).max(cbar.x1);
     c.width = f.sites_for(right + f.act_edge);
     f.draw_row(&mut c, true);
-    let mut ports: Vec<String> = (1..=n).map(|i| format!("A{i}")).collect();
-    ports.extend(["CLK", "Y", "VDD", "VSS"].map(String::from));
-    c.ports = ports;
-    let all: Vec<String> = (1..=n).map(|i| format!("A{i}")).collect();
-    c.logic = vec![("Y".into(), all.join("*"))];
-    c.seq = Some(crate::geom::Seq::Domino { clock: "CLK".into() });
-    for p in c.pins.iter_mut().filter(|p| p.name == "CLK") {
-        p.use_ = PinUse::Clock;
-    }
     Ok(c)
 }

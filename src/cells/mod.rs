@@ -93,11 +93,11 @@ pub fn load_specs(dir: &Path) -> Result<Vec<Spec>> {
     Ok(specs)
 }
 
-/// Families drawn by the netlist-first engine (the rest by their own
-/// drawing code until they move over).
+/// Families the layout engine draws from their netlist.
 pub const ENGINE: &[&str] = &["inv", "buf", "tie", "sdl", "phs1"];
 
-/// The transistor netlist a case asks for (None: a family without one).
+/// The transistor netlist a case asks for (None: a family without
+/// devices, TAP and FILL). Written from the case alone, before any drawing.
 pub fn netlist(spec: &Spec, f: &Frame) -> Result<Option<Circuit>> {
     Ok(Some(match spec.family.as_str() {
         "inv" => inv::netlist(spec, f)?,
@@ -105,8 +105,34 @@ pub fn netlist(spec: &Spec, f: &Frame) -> Result<Option<Circuit>> {
         "tie" => tie::netlist(spec, f)?,
         "sdl" => sdl::netlist(spec, f)?,
         "phs1" => phs1::netlist(spec, f)?,
+        "phd1" => phd1::netlist(spec, f)?,
+        "dcvs" => dcvs::netlist(spec, f)?,
+        "domino" => domino::netlist(spec, f)?,
         _ => return Ok(None),
     }))
+}
+
+/// A drawn cell takes its netlist: the devices (its CDL), the port order,
+/// each port's direction and use, the logic and the clocking all come from
+/// the circuit, none from the drawing. Every port must have a drawn pin and
+/// every drawn signal pin must be a port.
+fn adopt(mut cell: Cell, c: &Circuit) -> Result<Cell> {
+    for p in &c.ports {
+        let Some(pin) = cell.pins.iter_mut().find(|q| q.name == p.name) else {
+            return Err(Error::msg(format!("{}: the drawing has no pin for port {}", c.name, p.name)));
+        };
+        pin.dir = p.dir;
+        pin.use_ = p.use_;
+    }
+    let names = c.port_names();
+    if let Some(extra) = cell.pins.iter().find(|q| !names.contains(&q.name)) {
+        return Err(Error::msg(format!("{}: the drawing has a pin {} that the netlist has no port for", c.name, extra.name)));
+    }
+    cell.ports = names;
+    cell.devices = c.devices.clone();
+    cell.logic = c.logic.clone();
+    cell.seq = c.seq.clone();
+    Ok(cell)
 }
 
 /// The case's `floorplan`: ["P: a b", "N: c d"] (rows top to bottom,
@@ -123,18 +149,27 @@ fn floorplan(spec: &Spec) -> Result<Option<Vec<(String, Vec<String>)>>> {
 }
 
 pub fn build(spec: &Spec, f: &Frame) -> Result<Cell> {
-    if ENGINE.contains(&spec.family.as_str()) {
-        if let Some(c) = netlist(spec, f)? {
-            let o = engine::Options { floorplan: floorplan(spec)? };
-            return engine::realise(&c, f, &o);
-        }
+    let family = spec.family.as_str();
+    let Some(c) = netlist(spec, f)? else {
+        return match family {
+            "tap" => tap::build(spec, f),
+            "fill" => fill::build(spec, f),
+            other => Err(Error::msg(format!("unknown cell family '{other}'"))),
+        };
+    };
+    if ENGINE.contains(&family) {
+        let o = engine::Options { floorplan: floorplan(spec)? };
+        return engine::realise(&c, f, &o);
     }
-    match spec.family.as_str() {
-        "tap" => tap::build(spec, f),
-        "fill" => fill::build(spec, f),
-        "phd1" => phd1::build(spec, f),
-        "dcvs" => dcvs::build(spec, f),
-        "domino" => domino::build(spec, f),
-        other => Err(Error::msg(format!("unknown cell family '{other}'"))),
-    }
+    // The rest (PreH-Diff-1, DCVS, domino): the family's own drawing code
+    // places the devices of its netlist. It reads the case's sizes, as the
+    // netlist does, and records no device; the cell's CDL is the netlist,
+    // and kit LVS compares the drawing with it.
+    let drawn = match family {
+        "phd1" => phd1::draw(spec, f)?,
+        "dcvs" => dcvs::draw(spec, f)?,
+        "domino" => domino::draw(spec, f)?,
+        other => return Err(Error::msg(format!("cell family '{other}' has a netlist but neither the engine nor drawing code"))),
+    };
+    adopt(drawn, &c)
 }

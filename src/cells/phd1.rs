@@ -19,6 +19,11 @@
 //! Level i joins u(i-1,b) to u(i,b) through Ai_N and to u(i,1-b) through Ai;
 //! the last level joins u(n-1,0) to F through An_N and u(n-1,1) through An.
 //!
+//! The circuit (`netlist`) is written first, from the above and the case's
+//! sizes; it is the cell's CDL. The drawing (`draw`) is this file's own
+//! placement code, which reads the same sizes and records no device; kit LVS
+//! compares the two.
+//!
 //! Floorplan, left to right: the sense amplifier (cells/tadl.rs); the
 //! detector (NAND2 and N3); one contacted strip per pair of levels i, i+1:
 //! the four devices of a level form a ring, level i's drawn from its lower
@@ -32,11 +37,12 @@
 //! their Via1); S and F cross the cell on Metal2 at the sense amplifier's
 //! height, H and HB reach the detector on Metal2 below it.
 
-use super::tadl::{col, gate, precharge_clk, sense_amp, SenseAmp};
+use super::tadl::{col, gate, ports_diff, precharge_clk, precharge_sa, sense_amp, SenseAmp};
 use super::Spec;
 use crate::error::{Error, Result};
-use crate::geom::{Cell, CellClass, Layer, MosKind, Nm, PinDir, PinUse, Rect};
+use crate::geom::{Cell, CellClass, Layer, MosKind, Nm, PinDir, Rect};
 use crate::layout::{Col, Frame, Gate};
+use crate::netlist::Circuit;
 
 /// Tree node u(i,b): H, HB on top, F below the last level.
 fn node(i: i64, b: i64, n: i64) -> String {
@@ -48,9 +54,64 @@ fn node(i: i64, b: i64, n: i64) -> String {
     }
 }
 
-pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
-    let r = f.r;
+/// The odd input count a differential XOR tree takes (levels in pairs).
+pub(super) fn xor_inputs(s: &Spec) -> Result<i64> {
     let n = s.int("inputs")?;
+    if n < 3 || n % 2 == 0 {
+        return Err(Error::msg(format!("{}: {} needs an odd number of inputs >= 3 (levels in pairs)", s.source, s.name)));
+    }
+    Ok(n)
+}
+
+/// The circuit: ports A1 A1_N .. An An_N CLK H HB; the precharge PMOS and
+/// the balanced sense amplifier (P1 = P2 of p_w_um; N1 = N2 of sa_w_um x
+/// sa_l_um); the sense enable EN = NAND(H, HB) (PMOS en_wp_um, NMOS
+/// en_wn_um in series VSS [H] nx [HB] EN) and N3 (S [EN] F, n3_w_um); the
+/// XOR tree and its two-finger clocked foot (tree_w_um).
+pub fn netlist(s: &Spec, f: &Frame) -> Result<Circuit> {
+    let n = xor_inputs(s)?;
+    let (wt, wsa, wp, lsa) = (s.um("tree_w_um")?, s.um("sa_w_um")?, s.um("p_w_um")?, s.um("sa_l_um")?);
+    let (wnn, wnp, w3) = (s.um("en_wn_um")?, s.um("en_wp_um")?, s.um("n3_w_um")?);
+    let lmin = f.r.nm("Gat_a");
+    let mut c = Circuit::new(&s.name, CellClass::Core);
+    ports_diff(&mut c, n, "^");
+    precharge_sa(&mut c, wp, lmin, wsa, lsa, lsa);
+    c.group("enable");
+    c.pmos("EN", "H", "VDD", wnp, lmin);
+    c.pmos("EN", "HB", "VDD", wnp, lmin);
+    c.nmos("nx", "H", "VSS", wnn, lmin);
+    c.nmos("EN", "HB", "nx", wnn, lmin);
+    c.nmos("S", "EN", "F", w3, lmin);
+    xor_net(&mut c, n, wt, lmin);
+    Ok(c)
+}
+
+/// The differential XOR tree of n levels (width w): level i < n joins
+/// u(i-1,b) to u(i,b) through Ai_N and to u(i,1-b) through Ai; level n
+/// joins u(n-1,0) to F through An_N and u(n-1,1) to F through An; the
+/// clocked foot F [CLK] VSS is two fingers of width w (group "tree").
+pub(super) fn xor_net(c: &mut Circuit, n: i64, w: Nm, lmin: Nm) {
+    c.group("tree");
+    for i in 1..=n {
+        let (a, an) = (format!("A{i}"), format!("A{i}_N"));
+        for b in 0..2 {
+            let up = node(i - 1, b, n);
+            if i < n {
+                c.nmos(&node(i, b, n), &an, &up, w, lmin);
+                c.nmos(&node(i, 1 - b, n), &a, &up, w, lmin);
+            } else {
+                c.nmos("F", if b == 0 { &an } else { &a }, &up, w, lmin);
+            }
+        }
+    }
+    c.fingers(MosKind::N, "F", "CLK", "VSS", w, lmin, 2);
+}
+
+/// The drawing of `netlist` (see the module comment): devices placed by this
+/// code from the case's sizes, none recorded.
+pub fn draw(s: &Spec, f: &Frame) -> Result<Cell> {
+    let r = f.r;
+    let n = xor_inputs(s)?;
     let (wt, wsa, wp, lsa) = (s.um("tree_w_um")?, s.um("sa_w_um")?, s.um("p_w_um")?, s.um("sa_l_um")?);
     let enc = r.nm("Cnt_c") + r.nm("Cnt_a") / 2;
     if wp > f.p_top - f.p_bot {
@@ -86,22 +147,8 @@ pub fn build(s: &Spec, f: &Frame) -> Result<Cell> {
     route_tracks(&mut c, f, yg, &taps)?;
 
     c.width = f.sites_for(tree.right_edge + f.act_edge);
-    finish(&mut c, f, n);
+    f.draw_row(&mut c, true);
     Ok(c)
-}
-
-/// Ports, logic and clocked behaviour of an XOR-n / XNOR-n gate, and the row.
-pub(super) fn finish(c: &mut Cell, f: &Frame, n: i64) {
-    f.draw_row(c, true);
-    let mut ports: Vec<String> = (1..=n).flat_map(|i| [format!("A{i}"), format!("A{i}_N")]).collect();
-    ports.extend(["CLK", "H", "HB", "VDD", "VSS"].map(String::from));
-    c.ports = ports;
-    let x: Vec<String> = (1..=n).map(|i| format!("A{i}")).collect();
-    c.logic = vec![("H".into(), x.join("^")), ("HB".into(), format!("!({})", x.join("^")))];
-    c.seq = Some(crate::geom::Seq::PrechargeHigh { clock: "CLK".into() });
-    for p in c.pins.iter_mut().filter(|p| p.name == "CLK") {
-        p.use_ = PinUse::Clock;
-    }
 }
 
 /// Where the tree put what the rest of the cell joins.
@@ -171,7 +218,7 @@ pub(super) fn xor_tree(c: &mut Cell, f: &Frame, n: i64, wt: Nm, x_first: Nm, yg:
         let gx: Vec<Nm> = (0..8).map(|k| xl + k * p + p / 2).collect();
         let cols: Vec<Col> = nets.iter().zip(&xs).map(|(m, x)| col(*x, m, true)).collect();
         let gates: Vec<Gate> = g.iter().zip(&gx).map(|(m, x)| gate(*x, lmin, m)).collect();
-        let straps = f.strip_at(c, MosKind::N, t0, t1, &cols, &gates);
+        let straps = f.strip_at(c, t0, t1, &cols, &gates);
         for (k, cl) in cols.iter().enumerate() {
             taps.push((cl.net.clone(), cl.x, straps[k].unwrap()));
         }
@@ -208,7 +255,7 @@ pub(super) fn xor_tree(c: &mut Cell, f: &Frame, n: i64, wt: Nm, x_first: Nm, yg:
     let nets = [node(n - 1, 0, n), "F".into(), "VSS".into(), "F".into(), node(n - 1, 1, n)];
     let cols: Vec<Col> = nets.iter().zip(&xs).map(|(m, x)| col(*x, m, true)).collect();
     let gates: Vec<Gate> = [&ann, "CLK", "CLK", &an].iter().zip(&gx).map(|(g, x)| gate(*x, lmin, g)).collect();
-    let straps = f.strip_at(c, MosKind::N, t0, t1, &cols, &gates);
+    let straps = f.strip_at(c, t0, t1, &cols, &gates);
     for (k, cl) in cols.iter().enumerate() {
         match cl.net.as_str() {
             "VSS" => f.strap_to_rail(c, straps[k].unwrap(), false),
@@ -321,8 +368,8 @@ fn detector(c: &mut Cell, f: &Frame, s: &Spec, sa: &SenseAmp, x0: Nm) -> Result<
     let x: Vec<Nm> = (0..3).map(|k| x0 + k * p).collect();
     let (ga, gb) = (x[0] + p / 2, x[1] + p / 2);
     let nb0 = n_top - wnn;
-    let ns = f.strip_at(c, MosKind::N, nb0, n_top, &[col(x[0], "VSS", true), col(x[1], "nx", false), col(x[2], "EN", true)], &[gate(ga, lmin, "H"), gate(gb, lmin, "HB")]);
-    let ps = f.strip_at(c, MosKind::P, p0, p0 + wnp, &[col(x[0], "EN", true), col(x[1], "VDD", true), col(x[2], "EN", true)], &[gate(ga, lmin, "H"), gate(gb, lmin, "HB")]);
+    let ns = f.strip_at(c, nb0, n_top, &[col(x[0], "VSS", true), col(x[1], "nx", false), col(x[2], "EN", true)], &[gate(ga, lmin, "H"), gate(gb, lmin, "HB")]);
+    let ps = f.strip_at(c, p0, p0 + wnp, &[col(x[0], "EN", true), col(x[1], "VDD", true), col(x[2], "EN", true)], &[gate(ga, lmin, "H"), gate(gb, lmin, "HB")]);
     f.strap_to_rail(c, ns[0].unwrap(), false);
     f.strap_to_rail(c, ps[1].unwrap(), true);
     for g in [ga, gb] {
@@ -336,7 +383,7 @@ fn detector(c: &mut Cell, f: &Frame, s: &Spec, sa: &SenseAmp, x0: Nm) -> Result<
     let d0 = x[2] + 2 * enc + r.nm("Act_b");
     let gn = d0 + f.step(lmin);
     let d1 = gn + f.step(lmin);
-    f.strip_at(c, MosKind::N, n_top - w3, n_top, &[col(d0, "S", true), col(d1, "F", true)], &[gate(gn, lmin, "EN")]);
+    f.strip_at(c, n_top - w3, n_top, &[col(d0, "S", true), col(d1, "F", true)], &[gate(gn, lmin, "EN")]);
     let (pad, m1) = f.poly_contact(c, gn, yg);
     c.add(Layer::GatPoly, Rect::new(gn - lmin / 2, n_top, gn + lmin / 2, pad.y1));
     c.add(Layer::Metal1, Rect::new(x[0] - a / 2, yg - half, m1.x1, yg + half));

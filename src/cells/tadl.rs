@@ -2,15 +2,18 @@
 //! Topologies derived from the TADL paper's text, section 2 and Table I
 //! (its figures are lost).
 //!
-//! Netlist pieces (`precharge_sa`, `delay_chain`, `nand_tree`, `ports_hhb`)
-//! for the families the layout engine draws: the precharge PMOS and the
+//! Netlist pieces (`precharge_sa`, `precharge_loads`, `delay_chain`,
+//! `nand_tree`, `ports_hhb`, `ports_diff`) for every TADL, DCVS and domino
+//! family, written before and apart from any drawing: the precharge PMOS and the
 //! cross-coupled sense amplifier, the delayed sense enable (CLK through an
 //! even inverter chain), the series NMOS tree with its clocked foot. Each
 //! piece names its devices' group, which a case's floorplan places.
 //!
-//! Drawing pieces for the families still drawn by hand (PreH-Diff-1, DCVS,
-//! domino): the precharge PMOS and the sense amplifier at the cell's left
-//! end, and the series tree.
+//! Drawing pieces for the families whose own drawing code places their
+//! devices (PreH-Diff-1, DCVS, domino; the engine draws the rest): the
+//! precharge PMOS and the sense amplifier at the cell's left end, and the
+//! series tree. They record no device: the cell's devices are its
+//! netlist's, and kit LVS compares the drawing with that netlist.
 //!
 //! Sense amplifier floorplan: the PMOS strip (VDD CLK H HB VDD H HB CLK VDD)
 //! over the NMOS strip (H HB S H HB): N2 (H->S, gate HB) of length l2, N1
@@ -18,7 +21,7 @@
 //! H gate below the NMOS strip; H and HB cross the gap on their columns.
 
 use crate::error::{Error, Result};
-use crate::geom::{Cell, Layer, MosKind, Nm, Rect, Seq};
+use crate::geom::{Cell, Layer, Nm, Rect, Seq};
 use crate::layout::{Col, Frame, Gate};
 use crate::netlist::Circuit;
 
@@ -28,13 +31,20 @@ use crate::netlist::Circuit;
 /// (HB->S, gate H, length l1) of width wsa. One group ("sa"), so the
 /// engine pairs P2/N2 and P1/N1 on shared gate lines.
 pub fn precharge_sa(c: &mut Circuit, wp: Nm, lmin: Nm, wsa: Nm, l1: Nm, l2: Nm) {
+    precharge_loads(c, wp, lmin);
+    c.nmos("S", "HB", "H", wsa, l2);
+    c.nmos("HB", "H", "S", wsa, l1);
+}
+
+/// The PMOS half of `precharge_sa` alone (group "sa"): precharge VDD->H and
+/// VDD->HB on CLK, cross-coupled P2 (VDD->H, gate HB) and P1 (VDD->HB, gate
+/// H), all of width wp — a conventional DCVS gate's precharge and loads.
+pub fn precharge_loads(c: &mut Circuit, wp: Nm, lmin: Nm) {
     c.group("sa");
     c.pmos("H", "CLK", "VDD", wp, lmin);
     c.pmos("VDD", "HB", "H", wp, lmin);
     c.pmos("HB", "H", "VDD", wp, lmin);
     c.pmos("VDD", "CLK", "HB", wp, lmin);
-    c.nmos("S", "HB", "H", wsa, l2);
-    c.nmos("HB", "H", "S", wsa, l1);
 }
 
 /// CLK through `stages` inverters (NMOS wn, PMOS wp) to CLKD: d0, d1, ..
@@ -99,6 +109,22 @@ pub fn ports_hhb(c: &mut Circuit, n: i64, op: &str) {
     c.seq = Some(Seq::PrechargeHigh { clock: "CLK".into() });
 }
 
+/// Ports, logic and clocking of a differential-input gate with outputs H /
+/// HB: A1 A1_N .. An An_N, CLK, H, HB; H is the function (`op` joins the
+/// true inputs), HB its complement; precharged high on CLK low.
+pub fn ports_diff(c: &mut Circuit, n: i64, op: &str) {
+    for i in 1..=n {
+        c.input(&format!("A{i}"));
+        c.input(&format!("A{i}_N"));
+    }
+    c.clock("CLK");
+    c.output("H");
+    c.output("HB");
+    let x: Vec<String> = (1..=n).map(|i| format!("A{i}")).collect();
+    c.logic = vec![("H".into(), x.join(op)), ("HB".into(), format!("!({})", x.join(op)))];
+    c.seq = Some(Seq::PrechargeHigh { clock: "CLK".into() });
+}
+
 pub fn col(x: Nm, net: &str, contacted: bool) -> Col {
     Col { x, net: net.into(), contacted }
 }
@@ -149,7 +175,6 @@ pub fn sense_amp(c: &mut Cell, f: &Frame, with_n: bool, wsa: Nm, wp: Nm, l1: Nm,
     let (g0, g1, g2, g3) = ((x0 + x1) / 2, (x1 + x2) / 2, (x2 + x3) / 2, (x3 + x4) / 2);
     let ps = f.strip_at(
         c,
-        MosKind::P,
         p0,
         p0 + wp,
         &[col(x0, "VDD", true), col(x1, "H", true), col(x2, "VDD", true), col(x3, "HB", true), col(x4, "VDD", true)],
@@ -159,7 +184,6 @@ pub fn sense_amp(c: &mut Cell, f: &Frame, with_n: bool, wsa: Nm, wp: Nm, l1: Nm,
     let ns = if with_n {
         f.strip_at(
             c,
-            MosKind::N,
             sa0,
             sa1,
             &[col(x1, "H", true), col(x2, "S", true), col(x3, "HB", true)],
@@ -259,7 +283,7 @@ pub fn series_tree(c: &mut Cell, f: &Frame, top: &str, bottom: &str, k1: Nm, n: 
     gates.push(gate(xfoot, lmin, "CLK"));
     cols.push(col(xv, "VSS", true));
     let (t0, t1) = (f.n_top - wt, f.n_top);
-    let ts = f.strip_at(c, MosKind::N, t0, t1, &cols, &gates);
+    let ts = f.strip_at(c, t0, t1, &cols, &gates);
     let last = ts.len() - 1;
     f.strap_to_rail(c, ts[last].unwrap(), false);
     let strap_bottom = t0 + r.nm("Cnt_c") - r.nm("M1_c1");
