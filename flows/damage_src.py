@@ -2,13 +2,15 @@
 """Damaged copies of the generator's source, for the LVS checks that must
 catch a layout which does not realise its netlist. The repository is never
 touched: the tree is copied under OUT and the edit made there; the test
-builds that copy and draws the cell with it.
+builds that copy and draws the cell with it. Every edit leaves the cell's
+CDL (the family's netlist, cells/mod.rs) as it is, so a CDL that changes
+shows it was taken from the drawing.
 
   damage_src.py KIND CELL OUT [ARGS]
       Copies Cargo.toml, Cargo.lock, src/, template/ and tests/cases/ into
-      OUT and edits OUT/src/engine/mod.rs so that, for CELL only, the layout
-      engine draws a circuit other than the one its CDL is written from
-      (cells/mod.rs writes the CDL from the family's netlist, untouched):
+      OUT and edits the copy. The engine kinds edit OUT/src/engine/mod.rs so
+      that, for CELL only, the layout engine draws a circuit other than the
+      one its CDL is written from:
 
   rename CELL OUT FROM TO   every use of net FROM in the circuit handed to
       the engine renamed TO (two nets of the schematic become one in the
@@ -19,8 +21,23 @@ builds that copy and draws the cell with it.
       netlist keeps apart (whatever the placement: the placer's own search
       or the case's floorplan).
 
-Each edit is anchored on a line of the engine; exit 1 when the anchor is
-gone (the damage would silently not apply). Standard library only.
+  The drawing kinds edit the drawing code of a family that places its
+  devices itself (every cell of that family is drawn wrong; the test builds
+  CELL). Each is one changed argument of a strip call, as a developer could
+  make by mistake:
+  draw-n3-width CELL OUT        PreH-Diff-1 (cells/phd1.rs): N3 (S [EN] F)
+      drawn at four fifths of n3_w_um (W).
+  draw-tree-net CELL OUT        PreH-Diff-1 / DCVS XOR tree (cells/phd1.rs):
+      in each strip of two levels, the third column named u(i,0) instead of
+      u(i,1), so the Metal2 tracks join it to the wrong tree node (a net).
+  draw-parallel-width CELL OUT  DCVS AND (cells/dcvs.rs): the parallel
+      devices H [Ai_N] F drawn at four fifths of tree_w_um (W).
+  draw-keeper-length CELL OUT   domino (cells/domino.rs): the keeper's gate
+      drawn at four fifths of keeper_l_um over its Activ (L).
+
+Each edit is anchored on a line of the source; exit 1 when the anchor is
+gone (the damage would silently not apply). Each inserted text starts with
+a comment saying it is a deliberate test bug. Standard library only.
 """
 import os
 import shutil
@@ -29,6 +46,14 @@ import sys
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 TREE = ["Cargo.toml", "Cargo.lock", "src", "template", "tests/cases"]
 ENGINE = "src/engine/mod.rs"
+PHD1 = "src/cells/phd1.rs"
+DCVS = "src/cells/dcvs.rs"
+DOMINO = "src/cells/domino.rs"
+
+
+def bug(kind, what):
+    """The first lines of an inserted edit."""
+    return f"// DELIBERATE TEST BUG (flows/damage_src.py {kind}): {what}\n"
 
 
 def rust_str(s):
@@ -36,14 +61,31 @@ def rust_str(s):
 
 
 def edits(kind, cell, args):
-    """[(anchor line, replacement text)] for KIND."""
+    """[(file, anchor line, replacement text)] for KIND."""
     name = rust_str(cell)
+    if kind == "draw-n3-width" and not args:
+        a = '    f.strip_at(c, n_top - w3, n_top, &[col(d0, "S", true), col(d1, "F", true)], &[gate(gn, lmin, "EN")]);\n'
+        return [(PHD1, a, "    " + bug(kind, "N3 drawn at four fifths of n3_w_um; the netlist keeps n3_w_um.")
+                 + a.replace("n_top - w3,", "n_top - w3 * 4 / 5,"))]
+    if kind == "draw-tree-net" and not args:
+        a = "            node(i, 0, n), node(i - 1, 1, n), node(i, 1, n), node(i - 1, 0, n), node(i, 0, n),\n"
+        return [(PHD1, a, "            " + bug(kind, "the third column named u(i,0), not u(i,1); the Metal2 tracks join it to the wrong node.")
+                 + "            node(i, 0, n), node(i - 1, 1, n), node(i, 0, n), node(i - 1, 0, n), node(i, 0, n),\n")]
+    if kind == "draw-parallel-width" and not args:
+        a = "    f.strip_at(&mut c, t0, t1, &cols, &gates);\n"
+        return [(DCVS, a, "    " + bug(kind, "the parallel devices drawn at four fifths of tree_w_um; the netlist keeps tree_w_um.")
+                 + "    f.strip_at(&mut c, t0 + wt / 5, t1, &cols, &gates);\n")]
+    if kind == "draw-keeper-length" and not args:
+        a = '        &[gate(gi, lmin, "X"), gate(g0, lk, "Y"), gate(g1, lmin, "CLK")],\n'
+        return [(DOMINO, a, "        " + bug(kind, "the keeper gate drawn at four fifths of keeper_l_um over its Activ; the netlist keeps keeper_l_um.")
+                 + a.replace("gate(g0, lk,", "gate(g0, lk * 4 / 5,"))]
     if kind == "rename" and len(args) == 2:
         frm, to = map(rust_str, args)
         # The layout's nets and units come from the renamed copy; the cell's
         # devices (its CDL) still from the circuit.
-        return [("    let names = c.nets();\n",
-                 "    let mut lc = c.clone();\n"
+        return [(ENGINE, "    let names = c.nets();\n",
+                 "    " + bug(kind, f"for {cell}, the engine gets net {args[0]} renamed {args[1]}; the CDL keeps the circuit.")
+                 + "    let mut lc = c.clone();\n"
                  f"    if lc.name == {name} {{\n"
                  "        for m in lc.devices.iter_mut() {\n"
                  "            for n in [&mut m.d, &mut m.g, &mut m.s] {\n"
@@ -54,13 +96,15 @@ def edits(kind, cell, args):
                  "        }\n"
                  "    }\n"
                  "    let names = lc.nets();\n"),
-                ("    for m in &c.devices {\n", "    for m in &lc.devices {\n")]
+                (ENGINE, "    for m in &c.devices {\n", "    " + bug(kind, "the renamed copy's devices become the engine's units.")
+                 + "    for m in &lc.devices {\n")]
     if kind == "merge-diffusion" and not args:
         # In the routed cell, the channel of the leftmost NMOS gate drawn as
         # diffusion: its GatPoly cut where it crosses the Activ, so the
         # columns on both sides (two nets) are one diffusion.
-        return [("    for port in &c.ports {\n",
-                 f"    if c.name == {name} {{\n"
+        return [(ENGINE, "    for port in &c.ports {\n",
+                 "    " + bug(kind, f"for {cell}, the leftmost NMOS gate's channel drawn as diffusion.")
+                 + f"    if c.name == {name} {{\n"
                  "        let g = p.strips.iter().filter(|s| s.kind == MosKind::N).flat_map(|s| s.gates.iter()).min_by_key(|g| (g.x, g.y0))\n"
                  "            .expect(\"damage: no NMOS gate\");\n"
                  "        let ch = Rect::new(g.x - g.l / 2, g.y0, g.x - g.l / 2 + g.l, g.y1);\n"
@@ -97,14 +141,13 @@ def main(argv):
         else:
             os.makedirs(os.path.dirname(dst) or ".", exist_ok=True)
             shutil.copy2(src, dst)
-    path = os.path.join(out, ENGINE)
-    body = open(path).read()
-    for anchor, text in todo:
+    for rel, anchor, text in todo:
+        path = os.path.join(out, rel)
+        body = open(path).read()
         if body.count(anchor) != 1:
-            sys.exit(f"damage_src: anchor not found once in {ENGINE}: {anchor.strip()}")
-        body = body.replace(anchor, text)
-    open(path, "w").write(body)
-    print(f"damage_src: {' '.join([kind] + args)} for {cell} in {path}")
+            sys.exit(f"damage_src: anchor not found once in {rel}: {anchor.strip()}")
+        open(path, "w").write(body.replace(anchor, text))
+        print(f"damage_src: {' '.join([kind] + args)} for {cell} in {path}")
     return 0
 
 

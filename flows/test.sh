@@ -29,6 +29,13 @@ check() {
 }
 
 expect_fail() { if "$@"; then echo "expected a failure, got success"; return 1; else return 0; fi; }
+# lvs_mismatch GDS CDL TOP RUN_DIR: kit LVS must run and report a mismatch;
+# a crash or a log without a verdict is not a caught damage.
+lvs_mismatch() {
+  flows/lvs.sh "$@"; local rc=$? log=$4/$(basename "${1%.*}").log
+  [ $rc = 1 ] && [ -f "$log" ] && grep -q "Netlists don't match" "$log" && return 0
+  echo "kit LVS gave no mismatch verdict (exit $rc, log $log)"; return 1
+}
 
 # ---- stage 1: unit tests and build ---------------------------------------
 log "cargo build --release"
@@ -86,13 +93,13 @@ foot_damage() {  # NAME CELL: the clocked foot's VSS contacts removed in a GDS c
   local d=$T/damage/foot_$2 top=$2_TAPPED
   mkdir -p "$d"
   "$PYTHON_EXE" flows/damage.py drop_foot_cont "build/check/lvs/$top.gds" "$d/foot.gds" "$2" CLK || return 1
-  expect_fail flows/lvs.sh "$d/foot.gds" "build/check/lvs/$top.cdl" "$top" "$d/lvs" || return 1
+  lvs_mismatch "$d/foot.gds" "build/check/lvs/$top.cdl" "$top" "$d/lvs" || return 1
   flows/extract.sh "$d/foot.gds" "build/check/lvs/$top.cdl" "$d/ext" && "$BIN" prep --ext "$d/ext" --out "$d" "$2" || return 1
   bench_fails "$1" "$2" "$d/prep/$2.sp" foot
 }
 pin_swap() {  # CELL P1,P2: two inputs of the asymmetric tree exchanged in a copy of the intent CDL: kit LVS fails
   python3 flows/damage_views.py cdl_swap_pins "build/check/lvs/$1_TAPPED.cdl" "$T/damage/$1.swap.cdl" "$1" "$2" || return 1
-  expect_fail flows/lvs.sh "build/check/lvs/$1_TAPPED.gds" "$T/damage/$1.swap.cdl" "$1_TAPPED" "$T/damage/lvs_swap_$1"
+  lvs_mismatch "build/check/lvs/$1_TAPPED.gds" "$T/damage/$1.swap.cdl" "$1_TAPPED" "$T/damage/lvs_swap_$1"
 }
 mkdir -p "$T/damage"
 check row_vectors "static row cells, extracted, every vector at tt and slow = Verilog model; TIEHI/TIELO at their rail (DC); TAP/FILL no DC current between the rails" \
@@ -168,11 +175,11 @@ damage_m1() {
 }
 damage_cont() {
   "$PYTHON_EXE" flows/damage.py drop_cont build/check/lvs/INV_1_TAPPED.gds "$T/damage/cont.gds" INV_1 Y || return 1
-  expect_fail flows/lvs.sh "$T/damage/cont.gds" build/check/lvs/INV_1_TAPPED.cdl INV_1_TAPPED "$T/damage/lvs_cont"
+  lvs_mismatch "$T/damage/cont.gds" build/check/lvs/INV_1_TAPPED.cdl INV_1_TAPPED "$T/damage/lvs_cont"
 }
 damage_rail() {
   "$PYTHON_EXE" flows/damage.py cut_rail build/check/lvs/FILL1_TAPPED.gds "$T/damage/rail.gds" FILL1 VSS || return 1
-  expect_fail flows/lvs.sh "$T/damage/rail.gds" build/check/lvs/FILL1_TAPPED.cdl FILL1_TAPPED "$T/damage/lvs_rail"
+  lvs_mismatch "$T/damage/rail.gds" build/check/lvs/FILL1_TAPPED.cdl FILL1_TAPPED "$T/damage/lvs_rail"
 }
 # A layout that does not realise its netlist: a copy of the generator's
 # source with the engine's input edited (flows/damage_src.py), built in
@@ -185,8 +192,44 @@ damage_engine() {  # KIND CELL [ARGS]
   (cd "$d/src" && "$d/target/release/branchsense" build --out "$d/out" "$cell") > "$d/build.txt" 2>&1 || { cat "$d/build.txt"; return 1; }
   cmp -s "$d/out/check/lvs/$top.cdl" "build/check/lvs/$top.cdl" || { echo "the CDL changed: the damage must be in the layout input only"; return 1; }
   cmp -s "$d/out/gds/$cell.gds" "build/gds/$cell.gds" && { echo "the layout did not change: damage not applied"; return 1; }
-  expect_fail flows/lvs.sh "$d/out/check/lvs/$top.gds" "build/check/lvs/$top.cdl" "$top" "$d/lvs"
+  lvs_mismatch "$d/out/check/lvs/$top.gds" "build/check/lvs/$top.cdl" "$top" "$d/lvs"
 }
+# The same for the families whose own drawing code places their devices
+# (PreH-Diff-1, DCVS, domino): one changed argument of a strip call in a
+# copy; the CDL (the family's netlist) must stay as it is and kit LVS fail.
+# The PreH-Diff-1 one is also compared with the case c-intent-cdl's
+# hand-written reference.
+damage_draw() {  # KIND CELL [ref]
+  damage_engine "$1" "$2" || return 1
+  [ "${3:-}" = ref ] || return 0
+  python3 flows/intent_ref.py tests/fixtures/c-intent-cdl "$T/damage/engine_$1_$2/ref" \
+    --gds "$T/damage/engine_$1_$2/out/check/lvs/$2_TAPPED.gds" --expect mismatch
+}
+check damage_draw_phd1_w "damage: a copy of the generator whose PreH-Diff-1 drawing code draws N3 at four fifths of n3_w_um (0.8 um): XOR3_PHD1's CDL unchanged; kit LVS fails against it and against the case c-intent-cdl's reference" damage_draw draw-n3-width XOR3_PHD1 ref
+check damage_draw_tree_net "damage: a copy whose XOR-tree drawing code (PreH-Diff-1 and DCVS XOR) names one column of each two-level strip u(i,0) for u(i,1): XOR5_PHD1's CDL unchanged, kit LVS fails" damage_draw draw-tree-net XOR5_PHD1
+check damage_draw_dcvs_w "damage: a copy whose DCVS AND drawing code draws the parallel devices at four fifths of tree_w_um: NAND3_DCVS's CDL unchanged, kit LVS fails" damage_draw draw-parallel-width NAND3_DCVS
+check damage_draw_domino_l "damage: a copy whose domino drawing code draws the keeper gate at four fifths of keeper_l_um: NAND3_DOM's CDL unchanged, kit LVS fails" damage_draw draw-keeper-length NAND3_DOM
+# The case c-intent-cdl: the landed XOR3_PHD1 against a subcircuit its
+# drawing code did not write (from the shared cases folder; its header says
+# it was written from the README and the case file's sizes).
+check intent_ref "case c-intent-cdl: kit LVS of XOR3_PHD1 (TAP | cell | TAP) against XOR3_PHD1.ref.cdl (from the shared cases folder, not generated here): match" \
+  python3 flows/intent_ref.py tests/fixtures/c-intent-cdl "$T/intent_ref"
+intent_ref_damage() {  # KIND: the case copied with its reference removed, garbled (cut mid-line) or N3 at 0.8 um
+  local d=$T/damage/intent_ref_$1 want=2
+  rm -rf "$d"; mkdir -p "$d/case"; cp tests/fixtures/c-intent-cdl/case.toml "$d/case/" || return 1
+  local ref=tests/fixtures/c-intent-cdl/XOR3_PHD1.ref.cdl
+  case $1 in
+    missing) ;;
+    garbled) head -c "$(( $(wc -c < "$ref") * 2 / 3 ))" "$ref" > "$d/case/XOR3_PHD1.ref.cdl" ;;
+    n3w) want=1; sed 's/^\(MN3 S EN F VSS sg13_lv_nmos\) w=1u /\1 w=0.8u /' "$ref" > "$d/case/XOR3_PHD1.ref.cdl"
+         grep -q "^MN3 .* w=0.8u " "$d/case/XOR3_PHD1.ref.cdl" || { echo "damage not applied"; return 1; } ;;
+  esac
+  python3 flows/intent_ref.py "$d/case" "$d/run"; local rc=$?
+  [ $rc = $want ] || { echo "intent_ref exited $rc, expected $want"; return 1; }
+}
+check damage_intent_ref_missing "damage: the case c-intent-cdl without its reference CDL: intent_ref.py fails (exit 2, no verdict)" intent_ref_damage missing
+check damage_intent_ref_garbled "damage: the case c-intent-cdl with its reference cut two thirds in (mid-line): intent_ref.py fails (exit 2, unparsed line)" intent_ref_damage garbled
+check damage_intent_ref_n3w "damage: the case c-intent-cdl with N3 at 0.8 um in its reference: kit LVS mismatch" intent_ref_damage n3w
 check damage_engine_rename "damage: SDL_N drawn by a copy of the generator whose engine gets net m1 renamed m2 (the two NMOS stacks' inner nodes joined; the CDL unchanged): caught by kit LVS" damage_engine rename SDL_N m1 m2
 check damage_engine_merge "damage: SDL_N drawn by a copy of the generator whose engine draws its leftmost NMOS gate's channel as diffusion (one diffusion joins two nets the netlist keeps apart): caught by kit LVS" damage_engine merge-diffusion SDL_N
 check damage_engine_rename_phs1 "damage: NAND5_PHS1 drawn by a copy of the generator whose engine gets net d1 renamed d0 (the delay chain's first two stage outputs joined; the CDL unchanged): caught by kit LVS" damage_engine rename NAND5_PHS1 d1 d0

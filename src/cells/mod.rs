@@ -173,3 +173,73 @@ pub fn build(spec: &Spec, f: &Frame) -> Result<Cell> {
     };
     adopt(drawn, &c)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::geom::MosKind;
+    use std::collections::BTreeSet;
+
+    /// Nets joined to VSS through NMOS whose gate `on` says conducts.
+    fn pulled(c: &Circuit, on: &dyn Fn(&str) -> bool) -> BTreeSet<String> {
+        let mut down: BTreeSet<String> = ["VSS".to_string()].into();
+        loop {
+            let before = down.len();
+            for m in c.devices.iter().filter(|m| m.kind == MosKind::N && on(&m.g)) {
+                if down.contains(&m.d) || down.contains(&m.s) {
+                    down.insert(m.d.clone());
+                    down.insert(m.s.clone());
+                }
+            }
+            if down.len() == before {
+                return down;
+            }
+        }
+    }
+
+    /// Every tree netlist of the case files, switch by switch, with CLK high
+    /// and every input vector (complements the opposite): only the devices
+    /// gated by CLK or an input conduct. PreH-Diff-1 and DCVS pull H down
+    /// exactly when H's function is 0 and HB when it is 1; PreH-Sing-1 pulls
+    /// HB down when all inputs are 1; domino pulls X down when all are 1.
+    #[test]
+    fn trees_pull_down_as_their_function_says() {
+        let kit = crate::tech::Kit::open().expect("the kit (PDK_ROOT)");
+        let t = crate::template::Template::load(Path::new("template/branchsense.toml"), kit.rules.grid).unwrap();
+        let f = Frame::new(&t, &kit.rules);
+        let specs = load_specs(Path::new("tests/cases")).unwrap();
+        let mut seen = 0;
+        for s in specs.iter().filter(|s| ["phd1", "dcvs", "domino", "phs1"].contains(&s.family.as_str())) {
+            let c = netlist(s, &f).unwrap().unwrap();
+            let n = s.int("inputs").unwrap();
+            let xor = c.logic[0].1.contains('^');
+            for v in 0u32..(1 << n) {
+                let bit = |i: u32| (v >> (i - 1)) & 1 == 1;
+                let on = |g: &str| -> bool {
+                    if g == "CLK" {
+                        return true;
+                    }
+                    let Some(rest) = g.strip_prefix('A') else { return false };
+                    let (num, neg) = match rest.strip_suffix("_N") {
+                        Some(k) => (k, true),
+                        None => (rest, false),
+                    };
+                    num.parse::<u32>().map(|i| bit(i) != neg).unwrap_or(false)
+                };
+                let value = if xor { v.count_ones() % 2 == 1 } else { v == (1 << n) - 1 };
+                let down = pulled(&c, &on);
+                let ctx = format!("{} vector {v:0w$b}", s.name, w = n as usize);
+                match s.family.as_str() {
+                    "phd1" | "dcvs" => {
+                        assert_eq!(down.contains("H"), !value, "{ctx}: H");
+                        assert_eq!(down.contains("HB"), value, "{ctx}: HB");
+                    }
+                    "phs1" => assert_eq!(down.contains("HB"), value, "{ctx}: HB"),
+                    _ => assert_eq!(down.contains("X"), value, "{ctx}: X"),
+                }
+            }
+            seen += 1;
+        }
+        assert_eq!(seen, 20, "PreH-Sing-1, PreH-Diff-1, DCVS XOR and AND, domino: 4 cells each");
+    }
+}

@@ -1,5 +1,6 @@
-//! CDL from the generator's intent: the netlist it meant to draw, never
-//! extracted from the layout.
+//! CDL from the generator's intent: each cell's devices are its family's
+//! netlist (`cells::netlist`), written from the case before any drawing and
+//! never recorded by the drawing code or extracted from the layout.
 
 use crate::geom::{um, Cell};
 use std::fmt::Write;

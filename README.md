@@ -45,7 +45,7 @@ stops with one line naming a tool it cannot have, then runs `make test`.
 | path | what |
 |---|---|
 | `template/branchsense.toml` | the one row template: height in 0.42 um tracks (11–15), SITE, rails, pin tracks, NWell/pSD edges, tap policy |
-| `src/` | the crate: `geom.rs` (integer-nm rectangles, kit layer names), `rules.rs` (rule table read from the kit's `sg13g2_tech_mod.json`), `tech.rs` (kit location, GDS numbers read from the kit's `sg13g2.lyp`), `template.rs`, `layout.rs` (row frame, contacts, poly contacts, transistor strips), `cells/` (one family per file), `netlist.rs` (the families' transistor netlists), `engine/` (the netlist-first layout engine that draws the row cells, the SDL latches and the PreH-Sing-1 cells), `views/` (GDS via gds21, LEF via lef21 with antenna data per pin, CDL from intent), `checks.rs` (check layouts) |
+| `src/` | the crate: `geom.rs` (integer-nm rectangles, kit layer names), `rules.rs` (rule table read from the kit's `sg13g2_tech_mod.json`), `tech.rs` (kit location, GDS numbers read from the kit's `sg13g2.lyp`), `template.rs`, `layout.rs` (row frame, contacts, poly contacts, transistor strips, which record no device), `cells/` (one family per file: each writes its transistor netlist, the cell's CDL, before any drawing), `netlist.rs` (the netlist type), `engine/` (the netlist-first layout engine that draws the row cells, the SDL latches and the PreH-Sing-1 cells; the PreH-Diff-1, DCVS and domino cells are placed by their family's own drawing code, which reads the case's sizes and records no device), `views/` (GDS via gds21, LEF via lef21 with antenna data per pin, CDL from each family's netlist), `checks.rs` (check layouts) |
 | `tests/cases/` | the cells to build and their parameters (widths, fingers, sites) |
 | `flows/` | kit DRC/LVS wrappers, the damage tools that make faulty copies (`damage.py` GDS in KLayout Python, `damage_views.py` LEF/Liberty/Verilog/CDL, `damage_src.py` the generator's source), the other heights (`heights.py`), OpenROAD LEF read-back, the test runner |
 | `lib/` | committed views: `branchsense.lef` (with our SITE), `branchsense.v` (Verilog models: specify delays and timing checks from the tt Liberty, see "Verilog models"), `branchsense_typ_1p20V_25C.lib` and `branchsense_slow_1p08V_125C.lib` (NLDM Liberty, named like the kit's, clocked arcs for the dynamic cells) |
@@ -98,7 +98,23 @@ run overwrites nothing.
 - Kit LVS of every cell against its intent CDL (the wrapper reads the log,
   since `run_lvs.py` exits 0 on mismatch). Cells are tapless, so each is checked
   between TAP cells; a cell with no devices (TAP, FILL) is checked ahead of a
-  probe inverter that gets its bulk ties only through the cell's rails.
+  probe inverter that gets its bulk ties only through the cell's rails. The
+  intent CDL of every cell with devices is its family's netlist
+  (`cells::netlist`), written from the case entry before and apart from the
+  drawing; the drawing records no device (the engine draws the netlist it
+  is given; the PreH-Diff-1, DCVS and domino drawing code places devices from
+  the same case sizes), and a drawn cell takes its ports, devices, logic and
+  clocking from the netlist, every port checked against a drawn pin. A unit
+  test walks every tree netlist switch by switch over all input vectors
+  (PreH-Sing-1, PreH-Diff-1, DCVS, domino: the pulled-down node is the one
+  the cell's function says).
+- The case `c-intent-cdl` (`tests/fixtures/c-intent-cdl/`, from the shared
+  cases folder): kit LVS of the built XOR3_PHD1 (TAP | cell | TAP) against
+  `XOR3_PHD1.ref.cdl`, a subcircuit not made by the generator (its header:
+  written from this README and `tests/cases/phd1.toml`) (`flows/intent_ref.py`, the
+  verdict read from the kit's log): must match. The same check fails on a
+  copy of the case without its reference, with the reference cut mid-line
+  (no verdict: exit 2) and with N3 at 0.8 um in the reference (mismatch).
 - Damage, on copies in `build/test/damage/`, each must be caught: INV_1's pin
   Metal1 moved to M1.b − 5 nm from its neighbour (DRC must report M1.b); the
   contacts of INV_1's output NMOS drain removed (LVS must fail); FILL1's VSS
@@ -240,7 +256,16 @@ run overwrites nothing.
   two NMOS stacks' inner nodes joined), NAND5_PHS1 from one with the delay
   chain's net d1 renamed d0 (two stage outputs joined), and SDL_N and
   NAND3_PHS1 each with the channel of its leftmost NMOS gate drawn as
-  diffusion (one diffusion joins two nets). The product has no fault switch; every
+  diffusion (one diffusion joins two nets). Likewise copies whose drawing
+  code (PreH-Diff-1, DCVS, domino) has one changed argument in a strip call:
+  N3 drawn at four fifths of `n3_w_um` (XOR3_PHD1; also a mismatch against
+  the case `c-intent-cdl`'s reference), one column of each two-level XOR
+  tree strip named u(i,0) for u(i,1) (XOR5_PHD1), the DCVS AND's parallel
+  devices at four fifths of `tree_w_um` (NAND3_DCVS), the domino keeper's
+  gate at four fifths of `keeper_l_um` (NAND3_DOM). In each the copy's CDL
+  must come out byte for byte the intact one (a CDL recorded by the drawing
+  would follow it) and kit LVS must report a mismatch in its log (a crash
+  is not a catch). The product has no fault switch; every
   planted fault is an edit a damage tool (`flows/damage*.py`,
   `flows/tadl/mutate.py`, `flows/block/damage_netlist.py`) makes to a
   copy.
@@ -485,7 +510,11 @@ ring two gates bridged in poly above the strip and two below; the
 last level and the two-finger foot share one strip, tree nodes are joined
 on Metal2 tracks above the CLK trunk, inputs are contacted below the tree
 on pin bars. Sizes: `tests/cases/phd1.toml` (tree 1.0 um, N1 = N2 =
-0.4/0.13 um, P 0.5 um).
+0.4/0.13 um, P 0.5 um). The circuit is written first (`phd1::netlist`, the
+CDL); the placement above is the family's own drawing code
+(`phd1::draw`), not the engine, reading the same sizes and recording no
+device; kit LVS compares the two. The DCVS and domino cells are built the
+same way (`dcvs.rs`, `domino.rs`).
 
 Beyond the TADL paper: N1/N2 reach the foot through N3 (S → F), gated by
 EN = NAND(H, HB), so the sense amplifier engages only once the tree has
