@@ -9,7 +9,9 @@ sizes).
 case.toml: cell = "NAME", reference = "FILE.cdl", expected_landed = "match"
 (or "mismatch"). The layout is DIR/NAME_TAPPED.gds (TAP | cell | TAP; DIR
 defaults to build/check/lvs) or --gds; its LVS context is DIR/NAME_TAPPED.cdl
-with the cell's own subcircuit replaced by the reference. The kit's verdict
+with the cell's own subcircuit replaced by the reference (the instance
+joins the reference's ports by position, so its port order must be the
+cell's CDL order: another order is a mismatch). The kit's verdict
 is read from its log ("Congratulations! Netlists match." or "Netlists don't
 match"); exit 0 when it is the expected one (--expect, else the case's
 expected_landed), 1 when it is the other, 2 when there is none (a missing or
