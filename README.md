@@ -32,10 +32,10 @@ largest part); `make test` takes about 18 to 26 minutes on 8 cores (`.ci/run`
 on a clean clone of commit c497cb1 with an empty `HOME`, this 8-core machine:
 1055 s, 195 passed, 0 failed; the characterization 395 s beside the
 every-vector benches, 376 s; earlier, commit 3c5fbbf: 1572 s, 186 passed)
-and about 62 on two (`taskset -c 0,1`, a clean clone of commit ef14554, 186
-checks then, with an empty `HOME`, same machine: 3735 s, 186 passed, 0
-failed; the characterization 1955 s beside the every-vector benches, 1545 s;
-not re-run on two cores since the nine checks of commit b50f986 were added). CI runs `.ci/run`: it sets the same defaults, checks
+and about 57 on two (`taskset -c 0,1`, a clean clone of commit fec7f44 with
+an empty `HOME`, same machine: 3432 s, 195 passed, 0 failed; the
+characterization 1568 s beside the every-vector benches, 1138 s; earlier,
+commit ef14554: 3735 s, 186 passed). CI runs `.ci/run`: it sets the same defaults, checks
 every tool the checks call (the klayout module in `$PYTHON_EXE`, KLayout,
 Magic, netgen, ngspice, Icarus, Yosys, OpenROAD, OpenSTA, ORFS, the kit),
 installs with `apt-get` what a Debian package provides and is missing,
