@@ -17,7 +17,7 @@
 //! compares the two.
 
 use super::phd1::{first_x, out_pins, route_tracks, xor_inputs, xor_net, xor_tree};
-use super::tadl::{col, gate, nand_tree, ports_diff, precharge_clk, precharge_loads, sense_amp, series_tree};
+use super::tadl::{col, gate, nand_tree, ports_hhb, precharge_clk, precharge_loads, sense_amp, series_tree};
 use super::Spec;
 use crate::error::{Error, Result};
 use crate::geom::{Cell, CellClass, Layer, Nm, PinDir, Rect};
@@ -41,7 +41,7 @@ pub fn netlist(s: &Spec, f: &Frame) -> Result<Circuit> {
     let mut c = Circuit::new(&s.name, CellClass::Core);
     if function(s)? == "xor" {
         let n = xor_inputs(s)?;
-        ports_diff(&mut c, n, "^");
+        ports_hhb(&mut c, n, "^", true);
         precharge_loads(&mut c, wp, lmin);
         xor_net(&mut c, n, wt, lmin);
     } else {
@@ -49,7 +49,7 @@ pub fn netlist(s: &Spec, f: &Frame) -> Result<Circuit> {
         if n < 2 {
             return Err(Error::msg(format!("{}: {} needs >= 2 inputs", s.source, s.name)));
         }
-        ports_diff(&mut c, n, "*");
+        ports_hhb(&mut c, n, "*", true);
         precharge_loads(&mut c, wp, lmin);
         nand_tree(&mut c, "HB", "F", n, wt, lmin);
         c.group("parallel");
@@ -107,8 +107,9 @@ fn draw_and(s: &Spec, f: &Frame) -> Result<Cell> {
     let r = f.r;
     let n = s.int("inputs")?;
     let (wt, wp, wroute) = (s.um("tree_w_um")?, s.um("p_w_um")?, s.um("route_w_um")?);
-    if n < 2 || wp > f.p_top - f.p_bot {
-        return Err(Error::msg(format!("{}: {} needs >= 2 inputs and PMOS that fit the template", s.source, s.name)));
+    // (At least two inputs is the netlist's check.)
+    if wp > f.p_top - f.p_bot {
+        return Err(Error::msg(format!("{}: {} PMOS do not fit the template", s.source, s.name)));
     }
     let lmin = r.nm("Gat_a");
     let (a, half) = (r.nm("Cnt_a"), r.nm("M1_a") / 2);

@@ -65,11 +65,10 @@ pub fn draw(s: &Spec, f: &Frame) -> Result<Cell> {
     let (wt, wp, wn) = (s.um("tree_w_um")?, s.um("p_w_um")?, s.um("inv_wn_um")?);
     let lk = s.um("keeper_l_um")?;
     let lmin = r.nm("Gat_a");
-    if n < 2 || wt > f.n_top - f.n_bot - 600 || wn > wt || wp > f.p_top - f.p_bot || lk < lmin {
-        return Err(Error::msg(format!(
-            "{}: {} needs >= 2 inputs, a keeper at least the minimum length, and sizes that fit the template",
-            s.source, s.name
-        )));
+    // (At least two inputs and a keeper no shorter than the minimum are the
+    // netlist's checks.)
+    if wt > f.n_top - f.n_bot - 600 || wn > wt || wp > f.p_top - f.p_bot {
+        return Err(Error::msg(format!("{}: {} sizes do not fit the template", s.source, s.name)));
     }
     let (a, half) = (r.nm("Cnt_a"), r.nm("M1_a") / 2);
     let pad_half = a / 2 + r.nm("Cnt_d");

@@ -37,7 +37,7 @@
 //! their Via1); S and F cross the cell on Metal2 at the sense amplifier's
 //! height, H and HB reach the detector on Metal2 below it.
 
-use super::tadl::{col, gate, ports_diff, precharge_clk, precharge_sa, sense_amp, SenseAmp};
+use super::tadl::{col, gate, ports_hhb, precharge_clk, precharge_sa, sense_amp, SenseAmp};
 use super::Spec;
 use crate::error::{Error, Result};
 use crate::geom::{Cell, CellClass, Layer, MosKind, Nm, PinDir, Rect};
@@ -74,7 +74,7 @@ pub fn netlist(s: &Spec, f: &Frame) -> Result<Circuit> {
     let (wnn, wnp, w3) = (s.um("en_wn_um")?, s.um("en_wp_um")?, s.um("n3_w_um")?);
     let lmin = f.r.nm("Gat_a");
     let mut c = Circuit::new(&s.name, CellClass::Core);
-    ports_diff(&mut c, n, "^");
+    ports_hhb(&mut c, n, "^", true);
     precharge_sa(&mut c, wp, lmin, wsa, lsa, lsa);
     c.group("enable");
     c.pmos("EN", "H", "VDD", wnp, lmin);
@@ -191,8 +191,9 @@ pub(super) fn xor_tree(c: &mut Cell, f: &Frame, n: i64, wt: Nm, x_first: Nm, yg:
     // Two rows of input contacts below the tree: Ai_N (on its bridge) over Ai.
     let y1 = t0 - gat_c - gat_b - pad_half;
     let y2 = y1 - 2 * pad_half - gat_b;
-    if n < 3 || n % 2 == 0 || y2 - pad_half < f.m1_lo() + r.nm("M1_b") {
-        return Err(Error::msg(format!("{}: needs an odd number of inputs >= 3 (levels in pairs) and a tree that fits the template", c.name)));
+    // (The odd input count >= 3 is the netlist's check, xor_inputs.)
+    if y2 - pad_half < f.m1_lo() + r.nm("M1_b") {
+        return Err(Error::msg(format!("{}: needs a tree that fits the template", c.name)));
     }
     // Contacted pitch: every column is a node.
     let p = 2 * f.step(lmin);

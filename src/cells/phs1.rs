@@ -38,7 +38,7 @@ pub fn netlist(s: &Spec, f: &Frame) -> Result<Circuit> {
     }
     let lmin = f.r.nm("Gat_a");
     let mut c = Circuit::new(&s.name, CellClass::Core);
-    ports_hhb(&mut c, n, "*");
+    ports_hhb(&mut c, n, "*", false);
     precharge_sa(&mut c, wp, lmin, wsa, l1, l2);
     nand_tree_chains(&mut c, "HB", "T", n, wt, lmin, chains);
     delay_chain(&mut c, stages, s.um("delay_wn_um")?, s.um("delay_wp_um")?, lmin);

@@ -3,7 +3,7 @@
 //! (its figures are lost).
 //!
 //! Netlist pieces (`precharge_sa`, `precharge_loads`, `delay_chain`,
-//! `nand_tree`, `ports_hhb`, `ports_diff`) for every TADL, DCVS and domino
+//! `nand_tree`, `ports_hhb`) for every TADL, DCVS and domino
 //! family, written before and apart from any drawing: the precharge PMOS and the
 //! cross-coupled sense amplifier, the delayed sense enable (CLK through an
 //! even inverter chain), the series NMOS tree with its clocked foot. Each
@@ -95,27 +95,15 @@ fn series_chain(c: &mut Circuit, top: &str, bottom: &str, inner: &str, n: i64, w
 }
 
 /// Ports, logic and clocking of an N-section gate with outputs H / HB:
-/// inputs A1..An, CLK, H, HB; H is the function (`op` joins the inputs), HB
-/// its complement; precharged high on CLK low.
-pub fn ports_hhb(c: &mut Circuit, n: i64, op: &str) {
+/// inputs A1..An (with `complements`, A1 A1_N .. An An_N, as a
+/// differential-input gate takes them), CLK, H, HB; H is the function (`op`
+/// joins the true inputs), HB its complement; precharged high on CLK low.
+pub fn ports_hhb(c: &mut Circuit, n: i64, op: &str, complements: bool) {
     for i in 1..=n {
         c.input(&format!("A{i}"));
-    }
-    c.clock("CLK");
-    c.output("H");
-    c.output("HB");
-    let x: Vec<String> = (1..=n).map(|i| format!("A{i}")).collect();
-    c.logic = vec![("H".into(), x.join(op)), ("HB".into(), format!("!({})", x.join(op)))];
-    c.seq = Some(Seq::PrechargeHigh { clock: "CLK".into() });
-}
-
-/// Ports, logic and clocking of a differential-input gate with outputs H /
-/// HB: A1 A1_N .. An An_N, CLK, H, HB; H is the function (`op` joins the
-/// true inputs), HB its complement; precharged high on CLK low.
-pub fn ports_diff(c: &mut Circuit, n: i64, op: &str) {
-    for i in 1..=n {
-        c.input(&format!("A{i}"));
-        c.input(&format!("A{i}_N"));
+        if complements {
+            c.input(&format!("A{i}_N"));
+        }
     }
     c.clock("CLK");
     c.output("H");
