@@ -31,8 +31,8 @@ nominal_load_pf = 0.003
 # src/charz/history.rs), and every setup_rising is at least this arrival
 # (50 % to 50 %: this plus half of each edge). With 0.25 ns NAND7_PHS1
 # evaluates 1111110 after 0111111 wrong at tt (HB shares its charge with
-# the tree's discharged nodes and loses the race; README,
-# "Characterization").
+# the tree's discharged nodes and loses the race;
+# docs/characterization.md).
 late_arrival_ns = 0.5
 # Set-up / hold search: the data edge's 50 % point this far before / after
 # the CLK rise's 50 % point. A search brackets the pass/fail boundary to

@@ -95,7 +95,7 @@ estimate = "platforms/ihp-sg13g2/setRC.tcl"
 
 # ---- block constraints (every SDC the flows write) -----------------------
 [block]
-clock_period_ns = 4.0          # choice: the characterization clock (2 ns phases), README "Characterization"
+clock_period_ns = 4.0          # choice: the characterization clock (2 ns phases), docs/characterization.md
 clock_transition_ns = 0.08     # choice: the characterization's nominal slew ([clocked] nominal_slew_ns)
 # Data inputs of a gate change while its clock is low (it precharges) and
 # must hold while it is high: spec "Views that carry the clocking rules" "inputs stay stable while CLK is
@@ -112,7 +112,7 @@ unclocked_output_delay_ns = 0.0
 # choice: CTS sizes the clock tree with this corner's Liberty, where
 # CLKBUF is weakest, so CLK pins stay within their max_transition at every corner
 cts_corner = "slow"
-routing_layers = ["Metal2", "Metal4"]  # choice: README "Antenna data": with Metal5 a long Metal4 run hangs on its load's gate alone
+routing_layers = ["Metal2", "Metal4"]  # choice: docs/antenna.md: with Metal5 a long Metal4 run hangs on its load's gate alone
 
 [derate]
 # choice: no on-chip-variation derate: each corner's Liberty is our own

@@ -1,0 +1,343 @@
+<!-- Part of the branchsense documentation; start at ../README.md. -->
+
+# Checks (`make test`)
+
+- Rust unit tests (template limits, lef21 repair, all-pairs abutment sequence).
+- Kit DRC, full deck, zero markers: every cell between TAP cells, plus an
+  abutment array in which every cell stands next to every other cell (and
+  itself) in rows of all four orientations (N, FS, FN, S) sharing rails, at
+  the default 13 tracks.
+- The other heights the template accepts (11, 12, 14, 15 tracks): every cell
+  is built alone there (`flows/heights.py`); the cells that build are kit
+  DRC checked the same way (between TAPs and in their abutment array) and
+  each is kit LVS checked between TAPs; the cells that do not build, with
+  the generator's reason, are rows of `reports/unmet.md`. Today 23 of 37
+  build at 11 tracks, 19 at 12, 20 at 14 and all 37 at 15 (see [The
+  template and why 13 tracks](template.md)).
+- Kit LVS of every cell against its intent CDL (the wrapper reads the log,
+  since `run_lvs.py` exits 0 on mismatch). Cells are tapless, so each is checked
+  between TAP cells; a cell with no devices (TAP, FILL) is checked ahead of a
+  probe inverter that gets its bulk ties only through the cell's rails. The
+  intent CDL of every cell with devices is its family's netlist
+  (`cells::netlist`), written from the case entry before and apart from the
+  drawing; the drawing records no device (the engine draws the netlist it
+  is given; the PreH-Diff-1, DCVS and domino drawing code places devices from
+  the same case sizes), and a drawn cell takes its ports, devices, logic and
+  clocking from the netlist, every port checked against a drawn pin. A unit
+  test walks every tree netlist switch by switch over all input vectors
+  (PreH-Sing-1, PreH-Diff-1, DCVS, domino: the pulled-down node is the one
+  the cell's function says).
+- The case `c-intent-cdl` (`tests/fixtures/c-intent-cdl/`, from the shared
+  cases folder): kit LVS of the built XOR3_PHD1 (TAP | cell | TAP) against
+  `XOR3_PHD1.ref.cdl`, a subcircuit not made by the generator (its header:
+  written from the README and `tests/cases/phd1.toml`) (`flows/intent_ref.py`, the
+  verdict read from the kit's log): must match. The same check fails on a
+  copy of the case without its reference, with the reference cut mid-line
+  (no verdict: exit 2) and with N3 at 0.8 um in the reference (mismatch).
+- Damage, on copies in `build/test/damage/`, each must be caught: INV_1's pin
+  Metal1 moved to M1.b − 5 nm from its neighbour (DRC must report M1.b); the
+  contacts of INV_1's output NMOS drain removed (LVS must fail); FILL1's VSS
+  rail cut (LVS must fail).
+- OpenROAD reads the kit tech LEF then ours without error or warning; the
+  committed `lib/branchsense.lef` equals the regenerated one.
+- LEF antenna data (see [Antenna data](antenna.md)): `flows/lef_antenna.py` recomputes
+  every signal pin's gate and diffusion area from the library GDS (KLayout
+  net extraction from the pin label) and compares them with the LEF's
+  ANTENNAGATEAREA / ANTENNADIFFAREA; a signal pin that reaches neither, a
+  missing or extra statement, or a difference above 1e-4 um² fails it.
+- Bad inputs (10 and 16 tracks, 12.5 tracks, a pin width off grid, no
+  `PDK_ROOT`, a `PDK_ROOT` without the kit, an unknown cell family, an unknown
+  cell name): one-line error, non-zero exit, `build/` unchanged.
+- Liberty: the committed LEF, Verilog and both Liberty files equal the ones
+  regenerated from source (characterization is deterministic: extracted
+  netlists are put in a canonical order, ngspice runs with fixed options,
+  values are rounded to 3 significant digits); Yosys `read_liberty -lib` reads
+  both; one arc per cell is re-simulated alone at a random table point (seed
+  1 unless `--seed`, printed) and must land within 10 % of the table read
+  back from the file; CLKBUF rise and fall agree within 10 % over its whole
+  tt table. For a clocked gate that re-simulation replays the evaluation
+  history the Liberty names for the arc (`verify_tt`, `verify_slow`): it
+  finds a table that is not what that stimulus gives (damaged, stale, read
+  from another file), not a stimulus that misses the slowest case. Two
+  checks use stimuli that are not the characterizer's:
+  - `arrival_case`: the case `c-hb-arrival` (`tests/fixtures/`, a running
+    4 ns clock, the inputs 1 ns before each CLK rise, eight cycles of the
+    vector that makes H fall, then all ones), with eight cycles of every
+    representative vector before all ones (each from the DC point with it
+    applied), all again with the inputs at the Liberty's set-up
+    (`flows/tadl/arrival.py --histories --setup-arrival`): NAND5/7/9_PHS1's
+    CLK→HB in the tt Liberty within 10 % of the slowest evaluation. Its
+    planted copies: NAND9_PHS1's table at 1.101 and 0.899 × that slowest
+    value, the other cells untouched, each fails naming NAND9_PHS1 alone;
+    at 1.099 and 0.901 it passes; a case file missing or garbled, a
+    Liberty file missing or with that table `nan`, the netlists missing:
+    each fails.
+  - `arcs_bench_tt`, `arcs_bench_slow`: every TADL, DCVS and domino
+    output's CLK→output evaluation in the Liberty at least 0.9 × and at
+    most 1.5 × the slowest evaluation of the every-vector benches (every
+    vector, the inputs a quarter into the low phase, the TADL gates
+    driving an SDL_N; the first cycle, from the DC point, left out), at the
+    bench's CLK transition and load (`flows/tadl/arcs_vs_bench.py`). The
+    tables hold histories and arrivals the benches do not apply, hence the
+    wider upper side. Planted: one output at 0.899 × (NAND9_PHS1 HB,
+    NAND9_DOM Y) and one at 1.501 × (XOR9_PHD1 H), the rest untouched, each
+    fails naming it alone; 0.901 × and 1.499 × pass; a bench run without
+    its cycle list, a cycle list with a `nan` delay, a Liberty file missing
+    or with a table `nan`: each fails.
+- Damage on views: a LEF pin moved 0.5 um off its Metal1 (caught by the
+  LEF-vs-GDS check), INV_1 A's ANTENNAGATEAREA halved (caught by the
+  antenna recomputation from the GDS), a Liberty `cell_rise` table halved
+  (caught by re-simulation).
+- A block that uses every one of the 37 library cells (477 netlist
+  instances: buffer trees, inverter chains, ties, a CLKBUF clock tree, and a
+  clocked section: NAND3..9_PHS1, XOR3..9_PHD1, XOR3..9_DCVS and
+  NAND3..9_DCVS each into an SDL_N, their H/HB out through BUF_1,
+  NAND3..9_DOM, an SDL_P on the inverted outputs of NAND9_PHS1, every gate
+  on inputs of its own, the complement rails of the dual-rail gates made by
+  INV_1) through `make block`'s flow (`flows/pnr/run.sh`, constraints
+  from `tests/cases/spec.toml` by `flows/spec.py`): CTS adds CLKBUFs on pclk, signals and
+  clocks routed on Metal2–Metal4 with zero detailed-route violations, the
+  merged GDS passes the kit DRC, OpenROAD `check_antennas` on the routed
+  block reads our pins' antenna data (every instance signal pin carries it;
+  the count is checked) and finds 0 violations, and the kit's KLayout
+  antenna deck finds 0 markers on the merged GDS (see [Antenna data](antenna.md)), LVS
+  against the routed netlist matches uniquely (3924 devices), OpenSTA
+  with the SPEF meets set-up and hold at tt and slow with no slew,
+  capacitance (max, and min where the Liberty gives one) or fan-out
+  violation. The run fails if any library cell is
+  missing from the routed DEF; the routed netlist simulates equal to its
+  RTL in Icarus with the models' specify delays and timing checks
+  (`iverilog -gspecify`, `flows/pnr/sim.sh`: 4000 fixed-seed vectors, one
+  5 ns step per pclk phase, the clocked data changing a quarter period
+  after pclk falls; no iverilog warning, no timing violation, outputs
+  lagging their inputs) and shows the X cases (`tests/cases/block/tb_x.v`,
+  see [Verilog models](verilog.md)).
+- The specification check (`spec_check`, `flows/spec.py check`): every SDC
+  this run's flows wrote (the every-cell block, make block on the CI
+  pipeline, ORFS, the two-stage STA, make block's default for a netlist
+  without a clock), both Liberty files' limits (max_capacitance and
+  max_fanout recomputed from each file's own tables and input
+  capacitances, a clocked output's max_capacitance and min_capacitance
+  against the load range its cell notes, default_max_transition, default_fanout_load, every CLK pin's
+  and clock driver's max_transition, each table covering the limit, the
+  corner's VDD, temperature and models), the ORFS platform's `config.mk`
+  (as make reads it) and `setRC.tcl`, each block corner's RC set-up and CTS
+  Liberty, the template and the generator's height limits and the README
+  constraint table equal `tests/cases/spec.toml` within its tolerance; and
+  no source file types an SDC number of its own. `damage_spec_values`
+  plants each compared value in a copy of the one file that holds it, 1.5
+  tolerances off on each side (integers one off, names and paths changed),
+  the rest untouched: each copy fails the check naming that value (171
+  copies at commit 3c5fbbf, among them a `min_capacitance` on an output
+  without a noted load range, and the noted `min_capacitance` and
+  `max_capacitance` of a clocked output past its load range on each
+  side). The block STA's limits are each planted on the pin the intact
+  run reports worst (`damage_block_slew`, `_cap`, `_fanout`: just
+  below its value, exactly one violation; `block_*_above`: just above,
+  none).
+- `make block` on a netlist CI writes on the fly
+  (`flows/block/gen_pipeline.py`, three lanes of a two-section pipeline: a
+  NAND3_PHS1, an XOR3_DCVS with INV_1 complements and a NAND3_DOM on CLK,
+  an XOR3_PHD1 and a NAND3_PHS1 on CLK through an inverter, SDL_N latches,
+  buffers, ties; 71 instances) ends clean with its default constraints:
+  the same sign-off as above, antennas included, and its routed netlist
+  elaborates with the timed models (`iverilog -gspecify`, no warning;
+  `flows/block/models.sh`). Damage: the models' `__ICARUS__` guards
+  removed in a copy, the same stage fails on that routed netlist.
+- Bad input to `make block`, each in a copy of that netlist and each with
+  one line on stderr naming it (make adds its own `make: *** ... Error`
+  line), a non-zero exit and nothing under `build/block/` changed: an
+  unknown cell, an input pin left unconnected, a net driven twice, the
+  clock port removed, `CLOCK=` naming no port. A run that fails after the
+  check (an SDC OpenROAD refuses) leaves the last good `build/block/<name>/`
+  as it was. The netlist checker refuses 12 faults, each with one line
+  naming it (the four above plus a constant on a pin, `assign`, a tie on
+  CLK, two clock ports, an undriven net, an undriven output, a TAP
+  instance, an unknown pin).
+- OpenROAD-flow-scripts with `platforms/branchsense` on a one-lane pipeline
+  (25 cells) through detailed route, signals on Metal2–Metal4 as in `make
+  block`: zero violations, every instance of the netlist outside the clock
+  network kept with its own cell, every routing layer's tracks on the site
+  grid, TAP gaps within 36 um, every net routed, VDD/VSS grid and pins, and
+  `make block`'s antenna check (`flows/block/antenna.py` on the routed
+  block with the platform's LEF: every signal pin with antenna data, 0
+  `check_antennas` violations). Damaged copies, each caught: Metal2 tracks
+  as the kit platform of ORFS makes them (0.42 um pitch), an SDL_N gone, a
+  net's wires removed, the route metrics reporting 3 violations, the block
+  read with a LEF copy without SDL_N HB's antenna data. ORFS's own LVS
+  step is not run (it fails as installed).
+- Kit DRC: a KLayout crash (no report written) is run again, three runs at most, and said
+  (`flows/drc.sh`); no check is limited by seconds.
+- A layout that does not realise its netlist is caught by kit LVS: copies
+  of the generator's source (`flows/damage_src.py`, built in
+  `build/test/damage/`) whose engine draws a cell wrongly while its CDL
+  stays the intact one: SDL_N from a circuit with net m1 renamed m2 (the
+  two NMOS stacks' inner nodes joined), NAND5_PHS1 from one with the delay
+  chain's net d1 renamed d0 (two stage outputs joined), and SDL_N and
+  NAND3_PHS1 each with the channel of its leftmost NMOS gate drawn as
+  diffusion (one diffusion joins two nets). Likewise copies whose drawing
+  code (PreH-Diff-1, DCVS, domino) has one changed argument in a strip call:
+  N3 drawn at four fifths of `n3_w_um` (XOR3_PHD1; also a mismatch against
+  the case `c-intent-cdl`'s reference), one column of each two-level XOR
+  tree strip named u(i,0) for u(i,1) (XOR5_PHD1), the DCVS AND's parallel
+  devices at four fifths of `tree_w_um` (NAND3_DCVS), the domino keeper's
+  gate at four fifths of `keeper_l_um` (NAND3_DOM). In each the copy's CDL
+  must come out byte for byte the intact one (a CDL recorded by the drawing
+  would follow it) and kit LVS must report a mismatch in its log (a crash
+  is not a catch). The product has no fault switch; every
+  planted fault is an edit a damage tool (`flows/damage*.py`,
+  `flows/tadl/mutate.py`, `flows/block/damage_netlist.py`) makes to a
+  copy.
+- The block's LVS is Magic + netgen with the kit's netgen setup
+  (`flows/lvs_netgen.sh`: Magic flat extraction of the merged GDS, top labels
+  as ports; the flattened intent CDL; parallel devices merged, W and L
+  compared; the verdict must be exactly "Circuits match uniquely."). Why not
+  the kit KLayout deck, measured: with the XOR cells in the block it reports
+  "Netlists don't match" on a DRC-clean, correctly wired block. Flattened, it
+  pairs the twin tree nodes u(i,0)/u(i,1) by guess (60 nets "match with
+  warning", 24 PreH-Diff-1 tree devices mismatched); cell by cell, the XOR
+  cells are symmetric under A1<->A1_N with H<->HB, so their pins get assigned
+  by guess and one or two XOR instances fail, a different pair on each run.
+  Netgen refines the whole graph from the named block ports and resolves
+  symmetries by pin name. Every cell alone is still compared by the kit
+  KLayout deck. Damage on the block, each caught: the nets on XOR9_DCVS's A1
+  and A1_N exchanged (the half of the cell's symmetry that changes the
+  function), and one XOR9_PHD1 tree device 1.2 um wide instead of 1 um.
+- Dynamic cells, post-extraction, every input vector at tt and slow against
+  their Verilog models (see [TADL cells](cells.md)): PreH-Sing-1 NANDs, PreH-Diff-1
+  XORs, DCVS XORs and NANDs (with an SDL_N load), domino NANDs; the SDL_N and
+  SDL_P latches hold both values through a precharge phase at slow.
+- Static row cells, post-extraction (`flows/row_vectors.py`): INV, BUF and
+  CLKBUF every input vector at tt and slow against their Verilog models;
+  TIEHI/TIELO at their rail (DC); TAP and FILL draw no DC current between the
+  rails. A copy of INV_1 with its NMOS gate on VSS and a copy of FILL1 with a
+  rail short fail it.
+- A KLayout XOR of Activ, GatPoly and Metal1 of every cell against every
+  sg13g2_stdcell cell (origins aligned, four orientations) finds no equal
+  pair (`flows/kit_xor.py`); a kit inverter planted in a copy
+  (`flows/damage.py kit_plant`, as drawn and mirrored) is found.
+- Clocked Liberty: OpenSTA reports a register-to-register path NAND3_PHS1 →
+  SDL_N → NAND3_PHS1 with set-up and hold checks met at both corners;
+  verify-arc re-simulates the clocked arcs too. The same block with an
+  8 ns clock (`sta_hold_falling_tt`, `_slow`): u1's inputs changing
+  2.1 ns into the 4 ns high phase (input delay −1.9 ns from the CLK fall)
+  violate its falling-edge hold (tt: slack −1.71 ns; without the
+  `hold_falling` groups OpenSTA reports the hold met by +0.34 ns: the case
+  this check exists for), and changing 0.3 ns after the fall meet every check.
+  Damage, each caught: every `hold_falling` group removed from a copy of
+  the tt Liberty (the mid-high-phase change is no longer flagged);
+  NAND3_PHS1's falling-edge holds 1 ns larger (the low-phase change is
+  flagged).
+- Verilog models against the routed block (after it is built; each a
+  damaged copy of `build/branchsense.v` that `flows/pnr/sim.sh` must
+  fail, for its own reason): every specify path delay 0 (no output lags
+  its inputs); the `__ICARUS__` guards of the specify timing checks
+  removed (iverilog warns of checks it ignores); the notifier no longer
+  driving X (the late change leaves H/HB known); SDL_N keeping its state
+  on an unknown input, as the old model did (the X does not reach Q);
+  NAND3_PHS1 evaluating an unknown input as Verilog operators do (X on A2
+  with A3 = 0 gives known H/HB).
+- Datasheets and `reports/area.md` / `area.csv` must equal the ones
+  regenerated in the run (the record from this run's benches; a number
+  changed in a copy is caught).
+- Antenna damage on the every-cell block's `make block` outputs
+  (`build/block/block/`), each caught: a LEF copy without SDL_N HB's
+  antenna data (the pin count fails: 1182 of 1198 pins), a LEF copy with
+  SDL_N H's gate area divided by 100 (`check_antennas` reports 16
+  violations: it reads the pin values), and a GDS copy with a 50 x 50 um
+  plate on the first `xa` input port whose wire reaches its gates through
+  the plate's metal and those below (the kit antenna deck reports Ant.b;
+  `xa[0]`, the port it used to be, now reaches its gates only through
+  Metal4, and a Metal3 plate there is no antenna while Metal3 is etched:
+  the kit deck rightly passes it, and `flows/damage.py` refuses such a
+  port).
+- The damage campaign prints a table at the end of the run; every mutant
+  must be caught.
+- Benchmarks: `branchsense build` of all cells (3.8 s with the layout
+  engine; 0.13 s CPU with the antenna areas before it), the characterization (about 90 s on 8 idle
+  cores, longer while the benches run beside it) and the every-vector bench
+  are printed at the end of the run.
+
+## Stage times
+
+With the evaluation histories (commit 3c5fbbf, `.ci/run` on a clean clone
+with an empty `HOME`, this 8-core machine): 1572 s in all, 186 passed, 0
+failed; characterization 610 s and the every-vector benches 572 s side by
+side, the arrival check 102 s, `verify_tt` and `verify_slow` 43 and 42 s,
+the every-cell block 115 s. The kit DRC of the 11- and 12-track layouts
+crashed once each in KLayout and ran clean the second time
+(`flows/drc.sh`). The runs below are older.
+
+`make test` prints each check's time and the total. Two runs of `.ci/run` on
+clean clones on this 8-core machine, one with all cores and one held to two
+(`taskset -c 0,1`, so `JOBS=2`); checks run in parallel, one ngspice job per
+core per bench, so the longest checks overlap; times are wall seconds of each
+check:
+
+| stage | 8 cores | 2 cores |
+|---|---:|---:|
+| build, unit tests, Magic extraction of every cell | 6 | 10 |
+| characterization, both corners (beside the benches) | 300 | 779 |
+| every-vector benches, TADL + DCVS (32 cell/corner runs) | 690 | 1597 |
+| domino benches / kit compositions | 127 / 101 | 96 / 205 |
+| kit DRC: library check layout / each of 4 other heights | 286 / 118–127 | 290 / 43–87 |
+| kit LVS, 37 cells (each) | 5–20 | 5–8 |
+| row cells against their models, tt and slow | 16 | 11 |
+| damage campaign (21 mutants, each) | 1–71 | 1–58 |
+| routed block of every cell: P&R, DRC, Magic + netgen LVS, simulation, STA | 175 | 166 |
+| area record regenerated and compared | 2 | 5 |
+| **total of the run** (`.ci/run` adds about 1 min of cargo build) | **702** | **1983** |
+
+Whole `.ci/run` on a clean clone: 12 min 24 s with 8 cores, 34 min 17 s with
+two; both 98 passed, 0 failed.
+
+`make block` and the ORFS platform changed the block row and added checks
+(113 now). Measured alone, each held to two cores (`taskset -c 0,1`) on a
+quiet machine, and inside one whole `make test` with 8 jobs while the
+machine ran other jobs (load 25–45 on 8 cores; that run took
+2581 s, every check slower, the every-vector bench 2480 s instead of 690):
+
+| check | 2 cores, alone | 8 jobs, busy machine |
+|---|---:|---:|
+| every-cell block through `make block`'s flow (P&R 30 s with CTS; DRC, LVS and STA at both corners side by side 64 s) + simulation | 95 | 426 |
+| `make block` on the CI pipeline (71 cells; P&R 10 s, sign-off 30 s) | 41 | 276 |
+| ORFS `route` on the one-lane pipeline (25 cells) and its checks | 49 | 272 |
+| netlist checker, 12 faults / bad input through `make block` (5) / late failure / ORFS damage (4) | 6 / under 1 each / 1 / under 1 each | 35 / 1 each / 1 / under 1 each |
+
+So on two cores the run grows by about the CI pipeline and the ORFS run
+(some 90 s of two-core work, the every-cell block itself now shorter than
+the 166 s above, DRC and LVS running side by side), well inside the hour.
+
+The antenna checks came after these runs. Measured in a full `make test`
+on this machine while it was shared (load 25–50 on 8 cores, so every stage
+ran slower than in the table): `lef_antenna` 4.5 s, its damage 9 s, the
+block's OpenROAD antenna check 2 s and kit antenna deck 21 s (inside the
+routed-block stage), the three block antenna damages 2, 2 and 18 s; that run
+ended 104 passed, 0 failed. `branchsense build` spends about 0.07 s more CPU
+on the antenna areas (0.13 s against 0.06 s).
+
+The table predates the falling-edge hold searches and the timed models.
+With them, one `make test` in the worktree on the same 8 cores while other
+engineers loaded them (load average 30–42): 2323 s wall, characterization
+1605 s, TADL vector bench 2224 s, the new checks 1–4 s each (the block's
+simulation stage 4 s), 107 passed, 0 failed — not comparable with the
+table's runs. The added work is the characterization's: the hold
+searches are 43 % of its ngspice job-time, about three quarters of the time of the rest,
+so on two cores (where characterization and benches share the CPU) the
+run should grow by roughly 6–8 minutes, to about 41 minutes; not
+measured on two idle cores.
+
+The merge of `main` (antenna data, falling-edge holds and timed models,
+the layout engine's row cells and SDL latches) into `make block`: one
+`make test` in the worktree on these 8 cores while other jobs ran (load
+7–13): 841 s wall, 136 passed, 0 failed (the Rust unit tests included).
+Characterization 440 s, TADL vector bench 743 s, kit DRC of the library
+277 s; the every-cell block through `make block`'s flow 164 s (P&R 83 s,
+75 s of it the detailed route on Metal2–Metal4 of a die grown for its 260
+ports; DRC, antennas, LVS, STA and the models side by side 74 s;
+simulation a few s), the CI pipeline 89 s, ORFS `route` 85 s; the
+antenna, model and simulation damage checks 0.3–8 s each. `branchsense
+build` of all cells now takes 3.8 s with the layout engine. The
+every-cell block's worst set-up slack at slow is 0.017 ns (XOR9_PHD1's
+precharge to its `xhb[3]` port through BUF_1 in the 2 ns low phase,
+4 ns clock): met, but thin.
