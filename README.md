@@ -134,7 +134,7 @@ RC set-up with the file, and finds no SDC number typed anywhere else.
 | `make block NETLIST=my.v TOP=name [CLOCK=clk] [PERIOD=ns]` | place, route and sign off a structural netlist of library cells; outputs in `build/block/<name>/` (see [Place and route a block](#place-and-route-a-block)) |
 | `make views` | only the cell views P&R needs (`branchsense build`: GDS, LEF, CDL; no characterization) |
 | `make pnr` | `flows/pnr/run.sh`: the block of every library cell through `make block`'s flow (antennas included), every cell placed, gate-level simulation with the timed models and the X cases (`flows/pnr/sim.sh`) |
-| `make test` | every check below, in parallel jobs (`JOBS=n` to limit) |
+| `make test` | every check of [docs/checks.md](docs/checks.md), in parallel jobs (`JOBS=n` to limit) |
 | `make drc`, `make lvs` | the kit DRC / LVS alone |
 | `make list` | the cells the case files define |
 
