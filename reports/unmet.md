@@ -35,8 +35,8 @@ compares it and prints it at the end); targets in `tests/cases/targets.toml`, de
 | NAND7 TADL energy at tt | <= 62.5 fJ (+10 %) | 63.1 fJ | reports/area.csv (every-vector bench) |
 | XOR9_DCVS H evaluates right under every screened history, slow | every history, at every table point of the nominal load | wrong under 1 of the screened evaluation histories, the first 000000000 after 000000001, arriving 0.5 ns before the CLK rise begins: wrong evaluation (the output that must stay high fell to 0.489 V) | build/branchsense_slow_1p08V_125C.lib (cell notes) |
 | XOR9_DCVS H evaluates right under every screened history, slow | every history, at every table point of the nominal load | wrong at 1 of its table points at the nominal load, the first 000000000 after 000000001, arriving at the CLK fall: wrong evaluation (the output that must stay high fell to 0.535 V) at CLK transition 0.3 ns, 0.003 pF | build/branchsense_slow_1p08V_125C.lib (cell notes) |
-| cells built at 11 tracks (what builds is kit DRC and LVS checked) | all 37 | 22 of 37; not built: XOR3_DCVS, XOR5_DCVS, XOR7_DCVS, XOR9_DCVS, XOR3_PHD1, XOR5_PHD1, XOR7_PHD1, XOR9_PHD1 (needs an odd number of inputs >= 3 (levels in pairs) and a tree that fits the template); NAND7_DCVS (the input contacts under its 1.8 um series stack reach the VSS rail at this row height); NAND9_DCVS (the input contacts under its 2 um series stack reach the VSS rail at this row height); NAND7_DOM, NAND9_DOM (needs >= 2 inputs, a keeper at least the minimum length, and sizes that fit the template); NAND5_PHS1 (no placement routed (19 sites: unrouted CLK HB)); NAND7_PHS1 (no placement routed (21 sites: unrouted CLK CLKD A2 A4 A6)); NAND9_PHS1 (no placement routed (23 sites: unrouted CLK d1 A2 A4 A6 A8)) | build/test/heights.tsv (flows/heights.py) |
-| cells built at 12 tracks (what builds is kit DRC and LVS checked) | all 37 | 32 of 37; not built: NAND9_DCVS (the input pins under its 2 um series stack are below the Metal1 minimum area (M1.d) at this row height); NAND9_DOM (needs >= 2 inputs, a keeper at least the minimum length, and sizes that fit the template); NAND3_PHS1 (no placement routed (18 sites: unrouted CLK H)); NAND5_PHS1 (no placement routed (19 sites: unrouted d0)); NAND9_PHS1 (no placement routed (23 sites: unrouted CLK HB A2 A4 A6 A8)) | build/test/heights.tsv (flows/heights.py) |
+| cells built at 11 tracks (what builds is kit DRC and LVS checked) | all 37 | 22 of 37; not built: XOR3_DCVS, XOR5_DCVS, XOR7_DCVS, XOR9_DCVS, XOR3_PHD1, XOR5_PHD1, XOR7_PHD1, XOR9_PHD1 (needs a tree that fits the template); NAND7_DCVS (the input contacts under its 1.8 um series stack reach the VSS rail at this row height); NAND9_DCVS (the input contacts under its 2 um series stack reach the VSS rail at this row height); NAND7_DOM, NAND9_DOM (sizes do not fit the template); NAND5_PHS1 (no placement routed (19 sites: unrouted CLK HB)); NAND7_PHS1 (no placement routed (21 sites: unrouted CLK CLKD A2 A4 A6)); NAND9_PHS1 (no placement routed (23 sites: unrouted CLK d1 A2 A4 A6 A8)) | build/test/heights.tsv (flows/heights.py) |
+| cells built at 12 tracks (what builds is kit DRC and LVS checked) | all 37 | 32 of 37; not built: NAND9_DCVS (the input pins under its 2 um series stack are below the Metal1 minimum area (M1.d) at this row height); NAND9_DOM (sizes do not fit the template); NAND3_PHS1 (no placement routed (18 sites: unrouted CLK H)); NAND5_PHS1 (no placement routed (19 sites: unrouted d0)); NAND9_PHS1 (no placement routed (23 sites: unrouted CLK HB A2 A4 A6 A8)) | build/test/heights.tsv (flows/heights.py) |
 | cells built at 14 tracks (what builds is kit DRC and LVS checked) | all 37 | 36 of 37; not built: NAND5_PHS1 (no placement routed (19 sites: unrouted CLK HB)) | build/test/heights.tsv (flows/heights.py) |
 
 ## Deliverables not yet built
