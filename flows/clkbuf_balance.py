@@ -1,25 +1,46 @@
 #!/usr/bin/env python3
 """A clock buffer must rise and fall alike: at every point of its NLDM
 tables, |rise - fall| <= LIMIT x max(rise, fall), for delay and transition.
-Usage: clkbuf_balance.py LIB CELL [LIMIT=0.10]   (exit 1 if not balanced)"""
+Usage: clkbuf_balance.py LIB CELL [LIMIT=0.10]
+  exit 1 if not balanced; 2 if the file, the cell or a table is missing, a
+  value is not a finite number or the tables differ in shape"""
+import math
 import re
 import sys
 
 
 def tables(text, cell):
+    if f"  cell ({cell}) {{" not in text:
+        raise ValueError(f"no cell {cell}")
     body = text[text.index(f"  cell ({cell}) {{"):]
     nxt = body.find("\n  cell (", 1)
     body = body if nxt < 0 else body[:nxt]
     out = {}
     for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        if f"{kind} (delay_template)" not in body:
+            raise ValueError(f"{cell}: no {kind} table")
         i = body.index(f"{kind} (delay_template)")
         v = body[body.index("values (", i) + 8: body.index(");", i)]
-        out[kind] = [[float(x) for x in row.split(",")] for row in re.findall(r'"([^"]+)"', v)]
+        out[kind] = [[finite(x, cell, kind) for x in row.split(",")] for row in re.findall(r'"([^"]+)"', v)]
+    shapes = {k: [len(r) for r in t] for k, t in out.items()}
+    if len(set(map(tuple, shapes.values()))) != 1 or not shapes["cell_rise"]:
+        raise ValueError(f"{cell}: tables of unequal or no shape {shapes}")
     return out
 
 
+def finite(x, cell, kind):
+    v = float(x)  # a token that is not a number raises
+    if not math.isfinite(v):
+        raise ValueError(f"{cell} {kind}: {x.strip()} is not a finite number")
+    return v
+
+
 def main(path, cell, limit):
-    t = tables(open(path).read(), cell)
+    try:
+        t = tables(open(path).read(), cell)
+    except (OSError, ValueError) as e:
+        print(f"clkbuf_balance: {e}")
+        return 2
     worst = 0.0
     for a, b in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
         for ra, rb in zip(t[a], t[b]):

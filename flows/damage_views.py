@@ -8,6 +8,9 @@
       by FACTOR (0.5: the pin's gate area halved).
   damage_views.py lef_antenna_drop IN.lef OUT.lef MACRO PIN
       every ANTENNA* statement of MACRO's PIN removed (a pin without data).
+  damage_views.py lef_drop IN.lef OUT.lef MACRO [PIN]
+      the whole MACRO ... END MACRO block removed, or with PIN only that
+      pin's PIN ... END PIN block (the GDS keeps the cell and its label).
   damage_views.py lib_halve IN.lib OUT.lib CELL TABLE
       every value of the first TABLE (cell_rise, cell_fall ...) of CELL halved.
   damage_views.py cdl_swap_pins IN.cdl OUT.cdl CELL PIN1,PIN2
@@ -111,6 +114,25 @@ def lef_antenna_drop(src, dst, macro, pin):
         sys.exit(f"damage: no ANTENNA statement on {macro}.{pin}")
     open(dst, "w").write("".join(out))
     print(f"damage: {macro}.{pin}: {n} ANTENNA statement(s) removed")
+
+
+def lef_drop(src, dst, macro, pin=None):
+    out, in_macro, cut, n = [], False, False, 0
+    head, tail = (["MACRO", macro], ["END", macro]) if pin is None else (["PIN", pin], ["END", pin])
+    for line in open(src):
+        t = line.split()
+        if t[:1] == ["MACRO"]:
+            in_macro = t[1] == macro
+        if in_macro and t[:2] == head:
+            cut, n = True, n + 1
+        if not cut:
+            out.append(line)
+        elif t[:2] == tail:
+            cut = False
+    if n != 1 or cut:
+        sys.exit(f"damage: {macro}{'.' + pin if pin else ''}: {n} block(s) found{', never closed' if cut else ''}, expected 1")
+    open(dst, "w").write("".join(out))
+    print(f"damage: {macro}{' pin ' + pin if pin else ''} removed from the LEF")
 
 
 def lib_halve(src, dst, cell, table):
@@ -342,6 +364,8 @@ if __name__ == "__main__":
         lef_antenna_scale(src, dst, sys.argv[4], sys.argv[5], sys.argv[6], float(sys.argv[7]))
     elif mode == "lef_antenna_drop" and len(sys.argv) == 6:
         lef_antenna_drop(src, dst, sys.argv[4], sys.argv[5])
+    elif mode == "lef_drop" and len(sys.argv) in (5, 6):
+        lef_drop(src, dst, *sys.argv[4:])
     elif mode == "lib_halve" and len(sys.argv) == 6:
         lib_halve(src, dst, sys.argv[4], sys.argv[5])
     elif mode == "cdl_swap_pins" and len(sys.argv) == 6:

@@ -9,6 +9,9 @@
       (R180), each re-aligned. A pair is equal when the XOR is empty on all
       three layers. Exit 1 naming every equal pair; else print
       "N ours x M kit cells x K orientations compared, 0 equal" and the run time.
+      Exit 2, with no verdict, when there is nothing to compare: a missing or
+      unreadable file, no cell in either, or a cell of ours with no shape on
+      any of the three layers.
 
       Alignment: each (oriented) cell is moved so that the lower-left of the
       bounding box of the union of its three layers is at 0,0. Two geometries
@@ -43,7 +46,10 @@ def read(path):
     if not os.path.isfile(path):
         sys.exit(f"kit_xor: no file {path}")
     ly = kdb.Layout()
-    ly.read(path)
+    try:
+        ly.read(path)
+    except RuntimeError as e:
+        sys.exit(f"kit_xor: {path} unreadable: {str(e).splitlines()[0]}")
     return ly
 
 
@@ -94,6 +100,21 @@ def check(ours_path, kit_path):
         sys.exit(f"kit_xor: database units differ ({ours.dbu} vs {kit.dbu})")
     ours_cells = list(ours.each_cell())
     kit_cells = list(kit.each_cell())
+    # Nothing to compare is no verdict: no cell on either side, or a cell
+    # of ours with nothing on the three layers (it would equal no kit cell
+    # whatever it was meant to hold).
+    undecided = []
+    if not ours_cells:
+        undecided.append(f"{ours_path} holds no cell")
+    if not kit_cells:
+        undecided.append(f"{kit_path} holds no cell")
+    for c in ours_cells:
+        if all(r.is_empty() for r in regions(ours, c)):
+            undecided.append(f"{c.name}: nothing on {', '.join(LAYERS)} to compare")
+    if undecided:
+        for u in undecided:
+            print(f"kit_xor: no verdict: {u}")
+        return 2
     # kit side, bucketed by the aligned bbox size
     buckets = {}
     for c in kit_cells:

@@ -12,40 +12,22 @@ when a value differs by more than 1e-4 um^2, a statement is missing or
 extra, or a signal pin reaches neither a gate nor a diffusion. Power and
 ground pins carry no antenna data.
 
-Usage: $PYTHON_EXE lef_antenna.py LIB.lef LIB.gds   (exit 1 on any mismatch)
+The LEF is read whole and its macros and pins set beside the GDS cells and
+Metal1 labels both ways (flows/lefgds.py): a GDS cell without a macro, a
+labelled GDS pin without a LEF pin, a pin without USE (or a USE other than
+SIGNAL, CLOCK, POWER, GROUND), no macro, no cell or no signal pin at all
+each fail.
+
+Usage: $PYTHON_EXE lef_antenna.py LIB.lef LIB.gds
+  exit 0 all match; 1 a mismatch (each named); 2 a file missing or unreadable
 """
 import sys
 
 import klayout.db as kdb
 
+import lefgds
+
 TOL = 1e-4  # um^2; the LEF writes exact nm^2, the kit four decimals
-
-
-def parse_lef(path):
-    """{macro: {pin: {"use", "gate", "diff", "model", "gate_before_model"}}}"""
-    macros, cur, pin = {}, None, None
-    for line in open(path):
-        t = line.replace(";", " ; ").split()
-        if not t:
-            continue
-        if t[0] == "MACRO":
-            cur, pin = macros.setdefault(t[1], {}), None
-        elif cur is not None and t[0] == "PIN":
-            pin = cur.setdefault(t[1], {"use": None, "gate": [], "diff": [], "model": False,
-                                        "gate_before_model": False})
-        elif pin is not None and t[0] in ("PORT", "OBS"):
-            pin = None  # antenna statements come before the ports
-        elif pin is not None and t[0] == "USE":
-            pin["use"] = t[1]
-        elif pin is not None and t[0] == "ANTENNAMODEL":
-            pin["model"] = t[1] == "OXIDE1"
-        elif pin is not None and t[0] in ("ANTENNAGATEAREA", "ANTENNADIFFAREA"):
-            layer = t[t.index("LAYER") + 1] if "LAYER" in t else None
-            key = "gate" if t[0] == "ANTENNAGATEAREA" else "diff"
-            pin[key].append((float(t[1]), layer))
-            if key == "gate" and not pin["model"]:
-                pin["gate_before_model"] = True
-    return macros
 
 
 def measure(ly, cell):
@@ -90,9 +72,12 @@ def measure(ly, cell):
 
 
 def main(lef, gds):
-    ly = kdb.Layout()
-    ly.read(gds)
-    macros = parse_lef(lef)
+    try:
+        macros = lefgds.read_lef(lef)
+        ly = lefgds.read_gds(gds)
+    except lefgds.LefError as e:
+        print(f"lef_antenna: {e}")
+        return 2
     bad = checked = with_data = 0
     gate_total = 0.0
 
@@ -101,14 +86,18 @@ def main(lef, gds):
         print(msg)
         bad += 1
 
-    for name, pins in macros.items():
+    for msg in lefgds.coverage(macros, ly):
+        fail(msg)
+    for name, m in macros.items():
         cell = ly.cell(name)
         if cell is None:
-            fail(f"{name}: in LEF, not in GDS")
-            continue
+            continue  # named by coverage
         got = measure(ly, cell)
-        for pin, p in pins.items():
+        for pin, p in m["pins"].items():
             has = p["gate"] or p["diff"] or p["model"]
+            if p["use"] not in ("SIGNAL", "CLOCK", "POWER", "GROUND", None):
+                fail(f"{name}.{pin}: USE {p['use']}, not SIGNAL, CLOCK, POWER or GROUND")
+                continue
             if p["use"] not in ("SIGNAL", "CLOCK"):
                 if has:
                     fail(f"{name}.{pin}: {p['use']} pin carries antenna data")
@@ -140,6 +129,8 @@ def main(lef, gds):
             if p["gate"] or p["diff"]:
                 with_data += 1
             gate_total += g
+    if checked == 0:
+        fail("no signal pin to check")
     print(f"{len(macros)} macros, {checked} signal pins, {with_data} with antenna data "
           f"(total gate area {gate_total:.4f} um2), {bad} mismatch(es)")
     return 1 if bad else 0

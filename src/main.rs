@@ -365,6 +365,7 @@ fn verilog(a: &Args, cells: &[&Cell], setup: &charz::setup::Setup) -> Result<()>
         eprintln!("note: {} not written: no {} to take its timing from", a.out.join("branchsense.v").display(), path.display());
         return Ok(());
     };
+    views::libread::check(&lib).map_err(|e| Error::msg(format!("Liberty {}: {e}", path.display())))?;
     let t = views::verilog::Timing { lib: &lib, name: &lib_file, slew: k.nominal_slew_ns, load: k.nominal_load_pf };
     let tmp = a.out.join(format!(".branchsense.v.{}", std::process::id()));
     std::fs::write(&tmp, views::verilog::file(cells, Some(&t)))?;
@@ -385,6 +386,7 @@ fn verify_arc(a: &Args) -> Result<()> {
     let lib_path = a.lib.clone().ok_or_else(|| Error::msg("verify-arc needs --lib"))?;
     let lib = std::fs::read_to_string(&lib_path)
         .map_err(|e| Error::msg(format!("Liberty {} unreadable: {e}", lib_path.display())))?;
+    views::libread::check(&lib).map_err(|e| Error::msg(format!("Liberty {}: {e}", lib_path.display())))?;
     let seed = a.seed.unwrap_or(1);
     let cd = charz::CornerDir::new(&a.out.join("verify"), corner, &kit.root)?;
     let mut rng = charz::verify::Rng(seed);
@@ -412,14 +414,14 @@ fn verify_arc(a: &Args) -> Result<()> {
     let mut bad = 0;
     for o in outs {
         for o in o? {
-            let err = o.worst_err();
-            if err > 0.10 {
+            let (err, pass) = (o.worst_err(), o.passes(0.10));
+            if !pass {
                 bad += 1;
             }
             println!(
                 "{:<11} {:<10} {:>6} {:>6}  {:>8.4} {:>8.4}  {:>8.4} {:>8.4}  {:>5.1}%{}",
                 o.cell, o.arc, o.slew, o.load, o.table.0, o.sim.0, o.table.1, o.sim.1, err * 100.0,
-                if err > 0.10 { "  FAIL" } else { "" }
+                if pass { "" } else { "  FAIL" }
             );
         }
     }
@@ -457,6 +459,7 @@ fn datasheet(a: &Args) -> Result<()> {
     for corner in &setup.corners {
         let path = a.out.join(format!("{}.lib", views::liberty::lib_name(corner)));
         let text = std::fs::read_to_string(&path).map_err(|e| Error::msg(format!("Liberty {} unreadable: {e} (run branchsense char)", path.display())))?;
+        views::libread::check(&text).map_err(|e| Error::msg(format!("Liberty {}: {e}", path.display())))?;
         libs.push(views::datasheet::Lib { corner, text });
     }
     let cells: Vec<&Cell> = chosen(a, &built)

@@ -10,58 +10,25 @@ use super::setup::{Corner, Setup};
 use super::{Timing, Workdir};
 use crate::error::{Error, Result};
 use crate::geom::{Cell, Seq};
-
-/// The numbers of a quoted list: "0.01, 0.03, ..."
-fn numbers(s: &str) -> Vec<f64> {
-    s.split(|c: char| c == ',' || c == '"' || c.is_whitespace() || c == '\\')
-        .filter_map(|x| x.parse::<f64>().ok())
-        .collect()
-}
-
-fn after<'a>(text: &'a str, pat: &str) -> Option<&'a str> {
-    text.find(pat).map(|i| &text[i + pat.len()..])
-}
-
-/// index_1 and index_2 of a table template (delay_template, clocked_template).
-pub fn indexes_of(lib: &str, template: &str) -> Option<(Vec<f64>, Vec<f64>)> {
-    let t = after(lib, &format!("lu_table_template ({template})"))?;
-    let i1 = after(t, "index_1 (")?;
-    let i2 = after(t, "index_2 (")?;
-    Some((numbers(&i1[..i1.find(')')?]), numbers(&i2[..i2.find(')')?])))
-}
-
-pub fn indexes(lib: &str) -> Option<(Vec<f64>, Vec<f64>)> {
-    indexes_of(lib, "delay_template")
-}
-
-/// The text of a cell's group.
-pub fn cell_body<'a>(lib: &'a str, cell: &str) -> Option<&'a str> {
-    let body = after(lib, &format!("  cell ({cell}) {{"))?;
-    Some(&body[..body.find("\n  cell (").unwrap_or(body.len())])
-}
+use crate::views::libread::{after, cell_body, indexes_of, values};
 
 /// Table `kind` (cell_rise, cell_fall...) of the timing group related_pin ->
-/// pin of a cell whose timing_type is `ttype` (combinational, rising_edge...).
-pub fn timing_table(lib: &str, cell: &str, pin: &str, related: &str, ttype: &str, kind: &str) -> Option<Vec<Vec<f64>>> {
-    let body = cell_body(lib, cell)?;
-    let pin_body = after(body, &format!("    pin ({pin}) {{"))?;
+/// pin of a cell whose timing_type is `ttype` (combinational, rising_edge...):
+/// an error if there is none or its values are not all finite numbers.
+pub fn timing_table(lib: &str, cell: &str, pin: &str, related: &str, ttype: &str, kind: &str) -> Result<Vec<Vec<f64>>> {
+    let none = || Error::msg(format!("{cell}: no {ttype} {kind} table for {related}->{pin} in the Liberty"));
+    let body = cell_body(lib, cell).ok_or_else(none)?;
+    let pin_body = after(body, &format!("    pin ({pin}) {{")).ok_or_else(none)?;
     let pin_body = &pin_body[..pin_body.find("\n    pin (").unwrap_or(pin_body.len())];
     for g in pin_body.split("      timing () {").skip(1) {
         let g = &g[..g.find("\n      }").unwrap_or(g.len())];
         if !g.contains(&format!("related_pin : \"{related}\";")) || !g.contains(&format!("timing_type : {ttype};")) {
             continue;
         }
-        let t = after(g, &format!("        {kind} ("))?;
-        let v = after(t, "values (")?;
-        let v = &v[..v.find(");")?];
-        return Some(v.split("\",").map(numbers).collect());
+        let v = after(g, &format!("        {kind} (")).and_then(|t| after(t, "values (")).ok_or_else(none)?;
+        return values(v).map_err(|e| Error::msg(format!("{cell}: {ttype} {kind} table for {related}->{pin}: {e}")));
     }
-    None
-}
-
-/// Table `kind` of the combinational arc related_pin -> pin of a cell.
-pub fn table(lib: &str, cell: &str, pin: &str, related: &str, kind: &str) -> Option<Vec<Vec<f64>>> {
-    timing_table(lib, cell, pin, related, "combinational", kind)
+    Err(none())
 }
 
 /// A small deterministic generator (splitmix64) for the table point.
@@ -86,9 +53,18 @@ pub struct Outcome {
 }
 
 impl Outcome {
+    /// The larger relative error of the two edges; NaN when a figure is
+    /// not a number (which `passes` never lets through).
     pub fn worst_err(&self) -> f64 {
         let e = |t: f64, s: f64| if s == 0.0 { f64::INFINITY } else { (t - s).abs() / s };
-        e(self.table.0, self.sim.0).max(e(self.table.1, self.sim.1))
+        let (r, f) = (e(self.table.0, self.sim.0), e(self.table.1, self.sim.1));
+        if r.is_nan() || f.is_nan() { f64::NAN } else { r.max(f) }
+    }
+
+    /// Within `limit` on both edges, every figure a finite number.
+    pub fn passes(&self, limit: f64) -> bool {
+        let finite = [self.table.0, self.table.1, self.sim.0, self.sim.1].iter().all(|v| v.is_finite());
+        finite && self.worst_err() <= limit
     }
 }
 
@@ -97,12 +73,9 @@ pub fn one(c: &Cell, lib: &str, wd: &Workdir, corner: &Corner, rng: &mut Rng) ->
         return Ok(None);
     };
     let input = c.pins.iter().find(|p| f.contains(p.name.as_str())).map(|p| p.name.clone()).unwrap();
-    let (slews, loads) = indexes(lib).ok_or_else(|| Error::msg("Liberty has no delay_template indexes"))?;
-    let rise = table(lib, &c.name, out, &input, "cell_rise");
-    let fall = table(lib, &c.name, out, &input, "cell_fall");
-    let (Some(rise), Some(fall)) = (rise, fall) else {
-        return Err(Error::msg(format!("{}: no {input}->{out} arc in the Liberty", c.name)));
-    };
+    let (slews, loads) = indexes_of(lib, "delay_template").ok_or_else(|| Error::msg("Liberty has no delay_template indexes"))?;
+    let rise = lib_table(lib, c, out, &input, "combinational", "cell_rise")?;
+    let fall = lib_table(lib, c, out, &input, "combinational", "cell_fall")?;
     let (i, j) = (rng.below(slews.len()), rng.below(loads.len()));
     let negative = f.contains('!');
     let (arc, _) = arc_at(c, &input, out, negative, wd, &[slews[i]], &[loads[j]], 6, corner, "_verify")?;
@@ -122,7 +95,6 @@ fn max_of(v: &[f64]) -> f64 {
 
 fn lib_table(lib: &str, c: &Cell, pin: &str, related: &str, ttype: &str, kind: &str) -> Result<Vec<Vec<f64>>> {
     timing_table(lib, &c.name, pin, related, ttype, kind)
-        .ok_or_else(|| Error::msg(format!("{}: no {ttype} {kind} table for {related}->{pin} in the Liberty", c.name)))
 }
 
 /// A TADL, DCVS or domino gate: each CLK->output arc at one random point
@@ -179,7 +151,7 @@ pub fn one_clocked(c: &Cell, lib: &str, wd: &Workdir, corner: &Corner, s: &Setup
 pub fn one_latch(c: &Cell, lib: &str, wd: &Workdir, corner: &Corner, s: &Setup, rng: &mut Rng) -> Result<Vec<Outcome>> {
     let Some((set, reset, q, qn, _)) = clocked::latch_pins(c) else { return Ok(Vec::new()) };
     let k = s.clocked()?;
-    let (slews, loads) = indexes(lib).ok_or_else(|| Error::msg("Liberty has no delay_template indexes"))?;
+    let (slews, loads) = indexes_of(lib, "delay_template").ok_or_else(|| Error::msg("Liberty has no delay_template indexes"))?;
     let (i, j) = (rng.below(slews.len()), rng.below(loads.len()));
     let (arcs, _) = clocked::latch_tables(c, wd, corner, &slews, &[loads[j]], max_of(&loads), 6, k.nominal_slew_ns, "_verify")?;
     let mut out = Vec::new();
@@ -201,4 +173,44 @@ pub fn one_latch(c: &Cell, lib: &str, wd: &Workdir, corner: &Corner, s: &Setup, 
         });
     }
     Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::Outcome;
+
+    fn o(table: (f64, f64), sim: (f64, f64)) -> Outcome {
+        Outcome { cell: "X".into(), arc: "A->Y".into(), slew: 0.1, load: 0.01, table, sim }
+    }
+
+    #[test]
+    fn the_worse_edge_decides_in_either_order() {
+        // rise 2 % off, fall 12 % off: the fall decides, whichever edge it is on.
+        for (t, s) in [((1.02, 1.12), (1.0, 1.0)), ((1.12, 1.02), (1.0, 1.0))] {
+            let x = o(t, s);
+            assert!((x.worst_err() - 0.12).abs() < 1e-9, "{}", x.worst_err());
+            assert!(!x.passes(0.10));
+        }
+        for (t, s) in [((1.02, 1.099), (1.0, 1.0)), ((1.099, 1.02), (1.0, 1.0))] {
+            assert!(o(t, s).passes(0.10));
+        }
+        // just past the limit on each side of the simulation
+        assert!(!o((1.1001, 1.0), (1.0, 1.0)).passes(0.10));
+        assert!(!o((0.8999, 1.0), (1.0, 1.0)).passes(0.10));
+        assert!(o((0.9001, 1.0999), (1.0, 1.0)).passes(0.10));
+    }
+
+    #[test]
+    fn a_figure_that_is_not_a_number_never_passes() {
+        for (t, s) in [
+            ((f64::NAN, 1.0), (1.0, 1.0)),
+            ((1.0, f64::NAN), (1.0, 1.0)),
+            ((1.0, 1.0), (f64::NAN, 1.0)),
+            ((1.0, 1.0), (1.0, f64::NAN)),
+            ((f64::INFINITY, 1.0), (1.0, 1.0)),
+            ((1.0, 1.0), (1.0, 0.0)),
+        ] {
+            assert!(!o(t, s).passes(0.10), "{t:?} {s:?}");
+        }
+    }
 }

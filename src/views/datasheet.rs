@@ -5,17 +5,14 @@
 //! picture rendered at build time (not committed).
 
 use crate::charz::setup::{Corner, Setup};
-use crate::charz::verify::{cell_body, indexes_of};
+use crate::views::libread::{after, cell_body, indexes_of};
 use crate::geom::{Cell, MosKind, PinDir, PinUse, Seq};
 use crate::views::liberty::num;
 use std::fmt::Write;
 
-fn after<'a>(text: &'a str, pat: &str) -> Option<&'a str> {
-    text.find(pat).map(|i| &text[i + pat.len()..])
-}
-
+/// The numbers of a list the file's check has read (an unreadable one reads as none).
 fn numbers(s: &str) -> Vec<f64> {
-    s.split(|c: char| c == ',' || c == '"' || c.is_whitespace() || c == '\\').filter_map(|x| x.parse::<f64>().ok()).collect()
+    crate::views::libread::numbers(s).unwrap_or_default()
 }
 
 /// A pin's group inside a cell's text.
@@ -309,7 +306,7 @@ fn dynamic(s: &mut String, c: &Cell, clock: &str, d: &Dynamic, libs: &[Lib], bod
                 let g = group(b, &p.name, "      timing () {", clock, Some(t));
                 // A scalar, or a table (setup_template: CLK x data
                 // transition) read at the data and CLK transition above.
-                let axes = crate::charz::verify::indexes_of(&l.text, "setup_template");
+                let axes = indexes_of(&l.text, "setup_template");
                 let v = |kind: &str| {
                     let t = g.and_then(|g| table(g, kind))?;
                     match (&axes, t.len() > 1) {

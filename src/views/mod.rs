@@ -3,5 +3,6 @@ pub mod cdl;
 pub mod datasheet;
 pub mod gds;
 pub mod lef;
+pub mod libread;
 pub mod verilog;
 pub mod liberty;

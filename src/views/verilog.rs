@@ -32,7 +32,7 @@
 //!   would pass it, and a pair that does not settle (both inputs released
 //!   at once from the both-active state) gives X.
 
-use crate::charz::verify::{cell_body, indexes_of};
+use crate::views::libread::{after, cell_body, indexes_of};
 use crate::geom::{Cell, PinDir, Seq};
 use crate::views::liberty::num;
 use std::fmt::Write;
@@ -56,12 +56,9 @@ fn expr(liberty: &str) -> String {
     }
 }
 
-fn after<'a>(text: &'a str, pat: &str) -> Option<&'a str> {
-    text.find(pat).map(|i| &text[i + pat.len()..])
-}
-
+/// The numbers of a list the file's check has read (an unreadable one reads as none).
 fn numbers(s: &str) -> Vec<f64> {
-    s.split(|c: char| c == ',' || c == '"' || c.is_whitespace() || c == '\\').filter_map(|x| x.parse::<f64>().ok()).collect()
+    crate::views::libread::numbers(s).unwrap_or_default()
 }
 
 /// Position of `x` on an axis: segment and weight (linear, extrapolated

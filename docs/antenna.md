@@ -20,10 +20,14 @@ cell. Measured: INV_1's A 0.2418 um² (the kit's inv_1 has the same widths
 and the same value), gate areas from 0.065 um² (an output's share) to
 1.93 um² (INV_8 A); all 276 signal pins of the 37 cells carry data.
 `flows/lef_antenna.py` is the independent check (KLayout net extraction
-from each pin label, see [Checks](checks.md)). Run on the kit's own LEF and GDS, the
-same script agrees with the kit's numbers on 282 of its 283 signal pins (the
-one left, sdfbbp_1 D, has its label on Metal2, which the script does not
-read): the areas mean what the kit's mean.
+from each pin label, see [Checks](checks.md)). Run on the kit's own LEF and GDS
+(`$PYTHON_EXE flows/lef_antenna.py $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds`, this
+machine, 2026-12-18, with the strict LEF reader), the same script agrees
+with the kit's numbers on 282 of its 283 signal pins and names the one left,
+sdfbbp_1 D, twice (its label is on Metal2, which the script does not read:
+"LEF pin without a Metal1 label", "no labelled Metal1 net"): the areas
+mean what the kit's mean.
 
 Routing, measured on the every-cell block (before `make block`, with the
 cells of that time): with signals on Metal2–Metal5 OpenROAD's

@@ -45,6 +45,29 @@
   net extraction from the pin label) and compares them with the LEF's
   ANTENNAGATEAREA / ANTENNADIFFAREA; a signal pin that reaches neither, a
   missing or extra statement, or a difference above 1e-4 um² fails it.
+- Both LEF checks (`lef_vs_gds`, `lef_antenna`) read the LEF whole with one
+  strict reader (`flows/lefgds.py`): a statement it does not know, a number
+  that is not a finite number or a file that stops before END LIBRARY is no
+  verdict (exit 2). Both then set the LEF beside the GDS both ways: a GDS
+  cell without a macro, a macro without a cell, a Metal1 label without a
+  LEF pin, a pin without a label or without USE, no macro or no cell fails
+  them, each named. `kit_xor` gives no verdict (exit 2) when there is
+  nothing to compare: no cell on either side, or a cell of ours with no
+  shape on Activ, GatPoly or Metal1.
+- Removed and garbled inputs (`flows/fail_open.py`): `fail_open_case` runs
+  every input of the case `c-fail-open` (`tests/fixtures/`: the tt Liberty
+  with INV_1's cell_rise and cell_fall all `nan` to verify-arc; an empty LEF,
+  the LEF without MACRO INV_1 and without INV_1's PIN A to both LEF checks;
+  a GDS of one empty cell to `kit_xor`); `fail_open_own` gives the same
+  gates, and `clkbuf_balance`, 29 inputs of the same kinds that are not in
+  the case (each file missing; the Liberty, LEF or GDS cut part-way; a `nan`
+  in a table verify-arc does not sample, in another cell, in a pin
+  capacitance; a value `0.0x5`; a table a row short; another macro, pin or
+  USE dropped; a library GDS with one empty cell added). Each input must
+  make its gate exit non-zero and name the cell, pin or "no verdict"; an
+  input the script does not know how to make fails the check. On the
+  commit before these readers were made strict, all 8 case inputs and 26
+  of the 29 others passed or failed without naming what was wrong.
 - Bad inputs (10 and 16 tracks, 12.5 tracks, a pin width off grid, no
   `PDK_ROOT`, a `PDK_ROOT` without the kit, an unknown cell family, an unknown
   cell name): one-line error, non-zero exit, `build/` unchanged.
@@ -55,7 +78,14 @@
   both; one arc per cell is re-simulated alone at a random table point (seed
   1 unless `--seed`, printed) and must land within 10 % of the table read
   back from the file; CLKBUF rise and fall agree within 10 % over its whole
-  tt table. For a clocked gate that re-simulation replays the evaluation
+  tt table. verify-arc first reads the whole Liberty (`src/views/libread.rs`):
+  every group closed, every statement parsed, every `index_N` and `values`
+  list and every numeric attribute a finite number, every table as many
+  rows and columns as its template's indexes; anything else fails it with
+  the line, cell, pin and table named, before any simulation. A table or
+  simulated figure that is not a finite number never passes the 10 %
+  (`Outcome::passes`). The Verilog writer and the datasheets read the
+  Liberty through the same check. For a clocked gate that re-simulation replays the evaluation
   history the Liberty names for the arc (`verify_tt`, `verify_slow`): it
   finds a table that is not what that stimulus gives (damaged, stale, read
   from another file), not a stimulus that misses the slowest case. Two
