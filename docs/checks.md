@@ -65,9 +65,12 @@
   capacitance; a value `0.0x5`; a table a row short; another macro, pin or
   USE dropped; a library GDS with one empty cell added). Each input must
   make its gate exit non-zero and name the cell, pin or "no verdict"; an
-  input the script does not know how to make fails the check. On the
-  commit before these readers were made strict, all 8 case inputs and 26
-  of the 29 others passed or failed without naming what was wrong.
+  input the script does not know how to make fails the check. The gates of
+  commit 2a86228, before these readers were made strict, given the same
+  inputs (`flows/fail_open.py case` and `own` on a worktree of that commit
+  with this script copied in, this 8-core machine, 2026-12-18): all 8 case
+  inputs and 26 of the 29 others passed or failed without naming what was
+  wrong.
 - Bad inputs (10 and 16 tracks, 12.5 tracks, a pin width off grid, no
   `PDK_ROOT`, a `PDK_ROOT` without the kit, an unknown cell family, an unknown
   cell name): one-line error, non-zero exit, `build/` unchanged.
