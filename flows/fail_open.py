@@ -4,7 +4,8 @@ KLayout Python for the GDS copies).
   fail_open.py case CASE_DIR RUN_DIR --bin BIN --lef LEF --gds GDS --lib TT --ext EXT
       every [[input]] of CASE_DIR/case.toml (the case c-fail-open: files of
       the run, or of the case folder, removed or garbled) is made in RUN_DIR
-      and given to its gate. An input this script does not know how to make
+      and given to its gate. The case's empty_cell.gds is made in RUN_DIR
+      as the case describes it (one cell, no shape): no GDS is committed. An input this script does not know how to make
       is a failure, so a case that grows is never half run.
   fail_open.py own RUN_DIR --bin BIN --lef LEF --gds GDS --lib TT --ext EXT
       the same gates given inputs of the same kinds that are not in the
@@ -70,14 +71,27 @@ def table_in(cell, table):
     return f"  cell ({cell}) {{", table + r" \(\w+\) \{\s*values \((.*?)\);"
 
 
-def gds_plus_empty(src, dst):
-    """SRC with one more top cell that holds no shape."""
+def drop_last_row(m):
+    """A table's values list (a table_in match) without its last row."""
+    return re.sub(r',\s*\\\s*"[^"]*"\s*\);$', " );", m.group(0))
+
+
+def gds_plus_empty(src, dst, name="EMPTY_EXTRA"):
+    """SRC (none: a new layout of 1 nm units) with one more top cell NAME
+    that holds no shape."""
     import klayout.db as kdb
     ly = kdb.Layout()
-    ly.read(src)
-    ly.create_cell("EMPTY_EXTRA")
+    if src:
+        ly.read(src)
+    else:
+        ly.dbu = 0.001
+    ly.create_cell(name)
     ly.write(dst)
     return dst
+
+
+def empty_gds(dst):
+    return gds_plus_empty(None, dst, "EMPTY")
 
 
 # ---- the gates: argv for an input ---------------------------------------------
@@ -126,7 +140,9 @@ def case_inputs(c, i, inp):
             if key in make:
                 return [(lbl, run(c, mk()), pat)]
     if "kit_xor" in gate and "empty_cell.gds" in make:
-        return [("empty_cell.gds of the case", kit_xor(c, os.path.join(c.case, "empty_cell.gds")), r"no verdict")]
+        # GDS is never committed: the case's file (one cell, EMPTY, no
+        # shape, 1 nm database unit) is made here as the case describes it.
+        return [("empty_cell.gds as the case describes it", kit_xor(c, empty_gds(c.path("empty_cell.gds"))), r"no verdict")]
     return None
 
 
@@ -149,7 +165,7 @@ def own_inputs(c):
         tt, c.path("garbled.lib"), start, fall, lambda m: re.sub(r'"[-0-9.eE]+', '"0.0x5', m.group(0), count=1)), "garbled"),
         r"INV_1.*\"0\.0x5\" is not a number"))
     out.append(("verify-arc", "INV_1 cell_rise without its last row", verify_arc(c, edit_after(
-        tt, c.path("short.lib"), start, rise, lambda m: re.sub(r',\s*\\\s*"[^"]*"\s*\);$', " );", m.group(0))), "short"),
+        tt, c.path("short.lib"), start, rise, drop_last_row), "short"),
         r"INV_1.*values, its indexes make"))
     out.append(("verify-arc", "INV_1 pin A capacitance nan", verify_arc(c, edit_after(
         tt, c.path("cap.lib"), start, r"capacitance : [-0-9.eE]+", lambda m: "capacitance : nan"), "cap"), r"INV_1, pin A.*capacitance"))
@@ -169,7 +185,7 @@ def own_inputs(c):
     out.append(("clkbuf_balance", "no Liberty file", cb + [c.path("missing.lib"), "CLKBUF"], r"No such file"))
     out.append(("clkbuf_balance", "CLKBUF cell_fall nan", cb + [nan_lib(c, c.path("clkbuf_nan.lib"), "CLKBUF", "X", "combinational", ["cell_fall"]), "CLKBUF"], r"CLKBUF cell_fall: nan is not a finite number"))
     out.append(("clkbuf_balance", "CLKBUF rise_transition without its last row", cb + [edit_after(
-        tt, c.path("clkbuf_short.lib"), *table_in("CLKBUF", "rise_transition"), lambda m: re.sub(r',\s*\\\s*"[^"]*"\s*\);$', " );", m.group(0))), "CLKBUF"], r"CLKBUF: tables of unequal"))
+        tt, c.path("clkbuf_short.lib"), *table_in("CLKBUF", "rise_transition"), drop_last_row), "CLKBUF"], r"CLKBUF: tables of unequal"))
     out.append(("kit_xor", "no GDS file", kit_xor(c, c.path("missing.gds")), r"no file"))
     out.append(("kit_xor", "library GDS cut in half", kit_xor(c, cut(gds, c.path("cut.gds"), 0.5)), r"unreadable"))
     out.append(("kit_xor", "library GDS plus one empty cell", kit_xor(c, gds_plus_empty(gds, c.path("plus_empty.gds"))), r"no verdict: EMPTY_EXTRA"))
@@ -191,7 +207,7 @@ def write(dst, text):
 
 def run_one(argv, pat, log):
     try:
-        p = subprocess.run(argv, capture_output=True, text=True, timeout=None)
+        p = subprocess.run(argv, capture_output=True, text=True)
         rc, out = p.returncode, p.stdout + p.stderr
     except OSError as e:
         rc, out = None, f"could not start {argv[0]}: {e}"

@@ -308,7 +308,7 @@ check damage_lib_halved "damage: INV_1 cell_rise halved in a Liberty copy is cau
 # Removed and garbled inputs: verify-arc, lef_vs_gds, lef_antenna and
 # kit_xor must each fail and name what is wrong, never pass.
 fail_open_args=(--bin "$BIN" --lef build/branchsense.lef --gds build/branchsense.gds --lib "$TT" --ext build/ext)
-check fail_open_case "case c-fail-open (tests/fixtures): every input (tt Liberty with INV_1's delay tables nan; an empty LEF; the LEF without MACRO INV_1; without INV_1's PIN A; the three LEFs to the antenna check; a GDS of one empty cell) fails its gate, which names it" \
+check fail_open_case "case c-fail-open (tests/fixtures): every input (tt Liberty with INV_1's delay tables nan; an empty LEF; the LEF without MACRO INV_1; without INV_1's PIN A; the three LEFs to the antenna check; a GDS of one empty cell, made as the case describes it) fails its gate, which names it" \
   "$PYTHON_EXE" flows/fail_open.py case tests/fixtures/c-fail-open "$T/fail_open_case" "${fail_open_args[@]}"
 check fail_open_own "verify-arc, lef_vs_gds, lef_antenna, kit_xor and clkbuf_balance given inputs of the same kinds not in the case (each file missing, cut part-way, a value nan or garbled in another table or cell, a table a row short, another macro or pin or USE dropped, an empty cell beside the library): each fails and names it" \
   "$PYTHON_EXE" flows/fail_open.py own "$T/fail_open_own" "${fail_open_args[@]}"

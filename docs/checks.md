@@ -58,7 +58,8 @@
   every input of the case `c-fail-open` (`tests/fixtures/`: the tt Liberty
   with INV_1's cell_rise and cell_fall all `nan` to verify-arc; an empty LEF,
   the LEF without MACRO INV_1 and without INV_1's PIN A to both LEF checks;
-  a GDS of one empty cell to `kit_xor`); `fail_open_own` gives the same
+  a GDS of one empty cell to `kit_xor`, made in the run as the case
+  describes it, since no GDS is committed); `fail_open_own` gives the same
   gates, and `clkbuf_balance`, 29 inputs of the same kinds that are not in
   the case (each file missing; the Liberty, LEF or GDS cut part-way; a `nan`
   in a table verify-arc does not sample, in another cell, in a pin
