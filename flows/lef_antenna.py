@@ -72,12 +72,7 @@ def measure(ly, cell):
 
 
 def main(lef, gds):
-    try:
-        macros = lefgds.read_lef(lef)
-        ly = lefgds.read_gds(gds)
-    except lefgds.LefError as e:
-        print(f"lef_antenna: {e}")
-        return 2
+    macros, ly, covered = lefgds.load(lef, gds, "lef_antenna")
     bad = checked = with_data = 0
     gate_total = 0.0
 
@@ -86,7 +81,7 @@ def main(lef, gds):
         print(msg)
         bad += 1
 
-    for msg in lefgds.coverage(macros, ly):
+    for msg in covered:
         fail(msg)
     for name, m in macros.items():
         cell = ly.cell(name)

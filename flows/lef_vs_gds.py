@@ -17,15 +17,9 @@ import lefgds
 
 
 def main(lef, gds):
-    try:
-        macros = lefgds.read_lef(lef)
-        ly = lefgds.read_gds(gds)
-    except lefgds.LefError as e:
-        print(f"lef_vs_gds: {e}")
-        return 2
+    macros, ly, bad = lefgds.load(lef, gds, "lef_vs_gds")
     dbu = ly.dbu
     m1, bnd = ly.layer(*lefgds.M1), ly.layer(*lefgds.BOUNDARY)
-    bad = lefgds.coverage(macros, ly)
     for name, m in macros.items():
         cell = ly.cell(name)
         if cell is None:

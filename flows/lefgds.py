@@ -16,6 +16,7 @@ without a GDS cell, every Metal1 label without a LEF pin and every LEF pin
 without a label; no cell on either side is itself a problem."""
 import math
 import os
+import sys
 
 import klayout.db as kdb
 
@@ -240,3 +241,14 @@ def coverage(macros, ly):
             if pin["use"] is None:
                 bad.append(f"{name}.{p}: LEF pin without USE")
     return bad
+
+
+def load(lef, gds, prog):
+    """(macros, layout, coverage problems) of LEF and GDS; a file that
+    cannot be read whole is printed as PROG's one-line error, exit 2."""
+    try:
+        macros, ly = read_lef(lef), read_gds(gds)
+    except LefError as e:
+        print(f"{prog}: {e}")
+        sys.exit(2)
+    return macros, ly, coverage(macros, ly)

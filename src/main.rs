@@ -365,13 +365,19 @@ fn verilog(a: &Args, cells: &[&Cell], setup: &charz::setup::Setup) -> Result<()>
         eprintln!("note: {} not written: no {} to take its timing from", a.out.join("branchsense.v").display(), path.display());
         return Ok(());
     };
-    views::libread::check(&lib).map_err(|e| Error::msg(format!("Liberty {}: {e}", path.display())))?;
+    checked_liberty(&path, &lib)?;
     let t = views::verilog::Timing { lib: &lib, name: &lib_file, slew: k.nominal_slew_ns, load: k.nominal_load_pf };
     let tmp = a.out.join(format!(".branchsense.v.{}", std::process::id()));
     std::fs::write(&tmp, views::verilog::file(cells, Some(&t)))?;
     std::fs::rename(&tmp, a.out.join("branchsense.v"))?;
     println!("Verilog models, timing from {lib_file}: {}", a.out.join("branchsense.v").display());
     Ok(())
+}
+
+/// A Liberty file's text read whole by `views::libread::check`: an error
+/// naming the file and the problems if it cannot be.
+fn checked_liberty(path: &Path, text: &str) -> Result<()> {
+    views::libread::check(text).map(|_| ()).map_err(|e| Error::msg(format!("Liberty {}: {e}", path.display())))
 }
 
 /// One arc per cell at a random table point, re-simulated alone, within
@@ -386,7 +392,7 @@ fn verify_arc(a: &Args) -> Result<()> {
     let lib_path = a.lib.clone().ok_or_else(|| Error::msg("verify-arc needs --lib"))?;
     let lib = std::fs::read_to_string(&lib_path)
         .map_err(|e| Error::msg(format!("Liberty {} unreadable: {e}", lib_path.display())))?;
-    views::libread::check(&lib).map_err(|e| Error::msg(format!("Liberty {}: {e}", lib_path.display())))?;
+    checked_liberty(&lib_path, &lib)?;
     let seed = a.seed.unwrap_or(1);
     let cd = charz::CornerDir::new(&a.out.join("verify"), corner, &kit.root)?;
     let mut rng = charz::verify::Rng(seed);
@@ -459,7 +465,7 @@ fn datasheet(a: &Args) -> Result<()> {
     for corner in &setup.corners {
         let path = a.out.join(format!("{}.lib", views::liberty::lib_name(corner)));
         let text = std::fs::read_to_string(&path).map_err(|e| Error::msg(format!("Liberty {} unreadable: {e} (run branchsense char)", path.display())))?;
-        views::libread::check(&text).map_err(|e| Error::msg(format!("Liberty {}: {e}", path.display())))?;
+        checked_liberty(&path, &text)?;
         libs.push(views::datasheet::Lib { corner, text });
     }
     let cells: Vec<&Cell> = chosen(a, &built)

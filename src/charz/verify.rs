@@ -74,8 +74,8 @@ pub fn one(c: &Cell, lib: &str, wd: &Workdir, corner: &Corner, rng: &mut Rng) ->
     };
     let input = c.pins.iter().find(|p| f.contains(p.name.as_str())).map(|p| p.name.clone()).unwrap();
     let (slews, loads) = indexes_of(lib, "delay_template").ok_or_else(|| Error::msg("Liberty has no delay_template indexes"))?;
-    let rise = lib_table(lib, c, out, &input, "combinational", "cell_rise")?;
-    let fall = lib_table(lib, c, out, &input, "combinational", "cell_fall")?;
+    let rise = timing_table(lib, &c.name, out, &input, "combinational", "cell_rise")?;
+    let fall = timing_table(lib, &c.name, out, &input, "combinational", "cell_fall")?;
     let (i, j) = (rng.below(slews.len()), rng.below(loads.len()));
     let negative = f.contains('!');
     let (arc, _) = arc_at(c, &input, out, negative, wd, &[slews[i]], &[loads[j]], 6, corner, "_verify")?;
@@ -91,10 +91,6 @@ pub fn one(c: &Cell, lib: &str, wd: &Workdir, corner: &Corner, rng: &mut Rng) ->
 
 fn max_of(v: &[f64]) -> f64 {
     v.iter().cloned().fold(0.0, f64::max)
-}
-
-fn lib_table(lib: &str, c: &Cell, pin: &str, related: &str, ttype: &str, kind: &str) -> Result<Vec<Vec<f64>>> {
-    timing_table(lib, &c.name, pin, related, ttype, kind)
 }
 
 /// A TADL, DCVS or domino gate: each CLK->output arc at one random point
@@ -133,8 +129,8 @@ pub fn one_clocked(c: &Cell, lib: &str, wd: &Workdir, corner: &Corner, s: &Setup
     let mut out = Vec::new();
     for (o, _) in &dp.outputs {
         let (ev_kind, pr_kind) = if domino { ("cell_rise", "cell_fall") } else { ("cell_fall", "cell_rise") };
-        let ev = lib_table(lib, c, o, clock, "rising_edge", ev_kind)?;
-        let pr = lib_table(lib, c, o, clock, "falling_edge", pr_kind)?;
+        let ev = timing_table(lib, &c.name, o, clock, "rising_edge", ev_kind)?;
+        let pr = timing_table(lib, &c.name, o, clock, "falling_edge", pr_kind)?;
         let pick = |t: Timing| -> f64 {
             let a = arcs.iter().find(|a| &a.to == o && a.timing == t).unwrap();
             a.rise.as_ref().or(a.fall.as_ref()).unwrap().delay[0][j]
@@ -157,8 +153,8 @@ pub fn one_latch(c: &Cell, lib: &str, wd: &Workdir, corner: &Corner, s: &Setup, 
     let mut out = Vec::new();
     // reset: QN rises, Q falls; set: Q rises, QN falls.
     for (pin, up, down) in [(&reset, &qn, &q), (&set, &q, &qn)] {
-        let rise = lib_table(lib, c, up, pin, "combinational", "cell_rise")?;
-        let fall = lib_table(lib, c, down, pin, "combinational", "cell_fall")?;
+        let rise = timing_table(lib, &c.name, up, pin, "combinational", "cell_rise")?;
+        let fall = timing_table(lib, &c.name, down, pin, "combinational", "cell_fall")?;
         let sim = |o: &String, r: bool| -> f64 {
             let a = arcs.iter().find(|a| &a.from == pin && &a.to == o).unwrap();
             if r { a.rise.as_ref().unwrap().delay[i][0] } else { a.fall.as_ref().unwrap().delay[i][0] }

@@ -5,15 +5,11 @@
 //! picture rendered at build time (not committed).
 
 use crate::charz::setup::{Corner, Setup};
-use crate::views::libread::{after, cell_body, indexes_of};
+use crate::views::libread::{after, cell_body, checked_numbers as numbers, indexes_of};
 use crate::geom::{Cell, MosKind, PinDir, PinUse, Seq};
 use crate::views::liberty::num;
 use std::fmt::Write;
 
-/// The numbers of a list the file's check has read (an unreadable one reads as none).
-fn numbers(s: &str) -> Vec<f64> {
-    crate::views::libread::numbers(s).unwrap_or_default()
-}
 
 /// A pin's group inside a cell's text.
 fn pin_body<'a>(cell: &'a str, pin: &str) -> Option<&'a str> {

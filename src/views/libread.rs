@@ -26,6 +26,13 @@ pub fn numbers(s: &str) -> Result<Vec<f64>, String> {
     s.split(|c: char| c == ',' || c == '"' || c.is_whitespace() || c == '\\').filter(|x| !x.is_empty()).map(number).collect()
 }
 
+/// The numbers of a list in a file `check` has passed (the Verilog
+/// writer's and the datasheets' reading); a list it would refuse reads as
+/// none.
+pub fn checked_numbers(s: &str) -> Vec<f64> {
+    numbers(s).unwrap_or_default()
+}
+
 /// The rows of a `values (...)` list, given the text from just after
 /// `values (`: each quoted string one row, every row as long as the first.
 pub fn values(t: &str) -> Result<Vec<Vec<f64>>, String> {

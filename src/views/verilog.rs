@@ -32,7 +32,7 @@
 //!   would pass it, and a pair that does not settle (both inputs released
 //!   at once from the both-active state) gives X.
 
-use crate::views::libread::{after, cell_body, indexes_of};
+use crate::views::libread::{after, cell_body, checked_numbers as numbers, indexes_of};
 use crate::geom::{Cell, PinDir, Seq};
 use crate::views::liberty::num;
 use std::fmt::Write;
@@ -56,10 +56,6 @@ fn expr(liberty: &str) -> String {
     }
 }
 
-/// The numbers of a list the file's check has read (an unreadable one reads as none).
-fn numbers(s: &str) -> Vec<f64> {
-    crate::views::libread::numbers(s).unwrap_or_default()
-}
 
 /// Position of `x` on an axis: segment and weight (linear, extrapolated
 /// past the ends).
