@@ -800,6 +800,16 @@ unmet_spec_cell() {  # a copy of spec.toml naming one more (missing) PreH-Sing-1
 }
 final damage_unmet_spec "damage: a copy of tests/cases/spec.toml naming one cell not built (NAND11_PHS1 among PreH-Sing-1) adds exactly one row to the list, naming it" unmet_spec_cell
 
+# ---- the run figures the README and docs/block.md quote ---------------------
+# The last two checks of the run: checks.txt, the names of every check this
+# run runs (these two included), gives the number of checks the README
+# quotes; the summary below fails the run if it is not the list that ran.
+printf '%s\n' "${NAMES[@]}" readme_figures damage_readme_figures > "$T/checks.txt"
+final readme_figures "README section 'Figures of the last run' and the CI pipeline summary in docs/block.md equal what this run's checks printed (number of checks, cells built per height, the every-cell block's and CI pipeline's netlist, floorplan, area, antenna, LVS and STA lines, the ORFS antenna line; flows/figures.py check)" \
+  python3 flows/figures.py check --run "$T"
+final damage_readme_figures "damage: in copies of the README and docs/block.md, each number of each run figure one unit of its last digit up and down (the rest untouched: that figure alone named), a row dropped or added, markers gone or a row garbled; each run input missing or its line garbled (no verdict): each fails the figures check (flows/figures_damage.py)" \
+  python3 flows/figures_damage.py "$T/damage/figures" --run "$T" --jobs "$JOBS"
+
 # ---- summary ---------------------------------------------------------------
 pass=$cargo_pass; fail=$cargo_fail
 printf '\n%-22s %-6s %7s  %s\n' check result seconds description
@@ -810,6 +820,9 @@ for n in "${NAMES[@]}"; do
   ms=$(cat "$T/$n.ms" 2>/dev/null || echo 0)
   printf '%-22s %-6s %7s  %s\n' "$n" "$r" "$((ms / 1000)).$(( (ms % 1000) / 100 ))" "$(cat "$T/$n.desc")"
 done
+if [ "$(cat "$T/checks.txt" 2>/dev/null)" != "$(printf '%s\n' "${NAMES[@]}")" ]; then
+  echo "FAIL: $T/checks.txt, the README's count of checks, is not the list of checks this run ran"; fail=$((fail+1))
+fi
 echo
 echo "damage campaign (each on a copy in build/test/damage; each must be caught):"
 printf '  %-28s %-10s %s\n' mutant result "what it is and what catches it"

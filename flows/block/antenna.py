@@ -109,6 +109,9 @@ if i_data != i_sig:
 if viol != 0:
     print(f"antenna: FAIL: {viol} antenna violation(s)")
     bad = 1
-print(f"antenna: pins with antenna data {i_data} = signal pins {i_sig}; violations {viol}; worst {ratio:.2f} of limit"
+if not where:
+    print(f"antenna: FAIL: no gate pin with a ratio in the verbose report {env['REPORT']} (no worst ratio)")
+    bad = 1
+print(f"antenna: pins with antenna data {i_data} = signal pins {i_sig}; violations {viol}; worst {ratio:.2f} of limit at {where}"
       if not bad else "antenna: FAILED")
 sys.exit(bad)

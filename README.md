@@ -25,21 +25,63 @@ test` also runs OpenROAD-flow-scripts from `$FLOW_HOME`. `PDK` is set to
 (without them rustup finds no toolchain: "rustup could not choose a
 version of cargo to run").
 
-`make` builds, extracts and characterizes the 37 cells in about 7 minutes on
-8 cores (`make lib` at commit 6614f5d on this 8-core machine: 6 min 27 s,
-most of it ngspice, the evaluation histories of the clocked cells the
-largest part); `make test` takes about 18 to 26 minutes on 8 cores (`.ci/run`
-on a clean clone of commit c497cb1 with an empty `HOME`, this 8-core machine:
-1055 s, 195 passed, 0 failed; the characterization 395 s beside the
-every-vector benches, 376 s; earlier, commit 3c5fbbf: 1572 s, 186 passed)
-and about 57 on two (`taskset -c 0,1`, a clean clone of commit fec7f44 with
-an empty `HOME`, same machine: 3432 s, 195 passed, 0 failed; the
-characterization 1568 s beside the every-vector benches, 1138 s; earlier,
-commit ef14554: 3735 s, 186 passed). CI runs `.ci/run`: it sets the same defaults, checks
+`make` builds, extracts and characterizes the library's cells in about 7
+minutes on 8 cores (`make lib` at commit 6614f5d on this 8-core machine:
+6 min 27 s, most of it ngspice, the evaluation histories of the clocked
+cells the largest part); `make test` takes about 18 to 26 minutes on 8
+cores and about 57 on two (`.ci/run` on clean clones with an empty `HOME`,
+this 8-core machine: commit c497cb1 with all cores 1055 s, the
+characterization 395 s beside the every-vector benches, 376 s; commit
+fec7f44 held to two, `taskset -c 0,1`, 3432 s, the characterization 1568 s
+beside the benches, 1138 s). The figures its checks print, and the run
+that printed them: [Figures of the last run](#figures-of-the-last-run).
+CI runs `.ci/run`: it sets the same defaults, checks
 every tool the checks call (the klayout module in `$PYTHON_EXE`, KLayout,
 Magic, netgen, ngspice, Icarus, Yosys, OpenROAD, OpenSTA, ORFS, the kit),
 installs with `apt-get` what a Debian package provides and is missing,
 stops with one line naming a tool it cannot have, then runs `make test`.
+
+## Figures of the last run
+
+What the checks of one `make test` printed: the number of checks, the
+cells built at each height the template allows, the two blocks `make
+test` places and routes through `make block` (the every-cell block and the
+CI pipeline) and the antenna check of the ORFS run. `flows/figures.py
+write --made-by TEXT` writes this section from a run's `build/test`; the
+check `readme_figures` of every `make test` fails when a figure here, or
+in the CI pipeline's summary in [docs/block.md](docs/block.md), is not the
+one its check printed in that same run. The first line names the run that
+wrote the section.
+
+<!-- figures:begin (flows/figures.py write makes this section from a make test run; the check readme_figures fails when a figure here is not the one its check printed in the same run) -->
+Printed by PLACEHOLDER
+
+| figure | value | printed by |
+|---|---|---|
+| checks of make test | 203 (30 Rust unit tests, 173 checks of flows/test.sh) | `make test`: its last line, N passed + N failed |
+| cells built at 11 tracks | 22 of 37 | `flows/heights.py --tracks 11` |
+| cells built at 12 tracks | 32 of 37 | `flows/heights.py --tracks 12` |
+| cells built at 13 tracks | 37 of 37 | `branchsense build` |
+| cells built at 14 tracks | 36 of 37 | `flows/heights.py --tracks 14` |
+| cells built at 15 tracks | 37 of 37 | `flows/heights.py --tracks 15` |
+| every-cell block: netlist | 477 instances of 33 cells, 24 ports, clock pclk (20 clocked cells) | `pnr_block`: the summary of `make block` |
+| every-cell block: floorplan | core 156.00 x 158.34 um (29 rows x 325 sites), die 165.60 x 169.26 um | `pnr_block`: the summary of `make block` |
+| every-cell block: area | netlist 8273.87 um2; placed 9759.86 um2 with TAPs and clock buffers; core utilisation 39.5 % | `pnr_block`: the summary of `make block` |
+| every-cell block: antenna | pins with antenna data 1198 = signal pins 1198; violations 0; worst 0.64 of limit at ob_xhb11/A (BUF_1) Metal2 127.1 / 200 (OpenROAD check_antennas) | `pnr_block`: the summary of `make block` |
+| every-cell block: antenna deck | 0 marker(s) (kit antenna deck) | `pnr_block`: the summary of `make block` |
+| every-cell block: lvs | netlists match (3924 layout devices, 3924 schematic devices; Magic + netgen) | `pnr_block`: the summary of `make block` |
+| every-cell block: sta slow_1p08V_125C | worst setup slack 0.1230 ns, worst hold slack 0.3313 ns: met | `pnr_block`: the summary of `make block` |
+| every-cell block: sta typ_1p20V_25C | worst setup slack 0.6855 ns, worst hold slack 0.2867 ns: met | `pnr_block`: the summary of `make block` |
+| CI pipeline: netlist | 71 instances of 11 cells, 8 ports, clock clk (15 clocked cells) | `block_ci`: the summary of `make block` |
+| CI pipeline: floorplan | core 55.20 x 60.06 um (11 rows x 115 sites), die 64.80 x 70.98 um | `block_ci`: the summary of `make block` |
+| CI pipeline: area | netlist 1354.95 um2; placed 1829.32 um2 with TAPs and clock buffers; core utilisation 55.2 % | `block_ci`: the summary of `make block` |
+| CI pipeline: antenna | pins with antenna data 257 = signal pins 257; violations 0; worst 0.18 of limit at x/A (NAND3_DOM) Metal3 36.0 / 200 (OpenROAD check_antennas) | `block_ci`: the summary of `make block` |
+| CI pipeline: antenna deck | 0 marker(s) (kit antenna deck) | `block_ci`: the summary of `make block` |
+| CI pipeline: lvs | netlists match (619 layout devices, 619 schematic devices; Magic + netgen) | `block_ci`: the summary of `make block` |
+| CI pipeline: sta slow_1p08V_125C | worst setup slack 0.2414 ns, worst hold slack 0.4122 ns: met | `block_ci`: the summary of `make block` |
+| CI pipeline: sta typ_1p20V_25C | worst setup slack 0.7515 ns, worst hold slack 0.2395 ns: met | `block_ci`: the summary of `make block` |
+| ORFS one-lane pipeline: antenna | pins with antenna data 89 = signal pins 89; violations 0; worst 0.08 of limit at ib_a0_1/A (BUF_1) Metal3 15.2 / 200 | `orfs_route`: `flows/block/antenna.py` |
+<!-- figures:end -->
 
 ## The cells
 

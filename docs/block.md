@@ -30,8 +30,9 @@ Paths are from the repository root. What happens, in order:
    site and row grid; the core holds the netlist at `UTIL`, or more room
    when the ports need a longer die edge: they go at least 2 um apart on
    tracks, and the core grows until the edges hold them with 10 % to
-   spare; the every-cell block, 260 ports on 8370 um² of cells, needs
-   this since the engine's smaller row cells), routing
+   spare; the every-cell block, with its wide buses, needs this since the
+   engine's smaller row cells: its ports and area are in the README's
+   [Figures of the last run](../README.md#figures-of-the-last-run)), routing
    tracks on the site grid, TAP cells as taps and end caps at most 36 um
    apart in every row (checked), a power grid of Metal1 followpin rails and
    Metal4 straps every 40 sites joined by stacked vias, the straps being
@@ -39,9 +40,11 @@ Paths are from the repository root. What happens, in order:
    (Metal2/Metal3), placement again; **CTS** (TritonCTS on every clock net,
    including the nets after the netlist's own clock buffers and inverters,
    with `CLKBUF`, the buffer whose rise and fall match, as root, tree and
-   sink buffer; `CTS_BUFS="CLKBUF BUF_8 ..."` adds BUF cells, at a cost:
-   with all five, CTS on the CI pipeline took 24 s instead of 1.7 s on two
-   cores and still chose 12 CLKBUFs, the same tree), FILL4/2/1, global and detailed route,
+   sink buffer; `CTS_BUFS="CLKBUF BUF_8 ..."` adds BUF cells, at a cost in
+   CTS time (written down with commit 8d4ca40, the run's command and
+   machine not recorded: with all five, CTS on the CI pipeline of that
+   time took 24 s instead of 1.7 s on two cores and chose the same
+   CLKBUF-only tree; `make test` runs CLKBUF alone), FILL4/2/1, global and detailed route,
    signals and clocks on Metal2–Metal4 (see [Antenna data](antenna.md) for why not
    Metal5; zero violations required), then parasitics (OpenRCX with the
    kit's rules) into a SPEF. The platform's `make_tracks.tcl`,
@@ -97,26 +100,30 @@ LVS schematic), `constraints.sdc`, the logs (`pnr.log`, `drc/`,
 `antenna.log` with `antenna.rpt`, `antdrc/`, `lvs/`, `sta_<corner>.log`,
 `models.log`) and `summary.txt`, which is also printed:
 
+<!-- summary:begin (flows/figures.py write copies this from the CI pipeline's summary in a make test run; the check readme_figures compares it) -->
 ```
 == block ci_pipe: clean
    netlist      build/test/block_ci/ci_pipe.v: check_netlist: ci_pipe: 71 instances of 11 cells, 8 ports, clock clk (15 clocked cells)
-   constraints  clock clk, period 4 ns (constraints.sdc)
-   floorplan    core 57.60 x 60.06 um (11 rows x 120 sites), die 67.20 x 70.98 um
-   area         netlist 1480.75 um2; placed 2023.26 um2 with TAPs and clock buffers; core utilisation 58.5 %
-   taps         41 TAP cells, largest TAP-to-TAP gap 36.00 um (limit 36.0)
+   constraints  clock clk, period 4.0 ns (flows/spec.py) (constraints.sdc)
+   floorplan    core 55.20 x 60.06 um (11 rows x 115 sites), die 64.80 x 70.98 um
+   area         netlist 1354.95 um2; placed 1829.32 um2 with TAPs and clock buffers; core utilisation 55.2 %
+   taps         37 TAP cells, largest TAP-to-TAP gap 36.00 um (limit 36.0)
    power        Metal1 rails, Metal4 straps; VDD/VSS pins 9/9 Metal4 shapes
-   cts          12 clock buffers added on the clock nets of clk (CLKBUF 12; from CLKBUF)
+   cts          10 clock buffers added on the clock nets of clk (CLKBUF 10; from CLKBUF)
    route        0 detailed-route violations (signals and clocks on Metal2-Metal4)
    drc          0 marker(s) (kit deck, full, --no_density)
-   antenna      pins with antenna data 261 = signal pins 261; violations 0; worst 0.15 of limit (OpenROAD check_antennas)
+   antenna      pins with antenna data 257 = signal pins 257; violations 0; worst 0.18 of limit at x/A (NAND3_DOM) Metal3 36.0 / 200 (OpenROAD check_antennas)
    antenna deck 0 marker(s) (kit antenna deck)
-   lvs          netlists match (639 layout devices, 639 schematic devices; Magic + netgen)
-   sta slow_1p08V_125C worst setup slack 0.2877 ns, worst hold slack 0.2740 ns: met
-   sta typ_1p20V_25C worst setup slack 0.9278 ns, worst hold slack 0.3094 ns: met
+   lvs          netlists match (619 layout devices, 619 schematic devices; Magic + netgen)
+   sta slow_1p08V_125C worst setup slack 0.2414 ns, worst hold slack 0.4122 ns: met
+   sta typ_1p20V_25C worst setup slack 0.7515 ns, worst hold slack 0.2395 ns: met
    models       ci_pipe elaborates with branchsense.v (iverilog -gspecify), no warning
-   time         pnr 31.9 s, gds 0.3 s, cdl 0.6 s, drc+antenna+lvs+sta 52.6 s, total 85.6 s
-BLOCK ci_pipe CLEAN: outputs in build/block/ci_pipe/ (...)
 ```
+<!-- summary:end -->
+(This is the CI pipeline of `make test`, check `block_ci`, in the run the
+README's [Figures of the last run](../README.md#figures-of-the-last-run) names; its `time` line, which
+differs from run to run, and the last line, `BLOCK ci_pipe CLEAN: outputs
+in build/block/ci_pipe/ (...)`, are left out.)
 
 A run works in `build/block/<name>.work/` and replaces `build/block/<name>/`
 only when every stage passed: a failed run (a stage that fails, DRC
@@ -168,15 +175,13 @@ own clock inverters next to their loads. `flows/block/orfs_ci.sh` checks
 the routed block with `orfs_check.tcl` and then `make block`'s antenna
 check (`antenna.py` with `lib/branchsense.lef`; ORFS's own
 `check_antennas` after detailed route agrees: 0 violations, but it cannot
-tell a pin without antenna data). Measured on the one-lane pipeline:
-`route` in 49 s on two quiet cores with signals up to Metal5 (most of it
-ORFS's own start-up of each stage; 2 to 4.5 minutes while the machine was
-busy), 98 s with the Metal4 limit while other jobs loaded the machine
-(load 8–10 on 8 cores), zero violations; with the Metal4 limit `finish`
-writes `6_final.gds`, which passes the kit DRC and the kit antenna deck
-(0 markers each) and matches its routed netlist in Magic + netgen LVS
-(211 devices). ORFS's own LVS step (`make lvs`) fails as installed: LVS
-stays Magic + netgen.
+tell a pin without antenna data). `make test` runs the one-lane pipeline
+through `route` (check `orfs_route`, with `ORFS_CORES` 2; in `.ci/run` on
+a clean clone of commit 2a9422a, this 8-core machine, it took 256 s,
+most of it ORFS's own start-up of each stage, beside the other checks)
+and not `finish`: no check here runs the kit DRC, the antenna deck or LVS
+on an ORFS `6_final.gds`. ORFS's own LVS step (`make lvs`) fails as
+installed: LVS stays Magic + netgen.
 
 ## In your own OpenROAD script
 
@@ -202,10 +207,11 @@ stays Magic + netgen.
 - Route signals and clocks on Metal2–Metal4 (`set_routing_layers -signal
   Metal2-Metal4 -clock Metal2-Metal4`): see [Antenna data](antenna.md) for why not
   Metal5.
-- Write the DEF before `extract_parasitics`: measured, it drops the
-  detailed router's min-area patches from the database it works on (111 in
-  a DEF written before, none after, and the kit DRC then finds M2.d/M3.d
-  on stacked vias).
+- Write the DEF before `extract_parasitics`: it drops the detailed
+  router's min-area patches from the database it works on (written down
+  with commit 8d4ca40, the run's command and machine not recorded: 111
+  patches in a DEF written before, none after, and the kit DRC then found
+  M2.d/M3.d on stacked vias).
 - GDS: `flows/block/def2gds.py` (KLayout) merges the DEF with
   `build/branchsense.gds`.
 - `check_antennas` after routing: our LEF carries ANTENNAGATEAREA /

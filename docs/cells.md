@@ -22,20 +22,22 @@ each). The engine chains each group into diffusion strips (P and N of one
 group on shared gate lines, the inverter chain stage beside stage), places
 them in the one N row under the NWell edge (the amplifier's and the delay
 chain's wires stay short; a row lifted off the VSS rail is the fallback,
-and was 20-35 % slower), with the group order that measured fastest at its
+and was 20-35 % slower, written down with commit c3c6c9a), with the group order that measured fastest at its
 width (the tree beside the amplifier keeps HB short; with them apart,
 NAND9's HB won the tree-off race), contacts the series tree's inputs at the series pitch,
 staggered below the tree or alternately above and below it, with short pin
 bars beside their contacts, drops rail columns into the rails, and routes
 the rest. Widths 16/16/18/20 sites for NAND3/5/7/9 (the hand-drawn cells
 were 24/26/28/30); the tree is not yet folded into two NMOS rows (tried: such
-placements are 12-15 sites but do not route yet).
+placements are 12-15 sites but do not route yet; written down with commit
+d6f1e56).
 
 Beyond the TADL paper: the sense amplifier's foot is clocked by CLK delayed through
 four small inverters, so an on tree pulls HB down before the sense amplifier
 starts. Without it, the all-ones vector of NAND5..9 let H dip below VDD/2
 (to 0.02 V for NAND9) before the tree won, and NAND3 failed tree-off vectors
-by charge sharing at tt (measured post-extraction). Cost: 8 transistors (two
+by charge sharing at tt (post-extraction; written down with commit 71ca0f9,
+the run's command and machine not recorded). Cost: 8 transistors (two
 CMOS strips, about 2.9 um of width), and the delay is part of CLK→output.
 
 `make test` applies every input vector (2^n, 683 cycles for NAND9 with
@@ -45,16 +47,17 @@ slow, and compares each cycle with the Verilog model in Icarus
 (`flows/tadl/vectors.py`); it also fails if the output that should stay high
 dips below VDD/2 during evaluation, if either output ends the evaluation
 more than 10 % from its rail (a ratioed fight), if precharge is incomplete or
-if the latch does not hold. Measured: worst CLK→output 249 ps (tt) / 412 ps (slow),
+if the latch does not hold. Measured (`tadl_vectors` in `.ci/run` on a clean clone of commit 2a9422a, this 8-core machine): worst CLK→output 249 ps (tt) / 412 ps (slow),
 smallest output swing 1.199 / 1.078 V, lowest stay-high output 0.771 V (tt,
-limit 0.60) / 0.689 V (slow, limit 0.54). Against the hand-drawn cells at
-tt: NAND3 228 ps / 54.5 fJ (were 223 / 49.8), NAND5 234 / 59.9 (232 / 54.9),
-NAND7 249 / 63.1 (223 / 56.8), NAND9 217 / 58.4 (235 / 57.0); NAND7, more
-than 10 % above, is a row of `reports/unmet.md`. Damaged copies — N1/N2 sizes exchanged, the tree moved
+limit 0.60) / 0.689 V (slow, limit 0.54). Against the record before the
+engine (`tests/cases/targets.toml`, section `tadl_before`) at tt: NAND3
+228 ps / 54.5 fJ (record 223 / 49.8), NAND5 234 / 59.9 (224 / 54.9), NAND7
+249 / 63.1 (223 / 56.8), NAND9 217 / 58.4 (235 / 57.0); NAND7, more than
+10 % above, is a row of `reports/unmet.md`. Damaged copies — N1/N2 sizes exchanged, the tree moved
 to H (`flows/tadl/mutate.py`) — fail it at both corners. `branchsense build`
 prints each TADL cell's area (with its SDL_N) beside the nearest
 sg13g2_stdcell composition plus a dfrbp_1: 0.93x (NAND3) down to 0.75x
-(NAND9) today. Clocked Liberty (set-up and hold included) and
+(NAND9) at commit 2a9422a. Clocked Liberty (set-up and hold included) and
 datasheets: see [Characterization](characterization.md) and `reports/datasheets/`. Not yet:
 Monte-Carlo.
 
@@ -95,7 +98,8 @@ same way (`dcvs.rs`, `domino.rs`).
 
 Beyond the TADL paper: N1/N2 reach the foot through N3 (S → F), gated by
 EN = NAND(H, HB), so the sense amplifier engages only once the tree has
-pulled one output down. Measured post-extraction, the paper's form (the
+pulled one output down. Measured post-extraction (written down with commit
+71b1199, the runs' command and machine not recorded), the paper's form (the
 amplifier started by CLK: N3's gate on CLK) fails the bench already for
 XOR3 (the output that should stay high dips to 0.58 V at tt, 0.51 V at
 slow, in the first cycle from the DC operating point), and at schematic level
@@ -104,9 +108,10 @@ four inverters (stay-high output down to 0.02–0.43 V; the deep tree builds its
 difference in 300–400 ps, after the balanced amplifier has already pulled
 both outputs down; internal tree nodes precharged by PMOS did not help for the
 same reason). Cost of the fix: five transistors and 2.55 um of width (NAND2 and N3
-with their Activ breaks, 13.9 um²); for XOR3 CLK→output 139 ps against 127 ps
-(tt), 220 against 200 ps (slow); energy per cycle 45.6 against 45.2 fJ. Also
-measured (on the earlier one-level-per-strip layout): removing N1/N2
+with their Activ breaks, 13.9 um²); for XOR3 CLK→output 140 ps (`tadl_vectors` in `.ci/run` on a clean clone of commit 2a9422a, this 8-core machine)
+against 127 ps for the paper's form (tt; written down with commit e003201),
+221 against 200 ps (slow); energy per cycle 45.9 against 45.2 fJ. Also
+measured (on the earlier one-level-per-strip layout, commit 71b1199): removing N1/N2
 altogether changes XOR5's worst CLK→output by −2 % (tt), with or without an
 extra 20 fF per output, so in this process the amplifier's worth lies in the
 TADL paper's topology, not in speed (the conventional DCVS versions of the area
@@ -118,9 +123,9 @@ flip, complementary alternation, long idle before single-bit vectors, a Gray
 walk over all 2^n, a seeded permutation of all 2^n (a sample of 64 above
 128 vectors, to keep CI inside its budget on two cores), a random tail of
 vector/complement pairs; the deck starts from the DC operating point).
-Worst CLK→output 139 / 265 / 429 / 629 ps (XOR3/5/7/9, tt) and
-219 / 423 / 685 / 1016 ps (slow), always the first evaluation after the DC
-operating point; lowest stay-high output 0.89 V (XOR9, tt) and 0.71 V (XOR9,
+In `tadl_vectors` in `.ci/run` on a clean clone of commit 2a9422a, this 8-core machine: worst CLK→output 140 / 268 / 433 / 634 ps (XOR3/5/7/9, tt) and
+221 / 427 / 691 / 1023 ps (slow), always the first evaluation after the DC
+operating point; lowest stay-high output 0.89 V (XOR9, tt) and 0.72 V (XOR9,
 slow; limit 0.54 V). Area with the SDL_N beside the kit's (n−1) x xor2_1 plus
 dfrbp_1, as `branchsense build` prints it: 1.06x (XOR3) to 0.96x (XOR9:
 162.5 against 168.7 um²); the conventional DCVS versions without the sense
@@ -129,7 +134,8 @@ amplifier and detector: 0.90x to 0.87x.
 Damage, each on a copy and each caught: N1/N2 exchanged (for the balanced
 amplifier equal sizes make a size exchange the identity, so the devices
 exchange places: each takes the other's gate and the cross-coupling is lost;
-the outputs then end near 0.95 / 0.02 V at tt, a ratioed fight, which the
+the outputs then end near 0.95 / 0.02 V at tt (its check's log in the run
+named above), a ratioed fight, which the
 bench's full-swing check rejects), the tree moved to H, the clocked foot's only VSS
 contacts removed in the GDS (kit LVS fails, and the Magic extraction of the
 damaged layout fails the bench: no output ever falls), and inputs A1 and A2

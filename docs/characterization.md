@@ -9,7 +9,8 @@ rising and falling, so a 7x7 arc costs seven transients in one ngspice run;
 cells run in parallel, one ngspice job per core. Each ngspice is held to one
 thread (`set num_threads=1` in the deck folder's copy of the kit's
 `.spiceinit`): its default second thread spin-waits, and with parallel jobs on
-few cores that made every run about 50 times slower. Tables: input transition 0.01–1.2 ns (20–80 %) by load
+few cores that made every run about 50 times slower (written down with
+commit 82704ea, the run's command and machine not recorded). Tables: input transition 0.01–1.2 ns (20–80 %) by load
 1 fF–0.2 pF; thresholds 50 % delay, 20/80 % transition. Internal energy is the
 supply energy over an output transition less C·V² on a rising output. Leakage
 is given per input state. Set-up: `tests/cases/char.toml` (the corners
@@ -127,11 +128,12 @@ falling input of a TADL or domino NAND cannot flip an evaluated gate
 (−1 ns). With a slow CLK fall the hold turns positive: up to +0.37 ns
 (NAND9_DOM) and +0.29 ns (XOR DCVS) at a 1.2 ns CLK transition. Cost:
 the falling-edge hold searches are 43 % of the characterization's
-ngspice time (2570 of 6020 job-seconds in one `make` on the shared
-8-core machine), about three quarters of the rest; their tables (4 points and the
+ngspice time (2570 of 6020 job-seconds in one `make`), about three quarters of the rest; their tables (4 points and the
 nominal point per input and data edge, about 3.3 probes a search with
 the margin-guided search) are the smallest that resolve the slew
-dependence.
+dependence. (The figures of this paragraph were written down with commit
+da65742 from the characterization of that commit, on the shared 8-core
+machine; the exact command was not recorded.)
 
 OpenSTA pairs a hold check with the latest capture edge at or before the
 edge that launches the data, so `hold_falling` is checked for data
@@ -143,7 +145,8 @@ the fall (a change 2.1 ns into the high phase) is a violation
 same-phase cascade, or an input delay of +2.1 ns referenced to the rise)
 is checked against the rise only, by `hold_rising`, whose value belongs to
 the 2 ns high phase of the characterization: OpenSTA reports such a change
-2.1 ns into a 4 ns high phase as met (+0.34 ns), with or without
+2.1 ns into a 4 ns high phase as met (+0.35 ns in `.ci/run` on a clean
+clone of commit 2a9422a, this 8-core machine), with or without
 `hold_falling`. The Liberty construct for "stable while CLK is high",
 `nochange_high_high`, is read by OpenSTA without making a check. With a
 high phase above 2 ns, keep data launched at the rise off the gate (the

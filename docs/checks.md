@@ -11,9 +11,10 @@
   is built alone there (`flows/heights.py`); the cells that build are kit
   DRC checked the same way (between TAPs and in their abutment array) and
   each is kit LVS checked between TAPs; the cells that do not build, with
-  the generator's reason, are rows of `reports/unmet.md`. Today 23 of 37
-  build at 11 tracks, 19 at 12, 20 at 14 and all 37 at 15 (see [The
-  template and why 13 tracks](template.md)).
+  the generator's reason, are rows of `reports/unmet.md`. How many build
+  at each height: the README's [Figures of the last
+  run](../README.md#figures-of-the-last-run), compared with what the run
+  prints (see [The template and why 13 tracks](template.md)).
 - Kit LVS of every cell against its intent CDL (the wrapper reads the log,
   since `run_lvs.py` exits 0 on mismatch). Cells are tapless, so each is checked
   between TAP cells; a cell with no devices (TAP, FILL) is checked ahead of a
@@ -122,8 +123,9 @@
   LEF-vs-GDS check), INV_1 A's ANTENNAGATEAREA halved (caught by the
   antenna recomputation from the GDS), a Liberty `cell_rise` table halved
   (caught by re-simulation).
-- A block that uses every one of the 37 library cells (477 netlist
-  instances: buffer trees, inverter chains, ties, a CLKBUF clock tree, and a
+- A block that uses every one of the 37 library cells (its instance count
+  is in the README's [Figures of the last
+  run](../README.md#figures-of-the-last-run); buffer trees, inverter chains, ties, a CLKBUF clock tree, and a
   clocked section: NAND3..9_PHS1, XOR3..9_PHD1, XOR3..9_DCVS and
   NAND3..9_DCVS each into an SDL_N, their H/HB out through BUF_1,
   NAND3..9_DOM, an SDL_P on the inverted outputs of NAND9_PHS1, every gate
@@ -135,7 +137,7 @@
   block reads our pins' antenna data (every instance signal pin carries it;
   the count is checked) and finds 0 violations, and the kit's KLayout
   antenna deck finds 0 markers on the merged GDS (see [Antenna data](antenna.md)), LVS
-  against the routed netlist matches uniquely (3924 devices), OpenSTA
+  against the routed netlist matches uniquely, OpenSTA
   with the SPEF meets set-up and hold at tt and slow with no slew,
   capacitance (max, and min where the Liberty gives one) or fan-out
   violation. The run fails if any library cell is
@@ -226,7 +228,8 @@
   (`flows/lvs_netgen.sh`: Magic flat extraction of the merged GDS, top labels
   as ports; the flattened intent CDL; parallel devices merged, W and L
   compared; the verdict must be exactly "Circuits match uniquely."). Why not
-  the kit KLayout deck, measured: with the XOR cells in the block it reports
+  the kit KLayout deck, measured (written down with commit c2d47d7, the
+  run's command and machine not recorded): with the XOR cells in the block it reports
   "Netlists don't match" on a DRC-clean, correctly wired block. Flattened, it
   pairs the twin tree nodes u(i,0)/u(i,1) by guess (60 nets "match with
   warning", 24 PreH-Diff-1 tree devices mismatched); cell by cell, the XOR
@@ -255,8 +258,9 @@
   verify-arc re-simulates the clocked arcs too. The same block with an
   8 ns clock (`sta_hold_falling_tt`, `_slow`): u1's inputs changing
   2.1 ns into the 4 ns high phase (input delay −1.9 ns from the CLK fall)
-  violate its falling-edge hold (tt: slack −1.71 ns; without the
-  `hold_falling` groups OpenSTA reports the hold met by +0.34 ns: the case
+  violate its falling-edge hold (tt, in `.ci/run` on a clean clone of
+  commit 2a9422a, this 8-core machine: slack −1.70 ns; without the
+  `hold_falling` groups OpenSTA reports the hold met by +0.35 ns: the case
   this check exists for), and changing 0.3 ns after the fall meet every check.
   Damage, each caught: every `hold_falling` group removed from a copy of
   the tt Liberty (the mid-high-phase change is no longer flagged);
@@ -276,9 +280,9 @@
   changed in a copy is caught).
 - Antenna damage on the every-cell block's `make block` outputs
   (`build/block/block/`), each caught: a LEF copy without SDL_N HB's
-  antenna data (the pin count fails: 1182 of 1198 pins), a LEF copy with
-  SDL_N H's gate area divided by 100 (`check_antennas` reports 16
-  violations: it reads the pin values), and a GDS copy with a 50 x 50 um
+  antenna data (the pin count fails), a LEF copy with SDL_N H's gate area
+  divided by 100 (`check_antennas` reports violations: it reads the pin
+  values), and a GDS copy with a 50 x 50 um
   plate on the first `xa` input port whose wire reaches its gates through
   the plate's metal and those below (the kit antenna deck reports Ant.b;
   `xa[0]`, the port it used to be, now reaches its gates only through
@@ -287,91 +291,57 @@
   port).
 - The damage campaign prints a table at the end of the run; every mutant
   must be caught.
-- Benchmarks: `branchsense build` of all cells (3.8 s with the layout
-  engine; 0.13 s CPU with the antenna areas before it), the characterization (about 90 s on 8 idle
-  cores, longer while the benches run beside it) and the every-vector bench
-  are printed at the end of the run.
+- Benchmarks: the times of `branchsense build` of all cells, of the
+  characterization and of the every-vector bench are printed at the end of
+  the run (the times of named runs: Stage times, below).
+- The run figures (`readme_figures`, `flows/figures.py check`): the
+  README's [Figures of the last run](../README.md#figures-of-the-last-run)
+  (the number of checks, the cells built at each height, the every-cell
+  block's and the CI pipeline's netlist, floorplan, area, antenna, antenna
+  deck, LVS and STA lines, the ORFS run's antenna line with its worst pin)
+  and the CI pipeline's summary in [Place and route a block](block.md)
+  must be what this run's checks printed: the heights' first lines, the
+  `branchsense build` line, the summaries `make block` printed into the
+  logs of `pnr_block` and `block_ci`, `orfs_route`'s antenna line, the Rust
+  unit tests in `cargo.log` and `build/test/checks.txt`, the names of
+  every check of the run, which `make test` writes before its last two
+  checks and compares with the checks it ran before it prints its last
+  line. Each figure that differs is named with both values; a missing
+  input, a line not in the form `make block` or the heights print, or a
+  section without its markers is no verdict (exit 2). Its planted copies
+  (`damage_readme_figures`, `flows/figures_damage.py`): each number of
+  each figure, and of each line of the CI pipeline's summary, one unit of
+  its last digit up and down, the rest untouched, fails naming that figure
+  alone; a row dropped or added fails; the markers gone, a row garbled,
+  each of the run's inputs missing or its line garbled give no verdict.
+  After a change that moves a figure, `python3 flows/figures.py write
+  --made-by "Printed by ..."` rewrites both sections from `build/test`
+  (the line names the run: command, commit, machine).
 
 ## Stage times
 
-With the evaluation histories (commit 3c5fbbf, `.ci/run` on a clean clone
-with an empty `HOME`, this 8-core machine): 1572 s in all, 186 passed, 0
-failed; characterization 610 s and the every-vector benches 572 s side by
-side, the arrival check 102 s, `verify_tt` and `verify_slow` 43 and 42 s,
-the every-cell block 115 s. The kit DRC of the 11- and 12-track layouts
+`make test` prints each check's time, the total wall time and the
+benchmarks at the end of every run. Times change with the machine's load
+and with the code, so no check compares them; each figure here names its
+run. All runs: `.ci/run` on a clean clone with an empty `HOME` on this
+8-core machine.
+
+| stage (seconds, wall) | commit 2a9422a, 8 cores | commit 3c5fbbf, 8 cores |
+|---|---:|---:|
+| **whole `.ci/run`** (`make test`'s own total line) | **1295** (1194) | **1572** |
+| characterization, tt and slow (beside the benches) | 519 | 610 |
+| every-vector benches, TADL and DCVS (32 cell/corner runs) | 494 | 572 |
+| arrival check (`arrival_case`) | 88 | 102 |
+| `verify_tt` / `verify_slow` | 31 / 32 | 43 / 42 |
+| kit DRC, library check layout / 11, 12, 14, 15 tracks | 99 / 41, 139, 135, 157 | – |
+| every-cell block through `make block`'s flow + simulation (`pnr_block`) | 107 | 115 |
+| CI pipeline through `make block` (`block_ci`) | 54 | – |
+| ORFS one-lane pipeline to `route` (`orfs_route`) | 256 | – |
+| `branchsense build` of all cells (benchmark line) | 14.5 | – |
+
+In the run of commit 3c5fbbf the kit DRC of the 11- and 12-track layouts
 crashed once each in KLayout and ran clean the second time
-(`flows/drc.sh`). The runs below are older.
-
-`make test` prints each check's time and the total. Two runs of `.ci/run` on
-clean clones on this 8-core machine, one with all cores and one held to two
-(`taskset -c 0,1`, so `JOBS=2`); checks run in parallel, one ngspice job per
-core per bench, so the longest checks overlap; times are wall seconds of each
-check:
-
-| stage | 8 cores | 2 cores |
-|---|---:|---:|
-| build, unit tests, Magic extraction of every cell | 6 | 10 |
-| characterization, both corners (beside the benches) | 300 | 779 |
-| every-vector benches, TADL + DCVS (32 cell/corner runs) | 690 | 1597 |
-| domino benches / kit compositions | 127 / 101 | 96 / 205 |
-| kit DRC: library check layout / each of 4 other heights | 286 / 118–127 | 290 / 43–87 |
-| kit LVS, 37 cells (each) | 5–20 | 5–8 |
-| row cells against their models, tt and slow | 16 | 11 |
-| damage campaign (21 mutants, each) | 1–71 | 1–58 |
-| routed block of every cell: P&R, DRC, Magic + netgen LVS, simulation, STA | 175 | 166 |
-| area record regenerated and compared | 2 | 5 |
-| **total of the run** (`.ci/run` adds about 1 min of cargo build) | **702** | **1983** |
-
-Whole `.ci/run` on a clean clone: 12 min 24 s with 8 cores, 34 min 17 s with
-two; both 98 passed, 0 failed.
-
-`make block` and the ORFS platform changed the block row and added checks
-(113 now). Measured alone, each held to two cores (`taskset -c 0,1`) on a
-quiet machine, and inside one whole `make test` with 8 jobs while the
-machine ran other jobs (load 25–45 on 8 cores; that run took
-2581 s, every check slower, the every-vector bench 2480 s instead of 690):
-
-| check | 2 cores, alone | 8 jobs, busy machine |
-|---|---:|---:|
-| every-cell block through `make block`'s flow (P&R 30 s with CTS; DRC, LVS and STA at both corners side by side 64 s) + simulation | 95 | 426 |
-| `make block` on the CI pipeline (71 cells; P&R 10 s, sign-off 30 s) | 41 | 276 |
-| ORFS `route` on the one-lane pipeline (25 cells) and its checks | 49 | 272 |
-| netlist checker, 12 faults / bad input through `make block` (5) / late failure / ORFS damage (4) | 6 / under 1 each / 1 / under 1 each | 35 / 1 each / 1 / under 1 each |
-
-So on two cores the run grows by about the CI pipeline and the ORFS run
-(some 90 s of two-core work, the every-cell block itself now shorter than
-the 166 s above, DRC and LVS running side by side), well inside the hour.
-
-The antenna checks came after these runs. Measured in a full `make test`
-on this machine while it was shared (load 25–50 on 8 cores, so every stage
-ran slower than in the table): `lef_antenna` 4.5 s, its damage 9 s, the
-block's OpenROAD antenna check 2 s and kit antenna deck 21 s (inside the
-routed-block stage), the three block antenna damages 2, 2 and 18 s; that run
-ended 104 passed, 0 failed. `branchsense build` spends about 0.07 s more CPU
-on the antenna areas (0.13 s against 0.06 s).
-
-The table predates the falling-edge hold searches and the timed models.
-With them, one `make test` in the worktree on the same 8 cores while other
-engineers loaded them (load average 30–42): 2323 s wall, characterization
-1605 s, TADL vector bench 2224 s, the new checks 1–4 s each (the block's
-simulation stage 4 s), 107 passed, 0 failed — not comparable with the
-table's runs. The added work is the characterization's: the hold
-searches are 43 % of its ngspice job-time, about three quarters of the time of the rest,
-so on two cores (where characterization and benches share the CPU) the
-run should grow by roughly 6–8 minutes, to about 41 minutes; not
-measured on two idle cores.
-
-The merge of `main` (antenna data, falling-edge holds and timed models,
-the layout engine's row cells and SDL latches) into `make block`: one
-`make test` in the worktree on these 8 cores while other jobs ran (load
-7–13): 841 s wall, 136 passed, 0 failed (the Rust unit tests included).
-Characterization 440 s, TADL vector bench 743 s, kit DRC of the library
-277 s; the every-cell block through `make block`'s flow 164 s (P&R 83 s,
-75 s of it the detailed route on Metal2–Metal4 of a die grown for its 260
-ports; DRC, antennas, LVS, STA and the models side by side 74 s;
-simulation a few s), the CI pipeline 89 s, ORFS `route` 85 s; the
-antenna, model and simulation damage checks 0.3–8 s each. `branchsense
-build` of all cells now takes 3.8 s with the layout engine. The
-every-cell block's worst set-up slack at slow is 0.017 ns (XOR9_PHD1's
-precharge to its `xhb[3]` port through BUF_1 in the 2 ns low phase,
-4 ns clock): met, but thin.
+(`flows/drc.sh`). Held to two cores (`taskset -c 0,1`), `.ci/run` on a
+clean clone of commit fec7f44 took 3432 s, the characterization 1568 s
+beside the every-vector benches, 1138 s: inside the two-hour limit for
+two cores.

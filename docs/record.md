@@ -31,13 +31,14 @@ No release is tagged while the list holds a row.
 sg13g2_stdcell composition (Yosys + ABC on the kit Liberty, netlists recorded
 in `tests/cases/kit/`, plus the dfrbp_1 a pipeline stage needs), all
 post-extraction at tt and slow: stage area, transistors, delay, energy per
-cycle, leakage, and the ratio to the kit. Headlines at tt (ratio to the kit
+cycle, leakage, and the ratio to the kit. Headlines at tt, from the
+`reports/area.md` of commit 2a9422a, rounded to two places (ratio to the kit
 composition; TADL and DCVS with their SDL_N, whose own 0.08 ns is not added
 to their delay; the kit's delay is the flop's CLK→Q plus the logic):
 
 | function | TADL area / delay / energy | DCVS | domino (gate alone) |
 |---|---|---|---|
-| NAND3 | 0.94 / 0.79 / 1.42 | 0.94 / 0.28 / 0.58 | 0.43 / 0.57 / 0.35 |
+| NAND3 | 0.93 / 0.79 / 1.42 | 0.93 / 0.28 / 0.58 | 0.43 / 0.57 / 0.35 |
 | NAND9 | 0.75 / 0.44 / 1.79 | 1.01 / 0.41 / 1.91 | 0.46 / 0.66 / 0.17 |
 | XOR3 | 1.06 / 0.31 / 0.77 | 0.90 / 0.25 / 0.48 | – |
 | XOR9 | 0.96 / 0.98 / 0.75 | 0.87 / 0.88 / 0.55 | – |

@@ -17,13 +17,13 @@ trees (NAND9, XOR9) in few columns, and 13 tracks leaves about 2.7 um of NMOS
 region beside a 1.89 um PMOS region that holds only precharge and sense-amplifier
 devices. Every cell is built, kit DRC and LVS checked at 13 tracks. At 11, 12,
 14 and 15 tracks `make test` builds every cell alone and checks (DRC and
-LVS) those that build: all 37 at 15 tracks, 36 at 14 (NAND5_PHS1 finds no
-routed placement there), 32 at 12 (NAND3/5/9_PHS1 find none; NAND9_DCVS's
-input pins would be below the Metal1 minimum area; NAND9_DOM's tree does not
-fit), 22 at 11 (the XOR trees, the NAND7/9 domino trees and the NAND7/9
-DCVS stacks do not fit; NAND5/7/9_PHS1 find no routed placement). A case's
-floorplan is laid out for 13 tracks. Each of these is a row of
-`reports/unmet.md`.
+LVS) those that build. How many build at each height is in the README's
+[Figures of the last run](../README.md#figures-of-the-last-run), which
+`make test` compares with what it printed; each cell that does not build,
+with the generator's reason (a tree or sizes that do not fit the
+template, input pins below the Metal1 minimum area, no routed placement),
+is a row of `reports/unmet.md`, which `make test` regenerates and
+compares. A case's floorplan is laid out for 13 tracks.
 
 All distances inside cells come from the kit's rule table (`drc_rules` in
 `sg13g2_tech_mod.json`) or from the template; rule values are never typed into
