@@ -102,7 +102,7 @@ def heights(run):
 
 
 SUMMARY_LINE = r"   (antenna deck|sta \S+|\S+)\s+(\S.*)"
-N, D = r"\d+", r"-?\d+\.\d+"
+N, D, G = r"\d+", r"-?\d+\.\d+", r"\d+(?:\.\d+)?"
 # The form of each summary line `make block` prints (flows/block/run.sh).
 FORMS = {
     "==": r"block \S+: clean",
@@ -115,14 +115,14 @@ FORMS = {
     "cts": rf"{N} clock buffers added on the clock nets of \S+ \(.+\)|none \(no clocked cells\)",
     "route": rf"{N} detailed-route violations \(signals and clocks on \S+\)",
     "drc": rf"{N} marker\(s\) \(kit deck, full, --no_density\)",
-    "antenna": rf"pins with antenna data {N} = signal pins {N}; violations {N}; worst {D} of limit at \S+ \(\S+\) \S+ {D} / {N} \(OpenROAD check_antennas\)",
+    "antenna": rf"pins with antenna data {N} = signal pins {N}; violations {N}; worst {D} of limit at \S+ \(\S+\) \S+ {D} / {G} \(OpenROAD check_antennas\)",
     "antenna deck": rf"{N} marker\(s\) \(kit antenna deck\)",
     "lvs": rf"netlists match \({N} layout devices, {N} schematic devices; Magic \+ netgen\)",
     "sta": rf"worst setup slack ({D}|none) ns, worst hold slack ({D}|none) ns: met",
     "models": r"\S+ elaborates with branchsense\.v \(iverilog -gspecify\), no warning",
     "time": r".+",
 }
-ORFS_ANTENNA = rf"pins with antenna data {N} = signal pins {N}; violations {N}; worst {D} of limit at \S+ \(\S+\) \S+ {D} / {N}"
+ORFS_ANTENNA = rf"pins with antenna data {N} = signal pins {N}; violations {N}; worst {D} of limit at \S+ \(\S+\) \S+ {D} / {G}"
 
 
 def summary(path, top):

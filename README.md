@@ -54,11 +54,11 @@ one its check printed in that same run. The first line names the run that
 wrote the section.
 
 <!-- figures:begin (flows/figures.py write makes this section from a make test run; the check readme_figures fails when a figure here is not the one its check printed in the same run) -->
-Printed by PLACEHOLDER
+Printed by `make test` at commit f6b8746, this 8-core machine, 2026-12-18 (1139 s).
 
 | figure | value | printed by |
 |---|---|---|
-| checks of make test | 203 (30 Rust unit tests, 173 checks of flows/test.sh) | `make test`: its last line, N passed + N failed |
+| checks of make test | 205 (30 Rust unit tests, 175 checks of flows/test.sh) | `make test`: its last line, N passed + N failed |
 | cells built at 11 tracks | 22 of 37 | `flows/heights.py --tracks 11` |
 | cells built at 12 tracks | 32 of 37 | `flows/heights.py --tracks 12` |
 | cells built at 13 tracks | 37 of 37 | `branchsense build` |
@@ -75,7 +75,7 @@ Printed by PLACEHOLDER
 | CI pipeline: netlist | 71 instances of 11 cells, 8 ports, clock clk (15 clocked cells) | `block_ci`: the summary of `make block` |
 | CI pipeline: floorplan | core 55.20 x 60.06 um (11 rows x 115 sites), die 64.80 x 70.98 um | `block_ci`: the summary of `make block` |
 | CI pipeline: area | netlist 1354.95 um2; placed 1829.32 um2 with TAPs and clock buffers; core utilisation 55.2 % | `block_ci`: the summary of `make block` |
-| CI pipeline: antenna | pins with antenna data 257 = signal pins 257; violations 0; worst 0.18 of limit at x/A (NAND3_DOM) Metal3 36.0 / 200 (OpenROAD check_antennas) | `block_ci`: the summary of `make block` |
+| CI pipeline: antenna | pins with antenna data 257 = signal pins 257; violations 0; worst 0.18 of limit at clkbuf_0_clk/A (CLKBUF) Metal3 36.7 / 200 (OpenROAD check_antennas) | `block_ci`: the summary of `make block` |
 | CI pipeline: antenna deck | 0 marker(s) (kit antenna deck) | `block_ci`: the summary of `make block` |
 | CI pipeline: lvs | netlists match (619 layout devices, 619 schematic devices; Magic + netgen) | `block_ci`: the summary of `make block` |
 | CI pipeline: sta slow_1p08V_125C | worst setup slack 0.2414 ns, worst hold slack 0.4122 ns: met | `block_ci`: the summary of `make block` |

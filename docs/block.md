@@ -112,7 +112,7 @@ LVS schematic), `constraints.sdc`, the logs (`pnr.log`, `drc/`,
    cts          10 clock buffers added on the clock nets of clk (CLKBUF 10; from CLKBUF)
    route        0 detailed-route violations (signals and clocks on Metal2-Metal4)
    drc          0 marker(s) (kit deck, full, --no_density)
-   antenna      pins with antenna data 257 = signal pins 257; violations 0; worst 0.18 of limit at x/A (NAND3_DOM) Metal3 36.0 / 200 (OpenROAD check_antennas)
+   antenna      pins with antenna data 257 = signal pins 257; violations 0; worst 0.18 of limit at clkbuf_0_clk/A (CLKBUF) Metal3 36.7 / 200 (OpenROAD check_antennas)
    antenna deck 0 marker(s) (kit antenna deck)
    lvs          netlists match (619 layout devices, 619 schematic devices; Magic + netgen)
    sta slow_1p08V_125C worst setup slack 0.2414 ns, worst hold slack 0.4122 ns: met
