@@ -157,17 +157,10 @@ def summary_text(rows):
 
 
 def block_rows(label, rows):
-    out = []
-    for k, v in rows:
-        if k.split()[0] not in BLOCK_ROWS:
-            continue
-        if k == "netlist":
-            m = re.fullmatch(r"\S+: check_netlist: \S+: (.*)", v)
-            if not m:
-                raise NoVerdict(f"{label}: netlist line {v!r} is not 'FILE: check_netlist: TOP: ...'")
-            v = m.group(1)
-        out.append((f"{label}: {k}", v))
-    return out
+    """The summary lines the README quotes; the netlist line without its
+    file and top (summary() has checked its form)."""
+    return [(f"{label}: {k}", re.fullmatch(r"\S+: check_netlist: \S+: (.*)", v).group(1) if k == "netlist" else v)
+            for k, v in rows if k.split()[0] in BLOCK_ROWS]
 
 
 def orfs_antenna(run):
@@ -179,7 +172,8 @@ def orfs_antenna(run):
 
 
 def figures(run):
-    """[(figure, value, printed by)] of the run."""
+    """[(figure, value, printed by)] of the run, and the CI pipeline's
+    summary as docs/block.md quotes it."""
     units, n = checks(run)
     rows = [("checks of make test", f"{units + n} ({units} Rust unit tests, {n} checks of flows/test.sh)",
              "`make test`: its last line, N passed + N failed")]
@@ -187,26 +181,22 @@ def figures(run):
     for t, (built, total) in h.items():
         rows.append((f"cells built at {t} tracks", f"{built} of {total}",
                      "`branchsense build`" if t not in HEIGHTS else f"`flows/heights.py --tracks {t}`"))
-    for label, log, top in (("every-cell block", "pnr_block.log", "block"), ("CI pipeline", "block_ci.log", "ci_pipe")):
-        check = log[:-4]
-        for k, v in block_rows(label, summary(os.path.join(run, log), top)):
+    blocks = {}
+    for label, check, top in (("every-cell block", "pnr_block", "block"), ("CI pipeline", "block_ci", "ci_pipe")):
+        blocks[check] = summary(os.path.join(run, f"{check}.log"), top)
+        for k, v in block_rows(label, blocks[check]):
             rows.append((k, v, f"`{check}`: the summary of `make block`"))
     rows.append(("ORFS one-lane pipeline: antenna", orfs_antenna(run), "`orfs_route`: `flows/block/antenna.py`"))
     for f, v, _ in rows:
         if "|" in v:
             raise NoVerdict(f"figure '{f}': value {v!r} holds a '|'")
-    return rows
+    return rows, "```\n" + summary_text(blocks["block_ci"]) + "```\n"
 
 
 def readme_section(rows, made_by):
     out = [made_by, "", "| figure | value | printed by |", "|---|---|---|"]
     out += [f"| {f} | {v} | {p} |" for f, v, p in rows]
     return "\n".join(out) + "\n"
-
-
-def doc_section(run):
-    rows = summary(os.path.join(run, "block_ci.log"), "ci_pipe")
-    return "```\n" + summary_text(rows) + "```\n"
 
 
 def between(path, begin, end):
@@ -240,7 +230,7 @@ def readme_rows(path, section):
 
 
 def check(a):
-    rows = figures(a.run)
+    rows, want = figures(a.run)
     _, section, _ = between(a.readme, BEGIN, END)
     got = readme_rows(a.readme, section)
     bad = []
@@ -251,11 +241,11 @@ def check(a):
             bad.append(f"{a.readme}: run figure '{f}' says {got[f][0]}; the run printed {v}")
         elif got[f][1] != by:
             bad.append(f"{a.readme}: run figure '{f}' says it was printed by {got[f][1]}, not {by}")
+    printed = {r[0] for r in rows}
     for f in got:
-        if f not in {r[0] for r in rows}:
+        if f not in printed:
             bad.append(f"{a.readme}: run figure '{f}' is no figure the run printed")
     _, sample, _ = between(a.block_doc, DOC_BEGIN, DOC_END)
-    want = doc_section(a.run)
     if sample != want:
         s, w = sample.split("\n"), want.split("\n")
         for i in range(max(len(s), len(w))):
@@ -272,8 +262,7 @@ def check(a):
 
 
 def write(a):
-    rows = figures(a.run)
-    sample = doc_section(a.run)
+    rows, sample = figures(a.run)
     if "\n" in a.made_by or not a.made_by.startswith("Printed by "):
         raise NoVerdict("--made-by: one line starting 'Printed by ' (command, commit, machine)")
     edits = []

@@ -73,19 +73,24 @@ def main():
     inputs = {n: open(os.path.join(a.run, n), errors="replace").read() for n in figures.INPUTS}
     head, section, tail = figures.between(a.readme, figures.BEGIN, figures.END)
     dhead, sample, dtail = figures.between(a.block_doc, figures.DOC_BEGIN, figures.DOC_END)
-    lines = section.split("\n")
-    rows = [i for i, line in enumerate(lines) if line.startswith("| ") and i > 3]
+    made_by = section.split("\n")[0]
+    rows = [(f, v, by) for f, (v, by) in figures.readme_rows(a.readme, section).items()]
+
+    def readme_with(rs):
+        return head + figures.readme_section(rs, made_by) + tail
+
+    if readme_with(rows) != readme:
+        sys.exit(f"figures_damage: the run figures section of {a.readme} is not as `figures.py write` makes it")
 
     # (case, README text, docs/block.md text, {input: text or None}, rc, what the output must name)
     cases = [("intact", readme, doc, {}, 0, "all as the run printed them")]
     k = 0
-    for i in rows:
-        f, v = lines[i].split(" | ")[0][2:], lines[i].split(" | ")[1]
+    for j, (f, v, by) in enumerate(rows):
         for m in NUMBER.finditer(v):
             for sign, tag in ((1, "up"), (-1, "dn")):
                 nv = v[:m.start()] + bump(m.group(1), sign) + v[m.end():]
-                new = lines[:i] + [lines[i].replace(f" | {v} | ", f" | {nv} | ", 1)] + lines[i + 1:]
-                cases.append((f"readme_{k}_{tag}", head + "\n".join(new) + tail, doc, {}, 1, f"run figure '{f}'"))
+                cases.append((f"readme_{k}_{tag}", readme_with(rows[:j] + [(f, nv, by)] + rows[j + 1:]), doc, {}, 1,
+                              f"run figure '{f}'"))
             k += 1
     slines = sample.split("\n")
     k = 0
@@ -99,16 +104,13 @@ def main():
                 cases.append((f"doc_{k}_{tag}", readme, dhead + "\n".join(new) + dtail, {}, 1,
                                f"CI pipeline summary line '{m0.group(1)}'"))
             k += 1
-    first = rows[0]
-    f0 = lines[first].split(" | ")[0][2:]
-    cases.append(("row_dropped", head + "\n".join(lines[:first] + lines[first + 1:]) + tail, doc, {}, 1,
-                  f"run figure '{f0}' missing"))
-    cases.append(("row_added", head + "\n".join(lines[:first + 1] + ["| cells built at 16 tracks | 1 of 37 | x |"]
-                                                   + lines[first + 1:]) + tail, doc, {}, 1,
+    line0 = "| {} | {} | {} |".format(*rows[0])
+    cases.append(("row_dropped", readme_with(rows[1:]), doc, {}, 1, f"run figure '{rows[0][0]}' missing"))
+    cases.append(("row_added", readme_with(rows[:1] + [("cells built at 16 tracks", "1 of 37", "x")] + rows[1:]), doc, {}, 1,
                   "run figure 'cells built at 16 tracks' is no figure"))
     cases.append(("readme_markers", readme.replace(figures.BEGIN, ""), doc, {}, 2, "markers"))
-    cases.append(("readme_garbled", head + "\n".join(lines[:first] + [lines[first].replace(" | ", " ", 1)]
-                                                      + lines[first + 1:]) + tail, doc, {}, 2, "not a table row"))
+    cases.append(("readme_garbled", head + section.replace(line0, line0.replace(" | ", " ", 1), 1) + tail, doc, {}, 2,
+                  "not a table row"))
     cases.append(("doc_markers", readme, doc.replace(figures.DOC_END, ""), {}, 2, "markers"))
     for n in figures.INPUTS:
         cases.append((f"no_{n}", readme, doc, {n: None}, 2, f"{n}: missing"))
