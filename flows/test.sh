@@ -501,11 +501,11 @@ final arrival_inside "the arrival check passes tt Liberty copies with NAND9_PHS1
   bash -c "$(declare -f arrival_planted); T=$T TT=$TT CASE=$CASE; arrival_planted 1.099 PASS && arrival_planted 0.901 PASS"
 # The clocked gates' evaluation arcs against the every-vector benches (every
 # vector, a periodic clock, the inputs a quarter into the low phase, the
-# TADL gates driving an SDL_N latch): the Liberty no more than 10 % below
+# TADL gates driving an SDL_N latch): the Liberty no more than 5 % below
 # the slowest bench evaluation of each output and no more than 1.5 x it.
 for c in tt slow; do
   L=$TT; [ $c = slow ] && L=$SS
-  final arcs_bench_$c "the clocked gates' CLK->output evaluation (every TADL, DCVS and domino output) in the $c Liberty at least 0.9 x and at most 1.5 x the slowest evaluation of the every-vector benches at $c (the first cycle, from the DC point, left out)" \
+  final arcs_bench_$c "the clocked gates' CLK->output evaluation (every TADL, DCVS and domino output) in the $c Liberty at least 0.95 x and at most 1.5 x the slowest evaluation of the every-vector benches at $c (the first cycle, from the DC point, left out)" \
     python3 flows/tadl/arcs_vs_bench.py --lib "$L" --corner $c --report "$T/arcs_bench_$c.json" $TADL $DOM
 done
 arcs_bench_planted() {  # CELL OUTPUT FACTOR PASS|FAIL: that output's table scaled to FACTOR x its slowest bench evaluation, the rest untouched
@@ -523,11 +523,11 @@ print(f\"{$3 * o['bench_ps'] / o['liberty_ps']:.9f}\")") || return 1
   [ $rc = 1 ] || { echo "the planted copy passed"; return 1; }
   [ "$(grep -c 'FAIL' <<< "$out")" = 1 ] && grep -q "^$1 *$2 .*FAIL" <<< "$out" || { echo "not $1 $2 alone"; return 1; }
 }
-final damage_arcs_bench_below "damage: a tt Liberty copy with NAND9_PHS1's CLK->HB at 0.899 x its slowest bench evaluation (every other output untouched): the comparison fails naming it alone" arcs_bench_planted NAND9_PHS1 HB 0.899 FAIL
+final damage_arcs_bench_below "damage: a tt Liberty copy with NAND9_PHS1's CLK->HB at 0.949 x its slowest bench evaluation (every other output untouched): the comparison fails naming it alone" arcs_bench_planted NAND9_PHS1 HB 0.949 FAIL
 final damage_arcs_bench_above "damage: a tt Liberty copy with XOR9_PHD1's CLK->H at 1.501 x its slowest bench evaluation: the comparison fails naming it alone" arcs_bench_planted XOR9_PHD1 H 1.501 FAIL
-final damage_arcs_bench_dom "damage: a tt Liberty copy with NAND9_DOM's CLK->Y at 0.899 x its slowest bench evaluation: the comparison fails naming it alone" arcs_bench_planted NAND9_DOM Y 0.899 FAIL
-final arcs_bench_inside "the bench comparison passes tt Liberty copies with NAND9_PHS1's CLK->HB at 0.901 x and XOR9_PHD1's CLK->H at 1.499 x their slowest bench evaluation" \
-  bash -c "$(declare -f arcs_bench_planted); T=$T TT=$TT TADL='$TADL' DOM='$DOM'; arcs_bench_planted NAND9_PHS1 HB 0.901 PASS && arcs_bench_planted XOR9_PHD1 H 1.499 PASS"
+final damage_arcs_bench_dom "damage: a tt Liberty copy with NAND9_DOM's CLK->Y at 0.949 x its slowest bench evaluation: the comparison fails naming it alone" arcs_bench_planted NAND9_DOM Y 0.949 FAIL
+final arcs_bench_inside "the bench comparison passes tt Liberty copies with NAND9_PHS1's CLK->HB at 0.951 x and XOR9_PHD1's CLK->H at 1.499 x their slowest bench evaluation" \
+  bash -c "$(declare -f arcs_bench_planted); T=$T TT=$TT TADL='$TADL' DOM='$DOM'; arcs_bench_planted NAND9_PHS1 HB 0.951 PASS && arcs_bench_planted XOR9_PHD1 H 1.499 PASS"
 arcs_bench_input() {  # KIND: the comparison without its input or with it garbled must fail
   local d=$T/damage/arcs_bench_$1; rm -rf "$d"; mkdir -p "$d/runs"
   cp -r build/tadl/runs/NAND9_PHS1_tt "$d/runs/" || return 1

@@ -17,7 +17,7 @@ rising_edge table (cell_fall; domino cell_rise) at the bench's CLK
 transition (20-80 % of its linear edge, 0.6 x the edge) and load (the
 SDL_N pin's capacitance from the same Liberty; domino: the bench's load).
 
-Verdict per output: the Liberty at least (1 - 10 %) x the slowest bench
+Verdict per output: the Liberty at least (1 - 5 %) x the slowest bench
 evaluation (a table built on a fast case is caught) and at most UPPER x
 it (a factor of two is caught; the tables also hold histories and input
 arrivals up to the set-up that the bench does not apply, which put the
@@ -36,7 +36,7 @@ sys.path.insert(0, HERE)
 import libarc  # noqa: E402
 import vectors  # noqa: E402
 
-LOWER = 0.10    # the Liberty no more than 10 % below the slowest bench evaluation
+LOWER = 0.05    # the Liberty no more than 5 % below the slowest bench evaluation
 UPPER = 1.5     # and no more than 1.5 x it
 
 
