@@ -72,7 +72,7 @@ pub fn arc_at(
     tag: &str,
 ) -> Result<(Arc, f64)> {
     let v = corner.vdd;
-    let max_load = loads.iter().cloned().fold(0.0, f64::max);
+    let max_load = super::largest(loads);
     // Input edges: (start ns, full 0-100 % ramp ns, rising?)
     let mut edges = Vec::new();
     let mut t = 1.0;

@@ -187,8 +187,9 @@ pub(super) fn input_caps(res: &[Vec<String>], pins: &[(String, f64, f64, f64)], 
 /// point: each evaluates right and some make each output fall (else an
 /// error), and the pulse widths.
 pub struct Screen {
-    pub high: f64,
-    pub low: f64,
+    /// Per vector making an output switch: (CLK rise to the high-pulse
+    /// point, CLK fall to the low-pulse point), ns (`history::pulse_widths`).
+    pub widths: Vec<(f64, f64)>,
     /// Data pin capacitances (pF), CLK low.
     pub caps: Vec<(String, f64)>,
 }
@@ -243,7 +244,7 @@ pub fn screen(c: &Cell, dp: &DataPort, wd: &Workdir, k: &Clocked, corner: &Corne
     let pins = input_cap_deck(&mut deck, dp, &cands[0], v, rc);
     deck.push_str("quit\n.endc\n.end\n");
     let res = wd.run(&format!("{}_screen{tag}", c.name), &deck)?;
-    let mut sc = Screen { high: 0.0, low: 0.0, caps: input_caps(&res, &pins, v)? };
+    let mut sc = Screen { widths: Vec::new(), caps: input_caps(&res, &pins, v)? };
     let mut falls = [false, false];
     for (n, vec) in cands.iter().enumerate() {
         let f = res_at(&res, &n.to_string())?;
@@ -253,8 +254,7 @@ pub fn screen(c: &Cell, dp: &DataPort, wd: &Workdir, k: &Clocked, corner: &Corne
             return Err(Error::msg(format!("{what}: wrong evaluation at the nominal point (stay-high output down to {m:.3} V)")));
         }
         falls[dp.falling(vec)?] = true;
-        sc.high = sc.high.max(t10);
-        sc.low = sc.low.max(p);
+        sc.widths.push((t10, p));
     }
     if falls.contains(&false) {
         return Err(Error::msg(format!("{}: no representative vector makes each output fall", c.name)));
@@ -271,7 +271,7 @@ pub fn tadl_arcs(c: &Cell, dp: &DataPort, wd: &Workdir, s: &Setup, corner: &Corn
     let k = s.clocked()?;
     let sc = screen(c, dp, wd, k, corner, "")?;
     let evals = [super::history::Eval::Falls(0), super::history::Eval::Falls(1)];
-    let (worst, width) = super::history::screen(c, dp, false, wd, k, corner, &evals, "")?;
+    let worst = super::history::screen(c, dp, false, wd, k, corner, &evals, "")?;
     let scen: Vec<super::history::Scenario> = worst.iter().map(|w| w.scenario.clone()).collect();
     let t = super::history::tables(c, dp, false, wd, k, corner, &scen, &k.slews_ns, &k.loads_pf, s.digits, "")?;
     let mut d = CellData::default();
@@ -280,7 +280,8 @@ pub fn tadl_arcs(c: &Cell, dp: &DataPort, wd: &Workdir, s: &Setup, corner: &Corn
     }
     // The high pulse: to the falling output at 10 % VDD, the slowest of
     // the DC-start vectors and of every evaluation history screened.
-    d.clock = Some((dp.clock.clone(), sig(sc.high.max(width), s.digits), sig(sc.low, s.digits)));
+    let (high, low) = super::history::pulse_widths(&sc.widths, &worst);
+    d.clock = Some((dp.clock.clone(), sig(high, s.digits), sig(low, s.digits)));
     let mut outs = Vec::new();
     for w in &worst {
         outs.push(dp.outputs[dp.falling(&w.scenario.vec)?].0.clone());
@@ -556,6 +557,15 @@ pub(super) fn search_margin(probe: &mut dyn FnMut(f64) -> Result<f64>, lo: f64, 
     Ok(b.0)
 }
 
+/// The CLK rise (50 %, ns) of a set-up/hold search's transient (TADL and
+/// domino): the data edges probed reach `setup_range_ns[1]` before it
+/// (set-up) and `hold_range_ns[0]` after it (hold; negative: before); the
+/// CLK rise comes the farther of the two, the data ramp `rd` and the CLK
+/// ramp `rc` after t = 0.
+pub fn search_clock_rise(k: &Clocked, rd: f64, rc: f64) -> f64 {
+    k.setup_range_ns[1].max(-k.hold_range_ns[0]) + rd + rc
+}
+
 /// One of the four set-up/hold searches (q: 0 set-up rise, 1 set-up fall,
 /// 2 hold rise, 3 hold fall; rise = the data input rising) for every data
 /// variable in turn, in one interactive ngspice (one instance; the data
@@ -568,7 +578,7 @@ pub fn tadl_setup_hold(c: &Cell, dp: &DataPort, q: usize, wd: &Workdir, s: &Setu
     let (setup, rising) = (q < 2, q % 2 == 0);
     let range = if setup { k.setup_range_ns } else { k.hold_range_ns };
     let (rd, rc) = (ramp(k.nominal_slew_ns), ramp(k.nominal_slew_ns));
-    let tr = k.setup_range_ns[1].max(-k.hold_range_ns[0]) + rd + rc;
+    let tr = search_clock_rise(k, rd, rc);
     let t_end = tr + k.high() - rc / 2.0;
     let mut clk = Wave::new(false);
     clk.to(tr, rc, true);
@@ -684,7 +694,6 @@ pub fn hold_falling(c: &Cell, dp: &DataPort, rising: bool, domino: bool, wd: &Wo
     let (tr, tf) = (2.0 * rn, 2.0 * rn + k.high());
     // To the end of the low phase that follows (where the next rise would be).
     let t_end = tf + k.high();
-    let mid = 0.5 * v;
     let name = format!("{}_hold_falling_{}", c.name, if rising { "rise" } else { "fall" });
     let mut deck = head(c, corner, &format!("{name} search (interactive)"));
     // As the set-up/hold searches: pass/fail at ps resolution.
@@ -706,7 +715,7 @@ pub fn hold_falling(c: &Cell, dp: &DataPort, rising: bool, domino: bool, wd: &Wo
     let mut d = CellData::default();
     // The previous variable's table (before any raise) and nominal value.
     let mut prev: Option<(Table, f64)> = None;
-    let mut max_raise: f64 = 0.0;
+    let mut raises = Vec::new();
     for (vi, (x, xn)) in dp.vars.iter().enumerate() {
         let base = dp.sensitizing(vi)?;
         let mut hi_vec = base.clone();
@@ -754,17 +763,7 @@ pub fn hold_falling(c: &Cell, dp: &DataPort, rising: bool, domino: bool, wd: &Wo
                 let r = sess.res(&cmd)?;
                 let f = r.first().ok_or_else(|| Error::msg(format!("{what}: probe at {off} ns gave no result")))?;
                 let w = format!("{what} probe at {off} ns");
-                let (fv, mv) = (num(f, 0, &w)?, num(f, 1, &w)?);
-                // The margin (V) of the pass condition: > 0 passes.
-                Ok(if !domino {
-                    (mid - fv).min(mv - mid)
-                } else if up {
-                    fv - mid
-                } else {
-                    // A glitch grows about exponentially with the offset
-                    // (the keeper loop): its logarithm is near linear.
-                    (super::domino::GLITCH * v / mv.max(1e-6)).ln()
-                })
+                Ok(hold_falling_margin(domino, up, num(f, 0, &w)?, num(f, 1, &w)?, v))
             };
             search_margin(&mut probe, range[0], range[1], k.resolution_ns, guess).map_err(|e| Error::msg(format!("{what}: {e}")))
         };
@@ -788,8 +787,7 @@ pub fn hold_falling(c: &Cell, dp: &DataPort, rising: bool, domino: bool, wd: &Wo
             table[i][j] = point(cs[i], ds[j], Some(guess))?;
         }
         prev = Some((table.clone(), nv));
-        let raise = raise_to(&mut table, cs, ds, k.nominal_slew_ns, nv);
-        max_raise = max_raise.max(raise);
+        raises.push(raise_to(&mut table, cs, ds, k.nominal_slew_ns, nv));
         let t: Table = table.iter().map(|r| r.iter().map(|x| sig(*x, s.digits)).collect()).collect();
         let at_nominal = sig(interpolate(&table, cs, ds, k.nominal_slew_ns, k.nominal_slew_ns), s.digits);
         // A complement input moves the other way.
@@ -799,6 +797,7 @@ pub fn hold_falling(c: &Cell, dp: &DataPort, rising: bool, domino: bool, wd: &Wo
         }
     }
     sess.finish()?;
+    let max_raise = super::largest(&raises);
     if max_raise > 0.0 {
         d.notes.push(format!(
             "hold_falling, data {}: tables raised by up to {} ps to the values searched at the nominal slews",
@@ -807,6 +806,25 @@ pub fn hold_falling(c: &Cell, dp: &DataPort, rising: bool, domino: bool, wd: &Wo
         ));
     }
     Ok(d)
+}
+
+/// The margin of a falling-edge hold probe (> 0 passes), from `f`, the
+/// output the old vector decides, at the CLK fall, and `m`, the extreme of
+/// the output that must not move (V). TADL: the decided output below VDD/2
+/// and the other's least value above it, the smaller of the two margins
+/// (V). Domino (`up`: the old vector makes the output rise): the output
+/// above VDD/2; else its greatest value below domino::GLITCH x VDD, as the
+/// logarithm of their ratio (a glitch grows about exponentially with the
+/// offset, through the keeper loop: its logarithm is near linear).
+pub fn hold_falling_margin(domino: bool, up: bool, f: f64, m: f64, vdd: f64) -> f64 {
+    let mid = 0.5 * vdd;
+    if !domino {
+        (mid - f).min(m - mid)
+    } else if up {
+        f - mid
+    } else {
+        (super::domino::GLITCH * vdd / m.max(1e-6)).ln()
+    }
 }
 
 /// Bilinear interpolation (extrapolated past the ends) of a table
@@ -979,7 +997,7 @@ fn direct_output(is_reset: bool, active_low: bool) -> usize {
 /// A latch: arcs, input capacitances, leakage holding each state.
 pub fn latch(c: &Cell, wd: &Workdir, s: &Setup, corner: &Corner) -> Result<CellData> {
     let k = s.clocked()?;
-    let max_load = s.tables.loads_pf.iter().cloned().fold(0.0, f64::max);
+    let max_load = super::largest(&s.tables.loads_pf);
     let (arcs, caps) = latch_tables(c, wd, corner, &s.tables.slews_ns, &s.tables.loads_pf, max_load, s.digits, k.nominal_slew_ns, "")?;
     let (set, reset, q, qn, active_low) = latch_pins(c).unwrap();
     let v = corner.vdd;
@@ -1163,6 +1181,39 @@ pub fn wave_deck(c: &Cell, load: Option<&Cell>, k: &Clocked, corner: &Corner, ou
 #[cfg(test)]
 mod tests {
     use super::search;
+
+    #[test]
+    fn the_search_clock_rises_after_the_earlier_first_probe_either_way() {
+        let mut k = super::super::history::tests::test_clocked();
+        // The set-up range reaching further before the CLK rise, then the hold range.
+        k.setup_range_ns = [-2.0, 0.9];
+        k.hold_range_ns = [-0.4, 2.0];
+        assert!((super::search_clock_rise(&k, 0.1, 0.2) - 1.2).abs() < 1e-12);
+        k.setup_range_ns = [-2.0, 0.4];
+        k.hold_range_ns = [-0.9, 2.0];
+        assert!((super::search_clock_rise(&k, 0.1, 0.2) - 1.2).abs() < 1e-12);
+    }
+
+    #[test]
+    fn hold_falling_margin_takes_the_worse_condition_in_either_order() {
+        let v = 1.2;
+        // TADL: both hold; the decided output short (the other fine); the
+        // other output dipped (the decided one fine): each side decides.
+        assert!((super::hold_falling_margin(false, false, 0.2, 1.1, v) - 0.4).abs() < 1e-12);
+        assert!((super::hold_falling_margin(false, false, 0.1, 0.9, v) - 0.3).abs() < 1e-12);
+        assert!((super::hold_falling_margin(false, false, 0.7, 1.1, v) + 0.1).abs() < 1e-12);
+        assert!((super::hold_falling_margin(false, false, 0.2, 0.5, v) + 0.1).abs() < 1e-12);
+        // Domino, the output rising: above VDD/2 passes, below fails.
+        assert!(super::hold_falling_margin(true, true, 0.8, 0.0, v) > 0.0);
+        assert!(super::hold_falling_margin(true, true, 0.4, 0.0, v) < 0.0);
+        // Domino, the output left low: a glitch past GLITCH x VDD fails,
+        // one below passes, none at all (0 V) passes with a finite margin.
+        let g = super::super::domino::GLITCH * v;
+        assert!(super::hold_falling_margin(true, false, 0.0, 1.01 * g, v) < 0.0);
+        assert!(super::hold_falling_margin(true, false, 0.0, 0.99 * g, v) > 0.0);
+        let none = super::hold_falling_margin(true, false, 0.0, 0.0, v);
+        assert!(none.is_finite() && none > 0.0);
+    }
 
     #[test]
     fn search_brackets_the_boundary() {

@@ -62,8 +62,9 @@ pub const GLITCH: f64 = 0.1;
 /// point: each evaluates right and some make the output rise (else an
 /// error), and the pulse widths.
 pub struct Screen {
-    pub high: f64,
-    pub low: f64,
+    /// Per vector making an output switch: (CLK rise to the high-pulse
+    /// point, CLK fall to the low-pulse point), ns (`history::pulse_widths`).
+    pub widths: Vec<(f64, f64)>,
     /// Data pin capacitances (pF), CLK low.
     pub caps: Vec<(String, f64)>,
 }
@@ -122,7 +123,7 @@ pub fn screen(c: &Cell, dp: &DataPort, wd: &Workdir, k: &Clocked, corner: &Corne
     let pins = input_cap_deck(&mut deck, dp, &cands[0], v, rc);
     deck.push_str("quit\n.endc\n.end\n");
     let res = wd.run(&format!("{}_screen{tag}", c.name), &deck)?;
-    let mut sc = Screen { high: 0.0, low: 0.0, caps: input_caps(&res, &pins, v)? };
+    let mut sc = Screen { widths: Vec::new(), caps: input_caps(&res, &pins, v)? };
     let mut rises = false;
     for (n, vec) in cands.iter().enumerate() {
         let f = res_at(&res, &n.to_string())?;
@@ -139,8 +140,7 @@ pub fn screen(c: &Cell, dp: &DataPort, wd: &Workdir, k: &Clocked, corner: &Corne
             return Err(Error::msg(format!("{what}: wrong evaluation at the nominal point (output {h:.3} V at the CLK fall)")));
         }
         rises = true;
-        sc.high = sc.high.max(t90);
-        sc.low = sc.low.max(p);
+        sc.widths.push((t90, p));
     }
     if !rises {
         return Err(Error::msg(format!("{}: no representative vector makes the output rise", c.name)));
@@ -155,7 +155,7 @@ pub fn screen(c: &Cell, dp: &DataPort, wd: &Workdir, k: &Clocked, corner: &Corne
 pub fn domino_arcs(c: &Cell, dp: &DataPort, wd: &Workdir, s: &Setup, corner: &Corner) -> Result<CellData> {
     let k = s.clocked()?;
     let sc = screen(c, dp, wd, k, corner, "")?;
-    let (worst, width) = super::history::screen(c, dp, true, wd, k, corner, &[super::history::Eval::Rises], "")?;
+    let worst = super::history::screen(c, dp, true, wd, k, corner, &[super::history::Eval::Rises], "")?;
     let scen: Vec<super::history::Scenario> = worst.iter().map(|w| w.scenario.clone()).collect();
     let t = super::history::tables(c, dp, true, wd, k, corner, &scen, &k.slews_ns, &k.loads_pf, s.digits, "")?;
     let mut d = CellData::default();
@@ -164,7 +164,8 @@ pub fn domino_arcs(c: &Cell, dp: &DataPort, wd: &Workdir, s: &Setup, corner: &Co
     }
     // The high pulse: to the output at 90 % VDD, the slowest of the
     // DC-start vectors and of every evaluation history screened.
-    d.clock = Some((dp.clock.clone(), sig(sc.high.max(width), s.digits), sig(sc.low, s.digits)));
+    let (high, low) = super::history::pulse_widths(&sc.widths, &worst);
+    d.clock = Some((dp.clock.clone(), sig(high, s.digits), sig(low, s.digits)));
     super::history::into_cell(&mut d, dp, k, t, &worst, &[dp.outputs[0].0.clone()], s.digits);
     Ok(d)
 }
@@ -222,6 +223,13 @@ pub fn domino_leak(c: &Cell, dp: &DataPort, wd: &Workdir, s: &Setup, corner: &Co
     })
 }
 
+/// When an output expected high is judged past VDD/2 (ns): the push-out
+/// limit after the CLK rise `tr` (`limit`, if the settled delay gave one),
+/// or the end of the high phase `t_end` if that comes first (or no limit).
+pub fn judged_at(tr: f64, limit: Option<f64>, t_end: f64) -> f64 {
+    limit.map(|l| (tr + l).min(t_end)).unwrap_or(t_end)
+}
+
 /// One of the four set-up/hold searches (q: 0 set-up rise, 1 set-up fall,
 /// 2 hold rise, 3 hold fall; rise = the data input rising) for every input
 /// in turn, in one interactive ngspice. Criterion: see the module text.
@@ -231,7 +239,7 @@ pub fn domino_setup_hold(c: &Cell, dp: &DataPort, q: usize, wd: &Workdir, s: &Se
     let (setup, rising) = (q < 2, q.is_multiple_of(2));
     let range = if setup { k.setup_range_ns } else { k.hold_range_ns };
     let (rd, rc) = (ramp(k.nominal_slew_ns), ramp(k.nominal_slew_ns));
-    let tr = k.setup_range_ns[1].max(-k.hold_range_ns[0]) + rd + rc;
+    let tr = super::clocked::search_clock_rise(k, rd, rc);
     let t_end = tr + k.high() - rc / 2.0;
     let mut clk = Wave::new(false);
     clk.to(tr, rc, true);
@@ -289,7 +297,7 @@ pub fn domino_setup_hold(c: &Cell, dp: &DataPort, q: usize, wd: &Workdir, s: &Se
             let mut cmd = format!("alter @VD0_{x}[pwl] = [ 0 {} {ta:e} {} {tb:e} {} ]\n", lv(b0), lv(b0), lv(b1));
             // Expected high: the output past VDD/2 by the push-out limit and
             // at the end; expected low: below GLITCH x VDD throughout.
-            let at = limit.map(|l| (tr + l).min(t_end)).unwrap_or(t_end);
+            let at = judged_at(tr, limit, t_end);
             write!(
                 cmd,
                 "tran 100p {t_end:.4}n\nmeas tran f find v({o}) at={t_end:.4}n\nmeas tran m max v({o}) from={:.4}n to={t_end:.4}n\n\
@@ -319,4 +327,14 @@ pub fn domino_setup_hold(c: &Cell, dp: &DataPort, q: usize, wd: &Workdir, s: &Se
         d.notes.push(super::history::setup_note(k, rising, &searched));
     }
     Ok(d)
+}
+
+#[cfg(test)]
+mod tests {
+    #[test]
+    fn judged_at_the_earlier_of_push_out_and_phase_end_either_way() {
+        assert!((super::judged_at(1.0, Some(0.3), 2.5) - 1.3).abs() < 1e-12);
+        assert!((super::judged_at(1.0, Some(1.9), 2.5) - 2.5).abs() < 1e-12);
+        assert!((super::judged_at(1.0, None, 2.5) - 2.5).abs() < 1e-12);
+    }
 }

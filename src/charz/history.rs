@@ -480,6 +480,9 @@ pub fn span(v: &[f64]) -> (f64, f64) {
 #[derive(Debug, Clone)]
 pub struct Worst {
     pub scenario: Scenario,
+    /// The largest pulse-width point (ns) over the histories that
+    /// evaluated right (`Screened::width`).
+    pub width: f64,
     /// Scenarios measured for this output.
     pub screened: usize,
     /// The scenarios under which the gate evaluated wrong at the nominal
@@ -487,16 +490,35 @@ pub struct Worst {
     pub wrong: Vec<(Scenario, String)>,
 }
 
+/// One output's pick from its screened histories: the slowest of those
+/// that evaluated right (its index in `seen`; those that did not are the
+/// cell's faults, noted, and their delays are no arc) and the largest
+/// pulse-width point over them (ns). None if none evaluated right.
+pub fn pick(seen: &[Screened]) -> Option<(usize, f64)> {
+    let right: Vec<usize> = (0..seen.len()).filter(|&i| seen[i].wrong.is_none()).collect();
+    let d: Vec<f64> = right.iter().map(|&i| seen[i].delay).collect();
+    let b = right[slowest(&d)?];
+    Some((b, right.iter().filter_map(|&i| seen[i].width).fold(0.0, f64::max)))
+}
+
+/// The minimum pulse widths (high, low; ns) of a clocked gate: the largest
+/// high point over the DC-start screen's vectors (`dc`: (high, low) per
+/// vector) and every output's histories (`worst`), the largest low point
+/// over the DC-start vectors.
+pub fn pulse_widths(dc: &[(f64, f64)], worst: &[Worst]) -> (f64, f64) {
+    let high = dc.iter().map(|p| p.0).chain(worst.iter().map(|w| w.width)).fold(0.0, f64::max);
+    (high, dc.iter().map(|p| p.1).fold(0.0, f64::max))
+}
+
 /// The slowest scenario per output (`evals`: TADL Falls(0) and Falls(1),
 /// domino Rises), at the nominal point: every candidate vector
 /// making the output switch, after every candidate vector (itself too: the
-/// vector held, at one arrival), at each arrival. Also returns the largest pulse-width
-/// point over every scenario measured (ns). One ngspice per output.
-pub fn screen(c: &Cell, dp: &DataPort, domino: bool, wd: &Workdir, k: &Clocked, corner: &Corner, evals: &[Eval], tag: &str) -> Result<(Vec<Worst>, f64)> {
+/// vector held, at one arrival), at each arrival (`pick`). One ngspice per
+/// output.
+pub fn screen(c: &Cell, dp: &DataPort, domino: bool, wd: &Workdir, k: &Clocked, corner: &Corner, evals: &[Eval], tag: &str) -> Result<Vec<Worst>> {
     let cands = dp.candidates();
     let arr = arrivals(k);
     let mut worst = Vec::new();
-    let mut width: f64 = 0.0;
     for (j, &e0) in evals.iter().enumerate() {
         let mut scen = Vec::new();
         for t in cands.iter().filter(|x| Eval::of(dp, domino, x).map(|e| e == e0).unwrap_or(false)) {
@@ -521,15 +543,10 @@ pub fn screen(c: &Cell, dp: &DataPort, domino: bool, wd: &Workdir, k: &Clocked, 
                 Err(why) => wrong.push((s.clone(), why)),
             }
         }
-        // The slowest of the histories that evaluated right (those that did
-        // not are the cell's faults, noted; their delays are no arc).
-        let right: Vec<usize> = (0..seen.len()).filter(|&i| seen[i].wrong.is_none()).collect();
-        let d: Vec<f64> = right.iter().map(|&i| seen[i].delay).collect();
-        let b = right[slowest(&d).ok_or_else(|| Error::msg(format!("{}: no evaluation history evaluated right", c.name)))?];
-        width = seen.iter().filter_map(|x| x.width).fold(width, f64::max);
-        worst.push(Worst { scenario: seen[b].scenario.clone(), screened: scen.len(), wrong });
+        let (b, width) = pick(&seen).ok_or_else(|| Error::msg(format!("{}: no evaluation history evaluated right", c.name)))?;
+        worst.push(Worst { scenario: seen[b].scenario.clone(), width, screened: scen.len(), wrong });
     }
-    Ok((worst, width))
+    Ok(worst)
 }
 
 /// What `tables` measured: the arcs (per output: rising_edge,
@@ -815,7 +832,7 @@ pub fn from_note(cell_text: &str, dp: &DataPort, output: &str) -> Result<Scenari
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
     #[test]
@@ -827,6 +844,44 @@ mod tests {
         assert_eq!(slowest(&[0.4, 0.4]), Some(0));
         assert_eq!(slowest(&[]), None);
         assert_eq!(slowest(&[0.1, f64::NAN]), None);
+    }
+
+    fn screened(delay: f64, width: f64, wrong: bool) -> Screened {
+        let s = Scenario { prev: vec![false], vec: vec![true], arrival: Arrival::Fall };
+        Screened { scenario: s, delay, width: (!wrong).then_some(width), wrong: wrong.then(|| "wrong".to_string()) }
+    }
+
+    #[test]
+    fn the_pick_is_the_slowest_right_history_in_either_order() {
+        // Fast and slow, both right: the slow one and its width, whichever comes first.
+        assert_eq!(pick(&[screened(0.12, 0.30, false), screened(0.31, 0.45, false)]), Some((1, 0.45)));
+        assert_eq!(pick(&[screened(0.31, 0.45, false), screened(0.12, 0.30, false)]), Some((0, 0.45)));
+        // The widest is not the slowest: the width is the greatest all the same.
+        assert_eq!(pick(&[screened(0.31, 0.40, false), screened(0.12, 0.52, false)]), Some((0, 0.52)));
+        assert_eq!(pick(&[screened(0.12, 0.52, false), screened(0.31, 0.40, false)]), Some((1, 0.52)));
+        // A slower history that evaluated wrong is no arc, in either place.
+        let mid = [screened(0.2, 0.3, false), screened(0.9, 0.0, true), screened(0.25, 0.35, false)];
+        assert_eq!(pick(&mid), Some((2, 0.35)));
+        let first = [screened(0.9, 0.0, true), screened(0.25, 0.35, false), screened(0.2, 0.3, false)];
+        assert_eq!(pick(&first), Some((1, 0.35)));
+        assert_eq!(pick(&[screened(0.9, 0.0, true)]), None);
+        assert_eq!(pick(&[]), None);
+    }
+
+    fn worst_width(width: f64) -> Worst {
+        Worst { scenario: Scenario { prev: vec![false], vec: vec![true], arrival: Arrival::Fall }, width, screened: 1, wrong: Vec::new() }
+    }
+
+    #[test]
+    fn pulse_widths_are_the_greatest_points_in_either_order() {
+        // The DC-start vectors decide the high pulse (either order of vectors).
+        let dc = [(0.20, 0.11), (0.35, 0.07)];
+        assert_eq!(pulse_widths(&dc, &[worst_width(0.25)]), (0.35, 0.11));
+        let cd = [(0.35, 0.07), (0.20, 0.11)];
+        assert_eq!(pulse_widths(&cd, &[worst_width(0.25)]), (0.35, 0.11));
+        // An output's histories decide it (either order of outputs).
+        assert_eq!(pulse_widths(&dc, &[worst_width(0.30), worst_width(0.48)]), (0.48, 0.11));
+        assert_eq!(pulse_widths(&dc, &[worst_width(0.48), worst_width(0.30)]), (0.48, 0.11));
     }
 
     #[test]
@@ -897,7 +952,7 @@ mod tests {
         }
     }
 
-    fn test_clocked() -> Clocked {
+    pub(crate) fn test_clocked() -> Clocked {
         Clocked {
             period_ns: 4.0,
             slews_ns: vec![0.08],

@@ -87,6 +87,11 @@ pub struct CellData {
     pub cap_limits: Vec<(String, Option<f64>, Option<f64>)>,
 }
 
+/// The largest of some non-negative values (loads, raises), 0 for none.
+pub fn largest(v: &[f64]) -> f64 {
+    v.iter().cloned().fold(0.0, f64::max)
+}
+
 /// Round to `digits` significant digits.
 pub fn sig(v: f64, digits: i32) -> f64 {
     if v == 0.0 || !v.is_finite() {
@@ -543,4 +548,15 @@ fn one_cell(c: &Cell, wd: &Workdir, s: &Setup, corner: &Corner) -> Result<CellDa
         }
     }
     Ok(d)
+}
+
+#[cfg(test)]
+mod tests {
+    #[test]
+    fn largest_is_the_greatest_in_either_order() {
+        assert_eq!(super::largest(&[0.003, 0.12, 0.04]), 0.12);
+        assert_eq!(super::largest(&[0.12, 0.003]), 0.12);
+        assert_eq!(super::largest(&[0.003, 0.12]), 0.12);
+        assert_eq!(super::largest(&[]), 0.0);
+    }
 }

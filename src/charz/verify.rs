@@ -89,10 +89,6 @@ pub fn one(c: &Cell, lib: &str, wd: &Workdir, corner: &Corner, rng: &mut Rng) ->
     }))
 }
 
-fn max_of(v: &[f64]) -> f64 {
-    v.iter().cloned().fold(0.0, f64::max)
-}
-
 /// A TADL, DCVS or domino gate: each CLK->output arc at one random point
 /// of the clocked table, re-simulated with the evaluation history the
 /// Liberty names for it (read back from the file's notes): evaluation
@@ -149,7 +145,7 @@ pub fn one_latch(c: &Cell, lib: &str, wd: &Workdir, corner: &Corner, s: &Setup, 
     let k = s.clocked()?;
     let (slews, loads) = indexes_of(lib, "delay_template").ok_or_else(|| Error::msg("Liberty has no delay_template indexes"))?;
     let (i, j) = (rng.below(slews.len()), rng.below(loads.len()));
-    let (arcs, _) = clocked::latch_tables(c, wd, corner, &slews, &[loads[j]], max_of(&loads), 6, k.nominal_slew_ns, "_verify")?;
+    let (arcs, _) = clocked::latch_tables(c, wd, corner, &slews, &[loads[j]], super::largest(&loads), 6, k.nominal_slew_ns, "_verify")?;
     let mut out = Vec::new();
     // reset: QN rises, Q falls; set: Q rises, QN falls.
     for (pin, up, down) in [(&reset, &qn, &q), (&set, &q, &qn)] {

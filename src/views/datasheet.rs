@@ -335,3 +335,15 @@ fn dynamic(s: &mut String, c: &Cell, clock: &str, d: &Dynamic, libs: &[Lib], bod
     }
     true
 }
+
+#[cfg(test)]
+mod tests {
+    #[test]
+    fn nearest_is_the_closest_point_in_either_order() {
+        assert_eq!(super::nearest(&[0.01, 0.08, 1.2], 0.07), 1);
+        assert_eq!(super::nearest(&[1.2, 0.08, 0.01], 0.07), 1);
+        assert_eq!(super::nearest(&[0.01, 0.9], 0.6), 1);
+        assert_eq!(super::nearest(&[0.9, 0.01], 0.6), 0);
+        assert_eq!(super::nearest(&[0.01, 0.9], 0.3), 0);
+    }
+}

@@ -215,6 +215,14 @@ pub fn max_capacitance(tables: &[(&[f64], &[f64], &Table)], max_tr: f64) -> f64 
     loads[loads.len() - 1]
 }
 
+/// An output's max_capacitance: the load at which its transition meets
+/// the rule (`max_capacitance`), and no more than the greatest load it
+/// evaluates right at (`range_hi`, its load range's end): the smaller.
+pub fn capacitance_limit(tables: &[(&[f64], &[f64], &Table)], max_tr: f64, range_hi: Option<f64>) -> f64 {
+    let mc = max_capacitance(tables, max_tr);
+    range_hi.map_or(mc, |hi| mc.min(hi))
+}
+
 /// The specification's max_fanout rule: max_capacitance over the median
 /// input capacitance of the library, rounded down, at least 1.
 pub fn max_fanout(max_cap: f64, median_cin: f64) -> u32 {
@@ -389,10 +397,7 @@ library ({name}) {{
                         // The transition rule, and no more than the loads the
                         // characterization found the output evaluating right at.
                         let limit = cd.cap_limits.iter().find(|x| x.0 == p.name);
-                        let mut mc = max_capacitance(&refs, max_tr);
-                        if let Some(hi) = limit.and_then(|x| x.2) {
-                            mc = mc.min(hi);
-                        }
+                        let mc = capacitance_limit(&refs, max_tr, limit.and_then(|x| x.2));
                         if let Some(lo) = limit.and_then(|x| x.1) {
                             writeln!(s, "      min_capacitance : {};", num(lo, LIMIT_DIGITS)).unwrap();
                         }
@@ -479,6 +484,18 @@ mod tests {
         assert_eq!(max_capacitance(&[(&SLEWS[..], &LOADS[..], &low)], 0.6), 0.04);
         let high: Table = vec![vec![0.7, 0.8, 0.9]; 3];
         assert_eq!(max_capacitance(&[(&SLEWS[..], &LOADS[..], &high)], 0.6), 0.01);
+    }
+
+    #[test]
+    fn capacitance_limit_is_the_smaller_of_rule_and_range_either_way() {
+        let f = fast();
+        let t = [(&SLEWS[..], &LOADS[..], &f)];
+        let rule = max_capacitance(&t, 0.6);
+        assert!(rule > 0.02 && rule < 0.04, "{rule}");
+        // The range ends below the rule's load, then above it.
+        assert_eq!(capacitance_limit(&t, 0.6, Some(0.015)), 0.015);
+        assert_eq!(capacitance_limit(&t, 0.6, Some(0.035)), rule);
+        assert_eq!(capacitance_limit(&t, 0.6, None), rule);
     }
 
     #[test]

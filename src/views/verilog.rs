@@ -375,3 +375,27 @@ pub fn file(cells: &[&Cell], t: Option<&Timing>) -> String {
     }
     s
 }
+
+#[cfg(test)]
+mod tests {
+    use super::Timing;
+
+    /// A constraint table per kind: `rise` and `fall` values at the first
+    /// transition of both axes, and larger ones past it.
+    fn lib(rise: f64, fall: f64) -> String {
+        format!(
+            "library (t) {{\n  lu_table_template (constraint_template) {{\n    index_1 (\"0.01, 1.2\");\n    index_2 (\"0.01, 1.2\");\n  }}\n  cell (G) {{\n    pin (A) {{\n      timing () {{\n        related_pin : \"CLK\";\n        timing_type : setup_rising;\n        rise_constraint (constraint_template) {{\n          values (\"{rise}, {}\", \"{}, {}\");\n        }}\n        fall_constraint (constraint_template) {{\n          values (\"{fall}, {}\", \"{}, {}\");\n        }}\n      }}\n    }}\n  }}\n}}\n",
+            rise + 0.1, rise + 0.2, rise + 0.3, fall + 0.1, fall + 0.2, fall + 0.3
+        )
+    }
+
+    #[test]
+    fn a_limit_is_the_table_value_or_zero_whichever_edge_is_negative() {
+        for (rise, fall, want) in [(0.2, -0.15, (0.2, 0.0)), (-0.15, 0.2, (0.0, 0.2))] {
+            let text = lib(rise, fall);
+            let t = Timing { lib: &text, name: "t.lib", slew: 0.01, load: 0.003 };
+            let got = (t.limit("G", "A", "CLK", "setup_rising", "rise_constraint"), t.limit("G", "A", "CLK", "setup_rising", "fall_constraint"));
+            assert!((got.0 - want.0).abs() < 1e-12 && (got.1 - want.1).abs() < 1e-12, "{rise} {fall}: {got:?}");
+        }
+    }
+}
