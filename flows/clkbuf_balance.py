@@ -35,17 +35,27 @@ def finite(x, cell, kind):
     return v
 
 
+def worst_mismatch(t):
+    """(largest |rise - fall| / max(rise, fall), its rise table, row,
+    column) over the delay and the transition tables of t; the first of
+    equals; (0.0, None, None, None) if none is above 0."""
+    worst = (0.0, None, None, None)
+    for a, b in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
+        for i, (ra, rb) in enumerate(zip(t[a], t[b])):
+            for j, (x, y) in enumerate(zip(ra, rb)):
+                m = abs(x - y) / max(x, y)
+                if m > worst[0]:
+                    worst = (m, a, i, j)
+    return worst
+
+
 def main(path, cell, limit):
     try:
         t = tables(open(path).read(), cell)
     except (OSError, ValueError) as e:
         print(f"clkbuf_balance: {e}")
         return 2
-    worst = 0.0
-    for a, b in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
-        for ra, rb in zip(t[a], t[b]):
-            for x, y in zip(ra, rb):
-                worst = max(worst, abs(x - y) / max(x, y))
+    worst = worst_mismatch(t)[0]
     print(f"{cell} in {path}: worst rise/fall mismatch {worst * 100:.1f} % (limit {limit * 100:.0f} %)")
     return 0 if worst <= limit else 1
 

@@ -260,6 +260,22 @@ def max_fanout(max_cap, median_cin):
     return max(1, math.floor(max_cap / median_cin + 1e-9))
 
 
+def capped(max_cap, lo_hi):
+    """max_capacitance no more than the upper end of the load range the
+    characterization noted (lo_hi None: none noted, max_cap as it is)."""
+    return min(max_cap, lo_hi[1]) if lo_hi else max_cap
+
+
+def covers(slews, max_tr):
+    """Whether a template's largest slew reaches max_tr."""
+    return max(slews) >= max_tr
+
+
+def tolerance(rel, abs_, want):
+    """The looser of the relative (rel x |want|) and the absolute tolerance."""
+    return max(rel * abs(want), abs_)
+
+
 def median_input(lib):
     return statistics.median(p["capacitance"] for p in lib["pins"].values() if p["dir"] == "input" and p["capacitance"])
 
@@ -273,7 +289,7 @@ class Report:
 
     def num(self, item, got, want, where):
         self.n += 1
-        ok = got is not None and abs(got - want) <= max(self.rel * abs(want), self.abs)
+        ok = got is not None and abs(got - want) <= tolerance(self.rel, self.abs, want)
         if not ok:
             self.bad += 1
             print(f"spec: FAIL {item}: {got} (spec {want:g}) in {where}")
@@ -339,7 +355,7 @@ def check_liberty(rep, s, path):
         rep.same("models section", lib["model"], c[0]["model"], name)
     for t, (i1, _) in lib["templates"].items():
         if i1 and t != "hold_falling_template":
-            rep.same(f"{t} covers max_transition", max(i1) >= L["max_transition_ns"], True, name)
+            rep.same(f"{t} covers max_transition", covers(i1, L["max_transition_ns"]), True, name)
     med = median_input(lib)
     for (cell, pin), p in sorted(lib["pins"].items()):
         if p["dir"] == "input" and p["clock"]:
@@ -355,8 +371,7 @@ def check_liberty(rep, s, path):
         # than its upper end, min_capacitance its lower end where that is
         # above the table's first load; none noted, no min_capacitance.
         lo_hi = lib["ranges"].get((cell, pin))
-        if lo_hi:
-            mc = min(mc, lo_hi[1])
+        mc = capped(mc, lo_hi)
         want_min = lo_hi[0] if lo_hi and lo_hi[0] > p["tables"][0][1][0] * (1 + 1e-9) else None
         if want_min is None:
             rep.same(f"{cell}.{pin} min_capacitance", p["min_capacitance"], None, name)

@@ -356,6 +356,24 @@ def deck_leak(func, corner, inc):
     return "\n".join(L), dict(vdd=vdd)
 
 
+# ---------------------------------------------------------------- reductions
+def clk_q(rise, fall):
+    """(slowest rise, slowest fall, the slower of the two), ps, of the
+    flop's CLK->Q delays (s) of each Q edge."""
+    r, f = max(rise) * 1e12, max(fall) * 1e12
+    return r, f, max(r, f)
+
+
+def slowest_arc(toggles):
+    """(largest delay, its arc) over [(delay, arc)]; the first of equals;
+    (-1.0, "") if none is above -1.0."""
+    worst = (-1.0, "")
+    for dly, arc in toggles:
+        if dly > worst[0]:
+            worst = (dly, arc)
+    return worst
+
+
 # ---------------------------------------------------------------- jobs
 def run_spice(d, text):
     if os.path.isdir(d):
@@ -410,12 +428,11 @@ def job(func, corner, kind, inc):
             if not xs or (q.at(tc + 2e-9) > half) != bool(want):
                 raise RuntimeError(f"{d}: Q did not go to {want} after CLK rise {k}")
             (rise if want else fall).append(xs[-1][0] - tc)
-        res.update(clk_q_rise_ps=max(rise) * 1e12, clk_q_fall_ps=max(fall) * 1e12)
-        res["clk_q_ps"] = max(res["clk_q_rise_ps"], res["clk_q_fall_ps"])
+        res["clk_q_rise_ps"], res["clk_q_fall_ps"], res["clk_q_ps"] = clk_q(rise, fall)
     elif kind == "logic":
         y = W["v(y)"]
         n = nin(func)
-        worst = (-1.0, "")
+        toggles = []
         for s, (i, bg) in enumerate(info["tests"]):
             a = W[f"v(a{i + 1})"]
             for dt, lv in ((1e-9, bg), (2.5e-9, 1 - bg)):
@@ -430,8 +447,8 @@ def job(func, corner, kind, inc):
                 ta = [x for x in a.crossings(tin - EDGE, tin + EDGE, half)]
                 dly = xs[-1][0] - ta[0][0]
                 arc = f"a{i + 1} {'rise' if lv else 'fall'} (others {bg}) -> y {'rise' if want else 'fall'}"
-                if dly > worst[0]:
-                    worst = (dly, arc)
+                toggles.append((dly, arc))
+        worst = slowest_arc(toggles)
         res["logic_ps"] = worst[0] * 1e12
         res["logic_worst_arc"] = worst[1]
     else:  # energy

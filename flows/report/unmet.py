@@ -87,7 +87,13 @@ def interp(i1, i2, vals, x, y):
 
 def worst_delay(arcs, x, y):
     """Worst cell_rise/cell_fall over the cell's combinational arcs, ns."""
-    return max(interp(*t, x, y) for t in arcs.values())
+    return worst_arc(arcs, x, y)[0]
+
+
+def worst_arc(arcs, x, y):
+    """(largest delay at (x, y), its arc key) over {arc key: table}; the
+    first of equals."""
+    return max(((interp(*t, x, y), k) for k, t in arcs.items()), key=lambda p: p[0])
 
 
 def lowest(pairs):

@@ -223,15 +223,31 @@ def setup_before(text, templates, cell, case):
     n, _, diff = vectors.family_of(cell)
     ctext = libarc.cell(text, cell)
     data_tr = 0.6 * case["input_edge_ps"] * 1e-3
-    worst = None
+    setups = []
     for i in range(1, n + 1):
         for p in [f"A{i}"] + ([f"A{i}_N"] if diff else []):
             g = libarc.timing(libarc.pin(ctext, cell, p), "CLK", "setup_rising", f"{cell}.{p}")
             for kind in ("rise_constraint", "fall_constraint"):
                 t = libarc.table(g, kind, templates, f"{cell}.{p} setup_rising")
                 v = libarc.at(t, case["clk_transition_ns"], data_tr, f"{cell}.{p} setup_rising {kind}")
-                worst = v if worst is None else max(worst, v)
+                setups.append((v, p, kind))
+    return largest_setup(setups)[0]
+
+
+def largest_setup(setups):
+    """(largest set-up, its pin, its edge) over [(set-up, pin, edge)]; the
+    first of equals; (None, None, None) if none."""
+    worst = (None, None, None)
+    for v, p, kind in setups:
+        if worst[0] is None or v > worst[0]:
+            worst = (v, p, kind)
     return worst
+
+
+def slowest(cycles):
+    """The cycle (a dict with delay_ps) of the largest delay; the first of
+    equals."""
+    return max(cycles, key=lambda x: x["delay_ps"])
 
 
 def verdict(lib, slow):
@@ -323,8 +339,8 @@ def main():
         if not case_cycles or not every:
             print(f"arrival: {name}: no measured cycle of the target", file=sys.stderr)
             return 1
-        slow = max(every, key=lambda x: x["delay_ps"])
-        case_max = max(x["delay_ps"] for x in case_cycles)
+        slow = slowest(every)
+        case_max = slowest(case_cycles)["delay_ps"]
         out, lib_ps = lib_vals[name][0], lib_vals[name][1] * 1e3
         err = verdict(lib_ps, slow["delay_ps"])
         ok = err <= LIMIT

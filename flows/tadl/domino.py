@@ -89,6 +89,17 @@ def deck(cell, n, corner, files, seq, T, e, load, maxstep):
     return "\n".join(L), vdd, tstop
 
 
+def highest_stay_low(peaks):
+    """(highest value, its cycle, its time) over the per-cycle (highest Y,
+    its time) of the cycles Y stays low, None for the others; the first of
+    equals; (-1.0, None, None) if none is above -1.0."""
+    high = (-1.0, None, None)
+    for k, p in enumerate(peaks):
+        if p is not None and p[0] > high[0]:
+            high = (p[0], k, p[1])
+    return high
+
+
 def run_one(cell, corner, a):
     t_start = time.time()
     n = width_of(cell)
@@ -147,8 +158,7 @@ def run_one(cell, corner, a):
 
     lo, hi, half = 0.1 * vdd, 0.9 * vdd, vdd / 2
     pre_f, eval_f, glitch_f = [], [], []
-    worst_d, max_low = (-1.0, None), (-1.0, None, None)
-    worst_p = (-1.0, None)
+    delays, precharges, peaks = [], [], []   # per cycle, None where not measured
     rows = []
     for k, vec in enumerate(seq):
         want = int(vec.count("1") == n)
@@ -158,10 +168,8 @@ def run_one(cell, corner, a):
         tl = Y.fall_cross(k * T, tr - e / 2, lo) if k else 0.0
         if tl is None and Y.at(k * T) <= lo:
             tl = k * T
-        if k:
-            tp50 = Y.fall_cross(k * T - e / 2, tr, half)
-            if tp50 is not None and tp50 - k * T > worst_p[0]:
-                worst_p = (tp50 - k * T, k)
+        tp50 = Y.fall_cross(k * T - e / 2, tr, half) if k else None
+        precharges.append(None if tp50 is None else tp50 - k * T)
         if tl is None or Y.at(tr - e) > lo:
             pre_f.append((k, vec, f"Y {Y.at(tr - e):.3f} V before the CLK rise (want < {lo:.3f} V)"))
         else:
@@ -171,20 +179,23 @@ def run_one(cell, corner, a):
         ve = Y.at(tf - e)
         if (want and ve < hi) or (not want and ve > lo):
             eval_f.append((k, vec, f"Y {ve:.3f} V at the end of evaluation, want {want}"))
+        d = peak = None
         if want:
             c = Y.rise_cross(tr - e / 2, tf, half)
             if c is None:
                 eval_f.append((k, vec, "Y never rose through VDD/2"))
             else:
                 rows.append(dict(k=k, vec=vec, delay_ps=round((c - tr) * 1e12, 2)))
-                if c - tr > worst_d[0]:
-                    worst_d = (c - tr, k)
+                d = c - tr
         else:
             vm, tm = Y.max_in(tr - e / 2, tf + e / 2)
-            if vm > max_low[0]:
-                max_low = (vm, k, tm)
+            peak = (vm, tm)
             if vm > lo:
                 glitch_f.append((k, vec, f"Y glitched to {vm:.3f} V at {tm * 1e9:.3f} ns (should stay low)"))
+        delays.append(d)
+        peaks.append(peak)
+    worst_d, worst_p = vectors.worst_delay(delays), vectors.worst_delay(precharges)
+    max_low = highest_stay_low(peaks)
     res.update(period_ns=a.period, edge_ps=a.edge, load_ff=a.load_ff)
     res.update(vdd=vdd, cycles=len(seq), vectors=1 << n,
                worst_delay_ps=None if worst_d[1] is None else round(worst_d[0] * 1e12, 1),

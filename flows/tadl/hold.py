@@ -123,6 +123,52 @@ def deck(cell, kind, ports, corner, files, ev, hold):
     return "\n".join(L), vdd, tstop, windows, (inp, inb)
 
 
+# ---------------------------------------------------------------- reductions
+def crossed(want, lo, hi, half):
+    """Whether an output that should hold `want` crossed VDD/2 in its hold
+    phase, from its (lowest, highest) there: the lowest below VDD/2 when it
+    should be high, the highest above it when low."""
+    return (want and lo < half) or (not want and hi > half)
+
+
+def smaller_margins(stores):
+    """{stored value: row} over the stores [(value, {'q'|'qb': (margin,
+    end V, crossed)})] in store order: per value and output the smaller
+    margin and its end voltage (the first of equals), whether any store
+    crossed VDD/2, and the number of stores."""
+    per = {}
+    for v, outs in stores:
+        row = per.setdefault(v, dict(q=9.0, qb=9.0, vq=None, vqb=None, crossed=False, stores=0))
+        row["stores"] += 1
+        for key, (m, ve, cr) in outs.items():
+            if cr:
+                row["crossed"] = True
+            if m < row[key]:
+                row[key], row["v" + key] = m, ve
+    return per
+
+
+def worst_margin(rows):
+    """(smallest margin, its stored value, 'Q'|'QB') over the table rows;
+    the first of equals (Q before QB)."""
+    worst = None
+    for r in rows:
+        for out, m in (("Q", r["mq"]), ("QB", r["mqb"])):
+            if worst is None or m < worst[0]:
+                worst = (m, r["stored"], out)
+    return worst
+
+
+def worst_run(results):
+    """(smallest worst margin, its run) over the runs that have one; the
+    first of equals; None if none has."""
+    worst = None
+    for r in results:
+        if "worst" in r and (worst is None or r["worst"] < worst[0]):
+            worst = (r["worst"], r["run"])
+    return worst
+
+
 # ---------------------------------------------------------------- one job
 def run_one(cell, corner, a):
     t_start = time.time()
@@ -175,18 +221,16 @@ def run_one(cell, corner, a):
     pre_ok = all(abs(w.at(0.0) - (vdd if kind == "n" else 0.0)) < 0.05 * vdd for w in (vin, vinb))
     if not pre_ok:
         res["fail"].append("inputs not at the precharge level at the operating point")
-    per = {}
+    stores = []
     for v, ta, tb in windows:
-        row = per.setdefault(v, dict(q=9.0, qb=9.0, vq=None, vqb=None, crossed=False, stores=0))
-        row["stores"] += 1
+        outs = {}
         for key, w, want in (("q", Q, v), ("qb", QB, 1 - v)):
             ve = w.at(tb)
             m = (ve - half) if want else (half - ve)
             lo, hi = w.span(ta, tb)
-            if (want and lo < half) or (not want and hi > half):
-                row["crossed"] = True
-            if m < row[key]:
-                row[key], row["v" + key] = m, ve
+            outs[key] = (m, ve, crossed(want, lo, hi, half))
+        stores.append((v, outs))
+    per = smaller_margins(stores)
     rows = []
     for v in sorted(per, reverse=True):
         p = per[v]
@@ -197,7 +241,7 @@ def run_one(cell, corner, a):
         if not ok:
             res["fail"].append(f"Q={v} {'lost' if lost else 'margin below limit'}")
     res.update(rows=rows, limit=limit, total_s=time.time() - t_start,
-               worst=min(min(r["mq"], r["mqb"]) for r in rows))
+               worst=worst_margin(rows)[0])
     return res
 
 
@@ -238,9 +282,9 @@ def cmd_run(a):
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
         results = list(ex.map(job, jobs))
     bad = [r for r in results if r["fail"]]
-    worst = [r["worst"] for r in results if "worst" in r]
+    worst = worst_run(results)
     print(f"RESULT: {'FAIL' if bad else 'PASS'}: {len(results) - len(bad)} of {len(results)} latch/corner runs hold "
-          f"through {a.hold:g} ns" + (f"; worst margin {min(worst):.3f} V" if worst else "")
+          f"through {a.hold:g} ns" + (f"; worst margin {worst[0]:.3f} V" if worst else "")
           + f" ({time.time() - t0:.1f} s wall)" + "".join(f"\n   FAIL {r['run']}: {'; '.join(r['fail'])}" for r in bad))
     return 1 if bad else 0
 

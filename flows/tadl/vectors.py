@@ -239,6 +239,39 @@ def deck(cell, n, corner, files, seq, period, duty, edge, maxstep=None):
     return "\n".join(L), vdd, tstop
 
 
+# ---------------------------------------------------------------- reductions
+def worst_delay(delays):
+    """(largest delay, its cycle) over the per-cycle delays, None (no
+    delay measured) skipped; the first of equals; (-1.0, None) if none is
+    above -1.0."""
+    worst = (-1.0, None)
+    for k, d in enumerate(delays):
+        if d is not None and d > worst[0]:
+            worst = (d, k)
+    return worst
+
+
+def lowest_stay_high(stays):
+    """(lowest value, its cycle, its time) over the per-cycle (lowest
+    stay-high output, its time); the first of equals; (9.0, None, None) if
+    none is below 9 V."""
+    low = (9.0, None, None)
+    for k, (mn, t) in enumerate(stays):
+        if mn < low[0]:
+            low = (mn, k, t)
+    return low
+
+
+def smallest_swing(swings):
+    """(smallest swing, its cycle) over the per-cycle swings; the first of
+    equals; (9.0, None) if none is below 9 V."""
+    low = (9.0, None)
+    for k, sw in enumerate(swings):
+        if sw < low[0]:
+            low = (sw, k)
+    return low
+
+
 # ---------------------------------------------------------------- one job
 def run_one(cell, corner, a):
     t_start = time.time()
@@ -342,9 +375,7 @@ def run_one(cell, corner, a):
     half = vdd / 2
     clk, H, HB, Q, QB = W["v(clk)"], W["v(h)"], W["v(hb)"], W["v(q)"], W["v(qb)"]
     rows, mism, dips, latchf, pref, evalf = [], [], [], [], [], []
-    worst_d = (-1.0, None)
-    min_sw = (9.0, None)
-    min_hi = (9.0, None, None)
+    delays, stays, swings = [], [], []
     for k, vec in enumerate(seq):
         tr, tf = k * T + tlow, (k + 1) * T
         ts, tl = tf - e, tf + tlow - e
@@ -370,16 +401,13 @@ def run_one(cell, corner, a):
         d = None if c is None else c - tr
         if d is None and not any(m[0] == k for m in mism):
             mism.append((k, vec, f"{'HB' if stay_h else 'H'} never fell through VDD/2"))
-        if d is not None and d > worst_d[0]:
-            worst_d = (d, k)
+        delays.append(d)
         mn, tmn = hi.min_in(tr - e / 2, tf - e / 2)
-        if mn < min_hi[0]:
-            min_hi = (mn, k, tmn)
+        stays.append((mn, tmn))
         if mn < half:
             dips.append((k, vec, f"{'H' if stay_h else 'HB'} dipped to {mn:.3f} V at {tmn * 1e9:.3f} ns"))
         sw = hi.at(ts) - lo.at(ts)
-        if sw < min_sw[0]:
-            min_sw = (sw, k)
+        swings.append(sw)
         # full swing by the end of evaluation: a latched gate draws no static
         # current, so its outputs sit at the rails (a ratioed fight does not)
         if not any(m[0] == k for m in mism) and (hi.at(ts) < 0.9 * vdd or lo.at(ts) > 0.1 * vdd):
@@ -396,6 +424,7 @@ def run_one(cell, corner, a):
         rows.append(dict(k=k, vec=vec, H=round(vh, 4), HB=round(vhb, 4), ref=refs, sim=sim,
                          delay_ps=None if d is None else round(d * 1e12, 2), stay_min=round(mn, 4),
                          swing=round(sw, 4), Q=round(vq, 4), QB=round(vqb, 4)))
+    worst_d, min_hi, min_sw = worst_delay(delays), lowest_stay_high(stays), smallest_swing(swings)
 
     res.update(period_ns=a.period, duty_pct=a.duty, edge_ps=a.edge)
     res.update(vectors=1 << n, cycles=nv, mismatches=len({m[0] for m in mism}), dips=len(dips), latch_fail=len(latchf),

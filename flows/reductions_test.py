@@ -1,0 +1,443 @@
+#!/usr/bin/env python3
+"""Unit tests of the worst, least and greatest picks in these Python flows:
+the waveform extremes of flows/tadl/waves.py, the per-cycle picks of the
+every-vector benches (vectors.py, domino.py), the SDL hold margins
+(hold.py), the slowest bench evaluation (arcs_vs_bench.py, arrival.py) and
+the largest Liberty set-up (arrival.py), the clock buffer's rise/fall
+mismatch (clkbuf_balance.py), the row-cell worst delay (report/unmet.py),
+the kit flop's CLK->Q and worst logic toggle (report/kit.py), the
+specification check's max_capacitance cap, max_fanout, tolerance and
+template slew cover (spec.py), and the antenna pin areas and worst ratio
+(block/antenna.py). spec.max_capacitance and unmet.lowest are tested in
+flows/test.sh (spec_worst, unmet_lowest), not here.
+
+Each pick is fed unequal values in both orders (and, for three or more,
+with the extreme in the middle), and the value and, where the function
+names it, the item picked are checked, so that min in place of max (or the
+reverse), < in place of >, or taking the first or the last item fails a
+test. Where a pick skips items (cycle 0, None delays, runs in error, a zero
+required ratio) a skipped item that would be the extreme is in the input;
+where a pick keeps the first of equals, a tie is. The scripts are imported,
+not run: no simulator, Liberty or build output is read. Standard library
+only.
+
+  python3 flows/reductions_test.py     (exit 1 on a failure)
+"""
+import contextlib
+import io
+import os
+import sys
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+for d in ("", "tadl", "report", "block"):
+    sys.path.insert(0, os.path.join(HERE, d))
+import antenna  # noqa: E402
+import arcs_vs_bench  # noqa: E402
+import arrival  # noqa: E402
+import clkbuf_balance  # noqa: E402
+import domino  # noqa: E402
+import hold  # noqa: E402
+import kit  # noqa: E402
+import spec  # noqa: E402
+import unmet  # noqa: E402
+import vectors  # noqa: E402
+from waves import Wave  # noqa: E402
+
+
+def orders(items):
+    """The items as given, reversed, and (three or more) rotated by one."""
+    out = [list(items), list(reversed(items))]
+    if len(items) >= 3:
+        out.append(list(items[1:]) + [items[0]])
+    return out
+
+
+# ---------------------------------------------------------------- waves.py
+class Waves(unittest.TestCase):
+    def test_min_in_takes_the_lowest_sample_wherever_it_lies(self):
+        t = [0.0, 1.0, 2.0]
+        self.assertEqual(Wave(t, [1.0, 0.2, 0.8]).min_in(0.0, 2.0), (0.2, 1.0))
+        self.assertEqual(Wave(t, [0.8, 0.2, 1.0]).min_in(0.0, 2.0), (0.2, 1.0))
+        self.assertEqual(Wave(t, [0.2, 0.5, 0.9]).min_in(0.0, 2.0), (0.2, 0.0))
+        self.assertEqual(Wave(t, [0.9, 0.5, 0.2]).min_in(0.0, 2.0), (0.2, 2.0))
+
+    def test_min_in_includes_the_interpolated_ends_and_only_the_window(self):
+        w = Wave([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 0.9, 0.0])
+        self.assertEqual(w.min_in(0.5, 2.0), (0.5, 0.5))     # the sample at 0 is outside
+        self.assertEqual(w.min_in(1.0, 2.5), (0.45, 2.5))    # the sample at 3 is outside
+
+    def test_min_in_keeps_the_first_of_equal_samples(self):
+        w = Wave([0.0, 1.0, 2.0, 3.0, 4.0], [1.0, 0.3, 0.6, 0.3, 1.0])
+        self.assertEqual(w.min_in(0.0, 4.0), (0.3, 1.0))
+
+    def test_max_in_takes_the_highest_sample_wherever_it_lies(self):
+        t = [0.0, 1.0, 2.0]
+        self.assertEqual(Wave(t, [0.1, 0.9, 0.3]).max_in(0.0, 2.0), (0.9, 1.0))
+        self.assertEqual(Wave(t, [0.3, 0.9, 0.1]).max_in(0.0, 2.0), (0.9, 1.0))
+        self.assertEqual(Wave(t, [0.9, 0.5, 0.1]).max_in(0.0, 2.0), (0.9, 0.0))
+        self.assertEqual(Wave(t, [0.1, 0.5, 0.9]).max_in(0.0, 2.0), (0.9, 2.0))
+
+    def test_max_in_includes_the_interpolated_ends_and_only_the_window(self):
+        w = Wave([0.0, 1.0, 2.0, 3.0], [1.0, 0.0, 0.1, 1.0])
+        self.assertEqual(w.max_in(0.5, 2.0), (0.5, 0.5))
+        self.assertEqual(w.max_in(1.0, 2.5), (0.55, 2.5))
+
+    def test_max_in_keeps_the_first_of_equal_samples(self):
+        w = Wave([0.0, 1.0, 2.0, 3.0, 4.0], [0.0, 0.7, 0.2, 0.7, 0.0])
+        self.assertEqual(w.max_in(0.0, 4.0), (0.7, 1.0))
+
+    def test_span_is_least_then_greatest_in_either_order(self):
+        t = [0.0, 1.0, 2.0, 3.0]
+        self.assertEqual(Wave(t, [0.5, 0.1, 0.9, 0.4]).span(0.0, 3.0), (0.1, 0.9))
+        self.assertEqual(Wave(t, [0.4, 0.9, 0.1, 0.5]).span(0.0, 3.0), (0.1, 0.9))
+        self.assertEqual(Wave(t, [0.1, 0.5, 0.4, 0.9]).span(0.0, 3.0), (0.1, 0.9))
+        self.assertEqual(Wave(t, [0.9, 0.5, 0.4, 0.1]).span(0.0, 3.0), (0.1, 0.9))
+        # the interpolated ends count, samples outside [a, b] do not
+        lo, hi = Wave(t, [0.0, 1.0, 0.6, 2.0]).span(0.5, 2.5)
+        self.assertAlmostEqual(lo, 0.5)
+        self.assertAlmostEqual(hi, 1.3)
+
+
+# ---------------------------------------------------------------- vectors.py
+class Vectors(unittest.TestCase):
+    def test_worst_delay_takes_the_largest_delay_and_its_cycle_in_any_order(self):
+        for ds, k in (([1e-10, 3e-10], 1), ([3e-10, 1e-10], 0),
+                      ([1e-10, 3e-10, 2e-10], 1), ([2e-10, 1e-10, 3e-10], 2)):
+            self.assertEqual(vectors.worst_delay(ds), (3e-10, k))
+
+    def test_worst_delay_skips_cycles_without_a_delay(self):
+        self.assertEqual(vectors.worst_delay([None, 2e-10, None, 1e-10]), (2e-10, 1))
+        self.assertEqual(vectors.worst_delay([1e-10, None, 2e-10]), (2e-10, 2))
+        self.assertEqual(vectors.worst_delay([None, None]), (-1.0, None))
+        self.assertEqual(vectors.worst_delay([]), (-1.0, None))
+
+    def test_worst_delay_keeps_the_first_cycle_of_equal_delays(self):
+        self.assertEqual(vectors.worst_delay([1e-10, 2e-10, 2e-10]), (2e-10, 1))
+
+    def test_lowest_stay_high_takes_the_least_value_its_cycle_and_time_in_any_order(self):
+        a, b, c = (1.1, 5.0), (0.7, 9.0), (0.9, 13.0)
+        self.assertEqual(vectors.lowest_stay_high([a, b]), (0.7, 1, 9.0))
+        self.assertEqual(vectors.lowest_stay_high([b, a]), (0.7, 0, 9.0))
+        self.assertEqual(vectors.lowest_stay_high([a, b, c]), (0.7, 1, 9.0))
+        self.assertEqual(vectors.lowest_stay_high([c, a, b]), (0.7, 2, 9.0))
+
+    def test_lowest_stay_high_keeps_the_first_cycle_of_equal_values(self):
+        self.assertEqual(vectors.lowest_stay_high([(1.0, 1.0), (0.8, 2.0), (0.8, 3.0)]), (0.8, 1, 2.0))
+
+    def test_smallest_swing_takes_the_least_swing_and_its_cycle_in_any_order(self):
+        self.assertEqual(vectors.smallest_swing([1.2, 1.1]), (1.1, 1))
+        self.assertEqual(vectors.smallest_swing([1.1, 1.2]), (1.1, 0))
+        self.assertEqual(vectors.smallest_swing([1.2, 1.1, 1.15]), (1.1, 1))
+        self.assertEqual(vectors.smallest_swing([1.15, 1.2, 1.1]), (1.1, 2))
+        # a negative swing (outputs the wrong way round) is the smallest
+        self.assertEqual(vectors.smallest_swing([1.2, -1.2, 0.5]), (-1.2, 1))
+
+    def test_smallest_swing_keeps_the_first_cycle_of_equal_swings(self):
+        self.assertEqual(vectors.smallest_swing([1.2, 1.1, 1.1]), (1.1, 1))
+
+
+# ---------------------------------------------------------------- domino.py
+class Domino(unittest.TestCase):
+    def test_domino_worst_delay_and_precharge_take_the_largest_over_the_measured_cycles(self):
+        # domino.py feeds vectors.worst_delay a delay per cycle, None where Y
+        # is not to rise (AND = 0) and, for the precharge, at cycle 0
+        for ds, k in (([None, 1.6e-10, None, 1.2e-10], 1), ([None, 1.2e-10, None, 1.6e-10], 3),
+                      ([None, 1.2e-10, 1.6e-10, 1.4e-10], 2)):
+            self.assertEqual(vectors.worst_delay(ds), (1.6e-10, k))
+
+    def test_highest_stay_low_takes_the_greatest_peak_its_cycle_and_time_in_any_order(self):
+        a, b, c = (0.004, 1.0), (0.012, 5.0), (0.009, 9.0)
+        self.assertEqual(domino.highest_stay_low([a, None, b]), (0.012, 2, 5.0))
+        self.assertEqual(domino.highest_stay_low([b, None, a]), (0.012, 0, 5.0))
+        self.assertEqual(domino.highest_stay_low([a, b, c]), (0.012, 1, 5.0))
+        self.assertEqual(domino.highest_stay_low([c, a, b]), (0.012, 2, 5.0))
+
+    def test_highest_stay_low_skips_the_cycles_y_rises_and_keeps_the_first_of_equals(self):
+        self.assertEqual(domino.highest_stay_low([None, None]), (-1.0, None, None))
+        self.assertEqual(domino.highest_stay_low([None, (0.01, 2.0), (0.01, 3.0)]), (0.01, 1, 2.0))
+
+
+# ---------------------------------------------------------------- hold.py
+class Hold(unittest.TestCase):
+    def test_crossed_looks_at_the_lowest_of_a_high_output_and_the_highest_of_a_low_one(self):
+        half = 0.54
+        self.assertTrue(hold.crossed(1, 0.3, 1.08, half))       # a high output dipped below VDD/2
+        self.assertFalse(hold.crossed(1, 0.9, 1.08, half))
+        self.assertTrue(hold.crossed(0, 0.0, 0.7, half))        # a low output rose above VDD/2
+        self.assertFalse(hold.crossed(0, 0.0, 0.2, half))
+
+    def test_smaller_margins_keep_the_smaller_margin_of_each_value_in_either_store_order(self):
+        s1 = (1, {"q": (0.50, 1.04, False), "qb": (0.30, 0.24, False)})
+        s2 = (1, {"q": (0.20, 0.74, False), "qb": (0.45, 0.09, False)})
+        s0 = (0, {"q": (0.40, 0.14, False), "qb": (0.35, 0.89, False)})
+        for stores in ([s1, s0, s2], [s2, s0, s1]):
+            per = hold.smaller_margins(stores)
+            self.assertEqual(per[1], dict(q=0.20, qb=0.30, vq=0.74, vqb=0.24, crossed=False, stores=2))
+            self.assertEqual(per[0], dict(q=0.40, qb=0.35, vq=0.14, vqb=0.89, crossed=False, stores=1))
+
+    def test_smaller_margins_mark_a_value_crossed_if_any_store_crossed(self):
+        a = (1, {"q": (0.5, 1.04, False), "qb": (0.5, 0.04, False)})
+        b = (1, {"q": (0.5, 1.04, True), "qb": (0.5, 0.04, False)})
+        for stores in ([a, b], [b, a]):
+            self.assertTrue(hold.smaller_margins(stores)[1]["crossed"])
+        self.assertFalse(hold.smaller_margins([a, a])[1]["crossed"])
+
+    def test_smaller_margins_keep_the_first_store_of_equal_margins(self):
+        a = (1, {"q": (0.3, 0.84, False), "qb": (0.4, 0.14, False)})
+        b = (1, {"q": (0.3, 0.85, False), "qb": (0.4, 0.15, False)})
+        p = hold.smaller_margins([a, b])[1]
+        self.assertEqual((p["vq"], p["vqb"]), (0.84, 0.14))
+
+    def test_worst_margin_takes_the_least_margin_of_any_row_and_output(self):
+        r1 = dict(stored=1, mq=0.50, mqb=0.45)
+        r0 = dict(stored=0, mq=0.48, mqb=0.20)
+        self.assertEqual(hold.worst_margin([r1, r0]), (0.20, 0, "QB"))
+        self.assertEqual(hold.worst_margin([r0, r1]), (0.20, 0, "QB"))
+        r0q = dict(stored=0, mq=0.10, mqb=0.40)
+        self.assertEqual(hold.worst_margin([r1, r0q]), (0.10, 0, "Q"))
+        self.assertEqual(hold.worst_margin([r0q, r1]), (0.10, 0, "Q"))
+        lost = dict(stored=1, mq=-0.54, mqb=-0.54)               # a value lost: negative margins
+        self.assertEqual(hold.worst_margin([r0, lost]), (-0.54, 1, "Q"))
+
+    def test_worst_margin_keeps_q_before_qb_and_the_first_row_of_equals(self):
+        self.assertEqual(hold.worst_margin([dict(stored=1, mq=0.3, mqb=0.3), dict(stored=0, mq=0.3, mqb=0.3)]),
+                         (0.3, 1, "Q"))
+
+    def test_worst_run_takes_the_least_worst_margin_and_skips_runs_in_error(self):
+        a, b, c = dict(run="SDL_N_slow", worst=0.54), dict(run="SDL_P_slow", worst=0.41), dict(run="SDL_X", error="x")
+        for rs in ([a, b, c], [c, b, a], [b, c, a]):
+            self.assertEqual(hold.worst_run(rs), (0.41, "SDL_P_slow"))
+        self.assertIsNone(hold.worst_run([c]))
+        self.assertEqual(hold.worst_run([dict(run="x", worst=0.4), dict(run="y", worst=0.4)]), (0.4, "x"))
+
+
+# ---------------------------------------------------------------- arcs_vs_bench.py
+class ArcsVsBench(unittest.TestCase):
+    @staticmethod
+    def out_of(v):
+        return "HB" if v == "111" else "H"
+
+    def test_arcs_vs_bench_slowest_takes_the_largest_delay_in_either_order(self):
+        rows = [dict(k=1, vec="000", delay_ps=120.0), dict(k=2, vec="001", delay_ps=180.0),
+                dict(k=3, vec="111", delay_ps=90.0), dict(k=4, vec="011", delay_ps=150.0),
+                dict(k=5, vec="111", delay_ps=95.0)]
+        for rs in orders(rows):
+            best = arcs_vs_bench.slowest(rs, 3, self.out_of, "t")
+            self.assertEqual(best, {"H": (180.0, 2, "001"), "HB": (95.0, 5, "111")})
+
+    def test_arcs_vs_bench_slowest_skips_cycle_0_and_cycles_without_a_delay(self):
+        rows = [dict(k=0, vec="000", delay_ps=500.0), dict(k=1, vec="000", delay_ps=120.0),
+                dict(k=2, vec="111", delay_ps=None), dict(k=3, vec="111", delay_ps=90.0)]
+        for rs in orders(rows):
+            best = arcs_vs_bench.slowest(rs, 3, self.out_of, "t")
+            self.assertEqual(best, {"H": (120.0, 1, "000"), "HB": (90.0, 3, "111")})
+
+    def test_arcs_vs_bench_slowest_keeps_the_first_of_equal_delays(self):
+        rows = [dict(k=1, vec="000", delay_ps=120.0), dict(k=2, vec="001", delay_ps=120.0)]
+        self.assertEqual(arcs_vs_bench.slowest(rows, 3, self.out_of, "t"), {"H": (120.0, 1, "000")})
+
+
+# ---------------------------------------------------------------- arrival.py
+class Arrival(unittest.TestCase):
+    def test_arrival_largest_setup_takes_the_greatest_setup_its_pin_and_edge(self):
+        s = [(0.10, "A1", "rise_constraint"), (0.31, "A2", "fall_constraint"), (0.22, "A3", "rise_constraint")]
+        for ss in orders(s):
+            self.assertEqual(arrival.largest_setup(ss), (0.31, "A2", "fall_constraint"))
+
+    def test_arrival_largest_setup_of_negative_setups_and_of_equals(self):
+        self.assertEqual(arrival.largest_setup([(-0.2, "A1", "r"), (-0.05, "A1_N", "f")]), (-0.05, "A1_N", "f"))
+        self.assertEqual(arrival.largest_setup([(-0.05, "A1_N", "f"), (-0.2, "A1", "r")]), (-0.05, "A1_N", "f"))
+        self.assertEqual(arrival.largest_setup([(0.3, "A1", "r"), (0.3, "A2", "f")]), (0.3, "A1", "r"))
+        self.assertEqual(arrival.largest_setup([]), (None, None, None))
+
+    def test_arrival_slowest_takes_the_largest_delay_in_any_order(self):
+        cyc = [dict(k=3, delay_ps=112.4, run="case"), dict(k=8, delay_ps=131.7, run="setup_after_10000"),
+               dict(k=5, delay_ps=120.0, run="after_00000")]
+        for cs in orders(cyc):
+            self.assertIs(arrival.slowest(cs), cyc[1])
+
+    def test_arrival_slowest_keeps_the_first_of_equal_delays(self):
+        a, b = dict(k=1, delay_ps=120.0), dict(k=2, delay_ps=120.0)
+        self.assertIs(arrival.slowest([a, b]), a)
+        self.assertIs(arrival.slowest([b, a]), b)
+
+
+# ---------------------------------------------------------------- clkbuf_balance.py
+class ClkbufBalance(unittest.TestCase):
+    @staticmethod
+    def tables(cr, cf, rt, ft):
+        return dict(cell_rise=cr, cell_fall=cf, rise_transition=rt, fall_transition=ft)
+
+    def test_clkbuf_worst_mismatch_takes_the_largest_relative_to_the_larger_of_the_pair(self):
+        # the 1.0 / 0.8 point: 0.2 of the larger (0.25 of the smaller)
+        same = [[0.5, 0.6]]
+        t = self.tables([[0.10, 0.20]], [[0.11, 0.20]], [[1.0, 0.6]], [[0.8, 0.6]])
+        m, kind, i, j = clkbuf_balance.worst_mismatch(t)
+        self.assertAlmostEqual(m, 0.2, places=12)
+        self.assertEqual((kind, i, j), ("rise_transition", 0, 0))
+        t = self.tables([[0.8, 0.6]], [[1.0, 0.6]], same, same)      # fall slower, in the delay tables
+        m, kind, i, j = clkbuf_balance.worst_mismatch(t)
+        self.assertAlmostEqual(m, 0.2, places=12)
+        self.assertEqual((kind, i, j), ("cell_rise", 0, 0))
+
+    def test_clkbuf_worst_mismatch_in_any_position_of_the_tables(self):
+        pts = [(1.0, 0.95), (1.0, 0.8), (1.0, 0.9)]                   # 5 %, 20 %, 10 %
+        flat = [[1.0, 1.0, 1.0], [1.0, 1.0, 1.0]]
+        for ps in orders(pts):
+            rows = [[1.0, 1.0, 1.0], [x for x, _ in ps]]             # the worst in the second row
+            t = self.tables(rows, [[1.0, 1.0, 1.0], [y for _, y in ps]], flat, flat)
+            m, kind, i, j = clkbuf_balance.worst_mismatch(t)
+            self.assertAlmostEqual(m, 0.2, places=12)
+            self.assertEqual((kind, i, j), ("cell_rise", 1, ps.index((1.0, 0.8))))
+
+    def test_clkbuf_worst_mismatch_keeps_the_first_of_equals_and_is_0_when_balanced(self):
+        t = self.tables([[1.0, 1.0]], [[0.8, 0.8]], [[1.0, 1.0]], [[1.0, 1.0]])
+        self.assertEqual(clkbuf_balance.worst_mismatch(t)[1:], ("cell_rise", 0, 0))
+        t = self.tables([[1.0]], [[1.0]], [[1.0]], [[1.0]])
+        self.assertEqual(clkbuf_balance.worst_mismatch(t), (0.0, None, None, None))
+
+
+# ---------------------------------------------------------------- report/unmet.py
+class Unmet(unittest.TestCase):
+    @staticmethod
+    def flat(v):
+        """A 2 x 2 table of one value (interpolates to it anywhere)."""
+        return ([0.01, 0.1], [0.001, 0.01], [[v, v], [v, v]])
+
+    def test_unmet_worst_delay_takes_the_slowest_arc_in_either_order(self):
+        fast = (("A", "Y", "cell_rise"), self.flat(0.05))
+        slow = (("B", "Y", "cell_fall"), self.flat(0.09))
+        mid = (("A", "Y", "cell_fall"), self.flat(0.07))
+        for arcs in orders([fast, slow, mid]):
+            d = dict(arcs)
+            self.assertAlmostEqual(unmet.worst_delay(d, 0.05, 0.005), 0.09, places=12)
+            self.assertEqual(unmet.worst_arc(d, 0.05, 0.005)[1], ("B", "Y", "cell_fall"))
+
+    def test_unmet_worst_delay_at_the_point_not_at_a_table_corner(self):
+        # arc a is slower at the small slew, arc b at the large one
+        a = ([0.01, 0.1], [0.001, 0.01], [[0.30, 0.30], [0.10, 0.10]])
+        b = ([0.01, 0.1], [0.001, 0.01], [[0.10, 0.10], [0.30, 0.30]])
+        for arcs in ({"a": a, "b": b}, {"b": b, "a": a}):
+            self.assertEqual(unmet.worst_arc(arcs, 0.01, 0.001)[1], "a")
+            self.assertEqual(unmet.worst_arc(arcs, 0.1, 0.001)[1], "b")
+
+    def test_unmet_worst_arc_keeps_the_first_of_equals(self):
+        self.assertEqual(unmet.worst_arc({"x": self.flat(0.05), "y": self.flat(0.05)}, 0.05, 0.005)[1], "x")
+
+
+# ---------------------------------------------------------------- report/kit.py
+class Kit(unittest.TestCase):
+    def test_kit_clk_q_takes_the_slowest_of_each_edge_and_the_slower_edge(self):
+        for rise, fall in (([1.8e-10, 2.2e-10], [2.1e-10, 1.9e-10]), ([2.2e-10, 1.8e-10], [1.9e-10, 2.1e-10])):
+            r, f, w = kit.clk_q(rise, fall)
+            self.assertAlmostEqual(r, 220.0, places=9)
+            self.assertAlmostEqual(f, 210.0, places=9)
+            self.assertAlmostEqual(w, 220.0, places=9)
+        r, f, w = kit.clk_q([1.8e-10, 2.0e-10], [2.3e-10, 2.1e-10])    # fall the slower edge
+        self.assertAlmostEqual(w, 230.0, places=9)
+        self.assertEqual(w, f)
+
+    def test_kit_slowest_arc_takes_the_largest_toggle_in_any_order(self):
+        t = [(6.1e-11, "a1 rise (others 1) -> y fall"), (6.7e-11, "a2 rise (others 1) -> y fall"),
+             (5.0e-11, "a3 fall (others 1) -> y rise")]
+        for ts in orders(t):
+            self.assertEqual(kit.slowest_arc(ts), (6.7e-11, "a2 rise (others 1) -> y fall"))
+
+    def test_kit_slowest_arc_keeps_the_first_of_equals(self):
+        self.assertEqual(kit.slowest_arc([(6e-11, "x"), (6e-11, "y")]), (6e-11, "x"))
+        self.assertEqual(kit.slowest_arc([]), (-1.0, ""))
+
+
+# ---------------------------------------------------------------- spec.py
+class Spec(unittest.TestCase):
+    def test_spec_max_capacitance_is_capped_at_the_noted_range_end_only_when_below(self):
+        self.assertEqual(spec.capped(0.30, (0.01, 0.20)), 0.20)     # the range ends first
+        self.assertEqual(spec.capped(0.10, (0.01, 0.20)), 0.10)     # the transition rule is lower
+        self.assertEqual(spec.capped(0.10, None), 0.10)
+
+    def test_spec_max_fanout_rounds_down_to_at_least_one(self):
+        self.assertEqual(spec.max_fanout(0.037, 0.01), 3)            # not 4, not 1
+        self.assertEqual(spec.max_fanout(0.005, 0.01), 1)            # not 0
+        self.assertEqual(spec.max_fanout(0.03, 0.01), 3)             # an exact ratio stays
+
+    def test_spec_tolerance_is_the_looser_of_relative_and_absolute(self):
+        self.assertAlmostEqual(spec.tolerance(0.01, 0.001, 10.0), 0.1)      # relative the looser
+        self.assertAlmostEqual(spec.tolerance(0.01, 0.001, -10.0), 0.1)
+        self.assertAlmostEqual(spec.tolerance(0.01, 0.001, 0.01), 0.001)    # absolute the looser
+
+    def test_spec_report_passes_a_value_inside_either_tolerance(self):
+        rep = spec.Report(dict(tolerance=dict(rel=0.01, abs=0.001)))
+        with contextlib.redirect_stdout(io.StringIO()) as out:
+            self.assertTrue(rep.num("big", 10.05, 10.0, "t"))          # only the relative allows it
+            self.assertTrue(rep.num("small", 0.0105, 0.01, "t"))       # only the absolute allows it
+            self.assertFalse(rep.num("off", 10.2, 10.0, "t"))
+        self.assertEqual((rep.n, rep.bad), (3, 1))
+        self.assertIn("FAIL off", out.getvalue())
+
+    def test_spec_template_covers_by_its_largest_slew_wherever_it_lies(self):
+        for s in orders([0.1, 1.0, 0.5]):
+            self.assertTrue(spec.covers(s, 0.8))
+        for s in orders([0.1, 0.7, 0.5]):
+            self.assertFalse(spec.covers(s, 0.8))
+        self.assertTrue(spec.covers([0.8], 0.8))
+
+
+# ---------------------------------------------------------------- block/antenna.py
+class Antenna(unittest.TestCase):
+    def test_antenna_largest_area_takes_the_greatest_area_and_its_layer(self):
+        a = [(0.2, "Metal1"), (0.7, "Metal2"), (0.0, "Metal3")]
+        for pairs in orders(a):
+            self.assertEqual(antenna.largest_area(pairs), (0.7, "Metal2"))
+        self.assertEqual(antenna.largest_area([]), (0.0, None))
+        self.assertEqual(antenna.largest_area([(0.4, "Metal1"), (0.4, "Metal2")]), (0.4, "Metal1"))
+
+    def test_antenna_areas_takes_the_largest_gate_and_diffusion_area_of_a_pin(self):
+        class Model:
+            def getGateArea(self):
+                return [(0.0, "Metal1"), (0.3, "Metal2")]
+
+        class MTerm:
+            def __init__(self, model):
+                self.model = model
+
+            def hasDefaultAntennaModel(self):
+                return self.model
+
+            def getDefaultAntennaModel(self):
+                return Model()
+
+            def getDiffArea(self):
+                return [(0.5, "Metal1"), (0.0, "Metal2")]
+
+        self.assertEqual(antenna.areas(MTerm(True)), (0.3, 0.5))
+        self.assertEqual(antenna.areas(MTerm(False)), (0.0, 0.5))
+
+    @staticmethod
+    def report(*pins):
+        lines = []
+        for pin, layer, got, req in pins:
+            lines += [f"  Pin:   {pin}", f"    Layer: {layer}", f"      Cumulative area ratio:    {got:.2f}",
+                      f"      Required ratio:  {req:.2f} (Cumulative area) ", ""]
+        return [x + "\n" for x in lines]
+
+    def test_antenna_worst_ratio_takes_the_pin_closest_to_its_limit_in_any_order(self):
+        pins = [("u1/A (BUF_1)", "Metal2", 60.0, 200.0), ("u2/A (BUF_1)", "Metal3", 127.1, 200.0),
+                ("u3/A (CLKBUF)", "Via1", 5.0, 20.0)]
+        for ps in orders(pins):
+            ratio, where = antenna.worst_ratio(self.report(*ps))
+            self.assertAlmostEqual(ratio, 127.1 / 200.0)
+            self.assertEqual(where, "u2/A (BUF_1) Metal3 127.1 / 200")
+
+    def test_antenna_worst_ratio_skips_a_zero_required_ratio_and_keeps_the_first_of_equals(self):
+        pins = [("u1/A (BUF_1)", "Metal1", 1.36, 0.0), ("u2/A (BUF_1)", "Metal2", 40.0, 200.0)]
+        for ps in orders(pins):
+            self.assertEqual(antenna.worst_ratio(self.report(*ps))[1], "u2/A (BUF_1) Metal2 40.0 / 200")
+        self.assertEqual(antenna.worst_ratio(self.report(pins[0])), (0.0, ""))
+        tie = [("u1/A (BUF_1)", "Metal2", 40.0, 200.0), ("u2/A (BUF_1)", "Metal2", 40.0, 200.0)]
+        self.assertEqual(antenna.worst_ratio(self.report(*tie))[1], "u1/A (BUF_1) Metal2 40.0 / 200")
+
+
+if __name__ == "__main__":
+    r = unittest.main(exit=False, verbosity=1).result
+    sys.exit(0 if r.wasSuccessful() else 1)
