@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Damaged copies of the generator's source, for the LVS checks that must
-catch a layout which does not realise its netlist. The repository is never
-touched: the tree is copied under OUT and the edit made there; the test
-builds that copy and draws the cell with it. Every edit leaves the cell's
-CDL (the family's netlist, cells/mod.rs) as it is, so a CDL that changes
-shows it was taken from the drawing.
+catch a layout which does not realise its netlist, and for the checks that
+must catch a characterization built on the wrong history. The repository
+is never touched: the tree is copied under OUT and the edit made there;
+the test builds that copy and draws (or characterizes) cells with it.
+Every engine and drawing edit leaves the cell's CDL (the family's netlist,
+cells/mod.rs) as it is, so a CDL that changes shows it was taken from the
+drawing.
 
   damage_src.py KIND CELL OUT [ARGS]
       Copies Cargo.toml, Cargo.lock, src/, template/ and tests/cases/ into
@@ -35,6 +37,12 @@ shows it was taken from the drawing.
   draw-keeper-length CELL OUT   domino (cells/domino.rs): the keeper's gate
       drawn at four fifths of keeper_l_um over its Activ (L).
 
+  The characterization kind edits the history screen (charz/history.rs),
+  for every clocked cell (CELL is not used):
+  screen-fastest CELL OUT   `pick` keeps each output's fastest history that
+      evaluated right instead of its slowest (the delays handed to
+      `slowest` negated), so every clocked table is built on it.
+
 Each edit is anchored on a line of the source; exit 1 when the anchor is
 gone (the damage would silently not apply). Each inserted text starts with
 a comment saying it is a deliberate test bug. Standard library only.
@@ -46,6 +54,7 @@ import sys
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 TREE = ["Cargo.toml", "Cargo.lock", "src", "template", "tests/cases"]
 ENGINE = "src/engine/mod.rs"
+HISTORY = "src/charz/history.rs"
 PHD1 = "src/cells/phd1.rs"
 DCVS = "src/cells/dcvs.rs"
 DOMINO = "src/cells/domino.rs"
@@ -79,6 +88,10 @@ def edits(kind, cell, args):
         a = '        &[gate(gi, lmin, "X"), gate(g0, lk, "Y"), gate(g1, lmin, "CLK")],\n'
         return [(DOMINO, a, "        " + bug(kind, "the keeper gate drawn at four fifths of keeper_l_um over its Activ; the netlist keeps keeper_l_um.")
                  + a.replace("gate(g0, lk,", "gate(g0, lk * 4 / 5,"))]
+    if kind == "screen-fastest" and not args:
+        a = "    let b = right[slowest(&d)?];\n"
+        return [(HISTORY, a, "    " + bug(kind, "each output keeps its fastest history (the delays negated), not its slowest.")
+                 + "    let b = right[slowest(&d.iter().map(|x| -x).collect::<Vec<f64>>())?];\n")]
     if kind == "rename" and len(args) == 2:
         frm, to = map(rust_str, args)
         # The layout's nets and units come from the renamed copy; the cell's

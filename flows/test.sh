@@ -59,6 +59,60 @@ ROW="TAP FILL1 FILL2 FILL4 INV_1 INV_2 INV_4 INV_8 BUF_1 BUF_2 BUF_4 BUF_8 CLKBU
 TT=build/branchsense_typ_1p20V_25C.lib
 SS=build/branchsense_slow_1p08V_125C.lib
 
+# ---- stage 1b: the Python flows' worst, least and greatest picks -----------
+# flows/reductions_test.py feeds each pick unequal values in both orders.
+# Its damage cases run it on a copy of flows/ in build/: without the test
+# file, without one module it imports, with the test file cut two thirds in
+# (mid-line), and with three picks turned round (each a patch on the copy
+# whose first line says it is a deliberate test bug); each run must fail.
+# reductions_verdict DIR OUT: DIR/reductions_test.py (output to OUT) runs,
+# exits 0, says it ran one test or more, and ends OK (a copy cut before its
+# unittest.main() runs nothing and exits 0: that is not a pass).
+reductions_verdict() {
+  local rc out=$2
+  python3 "$1/reductions_test.py" > "$out" 2>&1; rc=$?
+  local ran; ran=$(grep -Eo '^Ran [0-9]+ tests?' "$out" | grep -Eo '[0-9]+')
+  if [ $rc = 0 ] && [ "${ran:-0}" -ge 1 ] && [ "$(tail -1 "$out")" = OK ]; then echo "$1: ran $ran, OK"; return 0; fi
+  echo "$1: no pass (exit $rc, ran ${ran:-none}): $(grep -E '^(FAILED|FAIL:|[A-Za-z]*Error)' "$out" | head -1)"; return 1
+}
+check reductions_py "Python unit tests: every worst/least/greatest pick of the bench, hold, set-up, clock buffer, row-cell, kit, specification and antenna flows on unequal inputs in both orders (flows/reductions_test.py)" \
+  reductions_verdict "$here/flows" "$T/reductions_py.out"
+# reductions_run DIR PATTERN: a damaged copy must not pass, and its output
+# must hold PATTERN (the failure the damage should give, not another one).
+reductions_run() {
+  local msg; msg=$(reductions_verdict "$1" "$1.out") && { echo "$msg"; echo "expected a failure, got success"; return 1; }
+  echo "$msg"
+  cat "$1.out" - <<< "$msg" | grep -Eq "$2" || { tail -5 "$1.out"; echo "$1: failed, but not with /$2/"; return 1; }
+  echo "   ... with $(cat "$1.out" - <<< "$msg" | grep -Eo "$2" | head -1)"
+}
+reductions_copy() {  # NAME: a fresh copy of flows/ (beside the tests/ it reads) under build/test/damage/reductions
+  local d=$T/damage/reductions/$1; rm -rf "$d"; mkdir -p "$d/flows" && cp -a flows/. "$d/flows/" && ln -s "$here/tests" "$d/tests" \
+    && find "$d" -name __pycache__ -prune -exec rm -rf {} + && echo "$d/flows"
+}
+reductions_flip() {  # NAME FILE OLD NEW CLASS: turn one pick round in a copy; a test of CLASS must fail
+  local d; d=$(reductions_copy "$1") || return 1
+  grep -qF -- "$3" "$d/$2" || { echo "$2: '$3' not found"; return 1; }
+  python3 - "$d/$2" "$3" "$4" <<'PY' || return 1
+import sys
+p, old, new = sys.argv[1:]
+s = open(p).read()
+open(p, "w").write("# DELIBERATE TEST BUG (flows/test.sh reductions_damage): one pick below is turned round.\n" + s.replace(old, new, 1))
+PY
+  reductions_run "$d" "FAIL: test_[a-z_]+ \\(__main__\\.$5\\."
+}
+reductions_damage() {
+  local d n
+  d=$(reductions_copy removed) && rm "$d/reductions_test.py" && reductions_run "$d" "can't open file" || return 1
+  d=$(reductions_copy module) && rm "$d/tadl/hold.py" && reductions_run "$d" "No module named 'hold'" || return 1
+  d=$(reductions_copy garbled) || return 1
+  n=$(wc -c < "$d/reductions_test.py"); head -c $((n * 2 / 3)) flows/reductions_test.py > "$d/reductions_test.py"
+  reductions_run "$d" "SyntaxError|ran none" || return 1
+  reductions_flip slowest tadl/arrival.py 'return max(cycles, key=lambda x: x["delay_ps"])' 'return min(cycles, key=lambda x: x["delay_ps"])' Arrival || return 1
+  reductions_flip worst_margin tadl/hold.py 'if worst is None or m < worst[0]:' 'if worst is None or m > worst[0]:' Hold || return 1
+  reductions_flip largest_area block/antenna.py 'return max(pairs, key=lambda p: p[0], default=(0.0, None))' 'return min(pairs, key=lambda p: p[0], default=(0.0, None))' Antenna || return 1
+}
+check damage_reductions "damage: flows/reductions_test.py without its file, without hold.py, cut two thirds in, and with arrival's slowest, hold's worst margin and antenna's largest area each turned round: every run fails" reductions_damage
+
 # ---- stage 2a: TADL cells, every vector on the extracted netlists (longest) --
 # The committed models (the regenerated ones are written by the
 # characterization, which runs beside this bench; check current_.v compares them).
@@ -234,6 +288,27 @@ check damage_engine_rename "damage: SDL_N drawn by a copy of the generator whose
 check damage_engine_merge "damage: SDL_N drawn by a copy of the generator whose engine draws its leftmost NMOS gate's channel as diffusion (one diffusion joins two nets the netlist keeps apart): caught by kit LVS" damage_engine merge-diffusion SDL_N
 check damage_engine_rename_phs1 "damage: NAND5_PHS1 drawn by a copy of the generator whose engine gets net d1 renamed d0 (the delay chain's first two stage outputs joined; the CDL unchanged): caught by kit LVS" damage_engine rename NAND5_PHS1 d1 d0
 check damage_engine_merge_phs1 "damage: NAND3_PHS1 drawn by a copy of the generator whose engine draws its leftmost NMOS gate's channel as diffusion: caught by kit LVS" damage_engine merge-diffusion NAND3_PHS1
+# A characterization built on the wrong history: a copy of the generator
+# whose history screen keeps each output's fastest history, not its slowest
+# (flows/damage_src.py screen-fastest). Its own unit tests must fail; the
+# tt Liberty it writes for one cell of each clocked family is compared with
+# the every-vector benches once they are done (final damage_screen_fastest).
+SF_CELLS="NAND5_DCVS NAND7_PHS1 XOR5_PHD1 NAND9_DOM"
+screen_fastest_copy() {
+  local d=$T/damage/screen_fastest
+  python3 flows/damage_src.py screen-fastest - "$d/src" || return 1
+  mkdir -p "$d/target" && cp -a target/release "$d/target/" || return 1  # the compiled crates, reused
+  if (cd "$d/src" && CARGO_TARGET_DIR=$d/target cargo test --release --locked -q > "$d/units.txt" 2>&1); then
+    echo "the copy's unit tests passed"; return 1
+  fi
+  grep -A3 "^failures:" "$d/units.txt" | grep -q "the_pick_is_the_slowest_right_history_in_either_order" || { cat "$d/units.txt"; echo "not failed by the screen's unit test"; return 1; }
+  echo "the copy's unit tests fail: the_pick_is_the_slowest_right_history_in_either_order"
+  (cd "$d/src" && CARGO_TARGET_DIR=$d/target cargo build --release --locked -q) || return 1
+  mkdir -p "$d/out" && ln -sfn "$here/build/ext" "$d/out/ext" || return 1
+  (cd "$d/src" && "$d/target/release/branchsense" char --corner tt --jobs 2 --out "$d/out" $SF_CELLS SDL_N) > "$d/char.txt" 2>&1 || { tail "$d/char.txt"; return 1; }
+  tail -1 "$d/char.txt"
+}
+check damage_screen_fastest_units "damage: a copy of the generator whose history screen keeps each output's fastest history: its unit tests fail (the screen's pick on unequal delays); it characterizes $SF_CELLS at tt for the bench comparison" screen_fastest_copy
 check damage_fill_rail "damage: FILL1 with its VSS rail cut is caught by kit LVS (probe loses its tie)" damage_rail
 check damage_m1_space "damage: INV_1 Metal1 spacing cut below M1.b is caught by kit DRC" damage_m1
 check damage_drop_cont "damage: INV_1 output NMOS drain's only Cont column removed is caught by kit LVS" damage_cont
@@ -528,6 +603,15 @@ final damage_arcs_bench_above "damage: a tt Liberty copy with XOR9_PHD1's CLK->H
 final damage_arcs_bench_dom "damage: a tt Liberty copy with NAND9_DOM's CLK->Y at 0.949 x its slowest bench evaluation: the comparison fails naming it alone" arcs_bench_planted NAND9_DOM Y 0.949 FAIL
 final arcs_bench_inside "the bench comparison passes tt Liberty copies with NAND9_PHS1's CLK->HB at 0.951 x and XOR9_PHD1's CLK->H at 1.499 x their slowest bench evaluation" \
   bash -c "$(declare -f arcs_bench_planted); T=$T TT=$TT TADL='$TADL' DOM='$DOM'; arcs_bench_planted NAND9_PHS1 HB 0.951 PASS && arcs_bench_planted XOR9_PHD1 H 1.499 PASS"
+screen_fastest_bench() {  # the copy's Liberty (check damage_screen_fastest_units) against the benches: each cell fails
+  local lib=$T/damage/screen_fastest/out/branchsense_typ_1p20V_25C.lib
+  [ -s "$lib" ] || { echo "no Liberty from the copy (check damage_screen_fastest_units)"; return 1; }
+  local out; out=$(python3 flows/tadl/arcs_vs_bench.py --lib "$lib" --corner tt $SF_CELLS); local rc=$?
+  echo "$out"
+  [ $rc = 1 ] || { echo "the copy's Liberty passed"; return 1; }
+  for c in $SF_CELLS; do grep -q "^$c .*FAIL" <<< "$out" || { echo "$c not caught"; return 1; }; done
+}
+final damage_screen_fastest "damage: the tt Liberty of $SF_CELLS from a copy whose history screen keeps each output's fastest history: the comparison with the every-vector benches fails each cell" screen_fastest_bench
 arcs_bench_input() {  # KIND: the comparison without its input or with it garbled must fail
   local d=$T/damage/arcs_bench_$1; rm -rf "$d"; mkdir -p "$d/runs"
   cp -r build/tadl/runs/NAND9_PHS1_tt "$d/runs/" || return 1
