@@ -38,7 +38,8 @@ def finite(x, cell, kind):
 def worst_mismatch(t):
     """(largest |rise - fall| / max(rise, fall), its rise table, row,
     column) over the delay and the transition tables of t; the first of
-    equals; (0.0, None, None, None) if none is above 0."""
+    equals (the delay tables before the transition tables); (0.0, None,
+    None, None) if none is above 0."""
     worst = (0.0, None, None, None)
     for a, b in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
         for i, (ra, rb) in enumerate(zip(t[a], t[b])):

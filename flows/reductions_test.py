@@ -66,6 +66,9 @@ class Waves(unittest.TestCase):
         w = Wave([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 0.9, 0.0])
         self.assertEqual(w.min_in(0.5, 2.0), (0.5, 0.5))     # the sample at 0 is outside
         self.assertEqual(w.min_in(1.0, 2.5), (0.45, 2.5))    # the sample at 3 is outside
+        # the lowest at the window's first and last sample inside its ends
+        self.assertEqual(Wave([0.0, 1.0, 2.0, 3.0], [1.0, 0.5, 0.2, 1.0]).min_in(0.0, 2.5), (0.2, 2.0))
+        self.assertEqual(Wave([0.0, 1.0, 2.0, 3.0], [1.0, 0.2, 0.5, 1.0]).min_in(0.5, 3.0), (0.2, 1.0))
 
     def test_min_in_keeps_the_first_of_equal_samples(self):
         w = Wave([0.0, 1.0, 2.0, 3.0, 4.0], [1.0, 0.3, 0.6, 0.3, 1.0])
@@ -82,6 +85,9 @@ class Waves(unittest.TestCase):
         w = Wave([0.0, 1.0, 2.0, 3.0], [1.0, 0.0, 0.1, 1.0])
         self.assertEqual(w.max_in(0.5, 2.0), (0.5, 0.5))
         self.assertEqual(w.max_in(1.0, 2.5), (0.55, 2.5))
+        # the highest at the window's first and last sample inside its ends
+        self.assertEqual(Wave([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 0.5, 0.2]).max_in(0.5, 3.0), (1.0, 1.0))
+        self.assertEqual(Wave([0.0, 1.0, 2.0, 3.0], [0.0, 0.5, 1.0, 0.2]).max_in(0.0, 2.5), (1.0, 2.0))
 
     def test_max_in_keeps_the_first_of_equal_samples(self):
         w = Wave([0.0, 1.0, 2.0, 3.0, 4.0], [0.0, 0.7, 0.2, 0.7, 0.0])
@@ -293,6 +299,9 @@ class ClkbufBalance(unittest.TestCase):
 
     def test_clkbuf_worst_mismatch_keeps_the_first_of_equals_and_is_0_when_balanced(self):
         t = self.tables([[1.0, 1.0]], [[0.8, 0.8]], [[1.0, 1.0]], [[1.0, 1.0]])
+        self.assertEqual(clkbuf_balance.worst_mismatch(t)[1:], ("cell_rise", 0, 0))
+        # equal in the delay and the transition tables: the delay table's
+        t = self.tables([[1.0]], [[0.8]], [[1.0]], [[0.8]])
         self.assertEqual(clkbuf_balance.worst_mismatch(t)[1:], ("cell_rise", 0, 0))
         t = self.tables([[1.0]], [[1.0]], [[1.0]], [[1.0]])
         self.assertEqual(clkbuf_balance.worst_mismatch(t), (0.0, None, None, None))

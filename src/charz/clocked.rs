@@ -797,15 +797,22 @@ pub fn hold_falling(c: &Cell, dp: &DataPort, rising: bool, domino: bool, wd: &Wo
         }
     }
     sess.finish()?;
-    let max_raise = super::largest(&raises);
-    if max_raise > 0.0 {
-        d.notes.push(format!(
+    d.notes.extend(raise_note(rising, &raises));
+    Ok(d)
+}
+
+/// The Liberty note of the falling-edge hold tables' raise to the values
+/// searched at the nominal slews (`raises`, ns, one per input): the largest
+/// raise, none if no table was raised.
+fn raise_note(rising: bool, raises: &[f64]) -> Option<String> {
+    let max_raise = super::largest(raises);
+    (max_raise > 0.0).then(|| {
+        format!(
             "hold_falling, data {}: tables raised by up to {} ps to the values searched at the nominal slews",
             if rising { "rising" } else { "falling" },
             sig(max_raise * 1e3, 2)
-        ));
-    }
-    Ok(d)
+        )
+    })
 }
 
 /// The margin of a falling-edge hold probe (> 0 passes), from `f`, the
@@ -1216,6 +1223,17 @@ mod tests {
     }
 
     #[test]
+    fn the_raise_note_names_the_largest_raise_in_either_order() {
+        let note = |r: &[f64]| super::raise_note(true, r).map(|n| n.split("up to ").nth(1).unwrap().to_string());
+        assert_eq!(note(&[0.0, 0.012, 0.003]).as_deref(), Some("12 ps to the values searched at the nominal slews"));
+        assert_eq!(note(&[0.003, 0.0, 0.012]).as_deref(), Some("12 ps to the values searched at the nominal slews"));
+        assert_eq!(note(&[0.012, 0.003, 0.0]).as_deref(), Some("12 ps to the values searched at the nominal slews"));
+        assert_eq!(note(&[0.0, 0.0]), None);
+        assert_eq!(note(&[]), None);
+        assert!(super::raise_note(false, &[0.004]).unwrap().starts_with("hold_falling, data falling: tables raised by up to 4 ps"));
+    }
+
+    #[test]
     fn search_brackets_the_boundary() {
         for &b in &[-1.234, 0.0, 0.456, 1.789] {
             for guess in [None, Some(b + 0.3), Some(b - 0.7), Some(b)] {
@@ -1226,6 +1244,14 @@ mod tests {
                 };
                 let v = search(&mut p, -2.0, 2.0, 0.01, guess).unwrap();
                 assert!(v >= b && v - b <= 0.01, "boundary {b} guess {guess:?}: {v}");
+            }
+            // A guess within the resolution costs three probes either side,
+            // four where rounding leaves the bracket a hair over it (a step
+            // that overshot to the range's end would cost nine or more).
+            for guess in [b + 0.005, b - 0.005] {
+                let mut n = 0;
+                let v = search(&mut |x: f64| { n += 1; Ok(x >= b) }, -2.0, 2.0, 0.01, Some(guess)).unwrap();
+                assert!(v >= b && v - b <= 0.01 && n <= 4, "boundary {b} guess {guess}: {v} in {n} probes");
             }
         }
         // Passing everywhere: within the resolution of the range start.

@@ -43,6 +43,7 @@ fn group<'a>(cell: &'a str, pin: &str, head: &str, related: &str, ttype: Option<
     })
 }
 
+/// The index of the axis point closest to `v`; the first of equals.
 fn nearest(axis: &[f64], v: f64) -> usize {
     let mut best = 0;
     for (i, x) in axis.iter().enumerate() {
@@ -345,5 +346,8 @@ mod tests {
         assert_eq!(super::nearest(&[0.01, 0.9], 0.6), 1);
         assert_eq!(super::nearest(&[0.9, 0.01], 0.6), 0);
         assert_eq!(super::nearest(&[0.01, 0.9], 0.3), 0);
+        // Equally close: the first.
+        assert_eq!(super::nearest(&[0.5, 1.5, 3.0], 1.0), 0);
+        assert_eq!(super::nearest(&[1.5, 0.5, 3.0], 1.0), 0);
     }
 }
