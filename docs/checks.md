@@ -2,7 +2,52 @@
 
 # Checks (`make test`)
 
-- Rust unit tests (template limits, lef21 repair, all-pairs abutment sequence).
+- Rust unit tests (`cargo test`): template limits, lef21 repair, the
+  all-pairs abutment sequence, the Liberty reader, the tree netlists, the
+  drawing engine's chains and poly jogs, and every worst, least or greatest
+  pick whose value reaches the Liberty, the datasheets, the Verilog timing
+  checks or a verdict: the history screen's slowest right history and the
+  largest pulse widths (`charz/history.rs`), the larger of set-up floor and
+  search, the search's first clock rise and bracket, the falling-edge hold
+  margin's worse condition and the raise to the nominal point
+  (`charz/clocked.rs`), the domino judging time (`charz/domino.rs`), the
+  largest bench figure (`charz::largest`), verify-arc's worse edge
+  (`charz/verify.rs`), max_capacitance and its cap by the characterized
+  range (`views/liberty.rs`), the timing-check limit of each edge
+  (`views/verilog.rs`) and the datasheet's nearest table point
+  (`views/datasheet.rs`). Each is fed unequal values in both orders (three
+  or more: the extreme first, last and in the middle), so that min in
+  place of max, < in place of >, or the first or last item in place of the
+  extreme fails a test. Not unit-tested: the ngspice `.measure` MIN/MAX
+  directions inside the decks (the every-vector benches and verify-arc
+  re-simulate them), the loops that hand each bench's figures to these
+  picks, and the abutment walk's `since_tap` reset in `checks.rs`.
+- Python unit tests (`flows/reductions_test.py`, `reductions_py`): the same
+  for the Python flows' picks: the waveform extremes (`waves.py`), the
+  every-vector benches' worst CLK->output, lowest stay-high and highest
+  stay-low output and smallest swing (`vectors.py`, `domino.py`), the SDL
+  hold margins (`hold.py`), the slowest bench evaluation and the largest
+  Liberty set-up (`arcs_vs_bench.py`, `arrival.py`), the clock buffer's
+  rise/fall mismatch, the row cells' worst delay (`report/unmet.py`), the
+  kit flop's CLK->Q and worst logic toggle (`report/kit.py`), the
+  specification check's capacitance cap, template cover and tolerance
+  (`spec.py`) and the antenna pin areas and worst ratio (`block/antenna.py`).
+  The scripts are imported, not run. `damage_reductions` runs the file on
+  copies of `flows/` in `build/test/damage/reductions/`: without the test
+  file, without `hold.py`, with the test file cut two thirds in (it then
+  runs no test: the verdict needs "Ran N tests" and OK), and with
+  arrival's slowest, hold's worst margin and antenna's largest area each
+  turned round; each must fail, each with its own failure.
+  A mutation run (`python3 flows/mutate/run.py`, a score, not part of
+  `make test`; the tree of commit 7cf90a7, this 8-core machine,
+  2026-12-18) turns each of these picks round, one change at a time
+  (`flows/mutate/picks.py`: max for min, < for >, <= for < where the first
+  of equals is kept, a skipped item let in, the first or last sample of a
+  window left out): the unit tests failed on 30 of 31 Rust changes
+  and 78 of 78 Python changes. The one that passes moves the margin
+  search's probe from half a resolution above its zero estimate to half
+  below: the result stays within the resolution of the boundary (tested);
+  only the number of probes changes.
 - Kit DRC, full deck, zero markers: every cell between TAP cells, plus an
   abutment array in which every cell stands next to every other cell (and
   itself) in rows of all four orientations (N, FS, FN, S) sharing rails, at
@@ -108,17 +153,34 @@
     Liberty file missing or with that table `nan`, the netlists missing:
     each fails.
   - `arcs_bench_tt`, `arcs_bench_slow`: every TADL, DCVS and domino
-    output's CLK→output evaluation in the Liberty at least 0.9 × and at
+    output's CLK→output evaluation in the Liberty at least 0.95 × and at
     most 1.5 × the slowest evaluation of the every-vector benches (every
     vector, the inputs a quarter into the low phase, the TADL gates
     driving an SDL_N; the first cycle, from the DC point, left out), at the
     bench's CLK transition and load (`flows/tadl/arcs_vs_bench.py`). The
     tables hold histories and arrivals the benches do not apply, hence the
-    wider upper side. Planted: one output at 0.899 × (NAND9_PHS1 HB,
+    wider upper side. Planted: one output at 0.949 × (NAND9_PHS1 HB,
     NAND9_DOM Y) and one at 1.501 × (XOR9_PHD1 H), the rest untouched, each
-    fails naming it alone; 0.901 × and 1.499 × pass; a bench run without
+    fails naming it alone; 0.951 × and 1.499 × pass; a bench run without
     its cycle list, a cycle list with a `nan` delay, a Liberty file missing
     or with a table `nan`: each fails.
+  - `damage_screen_fastest_units`, `damage_screen_fastest`: a copy of the
+    generator whose history screen keeps each output's fastest history
+    instead of its slowest (`flows/damage_src.py screen-fastest`, one
+    changed line in `charz/history.rs` `pick`). Its own unit tests must
+    fail (the screen's pick on unequal delays); the tt Liberty it writes
+    for NAND5_DCVS, NAND7_PHS1, XOR5_PHD1 and NAND9_DOM (one cell of each
+    clocked family) must fail the bench comparison above, each cell named.
+    Where the fastest and the slowest history lie close, no simulation
+    tells them apart: a copy of commit 6d4ecd9 with the comparison in
+    `slowest` turned round (the same pick) characterized every clocked
+    cell (`branchsense char --corner tt --corner slow`, this 8-core
+    machine), and `arcs_vs_bench.py` of commit 3ba49f8 set its Liberty
+    beside the benches of `make test` at 6d4ecd9: 29 of the 36 outputs at
+    tt and 28 at slow fell below 0.95 ×; within 5 % of the bench stayed
+    the H of NAND3/5/7/9_PHS1, NAND3_PHS1's HB and the Y of NAND3_DOM and
+    NAND5_DOM at both corners, and NAND3_DCVS's HB at slow. The screen's
+    own unit test pins the choice for every cell.
 - Damage on views: a LEF pin moved 0.5 um off its Metal1 (caught by the
   LEF-vs-GDS check), INV_1 A's ANTENNAGATEAREA halved (caught by the
   antenna recomputation from the GDS), a Liberty `cell_rise` table halved
