@@ -498,7 +498,7 @@ pub fn pick(seen: &[Screened]) -> Option<(usize, f64)> {
     let right: Vec<usize> = (0..seen.len()).filter(|&i| seen[i].wrong.is_none()).collect();
     let d: Vec<f64> = right.iter().map(|&i| seen[i].delay).collect();
     let b = right[slowest(&d)?];
-    Some((b, right.iter().filter_map(|&i| seen[i].width).fold(0.0, f64::max)))
+    Some((b, super::largest(right.iter().filter_map(|&i| seen[i].width))))
 }
 
 /// The minimum pulse widths (high, low; ns) of a clocked gate: the largest
@@ -506,8 +506,8 @@ pub fn pick(seen: &[Screened]) -> Option<(usize, f64)> {
 /// vector) and every output's histories (`worst`), the largest low point
 /// over the DC-start vectors.
 pub fn pulse_widths(dc: &[(f64, f64)], worst: &[Worst]) -> (f64, f64) {
-    let high = dc.iter().map(|p| p.0).chain(worst.iter().map(|w| w.width)).fold(0.0, f64::max);
-    (high, dc.iter().map(|p| p.1).fold(0.0, f64::max))
+    let high = super::largest(dc.iter().map(|p| p.0).chain(worst.iter().map(|w| w.width)));
+    (high, super::largest(dc.iter().map(|p| p.1)))
 }
 
 /// The slowest scenario per output (`evals`: TADL Falls(0) and Falls(1),

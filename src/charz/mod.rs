@@ -87,9 +87,10 @@ pub struct CellData {
     pub cap_limits: Vec<(String, Option<f64>, Option<f64>)>,
 }
 
-/// The largest of some non-negative values (loads, raises), 0 for none.
-pub fn largest(v: &[f64]) -> f64 {
-    v.iter().cloned().fold(0.0, f64::max)
+/// The largest of some non-negative values (loads, raises, pulse-width
+/// points), 0 for none.
+pub fn largest<T: std::borrow::Borrow<f64>>(v: impl IntoIterator<Item = T>) -> f64 {
+    v.into_iter().map(|x| *x.borrow()).fold(0.0, f64::max)
 }
 
 /// Round to `digits` significant digits.
