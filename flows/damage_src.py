@@ -43,6 +43,19 @@ drawing.
       evaluated right instead of its slowest (the delays handed to
       `slowest` negated), so every clocked table is built on it.
 
+  The Verilog kinds edit the models' writer (views/verilog.rs, main.rs),
+  for every cell the edited code writes (CELL is not used); the test runs
+  the copy's `branchsense verilog` on this run's tt Liberty:
+  verilog-swap CELL OUT       each precharged-high gate's (CLK => H) and
+      (CLK => HB) get their two delays in the other order (evaluation
+      first, precharge second): one exchanged pair of arguments.
+  verilog-latch-arc CELL OUT  each latch path (I => O) takes its delay
+      from O's arc related to the latch's first input, whatever I is.
+  verilog-point CELL OUT      the tables read at 8/3 of the nominal load
+      (the next load of the table, 8 fF for 3 fF).
+  verilog-hold-arcs CELL OUT  the rising-edge hold limit read from the
+      hold_falling groups and the falling-edge one from hold_rising.
+
 Each edit is anchored on a line of the source; exit 1 when the anchor is
 gone (the damage would silently not apply). Each inserted text starts with
 a comment saying it is a deliberate test bug. Standard library only.
@@ -58,6 +71,8 @@ HISTORY = "src/charz/history.rs"
 PHD1 = "src/cells/phd1.rs"
 DCVS = "src/cells/dcvs.rs"
 DOMINO = "src/cells/domino.rs"
+VERILOG = "src/views/verilog.rs"
+MAIN = "src/main.rs"
 
 
 def bug(kind, what):
@@ -69,29 +84,53 @@ def rust_str(s):
     return '"' + s.replace("\\", "\\\\").replace('"', '\\"') + '"'
 
 
+# The kinds that edit one line: kind -> (file, the anchor line, the text
+# in it that changes, what it becomes, what the bug is). The edit is the
+# bug's comment, then the anchor line with the change, at its indent.
+ONE_LINE = {
+    "draw-n3-width": (
+        PHD1, '    f.strip_at(c, n_top - w3, n_top, &[col(d0, "S", true), col(d1, "F", true)], &[gate(gn, lmin, "EN")]);\n',
+        "n_top - w3,", "n_top - w3 * 4 / 5,", "N3 drawn at four fifths of n3_w_um; the netlist keeps n3_w_um."),
+    "draw-tree-net": (
+        PHD1, "            node(i, 0, n), node(i - 1, 1, n), node(i, 1, n), node(i - 1, 0, n), node(i, 0, n),\n",
+        "node(i - 1, 1, n), node(i, 1, n),", "node(i - 1, 1, n), node(i, 0, n),",
+        "the third column named u(i,0), not u(i,1); the Metal2 tracks join it to the wrong node."),
+    "draw-parallel-width": (
+        DCVS, "    f.strip_at(&mut c, t0, t1, &cols, &gates);\n", "t0, t1,", "t0 + wt / 5, t1,",
+        "the parallel devices drawn at four fifths of tree_w_um; the netlist keeps tree_w_um."),
+    "draw-keeper-length": (
+        DOMINO, '        &[gate(gi, lmin, "X"), gate(g0, lk, "Y"), gate(g1, lmin, "CLK")],\n', "gate(g0, lk,", "gate(g0, lk * 4 / 5,",
+        "the keeper gate drawn at four fifths of keeper_l_um over its Activ; the netlist keeps keeper_l_um."),
+    "screen-fastest": (
+        HISTORY, "    let b = right[slowest(&d)?];\n", "slowest(&d)?", "slowest(&d.iter().map(|x| -x).collect::<Vec<f64>>())?",
+        "each output keeps its fastest history (the delays negated), not its slowest."),
+    "verilog-swap": (
+        VERILOG, '            (t.delay(&c.name, o, clock, "falling_edge", "cell_rise"), t.delay(&c.name, o, clock, "rising_edge", "cell_fall"))\n',
+        '"falling_edge", "cell_rise"), t.delay(&c.name, o, clock, "rising_edge", "cell_fall")',
+        '"rising_edge", "cell_fall"), t.delay(&c.name, o, clock, "falling_edge", "cell_rise")',
+        "the precharged-high gate's two delays in the other order (evaluation, precharge)."),
+    "verilog-latch-arc": (
+        VERILOG, '            let d = t.delay(&c.name, o, i, "combinational", "cell_rise").or_else(|| t.delay(&c.name, o, i, "combinational", "cell_fall"));\n',
+        "o, i,", "o, set,", "every path's delay from the arc related to the latch's first input."),
+    "verilog-point": (
+        MAIN, "    let t = views::verilog::Timing { lib: &lib, name: &lib_file, slew: k.nominal_slew_ns, load: k.nominal_load_pf };\n",
+        "load: k.nominal_load_pf", "load: k.nominal_load_pf * 8.0 / 3.0", "the tables read at 8/3 of the nominal load."),
+    "verilog-hold-arcs": (
+        VERILOG, '            Limits { pin: d.to_string(), setup: l("setup_rising"), hold: l("hold_rising"), hold_fall: l("hold_falling") }\n',
+        'hold: l("hold_rising"), hold_fall: l("hold_falling")', 'hold: l("hold_falling"), hold_fall: l("hold_rising")',
+        "the two hold limits read from each other's timing groups."),
+}
+
+
 def edits(kind, cell, args):
     """[(file, anchor line, replacement text)] for KIND."""
     name = rust_str(cell)
-    if kind == "draw-n3-width" and not args:
-        a = '    f.strip_at(c, n_top - w3, n_top, &[col(d0, "S", true), col(d1, "F", true)], &[gate(gn, lmin, "EN")]);\n'
-        return [(PHD1, a, "    " + bug(kind, "N3 drawn at four fifths of n3_w_um; the netlist keeps n3_w_um.")
-                 + a.replace("n_top - w3,", "n_top - w3 * 4 / 5,"))]
-    if kind == "draw-tree-net" and not args:
-        a = "            node(i, 0, n), node(i - 1, 1, n), node(i, 1, n), node(i - 1, 0, n), node(i, 0, n),\n"
-        return [(PHD1, a, "            " + bug(kind, "the third column named u(i,0), not u(i,1); the Metal2 tracks join it to the wrong node.")
-                 + "            node(i, 0, n), node(i - 1, 1, n), node(i, 0, n), node(i - 1, 0, n), node(i, 0, n),\n")]
-    if kind == "draw-parallel-width" and not args:
-        a = "    f.strip_at(&mut c, t0, t1, &cols, &gates);\n"
-        return [(DCVS, a, "    " + bug(kind, "the parallel devices drawn at four fifths of tree_w_um; the netlist keeps tree_w_um.")
-                 + "    f.strip_at(&mut c, t0 + wt / 5, t1, &cols, &gates);\n")]
-    if kind == "draw-keeper-length" and not args:
-        a = '        &[gate(gi, lmin, "X"), gate(g0, lk, "Y"), gate(g1, lmin, "CLK")],\n'
-        return [(DOMINO, a, "        " + bug(kind, "the keeper gate drawn at four fifths of keeper_l_um over its Activ; the netlist keeps keeper_l_um.")
-                 + a.replace("gate(g0, lk,", "gate(g0, lk * 4 / 5,"))]
-    if kind == "screen-fastest" and not args:
-        a = "    let b = right[slowest(&d)?];\n"
-        return [(HISTORY, a, "    " + bug(kind, "each output keeps its fastest history (the delays negated), not its slowest.")
-                 + "    let b = right[slowest(&d.iter().map(|x| -x).collect::<Vec<f64>>())?];\n")]
+    if kind in ONE_LINE and not args:
+        rel, anchor, old, new, what = ONE_LINE[kind]
+        indent = anchor[:len(anchor) - len(anchor.lstrip())]
+        if anchor.count(old) < 1:
+            sys.exit(f"damage_src: {kind}: '{old}' is not in its anchor")
+        return [(rel, anchor, indent + bug(kind, what) + anchor.replace(old, new))]
     if kind == "rename" and len(args) == 2:
         frm, to = map(rust_str, args)
         # The layout's nets and units come from the renamed copy; the cell's

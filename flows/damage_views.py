@@ -48,7 +48,28 @@
   damage_views.py v_no_x_rule IN.v OUT.v CELL
       gate CELL evaluates an unknown data input as Verilog operators do
       (no X on the outputs when the other inputs decide the function).
+  damage_views.py v_swap_path IN.v OUT.v CELL IN_PIN OUT_PIN
+      the two delays of CELL's specify path (IN_PIN => OUT_PIN) exchanged
+      (the rise delay written as the fall one and the fall as the rise).
+  damage_views.py v_copy_path IN.v OUT.v CELL FROM TO OUT_PIN
+      CELL's path (TO => OUT_PIN) given the delays of (FROM => OUT_PIN)
+      (a number taken from the wrong arc).
+  damage_views.py v_drop_line IN.v OUT.v CELL LINE
+      the one line of CELL's module that contains LINE removed.
+  damage_views.py v_number IN.v OUT.v CELL LINE WHICH NEW
+      on the one line of CELL's module that contains LINE, number WHICH (0
+      the first; "all": every one) set to NEW: a number, or "+Kh" / "-Kh",
+      the number moved by K half units of its third significant digit (the
+      rounding of the written models: 1.2h lies just past it, 0.8h inside).
+  damage_views.py v_edit IN.v OUT.v CELL OLD NEW
+      the one occurrence of OLD in CELL's module replaced by NEW ("\\n" for
+      a line break; NEW empty: OLD removed).
+In the v_ kinds below v_no_x_rule, CELL "-" edits the whole file (the
+header too), and LINE may hold fragments joined by "..." that the line
+must contain in that order. Each Verilog copy starts with a comment line
+saying it is a deliberate test damage and which.
 """
+import math
 import os
 import re
 import sys
@@ -296,11 +317,119 @@ def _module(text, cell):
     return m
 
 
+def _write_v(dst, text, what):
+    """A damaged Verilog copy, its first line saying so."""
+    open(dst, "w").write(f"// DELIBERATE TEST BUG (flows/damage_views.py): {what}\n" + text)
+
+
+def _edit_module(src, dst, cell, edit, what):
+    """CELL's module of SRC (CELL "-": the whole file) through edit(body)
+    -> body, written to DST."""
+    text = open(src).read()
+    a, b = (0, len(text)) if cell == "-" else _module(text, cell).span()
+    body = edit(text[a:b])
+    if body == text[a:b]:
+        sys.exit(f"damage: {what}: {cell} unchanged")
+    _write_v(dst, text[:a] + body + text[b:], what)
+    print(f"damage: {what}")
+
+
+def _line(body, cell, part):
+    """The one line of body holding PART (fragments joined by "..." found
+    in that order)."""
+    frags = part.split("...")
+
+    def holds(ln):
+        at = 0
+        for f in frags:
+            at = ln.find(f, at)
+            if at < 0:
+                return False
+            at += len(f)
+        return True
+    lines = [ln for ln in body.split("\n") if holds(ln)]
+    if len(lines) != 1:
+        sys.exit(f"damage: {len(lines)} lines of {cell} contain '{part}' (want 1)")
+    return lines[0]
+
+
+def v_drop_line(src, dst, cell, part):
+    def edit(body):
+        return body.replace(_line(body, cell, part) + "\n", "", 1)
+    _edit_module(src, dst, cell, edit, f"{cell}: the line with '{part}' removed")
+
+
+def _path(body, cell, i, o):
+    ln = _line(body, cell, f"({i} => {o}) = ")
+    m = re.fullmatch(r"(\s*\(\w+ => \w+\) = )(\(([^,]+), ([^)]+)\)|[^;]+);", ln)
+    if not m:
+        sys.exit(f"damage: {cell}: cannot read '{ln.strip()}'")
+    return ln, m
+
+
+def v_swap_path(src, dst, cell, i, o):
+    def edit(body):
+        ln, m = _path(body, cell, i, o)
+        if not m.group(3):
+            sys.exit(f"damage: {cell} ({i} => {o}) has one delay")
+        return body.replace(ln, f"{m.group(1)}({m.group(4)}, {m.group(3)});")
+    _edit_module(src, dst, cell, edit, f"{cell} ({i} => {o}): rise and fall delays exchanged")
+
+
+def v_copy_path(src, dst, cell, frm, to, o):
+    def edit(body):
+        ln, m = _path(body, cell, to, o)
+        _, f = _path(body, cell, frm, o)
+        return body.replace(ln, f"{m.group(1)}{f.group(2)};")
+    _edit_module(src, dst, cell, edit, f"{cell} ({to} => {o}) given the delays of ({frm} => {o})")
+
+
+NUMBER = r"(?<![\w.$'])-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?(?![\w.'])"
+
+
+def moved(v, new):
+    """NEW for a number v: a number, or +Kh / -Kh half units of v's third
+    significant digit."""
+    m = re.fullmatch(r"([-+])([\d.]+)h", new)
+    if not m:
+        return new
+    x = float(v)
+    if x == 0:
+        sys.exit("damage: a number 0 has no significant digit to move by")
+    half = 0.5 * 10 ** (math.floor(math.log10(abs(x))) - 2)
+    return f"{x + (1 if m.group(1) == '+' else -1) * float(m.group(2)) * half:.9g}"
+
+
+def v_number(src, dst, cell, part, which, new):
+    def edit(body):
+        ln = _line(body, cell, part)
+        nums = list(re.finditer(NUMBER, ln))
+        idx = range(len(nums)) if which == "all" else [int(which)]
+        if not nums or max(idx) >= len(nums):
+            sys.exit(f"damage: '{ln.strip()}' has no number {which}")
+        out = ln
+        for k in sorted(idx, reverse=True):
+            n = nums[k]
+            out = out[:n.start()] + moved(n.group(0), new) + out[n.end():]
+        print(f"damage: {cell}: '{ln.strip()}' -> '{out.strip()}'")
+        return body.replace(ln, out)
+    _edit_module(src, dst, cell, edit, f"{cell}: number {which} of the line with '{part}' set to {new}")
+
+
+def v_edit(src, dst, cell, old, new):
+    old, new = old.replace("\\n", "\n"), new.replace("\\n", "\n")
+    def edit(body):
+        if body.count(old) != 1:
+            sys.exit(f"damage: '{old}' occurs {body.count(old)} times in {cell} (want 1)")
+        return body.replace(old, new)
+    _edit_module(src, dst, cell, edit, f"{cell}: '{old}' replaced by '{new}'")
+
+
 def v_zero_delays(src, dst):
     text, n = re.subn(r"^(\s*\(\S+ => \S+\) = ).*;$", r"\g<1>0;", open(src).read(), flags=re.M)
     if not n:
         sys.exit("damage: no specify paths")
-    open(dst, "w").write(text)
+    _write_v(dst, text, "every specify path delay set to 0")
     print(f"damage: {n} specify path delays set to 0")
 
 
@@ -317,7 +446,7 @@ def v_unguard(src, dst):
         out.append(ln)
     if not n:
         sys.exit("damage: no `ifndef __ICARUS__ guards")
-    open(dst, "w").write("\n".join(out))
+    _write_v(dst, "\n".join(out), "the `ifndef __ICARUS__ guards of the timing checks removed")
     print(f"damage: {n} timing-check guards removed")
 
 
@@ -325,7 +454,7 @@ def v_no_notifier(src, dst):
     text, n = re.subn(r"^\s*always @\(notifier\).*\n", "", open(src).read(), flags=re.M)
     if not n:
         sys.exit("damage: no notifier processes")
-    open(dst, "w").write(text)
+    _write_v(dst, text, "the notifier no longer drives the outputs to X")
     print(f"damage: {n} notifier processes removed")
 
 
@@ -340,7 +469,7 @@ def v_latch_keeps_x(src, dst, cell):
     # after the block's declarations
     at = body.index("    integer i;\n", k.end()) + len("    integer i;\n")
     body = body[:at] + ins + body[at:]
-    open(dst, "w").write(text[:m.start()] + body + text[m.end():])
+    _write_v(dst, text[:m.start()] + body + text[m.end():], f"{cell} keeps its state on an unknown input")
     print(f"damage: {cell} keeps its state on an unknown input")
 
 
@@ -350,7 +479,7 @@ def v_no_x_rule(src, dst, cell):
     body, n = re.subn(r"\^\{[^}]*\} !== 1'bx", "1'b1", m.group(0))
     if not n:
         sys.exit(f"damage: {cell} has no X rule")
-    open(dst, "w").write(text[:m.start()] + body + text[m.end():])
+    _write_v(dst, text[:m.start()] + body + text[m.end():], f"{cell} evaluates unknown inputs as Verilog operators do")
     print(f"damage: {cell} evaluates unknown inputs as Verilog operators do")
 
 
@@ -392,5 +521,15 @@ if __name__ == "__main__":
         v_latch_keeps_x(src, dst, sys.argv[4])
     elif mode == "v_no_x_rule" and len(sys.argv) == 5:
         v_no_x_rule(src, dst, sys.argv[4])
+    elif mode == "v_swap_path" and len(sys.argv) == 7:
+        v_swap_path(src, dst, *sys.argv[4:7])
+    elif mode == "v_copy_path" and len(sys.argv) == 8:
+        v_copy_path(src, dst, *sys.argv[4:8])
+    elif mode == "v_number" and len(sys.argv) == 8:
+        v_number(src, dst, *sys.argv[4:8])
+    elif mode == "v_drop_line" and len(sys.argv) == 6:
+        v_drop_line(src, dst, *sys.argv[4:6])
+    elif mode == "v_edit" and len(sys.argv) == 7:
+        v_edit(src, dst, *sys.argv[4:7])
     else:
         sys.exit(__doc__)
