@@ -238,11 +238,16 @@ damage_rail() {
 # A layout that does not realise its netlist: a copy of the generator's
 # source with the engine's input edited (flows/damage_src.py), built in
 # build/; the cell's CDL stays the intact one, and kit LVS must fail.
+# src_copy KIND CELL DIR [ARGS]: flows/damage_src.py's copy in DIR/src,
+# built into DIR/target (the compiled crates of this tree reused).
+src_copy() {
+  python3 flows/damage_src.py "$1" "$2" "$3/src" "${@:4}" || return 1
+  mkdir -p "$3/target" && cp -a target/release "$3/target/" || return 1
+  (cd "$3/src" && CARGO_TARGET_DIR=$3/target cargo build --release --locked -q 2> "$3/cargo.txt") || { cat "$3/cargo.txt"; return 1; }
+}
 damage_engine() {  # KIND CELL [ARGS]
   local d=$T/damage/engine_$1_$2 cell=$2 top=$2_TAPPED
-  python3 flows/damage_src.py "$1" "$cell" "$d/src" "${@:3}" || return 1
-  mkdir -p "$d/target" && cp -a target/release "$d/target/" || return 1  # the compiled crates, reused
-  (cd "$d/src" && CARGO_TARGET_DIR=$d/target cargo build --release --locked -q) || return 1
+  src_copy "$1" "$cell" "$d" "${@:3}" || return 1
   (cd "$d/src" && "$d/target/release/branchsense" build --out "$d/out" "$cell") > "$d/build.txt" 2>&1 || { cat "$d/build.txt"; return 1; }
   cmp -s "$d/out/check/lvs/$top.cdl" "build/check/lvs/$top.cdl" || { echo "the CDL changed: the damage must be in the layout input only"; return 1; }
   cmp -s "$d/out/gds/$cell.gds" "build/gds/$cell.gds" && { echo "the layout did not change: damage not applied"; return 1; }
@@ -296,14 +301,12 @@ check damage_engine_merge_phs1 "damage: NAND3_PHS1 drawn by a copy of the genera
 SF_CELLS="NAND5_DCVS NAND7_PHS1 XOR5_PHD1 NAND9_DOM"
 screen_fastest_copy() {
   local d=$T/damage/screen_fastest
-  python3 flows/damage_src.py screen-fastest - "$d/src" || return 1
-  mkdir -p "$d/target" && cp -a target/release "$d/target/" || return 1  # the compiled crates, reused
+  src_copy screen-fastest - "$d" || return 1
   if (cd "$d/src" && CARGO_TARGET_DIR=$d/target cargo test --release --locked -q > "$d/units.txt" 2>&1); then
     echo "the copy's unit tests passed"; return 1
   fi
   grep -A3 "^failures:" "$d/units.txt" | grep -q "the_pick_is_the_slowest_right_history_in_either_order" || { cat "$d/units.txt"; echo "not failed by the screen's unit test"; return 1; }
   echo "the copy's unit tests fail: the_pick_is_the_slowest_right_history_in_either_order"
-  (cd "$d/src" && CARGO_TARGET_DIR=$d/target cargo build --release --locked -q) || return 1
   mkdir -p "$d/out" && ln -sfn "$here/build/ext" "$d/out/ext" || return 1
   (cd "$d/src" && "$d/target/release/branchsense" char --corner tt --jobs 2 --out "$d/out" $SF_CELLS SDL_N) > "$d/char.txt" 2>&1 || { tail "$d/char.txt"; return 1; }
   tail -1 "$d/char.txt"
@@ -336,6 +339,120 @@ check lef_readback "OpenROAD reads kit tech LEF then ours, no error or warning" 
 for f in branchsense.lef branchsense.v "$(basename $TT)" "$(basename $SS)"; do
   check "current_${f#branchsense}" "committed lib/$f equals the regenerated one" cmp "lib/$f" "build/$f"
 done
+# ---- the models' numbers against the Liberty they are read from ----------
+# flows/verilog_vs_lib.py reads every specify path delay and every
+# timing-check limit (specify and Icarus blocks) of the models and compares
+# each, edge by edge, with the tt Liberty at the point docs/verilog.md
+# states: exit 0 all agree, 1 a difference (each named), 2 no verdict.
+TTL=lib/$(basename "$TT")
+verilog_vs_lib() {
+  python3 flows/verilog_vs_lib.py build/branchsense.v "$TT" || return 1
+  python3 flows/verilog_vs_lib.py lib/branchsense.v "$TTL"
+}
+check verilog_vs_lib "every specify path delay and timing-check limit (specify and Icarus blocks) of the regenerated and of the committed Verilog models equals, edge by edge, its tt Liberty value (same run; committed) at the point docs/verilog.md states, to the writer's rounding (flows/verilog_vs_lib.py)" verilog_vs_lib
+# vvl_case NAME WANT CELL PATTERN ARGS...: verilog_vs_lib.py ARGS must exit
+# WANT and print PATTERN; for WANT 1 every line it names must be CELL's
+# (one item past its limit while the rest pass; CELL '*': any).
+vvl_case() {
+  local name=$1 want=$2 cell=$3 pat=$4 out rc; shift 4
+  out=$(python3 flows/verilog_vs_lib.py "$@" 2>&1); rc=$?
+  local named=""; [ "$cell" = '*' ] || named=$(grep -v '^verilog_vs_lib: ' <<< "$out" | grep -v "^$cell: " | head -3)
+  if [ "$rc" = "$want" ] && grep -Eq -- "$pat" <<< "$out" && { [ "$want" != 1 ] || [ -z "$named" ]; }; then
+    echo "ok   $name: exit $rc: $(grep -E -- "$pat" <<< "$out" | head -1)"; return 0
+  fi
+  echo "MISS $name: exit $rc (want $want, /$pat/${named:+, other lines named: $named})"; tail -3 <<< "$out"; return 1
+}
+# vv NAME WANT CELL PATTERN KIND ARGS...: a copy of build/branchsense.v
+# damaged by flows/damage_views.py KIND ARGS, then vvl_case on it.
+vv() {
+  local d=$T/damage/verilog name=$1 want=$2 cell=$3 pat=$4; shift 4; mkdir -p "$d"
+  python3 flows/damage_views.py "$1" build/branchsense.v "$d/$name.v" "${@:2}" > "$d/$name.txt" 2>&1 || { cat "$d/$name.txt"; echo "MISS $name: damage not applied"; return 1; }
+  vvl_case "$name" "$want" "$cell" "$pat" "$d/$name.v" "$TT"
+}
+# Each number past the writer's rounding (half a unit of its third
+# significant digit) on each side, in each kind of construct, one cell at a
+# time: 1.2 half units from a value read at a table point (path delays,
+# the scalar hold); 2.2 from an interpolated one (the set-up at 0.08 ns lies
+# between the table's 0.01 and 1.2 ns; its written value is within one half
+# unit of the exact one, so 2.2 lies 1.2 to 3.2 past it); a pair exchanged; a number from the wrong arc; a path or check
+# missing or extra; the header's point or Liberty wrong.
+verilog_numbers_damage() {
+  local n=0
+  vv swap_phs1 1 NAND9_PHS1 '^NAND9_PHS1: \(CLK => HB\) rise = ' v_swap_path NAND9_PHS1 CLK HB || n=$((n + 1))
+  vv swap_domino 1 NAND5_DOM '^NAND5_DOM: \(CLK => Y\) fall = ' v_swap_path NAND5_DOM CLK Y || n=$((n + 1))
+  vv swap_static 1 INV_2 '^INV_2: \(A => Y\) rise = ' v_swap_path INV_2 A Y || n=$((n + 1))
+  vv wrong_arc 1 SDL_N '^SDL_N: \(H => Q\) both edges = ' v_copy_path SDL_N HB H Q || n=$((n + 1))
+  vv rise_above 1 NAND3_PHS1 '^NAND3_PHS1: \(CLK => H\) rise = .*off by \+' v_number NAND3_PHS1 '(CLK => H) =' 0 +1.2h || n=$((n + 1))
+  vv rise_below 1 NAND3_PHS1 '^NAND3_PHS1: \(CLK => H\) rise = .*off by -' v_number NAND3_PHS1 '(CLK => H) =' 0 -1.2h || n=$((n + 1))
+  vv fall_above 1 XOR7_DCVS '^XOR7_DCVS: \(CLK => HB\) fall = .*off by \+' v_number XOR7_DCVS '(CLK => HB) =' 1 +1.2h || n=$((n + 1))
+  vv fall_below 1 XOR7_DCVS '^XOR7_DCVS: \(CLK => HB\) fall = .*off by -' v_number XOR7_DCVS '(CLK => HB) =' 1 -1.2h || n=$((n + 1))
+  vv latch_above 1 SDL_P '^SDL_P: \(L => Q\) both edges = .*off by \+' v_number SDL_P '(L => Q) =' 0 +1.2h || n=$((n + 1))
+  vv static_below 1 BUF_4 '^BUF_4: \(A => X\) fall = .*off by -' v_number BUF_4 '(A => X) =' 1 -1.2h || n=$((n + 1))
+  vv setup_below 1 XOR3_DCVS '^XOR3_DCVS: specify \$setup\(negedge A2\) limit .*off by -' v_number XOR3_DCVS '$setup(negedge A2, ...notifier' 0 -2.2h || n=$((n + 1))
+  vv hold_above 1 NAND7_DCVS '^NAND7_DCVS: specify \$hold\(posedge CLK, posedge A3\) limit .*off by \+' v_number NAND7_DCVS '$hold(posedge CLK, posedge A3, ...notifier' 0 +1.2h || n=$((n + 1))
+  vv nochange_zero 1 NAND3_PHS1 '^NAND3_PHS1: specify \$nochange\(posedge CLK, negedge A2\) limit 0.001; .*written as 0' v_number NAND3_PHS1 '$nochange(posedge CLK, negedge A2, ...notifier' 1 0.001 || n=$((n + 1))
+  vv icarus_hold_above 1 NAND5_PHS1 '^NAND5_PHS1: Icarus \$hold\(posedge CLK, posedge A4\) limit .*off by \+' v_number NAND5_PHS1 "1'b0 && \$realtime - t_rise < ...posedge A4, " all +1.2h || n=$((n + 1))
+  vv icarus_setup_below 1 NAND9_DOM '^NAND9_DOM: Icarus \$setup\(posedge A8\) limit .*off by \+' v_number NAND9_DOM 't_A8_r < ' 0 +2.2h || n=$((n + 1))
+  vv icarus_wrong_time 1 XOR5_PHD1 "^XOR5_PHD1: Icarus .*compares t_rise, not t_fall" v_edit XOR5_PHD1 "1'b0 && \$realtime - t_fall < 0) violation(\"\$nochange(posedge CLK, negedge A3_N," "1'b0 && \$realtime - t_rise < 0) violation(\"\$nochange(posedge CLK, negedge A3_N," || n=$((n + 1))
+  vv path_missing 1 NAND3_DOM '^NAND3_DOM: \(CLK => Y\) missing' v_drop_line NAND3_DOM '(CLK => Y) =' || n=$((n + 1))
+  vv path_extra 1 NAND3_PHS1 '^NAND3_PHS1: \(A1 => H\) = .*no cell_rise or cell_fall' v_edit NAND3_PHS1 '  specify\n' '  specify\n    (A1 => H) = (0.1, 0.1);\n' || n=$((n + 1))
+  vv check_missing 1 XOR5_PHD1 '^XOR5_PHD1: specify \$nochange\(posedge CLK, posedge A3_N\) missing' v_drop_line XOR5_PHD1 '$nochange(posedge CLK, posedge A3_N, ...notifier' || n=$((n + 1))
+  vv header_point 1 header '^header: the models say 0.03 ns' v_edit - 'tables read at 0.0800 ns' 'tables read at 0.0300 ns' || n=$((n + 1))
+  vvl_case slow_liberty 1 '*' '^header: the models say their timing is from branchsense_typ_1p20V_25C.lib, the Liberty is branchsense_slow' build/branchsense.v "$SS" || n=$((n + 1))
+  [ $n = 0 ] || { echo "$n case(s) not caught"; return 1; }
+}
+check damage_verilog_numbers "damage: copies of the Verilog models with one number just past the writer's rounding (1.2 half units of its third significant digit, each side) in a path's rise and fall slot, a latch, a static cell, a \$setup (2.2 half units: interpolated), \$hold and \$nochange limit and two Icarus limits; a pair exchanged (precharged-high, domino, static); a latch delay from the wrong arc; a path and a check missing, a path extra; the Icarus no-change timed from the CLK rise; the header's point wrong; the slow Liberty in place of tt: verilog_vs_lib names each, and only that cell" verilog_numbers_damage
+verilog_numbers_inside() {  # just inside the rounding on each side: must agree
+  local n=0
+  vv in_rise_above 0 - ' all agree$' v_number NAND3_PHS1 '(CLK => H) =' 0 +0.8h || n=$((n + 1))
+  vv in_fall_below 0 - ' all agree$' v_number XOR7_DCVS '(CLK => HB) =' 1 -0.8h || n=$((n + 1))
+  vv in_hold_above 0 - ' all agree$' v_number NAND7_DCVS '$hold(posedge CLK, posedge A3, ...notifier' 0 +0.8h || n=$((n + 1))
+  vv in_icarus_below 0 - ' all agree$' v_number NAND5_PHS1 "1'b0 && \$realtime - t_rise < ...posedge A4, " all -0.8h || n=$((n + 1))
+  [ $n = 0 ] || { echo "$n case(s) not passed"; return 1; }
+}
+check verilog_vs_lib_inside "copies of the Verilog models with one number 0.8 half units of its third significant digit off (a path rise above, a fall below, a \$hold above, an Icarus limit below): verilog_vs_lib passes each" verilog_numbers_inside
+verilog_numbers_input() {  # no verdict (exit 2) without an input or with one garbled
+  local n=0 d=$T/damage/verilog; mkdir -p "$d"
+  vvl_case no_models 2 - 'cannot run: .*unreadable' "$d/none.v" "$TT" || n=$((n + 1))
+  vvl_case no_liberty 2 - 'cannot run: .*unreadable' build/branchsense.v "$d/none.lib" || n=$((n + 1))
+  { echo "// DELIBERATE TEST BUG (flows/test.sh): the models cut two thirds in"; head -c $(( $(wc -c < build/branchsense.v) * 2 / 3 )) build/branchsense.v; } > "$d/cut.v"
+  vvl_case cut_models 2 - 'cannot run: .*no endmodule' "$d/cut.v" "$TT" || n=$((n + 1))
+  { echo "/* DELIBERATE TEST BUG (flows/test.sh): the Liberty cut two thirds in */"; head -c $(( $(wc -c < "$TT") * 2 / 3 )) "$TT"; } > "$d/cut.lib"
+  vvl_case cut_liberty 2 - 'cannot run: .*cut or garbled' build/branchsense.v "$d/cut.lib" || n=$((n + 1))
+  vv garbled_path 2 - 'cannot run: NAND3_PHS1: unparsed specify line' v_edit NAND3_PHS1 '(CLK => H) = (' '(CLK => H) = ((' || n=$((n + 1))
+  vv garbled_icarus 2 - 'cannot run: XOR3_PHD1: .*Icarus' v_edit XOR3_PHD1 't_A2_f < ' 't_A2_f <= ' || n=$((n + 1))
+  { echo "DELIBERATE TEST BUG (flows/test.sh): docs/verilog.md without its point"; grep -v 'nominal point' docs/verilog.md; } > "$d/no_point.md"
+  vvl_case no_point 2 - 'cannot run: .*no sentence' build/branchsense.v "$TT" --point "$d/no_point.md" || n=$((n + 1))
+  [ $n = 0 ] || { echo "$n case(s) gave a verdict"; return 1; }
+}
+check damage_verilog_vs_lib_input "damage: verilog_vs_lib without the models, without the Liberty, with either cut two thirds in, with a specify and an Icarus line garbled, and with docs/verilog.md lacking its point: no verdict (exit 2) each" verilog_numbers_input
+# The models written by a copy of the generator with one fault in its
+# Verilog writer (flows/damage_src.py verilog-*), from this run's tt
+# Liberty: verilog_vs_lib must fail on them, naming the cells.
+verilog_src_damage() {  # KIND CELLS...: the copy's models must differ in each of CELLS and nowhere else
+  local d=$T/damage/verilog_src_$1 k=$1; shift
+  src_copy "verilog-$k" - "$d" || return 1
+  mkdir -p "$d/out" && cp "$TT" "$d/out/" || return 1
+  (cd "$d/src" && "$d/target/release/branchsense" verilog --out "$d/out") > "$d/verilog.txt" 2>&1 || { cat "$d/verilog.txt"; return 1; }
+  cmp -s "$d/out/branchsense.v" build/branchsense.v && { echo "the models did not change: damage not applied"; return 1; }
+  python3 flows/verilog_vs_lib.py "$d/out/branchsense.v" "$d/out/$(basename "$TT")" > "$d/vvl.txt"; local rc=$?
+  tail -1 "$d/vvl.txt"
+  [ $rc = 1 ] || { echo "verilog_vs_lib exited $rc, expected 1"; return 1; }
+  local named want; named=$(grep -v '^verilog_vs_lib: ' "$d/vvl.txt" | cut -d: -f1 | sort -u | tr '\n' ' ')
+  want=$(printf '%s\n' "$@" | sort -u | tr '\n' ' ')
+  [ "$named" = "$want" ] || { echo "named: $named"; echo "want:  $want"; return 1; }
+  echo "named: $named"
+}
+PH_CELLS="XOR3_DCVS XOR5_DCVS XOR7_DCVS XOR9_DCVS NAND3_DCVS NAND5_DCVS NAND7_DCVS NAND9_DCVS XOR3_PHD1 XOR5_PHD1 XOR7_PHD1 XOR9_PHD1 NAND3_PHS1 NAND5_PHS1 NAND7_PHS1 NAND9_PHS1"
+DOM_CELLS="NAND3_DOM NAND5_DOM NAND7_DOM NAND9_DOM"
+check damage_verilog_swap "damage: a copy of the generator whose Verilog writer gives each precharged-high gate's (CLK => H) and (CLK => HB) their delays in the other order (evaluation, precharge): verilog_vs_lib fails on its models, naming each of the 16 precharged-high gates and no other cell" \
+  verilog_src_damage swap $PH_CELLS
+check damage_verilog_latch_arc "damage: a copy whose Verilog writer takes every latch path's delay from the arc related to the latch's first input: verilog_vs_lib names SDL_N and SDL_P" \
+  verilog_src_damage latch-arc SDL_N SDL_P
+check damage_verilog_point "damage: a copy whose Verilog writer reads the tables at 8 fF, not 3 fF: verilog_vs_lib names the header and every cell with a delay arc" \
+  verilog_src_damage point header $PH_CELLS $DOM_CELLS INV_1 INV_2 INV_4 INV_8 BUF_1 BUF_2 BUF_4 BUF_8 CLKBUF SDL_N SDL_P
+check damage_verilog_hold_arcs "damage: a copy whose Verilog writer reads each hold limit from the other hold group (hold_rising for the no-change end, hold_falling for \$hold): verilog_vs_lib names every clocked gate" \
+  verilog_src_damage hold-arcs $PH_CELLS $DOM_CELLS
 check lef_vs_gds "every LEF pin rect lies on its labelled Metal1 in the GDS; SIZE = prBoundary" \
   "$PYTHON_EXE" flows/lef_vs_gds.py build/branchsense.lef build/branchsense.gds
 damage_lef() {

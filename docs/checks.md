@@ -328,6 +328,71 @@
   the tt Liberty (the mid-high-phase change is no longer flagged);
   NAND3_PHS1's falling-edge holds 1 ns larger (the low-phase change is
   flagged).
+- Verilog models against the Liberty they are read from
+  (`flows/verilog_vs_lib.py`, check `verilog_vs_lib`): every specify path
+  delay and every timing-check limit of the regenerated models
+  (`build/branchsense.v`) and of the committed ones (`lib/branchsense.v`)
+  is read back and compared, edge by edge, with the tt Liberty of the same
+  run (and the committed one), interpolated at the point
+  [Verilog models](verilog.md) states (read from that sentence, not from
+  the generator's set-up), with the script's own Liberty reader
+  (`flows/tadl/libarc.py`, not the Rust one the writer uses). What each
+  number must be follows from the Verilog construct, not from the writer:
+  in `(I => O) = (r, f)` r is O's rising delay, so it must be the
+  Liberty's `cell_rise` of O related to I, f its `cell_fall`, whichever
+  timing group holds each (for a precharged-high gate the rise is the
+  `falling_edge` group's, the precharge); a single delay only where the
+  arc has one of the two tables; `$setup` / `$hold` / `$nochange` of a
+  data edge: `setup_rising` / `hold_rising` / `hold_falling`, the
+  `rise_constraint` for posedge data and `fall_constraint` for negedge, 0
+  for a negative value. The Icarus blocks are read line by line too: each
+  message's check, pin and edge, the number it compares with, the time it
+  compares (the data edge's own for `$setup`, the CLK rise for `$hold`,
+  the CLK fall for `$nochange`) and the branch it sits in. The limit is
+  the writer's rounding: within half a unit of the Liberty value's third
+  significant digit (0 exactly for 0). Every Liberty delay arc and
+  constraint must be in the models, in the specify and the Icarus blocks,
+  and nothing without one; the header must name the Liberty and the same
+  point. A line it cannot read, a file it cannot open, a table it cannot
+  interpolate or a crash is exit 2, never a pass. At 0.08 ns / 3 fF it
+  compares 98 path delays, 1152 specify and 3456 Icarus limits (the
+  Icarus blocks repeat each hold and no-change check in two branches).
+  Planted cases, each run on every `make test`:
+  - `damage_verilog_numbers`: copies of `build/branchsense.v`
+    (`flows/damage_views.py`), one cell damaged in each, the rest intact,
+    and the check must name that cell only: one number 1.2 half units
+    (of its third significant digit) above and below the Liberty value in
+    the rise slot and the fall slot of a clocked path, in a latch path
+    and a static cell's path, a `$hold` limit above, a `$nochange` limit
+    0.001 where the Liberty value is negative (written as 0), an Icarus
+    hold limit above; a set-up limit in the specify block below and in
+    the Icarus block above by 2.2 half units (the set-up at 0.08 ns is
+    interpolated between the table's 0.01 and 1.2 ns, so the written value
+    may already be one half unit from the exact one); NAND9_PHS1's
+    `(CLK => HB)`, NAND5_DOM's `(CLK => Y)` and INV_2's `(A => Y)` with
+    their two delays exchanged; SDL_N's `(H => Q)` with the delay of
+    `(HB => Q)` (wrong arc); NAND3_DOM's path removed, a path
+    `(A1 => H)` added to NAND3_PHS1, one `$nochange` removed from
+    XOR5_PHD1; an Icarus no-change check timed from the CLK rise; the
+    header's point at 0.03 ns; and the models checked against the slow
+    Liberty.
+  - `verilog_vs_lib_inside`: the same kind of copies 0.8 half units off
+    (a path rise above, a fall below, a `$hold` above, an Icarus limit
+    below), which must pass.
+  - `damage_verilog_vs_lib_input`: no models, no Liberty, either cut two
+    thirds in, a specify line and an Icarus line garbled, and
+    `docs/verilog.md` without its point: exit 2 each.
+  - `damage_verilog_swap`, `damage_verilog_latch_arc`,
+    `damage_verilog_point`, `damage_verilog_hold_arcs`: copies of the
+    generator's source (`flows/damage_src.py verilog-*`) whose Verilog
+    writer gives each precharged-high gate's two delays in the other
+    order; takes each latch path's delay from the arc of the latch's
+    first input; reads the tables at 8 fF; reads each hold limit from the
+    other hold group. Each copy is built and writes its models from this
+    run's tt Liberty (`branchsense verilog`); the check must fail on
+    them and name exactly the cells the fault reaches (the 16
+    precharged-high gates; SDL_N and SDL_P; the header and every cell with
+    a delay arc; every clocked gate).
 - Verilog models against the routed block (after it is built; each a
   damaged copy of `build/branchsense.v` that `flows/pnr/sim.sh` must
   fail, for its own reason): every specify path delay 0 (no output lags

@@ -7,6 +7,11 @@
 number in it is read back from `branchsense_typ_1p20V_25C.lib` (the first
 corner of `tests/cases/char.toml`) at the nominal point, 0.08 ns CLK / data
 / input transition and 3 fF per output, interpolated in the tables.
+`make test` reads every number back and compares it, edge by edge, with
+the Liberty value the rules below name, at that point, to the writer's
+rounding (`flows/verilog_vs_lib.py`, which reads the point from this
+sentence; check `verilog_vs_lib`, its planted cases in
+[Checks](checks.md)).
 
 - Specify path delays: static cells `(A => Y) = (cell_rise, cell_fall)`;
   precharged-high gates `(CLK => H) = (precharge, evaluation)` from the
