@@ -392,7 +392,8 @@ verilog_numbers_damage() {
   vv hold_above 1 NAND7_DCVS '^NAND7_DCVS: specify \$hold\(posedge CLK, posedge A3\) limit .*off by \+' v_number NAND7_DCVS '$hold(posedge CLK, posedge A3, ...notifier' 0 +1.2h || n=$((n + 1))
   vv nochange_zero 1 NAND3_PHS1 '^NAND3_PHS1: specify \$nochange\(posedge CLK, negedge A2\) limit 0.001; .*written as 0' v_number NAND3_PHS1 '$nochange(posedge CLK, negedge A2, ...notifier' 1 0.001 || n=$((n + 1))
   vv icarus_hold_above 1 NAND5_PHS1 '^NAND5_PHS1: Icarus \$hold\(posedge CLK, posedge A4\) limit .*off by \+' v_number NAND5_PHS1 "1'b0 && \$realtime - t_rise < ...posedge A4, " all +1.2h || n=$((n + 1))
-  vv icarus_setup_below 1 NAND9_DOM '^NAND9_DOM: Icarus \$setup\(posedge A8\) limit .*off by \+' v_number NAND9_DOM 't_A8_r < ' 0 +2.2h || n=$((n + 1))
+  vv icarus_hold_below 1 NAND7_PHS1 '^NAND7_PHS1: Icarus \$hold\(posedge CLK, negedge A2\) limit .*off by -' v_number NAND7_PHS1 "1'b1 && \$realtime - t_rise < ...negedge A2, " all -1.2h || n=$((n + 1))
+  vv icarus_setup_above 1 NAND9_DOM '^NAND9_DOM: Icarus \$setup\(posedge A8\) limit .*off by \+' v_number NAND9_DOM 't_A8_r < ' 0 +2.2h || n=$((n + 1))
   vv icarus_wrong_time 1 XOR5_PHD1 "^XOR5_PHD1: Icarus .*compares t_rise, not t_fall" v_edit XOR5_PHD1 "1'b0 && \$realtime - t_fall < 0) violation(\"\$nochange(posedge CLK, negedge A3_N," "1'b0 && \$realtime - t_rise < 0) violation(\"\$nochange(posedge CLK, negedge A3_N," || n=$((n + 1))
   vv path_missing 1 NAND3_DOM '^NAND3_DOM: \(CLK => Y\) missing' v_drop_line NAND3_DOM '(CLK => Y) =' || n=$((n + 1))
   vv path_extra 1 NAND3_PHS1 '^NAND3_PHS1: \(A1 => H\) = .*no cell_rise or cell_fall' v_edit NAND3_PHS1 '  specify\n' '  specify\n    (A1 => H) = (0.1, 0.1);\n' || n=$((n + 1))
@@ -401,16 +402,17 @@ verilog_numbers_damage() {
   vvl_case slow_liberty 1 '*' '^header: the models say their timing is from branchsense_typ_1p20V_25C.lib, the Liberty is branchsense_slow' build/branchsense.v "$SS" || n=$((n + 1))
   [ $n = 0 ] || { echo "$n case(s) not caught"; return 1; }
 }
-check damage_verilog_numbers "damage: copies of the Verilog models with one number just past the writer's rounding (1.2 half units of its third significant digit, each side) in a path's rise and fall slot, a latch, a static cell, a \$setup (2.2 half units: interpolated), \$hold and \$nochange limit and two Icarus limits; a pair exchanged (precharged-high, domino, static); a latch delay from the wrong arc; a path and a check missing, a path extra; the Icarus no-change timed from the CLK rise; the header's point wrong; the slow Liberty in place of tt: verilog_vs_lib names each, and only that cell" verilog_numbers_damage
+check damage_verilog_numbers "damage: copies of the Verilog models with one number just past the writer's rounding (1.2 half units of its third significant digit, each side) in a path's rise and fall slot, a latch, a static cell, a \$setup (2.2 half units: interpolated), \$hold and \$nochange limit and three Icarus limits; a pair exchanged (precharged-high, domino, static); a latch delay from the wrong arc; a path and a check missing, a path extra; the Icarus no-change timed from the CLK rise; the header's point wrong; the slow Liberty in place of tt: verilog_vs_lib names each, and only that cell" verilog_numbers_damage
 verilog_numbers_inside() {  # just inside the rounding on each side: must agree
   local n=0
   vv in_rise_above 0 - ' all agree$' v_number NAND3_PHS1 '(CLK => H) =' 0 +0.8h || n=$((n + 1))
   vv in_fall_below 0 - ' all agree$' v_number XOR7_DCVS '(CLK => HB) =' 1 -0.8h || n=$((n + 1))
   vv in_hold_above 0 - ' all agree$' v_number NAND7_DCVS '$hold(posedge CLK, posedge A3, ...notifier' 0 +0.8h || n=$((n + 1))
+  vv in_hold_below 0 - ' all agree$' v_number NAND7_DCVS '$hold(posedge CLK, negedge A5, ...notifier' 0 -0.8h || n=$((n + 1))
   vv in_icarus_below 0 - ' all agree$' v_number NAND5_PHS1 "1'b0 && \$realtime - t_rise < ...posedge A4, " all -0.8h || n=$((n + 1))
   [ $n = 0 ] || { echo "$n case(s) not passed"; return 1; }
 }
-check verilog_vs_lib_inside "copies of the Verilog models with one number 0.8 half units of its third significant digit off (a path rise above, a fall below, a \$hold above, an Icarus limit below): verilog_vs_lib passes each" verilog_numbers_inside
+check verilog_vs_lib_inside "copies of the Verilog models with one number 0.8 half units of its third significant digit off (a path rise above, a fall below, a \$hold above and one below, an Icarus limit below): verilog_vs_lib passes each" verilog_numbers_inside
 verilog_numbers_input() {  # no verdict (exit 2) without an input or with one garbled
   local n=0 d=$T/damage/verilog; mkdir -p "$d"
   vvl_case no_models 2 - 'cannot run: .*unreadable' "$d/none.v" "$TT" || n=$((n + 1))

@@ -365,7 +365,7 @@
     the rise slot and the fall slot of a clocked path, in a latch path
     and a static cell's path, a `$hold` limit above, a `$nochange` limit
     0.001 where the Liberty value is negative (written as 0), an Icarus
-    hold limit above; a set-up limit in the specify block below and in
+    hold limit above and one below; a set-up limit in the specify block below and in
     the Icarus block above by 2.2 half units (the set-up at 0.08 ns is
     interpolated between the table's 0.01 and 1.2 ns, so the written value
     may already be one half unit from the exact one); NAND9_PHS1's
@@ -377,8 +377,8 @@
     header's point at 0.03 ns; and the models checked against the slow
     Liberty.
   - `verilog_vs_lib_inside`: the same kind of copies 0.8 half units off
-    (a path rise above, a fall below, a `$hold` above, an Icarus limit
-    below), which must pass.
+    (a path rise above, a fall below, a `$hold` above and one below, an
+    Icarus limit below), which must pass.
   - `damage_verilog_vs_lib_input`: no models, no Liberty, either cut two
     thirds in, a specify line and an Icarus line garbled, and
     `docs/verilog.md` without its point: exit 2 each.
