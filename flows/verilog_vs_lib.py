@@ -132,9 +132,8 @@ def liberty(path, slew, load):
     if text.count("{") != text.count("}"):
         raise CannotRun(f"{path}: {text.count('{')} '{{' but {text.count('}')} '}}' (cut or garbled)")
     lib = re.search(r"^\s*library\s*\(\s*\"?(\w+)\"?\s*\)", text, re.M).group(1)
-    for key, want in (("time_unit", "1ns"),):
-        if _attr(text[text.index("{"):], key) != want:
-            raise CannotRun(f"{path}: {key} is not {want}")
+    if _attr(text[text.index("{"):], "time_unit") != "1ns":
+        raise CannotRun(f"{path}: time_unit is not 1ns")
     if not re.search(r"capacitive_load_unit\s*\(\s*1\s*,\s*pf\s*\)", text):
         raise CannotRun(f"{path}: capacitive_load_unit is not (1, pf)")
     variables = _variables(text)
@@ -401,7 +400,7 @@ def compare(models_path, lib_path, doc):
                     else:
                         n_icarus += 1
                     if not agrees(v, want):
-                        note = f" (written as 0: negative)" if raw < 0 else ""
+                        note = " (written as 0: negative)" if raw < 0 else ""
                         bad.append(f"{name}: {where} {label} limit {v}; the Liberty's {src} at {slew} ns is {raw:.6g}{note} "
                                    f"(off by {v - want:+.3g}, limit {tolerance(want):.2g})")
     return bad, (n_delay, n_spec, n_icarus, lib, slew, load)
