@@ -459,28 +459,24 @@ def v_no_notifier(src, dst):
 
 
 def v_latch_keeps_x(src, dst, cell):
-    text = open(src).read()
-    m = _module(text, cell)
-    body = m.group(0)
-    k = re.search(r"always @\((\w+) or (\w+)\) begin : (\w+)\n", body)
-    if not k:
-        sys.exit(f"damage: {cell} has no latch block")
-    ins = f"    if (^{{{k.group(1)}, {k.group(2)}}} === 1'bx) disable {k.group(3)};\n"
-    # after the block's declarations
-    at = body.index("    integer i;\n", k.end()) + len("    integer i;\n")
-    body = body[:at] + ins + body[at:]
-    _write_v(dst, text[:m.start()] + body + text[m.end():], f"{cell} keeps its state on an unknown input")
-    print(f"damage: {cell} keeps its state on an unknown input")
+    def edit(body):
+        k = re.search(r"always @\((\w+) or (\w+)\) begin : (\w+)\n", body)
+        if not k:
+            sys.exit(f"damage: {cell} has no latch block")
+        ins = f"    if (^{{{k.group(1)}, {k.group(2)}}} === 1'bx) disable {k.group(3)};\n"
+        # after the block's declarations
+        at = body.index("    integer i;\n", k.end()) + len("    integer i;\n")
+        return body[:at] + ins + body[at:]
+    _edit_module(src, dst, cell, edit, f"{cell} keeps its state on an unknown input")
 
 
 def v_no_x_rule(src, dst, cell):
-    text = open(src).read()
-    m = _module(text, cell)
-    body, n = re.subn(r"\^\{[^}]*\} !== 1'bx", "1'b1", m.group(0))
-    if not n:
-        sys.exit(f"damage: {cell} has no X rule")
-    _write_v(dst, text[:m.start()] + body + text[m.end():], f"{cell} evaluates unknown inputs as Verilog operators do")
-    print(f"damage: {cell} evaluates unknown inputs as Verilog operators do")
+    def edit(body):
+        body, n = re.subn(r"\^\{[^}]*\} !== 1'bx", "1'b1", body)
+        if not n:
+            sys.exit(f"damage: {cell} has no X rule")
+        return body
+    _edit_module(src, dst, cell, edit, f"{cell} evaluates unknown inputs as Verilog operators do")
 
 
 if __name__ == "__main__":

@@ -272,11 +272,12 @@ ICARUS_SKIP = re.compile(
 
 
 def icarus(cell, body):
-    """{(kind, D, edge): [limits]} of the Icarus block; every line read."""
+    """({(kind, D, edge): [limits]}, [misplaced checks]) of the Icarus
+    block; every line read."""
     blocks = re.findall(r"^`ifdef __ICARUS__\n(.*?)^`endif\n", body, re.M | re.S)
     if len(blocks) > 1:
         raise CannotRun(f"{cell}: {len(blocks)} Icarus blocks")
-    found, pin, edge = {}, None, None
+    found, misplaced, pin, edge = {}, [], None, None
     for ln in (blocks[0].split("\n") if blocks else []):
         s = ln.strip()
         if not s or ICARUS_SKIP.fullmatch(s):
@@ -308,16 +309,16 @@ def icarus(cell, body):
             if pin != "CLK" or not cmp:
                 raise CannotRun(f"{cell}: Icarus '{msg}' is not a comparison at the CLK rise")
         elif (pin, edge) != (d, de):
-            found.setdefault(key, []).append(("branch", f"'{msg}' sits in the branch of {edge} {pin}"))
+            misplaced.append(f"'{msg}' sits in the branch of {edge} {pin}")
         if cmp:
             want_t = {"$setup": f"t_{d}_{'r' if de == 'posedge' else 'f'}", "$hold": "t_rise", "$nochange": "t_fall"}[k]
             if cmp.group(1) != want_t:
-                found.setdefault(key, []).append(("branch", f"'{msg}' compares {cmp.group(1)}, not {want_t}"))
-            found.setdefault(key, []).append(("limit", float(cmp.group(2))))
+                misplaced.append(f"'{msg}' compares {cmp.group(1)}, not {want_t}")
+            found.setdefault(key, []).append(float(cmp.group(2)))
         elif "changed while CLK is high" not in (m.group(3) or ""):
             raise CannotRun(f"{cell}: Icarus '{msg}' compares no time")
-        found.setdefault(key, []).append(("limit", v))
-    return found
+        found.setdefault(key, []).append(v)
+    return found, misplaced
 
 
 # ---- the comparison -------------------------------------------------------
@@ -337,11 +338,12 @@ def compare(models_path, lib_path, doc):
         bad.append(f"{name}: in the Liberty, no module in the models")
     for name in sorted(set(mods) - set(cells)):
         bad.append(f"{name}: a module with no Liberty cell")
-    n_delay = n_spec = n_icarus = 0
+    n_delay, compared = 0, {"specify": 0, "Icarus": 0}
     for name in sorted(set(cells) & set(mods)):
         c, body = cells[name], mods[name]
         paths, checks = specify(name, body)
-        found = icarus(name, body)
+        found, misplaced = icarus(name, body)
+        bad += [f"{name}: Icarus {p}" for p in misplaced]
         # path delays
         for key in sorted(set(c["delay"]) | set(paths)):
             i, o = key
@@ -377,13 +379,11 @@ def compare(models_path, lib_path, doc):
                 continue
             edge = "posedge" if kind == "rise_constraint" else "negedge"
             expected[(CONSTRAINTS[tt], pin, edge)] = (max(v, 0.0), v, f"{tt} {kind}")
-        for where, got_of in (("specify", lambda k: [("limit", checks[k])] if k in checks else None),
-                              ("Icarus", lambda k: found.get(k))):
-            have = set(checks) if where == "specify" else set(found)
-            for key in sorted(set(expected) | have):
+        for where, have in (("specify", {k: [v] for k, v in checks.items()}), ("Icarus", found)):
+            for key in sorted(set(expected) | set(have)):
                 k, d, de = key
                 label = f"{k}({de} {d})" if k == "$setup" else f"{k}(posedge CLK, {de} {d})"
-                got = got_of(key)
+                got = have.get(key)
                 if key not in expected:
                     bad.append(f"{name}: {where} {label}: the Liberty has no such constraint")
                     continue
@@ -391,19 +391,13 @@ def compare(models_path, lib_path, doc):
                 if not got:
                     bad.append(f"{name}: {where} {label} missing; the Liberty's {src} is {raw:.6g}")
                     continue
-                for what, v in got:
-                    if what == "branch":
-                        bad.append(f"{name}: Icarus {v}")
-                        continue
-                    if where == "specify":
-                        n_spec += 1
-                    else:
-                        n_icarus += 1
+                for v in got:
+                    compared[where] += 1
                     if not agrees(v, want):
                         note = " (written as 0: negative)" if raw < 0 else ""
                         bad.append(f"{name}: {where} {label} limit {v}; the Liberty's {src} at {slew} ns is {raw:.6g}{note} "
                                    f"(off by {v - want:+.3g}, limit {tolerance(want):.2g})")
-    return bad, (n_delay, n_spec, n_icarus, lib, slew, load)
+    return bad, (n_delay, compared["specify"], compared["Icarus"], lib, slew, load)
 
 
 def main(argv):
