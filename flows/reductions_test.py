@@ -7,8 +7,9 @@ the largest Liberty set-up (arrival.py), the clock buffer's rise/fall
 mismatch (clkbuf_balance.py), the row-cell worst delay (report/unmet.py),
 the kit flop's CLK->Q and worst logic toggle (report/kit.py), the
 specification check's max_capacitance cap, max_fanout, tolerance and
-template slew cover (spec.py), and the antenna pin areas and worst ratio
-(block/antenna.py). spec.max_capacitance and unmet.lowest are tested in
+template slew cover (spec.py), the antenna pin areas and worst ratio
+(block/antenna.py), and the device each LVS tolerance case moves (the
+widest, the longest) with the value it moves it to (lvs_size.py). spec.max_capacitance and unmet.lowest are tested in
 flows/test.sh (spec_worst, unmet_lowest), not here.
 
 Each pick is fed unequal values in both orders (and, for three or more,
@@ -39,6 +40,7 @@ import clkbuf_balance  # noqa: E402
 import domino  # noqa: E402
 import hold  # noqa: E402
 import kit  # noqa: E402
+import lvs_size  # noqa: E402
 import spec  # noqa: E402
 import unmet  # noqa: E402
 import vectors  # noqa: E402
@@ -445,6 +447,39 @@ class Antenna(unittest.TestCase):
         self.assertEqual(antenna.worst_ratio(self.report(pins[0])), (0.0, ""))
         tie = [("u1/A (BUF_1)", "Metal2", 40.0, 200.0), ("u2/A (BUF_1)", "Metal2", 40.0, 200.0)]
         self.assertEqual(antenna.worst_ratio(self.report(*tie))[1], "u1/A (BUF_1) Metal2 40.0 / 200")
+
+
+# ---------------------------------------------------------------- lvs_size.py
+class LvsSize(unittest.TestCase):
+    @staticmethod
+    def dev(name, w, l, d="a", s="b", g="g"):
+        return {"name": name, "w": w, "l": l, "d": d, "s": s, "g": g, "b": "VSS", "model": "sg13_lv_nmos"}
+
+    def test_widest_and_longest_are_the_greatest_first_of_equals(self):
+        devs = [self.dev("M0", 0.5, 0.13), self.dev("M1", 2.0, 0.45, d="c"),
+                self.dev("M2", 1.0, 0.13, d="e"), self.dev("M3", 2.0, 0.45, d="f")]
+        for xs in orders(devs[:3]):
+            self.assertEqual(lvs_size.widest(xs)["name"], "M1")
+            self.assertEqual(lvs_size.longest(xs)["name"], "M1")
+        self.assertEqual(lvs_size.widest(devs)["name"], "M1")
+        self.assertEqual(lvs_size.longest(devs[::-1])["name"], "M3")
+        thin = [self.dev("M0", 0.5, 0.13), self.dev("M1", 0.3, 0.5, d="c")]
+        for xs in orders(thin):
+            self.assertEqual(lvs_size.widest(xs)["name"], "M0")
+            self.assertEqual(lvs_size.longest(xs)["name"], "M1")
+
+    def test_parallel_group_is_same_gate_bulk_length_and_diffusions_either_way(self):
+        devs = [self.dev("M0", 1.0, 0.13), self.dev("M1", 1.0, 0.13, d="b", s="a"),
+                self.dev("M2", 1.0, 0.26), self.dev("M3", 1.0, 0.13, g="h"), self.dev("M4", 1.0, 0.13, s="c")]
+        self.assertEqual([x["name"] for x in lvs_size.parallel_group(devs[0], devs)], ["M0", "M1"])
+
+    def test_netgen_moved_is_r_off_above_and_below(self):
+        for was, r in ((1.0, 0.012), (0.13, 0.008), (2.0, 0.012)):
+            up, down = lvs_size.netgen_moved(was, r, 1), lvs_size.netgen_moved(was, r, -1)
+            self.assertGreater(up, was)
+            self.assertLess(down, was)
+            for v in (up, down):
+                self.assertAlmostEqual(2 * abs(v - was) / (v + was), r, places=12)
 
 
 if __name__ == "__main__":

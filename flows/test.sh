@@ -75,7 +75,7 @@ reductions_verdict() {
   if [ $rc = 0 ] && [ "${ran:-0}" -ge 1 ] && [ "$(tail -1 "$out")" = OK ]; then echo "$1: ran $ran, OK"; return 0; fi
   echo "$1: no pass (exit $rc, ran ${ran:-none}): $(grep -E '^(FAILED|FAIL:|[A-Za-z]*Error)' "$out" | head -1)"; return 1
 }
-check reductions_py "Python unit tests: every worst/least/greatest pick of the bench, hold, set-up, clock buffer, row-cell, kit, specification and antenna flows on unequal inputs in both orders (flows/reductions_test.py)" \
+check reductions_py "Python unit tests: every worst/least/greatest pick of the bench, hold, set-up, clock buffer, row-cell, kit, specification, antenna and LVS tolerance flows on unequal inputs in both orders (flows/reductions_test.py)" \
   reductions_verdict "$here/flows" "$T/reductions_py.out"
 # reductions_run DIR PATTERN: a damaged copy must not pass, and its output
 # must hold PATTERN (the failure the damage should give, not another one).
@@ -218,6 +218,53 @@ for cdl in build/check/lvs/*_TAPPED.cdl; do
   check "lvs_$cell" "kit LVS: $cell between TAPs vs intent CDL" \
     flows/lvs.sh "build/check/lvs/$top.gds" "$cdl" "$top" "$T/lvs_$cell"
 done
+# W and L at the kit deck's tolerance (it sets none for MOS W/L): copies of
+# the intent CDL with one device one database unit off, above and below,
+# in a cell of each family (flows/lvs_size.py); each must be a mismatch.
+check lvs_size_kit_row "kit LVS at its W/L tolerance (none): INV_8, BUF_1, CLKBUF, TIEHI and SDL_N, each with its widest device's W and its longest device's L 1 nm (one database unit) above and below in copies of the intent CDL, the intact CDL matching first: each copy a mismatch" \
+  "$PYTHON_EXE" flows/lvs_size.py kit --out "$T/damage/lvs_size_row" INV_8 BUF_1 CLKBUF TIEHI SDL_N
+check lvs_size_kit_tadl "kit LVS at its W/L tolerance (none): NAND3_PHS1, XOR3_PHD1, NAND3_DCVS, XOR3_DCVS and NAND3_DOM, each with its widest device's W and its longest device's L 1 nm (one database unit) above and below in copies of the intent CDL, the intact CDL matching first: each copy a mismatch" \
+  "$PYTHON_EXE" flows/lvs_size.py kit --out "$T/damage/lvs_size_tadl" NAND3_PHS1 XOR3_PHD1 NAND3_DCVS XOR3_DCVS NAND3_DOM
+# lvs_setup_damage KIND VALUE N SETUP ARGS...: flows/lvs_size.py of a copy of
+# the wrappers whose set-up's tolerance is changed (flows/damage_setup.py)
+# must end with exit 1 and N cases not as expected.
+lvs_setup_damage() {
+  local d=$T/damage/setup_$1_$2 out rc
+  python3 flows/damage_setup.py "$1" "$d" "$2" || return 1
+  out=$("$PYTHON_EXE" "$d/flows/lvs_size.py" "$4" --out "$d/out" "${@:5}" 2>&1); rc=$?
+  echo "$out"
+  [ $rc = 1 ] || { echo "expected exit 1 (cases not as expected), got $rc"; return 1; }
+  [ "$(grep -c '^FAIL ' <<< "$out")" = "$3" ] || { echo "expected $3 cases not as expected"; return 1; }
+}
+check damage_lvs_size_kit_loose "damage: a copy of flows/lvs.sh running a copy of the kit deck with a 2 nm MOS W and L tolerance: lvs_size finds all 4 of NAND3_PHS1's 1 nm cases matched" \
+  lvs_setup_damage kit-tolerance 2 4 kit NAND3_PHS1
+# The checker without its input or with it garbled: no verdict (exit 2).
+lvs_size_input() {  # KIND
+  local d=$T/damage/lvs_size_$1 out rc
+  rm -rf "$d"; mkdir -p "$d"
+  case $1 in
+    no_cell) out=$("$PYTHON_EXE" flows/lvs_size.py kit --out "$d/out" NOCELL 2>&1); rc=$? ;;
+    bad_cdl)  # a copy of the checker and its wrapper beside a build/ whose INV_1 CDL has a device line cut
+      mkdir -p "$d/flows" "$d/build/check/lvs" && cp flows/lvs_size.py flows/lvs.sh "$d/flows/" || return 1
+      ln -s "$PWD/build/check/lvs/INV_1_TAPPED.gds" "$d/build/check/lvs/" || return 1
+      { echo "* DELIBERATE TEST BUG (flows/test.sh lvs_size_input): M0's line cut after its model"
+        sed '/^M0 /s/ sg13_lv_nmos .*/ sg13_lv_nmos/' build/check/lvs/INV_1_TAPPED.cdl; } > "$d/build/check/lvs/INV_1_TAPPED.cdl"
+      cmp -s <(tail -n +2 "$d/build/check/lvs/INV_1_TAPPED.cdl") build/check/lvs/INV_1_TAPPED.cdl && { echo "damage not applied"; return 1; }
+      out=$("$PYTHON_EXE" "$d/flows/lvs_size.py" kit --out "$d/out" INV_1 2>&1); rc=$? ;;
+    no_layout) out=$("$PYTHON_EXE" flows/lvs_size.py netgen --out "$d/out" "${NG_ARGS[@]:0:6}" \
+        --layout-netlist "$d/none.spice" --instance g_XOR9_PHD1 2>&1); rc=$? ;;
+    no_tolerance)  # PDK_ROOT at a copy of the kit's netgen and Magic set-up, the netgen one without tolerances
+      local kit=$PDK_ROOT/ihp-sg13g2/libs.tech
+      mkdir -p "$d/pdk/ihp-sg13g2/libs.tech/netgen" && ln -s "$kit/magic" "$d/pdk/ihp-sg13g2/libs.tech/magic" || return 1
+      { echo "# DELIBERATE TEST BUG (flows/test.sh lvs_size_input): the kit's netgen setup without its tolerance statements"
+        grep -v ' tolerance ' "$kit/netgen/ihp-sg13g2_setup.tcl"; } > "$d/pdk/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl"
+      out=$(PDK_ROOT=$d/pdk "$PYTHON_EXE" flows/lvs_size.py netgen --out "$d/out" "${NG_ARGS[@]}" --instance g_XOR9_PHD1 2>&1); rc=$? ;;
+  esac
+  echo "$out"
+  [ $rc = 2 ] || { echo "expected exit 2 (no verdict), got $rc"; return 1; }
+}
+check damage_lvs_size_no_cell "damage: lvs_size on a cell that is not built (NOCELL): no verdict (exit 2)" lvs_size_input no_cell
+check damage_lvs_size_bad_cdl "damage: lvs_size on a copy of INV_1's intent CDL with a device line cut after its model: no verdict (exit 2)" lvs_size_input bad_cdl
 
 # ---- stage 4: damage (each must be caught) --------------------------------
 damage_m1() {
@@ -753,7 +800,7 @@ final damage_arcs_bench_nan_lib "damage: the bench comparison given a tt Liberty
 
 # Damaged schematics of the routed block against its one Magic extraction;
 # each first re-runs the undamaged compare as a control.
-block_lvs_damage() {  # KIND: swap (the rails of XOR9_DCVS's A1 exchanged) or size
+block_lvs_damage() {  # KIND: swap (the rails of XOR9_DCVS's A1 exchanged)
   local d=$T/damage/block_$1 B=build/block/block
   local ext=$B/lvs/layout.spice
   mkdir -p "$d"
@@ -765,14 +812,23 @@ block_lvs_damage() {  # KIND: swap (the rails of XOR9_DCVS's A1 exchanged) or si
       python3 flows/damage_views.py v_swap_conns $B/block_routed_pg.v "$d/block.v" g_XOR9_DCVS A1,A1_N || return 1
       python3 flows/block/v2cdl.py "$d/block.v" build/branchsense.cdl block "$d/block.cdl" --flatten --liberty "$TT" || return 1
       cmp -s $B/block.cdl "$d/block.cdl" && { echo "damage not applied"; return 1; } ;;
-    size)  # the first tree device of XOR9_PHD1 1 um -> 1.2 um wide
-      awk '!d && /^Mg_XOR9_PHD1\/[0-9]+ .* w=1u /{ sub(/w=1u/, "w=1.2u"); d = 1 } { print }' $B/block.cdl > "$d/block.cdl"
-      cmp -s $B/block.cdl "$d/block.cdl" && { echo "damage not applied"; return 1; } ;;
   esac
   LAYOUT_NETLIST=$ext expect_fail flows/lvs_netgen.sh $B/block.gds block "$d/block.cdl" "$d/lvs"
 }
 final damage_block_lvs_swap "damage: routed block, the nets on XOR9_DCVS's A1 and A1_N exchanged in the schematic (H computes XNOR; the cell alone is symmetric under this swap with H<->HB): caught by Magic+netgen LVS" block_lvs_damage swap
-final damage_block_lvs_size "damage: routed block, one XOR9_PHD1 tree device 1.2 um wide instead of 1 um in the schematic: caught by Magic+netgen LVS" block_lvs_damage size
+# W and L at the block set-up's tolerance (the kit's netgen setup: 1 % on
+# merged W and L, read from it): one instance of each kind of cell.
+BLK=$here/build/block/block
+NG_ARGS=(--gds "$BLK/block.gds" --top block --cdl "$BLK/block.cdl" --layout-netlist "$BLK/lvs/layout.spice")
+final lvs_size_netgen "Magic+netgen LVS of the routed block at the kit netgen set-up's W/L tolerance (1 % on merged devices, read from its setup): in g_XOR9_PHD1, g_NAND9_PHS1, g_XOR9_DCVS, g_NAND9_DOM, l_NAND3_PHS1, the CTS root CLKBUF, xinv0 and tie_hi, the widest device's W and the longest device's L 1.2 x the tolerance above and below in copies of the schematic (each a property error on that device alone) and 0.8 x above and below (each a match), the intact schematic matching first" \
+  "$PYTHON_EXE" flows/lvs_size.py netgen --out "$T/damage/lvs_size_netgen" "${NG_ARGS[@]}" \
+  --instance g_XOR9_PHD1 g_NAND9_PHS1 g_XOR9_DCVS g_NAND9_DOM l_NAND3_PHS1 clkbuf_0_n277_pck xinv0 tie_hi
+final damage_lvs_size_netgen_loose "damage: a copy of flows/lvs_netgen.sh reading a netgen set-up with MOS W and L tolerance 0.015 (the kit's is 0.01): lvs_size finds g_XOR9_PHD1's 4 past cases matched" \
+  lvs_setup_damage netgen-tolerance 0.015 4 netgen "${NG_ARGS[@]}" --instance g_XOR9_PHD1
+final damage_lvs_size_netgen_tight "damage: a copy of flows/lvs_netgen.sh reading a netgen set-up with MOS W and L tolerance 0.007 (the kit's is 0.01): lvs_size finds g_XOR9_PHD1's 4 inside cases not matched" \
+  lvs_setup_damage netgen-tolerance 0.007 4 netgen "${NG_ARGS[@]}" --instance g_XOR9_PHD1
+final damage_lvs_size_no_layout "damage: lvs_size on the block given a layout netlist that is not there: no verdict (exit 2)" lvs_size_input no_layout
+final damage_lvs_size_no_tolerance "damage: lvs_size on the block with PDK_ROOT at a copy of the kit whose netgen setup has no tolerance statement: no verdict (exit 2)" lvs_size_input no_tolerance
 
 # Antenna checks of the routed block on damaged copies (each must be caught).
 block_antenna_damage() {  # KIND: pins (SDL_N HB's antenna data removed) or ratio (SDL_N H's gate area / 100)

@@ -31,7 +31,9 @@
   rise/fall mismatch, the row cells' worst delay (`report/unmet.py`), the
   kit flop's CLK->Q and worst logic toggle (`report/kit.py`), the
   specification check's capacitance cap, template cover and tolerance
-  (`spec.py`) and the antenna pin areas and worst ratio (`block/antenna.py`).
+  (`spec.py`), the antenna pin areas and worst ratio (`block/antenna.py`)
+  and the LVS tolerance cases' widest and longest device and the value
+  netgen finds a given fraction off (`lvs_size.py`).
   The scripts are imported, not run. `damage_reductions` runs the file on
   copies of `flows/` in `build/test/damage/reductions/`: without the test
   file, without `hold.py`, with the test file cut two thirds in (it then
@@ -73,6 +75,29 @@
   test walks every tree netlist switch by switch over all input vectors
   (PreH-Sing-1, PreH-Diff-1, DCVS, domino: the pulled-down node is the one
   the cell's function says).
+- W and L at each LVS set-up's tolerance (`flows/lvs_size.py`; every copy
+  goes through the project's own wrapper, so a tolerance slipped into a
+  wrapper or another set-up in the kit's place is seen). The kit KLayout
+  deck sets no MOS W/L tolerance (its tolerance statements are all in its
+  inductor and diode classes; KLayout's own number compare, measured with
+  `flows/lvs.sh` on copies of NAND3_PHS1's CDL with its A2 device M7 off,
+  at commit 8248a13 on this 8-core machine, 2026-12-18: W or L 1e-6
+  relative off matched, 2e-6 mismatched),
+  so it has no just-inside case; its just-past case is one database unit
+  of the layout (1 nm, read from the GDS), the least length a layout can
+  hold. `lvs_size_kit_row` (INV_8, BUF_1, CLKBUF, TIEHI, SDL_N) and
+  `lvs_size_kit_tadl` (NAND3_PHS1, XOR3_PHD1, NAND3_DCVS, XOR3_DCVS,
+  NAND3_DOM): the intact CDL must match, then four copies per cell, each
+  read back to differ in the planted numbers only: the widest device's W
+  1 nm above and 1 nm below, the longest device's L (with every finger in
+  parallel with it) 1 nm above and below; each must be "Netlists don't
+  match". A 1 nm change moves no function a bench could see. Planted
+  cases: `damage_lvs_size_kit_loose` (a copy of `flows/lvs.sh` running a
+  copy of the kit deck with a 2 nm MOS W and L tolerance, made by
+  `flows/damage_setup.py`: all 4 of NAND3_PHS1's cases must come out
+  matched, exit 1); `damage_lvs_size_no_cell` (a cell that is not built)
+  and `damage_lvs_size_bad_cdl` (INV_1's CDL with a device line cut after
+  its model): no verdict, exit 2. The block's set-up is below.
 - The case `c-intent-cdl` (`tests/fixtures/c-intent-cdl/`, from the shared
   cases folder): kit LVS of the built XOR3_PHD1 (TAP | cell | TAP) against
   `XOR3_PHD1.ref.cdl`, a subcircuit not made by the generator (its header:
@@ -299,9 +324,31 @@
   by guess and one or two XOR instances fail, a different pair on each run.
   Netgen refines the whole graph from the named block ports and resolves
   symmetries by pin name. Every cell alone is still compared by the kit
-  KLayout deck. Damage on the block, each caught: the nets on XOR9_DCVS's A1
+  KLayout deck. Damage on the block, caught: the nets on XOR9_DCVS's A1
   and A1_N exchanged (the half of the cell's symmetry that changes the
-  function), and one XOR9_PHD1 tree device 1.2 um wide instead of 1 um.
+  function).
+- W and L at the block set-up's tolerance (`lvs_size_netgen`,
+  `flows/lvs_size.py netgen`, through `flows/lvs_netgen.sh` on the block's
+  one extraction). The tolerance is read from the kit's netgen setup
+  (`property ... tolerance {w 0.01} {l 0.01}` for sg13_lv_nmos and
+  sg13_lv_pmos); netgen merges parallel devices (W added, L equal) and
+  calls a pair different when 2|a-b|/(a+b) is above it. In one instance of
+  each kind of cell (g_XOR9_PHD1, g_NAND9_PHS1, g_XOR9_DCVS, g_NAND9_DOM,
+  the latch l_NAND3_PHS1, the CTS root CLKBUF, xinv0, tie_hi) the widest
+  device's W (in XOR9_PHD1: N3 between S and F, 1 um) and the longest
+  device's L, as netgen merges them, are moved 1.2 times the tolerance
+  above and below (each must be "Circuits match uniquely." with "Property
+  errors were found.", the one property error on that device and
+  parameter at the planted value) and 0.8 times above and below (each must
+  match); the intact schematic must match first. Planted cases:
+  `damage_lvs_size_netgen_loose` and `_tight` (copies of
+  `flows/lvs_netgen.sh` reading a set-up that sources the kit's and then
+  sets the MOS tolerance to 0.015 and to 0.007, made by
+  `flows/damage_setup.py`): g_XOR9_PHD1's 4 past cases must come out
+  matched, and its 4 inside cases not matched (exit 1);
+  `damage_lvs_size_no_layout` (no extraction) and
+  `damage_lvs_size_no_tolerance` (PDK_ROOT at a copy of the kit whose
+  netgen setup has no tolerance statement): no verdict, exit 2.
 - Dynamic cells, post-extraction, every input vector at tt and slow against
   their Verilog models (see [TADL cells](cells.md)): PreH-Sing-1 NANDs, PreH-Diff-1
   XORs, DCVS XORs and NANDs (with an SDL_N load), domino NANDs; the SDL_N and
