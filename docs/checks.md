@@ -82,8 +82,7 @@
   inductor and diode classes; KLayout's own number compare, measured with
   `flows/lvs.sh` on copies of NAND3_PHS1's CDL with its A2 device M7 off,
   at commit 8248a13 on this 8-core machine, 2026-12-18: W or L 1e-6
-  relative off matched, 2e-6 mismatched),
-  so it has no just-inside case; its just-past case is one database unit
+  relative off matched, 2e-6 mismatched), so it has no just-inside case; its just-past case is one database unit
   of the layout (1 nm, read from the GDS), the least length a layout can
   hold. `lvs_size_kit_row` (INV_8, BUF_1, CLKBUF, TIEHI, SDL_N) and
   `lvs_size_kit_tadl` (NAND3_PHS1, XOR3_PHD1, NAND3_DCVS, XOR3_DCVS,
@@ -91,7 +90,8 @@
   read back to differ in the planted numbers only: the widest device's W
   1 nm above and 1 nm below, the longest device's L (with every finger in
   parallel with it) 1 nm above and below; each must be "Netlists don't
-  match". A 1 nm change moves no function a bench could see. Planted
+  match". Each copy changes a size only: its connections, and so the
+  cell's logic function, are the intact ones. Planted
   cases: `damage_lvs_size_kit_loose` (a copy of `flows/lvs.sh` running a
   copy of the kit deck with a 2 nm MOS W and L tolerance, made by
   `flows/damage_setup.py`: all 4 of NAND3_PHS1's cases must come out
@@ -340,7 +340,8 @@
   above and below (each must be "Circuits match uniquely." with "Property
   errors were found.", the one property error on that device and
   parameter at the planted value) and 0.8 times above and below (each must
-  match); the intact schematic must match first. Planted cases:
+  match); the intact schematic must match first. As in the cell cases,
+  only sizes change, never a connection. Planted cases:
   `damage_lvs_size_netgen_loose` and `_tight` (copies of
   `flows/lvs_netgen.sh` reading a set-up that sources the kit's and then
   sets the MOS tolerance to 0.015 and to 0.007, made by
