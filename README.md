@@ -54,11 +54,11 @@ one its check printed in that same run. The first line names the run that
 wrote the section.
 
 <!-- figures:begin (flows/figures.py write makes this section from a make test run; the check readme_figures fails when a figure here is not the one its check printed in the same run) -->
-Printed by `make test` at commit fa056da, this 8-core machine, 2026-12-18 (1038 s).
+Printed by `make test` at commit 876e994, this 8-core machine, 2026-12-18 (1673 s).
 
 | figure | value | printed by |
 |---|---|---|
-| checks of make test | 227 (40 Rust unit tests, 187 checks of flows/test.sh) | `make test`: its last line, N passed + N failed |
+| checks of make test | 236 (40 Rust unit tests, 196 checks of flows/test.sh) | `make test`: its last line, N passed + N failed |
 | cells built at 11 tracks | 22 of 37 | `flows/heights.py --tracks 11` |
 | cells built at 12 tracks | 32 of 37 | `flows/heights.py --tracks 12` |
 | cells built at 13 tracks | 37 of 37 | `branchsense build` |
