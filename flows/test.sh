@@ -251,8 +251,9 @@ lvs_size_input() {  # KIND
         sed '/^M0 /s/ sg13_lv_nmos .*/ sg13_lv_nmos/' build/check/lvs/INV_1_TAPPED.cdl; } > "$d/build/check/lvs/INV_1_TAPPED.cdl"
       cmp -s <(tail -n +2 "$d/build/check/lvs/INV_1_TAPPED.cdl") build/check/lvs/INV_1_TAPPED.cdl && { echo "damage not applied"; return 1; }
       out=$("$PYTHON_EXE" "$d/flows/lvs_size.py" kit --out "$d/out" INV_1 2>&1); rc=$? ;;
-    no_layout) out=$("$PYTHON_EXE" flows/lvs_size.py netgen --out "$d/out" "${NG_ARGS[@]:0:6}" \
-        --layout-netlist "$d/none.spice" --instance g_XOR9_PHD1 2>&1); rc=$? ;;
+    no_layout)  # the last --layout-netlist is the one taken
+      out=$("$PYTHON_EXE" flows/lvs_size.py netgen --out "$d/out" "${NG_ARGS[@]}" --layout-netlist "$d/none.spice" \
+        --instance g_XOR9_PHD1 2>&1); rc=$? ;;
     no_tolerance)  # PDK_ROOT at a copy of the kit's netgen and Magic set-up, the netgen one without tolerances
       local kit=$PDK_ROOT/ihp-sg13g2/libs.tech
       mkdir -p "$d/pdk/ihp-sg13g2/libs.tech/netgen" && ln -s "$kit/magic" "$d/pdk/ihp-sg13g2/libs.tech/magic" || return 1
@@ -800,22 +801,19 @@ final damage_arcs_bench_nan_lib "damage: the bench comparison given a tt Liberty
 
 # Damaged schematics of the routed block against its one Magic extraction;
 # each first re-runs the undamaged compare as a control.
-block_lvs_damage() {  # KIND: swap (the rails of XOR9_DCVS's A1 exchanged)
-  local d=$T/damage/block_$1 B=build/block/block
+block_lvs_swap() {  # the nets on XOR9_DCVS's A1 and A1_N exchanged
+  local d=$T/damage/block_swap B=build/block/block
   local ext=$B/lvs/layout.spice
   mkdir -p "$d"
   [ -s "$ext" ] || { echo "no block extraction (pnr_block failed?)"; return 1; }
   LAYOUT_NETLIST=$ext flows/lvs_netgen.sh $B/block.gds block $B/block.cdl "$d/control" ||
     { echo "control compare failed"; return 1; }
-  case $1 in
-    swap)
-      python3 flows/damage_views.py v_swap_conns $B/block_routed_pg.v "$d/block.v" g_XOR9_DCVS A1,A1_N || return 1
-      python3 flows/block/v2cdl.py "$d/block.v" build/branchsense.cdl block "$d/block.cdl" --flatten --liberty "$TT" || return 1
-      cmp -s $B/block.cdl "$d/block.cdl" && { echo "damage not applied"; return 1; } ;;
-  esac
+  python3 flows/damage_views.py v_swap_conns $B/block_routed_pg.v "$d/block.v" g_XOR9_DCVS A1,A1_N || return 1
+  python3 flows/block/v2cdl.py "$d/block.v" build/branchsense.cdl block "$d/block.cdl" --flatten --liberty "$TT" || return 1
+  cmp -s $B/block.cdl "$d/block.cdl" && { echo "damage not applied"; return 1; }
   LAYOUT_NETLIST=$ext expect_fail flows/lvs_netgen.sh $B/block.gds block "$d/block.cdl" "$d/lvs"
 }
-final damage_block_lvs_swap "damage: routed block, the nets on XOR9_DCVS's A1 and A1_N exchanged in the schematic (H computes XNOR; the cell alone is symmetric under this swap with H<->HB): caught by Magic+netgen LVS" block_lvs_damage swap
+final damage_block_lvs_swap "damage: routed block, the nets on XOR9_DCVS's A1 and A1_N exchanged in the schematic (H computes XNOR; the cell alone is symmetric under this swap with H<->HB): caught by Magic+netgen LVS" block_lvs_swap
 # W and L at the block set-up's tolerance (the kit's netgen setup: 1 % on
 # merged W and L, read from it): one instance of each kind of cell.
 BLK=$here/build/block/block
