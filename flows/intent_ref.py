@@ -12,10 +12,11 @@ defaults to build/check/lvs) or --gds; its LVS context is DIR/NAME_TAPPED.cdl
 with the cell's own subcircuit replaced by the reference (the instance
 joins the reference's ports by position, so its port order must be the
 cell's CDL order: another order is a mismatch). The kit's verdict
-is read from its log ("Congratulations! Netlists match." or "Netlists don't
-match"); exit 0 when it is the expected one (--expect, else the case's
-expected_landed), 1 when it is the other, 2 when there is none (a missing or
-unparsed input, a crash: never a pass). Standard library only.
+is flows/lvs.sh's (it reads the kit's log: exit 0 "Congratulations! Netlists
+match.", 1 "Netlists don't match", 2 neither); exit 0 when it is the
+expected one (--expect, else the case's expected_landed), 1 when it is the
+other, 2 when there is none (a missing or unparsed input, a crash: never a
+pass). Standard library only.
 """
 import argparse
 import os
@@ -121,14 +122,10 @@ def main():
     cdl = os.path.join(a.run, f"{top}.ref.cdl")
     open(cdl, "w").write("\n".join(out) + "\n")
     lvs = os.path.join(a.run, "lvs")
-    subprocess.run([os.path.join(ROOT, "flows/lvs.sh"), gds, cdl, top, lvs])
-    log = os.path.join(lvs, os.path.splitext(os.path.basename(gds))[0] + ".log")
-    text = open(log).read() if os.path.isfile(log) else ""
-    matched = "Congratulations! Netlists match." in text
-    differs = "Netlists don't match" in text
-    if matched == differs:
+    rc = subprocess.run([os.path.join(ROOT, "flows/lvs.sh"), gds, cdl, top, lvs]).returncode
+    if rc not in (0, 1):
         die(f"kit LVS gave no verdict for {gds} against {cdl} (see {lvs})")
-    got = "match" if matched else "mismatch"
+    got = "match" if rc == 0 else "mismatch"
     print(f"intent_ref: {cell} ({os.path.basename(gds)}) against {ref}: {got} (expected {expect})")
     return 0 if got == expect else 1
 

@@ -45,6 +45,7 @@ import subprocess
 import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+CHECK = os.path.join(ROOT, "build/check/lvs")   # each cell between TAPs: GDS and intent CDL
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 NETGEN_SETUP = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl")
 MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
@@ -168,29 +169,24 @@ def dbu_of(gds):
 
 
 def kit_lvs(cell, cdl, rundir):
-    """flows/lvs.sh of CELL_TAPPED against CDL: True on a match, False on
-    "Netlists don't match"; anything else is no verdict."""
+    """flows/lvs.sh of CELL_TAPPED against CDL: True on a match (exit 0),
+    False on a mismatch (exit 1); anything else is no verdict."""
     top = f"{cell}_TAPPED"
-    gds = os.path.join(ROOT, "build/check/lvs", top + ".gds")
-    rc, text = run(["flows/lvs.sh", gds, cdl, top, rundir])
-    log = os.path.join(rundir, top + ".log")
-    body = open(log).read() if os.path.isfile(log) else ""
-    if rc == 1 and "Netlists don't match" in body:
-        return False
-    if rc == 0 and "Congratulations! Netlists match." in body:
-        return True
-    raise NoVerdict(f"{cell}: kit LVS gave no verdict (exit {rc}, log {log})")
+    rc, text = run(["flows/lvs.sh", os.path.join(CHECK, top + ".gds"), cdl, top, rundir])
+    if rc not in (0, 1):
+        raise NoVerdict(f"{cell}: kit LVS gave no verdict (exit {rc}): {text.strip()}")
+    return rc == 0
 
 
 def kit(args):
     rows, fails = [], []
     for cell in args.cells:
-        cdl = os.path.join(ROOT, "build/check/lvs", f"{cell}_TAPPED.cdl")
+        cdl = os.path.join(CHECK, f"{cell}_TAPPED.cdl")
         lines, subckts = read_cdl(cdl)
         devices = subckts.get(cell)
         if not devices:
             raise NoVerdict(f"{cdl}: no devices in .SUBCKT {cell}")
-        step = dbu_of(os.path.join(ROOT, "build/check/lvs", f"{cell}_TAPPED.gds"))
+        step = dbu_of(os.path.join(CHECK, f"{cell}_TAPPED.gds"))
         if not kit_lvs(cell, cdl, os.path.join(args.out, f"lvs_{cell}_control")):
             raise NoVerdict(f"{cell}: the intact schematic does not match")
         for param, dev in (("W", widest(devices)), ("L", longest(devices))):

@@ -29,12 +29,13 @@ check() {
 }
 
 expect_fail() { if "$@"; then echo "expected a failure, got success"; return 1; else return 0; fi; }
-# lvs_mismatch GDS CDL TOP RUN_DIR: kit LVS must run and report a mismatch;
-# a crash or a log without a verdict is not a caught damage.
+# lvs_mismatch GDS CDL TOP RUN_DIR: kit LVS must run and report a mismatch
+# (flows/lvs.sh exit 1); a crash or a log without a verdict (exit 2) is not
+# a caught damage.
 lvs_mismatch() {
-  flows/lvs.sh "$@"; local rc=$? log=$4/$(basename "${1%.*}").log
-  [ $rc = 1 ] && [ -f "$log" ] && grep -q "Netlists don't match" "$log" && return 0
-  echo "kit LVS gave no mismatch verdict (exit $rc, log $log)"; return 1
+  flows/lvs.sh "$@"; local rc=$?
+  [ $rc = 1 ] && return 0
+  echo "kit LVS gave no mismatch verdict (exit $rc, see $4)"; return 1
 }
 
 # ---- stage 1: unit tests and build ---------------------------------------
