@@ -39,6 +39,7 @@ unparsed input, a crash, a wrapper that wrote no report).
 Run with $PYTHON_EXE (the kit case reads the GDS database unit with klayout.db).
 """
 import argparse
+import functools
 import os
 import re
 import subprocess
@@ -215,6 +216,7 @@ def kit(args):
 
 # ---- Magic + netgen on a block ---------------------------------------------
 
+@functools.lru_cache(maxsize=None)
 def netgen_tolerance(model):
     """{'w': T, 'l': T} of MODEL from the kit's netgen setup: the block of
     `lappend devices` that names it, its `tolerance` statements (every one
@@ -272,7 +274,7 @@ def property_errors(comp):
 
 
 def netgen_case(args, copy, rundir):
-    env = dict(os.environ, LAYOUT_NETLIST=os.path.abspath(args.layout_netlist))
+    env = dict(os.environ, LAYOUT_NETLIST=args.layout_netlist)
     rc, text = run(["flows/lvs_netgen.sh", args.gds, args.top, copy, rundir], env)
     comp = os.path.join(rundir, "comp.out")
     if rc not in (0, 1) or not os.path.isfile(comp):
