@@ -83,7 +83,8 @@ check reductions_py "Python unit tests: every worst/least/greatest pick of the b
 reductions_run() {
   local msg; msg=$(reductions_verdict "$1" "$1.out") && { echo "$msg"; echo "expected a failure, got success"; return 1; }
   echo "$msg"
-  cat "$1.out" - <<< "$msg" | grep -Eq "$2" || { tail -5 "$1.out"; echo "$1: failed, but not with /$2/"; return 1; }
+  # no pipe into grep -q: under pipefail its early exit fails the writer (SIGPIPE)
+  { grep -Eq "$2" "$1.out" || grep -Eq "$2" <<< "$msg"; } || { tail -5 "$1.out"; echo "$1: failed, but not with /$2/"; return 1; }
   echo "   ... with $(cat "$1.out" - <<< "$msg" | grep -Eo "$2" | head -1)"
 }
 reductions_copy() {  # NAME: a fresh copy of flows/ (beside the tests/ it reads) under build/test/damage/reductions
