@@ -80,15 +80,31 @@ class Wave:
 
 
 def read_waves(path):
-    """{lower-case vector name: Wave} of a wrdata file with one time column."""
+    """{lower-case vector name: Wave} of a wrdata file with one time column.
+    Leading lines that start with "#" are skipped (a planted copy says there
+    that it is a deliberate test bug); after the names every non-empty line
+    must hold one number per name, else ValueError names the line."""
     lines = open(path).read().split("\n")
-    names = lines[0].split()
+    while lines and lines[0].startswith("#"):
+        lines.pop(0)
+    names = lines[0].split() if lines else []
+    if len(names) < 2:
+        raise ValueError(f"{path}: no vector names on its first line")
     cols = [[] for _ in names]
-    for ln in lines[1:]:
+    for n, ln in enumerate(lines[1:], 2):
         p = ln.split()
-        if len(p) == len(names):
-            for c, v in zip(cols, p):
-                c.append(float(v))
+        if not p:
+            continue
+        try:
+            vals = [float(v) for v in p]
+        except ValueError:
+            vals = []
+        if len(vals) != len(names):
+            raise ValueError(f"{path}: line {n} is not {len(names)} numbers: {ln[:80]!r}")
+        for c, v in zip(cols, vals):
+            c.append(v)
+    if not cols[0]:
+        raise ValueError(f"{path}: no samples")
     return {nm.lower(): Wave(cols[0], c) for nm, c in zip(names[1:], cols[1:])}
 
 
