@@ -2,11 +2,15 @@
 """A clock buffer must rise and fall alike: at every point of its NLDM
 tables, |rise - fall| <= LIMIT x max(rise, fall), for delay and transition.
 Usage: clkbuf_balance.py LIB CELL [LIMIT=0.10]
+  Each point past the limit is named on a line of its own (the pair of
+  tables, row, column, both values).
   exit 1 if not balanced; 2 if the file, the cell or a table is missing, a
   value is not a finite number or the tables differ in shape"""
 import math
 import re
 import sys
+
+LIMIT = 0.10  # the clock buffer's rise/fall balance, a fraction of the larger
 
 
 def tables(text, cell):
@@ -35,16 +39,31 @@ def finite(x, cell, kind):
     return v
 
 
+def mismatch(x, y):
+    return abs(x - y) / max(x, y)
+
+
+PAIRS = (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"))
+
+
+def past(t, limit):
+    """[(mismatch, rise table, fall table, row, column, rise, fall)] of every
+    point whose mismatch is above limit, in table order."""
+    return [(mismatch(x, y), a, b, i, j, x, y) for a, b in PAIRS
+            for i, (ra, rb) in enumerate(zip(t[a], t[b])) for j, (x, y) in enumerate(zip(ra, rb))
+            if mismatch(x, y) > limit]
+
+
 def worst_mismatch(t):
     """(largest |rise - fall| / max(rise, fall), its rise table, row,
     column) over the delay and the transition tables of t; the first of
     equals (the delay tables before the transition tables); (0.0, None,
     None, None) if none is above 0."""
     worst = (0.0, None, None, None)
-    for a, b in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
+    for a, b in PAIRS:
         for i, (ra, rb) in enumerate(zip(t[a], t[b])):
             for j, (x, y) in enumerate(zip(ra, rb)):
-                m = abs(x - y) / max(x, y)
+                m = mismatch(x, y)
                 if m > worst[0]:
                     worst = (m, a, i, j)
     return worst
@@ -56,6 +75,8 @@ def main(path, cell, limit):
     except (OSError, ValueError) as e:
         print(f"clkbuf_balance: {e}")
         return 2
+    for m, a, b, i, j, x, y in past(t, limit):
+        print(f"{cell} {a}/{b} row {i} column {j}: {x:.6g} / {y:.6g}, mismatch {m * 100:.2f} % FAIL")
     worst = worst_mismatch(t)[0]
     print(f"{cell} in {path}: worst rise/fall mismatch {worst * 100:.1f} % (limit {limit * 100:.0f} %)")
     return 0 if worst <= limit else 1
@@ -64,4 +85,4 @@ def main(path, cell, limit):
 if __name__ == "__main__":
     if len(sys.argv) not in (3, 4):
         sys.exit(__doc__)
-    sys.exit(main(sys.argv[1], sys.argv[2], float(sys.argv[3]) if len(sys.argv) == 4 else 0.10))
+    sys.exit(main(sys.argv[1], sys.argv[2], float(sys.argv[3]) if len(sys.argv) == 4 else LIMIT))

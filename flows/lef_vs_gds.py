@@ -15,6 +15,8 @@ import klayout.db as kdb
 
 import lefgds
 
+SIZE_TOL = 1e-6  # um: SIZE and prBoundary are the same numbers, read as floats
+
 
 def main(lef, gds):
     macros, ly, bad = lefgds.load(lef, gds, "lef_vs_gds")
@@ -27,7 +29,7 @@ def main(lef, gds):
         b = cell.bbox_per_layer(bnd)
         if b.empty():
             bad.append(f"{name}: no prBoundary in the GDS")
-        elif m["size"] and (abs(b.width() * dbu - m["size"][0]) > 1e-6 or abs(b.height() * dbu - m["size"][1]) > 1e-6):
+        elif m["size"] and (abs(b.width() * dbu - m["size"][0]) > SIZE_TOL or abs(b.height() * dbu - m["size"][1]) > SIZE_TOL):
             bad.append(f"{name}: LEF SIZE {m['size']} but prBoundary {b.width() * dbu} x {b.height() * dbu}")
         metal = kdb.Region(cell.begin_shapes_rec(m1)).merged()
         labels = lefgds.labels(ly, cell)

@@ -522,6 +522,64 @@ damage_lef_antenna() {  # INV_1 A's gate area halved in a LEF copy: the GDS reco
   grep -q "^INV_1.A: ANTENNAGATEAREA" <<< "$out" || { echo "INV_1.A not named"; return 1; }
 }
 check damage_lef_antenna "damage: INV_1 pin A's ANTENNAGATEAREA halved in a LEF copy is caught by the recomputation from the GDS" damage_lef_antenna
+# The limits of lef_vs_gds, lef_antenna and clkbuf_balance at their edge
+# (flows/view_limits.py): copies of the whole library file with one
+# number just past the limit (each side, each kind: the gate must fail
+# naming that item alone) or just inside (it must pass).
+VL_ARGS=(--lib "$TT" --lef build/branchsense.lef --gds build/branchsense.gds)
+check limits_lef_pins "lef_vs_gds at its limits: NAND3_PHS1.CLK rect edges (left, bottom, right, top) moved out as far as the Metal1 reaches pass, 1 dbu further fail naming that pin alone; XOR3_PHD1 SIZE width and height 1.2 x its 1e-6 um tolerance off each side fail, 0.8 x pass" \
+  "$PYTHON_EXE" flows/view_limits.py pins --out "$T/damage/limits_pins" "${VL_ARGS[@]}"
+check limits_lef_antenna "lef_antenna at its limit: NAND3_PHS1.A2 ANTENNAGATEAREA and INV_1.Y ANTENNADIFFAREA 1.2 x the 1e-4 um2 tolerance above and below the GDS area fail naming that pin alone; 0.8 x pass" \
+  "$PYTHON_EXE" flows/view_limits.py antenna --out "$T/damage/limits_antenna" "${VL_ARGS[@]}"
+check limits_clkbuf "clkbuf_balance at its limit: CLKBUF's middle table point with rise 10.1 % above and below fall, in the delay and the transition tables, fails naming that point alone; 9.9 % passes" \
+  "$PYTHON_EXE" flows/view_limits.py clkbuf --out "$T/damage/limits_clkbuf" "${VL_ARGS[@]}"
+limits_gate_damage() {  # GATE KIND FILE OLD NEW [OLD NEW]: a copy of flows/ whose FILE has each OLD replaced (once) by NEW; view_limits GATE run from the copy must exit 1 with a "must fail" case not as expected (KIND loose) or a "must pass" one (tight), and no other kind
+  local gate=$1 kind=$2 file=$3; shift 3
+  local d=$T/damage/limits_${gate}_$kind; rm -rf "$d"; mkdir -p "$d" && cp -r flows "$d/flows" || return 1
+  python3 - "$d/flows/$file" "$@" <<'PY' || return 1
+import sys
+path, pairs = sys.argv[1], sys.argv[2:]
+text = open(path).read()
+for old, new in zip(pairs[::2], pairs[1::2]):
+    if text.count(old) != 1:
+        sys.exit(f"limits_gate_damage: {old!r} found {text.count(old)} times in {path}")
+    text = text.replace(old, new)
+what = "; ".join(f"{o} -> {n}" for o, n in zip(pairs[::2], pairs[1::2]))
+open(path, "w").write(f"# DELIBERATE TEST BUG (flows/test.sh limits_gate_damage): {what}\n" + text)
+PY
+  local out; out=$("$PYTHON_EXE" "$d/flows/view_limits.py" "$gate" --out "$d/out" "${VL_ARGS[@]}"); local rc=$?
+  echo "$out"
+  local want="must fail" other="must pass"; [ "$kind" = tight ] && { want="must pass"; other="must fail"; }
+  [ $rc = 1 ] || { echo "expected exit 1 (a case not as expected), got $rc"; return 1; }
+  grep -q "^NOT .*: $want" <<< "$out" || { echo "no '$want' case came out wrong"; return 1; }
+  ! grep -q "^NOT .*: $other" <<< "$out" || { echo "a '$other' case came out wrong too"; return 1; }
+}
+check damage_limits_lef_pins_loose "damage: a copy of lef_vs_gds that lets a rect 1 dbu off its Metal1 and SIZE 1.5e-6 um off pass: limits_lef_pins run with it names its just-past cases as passing (exit 1)" \
+  limits_gate_damage pins loose lef_vs_gds.py "(box - net).is_empty()" "(box - net.sized(1)).is_empty()" "SIZE_TOL = 1e-6" "SIZE_TOL = 1.5e-6"
+check damage_limits_lef_pins_tight "damage: a copy of lef_vs_gds that wants SIZE within 0.5e-6 um of the prBoundary: limits_lef_pins run with it names its just-inside cases as failing (exit 1)" \
+  limits_gate_damage pins tight lef_vs_gds.py "SIZE_TOL = 1e-6" "SIZE_TOL = 0.5e-6"
+check damage_limits_lef_antenna_loose "damage: a copy of lef_antenna with a 1.5e-4 um2 tolerance: limits_lef_antenna run with it names its just-past cases as passing (exit 1)" \
+  limits_gate_damage antenna loose lef_antenna.py "TOL = 1e-4" "TOL = 1.5e-4"
+check damage_limits_lef_antenna_tight "damage: a copy of lef_antenna with a 0.5e-4 um2 tolerance: limits_lef_antenna run with it names its just-inside cases as failing (exit 1)" \
+  limits_gate_damage antenna tight lef_antenna.py "TOL = 1e-4" "TOL = 0.5e-4"
+check damage_limits_clkbuf_loose "damage: a copy of clkbuf_balance with an 11 % limit: limits_clkbuf run with it names its just-past cases as passing (exit 1)" \
+  limits_gate_damage clkbuf loose clkbuf_balance.py "LIMIT = 0.10" "LIMIT = 0.11"
+check damage_limits_clkbuf_tight "damage: a copy of clkbuf_balance with a 9.8 % limit: limits_clkbuf run with it names its just-inside cases as failing (exit 1)" \
+  limits_gate_damage clkbuf tight clkbuf_balance.py "LIMIT = 0.10" "LIMIT = 0.098"
+limits_input() {  # KIND: view_limits without its GDS (no_gds) or with the LEF cut in half (cut_lef): no verdict (exit 2)
+  local d=$T/damage/limits_$1; rm -rf "$d"; mkdir -p "$d"
+  local lef=build/branchsense.lef gds=build/branchsense.gds
+  case $1 in
+    no_gds) gds=$d/none.gds ;;
+    cut_lef) lef=$d/cut.lef
+      { echo "# DELIBERATE TEST BUG (flows/test.sh limits_input): the library LEF cut after half its lines"
+        head -n $(( $(wc -l < build/branchsense.lef) / 2 )) build/branchsense.lef; } > "$lef" ;;
+  esac
+  "$PYTHON_EXE" flows/view_limits.py pins --out "$d/out" --lef "$lef" --gds "$gds"; local rc=$?
+  [ $rc = 2 ] || { echo "expected exit 2 (no verdict), got $rc"; return 1; }
+}
+check damage_limits_no_gds "damage: view_limits pins given a GDS that does not exist: no verdict (exit 2)" limits_input no_gds
+check damage_limits_cut_lef "damage: view_limits pins given the library LEF cut after half its lines: the gate fails the intact control, no verdict (exit 2)" limits_input cut_lef
 
 # ---- stage 5b: Liberty read by the tools, checked against fresh simulation --
 yosys_check() { yosys -q -p "read_liberty -lib $TT; read_liberty -lib $SS; read_verilog build/branchsense.v; hierarchy -check" ; }
