@@ -116,6 +116,36 @@
   net extraction from the pin label) and compares them with the LEF's
   ANTENNAGATEAREA / ANTENNADIFFAREA; a signal pin that reaches neither, a
   missing or extra statement, or a difference above 1e-4 um² fails it.
+- The limits of `lef_vs_gds`, `lef_antenna` and `clkbuf_balance` at their
+  edge (`flows/view_limits.py`, checks `limits_lef_pins`,
+  `limits_lef_antenna`, `limits_clkbuf`). Each copy is the whole library
+  file with one or two numbers changed (first line: a deliberate test
+  bug), so a just-past copy fails on one item while every other cell and
+  pin passes, and the gate must name that item alone. The limits are the
+  driver's own statement of what this page says (10 %, 1e-4 um², 1e-6 um),
+  not read from the gates; each gate must first pass the intact files.
+  - pins: for each edge (left, bottom, right, top), the rect of
+    NAND3_PHS1.CLK whose edge reaches furthest on the pin's Metal1 has that
+    edge moved out as far as the Metal1 reaches (the driver measures it)
+    and must pass; one database unit (1 nm)
+    further it must fail naming NAND3_PHS1.CLK alone. XOR3_PHD1's SIZE
+    width and height 1.2 x the 1e-6 um tolerance above and below the
+    prBoundary fail naming XOR3_PHD1 alone; 0.8 x passes.
+  - antenna: NAND3_PHS1.A2's ANTENNAGATEAREA and INV_1.Y's ANTENNADIFFAREA
+    set to the area recomputed from the GDS ± 1.2e-4 um² fail naming that
+    pin and statement alone; ± 0.8e-4 um² (both pins, opposite sides)
+    passes.
+  - clkbuf: at CLKBUF's middle table point (row 3, column 3), the rise
+    value set 10.1 % above and below the fall value, in the delay and in
+    the transition pair, fails naming that point alone (`clkbuf_balance`
+    now prints each point past its limit); 9.9 % passes.
+  - Copies of `flows/` with a gate loosened (lef_vs_gds taking the pin's
+    Metal1 grown by 1 dbu and a 1.5e-6 um SIZE tolerance; lef_antenna 1.5e-4
+    um²; clkbuf_balance 11 %) must make the driver name its just-past cases
+    (`damage_limits_*_loose`), and tightened (SIZE 0.5e-6 um; 0.5e-4 um²;
+    9.8 %) its just-inside ones (`damage_limits_*_tight`): exit 1. A
+    missing GDS and a LEF cut after half its lines give no verdict (exit
+    2: `damage_limits_no_gds`, `damage_limits_cut_lef`).
 - Both LEF checks (`lef_vs_gds`, `lef_antenna`) read the LEF whole with one
   strict reader (`flows/lefgds.py`): a statement it does not know, a number
   that is not a finite number or a file that stops before END LIBRARY is no
