@@ -810,26 +810,38 @@ for c in tt slow; do
   final arcs_bench_$c "the clocked gates' CLK->output evaluation (every TADL, DCVS and domino output) in the $c Liberty at least 0.95 x and at most 1.5 x the slowest evaluation of the every-vector benches at $c (the first cycle, from the DC point, left out)" \
     python3 flows/tadl/arcs_vs_bench.py --lib "$L" --corner $c --report "$T/arcs_bench_$c.json" $TADL $DOM
 done
-arcs_bench_planted() {  # CELL OUTPUT FACTOR PASS|FAIL: that output's table scaled to FACTOR x its slowest bench evaluation, the rest untouched
-  local d=$T/damage/arcs_bench_$1_$2_$3; mkdir -p "$d"
-  [ -s "$T/arcs_bench_tt.json" ] || { echo "no report of the intact comparison"; return 1; }
+arcs_bench_planted() {  # CORNER CELL OUTPUT FACTOR PASS|FAIL: that output's table in the CORNER Liberty scaled to FACTOR x its slowest bench evaluation there, the rest untouched
+  local c=$1; shift
+  local lib=$TT; [ "$c" = slow ] && lib=$SS
+  local d=$T/damage/arcs_bench_${c}_$1_$2_$3; mkdir -p "$d"
+  [ -s "$T/arcs_bench_$c.json" ] || { echo "no report of the intact comparison at $c"; return 1; }
   local k; k=$(python3 -c "
-import json; r = json.load(open('$T/arcs_bench_tt.json'))
+import json; r = json.load(open('$T/arcs_bench_$c.json'))
 o = [x for x in r['outputs'] if x['cell'] == '$1' and x['output'] == '$2'][0]
 print(f\"{$3 * o['bench_ps'] / o['liberty_ps']:.9f}\")") || return 1
   local kind=cell_fall; case $1 in *_DOM) kind=cell_rise ;; esac
-  python3 flows/damage_views.py lib_scale "$TT" "$d/tt.lib" "$1" "$2" rising_edge $kind "$k" || return 1
-  local out; out=$(python3 flows/tadl/arcs_vs_bench.py --lib "$d/tt.lib" --corner tt $TADL $DOM); local rc=$?
+  python3 flows/damage_views.py lib_scale "$lib" "$d/$c.lib" "$1" "$2" rising_edge $kind "$k" || return 1
+  local out; out=$(python3 flows/tadl/arcs_vs_bench.py --lib "$d/$c.lib" --corner $c $TADL $DOM); local rc=$?
   echo "$out" | grep -E "^$1 |FAIL|arcs_vs_bench"
   if [ "$4" = PASS ]; then [ $rc = 0 ]; return; fi
   [ $rc = 1 ] || { echo "the planted copy passed"; return 1; }
   [ "$(grep -c 'FAIL' <<< "$out")" = 1 ] && grep -q "^$1 *$2 .*FAIL" <<< "$out" || { echo "not $1 $2 alone"; return 1; }
 }
-final damage_arcs_bench_below "damage: a tt Liberty copy with NAND9_PHS1's CLK->HB at 0.949 x its slowest bench evaluation (every other output untouched): the comparison fails naming it alone" arcs_bench_planted NAND9_PHS1 HB 0.949 FAIL
-final damage_arcs_bench_above "damage: a tt Liberty copy with XOR9_PHD1's CLK->H at 1.501 x its slowest bench evaluation: the comparison fails naming it alone" arcs_bench_planted XOR9_PHD1 H 1.501 FAIL
-final damage_arcs_bench_dom "damage: a tt Liberty copy with NAND9_DOM's CLK->Y at 0.949 x its slowest bench evaluation: the comparison fails naming it alone" arcs_bench_planted NAND9_DOM Y 0.949 FAIL
+arcs_inside() {  # CORNER CELL OUTPUT CELL OUTPUT: the first output at 0.951 x, the second at 1.499 x: each copy passes
+  bash -c "$(declare -f arcs_bench_planted); T=$T TT=$TT SS=$SS TADL='$TADL' DOM='$DOM'; arcs_bench_planted $1 $2 $3 0.951 PASS && arcs_bench_planted $1 $4 $5 1.499 PASS"
+}
+final damage_arcs_bench_below "damage: a tt Liberty copy with NAND9_PHS1's CLK->HB at 0.949 x its slowest bench evaluation (every other output untouched): the comparison fails naming it alone" arcs_bench_planted tt NAND9_PHS1 HB 0.949 FAIL
+final damage_arcs_bench_above "damage: a tt Liberty copy with XOR9_PHD1's CLK->H at 1.501 x its slowest bench evaluation: the comparison fails naming it alone" arcs_bench_planted tt XOR9_PHD1 H 1.501 FAIL
+final damage_arcs_bench_dom "damage: a tt Liberty copy with NAND9_DOM's CLK->Y at 0.949 x its slowest bench evaluation: the comparison fails naming it alone" arcs_bench_planted tt NAND9_DOM Y 0.949 FAIL
+final damage_arcs_bench_dom_above "damage: a tt Liberty copy with NAND9_DOM's CLK->Y at 1.501 x its slowest bench evaluation: the comparison fails naming it alone" arcs_bench_planted tt NAND9_DOM Y 1.501 FAIL
 final arcs_bench_inside "the bench comparison passes tt Liberty copies with NAND9_PHS1's CLK->HB at 0.951 x and XOR9_PHD1's CLK->H at 1.499 x their slowest bench evaluation" \
-  bash -c "$(declare -f arcs_bench_planted); T=$T TT=$TT TADL='$TADL' DOM='$DOM'; arcs_bench_planted NAND9_PHS1 HB 0.951 PASS && arcs_bench_planted XOR9_PHD1 H 1.499 PASS"
+  arcs_inside tt NAND9_PHS1 HB XOR9_PHD1 H
+final arcs_bench_dom_inside "the bench comparison passes tt Liberty copies with NAND9_DOM's CLK->Y at 0.951 x and at 1.499 x its slowest bench evaluation" \
+  arcs_inside tt NAND9_DOM Y NAND9_DOM Y
+final damage_arcs_bench_slow_below "damage: a slow Liberty copy with NAND9_PHS1's CLK->HB at 0.949 x its slowest bench evaluation at slow: the comparison fails naming it alone" arcs_bench_planted slow NAND9_PHS1 HB 0.949 FAIL
+final damage_arcs_bench_slow_above "damage: a slow Liberty copy with XOR9_PHD1's CLK->H at 1.501 x its slowest bench evaluation at slow: the comparison fails naming it alone" arcs_bench_planted slow XOR9_PHD1 H 1.501 FAIL
+final arcs_bench_slow_inside "the bench comparison passes slow Liberty copies with NAND9_PHS1's CLK->HB at 0.951 x and XOR9_PHD1's CLK->H at 1.499 x their slowest bench evaluation at slow" \
+  arcs_inside slow NAND9_PHS1 HB XOR9_PHD1 H
 screen_fastest_bench() {  # the copy's Liberty (check damage_screen_fastest_units) against the benches: each cell fails
   local lib=$T/damage/screen_fastest/out/branchsense_typ_1p20V_25C.lib
   [ -s "$lib" ] || { echo "no Liberty from the copy (check damage_screen_fastest_units)"; return 1; }
