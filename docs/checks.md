@@ -214,9 +214,13 @@
     driving an SDL_N; the first cycle, from the DC point, left out), at the
     bench's CLK transition and load (`flows/tadl/arcs_vs_bench.py`). The
     tables hold histories and arrivals the benches do not apply, hence the
-    wider upper side. Planted: one output at 0.949 × (NAND9_PHS1 HB,
-    NAND9_DOM Y) and one at 1.501 × (XOR9_PHD1 H), the rest untouched, each
-    fails naming it alone; 0.951 × and 1.499 × pass; a bench run without
+    wider upper side. Planted, in a copy of the tt Liberty: one output at
+    0.949 × (NAND9_PHS1 HB, NAND9_DOM Y) and one at 1.501 × (XOR9_PHD1 H,
+    NAND9_DOM Y), the rest untouched, each fails naming it alone; 0.951 ×
+    and 1.499 × pass (NAND9_PHS1 HB and XOR9_PHD1 H; NAND9_DOM Y at both);
+    in a copy of the slow Liberty, against the slow benches: NAND9_PHS1 HB
+    at 0.949 × and XOR9_PHD1 H at 1.501 × each fail naming it alone, 0.951
+    × and 1.499 × pass; a bench run without
     its cycle list, a cycle list with a `nan` delay, a Liberty file missing
     or with a table `nan`: each fails.
   - `damage_screen_fastest_units`, `damage_screen_fastest`: a copy of the
