@@ -85,13 +85,15 @@ def read_waves(path):
     that it is a deliberate test bug); after the names every non-empty line
     must hold one number per name, else ValueError names the line."""
     lines = open(path).read().split("\n")
+    skipped = 0
     while lines and lines[0].startswith("#"):
         lines.pop(0)
+        skipped += 1
     names = lines[0].split() if lines else []
     if len(names) < 2:
-        raise ValueError(f"{path}: no vector names on its first line")
+        raise ValueError(f"{path}: no vector names on line {skipped + 1}")
     cols = [[] for _ in names]
-    for n, ln in enumerate(lines[1:], 2):
+    for n, ln in enumerate(lines[1:], skipped + 2):
         p = ln.split()
         if not p:
             continue
