@@ -482,6 +482,23 @@ class LvsSize(unittest.TestCase):
                 self.assertAlmostEqual(2 * abs(v - was) / (v + was), r, places=12)
 
 
+# ---------------------------------------------------------------- hold.py judge
+class HoldJudge(unittest.TestCase):
+    def test_crossing_extreme_is_the_lowest_of_a_high_output_and_the_highest_of_a_low_one(self):
+        t = [0.0, 1.0, 2.0, 3.0]
+        w = Wave(t, [0.6, 0.2, 0.9, 0.4])                      # dip first, then peak
+        self.assertEqual(hold.crossing_extreme(w, 1, 0.0, 3.0), (0.2, 1.0))
+        self.assertEqual(hold.crossing_extreme(w, 0, 0.0, 3.0), (0.9, 2.0))
+        w = Wave(t, [0.4, 0.9, 0.2, 0.6])                      # peak first, then dip
+        self.assertEqual(hold.crossing_extreme(w, 1, 0.0, 3.0), (0.2, 2.0))
+        self.assertEqual(hold.crossing_extreme(w, 0, 0.0, 3.0), (0.9, 1.0))
+
+    def test_crossing_extreme_reads_only_the_hold_window(self):
+        w = Wave([0.0, 1.0, 2.0, 3.0], [0.1, 0.8, 0.7, 1.0])   # the extremes at 0 and 3 lie outside [1, 2]
+        self.assertEqual(hold.crossing_extreme(w, 1, 1.0, 2.0), (0.7, 2.0))
+        self.assertEqual(hold.crossing_extreme(w, 0, 1.0, 2.0), (0.8, 1.0))
+
+
 if __name__ == "__main__":
     r = unittest.main(exit=False, verbosity=1).result
     sys.exit(0 if r.wasSuccessful() else 1)

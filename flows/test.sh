@@ -168,7 +168,7 @@ row_damage() {  # two copies: INV_1 with its NMOS gate on VSS (output stuck high
   expect_fail python3 flows/row_vectors.py --prep "$T/damage/row" --runs "$T/damage/row/runs" --corner tt INV_1 || return 1
   expect_fail python3 flows/row_vectors.py --prep "$T/damage/row" --runs "$T/damage/row/runs" --corner tt FILL1
 }
-check sdl_hold "SDL_N + SDL_P, extracted, store Q=1 and Q=0, hold through a 2 ns precharge phase at slow: Q, QB margin >= 0.4 VDD" \
+check sdl_hold "SDL_N + SDL_P, extracted, store Q=1 and Q=0, hold through a 2 ns precharge phase at slow: Q, QB end margin >= 0.4 VDD, no VDD/2 crossing in the hold phase, inputs within 0.05 VDD of their precharge level at the operating point (run = simulate, then judge the run folder)" \
   python3 flows/tadl/hold.py run --corner slow --netlist-dir build/prep SDL_N SDL_P
 sdl_cut() {  # CELL: a copy with the Q feedback gates cut (floating) must lose a stored value at slow
   python3 flows/tadl/mutate.py cut-feedback "build/prep/$1.sp" "$T/damage/$1.cut.sp" || return 1
@@ -778,6 +778,26 @@ report_damage() {  # a copy of the record with one number changed must be told a
   expect_fail python3 flows/report/report.py --check --out "$T/report_damage"
 }
 final damage_report_number "damage: one area number of the committed record changed in a copy is caught by the regeneration check" report_damage
+# The SDL hold judgement (flows/tadl/hold.py judge) on copies of this run's
+# SDL_N_slow and SDL_P_slow run folders (check sdl_hold), judged together:
+# ONE sample of ONE output in ONE store of ONE cell set 1 % of VDD past the
+# limit fails naming that cell, store, output and term alone; 1 % inside
+# passes (values and sample times: flows/tadl/hold_planted.py).
+sdl_hold_planted() { python3 flows/tadl/hold_planted.py --src build/tadl/hold --out "$T/damage/hold_planted" "$@"; }
+final damage_hold_margin_high "damage: copies of the SDL hold runs with an output holding high at 0.9 VDD - 1 % VDD (0.9612 V at slow) at its end-of-hold sample, SDL_N store 1 Q, then SDL_P store 2 QB (the rest intact): the judgement fails naming that cell, store and output's end margin alone" \
+  sdl_hold_planted margin_high_N_Q_past margin_high_P_QB_past
+final damage_hold_margin_low "damage: copies of the SDL hold runs with an output holding low at 0.1 VDD + 1 % VDD (0.1188 V) at its end-of-hold sample, SDL_N store 3 QB, then SDL_P store 4 Q: the judgement fails naming that cell, store and output's end margin alone" \
+  sdl_hold_planted margin_low_N_QB_past margin_low_P_Q_past
+final damage_hold_cross "damage: copies of the SDL hold runs with one mid-hold sample across VDD/2 by 1 % VDD, the end value intact: SDL_P store 3 Q (high) at 0.5292 V, SDL_N store 1 QB (low) at 0.5508 V: the judgement fails naming that cell, store and output's VDD/2 crossing alone" \
+  sdl_hold_planted cross_high_P_Q_past cross_low_N_QB_past
+final hold_planted_inside "the SDL hold judgement passes copies with the same six samples 1 % VDD inside the limit (0.9828 V high and 0.0972 V low at the end of hold; 0.5508 V high and 0.5292 V low mid-hold)" \
+  sdl_hold_planted margin_high_N_Q_inside margin_high_P_QB_inside margin_low_N_QB_inside margin_low_P_Q_inside cross_high_P_Q_inside cross_low_N_QB_inside
+final damage_hold_op "damage: copies of the SDL hold runs with one latch input's operating point (the first sample) 0.05 VDD + 1 % VDD off its precharge level: SDL_N's H at 1.0152 V, SDL_P's LB at 0.0648 V: the judgement fails naming that cell and input alone" \
+  sdl_hold_planted op_N_H_past op_P_LB_past
+final hold_op_inside "the SDL hold judgement passes copies with SDL_N's H at 1.0368 V and SDL_P's LB at 0.0432 V at the operating point (0.05 VDD - 1 % VDD off the precharge level)" \
+  sdl_hold_planted op_N_H_inside op_P_LB_inside
+final damage_hold_judge_input "damage: hold.py judge given copies of the SDL hold runs with SDL_N's wave.txt removed, SDL_P's wave.txt with a line cut in half, SDL_P's run.json removed, SDL_N's run.json cut two thirds in: each fails naming that file and its fault, the other cell passing" \
+  sdl_hold_planted input_no_wave input_wave_line_cut input_no_runfile input_runfile_cut
 # The planted Liberty copies of the arrival check: NAND9_PHS1's CLK->HB
 # table scaled so that its value is just past 10 % from the slowest
 # evaluation of the intact run (its simulations, read back), on each side,

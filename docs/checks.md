@@ -26,7 +26,8 @@
   for the Python flows' picks: the waveform extremes (`waves.py`), the
   every-vector benches' worst CLK->output, lowest stay-high and highest
   stay-low output and smallest swing (`vectors.py`, `domino.py`), the SDL
-  hold margins (`hold.py`), the slowest bench evaluation and the largest
+  hold margins and the extreme a VDD/2 crossing is reported with
+  (`hold.py`), the slowest bench evaluation and the largest
   Liberty set-up (`arcs_vs_bench.py`, `arrival.py`), the clock buffer's
   rise/fall mismatch, the row cells' worst delay (`report/unmet.py`), the
   kit flop's CLK->Q and worst logic toggle (`report/kit.py`), the
@@ -388,6 +389,55 @@
   their Verilog models (see [TADL cells](cells.md)): PreH-Sing-1 NANDs, PreH-Diff-1
   XORs, DCVS XORs and NANDs (with an SDL_N load), domino NANDs; the SDL_N and
   SDL_P latches hold both values through a precharge phase at slow.
+- SDL hold (`sdl_hold`, `flows/tadl/hold.py run`): SDL_N and SDL_P,
+  extracted, at slow (1.08 V), store Q = 1, 0, 1, 0, each held through a
+  2 ns precharge phase. A run passes if both latch inputs sit within
+  0.05 VDD of their precharge level at the operating point and, in every
+  store, Q and QB end the hold phase (50 ps before the next evaluation)
+  at least 0.4 VDD (0.432 V) from VDD/2 on their own side, each within
+  0.1 VDD of its rail, and neither crosses VDD/2 anywhere in the hold
+  phase. Measured: margin 0.540 V (0.5 VDD) on both cells. `run` simulates
+  (ngspice; the run folder keeps `wave.txt` and `run.json`: cell, corner,
+  latch kind, VDD, the limit, the stop time, each store's value and hold
+  window) and then judges that folder; `hold.py judge RUNDIR...` judges
+  saved folders alone (same report, a closing count, exit 1 if any
+  fails) and names each failing store, output and term ("FAIL store K
+  (Q=V, hold ...) QB: end margin ..." or "... crossed VDD/2 ...", "FAIL
+  operating point: H at ..."). `damage_hold_cut_SDL_N`, `_SDL_P`: a copy
+  with the Q feedback gates cut loses a stored value (LOST).
+  The planted cases (final checks on copies of this run's two run folders
+  in `build/test/damage/hold_planted/`, both judged together, made by
+  `flows/tadl/hold_planted.py` at the judge's own sample times through
+  `hold.hold_windows`; δ = 1 % of VDD = 10.8 mV; stores 1 and 3 hold
+  Q = 1, stores 2 and 4 Q = 0):
+  - `damage_hold_margin_high`: an output holding high set to
+    0.9 VDD − δ = 0.9612 V at its end-of-hold sample (margin 0.4212 V
+    against 0.432 V): SDL_N store 1 Q, then SDL_P store 2 QB;
+  - `damage_hold_margin_low`: an output holding low at
+    0.1 VDD + δ = 0.1188 V: SDL_N store 3 QB, then SDL_P store 4 Q;
+  - `damage_hold_cross`: one sample in the middle of the hold window
+    across VDD/2 by δ, the end value intact: SDL_P store 3 Q (high) at
+    0.5292 V, SDL_N store 1 QB (low) at 0.5508 V;
+  - `damage_hold_op`: one input's first sample (the operating point)
+    0.05 VDD + δ off its precharge level: SDL_N's H at 1.0152 V, SDL_P's
+    LB at 0.0648 V (this copy is written by `hold_planted.py` in
+    `plant_wave.py`'s form: `plant_wave.py` sets samples strictly inside
+    a wave only).
+  Each must fail (exit 1) with exactly one FAIL line in the reports, in
+  the planted cell's, naming that store, output and term (or that input)
+  with the planted margin, extreme or value to 0.1 mV, the table row LOW
+  (margin) or LOST (crossing), the other cell passing and the closing
+  count 1 of 2 naming that run alone. `hold_planted_inside` and
+  `hold_op_inside`: the same eight samples δ inside (0.9828 V and
+  0.0972 V at the end of hold, 0.5508 V high and 0.5292 V low mid-hold,
+  H at 1.0368 V, LB at 0.0432 V): each passes, 2 of 2.
+  `damage_hold_judge_input`: SDL_N's `wave.txt` removed, SDL_P's
+  `wave.txt` with one line cut to half its length, SDL_P's `run.json`
+  removed, SDL_N's `run.json` cut two thirds in: each fails with the
+  planted folder's ERROR naming that file and its fault (missing, the
+  line not 5 numbers, unreadable), the other cell passing. Measured
+  (`sdl_hold`, the two cut checks and these seven, run alone in that
+  order on this 8-core machine): each as expected, 0 to 2 s each.
 - Static row cells, post-extraction (`flows/row_vectors.py`): INV, BUF and
   CLKBUF every input vector at tt and slow against their Verilog models;
   TIEHI/TIELO at their rail (DC); TAP and FILL draw no DC current between the
