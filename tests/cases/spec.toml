@@ -326,7 +326,7 @@ what = "DRC and LVS of a cell: Metal1 spacing cut, a contact dropped, a rail cut
 test = ["damage_m1_space", "damage_drop_cont", "damage_fill_rail", "damage_kit_plant", "damage_kit_mirror"]
 [[fault]]
 what = "LVS alone: one device's W or L just past the LVS set-up's tolerance; two ports swapped in the .SUBCKT line"   # spec (guide)
-test = ["damage_lvs_wl", "damage_lvs_ports"]
+test = ["lvs_size_kit_row", "lvs_size_kit_tadl", "lvs_size_netgen", "damage_xor_pin_swap"]
 [[fault]]
 what = "DRC: one shape one grid step short of its rule"   # spec "Sign-off at its limits"
 test = "damage_drc_grid"
