@@ -890,6 +890,36 @@ final damage_arcs_bench_no_cycles "damage: the bench comparison given a copy of 
 final damage_arcs_bench_nan_cycle "damage: the bench comparison given a copy of NAND9_PHS1's cycle list with one delay nan fails" arcs_bench_input nan_cycle
 final damage_arcs_bench_no_lib "damage: the bench comparison given a Liberty file that is not there fails" arcs_bench_input no_lib
 final damage_arcs_bench_nan_lib "damage: the bench comparison given a tt Liberty copy whose NAND9_PHS1 CLK->H evaluation table is nan fails" arcs_bench_input nan_lib
+# The every-vector benches' judgement (vectors.py judge, domino.py judge) on
+# copies of this run's NAND3_PHS1 and XOR3_PHD1 (tt, slow) and NAND3_DOM
+# (tt, slow) run folders (checks tadl_vectors, domino_vectors), each bench's
+# judged together: ONE sample of ONE vector in ONE cycle of ONE run set 1 %
+# of VDD past a limit fails naming that run, cycle and term alone; 1 %
+# inside passes (cycles, values and the judge's own sample times:
+# flows/tadl/bench_planted.py).
+bench_planted() { python3 flows/tadl/bench_planted.py "$1" --out "$T/damage/bench_planted_$1" "${@:2}"; }
+final damage_tadl_stay_high "damage: copies of the TADL bench runs with the output staying high at VDD/2 - 1 % VDD mid-evaluation, NAND3_PHS1 tt cycle 20 HB (0.588 V), then XOR3_PHD1 slow cycle 26 H (0.5292 V), the rest intact: the judgement fails naming that run, cycle and stay-high dip alone" \
+  bench_planted tadl stay_high_hb_past stay_high_h_past
+final damage_tadl_full_swing "damage: copies of the TADL bench runs with one output at the end-of-evaluation sample 1 % VDD past its rail's 10 %: NAND3_PHS1 slow cycle 35 H staying high at 0.9612 V, then XOR3_PHD1 tt cycle 28 HB fallen at 0.132 V: the judgement fails naming that run, cycle and full swing alone" \
+  bench_planted tadl swing_high_past swing_low_past
+final damage_tadl_precharge "damage: copies of the TADL bench runs with H (NAND3_PHS1 tt, after cycle 40, 1.068 V), then HB (XOR3_PHD1 slow, after cycle 60, 0.9612 V) at 0.9 VDD - 1 % VDD at the end of the next precharge: the judgement fails naming that run, cycle and incomplete precharge alone" \
+  bench_planted tadl precharge_h_past precharge_hb_past
+final damage_tadl_latch_hold "damage: copies of the TADL bench runs with the latch output at its end-of-precharge sample 1 % VDD past its rail's 10 %: NAND3_PHS1 slow cycle 44 Q high at 0.9612 V, then XOR3_PHD1 tt cycle 70 QB low at 0.132 V: the judgement fails naming that run, cycle and latch hold alone" \
+  bench_planted tadl latch_q_high_past latch_qb_low_past
+final tadl_planted_inside "the TADL bench judgement passes copies with the same eight samples 1 % VDD inside their limits (stay-high 0.612 V tt, 0.5508 V slow; high rail 1.092 V tt, 0.9828 V slow; low rail 0.108 V tt)" \
+  bench_planted tadl stay_high_hb_inside stay_high_h_inside swing_high_inside swing_low_inside precharge_h_inside precharge_hb_inside latch_q_high_inside latch_qb_low_inside
+final damage_tadl_judge_input "damage: vectors.py judge given copies of the TADL bench runs with a wave.txt removed, a wave.txt line cut in half, a verilog.txt removed, one cycle's line gone from a verilog.txt, a bench.json removed, a bench.json cut two thirds in, a run folder gone: each fails naming that run and file, the others passing" \
+  bench_planted tadl input_no_wave input_wave_line_cut input_no_reference input_reference_cycle_gone input_no_setup input_setup_cut input_no_folder
+final damage_domino_precharge "damage: copies of the domino bench runs with Y at 0.1 VDD + 1 % VDD, NAND3_DOM tt cycle 17 at the end of precharge (0.132 V), then NAND3_DOM slow cycle 31 mid-precharge after falling low (0.1188 V): the judgement fails naming that run, cycle and precharge alone" \
+  bench_planted domino pre_end_past pre_back_up_past
+final damage_domino_evaluation "damage: copies of the domino bench runs with Y at the end of evaluation 1 % VDD past its rail's 10 %: NAND3_DOM slow cycle 12 (AND = 1) at 0.9612 V fails naming that run, cycle and evaluation alone; NAND3_DOM tt cycle 27 (AND = 0) at 0.132 V fails naming that run and cycle with evaluation and stay-low glitch (the sample lies in the stay-low window)" \
+  bench_planted domino eval_high_past eval_low_past
+final damage_domino_glitch "damage: a copy of the domino bench runs with Y at 0.1 VDD + 1 % VDD (0.1188 V) mid-evaluation in NAND3_DOM slow cycle 52 (AND = 0): the judgement fails naming that run, cycle and stay-low glitch alone" \
+  bench_planted domino glitch_past
+final domino_planted_inside "the domino bench judgement passes copies with the same five samples 1 % VDD inside their limits (0.108 V tt, 0.0972 V slow low; 0.9828 V slow high)" \
+  bench_planted domino pre_end_inside pre_back_up_inside eval_high_inside eval_low_inside glitch_inside
+final damage_domino_judge_input "damage: domino.py judge given copies of the domino bench runs with a wave.txt removed, a wave.txt line cut in half, a bench.json removed, a bench.json cut two thirds in, a run folder gone: each fails naming that run and file, the other passing" \
+  bench_planted domino input_no_wave input_wave_line_cut input_no_setup input_setup_cut input_no_folder
 
 # Damaged schematics of the routed block against its one Magic extraction;
 # each first re-runs the undamaged compare as a control.

@@ -6,11 +6,18 @@ library only.
   domino.py [--corner tt|slow]... [--jobs N] [--netlist F]... [--netlist-dir D]
             [--load-ff C] [--period NS] [--edge PS] [--seed S] [--tag T] CELL...
 
+  domino.py judge RUNDIR...
+
 Netlists: every --netlist file is included (must define CELL); without
 --netlist, D/CELL.sp (D defaults to build/prep: `branchsense prep --ext EXT
 --out DIR CELL` writes DIR/prep/CELL.sp from the Magic extraction).  Output:
-build/domino/runs/CELL[_T]_CORNER/ (deck, log, summary.json).  Exit status 1
-on any failure or tool error.
+build/domino/runs/CELL[_T]_CORNER/ (--out sets the first two): deck, log,
+the simulation's wave.txt and bench.json (what the judgement reads), then
+summary.json and cycles.json.  Exit status 1 on any failure or tool error.
+`judge` judges saved run folders again from their wave.txt and bench.json
+alone (nothing written): the same summaries and a closing count; exit
+status 1 if any fails or a folder or one of those files is missing or
+garbled (an error naming it).
 
 Vectors: the order flows/tadl/vectors.py uses for the NAND cells (its
 `vector_order`, same seed): long idle, all-ones alternating with each
@@ -100,14 +107,29 @@ def highest_stay_low(peaks):
     return high
 
 
-def run_one(cell, corner, a):
+def sample_times(k, period_s, edge_s):
+    """The times (s) the judgement reads in cycle k (50 % duty): CLK rise
+    (50 %) `rise` and fall `fall`; `precharge`, the low phase from k*T to the
+    start of the CLK rise (Y, once below 10 % VDD, stays there);
+    `precharge_end`, Y's sample just before the CLK rise; `eval_end`, Y's
+    sample just before the CLK fall; `glitch`, the window a cycle with
+    AND = 0 keeps Y below 10 % VDD (start of the rise to end of the fall)."""
+    T, e = period_s, edge_s
+    tr, tf = k * T + T / 2, (k + 1) * T
+    return dict(rise=tr, fall=tf, precharge=(k * T, tr - e / 2), precharge_end=tr - e, eval_end=tf - e,
+                glitch=(tr - e / 2, tf + e / 2))
+
+
+# A run is two steps, one code path (as in vectors.py): `simulate` (ngspice)
+# leaves wave.txt and bench.json (cell, corner, VDD, period, edge, load, the
+# vector of each cycle, the stop time, netlists, tool time) in the run
+# folder; `judge` reads only those two.
+def simulate(cell, corner, a, out):
+    """ngspice for CELL at CORNER into the (new, empty) folder out; writes
+    bench.json last.  Raises on a tool failure."""
     t_start = time.time()
     n = width_of(cell)
-    name = f"{cell}_{a.tag}_{corner}" if a.tag else f"{cell}_{corner}"
-    out = os.path.join(a.out, name)
-    shutil.rmtree(out, ignore_errors=True)
-    os.makedirs(out)
-    res = dict(cell=cell, corner=corner, run=name, fail=[])
+    setup = dict(cell=cell, corner=corner, run=os.path.basename(out))
     files = a.netlist or [os.path.join(a.netlist_dir, f"{cell}.sp")]
     for f in files:
         if not os.path.exists(f):
@@ -116,19 +138,18 @@ def run_one(cell, corner, a):
     want = [f"A{i}" for i in range(1, n + 1)] + ["CLK", "Y", "VDD", "VSS"]
     if ports != want:
         raise RuntimeError(f"{cell}: subckt ports {ports} in {files}, want {want}")
-    res["netlists"] = [os.path.relpath(os.path.abspath(f), ROOT) for f in files]
+    setup["netlists"] = [os.path.relpath(os.path.abspath(f), ROOT) for f in files]
     seq = [format(v, f"0{n}b") for v in vectors.vector_order(n, a.seed)]
     if len(set(seq)) != 1 << n:
         raise RuntimeError("vector order misses vectors")
     T, e, load = a.period * 1e-9, a.edge * 1e-12, a.load_ff * 1e-15
-    tlow = T / 2
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), out)
     with open(os.path.join(out, ".spiceinit"), "a") as f:
         f.write("\nset num_threads=1\n")
     wpath = os.path.join(out, "wave.txt")
     t0 = time.time()
-    res["retry"] = None
+    setup["retry"] = None
     for ms in (None, e):        # rerun once with the step capped if gear gives up
         text, vdd, tstop = deck(cell, n, corner, files, seq, T, e, load, ms)
         with open(os.path.join(out, "bench.sp"), "w") as f:
@@ -140,19 +161,43 @@ def run_one(cell, corner, a):
         logtxt = open(os.path.join(out, "ngspice.log")).read()
         m = re.search(r"(?i)timestep too small.*", logtxt)
         if m and ms is None:
-            res["retry"] = f"{m.group(0).strip()}; rerun with max step {e * 1e12:.0f} ps"
+            setup["retry"] = f"{m.group(0).strip()}; rerun with max step {e * 1e12:.0f} ps"
             continue
         break
-    res["spice_s"] = round(time.time() - t0, 1)
+    setup["spice_s"] = round(time.time() - t0, 1)
     if r.returncode != 0 or not os.path.exists(wpath):
         raise RuntimeError(f"ngspice failed (rc {r.returncode}), see {out}/ngspice.log")
     bad = [l for l in logtxt.splitlines() if re.search(r"(?i)error|singular|timestep too small|could not find", l)]
     if bad:
         raise RuntimeError(f"ngspice reported: {bad[0].strip()[-200:]} (see {out}/ngspice.log)")
-    W = read_waves(wpath)
+    setup.update(vdd=vdd, period_ns=a.period, edge_ps=a.edge, load_ff=a.load_ff, tstop_s=tstop, vectors=seq,
+                 simulate_s=time.time() - t_start)
+    with open(os.path.join(out, vectors.SETUP), "w") as f:
+        json.dump(setup, f, indent=1)
+
+
+def judge(out):
+    """(result dict, per-cycle rows) of the run folder out, from its
+    bench.json and wave.txt alone.  Raises naming what is missing or
+    garbled."""
+    t_start = time.time()
+    b = vectors.read_setup(out, ("cell", "corner", "run", "netlists", "retry", "spice_s", "vdd", "period_ns",
+                                 "edge_ps", "load_ff", "tstop_s", "vectors", "simulate_s"))
+    cell, seq, vdd = b["cell"], b["vectors"], b["vdd"]
+    n = width_of(cell)
+    if not seq or any(len(v) != n or set(v) - set("01") for v in seq):
+        raise RuntimeError(f"{os.path.join(out, vectors.SETUP)}: vectors are not {n}-bit words")
+    res = dict(cell=cell, corner=b["corner"], run=b["run"], fail=[], netlists=b["netlists"], retry=b["retry"],
+               spice_s=b["spice_s"])
+    T, e = b["period_ns"] * 1e-9, b["edge_ps"] * 1e-12
+    vectors.need_files(out, ["wave.txt"])
+    W = read_waves(os.path.join(out, "wave.txt"))
+    for v in ("v(clk)", "v(y)", "i(vvdd)"):
+        if v not in W:
+            raise RuntimeError(f"{os.path.join(out, 'wave.txt')}: no vector {v}")
     clk, Y, iv = W["v(clk)"], W["v(y)"], W["i(vvdd)"]
-    if clk.t[-1] < tstop * (1 - 1e-6):
-        raise RuntimeError(f"transient stopped at {clk.t[-1]:.4g} s of {tstop:.4g} s")
+    if clk.t[-1] < b["tstop_s"] * (1 - 1e-6):
+        raise RuntimeError(f"{os.path.join(out, 'wave.txt')}: transient stopped at {clk.t[-1]:.4g} s of {b['tstop_s']:.4g} s")
     q = sum((iv.t[j + 1] - iv.t[j]) * (iv.y[j] + iv.y[j + 1]) / 2 for j in range(len(iv.t) - 1))
     res["energy_fj"] = round(-q * vdd / len(seq) * 1e15, 2)
 
@@ -162,21 +207,23 @@ def run_one(cell, corner, a):
     rows = []
     for k, vec in enumerate(seq):
         want = int(vec.count("1") == n)
-        tin, tr, tf = k * T + 0.25 * tlow, k * T + tlow, (k + 1) * T
+        st = sample_times(k, T, e)
+        tr, tf = st["rise"], st["fall"]
         # precharge: Y low before the CLK rise, and once low (it may still
         # be falling from the last evaluation) it stays low to the rise
-        tl = Y.fall_cross(k * T, tr - e / 2, lo) if k else 0.0
-        if tl is None and Y.at(k * T) <= lo:
-            tl = k * T
+        p0, p1 = st["precharge"]
+        tl = Y.fall_cross(p0, p1, lo) if k else 0.0
+        if tl is None and Y.at(p0) <= lo:
+            tl = p0
         tp50 = Y.fall_cross(k * T - e / 2, tr, half) if k else None
         precharges.append(None if tp50 is None else tp50 - k * T)
-        if tl is None or Y.at(tr - e) > lo:
-            pre_f.append((k, vec, f"Y {Y.at(tr - e):.3f} V before the CLK rise (want < {lo:.3f} V)"))
+        if tl is None or Y.at(st["precharge_end"]) > lo:
+            pre_f.append((k, vec, f"Y {Y.at(st['precharge_end']):.3f} V before the CLK rise (want < {lo:.3f} V)"))
         else:
-            vp, tp = Y.max_in(tl, tr - e / 2)
+            vp, tp = Y.max_in(tl, p1)
             if vp > lo + 1e-6:   # (tl itself sits on the limit)
                 pre_f.append((k, vec, f"Y back up to {vp:.3f} V at {tp * 1e9:.3f} ns in precharge"))
-        ve = Y.at(tf - e)
+        ve = Y.at(st["eval_end"])
         if (want and ve < hi) or (not want and ve > lo):
             eval_f.append((k, vec, f"Y {ve:.3f} V at the end of evaluation, want {want}"))
         d = peak = None
@@ -188,7 +235,7 @@ def run_one(cell, corner, a):
                 rows.append(dict(k=k, vec=vec, delay_ps=round((c - tr) * 1e12, 2)))
                 d = c - tr
         else:
-            vm, tm = Y.max_in(tr - e / 2, tf + e / 2)
+            vm, tm = Y.max_in(*st["glitch"])
             peak = (vm, tm)
             if vm > lo:
                 glitch_f.append((k, vec, f"Y glitched to {vm:.3f} V at {tm * 1e9:.3f} ns (should stay low)"))
@@ -196,7 +243,7 @@ def run_one(cell, corner, a):
         peaks.append(peak)
     worst_d, worst_p = vectors.worst_delay(delays), vectors.worst_delay(precharges)
     max_low = highest_stay_low(peaks)
-    res.update(period_ns=a.period, edge_ps=a.edge, load_ff=a.load_ff)
+    res.update(period_ns=b["period_ns"], edge_ps=b["edge_ps"], load_ff=b["load_ff"])
     res.update(vdd=vdd, cycles=len(seq), vectors=1 << n,
                worst_delay_ps=None if worst_d[1] is None else round(worst_d[0] * 1e12, 1),
                worst_delay_vec=None if worst_d[1] is None else seq[worst_d[1]],
@@ -207,7 +254,17 @@ def run_one(cell, corner, a):
     for lst, what in ((pre_f, "precharge failures"), (eval_f, "evaluation failures"), (glitch_f, "stay-low glitches")):
         if lst:
             res["fail"].append(f"{len(lst)} {what}")
-    res["total_s"] = round(time.time() - t_start, 1)
+    res["total_s"] = round(b["simulate_s"] + time.time() - t_start, 1)
+    return res, rows
+
+
+def run_one(cell, corner, a):
+    name = f"{cell}_{a.tag}_{corner}" if a.tag else f"{cell}_{corner}"
+    out = os.path.join(a.out, name)
+    shutil.rmtree(out, ignore_errors=True)
+    os.makedirs(out)
+    simulate(cell, corner, a, out)
+    res, rows = judge(out)
     with open(os.path.join(out, "cycles.json"), "w") as f:
         json.dump(rows, f)
     with open(os.path.join(out, "summary.json"), "w") as f:
@@ -247,6 +304,10 @@ def main():
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "domino", "runs"))
     ap.add_argument("--tag", default="")
     ap.add_argument("cells", nargs="+")
+    if sys.argv[1:2] == ["judge"]:      # domino.py judge RUNDIR...
+        j = argparse.ArgumentParser(prog="domino.py judge")
+        j.add_argument("rundirs", nargs="+")
+        return vectors.judge_dirs("domino judge", j.parse_args(sys.argv[2:]).rundirs, judge, summary)
     a = ap.parse_args()
     if "PDK_ROOT" not in os.environ:
         sys.exit("domino: PDK_ROOT is not set")

@@ -19,14 +19,23 @@ same vectors.  Standard library only.
       final seeded random tail alternating all-ones with random vectors.
 
   vectors.py run [--corner tt|slow]... [--jobs N] [--netlist F]... [--netlist-dir D]
-                 [--model V]... [--period NS] [--duty PCT] [--edge PS] [--tag T] CELL...
+                 [--model V]... [--period NS] [--duty PCT] [--edge PS] [--tag T]
+                 [--out DIR] CELL...
       Netlists: every --netlist file is included (must define CELL and SDL_N);
       without --netlist, D/CELL.sp and D/SDL_N.sp (D defaults to build/prep, the
       `branchsense prep` output of the extracted cells).  Model: --model files,
-      else build/branchsense.v.  Output: build/tadl/runs/CELL[_T]_CORNER/.
+      else build/branchsense.v.  Output: DIR/CELL[_T]_CORNER/ (DIR defaults to
+      build/tadl/runs): the simulation's wave.txt, verilog.txt and bench.json
+      (what the judgement reads), then its summary.json and cycles.json.
       Exit status 1 on any mismatch, stay-high dip below VDD/2, evaluation
       short of full swing, failed latch hold, incomplete precharge, missing
       vector, or a tool failure.
+
+  vectors.py judge RUNDIR...
+      Judge saved run folders again from their wave.txt, verilog.txt and
+      bench.json alone (nothing written): the same summaries as `run` and a
+      closing count.  Exit status 1 if any fails, or if a folder or one of
+      those files is missing or garbled (an error naming it).
 
 Timing (default period 4 ns, duty 50 % high, 50 ps edges): cycle k precharges
 (CLK low) from k*T, its inputs change 25 % into the low phase, CLK rises (50 %)
@@ -273,16 +282,34 @@ def smallest_swing(swings):
 
 
 # ---------------------------------------------------------------- one job
-def run_one(cell, corner, a):
+# A run is two steps, one code path: `simulate` (ngspice and Icarus) leaves in
+# the run folder everything the judgement reads: wave.txt (the ngspice
+# waveforms), verilog.txt (the Icarus output, one "CYC k H HB Q QB" line per
+# cycle) and bench.json (cell, corner, VDD, period, duty, edge, the vector of
+# each cycle, the stop time, netlists, models, tool times); `judge` reads only
+# those three files and gives the result.  `run` is simulate then judge;
+# `judge RUNDIR...` judges saved run folders (planted copies among them).
+SETUP = "bench.json"
+REFERENCE = "verilog.txt"
+
+
+def sample_times(k, period_s, tlow_s, edge_s):
+    """The times (s) the judgement reads in cycle k: CLK rise (50 %) `rise`
+    and fall `fall`; the stay-high window `window` (start of the CLK rise to
+    the start of the CLK fall); `eval_end`, the end-of-evaluation sample
+    of H and HB (just before the falling edge starts); `precharge_end`, the
+    end of the following precharge (Q, QB: latch hold; H, HB: precharge)."""
+    T, tlow, e = period_s, tlow_s, edge_s
+    tr, tf = k * T + tlow, (k + 1) * T
+    return dict(rise=tr, fall=tf, window=(tr - e / 2, tf - e / 2), eval_end=tf - e, precharge_end=tf + tlow - e)
+
+
+def simulate(cell, corner, a, out):
+    """ngspice and Icarus for CELL at CORNER into the (new, empty) folder
+    out; writes bench.json last.  Raises on a tool failure."""
     t_start = time.time()
     n, kind, diff = family_of(cell)
-    name = f"{cell}_{a.tag}_{corner}" if a.tag else f"{cell}_{corner}"
-    out = os.path.join(OUTROOT, name)
-    if os.path.isdir(out):
-        shutil.rmtree(out)
-    os.makedirs(out)
-    res = dict(cell=cell, corner=corner, run=name, out=os.path.relpath(out, ROOT), fail=[])
-
+    setup = dict(cell=cell, corner=corner, run=os.path.basename(out))
     files = a.netlist or [os.path.join(a.netlist_dir, f"{cell}.sp"), os.path.join(a.netlist_dir, "SDL_N.sp")]
     for f in files:
         if not os.path.exists(f):
@@ -294,14 +321,13 @@ def run_one(cell, corner, a):
     lports = subckt_ports(files, "SDL_N")
     if lports != ["H", "HB", "Q", "QB", "VDD", "VSS"]:
         raise RuntimeError(f"SDL_N: subckt ports {lports} in {files}, want H HB Q QB VDD VSS")
-    res["netlists"] = [os.path.relpath(os.path.abspath(f), ROOT) for f in files]
+    setup["netlists"] = [os.path.relpath(os.path.abspath(f), ROOT) for f in files]
 
     vfile, seq = read_vectors(cell, n)
     if int(a.period * 1000) != a.period * 1000 or int(a.duty) != a.duty:
         raise RuntimeError("period must be whole ps and duty a whole percent for the Verilog bench")
     nv = len(seq)
     T, e = a.period * 1e-9, a.edge * 1e-12
-    tlow = T * (1 - a.duty / 100.0)
     # ngspice; if it stops with "timestep too small" (seen on a damaged NAND9 at
     # a CLK rise breakpoint), it is rerun once with the step capped at the edge
     # time, and the summary says so.
@@ -315,7 +341,7 @@ def run_one(cell, corner, a):
     tries = [a.maxstep * 1e-12 if a.maxstep else None]
     if not a.maxstep:
         tries.append(e)
-    res["retry"] = None
+    setup["retry"] = None
     for n_try, ms in enumerate(tries):
         text, vdd, tstop = deck(cell, n, corner, files, seq, T, a.duty, e, ms)
         with open(os.path.join(out, "bench.sp"), "w") as f:
@@ -328,22 +354,19 @@ def run_one(cell, corner, a):
         logtxt = open(os.path.join(out, "ngspice.log")).read()
         m = re.search(r"Timestep too small.*", logtxt)
         if m and n_try + 1 < len(tries):
-            res["retry"] = f"{m.group(0).strip()}; rerun with max step {tries[n_try + 1] * 1e12:.0f} ps"
+            setup["retry"] = f"{m.group(0).strip()}; rerun with max step {tries[n_try + 1] * 1e12:.0f} ps"
             continue
         break
-    res["spice_s"] = time.time() - t0
+    setup["spice_s"] = time.time() - t0
     if r.returncode != 0 or not os.path.exists(wpath):
         raise RuntimeError(f"ngspice failed (rc {r.returncode}), see {out}/ngspice.log")
     bad = [l for l in logtxt.splitlines() if re.search(r"(?i)error|singular|timestep too small|could not find", l)]
     if bad:
         raise RuntimeError(f"ngspice reported: {bad[0].strip()[-200:]} (see {out}/ngspice.log)")
-    W = read_waves(wpath)
-    if W["v(clk)"].t[-1] < tstop * (1 - 1e-6):
-        raise RuntimeError(f"transient stopped at {W['v(clk)'].t[-1]:.4g} s of {tstop:.4g} s")
 
     # --- Icarus
     models = a.model or default_models(cell)
-    res["models"] = [os.path.relpath(os.path.abspath(m), ROOT) for m in models]
+    setup["models"] = [os.path.relpath(os.path.abspath(m), ROOT) for m in models]
     with open(os.path.join(out, "tadl_dut.vh"), "w") as f:
         pins = ", ".join(f".A{i}(a[{i}])" + (f", .A{i}_N(~a[{i}])" if diff else "") for i in range(1, n + 1))
         f.write(f"{cell} dut ({pins}, .CLK(clk), .H(h), .HB(hb));\n")
@@ -355,14 +378,81 @@ def run_one(cell, corner, a):
         raise RuntimeError(f"iverilog failed: {r.stderr.strip()[:400]}")
     r = subprocess.run(["vvp", "-n", simv, f"+vec={vfile}", f"+nv={nv}", f"+period={round(a.period * 1000)}",
                         f"+duty={a.duty:g}"], capture_output=True, text=True, cwd=out)
-    res["verilog_s"] = time.time() - t0
+    setup["verilog_s"] = time.time() - t0
+    with open(os.path.join(out, REFERENCE), "w") as f:
+        f.write(r.stdout)
+    ncyc = len({int(p[1]) for p in (ln.split() for ln in r.stdout.splitlines()) if len(p) == 6 and p[0] == "CYC"})
+    if r.returncode != 0 or ncyc != nv:
+        raise RuntimeError(f"vvp gave {ncyc} of {nv} cycles (rc {r.returncode}): {r.stdout[-300:]} {r.stderr[-300:]}")
+    setup.update(vdd=vdd, period_ns=a.period, duty_pct=a.duty, edge_ps=a.edge, tstop_s=tstop, vectors=seq,
+                 simulate_s=time.time() - t_start)
+    with open(os.path.join(out, SETUP), "w") as f:
+        json.dump(setup, f, indent=1)
+
+
+def need_files(out, names):
+    """Raise naming the first of names missing from run folder out."""
+    for nm in names:
+        if not os.path.isfile(os.path.join(out, nm)):
+            raise RuntimeError(f"{os.path.join(out, nm)} missing")
+
+
+def read_setup(out, keys):
+    """bench.json of run folder out, with every key of keys."""
+    if not os.path.isdir(out):
+        raise RuntimeError(f"no run folder {out}")
+    path = os.path.join(out, SETUP)
+    need_files(out, [SETUP])
+    try:
+        b = json.load(open(path))
+    except (OSError, ValueError) as ex:
+        raise RuntimeError(f"{path} unreadable: {ex}")
+    missing = [k for k in keys if k not in b] if isinstance(b, dict) else keys
+    if missing:
+        raise RuntimeError(f"{path}: no {', '.join(missing)}")
+    return b
+
+
+def read_reference(path, nv):
+    """[(H, HB, Q, QB) as "0"/"1"/"x"/"z"] of cycles 0..nv-1 from the Icarus
+    output ("CYC k H HB Q QB" lines; others are vvp's own); a cycle without
+    its line is an error naming it."""
     ref = {}
-    for line in r.stdout.splitlines():
+    for line in open(path):
         p = line.split()
-        if len(p) == 6 and p[0] == "CYC":
+        if len(p) == 6 and p[0] == "CYC" and p[1].isdigit():
             ref[int(p[1])] = p[2:]
-    if r.returncode != 0 or len(ref) != nv:
-        raise RuntimeError(f"vvp gave {len(ref)} of {nv} cycles (rc {r.returncode}): {r.stdout[-300:]} {r.stderr[-300:]}")
+    missing = [k for k in range(nv) if k not in ref]
+    if missing:
+        raise RuntimeError(f"{path}: no reference for cycle {missing[0]} ({len(missing)} of {nv} cycles missing)")
+    return [ref[k] for k in range(nv)]
+
+
+def judge(out):
+    """(result dict, per-cycle rows) of the run folder out, from its
+    bench.json, verilog.txt and wave.txt alone.  Raises naming what is
+    missing or garbled."""
+    t_start = time.time()
+    b = read_setup(out, ("cell", "corner", "run", "netlists", "retry", "spice_s", "models", "verilog_s", "vdd",
+                         "period_ns", "duty_pct", "edge_ps", "tstop_s", "vectors", "simulate_s"))
+    cell, corner, seq, vdd = b["cell"], b["corner"], b["vectors"], b["vdd"]
+    n, kind, diff = family_of(cell)
+    if not seq or any(len(v) != n or set(v) - set("01") for v in seq):
+        raise RuntimeError(f"{os.path.join(out, SETUP)}: vectors are not {n}-bit words")
+    res = dict(cell=cell, corner=corner, run=b["run"], out=os.path.relpath(os.path.abspath(out), ROOT), fail=[])
+    res.update((k, b[k]) for k in ("netlists", "retry", "spice_s", "models", "verilog_s"))
+    nv = len(seq)
+    T, e = b["period_ns"] * 1e-9, b["edge_ps"] * 1e-12
+    tlow = T * (1 - b["duty_pct"] / 100.0)
+    need_files(out, [REFERENCE, "wave.txt"])
+    ref = read_reference(os.path.join(out, REFERENCE), nv)
+    W = read_waves(os.path.join(out, "wave.txt"))
+    for v in ("v(clk)", "v(h)", "v(hb)", "v(q)", "v(qb)", "i(vvdd)", "i(vvddl)"):
+        if v not in W:
+            raise RuntimeError(f"{os.path.join(out, 'wave.txt')}: no vector {v}")
+    if W["v(clk)"].t[-1] < b["tstop_s"] * (1 - 1e-6):
+        raise RuntimeError(f"{os.path.join(out, 'wave.txt')}: transient stopped at {W['v(clk)'].t[-1]:.4g} s "
+                           f"of {b['tstop_s']:.4g} s")
 
     # energy the gate draws from its supply per cycle (clock and input
     # drivers and the latch are supplied apart), trapezoidal over the run
@@ -377,8 +467,8 @@ def run_one(cell, corner, a):
     rows, mism, dips, latchf, pref, evalf = [], [], [], [], [], []
     delays, stays, swings = [], [], []
     for k, vec in enumerate(seq):
-        tr, tf = k * T + tlow, (k + 1) * T
-        ts, tl = tf - e, tf + tlow - e
+        st = sample_times(k, T, tlow, e)
+        tr, tf, ts, tl = st["rise"], st["fall"], st["eval_end"], st["precharge_end"]
         vh, vhb = H.at(ts), HB.at(ts)
         sim_h, sim_hb = int(vh > half), int(vhb > half)
         vq, vqb = Q.at(tl), QB.at(tl)
@@ -393,7 +483,6 @@ def run_one(cell, corner, a):
         refs = f"{rh}{rhb}{rq}{rqb}"
         if sim != refs:
             mism.append((k, vec, f"spice H HB Q QB = {sim}, Verilog {refs}"))
-        # delay: first 50 % fall of H or HB after the rise starts
         # delay: 50 % CLK rise to the first 50 % fall of the output that falls
         # (HB when the reference says H=1, else H); none -> counted as a mismatch
         hi, lo = (H, HB) if stay_h else (HB, H)
@@ -402,7 +491,7 @@ def run_one(cell, corner, a):
         if d is None and not any(m[0] == k for m in mism):
             mism.append((k, vec, f"{'HB' if stay_h else 'H'} never fell through VDD/2"))
         delays.append(d)
-        mn, tmn = hi.min_in(tr - e / 2, tf - e / 2)
+        mn, tmn = hi.min_in(*st["window"])
         stays.append((mn, tmn))
         if mn < half:
             dips.append((k, vec, f"{'H' if stay_h else 'HB'} dipped to {mn:.3f} V at {tmn * 1e9:.3f} ns"))
@@ -426,7 +515,7 @@ def run_one(cell, corner, a):
                          swing=round(sw, 4), Q=round(vq, 4), QB=round(vqb, 4)))
     worst_d, min_hi, min_sw = worst_delay(delays), lowest_stay_high(stays), smallest_swing(swings)
 
-    res.update(period_ns=a.period, duty_pct=a.duty, edge_ps=a.edge)
+    res.update(period_ns=b["period_ns"], duty_pct=b["duty_pct"], edge_ps=b["edge_ps"])
     res.update(vectors=1 << n, cycles=nv, mismatches=len({m[0] for m in mism}), dips=len(dips), latch_fail=len(latchf),
                precharge_fail=len(pref), eval_fail=len(evalf), vdd=vdd,
                worst_delay_ps=None if worst_d[1] is None else round(worst_d[0] * 1e12, 1),
@@ -447,7 +536,18 @@ def run_one(cell, corner, a):
         res["fail"].append(f"{len(pref)} incomplete precharges")
     if evalf:
         res["fail"].append(f"{len(evalf)} evaluations short of full swing")
-    res["total_s"] = time.time() - t_start
+    res["total_s"] = b["simulate_s"] + time.time() - t_start
+    return res, rows
+
+
+def run_one(cell, corner, a):
+    name = f"{cell}_{a.tag}_{corner}" if a.tag else f"{cell}_{corner}"
+    out = os.path.join(a.out, name)
+    if os.path.isdir(out):
+        shutil.rmtree(out)
+    os.makedirs(out)
+    simulate(cell, corner, a, out)
+    res, rows = judge(out)
     with open(os.path.join(out, "cycles.json"), "w") as f:
         json.dump(rows, f)
     with open(os.path.join(out, "summary.json"), "w") as f:
@@ -524,6 +624,28 @@ def run_pool(what, jobs, a, run_one, summary):
     return 1 if bad else 0
 
 
+def judge_dirs(what, dirs, judge, summary):
+    """Judge saved run folders one after the other (each by judge(dir) ->
+    (result, rows), written nowhere), print each summary and a closing
+    count; exit status 1 if any failed or could not be judged (a folder or
+    file missing or garbled: an error naming it)."""
+    t0 = time.time()
+    results = []
+    for d in dirs:
+        try:
+            r = judge(d)[0]
+        except (Exception, SystemExit) as ex:  # report, count as failure
+            r = dict(cell="?", corner="?", run=os.path.basename(os.path.normpath(d)), error=str(ex), fail=["error"])
+        print(summary(r), flush=True)
+        results.append(r)
+    bad = [r for r in results if r["fail"]]
+    print(f"== {what}: {len(results) - len(bad)} passed, {len(bad)} failed "
+          f"({len(results)} run folders, {time.time() - t0:.1f} s)")
+    for r in bad:
+        print(f"   FAIL {r['run']}: {'; '.join(r['fail'])}")
+    return 1 if bad else 0
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -541,11 +663,16 @@ def main():
     r.add_argument("--edge", type=float, default=50.0, help="CLK and input edge time 0-100 %%, ps")
     r.add_argument("--maxstep", type=float, default=None, help="cap the transient step, ps (default: simulator's control)")
     r.add_argument("--tag", default="")
+    r.add_argument("--out", default=OUTROOT, help="folder of the run folders (default build/tadl/runs)")
     r.add_argument("cells", nargs="+")
+    j = sub.add_parser("judge")
+    j.add_argument("rundirs", nargs="+")
     a = ap.parse_args()
     if a.cmd == "gen":
         cmd_gen(a)
         return 0
+    if a.cmd == "judge":
+        return judge_dirs("vectors judge", a.rundirs, judge, summary)
     return cmd_run(a)
 
 

@@ -389,6 +389,86 @@
   their Verilog models (see [TADL cells](cells.md)): PreH-Sing-1 NANDs, PreH-Diff-1
   XORs, DCVS XORs and NANDs (with an SDL_N load), domino NANDs; the SDL_N and
   SDL_P latches hold both values through a precharge phase at slow.
+  The TADL and DCVS bench (`tadl_vectors`, `flows/tadl/vectors.py`) fails
+  a cell/corner run on a mismatch with the model, on the output that stays
+  high below VDD/2 anywhere from the start of the CLK rise to the start of
+  the CLK fall (a stay-high dip), on H and HB not within 10 % of their
+  rails at the end-of-evaluation sample (50 ps before the 50 % point of
+  the CLK fall: full swing), on H or HB below 0.9 VDD at the end of the
+  next precharge (50 ps before the 50 % point of the next CLK rise:
+  precharge), or on Q or QB not within 10 % of their rails there (latch
+  hold). The domino bench (`domino_vectors`, `flows/tadl/domino.py`)
+  fails one on Y above 10 % VDD at the end of precharge (50 ps before the
+  50 % point of the CLK rise), or back above it after falling below it in
+  the low phase; on Y not within 10 % of its rail at the end of
+  evaluation (50 ps before the 50 % point of the CLK fall); or, in a
+  cycle with AND = 0, on Y above 10 % VDD anywhere from the start of the
+  CLK rise to the end of the CLK fall (a stay-low glitch). Each bench's
+  `run` simulates (the run folder keeps `wave.txt`, and `bench.json` with
+  cell, corner, VDD, period, duty, edge, the stop time and the vector of
+  each cycle; the TADL bench also `verilog.txt`, the Icarus reference of
+  each cycle) and then judges that folder; `vectors.py judge RUNDIR...`
+  and `domino.py judge RUNDIR...` judge saved folders alone (the same
+  summaries and a closing count, exit 1 if any fails; a folder or file
+  missing or garbled is an ERROR naming it). The planted cases (final
+  checks on copies of this run's NAND3_PHS1 and XOR3_PHD1 run folders at
+  tt and slow, the four judged together, and of NAND3_DOM's at tt and
+  slow, the two judged together, in `build/test/damage/bench_planted_tadl/`
+  and `bench_planted_domino/`; made by `flows/tadl/bench_planted.py`
+  through `plant_wave.py` at the judge's own sample times, each bench's
+  `sample_times`; δ = 1 % of VDD, 12 mV at tt and 10.8 mV at slow):
+  - `damage_tadl_stay_high`: the output staying high set to VDD/2 − δ in
+    the middle of the evaluation window: NAND3_PHS1 tt cycle 20 HB
+    (0.588 V), then XOR3_PHD1 slow cycle 26 H (0.5292 V);
+  - `damage_tadl_full_swing`: at the end-of-evaluation sample, the output
+    staying high at 0.9 VDD − δ (NAND3_PHS1 slow cycle 35 H, 0.9612 V),
+    then the fallen one at 0.1 VDD + δ (XOR3_PHD1 tt cycle 28 HB,
+    0.132 V);
+  - `damage_tadl_precharge`: at the end of the precharge after the cycle,
+    H at 0.9 VDD − δ (NAND3_PHS1 tt cycle 40, 1.068 V), then HB
+    (XOR3_PHD1 slow cycle 60, 0.9612 V);
+  - `damage_tadl_latch_hold`: there, Q holding high at 0.9 VDD − δ
+    (NAND3_PHS1 slow cycle 44, 0.9612 V), then QB holding low at
+    0.1 VDD + δ (XOR3_PHD1 tt cycle 70, 0.132 V);
+  - `damage_domino_precharge`: Y at 0.1 VDD + δ at the end of precharge
+    (NAND3_DOM tt cycle 17, 0.132 V), then in the middle of the low phase
+    of a cycle whose Y was low already (slow cycle 31, 0.1188 V);
+  - `damage_domino_evaluation`: Y at the end of evaluation at
+    0.9 VDD − δ in a cycle with AND = 1 (slow cycle 12, 0.9612 V), then
+    at 0.1 VDD + δ in one with AND = 0 (tt cycle 27, 0.132 V); that
+    sample lies in the stay-low window, so no sample fails the
+    evaluation's low rail alone: this case must fail that cycle with both
+    terms, evaluation and stay-low glitch;
+  - `damage_domino_glitch`: Y at 0.1 VDD + δ in the middle of the
+    evaluation of a cycle with AND = 0 (slow cycle 52, 0.1188 V).
+  Each must fail (exit 1) with the planted run alone failing: its RESULT
+  naming the case's term(s), one each, its "!" lines all on the planted
+  cycle, one per term, holding the planted value (to 1 mV, as the judge
+  prints it), the other runs passing and the closing count naming that
+  run alone; each case first needs the intact copies to pass. The limits
+  are typed in `bench_planted.py` as stated here, not read from the
+  benches' code (a judge whose limit moved no longer gives these
+  verdicts). `tadl_planted_inside` and `domino_planted_inside`: the same
+  thirteen samples δ inside (VDD/2 + δ: 0.612 V tt, 0.5508 V slow;
+  0.9 VDD + δ: 1.092 V tt, 0.9828 V slow; 0.1 VDD − δ: 0.108 V tt,
+  0.0972 V slow): each passes with every run. `damage_tadl_judge_input`:
+  a `wave.txt` removed, a `wave.txt` line cut to half its length, a
+  `verilog.txt` removed, one cycle's line gone from a `verilog.txt`, a
+  `bench.json` removed, a `bench.json` cut two thirds in, a run folder
+  gone; `damage_domino_judge_input` the same without `verilog.txt`: each
+  fails with that run's ERROR naming the file and its fault (missing, the
+  line not 8 (domino: 4) numbers, no reference for that cycle,
+  unreadable, no run folder), the others passing. Measured (these eleven,
+  each run alone on copies of NAND3_PHS1, XOR3_PHD1 and NAND3_DOM runs
+  at tt and slow made by this code, on this 8-core machine): each as
+  expected, 1 to 12 s each. Run by hand (not a check): copies of
+  `vectors.py` with the full-swing limit of the output staying high at
+  0.89 VDD, with the stay-high limit 20 mV above VDD/2, and with Q's
+  high-rail latch limit at 0.8 VDD, and a copy of `domino.py` with the
+  glitch limit at 0.11 VDD: in each the cases on that limit came out
+  "NOT as expected" (`swing_high_past`; both stay-high inside cases;
+  `latch_q_high_past`; `glitch_past` and `eval_low_past`), the others as
+  expected.
 - SDL hold (`sdl_hold`, `flows/tadl/hold.py run`): SDL_N and SDL_P,
   extracted, at slow (1.08 V), store Q = 1, 0, 1, 0, each held through a
   2 ns precharge phase. A run passes if both latch inputs sit within
