@@ -499,6 +499,75 @@ class HoldJudge(unittest.TestCase):
         self.assertEqual(hold.crossing_extreme(w, 0, 1.0, 2.0), (0.8, 1.0))
 
 
+# ---------------------------------------------------------------- routed-block verdicts
+class BlockVerdicts(unittest.TestCase):
+    """The verdict readers of the routed-block gates: antenna.py's pins past
+    their limit and its report reading, route_check.py's report and count,
+    cells_placed.py's COMPONENTS (flows/test.sh plants their cases on the
+    block's own files; these feed them small inputs in both orders)."""
+
+    @classmethod
+    def setUpClass(cls):
+        sys.path.insert(0, os.path.join(HERE, "pnr"))
+        import cells_placed
+        import route_check
+        cls.cells, cls.route = cells_placed, route_check
+
+    @staticmethod
+    def report(*pins):
+        lines = []
+        for pin, got, req, mark in pins:
+            lines += [f"  Pin:   {pin}", "    Layer: Metal2", f"      Cumulative area ratio:  {got:.2f}",
+                      f"      Required ratio:  {req:.2f} (Cumulative area) {'(VIOLATED)' if mark else ''}", ""]
+        return [x + "\n" for x in lines]
+
+    def test_antenna_violated_names_only_the_pins_past_their_limit_in_any_order(self):
+        pins = [("u1/A (BUF_1)", 200.0, 200.0, False), ("u2/A (BUF_1)", 200.2, 200.0, False),
+                ("u3/A (INV_1)", 10.0, 20.0, True), ("u4/A (BUF_1)", 199.8, 200.0, False)]
+        for ps in orders(pins):
+            got = [p for p, _ in antenna.violated(self.report(*ps))]
+            self.assertEqual(sorted(got), ["u2/A (BUF_1)", "u3/A (INV_1)"])
+        self.assertEqual(antenna.violated(self.report(pins[0], pins[3])), [])
+
+    def test_antenna_report_reading_refuses_a_garbled_line_and_skips_a_header(self):
+        good = self.report(("u1/A (BUF_1)", 40.0, 200.0, False))
+        self.assertEqual(antenna.worst_ratio(["# DELIBERATE TEST BUG\n"] + good)[1], "u1/A (BUF_1) Metal2 40.0 / 200")
+        for bad in ("      Cumulative area ratio:  nan\n", "      Cumulative area ratio:  n/a\n",
+                    "      Cumulative area ratio:  -4.00\n", "    Something else: 3\n"):
+            with self.assertRaises(ValueError):
+                antenna.read_report(good[:2] + [bad] + good[3:])
+
+    def test_route_check_counts_every_violation_listed_and_refuses_a_garbled_report(self):
+        v = ["violation type: Short\n", "\tsrcs: inst:u1 net:n1\n", "\tbbox = (1.0, 2.0) - (1.1, 2.2) on Layer Metal2\n"]
+        w = ["violation type: Metal Spacing\n", "\tsrcs: inst:u2 net:n2\n", "\tbbox = (5.0, 6.0) - (5.1, 6.2) on Layer Metal3\n"]
+        for a, b in ((v, w), (w, v)):
+            got = self.route.read_drt(["# DELIBERATE TEST BUG\n"] + a + b)
+            self.assertEqual(sorted(g[:2] for g in got), [("Metal Spacing", "Metal3"), ("Short", "Metal2")])
+        self.assertEqual(self.route.read_drt([]), [])
+        with self.assertRaises(ValueError):
+            self.route.read_drt(v[:2])                              # no bbox
+        with self.assertRaises(ValueError):
+            self.route.read_drt(v + ["garbage\n"])
+        self.assertEqual(self.route.stats_count(["taps 3 36.00\n", "drt_violations 0\n"]), 0)
+        for bad in ([], ["drt_violations none\n"], ["drt_violations 0\n", "drt_violations 1\n"]):
+            with self.assertRaises(ValueError):
+                self.route.stats_count(bad)
+
+    def test_cells_placed_reads_every_component_and_its_count(self):
+        comps = ["COMPONENTS 3 ;\n", "    - u1 BUF_1 + PLACED ( 0 0 ) N ;\n",
+                 "    - u2 TAP + SOURCE DIST\n", "      + FIXED ( 480 0 ) N ;\n", "    - u3 BUF_1 ;\n", "END COMPONENTS\n"]
+        self.assertEqual(self.cells.components(comps), {"BUF_1": 2, "TAP": 1})
+        with self.assertRaises(ValueError):
+            self.cells.components(["COMPONENTS 4 ;\n"] + comps[1:])     # the header counts one more
+        with self.assertRaises(ValueError):
+            self.cells.components(comps[:-1])                           # never closed
+        lef = ["MACRO A\n", "END A\n", "MACRO B\n", "END B\n", "END LIBRARY\n"]
+        self.assertEqual(self.cells.macros(lef), ["A", "B"])
+        for bad in (lef[:3], lef[:4], []):
+            with self.assertRaises(ValueError):
+                self.cells.macros(bad)
+
+
 if __name__ == "__main__":
     r = unittest.main(exit=False, verbosity=1).result
     sys.exit(0 if r.wasSuccessful() else 1)

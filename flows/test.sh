@@ -980,6 +980,183 @@ block_antenna_plate() {  # a 50 x 50 um plate on the first xa input port whose w
 final damage_block_ant_pins "damage: routed block read with a LEF copy whose SDL_N pin HB has no antenna data: the pin count (pins with data = signal pins) fails" block_antenna_damage pins
 final damage_block_ant_ratio "damage: routed block read with a LEF copy whose SDL_N pin H has 1/100 of its gate area: OpenROAD check_antennas reports violations" block_antenna_damage ratio
 final damage_block_ant_plate "damage: routed block GDS copy with a 50 x 50 um plate of its own metal on the first xa input port whose wire reaches its gates through that metal and those below (xa[0] reaches them only through Metal4 since the block's netlist changed; a plate there is no antenna while Metal3 is etched): the kit antenna deck reports Ant.b" block_antenna_plate
+# make block's gates at their limits, on copies of the routed every-cell
+# block's outputs (flows/block/block_planted.py: each copy's first line says
+# it is a deliberate test bug); only the checker runs again, never the flow.
+# fails_naming WANT CMD...: CMD exits 1 and its output holds WANT (its
+# FAIL lines are printed).
+fails_naming() {
+  local out rc; out=$("${@:2}" 2>&1); rc=$?
+  grep -m4 -E "FAIL|ERROR|Error" <<< "$out"
+  [ $rc = 1 ] || { echo "exit $rc, expected 1: ${*:2}"; return 1; }
+  grep -qF -- "$1" <<< "$out" || { echo "failed, but not naming '$1'"; return 1; }
+  echo "   ... naming '$1'"
+}
+block_ant_run() {  # LEF DEF REPORT: make block's antenna check (flows/block/antenna.py) on these files
+  local out rc
+  out=$(TECH_LEF=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef CELL_LEF=$1 DEF=$2 REPORT=$3 \
+    openroad -python -no_init -no_splash -exit flows/block/antenna.py 2>&1); rc=$?
+  grep '^antenna' <<< "$out"; return $rc
+}
+# The worst pin of the intact report (ob_xhb11/A, a BUF_1 input, 0.64 of
+# its limit) put at 1.001 and 0.999 of its limit: its master's pin
+# ANTENNAGATEAREA scaled in a LEF copy by the factor read from that report.
+# Just past, check_antennas counts one violation and antenna.py names that
+# pin alone; just inside, it passes. Each copy's worst ratio is read back
+# from its own report: that pin, at the fraction asked within 0.05 %.
+block_ant_limit() {  # FRACTION PASS|FAIL
+  local d=$T/damage/block_ant_limit_$1 B=build/block/block pl pin out rc got
+  mkdir -p "$d"
+  [ -s $B/antenna.rpt ] || { echo "no antenna report of the routed block (pnr_block failed?)"; return 1; }
+  pl=$(python3 flows/block/block_planted.py lef_antenna_limit build/branchsense.lef $B/antenna.rpt "$d/lib.lef" "$1") || return 1
+  echo "$pl"; pin=$(sed -n 's/^pin //p' <<< "$pl")
+  out=$(block_ant_run "$d/lib.lef" $B/block.def "$d/antenna.rpt"); rc=$?
+  echo "$out"
+  got=$(cd flows/block && python3 -c "
+import antenna; r, w = antenna.worst_ratio(open('$d/antenna.rpt')); print(f'{r:.6f} {w}')") || return 1
+  echo "the copy's worst: $got"
+  awk -v r="${got%% *}" -v f="$1" 'BEGIN { exit !(r > f - 0.0005 && r < f + 0.0005) }' || { echo "not $1 of its limit"; return 1; }
+  [[ "${got#* }" == "$pin "* ]] || { echo "the copy's worst pin is not $pin"; return 1; }
+  if [ "$2" = PASS ]; then [ $rc = 0 ] || { echo "the copy just inside the limit failed"; return 1; }; return 0; fi
+  [ $rc = 1 ] || { echo "the copy just past the limit passed"; return 1; }
+  grep -q "^antenna: check_antennas: 1 net violation(s)" <<< "$out" || { echo "check_antennas did not count one violation"; return 1; }
+  grep -qF "antenna: FAIL: 1 pin(s) past their limit in $d/antenna.rpt: $pin " <<< "$out" || { echo "not $pin alone"; return 1; }
+}
+final damage_block_ant_limit "damage: routed block read with a LEF copy whose BUF_1 pin A gate area puts the intact report's worst pin (ob_xhb11/A) at 1.001 of its antenna limit: check_antennas counts one violation, antenna.py names that pin alone" block_ant_limit 1.001 FAIL
+final block_ant_inside "the routed block read with a LEF copy putting that pin at 0.999 of its antenna limit passes the antenna check (its worst ratio, read back, is that pin at 0.999)" block_ant_limit 0.999 PASS
+block_ant_inputs() {  # the antenna check given its DEF or LEF removed or cut part-way, or its report unwritable or garbled: fails naming it
+  local d=$T/damage/block_ant_inputs B=build/block/block P=flows/block/block_planted.py bad=0 pin
+  rm -rf "$d"; mkdir -p "$d"
+  [ -s $B/antenna.rpt ] || { echo "no routed block (pnr_block failed?)"; return 1; }
+  python3 $P cut $B/block.def "$d/block.def" 0.6 && python3 $P cut build/branchsense.lef "$d/lib.lef" 0.5 || return 1
+  pin=$(python3 flows/block/antenna.py --report $B/antenna.rpt | sed -n 's/^antenna: worst ratio .* of its limit: \(.* (.*)\) .*/\1/p')
+  [ -n "$pin" ] || { echo "no worst pin in the intact report"; return 1; }
+  { echo "# DELIBERATE TEST BUG (flows/test.sh block_ant_inputs): the first ratio of $pin is not a number"
+    awk -v p="Pin:   $pin" 'index($0, p) { f = 1 } f && !done && /Cumulative area ratio:/ { sub(/[0-9.]+ *$/, "n/a"); done = 1 } 1' $B/antenna.rpt
+  } > "$d/antenna.rpt"
+  cmp -s $B/antenna.rpt "$d/antenna.rpt" && { echo "damage not applied"; return 1; }
+  echo "no DEF:"; fails_naming "DEF=$d/none.def: no such file" block_ant_run build/branchsense.lef "$d/none.def" "$d/a.rpt" || bad=1
+  echo "DEF cut:"; fails_naming "DEF=$d/block.def not read" block_ant_run build/branchsense.lef "$d/block.def" "$d/a.rpt" || bad=1
+  echo "LEF cut:"; fails_naming "CELL_LEF=$d/lib.lef not read" block_ant_run "$d/lib.lef" $B/block.def "$d/a.rpt" || bad=1
+  echo "report unwritable:"; fails_naming "report $d/nodir/a.rpt not read" block_ant_run build/branchsense.lef $B/block.def "$d/nodir/a.rpt" || bad=1
+  echo "report garbled:"; fails_naming "not read: line " python3 flows/block/antenna.py --report "$d/antenna.rpt" || bad=1
+  echo "no report:"; fails_naming "report $d/none.rpt not read" python3 flows/block/antenna.py --report "$d/none.rpt" || bad=1
+  return $bad
+}
+final damage_block_ant_inputs "damage: the antenna check of the routed block given its DEF removed, its DEF cut 60 % in, its LEF cut 50 % in, a report it cannot write, a copy of its report with the worst pin's first ratio not a number, and a report not there: each fails naming the file or line" block_ant_inputs
+# make block's detailed-route verdict (flows/block/route_check.py) on copies
+# of the every-cell block's pnr_stats.txt and drt.rpt: one violation counted
+# and listed, counted alone, listed alone (each fails naming it); the count
+# line garbled, the count or the report not there, the report garbled.
+block_route() {  # KIND
+  local d=$T/damage/block_route_$1 B=build/block/block P=flows/block/block_planted.py bad=0
+  rm -rf "$d"; mkdir -p "$d"
+  [ -s $B/pnr_stats.txt ] || { echo "no routed block (pnr_block failed?)"; return 1; }
+  python3 flows/block/route_check.py $B/pnr_stats.txt $B/drt.rpt || { echo "the intact files fail"; return 1; }
+  python3 $P drt_add $B/drt.rpt "$d/drt.rpt" $B/block.def > "$d/drt.txt" && cat "$d/drt.txt" &&
+    python3 $P stats_set $B/pnr_stats.txt "$d/stats.txt" drt_violations 1 || return 1
+  local inst; inst=$(grep -o 'inst:[^ ]*' "$d/drt.txt")
+  case $1 in
+    one) fails_naming "1 detailed-route violation(s) counted" python3 flows/block/route_check.py "$d/stats.txt" "$d/drt.rpt" &&
+         fails_naming "1 detailed-route violation(s) listed in $d/drt.rpt: Short on Metal2 at" python3 flows/block/route_check.py "$d/stats.txt" "$d/drt.rpt" &&
+         fails_naming "[$inst " python3 flows/block/route_check.py "$d/stats.txt" "$d/drt.rpt" ;;
+    counted) fails_naming "route: FAIL: 1 detailed-route violation(s) counted ($d/stats.txt)" python3 flows/block/route_check.py "$d/stats.txt" $B/drt.rpt || return 1
+         [ "$(python3 flows/block/route_check.py "$d/stats.txt" $B/drt.rpt | grep -c FAIL)" = 1 ] || { echo "not the count alone"; return 1; } ;;
+    listed) fails_naming "route: FAIL: 1 detailed-route violation(s) listed in $d/drt.rpt: Short on Metal2 at" python3 flows/block/route_check.py $B/pnr_stats.txt "$d/drt.rpt" || return 1
+         [ "$(python3 flows/block/route_check.py $B/pnr_stats.txt "$d/drt.rpt" | grep -c FAIL)" = 1 ] || { echo "not the listed violation alone"; return 1; } ;;
+    inputs)
+      python3 $P stats_set $B/pnr_stats.txt "$d/nocount.txt" drt_violations none > /dev/null || return 1
+      sed 's/bbox = (\([0-9]\)/bbox = (x\1/' "$d/drt.rpt" > "$d/bad.rpt"
+      cmp -s "$d/drt.rpt" "$d/bad.rpt" && { echo "damage not applied"; return 1; }
+      echo "count garbled:"; fails_naming "no detailed-route violation count" python3 flows/block/route_check.py "$d/nocount.txt" $B/drt.rpt || bad=1
+      echo "no stats:"; fails_naming "$d/none.txt: [Errno 2]" python3 flows/block/route_check.py "$d/none.txt" $B/drt.rpt || bad=1
+      echo "no report:"; fails_naming "report $d/none.rpt not read" python3 flows/block/route_check.py $B/pnr_stats.txt "$d/none.rpt" || bad=1
+      echo "report garbled:"; fails_naming "report $d/bad.rpt not read: line " python3 flows/block/route_check.py $B/pnr_stats.txt "$d/bad.rpt" || bad=1
+      return $bad ;;
+  esac
+}
+final damage_block_route_one "damage: copies of the routed block's pnr_stats.txt and drt.rpt with one detailed-route violation (a Short on Metal2, counted 1 and listed): make block's route verdict fails naming the count and that violation" block_route one
+final damage_block_route_counted "damage: a copy of the routed block's pnr_stats.txt with drt_violations 1 (the report listing none): the route verdict fails on the count alone" block_route counted
+final damage_block_route_listed "damage: a copy of the routed block's drt.rpt listing one violation (the count 0): the route verdict fails naming that violation alone" block_route listed
+final damage_block_route_inputs "damage: the route verdict given a copy of pnr_stats.txt whose drt_violations is not a number, no pnr_stats.txt, no drt.rpt, a drt.rpt copy with a bbox line garbled: each fails naming it" block_route inputs
+# The TAP check of the platform (tapcell.tcl branchsense_tap_check, run on
+# a DEF by flows/block/tap_check.tcl) on copies of the routed block's DEF:
+# the intact block's largest gap is exactly the limit (36 um, the template's
+# max_tap_spacing_um, read from it); ROW_2's TAP closing its last 36 um gap
+# moved 1 database unit (1 nm) out (36.001 um: fails naming ROW_2 alone)
+# and in (35.999 um: passes); ROW_2 left with one TAP (fails naming it);
+# ROW_2's first and last TAP centre 1 nm past and inside half the spacing
+# from the row's ends (fails naming that end, passes).
+tap_check_run() {  # DEF
+  TECH_LEF=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef CELL_LEF=build/branchsense.lef DEF=$1 \
+    PLATFORM=$here/platforms/branchsense BRANCHSENSE_MAX_TAP=$(sed -n 's/^max_tap_spacing_um *= *//p' template/branchsense.toml) \
+    openroad -no_init -no_splash -exit flows/block/tap_check.tcl 2>&1 | grep -E '^(tap_check|branchsense tapcell|\[ERROR)'
+  return "${PIPESTATUS[0]}"
+}
+block_tap() {  # KIND
+  local d=$T/damage/block_tap_$1 B=build/block/block P=flows/block/block_planted.py bad=0 out
+  rm -rf "$d"; mkdir -p "$d"
+  [ -s $B/block.def ] || { echo "no routed block (pnr_block failed?)"; return 1; }
+  out=$(tap_check_run $B/block.def) || { echo "$out"; echo "the intact DEF fails"; return 1; }
+  echo "intact: $out" | tail -1
+  grep -q "largest gap 36.00 um (limit 36.0)" <<< "$out" || { echo "the intact block's largest gap is not the limit"; return 1; }
+  case $1 in
+    gap) python3 $P def_tap_move $B/block.def "$d/block.def" ROW_2 1 || return 1
+      out=$(tap_check_run "$d/block.def"); local rc=$?; echo "$out"
+      [ $rc = 1 ] || { echo "the copy passed"; return 1; }
+      grep -qx "tap_check: FAIL: branchsense tapcell: TAP cells more than 36.0 um apart in 1 row(s): ROW_2 36.001 um" <<< "$out" ||
+        { echo "not ROW_2 alone at 36.001 um"; return 1; } ;;
+    inside) python3 $P def_tap_move $B/block.def "$d/block.def" ROW_2 -1 || return 1
+      tap_check_run "$d/block.def" ;;
+    one) python3 $P def_tap_keep $B/block.def "$d/block.def" ROW_2 1 || return 1
+      fails_naming "row ROW_2 has 1 TAP cells" tap_check_run "$d/block.def" ;;
+    ends|ends_inside)  # ROW_2's first, then last TAP centre half the spacing + or - 1 nm from the row's end
+      local m w um; m=$(sed -n 's/^max_tap_spacing_um *= *//p' template/branchsense.toml)
+      for w in first last; do
+        um=$(awk -v m="$m" -v k="$1" 'BEGIN { printf "%.3f", m / 2 + (k == "ends" ? 0.001 : -0.001) }')
+        python3 $P def_tap_end $B/block.def build/branchsense.lef "$d/$w.def" ROW_2 $w "$um" || return 1
+        if [ $1 = ends_inside ]; then tap_check_run "$d/$w.def" || bad=1; continue; fi
+        out=$(tap_check_run "$d/$w.def"); local rc=$?; echo "$out"
+        [ $rc = 1 ] && grep -q "^tap_check: FAIL: branchsense tapcell: row ends more than [0-9.]* um from a TAP centre: ROW_2 $w TAP $um um from its [a-z]*$" <<< "$out" ||
+          { echo "not ROW_2's $w TAP alone at $um um"; bad=1; }
+      done
+      return $bad ;;
+    inputs) python3 $P cut $B/block.def "$d/cut.def" 0.6 || return 1
+      echo "no DEF:"; fails_naming "DEF=$d/none.def: no such file" tap_check_run "$d/none.def" || bad=1
+      echo "DEF cut:"; fails_naming "$d/cut.def not read" tap_check_run "$d/cut.def" || bad=1
+      return $bad ;;
+  esac
+}
+final damage_block_tap_gap "damage: a copy of the routed block's DEF with ROW_2's TAP closing its last 36 um gap moved 1 nm out (36.001 um, the limit 36 um): the TAP check fails naming ROW_2 alone (the intact DEF, largest gap exactly 36.00 um, passes)" block_tap gap
+final block_tap_inside "a copy of the routed block's DEF with that TAP moved 1 nm in (35.999 um) passes the TAP check" block_tap inside
+final damage_block_tap_one "damage: a copy of the routed block's DEF with ROW_2 left with one TAP cell: the TAP check fails naming ROW_2" block_tap one
+final damage_block_tap_ends "damage: copies of the routed block's DEF with ROW_2's first (then last) TAP centre 18.001 um from the row's start (end), half the 36 um spacing + 1 nm: the TAP check fails naming that end of ROW_2 alone" block_tap ends
+final block_tap_ends_inside "copies of the routed block's DEF with ROW_2's first (then last) TAP centre 17.999 um from the row's start (end) pass the TAP check" block_tap ends_inside
+final damage_block_tap_inputs "damage: the TAP check given no DEF, or a copy of the DEF cut 60 % in: each fails naming it" block_tap inputs
+# Every library cell placed (flows/pnr/cells_placed.py, as flows/pnr/run.sh
+# runs it) on copies of the routed block's DEF and our LEF.
+pnr_cells() {  # KIND
+  local d=$T/damage/pnr_cells_$1 B=build/block/block P=flows/block/block_planted.py bad=0 out rc
+  rm -rf "$d"; mkdir -p "$d"
+  [ -s $B/block.def ] || { echo "no routed block (pnr_block failed?)"; return 1; }
+  python3 flows/pnr/cells_placed.py build/branchsense.lef $B/block.def || { echo "the intact files fail"; return 1; }
+  case $1 in
+    missing) python3 $P def_drop_master $B/block.def "$d/block.def" XOR9_PHD1 || return 1
+      out=$(python3 flows/pnr/cells_placed.py build/branchsense.lef "$d/block.def"); rc=$?; echo "$out"
+      [ $rc = 1 ] || { echo "the copy passed"; return 1; }
+      grep -qx "cells: FAIL: not in the block: XOR9_PHD1" <<< "$out" || { echo "not XOR9_PHD1 alone"; return 1; } ;;
+    inputs) python3 $P cut $B/block.def "$d/cut.def" 0.1 && python3 $P cut build/branchsense.lef "$d/cut.lef" 0.5 || return 1
+      : > "$d/empty.lef"
+      echo "no DEF:"; fails_naming "$d/none.def not read" python3 flows/pnr/cells_placed.py build/branchsense.lef "$d/none.def" || bad=1
+      echo "DEF cut:"; fails_naming "$d/cut.def not read" python3 flows/pnr/cells_placed.py build/branchsense.lef "$d/cut.def" || bad=1
+      echo "no LEF:"; fails_naming "$d/none.lef not read" python3 flows/pnr/cells_placed.py "$d/none.lef" $B/block.def || bad=1
+      echo "LEF cut:"; fails_naming "$d/cut.lef not read" python3 flows/pnr/cells_placed.py "$d/cut.lef" $B/block.def || bad=1
+      echo "LEF empty:"; fails_naming "$d/empty.lef not read: no MACRO" python3 flows/pnr/cells_placed.py "$d/empty.lef" $B/block.def || bad=1
+      return $bad ;;
+  esac
+}
+final damage_pnr_cell_missing "damage: a copy of the routed every-cell block's DEF without its XOR9_PHD1 component: the every-cell-placed check fails naming XOR9_PHD1 alone (the intact DEF passes)" pnr_cells missing
+final damage_pnr_cells_inputs "damage: the every-cell-placed check given no DEF, a DEF copy cut 10 % in, no LEF, a LEF copy cut 50 % in, an empty LEF: each fails naming it" pnr_cells inputs
 # Damaged copies of the cell models against the routed block's simulation
 # (flows/pnr/sim.sh), each failing for its own reason.
 block_sim_damage() {  # KIND CELL WHY
@@ -1038,6 +1215,28 @@ final bad_block_missing_port "bad input to make block: an input pin (A2 of a NAN
 final bad_block_driven_twice "bad input to make block: a net driven by two cell outputs" bad_block driven_twice
 final bad_block_no_clock "bad input to make block: the clock port removed (the gates' CLK net has no driver)" bad_block no_clock
 final bad_block_no_clock_port "bad input to make block: CLOCK=nosuch, no such input port" bad_block none nosuch
+# make block's UTIL bounds (0.05 < UTIL < 0.9, flows/block/run.sh), given
+# with --check-only (the arguments and the netlist checked, nothing run or
+# written): at and just past each bound one line on stderr naming UTIL and
+# exit 1; just inside, the netlist check's line and exit 0.
+block_util() {  # VALUE PASS|FAIL
+  local d=$T/damage/block_util rc
+  mkdir -p "$d"
+  [ -s "$d/pipe.v" ] || python3 flows/block/gen_pipeline.py "$d/pipe.v" --top pipe > /dev/null || return 1
+  UTIL=$1 flows/block/run.sh --check-only "$d/pipe.v" pipe > "$d/$1.out" 2> "$d/$1.err"; rc=$?
+  echo "UTIL=$1: exit $rc; stdout: $(cat "$d/$1.out"); stderr: $(cat "$d/$1.err")"
+  if [ "$2" = PASS ]; then [ $rc = 0 ] && grep -q "^check_netlist: pipe: " "$d/$1.out"; return; fi
+  [ $rc = 1 ] || { echo "exit status $rc"; return 1; }
+  [ ! -s "$d/$1.out" ] && [ "$(wc -l < "$d/$1.err")" = 1 ] && grep -qx "block: UTIL=$1 is not a utilisation between 0.05 and 0.9" "$d/$1.err" ||
+    { echo "not one line naming UTIL=$1"; return 1; }
+}
+final bad_block_util_low "bad input to make block: UTIL=0.05 and UTIL=0.0499 (the bound is 0.05 < UTIL): one line naming UTIL, exit 1" \
+  bash -c "$(declare -f block_util); T=$T; block_util 0.05 FAIL && block_util 0.0499 FAIL"
+final bad_block_util_high "bad input to make block: UTIL=0.9 and UTIL=0.9001 (the bound is UTIL < 0.9): one line naming UTIL, exit 1" \
+  bash -c "$(declare -f block_util); T=$T; block_util 0.9 FAIL && block_util 0.9001 FAIL"
+final bad_block_util_garbled "bad input to make block: UTIL=0.4x (not a number): one line naming UTIL, exit 1" block_util 0.4x FAIL
+final block_util_inside "make block --check-only takes UTIL=0.0501 and UTIL=0.8999 (just inside its bounds): the netlist check's line, exit 0" \
+  bash -c "$(declare -f block_util); T=$T; block_util 0.0501 PASS && block_util 0.8999 PASS"
 failed_run() {  # a run that fails after the netlist check (an SDC OpenROAD refuses) leaves build/block/ci_pipe as it was
   local d=$T/badblock
   mkdir -p "$d"
@@ -1090,6 +1289,48 @@ final damage_orfs_drop_inst "damage: one SDL_N of the netlist gone from a copy o
 final damage_orfs_unroute "damage: one signal net's wires removed in a copy of the ORFS-routed block: caught" orfs_damage unroute
 final damage_orfs_drv "damage: ORFS's route metrics in a copy report 3 detailed-route violations: caught" orfs_damage drv
 final damage_orfs_antenna "damage: the ORFS-routed block read with a LEF copy whose SDL_N pin HB has no antenna data: the antenna check's pin count fails" orfs_damage antenna
+# orfs_check.tcl on the DEF it wrote of the ORFS-routed block (check.def)
+# and planted copies of that DEF and of ORFS's route metrics: the intact
+# pair passes; one detailed-route violation in the metrics, the count not
+# a number, cut or not there; and the track grids 1 database unit (1 nm)
+# off: Metal2's x origin and x step, Metal3's y origin and y step, each up
+# and down: each fails naming it.
+orfs_def_check() {  # DEF JSON: orfs_check.tcl on that DEF and route metrics
+  local src=$T/orfs
+  DEF=$1 ROUTE_JSON=$2 TECH_LEF=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef CELL_LEF=$here/lib/branchsense.lef \
+    INSTANCES=$src/instances.txt PLATFORM=$here/platforms/branchsense \
+    BRANCHSENSE_MAX_TAP=$(sed -n 's/^max_tap_spacing_um *= *//p' template/branchsense.toml) \
+    openroad -no_init -no_splash -exit flows/block/orfs_check.tcl 2>&1 | grep -E '^(orfs_check|\[ERROR)'
+  return "${PIPESTATUS[0]}"
+}
+orfs_planted() {  # KIND
+  local d=$T/damage/orfs_def_$1 J=$T/orfs/orfs/logs/branchsense/orfs_pipe/base/5_2_route.json P=flows/block/block_planted.py
+  local D=$T/orfs/check.def bad=0 l a f s
+  rm -rf "$d"; mkdir -p "$d"
+  [ -s "$D" ] && [ -s "$J" ] || { echo "no checked ORFS block (orfs_route failed?)"; return 1; }
+  orfs_def_check "$D" "$J" || { echo "the intact DEF and metrics fail"; return 1; }
+  case $1 in
+    drv_one) python3 $P json_count "$J" "$d/route.json" detailedroute__route__drc_errors 1 || return 1
+      fails_naming "orfs_check: FAIL: ORFS detailed route ended with 1 violations" orfs_def_check "$D" "$d/route.json" ;;
+    json) python3 $P json_count "$J" "$d/word.json" detailedroute__route__drc_errors none && python3 $P cut "$J" "$d/cut.json" 0.5 || return 1
+      echo "count not a number:"; fails_naming "no detailed-route violation count" orfs_def_check "$D" "$d/word.json" || bad=1
+      echo "metrics cut:"; fails_naming "no detailed-route violation count" orfs_def_check "$D" "$d/cut.json" || bad=1
+      echo "no metrics:"; fails_naming "no route metrics" orfs_def_check "$D" "$d/none.json" || bad=1
+      return $bad ;;
+    tracks)
+      for c in "Metal2 X origin site" "Metal2 X step site" "Metal3 Y origin pitch" "Metal3 Y step pitch"; do
+        read -r l a f s <<< "$c"
+        for n in 1 -1; do
+          python3 $P def_tracks "$D" "$d/$l$a$f$n.def" $l $a $f $n || return 1
+          fails_naming "orfs_check: FAIL: $l ${a,,} tracks off the $s grid" orfs_def_check "$d/$l$a$f$n.def" "$J" || bad=1
+        done
+      done
+      return $bad ;;
+  esac
+}
+final damage_orfs_drv_one "damage: a copy of ORFS's route metrics counting 1 detailed-route violation (the ORFS block's DEF intact): orfs_check fails naming the count" orfs_planted drv_one
+final damage_orfs_route_json "damage: orfs_check given route metrics whose violation count is not a number, metrics cut 50 % in, and no metrics: each fails" orfs_planted json
+final damage_orfs_tracks_1nm "damage: copies of the ORFS block's DEF with the Metal2 x tracks' origin, the Metal2 x step, the Metal3 y origin and the Metal3 y step each 1 nm off, up and down (8 copies): orfs_check fails on each naming that layer and axis (the intact DEF passes)" orfs_planted tracks
 
 # ---- the specification (tests/cases/spec.toml) ------------------------------
 # Every SDC this run's flows wrote (the every-cell block, make block on the

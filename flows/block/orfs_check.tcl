@@ -16,13 +16,24 @@
 #   - VDD and VSS have a grid and a pin.
 # With DEF_OUT set, the checked block is also written as DEF there (for
 # the antenna check, flows/block/antenna.py, that orfs_ci.sh runs next).
+# With DEF set (and TECH_LEF, CELL_LEF), that DEF is checked instead of
+# ODB (flows/test.sh checks planted copies of the DEF written there).
 proc fail {msg} { puts "orfs_check: FAIL: $msg"; exit 1 }
-set f [open $::env(ROUTE_JSON)]; set json [read $f]; close $f
-if {![regexp {"detailedroute__route__drc_errors"\s*:\s*(\d+)} $json -> ndrv]} {
-  fail "no detailed-route violation count in $::env(ROUTE_JSON)"
+if {[catch {open $::env(ROUTE_JSON)} f]} { fail "no route metrics: [lindex [split $f \n] 0]" }
+set json [read $f]; close $f
+set counts [regexp -all -inline {"detailedroute__route__drc_errors"\s*:\s*(-?[0-9.eE+-]+|"[^"]*"|\w+)} $json]
+if {[llength $counts] != 2 || ![string is integer -strict [lindex $counts 1]] || [lindex $counts 1] < 0} {
+  fail "no detailed-route violation count (one integer detailedroute__route__drc_errors) in $::env(ROUTE_JSON)"
 }
+set ndrv [lindex $counts 1]
 if {$ndrv != 0} { fail "ORFS detailed route ended with $ndrv violations" }
-read_db $::env(ODB)
+if {[info exists ::env(DEF)] && $::env(DEF) ne ""} {
+  if {[catch {
+    read_lef $::env(TECH_LEF)
+    read_lef $::env(CELL_LEF)
+    read_def $::env(DEF)
+  } msg]} { fail "$::env(DEF) not read: [lindex [split $msg \n] 0]" }
+} elseif {[catch {read_db $::env(ODB)} msg]} { fail "$::env(ODB) not read: [lindex [split $msg \n] 0]" }
 set block [ord::get_db_block]
 set tech [ord::get_db_tech]
 set dbu [$block getDefUnits]

@@ -11,7 +11,8 @@
 # (pnr.tcl: floorplan on the site grid, tracks on the site grid, TAP cells,
 # PDN with Metal1 rails, Metal4 straps and VDD/VSS pins, placement, CTS with
 # the library's CLKBUF, fill, global and detailed route on Metal2-Metal4
-# with zero violations, OpenRCX parasitics with the kit's rules), GDS merge
+# with zero violations, OpenRCX parasitics with the kit's rules), the route
+# verdict read again from its files (route_check.py), GDS merge
 # (def2gds.py), then side by side: kit DRC (full deck), antennas (antenna.py:
 # OpenROAD check_antennas on the routed DEF with our LEF's pin data, every
 # signal pin carrying it, zero violations; the kit's KLayout antenna deck
@@ -152,6 +153,9 @@ pnr() {
 }
 stage pnr "$W/pnr.log" pnr
 grep -E "^== pnr:" "$W/pnr.log" | grep -v total | awk '{ printf "   %s %s s\n", $3, $4 }' | paste -sd' ' | sed 's/^/  /'
+# the detailed-route verdict read again from pnr.tcl's files (route_check.py:
+# drt_violations 0 in pnr_stats.txt and no violation listed in drt.rpt)
+stage route "$W/route.log" python3 "$here/route_check.py" "$W/pnr_stats.txt" "$W/drt.rpt"
 stage gds "$W/def2gds.log" "$PYTHON_EXE" "$here/def2gds.py" --def "$W/$TOP.def" \
   --lef "$TECH_LEF" --lef "$VIEWS.lef" --gds "$VIEWS.gds" --top "$TOP" --out "$W/$TOP.gds"
 stage cdl "$W/v2cdl.log" python3 "$here/v2cdl.py" "$W/${TOP}_routed_pg.v" "$VIEWS.cdl" "$TOP" \

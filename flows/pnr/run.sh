@@ -50,16 +50,10 @@ SDC=$IN/$TOP.sdc MODELS=$MODELS "$root/flows/block/run.sh" "$IN/$TOP.v" "$TOP" p
   { echo "PNR FLOW FAILED (make block)"; exit 1; }
 
 # Every cell of the library must be placed in the routed block (a block that
-# uses every cell): MACROs of our LEF against DEF COMPONENTS.
+# uses every cell): MACROs of our LEF against DEF COMPONENTS (cells_placed.py).
 echo "== cells ..."
-missing=()
-cells=$(awk '$1 == "MACRO" { print $2 }' "$LIB.lef")
-for c in $cells; do
-  grep -Eq "^ *- [^ ]+ $c( |;)" "$OUT/$TOP.def" || missing+=("$c")
-done
-n=$(echo "$cells" | wc -w)
-echo "   $n library cells, $(( n - ${#missing[@]} )) placed"
-[ ${#missing[@]} = 0 ] || { echo "   not in the block: ${missing[*]}"; echo "PNR FLOW FAILED"; exit 1; }
+python3 "$here/cells_placed.py" "$LIB.lef" "$OUT/$TOP.def" | sed 's/^/   /'
+[ "${PIPESTATUS[0]}" = 0 ] || { echo "PNR FLOW FAILED"; exit 1; }
 
 echo "== sim ..."
 if "$here/sim.sh" "$MODELS" "$IN/sim" "$OUT/${TOP}_routed.v" > "$IN/sim.log" 2>&1; then

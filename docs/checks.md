@@ -628,6 +628,66 @@
   Metal4, and a Metal3 plate there is no antenna while Metal3 is etched:
   the kit deck rightly passes it, and `flows/damage.py` refuses such a
   port).
+- The routed-block gates at their limits, on copies of the outputs of
+  this run's every-cell block (`build/block/block/`) and ORFS block
+  (`build/test/orfs/`) made by `flows/block/block_planted.py` (each
+  copy's first line says it is a deliberate test bug); only the checker
+  runs again on a copy, never the flow:
+  - Antennas (`antenna.py`: 0 `check_antennas` violations; it also reads
+    its verbose report back whole and names every pin marked VIOLATED or
+    above its required ratio). The intact report's worst pin (ob_xhb11/A,
+    a BUF_1 input, 0.64 of its limit at Metal2) is put at 1.001 and 0.999
+    of its limit by scaling BUF_1 A's ANTENNAGATEAREA in a LEF copy by
+    the factor read from that report: at 1.001 (`damage_block_ant_limit`)
+    `check_antennas` counts one violation and the check fails naming that
+    pin alone; at 0.999 (`block_ant_inside`) it passes; each copy's own
+    report is read back (that pin, 1.00095 and 0.99895 of the limit in
+    the run here). `damage_block_ant_inputs`: the DEF removed, the DEF
+    cut 60 % in, the LEF cut 50 % in, a report path it cannot write, a
+    report copy with the worst pin's first ratio not a number, a report
+    not there: each fails with one line naming the file or line.
+  - Detailed route, `make block` (`flows/block/route_check.py`, a new
+    stage after `pnr`: `drt_violations` 0 in `pnr_stats.txt` and no
+    violation listed in `drt.rpt`): copies with one violation (a Metal2
+    Short, in the form `detailed_route -output_drc` writes) counted and
+    listed, counted alone, listed alone fail naming it
+    (`damage_block_route_one`, `_counted`, `_listed`); the count not a
+    number, `pnr_stats.txt` or `drt.rpt` not there, a bbox line garbled
+    fail (`damage_block_route_inputs`). ORFS (`orfs_check.tcl`, which
+    now also checks a DEF): the route metrics with 1 violation fail
+    naming it (`damage_orfs_drv_one`); the count not a number, the
+    metrics cut 50 % in or not there fail (`damage_orfs_route_json`).
+  - TAP gaps (`tapcell.tcl`'s check, on a DEF by `flows/block/tap_check.tcl`;
+    every row past the limit named; each row's first and last TAP centre
+    now also within half the spacing, 18 um, of the row's ends, which the
+    check did not look at before): the intact block's largest gap is
+    exactly the limit, 36.00 um; ROW_2's TAP closing its last 36 um gap
+    moved 1 nm out (36.001 um) fails naming ROW_2 alone
+    (`damage_block_tap_gap`), 1 nm in (35.999 um) passes
+    (`block_tap_inside`); ROW_2's first, then last TAP centre 18.001 um
+    from the row's start, then end, fails naming that end of ROW_2 alone
+    (`damage_block_tap_ends`), at 17.999 um passes
+    (`block_tap_ends_inside`); ROW_2 left with one TAP fails naming it
+    (`damage_block_tap_one`); no DEF, a DEF cut 60 % in fail
+    (`damage_block_tap_inputs`). No case just inside the 2-TAP count:
+    a 156 um row with two TAPs has a gap past 36 um.
+  - Tracks on the site grid (`orfs_check.tcl` on copies of the ORFS
+    block's DEF): Metal2's x origin and x step and Metal3's y origin and
+    y step each 1 nm up and down (8 copies) fail naming that layer and
+    axis (`damage_orfs_tracks_1nm`); the intact DEF passes.
+  - Every library cell placed (`flows/pnr/cells_placed.py`, as
+    `flows/pnr/run.sh` runs it): a DEF copy without its XOR9_PHD1 fails
+    naming XOR9_PHD1 alone (`damage_pnr_cell_missing`); no DEF, a DEF cut
+    10 % in, no LEF, a LEF cut 50 % in, an empty LEF fail
+    (`damage_pnr_cells_inputs`).
+  - `make block`'s UTIL bounds (0.05 < UTIL < 0.9), given with
+    `--check-only` (nothing run or written): 0.05 and 0.0499, 0.9 and
+    0.9001, and 0.4x each exit 1 with one line naming UTIL
+    (`bad_block_util_low`, `_high`, `_garbled`); 0.0501 and 0.8999 pass
+    (`block_util_inside`).
+
+  22 checks, each 0 to 6 s (about 35 s in all) when run here on the build
+  of commit 1a57692.
 - The damage campaign prints a table at the end of the run; every mutant
   must be caught.
 - Benchmarks: the times of `branchsense build` of all cells, of the
