@@ -92,7 +92,7 @@ def lef_pin_move(src, dst, macro, pin, dx):
         out.append(line)
     if not n:
         sys.exit(f"damage: no {macro}.{pin} rects")
-    open(dst, "w").write("".join(out))
+    open(dst, "w").write(f"# DELIBERATE TEST BUG (flows/damage_views.py lef_pin_move): {macro}.{pin} moved {dx} um\n" + "".join(out))
     print(f"damage: {macro}.{pin}: {n} rect(s) moved by {dx} um")
 
 
@@ -113,7 +113,8 @@ def lef_antenna_scale(src, dst, macro, pin, key, factor):
         out.append(line)
     if n != 1:
         sys.exit(f"damage: {n} {key} statements on {macro}.{pin}, expected 1")
-    open(dst, "w").write("".join(out))
+    open(dst, "w").write(f"# DELIBERATE TEST BUG (flows/damage_views.py lef_antenna_scale): {macro}.{pin} {key} x {factor}\n"
+                         + "".join(out))
     print(f"damage: {macro}.{pin} {key} x {factor}")
 
 
@@ -133,7 +134,8 @@ def lef_antenna_drop(src, dst, macro, pin):
         out.append(line)
     if not n:
         sys.exit(f"damage: no ANTENNA statement on {macro}.{pin}")
-    open(dst, "w").write("".join(out))
+    open(dst, "w").write(f"# DELIBERATE TEST BUG (flows/damage_views.py lef_antenna_drop): {macro}.{pin} without antenna data\n"
+                         + "".join(out))
     print(f"damage: {macro}.{pin}: {n} ANTENNA statement(s) removed")
 
 
@@ -152,7 +154,8 @@ def lef_drop(src, dst, macro, pin=None):
             cut = False
     if n != 1 or cut:
         sys.exit(f"damage: {macro}{'.' + pin if pin else ''}: {n} block(s) found{', never closed' if cut else ''}, expected 1")
-    open(dst, "w").write("".join(out))
+    open(dst, "w").write(f"# DELIBERATE TEST BUG (flows/damage_views.py lef_drop): {macro}{' pin ' + pin if pin else ''} removed\n"
+                         + "".join(out))
     print(f"damage: {macro}{' pin ' + pin if pin else ''} removed from the LEF")
 
 
