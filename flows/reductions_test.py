@@ -499,6 +499,36 @@ class HoldJudge(unittest.TestCase):
         self.assertEqual(hold.crossing_extreme(w, 0, 1.0, 2.0), (0.8, 1.0))
 
 
+class StaPlantedWorstPath(unittest.TestCase):
+    """sta_planted.worst_path: the path of least slack among the block
+    STA log's worst_path lines (one a path group), the one its planted
+    cases move past 0."""
+    def rows(self, *rows):
+        return "".join(f"== sta typ: worst_path hold {s} {pins}\n" for s, pins in rows) + \
+            "== sta typ: worst_path setup -9.000000 x/A\n"    # the other kind: never picked
+
+    def test_least_slack_in_both_orders_and_in_the_middle(self):
+        import sta_planted
+        a, b, c = ("0.562760", "pa[39] g/A1"), ("0.286655", "e[7] s/A s/X r[7]"), ("1.500000", "d[1] q/A q/X o[1]")
+        for order in ((a, b), (b, a), (a, b, c), (c, b, a)):
+            s, pins = sta_planted.worst_path(self.rows(*order), "hold")
+            self.assertAlmostEqual(s, 0.286655)
+            self.assertEqual(pins[-1], "r[7]")
+        n = ("-0.250000", "k[2] t/A t/Y z[2]")                 # negative slacks: the most negative
+        for order in ((a, n, b), (b, n, a), (n, ("-0.010000", "w/Q y[0]")), (("-0.010000", "w/Q y[0]"), n)):
+            s, pins = sta_planted.worst_path(self.rows(*order), "hold")
+            self.assertAlmostEqual(s, -0.25)
+            self.assertEqual(pins[-1], "z[2]")
+
+    def test_tadl_slack_least_of_its_groups_in_both_orders(self):
+        import sta_planted
+        a, b, c = ("0.256282", "u2/A1"), ("-0.100000", "u2/B1"), ("1.081271", "u2/C1")
+        for order in ((a, b), (b, a), (a, b, c), (c, b, a)):
+            text = "".join(f"== sta_tadl: slack hold u1->u2 {s} {e}\n" for s, e in order)
+            text += "== sta_tadl: slack setup u1->u2 -5.000000 u2/A1\n"   # another item: never mixed in
+            self.assertEqual(sta_planted.tadl_slacks(text)["hold u1->u2"], (-0.1, "u2/B1"))
+
+
 # ---------------------------------------------------------------- routed-block verdicts
 class BlockVerdicts(unittest.TestCase):
     """The verdict readers of the routed-block gates: antenna.py's pins past

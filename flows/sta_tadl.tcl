@@ -9,8 +9,31 @@
 # in the high phase). OpenSTA checks a falling-edge hold against the CLK
 # fall at or before the edge the data is launched from, so a change
 # referenced to the fall and placed in the high phase (A_DELAY < 0) is a
-# hold violation.
+# hold violation. Ends with machine-read lines (flows/sta_planted.py):
+#   == sta_tadl: slack ITEM SLACK ENDPOINT (ns; ITEM: setup u1->u2, hold
+#      u1->u2, the register-to-register path; hold u1/A1; one line a path
+#      group; SLACK none when no path is timed)
+#   == sta_tadl: violators setup|hold N ENDPOINT... (every endpoint whose
+#      worst slack is negative)
 set netlist [expr {[info exists ::env(NETLIST)] ? $::env(NETLIST) : "tests/cases/sta_tadl.v"}]
+# OpenSTA takes "nan" (and other text strtod reads) in a table for a
+# number without a word: every table value must be a decimal number.
+proc lib_values_check {path} {
+  if {[catch {open $path} f]} { puts "Error: cannot read Liberty $path"; exit 1 }
+  set text [read $f]; close $f
+  set n 0
+  foreach {all body} [regexp -all -inline {values\s*\(([^;]*)\);} $text] {
+    foreach tok [regexp -all -inline {[^\s",\\]+} $body] {
+      if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $tok]} {
+        regsub -all {[\s\\]+} [string range $body 0 80] " " shown
+        puts "Error: Liberty $path: table value '$tok' is not a number (values ($shown ...)"; exit 1
+      }
+      incr n
+    }
+  }
+  if {$n == 0} { puts "Error: Liberty $path: no table values"; exit 1 }
+}
+lib_values_check $::env(LIB)
 read_liberty $::env(LIB)
 read_verilog $netlist
 link_design sta_tadl
@@ -30,3 +53,20 @@ puts "== end hold at u1/A1"
 report_check_types -max_delay -min_delay -min_pulse_width -digits 4
 report_tns
 report_wns
+proc slack_line {item kind args} {  ;# one line a path group (flows/sta_planted.py takes the least)
+  set ps [find_timing_paths -path_delay $kind {*}$args -group_path_count 1 -endpoint_path_count 1]
+  if {$ps eq ""} { puts "== sta_tadl: slack $item none -" }
+  foreach p $ps {
+    puts "== sta_tadl: slack $item [format %.6f [get_property $p slack]] [get_full_name [get_property $p endpoint]]"
+  }
+}
+slack_line "setup u1->u2" max -from [get_pins u1/CLK] -to [get_pins u2/A1]
+slack_line "hold u1->u2" min -from [get_pins u1/CLK] -to [get_pins u2/A1]
+slack_line "hold u1/A1" min -to [get_pins u1/A1]
+foreach {kind k} {setup max hold min} {
+  set v {}
+  foreach p [find_timing_paths -path_delay $k -slack_max 0 -group_path_count 100000 -endpoint_path_count 1] {
+    if {[get_property $p slack] < 0} { lappend v [get_full_name [get_property $p endpoint]] }
+  }
+  puts [string trimright "== sta_tadl: violators $kind [llength $v] [join $v]"]
+}

@@ -619,42 +619,106 @@ check fail_open_own "verify-arc, lef_vs_gds, lef_antenna, kit_xor and clkbuf_bal
 # falling-edge hold scenario below uses an 8 ns clock.
 python3 flows/spec.py sdc --clock clk --rise-inputs 'b2 b3' --out "$T/sta_tadl.sdc"
 python3 flows/spec.py sdc --clock clk --rise-inputs 'b2 b3' --period 8 --out "$T/sta_tadl_8ns.sdc"
-sta_tadl_check() {  # LIB: u1 -> SDL_N -> u2 register-to-register path, setup and hold met, no error/warning
-  local out="$T/sta_tadl_$(basename "$1").out"
-  LIB=$1 SDC=$T/sta_tadl.sdc sta -no_init -exit flows/sta_tadl.tcl > "$out" 2>&1; cat "$out"
-  grep -q "Startpoint: u1 (rising edge-triggered flip-flop clocked by clk)" "$out" &&
-  grep -q "Endpoint: u2 (rising edge-triggered flip-flop clocked by clk')" "$out" &&
-  grep -q "library setup time" "$out" && grep -q "library hold time" "$out" &&
-  ! grep -q VIOLATED "$out" && ! grep -Eq "^(Error|Warning)" "$out"
+sta_tadl_check() {  # LIB [NETLIST OUT]: u1 -> SDL_N -> u2 register-to-register path timed with a library setup and hold check, every slack >= 0, no endpoint violated, no error/warning (flows/sta_planted.py tadl names each item past its limit)
+  local out=${3:-$T/sta_tadl_$(basename "$1").out}
+  LIB=$1 NETLIST=${2:-tests/cases/sta_tadl.v} SDC=$T/sta_tadl.sdc sta -no_init -exit flows/sta_tadl.tcl > "$out" 2>&1
+  echo "report: $out"; python3 flows/sta_planted.py tadl "$out"
 }
-sta_hold_falling_check() {  # LIB: 8 ns clock; u1's inputs change 2.1 ns into the high phase: flagged by its falling-edge hold; 0.3 ns after the fall: every check met
-  local o=$T/sta_hf_$(basename "$1") hi
-  LIB=$1 SDC=$T/sta_tadl_8ns.sdc A_DELAY=-1.9 sta -no_init -exit flows/sta_tadl.tcl > "$o.high" 2>&1
-  LIB=$1 SDC=$T/sta_tadl_8ns.sdc A_DELAY=0.3 sta -no_init -exit flows/sta_tadl.tcl > "$o.low" 2>&1
-  hi=$(sed -n '/^== hold at u1\/A1/,/^== end hold/p' "$o.high"); echo "$hi"
-  grep -q "clock clk (fall edge)" <<< "$hi" && grep -q "library hold time" <<< "$hi" && grep -q "slack (VIOLATED)" <<< "$hi" ||
-    { echo "NOT FLAGGED: the change 2.1 ns into the high phase meets u1's hold"; return 1; }
-  sed -n '/^== hold at u1\/A1/,/^== end hold/p' "$o.low"
-  grep -q "library hold time" "$o.low" && ! grep -q VIOLATED "$o.low" ||
-    { echo "NOT CLEAN: a change while CLK is low violates a check"; grep -m3 -B2 VIOLATED "$o.low"; return 1; }
-  ! grep -Eq "^(Error|Warning)" "$o.high" "$o.low"
+sta_hold_falling_check() {  # LIB [NETLIST OUT]: 8 ns clock; u1's inputs change 2.1 ns into the high phase: u1/A1's falling-edge hold negative; 0.3 ns after the fall: every slack >= 0 (flows/sta_planted.py falling)
+  local o=${3:-$T/sta_hf_$(basename "$1")} n=${2:-tests/cases/sta_tadl.v}
+  LIB=$1 NETLIST=$n SDC=$T/sta_tadl_8ns.sdc A_DELAY=-1.9 sta -no_init -exit flows/sta_tadl.tcl > "$o.high" 2>&1
+  LIB=$1 NETLIST=$n SDC=$T/sta_tadl_8ns.sdc A_DELAY=0.3 sta -no_init -exit flows/sta_tadl.tcl > "$o.low" 2>&1
+  sed -n '/^== hold at u1\/A1/,/^== end hold/p' "$o.high"
+  python3 flows/sta_planted.py falling "$o.high" "$o.low"
 }
 check sta_hold_falling_tt "OpenSTA, 8 ns clock: u1's inputs changing 2.1 ns into the high phase (1.9 ns before the fall) violate its falling-edge hold; changing 0.3 ns after the fall meet every check: tt" sta_hold_falling_check "$TT"
 check sta_hold_falling_slow "OpenSTA, 8 ns clock: u1's inputs changing 2.1 ns into the high phase violate its falling-edge hold; changing while CLK is low meet every check: slow" sta_hold_falling_check "$SS"
 damage_sta_hf() {  # KIND WHY: a Liberty copy without the falling-edge holds (drop), or with NAND3_PHS1's 1 ns larger (shift), fails the check with WHY
+  local lib=$T/damage/hf_$1.lib
   case $1 in
-    drop) python3 flows/damage_views.py lib_drop "$TT" "$T/damage/hf_drop.lib" hold_falling ;;
-    shift) python3 flows/damage_views.py lib_shift "$TT" "$T/damage/hf_shift.lib" NAND3_PHS1 hold_falling 1.0 ;;
+    drop) python3 flows/damage_views.py lib_drop "$TT" "$lib" hold_falling ;;
+    shift) python3 flows/damage_views.py lib_shift "$TT" "$lib" NAND3_PHS1 hold_falling 1.0 ;;
   esac || return 1
-  local out; out=$(sta_hold_falling_check "$T/damage/hf_$1.lib"); local rc=$?
+  sed -i "1i /* DELIBERATE TEST BUG: a copy of the tt Liberty, hold_falling groups: $1 (test.sh damage_sta_hf) */" "$lib"
+  local out; out=$(sta_hold_falling_check "$lib"); local rc=$?
   echo "$out" | tail -3
   [ $rc != 0 ] || { echo "the damaged Liberty passed"; return 1; }
-  grep -q "^$2" <<< "$out" || { echo "failed, but not as $2"; return 1; }
+  grep -q "^verdict: FAILED: $2" <<< "$out" || { echo "failed, but not as $2"; return 1; }
 }
 check damage_sta_hf_drop "damage: every hold_falling group removed from a copy of the tt Liberty: the mid-high-phase change is no longer flagged (sta_hold_falling fails)" damage_sta_hf drop "NOT FLAGGED"
 check damage_sta_hf_shift "damage: NAND3_PHS1's hold_falling 1 ns larger in a copy of the tt Liberty: the change 0.3 ns after the fall is flagged (sta_hold_falling fails)" damage_sta_hf shift "NOT CLEAN"
 check sta_tadl_tt "OpenSTA: NAND3_PHS1 -> SDL_N -> NAND3_PHS1 (inverted clock) reg-to-reg path with setup and hold checks, all met: tt" sta_tadl_check "$TT"
 check sta_tadl_slow "OpenSTA: NAND3_PHS1 -> SDL_N -> NAND3_PHS1 (inverted clock) reg-to-reg path with setup and hold checks, all met: slow" sta_tadl_check "$SS"
+# Each judged slack of the two gates above moved to 1 ps past 0 and to 1
+# ps inside it (flows/sta_planted.py plant: the instance holding the check
+# on a copy of its cell whose constraint is shifted by the intact run's
+# slack less the target, read from this case's own intact run): past must
+# fail naming that item alone, inside must pass with that slack.
+sta_planted_case() {  # GATE CORNER ITEM TARGET SCENARIO WANT: GATE tadl|falling; SCENARIO out (tadl), high or low (falling: the run the intact slack is read from); WANT met or the verdict's whole failure text
+  local lib=$TT; [ "$2" = slow ] && lib=$SS
+  local d=$T/damage/sta_$1_$2_${3//[^A-Za-z0-9]/_}_$5_$4 out rc v
+  mkdir -p "$d"
+  if [ "$1" = tadl ]; then sta_tadl_check "$lib" tests/cases/sta_tadl.v "$d/intact.out" > "$d/intact.verdict"
+  else sta_hold_falling_check "$lib" tests/cases/sta_tadl.v "$d/intact" > "$d/intact.verdict"; fi ||
+    { echo "the intact run fails its gate:"; tail -1 "$d/intact.verdict"; return 1; }
+  local intact=$d/intact.out; [ "$1" = tadl ] || intact=$d/intact.$5
+  python3 flows/sta_planted.py plant "$lib" tests/cases/sta_tadl.v "$intact" "$3" "$4" "$d" || return 1
+  if [ "$1" = tadl ]; then out=$(sta_tadl_check "$d/planted.lib" "$d/planted.v" "$d/planted.out")
+  else out=$(sta_hold_falling_check "$d/planted.lib" "$d/planted.v" "$d/planted"); fi; rc=$?
+  grep -E '^(high phase|after the fall|setup|hold|verdict)' <<< "$out"
+  v=$(tail -1 <<< "$out")
+  grep -q "slack $(printf '%.4f' "$4") ns" <<< "$out" || { echo "the planted slack $(printf '%.4f' "$4") ns is not in the verdict"; return 1; }
+  if [ "$6" = met ]; then
+    [ $rc = 0 ] && [ "$v" = "verdict: met" ] || { echo "just inside the limit, the gate failed"; return 1; }
+  else
+    [ $rc != 0 ] || { echo "just past the limit, the gate passed"; return 1; }
+    [ "$v" = "verdict: FAILED: $6" ] || { echo "failed, but not as (only) '$6'"; return 1; }
+  fi
+}
+for c in tt slow; do
+  check sta_tadl_setup_past_$c "planted: u2/A1's setup on the u1 -> l1 -> u2 path 1 ps past 0 (u2 on a NAND3_PHS1 copy whose A1 setup is larger by the intact slack + 1 ps): sta_tadl fails naming that setup alone: $c" \
+    sta_planted_case tadl $c "setup u1->u2" -0.001 out "setup u1->u2 slack -0.0010 ns VIOLATED at u2/A1"
+  check sta_tadl_setup_inside_$c "planted: that setup slack 1 ps inside 0: sta_tadl passes: $c" sta_planted_case tadl $c "setup u1->u2" 0.001 out met
+  check sta_tadl_hold_past_$c "planted: u2/A1's hold on the u1 -> l1 -> u2 path 1 ps past 0 (its hold groups larger by the intact slack + 1 ps): sta_tadl fails naming that hold alone: $c" \
+    sta_planted_case tadl $c "hold u1->u2" -0.001 out "hold u1->u2 slack -0.0010 ns VIOLATED at u2/A1"
+  check sta_tadl_hold_inside_$c "planted: that hold slack 1 ps inside 0: sta_tadl passes: $c" sta_planted_case tadl $c "hold u1->u2" 0.001 out met
+  check sta_hf_low_past_$c "planted: u1/A1's falling-edge hold for the change 0.3 ns after the fall 1 ps past 0 (u1 on a NAND3_PHS1 copy whose A1 hold_falling is larger by that slack + 1 ps): sta_hold_falling fails naming u1/A1 alone: $c" \
+    sta_planted_case falling $c "hold u1/A1" -0.001 low "NOT CLEAN: hold VIOLATED at u1/A1 (slack -0.0010 ns)"
+  check sta_hf_low_inside_$c "planted: that hold slack 1 ps inside 0: sta_hold_falling passes: $c" sta_planted_case falling $c "hold u1/A1" 0.001 low met
+  check sta_hf_high_past_$c "planted: u1/A1's falling-edge hold for the change in the high phase moved to +1 ps (its hold_falling smaller by the intact slack's size + 1 ps): no longer flagged, sta_hold_falling fails naming u1/A1: $c" \
+    sta_planted_case falling $c "hold u1/A1" 0.001 high "NOT FLAGGED: u1/A1 hold slack 0.0010 ns met for a change in the high phase"
+  check sta_hf_high_inside_$c "planted: that hold slack at -1 ps: still flagged, sta_hold_falling passes: $c" sta_planted_case falling $c "hold u1/A1" -0.001 high met
+done
+# Removed and garbled inputs of the two gates: a missing Liberty, one cut
+# part-way, one with a table value nan (OpenSTA reads nan without a word:
+# the scripts reject it), a missing report, a report whose slack line is
+# garbled: each fails and names what is wrong.
+sta_tadl_input() {  # KIND WANT
+  local d=$T/damage/sta_tadl_input_$1 out rc; mkdir -p "$d"
+  case $1 in
+    lib_missing) out=$(sta_tadl_check "$d/nosuch.lib" "" "$d/out") ;;
+    lib_cut) { echo "/* DELIBERATE TEST BUG: the tt Liberty cut after 9600 of its lines */"; head -n 9600 "$TT"; } > "$d/cut.lib"
+      out=$(sta_tadl_check "$d/cut.lib" "" "$d/out") ;;
+    lib_nan) { echo "/* DELIBERATE TEST BUG: the tt Liberty with NAND3_PHS1 A1's hold_falling values nan */"
+      awk '/^  cell \(NAND3_PHS1\)/ { c = 1 } /^    pin \(A1\)/ && c { p = 1 } /^    pin \(A2\)/ { p = 0; c = 0 }
+        p && /timing_type : hold_falling;/ { h = 1 } h && /^ *"/ { gsub(/-?[0-9]+\.?[0-9]*/, "nan") } h && /^      }$/ { h = 0 } { print }' "$TT"; } > "$d/nan.lib"
+      grep -q nan "$d/nan.lib" || { echo "damage not applied"; return 1; }
+      out=$(sta_hold_falling_check "$d/nan.lib" "" "$d/out") ;;
+    log_missing) out=$(python3 flows/sta_planted.py tadl "$d/nosuch.out") ;;
+    log_garbled) sta_tadl_check "$TT" "" "$d/intact.out" > /dev/null || { echo "the intact run fails"; return 1; }
+      sed 's/^\(== sta_tadl: slack setup u1->u2\) [-0-9.]*/\1 nan/' "$d/intact.out" > "$d/garbled.out"
+      cmp -s "$d/intact.out" "$d/garbled.out" && { echo "damage not applied"; return 1; }
+      out=$(python3 flows/sta_planted.py tadl "$d/garbled.out") ;;
+  esac; rc=$?
+  echo "$out" | tail -1
+  [ $rc != 0 ] || { echo "the gate passed"; return 1; }
+  tail -1 <<< "$out" | grep -q "^verdict: FAILED: .*$2" || { echo "failed, but without '$2'"; return 1; }
+}
+check sta_tadl_input_lib_missing "sta_tadl given a Liberty path that does not exist: fails naming it" sta_tadl_input lib_missing "cannot read Liberty .*nosuch.lib"
+check sta_tadl_input_lib_cut "sta_tadl given the tt Liberty cut after 9600 lines: fails on OpenSTA's syntax error" sta_tadl_input lib_cut "cut.lib line [0-9]*, syntax error"
+check sta_tadl_input_lib_nan "sta_hold_falling given the tt Liberty with NAND3_PHS1 A1's hold_falling values nan: fails naming the value" sta_tadl_input lib_nan "table value 'nan' is not a number"
+check sta_tadl_input_log_missing "the two-stage STA verdict given no report: fails naming it" sta_tadl_input log_missing "no STA log .*nosuch.out"
+check sta_tadl_input_log_garbled "the two-stage STA verdict given a report whose setup slack reads nan: fails naming the missing slack" sta_tadl_input log_garbled "no setup u1->u2 slack"
 damage_lib_tadl() {
   python3 flows/damage_views.py lib_halve "$TT" "$T/damage/halved_tadl.lib" NAND3_PHS1 cell_fall || return 1
   expect_fail "$BIN" verify-arc --lib "$T/damage/halved_tadl.lib" --corner tt --ext build/ext --out "$T/verify_dmg_tadl" NAND3_PHS1
@@ -1366,25 +1430,98 @@ assert abs(mc([fast], 0.6) - 0.025) < 1e-12
 print('max_capacitance: the worst table in both orders')")
 }
 final spec_worst "spec.py: the max_capacitance rule is set by the worst of an output's transition tables, in both orders" spec_worst
-# The block STA's limits (max_transition, max_capacitance, max_fanout of
-# the Liberty): for each, the pin the intact tt run reports worst gets its
-# limit just below its value in a Liberty copy (one violation: make block's
-# verdict fails) and just above it (none).
-block_limit() {  # KIND SIDE
-  local d=$T/damage/limit_$1_$2 B=build/block/block
-  mkdir -p "$d"
-  [ -s $B/sta_typ_1p20V_25C.log ] || { echo "no routed block (pnr_block failed?)"; return 1; }
-  python3 flows/damage_views.py lib_limit "$TT" $B/sta_typ_1p20V_25C.log "$d/tt.lib" "$1" "$2" || return 1
-  LIB=$d/tt.lib NETLIST=$B/block_routed.v TOP=block SDC=$B/constraints.sdc SPEF=$B/block.spef CORNER=typ_1p20V_25C RC=nominal \
-    sta -no_init -exit flows/block/sta.tcl > "$d/sta.log" 2>&1 || return 1
-  local n; n=$(awk -v k="$1" '$1 == "==" && $4 == "drv" { print (k == "slew" ? $5 : k == "capacitance" ? $6 : $7) }' "$d/sta.log")
-  echo "$1 violations: $n"
-  if [ "$2" = below ]; then [ "$n" = 1 ]; else [ "$n" = 0 ]; fi
+# make block's STA verdict (flows/block/sta_verdict.py, as flows/block/run.sh
+# gives it) on the routed block at each corner: its worst setup and hold
+# slack and the Liberty's pin limits (max_transition, max_capacitance,
+# min_capacitance, max_fanout). Each case times the block with the intact
+# Liberty in its own folder, then with a planted copy (flows/sta_planted.py:
+# the one instance holding the judged check on a copy of its cell, the
+# netlist copy naming it): the worst slack moved to 1 ps past 0 (the
+# verdict fails naming that endpoint alone) and to 1 ps inside it (met,
+# that slack shown); the pin reported worst for a limit given a limit two
+# units of the report's last digit (fanout: one) past its value (the
+# verdict fails naming that pin alone) and inside it (met).
+block_sta_run() {  # LIB NETLIST CORNER LOG: flows/block/sta.tcl on the routed block
+  local B=build/block/block
+  LIB=$1 NETLIST=$2 TOP=block SDC=$B/constraints.sdc SPEF=$B/block.spef CORNER=$3 RC=nominal \
+    sta -no_init -exit flows/block/sta.tcl > "$4" 2>&1
 }
-for k in slew:slew capacitance:cap fanout:fanout; do
-  final damage_block_${k#*:} "damage: the routed block timed with a tt Liberty copy whose ${k%:*} limit of the pin the intact run reports worst is just below its value there: OpenSTA reports exactly one ${k%:*} violation (make block's STA verdict fails)" block_limit ${k%:*} below
-  final block_${k#*:}_above "the routed block timed with a tt Liberty copy whose ${k%:*} limit of that pin is just above its value: no ${k%:*} violation" block_limit ${k%:*} above
+block_clocked() {  # the routed block's number of clocked cells (its summary's netlist line)
+  local n; n=$(sed -n 's/.*clock [^ ]* (\([0-9][0-9]*\) clocked cells).*/\1/p' build/block/block/summary.txt 2>/dev/null)
+  [ -n "$n" ] || { echo "no routed block (pnr_block failed?): no clocked-cell count in build/block/block/summary.txt" >&2; return 1; }
+  echo "$n"
+}
+block_planted() {  # CORNER WHAT SIDE: WHAT setup|hold (the worst slack) or a limit (max_slew ...); SIDE past|inside
+  local lib=$TT; [ "$1" = slow ] && lib=$SS
+  local c d=$T/damage/block_$1_$2_$3 B=build/block/block nclk v rc line item want
+  c=$(basename "$lib" .lib); c=${c#branchsense_}
+  mkdir -p "$d"; nclk=$(block_clocked) || return 1
+  block_sta_run "$lib" $B/block_routed.v "$c" "$d/intact.log"
+  python3 flows/block/sta_verdict.py "$d/intact.log" "$c" "$nclk" > "$d/intact.verdict" ||
+    { echo "the intact block fails its STA verdict:"; cat "$d/intact.verdict"; return 1; }
+  case $2 in
+    setup|hold) want=0.001; [ "$3" = past ] && want=-0.001
+      python3 flows/sta_planted.py plant "$lib" $B/block_routed.v "$d/intact.log" "$2" "$want" "$d" ;;
+    *) python3 flows/sta_planted.py limit "$lib" $B/block_routed.v "$d/intact.log" "$2" "$3" "$d" ;;
+  esac > "$d/plant.txt" 2>&1; rc=$?
+  cat "$d/plant.txt"; [ $rc = 0 ] || return 1
+  item=$(sed -n 's/^planted: \([^ ]*\) .*/\1/p' "$d/plant.txt")
+  block_sta_run "$d/planted.lib" "$d/planted.v" "$c" "$d/sta.log"
+  v=$(python3 flows/block/sta_verdict.py "$d/sta.log" "$c" "$nclk"); rc=$?
+  echo "$v"; line=$(head -1 <<< "$v")
+  if [ "$3" = inside ]; then
+    [ $rc = 0 ] && [[ $line == *": met" ]] || { echo "just inside the limit, the verdict fails"; return 1; }
+    case $2 in setup|hold) [[ $line == *"worst $2 slack 0.0010 ns"* ]] || { echo "the planted slack 0.0010 ns is not the worst $2 slack"; return 1; } ;; esac
+  else
+    [ $rc != 0 ] || { echo "just past the limit, the verdict is met"; return 1; }
+    case $2 in
+      setup|hold) [[ $line == *"worst $2 slack -0.0010 ns"*": VIOLATED ($2 at $item alone)" ]] && [ "$(sed 1d <<< "$v")" = "bad: timing $c" ] ;;
+      *) [[ $line == *": met, 1 slew/cap/fanout violations ($2 at $item)" ]] && [ "$(sed 1d <<< "$v")" = "bad: DRV $c" ] ;;
+    esac || { echo "failed, but not naming $2 at $item alone"; return 1; }
+  fi
+}
+for c in tt slow; do
+  for w in setup hold; do
+    final block_${w}_past_$c "planted: the routed block's worst $w slack moved to -1 ps (the endpoint's constraint, or for an output port the last cell arc's delay, shifted on a copy of that one instance's cell): make block's STA verdict fails naming that endpoint alone: $c" block_planted $c $w past
+    final block_${w}_inside_$c "planted: the routed block's worst $w slack moved to +1 ps: make block's STA verdict is met: $c" block_planted $c $w inside
+  done
+  for w in max_slew max_capacitance min_capacitance max_fanout; do
+    final block_${w}_past_$c "planted: the $w limit of the pin the intact run reports worst set just past its value there (two units of the report's last digit, fanout one) on a copy of its instance's cell: make block's STA verdict fails naming that pin alone: $c" block_planted $c $w past
+    final block_${w}_inside_$c "planted: that $w limit just inside the pin's value: make block's STA verdict is met: $c" block_planted $c $w inside
+  done
 done
+# Removed and garbled inputs of make block's STA verdict: no STA log, a log
+# whose setup line reads nan, a setup slack of none (no timed path) in the
+# block with clocked cells, a missing Liberty, a Liberty with a table value
+# nan: each fails and names what is wrong.
+block_verdict_input() {  # KIND WANT
+  local d=$T/damage/block_verdict_$1 B=build/block/block nclk v rc c=typ_1p20V_25C
+  mkdir -p "$d"; nclk=$(block_clocked) || return 1
+  case $1 in
+    log_missing) v=$(python3 flows/block/sta_verdict.py "$d/nosuch.log" $c "$nclk") ;;
+    log_garbled|none)
+      block_sta_run "$TT" $B/block_routed.v $c "$d/intact.log" || { echo "the intact run fails"; return 1; }
+      if [ "$1" = none ]; then sed -e "s/^\(== sta $c: setup\) [-0-9.]*/\1 none/" -e "s/^\(== sta $c: worst_path setup\) .*/\1 none/" "$d/intact.log"
+      else sed "s/^\(== sta $c: setup\) [-0-9.]*/\1 nan/" "$d/intact.log"; fi > "$d/sta.log"
+      cmp -s "$d/intact.log" "$d/sta.log" && { echo "damage not applied"; return 1; }
+      v=$(python3 flows/block/sta_verdict.py "$d/sta.log" $c "$nclk") ;;
+    lib_missing) block_sta_run "$d/nosuch.lib" $B/block_routed.v $c "$d/sta.log"
+      v=$(python3 flows/block/sta_verdict.py "$d/sta.log" $c "$nclk") ;;
+    lib_nan) { echo "/* DELIBERATE TEST BUG: the tt Liberty with BUF_1's cell_rise values nan */"
+      awk '/^  cell \(BUF_1\)/ { c = 1 } /^  cell \(/ && !/BUF_1\)/ { c = 0 } c && /cell_rise/ { r = 1 } r && /^ *"/ { gsub(/-?[0-9]+\.?[0-9]*/, "nan") } r && /\);/ { r = 0 } { print }' "$TT"; } > "$d/nan.lib"
+      grep -q nan "$d/nan.lib" || { echo "damage not applied"; return 1; }
+      block_sta_run "$d/nan.lib" $B/block_routed.v $c "$d/sta.log"
+      v=$(python3 flows/block/sta_verdict.py "$d/sta.log" $c "$nclk") ;;
+  esac; rc=$?
+  echo "$v"
+  [ $rc != 0 ] || { echo "the verdict passed"; return 1; }
+  grep -q "$2" <<< "$v" || { echo "failed, but without '$2'"; return 1; }
+}
+final block_verdict_log_missing "make block's STA verdict given no STA log: fails naming it" block_verdict_input log_missing "error: no STA log"
+final block_verdict_log_garbled "make block's STA verdict given a log whose setup slack reads nan: fails naming the line" block_verdict_input log_garbled "error: 0 'setup WNS TNS' lines"
+final block_verdict_none "make block's STA verdict given a setup slack of none (no timed path) for the block with clocked cells: fails naming it" block_verdict_input none "VIOLATED (no setup path timed in a block with [0-9]* clocked cells)"
+final block_verdict_lib_missing "the block's STA given a Liberty that does not exist: the verdict fails naming it" block_verdict_input lib_missing "cannot read Liberty .*nosuch.lib"
+final block_verdict_lib_nan "the block's STA given the tt Liberty with BUF_1's cell_rise values nan: the verdict fails naming the value" block_verdict_input lib_nan "table value 'nan' is not a number"
 # The one list of the specification's targets not yet met, from this run's
 # LEF, tt Liberty, record and checks (the last of the run, so that every
 # check's name is known); printed at the end of the run.

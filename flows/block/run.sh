@@ -208,17 +208,15 @@ sta_lines=()
 for lib in $corners; do
   c=$(basename "$lib" .lib); c=${c#branchsense_}
   log=$W/sta_$c.log
-  su=$(awk -v c="$c" '$1 == "==" && $3 == c":" && $4 == "setup" { print $5 }' "$log")
-  ho=$(awk -v c="$c" '$1 == "==" && $3 == c":" && $4 == "hold" { print $5 }' "$log")
-  drv=$(awk -v c="$c" '$1 == "==" && $3 == c":" && $4 == "drv" { print $5 + $6 + $7 }' "$log")
-  if [ -z "$su" ] || [ -z "$ho" ] || [ -z "$drv" ] || grep -Eq "^(Error|Warning)" "$log"; then
-    bad+=("STA $c (see $log)"); sta_lines+=("$(printf '%-12s error (see %s)' "sta $c" "$log")"); continue
-  fi
-  neg() { [ "$1" != none ] && awk -v s="$1" 'BEGIN { exit !(s < 0) }'; }
-  verdict=met
-  if neg "$su" || neg "$ho"; then verdict=VIOLATED; bad+=("timing $c"); fi
-  [ "$drv" = 0 ] || { verdict="$verdict, $drv slew/cap/fanout violations"; bad+=("DRV $c"); }
-  sta_lines+=("$(printf '%-12s worst setup slack %s ns, worst hold slack %s ns: %s' "sta $c" "$su" "$ho" "$verdict")")
+  # sta_verdict.py: the summary line, then "bad: ..." per failed term (a
+  # negative slack, a DRV violation, "none" with clocked cells, an error)
+  v=$(python3 "$here/sta_verdict.py" "$log" "$c" "${nclocked:-0}"); v_rc=$?
+  line=$(sed -n 1p <<< "$v"); [ -n "$line" ] || line=$(printf '%-12s error: sta_verdict.py gave no verdict (see %s)' "sta $c" "$log")
+  sta_lines+=("$line")
+  mapfile -t vbad < <(sed -n 's/^bad: //p' <<< "$v")
+  bad+=("${vbad[@]}")
+  { [ $v_rc = 0 ] && [ ${#vbad[@]} = 0 ]; } || { [ $v_rc != 0 ] && [ ${#vbad[@]} != 0 ]; } ||
+    bad+=("STA $c verdict (exit $v_rc)")
 done
 [ $sta_rc = 0 ] || bad+=("STA run")
 

@@ -8,6 +8,31 @@
 #   == sta CORNER: drv SLEW CAP FANOUT (max transition, max or min capacitance,
 #      max fanout violations: min_capacitance where the characterization
 #      limits a clocked output's loads)
+#   == sta CORNER: worst_path setup|hold SLACK PIN... (each path group's
+#      worst path: its pins, launch to endpoint; SLACK to 6 digits; one
+#      line "none" when no path is timed)
+#   == sta CORNER: violators setup|hold N ENDPOINT... (every endpoint
+#      whose worst slack is negative)
+#   == sta CORNER: violators max_slew|max_capacitance|min_capacitance|max_fanout N PIN...
+# flows/block/sta_verdict.py reads them into make block's STA verdict.
+# OpenSTA takes "nan" (and other text strtod reads) in a table for a
+# number without a word: every table value must be a decimal number.
+proc lib_values_check {path} {
+  if {[catch {open $path} f]} { puts "Error: cannot read Liberty $path"; exit 1 }
+  set text [read $f]; close $f
+  set n 0
+  foreach {all body} [regexp -all -inline {values\s*\(([^;]*)\);} $text] {
+    foreach tok [regexp -all -inline {[^\s",\\]+} $body] {
+      if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $tok]} {
+        regsub -all {[\s\\]+} [string range $body 0 80] " " shown
+        puts "Error: Liberty $path: table value '$tok' is not a number (values ($shown ...)"; exit 1
+      }
+      incr n
+    }
+  }
+  if {$n == 0} { puts "Error: Liberty $path: no table values"; exit 1 }
+}
+lib_values_check $::env(LIB)
 read_liberty $::env(LIB)
 read_verilog $::env(NETLIST)
 link_design $::env(TOP)
@@ -29,12 +54,14 @@ with_output_to_variable viol { report_check_types -max_slew -max_capacitance -mi
 puts $worst
 puts $viol
 set flagged [dict create slew {} capacitance {} fanout {}]
+set named [dict create max_slew {} max_capacitance {} min_capacitance {} max_fanout {}]
 set sec ""
 foreach line [split "$worst\n$viol" "\n"] {
-  if {[regexp {^(?:max|min) (slew|capacitance|fanout)$} $line -> k]} { set sec $k }
+  if {[regexp {^(max|min) (slew|capacitance|fanout)$} $line -> mm k]} { set sec $k; set limit ${mm}_$k }
   if {$sec ne "" && [string match "*VIOLATED*" $line]} {
     set pins [dict get $flagged $sec]
     if {[lsearch -exact $pins [lindex $line 0]] < 0} { dict lappend flagged $sec [lindex $line 0] }
+    if {[lsearch -exact [dict get $named $limit] [lindex $line 0]] < 0} { dict lappend named $limit [lindex $line 0] }
   }
 }
 set count [dict create]
@@ -54,3 +81,21 @@ set nslew [dict get $count slew]
 set ncap  [dict get $count capacitance]
 set nfan  [dict get $count fanout]
 puts "== sta $c: drv $nslew $ncap $nfan"
+foreach {kind k} {setup max hold min} {
+  set ps [find_timing_paths -path_delay $k -group_path_count 1 -endpoint_path_count 1]
+  if {$ps eq ""} { puts "== sta $c: worst_path $kind none" }
+  foreach p $ps {
+    set pins {}
+    foreach pt [get_property $p points] { lappend pins [get_full_name [get_property $pt pin]] }
+    puts "== sta $c: worst_path $kind [format %.6f [get_property $p slack]] [join $pins]"
+  }
+  set v {}
+  foreach p [find_timing_paths -path_delay $k -slack_max 0 -group_path_count 1000000 -endpoint_path_count 1] {
+    if {[get_property $p slack] < 0} { lappend v [get_full_name [get_property $p endpoint]] }
+  }
+  puts [string trimright "== sta $c: violators $kind [llength $v] [join $v]"]
+}
+foreach limit {max_slew max_capacitance min_capacitance max_fanout} {
+  set v [dict get $named $limit]
+  puts [string trimright "== sta $c: violators $limit [llength $v] [join $v]"]
+}

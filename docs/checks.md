@@ -182,7 +182,10 @@
   netlists are put in a canonical order, ngspice runs with fixed options,
   values are rounded to 3 significant digits); Yosys `read_liberty -lib` reads
   both; one arc per cell is re-simulated alone at a random table point (seed
-  1 unless `--seed`, printed) and must land within 10 % of the table read
+  1 unless `--seed`, printed; each cell's point drawn from the seed and the
+  cell's name, so a run of some cells checks the points the run of every
+  cell checks: `verify_repeat` runs INV_1, NAND3_PHS1 and SDL_N, then the
+  same with BUF_1, and compares) and must land within 10 % of the table read
   back from the file; CLKBUF rise and fall agree within 10 % over its whole
   tt table. verify-arc first reads the whole Liberty (`src/views/libread.rs`):
   every group closed, every statement parsed, every `index_N` and `values`
@@ -289,10 +292,45 @@
   copies at commit 3c5fbbf, among them a `min_capacitance` on an output
   without a noted load range, and the noted `min_capacitance` and
   `max_capacitance` of a clocked output past its load range on each
-  side). The block STA's limits are each planted on the pin the intact
-  run reports worst (`damage_block_slew`, `_cap`, `_fanout`: just
-  below its value, exactly one violation; `block_*_above`: just above,
-  none).
+  side).
+- make block's STA verdict (`flows/block/sta_verdict.py`, called by
+  `flows/block/run.sh` for each corner on `flows/block/sta.tcl`'s
+  machine-read lines): each corner's worst setup and hold slack >= 0, with
+  the endpoints of negative slack named; no max_transition,
+  max_capacitance, min_capacitance or max_fanout violation, each pin named
+  with its limit; a slack of `none` (no timed path) fails a block with
+  clocked cells; a missing log, an Error or Warning line, a machine line
+  missing, repeated or unparsed, or a count that disagrees with the pins
+  named is an error. Both STA scripts stop with an error on a Liberty table
+  value that is not a decimal number (OpenSTA 3.1.0 read `nan` in a
+  `hold_falling` table without a word and timed the path with it). The
+  planted cases (finals, on the routed every-cell block, tt and slow; each
+  times the block with the intact Liberty in its own folder and plants from
+  that report, `flows/sta_planted.py`): the instance holding the judged
+  check is put on a copy of its cell in a Liberty copy (a netlist copy
+  names it; both first lines say DELIBERATE TEST BUG), so no other check
+  moves. `block_setup_past_*` / `block_hold_past_*`: the worst slack moved
+  to −1 ps (the endpoint's setup or hold groups shifted by the intact slack
+  + 1 ps, or, for an output port, the last cell arc's cell_rise and
+  cell_fall later (setup) or earlier (hold) by it): the verdict fails
+  naming that endpoint alone (ran on the build of commit 1a57692: tt setup
+  g_XOR5_DCVS/A4_N, 0.6855 ns moved; tt hold r[7] through BUF_1 e7_c_s4,
+  0.2867 ns; slow setup xh[11] through BUF_1 ob_xh11, 0.1230 ns; slow hold
+  g_NAND9_DOM/A1, 0.3313 ns); `block_*_inside_*`: +1 ps, met with that
+  slack. `block_max_slew_past_*`, `_max_capacitance_`,
+  `_min_capacitance_`, `_max_fanout_`: the pin the intact run reports worst
+  for that limit given a limit two units of the report's last digit
+  (0.0002 ns or pF; fanout one) past its value (below a max limit, above
+  min_capacitance): exactly that pin named, the only violation;
+  `block_*_inside_*`: the same distance inside, met (tt: CLK of
+  g_NAND5_PHS1 0.1655 ns, HB of g_XOR9_DCVS 0.0283 pF, min on H of
+  g_XOR9_DCVS 0.0203 pF, fanout 2 on H of g_NAND3_DCVS; slow: 0.2489 ns,
+  H of g_NAND7_PHS1 0.0079 pF, min on H of g_XOR9_PHD1 0.0084 pF, fanout 2
+  on H of g_NAND7_PHS1). Removed and garbled inputs
+  (`block_verdict_log_missing`, `_log_garbled`: the setup line reading
+  nan, `_none`: setup `none` with 20 clocked cells, `_lib_missing`,
+  `_lib_nan`: BUF_1's cell_rise nan): each fails naming it. 29 cases, each
+  under 2 s on this 8-core machine.
 - `make block` on a netlist CI writes on the fly
   (`flows/block/gen_pipeline.py`, three lanes of a two-section pipeline: a
   NAND3_PHS1, an XOR3_DCVS with INV_1 complements and a NAND3_DOM on CLK,
