@@ -26,15 +26,9 @@
       DELTA ns added to every value of CELL's TIMING_TYPE groups.
   damage_views.py lib_scale IN.lib OUT.lib CELL PIN TIMING_TYPE TABLE FACTOR
       every value of TABLE (cell_fall ...) in the TIMING_TYPE group
-      (rising_edge ...) of CELL's PIN multiplied by FACTOR; the copy's
-      first line says it is a deliberate test damage.
+      (rising_edge ...) of CELL's PIN multiplied by FACTOR.
   damage_views.py lib_nan IN.lib OUT.lib CELL PIN TIMING_TYPE TABLE
       every value of that table written as nan (a garbled file).
-  damage_views.py lib_limit IN.lib STA.log OUT.lib slew|capacitance|fanout below|above
-      the pin OpenSTA reports worst for that limit in STA.log (sta.tcl on
-      the routed block with IN.lib; block_routed.v beside it): that cell
-      pin's max_transition / max_capacitance / max_fanout set just below
-      (a violation) or just above (none) its value in the block.
   damage_views.py v_zero_delays IN.v OUT.v
       every specify path delay of the cell models set to 0.
   damage_views.py v_unguard IN.v OUT.v
@@ -67,7 +61,8 @@
 In the v_ kinds below v_no_x_rule, CELL "-" edits the whole file (the
 header too), and LINE may hold fragments joined by "..." that the line
 must contain in that order. Each Verilog copy starts with a comment line
-saying it is a deliberate test damage and which.
+saying it is a deliberate test damage and which; every LEF and Liberty
+copy starts with a comment line saying it is a deliberate test bug.
 """
 import math
 import os
@@ -166,7 +161,8 @@ def lib_halve(src, dst, cell, table):
     v0 = text.index("values (", t)
     v1 = text.index(");", v0)
     halved = re.sub(r"-?\d+\.?\d*(?:[eE]-?\d+)?", lambda m: f"{float(m.group()) / 2:.6g}", text[v0 + 8:v1])
-    open(dst, "w").write(text[:v0 + 8] + halved + text[v1:])
+    head = f"/* DELIBERATE TEST BUG (flows/damage_views.py lib_halve): {cell}'s first {table} table halved */\n"
+    open(dst, "w").write(head + text[:v0 + 8] + halved + text[v1:])
     print(f"damage: {cell} {table} halved")
 
 
@@ -237,7 +233,7 @@ def lib_scale(src, dst, cell, pin, ttype, table, factor):
     text = open(src).read()
     v0, v1 = _pin_table(text, cell, pin, ttype, table)
     new = re.sub(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?", lambda m: f"{float(m.group()) * factor:.6g}", text[v0:v1])
-    head = f"/* deliberate test damage: {cell}.{pin} {ttype} {table} multiplied by {factor:.6g} */\n"
+    head = f"/* DELIBERATE TEST BUG (flows/damage_views.py lib_scale): {cell}.{pin} {ttype} {table} multiplied by {factor:.6g} */\n"
     open(dst, "w").write(head + text[:v0] + new + text[v1:])
     print(f"damage: {cell}.{pin} {ttype} {table} x {factor:.6g}")
 
@@ -246,7 +242,7 @@ def lib_nan(src, dst, cell, pin, ttype, table):
     text = open(src).read()
     v0, v1 = _pin_table(text, cell, pin, ttype, table)
     new = re.sub(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?", "nan", text[v0:v1])
-    head = f"/* deliberate test damage: {cell}.{pin} {ttype} {table} written as nan */\n"
+    head = f"/* DELIBERATE TEST BUG (flows/damage_views.py lib_nan): {cell}.{pin} {ttype} {table} written as nan */\n"
     open(dst, "w").write(head + text[:v0] + new + text[v1:])
     print(f"damage: {cell}.{pin} {ttype} {table} nan")
 
@@ -258,7 +254,7 @@ def lib_drop(src, dst, ttype):
         sys.exit(f"damage: no {ttype} groups in {src}")
     for a, b in reversed(g):
         text = text[:a] + text[b:]
-    open(dst, "w").write(text)
+    open(dst, "w").write(f"/* DELIBERATE TEST BUG (flows/damage_views.py lib_drop): every {ttype} group removed */\n" + text)
     print(f"damage: {len(g)} {ttype} group(s) removed")
 
 
@@ -275,42 +271,9 @@ def lib_shift(src, dst, cell, ttype, delta):
         grp = text[a:b]
         grp = re.sub(r"values \(([^;]*)\);", lambda m: "values (" + num.sub(lambda k: f"{float(k.group()) + delta:.6g}", m.group(1)) + ");", grp)
         text = text[:a] + grp + text[b:]
-    open(dst, "w").write(text)
+    open(dst, "w").write(f"/* DELIBERATE TEST BUG (flows/damage_views.py lib_shift): {cell}'s {ttype} groups shifted by {delta} ns */\n"
+                         + text)
     print(f"damage: {cell}: {len(g)} {ttype} group(s) shifted by {delta} ns")
-
-
-def lib_limit(src, sta_log, dst, kind, side):
-    """The pin OpenSTA reports worst for KIND (slew, capacitance, fanout) in
-    STA_LOG (sta.tcl on the intact Liberty): that cell's pin limit set just
-    below its value there (below: a violation) or just above it (above:
-    none). A pin without the attribute gets it after its direction."""
-    text = open(src).read()
-    sec = {"slew": "max slew", "capacitance": "max capacitance", "fanout": "max fanout"}[kind]
-    log = open(sta_log).read()
-    m = re.search(rf"^{sec}\n\n.*\n-+\n(\S+)\s+(\S+)\s+(\S+)", log, re.M)
-    if not m:
-        sys.exit(f"lib_limit: no {sec} report in {sta_log}")
-    inst, pin = m.group(1).rsplit("/", 1)
-    value = float(m.group(3))
-    cell = re.search(rf"^\s*(\w+)\s+{re.escape(inst)}\s*\(", open(os.path.join(os.path.dirname(sta_log), "block_routed.v")).read(), re.M)
-    if not cell:
-        sys.exit(f"lib_limit: instance {inst} not in the routed netlist")
-    cell = cell.group(1)
-    attr = {"slew": "max_transition", "capacitance": "max_capacitance", "fanout": "max_fanout"}[kind]
-    step = 1 if kind == "fanout" else 0.0002   # two units of the report's last digit
-    want = value - step if side == "below" else value + step
-    want = str(int(want)) if kind == "fanout" else f"{want:.6g}"
-    start = text.index(f"cell ({cell})")
-    p = text.index(f"pin ({pin})", start)
-    end = text.index("timing ()", p) if "timing ()" in text[p:p + 2000] else p + 400
-    am = re.compile(rf"{attr} : ([\d.eE+-]+);").search(text, p, end)
-    if am:
-        out = text[:am.start(1)] + want + text[am.end(1):]
-    else:
-        d = text.index(";", text.index("direction", p)) + 1
-        out = text[:d] + f"\n      {attr} : {want};" + text[d:]
-    open(dst, "w").write(out)
-    print(f"lib_limit: {cell}.{pin} ({inst}): {kind} {value} in the block, {attr} -> {want}")
 
 
 def _module(text, cell):
@@ -502,8 +465,6 @@ if __name__ == "__main__":
         v_swap_conns(src, dst, sys.argv[4], sys.argv[5])
     elif mode == "lib_drop" and len(sys.argv) == 5:
         lib_drop(src, dst, sys.argv[4])
-    elif mode == "lib_limit" and len(sys.argv) == 7:
-        lib_limit(src, dst, sys.argv[4], sys.argv[5], sys.argv[6])
     elif mode == "lib_scale" and len(sys.argv) == 9:
         lib_scale(src, dst, *sys.argv[4:8], float(sys.argv[8]))
     elif mode == "lib_nan" and len(sys.argv) == 8:

@@ -639,7 +639,6 @@ damage_sta_hf() {  # KIND WHY: a Liberty copy without the falling-edge holds (dr
     drop) python3 flows/damage_views.py lib_drop "$TT" "$lib" hold_falling ;;
     shift) python3 flows/damage_views.py lib_shift "$TT" "$lib" NAND3_PHS1 hold_falling 1.0 ;;
   esac || return 1
-  sed -i "1i /* DELIBERATE TEST BUG: a copy of the tt Liberty, hold_falling groups: $1 (test.sh damage_sta_hf) */" "$lib"
   local out; out=$(sta_hold_falling_check "$lib"); local rc=$?
   echo "$out" | tail -3
   [ $rc != 0 ] || { echo "the damaged Liberty passed"; return 1; }
