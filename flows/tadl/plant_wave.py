@@ -17,6 +17,7 @@ Standard library only. Exit 2 with one line on bad input."""
 import argparse
 import bisect
 import os
+import re
 import sys
 
 
@@ -59,6 +60,9 @@ def plant(names, rows, signal, t, v):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    # a value such as -9.9e-10 is a number, not an option (argparse's own
+    # pattern knows no exponent)
+    ap._negative_number_matcher = re.compile(r"^-(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
     ap.add_argument("src")
     ap.add_argument("dst")
     ap.add_argument("--why", required=True)
