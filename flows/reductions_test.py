@@ -598,6 +598,24 @@ class BlockVerdicts(unittest.TestCase):
                 self.cells.macros(bad)
 
 
+class RowSupply(unittest.TestCase):
+    """row_vectors.largest_current: the TAP/FILL judge's largest |current|
+    over the supply sweep, with the supply it is at."""
+    def test_largest_magnitude_of_either_sign_in_any_order(self):
+        import row_vectors
+        pts = [(0.0, 1e-12), (0.6, -3e-10), (1.2, 2e-10)]
+        for ps in orders(pts):
+            self.assertEqual(row_vectors.largest_current(ps), (-3e-10, 0.6))
+        pts = [(0.3, -1e-12), (0.9, 4e-10), (1.2, -2e-10)]
+        for ps in orders(pts):
+            self.assertEqual(row_vectors.largest_current(ps), (4e-10, 0.9))
+
+    def test_keeps_the_first_of_equals(self):
+        import row_vectors
+        self.assertEqual(row_vectors.largest_current([(0.0, 0.0), (1.2, -0.0)]), (0.0, 0.0))
+        self.assertEqual(row_vectors.largest_current([(0.6, 5e-10), (1.2, -5e-10)]), (5e-10, 0.6))
+
+
 if __name__ == "__main__":
     r = unittest.main(exit=False, verbosity=1).result
     sys.exit(0 if r.wasSuccessful() else 1)

@@ -130,7 +130,7 @@ domino_damage() {  # keeper made strong (3u/0.13u) in a copy of the extracted NA
   grep -q 'w=3u l=0.13u' "$T/damage/NAND3_DOM.keeper.sp" || return 1
   expect_fail python3 flows/tadl/domino.py --corner tt --tag keeper --netlist "$T/damage/NAND3_DOM.keeper.sp" NAND3_DOM
 }
-check kit_compositions "sg13g2_stdcell compositions (Yosys+ABC = recorded netlists) + dfrbp_1, Magic-extracted, measured at tt and slow" \
+check kit_compositions "sg13g2_stdcell compositions (Yosys+ABC = recorded netlists) + dfrbp_1, Magic-extracted, measured at tt and slow (each bench simulated into its run folder, then judged from it)" \
   python3 flows/report/kit.py --out build/report/kit.json --jobs "$JOBS"
 # The characterization runs while those benches do (its ngspice jobs and
 # theirs share the cores); the checks below need its Liberty.
@@ -158,15 +158,26 @@ pin_swap() {  # CELL P1,P2: two inputs of the asymmetric tree exchanged in a cop
   lvs_mismatch "build/check/lvs/$1_TAPPED.gds" "$T/damage/$1.swap.cdl" "$1_TAPPED" "$T/damage/lvs_swap_$1"
 }
 mkdir -p "$T/damage"
-check row_vectors "static row cells, extracted, every vector at tt and slow = Verilog model; TIEHI/TIELO at their rail (DC); TAP/FILL no DC current between the rails" \
+check row_vectors "static row cells, extracted, every vector at tt and slow = Verilog model within 10 % of VDD; TIEHI/TIELO at their rail (one 2 ns vector from the DC operating point); TAP/FILL largest supply current of a DC sweep 0..VDD below 1 nA (run = simulate, then judge the run folder)" \
   python3 flows/row_vectors.py $ROW
+# row_named CELL PATTERN: the damaged copy of CELL, run at tt, must give one
+# FAIL line for CELL matching PATTERN and the count 0 passed, 1 failed (a
+# crash, an ERROR or another failure is not a caught damage).
+row_named() {
+  local out rc
+  out=$(python3 flows/row_vectors.py --prep "$T/damage/row" --runs "$T/damage/row/runs" --corner tt "$1" 2>&1); rc=$?
+  echo "$out"
+  [ $rc = 1 ] && [ "$(grep -c ' \(PASS\|FAIL\|ERROR\)  ' <<< "$out")" = 1 ] && grep -Eq "^$1 +tt +FAIL  $2\$" <<< "$out" \
+    && [ "$(tail -n 1 <<< "$out")" = "row_vectors: 0 passed, 1 failed" ] && return 0
+  echo "$1: not caught as /$2/ (exit $rc)"; return 1
+}
 row_damage() {  # two copies: INV_1 with its NMOS gate on VSS (output stuck high), FILL1 with a 1 kOhm rail short
   mkdir -p "$T/damage/row"
   sed '/^X.* sg13_lv_nmos/s/^\(X[0-9]* [^ ]* \)A /\1VSS /' build/prep/INV_1.sp > "$T/damage/row/INV_1.sp"
   sed '/^\.ends/i Rshort VDD VSS 1k' build/prep/FILL1.sp > "$T/damage/row/FILL1.sp"
   cmp -s build/prep/INV_1.sp "$T/damage/row/INV_1.sp" && { echo "INV_1 damage not applied"; return 1; }
-  expect_fail python3 flows/row_vectors.py --prep "$T/damage/row" --runs "$T/damage/row/runs" --corner tt INV_1 || return 1
-  expect_fail python3 flows/row_vectors.py --prep "$T/damage/row" --runs "$T/damage/row/runs" --corner tt FILL1
+  row_named INV_1 'vector \[1\] Y = [0-9.]+ V, model 0' || return 1
+  row_named FILL1 'DC supply current [0-9.e+-]+ A at VDD = [0-9.]+ V \(limit 1 nA\)'
 }
 check sdl_hold "SDL_N + SDL_P, extracted, store Q=1 and Q=0, hold through a 2 ns precharge phase at slow: Q, QB end margin >= 0.4 VDD, no VDD/2 crossing in the hold phase, inputs within 0.05 VDD of their precharge level at the operating point (run = simulate, then judge the run folder)" \
   python3 flows/tadl/hold.py run --corner slow --netlist-dir build/prep SDL_N SDL_P
@@ -177,7 +188,7 @@ sdl_cut() {  # CELL: a copy with the Q feedback gates cut (floating) must lose a
 }
 check damage_hold_cut_SDL_N "damage: SDL_N with its Q feedback gates cut (floating) loses a stored value at slow" sdl_cut SDL_N
 check damage_hold_cut_SDL_P "damage: SDL_P with its Q feedback gates cut (floating) loses a stored value at slow" sdl_cut SDL_P
-check damage_row "damage: INV_1 with its NMOS gate tied to VSS and FILL1 with its rails shorted (1 kOhm), in netlist copies, each fail the row-cell check" row_damage
+check damage_row "damage: INV_1 with its NMOS gate tied to VSS and FILL1 with its rails shorted (1 kOhm), in netlist copies, each fail the row-cell check with the verdict naming INV_1's output Y in vector [1] and FILL1's supply current" row_damage
 check damage_tadl_swap-n1n2 "damage: NAND3_PHS1 with N1/N2 sizes exchanged fails the vector bench at tt and slow" tadl_damage damage_tadl_swap-n1n2 NAND3_PHS1 swap-n1n2
 check damage_tadl_tree-to-h "damage: NAND3_PHS1 with the tree moved to the other output fails the vector bench at tt and slow" tadl_damage damage_tadl_tree-to-h NAND3_PHS1 tree-to-h
 check damage_domino_keeper "damage: NAND3_DOM with a strong keeper (3u/0.13u) fails the domino bench" domino_damage
@@ -861,6 +872,44 @@ final hold_op_inside "the SDL hold judgement passes copies with SDL_N's H at 1.0
   sdl_hold_planted op_N_H_inside op_P_LB_inside
 final damage_hold_judge_input "damage: hold.py judge given copies of the SDL hold runs with SDL_N's wave.txt removed, SDL_P's wave.txt with a line cut in half, SDL_P's run.json removed, SDL_N's run.json cut two thirds in: each fails naming that file and its fault, the other cell passing" \
   sdl_hold_planted input_no_wave input_wave_line_cut input_no_runfile input_runfile_cut
+# The row-cell judgement (flows/row_vectors.py --judge) on copies of this
+# run's folders in build/row (check row_vectors), all 30 judged together:
+# ONE sample of ONE output (or the supply current) of ONE cell at ONE corner
+# set 1 % of the limit past it fails naming that cell, corner and term
+# alone; 1 % inside passes (values and sample times: flows/row_planted.py).
+row_planted() { python3 flows/row_planted.py --src build/row --out "$T/damage/row_planted" "$@"; }
+final damage_row_rail_high "damage: copies of the row-cell runs with an output the model holds high at 0.9 VDD - 0.001 VDD (INV_1 tt vector [0] Y 1.0788 V; TIEHI slow Y 0.97092 V) and one at 1.1 VDD + 0.001 VDD (CLKBUF tt vector [1] X 1.3212 V), each at its sample time, the rest intact: the judgement fails naming that cell, corner, vector and output alone" \
+  row_planted high_inner_INV_1_tt_past high_inner_TIEHI_slow_past high_outer_CLKBUF_tt_past
+final damage_row_rail_low "damage: copies of the row-cell runs with an output the model holds low at 0.1 VDD + 0.001 VDD (BUF_2 slow vector [0] X 0.10908 V; TIELO tt Y 0.1212 V) and one at -0.1 VDD - 0.001 VDD (INV_8 slow vector [1] Y -0.10908 V): the judgement fails naming that cell, corner, vector and output alone" \
+  row_planted low_inner_BUF_2_slow_past low_inner_TIELO_tt_past low_outer_INV_8_slow_past
+final row_rail_inside "the row-cell judgement passes copies with the same six samples 0.001 VDD inside the band (1.0812, 0.97308, 1.3188, 0.10692, 0.1188, -0.10692 V)" \
+  row_planted high_inner_INV_1_tt_inside high_inner_TIEHI_slow_inside high_outer_CLKBUF_tt_inside low_inner_BUF_2_slow_inside low_inner_TIELO_tt_inside low_outer_INV_8_slow_inside
+final damage_row_supply "damage: copies of the TAP/FILL runs with one point of the supply sweep (VDD/2) drawing 1.01 nA (FILL2 tt) or -1.01 nA (TAP slow), the limit 1 nA: the judgement fails naming that cell, corner and the supply current alone" \
+  row_planted supply_drawn_FILL2_tt_past supply_back_TAP_slow_past
+final row_supply_inside "the row-cell judgement passes copies with that point at 0.99 nA (FILL2 tt) and -0.99 nA (TAP slow)" \
+  row_planted supply_drawn_FILL2_tt_inside supply_back_TAP_slow_inside
+final damage_row_judge_input "damage: row_vectors.py --judge given copies with INV_2 tt's wave.txt removed, BUF_4 slow's wave.txt with a line cut in half, BUF_1 tt's wave.txt ending before its last sample time, FILL4 slow's supply.txt removed, FILL1 tt's supply.txt without its last sweep point, INV_4 tt's model.txt removed, TIEHI tt's run.json removed: each an ERROR naming that cell, corner and file alone, the other 29 passing; BUF_1 tt's wave.txt cut just after its last sample time passes" \
+  row_planted input_no_wave_INV_2_tt input_wave_line_cut_BUF_4_slow input_wave_end_BUF_1_tt_past input_no_supply_FILL4_slow input_supply_point_dropped_FILL1_tt input_no_model_INV_4_tt input_no_runfile_TIEHI_tt input_wave_end_BUF_1_tt_inside
+# The kit composition benches' judgement (flows/report/kit.py --judge) on
+# copies of this run's folders in build/report/kit/runs (check
+# kit_compositions), all 64 judged together: ONE sample of ONE bench of ONE
+# function at ONE corner set 1 % of the limit past it fails naming that
+# folder and term alone; 1 % inside passes (flows/report/kit_planted.py).
+kit_planted() { python3 flows/report/kit_planted.py --src build/report/kit/runs --out "$T/damage/kit_planted" "$@"; }
+final damage_kit_y "damage: copies of the kit energy runs with y at its cycle's sample 0.001 VDD past the 0.1 VDD band: held high at 0.9 VDD - (NAND3 tt cycle 5, 1.0788 V) and 1.1 VDD + (XOR9 slow cycle 9, 1.18908 V), held low at 0.1 VDD + (XOR5 slow cycle 6, 0.10908 V) and -0.1 VDD - (NAND7 tt cycle 11, -0.1212 V), the rest intact: the judgement fails naming that folder, cycle and y alone" \
+  kit_planted y_high_inner_NAND3_tt_past y_high_outer_XOR9_slow_past y_low_inner_XOR5_slow_past y_low_outer_NAND7_tt_past
+final kit_y_inside "the kit judgement passes copies with those four samples 0.001 VDD inside the band (1.0812, 1.18692, 0.10692, -0.1188 V)" \
+  kit_planted y_high_inner_NAND3_tt_inside y_high_outer_XOR9_slow_inside y_low_inner_XOR5_slow_inside y_low_outer_NAND7_tt_inside
+final damage_kit_q "damage: copies of the kit leakage runs with the sweep's last point 1 % of the limit past it: Q at 0.01 VDD + 0.0001 VDD (NAND5 tt, 0.01212 V) and -0.01 VDD - (XOR3 slow, -0.010908 V), Q_N at 0.99 VDD - (NAND9 slow, 1.069092 V) and 1.01 VDD + (XOR7 tt, 1.21212 V), RESET_B at VDD - 1.01 uV (XOR9 tt) and VDD + 1.01 uV (NAND3 slow): the judgement fails naming that folder and term alone" \
+  kit_planted q_inner_NAND5_tt_past q_outer_XOR3_slow_past qn_inner_NAND9_slow_past qn_outer_XOR7_tt_past resetb_below_XOR9_tt_past resetb_above_NAND3_slow_past
+final kit_q_inside "the kit judgement passes copies with those six values 1 % inside (Q 0.01188 and -0.010692 V, Q_N 1.069308 and 1.21188 V, RESET_B VDD -/+ 0.99 uV)" \
+  kit_planted q_inner_NAND5_tt_inside q_outer_XOR3_slow_inside qn_inner_NAND9_slow_inside qn_outer_XOR7_tt_inside resetb_below_XOR9_tt_inside resetb_above_NAND3_slow_inside
+final damage_kit_tstop "damage: copies of the kit clk->Q run NAND3 tt and logic run XOR9 slow with the last sample at tstop x (1 - 1.01e-6) (21.99997778 ns; 71.99992728 ns), the limit tstop x (1 - 1e-6): the judgement fails naming that folder's transient end alone" \
+  kit_planted tstop_NAND3_tt_clkq_past tstop_XOR9_slow_logic_past
+final kit_tstop_inside "the kit judgement passes those copies with the last sample at tstop x (1 - 0.99e-6)" \
+  kit_planted tstop_NAND3_tt_clkq_inside tstop_XOR9_slow_logic_inside
+final damage_kit_judge_input "damage: kit.py --judge given copies with NAND3 slow energy's wave.txt removed, XOR3 tt logic's wave.txt with a line cut in half, NAND7 slow leak's leak.txt removed, XOR5 tt leak's leak.txt with a line cut in half, NAND9 tt clk->Q's run.json removed, XOR7 slow energy's run.json cut two thirds in: each an ERROR naming that file alone, the other 63 passing" \
+  kit_planted input_no_wave_NAND3_slow_energy input_wave_line_cut_XOR3_tt_logic input_no_leak_NAND7_slow_leak input_leak_line_cut_XOR5_tt_leak input_no_runfile_NAND9_tt_clkq input_runfile_cut_XOR7_slow_energy
 # The planted Liberty copies of the arrival check: NAND9_PHS1's CLK->HB
 # table scaled so that its value is just past 10 % from the slowest
 # evaluation of the intact run (its simulations, read back), on each side,

@@ -3,9 +3,10 @@
 composition of NAND3..NAND9 and XOR3..XOR9, each followed by the pipeline
 flip-flop sg13g2_dfrbp_1, measured post-extraction.  Standard library only.
 
-  python3 flows/report/kit.py [--out build/report/kit.json] [--jobs N] [--record] [FUNC...]
+  python3 flows/report/kit.py [--out build/report/kit.json] [--jobs N] [--record] [--work W] [FUNC...]
+  python3 flows/report/kit.py --judge RUNDIR...
 
-Steps (work files under build/report/kit/):
+Steps (work files under W, default build/report/kit/):
  1. Yosys + ABC: tests/cases/kit/F.v (the static function, module F, inputs
     a1..an, output y) -> `read_verilog; synth -top F; abc -liberty <kit typ
     Liberty>; opt_clean; write_verilog -noattr` (TMPDIR=/tmp).  The fresh
@@ -22,6 +23,18 @@ Steps (work files under build/report/kit/):
     125 C), `.option reltol=1e-4`, kit .spiceinit + `set num_threads=1`:
     see BENCH below for what each measures.
  7. JSON keyed by function, values rounded to 3 significant digits.
+Each bench is simulated into its run folder W/runs/FUNC_CORNER_KIND/
+(bench.sp, ngspice.log, run.json: function, corner, kind, VDD, tstop and
+the stimulus; wave.txt or leak.txt: ngspice wrdata) and then judged from
+that folder alone (judge()).  `--judge` judges saved run folders (or copies)
+again without simulating: one line per folder (PASS, FAIL with the reason,
+or ERROR naming a missing or garbled file), then the count; exit 1 if any
+is not PASS.  Judged limits: every transient reaches its tstop (within
+TSTOP_TOL relative); the leakage sweep ends at RESET_B = VDD (within 1 uV)
+with Q within Q_BAND x VDD of VSS and Q_N within Q_BAND x VDD of VDD; in
+the energy bench y, sampled at y_sample_time(k) each cycle k, is within
+Y_BAND x VDD of the function's rail; the clk->Q and logic benches' Q and y
+reach the right side of VDD/2.
 """
 import argparse
 import concurrent.futures
@@ -50,6 +63,15 @@ T_CLK = 4e-9          # energy / clk->Q bench clock period
 EDGE = 50e-12         # every ideal source edge (0-100 %)
 N_CYC = 32            # random cycles measured in the energy bench
 SPICE_OPTS = ".option reltol=1e-4"
+Y_BAND = 0.1          # energy bench: y within Y_BAND x VDD of its rail every cycle
+Q_BAND = 0.01         # leakage bench: Q, Q_N within Q_BAND x VDD of their rails
+SWEEP_TOL = 1e-6      # leakage bench: the sweep's last RESET_B within this of VDD, V
+TSTOP_TOL = 1e-6      # a transient's last sample at tstop x (1 - TSTOP_TOL) or later
+RUNFILE = "run.json"
+
+
+class RunInput(RuntimeError):
+    """A run folder that cannot be judged (a file missing or garbled)."""
 
 BENCH = {
     "clk_q": "dfrbp_1 (RESET_B tied high) with D from an ideal source; CLK period 4 ns, 50 % duty, "
@@ -395,27 +417,80 @@ def run_spice(d, text):
     return logtxt
 
 
-def job(func, corner, kind, inc):
-    t0 = time.time()
+def y_sample_time(k):
+    """When the energy bench judges y of cycle k: 0.1 ns before the CLK rise that ends it."""
+    return (k + 1) * T_CLK - 0.1e-9
+
+
+def simulate(func, corner, kind, inc):
+    """Run one bench into WORK/runs/FUNC_CORNER_KIND/; run.json saves what the judge needs."""
     d = os.path.join(WORK, "runs", f"{func}_{corner}_{kind}")
     text, info = {"clkq": deck_clkq, "logic": deck_logic, "energy": deck_energy, "leak": deck_leak}[kind](
         func, corner, inc)
-    logtxt = run_spice(d, text)
-    vdd = info["vdd"]
+    run_spice(d, text)
+    with open(os.path.join(d, RUNFILE), "w") as fh:
+        json.dump(dict(info, func=func, corner=corner, kind=kind), fh)
+        fh.write("\n")
+    return d
+
+
+def load_run(d):
+    """The saved bench of run folder d (RUNFILE), checked."""
+    path = os.path.join(d, RUNFILE)
+    if not os.path.isfile(path):
+        raise RunInput(f"{path} missing")
+    try:
+        info = json.load(open(path))
+    except (OSError, ValueError) as e:
+        raise RunInput(f"{path} unreadable: {e}")
+    need = {"clkq": ("dseq", "tstop"), "logic": ("tests", "tstop"), "energy": ("vecs", "tstop"), "leak": ()}
+    if not (isinstance(info, dict) and info.get("func") in FUNCS and info.get("corner") in CORNERS
+            and info.get("kind") in need and isinstance(info.get("vdd"), (int, float))
+            and all(k in info for k in need[info["kind"]])):
+        raise RunInput(f"{path}: not a kit.py run (func, corner, kind, vdd and its bench's stimulus)")
+    for k in ("tests", "vecs"):
+        if k in info:
+            info[k] = [tuple(x) for x in info[k]]
+    return info
+
+
+def waves_of(d, name):
+    p = os.path.join(d, name)
+    if not os.path.isfile(p):
+        raise RunInput(f"{p} missing")
+    try:
+        return read_waves(p)
+    except ValueError as e:
+        raise RunInput(str(e))
+
+
+def judge(d):
+    """(func, corner, kind, results) of run folder d from its saved files alone; RuntimeError if it fails."""
+    info = load_run(d)
+    func, corner, kind, vdd = info["func"], info["corner"], info["kind"], info["vdd"]
     half = vdd / 2
     res = {}
     if kind == "leak":
-        rows = [l.split() for l in open(os.path.join(d, "leak.txt")).read().split("\n")[1:] if l.strip()]
-        sweep, ivdd, vq, vqn = (float(x) for x in rows[-1])
-        if abs(sweep - vdd) > 1e-6 or abs(vq) > 0.01 * vdd or abs(vqn - vdd) > 0.01 * vdd:
-            raise RuntimeError(f"{d}: RESET_B, Q, Q_N = {sweep}, {vq}, {vqn} V at the end of the sweep")
+        L = waves_of(d, "leak.txt")
+        if not all(k in L for k in ("i(vvdd)", "v(q)", "v(qn)")):
+            raise RunInput(f"{os.path.join(d, 'leak.txt')}: not the vectors i(vvdd) v(q) v(qn)")
+        sweep, ivdd, vq, vqn = L["v(q)"].t[-1], L["i(vvdd)"].y[-1], L["v(q)"].y[-1], L["v(qn)"].y[-1]
+        bad = []
+        if abs(sweep - vdd) > SWEEP_TOL:
+            bad.append(f"RESET_B = {sweep!r} V, not VDD = {vdd:g} V (within 1 uV)")
+        if abs(vq) > Q_BAND * vdd:
+            bad.append(f"Q = {vq!r} V, not within 1 % of VDD of 0 V")
+        if abs(vqn - vdd) > Q_BAND * vdd:
+            bad.append(f"Q_N = {vqn!r} V, not within 1 % of VDD of {vdd:g} V")
+        if bad:
+            raise RuntimeError(f"{d}: at the end of the sweep " + "; ".join(bad))
         m = [None, ivdd]
         res["leakage_nw"] = -m[1] * vdd * 1e9
-        return func, corner, kind, res, time.time() - t0
-    W = read_waves(os.path.join(d, "wave.txt"))
+        return func, corner, kind, res
+    W = waves_of(d, "wave.txt")
     first = next(iter(W.values()))
-    if first.t[-1] < info["tstop"] * (1 - 1e-6):
-        raise RuntimeError(f"{d}: transient stopped at {first.t[-1]:.4g} s")
+    if first.t[-1] < info["tstop"] * (1 - TSTOP_TOL):
+        raise RuntimeError(f"{d}: transient stopped at {first.t[-1]!r} s, before tstop {info['tstop']!r} s")
     if kind == "clkq":
         clk, q = W["v(clk)"], W["v(q)"]
         rise, fall = [], []
@@ -455,9 +530,10 @@ def job(func, corner, kind, inc):
         yv, q, iv = W["v(y)"], W["v(q)"], W["i(vvdd)"]
         vecs = info["vecs"]
         for k, v in enumerate(vecs):
-            ts = (k + 1) * T_CLK - 0.1e-9
-            if (yv.at(ts) > half) != bool(fvalue(func, v)) or abs(yv.at(ts) - vdd * fvalue(func, v)) > 0.1 * vdd:
-                raise RuntimeError(f"{d}: y wrong in cycle {k} (vector {v})")
+            ts = y_sample_time(k)
+            if (yv.at(ts) > half) != bool(fvalue(func, v)) or abs(yv.at(ts) - vdd * fvalue(func, v)) > Y_BAND * vdd:
+                raise RuntimeError(f"{d}: y wrong in cycle {k} (vector {v}): {yv.at(ts):.6f} V at {ts * 1e9:.4f} ns, "
+                                   f"not within 10 % of VDD of {vdd * fvalue(func, v):g} V")
             if k + 1 <= N_CYC:
                 tq = (k + 1) * T_CLK + 1.5e-9
                 if (q.at(tq) > half) != bool(fvalue(func, v)):
@@ -470,7 +546,32 @@ def job(func, corner, kind, inc):
             if hi > lo:
                 qsum += (hi - lo) * (iv.at(lo) + iv.at(hi)) / 2
         res["energy_fj"] = -qsum * vdd / N_CYC * 1e15
-    return func, corner, kind, res, time.time() - t0
+    return func, corner, kind, res
+
+
+def job(func, corner, kind, inc):
+    t0 = time.time()
+    return judge(simulate(func, corner, kind, inc)) + (time.time() - t0,)
+
+
+def judge_dirs(dirs):
+    """--judge: one line per run folder, then the count; exit status."""
+    nbad = 0
+    for d in dirs:
+        try:
+            judge(d)
+            print(f"PASS  {d}")
+        except RunInput as e:
+            print(f"ERROR {e}")
+            nbad += 1
+        except RuntimeError as e:  # its message names the folder
+            print(f"FAIL  {e}")
+            nbad += 1
+        except (ValueError, KeyError, IndexError, TypeError) as e:
+            print(f"FAIL  {d}: {type(e).__name__}: {e}")
+            nbad += 1
+    print(f"kit.py: judged {len(dirs)} run folder(s): {len(dirs) - nbad} passed, {nbad} failed")
+    return 1 if nbad else 0
 
 
 # ---------------------------------------------------------------- main
@@ -486,12 +587,23 @@ def tool_version(cmd):
 
 
 def main():
+    global WORK
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "report", "kit.json"))
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     ap.add_argument("--record", action="store_true", help="rewrite tests/cases/kit/F_kit.v from a fresh synthesis")
+    ap.add_argument("--work", default=WORK, help="work folder (default build/report/kit)")
+    ap.add_argument("--judge", nargs="+", metavar="RUNDIR", help="judge saved run folders only")
     ap.add_argument("funcs", nargs="*", default=FUNCS)
     a = ap.parse_args()
+    if a.judge:
+        if a.funcs != FUNCS:
+            raise SystemExit("kit.py: --judge takes run folders only")
+        for d in a.judge:
+            if not os.path.isdir(d):
+                raise SystemExit(f"kit.py: {d}: no such run folder")
+        sys.exit(judge_dirs(a.judge))
+    WORK = os.path.abspath(a.work)
     for f in a.funcs:
         if f not in FUNCS:
             raise SystemExit(f"kit.py: unknown function {f} (known: {' '.join(FUNCS)})")

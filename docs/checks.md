@@ -556,11 +556,99 @@
   line not 5 numbers, unreadable), the other cell passing. Measured
   (`sdl_hold`, the two cut checks and these seven, run alone in that
   order on this 8-core machine): each as expected, 0 to 2 s each.
-- Static row cells, post-extraction (`flows/row_vectors.py`): INV, BUF and
-  CLKBUF every input vector at tt and slow against their Verilog models;
-  TIEHI/TIELO at their rail (DC); TAP and FILL draw no DC current between the
-  rails. A copy of INV_1 with its NMOS gate on VSS and a copy of FILL1 with a
-  rail short fail it.
+- Static row cells, post-extraction (`row_vectors`, `flows/row_vectors.py`):
+  INV, BUF and CLKBUF every input vector at tt and slow against their
+  Verilog models, TIEHI/TIELO one 2 ns vector from the DC operating point
+  (no source changes), each output sampled 50 ps before the next vector
+  (`row_vectors.sample_times`) within 0.1 VDD of the model's rail (either
+  side of it); TAP and FILL: a DC sweep of the supply from 0 to VDD in 20
+  steps, the largest supply current of the sweep
+  (`row_vectors.largest_current`, unit-tested in `reductions_py`) below
+  1 nA. Each cell and corner is simulated into its run folder
+  (`build/row/CELL_CORNER/`: `run.json` with cell, corner, VDD, kind,
+  inputs and outputs; `model.txt`, the Verilog model's outputs from
+  Icarus; `wave.txt` or `supply.txt`) and then judged from that folder
+  alone; `row_vectors.py --judge RUNDIR...` judges saved folders (the
+  same line per folder, then the count; a missing or garbled file is an
+  ERROR line naming it, as is a wave ending before its last sample time
+  or a sweep without its 21 points). `damage_row`: a copy of INV_1 with
+  its NMOS gate on VSS and a copy of FILL1 with a 1 kOhm rail short, each
+  run at tt, must give the count 0 passed, 1 failed with one FAIL line
+  naming INV_1's Y in vector [1] (1.307 V, model 0) and FILL1's supply
+  current (1.2 mA at VDD = 1.2 V); a crash or another failure is not a
+  catch.
+  The planted cases (final checks on copies of this run's folders in
+  `build/test/damage/row_planted/`, made by `flows/row_planted.py` through
+  `plant_wave.py` at the judge's own sample times, each copy judged with
+  the other 29 intact folders; δ = 1 % of the limit: 0.001 VDD, 1.2 mV at
+  tt and 1.08 mV at slow, and 0.01 nA):
+  - `damage_row_rail_high`: an output the model holds high at
+    0.9 VDD − δ (INV_1 tt vector [0] Y 1.0788 V; TIEHI slow Y 0.97092 V)
+    and at 1.1 VDD + δ (CLKBUF tt vector [1] X 1.3212 V);
+  - `damage_row_rail_low`: one held low at 0.1 VDD + δ (BUF_2 slow
+    vector [0] X 0.10908 V; TIELO tt Y 0.1212 V) and at −0.1 VDD − δ
+    (INV_8 slow vector [1] Y −0.10908 V);
+  - `damage_row_supply`: the sweep's middle point (VDD/2) drawing
+    1.01 nA (FILL2 tt) and −1.01 nA (TAP slow).
+  Each must fail (exit 1) with exactly one line not PASS, a FAIL naming
+  that cell, corner, vector and output (or the supply current and the
+  supply it is at) with the planted value, and the count 29 passed,
+  1 failed. `row_rail_inside`, `row_supply_inside`: the same samples δ
+  inside (1.0812, 0.97308, 1.3188, 0.10692, 0.1188, −0.10692 V; 0.99 nA,
+  −0.99 nA) pass, 30 of 30. `damage_row_judge_input`: INV_2 tt's
+  `wave.txt` removed, BUF_4 slow's `wave.txt` with a line cut to half
+  its length, BUF_1 tt's `wave.txt` cut before its last sample time
+  (3.95 ns), FILL4 slow's `supply.txt` removed, FILL1 tt's `supply.txt`
+  without its last sweep point, INV_4 tt's `model.txt` removed, TIEHI
+  tt's `run.json` removed: each one ERROR line naming that cell, corner
+  and file, the other 29 passing; BUF_1 tt's `wave.txt` cut just after
+  its last sample time passes. Measured (the harness, this 8-core
+  machine, on run folders of this code made outside `build/`): each as
+  expected, 1 to 3 s each.
+- Kit compositions (`kit_compositions`, `flows/report/kit.py`, the record's
+  kit side): each bench (clk->Q, logic, energy, leakage) of each function
+  at tt and slow is simulated into its run folder
+  (`build/report/kit/runs/FUNC_CORNER_KIND/`: `run.json` with function,
+  corner, kind, VDD, tstop and the stimulus; `wave.txt` or `leak.txt`) and
+  then judged from it alone; `kit.py --judge RUNDIR...` judges saved
+  folders (PASS, FAIL with the reason, or ERROR naming a missing or
+  garbled file, then the count). Judged limits: every transient's last
+  sample at tstop × (1 − 1e-6) or later; the leakage sweep ends at
+  RESET_B = VDD within 1 uV with Q within 0.01 VDD of VSS and Q_N within
+  0.01 VDD of VDD; in the energy bench y, sampled 0.1 ns before each
+  cycle's closing CLK rise (`kit.y_sample_time`), within 0.1 VDD of the
+  function's rail. The planted cases (final checks on copies in
+  `build/test/damage/kit_planted/`, made by `flows/report/kit_planted.py`,
+  each copy judged with the other 63 intact folders; δ = 1 % of the
+  limit; the leakage sweep's last point and a transient's end are the
+  last sample of their files, which `plant_wave.py` does not set, so
+  those copies are written by `kit_planted.py` in its form):
+  - `damage_kit_y`: y held high at 0.9 VDD − δ (NAND3 tt cycle 5,
+    1.0788 V) and 1.1 VDD + δ (XOR9 slow cycle 9, 1.18908 V), held low
+    at 0.1 VDD + δ (XOR5 slow cycle 6, 0.10908 V) and −0.1 VDD − δ
+    (NAND7 tt cycle 11, −0.1212 V);
+  - `damage_kit_q`: Q at 0.01 VDD + δ (NAND5 tt, 0.01212 V) and
+    −0.01 VDD − δ (XOR3 slow, −0.010908 V), Q_N at 0.99 VDD − δ (NAND9
+    slow, 1.069092 V) and 1.01 VDD + δ (XOR7 tt, 1.21212 V), RESET_B at
+    VDD − 1.01 uV (XOR9 tt) and VDD + 1.01 uV (NAND3 slow);
+  - `damage_kit_tstop`: the last sample at tstop × (1 − 1.01e-6) (NAND3
+    tt clk->Q, 21.99997778 ns; XOR9 slow logic, 71.99992728 ns).
+  Each must fail with exactly one line not PASS, a FAIL naming that
+  folder and term alone with the planted value, and the count 63 passed,
+  1 failed. `kit_y_inside`, `kit_q_inside`, `kit_tstop_inside`: the same
+  samples δ inside (1.0812, 1.18692, 0.10692, −0.1188 V; 0.01188,
+  −0.010692, 1.069308, 1.21188 V, VDD ∓ 0.99 uV; tstop × (1 − 0.99e-6))
+  pass, 64 of 64. `damage_kit_judge_input`: NAND3 slow energy's
+  `wave.txt` removed, XOR3 tt logic's `wave.txt` and XOR5 tt leakage's
+  `leak.txt` each with a line cut to half its length, NAND7 slow
+  leakage's `leak.txt` removed, NAND9 tt clk->Q's `run.json` removed,
+  XOR7 slow energy's `run.json` cut two thirds in: each one ERROR line
+  naming that file, the other 63 passing. Measured as the row cells'
+  (harness, run folders made outside `build/`): each as expected, 1 to
+  3 s each; copies of the two judges with the 0.1 VDD bands 2 % wider,
+  the abs() of the output, current and Q checks dropped, the largest
+  current turned into the least, and the tstop tolerance 2 % wider each
+  turned the cases on that limit "NOT as expected".
 - A KLayout XOR of Activ, GatPoly and Metal1 of every cell against every
   sg13g2_stdcell cell (origins aligned, four orientations) finds no equal
   pair (`flows/kit_xor.py`); a kit inverter planted in a copy
