@@ -823,11 +823,28 @@ bad_run() {
 for n in 10 16; do sed "s/^tracks = .*/tracks = $n/" template/branchsense.toml > "$B/t$n.toml"; done
 sed "s/^tracks = .*/tracks = 12.5/" template/branchsense.toml > "$B/toff.toml"
 sed "s/^width_um = 0.20/width_um = 0.203/" template/branchsense.toml > "$B/pinoff.toml"
+# one nanometre off the 5 nm grid on each side (pin, site, rail widths);
+# the template missing and cut in half
+tmpl_off() {  # NAME OLD NEW: a template copy with the line OLD (exactly once) written NEW
+  { echo "# DELIBERATE TEST BUG (flows/test.sh): $2 -> $3"; sed "s/^$2\$/$3/" template/branchsense.toml; } > "$B/$1.toml"
+  [ "$(grep -cx "$3" "$B/$1.toml")" = 1 ] || echo "tmpl_off: $2 not found once in the template" > "$B/$1.toml"
+}
+tmpl_off pin199 "width_um = 0.20" "width_um = 0.199"
+tmpl_off pin201 "width_um = 0.20" "width_um = 0.201"
+tmpl_off site481 "width_um = 0.48" "width_um = 0.481"
+tmpl_off rail439 "width_um = 0.44" "width_um = 0.439"
+{ echo "# DELIBERATE TEST BUG (flows/test.sh): the template cut in half"; head -c $(( $(wc -c < template/branchsense.toml) / 2 )) template/branchsense.toml; } > "$B/tcut.toml"
 cp tests/cases/*.toml "$B/cases/"; printf '[[cell]]\nname = "NAND2_X"\nfamily = "nand_unknown"\n' > "$B/cases/zz_bad.toml"
 bad tracks10 "template with 10 tracks" PDK=ihp-sg13g2 -- --template "$B/t10.toml"
 bad tracks16 "template with 16 tracks" PDK=ihp-sg13g2 -- --template "$B/t16.toml"
 bad offgrid "height off the track grid (12.5 tracks)" PDK=ihp-sg13g2 -- --template "$B/toff.toml"
 bad pinoff "pin width off the 5 nm grid" PDK=ihp-sg13g2 -- --template "$B/pinoff.toml"
+bad pinoff_below "pin width 1 nm below the 5 nm grid (0.199 um)" PDK=ihp-sg13g2 -- --template "$B/pin199.toml"
+bad pinoff_above "pin width 1 nm above the 5 nm grid (0.201 um)" PDK=ihp-sg13g2 -- --template "$B/pin201.toml"
+bad siteoff "site width 1 nm off the 5 nm grid (0.481 um)" PDK=ihp-sg13g2 -- --template "$B/site481.toml"
+bad railoff "rail width 1 nm off the 5 nm grid (0.439 um)" PDK=ihp-sg13g2 -- --template "$B/rail439.toml"
+bad notemplate "a template file that is not there" PDK=ihp-sg13g2 -- --template "$B/none.toml"
+bad cuttemplate "the template cut in half" PDK=ihp-sg13g2 -- --template "$B/tcut.toml"
 bad nopdk "PDK_ROOT unset" -u PDK_ROOT -- 
 bad emptykit "PDK_ROOT without the kit" PDK_ROOT=$B -- 
 bad unknowncell "case file naming an unknown cell family" PDK=ihp-sg13g2 -- --cases "$B/cases"
