@@ -603,21 +603,31 @@ check verify_tt "one arc per cell re-simulated at a seeded random table point (s
   "$BIN" verify-arc --lib "$TT" --corner tt --ext build/ext --out "$T/verify_tt"
 check verify_slow "one arc per cell re-simulated at a seeded random table point (seed 1) within 10 %: slow" \
   "$BIN" verify-arc --lib "$SS" --corner slow --ext build/ext --out "$T/verify_slow"
-verify_repeat() {  # two runs with no seed: the same seed printed, the same points and numbers
-  local k
+verify_repeat() {  # two runs with no seed, the second with BUF_1 too: the same seed printed, the same points and numbers
+  local k extra=
   for k in 1 2; do
-    "$BIN" verify-arc --lib "$TT" --corner tt --ext build/ext --out "$T/verify_repeat$k" INV_1 NAND3_PHS1 SDL_N > "$T/verify_repeat$k.txt" || return 1
+    [ $k = 2 ] && extra=BUF_1
+    "$BIN" verify-arc --lib "$TT" --corner tt --ext build/ext --out "$T/verify_repeat$k" INV_1 NAND3_PHS1 SDL_N $extra > "$T/verify_repeat$k.txt" || return 1
   done
-  cat "$T/verify_repeat1.txt"
+  cat "$T/verify_repeat1.txt" "$T/verify_repeat2.txt"
   grep -q "^seed 1," "$T/verify_repeat1.txt" || { echo "not seed 1"; return 1; }
-  diff "$T/verify_repeat1.txt" "$T/verify_repeat2.txt"
+  grep -q "^BUF_1 " "$T/verify_repeat2.txt" || { echo "no BUF_1 line in the second run"; return 1; }
+  diff "$T/verify_repeat1.txt" <(grep -v "^BUF_1 " "$T/verify_repeat2.txt")
 }
-check verify_repeat "verify-arc twice with no seed (INV_1, NAND3_PHS1, SDL_N, tt): both print seed 1 and the same table points and numbers" verify_repeat
+check verify_repeat "verify-arc twice with no seed (INV_1, NAND3_PHS1, SDL_N; then with BUF_1 too, which comes between INV_1 and SDL_N in case order), tt: both print seed 1 and the same table points and numbers for the three cells (a cell's point depends on the seed and its name, not on the other cells of the run)" verify_repeat
 damage_lib() {
   python3 flows/damage_views.py lib_halve "$TT" "$T/damage/halved.lib" INV_1 cell_rise || return 1
   expect_fail "$BIN" verify-arc --lib "$T/damage/halved.lib" --corner tt --ext build/ext --out "$T/verify_dmg" INV_1
 }
 check damage_lib_halved "damage: INV_1 cell_rise halved in a Liberty copy is caught by re-simulation" damage_lib
+# verify-arc's 10 % just past and just inside (flows/verify_planted.py): an
+# intact run of INV_1, XOR3_PHD1 (TADL), NAND3_DOM and SDL_N writes its
+# report; copies of the Liberty hold the value at each drawn point at
+# 1.101 / 0.899 x its simulation (past) or 1.099 / 0.901 x (inside).
+check verify_planted_tt "planted: tt Liberty copies with one edge value at verify-arc's seed-1 point at 1.101 or 0.899 x its simulation and the other 11 of INV_1, XOR3_PHD1, NAND3_DOM and SDL_N at 1.099 / 0.901 x (16 copies: each kind of arc, both edges, both sides): each fails naming that cell and arc alone; every value at 1.099 / 0.901 x (2 copies): passes" \
+  python3 flows/verify_planted.py run "$T/damage/verify_planted_tt" --bin "$BIN" --lib "$TT" --corner tt --ext build/ext
+check verify_planted_slow "planted: slow Liberty copies as verify_planted_tt, 4 past (INV_1 fall 1.101, XOR3_PHD1 CLK->H rise 0.899, NAND3_DOM fall 0.899, SDL_N HB->Q/QB rise 1.101 x): each fails naming that cell and arc alone; every value just inside: passes" \
+  python3 flows/verify_planted.py run "$T/damage/verify_planted_slow" --bin "$BIN" --lib "$SS" --corner slow --ext build/ext
 # Removed and garbled inputs: verify-arc, lef_vs_gds, lef_antenna and
 # kit_xor must each fail and name what is wrong, never pass.
 fail_open_args=(--bin "$BIN" --lef build/branchsense.lef --gds build/branchsense.gds --lib "$TT" --ext build/ext)

@@ -26,7 +26,7 @@ const USAGE: &str = "usage: branchsense build [--template F] [--cases DIR] [--ou
        branchsense char [--corner NAME]... [--jobs N] [--out DIR] [CELL...]
        branchsense verilog [--out DIR] [CELL...]
        branchsense prep [--ext DIR] [--out DIR] CELL...
-       branchsense verify-arc --lib F --corner NAME [--seed N] [--ext DIR] [--out DIR] [CELL...]
+       branchsense verify-arc --lib F --corner NAME [--seed N] [--report F.json] [--ext DIR] [--out DIR] [CELL...]
        branchsense datasheet [--out DIR] [--reports DIR] [--img DIR] [--no-images] [CELL...]";
 
 struct Args {
@@ -39,6 +39,7 @@ struct Args {
     jobs: Option<usize>,
     lib: Option<PathBuf>,
     seed: Option<u64>,
+    report: Option<PathBuf>,
     ext: Option<PathBuf>,
     reports: PathBuf,
     img: Option<PathBuf>,
@@ -58,6 +59,7 @@ fn parse_args() -> Result<Args> {
         jobs: None,
         lib: None,
         seed: None,
+        report: None,
         ext: None,
         reports: "reports".into(),
         img: None,
@@ -72,6 +74,7 @@ fn parse_args() -> Result<Args> {
             "--corner" => a.corners.push(val("--corner")?),
             "--lib" => a.lib = Some(val("--lib")?.into()),
             "--ext" => a.ext = Some(val("--ext")?.into()),
+            "--report" => a.report = Some(val("--report")?.into()),
             "--reports" => a.reports = val("--reports")?.into(),
             "--img" => a.img = Some(val("--img")?.into()),
             "--no-images" => a.images = false,
@@ -384,8 +387,20 @@ fn checked_liberty(path: &Path, text: &str) -> Result<()> {
 /// 10 %: a static cell's first arc; a TADL cell's CLK->H and CLK->HB
 /// (evaluation and precharge); a domino gate's CLK->Y (evaluation and
 /// precharge); a latch's set and reset edges. The points come from --seed,
-/// 1 if not given, so a re-run simulates the same ones.
+/// 1 if not given, and each cell's name, so a re-run simulates the same
+/// ones and a run of some cells draws each the point a run of all draws.
+/// --report F.json: every arc's point (indexes too), the table values, where
+/// they were read and the simulation at full precision, written when every
+/// cell ran (an old F is removed first, so a failed run leaves none).
 fn verify_arc(a: &Args) -> Result<()> {
+    if let Some(r) = &a.report {
+        match std::fs::remove_file(r) {
+            Err(e) if e.kind() != std::io::ErrorKind::NotFound => {
+                return Err(Error::msg(format!("report {}: an old one cannot be removed: {e}", r.display())));
+            }
+            _ => {}
+        }
+    }
     let (kit, _t, built) = generate(a)?;
     let setup = charz::setup::Setup::load(&a.cases.join("char.toml"))?;
     let corner = setup.corner(a.corners.first().map(String::as_str).unwrap_or("tt"))?;
@@ -395,18 +410,16 @@ fn verify_arc(a: &Args) -> Result<()> {
     checked_liberty(&lib_path, &lib)?;
     let seed = a.seed.unwrap_or(1);
     let cd = charz::CornerDir::new(&a.out.join("verify"), corner, &kit.root)?;
-    let mut rng = charz::verify::Rng(seed);
     println!("seed {seed}, corner {}, {}", corner.name, lib_path.display());
     println!("{:<11} {:<10} {:>6} {:>6}  {:>8} {:>8}  {:>8} {:>8}  {:>6}", "cell", "arc", "slew", "load", "lib rise", "sim rise", "lib fall", "sim fall", "err");
     let ext = a.ext.clone().unwrap_or_else(|| a.out.join("ext"));
     let cells: Vec<&Cell> = chosen(a, &built).into_iter().filter(|c| !c.devices.is_empty() && charz::supported(c)).collect();
-    // Each cell gets its own generator state, drawn in cell order from the
-    // seed; then the cells run in parallel.
+    // Each cell gets its own generator, from the seed and its name; then
+    // the cells run in parallel.
     let mut jobs_in = Vec::new();
     for c in &cells {
         cd.netlist(&ext, &c.name)?;
-        rng.below(1 << 20);
-        jobs_in.push((*c, charz::verify::Rng(rng.0)));
+        jobs_in.push((*c, charz::verify::Rng::for_cell(seed, &c.name)));
     }
     let outs = charz::pool(jobs(a), &jobs_in, |(c, r)| -> Result<Vec<charz::verify::Outcome>> {
         let mut r = charz::verify::Rng(r.0);
@@ -418,8 +431,10 @@ fn verify_arc(a: &Args) -> Result<()> {
         }
     });
     let mut bad = 0;
+    let mut records = Vec::new();
     for o in outs {
         for o in o? {
+            records.push(o.json(0.10));
             let (err, pass) = (o.worst_err(), o.passes(0.10));
             if !pass {
                 bad += 1;
@@ -430,6 +445,13 @@ fn verify_arc(a: &Args) -> Result<()> {
                 if pass { "" } else { "  FAIL" }
             );
         }
+    }
+    if let Some(r) = &a.report {
+        let doc = serde_json::json!({
+            "seed": seed, "corner": corner.name, "lib": lib_path.display().to_string(), "limit": 0.10, "arcs": records,
+        });
+        let text = serde_json::to_string_pretty(&doc).map_err(|e| Error::msg(format!("report: {e}")))?;
+        std::fs::write(r, text + "\n").map_err(|e| Error::msg(format!("report {} not written: {e}", r.display())))?;
     }
     if bad > 0 {
         return Err(Error::msg(format!("{bad} arc(s) differ from the Liberty by more than 10 %")));

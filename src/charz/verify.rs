@@ -34,6 +34,13 @@ pub fn timing_table(lib: &str, cell: &str, pin: &str, related: &str, ttype: &str
 /// A small deterministic generator (splitmix64) for the table point.
 pub struct Rng(pub u64);
 impl Rng {
+    /// A cell's own generator: from the seed and the cell's name alone
+    /// (FNV-1a of the name), so a run of some cells draws each the point a
+    /// run of all cells draws for it.
+    pub fn for_cell(seed: u64, name: &str) -> Rng {
+        let h = name.bytes().fold(0xcbf29ce484222325u64, |h, b| (h ^ b as u64).wrapping_mul(0x100000001b3));
+        Rng(seed.wrapping_mul(0x9E3779B97F4A7C15) ^ h)
+    }
     pub fn below(&mut self, n: usize) -> usize {
         self.0 = self.0.wrapping_add(0x9E3779B97F4A7C15);
         let mut z = self.0;
@@ -43,22 +50,70 @@ impl Rng {
     }
 }
 
+/// Where in the Liberty a table value was read: the timing group
+/// `related` -> `pin` of `ttype` (combinational, rising_edge...), its table
+/// `kind` (cell_rise, cell_fall).
+#[derive(Clone, Debug, PartialEq)]
+pub struct Source {
+    pub pin: String,
+    pub related: String,
+    pub ttype: &'static str,
+    pub kind: &'static str,
+}
+
+impl Source {
+    fn new(pin: &str, related: &str, ttype: &'static str, kind: &'static str) -> Source {
+        Source { pin: pin.to_string(), related: related.to_string(), ttype, kind }
+    }
+}
+
 pub struct Outcome {
     pub cell: String,
     pub arc: String,
     pub slew: f64,
     pub load: f64,
+    /// The table point: row (slew index) and column (load index).
+    pub at: (usize, usize),
     pub table: (f64, f64),
     pub sim: (f64, f64),
+    /// The tables `table.0` and `table.1` were read from.
+    pub src: (Source, Source),
 }
 
 impl Outcome {
     /// The larger relative error of the two edges; NaN when a figure is
     /// not a number (which `passes` never lets through).
     pub fn worst_err(&self) -> f64 {
-        let e = |t: f64, s: f64| if s == 0.0 { f64::INFINITY } else { (t - s).abs() / s };
-        let (r, f) = (e(self.table.0, self.sim.0), e(self.table.1, self.sim.1));
+        let (r, f) = self.errs();
         if r.is_nan() || f.is_nan() { f64::NAN } else { r.max(f) }
+    }
+
+    /// The relative error of each edge: |table - sim| / sim.
+    pub fn errs(&self) -> (f64, f64) {
+        let e = |t: f64, s: f64| if s == 0.0 { f64::INFINITY } else { (t - s).abs() / s };
+        (e(self.table.0, self.sim.0), e(self.table.1, self.sim.1))
+    }
+
+    /// The machine-readable record of `verify-arc --report`: the point,
+    /// and for each edge the table's value, where it was read, the
+    /// simulation and the error (numbers at full precision; an error that
+    /// is not a finite number as null).
+    pub fn json(&self, limit: f64) -> serde_json::Value {
+        let (er, ef) = self.errs();
+        let num = |x: f64| if x.is_finite() { serde_json::json!(x) } else { serde_json::Value::Null };
+        let edge = |t: f64, s: f64, e: f64, src: &Source| {
+            serde_json::json!({
+                "lib": num(t), "sim": num(s), "err": num(e),
+                "pin": src.pin, "related_pin": src.related, "timing_type": src.ttype, "table": src.kind,
+            })
+        };
+        serde_json::json!({
+            "cell": self.cell, "arc": self.arc, "slew": self.slew, "load": self.load,
+            "i": self.at.0, "j": self.at.1,
+            "rise": edge(self.table.0, self.sim.0, er, &self.src.0),
+            "fall": edge(self.table.1, self.sim.1, ef, &self.src.1),
+            "pass": self.passes(limit),
+        })
     }
 
     /// Within `limit` on both edges, every figure a finite number.
@@ -84,8 +139,10 @@ pub fn one(c: &Cell, lib: &str, wd: &Workdir, corner: &Corner, rng: &mut Rng) ->
         arc: format!("{input}->{out}"),
         slew: slews[i],
         load: loads[j],
+        at: (i, j),
         table: (rise[i][j], fall[i][j]),
         sim: (arc.rise.as_ref().unwrap().delay[0][0], arc.fall.as_ref().unwrap().delay[0][0]),
+        src: (Source::new(out, &input, "combinational", "cell_rise"), Source::new(out, &input, "combinational", "cell_fall")),
     }))
 }
 
@@ -132,8 +189,13 @@ pub fn one_clocked(c: &Cell, lib: &str, wd: &Workdir, corner: &Corner, s: &Setup
             a.rise.as_ref().or(a.fall.as_ref()).unwrap().delay[0][j]
         };
         let (sim_ev, sim_pr) = (pick(Timing::RisingEdge), pick(Timing::FallingEdge));
-        let (table, sim) = if domino { ((ev[i][j], pr[i][j]), (sim_ev, sim_pr)) } else { ((pr[i][j], ev[i][j]), (sim_pr, sim_ev)) };
-        out.push(Outcome { cell: c.name.clone(), arc: format!("{clock}->{o}"), slew: slews[i], load: loads[j], table, sim });
+        let (src_ev, src_pr) = (Source::new(o, clock, "rising_edge", ev_kind), Source::new(o, clock, "falling_edge", pr_kind));
+        let (table, sim, src) = if domino {
+            ((ev[i][j], pr[i][j]), (sim_ev, sim_pr), (src_ev, src_pr))
+        } else {
+            ((pr[i][j], ev[i][j]), (sim_pr, sim_ev), (src_pr, src_ev))
+        };
+        out.push(Outcome { cell: c.name.clone(), arc: format!("{clock}->{o}"), slew: slews[i], load: loads[j], at: (i, j), table, sim, src });
     }
     Ok(out)
 }
@@ -160,8 +222,10 @@ pub fn one_latch(c: &Cell, lib: &str, wd: &Workdir, corner: &Corner, s: &Setup, 
             arc: format!("{pin}->{up}/{down}"),
             slew: slews[i],
             load: loads[j],
+            at: (i, j),
             table: (rise[i][j], fall[i][j]),
             sim: (sim(up, true), sim(down, false)),
+            src: (Source::new(up, pin, "combinational", "cell_rise"), Source::new(down, pin, "combinational", "cell_fall")),
         });
     }
     Ok(out)
@@ -169,10 +233,11 @@ pub fn one_latch(c: &Cell, lib: &str, wd: &Workdir, corner: &Corner, s: &Setup, 
 
 #[cfg(test)]
 mod tests {
-    use super::Outcome;
+    use super::{Outcome, Rng, Source};
 
     fn o(table: (f64, f64), sim: (f64, f64)) -> Outcome {
-        Outcome { cell: "X".into(), arc: "A->Y".into(), slew: 0.1, load: 0.01, table, sim }
+        let src = (Source::new("Y", "A", "combinational", "cell_rise"), Source::new("Y", "A", "combinational", "cell_fall"));
+        Outcome { cell: "X".into(), arc: "A->Y".into(), slew: 0.1, load: 0.01, at: (0, 0), table, sim, src }
     }
 
     #[test]
@@ -204,5 +269,32 @@ mod tests {
         ] {
             assert!(!o(t, s).passes(0.10), "{t:?} {s:?}");
         }
+    }
+
+    #[test]
+    fn a_cells_point_depends_on_the_seed_and_its_name_alone() {
+        let draw = |seed: u64, name: &str| {
+            let mut r = Rng::for_cell(seed, name);
+            (r.below(7), r.below(7), r.0)
+        };
+        // the same seed and name: the same draws, whatever was drawn before
+        let _ = draw(1, "NAND3_PHS1");
+        assert_eq!(draw(1, "INV_1"), draw(1, "INV_1"));
+        // another name or another seed: another generator state
+        assert_ne!(draw(1, "INV_1").2, draw(1, "INV_2").2);
+        assert_ne!(draw(1, "INV_1").2, draw(2, "INV_1").2);
+    }
+
+    #[test]
+    fn the_report_holds_each_edge_at_full_precision() {
+        let x = o((0.123456789012, 0.2), (0.1, 0.2));
+        let j = x.json(0.10);
+        assert_eq!(j["rise"]["lib"].as_f64(), Some(0.123456789012));
+        assert_eq!(j["fall"]["table"].as_str(), Some("cell_fall"));
+        assert_eq!(j["pass"].as_bool(), Some(false));
+        assert!((j["rise"]["err"].as_f64().unwrap() - 0.23456789012).abs() < 1e-12);
+        let n = o((f64::NAN, 0.2), (0.1, 0.2)).json(0.10);
+        assert!(n["rise"]["lib"].is_null() && n["rise"]["err"].is_null());
+        assert_eq!(n["pass"].as_bool(), Some(false));
     }
 }

@@ -197,7 +197,32 @@
   Liberty through the same check. For a clocked gate that re-simulation replays the evaluation
   history the Liberty names for the arc (`verify_tt`, `verify_slow`): it
   finds a table that is not what that stimulus gives (damaged, stale, read
-  from another file), not a stimulus that misses the slowest case. Two
+  from another file), not a stimulus that misses the slowest case. Its
+  limit with planted copies (`verify_planted_tt`, `verify_planted_slow`,
+  `flows/verify_planted.py`): an intact run of INV_1 (static), XOR3_PHD1
+  (TADL: CLK→H, CLK→HB), NAND3_DOM (domino: CLK→Y) and SDL_N (latch:
+  H→QB/Q, HB→Q/QB) writes its report (`verify-arc --report F.json`: each
+  arc's point, table values, where they were read and the simulation, at
+  full precision); each copy of the Liberty sets the value at the drawn
+  point of all twelve tables (each arc's rise and fall edge) to a factor ×
+  that simulation. At tt, 16 copies hold one value at 1.101 or 0.899 ×
+  (10.1 % off) and the other eleven at 1.099 / 0.901 ×: INV_1's A→Y and
+  NAND3_DOM's CLK→Y at each factor on each edge, XOR3_PHD1's CLK→H and
+  CLK→HB and SDL_N's two arcs each with rise at one factor and fall at the
+  other (so every kind of arc has both edges on both sides; for the TADL
+  gate the rising_edge evaluation and the falling_edge precharge tables).
+  Each must exit 1, print FAIL on that cell and arc's line alone with
+  10.1 %, and its report must hold that arc alone failing. Two copies with
+  all twelve values inside (rise 1.099 and fall 0.901 ×, then rise 0.901
+  and fall 1.099 ×) must pass. At slow: four past copies (INV_1 fall
+  1.101 ×, XOR3_PHD1 CLK→H precharge 0.899 ×, NAND3_DOM precharge 0.899 ×,
+  SDL_N HB→Q/QB rise 1.101 ×) and one all inside. Every planted run must
+  draw the intact run's points and read each planted value back (its error
+  within 1e-4 of the factor's); an intact run that fails or writes no
+  report fails the check. Ran: 18 of 18 tt cases right in 98 s, 5 of 5
+  slow in 31 s (verify-arc `--jobs 2`, on the shared 8-core machine); the
+  tt list given a copy of the program with its limit at 40 % found all 16
+  past copies passing it (the check failed). Two
   checks use stimuli that are not the characterizer's:
   - `arrival_case`: the case `c-hb-arrival` (`tests/fixtures/`, a running
     4 ns clock, the inputs 1 ns before each CLK rise, eight cycles of the
