@@ -267,6 +267,11 @@ lvs_size_input() {  # KIND
     no_layout)  # the last --layout-netlist is the one taken
       out=$("$PYTHON_EXE" flows/lvs_size.py netgen --out "$d/out" "${NG_ARGS[@]}" --layout-netlist "$d/none.spice" \
         --instance g_XOR9_PHD1 2>&1); rc=$? ;;
+    cut_layout)  # the block's layout netlist cut two thirds in: the control compare cannot match
+      { echo "* DELIBERATE TEST BUG (flows/test.sh lvs_size_input): the block's layout netlist cut two thirds in"
+        head -c $(( $(wc -c < "$BLK/lvs/layout.spice") * 2 / 3 )) "$BLK/lvs/layout.spice"; } > "$d/cut.spice"
+      out=$("$PYTHON_EXE" flows/lvs_size.py netgen --out "$d/out" "${NG_ARGS[@]}" --layout-netlist "$d/cut.spice" \
+        --instance g_XOR9_PHD1 2>&1); rc=$? ;;
     no_tolerance)  # PDK_ROOT at a copy of the kit's netgen and Magic set-up, the netgen one without tolerances
       local kit=$PDK_ROOT/ihp-sg13g2/libs.tech
       mkdir -p "$d/pdk/ihp-sg13g2/libs.tech/netgen" && ln -s "$kit/magic" "$d/pdk/ihp-sg13g2/libs.tech/magic" || return 1
@@ -1087,6 +1092,7 @@ final damage_lvs_size_netgen_loose "damage: a copy of flows/lvs_netgen.sh readin
 final damage_lvs_size_netgen_tight "damage: a copy of flows/lvs_netgen.sh reading a netgen set-up with MOS W and L tolerance 0.007 (the kit's is 0.01): lvs_size finds g_XOR9_PHD1's 4 inside cases not matched" \
   lvs_setup_damage netgen-tolerance 0.007 4 netgen "${NG_ARGS[@]}" --instance g_XOR9_PHD1
 final damage_lvs_size_no_layout "damage: lvs_size on the block given a layout netlist that is not there: no verdict (exit 2)" lvs_size_input no_layout
+final damage_lvs_size_cut_layout "damage: lvs_size on the block given its layout netlist cut two thirds in: the intact control cannot match, no verdict (exit 2)" lvs_size_input cut_layout
 final damage_lvs_size_no_tolerance "damage: lvs_size on the block with PDK_ROOT at a copy of the kit whose netgen setup has no tolerance statement: no verdict (exit 2)" lvs_size_input no_tolerance
 
 # Antenna checks of the routed block on damaged copies (each must be caught).
