@@ -1028,12 +1028,22 @@ r[8]['delay_ps'] = float('nan'); json.dump(r, open(p, 'w'))" || return 1
     no_lib) expect_fail python3 flows/tadl/arcs_vs_bench.py --lib "$d/none.lib" --corner tt --runs "$d/runs" NAND9_PHS1 ;;
     nan_lib) python3 flows/damage_views.py lib_nan "$TT" "$d/tt.lib" NAND9_PHS1 H rising_edge cell_fall || return 1
       expect_fail python3 flows/tadl/arcs_vs_bench.py --lib "$d/tt.lib" --corner tt --runs "$d/runs" NAND9_PHS1 ;;
+    dom_no_cycles|dom_nan_cycle)  # the domino bench's run of NAND9_DOM: the failure must name that run
+      mkdir -p "$d/druns" && cp -r build/domino/runs/NAND9_DOM_tt "$d/druns/" || return 1
+      local c=$d/druns/NAND9_DOM_tt/cycles.json
+      if [ "$1" = dom_no_cycles ]; then rm "$c"; else python3 -c "
+import json; r = json.load(open('$c')); r[8]['delay_ps'] = float('nan'); json.dump(r, open('$c', 'w'))" || return 1; fi
+      local out; out=$(python3 flows/tadl/arcs_vs_bench.py --lib "$TT" --corner tt --domino-runs "$d/druns" NAND9_DOM 2>&1); local rc=$?
+      echo "$out"
+      [ $rc = 1 ] && grep -q "NAND9_DOM_tt" <<< "$out" || { echo "not failed naming the run NAND9_DOM_tt"; return 1; } ;;
   esac
 }
 final damage_arcs_bench_no_cycles "damage: the bench comparison given a copy of NAND9_PHS1's bench run without its cycle list fails" arcs_bench_input no_cycles
 final damage_arcs_bench_nan_cycle "damage: the bench comparison given a copy of NAND9_PHS1's cycle list with one delay nan fails" arcs_bench_input nan_cycle
 final damage_arcs_bench_no_lib "damage: the bench comparison given a Liberty file that is not there fails" arcs_bench_input no_lib
 final damage_arcs_bench_nan_lib "damage: the bench comparison given a tt Liberty copy whose NAND9_PHS1 CLK->H evaluation table is nan fails" arcs_bench_input nan_lib
+final damage_arcs_bench_dom_no_cycles "damage: the bench comparison given a copy of NAND9_DOM's domino bench run without its cycle list fails naming it" arcs_bench_input dom_no_cycles
+final damage_arcs_bench_dom_nan_cycle "damage: the bench comparison given a copy of NAND9_DOM's cycle list with one delay nan fails naming it" arcs_bench_input dom_nan_cycle
 # The every-vector benches' judgement (vectors.py judge, domino.py judge) on
 # copies of this run's NAND3_PHS1 and XOR3_PHD1 (tt, slow) and NAND3_DOM
 # (tt, slow) run folders (checks tadl_vectors, domino_vectors), each bench's
