@@ -616,6 +616,28 @@ class RowSupply(unittest.TestCase):
         self.assertEqual(row_vectors.largest_current([(0.6, 5e-10), (1.2, -5e-10)]), (5e-10, 0.6))
 
 
+# ------------------------------------------- verilog_vs_lib.py, spec_damage.py
+class ViewLimits(unittest.TestCase):
+    """The limit a Verilog timing check holds for a Liberty constraint (the
+    greater of it and 0: verilog_vs_lib.written_limit), and the tolerance
+    the specification's planted copies move by (the looser of the relative
+    and the absolute one: spec_damage.moved), each on unequal values on
+    either side."""
+
+    def test_written_limit_is_the_greater_of_the_value_and_zero(self):
+        import verilog_vs_lib
+        for v, want in ((-0.259, 0.0), (0.634, 0.634), (-1.0, 0.0), (1.67, 1.67)):
+            self.assertEqual(verilog_vs_lib.written_limit(v), want, v)
+
+    def test_planted_move_takes_the_looser_tolerance(self):
+        import spec_damage
+        tol = {"rel": 1e-3, "abs": 1e-6}
+        # relative the looser (4 ns), absolute the looser (0 ns, 1e-4 ns)
+        for want, k, got in ((4.0, 1.2, 4.0048), (4.0, -0.8, 3.9968), (0.0, 1.2, 1.2e-6), (0.0, -0.8, -0.8e-6),
+                             (1e-4, 1.2, 1e-4 + 1.2e-6)):
+            self.assertAlmostEqual(spec_damage.moved(want, tol, k), got, places=12, msg=(want, k))
+
+
 if __name__ == "__main__":
     r = unittest.main(exit=False, verbosity=1).result
     sys.exit(0 if r.wasSuccessful() else 1)

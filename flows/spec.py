@@ -16,7 +16,11 @@
                                   compare what the flows wrote with the
                                   specification; one line per compared item,
                                   "spec: FAIL <item>: ..." for each that is
-                                  off, exit 1 if any is
+                                  off, exit 1 if any is; exit 2 and "spec:
+                                  cannot run: ..." for an input missing or
+                                  one it cannot read (an SDC line it does
+                                  not know, a Liberty cut, a config.mk make
+                                  refuses)
 
 Other scripts import it: spec.load(), spec.corners() ({name: (model, vdd,
 temp)}, the benches' corners). --spec F (before the command) reads another
@@ -112,18 +116,27 @@ def sdc(s, clock=None, period=None, rise_inputs="", unclocked_in="", unclocked_o
     return "\n".join(out) + "\n"
 
 
+SDC_READ = ("create_clock", "set_clock_transition", "set_clock_groups", "set", "set_input_delay", "set_output_delay",
+            "set_input_transition", "set_load", "set_timing_derate")
+
+
 def parse_sdc(text):
     """The constrained values of an SDC: {'clocks': {name: period},
     'clock_transition': [..], 'input_delay': [(value, clock, edge, ports)],
     'output_delay': [...], 'input_transition': [..], 'load': [..],
-    'derate': {'early': v, 'late': v}, 'rise_inputs': str or None}."""
+    'derate': {'early': v, 'late': v}, 'rise_inputs': str or None}.
+    ValueError for a line it cannot read: a command other than those
+    spec.sdc writes (SDC_READ), unbalanced brackets or braces, or a
+    command's value that is not a number."""
     r = {"clocks": {}, "clock_transition": [], "input_delay": [], "output_delay": [],
          "input_transition": [], "load": [], "derate": {}, "rise_inputs": None}
     m = re.search(r"rise-referenced inputs \{([^}]*)\}", text)
     if m:
         r["rise_inputs"] = m.group(1)
-    for line in text.splitlines():
-        line = line.split("#")[0].strip()
+    for n, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("#")[0].strip()
+        if line.count("[") != line.count("]") or line.count("{") != line.count("}"):
+            raise ValueError(f"line {n}: unbalanced brackets or braces: '{raw.strip()}'")
         # the one-line if of the data inputs: its body is the command
         m = re.match(r"if \{.*\} \{ (.*) \}$", line)
         if m:
@@ -132,6 +145,23 @@ def parse_sdc(text):
         if not w:
             continue
         cmd = w[0]
+        if cmd not in SDC_READ:
+            raise ValueError(f"line {n}: unparsed line '{raw.strip()}'")
+        if cmd == "create_clock":
+            value = w[w.index("-period") + 1] if "-period" in w[:-1] else None
+            if "-name" not in w[:-1]:
+                raise ValueError(f"line {n}: create_clock without -name: '{raw.strip()}'")
+        elif cmd == "set_timing_derate":
+            value = w[2] if len(w) > 2 and w[1] in ("-early", "-late") else None
+        elif cmd in ("set_input_delay", "set_output_delay") and "-clock" not in w[:-1]:
+            raise ValueError(f"line {n}: {cmd} without -clock: '{raw.strip()}'")
+        else:
+            value = w[1] if len(w) > 1 else None
+        if cmd not in ("set", "set_clock_groups"):
+            try:
+                float(value)
+            except (TypeError, ValueError):
+                raise ValueError(f"line {n}: {cmd} without a number where its value goes: '{raw.strip()}'")
 
         def opt(name):
             return w[w.index(name) + 1] if name in w else None
@@ -194,6 +224,10 @@ def liberty_limits(path):
     max_transition, max_capacitance, max_fanout and the output's
     transition tables [(index_1 slews, index_2 loads, values)]."""
     text = open(path).read()
+    if not re.search(r"^\s*library\s*\(", text, re.M):
+        raise ValueError("not a Liberty file (no library group)")
+    if text.count("{") != text.count("}"):
+        raise ValueError(f"{text.count('{')} '{{' but {text.count('}')} '}}' (cut or garbled)")
     templates = templates_of(text)
     lib = {"pins": {}, "templates": templates}
     for key in ("default_max_transition", "default_fanout_load", "nom_voltage", "nom_temperature"):
@@ -388,6 +422,8 @@ def make_vars(config_mk, names):
     env = dict(os.environ, KLAYOUT_TECH_FILE="none", PLATFORM_DIR=os.path.join(ROOT, "platforms", "branchsense"))
     r = subprocess.run(["make", "-s", "--no-print-directory", "-f", config_mk, "-f", "-", "spec_print"],
                        input=f"spec_print:\n{prog}", capture_output=True, text=True, env=env)
+    if r.returncode != 0:
+        raise ValueError("make cannot read it: " + (r.stderr.strip().splitlines() or ["exit %d" % r.returncode])[0])
     return dict(l.split("=", 1) for l in r.stdout.splitlines() if "=" in l)
 
 
@@ -610,15 +646,26 @@ def main():
         for f in a.sdc + a.lib + a.sta_log + a.pnr_stats + [a.config_mk, a.setrc, a.template, a.template_rs,
                                                              a.targets, a.char, a.readme]:
             if not os.path.isfile(f):
-                sys.exit(f"spec: input missing: {f}")
+                print(f"spec: cannot run: input missing: {f}")
+                sys.exit(2)
+
+        def guarded(what, fn, *args):
+            """fn(*args); an input it cannot read is no verdict (exit 2), named."""
+            try:
+                fn(*args)
+            except Exception as e:  # noqa: BLE001 (a crash is no verdict either)
+                print(f"spec: cannot run: {what}: {type(e).__name__}: {e}")
+                sys.exit(2)
         rep = Report(s)
-        check_template(rep, s, a.template, a.template_rs, a.targets, a.char)
+        guarded(f"{a.template}, {a.template_rs}, {a.targets} or {a.char}", check_template,
+                rep, s, a.template, a.template_rs, a.targets, a.char)
         for f in a.sdc:
-            check_sdc(rep, s, f)
+            guarded(f, check_sdc, rep, s, f)
         for f in a.lib:
-            check_liberty(rep, s, f)
-        check_platform(rep, s, a.config_mk, a.setrc)
-        check_sta_pairs(rep, s, a.sta_log, a.pnr_stats)
+            guarded(f, check_liberty, rep, s, f)
+        guarded(f"{a.config_mk} or {a.setrc}", check_platform, rep, s, a.config_mk, a.setrc)
+        guarded("the STA logs or pnr stats " + ", ".join(a.sta_log + a.pnr_stats), check_sta_pairs,
+                rep, s, a.sta_log, a.pnr_stats)
         text = open(a.readme).read()
         m = re.search(re.escape(README_BEGIN) + r"\n(.*?)" + re.escape(README_END), text, re.S)
         rep.same("README constraint section", m.group(1) if m else None, readme_section(s), a.readme)

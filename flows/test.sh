@@ -438,10 +438,15 @@ vv() {
 # Each number past the writer's rounding (half a unit of its third
 # significant digit) on each side, in each kind of construct, one cell at a
 # time: 1.2 half units from a value read at a table point (path delays,
-# the scalar hold); 2.2 from an interpolated one (the set-up at 0.08 ns lies
-# between the table's 0.01 and 1.2 ns; its written value is within one half
-# unit of the exact one, so 2.2 lies 1.2 to 3.2 past it); a pair exchanged; a number from the wrong arc; a path or check
-# missing or extra; the header's point or Liberty wrong.
+# the scalar hold: the written number is the Liberty's); 1.2 half units
+# from the exact value of an interpolated one (the set-up at 0.08 ns lies
+# between the table's 0.01 and 1.2 ns; its written value is up to one half
+# unit from the exact one, so the number is set by flows/verilog_near.py,
+# which reads the Liberty); a $nochange limit (a negative Liberty value,
+# written as 0: no rounding) 1e-06 ns above and below 0; a pair exchanged;
+# a number from the wrong arc; a path or check missing or extra; the
+# header's point or Liberty wrong.
+near() { python3 flows/verilog_near.py "$TT" "$@"; }  # CELL PIN RELATED TIMING_TYPE TABLE K
 verilog_numbers_damage() {
   local n=0
   vv swap_phs1 1 NAND9_PHS1 '^NAND9_PHS1: \(CLK => HB\) rise = ' v_swap_path NAND9_PHS1 CLK HB || n=$((n + 1))
@@ -453,13 +458,18 @@ verilog_numbers_damage() {
   vv fall_above 1 XOR7_DCVS '^XOR7_DCVS: \(CLK => HB\) fall = .*off by \+' v_number XOR7_DCVS '(CLK => HB) =' 1 +1.2h || n=$((n + 1))
   vv fall_below 1 XOR7_DCVS '^XOR7_DCVS: \(CLK => HB\) fall = .*off by -' v_number XOR7_DCVS '(CLK => HB) =' 1 -1.2h || n=$((n + 1))
   vv latch_above 1 SDL_P '^SDL_P: \(L => Q\) both edges = .*off by \+' v_number SDL_P '(L => Q) =' 0 +1.2h || n=$((n + 1))
+  vv latch_below 1 SDL_P '^SDL_P: \(L => Q\) both edges = .*off by -' v_number SDL_P '(L => Q) =' 0 -1.2h || n=$((n + 1))
+  vv static_above 1 BUF_4 '^BUF_4: \(A => X\) fall = .*off by \+' v_number BUF_4 '(A => X) =' 1 +1.2h || n=$((n + 1))
   vv static_below 1 BUF_4 '^BUF_4: \(A => X\) fall = .*off by -' v_number BUF_4 '(A => X) =' 1 -1.2h || n=$((n + 1))
-  vv setup_below 1 XOR3_DCVS '^XOR3_DCVS: specify \$setup\(negedge A2\) limit .*off by -' v_number XOR3_DCVS '$setup(negedge A2, ...notifier' 0 -2.2h || n=$((n + 1))
+  vv setup_above 1 XOR3_DCVS '^XOR3_DCVS: specify \$setup\(negedge A2\) limit .*off by \+' v_number XOR3_DCVS '$setup(negedge A2, ...notifier' 0 "$(near XOR3_DCVS A2 CLK setup_rising fall_constraint +1.2)" || n=$((n + 1))
+  vv setup_below 1 XOR3_DCVS '^XOR3_DCVS: specify \$setup\(negedge A2\) limit .*off by -' v_number XOR3_DCVS '$setup(negedge A2, ...notifier' 0 "$(near XOR3_DCVS A2 CLK setup_rising fall_constraint -1.2)" || n=$((n + 1))
   vv hold_above 1 NAND7_DCVS '^NAND7_DCVS: specify \$hold\(posedge CLK, posedge A3\) limit .*off by \+' v_number NAND7_DCVS '$hold(posedge CLK, posedge A3, ...notifier' 0 +1.2h || n=$((n + 1))
-  vv nochange_zero 1 NAND3_PHS1 '^NAND3_PHS1: specify \$nochange\(posedge CLK, negedge A2\) limit 0.001; .*written as 0' v_number NAND3_PHS1 '$nochange(posedge CLK, negedge A2, ...notifier' 1 0.001 || n=$((n + 1))
+  vv nochange_above 1 NAND3_PHS1 '^NAND3_PHS1: specify \$nochange\(posedge CLK, negedge A2\) limit 1e-06; .*written as 0' v_number NAND3_PHS1 '$nochange(posedge CLK, negedge A2, ...notifier' 1 1e-06 || n=$((n + 1))
+  vv nochange_below 1 NAND3_PHS1 '^NAND3_PHS1: specify \$nochange\(posedge CLK, negedge A2\) limit -1e-06; .*written as 0' v_number NAND3_PHS1 '$nochange(posedge CLK, negedge A2, ...notifier' 1 -1e-06 || n=$((n + 1))
   vv icarus_hold_above 1 NAND5_PHS1 '^NAND5_PHS1: Icarus \$hold\(posedge CLK, posedge A4\) limit .*off by \+' v_number NAND5_PHS1 "1'b0 && \$realtime - t_rise < ...posedge A4, " all +1.2h || n=$((n + 1))
   vv icarus_hold_below 1 NAND7_PHS1 '^NAND7_PHS1: Icarus \$hold\(posedge CLK, negedge A2\) limit .*off by -' v_number NAND7_PHS1 "1'b1 && \$realtime - t_rise < ...negedge A2, " all -1.2h || n=$((n + 1))
-  vv icarus_setup_above 1 NAND9_DOM '^NAND9_DOM: Icarus \$setup\(posedge A8\) limit .*off by \+' v_number NAND9_DOM 't_A8_r < ' 0 +2.2h || n=$((n + 1))
+  vv icarus_setup_above 1 NAND9_DOM '^NAND9_DOM: Icarus \$setup\(posedge A8\) limit .*off by \+' v_number NAND9_DOM 't_A8_r < ' 0 "$(near NAND9_DOM A8 CLK setup_rising rise_constraint +1.2)" || n=$((n + 1))
+  vv icarus_setup_below 1 NAND9_DOM '^NAND9_DOM: Icarus \$setup\(posedge A8\) limit .*off by -' v_number NAND9_DOM 't_A8_r < ' 0 "$(near NAND9_DOM A8 CLK setup_rising rise_constraint -1.2)" || n=$((n + 1))
   vv icarus_wrong_time 1 XOR5_PHD1 "^XOR5_PHD1: Icarus .*compares t_rise, not t_fall" v_edit XOR5_PHD1 "1'b0 && \$realtime - t_fall < 0) violation(\"\$nochange(posedge CLK, negedge A3_N," "1'b0 && \$realtime - t_rise < 0) violation(\"\$nochange(posedge CLK, negedge A3_N," || n=$((n + 1))
   vv path_missing 1 NAND3_DOM '^NAND3_DOM: \(CLK => Y\) missing' v_drop_line NAND3_DOM '(CLK => Y) =' || n=$((n + 1))
   vv path_extra 1 NAND3_PHS1 '^NAND3_PHS1: \(A1 => H\) = .*no cell_rise or cell_fall' v_edit NAND3_PHS1 '  specify\n' '  specify\n    (A1 => H) = (0.1, 0.1);\n' || n=$((n + 1))
@@ -468,7 +478,7 @@ verilog_numbers_damage() {
   vvl_case slow_liberty 1 '*' '^header: the models say their timing is from branchsense_typ_1p20V_25C.lib, the Liberty is branchsense_slow' build/branchsense.v "$SS" || n=$((n + 1))
   [ $n = 0 ] || { echo "$n case(s) not caught"; return 1; }
 }
-check damage_verilog_numbers "damage: copies of the Verilog models with one number just past the writer's rounding (1.2 half units of its third significant digit, each side) in a path's rise and fall slot, a latch, a static cell, a \$setup (2.2 half units: interpolated), \$hold and \$nochange limit and three Icarus limits; a pair exchanged (precharged-high, domino, static); a latch delay from the wrong arc; a path and a check missing, a path extra; the Icarus no-change timed from the CLK rise; the header's point wrong; the slow Liberty in place of tt: verilog_vs_lib names each, and only that cell" verilog_numbers_damage
+check damage_verilog_numbers "damage: copies of the Verilog models with one number just past the writer's rounding (1.2 half units of its third significant digit, each side; from the exact Liberty value for the interpolated set-ups) in a path's rise and fall slot, a latch, a static cell, a \$setup limit, a \$hold limit, an Icarus \$hold and \$setup limit; a \$nochange limit 1e-06 ns off its 0 each side; a pair exchanged (precharged-high, domino, static); a latch delay from the wrong arc; a path and a check missing, a path extra; the Icarus no-change timed from the CLK rise; the header's point wrong; the slow Liberty in place of tt: verilog_vs_lib names each, and only that cell" verilog_numbers_damage
 verilog_numbers_inside() {  # just inside the rounding on each side: must agree
   local n=0
   vv in_rise_above 0 - ' all agree$' v_number NAND3_PHS1 '(CLK => H) =' 0 +0.8h || n=$((n + 1))
@@ -476,9 +486,19 @@ verilog_numbers_inside() {  # just inside the rounding on each side: must agree
   vv in_hold_above 0 - ' all agree$' v_number NAND7_DCVS '$hold(posedge CLK, posedge A3, ...notifier' 0 +0.8h || n=$((n + 1))
   vv in_hold_below 0 - ' all agree$' v_number NAND7_DCVS '$hold(posedge CLK, negedge A5, ...notifier' 0 -0.8h || n=$((n + 1))
   vv in_icarus_below 0 - ' all agree$' v_number NAND5_PHS1 "1'b0 && \$realtime - t_rise < ...posedge A4, " all -0.8h || n=$((n + 1))
+  vv in_rise_below 0 - ' all agree$' v_number NAND3_PHS1 '(CLK => H) =' 0 -0.8h || n=$((n + 1))
+  vv in_fall_above 0 - ' all agree$' v_number XOR7_DCVS '(CLK => HB) =' 1 +0.8h || n=$((n + 1))
+  vv in_latch_above 0 - ' all agree$' v_number SDL_P '(L => Q) =' 0 +0.8h || n=$((n + 1))
+  vv in_latch_below 0 - ' all agree$' v_number SDL_P '(L => Q) =' 0 -0.8h || n=$((n + 1))
+  vv in_static_above 0 - ' all agree$' v_number BUF_4 '(A => X) =' 1 +0.8h || n=$((n + 1))
+  vv in_static_below 0 - ' all agree$' v_number BUF_4 '(A => X) =' 1 -0.8h || n=$((n + 1))
+  vv in_setup_above 0 - ' all agree$' v_number XOR3_DCVS '$setup(negedge A2, ...notifier' 0 "$(near XOR3_DCVS A2 CLK setup_rising fall_constraint +0.8)" || n=$((n + 1))
+  vv in_setup_below 0 - ' all agree$' v_number XOR3_DCVS '$setup(negedge A2, ...notifier' 0 "$(near XOR3_DCVS A2 CLK setup_rising fall_constraint -0.8)" || n=$((n + 1))
+  vv in_icarus_setup_above 0 - ' all agree$' v_number NAND9_DOM 't_A8_r < ' 0 "$(near NAND9_DOM A8 CLK setup_rising rise_constraint +0.8)" || n=$((n + 1))
+  vv in_icarus_setup_below 0 - ' all agree$' v_number NAND9_DOM 't_A8_r < ' 0 "$(near NAND9_DOM A8 CLK setup_rising rise_constraint -0.8)" || n=$((n + 1))
   [ $n = 0 ] || { echo "$n case(s) not passed"; return 1; }
 }
-check verilog_vs_lib_inside "copies of the Verilog models with one number 0.8 half units of its third significant digit off (a path rise above, a fall below, a \$hold above and one below, an Icarus limit below): verilog_vs_lib passes each" verilog_numbers_inside
+check verilog_vs_lib_inside "copies of the Verilog models with one number 0.8 half units of its third significant digit off, each side (from the exact Liberty value for the interpolated set-ups): a path's rise and fall slot, a latch, a static cell, a \$hold limit, a \$setup limit, an Icarus \$setup limit, and an Icarus \$hold limit below: verilog_vs_lib passes each" verilog_numbers_inside
 verilog_numbers_input() {  # no verdict (exit 2) without an input or with one garbled
   local n=0 d=$T/damage/verilog; mkdir -p "$d"
   vvl_case no_models 2 - 'cannot run: .*unreadable' "$d/none.v" "$TT" || n=$((n + 1))
@@ -884,6 +904,11 @@ report_damage() {  # a copy of the record with one number changed must be told a
   expect_fail python3 flows/report/report.py --check --out "$T/report_damage"
 }
 final damage_report_number "damage: one area number of the committed record changed in a copy is caught by the regeneration check" report_damage
+# One figure of a copy of the record one unit of its last printed digit up
+# and down, in area.md and in area.csv: the regeneration check fails
+# naming that figure alone (flows/report/report_planted.py).
+final damage_report_digit "damage: in copies of the committed record, NAND3 TADL delay tt in area.md and XOR5 DCVS energy_tt in area.csv each one unit of its last printed digit up and down (228 -> 229, 227; 40.6 -> 40.7, 40.5): the regeneration check fails naming that figure alone, with both values" \
+  python3 flows/report/report_planted.py --out "$T/damage/report_digit"
 # The SDL hold judgement (flows/tadl/hold.py judge) on copies of this run's
 # SDL_N_slow and SDL_P_slow run folders (check sdl_hold), judged together:
 # ONE sample of ONE output in ONE store of ONE cell set 1 % of VDD past the
@@ -1507,7 +1532,7 @@ for b in block ci_pipe; do
 done
 final spec_check "specification: every SDC the flows wrote (every-cell block, CI pipeline, ORFS, two-stage STA, make block without a clock), both Liberty files' limits (recomputed from their tables), the ORFS platform's config.mk and setRC.tcl, each block corner's RC set-up, the template and generator limits, the README table equal tests/cases/spec.toml; no SDC number typed outside it" \
   python3 flows/spec.py check "${SPEC_ARGS[@]}"
-final damage_spec_values "damage: each value the specification check compares, in a copy of the one file that holds it, 1.5 tolerances off on each side (integers one off, names and paths changed), the rest untouched: each fails the check naming that value" \
+final damage_spec_values "damage: each number the specification check compares, in a copy of the one file that holds it, 1.2 tolerances from the specification's value on each side (integers one off; names and paths changed), the rest untouched: each fails the check naming that item alone; every compared number of a file 0.8 tolerances above, then below, the specification's value: passes; the first SDC, the first Liberty, config.mk and the first STA log removed, and each cut (the STA log's RC line): no pass, the file named (flows/spec_damage.py)" \
   python3 flows/spec_damage.py "$T/damage/spec" --jobs "$JOBS" "${SPEC_ARGS[@]}"
 spec_worst() {  # the max_capacitance rule takes the worst transition table, whichever order they come in
   (cd flows && python3 -c "
@@ -1647,6 +1672,12 @@ unmet_spec_cell() {  # a copy of spec.toml naming one more (missing) PreH-Sing-1
   [ $((n1 - n0)) = 1 ] && grep -q '^| PreH-Sing-1 .*not built: NAND11_PHS1 ' "$d/planted/unmet.md"
 }
 final damage_unmet_spec "damage: a copy of tests/cases/spec.toml naming one cell not built (NAND11_PHS1 among PreH-Sing-1) adds exactly one row to the list, naming it" unmet_spec_cell
+# Each target kind of the list, from tests/cases/targets.toml: a copy of
+# its input with every item just inside its target (no row of that kind)
+# and with one item just past it (exactly one row, naming it)
+# (flows/report/unmet_planted.py).
+final damage_unmet_targets "damage: copies of the record, LEF, tt Liberty and PreH-Sing-1 summaries with every item of one target kind just inside it (ratios, delays, energies 0.999 x the target; widths at the target in sites; stay-high 1.001 x min_v): no row of that kind; one item just past (1.001 x, one site more, 0.999 x min_v: XOR3 stage ratio, XOR7_DCVS shrink, BUF_2 kit width, INV_4 delay ratio, NAND5 TADL delay, XOR7 TADL energy, NAND7_PHS1 stay-high): exactly one row, naming it; a summary removed: the row names it not measured; one cut: unmet.py fails naming it" \
+  python3 flows/report/unmet_planted.py --out "$T/damage/unmet_targets" --jobs "$JOBS"
 
 # ---- the run figures the README and docs/block.md quote ---------------------
 # The last two checks of the run: checks.txt, the names of every check this

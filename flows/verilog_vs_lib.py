@@ -82,6 +82,12 @@ def agrees(got, want):
     return abs(got - want) <= tolerance(want)
 
 
+def written_limit(v):
+    """The limit a Verilog timing check holds for a Liberty constraint v:
+    the greater of v and 0 (Verilog checks take no negative limit)."""
+    return max(v, 0.0)
+
+
 # ---- the claim: the point -----------------------------------------------
 
 def point_of(doc):
@@ -378,7 +384,7 @@ def compare(models_path, lib_path, doc):
                 bad.append(f"{name}: {pin} has a {tt} group related to {rel}; the models check against CLK only")
                 continue
             edge = "posedge" if kind == "rise_constraint" else "negedge"
-            expected[(CONSTRAINTS[tt], pin, edge)] = (max(v, 0.0), v, f"{tt} {kind}")
+            expected[(CONSTRAINTS[tt], pin, edge)] = (written_limit(v), v, f"{tt} {kind}")
         for where, have in (("specify", {k: [v] for k, v in checks.items()}), ("Icarus", found)):
             for key in sorted(set(expected) | set(have)):
                 k, d, de = key

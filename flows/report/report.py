@@ -23,10 +23,14 @@ Sources (all made by `make report`, see the Makefile):
           (complements 1), the gate alone, VDD current x VDD);
   --lef   build/branchsense.lef: cell areas (SIZE).
 --check compares with the committed files instead of writing them (exit 1
-on any difference) — the reproducibility check of `make test`.
+on any difference, each figure that differs named by function, style and
+column with both values) — the reproducibility check of `make test`. A
+committed file's leading comment lines ('#' in the CSV, '<!-- ... -->' in
+the Markdown: a planted copy's header) are no part of the record.
 """
 import argparse
 import concurrent.futures
+import csv as csvfile
 import json
 import os
 import re
@@ -201,10 +205,19 @@ def main():
         for r in rows)
     md = render_md(rows, kit)
     if a.check:
-        bad = [f for f, t in (("area.md", md), ("area.csv", csv))
-               if not os.path.exists(os.path.join(a.out, f)) or open(os.path.join(a.out, f)).read() != t]
-        for f in bad:
-            print(f"report: {os.path.join(a.out, f)} differs from the regenerated record")
+        bad = 0
+        for f, t in (("area.md", md), ("area.csv", csv)):
+            path = os.path.join(a.out, f)
+            if not os.path.exists(path):
+                print(f"report: {path} missing")
+                bad += 1
+                continue
+            old = record_text(open(path).read(), f)
+            if old != t:
+                print(f"report: {path} differs from the regenerated record:")
+                for d in differences(old, t, f):
+                    print(f"report:   {d}")
+                bad += 1
         if bad:
             return 1
         print("report: regenerated record equals the committed reports/area.md and area.csv")
@@ -214,6 +227,70 @@ def main():
     open(os.path.join(a.out, "area.csv"), "w").write(csv)
     print(md)
     return 0
+
+
+def record_text(text, name):
+    """A committed file's text less its leading comment lines ('#' lines
+    of the CSV, '<!-- ... -->' lines of the Markdown: a planted copy's
+    header), which hold no figure of the record."""
+    lines = text.split("\n")
+    if name.endswith(".csv"):
+        def note(ln):
+            return ln.startswith("#")
+    else:
+        def note(ln):
+            return ln.startswith("<!--") and ln.rstrip().endswith("-->")
+    k = 0
+    while k < len(lines) - 1 and note(lines[k]):
+        k += 1
+    return "\n".join(lines[k:])
+
+
+def _table(text, name):
+    """({(function, style): {column: text}}, columns, other lines) of the
+    record's CSV, or of the Markdown's table (the rest its other lines)."""
+    rows, cols, other = {}, None, []
+    if name.endswith(".csv"):
+        lines = list(csvfile.reader(text.splitlines()))
+        cols = lines[0] if lines else []
+        for n, r in enumerate(lines[1:], 2):
+            if len(r) != len(cols) or len(r) < 2:
+                other.append((n, ",".join(r)))
+            else:
+                rows.setdefault((r[0], r[1]), dict(zip(cols, r)))
+        return rows, cols, other
+    for n, ln in enumerate(text.split("\n"), 1):
+        cells = [c.strip() for c in ln.strip().strip("|").split("|")] if ln.startswith("| ") else None
+        if cells and cells[0] == "function" and cols is None:
+            cols = cells
+        elif cells and cols and len(cells) == len(cols):
+            rows.setdefault((cells[0], cells[1]), dict(zip(cols, cells)))
+        else:
+            other.append((n, ln))
+    return rows, cols or [], other
+
+
+def differences(old, new, name):
+    """What differs between the committed record (old) and the regenerated
+    one (new): each figure by function, style and column, with both
+    values; a row in one only; any other line by its number."""
+    (ro, co, oo), (rn, cn, on) = _table(old, name), _table(new, name)
+    out = []
+    if co != cn:
+        out.append(f"{name}: columns {co} (committed), {cn} (regenerated)")
+    for key in list(rn) + [k for k in ro if k not in rn]:
+        if key not in ro or key not in rn:
+            out.append(f"{name}: row {' '.join(key)} only in the {'regenerated' if key in rn else 'committed'} record")
+            continue
+        for c in cn:
+            if ro[key].get(c) != rn[key][c]:
+                out.append(f"{name}: {' '.join(key)} {c}: committed {ro[key].get(c)}, regenerated {rn[key][c]}")
+    for (n, a), (_, b) in zip(oo, on):
+        if a != b:
+            out.append(f"{name}: line {n}: committed '{a[:80]}', regenerated '{b[:80]}'")
+    if len(oo) != len(on):
+        out.append(f"{name}: {len(oo)} lines outside the table committed, {len(on)} regenerated")
+    return out or [f"{name}: differs (white space or line ends)"]
 
 
 def render_md(rows, kit):

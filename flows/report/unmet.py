@@ -240,7 +240,8 @@ def main():
         kit_sizes = {m.group(1): (float(m.group(2)), 0.0) for m in
                      re.finditer(r"MACRO\s+(\S+)(?:.*?\n)*?\s*SIZE\s+([\d.]+)\s+BY", open(a.kit_lef).read())}
     kit_site = 0.48
-    rec = {(r["function"], r["style"]): r for r in csv.DictReader(open(a.csv))}
+    # (a line beginning '#' is no record row: a planted copy's header)
+    rec = {(r["function"], r["style"]): r for r in csv.DictReader(l for l in open(a.csv) if not l.startswith("#"))}
     rows = []  # (figure, target, measured, where)
 
     def sites(cell):
@@ -294,12 +295,18 @@ def main():
     low = []
     for cell in sh["cells"]:
         p = os.path.join(a.runs, f"{cell}_{sh['corner']}", "summary.json")
-        low.append((json.load(open(p))["min_stay_high"] if os.path.isfile(p) else None, cell))
+        try:
+            v = json.load(open(p))["min_stay_high"] if os.path.isfile(p) else None
+            low.append((None if v is None else float(v), cell))
+        except (ValueError, KeyError, TypeError) as e:
+            sys.exit(f"unmet: {p}: no min_stay_high read ({type(e).__name__}: {e})")
     measured = [x for x in low if x[0] is not None]
+    missing = [c for v, c in low if v is None]
     worst = lowest(measured)
-    if worst is None or len(measured) < len(low) or worst[0] < sh["min_v"]:
+    if worst is None or missing or worst[0] < sh["min_v"]:
         rows.append((f"lowest stay-high output of the PreH-Sing-1 cells at {sh['corner']}", f">= {sh['min_v']} V",
-                     "not measured" if worst is None else f"{g3(worst[0])} V ({worst[1]})",
+                     "not measured" if worst is None else f"{g3(worst[0])} V ({worst[1]})"
+                     + (f"; not measured: {', '.join(missing)}" if missing and worst is not None else ""),
                      "build/tadl/runs/*/summary.json (every-vector bench)"))
     # Every clocked gate evaluates right under every evaluation history the
     # characterization screens, at every Liberty corner: the Liberty files'

@@ -310,14 +310,34 @@
   (as make reads it) and `setRC.tcl`, each block corner's RC set-up and CTS
   Liberty, the template and the generator's height limits and the README
   constraint table equal `tests/cases/spec.toml` within its tolerance; and
-  no source file types an SDC number of its own. `damage_spec_values`
-  plants each compared value in a copy of the one file that holds it, 1.5
-  tolerances off on each side (integers one off, names and paths changed),
-  the rest untouched: each copy fails the check naming that value (171
-  copies at commit 3c5fbbf, among them a `min_capacitance` on an output
-  without a noted load range, and the noted `min_capacitance` and
-  `max_capacitance` of a clocked output past its load range on each
-  side).
+  no source file types an SDC number of its own. An input missing, an
+  SDC line it does not know (or with unbalanced brackets, or without a
+  number where the value goes), a Liberty whose braces do not balance, a
+  `config.mk` make refuses, or a crash reading one is "spec: cannot run"
+  naming the file, exit 2. `damage_spec_values` (`flows/spec_damage.py`)
+  runs the check on copies of the one file that holds each value (the
+  copy's first line saying it is a deliberate test bug), the rest
+  untouched: each compared number 1.2 tolerances (rel 1e-3 of the value,
+  at least abs 1e-6) from the specification's value, the one the check
+  wants (tests/cases/spec.toml's, or its rule's for max_capacitance and
+  the noted load ranges), on each side (the clock period 4.0048 and
+  3.9952 ns, an output delay of 0 at +-1.2e-06 ns): the check must fail
+  and every line it fails must name that item; an integer (template
+  tracks, the generator's MIN_TRACKS / MAX_TRACKS, max_fanout) one off,
+  the least its file holds, and a name or path changed, the same; per
+  file, every number it plants at once 0.8 tolerances above, then below
+  (4.0032 and 3.9968 ns): the check must pass; the first SDC, the first
+  Liberty, `config.mk` and the first STA log removed, and each garbled
+  (the SDC, Liberty and `config.mk` cut two thirds in mid-line, the STA
+  log's RC line cut in half): no pass, naming that file (the SDC and
+  Liberty "cannot run"; the cut `config.mk`, which make still reads, and
+  the STA log fail the items they no longer give, naming the file). 199
+  copies measured (171 just past or changed, among them a
+  `min_capacitance` on an output without a noted load range and the noted
+  `min_capacitance` and `max_capacitance` of a clocked output past its
+  load range on each side; 20 just inside; 8 inputs): 165 s with two
+  jobs on this machine (each run of the check about 1.5 s; `make test`
+  runs them JOBS at a time).
 - make block's STA verdict (`flows/block/sta_verdict.py`, called by
   `flows/block/run.sh` for each corner on `flows/block/sta.tcl`'s
   machine-read lines): each corner's worst setup and hold slack >= 0, with
@@ -690,7 +710,31 @@
   Damage, each caught: every `hold_falling` group removed from a copy of
   the tt Liberty (the mid-high-phase change is no longer flagged);
   NAND3_PHS1's falling-edge holds 1 ns larger (the low-phase change is
-  flagged).
+  flagged). Both verdicts are `flows/sta_planted.py tadl` / `falling` on
+  `flows/sta_tadl.tcl`'s slack and violator lines: the reg-to-reg setup
+  and hold slack and every endpoint of negative slack named. Planted
+  cases just past and just inside each judged slack, at tt and slow (the
+  slacks below from the Liberty files of commit 1a57692's build; each
+  runs the gate on the intact Liberty in its own folder and reads the slack
+  from that report; the instance holding the check is put on a copy of
+  NAND3_PHS1 whose groups are shifted by that slack less the target, in a
+  Liberty copy and a netlist copy whose first lines say DELIBERATE TEST
+  BUG): `sta_tadl_setup_past_*` (u2/A1's setup groups larger by the
+  slack + 1 ps, tt 1.0813 ns, slow 0.7971 ns: fails naming "setup u1->u2
+  slack −0.0010 ns VIOLATED at u2/A1" alone), `sta_tadl_setup_inside_*`
+  (slack + 0.0010 ns: passes), `sta_tadl_hold_past_*` /
+  `_hold_inside_*` (u2/A1's hold groups, tt 0.2563 ns, slow 0.4814 ns);
+  `sta_hf_low_past_*` (u1/A1's hold_falling larger by the 0.3 ns-after-the-
+  fall slack + 1 ps, tt 0.5016 ns, slow 0.6289 ns: fails "NOT CLEAN: hold
+  VIOLATED at u1/A1 (slack −0.0010 ns)" alone), `sta_hf_low_inside_*`;
+  `sta_hf_high_past_*` (hold_falling smaller by the high-phase slack's size
+  + 1 ps, tt −1.6984 ns, slow −1.5711 ns: u1/A1's hold at +0.0010 ns is
+  no longer flagged, fails "NOT FLAGGED" naming u1/A1),
+  `sta_hf_high_inside_*` (−0.0010 ns: still flagged, passes). Removed and
+  garbled inputs (`sta_tadl_input_lib_missing`, `_lib_cut`: the tt
+  Liberty cut after 9600 lines, `_lib_nan`: NAND3_PHS1 A1's hold_falling
+  nan, `_log_missing`, `_log_garbled`: the setup slack line reading nan):
+  each fails naming it. 21 cases, each under 2 s on this 8-core machine.
 - Verilog models against the Liberty they are read from
   (`flows/verilog_vs_lib.py`, check `verilog_vs_lib`): every specify path
   delay and every timing-check limit of the regenerated models
@@ -725,13 +769,23 @@
     (`flows/damage_views.py`), one cell damaged in each, the rest intact,
     and the check must name that cell only: one number 1.2 half units
     (of its third significant digit) above and below the Liberty value in
-    the rise slot and the fall slot of a clocked path, in a latch path
-    and a static cell's path, a `$hold` limit above, a `$nochange` limit
-    0.001 where the Liberty value is negative (written as 0), an Icarus
-    hold limit above and one below; a set-up limit in the specify block below and in
-    the Icarus block above by 2.2 half units (the set-up at 0.08 ns is
-    interpolated between the table's 0.01 and 1.2 ns, so the written value
-    may already be one half unit from the exact one); NAND9_PHS1's
+    the rise slot and the fall slot of a clocked path (NAND3_PHS1
+    `(CLK => H)` rise 0.191 -> 0.1916 and 0.1904; XOR7_DCVS `(CLK => HB)`
+    fall 0.364 -> 0.3646 and 0.3634), in a latch path (SDL_P `(L => Q)`
+    0.2 -> 0.2006 and 0.1994) and a static cell's path (BUF_4 `(A => X)`
+    fall 0.116 -> 0.1166 and 0.1154), a `$hold` limit above (NAND7_DCVS,
+    1.67 -> 1.676), an Icarus hold limit above (NAND5_PHS1, 1.7 -> 1.706)
+    and one below (NAND7_PHS1, 0.137 -> 0.1364); a set-up limit in the
+    specify block (XOR3_DCVS `$setup(negedge A2)`) and in the Icarus block
+    (NAND9_DOM posedge A8) 1.2 half units above and below the exact
+    Liberty value (0.633813 -> 0.634413 and 0.633213: the set-up at
+    0.08 ns is interpolated between the table's 0.01 and 1.2 ns, so the
+    written 0.634 is itself up to one half unit from it; the number is set
+    by `flows/verilog_near.py`, which reads the Liberty with the check's
+    own reader and moves by its own half unit); a `$nochange` limit
+    1e-06 ns above and below 0 where the Liberty value is negative
+    (NAND3_PHS1 negedge A2, written as 0: the limit is 0 exactly, no
+    rounding to be inside of); NAND9_PHS1's
     `(CLK => HB)`, NAND5_DOM's `(CLK => Y)` and INV_2's `(A => Y)` with
     their two delays exchanged; SDL_N's `(H => Q)` with the delay of
     `(HB => Q)` (wrong arc); NAND3_DOM's path removed, a path
@@ -739,9 +793,14 @@
     XOR5_PHD1; an Icarus no-change check timed from the CLK rise; the
     header's point at 0.03 ns; and the models checked against the slow
     Liberty.
-  - `verilog_vs_lib_inside`: the same kind of copies 0.8 half units off
-    (a path rise above, a fall below, a `$hold` above and one below, an
-    Icarus limit below), which must pass.
+  - `verilog_vs_lib_inside`: the same kind of copies 0.8 half units off,
+    which must pass: the clocked path's rise (0.1914, 0.1906) and fall
+    (0.3644, 0.3636), the latch path (0.2004, 0.1996), the static path
+    (0.1164, 0.1156), the specify and the Icarus set-up limit 0.8 half
+    units above and below the exact Liberty value (0.634213, 0.633413), a
+    `$hold` above and one below, and an Icarus hold limit below (15
+    copies). A `$nochange` limit of 0 has no inside case: its limit is 0
+    exactly.
   - `damage_verilog_vs_lib_input`: no models, no Liberty, either cut two
     thirds in, a specify line and an Icarus line garbled, and
     `docs/verilog.md` without its point: exit 2 each.
@@ -767,7 +826,39 @@
   with A3 = 0 gives known H/HB).
 - Datasheets and `reports/area.md` / `area.csv` must equal the ones
   regenerated in the run (the record from this run's benches; a number
-  changed in a copy is caught).
+  changed in a copy is caught). `flows/report/report.py --check` names
+  each figure that differs by function, style and column with both values
+  (a row in one file only, or another line, by its number); a committed
+  file's leading comment lines (`#` in the CSV, `<!-- -->` in the
+  Markdown: a planted copy's header) are no part of the record.
+  `damage_report_digit` (`flows/report/report_planted.py`): copies of the
+  record with one figure one unit of its last printed digit up and down,
+  NAND3 TADL delay tt in `area.md` (228 -> 229, 227) and XOR5 DCVS
+  energy_tt in `area.csv` (40.6 -> 40.7, 40.5): each fails naming that
+  figure alone (exactly one difference line, with the committed and the
+  regenerated value). 4 runs of the check, each re-running the leakage
+  benches: 22 s measured with two cores.
+- The targets of `reports/unmet.md` (`flows/report/unmet.py`, targets in
+  `tests/cases/targets.toml`, read there, not typed in the test):
+  `damage_unmet_targets` (`flows/report/unmet_planted.py`) runs unmet.py
+  on a copy of the one input of each target kind with every item of that
+  kind just inside its target (no row of that kind may appear) and with
+  one item just past it (exactly one row, naming it): stage area ratio
+  (`reports/area.csv`, 0.999 x each target; XOR3 at 1.001 x: 0.75075
+  against 0.75), shrink (LEF SIZE widths at floor(before x 0.67) sites; XOR7_DCVS
+  one site more: 28 against 27), kit width (each row cell as wide as its
+  kit cell in sites; BUF_2 one site more: 6 against 5), delay ratio (the
+  row cells' cell_rise/cell_fall tables in a tt Liberty copy scaled to
+  0.999 x 1.10 x the kit cell's worst delay at 0.1 ns / 10 fF; INV_4 at
+  1.001 x), TADL delay and energy at tt (0.999 x 1.10 x the record before
+  the engine; NAND5's delay 1.001 x: 246.65 against 246.4 ps, and
+  XOR7's energy 1.001 x: 78.84 against 78.76 fJ; the list prints both
+  to 3 digits, so that row reads 78.8 against 78.8), and the PreH-Sing-1 cells' lowest stay-high output at
+  slow (copies of the four summaries at 1.001 x 0.652 V; NAND7_PHS1 at
+  0.999 x: 0.65135 V, named though it is not the first cell). A summary
+  removed (NAND5_PHS1) gives the row naming it not measured; one cut two
+  thirds in (NAND9_PHS1) makes unmet.py fail with one line naming that
+  file. 15 runs of unmet.py: 11 s measured with two jobs.
 - Antenna damage on the every-cell block's `make block` outputs
   (`build/block/block/`), each caught: a LEF copy without SDL_N HB's
   antenna data (the pin count fails), a LEF copy with SDL_N H's gate area
