@@ -395,13 +395,32 @@ check damage_kit_plant "damage: INV_1 replaced by the kit's sg13g2_inv_1 in a GD
 check damage_kit_mirror "damage: INV_1 replaced by sg13g2_inv_1 mirrored about y in a GDS copy is caught by the kit XOR (M90)" damage_kit kit_plant_mirror M90
 
 # ---- stage 5: LEF read back by OpenROAD -----------------------------------
-lef_readback() {
-  TECH_LEF=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef LIB_LEF=build/branchsense.lef \
-    openroad -exit -no_init flows/lef_readback.tcl > "$T/lef_readback.out" 2>&1
-  cat "$T/lef_readback.out"
-  ! grep -Eq "ERROR|WARNING|Error" "$T/lef_readback.out" && grep -q "site branchsense_site" "$T/lef_readback.out"
+lef_readback() {  # [LEF OUT]: OpenROAD reads the kit's tech LEF, then LEF (ours): no error or warning, our site read
+  local lef=${1:-build/branchsense.lef} out=${2:-$T/lef_readback.out}
+  TECH_LEF=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef LIB_LEF=$lef \
+    openroad -exit -no_init flows/lef_readback.tcl > "$out" 2>&1
+  cat "$out"
+  ! grep -Eq "ERROR|WARNING|Error" "$out" && grep -q "site branchsense_site" "$out"
 }
 check lef_readback "OpenROAD reads kit tech LEF then ours, no error or warning" lef_readback
+# One warning is enough to fail it: INV_1 naming a site no LEF defines (the
+# one warning OpenROAD gives, naming INV_1); the LEF cut in half and the
+# LEF missing (errors).
+lef_readback_damage() {
+  local d=$T/damage/lef_readback n=0; rm -rf "$d"; mkdir -p "$d"
+  { echo "# DELIBERATE TEST BUG (flows/test.sh lef_readback_damage): INV_1's SITE is one no LEF defines"
+    awk '/^MACRO INV_1$/ { m = 1 } m && $1 == "SITE" { sub(/branchsense_site/, "nosuchsite"); m = 0 } { print }' build/branchsense.lef; } > "$d/site.lef"
+  { echo "# DELIBERATE TEST BUG (flows/test.sh lef_readback_damage): the LEF cut in half"
+    head -c $(( $(wc -c < build/branchsense.lef) / 2 )) build/branchsense.lef; } > "$d/cut.lef"
+  local k
+  for k in site cut none; do
+    if lef_readback "$d/$k.lef" "$d/$k.out" > /dev/null; then echo "$k: passed"; n=$((n + 1)); continue; fi
+    grep -E "ERROR|WARNING|Error" "$d/$k.out" | head -2
+  done
+  [ "$(grep -c "WARNING" "$d/site.out")" = 1 ] && grep -q "WARNING.*INV_1" "$d/site.out" || { echo "site: not one warning naming INV_1"; n=$((n + 1)); }
+  [ $n = 0 ]
+}
+check damage_lef_readback "damage: OpenROAD reading a LEF copy with INV_1 on a site no LEF defines (one warning, naming INV_1), the LEF cut in half, or no LEF: lef_readback fails each" lef_readback_damage
 for f in branchsense.lef branchsense.v "$(basename $TT)" "$(basename $SS)"; do
   check "current_${f#branchsense}" "committed lib/$f equals the regenerated one" cmp "lib/$f" "build/$f"
 done
