@@ -174,9 +174,11 @@
   with this script copied in, this 8-core machine, 2026-12-18): all 8 case
   inputs and 26 of the 29 others passed or failed without naming what was
   wrong.
-- Bad inputs (10 and 16 tracks, 12.5 tracks, a pin width off grid, no
-  `PDK_ROOT`, a `PDK_ROOT` without the kit, an unknown cell family, an unknown
-  cell name): one-line error, non-zero exit, `build/` unchanged.
+- Bad inputs (10 and 16 tracks, 12.5 tracks, a pin width off grid by 3 nm
+  and by 1 nm on each side (0.199 and 0.201 um), the site and the rail width
+  1 nm off grid, the template missing and cut in half, no `PDK_ROOT`, a
+  `PDK_ROOT` without the kit, an unknown cell family, an unknown cell
+  name): one-line error, non-zero exit, `build/` unchanged.
 - Liberty: the committed LEF, Verilog and both Liberty files equal the ones
   regenerated from source (characterization is deterministic: extracted
   netlists are put in a canonical order, ngspice runs with fixed options,
@@ -250,8 +252,9 @@
     in a copy of the slow Liberty, against the slow benches: NAND9_PHS1 HB
     at 0.949 × and XOR9_PHD1 H at 1.501 × each fail naming it alone, 0.951
     × and 1.499 × pass; a bench run without
-    its cycle list, a cycle list with a `nan` delay, a Liberty file missing
-    or with a table `nan`: each fails.
+    its cycle list, a cycle list with a `nan` delay (NAND9_PHS1's TADL run
+    and NAND9_DOM's domino run; the domino ones must name the run), a
+    Liberty file missing or with a table `nan`: each fails.
   - `damage_screen_fastest_units`, `damage_screen_fastest`: a copy of the
     generator whose history screen keeps each output's fastest history
     instead of its slowest (`flows/damage_src.py screen-fastest`, one
@@ -465,9 +468,11 @@
   sets the MOS tolerance to 0.015 and to 0.007, made by
   `flows/damage_setup.py`): g_XOR9_PHD1's 4 past cases must come out
   matched, and its 4 inside cases not matched (exit 1);
-  `damage_lvs_size_no_layout` (no extraction) and
-  `damage_lvs_size_no_tolerance` (PDK_ROOT at a copy of the kit whose
-  netgen setup has no tolerance statement): no verdict, exit 2.
+  `damage_lvs_size_no_layout` (no extraction),
+  `damage_lvs_size_cut_layout` (the layout netlist cut two thirds in: the
+  intact control cannot match) and `damage_lvs_size_no_tolerance`
+  (PDK_ROOT at a copy of the kit whose netgen setup has no tolerance
+  statement): no verdict, exit 2.
 - Dynamic cells, post-extraction, every input vector at tt and slow against
   their Verilog models (see [TADL cells](cells.md)): PreH-Sing-1 NANDs, PreH-Diff-1
   XORs, DCVS XORs and NANDs (with an SDL_N load), domino NANDs; the SDL_N and
