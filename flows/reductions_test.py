@@ -638,6 +638,16 @@ class ViewLimits(unittest.TestCase):
             self.assertAlmostEqual(spec_damage.moved(want, tol, k), got, places=12, msg=(want, k))
 
 
+# ---------------------------------------------------------------- report/unmet.py shown
+class UnmetShown(unittest.TestCase):
+    def test_a_value_past_its_target_never_prints_equal_to_it_on_either_side(self):
+        for v, lim in ((78.84, 78.76), (78.76, 78.84), (0.65001, 0.65), (0.65, 0.65001), (1.16, 1.1)):
+            a, b = unmet.shown(v, lim)
+            self.assertEqual(float(a) > float(b), v > lim, (v, lim, a, b))
+            self.assertEqual(float(a) < float(b), v < lim, (v, lim, a, b))
+        self.assertEqual(unmet.shown(0.751, 0.65), ("0.751", "0.65"))   # three digits when they tell
+
+
 if __name__ == "__main__":
     r = unittest.main(exit=False, verbosity=1).result
     sys.exit(0 if r.wasSuccessful() else 1)

@@ -36,8 +36,11 @@ import spec  # noqa: E402  (the Liberty reader)
 
 
 def lef_sizes(path):
-    """{macro: (width um, height um)} and the site width."""
+    """{macro: (width um, height um)} and the site width; ValueError for a
+    LEF that stops before END LIBRARY (a cut file lists fewer cells)."""
     text = open(path).read()
+    if not re.search(r"^\s*END\s+LIBRARY\b", text, re.M):
+        raise ValueError(f"{path}: no END LIBRARY (the file is cut)")
     site = float(re.search(r"SITE\s+\S+\s*\n(?:.*\n)*?\s*SIZE\s+([\d.]+)\s+BY", text).group(1))
     sizes = {}
     for m in re.finditer(r"MACRO\s+(\S+)(.*?)END\s+\1", text, re.S):
@@ -205,6 +208,17 @@ def g3(v):
     return f"{v:.3g}"
 
 
+def shown(v, lim):
+    """(v, lim) as text: 3 significant digits, more (up to 9) while the
+    two texts would not read in the order the numbers are in (a value just
+    past its target must not print equal to it)."""
+    for n in range(3, 10):
+        a, b = f"{v:.{n}g}", f"{lim:.{n}g}"
+        if (float(a) > float(b)) == (v > lim) and (float(a) < float(b)) == (v < lim):
+            return a, b
+    return f"{v:.9g}", f"{lim:.9g}"
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--lef", default=os.path.join(ROOT, "build/branchsense.lef"))
@@ -251,8 +265,9 @@ def main():
         r = rec.get((func, "TADL"))
         v = float(r["area_ratio"]) if r else None
         if v is None or v > lim:
-            rows.append((f"{func} stage area (gate + SDL_N) / kit composition", f"<= {lim}",
-                         "n/a" if v is None else g3(v), "reports/area.csv (stage_area, LEF SIZE)"))
+            vs, ls = shown(v, lim) if v is not None else ("n/a", f"{lim}")
+            rows.append((f"{func} stage area (gate + SDL_N) / kit composition", f"<= {ls}",
+                         vs, "reports/area.csv (stage_area, LEF SIZE)"))
     frac = t["shrink"]["max_fraction"]
     for cell, before in t["before_sites"].items():
         lim = int(before * frac)
@@ -276,8 +291,9 @@ def main():
         if s is None or s > ks:
             rows.append((f"{cell} width", f"<= {ks} sites ({kcell})", f"{s} sites", "build/branchsense.lef SIZE"))
         if ratio is None or ratio > rmax:
-            rows.append((f"{cell} delay at {x} ns / {y * 1000:g} fF, tt", f"<= {rmax} x {kcell}",
-                         "n/a" if ratio is None else f"{g3(ratio)} x ({g3(d * 1000)} ps)",
+            rs, ls = shown(ratio, rmax) if ratio is not None else ("n/a", f"{rmax}")
+            rows.append((f"{cell} delay at {x} ns / {y * 1000:g} fF, tt", f"<= {ls} x {kcell}",
+                         "n/a" if ratio is None else f"{rs} x ({g3(d * 1000)} ps)",
                          "branchsense_typ_1p20V_25C.lib vs sg13g2_stdcell_typ_1p20V_25C.lib"))
     bmax = t["tadl_before"]["max_ratio"]
     for func, before in t["tadl_before"].items():
@@ -287,8 +303,9 @@ def main():
         for key, col, unit in (("delay_ps", "delay_tt", "ps"), ("energy_fj", "energy_tt", "fJ")):
             v = float(r[col]) if r and r[col] not in ("", "n/a") else None
             if v is None or v > before[key] * bmax:
-                rows.append((f"{func} TADL {key.split('_')[0]} at tt", f"<= {g3(before[key] * bmax)} {unit} (+10 %)",
-                             "n/a" if v is None else f"{g3(v)} {unit}", "reports/area.csv (every-vector bench)"))
+                vs, ls = shown(v, before[key] * bmax) if v is not None else ("n/a", g3(before[key] * bmax))
+                rows.append((f"{func} TADL {key.split('_')[0]} at tt", f"<= {ls} {unit} (+10 %)",
+                             "n/a" if v is None else f"{vs} {unit}", "reports/area.csv (every-vector bench)"))
     # The lowest stay-high output of the PreH-Sing-1 cells at slow (the
     # every-vector bench's summaries).
     sh = t["phs1_stay_high"]
@@ -304,8 +321,9 @@ def main():
     missing = [c for v, c in low if v is None]
     worst = lowest(measured)
     if worst is None or missing or worst[0] < sh["min_v"]:
-        rows.append((f"lowest stay-high output of the PreH-Sing-1 cells at {sh['corner']}", f">= {sh['min_v']} V",
-                     "not measured" if worst is None else f"{g3(worst[0])} V ({worst[1]})"
+        vs, ls = shown(worst[0], sh["min_v"]) if worst is not None else ("", f"{sh['min_v']}")
+        rows.append((f"lowest stay-high output of the PreH-Sing-1 cells at {sh['corner']}", f">= {ls} V",
+                     "not measured" if worst is None else f"{vs} V ({worst[1]})"
                      + (f"; not measured: {', '.join(missing)}" if missing and worst is not None else ""),
                      "build/tadl/runs/*/summary.json (every-vector bench)"))
     # Every clocked gate evaluates right under every evaluation history the
@@ -391,4 +409,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (ValueError, KeyError, IndexError, TypeError, AttributeError) as e:
+        sys.exit(f"unmet: cannot read its inputs: {type(e).__name__}: {e}")
