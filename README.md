@@ -184,7 +184,9 @@ The CLI: `branchsense build [--template F] [--cases DIR] [--out DIR] [CELL...]`,
 `branchsense list`, `branchsense char [--corner NAME]... [--jobs N]`,
 `branchsense verilog [--out DIR]` (the Verilog models again from the tt
 Liberty in OUT, without characterizing),
-`branchsense verify-arc --lib F --corner NAME [--seed N]`, `branchsense prep
+`branchsense verify-arc --lib F --corner NAME [--seed N] [--report F.json]` (each
+cell's table point drawn from the seed and the cell's name; the report holds
+each arc's point, table values and simulation at full precision), `branchsense prep
 CELL...` (extracted netlists ready for the benches) and `branchsense datasheet
 [--reports DIR] [--no-images]`. A bad template (height outside 11–15 tracks or off the
 track grid, a length off the 5 nm grid), a case naming an unknown cell family,
@@ -199,13 +201,13 @@ run overwrites nothing.
 | `template/branchsense.toml` | the one row template: height in 0.42 um tracks (11–15), SITE, rails, pin tracks, NWell/pSD edges, tap policy |
 | `src/` | the crate: `geom.rs` (integer-nm rectangles, kit layer names), `rules.rs` (rule table read from the kit's `sg13g2_tech_mod.json`), `tech.rs` (kit location, GDS numbers read from the kit's `sg13g2.lyp`), `template.rs`, `layout.rs` (row frame, contacts, poly contacts, transistor strips, which record no device), `cells/` (one family per file: each writes its transistor netlist, the cell's CDL, before any drawing), `netlist.rs` (the netlist type), `engine/` (the netlist-first layout engine that draws the row cells, the SDL latches and the PreH-Sing-1 cells; the PreH-Diff-1, DCVS and domino cells are placed by their family's own drawing code, which reads the case's sizes and records no device), `views/` (GDS via gds21, LEF via lef21 with antenna data per pin, CDL from each family's netlist), `checks.rs` (check layouts) |
 | `tests/cases/` | the cells to build and their parameters (widths, fingers, sites) |
-| `flows/` | kit DRC/LVS wrappers, the W/L cases at each LVS set-up's tolerance (`lvs_size.py`), the damage tools that make faulty copies (`damage.py` GDS in KLayout Python, `damage_views.py` LEF/Liberty/Verilog/CDL, `damage_src.py` the generator's source, `damage_setup.py` the LVS wrappers with another tolerance), the other heights (`heights.py`), OpenROAD LEF read-back, the test runner |
+| `flows/` | kit DRC/LVS wrappers, the W/L cases at each LVS set-up's tolerance (`lvs_size.py`), the damage tools that make faulty copies (`damage.py` GDS in KLayout Python, `damage_views.py` LEF/Liberty/Verilog/CDL, `damage_src.py` the generator's source, `damage_setup.py` the LVS wrappers with another tolerance), the drivers of the cases at each gate's limits (`view_limits.py` the LEF and clock-buffer gates, `verify_planted.py` verify-arc, `sta_planted.py` the two-stage and block STA, `row_planted.py` the row cells, `verilog_near.py` the models' interpolated limits; see [Checks at their limits](#checks-at-their-limits)), the other heights (`heights.py`), OpenROAD LEF read-back, the test runner |
 | `lib/` | committed views: `branchsense.lef` (with our SITE), `branchsense.v` (Verilog models: specify delays and timing checks from the tt Liberty, each number read back and compared with it in `make test`, see [Verilog models](docs/verilog.md)), `branchsense_typ_1p20V_25C.lib` and `branchsense_slow_1p08V_125C.lib` (NLDM Liberty, named like the kit's, clocked arcs for the dynamic cells) |
 | `reports/` | `area.md` / `area.csv` (the area and delay record against the kit), `unmet.md` (every target not yet met), `datasheets/` (one per clocked cell) |
-| `flows/tadl/` | every-vector benches (`vectors.py` TADL and DCVS, `domino.py`), the SDL hold bench (`hold.py`), netlist mutations (`mutate.py`: sense amplifier, tree, latch feedback) |
-| `flows/report/` | the kit compositions (`kit.py`) and the record (`report.py`) |
-| `flows/block/` | `make block`: the netlist check (`check_netlist.py`), OpenROAD P&R with CTS (`pnr.tcl`), DEF-to-GDS merge (`def2gds.py`), routed netlist to CDL (`v2cdl.py`), the antenna check on real pin data (`antenna.py`), OpenSTA (`sta.tcl`), the routed netlist with the timed models (`models.sh`), the flow and its summary (`run.sh`); the CI pipeline generator (`gen_pipeline.py`), netlist faults (`damage_netlist.py`), the ORFS run and its checks (`orfs_ci.sh`, `orfs_check.tcl`, `orfs_damage.tcl`) |
-| `flows/pnr/` | the block of every library cell (`gen_block.py`), one client of `make block`, with its gate-level simulation with the models' delays and timing checks (`sim.sh`, test benches in `tests/cases/block/`) |
+| `flows/tadl/` | every-vector benches (`vectors.py` TADL and DCVS, `domino.py`), the SDL hold bench (`hold.py`): each run simulates into its run folder and is then judged from that folder alone (`judge RUNDIR...` judges saved runs); netlist mutations (`mutate.py`: sense amplifier, tree, latch feedback); planted waveform copies (`plant_wave.py`) and the benches' cases at their limits (`bench_planted.py`, `hold_planted.py`) |
+| `flows/report/` | the kit compositions (`kit.py`, judged from its run folders like the benches) and the record (`report.py`); their cases at their limits and those of the list of unmet figures (`kit_planted.py`, `report_planted.py`, `unmet_planted.py`) |
+| `flows/block/` | `make block`: the netlist check (`check_netlist.py`), OpenROAD P&R with CTS (`pnr.tcl`), DEF-to-GDS merge (`def2gds.py`), routed netlist to CDL (`v2cdl.py`), the detailed-route verdict read again from pnr.tcl's files (`route_check.py`), the antenna check on real pin data (`antenna.py`), OpenSTA (`sta.tcl`) and its verdict (`sta_verdict.py`), the routed netlist with the timed models (`models.sh`), the flow and its summary (`run.sh`); the TAP check on a DEF (`tap_check.tcl`), the planted copies of the block's outputs (`block_planted.py`); the CI pipeline generator (`gen_pipeline.py`), netlist faults (`damage_netlist.py`), the ORFS run and its checks (`orfs_ci.sh`, `orfs_check.tcl`, `orfs_damage.tcl`) |
+| `flows/pnr/` | the block of every library cell (`gen_block.py`), one client of `make block`, every cell placed (`cells_placed.py`), with its gate-level simulation with the models' delays and timing checks (`sim.sh`, test benches in `tests/cases/block/`) |
 | `platforms/branchsense/` | the OpenROAD-flow-scripts platform: `config.mk`, `make_tracks.tcl`, `tapcell.tcl`, `pdn.tcl`, `setRC.tcl`, `keep_netlist.tcl` (`make block` sources the first three, so both flows build the same floorplan) |
 
 ## Target figures not yet met
@@ -215,6 +217,44 @@ not reach yet and every cell, corner, check and fault class of the
 specification that is not built; `make test` prints it at the end and fails
 if the committed list differs from the regenerated one. No release is
 tagged while it holds a row. Details: [docs/record.md](docs/record.md).
+
+## Checks at their limits
+
+Every gate of `make test` that judges a number against a limit is also
+given planted copies of its input at that limit: one just past it on each
+side and of each kind, which must fail naming the one item planted while
+every other cell, corner, pin or cycle of the same run passes, and one just
+inside it, which must pass; each gate also fails, or gives no verdict, on
+its input removed or garbled. The copies are made from this run's own
+outputs under `build/test/damage/`, each saying on its first line that it
+is a deliberate test bug; the limits the drivers plant against are stated
+in the drivers, not read from the gates, so a gate whose limit or
+comparison drifts fails its cases. Which values and how close:
+[docs/checks.md](docs/checks.md). They cover the benches (every-vector,
+domino, SDL hold, row cells, kit compositions: one waveform sample 1 % of
+the limit past or inside), verify-arc (1.101 / 0.899 x the simulation),
+the Liberty's evaluation arcs against the benches, the clock buffer's
+balance, the LEF pins, SIZE and antenna data, kit DRC, LVS W/L, the
+two-stage and block STA (1 ps past and inside a slack of 0; the Liberty
+limits two units of the report's last digit), the block's antennas,
+detailed route, TAP gaps, tracks, placement and UTIL, the Verilog models'
+numbers, the specification check, the list of unmet figures and the
+record.
+
+Not probed at its limit, and why:
+- the block's gate-level simulation (a lagging step, an Icarus warning, a
+  timing violation outside its window): its only planted cases are far
+  past (every delay zero, the timing checks unguarded);
+- `lvs_size` on the routed block plants at 1.2 and 0.8 times the kit
+  netgen set-up's tolerance, not closer;
+- the TAP count of two per row has no case just inside: a row with two TAPs
+  fails the 36 um gap first;
+- make block's detailed-route count is judged again from `pnr.tcl`'s files
+  (`route_check.py`), which the planted copies reach; the count OpenROAD
+  holds in memory during `pnr.tcl` is not reached by any copy;
+- OpenROAD's timing in `pnr.tcl` and in the ORFS flow reads a `nan` in a
+  Liberty table without a word (OpenSTA 3.1.0 does); only the two sign-off
+  STA scripts refuse it.
 
 ## Documentation
 
