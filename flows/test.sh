@@ -292,6 +292,7 @@ damage_m1() {
   echo "$out"
   [ $rc = 1 ] || { echo "DRC did not flag the damaged copy"; return 1; }
   grep -q " M1.b " <<< "$out" || { echo "M1.b not among the violations"; return 1; }
+  [ "$(grep -c ' first in ' <<< "$out")" = 1 ] || { echo "rules other than M1.b named"; return 1; }
 }
 damage_cont() {
   "$PYTHON_EXE" flows/damage.py drop_cont build/check/lvs/INV_1_TAPPED.gds "$T/damage/cont.gds" INV_1 Y || return 1
@@ -379,7 +380,37 @@ screen_fastest_copy() {
 }
 check damage_screen_fastest_units "damage: a copy of the generator whose history screen keeps each output's fastest history: its unit tests fail (the screen's pick on unequal delays); it characterizes $SF_CELLS at tt for the bench comparison" screen_fastest_copy
 check damage_fill_rail "damage: FILL1 with its VSS rail cut is caught by kit LVS (probe loses its tie)" damage_rail
-check damage_m1_space "damage: INV_1 Metal1 spacing cut below M1.b is caught by kit DRC" damage_m1
+check damage_m1_space "damage: INV_1 Metal1 spacing cut below M1.b is caught by kit DRC (M1.b alone)" damage_m1
+# Kit DRC at and just past its rules (flows/drc_rules.py): copies of the
+# tapped NAND3_DOM (it draws Activ, GatPoly, Cont, Metal1, Via1, Metal2, pSD
+# and NWell) with a structure of each rule of the table exactly at its rule
+# (all in one copy: DRC clean), and per rule a copy with that one structure
+# a grid step past it while the rest stay at theirs: flows/drc.sh must
+# name that rule alone, every marker at the planted structure.
+DRC_RULES=(--gds build/check/lvs/NAND3_DOM_TAPPED.gds --top NAND3_DOM_TAPPED)
+check drc_rules_at "kit DRC at its rules: one copy of NAND3_DOM (TAP | cell | TAP) with M1.a, Gat.a, M1.b, Gat.b, Cnt.b, Cnt.c, Cnt.d, NW.c, Gat.c, M1.d, V1.a and Cnt.a structures each exactly at its rule: no marker (flows/drc_rules.py)" \
+  "$PYTHON_EXE" flows/drc_rules.py "${DRC_RULES[@]}" --out "$T/damage/drc_rules_at" at
+check damage_drc_width_space "damage: the all-at-rule NAND3_DOM copy with one structure a grid step past: a Metal1 wire 0.155 um wide (M1.a), an isolated GatPoly line 0.125 um wide (Gat.a), Metal1, GatPoly and Cont spaces 0.175 um (M1.b, Gat.b, Cnt.b): each copy flagged with its rule alone, at the structure" \
+  "$PYTHON_EXE" flows/drc_rules.py "${DRC_RULES[@]}" --out "$T/damage/drc_width_space" M1.a Gat.a M1.b Gat.b Cnt.b
+check damage_drc_enclosure "damage: the all-at-rule NAND3_DOM copy with one structure a grid step past: Activ and GatPoly enclosure of Cont 0.065 um (Cnt.c, Cnt.d), NWell enclosure of P+ Activ 0.305 um (NW.c), GatPoly end cap 0.175 um (Gat.c), a Metal1 island of 0.0885 um2 (M1.d): each copy flagged with its rule alone, at the structure" \
+  "$PYTHON_EXE" flows/drc_rules.py "${DRC_RULES[@]}" --out "$T/damage/drc_enclosure" NW.c Cnt.c Cnt.d Gat.c M1.d
+check damage_drc_size "damage: the all-at-rule NAND3_DOM copy with one cut a grid step off its exact size: a Via1 0.195 and one 0.185 um wide (V1.a), a Cont 0.155 um square (Cnt.a): each copy flagged with its rule alone, at the cut" \
+  "$PYTHON_EXE" flows/drc_rules.py "${DRC_RULES[@]}" --out "$T/damage/drc_size" V1.a+ V1.a- Cnt.a-
+# The DRC wrapper without its input or with it garbled: no report, exit 2.
+drc_input() {  # KIND: missing (no GDS) or garbled (NAND3_DOM_TAPPED's GDS cut two thirds in)
+  local d=$T/damage/drc_input_$1 gds=build/check/lvs/NAND3_DOM_TAPPED.gds
+  rm -rf "$d"; mkdir -p "$d"
+  if [ "$1" = garbled ]; then
+    head -c "$(( $(wc -c < "$gds") * 2 / 3 ))" "$gds" > "$d/cell.gds"
+    echo "DELIBERATE TEST BUG (flows/test.sh drc_input): cell.gds is $gds cut two thirds in" > "$d/cell.txt"
+  fi
+  local out; out=$(flows/drc.sh "$d/cell.gds" NAND3_DOM_TAPPED "$d/drc" 2>&1); local rc=$?
+  echo "$out"
+  [ $rc = 2 ] || { echo "expected exit 2 (no report), got $rc"; return 1; }
+  grep -q "no report from the kit deck" <<< "$out" || { echo "no 'no report' line"; return 1; }
+}
+check damage_drc_missing "damage: kit DRC of a GDS that is not there: no report, flows/drc.sh exit 2" drc_input missing
+check damage_drc_garbled "damage: kit DRC of NAND3_DOM_TAPPED's GDS cut two thirds in: no report, flows/drc.sh exit 2" drc_input garbled
 check damage_drop_cont "damage: INV_1 output NMOS drain's only Cont column removed is caught by kit LVS" damage_cont
 
 check kit_xor "no cell equals a kit sg13g2_stdcell cell: Activ/GatPoly/Metal1 XOR after origin alignment, kit cell in R0, M90, M0, R180" \

@@ -309,7 +309,11 @@ what = "every Liberty entry type and every reported figure re-measured by an ind
 test = "remeasure_liberty"
 [[check]]
 what = "every bench limit proven at its edge (a planted case just past each limit, each side), every worst value tested in both orders"   # spec (guide), "Every bench limit proven at its edge, every worst value tested both ways"
-test = "bench_limit_edges"
+test = ["damage_tadl_stay_high", "damage_tadl_full_swing", "damage_tadl_precharge", "damage_tadl_latch_hold", "tadl_planted_inside",
+        "damage_domino_precharge", "damage_domino_evaluation", "damage_domino_glitch", "domino_planted_inside",
+        "damage_hold_margin_high", "damage_hold_margin_low", "damage_hold_cross", "hold_planted_inside",
+        "damage_row_rail_high", "damage_row_rail_low", "row_rail_inside", "damage_row_supply", "row_supply_inside",
+        "damage_kit_y", "kit_y_inside", "damage_kit_q", "kit_q_inside", "reductions_py"]
 
 # Fault classes: each a planted case in make test that must be caught.
 [[fault]]
@@ -329,7 +333,7 @@ what = "LVS alone: one device's W or L just past the LVS set-up's tolerance; two
 test = ["lvs_size_kit_row", "lvs_size_kit_tadl", "lvs_size_netgen", "damage_xor_pin_swap"]
 [[fault]]
 what = "DRC: one shape one grid step short of its rule"   # spec "Sign-off at its limits"
-test = "damage_drc_grid"
+test = ["drc_rules_at", "damage_drc_width_space", "damage_drc_enclosure", "damage_drc_size"]
 [[fault]]
 what = "views: a LEF pin moved, antenna data halved, a Liberty arc halved, the falling-edge hold removed or shifted"   # spec "Views that carry the clocking rules", "Sign-off CI"
 test = ["damage_lef_pin", "damage_lef_antenna", "damage_lib_halved", "damage_lib_tadl", "damage_sta_hf_drop", "damage_sta_hf_shift"]

@@ -107,11 +107,56 @@
   copy of the case without its reference, with the reference cut mid-line
   (no verdict: exit 2) and with N3 at 0.8 um in the reference (mismatch).
 - Damage, on copies in `build/test/damage/`, each must be caught: INV_1's pin
-  Metal1 moved to M1.b − 5 nm from its neighbour (DRC must report M1.b); the
+  Metal1 moved to M1.b − 5 nm from its neighbour (DRC must report M1.b alone); the
   contacts of INV_1's output NMOS drain removed (LVS must fail); FILL1's VSS
   rail cut (LVS must fail).
+- Kit DRC at and just past its rules (`flows/drc_rules.py`, on copies of
+  the tapped NAND3_DOM, which draws Activ, GatPoly, Cont, Metal1, Via1,
+  Metal2, pSD and NWell; the copy flattened). Each rule's value is read from
+  the kit's JSON (the table the generator and the kit's main deck read; the
+  maximal deck, which holds NW.c, Gat.c and M1.d, writes its numbers in
+  itself, and a number there other than the JSON's fails `drc_rules_at` or
+  a past case), the step is its grid (5 nm). A fixed table of structures, each found in the
+  cell by a search and edited in the cell's own shapes, except Gat.a:
+  M1.a (width): a Metal1 wire stretch (the CLK input wire, 3.09 um of it) at
+  0.16 um; Gat.a (width): an isolated GatPoly line 0.13 x 1 um 2 um right
+  of the cell (a test structure: in NAND3_DOM every GatPoly stretch outside
+  Activ is shorter than Gat.b, so a narrowed part is a Gat.b notch, a
+  narrowed gate is also Gat.a1, and an end cap narrowed a grid step, run
+  once, was flagged Gat.a, Gat.c and Act.c); M1.b, Gat.b, Cnt.b (space):
+  the VSS rail and the end of the Y wire (Metal1), the A1 and A2 GatPoly
+  contact pads, and two contacts of a TAP's substrate tie at 0.18 um;
+  Cnt.c, Cnt.d (enclosure): N+ Activ and GatPoly around a contact at
+  0.07 um; NW.c (enclosure): NWell around the P+ Activ at 0.31 um; Gat.c
+  (extension): a GatPoly end cap over Activ at 0.18 um; M1.d (area): a
+  Metal1 island under a via redrawn 0.30 x 0.30 um (0.09 um²); V1.a and
+  Cnt.a (exact size): a Via1 at 0.19 um and a contact at 0.16 um square.
+  After planting each structure is measured on the copy (KLayout checks at
+  its number and one database unit beyond): one not at its number is no
+  verdict (exit 2). `drc_rules_at`: one copy with every structure at its
+  rule must give no marker. `damage_drc_width_space` (M1.a 0.155, Gat.a
+  0.125, M1.b, Gat.b, Cnt.b 0.175 um), `damage_drc_enclosure` (Cnt.c, Cnt.d
+  0.065, NW.c 0.305, Gat.c 0.175 um, M1.d 0.30 x 0.295 um = 0.0885 um²) and
+  `damage_drc_size` (Via1 0.195 and 0.185 um wide, Cont 0.155 um square):
+  per rule a copy with every other structure at its rule and that one a
+  grid step past it; `flows/drc.sh` must exit 1 and name that rule alone
+  (its report too), every marker within the rule's value (0.2 um at least)
+  of the structure. A contact over its size is not a case: the kit's
+  maximal deck takes a Cont larger than 0.16 um square as a ContBar
+  (CntB.a and CntB.a1 flag it beside Cnt.a, measured at 0.165 um), and
+  every contact of the tapped NAND3_DOM has its Metal1 endcap or its space
+  to the next contact at its rule on one of any two adjacent sides. Ran once beside
+  these (copies of the kit's KLayout tech in a scratch folder, not in
+  `make test`): the deck with Gat.c at 0.175 um or without M1.a's output
+  made `Gat.c` and `M1.a` fail (drc.sh clean on the past copy), and with
+  M1.d at 0.095 um² made `at` fail. `damage_drc_missing` (no GDS) and
+  `damage_drc_garbled` (NAND3_DOM's GDS cut two thirds in): `flows/drc.sh`
+  writes no report and exits 2.
 - OpenROAD reads the kit tech LEF then ours without error or warning; the
-  committed `lib/branchsense.lef` equals the regenerated one.
+  committed `lib/branchsense.lef` equals the regenerated one. One warning
+  fails it (`damage_lef_readback`): a LEF copy with INV_1 on a site no LEF
+  defines gives OpenROAD's one warning, naming INV_1; a LEF cut in half and
+  no LEF give errors: each fails.
 - LEF antenna data (see [Antenna data](antenna.md)): `flows/lef_antenna.py` recomputes
   every signal pin's gate and diffusion area from the library GDS (KLayout
   net extraction from the pin label) and compares them with the LEF's
@@ -410,7 +455,7 @@
   net's wires removed, the route metrics reporting 3 violations, the block
   read with a LEF copy without SDL_N HB's antenna data. ORFS's own LVS
   step is not run (it fails as installed).
-- Kit DRC: a KLayout crash (no report written) is run again, three runs at most, and said
+- Kit DRC: a KLayout crash (no report written) is run again, five runs at most, and said
   (`flows/drc.sh`); no check is limited by seconds.
 - A layout that does not realise its netlist is caught by kit LVS: copies
   of the generator's source (`flows/damage_src.py`, built in
