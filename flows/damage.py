@@ -26,7 +26,12 @@ Each mutant is a copy written under build/; the library is never touched.
       boundary's lower-left moved to CELL's prBoundary lower-left: a copied
       kit cell that flows/kit_xor.py must name.
   damage.py kit_plant_mirror IN.gds OUT.gds CELL KITCELL   the same with
-      the kit cell mirrored about the y axis.
+      the kit cell mirrored about the y axis (kit_plant_m0: about the x
+      axis; kit_plant_r180: both).
+  damage.py kit_plant_nudged IN.gds OUT.gds CELL KITCELL   kit_plant with
+      one Metal1 shape of the planted cell (clear of its left and right
+      extent, which stays) moved one database unit to the right: the
+      nearest copy that is not equal (kit_xor must pass it).
 Rule values are read from the kit's JSON, as the generator reads them."""
 import json
 import os
@@ -250,14 +255,14 @@ def antenna_plate(ly, cell, port):
 KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 
 
-def kit_plant(ly, cell, kitname, mirror=False):
+def kit_plant(ly, cell, kitname, orient="R0", nudge=False):
     kit = kdb.Layout()
     kit.read(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", KIT_GDS))
     kc = kit.cell(kitname)
     if kc is None:
         sys.exit(f"damage: no cell {kitname} in the kit GDS")
     at = boundary(ly, cell).p1
-    o = kdb.Trans(kdb.Trans.M90 if mirror else kdb.Trans.R0)
+    o = kdb.Trans({"R0": kdb.Trans.R0, "M90": kdb.Trans.M90, "M0": kdb.Trans.M0, "R180": kdb.Trans.R180}[orient])
     bnd = boundary(kit, kc).transformed(o)
     t = kdb.Trans(at.x - bnd.left, at.y - bnd.bottom) * o
     cell.clear()  # shapes and instances
@@ -268,6 +273,16 @@ def kit_plant(ly, cell, kitname, mirror=False):
         while not it.at_end():
             cell.shapes(dl).insert(it.shape(), kdb.ICplxTrans(t) * it.trans())
             it.next()
+    if nudge:  # one Metal1 shape clear of the cell's left and right extent moved 1 dbu right: the
+        # extent (what kit_xor pairs cells by) stays, the XOR is one database unit wide
+        box = kdb.Box()
+        for layer in ((1, 0), (5, 0), (8, 0)):
+            box += cell.bbox_per_layer(ly.layer(*layer))
+        m1 = cell.shapes(ly.layer(8, 0))
+        inner = [sh for sh in m1.each() if box.left < sh.bbox().left and sh.bbox().right + 1 < box.right]
+        if not inner:
+            sys.exit(f"damage: {kitname} has no Metal1 shape clear of its extent to move")
+        m1.transform(inner[0], kdb.Trans(1, 0))
 
 
 def main():
@@ -281,7 +296,10 @@ def main():
         sys.exit(f"damage: no cell {cellname} in {src}")
     {"m1_space": m1_space, "drop_cont": drop_cont, "cut_rail": cut_rail, "drop_foot_cont": drop_foot_cont,
      "antenna_plate": antenna_plate, "kit_plant": kit_plant,
-     "kit_plant_mirror": lambda ly, c, k: kit_plant(ly, c, k, mirror=True)}[mode](ly, cell, pin)
+     "kit_plant_mirror": lambda ly, c, k: kit_plant(ly, c, k, "M90"),
+     "kit_plant_m0": lambda ly, c, k: kit_plant(ly, c, k, "M0"),
+     "kit_plant_r180": lambda ly, c, k: kit_plant(ly, c, k, "R180"),
+     "kit_plant_nudged": lambda ly, c, k: kit_plant(ly, c, k, "R0", nudge=True)}[mode](ly, cell, pin)
     ly.write(dst)
 
 

@@ -424,6 +424,16 @@ damage_kit() {  # KIND ORIENT: INV_1 replaced by the kit's sg13g2_inv_1 in a cop
 }
 check damage_kit_plant "damage: INV_1 replaced by the kit's sg13g2_inv_1 in a GDS copy is caught by the kit XOR" damage_kit kit_plant R0
 check damage_kit_mirror "damage: INV_1 replaced by sg13g2_inv_1 mirrored about y in a GDS copy is caught by the kit XOR (M90)" damage_kit kit_plant_mirror M90
+check damage_kit_m0 "damage: INV_1 replaced by sg13g2_inv_1 mirrored about x in a GDS copy is caught by the kit XOR (M0)" damage_kit kit_plant_m0 M0
+check damage_kit_r180 "damage: INV_1 replaced by sg13g2_inv_1 turned 180 degrees in a GDS copy is caught by the kit XOR (R180)" damage_kit kit_plant_r180 R180
+kit_nudged() {  # just inside: the planted kit inverter with one inner Metal1 shape 1 nm to the right is XORed and found not equal
+  "$PYTHON_EXE" flows/damage.py kit_plant_nudged build/branchsense.gds "$T/damage/kit_plant_nudged.gds" INV_1 sg13g2_inv_1 || return 1
+  local out; out=$("$PYTHON_EXE" flows/kit_xor.py "$T/damage/kit_plant_nudged.gds"); local rc=$?
+  echo "$out"
+  [ $rc = 0 ] || { echo "a cell 1 nm off the kit's was called equal"; return 1; }
+  grep -Eq "; [1-9][0-9]* pairs had an equal bbox size and were XORed" <<< "$out" || { echo "no pair was XORed: the case did not reach the XOR"; return 1; }
+}
+check kit_xor_nudged "a GDS copy with INV_1 replaced by sg13g2_inv_1 with one Metal1 shape (clear of its extent) moved 1 nm: the pair is XORed and found not equal, kit_xor passes" kit_nudged
 
 # ---- stage 5: LEF read back by OpenROAD -----------------------------------
 lef_readback() {  # [LEF OUT]: OpenROAD reads the kit's tech LEF, then LEF (ours): no error or warning, our site read

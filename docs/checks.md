@@ -747,7 +747,12 @@
 - A KLayout XOR of Activ, GatPoly and Metal1 of every cell against every
   sg13g2_stdcell cell (origins aligned, four orientations) finds no equal
   pair (`flows/kit_xor.py`); a kit inverter planted in a copy
-  (`flows/damage.py kit_plant`, as drawn and mirrored) is found.
+  (`flows/damage.py kit_plant`) is found in each of the four orientations
+  (`damage_kit_plant`, `_mirror`, `_m0`, `_r180`: the pair named with its
+  orientation), and the same inverter with one Metal1 shape clear of its
+  extent moved one database unit (1 nm) is XORed and found not equal, so
+  `kit_xor` passes it (`kit_xor_nudged`: the equality is exact, not a
+  tolerance).
 - Clocked Liberty: OpenSTA reports a register-to-register path NAND3_PHS1 →
   SDL_N → NAND3_PHS1 with set-up and hold checks met at both corners;
   verify-arc re-simulates the clocked arcs too. The same block with an
