@@ -234,7 +234,8 @@ comparison drifts fails its cases. Which values and how close:
 domino, SDL hold, row cells, kit compositions: one waveform sample 1 % of
 the limit past or inside), verify-arc (1.101 / 0.899 x the simulation),
 the Liberty's evaluation arcs against the benches, the clock buffer's
-balance, the LEF pins, SIZE and antenna data, kit DRC, LVS W/L, the
+balance, the LEF pins, SIZE and antenna data, OpenROAD's LEF read-back (one
+warning), the kit XOR (1 nm off the kit's cell), kit DRC, LVS W/L, the
 two-stage and block STA (1 ps past and inside a slack of 0; the Liberty
 limits two units of the report's last digit), the block's antennas,
 detailed route, TAP gaps, tracks, placement and UTIL, the Verilog models'
@@ -255,6 +256,15 @@ Not probed at its limit, and why:
 - OpenROAD's timing in `pnr.tcl` and in the ORFS flow reads a `nan` in a
   Liberty table without a word (OpenSTA 3.1.0 does); only the two sign-off
   STA scripts refuse it.
+- kit DRC is planted at and past twelve rules of six kinds (width, space,
+  enclosure, extension, area, exact size: M1.a, Gat.a, M1.b, Gat.b, Cnt.b,
+  Cnt.c, Cnt.d, NW.c, Gat.c, M1.d, V1.a, Cnt.a), not at every rule of the
+  deck: not the Activ rules (every source/drain extension has a contact
+  whose enclosure breaks first), the Metal2 rules (every Metal2 wire is too
+  tight around its vias to narrow), the Metal1 and Via1 end-cap enclosures
+  or the pSD rules (left out to keep the DRC runs few); and Cnt.a only below
+  its exact size (a larger contact is judged as a contact bar by the kit's
+  deck, under other rules).
 
 ## Documentation
 
