@@ -1431,6 +1431,13 @@ final damage_sim_latch_x "damage: SDL_N keeps its state on an unknown input in a
   block_sim_damage v_latch_keeps_x SDL_N "XTEST FAIL.*reaches SDL_N Q and QB"
 final damage_sim_x_rule "damage: NAND3_PHS1 evaluates an unknown input as Verilog operators do in a copy: X on A2 with A3 = 0 gives known H/HB" \
   block_sim_damage v_no_x_rule NAND3_PHS1 "XTEST FAIL.*X on A2 at the edge: NAND3_PHS1 H and HB are X"
+# The simulation's verdict at its limits, on planted copies of the logs
+# pnr_block's run saved in build/pnr/sim (flows/pnr/sim_planted.py runs
+# `flows/pnr/sim.sh --judge` on each copy).
+final damage_sim_planted "planted: copies of the every-cell block's saved simulation logs, one line each: 1 iverilog warning line for tb.v, for tb_x.v; 1 TIMING VIOLATION, 1 MISMATCH, a SIM FAIL line, no SIM PASS line, the lag count 0 of 4000 steps in tb.log; the NAND3_PHS1 violation copied one line before the late-change mark, one after the recovery mark, either gate's violation removed, the recovery mark removed, 1 XTEST FAIL line, no XTEST PASS line in tb_x.log: each fails naming its reason (that bench or gate alone); the lag count 1 of 4000, the violation copied one line after the late-change mark, one before the recovery mark, the copy unchanged: each passes" \
+  python3 flows/pnr/sim_planted.py limits --out "$T/damage/sim_planted"
+final damage_sim_inputs "planted: copies of the every-cell block's saved simulation logs with each of the four logs removed, tb.log and tb_x.log without their last line (vvp's \$finish line) and cut to half, the lag count of tb.log not a number, the late-change mark of tb_x.log garbled: each fails naming it" \
+  python3 flows/pnr/sim_planted.py inputs --out "$T/damage/sim_planted_inputs"
 # Bad input to `make block` (after block_ci, whose outputs must survive):
 # one line on stderr naming the problem (make adds its own "make: ***"
 # line), non-zero exit, nothing under build/block/ changed.

@@ -238,14 +238,16 @@ balance, the LEF pins, SIZE and antenna data, OpenROAD's LEF read-back (one
 warning), the kit XOR (1 nm off the kit's cell), kit DRC, LVS W/L, the
 two-stage and block STA (1 ps past and inside a slack of 0; the Liberty
 limits two units of the report's last digit), the block's antennas,
-detailed route, TAP gaps, tracks, placement and UTIL, the Verilog models'
-numbers, the specification check, the list of unmet figures and the
+detailed route, TAP gaps, tracks, placement and UTIL, its gate-level
+simulation's counts, the Verilog models' numbers, the specification check, the list of unmet figures and the
 record.
 
 Not probed at its limit, and why:
-- the block's gate-level simulation (a lagging step, an Icarus warning, a
-  timing violation outside its window): its only planted cases are far
-  past (every delay zero, the timing checks unguarded);
+- the block's gate-level simulation: its verdict on the saved logs is
+  probed at each count (one warning, one violation one line outside its
+  window, a lag count of 0 and 1), but the test bench's own lag test runs
+  inside the simulation and is reached only at 0 lagging steps (every delay
+  zero); no models copy lags in exactly one step;
 - `lvs_size` on the routed block plants at 1.2 and 0.8 times the kit
   netgen set-up's tolerance, not closer;
 - the TAP count of two per row has no case just inside: a row with two TAPs

@@ -879,6 +879,37 @@
   on an unknown input, as the old model did (the X does not reach Q);
   NAND3_PHS1 evaluating an unknown input as Verilog operators do (X on A2
   with A3 = 0 gives known H/HB).
+  The simulation's verdict reads only the four logs it keeps
+  (`flows/pnr/sim.sh --judge OUTDIR` gives it on a saved folder; a run
+  simulates and then gives the same verdict). Its limits are counts:
+  0 lines in each iverilog log; in `tb.log` a SIM PASS line, 0 SIM FAIL,
+  MISMATCH and TIMING VIOLATION lines, and the lag count of its SIM DELAYS
+  line at least 1 step; in `tb_x.log` an XTEST PASS line, 0 XTEST FAIL
+  lines, one late-change mark followed by one recovery mark, at least one
+  TIMING VIOLATION line of g_NAND3_PHS1 and one of g_NAND3_DOM between
+  them and 0 outside; each vvp log ending with vvp's `$finish` line.
+  `damage_sim_planted` (`flows/pnr/sim_planted.py limits`): copies of
+  the logs the every-cell block's run saved (`build/pnr/sim`), one line
+  added, changed or removed in each: 1 iverilog warning line for `tb.v`,
+  for `tb_x.v` (fails naming that bench alone); 1 TIMING VIOLATION line,
+  1 MISMATCH line, a SIM FAIL line, the SIM PASS line removed, the lag
+  count 0 of 4000 steps in `tb.log`; the g_NAND3_PHS1 violation copied
+  one line before the late-change mark and one line after the recovery
+  mark, g_NAND3_PHS1's or g_NAND3_DOM's violation removed (fails naming
+  that gate alone), the recovery mark removed, an XTEST ok line made an
+  XTEST FAIL line, the XTEST PASS line removed in `tb_x.log`: each fails
+  with its own reason. The lag count 1 of 4000, the violation copied one
+  line after the late-change mark and one line before the recovery
+  mark, and the unchanged copy pass. `damage_sim_inputs`: each of the
+  four logs removed, `tb.log` and `tb_x.log` without their last line
+  (the `$finish` line) and cut to half their bytes, the lag count not a
+  number, the late-change mark garbled: each fails naming it. The lag
+  count inside `tb.v` (it fails at 0 steps) is reached by a simulation
+  only at 0 (the zero-delay copy above, the first count past its limit);
+  no models copy that lags in exactly 1 step was made, so its side just
+  inside is probed on the printed count alone. The 1 ps at which `tb.v`
+  looks for the lag is a time in the test bench, not a count, and has no
+  planted case.
 - Datasheets and `reports/area.md` / `area.csv` must equal the ones
   regenerated in the run (the record from this run's benches; a number
   changed in a copy is caught). `flows/report/report.py --check` names
