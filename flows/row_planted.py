@@ -26,13 +26,11 @@ and drawn the other way, -1.01 nA fails, -0.99 nA passes.  The wave's end
 (the judge needs samples up to its last sample time): cut to the samples
 before the last sample time fails, cut just after it passes.
 Exit 1 if any case is not as expected, 2 on bad arguments.  Standard
-library only.
+library only (the machinery shared with the other planted-run drivers:
+flows/planted_runs.py).
 """
-import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -40,6 +38,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(HERE, "tadl"))
 import row_vectors as rv  # noqa: E402
 import plant_wave  # noqa: E402
+import planted_runs as pr  # noqa: E402
 from waves import read_waves  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(HERE, ".."))
@@ -78,62 +77,21 @@ INPUTS = {
 CASES = sorted(OUTS) + sorted(SUPPLY) + sorted(INPUTS)
 
 
-def out_value(vdd, level, band, side):
-    """The planted output voltage: DELTA x the band past (fails) or inside (passes) it."""
-    lim, d = rv.RAIL * vdd, DELTA * rv.RAIL * vdd
-    toward = -1 if side == "past" else 1            # inside: towards the rail
-    edge = (vdd - lim if band == "inner" else vdd + lim) if level else (lim if band == "inner" else -lim)
-    rail = vdd if level else 0.0
-    return edge + toward * d * (1 if rail > edge else -1)
-
-
-def num(x):
-    """x as plant_wave.py's command line takes it (a plain decimal: argparse reads "-1e-09" as an option)."""
-    return f"{x:.18f}"
-
-
-def rundirs(src):
-    ds = sorted(x for x in os.listdir(src) if os.path.isdir(os.path.join(src, x)))
-    if not ds:
-        raise RuntimeError(f"{src}: no run folders (run the row_vectors check first)")
-    return ds
-
-
 def copy_one(src, out, case, run):
-    d = os.path.join(out, case)
-    if os.path.isdir(d):
-        shutil.rmtree(d)
-    os.makedirs(d)
-    if not os.path.isfile(os.path.join(src, run, rv.RUNFILE)):
-        raise RuntimeError(f"{os.path.join(src, run)}: no intact run folder (no {rv.RUNFILE}; run the row_vectors check first)")
-    shutil.copytree(os.path.join(src, run), os.path.join(d, run))
-    return os.path.join(d, run)
+    return pr.copy_run(src, run, pr.case_dir(out, case), rv.RUNFILE, "row_vectors")
 
 
 def judge(src, run, rd):
     """row_vectors.py --judge on every run folder of src, the copy rd in run's place."""
-    dirs = [rd if x == run else os.path.join(src, x) for x in rundirs(src)]
-    p = subprocess.run([sys.executable, os.path.join(HERE, "row_vectors.py"), "--judge"] + dirs,
-                       capture_output=True, text=True)
-    return p.returncode, p.stdout + p.stderr, len(dirs)
+    return pr.judge_all(os.path.join(HERE, "row_vectors.py"), "--judge", src, run, rd, "row_vectors")
 
 
 def verdict(rc, text, n, run, status, pattern):
     """Problems with the judge's output (empty: as expected). status None: every folder passes."""
-    lines = text.splitlines()
-    other = [x for x in lines if not x.startswith("row_vectors: ") and not re.match(r"\S+\s+\S+\s+PASS  ", x)]
-    if status is None:
-        ok = rc == 0 and not other and lines[-1:] == [f"row_vectors: {n} passed, 0 failed"]
-        return ([] if ok else [f"not a pass of all {n} (exit {rc})"]), None
-    bad = [] if rc == 1 else [f"exit {rc}, not 1"]
-    if lines[-1:] != [f"row_vectors: {n - 1} passed, 1 failed"]:
-        bad.append(f"closing count {lines[-1:]}, not {n - 1} passed, 1 failed")
     cell, _, corner = run.rpartition("_")
-    head = f"{cell:<8} {corner:<5} {status}  "
-    m = re.fullmatch(re.escape(head) + pattern, other[0]) if len(other) == 1 else None
-    if not m:
-        bad.append(f"lines not PASS {other}: not exactly one /{head}{pattern}/")
-    return bad, m
+    return pr.line_verdict(rc, text, n, lambda x: x.startswith("row_vectors: ") or re.match(r"\S+\s+\S+\s+PASS  ", x),
+                           lambda p, f: f"row_vectors: {p} passed, {f} failed",
+                           None if status is None else f"{cell:<8} {corner:<5} {status}  ", pattern)
 
 
 def run_out(src, out, case):
@@ -145,15 +103,14 @@ def run_out(src, out, case):
     if ref[n][s["outs"].index(o)] != level:
         return [f"{run}: the model gives {o} = {ref[n][s['outs'].index(o)]} in vector {n}, not {level}"], ""
     t = rv.sample_times(len(vecs))[n]
-    v = out_value(vdd, level, band, side)
+    v = pr.band_value(vdd, rv.RAIL, level, side, band, DELTA)
     why = (f"{run} vector {vecs[n]} {o} (model {level}) set to {v:.6f} V at its sample {t * 1e9:.4f} ns: "
            f"{DELTA:g} x the {rv.RAIL:g} VDD band {side} its {band} side")
     print(f"-- {case}: {why}")
-    p = subprocess.run([sys.executable, os.path.join(HERE, "tadl", "plant_wave.py"), os.path.join(src, run, "wave.txt"),
-                        os.path.join(rd, "wave.txt"), "--why", why, "--set", f"v({o.lower()})", num(t), num(v)],
-                       capture_output=True, text=True)
-    if p.returncode != 0:
-        return [f"plant_wave failed: {p.stderr.strip()}"], ""
+    bad = pr.plant_wave(os.path.join(src, run, "wave.txt"), os.path.join(rd, "wave.txt"), why, f"v({o.lower()})",
+                        pr.num(t), pr.num(v))
+    if bad:
+        return bad, ""
     got = read_waves(os.path.join(rd, "wave.txt"))[f"v({o.lower()})"].at(t)
     if abs(got - v) > 1e-9:
         return [f"not planted ({o} reads {got:.6f} V at {t:.6g} s)"], ""
@@ -161,9 +118,7 @@ def run_out(src, out, case):
     if side == "inside":
         return verdict(rc, text, nd, run, None, "")[0], text
     bad, m = verdict(rc, text, nd, run, "FAIL", rf"vector {re.escape(str(vecs[n]))} {o} = (-?[0-9.]+) V, model {level}")
-    if m and abs(float(m.group(1)) - v) > 0.0005 + 1e-9:
-        bad.append(f"the judge read {m.group(1)} V, not the planted {v:.4f} V")
-    return bad, text
+    return bad + pr.read_back(m, v, 0.0005 + 1e-9, "V", f"{v:.4f}"), text
 
 
 def run_supply(src, out, case):
@@ -177,11 +132,10 @@ def run_supply(src, out, case):
            f"{DELTA:g} x the {rv.I_LIMIT:g} A limit {side} it")
     print(f"-- {case}: {why}")
     # the file holds i(vvdd), the current into the source: the cell draws -i(vvdd)
-    p = subprocess.run([sys.executable, os.path.join(HERE, "tadl", "plant_wave.py"), os.path.join(src, run, "supply.txt"),
-                        os.path.join(rd, "supply.txt"), "--why", why, "--set", "i(vvdd)", num(vs), num(-cur)],
-                       capture_output=True, text=True)
-    if p.returncode != 0:
-        return [f"plant_wave failed: {p.stderr.strip()}"], ""
+    bad = pr.plant_wave(os.path.join(src, run, "supply.txt"), os.path.join(rd, "supply.txt"), why, "i(vvdd)",
+                        pr.num(vs), pr.num(-cur))
+    if bad:
+        return bad, ""
     rc, text, nd = judge(src, run, rd)
     if side == "inside":
         return verdict(rc, text, nd, run, None, "")[0], text
@@ -189,11 +143,6 @@ def run_supply(src, out, case):
     if m and (abs(float(m.group(1)) - cur) > 1e-12 or abs(float(m.group(2)) - vs) > 1e-3):
         bad.append(f"the judge read {m.group(1)} A at {m.group(2)} V, not the planted {cur:.4g} A at {vs:g} V")
     return bad, text
-
-
-def rewrite(path, why, lines):
-    with open(path, "w") as f:
-        f.write(f"# {HEADER}: {why}\n" + "\n".join(lines))
 
 
 def run_input(src, out, case):
@@ -206,17 +155,13 @@ def run_input(src, out, case):
         os.remove(path)
         why, pattern = f"{run}/{name} removed", re.escape(f"{path} missing")
     elif fault == "cut":
-        k = len(lines) // 2
-        cut = lines[k][:len(lines[k]) // 2]
-        why = f"{run}/{name}: line {k + 1} of the intact file cut to its first {len(cut)} characters"
-        lines[k] = cut
-        rewrite(path, why, lines)
+        why, k, cut, lines = pr.cut_line(path, run, name, HEADER)
         # the cut line is line k + 2 of the copy (its first line the header)
         pattern = re.escape(f"{path}: line {k + 2} is not {len(lines[0].split())} numbers: {cut[:80]!r}")
     elif fault == "last_row":
         body = [x for x in lines if x.strip()]
         why = f"{run}/{name}: its last sweep point (VDD) dropped"
-        rewrite(path, why, body[:-1] + [""])
+        pr.write_planted(path, HEADER, why, body[:-1] + [""])
         pattern = re.escape(f"{path}: {len(body) - 2} sweep points from 0 to ") + r"\S+" + re.escape(
             f" V, not {rv.SWEEP_STEPS + 1} from 0 to {rv.load_run(os.path.join(src, run))['vdd']:g} V")
     else:  # end_past / end_inside: the wave cut around the judge's last sample time
@@ -228,7 +173,7 @@ def run_input(src, out, case):
             keep.append(next(r for r in rows if r[0] >= tl))
         why = (f"{run}/{name}: cut after {keep[-1][0]:.9g} s, {'before' if fault == 'end_past' else 'at or after'} "
                f"the last sample time {tl:.9g} s")
-        rewrite(path, why, [" ".join(names)] + [" ".join(f"{x:.12e}" for x in r) for r in keep] + [""])
+        pr.write_rows(path, HEADER, why, names, keep)
         pattern = re.escape(f"{path}: ends at ") + r"\S+" + re.escape(f" s, before the last sample at {tl:.6g} s")
         if fault == "end_inside":
             status = None
@@ -238,27 +183,9 @@ def run_input(src, out, case):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--src", default=os.path.join(ROOT, "build", "row"))
-    ap.add_argument("--out", required=True)
-    ap.add_argument("cases", nargs="+")
-    a = ap.parse_args()
-    cases = CASES if a.cases == ["all"] else a.cases
-    unknown = [c for c in cases if c not in CASES]
-    if unknown:
-        print(f"row_planted: unknown case {unknown[0]} (cases: {' '.join(CASES)})", file=sys.stderr)
-        return 2
-    nbad = 0
-    for c in cases:
-        try:
-            bad, text = (run_out if c in OUTS else run_supply if c in SUPPLY else run_input)(a.src, a.out, c)
-        except Exception as ex:  # a case that cannot run fails
-            bad, text = [f"{type(ex).__name__}: {ex}"], ""
-        print("\n".join(x for x in text.splitlines() if " PASS  " not in x))
-        print(f"CASE {c}: {'as expected' if not bad else 'NOT as expected: ' + '; '.join(bad)}\n")
-        nbad += bool(bad)
-    print(f"row_planted: {len(cases) - nbad} of {len(cases)} cases as expected")
-    return 1 if nbad else 0
+    run = {**{c: run_out for c in OUTS}, **{c: run_supply for c in SUPPLY}, **{c: run_input for c in INPUTS}}
+    return pr.main("row_planted", __doc__, CASES, run, os.path.join(ROOT, "build", "row"),
+                   pr.without(lambda x: " PASS  " in x))
 
 
 if __name__ == "__main__":

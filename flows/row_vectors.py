@@ -37,7 +37,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "tadl"))
-from waves import read_waves, subckt_ports  # noqa: E402
+from waves import load_json, load_waves, subckt_ports  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -168,12 +168,7 @@ def largest_current(points):
 def load_run(d):
     """The saved bench of run folder d, checked field by field."""
     path = os.path.join(d, RUNFILE)
-    if not os.path.isfile(path):
-        raise RunInput(f"{path} missing")
-    try:
-        s = json.load(open(path))
-    except (OSError, ValueError) as ex:
-        raise RunInput(f"{path} unreadable: {ex}")
+    s = load_json(path, RunInput)
     if not (isinstance(s, dict) and isinstance(s.get("cell"), str) and s.get("corner") in CORNERS
             and isinstance(s.get("vdd"), (int, float)) and s.get("kind") in ("supply", "vectors")
             and all(isinstance(s.get(k), list) and all(isinstance(x, str) for x in s[k]) for k in ("ins", "outs"))):
@@ -189,13 +184,7 @@ def judge(d):
     cell, corner, vdd = s["cell"], s["corner"], s["vdd"]
 
     def waves(name):
-        p = os.path.join(d, name)
-        if not os.path.isfile(p):
-            raise RunInput(f"{p} missing")
-        try:
-            return read_waves(p)
-        except ValueError as ex:
-            raise RunInput(str(ex))
+        return load_waves(os.path.join(d, name), RunInput)
 
     if s["kind"] == "supply":  # TAP, FILL
         w = waves("supply.txt").get("i(vvdd)")

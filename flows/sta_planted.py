@@ -152,13 +152,34 @@ def shift_cell(body, pin, kind, delta, related=None):
     return body[:p0] + "".join(out) + body[p1:], n
 
 
-def plant_copies(lib, netlist, inst, pin, kind, delta, outdir, note, related=None):
-    """OUTDIR/planted.lib (LIB with a copy of INST's cell, shifted) and
-    OUTDIR/planted.v (NETLIST with INST on that copy)."""
+def _instance(netlist, inst):
+    """(NETLIST's text, the match of INST's line: group 2 its cell)."""
     v = read(netlist, "netlist")
     m = re.search(rf"^(\s*)(\w+)(\s+\\?{re.escape(inst)}\s*\()", v, re.M)
     if not m:
         die(f"no instance {inst} in {netlist}")
+    return v, m
+
+
+def _write_copies(outdir, lt, c1, body, lib_head, v, m, v_head):
+    """OUTDIR/planted.lib: the Liberty text lt with body (a changed copy of
+    the cell of INST's line m, ending at c1) added after it as CELL_PLANTED;
+    OUTDIR/planted.v: the netlist v with INST on the copy. Each file's first
+    line (lib_head, v_head) says it is a deliberate test bug."""
+    cell = m.group(2)
+    new = f"{cell}_PLANTED"
+    body = body.replace(f"  cell ({cell}) {{", f"  cell ({new}) {{", 1)
+    # the characterizer's notes describe the original values: not the copy's
+    body = re.sub(r"^ *(/\*.*?\*/ *\n)", "", body, flags=re.M)
+    os.makedirs(outdir, exist_ok=True)
+    open(os.path.join(outdir, "planted.lib"), "w").write(lib_head + lt[:c1] + body + lt[c1:])
+    open(os.path.join(outdir, "planted.v"), "w").write(v_head + v[:m.start(2)] + new + v[m.end(2):])
+
+
+def plant_copies(lib, netlist, inst, pin, kind, delta, outdir, note, related=None):
+    """OUTDIR/planted.lib (LIB with a copy of INST's cell, shifted) and
+    OUTDIR/planted.v (NETLIST with INST on that copy)."""
+    v, m = _instance(netlist, inst)
     cell = m.group(2)
     text = read(lib, "Liberty")
     c0, c1 = _cell(text, cell)
@@ -166,16 +187,11 @@ def plant_copies(lib, netlist, inst, pin, kind, delta, outdir, note, related=Non
     if n == 0:
         die(f"{cell}.{pin} has no {kind} group" + (f" from {related}" if related else ""))
     new = f"{cell}_PLANTED"
-    body = body.replace(f"  cell ({cell}) {{", f"  cell ({new}) {{", 1)
-    # the characterizer's notes describe the original values: not the copy's
-    body = re.sub(r"^ *(/\*.*?\*/ *\n)", "", body, flags=re.M)
     head = (f"/* DELIBERATE TEST BUG: cell {new}, a copy of {cell} with {n} {kind} group(s) of pin {pin}"
             f"{' from ' + related if related else ''} shifted by {delta:+.6f} ns, for instance {inst} ({note});"
             f" the copy's values to 6 significant digits, the comments below describe the intact cells */\n")
-    os.makedirs(outdir, exist_ok=True)
-    open(os.path.join(outdir, "planted.lib"), "w").write(head + text[:c1] + body + text[c1:])
     vhead = f"// DELIBERATE TEST BUG: instance {inst} uses {new} (planted.lib: {cell} with a shifted {kind}; {note})\n"
-    open(os.path.join(outdir, "planted.v"), "w").write(vhead + v[:m.start(2)] + new + v[m.end(2):])
+    _write_copies(outdir, text, c1, body, head, v, m, vhead)
     return cell, n
 
 
@@ -245,10 +261,7 @@ def limit(lib, netlist, log, kind, side, outdir):
     want = value + step if up else value - step
     want = str(int(want)) if kind == "max_fanout" else f"{want:.6g}"
     attr = LIMIT_ATTR[kind]
-    v = read(netlist, "netlist")
-    mi = re.search(rf"^(\s*)(\w+)(\s+\\?{re.escape(inst)}\s*\()", v, re.M)
-    if not mi:
-        die(f"no instance {inst} in {netlist}")
+    v, mi = _instance(netlist, inst)
     cell = mi.group(2)
     lt = read(lib, "Liberty")
     c0, c1 = _cell(lt, cell)
@@ -265,16 +278,10 @@ def limit(lib, netlist, log, kind, side, outdir):
         d = body.index(";", body.index("direction", p0)) + 1
         body = body[:d] + f"\n      {attr} : {want};" + body[d:]
     new = f"{cell}_PLANTED"
-    body = body.replace(f"  cell ({cell}) {{", f"  cell ({new}) {{", 1)
-    body = re.sub(r"^ *(/\*.*?\*/ *\n)", "", body, flags=re.M)
     note = f"{kind} of {inst}/{pin}: {value} in the block, {attr} {old} -> {want} ({side})"
-    os.makedirs(outdir, exist_ok=True)
-    open(os.path.join(outdir, "planted.lib"), "w").write(
-        f"/* DELIBERATE TEST BUG: cell {new}, a copy of {cell}: {note}; the comments below describe the intact cells */\n"
-        + lt[:c1] + body + lt[c1:])
-    open(os.path.join(outdir, "planted.v"), "w").write(
-        f"// DELIBERATE TEST BUG: instance {inst} uses {new} (planted.lib: {note})\n"
-        + v[:mi.start(2)] + new + v[mi.end(2):])
+    _write_copies(outdir, lt, c1, body,
+                  f"/* DELIBERATE TEST BUG: cell {new}, a copy of {cell}: {note}; the comments below describe the intact cells */\n",
+                  v, mi, f"// DELIBERATE TEST BUG: instance {inst} uses {new} (planted.lib: {note})\n")
     print(f"planted: {inst}/{pin} {note}")
 
 
@@ -286,6 +293,17 @@ def _finish(bad, problems):
         return 1
     print("verdict: met" if not bad else "verdict: FAILED: " + "; ".join(bad))
     return 1 if bad else 0
+
+
+def _violators(v, path, problems, say=""):
+    """(kind, endpoints) of the setup and hold violators lines read into v,
+    each printed (say before it); a line missing is a problem."""
+    for kind in ("setup", "hold"):
+        if kind not in v:
+            problems.append(f"no {kind} violators line in {path}")
+            continue
+        print(f"{say}{kind} violators: {len(v[kind])} {' '.join(v[kind])}".rstrip())
+        yield kind, v[kind]
 
 
 def _log(path, problems):
@@ -322,12 +340,8 @@ def tadl(path):
         print(f"{item} (u1/CLK -> l1 -> u2/A1): slack {sl:.4f} ns at {ep}: {'VIOLATED' if sl < 0 else 'met'}")
         if sl < 0:
             bad.append(f"{item} slack {sl:.4f} ns VIOLATED at {ep}")
-    for kind in ("setup", "hold"):
-        if kind not in v:
-            problems.append(f"no {kind} violators line in {path}")
-            continue
-        print(f"{kind} violators: {len(v[kind])} {' '.join(v[kind])}".rstrip())
-        for ep in v[kind]:
+    for kind, eps in _violators(v, path, problems):
+        for ep in eps:
             if not any(b.startswith(kind) and b.endswith(f"at {ep}") for b in bad):
                 bad.append(f"{kind} VIOLATED at {ep}")
     return _finish(bad, problems)
@@ -369,12 +383,8 @@ def falling(high, low):
         except ValueError as e:
             problems.append(f"{low}: {e}")
             v = {}
-        for kind in ("setup", "hold"):
-            if kind not in v:
-                problems.append(f"no {kind} violators line in {low}")
-                continue
-            print(f"after the fall: {kind} violators: {len(v[kind])} {' '.join(v[kind])}".rstrip())
-            for ep in v[kind]:
+        for kind, eps in _violators(v, low, problems, "after the fall: "):
+            for ep in eps:
                 bad.append(f"NOT CLEAN: {kind} VIOLATED at {ep}" + (f" (slack {sl:.4f} ns)" if ep == "u1/A1" and kind == "hold" else ""))
         if sl < 0 and not any("u1/A1" in b for b in bad):
             bad.append(f"NOT CLEAN: hold VIOLATED at u1/A1 (slack {sl:.4f} ns)")

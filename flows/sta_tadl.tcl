@@ -17,22 +17,9 @@
 #      worst slack is negative)
 set netlist [expr {[info exists ::env(NETLIST)] ? $::env(NETLIST) : "tests/cases/sta_tadl.v"}]
 # OpenSTA takes "nan" (and other text strtod reads) in a table for a
-# number without a word: every table value must be a decimal number.
-proc lib_values_check {path} {
-  if {[catch {open $path} f]} { puts "Error: cannot read Liberty $path"; exit 1 }
-  set text [read $f]; close $f
-  set n 0
-  foreach {all body} [regexp -all -inline {values\s*\(([^;]*)\);} $text] {
-    foreach tok [regexp -all -inline {[^\s",\\]+} $body] {
-      if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $tok]} {
-        regsub -all {[\s\\]+} [string range $body 0 80] " " shown
-        puts "Error: Liberty $path: table value '$tok' is not a number (values ($shown ...)"; exit 1
-      }
-      incr n
-    }
-  }
-  if {$n == 0} { puts "Error: Liberty $path: no table values"; exit 1 }
-}
+# number without a word: every table value must be a decimal number
+# (flows/liberty_guard.tcl).
+source [file join [file dirname [info script]] liberty_guard.tcl]
 lib_values_check $::env(LIB)
 read_liberty $::env(LIB)
 read_verilog $netlist

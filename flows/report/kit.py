@@ -49,7 +49,7 @@ import time
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "flows", "tadl"))
-from waves import read_waves  # noqa: E402
+from waves import load_json, load_waves  # noqa: E402
 CASES = os.path.join(ROOT, "tests", "cases", "kit")
 WORK = os.path.join(ROOT, "build", "report", "kit")
 FUNCS = [f"NAND{n}" for n in (3, 5, 7, 9)] + [f"XOR{n}" for n in (3, 5, 7, 9)]
@@ -437,12 +437,7 @@ def simulate(func, corner, kind, inc):
 def load_run(d):
     """The saved bench of run folder d (RUNFILE), checked."""
     path = os.path.join(d, RUNFILE)
-    if not os.path.isfile(path):
-        raise RunInput(f"{path} missing")
-    try:
-        info = json.load(open(path))
-    except (OSError, ValueError) as e:
-        raise RunInput(f"{path} unreadable: {e}")
+    info = load_json(path, RunInput)
     need = {"clkq": ("dseq", "tstop"), "logic": ("tests", "tstop"), "energy": ("vecs", "tstop"), "leak": ()}
     if not (isinstance(info, dict) and info.get("func") in FUNCS and info.get("corner") in CORNERS
             and info.get("kind") in need and isinstance(info.get("vdd"), (int, float))
@@ -455,13 +450,7 @@ def load_run(d):
 
 
 def waves_of(d, name):
-    p = os.path.join(d, name)
-    if not os.path.isfile(p):
-        raise RunInput(f"{p} missing")
-    try:
-        return read_waves(p)
-    except ValueError as e:
-        raise RunInput(str(e))
+    return load_waves(os.path.join(d, name), RunInput)
 
 
 def judge(d):

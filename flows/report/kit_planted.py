@@ -32,21 +32,20 @@ Limits (kit.py) and DELTA = 1 % of each:
   a transient's end: its last sample at tstop x (1 - 1.01 TSTOP_TOL) fails,
       at tstop x (1 - 0.99 TSTOP_TOL) passes (TSTOP_TOL 1e-6).
 Exit 1 if any case is not as expected, 2 on bad arguments.  Standard
-library only.
+library only (the machinery shared with the other planted-run drivers:
+flows/planted_runs.py).
 """
-import argparse
-import json
 import os
 import re
-import shutil
-import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, ".."))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(HERE, "..", "tadl"))
 import kit  # noqa: E402
 import plant_wave  # noqa: E402
+import planted_runs as pr  # noqa: E402
 from waves import read_waves  # noqa: E402
 
 DELTA = 0.01  # fraction of each limit
@@ -89,67 +88,31 @@ INPUTS = {
 CASES = sorted(YS) + sorted(LEAKS) + sorted(ENDS) + sorted(INPUTS)
 
 
-def band_value(vdd, band, level, side, where):
-    """A value DELTA x the band (band x VDD around the rail) past (fails) or inside (passes) its edge."""
-    lim, d = band * vdd, DELTA * band * vdd
-    rail = vdd if level else 0.0
-    edge = rail - lim if (where == "inner") == bool(level) else rail + lim
-    toward = 1 if side == "inside" else -1
-    return edge + toward * d * (1 if rail > edge else -1)
-
-
-def num(x):
-    """x as plant_wave.py's command line takes it (a plain decimal: argparse reads "-1e-09" as an option)."""
-    return f"{x:.18f}"
-
-
-def rundirs(src):
-    ds = sorted(x for x in os.listdir(src) if os.path.isdir(os.path.join(src, x)))
-    if not ds:
-        raise RuntimeError(f"{src}: no run folders (run the kit_compositions check first)")
-    return ds
-
-
 def copy_one(src, out, case, run):
-    d = os.path.join(out, case)
-    if os.path.isdir(d):
-        shutil.rmtree(d)
-    os.makedirs(d)
-    if not os.path.isfile(os.path.join(src, run, kit.RUNFILE)):
-        raise RuntimeError(f"{os.path.join(src, run)}: no intact run folder (no {kit.RUNFILE}; "
-                           "run the kit_compositions check first)")
-    shutil.copytree(os.path.join(src, run), os.path.join(d, run))
-    return os.path.join(d, run)
+    return pr.copy_run(src, run, pr.case_dir(out, case), kit.RUNFILE, "kit_compositions")
 
 
 def judge(src, run, rd):
     """kit.py --judge on every run folder of src, the copy rd in run's place."""
-    dirs = [rd if x == run else os.path.join(src, x) for x in rundirs(src)]
-    p = subprocess.run([sys.executable, os.path.join(HERE, "kit.py"), "--judge"] + dirs, capture_output=True, text=True)
-    return p.returncode, p.stdout + p.stderr, len(dirs)
+    return pr.judge_all(os.path.join(HERE, "kit.py"), "--judge", src, run, rd, "kit_compositions")
 
 
 def verdict(rc, text, n, status, pattern):
     """Problems with the judge's output (empty: as expected); status None: every folder passes."""
-    lines = text.splitlines()
-    other = [x for x in lines if not x.startswith("kit.py: judged ") and not x.startswith("PASS  ")]
-    if status is None:
-        ok = rc == 0 and not other and lines[-1:] == [f"kit.py: judged {n} run folder(s): {n} passed, 0 failed"]
-        return ([] if ok else [f"not a pass of all {n} (exit {rc})"]), None
-    bad = [] if rc == 1 else [f"exit {rc}, not 1"]
-    if lines[-1:] != [f"kit.py: judged {n} run folder(s): {n - 1} passed, 1 failed"]:
-        bad.append(f"closing count {lines[-1:]}, not {n - 1} passed, 1 failed")
-    m = re.fullmatch(f"{status:<5} " + pattern, other[0]) if len(other) == 1 else None
-    if not m:
-        bad.append(f"lines not PASS {other}: not exactly one /{status:<5} {pattern}/")
-    return bad, m
+    return pr.line_verdict(rc, text, n, lambda x: x.startswith("kit.py: judged ") or x.startswith("PASS  "),
+                           lambda p, f: f"kit.py: judged {n} run folder(s): {p} passed, {f} failed",
+                           None if status is None else f"{status:<5} ", pattern)
 
 
-def write_rows(path, why, names, rows):
-    with open(path, "w") as f:
-        f.write(f"# {HEADER}: {why}\n" + " ".join(names) + "\n")
-        for r in rows:
-            f.write(" ".join(f"{x:.12e}" for x in r) + "\n")
+def judged(src, run, rd, side, pattern, value, tol, unit, shown):
+    """kit.py --judge on every run folder of src, the copy rd in run's place:
+    side inside, every folder passing; past, one FAIL line, pattern, whose
+    number (its first group) is within tol of the planted value (shown, in unit)."""
+    rc, text, n = judge(src, run, rd)
+    if side == "inside":
+        return verdict(rc, text, n, None, "")[0], text
+    bad, m = verdict(rc, text, n, "FAIL", pattern)
+    return bad + pr.read_back(m, value, tol, unit, shown), text
 
 
 def run_y(src, out, case):
@@ -159,25 +122,18 @@ def run_y(src, out, case):
     vdd, func, vec = info["vdd"], info["func"], info["vecs"][k]
     level = kit.fvalue(func, vec)
     t = kit.y_sample_time(k)
-    v = band_value(vdd, kit.Y_BAND, level, side, where)
+    v = pr.band_value(vdd, kit.Y_BAND, level, side, where, DELTA)
     why = (f"{run} y in cycle {k} (vector {vec}, y = {level}) set to {v:.6f} V at its sample {t * 1e9:.4f} ns: "
            f"{DELTA:g} x the {kit.Y_BAND:g} VDD band {side} its {where} side")
     print(f"-- {case}: {why}")
-    p = subprocess.run([sys.executable, os.path.join(HERE, "..", "tadl", "plant_wave.py"), os.path.join(src, run, "wave.txt"),
-                        os.path.join(rd, "wave.txt"), "--why", why, "--set", "v(y)", num(t), num(v)],
-                       capture_output=True, text=True)
-    if p.returncode != 0:
-        return [f"plant_wave failed: {p.stderr.strip()}"], ""
+    bad = pr.plant_wave(os.path.join(src, run, "wave.txt"), os.path.join(rd, "wave.txt"), why, "v(y)", pr.num(t), pr.num(v))
+    if bad:
+        return bad, ""
     if abs(read_waves(os.path.join(rd, "wave.txt"))["v(y)"].at(t) - v) > 1e-9:
         return ["not planted"], ""
-    rc, text, n = judge(src, run, rd)
-    if side == "inside":
-        return verdict(rc, text, n, None, "")[0], text
-    bad, m = verdict(rc, text, n, "FAIL", re.escape(f"{rd}: y wrong in cycle {k} (vector {vec}): ") + r"(-?[0-9.]+)"
-                     + re.escape(f" V at {t * 1e9:.4f} ns, not within 10 % of VDD of {vdd * level:g} V"))
-    if m and abs(float(m.group(1)) - v) > 1e-6:
-        bad.append(f"the judge read {m.group(1)} V, not the planted {v:.6f} V")
-    return bad, text
+    return judged(src, run, rd, side, re.escape(f"{rd}: y wrong in cycle {k} (vector {vec}): ") + r"(-?[0-9.]+)"
+                  + re.escape(f" V at {t * 1e9:.4f} ns, not within 10 % of VDD of {vdd * level:g} V"),
+                  v, 1e-6, "V", f"{v:.6f}")
 
 
 def run_leak(src, out, case):
@@ -194,7 +150,7 @@ def run_leak(src, out, case):
             f" V, not VDD = {vdd:g} V (within 1 uV)")
     else:
         level = 1 if term == "Q_N" else 0
-        v, col = band_value(vdd, kit.Q_BAND, level, side, where), low.index("v(qn)" if term == "Q_N" else "v(q)")
+        v, col = pr.band_value(vdd, kit.Q_BAND, level, side, where, DELTA), low.index("v(qn)" if term == "Q_N" else "v(q)")
         what = (f"{term} at the sweep's last point (RESET_B = VDD) set to {v:.7f} V: {DELTA:g} x the "
                 f"{kit.Q_BAND:g} VDD band {side} its {where} side")
         pat = re.escape(f"{rd}: at the end of the sweep {term} = ") + r"(\S+)" + re.escape(
@@ -204,14 +160,8 @@ def run_leak(src, out, case):
     rows[-1][col] = v
     why = f"{run}/leak.txt: {what}"
     print(f"-- {case}: {why}")
-    write_rows(os.path.join(rd, "leak.txt"), why, names, rows)
-    rc, text, n = judge(src, run, rd)
-    if side == "inside":
-        return verdict(rc, text, n, None, "")[0], text
-    bad, m = verdict(rc, text, n, "FAIL", pat)
-    if m and abs(float(m.group(1)) - v) > 1e-12:
-        bad.append(f"the judge read {m.group(1)} V, not the planted {v!r} V")
-    return bad, text
+    pr.write_rows(os.path.join(rd, "leak.txt"), HEADER, why, names, rows)
+    return judged(src, run, rd, side, pat, v, 1e-12, "V", repr(v))
 
 
 def run_end(src, out, case):
@@ -226,15 +176,9 @@ def run_end(src, out, case):
     why = (f"{run}/wave.txt: the samples after {t!r} s dropped and the last one ({rows[-1][0]!r} s) moved to it: "
            f"tstop x (1 - {1 + DELTA if side == 'past' else 1 - DELTA:g} x {kit.TSTOP_TOL:g})")
     print(f"-- {case}: {why} ({len(rows) - len(keep) - 1} sample(s) dropped)")
-    write_rows(os.path.join(rd, "wave.txt"), why, names, keep + [last])
-    rc, text, n = judge(src, run, rd)
-    if side == "inside":
-        return verdict(rc, text, n, None, "")[0], text
-    bad, m = verdict(rc, text, n, "FAIL", re.escape(f"{rd}: transient stopped at ") + r"(\S+)"
-                     + re.escape(f" s, before tstop {tstop!r} s"))
-    if m and abs(float(m.group(1)) - t) > 1e-21:
-        bad.append(f"the judge read {m.group(1)} s, not the planted {t!r} s")
-    return bad, text
+    pr.write_rows(os.path.join(rd, "wave.txt"), HEADER, why, names, keep + [last])
+    return judged(src, run, rd, side, re.escape(f"{rd}: transient stopped at ") + r"(\S+)"
+                  + re.escape(f" s, before tstop {tstop!r} s"), t, 1e-21, "s", repr(t))
 
 
 def run_input(src, out, case):
@@ -245,20 +189,10 @@ def run_input(src, out, case):
         os.remove(path)
         why, pat = f"{run}/{name} removed", re.escape(f"{path} missing")
     elif name == kit.RUNFILE:
-        s = json.load(open(path))
-        text = json.dumps(dict(_comment=f"{HEADER}: this copy is cut two thirds in", **s))
-        why = f"{run}/{name} cut two thirds in (after a first key saying it is a deliberate test bug)"
-        with open(path, "w") as f:
-            f.write(text[:len(text) * 2 // 3])
+        why = pr.cut_json(path, run, name, HEADER)
         pat = re.escape(f"{path} unreadable: ") + ".*"
     else:
-        lines = open(path).read().split("\n")
-        k = len(lines) // 2
-        cut = lines[k][:len(lines[k]) // 2]
-        why = f"{run}/{name}: line {k + 1} of the intact file cut to its first {len(cut)} characters"
-        lines[k] = cut
-        with open(path, "w") as f:
-            f.write(f"# {HEADER}: {why}\n" + "\n".join(lines))
+        why, k, cut, lines = pr.cut_line(path, run, name, HEADER)
         pat = (re.escape(f"{path}: line {k + 2}")  # the copy's line (its first line the header)
                + re.escape(f" is not {len(lines[0].split())} numbers: {cut[:80]!r}"))
     print(f"-- {case}: {why}")
@@ -267,29 +201,10 @@ def run_input(src, out, case):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--src", default=os.path.join(kit.WORK, "runs"))
-    ap.add_argument("--out", required=True)
-    ap.add_argument("cases", nargs="+")
-    a = ap.parse_args()
-    cases = CASES if a.cases == ["all"] else a.cases
-    unknown = [c for c in cases if c not in CASES]
-    if unknown:
-        print(f"kit_planted: unknown case {unknown[0]} (cases: {' '.join(CASES)})", file=sys.stderr)
-        return 2
     run = {**{c: run_y for c in YS}, **{c: run_leak for c in LEAKS}, **{c: run_end for c in ENDS},
            **{c: run_input for c in INPUTS}}
-    nbad = 0
-    for c in cases:
-        try:
-            bad, text = run[c](a.src, a.out, c)
-        except Exception as ex:  # a case that cannot run fails
-            bad, text = [f"{type(ex).__name__}: {ex}"], ""
-        print("\n".join(x for x in text.splitlines() if not x.startswith("PASS  ")))
-        print(f"CASE {c}: {'as expected' if not bad else 'NOT as expected: ' + '; '.join(bad)}\n")
-        nbad += bool(bad)
-    print(f"kit_planted: {len(cases) - nbad} of {len(cases)} cases as expected")
-    return 1 if nbad else 0
+    return pr.main("kit_planted", __doc__, CASES, run, os.path.join(kit.WORK, "runs"),
+                   pr.without(lambda x: x.startswith("PASS  ")))
 
 
 if __name__ == "__main__":

@@ -41,19 +41,20 @@ RESULT: PASS and the closing count naming the planted run alone; a passing
 case exit 0 and every run passing. Every case first needs the intact copies
 to pass. An input case must give the planted folder's ERROR naming the file
 and the fault, the others passing. Exit 1 if any case is not as expected,
-2 on bad arguments. Standard library only.
+2 on bad arguments. Standard library only (the machinery shared with the
+other planted-run drivers: flows/planted_runs.py).
 """
-import argparse
 import json
 import os
 import re
 import shutil
-import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, ".."))
 sys.path.insert(0, HERE)
 import domino  # noqa: E402
+import planted_runs as pr  # noqa: E402
 import vectors  # noqa: E402
 from waves import read_waves  # noqa: E402
 
@@ -187,10 +188,7 @@ def intact(bench, src, out):
 def copies(bench, out, case, planted=None):
     """DIR/CASE/ with a link to each intact run but `planted`, which gets
     copies of its files (its wave.txt left to the caller)."""
-    d = os.path.join(out, case)
-    if os.path.isdir(d):
-        shutil.rmtree(d)
-    os.makedirs(d)
+    d = pr.case_dir(out, case)
     for r in BENCH[bench]["runs"]:
         if r == planted:
             os.makedirs(os.path.join(d, r))
@@ -204,39 +202,19 @@ def copies(bench, out, case, planted=None):
 
 def judge(bench, d):
     b = BENCH[bench]
-    p = subprocess.run([sys.executable, os.path.join(HERE, b["script"]), "judge"] + [os.path.join(d, r) for r in b["runs"]],
-                       capture_output=True, text=True)
-    return p.returncode, p.stdout + p.stderr
-
-
-def blocks(text):
-    """{run: its report lines} and the closing lines."""
-    out, cur, tail = {}, None, []
-    for ln in text.splitlines():
-        m = re.match(r"== (\S+)  \(", ln)
-        if m:
-            cur = m.group(1)
-            out[cur] = []
-        elif ln.startswith("== "):
-            cur = None
-            tail.append(ln)
-        elif cur is not None:
-            out[cur].append(ln)
-        else:
-            tail.append(ln)
-    return out, tail
+    return pr.judge(os.path.join(HERE, b["script"]), ["judge"] + [os.path.join(d, r) for r in b["runs"]])
 
 
 def verdict(bench, text, run):
     """Problems with the judgement of all runs: `run` alone fails (None:
     all pass); empty if as expected."""
     b = BENCH[bench]
-    blk, tail = blocks(text)
+    blk, tail = pr.blocks(text)
     bad = []
     if sorted(blk) != sorted(b["runs"]):
         bad.append(f"reports of {' '.join(sorted(blk))}, not of {' '.join(b['runs'])}")
     for r in b["runs"]:
-        res = [x.strip() for x in blk.get(r, []) if x.strip().startswith("RESULT:")]
+        res = pr.tagged(blk.get(r, []), "RESULT:")
         want = "FAIL" if r == run else "PASS"
         if len(res) != 1 or not res[0].startswith(f"RESULT: {want}"):
             bad.append(f"{r}: {res}, not RESULT: {want}")
@@ -277,23 +255,19 @@ def run_plant(bench, src, out, case):
     why = (f"{run} cycle {k} (vec {vec}) {sig} set to {v:.6f} V at {t * 1e9:.4f} ns ({key}): {DELTA:g} VDD {side} "
            f"the limit {limit[0]:g} VDD ({'at least' if limit[1] == 'min' else 'at most'})")
     print(f"-- {case}: {why}")
-    p = subprocess.run([sys.executable, os.path.join(HERE, "plant_wave.py"), os.path.join(base, run, "wave.txt"),
-                        os.path.join(d, run, "wave.txt"), "--why", why, "--set", sig, repr(t), repr(v)],
-                       capture_output=True, text=True)
-    if p.returncode != 0:
-        return [f"plant_wave failed: {p.stderr.strip()}"], ""
+    bad = pr.plant_wave(os.path.join(base, run, "wave.txt"), os.path.join(d, run, "wave.txt"), why, sig, repr(t), repr(v))
+    if bad:
+        return bad, ""
     wpath = os.path.join(d, run, "wave.txt")
     got = read_waves(wpath)[sig].at(t)
     if not open(wpath).readline().startswith("# DELIBERATE TEST BUG") or abs(got - v) > 1e-9:
         return [f"{wpath}: not planted ({sig} reads {got:.6f} V at {t:.6g} s)"], ""
     rc, text = judge(bench, d)
     if side == "inside":
-        bad = [] if rc == 0 else [f"exit {rc}, not 0"]
-        return bad + verdict(bench, text, None), text
-    bad = [] if rc == 1 else [f"exit {rc}, not 1"]
-    bad += verdict(bench, text, run)
-    lines = blocks(text)[0].get(run, [])
-    res = [x.strip() for x in lines if x.strip().startswith("RESULT:")]
+        return pr.exit_is(rc, 0) + verdict(bench, text, None), text
+    bad = pr.exit_is(rc, 1) + verdict(bench, text, run)
+    lines = pr.blocks(text)[0].get(run, [])
+    res = pr.tagged(lines, "RESULT:")
     want_res = f"RESULT: FAIL ({'; '.join(f for f, _ in terms)})"
     if res != [want_res]:
         bad.append(f"{run}: {res}, not {want_res}")
@@ -319,14 +293,8 @@ def run_input(bench, src, out, case):
     elif fault == "missing":
         os.remove(path)
         why, expect = f"{run}/{name} removed", rf"ERROR: {re.escape(path)} missing$"
-    elif name == "wave.txt":
-        lines = open(os.path.join(out, "intact", run, name)).read().split("\n")
-        k = len(lines) // 2
-        cut = lines[k][:len(lines[k]) // 2]
-        why = f"{run}/{name}: line {k + 1} of the intact file cut to its first {len(cut)} characters"
-        lines[k] = cut
-        with open(path, "w") as f:
-            f.write(f"# {HEADER}: {why}\n" + "\n".join(lines))
+    elif name == "wave.txt":  # the copy of the intact wave.txt made above
+        why, k, cut, lines = pr.cut_line(path, run, name, HEADER)
         ncol = len(lines[0].split())
         expect = rf"ERROR: {re.escape(path)}: line [0-9]+ is not {ncol} numbers: {re.escape(repr(cut[:80]))}$"
     elif fault == "cycle":
@@ -334,53 +302,30 @@ def run_input(bench, src, out, case):
         k = len(json.load(open(os.path.join(rd, vectors.SETUP)))["vectors"]) // 2
         lines = [x for x in lines if x.split()[:2] != ["CYC", str(k)]]
         why = f"{run}/{name}: the line of cycle {k} removed"
-        with open(path, "w") as f:
-            f.write(f"# {HEADER}: {why}\n" + "\n".join(lines))
+        pr.write_planted(path, HEADER, why, lines)
         expect = rf"ERROR: {re.escape(path)}: no reference for cycle {k} \(1 of [0-9]+ cycles missing\)$"
     else:
-        s = json.load(open(path))
-        text = json.dumps(dict(_comment=f"{HEADER}: this copy is cut two thirds in", **s), indent=1)
-        why = f"{run}/{name} cut two thirds in (after a first key saying it is a deliberate test bug)"
-        with open(path, "w") as f:
-            f.write(text[:len(text) * 2 // 3])
+        why = pr.cut_json(path, run, name, HEADER, indent=1)
         expect = rf"ERROR: {re.escape(path)} unreadable: "
     print(f"-- {case}: {why}")
     rc, text = judge(bench, d)
-    bad = [] if rc == 1 else [f"exit {rc}, not 1"]
-    bad += verdict(bench, text, run)
-    err = [x.strip() for x in blocks(text)[0].get(run, []) if x.strip().startswith("ERROR:")]
+    bad = pr.exit_is(rc, 1) + verdict(bench, text, run)
+    err = pr.tagged(pr.blocks(text)[0].get(run, []), "ERROR:")
     if len(err) != 1 or not re.match(expect, err[0]):
         bad.append(f"{run}: {err} does not match /{expect}/")
     return bad, text
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("bench", choices=sorted(BENCH))
-    ap.add_argument("--src")
-    ap.add_argument("--out", required=True)
-    ap.add_argument("cases", nargs="+")
-    a = ap.parse_args()
-    allc = cases(a.bench)
-    todo = allc if a.cases == ["all"] else a.cases
-    unknown = [c for c in todo if c not in allc]
-    if unknown:
-        print(f"bench_planted: unknown {a.bench} case {unknown[0]} (cases: {' '.join(allc)})", file=sys.stderr)
+    a = pr.arguments(__doc__, benches=sorted(BENCH))
+    todo = pr.chosen("bench_planted", cases(a.bench), a.cases, f"{a.bench} case")
+    if todo is None:
         return 2
     src = a.src or BENCH[a.bench]["src"]
     out = os.path.abspath(a.out)
     shutil.rmtree(os.path.join(out, "intact"), ignore_errors=True)
-    nbad = 0
-    for c in todo:
-        try:
-            bad, text = (run_input if c in INPUTS[a.bench] else run_plant)(a.bench, src, out, c)
-        except Exception as ex:  # a case that cannot run fails
-            bad, text = [f"{type(ex).__name__}: {ex}"], ""
-        print(text.rstrip())
-        print(f"CASE {c}: {'as expected' if not bad else 'NOT as expected: ' + '; '.join(bad)}\n")
-        nbad += bool(bad)
-    print(f"bench_planted {a.bench}: {len(todo) - nbad} of {len(todo)} cases as expected")
-    return 1 if nbad else 0
+    return pr.run_cases(f"bench_planted {a.bench}", todo,
+                        lambda c: (run_input if c in INPUTS[a.bench] else run_plant)(a.bench, src, out, c))
 
 
 if __name__ == "__main__":

@@ -80,7 +80,7 @@ import threading
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waves import read_waves  # noqa: E402
+from waves import load_json, read_waves  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 OUTROOT = os.path.join(ROOT, "build", "tadl", "hold")
@@ -273,12 +273,7 @@ def load_run(rundir):
     if not os.path.isdir(rundir):
         raise RunInput(f"{rundir}: no such run folder")
     path = os.path.join(rundir, RUNFILE)
-    if not os.path.isfile(path):
-        raise RunInput(f"{path} missing")
-    try:
-        s = json.load(open(path))
-    except (OSError, ValueError) as ex:
-        raise RunInput(f"{path} unreadable: {ex}")
+    s = load_json(path, RunInput)
 
     def need(d, key, types, where=""):
         if not isinstance(d, dict) or key not in d or not isinstance(d[key], types) or isinstance(d[key], bool):

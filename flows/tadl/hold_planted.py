@@ -35,20 +35,19 @@ PASS and the closing count 1 of 2 naming the planted run alone; a passing
 case exit 0 and 2 of 2.
 An input case must give the planted folder's ERROR naming the file and the
 fault, the other folder passing. Exit 1 if any case is not as expected, 2
-on bad arguments. Standard library only.
+on bad arguments. Standard library only (the machinery shared with the
+other planted-run drivers: flows/planted_runs.py).
 """
-import argparse
-import json
 import os
 import re
-import shutil
-import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, ".."))
 sys.path.insert(0, HERE)
 import hold  # noqa: E402
 import plant_wave  # noqa: E402
+import planted_runs as pr  # noqa: E402
 from waves import read_waves  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
@@ -99,39 +98,15 @@ def plant_value(vdd, want_high, term, side):
 
 
 def copies(src, out, case):
-    d = os.path.join(out, case)
-    if os.path.isdir(d):
-        shutil.rmtree(d)
-    os.makedirs(d)
+    d = pr.case_dir(out, case)
     for r in RUNS:
-        if not os.path.isfile(os.path.join(src, r, hold.RUNFILE)):
-            raise RuntimeError(f"{os.path.join(src, r)}: no intact run folder (no {hold.RUNFILE}; run the sdl_hold check first)")
-        shutil.copytree(os.path.join(src, r), os.path.join(d, r))
+        pr.copy_run(src, r, d, hold.RUNFILE, "sdl_hold")
     return d
 
 
-def judge(d):
-    p = subprocess.run([sys.executable, os.path.join(HERE, "hold.py"), "judge"] + [os.path.join(d, r) for r in RUNS],
-                       capture_output=True, text=True)
-    return p.returncode, p.stdout + p.stderr
-
-
 def blocks(text):
-    """{run: its report lines} and the closing lines."""
-    out, cur, tail = {}, None, []
-    for ln in text.splitlines():
-        m = re.match(r"== (\S+)  \(", ln)
-        if m:
-            cur = m.group(1)
-            out[cur] = []
-        elif ln.startswith("RESULT: "):
-            cur = None
-            tail.append(ln)
-        elif cur is not None:
-            out[cur].append(ln)
-        else:
-            tail.append(ln)
-    return out, tail
+    """{run: its report lines} and the closing lines (from hold.py's closing "RESULT: ")."""
+    return pr.blocks(text, ends="RESULT: ")
 
 
 def block_fails(text):
@@ -146,9 +121,9 @@ def one_fails(text, run):
     if sorted(b) != sorted(RUNS):
         bad.append(f"reports of {' '.join(sorted(b))}, not of {' '.join(RUNS)}")
     for r in RUNS:
-        res = [x for x in b.get(r, []) if x.strip().startswith("RESULT:")]
+        res = pr.tagged(b.get(r, []), "RESULT:")
         want = "FAIL" if r == run else "PASS"
-        if len(res) != 1 or not res[0].strip().startswith(f"RESULT: {want}"):
+        if len(res) != 1 or not res[0].startswith(f"RESULT: {want}"):
             bad.append(f"{r}: not RESULT: {want}")
     if not (tail and tail[0].startswith("RESULT: FAIL: 1 of 2 ")):
         bad.append("closing count is not FAIL: 1 of 2")
@@ -156,6 +131,17 @@ def one_fails(text, run):
     if len(named) != 1 or not named[0].startswith(f"   FAIL {run}: "):
         bad.append(f"closing lines name {named}, not {run} alone")
     return bad
+
+
+def judged(d, run, side):
+    """hold.py judge on the case folder D: (problems, its output, the FAIL
+    lines of the per-run reports); side inside: both cells must pass (FAIL
+    lines None), past: `run` must fail alone (the FAIL lines the caller's to read)."""
+    rc, text = pr.judge(os.path.join(HERE, "hold.py"), ["judge"] + [os.path.join(d, r) for r in RUNS])
+    if side == "inside":
+        bad = [] if rc == 0 and "FAIL" not in text and "RESULT: PASS: 2 of 2 " in text else [f"not a pass (exit {rc})"]
+        return bad, text, None
+    return pr.exit_is(rc, 1) + one_fails(text, run), text, block_fails(text)
 
 
 def run_plant(src, out, case):
@@ -173,23 +159,18 @@ def run_plant(src, out, case):
     why = (f"{run} store {store} (Q={value}) {output} (holding {'high' if want_high else 'low'}) set to {v:.6f} V "
            f"at {t * 1e9:.4f} ns, {'the end-of-hold sample' if term == 'margin' else 'mid-hold'}: "
            f"{DELTA:g} VDD {side} the {'end margin limit' if term == 'margin' else 'VDD/2 crossing'}")
-    p = subprocess.run([sys.executable, os.path.join(HERE, "plant_wave.py"), os.path.join(src, run, "wave.txt"),
-                        os.path.join(rd, "wave.txt"), "--why", why, "--set", f"v({output.lower()})", repr(t), repr(v)],
-                       capture_output=True, text=True)
+    bad = pr.plant_wave(os.path.join(src, run, "wave.txt"), os.path.join(rd, "wave.txt"), why, f"v({output.lower()})",
+                        repr(t), repr(v))
     print(f"-- {case}: {why}")
-    if p.returncode != 0:
-        return [f"plant_wave failed: {p.stderr.strip()}"], ""
+    if bad:
+        return bad, ""
     wpath = os.path.join(rd, "wave.txt")
     got = read_waves(wpath)[f"v({output.lower()})"].at(t)
     if not open(wpath).readline().startswith(f"# DELIBERATE TEST BUG") or abs(got - v) > 1e-9:
         return [f"{wpath}: not planted ({output} reads {got:.6f} V at {t:.6g} s)"], ""
-    rc, text = judge(d)
-    if side == "inside":
-        bad = [] if rc == 0 and "FAIL" not in text and "RESULT: PASS: 2 of 2 " in text else [f"not a pass (exit {rc})"]
+    bad, text, fails = judged(d, run, side)
+    if fails is None:
         return bad, text
-    bad = [] if rc == 1 else [f"exit {rc}, not 1"]
-    bad += one_fails(text, run)
-    fails = block_fails(text)
     half = vdd / 2
     if term == "margin":
         pat = rf"   FAIL store {store} \(Q={value}, hold [^)]*\) {output}: end margin (-?[0-9.]+) V below the limit"
@@ -201,8 +182,7 @@ def run_plant(src, out, case):
     m = re.match(pat, fails[0]) if len(fails) == 1 else None
     if not m:
         bad.append(f"FAIL lines {fails}: not exactly one naming store {store} {output} {term}")
-    elif abs(float(m.group(1)) - expect) > 1e-4:
-        bad.append(f"the judge read {m.group(1)} V, not the planted {expect:.4f} V")
+    bad += pr.read_back(m, expect, 1e-4, "V", f"{expect:.4f}")
     row = [x for x in blocks(text)[0].get(run, []) if x.split()[:1] == [f"Q={value}"]]
     status = "LOW" if term == "margin" else "LOST"
     if len(row) != 1 or not row[0].endswith(status):
@@ -226,25 +206,17 @@ def run_op(src, out, case):
     low = [x.lower() for x in names]
     rows[0][low.index(f"v({name.lower()})")] = v
     wpath = os.path.join(rd, "wave.txt")
-    with open(wpath, "w") as f:
-        f.write(f"# {HEADER}: {why}\n" + " ".join(names) + "\n")
-        for r in rows:
-            f.write(" ".join(f"{x:.12e}" for x in r) + "\n")
+    pr.write_rows(wpath, HEADER, why, names, rows)
     if read_waves(wpath)[f"v({name.lower()})"].at(0.0) != float(f"{v:.12e}"):
         return [f"{wpath}: not planted"], ""
-    rc, text = judge(d)
-    if side == "inside":
-        bad = [] if rc == 0 and "FAIL" not in text and "RESULT: PASS: 2 of 2 " in text else [f"not a pass (exit {rc})"]
+    bad, text, fails = judged(d, run, side)
+    if fails is None:
         return bad, text
-    bad = [] if rc == 1 else [f"exit {rc}, not 1"]
-    bad += one_fails(text, run)
-    fails = block_fails(text)
     m = re.match(rf"   FAIL operating point: {name} at (-?[0-9.]+) V, not within", fails[0]) if len(fails) == 1 else None
     if not m:
         bad.append(f"FAIL lines {fails}: not exactly one naming the operating point of {name}")
-    elif abs(float(m.group(1)) - v) > 1e-4:
-        bad.append(f"the judge read {m.group(1)} V, not the planted {v:.4f} V")
-    res = [x.strip() for x in blocks(text)[0].get(run, []) if x.strip().startswith("RESULT:")]
+    bad += pr.read_back(m, v, 1e-4, "V", f"{v:.4f}")
+    res = pr.tagged(blocks(text)[0].get(run, []), "RESULT:")
     if res != ["RESULT: FAIL (inputs not at the precharge level at the operating point)"]:
         bad.append(f"{run}: {res}, not the operating point alone")
     return bad, text
@@ -258,53 +230,22 @@ def run_input(src, out, case):
         os.remove(path)
         why, expect = f"{run}/{name} removed", rf"ERROR: {re.escape(path)} missing"
     elif name == "wave.txt":
-        lines = open(path).read().split("\n")
-        k = len(lines) // 2
-        cut = lines[k][:len(lines[k]) // 2]
-        why = f"{run}/{name}: line {k + 1} of the intact file cut to its first {len(cut)} characters"
-        lines[k] = cut
-        with open(path, "w") as f:
-            f.write(f"# {HEADER}: {why}\n" + "\n".join(lines))
+        why, _, cut, _ = pr.cut_line(path, run, name, HEADER)
         expect = rf"ERROR: {re.escape(path)}: line [0-9]+ is not 5 numbers: {re.escape(repr(cut[:80]))}"
     else:
-        s = json.load(open(path))
-        text = json.dumps(dict(_comment=f"{HEADER}: this copy is cut two thirds in", **s), indent=1)
-        why = f"{run}/{name} cut two thirds in (after a first key saying it is a deliberate test bug)"
-        with open(path, "w") as f:
-            f.write(text[:len(text) * 2 // 3])
+        why = pr.cut_json(path, run, name, HEADER, indent=1)
         expect = rf"ERROR: {re.escape(path)} unreadable: "
     print(f"-- {case}: {why}")
-    rc, text = judge(d)
-    bad = [] if rc == 1 else [f"exit {rc}, not 1"]
-    bad += one_fails(text, run)
-    err = [x.strip() for x in blocks(text)[0].get(run, []) if x.strip().startswith("ERROR:")]
+    bad, text, _ = judged(d, run, "past")
+    err = pr.tagged(blocks(text)[0].get(run, []), "ERROR:")
     if len(err) != 1 or not re.match(expect, err[0]):
         bad.append(f"{run}: {err} does not match /{expect}/")
     return bad, text
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--src", default=os.path.join(ROOT, "build", "tadl", "hold"))
-    ap.add_argument("--out", required=True)
-    ap.add_argument("cases", nargs="+")
-    a = ap.parse_args()
-    cases = CASES if a.cases == ["all"] else a.cases
-    unknown = [c for c in cases if c not in CASES]
-    if unknown:
-        print(f"hold_planted: unknown case {unknown[0]} (cases: {' '.join(CASES)})", file=sys.stderr)
-        return 2
-    nbad = 0
-    for c in cases:
-        try:
-            bad, text = (run_plant if c in PLANTS else run_op if c in OPS else run_input)(a.src, a.out, c)
-        except Exception as ex:  # a case that cannot run fails
-            bad, text = [f"{type(ex).__name__}: {ex}"], ""
-        print(text.rstrip())
-        print(f"CASE {c}: {'as expected' if not bad else 'NOT as expected: ' + '; '.join(bad)}\n")
-        nbad += bool(bad)
-    print(f"hold_planted: {len(cases) - nbad} of {len(cases)} cases as expected")
-    return 1 if nbad else 0
+    run = {**{c: run_plant for c in PLANTS}, **{c: run_op for c in OPS}, **{c: run_input for c in INPUTS}}
+    return pr.main("hold_planted", __doc__, CASES, run, os.path.join(ROOT, "build", "tadl", "hold"))
 
 
 if __name__ == "__main__":

@@ -616,9 +616,14 @@ def run_pool(what, jobs, a, run_one, summary):
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
         results = list(ex.map(job, jobs))
+    return closing(what, results, f"{len(results)} cell/corner runs, {a.jobs} jobs, {time.time() - t0:.1f} s wall")
+
+
+def closing(what, results, note):
+    """The closing count of a bench's runs (note in brackets) and a FAIL line
+    for each failed run: exit status 1 if any failed."""
     bad = [r for r in results if r["fail"]]
-    print(f"== {what}: {len(results) - len(bad)} passed, {len(bad)} failed "
-          f"({len(results)} cell/corner runs, {a.jobs} jobs, {time.time() - t0:.1f} s wall)")
+    print(f"== {what}: {len(results) - len(bad)} passed, {len(bad)} failed ({note})")
     for r in bad:
         print(f"   FAIL {r['run']}: {'; '.join(r['fail'])}")
     return 1 if bad else 0
@@ -638,12 +643,7 @@ def judge_dirs(what, dirs, judge, summary):
             r = dict(cell="?", corner="?", run=os.path.basename(os.path.normpath(d)), error=str(ex), fail=["error"])
         print(summary(r), flush=True)
         results.append(r)
-    bad = [r for r in results if r["fail"]]
-    print(f"== {what}: {len(results) - len(bad)} passed, {len(bad)} failed "
-          f"({len(results)} run folders, {time.time() - t0:.1f} s)")
-    for r in bad:
-        print(f"   FAIL {r['run']}: {'; '.join(r['fail'])}")
-    return 1 if bad else 0
+    return closing(what, results, f"{len(results)} run folders, {time.time() - t0:.1f} s")
 
 
 def main():

@@ -1,8 +1,10 @@
 """Waveforms of an ngspice `wrdata` file (`set wr_singlescale`, `set
-wr_vecnames`) and subcircuit ports of a SPICE netlist: the pieces every
-bench of the project reads (vectors.py, domino.py, hold.py, report/kit.py).
-Standard library only."""
+wr_vecnames`), a run folder's saved JSON and subcircuit ports of a SPICE
+netlist: the pieces every bench of the project reads (vectors.py,
+domino.py, hold.py, report/kit.py, row_vectors.py). Standard library only."""
 import bisect
+import json
+import os
 
 
 class Wave:
@@ -108,6 +110,28 @@ def read_waves(path):
     if not cols[0]:
         raise ValueError(f"{path}: no samples")
     return {nm.lower(): Wave(cols[0], c) for nm, c in zip(names[1:], cols[1:])}
+
+
+def load_json(path, error):
+    """The JSON of a run folder's file at path; error (the judge's exception
+    class) with one line if it is missing or unreadable."""
+    if not os.path.isfile(path):
+        raise error(f"{path} missing")
+    try:
+        return json.load(open(path))
+    except (OSError, ValueError) as ex:
+        raise error(f"{path} unreadable: {ex}")
+
+
+def load_waves(path, error):
+    """read_waves of a run folder's wave file at path; error (the judge's
+    exception class) with one line if it is missing or not a wave file."""
+    if not os.path.isfile(path):
+        raise error(f"{path} missing")
+    try:
+        return read_waves(path)
+    except ValueError as ex:
+        raise error(str(ex))
 
 
 def subckt_ports(files, name):

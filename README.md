@@ -201,7 +201,7 @@ run overwrites nothing.
 | `template/branchsense.toml` | the one row template: height in 0.42 um tracks (11–15), SITE, rails, pin tracks, NWell/pSD edges, tap policy |
 | `src/` | the crate: `geom.rs` (integer-nm rectangles, kit layer names), `rules.rs` (rule table read from the kit's `sg13g2_tech_mod.json`), `tech.rs` (kit location, GDS numbers read from the kit's `sg13g2.lyp`), `template.rs`, `layout.rs` (row frame, contacts, poly contacts, transistor strips, which record no device), `cells/` (one family per file: each writes its transistor netlist, the cell's CDL, before any drawing), `netlist.rs` (the netlist type), `engine/` (the netlist-first layout engine that draws the row cells, the SDL latches and the PreH-Sing-1 cells; the PreH-Diff-1, DCVS and domino cells are placed by their family's own drawing code, which reads the case's sizes and records no device), `views/` (GDS via gds21, LEF via lef21 with antenna data per pin, CDL from each family's netlist), `checks.rs` (check layouts) |
 | `tests/cases/` | the cells to build and their parameters (widths, fingers, sites) |
-| `flows/` | kit DRC/LVS wrappers, the W/L cases at each LVS set-up's tolerance (`lvs_size.py`), the damage tools that make faulty copies (`damage.py` GDS in KLayout Python, `damage_views.py` LEF/Liberty/Verilog/CDL, `damage_src.py` the generator's source, `damage_setup.py` the LVS wrappers with another tolerance), the drivers of the cases at each gate's limits (`view_limits.py` the LEF and clock-buffer gates, `verify_planted.py` verify-arc, `sta_planted.py` the two-stage and block STA, `row_planted.py` the row cells, `verilog_near.py` the models' interpolated limits; see [Checks at their limits](#checks-at-their-limits)), the other heights (`heights.py`), OpenROAD LEF read-back, the test runner |
+| `flows/` | kit DRC/LVS wrappers, the W/L cases at each LVS set-up's tolerance (`lvs_size.py`), the damage tools that make faulty copies (`damage.py` GDS in KLayout Python, `damage_views.py` LEF/Liberty/Verilog/CDL, `damage_src.py` the generator's source, `damage_setup.py` the LVS wrappers with another tolerance), the drivers of the cases at each gate's limits (`view_limits.py` the LEF and clock-buffer gates, `verify_planted.py` verify-arc, `sta_planted.py` the two-stage and block STA, `row_planted.py` the row cells, `verilog_near.py` the models' interpolated limits; see [Checks at their limits](#checks-at-their-limits)), the machinery the planted-run drivers share (`planted_runs.py`: the case folders, the planted copies, the judge run and its verdict, the case loop), the Liberty value guard the OpenSTA scripts source (`liberty_guard.tcl`), the other heights (`heights.py`), OpenROAD LEF read-back, the test runner |
 | `lib/` | committed views: `branchsense.lef` (with our SITE), `branchsense.v` (Verilog models: specify delays and timing checks from the tt Liberty, each number read back and compared with it in `make test`, see [Verilog models](docs/verilog.md)), `branchsense_typ_1p20V_25C.lib` and `branchsense_slow_1p08V_125C.lib` (NLDM Liberty, named like the kit's, clocked arcs for the dynamic cells) |
 | `reports/` | `area.md` / `area.csv` (the area and delay record against the kit), `unmet.md` (every target not yet met), `datasheets/` (one per clocked cell) |
 | `flows/tadl/` | every-vector benches (`vectors.py` TADL and DCVS, `domino.py`), the SDL hold bench (`hold.py`): each run simulates into its run folder and is then judged from that folder alone (`judge RUNDIR...` judges saved runs); netlist mutations (`mutate.py`: sense amplifier, tree, latch feedback); planted waveform copies (`plant_wave.py`) and the benches' cases at their limits (`bench_planted.py`, `hold_planted.py`) |
