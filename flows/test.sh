@@ -16,6 +16,16 @@ t_start=$(date +%s)
 
 log() { printf '[%s] %s\n' "$(date +%H:%M:%S)" "$*"; }
 
+# cpu_seconds FILE: FILE holds the CPU seconds (user + system) of the
+# finished children of this shell: bash's times, run without a fork (in a
+# pipe or $(...) it would count a new process's children: none), second
+# line ("0m1.250s 0m0.031s").
+cpu_seconds() {
+  times > "$1.times"
+  awk 'NR == 2 { s = 0; for (i = 1; i <= 2; i++) { split($i, a, /[ms]/); s += a[1] * 60 + a[2] } printf "%.1f\n", s }' "$1.times" > "$1"
+  rm -f "$1.times"
+}
+
 # check NAME DESCRIPTION CMD...   run CMD as a background job (bounded by JOBS)
 check() {
   local name=$1 desc=$2; shift 2
@@ -25,6 +35,7 @@ check() {
   log "start $name"
   ( s=$(date +%s%N); "$@" > "$T/$name.log" 2>&1; rc=$?
     echo $rc > "$T/$name.rc"; echo $(( ($(date +%s%N) - s) / 1000000 )) > "$T/$name.ms"
+    cpu_seconds "$T/$name.cpu"
     if [ $rc = 0 ]; then log "pass  $name"; else log "FAIL  $name (see $T/$name.log)"; fi ) &
 }
 
@@ -136,6 +147,23 @@ check kit_compositions "sg13g2_stdcell compositions (Yosys+ABC = recorded netlis
 # theirs share the cores); the checks below need its Liberty.
 log "characterization (ngspice, tt + slow)"
 "$BIN" char --out build 2> "$T/char.err" | tee "$T/char.txt" | tail -1 || { cat "$T/char.err"; echo "characterization failed"; }
+# ---- stage 2b: make block, on the block of every library cell and on a -----
+# netlist written here; ORFS with the branchsense platform. They need the
+# Liberty of this run and nothing else of the checks; started first of those
+# that wait for the characterization, as they are the longest single jobs
+# (their planted copies are judged in stage 7).
+export LIBERTY_DIR=build   # the Liberty of this run (equal to lib/: checked in stage 5b)
+check pnr_block "make block's flow on the block of every library cell (TADL/DCVS/domino gates with SDL latches, INV/BUF, CLKBUF, ties; TAP, FILL placed): CTS, signals on Metal2-Metal4, 0 DRT violations, merged GDS kit DRC 0, check_antennas 0 with antenna data on every signal pin, kit antenna deck 0, Magic+netgen LVS match, OpenSTA met at tt and slow with SPEF; every cell placed; gate-level sim with specify delays and timing checks (iverilog -gspecify, no warning) = RTL, late input change and X input give X up to Q" \
+  flows/pnr/run.sh
+block_ci() {  # a two-section TADL pipeline written on the fly, through `make block`; must end clean
+  mkdir -p "$T/block_ci"
+  python3 flows/block/gen_pipeline.py "$T/block_ci/ci_pipe.v" --top ci_pipe --lanes 3 || return 1
+  make -s --no-print-directory block NETLIST="$T/block_ci/ci_pipe.v" TOP=ci_pipe || return 1
+  grep -q "^block ci_pipe: clean" build/block/ci_pipe/summary.txt
+}
+check block_ci "make block on a netlist written on the fly (flows/block/gen_pipeline.py, 3 lanes: NAND3_PHS1, XOR3_DCVS, NAND3_DOM on CLK; XOR3_PHD1, NAND3_PHS1 on CLK inverted; SDL_N latches, buffers, ties): ends clean (0 DRT, DRC 0, check_antennas 0 with data on every signal pin, kit antenna deck 0, LVS match, STA met at every corner, routed netlist elaborates with the timed models)" block_ci
+check orfs_route "OpenROAD-flow-scripts with platforms/branchsense on a one-lane pipeline (25 cells) through detailed route (signals on Metal2-Metal4): 0 violations, netlist kept, tracks on the site grid, TAP gaps, every net routed, VDD/VSS pins, check_antennas 0 with antenna data on every signal pin" \
+  flows/block/orfs_ci.sh "$T/orfs"
 bench_fails() {  # NAME CELL NETLIST TAG: a damaged copy must fail the vector bench at tt and slow
   expect_fail python3 flows/tadl/vectors.py run --corner tt --corner slow --jobs 2 --tag "$4" \
     --netlist "$3" --netlist build/prep/SDL_N.sp --model build/branchsense.v "$2" || return 1
@@ -865,20 +893,6 @@ ds_same() {
 }
 check datasheets "datasheets of every TADL cell and latch regenerate identically and equal the committed reports/datasheets" ds_same
 
-# ---- stage 5c: make block, on the block of every library cell and on a -----
-# netlist written here; ORFS with the branchsense platform
-export LIBERTY_DIR=build   # the Liberty of this run (equal to lib/, checked above)
-check pnr_block "make block's flow on the block of every library cell (TADL/DCVS/domino gates with SDL latches, INV/BUF, CLKBUF, ties; TAP, FILL placed): CTS, signals on Metal2-Metal4, 0 DRT violations, merged GDS kit DRC 0, check_antennas 0 with antenna data on every signal pin, kit antenna deck 0, Magic+netgen LVS match, OpenSTA met at tt and slow with SPEF; every cell placed; gate-level sim with specify delays and timing checks (iverilog -gspecify, no warning) = RTL, late input change and X input give X up to Q" \
-  flows/pnr/run.sh
-block_ci() {  # a two-section TADL pipeline written on the fly, through `make block`; must end clean
-  mkdir -p "$T/block_ci"
-  python3 flows/block/gen_pipeline.py "$T/block_ci/ci_pipe.v" --top ci_pipe --lanes 3 || return 1
-  make -s --no-print-directory block NETLIST="$T/block_ci/ci_pipe.v" TOP=ci_pipe || return 1
-  grep -q "^block ci_pipe: clean" build/block/ci_pipe/summary.txt
-}
-check block_ci "make block on a netlist written on the fly (flows/block/gen_pipeline.py, 3 lanes: NAND3_PHS1, XOR3_DCVS, NAND3_DOM on CLK; XOR3_PHD1, NAND3_PHS1 on CLK inverted; SDL_N latches, buffers, ties): ends clean (0 DRT, DRC 0, check_antennas 0 with data on every signal pin, kit antenna deck 0, LVS match, STA met at every corner, routed netlist elaborates with the timed models)" block_ci
-check orfs_route "OpenROAD-flow-scripts with platforms/branchsense on a one-lane pipeline (25 cells) through detailed route (signals on Metal2-Metal4): 0 violations, netlist kept, tracks on the site grid, TAP gaps, every net routed, VDD/VSS pins, check_antennas 0 with antenna data on every signal pin" \
-  flows/block/orfs_ci.sh "$T/orfs"
 netlist_checker() {  # every fault of damage_netlist.py on a copy of a pipeline netlist: one-line error naming it, exit 1
   local d=$T/damage/netlist k ph err rc bad=0
   mkdir -p "$d"
@@ -948,9 +962,15 @@ bad nocell "build of a cell no case defines" PDK=ihp-sg13g2 -- NOSUCHCELL
 wait
 
 # ---- stage 7: the area and delay record, regenerated from this run's benches
+# final_bg NAME DESC CMD...: a final whose files no later final reads, run as
+# a background job (check: bounded by JOBS) beside the finals that follow;
+# the wait before unmet_current collects them (the longest finals: netgen
+# LVS at its tolerance, the specification values, the block's antenna deck
+# and gate-level simulations).
+final_bg() { check "$@"; }
 final() {  # NAME DESC CMD...: a check that needs every bench done, run after them
   local name=$1; NAMES+=("$name"); echo "$2" > "$T/$name.desc"; shift 2
-  local s; s=$(date +%s%N); "$@" > "$T/$name.log" 2>&1; echo $? > "$T/$name.rc"
+  local s; s=$(date +%s%N); ( "$@" > "$T/$name.log" 2>&1; echo $? > "$T/$name.rc"; cpu_seconds "$T/$name.cpu" )
   echo $(( ($(date +%s%N) - s) / 1000000 )) > "$T/$name.ms"
   log "$([ "$(cat "$T/$name.rc")" = 0 ] && echo "pass " || echo "FAIL ") $name"
 }
@@ -1179,12 +1199,12 @@ final damage_block_lvs_swap "damage: routed block, the nets on XOR9_DCVS's A1 an
 # merged W and L, read from it): one instance of each kind of cell.
 BLK=$here/build/block/block
 NG_ARGS=(--gds "$BLK/block.gds" --top block --cdl "$BLK/block.cdl" --layout-netlist "$BLK/lvs/layout.spice")
-final lvs_size_netgen "Magic+netgen LVS of the routed block at the kit netgen set-up's W/L tolerance (1 % on merged devices, read from its setup): in g_XOR9_PHD1, g_NAND9_PHS1, g_XOR9_DCVS, g_NAND9_DOM, l_NAND3_PHS1, the CTS root CLKBUF, xinv0 and tie_hi, the widest device's W and the longest device's L 1.2 x the tolerance above and below in copies of the schematic (each a property error on that device alone) and 0.8 x above and below (each a match), the intact schematic matching first" \
+final_bg lvs_size_netgen "Magic+netgen LVS of the routed block at the kit netgen set-up's W/L tolerance (1 % on merged devices, read from its setup): in g_XOR9_PHD1, g_NAND9_PHS1, g_XOR9_DCVS, g_NAND9_DOM, l_NAND3_PHS1, the CTS root CLKBUF, xinv0 and tie_hi, the widest device's W and the longest device's L 1.2 x the tolerance above and below in copies of the schematic (each a property error on that device alone) and 0.8 x above and below (each a match), the intact schematic matching first" \
   "$PYTHON_EXE" flows/lvs_size.py netgen --out "$T/damage/lvs_size_netgen" "${NG_ARGS[@]}" \
   --instance g_XOR9_PHD1 g_NAND9_PHS1 g_XOR9_DCVS g_NAND9_DOM l_NAND3_PHS1 clkbuf_0_n277_pck xinv0 tie_hi
-final damage_lvs_size_netgen_loose "damage: a copy of flows/lvs_netgen.sh reading a netgen set-up with MOS W and L tolerance 0.015 (the kit's is 0.01): lvs_size finds g_XOR9_PHD1's 4 past cases matched" \
+final_bg damage_lvs_size_netgen_loose "damage: a copy of flows/lvs_netgen.sh reading a netgen set-up with MOS W and L tolerance 0.015 (the kit's is 0.01): lvs_size finds g_XOR9_PHD1's 4 past cases matched" \
   lvs_setup_damage netgen-tolerance 0.015 4 netgen "${NG_ARGS[@]}" --instance g_XOR9_PHD1
-final damage_lvs_size_netgen_tight "damage: a copy of flows/lvs_netgen.sh reading a netgen set-up with MOS W and L tolerance 0.007 (the kit's is 0.01): lvs_size finds g_XOR9_PHD1's 4 inside cases not matched" \
+final_bg damage_lvs_size_netgen_tight "damage: a copy of flows/lvs_netgen.sh reading a netgen set-up with MOS W and L tolerance 0.007 (the kit's is 0.01): lvs_size finds g_XOR9_PHD1's 4 inside cases not matched" \
   lvs_setup_damage netgen-tolerance 0.007 4 netgen "${NG_ARGS[@]}" --instance g_XOR9_PHD1
 final damage_lvs_size_no_layout "damage: lvs_size on the block given a layout netlist that is not there: no verdict (exit 2)" lvs_size_input no_layout
 final damage_lvs_size_cut_layout "damage: lvs_size on the block given its layout netlist cut two thirds in: the intact control cannot match, no verdict (exit 2)" lvs_size_input cut_layout
@@ -1219,7 +1239,7 @@ block_antenna_plate() {  # a 50 x 50 um plate on the first xa input port whose w
 }
 final damage_block_ant_pins "damage: routed block read with a LEF copy whose SDL_N pin HB has no antenna data: the pin count (pins with data = signal pins) fails" block_antenna_damage pins
 final damage_block_ant_ratio "damage: routed block read with a LEF copy whose SDL_N pin H has 1/100 of its gate area: OpenROAD check_antennas reports violations" block_antenna_damage ratio
-final damage_block_ant_plate "damage: routed block GDS copy with a 50 x 50 um plate of its own metal on the first xa input port whose wire reaches its gates through that metal and those below (xa[0] reaches them only through Metal4 since the block's netlist changed; a plate there is no antenna while Metal3 is etched): the kit antenna deck reports Ant.b" block_antenna_plate
+final_bg damage_block_ant_plate "damage: routed block GDS copy with a 50 x 50 um plate of its own metal on the first xa input port whose wire reaches its gates through that metal and those below (xa[0] reaches them only through Metal4 since the block's netlist changed; a plate there is no antenna while Metal3 is etched): the kit antenna deck reports Ant.b" block_antenna_plate
 # make block's gates at their limits, on copies of the routed every-cell
 # block's outputs (flows/block/block_planted.py: each copy's first line says
 # it is a deliberate test bug); only the checker runs again, never the flow.
@@ -1421,15 +1441,15 @@ block_models_damage() {  # make block's models stage on the CI pipeline's routed
   grep -q "models: FAIL: .* line(s) on ci_pipe" <<< "$out" || { echo "not caught as iverilog lines"; return 1; }
 }
 final damage_block_models "damage: the __ICARUS__ guards of the specify timing checks removed in a copy of the models: make block's models stage (flows/block/models.sh) fails on the routed CI pipeline" block_models_damage
-final damage_sim_zero_delays "damage: every specify path delay of the models 0 in a copy: the routed block's simulation finds no output lagging its inputs" \
+final_bg damage_sim_zero_delays "damage: every specify path delay of the models 0 in a copy: the routed block's simulation finds no output lagging its inputs" \
   block_sim_damage v_zero_delays "" "no output lags its inputs"
-final damage_sim_unguarded "damage: the __ICARUS__ guards of the specify timing checks removed in a copy: iverilog warns of checks it ignores" \
+final_bg damage_sim_unguarded "damage: the __ICARUS__ guards of the specify timing checks removed in a copy: iverilog warns of checks it ignores" \
   block_sim_damage v_unguard "" "warning line(s)"
-final damage_sim_no_notifier "damage: the notifier no longer drives the outputs to X in a copy: the late input change leaves H/HB known" \
+final_bg damage_sim_no_notifier "damage: the notifier no longer drives the outputs to X in a copy: the late input change leaves H/HB known" \
   block_sim_damage v_no_notifier "" "XTEST FAIL.*late change: NAND3_PHS1 H and HB are X"
-final damage_sim_latch_x "damage: SDL_N keeps its state on an unknown input in a copy (the old model): the X does not reach Q" \
+final_bg damage_sim_latch_x "damage: SDL_N keeps its state on an unknown input in a copy (the old model): the X does not reach Q" \
   block_sim_damage v_latch_keeps_x SDL_N "XTEST FAIL.*reaches SDL_N Q and QB"
-final damage_sim_x_rule "damage: NAND3_PHS1 evaluates an unknown input as Verilog operators do in a copy: X on A2 with A3 = 0 gives known H/HB" \
+final_bg damage_sim_x_rule "damage: NAND3_PHS1 evaluates an unknown input as Verilog operators do in a copy: X on A2 with A3 = 0 gives known H/HB" \
   block_sim_damage v_no_x_rule NAND3_PHS1 "XTEST FAIL.*X on A2 at the edge: NAND3_PHS1 H and HB are X"
 # The simulation's verdict at its limits, on planted copies of the logs
 # pnr_block's run saved in build/pnr/sim (flows/pnr/sim_planted.py runs
@@ -1599,7 +1619,7 @@ for b in block ci_pipe; do
 done
 final spec_check "specification: every SDC the flows wrote (every-cell block, CI pipeline, ORFS, two-stage STA, make block without a clock), both Liberty files' limits (recomputed from their tables), the ORFS platform's config.mk and setRC.tcl, each block corner's RC set-up, the template and generator limits, the README table equal tests/cases/spec.toml; no SDC number typed outside it" \
   python3 flows/spec.py check "${SPEC_ARGS[@]}"
-final damage_spec_values "damage: each number the specification check compares, in a copy of the one file that holds it, 1.2 tolerances from the specification's value on each side (integers one off; names and paths changed), the rest untouched: each fails the check naming that item alone; every compared number of a file 0.8 tolerances above, then below, the specification's value: passes; the first SDC, the first Liberty, config.mk and the first STA log removed, and each cut (the STA log's RC line): no pass, the file named (flows/spec_damage.py)" \
+final_bg damage_spec_values "damage: each number the specification check compares, in a copy of the one file that holds it, 1.2 tolerances from the specification's value on each side (integers one off; names and paths changed), the rest untouched: each fails the check naming that item alone; every compared number of a file 0.8 tolerances above, then below, the specification's value: passes; the first SDC, the first Liberty, config.mk and the first STA log removed, and each cut (the STA log's RC line): no pass, the file named (flows/spec_damage.py)" \
   python3 flows/spec_damage.py "$T/damage/spec" --jobs "$JOBS" "${SPEC_ARGS[@]}"
 spec_worst() {  # the max_capacitance rule takes the worst transition table, whichever order they come in
   (cd flows && python3 -c "
@@ -1708,6 +1728,7 @@ final block_verdict_lib_nan "the block's STA given the tt Liberty with BUF_1's c
 # The one list of the specification's targets not yet met, from this run's
 # LEF, tt Liberty, record and checks (the last of the run, so that every
 # check's name is known); printed at the end of the run.
+wait  # the finals run as background jobs (final_bg): the lists below read their verdicts
 final unmet_current "reports/unmet.md (target figures not yet met, deliverables of tests/cases/spec.toml not yet built) and reports/rowcells.md equal the lists regenerated from this run's LEF, Liberty, record and checks (flows/report/unmet.py --check)" \
   python3 flows/report/unmet.py --check --out reports
 unmet_damage() {  # a copy of the list with one row dropped must be told apart
@@ -1783,6 +1804,7 @@ grep -E "^area " "$T/bench.txt"
 echo "benchmark: $(tail -1 "$T/bench.txt")"
 echo "benchmark: TADL every-vector bench: $(grep -E '^== vectors:' "$T/tadl_vectors.log" 2>/dev/null)"
 echo "benchmark: $(tail -1 "$T/char.txt")"
+echo "benchmark: CPU seconds (user + system) of the checks of flows/test.sh: $(cat "$T"/*.cpu 2>/dev/null | awk '{s += $1} END {printf "%.0f", s}') in all; the costliest: $(for n in "${NAMES[@]}"; do echo "$(cat "$T/$n.cpu" 2>/dev/null || echo 0) $n"; done | sort -rn | head -12 | awk '{printf "%s%s %.0f", (NR > 1 ? ", " : ""), $2, $1}')"
 echo
 python3 flows/report/unmet.py --out "$T/unmet" --print 2>&1 | sed 's/^/unmet: /'
 echo "total wall time: $(( $(date +%s) - t_start )) s"

@@ -62,8 +62,6 @@ compares it and prints it at the end); targets in `tests/cases/targets.toml`, de
 | synthesis flow: make synth of a 16-bit counter, an 8-bit ALU and a CRC-32, routed and simulated against their RTL | built and run | not built: check synth_counter, check synth_alu, check synth_crc32, make synth | build/test/NAME.desc (make test), Makefile |
 | flip-flops capture and hold over random data at their maximum and minimum frequency, tt and slow | built and run | not built: check flop_capture | build/test/NAME.desc (make test) |
 | every Liberty entry type and every reported figure re-measured by an independent simulation (a factor of 2, a swapped edge or sense, min for max caught) | built and run | not built: check remeasure_liberty | build/test/NAME.desc (make test) |
-| every bench limit proven at its edge (a planted case just past each limit, each side), every worst value tested in both orders | built and run | not built: check bench_limit_edges | build/test/NAME.desc (make test) |
-| DRC: one shape one grid step short of its rule | planted and caught | not built: check damage_drc_grid | build/test/NAME.desc (make test) |
 | PreL-Sing-1: P1/P2 sizes exchanged; the tree on the other output. PreL-Diff-1: clocked PMOS P4's only contact removed | planted and caught | not built: check damage_pls1_swap-p1p2, check damage_pls1_tree-to-l, check damage_pld1_p4 | build/test/NAME.desc (make test) |
 | pipeline demonstrator with one stage's clock inverted fails its extracted run | planted and caught | not built: check damage_pipeline_clock | build/test/NAME.desc (make test) |
 | flip-flop with its clocked transistor's gate tied to VDD; a Liberty function changed in a copy | planted and caught | not built: check damage_flop_clk_vdd, check damage_lib_function | build/test/NAME.desc (make test) |
