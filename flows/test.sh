@@ -1807,6 +1807,7 @@ echo "benchmark: $(tail -1 "$T/char.txt")"
 echo "benchmark: CPU seconds (user + system) of the checks of flows/test.sh: $(cat "$T"/*.cpu 2>/dev/null | awk '{s += $1} END {printf "%.0f", s}') in all; the costliest: $(for n in "${NAMES[@]}"; do echo "$(cat "$T/$n.cpu" 2>/dev/null || echo 0) $n"; done | sort -rn | head -12 | awk '{printf "%s%s %.0f", (NR > 1 ? ", " : ""), $2, $1}')"
 echo
 python3 flows/report/unmet.py --out "$T/unmet" --print 2>&1 | sed 's/^/unmet: /'
-echo "total wall time: $(( $(date +%s) - t_start )) s"
+cpu_seconds "$T/run.cpu"
+echo "total wall time: $(( $(date +%s) - t_start )) s; CPU time: $(cat "$T/run.cpu") s (user + system of every process of the run, bash times)"
 echo "$pass passed, $fail failed"
 [ "$fail" = 0 ]

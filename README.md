@@ -28,13 +28,22 @@ version of cargo to run").
 `make` builds, extracts and characterizes the library's cells in about 7
 minutes on 8 cores (`make lib` at commit 6614f5d on this 8-core machine:
 6 min 27 s, most of it ngspice, the evaluation histories of the clocked
-cells the largest part); `make test` takes about 18 to 26 minutes on 8
-cores and about 57 on two (`.ci/run` on clean clones with an empty `HOME`,
-this 8-core machine: commit c497cb1 with all cores 1055 s, the
-characterization 395 s beside the every-vector benches, 376 s; commit
-fec7f44 held to two, `taskset -c 0,1`, 3432 s, the characterization 1568 s
-beside the benches, 1138 s). The figures its checks print, and the run
-that printed them: [Figures of the last run](#figures-of-the-last-run).
+cells the largest part). `make test` took 50 minutes on this 8-core
+machine at commit 670af14 (2974 s, 2026-12-19; the characterization 1110 s
+beside the every-vector benches, 1074 s; the whole run used about 20,000
+CPU seconds, read from /proc/stat before and after it; the checks' own
+CPU seconds, 12,895, and the costliest of them are printed at its end).
+Earlier runs, of fewer checks (whether the machine was as fast then is
+not known): 18 to 26 minutes on 8 cores (`.ci/run` on clean clones with
+an empty `HOME`: commit c497cb1 1055 s) and 57 minutes held to two cores
+(commit fec7f44, `taskset -c 0,1`, 3432 s). Two cores were not tried at
+commit 670af14; by its CPU time a run there needs at least 10,000 s (2 h 47 min), so on this machine today
+`.ci/run` does **not** fit the two-hour limit for two cores (the
+every-vector benches alone take 3159 CPU seconds; the rest outside the
+checks' own seconds is the characterization, the build and the other
+heights' builds, not measured apart); the eight-core limit of one hour is
+met (stage by stage: [Stage times](docs/checks.md#stage-times)). The
+figures its checks print, and the run that printed them: [Figures of the last run](#figures-of-the-last-run).
 CI runs `.ci/run`: it sets the same defaults, checks
 every tool the checks call (the klayout module in `$PYTHON_EXE`, KLayout,
 Magic, netgen, ngspice, Icarus, Yosys, OpenROAD, OpenSTA, ORFS, the kit),
@@ -54,11 +63,11 @@ one its check printed in that same run. The first line names the run that
 wrote the section.
 
 <!-- figures:begin (flows/figures.py write makes this section from a make test run; the check readme_figures fails when a figure here is not the one its check printed in the same run) -->
-Printed by `make test` at commit 876e994, this 8-core machine, 2026-12-18 (1673 s).
+Printed by `make test` at commit 670af14, this 8-core machine, 2026-12-19 (2974 s).
 
 | figure | value | printed by |
 |---|---|---|
-| checks of make test | 236 (40 Rust unit tests, 196 checks of flows/test.sh) | `make test`: its last line, N passed + N failed |
+| checks of make test | 376 (42 Rust unit tests, 334 checks of flows/test.sh) | `make test`: its last line, N passed + N failed |
 | cells built at 11 tracks | 22 of 37 | `flows/heights.py --tracks 11` |
 | cells built at 12 tracks | 32 of 37 | `flows/heights.py --tracks 12` |
 | cells built at 13 tracks | 37 of 37 | `branchsense build` |

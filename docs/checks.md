@@ -1053,18 +1053,27 @@ and with the code, so no check compares them; each figure here names its
 run. All runs: `.ci/run` on a clean clone with an empty `HOME` on this
 8-core machine.
 
-| stage (seconds, wall) | commit 2a9422a, 8 cores | commit 3c5fbbf, 8 cores |
-|---|---:|---:|
-| **whole `.ci/run`** (`make test`'s own total line) | **1295** (1194) | **1572** |
-| characterization, tt and slow (beside the benches) | 519 | 610 |
-| every-vector benches, TADL and DCVS (32 cell/corner runs) | 494 | 572 |
-| arrival check (`arrival_case`) | 88 | 102 |
-| `verify_tt` / `verify_slow` | 31 / 32 | 43 / 42 |
-| kit DRC, library check layout / 11, 12, 14, 15 tracks | 99 / 41, 139, 135, 157 | – |
-| every-cell block through `make block`'s flow + simulation (`pnr_block`) | 107 | 115 |
-| CI pipeline through `make block` (`block_ci`) | 54 | – |
-| ORFS one-lane pipeline to `route` (`orfs_route`) | 256 | – |
-| `branchsense build` of all cells (benchmark line) | 14.5 | – |
+| stage (seconds, wall) | commit 2a9422a, 8 cores | commit 3c5fbbf, 8 cores | commit 670af14, 8 cores (`make test`) |
+|---|---:|---:|---:|
+| **whole `.ci/run`** (`make test`'s own total line) | **1295** (1194) | **1572** | – (2974) |
+| characterization, tt and slow (beside the benches) | 519 | 610 | 1110 |
+| every-vector benches, TADL and DCVS (32 cell/corner runs) | 494 | 572 | 1074 |
+| arrival check (`arrival_case`) | 88 | 102 | 148 |
+| `verify_tt` / `verify_slow` | 31 / 32 | 43 / 42 | 70 / 71 |
+| kit DRC, library check layout / 11, 12, 14, 15 tracks | 99 / 41, 139, 135, 157 | – | 263 / 106, 189, 242, 296 |
+| every-cell block through `make block`'s flow + simulation (`pnr_block`) | 107 | 115 | 256 |
+| CI pipeline through `make block` (`block_ci`) | 54 | – | 124 |
+| ORFS one-lane pipeline to `route` (`orfs_route`) | 256 | – | 453 |
+| `branchsense build` of all cells (benchmark line) | 14.5 | – | 31.6 |
+
+The run of commit 670af14 (`make test` in the working folder, 2026-12-19)
+had 376 checks against 236 at commit 876e994; its checks used 12,895 CPU
+seconds (user + system, `build/test/NAME.cpu`), the every-vector benches
+3159 of them, the whole run about 20,000 (read from /proc/stat before and
+after it). A simple single-thread loop (`python3 -c
+"sum(range(100000000))"`) took 3.3 s on this machine that day. From that
+commit on (its own change), the make-block and ORFS checks start first after the
+characterization, and the longest finals run beside the others.
 
 In the run of commit 3c5fbbf the kit DRC of the 11- and 12-track layouts
 crashed once each in KLayout and ran clean the second time
