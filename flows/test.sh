@@ -1804,7 +1804,9 @@ grep -E "^area " "$T/bench.txt"
 echo "benchmark: $(tail -1 "$T/bench.txt")"
 echo "benchmark: TADL every-vector bench: $(grep -E '^== vectors:' "$T/tadl_vectors.log" 2>/dev/null)"
 echo "benchmark: $(tail -1 "$T/char.txt")"
-echo "benchmark: CPU seconds (user + system) of the checks of flows/test.sh: $(cat "$T"/*.cpu 2>/dev/null | awk '{s += $1} END {printf "%.0f", s}') in all; the costliest: $(for n in "${NAMES[@]}"; do echo "$(cat "$T/$n.cpu" 2>/dev/null || echo 0) $n"; done | sort -rn | head -12 | awk '{printf "%s%s %.0f", (NR > 1 ? ", " : ""), $2, $1}')"
+for n in "${NAMES[@]}"; do echo "$(cat "$T/$n.cpu" 2>/dev/null || echo 0) $n"; done | sort -rn |
+  awk '{s += $1} NR <= 12 {top = top (NR > 1 ? ", " : "") $2 " " sprintf("%.0f", $1)}
+       END {printf "benchmark: CPU seconds (user + system) of the checks of flows/test.sh: %.0f in all; the costliest: %s\n", s, top}'
 echo
 python3 flows/report/unmet.py --out "$T/unmet" --print 2>&1 | sed 's/^/unmet: /'
 cpu_seconds "$T/run.cpu"
